@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------------
+# Makefile    Build, benches and sign-off of Aegdel
+# ------------------------------------------------------------------------------
+
+CONFIG       := signoff/aegdel.toml
+CORNER       ?= tt_025C_1v80
+BENCH        ?= line
+PYTHON       ?= python3
+BUILD        := build
+LOGIC_BUILD  := $(BUILD)/logic
+LOGIC_RTL    := $(wildcard rtl/*.sv)
+LOGIC_PRESET ?= tb/preset_default.svh
+IVERILOG_SV  := iverilog -g2012
+
+.PHONY: all rtl lint unit test signoff sim loop plots clean
+
+all: rtl
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+
+$(LOGIC_BUILD):
+	mkdir -p $@
+
+# compiled logic for d_cosim; the loop bench compiles its own with its preset
+rtl: $(LOGIC_BUILD)/logic.vvp
+
+$(LOGIC_BUILD)/logic.vvp: tb/logic_cosim.sv $(LOGIC_PRESET) $(LOGIC_RTL) | $(LOGIC_BUILD)
+	$(IVERILOG_SV) -Itb -DPRESET_FILE='"$(abspath $(LOGIC_PRESET))"' -o $@ tb/logic_cosim.sv $(LOGIC_RTL)
+
+# the three front ends must accept the same source
+lint:
+	verilator --lint-only -Wall --top-module aegdel_logic $(LOGIC_RTL)
+	yosys -q -p 'read_slang $(LOGIC_RTL) --top aegdel_logic'
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+unit: rtl
+	$(PYTHON) -m pytest -q tests
+	SIGNOFF_DIR=$(abspath $(LOGIC_BUILD)) bash benches/logic.sh
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+test: lint unit signoff
+
+# one bench at one corner while designing
+sim: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# closed loop at the typical corner
+loop: rtl
+	signoff sim $(CONFIG) loop --corner tt_025C_1v80
+
+# lock transient plot from the last loop run
+plots:
+	$(PYTHON) scripts/plot_lock.py $(BUILD)/signoff/aegdel.sim.loop/spec/loop/tt_025C_1v80/loop.txt \
+	    --code 'v(code_mon)' --out doc/lock_transient.png
+
+clean:
+	rm -rf $(BUILD)

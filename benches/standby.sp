@@ -1,0 +1,268 @@
+Aegdel standby bench: supply current in standby and gate pulses over an enable sweep
+* ------------------------------------------------------------------------------
+* standby.sp    Standby current and gate runt sweep at 800 MHz
+* ------------------------------------------------------------------------------
+
+.include $ROOT/benches/fixtures.spice
+.include $ROOT/circuits/coarse_line.spice
+.include $ROOT/circuits/aegdel_analog.spice
+
+* ------------------------------------------------------------------------------
+* Supplies and clock
+* ------------------------------------------------------------------------------
+Vdd      vdd      0  {vdd}
+Vfix     vdd_fix  0  {vdd}
+Vsweep   vdd_sweep 0 {vdd}
+Vgen     gen      0  PULSE(0 {vdd} 0 40p 40p 585p 1.25n)
+Xsource  gen clk_in vdd_fix 0 clock_source
+Xtree    clk_out clk_fb vdd_fix 0 clock_tree
+
+* ------------------------------------------------------------------------------
+* Logic outputs into the IP
+* ------------------------------------------------------------------------------
+* gate_en is low from the start, so the gate holds the line and divider
+Vgate_en gate_en_src 0 0
+Xd_gate_en  gate_en_src 0 0 vdd_fix vdd_fix gate_en  sky130_fd_sc_hd__buf_2
+Xd_pd_clear 0           0 0 vdd_fix vdd_fix pd_clear sky130_fd_sc_hd__buf_2
+
+* held codes: tap 20 on the even tree and half the fine range
+Xd_even0    0       0 0 vdd_fix vdd_fix even0    sky130_fd_sc_hd__buf_2
+Xd_odd0     0       0 0 vdd_fix vdd_fix odd0     sky130_fd_sc_hd__buf_2
+Xd_even1    vdd_fix 0 0 vdd_fix vdd_fix even1    sky130_fd_sc_hd__buf_2
+Xd_odd1     vdd_fix 0 0 vdd_fix vdd_fix odd1     sky130_fd_sc_hd__buf_2
+Xd_even2    0       0 0 vdd_fix vdd_fix even2    sky130_fd_sc_hd__buf_2
+Xd_odd2     0       0 0 vdd_fix vdd_fix odd2     sky130_fd_sc_hd__buf_2
+Xd_even3    vdd_fix 0 0 vdd_fix vdd_fix even3    sky130_fd_sc_hd__buf_2
+Xd_odd3     vdd_fix 0 0 vdd_fix vdd_fix odd3     sky130_fd_sc_hd__buf_2
+Xd_even4    0       0 0 vdd_fix vdd_fix even4    sky130_fd_sc_hd__buf_2
+Xd_odd4     0       0 0 vdd_fix vdd_fix odd4     sky130_fd_sc_hd__buf_2
+Xd_use_odd  0       0 0 vdd_fix vdd_fix use_odd  sky130_fd_sc_hd__buf_2
+Xd_fine0    vdd_fix 0 0 vdd_fix vdd_fix fine0    sky130_fd_sc_hd__buf_2
+Xd_fine1    vdd_fix 0 0 vdd_fix vdd_fix fine1    sky130_fd_sc_hd__buf_2
+Xd_fine2    vdd_fix 0 0 vdd_fix vdd_fix fine2    sky130_fd_sc_hd__buf_2
+Xd_fine3    vdd_fix 0 0 vdd_fix vdd_fix fine3    sky130_fd_sc_hd__buf_2
+Xd_fine4    vdd_fix 0 0 vdd_fix vdd_fix fine4    sky130_fd_sc_hd__buf_2
+Xd_fine5    vdd_fix 0 0 vdd_fix vdd_fix fine5    sky130_fd_sc_hd__buf_2
+Xd_fine6    vdd_fix 0 0 vdd_fix vdd_fix fine6    sky130_fd_sc_hd__buf_2
+Xd_fine7    vdd_fix 0 0 vdd_fix vdd_fix fine7    sky130_fd_sc_hd__buf_2
+Xd_fine8    vdd_fix 0 0 vdd_fix vdd_fix fine8    sky130_fd_sc_hd__buf_2
+Xd_fine9    vdd_fix 0 0 vdd_fix vdd_fix fine9    sky130_fd_sc_hd__buf_2
+Xd_fine10   vdd_fix 0 0 vdd_fix vdd_fix fine10   sky130_fd_sc_hd__buf_2
+Xd_fine11   vdd_fix 0 0 vdd_fix vdd_fix fine11   sky130_fd_sc_hd__buf_2
+Xd_fine12   vdd_fix 0 0 vdd_fix vdd_fix fine12   sky130_fd_sc_hd__buf_2
+Xd_fine13   vdd_fix 0 0 vdd_fix vdd_fix fine13   sky130_fd_sc_hd__buf_2
+Xd_fine14   vdd_fix 0 0 vdd_fix vdd_fix fine14   sky130_fd_sc_hd__buf_2
+Xd_fine15   vdd_fix 0 0 vdd_fix vdd_fix fine15   sky130_fd_sc_hd__buf_2
+Xd_fine16   0       0 0 vdd_fix vdd_fix fine16   sky130_fd_sc_hd__buf_2
+Xd_fine17   0       0 0 vdd_fix vdd_fix fine17   sky130_fd_sc_hd__buf_2
+Xd_fine18   0       0 0 vdd_fix vdd_fix fine18   sky130_fd_sc_hd__buf_2
+Xd_fine19   0       0 0 vdd_fix vdd_fix fine19   sky130_fd_sc_hd__buf_2
+Xd_fine20   0       0 0 vdd_fix vdd_fix fine20   sky130_fd_sc_hd__buf_2
+Xd_fine21   0       0 0 vdd_fix vdd_fix fine21   sky130_fd_sc_hd__buf_2
+Xd_fine22   0       0 0 vdd_fix vdd_fix fine22   sky130_fd_sc_hd__buf_2
+Xd_fine23   0       0 0 vdd_fix vdd_fix fine23   sky130_fd_sc_hd__buf_2
+Xd_fine24   0       0 0 vdd_fix vdd_fix fine24   sky130_fd_sc_hd__buf_2
+Xd_fine25   0       0 0 vdd_fix vdd_fix fine25   sky130_fd_sc_hd__buf_2
+Xd_fine26   0       0 0 vdd_fix vdd_fix fine26   sky130_fd_sc_hd__buf_2
+Xd_fine27   0       0 0 vdd_fix vdd_fix fine27   sky130_fd_sc_hd__buf_2
+Xd_fine28   0       0 0 vdd_fix vdd_fix fine28   sky130_fd_sc_hd__buf_2
+Xd_fine29   0       0 0 vdd_fix vdd_fix fine29   sky130_fd_sc_hd__buf_2
+Xd_fine30   0       0 0 vdd_fix vdd_fix fine30   sky130_fd_sc_hd__buf_2
+Xd_fine31   0       0 0 vdd_fix vdd_fix fine31   sky130_fd_sc_hd__buf_2
+
+* ------------------------------------------------------------------------------
+* IP and its loads
+* ------------------------------------------------------------------------------
+Xip clk_in clk_fb clk_out gate_en pd_clear even0 even1 even2 even3 even4 odd0 odd1 odd2 odd3 odd4 use_odd fine0 fine1 fine2 fine3 fine4
++ fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20
++ fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31 lead lag clk_div closed vdd 0 aegdel_analog
+Xload_lead  lead    0 0 vdd_fix vdd_fix lead_load  sky130_fd_sc_hd__buf_2
+Xload_lag   lag     0 0 vdd_fix vdd_fix lag_load   sky130_fd_sc_hd__buf_2
+Xload_clock clk_div 0 0 vdd_fix vdd_fix clock_load sky130_fd_sc_hd__clkbuf_2
+Cwire_lead  lead    0  5f
+Cwire_lag   lag     0  5f
+Cwire_clock clk_div 0  10f
+
+* ------------------------------------------------------------------------------
+* Enable sweep
+* ------------------------------------------------------------------------------
+* Sixteen gate copies on their own supply, each with its own source, see the
+* enable fall and rise 1/16 of a period apart, so one run covers every phase.
+Ven0   en_src0   0 PWL(0 {vdd} 3n {vdd} 3.05n 0 11n 0 11.05n {vdd})
+Ven1   en_src1   0 PWL(0 {vdd} 3.07812n {vdd} 3.12812n 0 11.0781n 0 11.1281n {vdd})
+Ven2   en_src2   0 PWL(0 {vdd} 3.15625n {vdd} 3.20625n 0 11.1562n 0 11.2063n {vdd})
+Ven3   en_src3   0 PWL(0 {vdd} 3.23438n {vdd} 3.28437n 0 11.2344n 0 11.2844n {vdd})
+Ven4   en_src4   0 PWL(0 {vdd} 3.3125n {vdd} 3.3625n 0 11.3125n 0 11.3625n {vdd})
+Ven5   en_src5   0 PWL(0 {vdd} 3.39062n {vdd} 3.44062n 0 11.3906n 0 11.4406n {vdd})
+Ven6   en_src6   0 PWL(0 {vdd} 3.46875n {vdd} 3.51875n 0 11.4688n 0 11.5188n {vdd})
+Ven7   en_src7   0 PWL(0 {vdd} 3.54688n {vdd} 3.59687n 0 11.5469n 0 11.5969n {vdd})
+Ven8   en_src8   0 PWL(0 {vdd} 3.625n {vdd} 3.675n 0 11.625n 0 11.675n {vdd})
+Ven9   en_src9   0 PWL(0 {vdd} 3.70312n {vdd} 3.75312n 0 11.7031n 0 11.7531n {vdd})
+Ven10  en_src10  0 PWL(0 {vdd} 3.78125n {vdd} 3.83125n 0 11.7812n 0 11.8313n {vdd})
+Ven11  en_src11  0 PWL(0 {vdd} 3.85938n {vdd} 3.90937n 0 11.8594n 0 11.9094n {vdd})
+Ven12  en_src12  0 PWL(0 {vdd} 3.9375n {vdd} 3.9875n 0 11.9375n 0 11.9875n {vdd})
+Ven13  en_src13  0 PWL(0 {vdd} 4.01562n {vdd} 4.06562n 0 12.0156n 0 12.0656n {vdd})
+Ven14  en_src14  0 PWL(0 {vdd} 4.09375n {vdd} 4.14375n 0 12.0938n 0 12.1438n {vdd})
+Ven15  en_src15  0 PWL(0 {vdd} 4.17188n {vdd} 4.22187n 0 12.1719n 0 12.2219n {vdd})
+Xsrc0   gen clk0   vdd_fix 0 clock_source
+Xsrc1   gen clk1   vdd_fix 0 clock_source
+Xsrc2   gen clk2   vdd_fix 0 clock_source
+Xsrc3   gen clk3   vdd_fix 0 clock_source
+Xsrc4   gen clk4   vdd_fix 0 clock_source
+Xsrc5   gen clk5   vdd_fix 0 clock_source
+Xsrc6   gen clk6   vdd_fix 0 clock_source
+Xsrc7   gen clk7   vdd_fix 0 clock_source
+Xsrc8   gen clk8   vdd_fix 0 clock_source
+Xsrc9   gen clk9   vdd_fix 0 clock_source
+Xsrc10  gen clk10  vdd_fix 0 clock_source
+Xsrc11  gen clk11  vdd_fix 0 clock_source
+Xsrc12  gen clk12  vdd_fix 0 clock_source
+Xsrc13  gen clk13  vdd_fix 0 clock_source
+Xsrc14  gen clk14  vdd_fix 0 clock_source
+Xsrc15  gen clk15  vdd_fix 0 clock_source
+Xen0    en_src0   0 0 vdd_fix vdd_fix en0   sky130_fd_sc_hd__buf_2
+Xen1    en_src1   0 0 vdd_fix vdd_fix en1   sky130_fd_sc_hd__buf_2
+Xen2    en_src2   0 0 vdd_fix vdd_fix en2   sky130_fd_sc_hd__buf_2
+Xen3    en_src3   0 0 vdd_fix vdd_fix en3   sky130_fd_sc_hd__buf_2
+Xen4    en_src4   0 0 vdd_fix vdd_fix en4   sky130_fd_sc_hd__buf_2
+Xen5    en_src5   0 0 vdd_fix vdd_fix en5   sky130_fd_sc_hd__buf_2
+Xen6    en_src6   0 0 vdd_fix vdd_fix en6   sky130_fd_sc_hd__buf_2
+Xen7    en_src7   0 0 vdd_fix vdd_fix en7   sky130_fd_sc_hd__buf_2
+Xen8    en_src8   0 0 vdd_fix vdd_fix en8   sky130_fd_sc_hd__buf_2
+Xen9    en_src9   0 0 vdd_fix vdd_fix en9   sky130_fd_sc_hd__buf_2
+Xen10   en_src10  0 0 vdd_fix vdd_fix en10  sky130_fd_sc_hd__buf_2
+Xen11   en_src11  0 0 vdd_fix vdd_fix en11  sky130_fd_sc_hd__buf_2
+Xen12   en_src12  0 0 vdd_fix vdd_fix en12  sky130_fd_sc_hd__buf_2
+Xen13   en_src13  0 0 vdd_fix vdd_fix en13  sky130_fd_sc_hd__buf_2
+Xen14   en_src14  0 0 vdd_fix vdd_fix en14  sky130_fd_sc_hd__buf_2
+Xen15   en_src15  0 0 vdd_fix vdd_fix en15  sky130_fd_sc_hd__buf_2
+Xgate0   clk0   en0   gated0   closed0   vdd_sweep 0 clock_gate
+Xgate1   clk1   en1   gated1   closed1   vdd_sweep 0 clock_gate
+Xgate2   clk2   en2   gated2   closed2   vdd_sweep 0 clock_gate
+Xgate3   clk3   en3   gated3   closed3   vdd_sweep 0 clock_gate
+Xgate4   clk4   en4   gated4   closed4   vdd_sweep 0 clock_gate
+Xgate5   clk5   en5   gated5   closed5   vdd_sweep 0 clock_gate
+Xgate6   clk6   en6   gated6   closed6   vdd_sweep 0 clock_gate
+Xgate7   clk7   en7   gated7   closed7   vdd_sweep 0 clock_gate
+Xgate8   clk8   en8   gated8   closed8   vdd_sweep 0 clock_gate
+Xgate9   clk9   en9   gated9   closed9   vdd_sweep 0 clock_gate
+Xgate10  clk10  en10  gated10  closed10  vdd_sweep 0 clock_gate
+Xgate11  clk11  en11  gated11  closed11  vdd_sweep 0 clock_gate
+Xgate12  clk12  en12  gated12  closed12  vdd_sweep 0 clock_gate
+Xgate13  clk13  en13  gated13  closed13  vdd_sweep 0 clock_gate
+Xgate14  clk14  en14  gated14  closed14  vdd_sweep 0 clock_gate
+Xgate15  clk15  en15  gated15  closed15  vdd_sweep 0 clock_gate
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+Cgated0   gated0   0  10f   $ delay cell, detector and divider inputs, estimated
+Cgated1   gated1   0  10f   $ delay cell, detector and divider inputs, estimated
+Cgated2   gated2   0  10f   $ delay cell, detector and divider inputs, estimated
+Cgated3   gated3   0  10f   $ delay cell, detector and divider inputs, estimated
+Cgated4   gated4   0  10f   $ delay cell, detector and divider inputs, estimated
+Cgated5   gated5   0  10f   $ delay cell, detector and divider inputs, estimated
+Cgated6   gated6   0  10f   $ delay cell, detector and divider inputs, estimated
+Cgated7   gated7   0  10f   $ delay cell, detector and divider inputs, estimated
+Cgated8   gated8   0  10f   $ delay cell, detector and divider inputs, estimated
+Cgated9   gated9   0  10f   $ delay cell, detector and divider inputs, estimated
+Cgated10  gated10  0  10f   $ delay cell, detector and divider inputs, estimated
+Cgated11  gated11  0  10f   $ delay cell, detector and divider inputs, estimated
+Cgated12  gated12  0  10f   $ delay cell, detector and divider inputs, estimated
+Cgated13  gated13  0  10f   $ delay cell, detector and divider inputs, estimated
+Cgated14  gated14  0  10f   $ delay cell, detector and divider inputs, estimated
+Cgated15  gated15  0  10f   $ delay cell, detector and divider inputs, estimated
+
+.save i(Vdd) v(vdd) v(closed) v(gated0) v(gated1) v(gated2) v(gated3) v(gated4) v(gated5) v(gated6) v(gated7) v(gated8) v(gated9) v(gated10) v(gated11) v(gated12) v(gated13) v(gated14) v(gated15)
+.tran 25p 20n
+
+.control
+set num_threads=1
+run
+
+* mean IP current over 8 periods in standby
+let supply = 1
+let closed_level = 0
+meas tran supply avg i(Vdd) from=10n to=20n
+meas tran closed_level min v(closed) from=10n to=20n
+if supply < 1 and closed_level > 0.9*v(vdd)[1]
+  let current_ua = -supply*1e6
+  echo "current_ua = $&current_ua"
+else
+  echo "current_ua measure failed"
+end
+
+* narrowest pulse at every gate copy
+* A pulse that misses 20 % or 80 % of the supply shows up as a difference in
+* the rising crossings of the two levels and counts as zero width.
+let half = 0.5*v(vdd)[1]
+let low = 0.2*v(vdd)[1]
+let high = 0.8*v(vdd)[1]
+let narrowest = 1
+let pulses = 0
+let runts = 0
+let k = 0
+while k < 16
+  let n = 1
+  let more = 1
+  while more > 0
+    let next = n + 1
+    let width = -1
+    let gap = -1
+    meas tran width trig v(gated$&k) val=$&half rise=$&n targ v(gated$&k) val=$&half fall=$&n
+    meas tran gap trig v(gated$&k) val=$&half fall=$&n targ v(gated$&k) val=$&half rise=$&next
+    if width > 0
+      let pulses = pulses + 1
+      if width < narrowest
+        let narrowest = width
+      end
+    else
+      let more = 0
+    end
+    if gap > 0 and gap < narrowest
+      let narrowest = gap
+    end
+    let n = n + 1
+  end
+  let count_low = 0
+  let count_high = 0
+  let more = 1
+  while more > 0
+    let next = count_low + 1
+    let crossing = -1
+    meas tran crossing when v(gated$&k)=$&low rise=$&next
+    if crossing > 0
+      let count_low = next
+    else
+      let more = 0
+    end
+  end
+  let more = 1
+  while more > 0
+    let next = count_high + 1
+    let crossing = -1
+    meas tran crossing when v(gated$&k)=$&high rise=$&next
+    if crossing > 0
+      let count_high = next
+    else
+      let more = 0
+    end
+  end
+  if count_low != count_high
+    let runts = runts + 1
+  end
+  let k = k + 1
+end
+
+* every copy must close and open once, so fewer pulses means a failed sweep
+if pulses > 128 and narrowest < 1
+  if runts > 0
+    let narrowest = 0
+  end
+  let min_pulse_ps = narrowest*1e12
+  echo "min_pulse_ps = $&min_pulse_ps"
+else
+  echo "min_pulse_ps measure failed"
+end
+.endc
+.end

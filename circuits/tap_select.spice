@@ -1,0 +1,190 @@
+* ------------------------------------------------------------------------------
+* tap_select.spice    Even and odd NAND trees with a retimed 2:1
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Gates of the trees
+* ------------------------------------------------------------------------------
+.subckt select_nand3 a b c y vdd vss
+XMP1   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMP2   y     b     vdd   vdd  sky130_fd_pr__pfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMP3   y     c     vdd   vdd  sky130_fd_pr__pfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMN1   y     a     s1    vss  sky130_fd_pr__nfet_01v8   w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86   $ tap on the top device, the stack below is already settled
+XMN2   s1    b     s2    vss  sky130_fd_pr__nfet_01v8   w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
+XMN3   s2    c     vss   vss  sky130_fd_pr__nfet_01v8   w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
+.ends select_nand3
+
+.subckt select_nand4 a b c d y vdd vss
+XMP1   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8   w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
+XMP2   y     b     vdd   vdd  sky130_fd_pr__pfet_01v8   w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
+XMP3   y     c     vdd   vdd  sky130_fd_pr__pfet_01v8   w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
+XMP4   y     d     vdd   vdd  sky130_fd_pr__pfet_01v8   w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
+XMN1   y     a     s1    vss  sky130_fd_pr__nfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMN2   s1    b     s2    vss  sky130_fd_pr__nfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMN3   s2    c     s3    vss  sky130_fd_pr__nfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMN4   s3    d     vss   vss  sky130_fd_pr__nfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+.ends select_nand4
+
+.subckt select_nor2 a b y vdd vss
+XMP1   y     a     s1    vdd  sky130_fd_pr__pfet_01v8   w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+XMP2   s1    b     vdd   vdd  sky130_fd_pr__pfet_01v8   w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+XMN1   y     a     vss   vss  sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMN2   y     b     vss   vss  sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+.ends select_nor2
+
+.subckt select_nand2 a b y vdd vss
+XMP1   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMP2   y     b     vdd   vdd  sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMN1   y     a     s1    vss  sky130_fd_pr__nfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMN2   s1    b     vss   vss  sky130_fd_pr__nfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+.ends select_nand2
+
+.subckt select_inv a y vdd vss
+XMP1   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8   w=0.84 l=0.3  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMN1   y     a     vss   vss  sky130_fd_pr__nfet_01v8   w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long channel sets the hold delay ahead of the 2:1
+.ends select_inv
+
+* ------------------------------------------------------------------------------
+* One 32:1 tree with its decoder
+* ------------------------------------------------------------------------------
+.subckt select_tree
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
++ code0 code1 code2 code3 code4 out vdd vss
+
+* code decoder
+Xinv0  code0  vss vss vdd vdd code0_n  sky130_fd_sc_hd__inv_1
+Xinv1  code1  vss vss vdd vdd code1_n  sky130_fd_sc_hd__inv_1
+Xinv2  code2  vss vss vdd vdd code2_n  sky130_fd_sc_hd__inv_1
+Xinv3  code3  vss vss vdd vdd code3_n  sky130_fd_sc_hd__inv_1
+Xinv4  code4  vss vss vdd vdd code4_n  sky130_fd_sc_hd__inv_1
+Xlow0  code0   code1   vss vss vdd vdd low0   sky130_fd_sc_hd__nor2_1
+Xlow1  code0_n code1   vss vss vdd vdd low1   sky130_fd_sc_hd__nor2_1
+Xlow2  code0   code1_n vss vss vdd vdd low2   sky130_fd_sc_hd__nor2_1
+Xlow3  code0_n code1_n vss vss vdd vdd low3   sky130_fd_sc_hd__nor2_1
+Xhigh0 code2   code3   code4   vss vss vdd vdd high0  sky130_fd_sc_hd__nor3_1
+Xhigh1 code2_n code3   code4   vss vss vdd vdd high1  sky130_fd_sc_hd__nor3_1
+Xhigh2 code2   code3_n code4   vss vss vdd vdd high2  sky130_fd_sc_hd__nor3_1
+Xhigh3 code2_n code3_n code4   vss vss vdd vdd high3  sky130_fd_sc_hd__nor3_1
+Xhigh4 code2   code3   code4_n vss vss vdd vdd high4  sky130_fd_sc_hd__nor3_1
+Xhigh5 code2_n code3   code4_n vss vss vdd vdd high5  sky130_fd_sc_hd__nor3_1
+Xhigh6 code2   code3_n code4_n vss vss vdd vdd high6  sky130_fd_sc_hd__nor3_1
+Xhigh7 code2_n code3_n code4_n vss vss vdd vdd high7  sky130_fd_sc_hd__nor3_1
+
+* first level, one gate a tap
+Xfirst0   t0   low0 high0 first0   vdd vss select_nand3
+Xfirst1   t1   low1 high0 first1   vdd vss select_nand3
+Xfirst2   t2   low2 high0 first2   vdd vss select_nand3
+Xfirst3   t3   low3 high0 first3   vdd vss select_nand3
+Xfirst4   t4   low0 high1 first4   vdd vss select_nand3
+Xfirst5   t5   low1 high1 first5   vdd vss select_nand3
+Xfirst6   t6   low2 high1 first6   vdd vss select_nand3
+Xfirst7   t7   low3 high1 first7   vdd vss select_nand3
+Xfirst8   t8   low0 high2 first8   vdd vss select_nand3
+Xfirst9   t9   low1 high2 first9   vdd vss select_nand3
+Xfirst10  t10  low2 high2 first10  vdd vss select_nand3
+Xfirst11  t11  low3 high2 first11  vdd vss select_nand3
+Xfirst12  t12  low0 high3 first12  vdd vss select_nand3
+Xfirst13  t13  low1 high3 first13  vdd vss select_nand3
+Xfirst14  t14  low2 high3 first14  vdd vss select_nand3
+Xfirst15  t15  low3 high3 first15  vdd vss select_nand3
+Xfirst16  t16  low0 high4 first16  vdd vss select_nand3
+Xfirst17  t17  low1 high4 first17  vdd vss select_nand3
+Xfirst18  t18  low2 high4 first18  vdd vss select_nand3
+Xfirst19  t19  low3 high4 first19  vdd vss select_nand3
+Xfirst20  t20  low0 high5 first20  vdd vss select_nand3
+Xfirst21  t21  low1 high5 first21  vdd vss select_nand3
+Xfirst22  t22  low2 high5 first22  vdd vss select_nand3
+Xfirst23  t23  low3 high5 first23  vdd vss select_nand3
+Xfirst24  t24  low0 high6 first24  vdd vss select_nand3
+Xfirst25  t25  low1 high6 first25  vdd vss select_nand3
+Xfirst26  t26  low2 high6 first26  vdd vss select_nand3
+Xfirst27  t27  low3 high6 first27  vdd vss select_nand3
+Xfirst28  t28  low0 high7 first28  vdd vss select_nand3
+Xfirst29  t29  low1 high7 first29  vdd vss select_nand3
+Xfirst30  t30  low2 high7 first30  vdd vss select_nand3
+Xfirst31  t31  low3 high7 first31  vdd vss select_nand3
+
+* second level, one gate a high decode line
+Xsecond0 first0 first1 first2 first3 second0 vdd vss select_nand4
+Xsecond1 first4 first5 first6 first7 second1 vdd vss select_nand4
+Xsecond2 first8 first9 first10 first11 second2 vdd vss select_nand4
+Xsecond3 first12 first13 first14 first15 second3 vdd vss select_nand4
+Xsecond4 first16 first17 first18 first19 second4 vdd vss select_nand4
+Xsecond5 first20 first21 first22 first23 second5 vdd vss select_nand4
+Xsecond6 first24 first25 first26 first27 second6 vdd vss select_nand4
+Xsecond7 first28 first29 first30 first31 second7 vdd vss select_nand4
+
+* third level
+Xthird0 second0 second1 third0 vdd vss select_nor2
+Xthird1 second2 second3 third1 vdd vss select_nor2
+Xthird2 second4 second5 third2 vdd vss select_nor2
+Xthird3 second6 second7 third3 vdd vss select_nor2
+
+* output
+Xfourth third0 third1 third2 third3 out vdd vss select_nand4
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+Cw_second0 second0 vss 1f     $ short run inside the tree
+Cw_second1 second1 vss 1f     $ short run inside the tree
+Cw_second2 second2 vss 1f     $ short run inside the tree
+Cw_second3 second3 vss 1f     $ short run inside the tree
+Cw_second4 second4 vss 1f     $ short run inside the tree
+Cw_second5 second5 vss 1f     $ short run inside the tree
+Cw_second6 second6 vss 1f     $ short run inside the tree
+Cw_second7 second7 vss 1f     $ short run inside the tree
+Cw_third0  third0  vss 2f     $ half the tree width in met2
+Cw_third1  third1  vss 2f     $ half the tree width in met2
+Cw_third2  third2  vss 2f     $ half the tree width in met2
+Cw_third3  third3  vss 2f     $ half the tree width in met2
+Cw_out     out     vss 4f     $ tree to the 2:1 and the retiming nor
+.ends select_tree
+
+* ------------------------------------------------------------------------------
+* Tap select
+* ------------------------------------------------------------------------------
+.subckt tap_select
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
++ tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63
++ even0 even1 even2 even3 even4 odd0 odd1 odd2 odd3 odd4 use_odd out
++ group0 group1 group2 group3 vdd vss
+
+* even and odd trees
+Xeven tap0 tap2 tap4 tap6 tap8 tap10 tap12 tap14 tap16 tap18 tap20 tap22 tap24 tap26 tap28 tap30 tap32 tap34 tap36 tap38 tap40 tap42 tap44 tap46 tap48 tap50 tap52 tap54 tap56 tap58 tap60 tap62
++ even0 even1 even2 even3 even4 even_out vdd vss select_tree
+Xodd  tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 tap27 tap29 tap31 tap33 tap35 tap37 tap39 tap41 tap43 tap45 tap47 tap49 tap51 tap53 tap55 tap57 tap59 tap61 tap63
++ odd0 odd1 odd2 odd3 odd4 odd_out vdd vss select_tree
+
+* select retiming
+* The flop fires when both tree outputs are low, which is the later tap's
+* falling edge. The tree outputs reach the 2:1 through two slow inverters, so
+* the select lands inside the low window with margin on both sides.
+Xboth_low  even_out odd_out vss vss vdd vdd retime_clk         sky130_fd_sc_hd__nor2_1
+Xretime    retime_clk use_odd vss vss vdd vdd pick_odd pick_even sky130_fd_sc_hd__dfxbp_1
+Xeven_d1   even_out   even_mid  vdd vss select_inv
+Xeven_d2   even_mid   even_late vdd vss select_inv
+Xodd_d1    odd_out    odd_mid   vdd vss select_inv
+Xodd_d2    odd_mid    odd_late  vdd vss select_inv
+
+* 2:1 select
+Xpick_even even_late pick_even even_n vdd vss select_nand2
+Xpick_odd  odd_late  pick_odd  odd_n  vdd vss select_nand2
+Xjoin      even_n    odd_n     out    vdd vss select_nand2
+
+* group enables
+* Runs up to the one after the later selected tap stay enabled. Runs 0 and 1
+* are always needed, run 2 from tap 16 and run 3 from tap 32.
+Xtie0   vss vss vdd vdd group0 tie0_low sky130_fd_sc_hd__conb_1
+Xtie1   vss vss vdd vdd group1 tie1_low sky130_fd_sc_hd__conb_1
+Xgroup2 even3 even4 odd3 odd4 vss vss vdd vdd group2 sky130_fd_sc_hd__or4_1
+Xgroup3 even4 odd4 vss vss vdd vdd group3 sky130_fd_sc_hd__or2_1
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+Cw_clk   retime_clk vss 1f
+Cw_out   out        vss 2f     $ 2:1 to the fine stage
+Cw_group2 group2    vss 8f     $ enable line along sixteen cells
+Cw_group3 group3    vss 8f     $ enable line along sixteen cells
+.ends tap_select

@@ -1,0 +1,110 @@
+=====================================
+Aegdel design review
+=====================================
+
+1. Plan review
+==============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. The table below keeps each serious finding, its
+severity, the fix taken into the plan, and the bench case or run that covers
+it. A run named "pending" is not built yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Different input edges at clk_in (about 45 ps) and at the tree leaf
+       (170 to 330 ps) give the two receivers different delays, so the
+       static phase error reaches 50 ps at tt and 105 ps at ss.
+     - misses static phase error
+     - Identical, lightly loaded receivers that switch at mid-supply on both
+       pins. Static error budget: dead zone 8, edge offset 10, mismatch 3,
+       half fine step 3 ps.
+     - detector bench, offset_ps with clk_fb driven through the tree's last
+       stage and leaf; loop bench, static_phase_error_ps
+   * - 2
+     - The path from a tap to the detector is longer than one period at
+       800 MHz, so a decision taken right after a code move mixes old and
+       new codes and the search brackets at the wrong tap.
+     - blocks lock
+     - Decision latches cleared right after each sample, the decision of
+       the cycle after a move discarded, first fresh decision three cycles
+       after the move.
+     - logic unit bench (fresh-decision case); loop bench at tt
+   * - 3
+     - A wake search that ends only on a reversal at step 1 never ends
+       inside a dead zone several fine steps wide.
+     - misses relock
+     - Step 16 halving at each reversal, ending on a no-vote at step 4 or
+       less or a reversal at step 2 or less.
+     - pending: model relock case at ff and 400 MHz, logic bench wake case
+   * - 4
+     - Drift budgeted in typical steps (5 % of 2.5 ns is 39 fine steps at
+       ff, up to three handoffs).
+     - misses relock
+     - Budget in fast-corner steps, at most 11 decisions.
+     - pending: as 3
+   * - 5
+     - NMOS switches on the capacitors' top plates barely load the locked
+       edge at ss, so the fine range falls below one coarse step.
+     - misses fine overlap
+     - Capacitor gate on the fine node, switch in the ground leg with the
+       full supply on its gate.
+     - line bench, fine_overlap at every corner
+   * - 6
+     - A fine range of 2.2 coarse steps on one node makes an edge longer
+       than the half period at ss and 800 MHz, so the range folds back.
+     - misses fine overlap
+     - Fine range 1.5 coarse steps (1.2 to 1.8 at every corner) on one
+       stage, calibration of K.
+     - line bench at 800 MHz on clk_out's rising edge, fine_step_ps over
+       all 33 codes at every corner
+   * - 7
+     - Coarse moves through a three-level tree make runt pulses, and the
+       fine jump lands one or two edges before the coarse move.
+     - degrades margin
+     - Even and odd 32:1 trees joined by a 2:1 NAND whose select is
+       retimed when both tree outputs are low, one-tap moves only while
+       locked.
+     - line bench, min_pulse_ps across one-tap moves at group boundaries
+   * - 8
+     - The lock flag drops at every handoff when it watches the fine code.
+     - degrades margin
+     - Lock detector on the combined code, loop parks with the fine code
+       near 16.
+     - logic unit bench (handoff case)
+   * - 9
+     - The clock gate's enable is not timed to clk_in, so the last pulse
+       before standby can be cut short.
+     - degrades margin
+     - Two flops on clk_in's falling edge inside the gate.
+     - standby bench, min_pulse_ps as the enable edge is swept across a
+       period, and current_ua
+   * - 10
+     - The register bus hangs in standby: clk_div is stopped, so a request
+       is never acknowledged.
+     - degrades margin
+     - gate_en includes reg_req (and reg_ack, see case 2.4 below).
+     - logic unit bench (two accesses in standby with a gated clk_div)
+   * - 11
+     - The model agreement figure depends on which edge of the dead zone
+       is crossed.
+     - misses model agreement
+     - The model gets each side of the dead zone, the loop starts 4 fine
+       steps outside it.
+     - pending: loop bench model_error_pct
+   * - 12
+     - The CI time budget did not add up once the kit's internal nodes are
+       counted.
+     - breaks the CI budget
+     - Loop bench at 50 time steps a cycle with its minutes set, CPU times
+       recorded for each bench.
+     - loop bench CPU and wall time in the design notes, section on run
+       times

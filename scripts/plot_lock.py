@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# plot_lock.py    Generates doc/lock_transient.png from a loop run
+# ------------------------------------------------------------------------------
+"""Plot the phase error at the pins and the combined code of a closed-loop run.
+
+The input is the loop deck's wrdata file. The combined code is read from the
+voltage node that the deck writes it to, scaled by --volts-per-code.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+from waveform import WaveformError, crossings, phase_errors, read_waveforms
+
+DEFAULT_OUTPUT = Path(__file__).resolve().parent.parent / "doc" / "lock_transient.png"
+
+
+def plot_lock(path, output, ref="v(clk_in)", fb="v(clk_fb)", code="v(code_mon)",
+              level=0.9, volts_per_code=1.0):
+    waves = read_waveforms(path, [ref, fb, code])
+    time = waves["time"]
+
+    # per-cycle error at every feedback edge
+    errors = phase_errors(time, waves[ref], waves[fb], level, time[0], time[-1])
+    edges = crossings(time, waves[fb], level, "rise")
+
+    figure, (phase_axes, code_axes) = plt.subplots(2, 1, sharex=True, figsize=(8, 5), dpi=100)
+    phase_axes.plot(edges * 1e6, errors * 1e12, ".", markersize=2)
+    phase_axes.axhline(0, color="grey", linewidth=0.5)
+    phase_axes.set_ylabel("Phase error (ps)")
+    phase_axes.grid(alpha=0.3)
+
+    code_axes.plot(time * 1e6, waves[code] / volts_per_code, linewidth=1)
+    code_axes.set_ylabel("Combined code")
+    code_axes.set_xlabel("Time (us)")
+    code_axes.grid(alpha=0.3)
+
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Plot the lock transient of a loop run.")
+    parser.add_argument("file", help="wrdata output of the loop deck")
+    parser.add_argument("--ref", default="v(clk_in)")
+    parser.add_argument("--fb", default="v(clk_fb)")
+    parser.add_argument("--code", default="v(code_mon)", help="node holding the combined code")
+    parser.add_argument("--volts-per-code", type=float, default=1.0, help="code monitor scale")
+    parser.add_argument("--level", type=float, default=0.9, help="threshold in V")
+    parser.add_argument("--out", default=str(DEFAULT_OUTPUT))
+    args = parser.parse_args(argv)
+
+    try:
+        plot_lock(args.file, args.out, args.ref, args.fb, args.code, args.level,
+                  args.volts_per_code)
+    except WaveformError as error:
+        print(f"plot_lock.py: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,169 @@
+// ------------------------------------------------------------------------------
+// logic_cosim.sv    Loop logic and preset host for ngspice d_cosim
+// ------------------------------------------------------------------------------
+//
+// The d_cosim shims map each port bit to one node in a fixed order and cannot
+// pass a port wider than 32 bits, so the outputs are split into three vectors.
+// The ngspice node list of every vector is written MSB first, so its last node
+// is bit 0.
+//
+//   Vector          Bits     Signal
+//   in_bits         0        clk_div
+//                   1        rst_n
+//                   2        lead
+//                   3        lag
+//                   4        stby_req
+//   out_control     0        pd_clear
+//                   5:1      even[4:0]
+//                   10:6     odd[4:0]
+//                   11       use_odd
+//                   12       gate_en
+//                   13       locked
+//                   14       cal_fail
+//                   15       stby_ack
+//   out_fine        31:0     fine[31:0]
+//   out_code        5:0      coarse tap (use_odd ? 2*odd+1 : 2*even)
+//                   17:6     combined code (coarse*K + fine count)
+//
+// A run names its own preset file at compile time with
+// -DPRESET_FILE='"RUN/preset.svh"', otherwise preset_default.svh is used.
+
+`timescale 1ns/1ps
+
+`ifdef PRESET_FILE
+`include `PRESET_FILE
+`else
+`include "preset_default.svh"
+`endif
+
+module logic_cosim (
+  input  logic [4:0]  in_bits,
+  output logic [15:0] out_control,
+  output logic [31:0] out_fine,
+  output logic [17:0] out_code
+);
+
+  localparam int STEPS = 1;
+
+  logic        clk_div;
+  logic        rst_n;
+  logic        pd_clear;
+  logic [4:0]  even;
+  logic [4:0]  odd;
+  logic        use_odd;
+  logic [31:0] fine;
+  logic        gate_en;
+  logic        locked;
+  logic        cal_fail;
+  logic        stby_ack;
+  logic        reg_req;
+  logic        reg_we;
+  logic [2:0]  reg_addr;
+  logic [7:0]  reg_wdata;
+  logic        reg_ack;
+  logic [2:0]  step_q;
+  logic [2:0]  step_d;
+  logic        request_q;
+  logic        request_d;
+  logic [5:0]  coarse;
+  logic [5:0]  fine_count;
+  logic [11:0] combined;
+
+  assign clk_div = in_bits[0];
+  assign rst_n   = in_bits[1];
+
+  // The host only writes, so the read data is left open
+  // verilator lint_off PINCONNECTEMPTY
+  aegdel_logic u_logic (
+    .clk_div   (clk_div),
+    .rst_n     (rst_n),
+    .lead      (in_bits[2]),
+    .lag       (in_bits[3]),
+    .stby_req  (in_bits[4]),
+    .pd_clear  (pd_clear),
+    .even      (even),
+    .odd       (odd),
+    .use_odd   (use_odd),
+    .fine      (fine),
+    .gate_en   (gate_en),
+    .locked    (locked),
+    .cal_fail  (cal_fail),
+    .stby_ack  (stby_ack),
+    .reg_req   (reg_req),
+    .reg_we    (reg_we),
+    .reg_addr  (reg_addr),
+    .reg_wdata (reg_wdata),
+    .reg_ack   (reg_ack),
+    .reg_rdata ()
+  );
+  // verilator lint_on PINCONNECTEMPTY
+
+  // The override registers are deposited once the logic's own reset has
+  // been released (third falling edge after rst_n), because three register
+  // writes cost 17 divided cycles of the transistor run. One write of run and
+  // override then loads the codes.
+  logic       deposited;
+  logic [1:0] released;
+
+  initial begin
+    deposited = 1'b0;
+    released  = 2'd0;
+  end
+
+  always @(negedge clk_div)
+    if (!rst_n)
+      released = 2'd0;
+    else if (released != 2'd3)
+      released = released + 2'd1;
+    else if (!deposited) begin
+      u_logic.u_register_block.override_coarse_q = 6'(`PRESET_COARSE);
+      u_logic.u_register_block.override_fine_q   = 6'(`PRESET_FINE);
+      u_logic.u_register_block.k_value_q         = 8'(`PRESET_K);
+      deposited = 1'b1;
+    end
+
+  assign reg_addr  = 3'd0;
+  assign reg_wdata = 8'd3;
+
+  // Host handshake, one write per request. It runs on clk_div's falling
+  // edge, half a cycle away from the logic's sampling edge.
+  always_comb begin
+    request_d = request_q;
+    step_d    = step_q;
+    if (step_q != 3'(STEPS)) begin
+      if (!request_q && !reg_ack && deposited)
+        request_d = 1'b1;
+      else if (request_q && reg_ack) begin
+        request_d = 1'b0;
+        step_d    = step_q + 3'd1;
+      end
+    end
+  end
+
+  always_ff @(negedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      request_q <= 1'b0;
+      step_q    <= 3'd0;
+    end else begin
+      request_q <= request_d;
+      step_q    <= step_d;
+    end
+  end
+
+  assign reg_req = request_q;
+  assign reg_we  = 1'b1;
+
+  // observability
+  always_comb begin
+    coarse     = use_odd ? {odd, 1'b1} : {even, 1'b0};
+    fine_count = 6'd0;
+    for (int i = 0; i < 32; i++)
+      fine_count = fine_count + {5'd0, fine[i]};
+    combined = {6'd0, coarse} * 12'(`PRESET_K) + {6'd0, fine_count};
+  end
+
+  assign out_control = {stby_ack, cal_fail, locked, gate_en, use_odd, odd, even, pd_clear};
+  assign out_fine    = fine;
+  assign out_code    = {combined, coarse};
+
+endmodule

@@ -12,7 +12,7 @@ LOGIC_RTL    := $(wildcard rtl/*.sv)
 LOGIC_PRESET ?= tb/preset_default.svh
 IVERILOG_SV  := iverilog -g2012
 
-.PHONY: all rtl lint unit test signoff sim loop plots clean
+.PHONY: all rtl lint unit test signoff sim loop loop-full plots clean
 
 all: rtl
 
@@ -55,10 +55,21 @@ sim: rtl
 loop: rtl
 	signoff sim $(CONFIG) loop --corner tt_025C_1v80
 
+# Whole closed loop on transistors at tt, with the kit header and cells of
+# the last loop run; it takes over an hour of CPU.
+LOOP_RUN := $(BUILD)/signoff/aegdel.sim.loop/spec/loop/tt_025C_1v80
+
+loop-full: $(LOOP_RUN)/header.spice
+	$(PYTHON) benches/loop.py --run full --header $(LOOP_RUN)/header.spice \
+	    --netlist $(LOOP_RUN)/cells.spice --dir $(BUILD)/loop-full --vdd 1.8 --timeout-minutes 180
+
+$(LOOP_RUN)/header.spice:
+	$(MAKE) loop
+
 # lock transient plot from the last loop run
 plots:
-	$(PYTHON) scripts/plot_lock.py $(BUILD)/signoff/aegdel.sim.loop/spec/loop/tt_025C_1v80/loop.txt \
-	    --code 'v(code_mon)' --out doc/lock_transient.png
+	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN)/settling.txt --code 'v(code_mon)' \
+	    --out doc/lock_transient.png
 
 clean:
 	rm -rf $(BUILD)

@@ -8,30 +8,27 @@ Aegdel detector bench: dead zone, pin offset and decision chart at 800 MHz
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-* Set-up a drives both pins through identical clock sources. Set-up b drives
-* clk_fb through the tree's last stage and leaf, so its offset is referred to
-* the pins. A hold of one period on either input makes its partner's lone first
-* edge prime the latches before the clear. The clear comes after the first
-* edges in every run, because the operating point can leave both dynamic
-* nodes half low and both pulses high.
+* Every run sets its errors, holds and clear time by altering these sources,
+* so the deck is parsed once. Set-up a drives both pins through identical
+* clock sources. Set-up b drives clk_fb through the tree's last stage and leaf,
+* so its offset is referred to the pins.
 .param period     = 1.25n
 .param edge       = 40p
 .param start      = 0.6n
-.param a_error    = 0
-.param b_error    = 0
-.param b_trim     = 0
-.param ref_hold   = 0
-.param fb_hold    = 0
-.param clear_at   = 1.6n
 
 Vfix   vdd_fix 0 {vdd}
 Vdd    vdd     0 {vdd}
 
-Va_ref  a_gen_ref 0 PULSE(0 {vdd} {start+ref_hold*period}                 {edge} {edge} {period/2-edge} {period})
-Va_fb   a_gen_fb  0 PULSE(0 {vdd} {start+fb_hold*period+a_error}          {edge} {edge} {period/2-edge} {period})
-Vb_ref  b_gen_ref 0 PULSE(0 {vdd} {start+ref_hold*period}                 {edge} {edge} {period/2-edge} {period})
-Vb_fb   b_gen_fb  0 PULSE(0 {vdd} {start+fb_hold*period+b_trim+b_error}   {edge} {edge} {period/2-edge} {period})
-Vclear  gen_clear 0 PULSE(0 {vdd} {clear_at} {edge} {edge} 1 2)
+Va_ref  a_gen_ref 0 PULSE(0 {vdd} {start} {edge} {edge} {period/2-edge} {period})
+Va_fb   a_gen_fb  0 PULSE(0 {vdd} {start} {edge} {edge} {period/2-edge} {period})
+Vb_ref  b_gen_ref 0 PULSE(0 {vdd} {start} {edge} {edge} {period/2-edge} {period})
+Vb_fb   b_gen_fb  0 PULSE(0 {vdd} {start} {edge} {edge} {period/2-edge} {period})
+Vclear  gen_clear 0 PULSE(0 {vdd} 1.6n {edge} {edge} 1 2)
+
+* The running divider is held until just before the first edge, because a
+* TSPC divider has no DC operating point. Its clock input is the same either way.
+Vhold   gen_hold  0 PWL(0 {vdd} 0.2n {vdd} 0.24n 0)
+Xhold   gen_hold 0 0 vdd_fix vdd_fix div_hold sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
 * Set-up a: symmetric pins
@@ -43,12 +40,14 @@ Xa_gate_ref a_clk_in vdd a_ref a_ref_closed vdd 0 clock_gate
 Xa_gate_fb  a_clk_fb vdd a_fb  a_fb_closed  vdd 0 clock_gate
 
 * receiver loads as in the analog top
-Xa_line        a_ref vdd a_tap0      vdd 0 delay_cell
-Xa_line_dummy  a_fb  0   a_dummy_tap vdd 0 delay_cell
+Xa_line        a_ref vdd      a_tap0      vdd 0 delay_cell
+Xa_line_dummy  a_fb  0        a_dummy_tap vdd 0 delay_cell
+Xa_divider     a_ref div_hold a_div       vdd 0 divider
+Xa_div_dummy   a_fb  vdd      a_dummy_div vdd 0 divider
 Ca_tap0        a_tap0      0 3f
 Ca_dummy_tap   a_dummy_tap 0 3f
-Ca_divider     a_ref       0 3f
-Ca_div_dummy   a_fb        0 3f
+Ca_div         a_div       0 10f
+Ca_dummy_div   a_dummy_div 0 10f
 
 Xa_clear gen_clear 0 0 vdd_fix vdd_fix a_clear sky130_fd_sc_hd__buf_2
 Xa_det   a_ref a_fb a_clear a_lead a_lag vdd 0 detector
@@ -66,12 +65,14 @@ Xb_gate_ref b_clk_in vdd b_ref b_ref_closed vdd 0 clock_gate
 Xb_gate_fb  b_clk_fb vdd b_fb  b_fb_closed  vdd 0 clock_gate
 
 * receiver loads as in the analog top
-Xb_line        b_ref vdd b_tap0      vdd 0 delay_cell
-Xb_line_dummy  b_fb  0   b_dummy_tap vdd 0 delay_cell
+Xb_line        b_ref vdd      b_tap0      vdd 0 delay_cell
+Xb_line_dummy  b_fb  0        b_dummy_tap vdd 0 delay_cell
+Xb_divider     b_ref div_hold b_div       vdd 0 divider
+Xb_div_dummy   b_fb  vdd      b_dummy_div vdd 0 divider
 Cb_tap0        b_tap0      0 3f
 Cb_dummy_tap   b_dummy_tap 0 3f
-Cb_divider     b_ref       0 3f
-Cb_div_dummy   b_fb        0 3f
+Cb_div         b_div       0 10f
+Cb_dummy_div   b_dummy_div 0 10f
 
 Xb_clear gen_clear 0 0 vdd_fix vdd_fix b_clear sky130_fd_sc_hd__buf_2
 Xb_det   b_ref b_fb b_clear b_lead b_lag vdd 0 detector
@@ -81,57 +82,88 @@ Cb_lag   b_lag  0 2f
 * ------------------------------------------------------------------------------
 * Searches and chart
 * ------------------------------------------------------------------------------
-* Every figure comes from a measure that is checked. A measure that fails
-* leaves its sentinel in place, so the run is marked failed and the figures
-* that depend on it are not printed.
+* Every figure comes from a checked measure. A failed measure leaves its
+* sentinel in place, so the run is marked failed and no figures are printed.
+* The time step is held to 20 ps, because the latches' decision near the
+* dead zone changed with a 50 ps step. KLU cuts the run time by about a third.
 .control
 set num_threads=1
-set period_ps = 1250
+option klu
 set failed = 0
+set per = 1.25e-9
+set edg = 40e-12
+set width = 5.85e-10
+set first = 0.6e-9
 
-* calibration of set-up b
-tran 50p 3n
+* calibration: leaf trim and receiver skews
+tran 20p 3n
 let supply = -1
-let b_in = -1
-let b_leaf = -1
+let t_a_in = -1
+let t_a_fb = -1
+let t_b_in = -1
+let t_b_fb = -1
+let t_a_ref_int = -1
+let t_a_fb_int = -1
+let t_b_ref_int = -1
+let t_b_fb_int = -1
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
-meas tran b_in   when v(b_clk_in)=$&half rise=2
-meas tran b_leaf when v(b_clk_fb)=$&half rise=2
-if (supply lt 1) or (b_in lt 0) or (b_leaf lt 0)
+meas tran t_a_in      when v(a_clk_in)=$&half rise=2
+meas tran t_a_fb      when v(a_clk_fb)=$&half rise=2
+meas tran t_b_in      when v(b_clk_in)=$&half rise=2
+meas tran t_b_fb      when v(b_clk_fb)=$&half rise=2
+meas tran t_a_ref_int when v(a_ref)=$&half rise=2
+meas tran t_a_fb_int  when v(a_fb)=$&half rise=2
+meas tran t_b_ref_int when v(b_ref)=$&half rise=2
+meas tran t_b_fb_int  when v(b_fb)=$&half rise=2
+if (supply lt 1) or (t_a_in lt 0) or (t_a_fb lt 0) or (t_b_in lt 0) or (t_b_fb lt 0)
   set failed = 1
   echo "calibration measure failed"
 end
-let trim = b_in - b_leaf
-alterparam b_trim = $&trim
+if (t_a_ref_int lt 0) or (t_a_fb_int lt 0) or (t_b_ref_int lt 0) or (t_b_fb_int lt 0)
+  set failed = 1
+  echo "calibration measure failed"
+end
+let trim = t_b_in - t_b_fb
+let a_skew = (t_a_fb_int - t_a_ref_int) - (t_a_fb - t_a_in)
+let b_skew = (t_b_fb_int - t_b_ref_int) - (t_b_fb - t_b_in)
+let shift = floor((a_skew - b_skew) * 1e12 + 0.5)
 let high = 0.8 * supply
 let low = 0.2 * supply
+echo "calibration: trim $&trim s, set-up b shifted $&shift ps from set-up a"
+set supply = "$&supply"
 set half = "$&half"
 set high = "$&high"
 set low = "$&low"
+set trim = "$&trim"
+set shift = "$&shift"
 set runs = 1
 
 * dead zone searches, side 1 for lead and -1 for lag
-* set-up a bisects (0, 32] ps, set-up b (-24, 24] ps around its trim
+* Each set-up steps 2 ps from its start until the decision turns, then bisects
+* to 1 ps. Set-up b starts at the same error inside the detector as set-up a.
 foreach side 1 -1
-  set a_lo = 0
-  set a_hi = 32
-  set a_test = 32
+  set a_test = 7
+  let start_b = 7 + $side * $shift
+  set b_test = "$&start_b"
+  set a_lo = -99
+  set a_hi = 99
+  set b_lo = -99
+  set b_hi = 99
   set a_done = 0
-  set a_ok = 0
-  set b_lo = -24
-  set b_hi = 24
-  set b_test = 24
   set b_done = 0
-  set b_ok = 0
-  set busy = 2
-  while $busy gt 0
-    let a_value = $side * $a_test * 1e-12
-    let b_value = $side * $b_test * 1e-12
-    alterparam a_error = $&a_value
-    alterparam b_error = $&b_value
-    reset
-    tran 50p 11.8n
+  set a_edge = 0
+  set b_edge = 0
+  set busy = 1
+  while $busy eq 1
+    let a_delay = $first + $side * $a_test * 1e-12
+    let b_delay = $first + $trim + $side * $b_test * 1e-12
+    alter @va_ref[pulse] = [ 0 $supply $first $edg $edg $width $per ]
+    alter @vb_ref[pulse] = [ 0 $supply $first $edg $edg $width $per ]
+    alter @va_fb[pulse]  = [ 0 $supply $&a_delay $edg $edg $width $per ]
+    alter @vb_fb[pulse]  = [ 0 $supply $&b_delay $edg $edg $width $per ]
+    alter @vclear[pulse] = [ 0 $supply 1.6e-9 $edg $edg 1 2 ]
+    tran 20p 11.8n
     let runs = $runs + 1
     set runs = "$&runs"
 
@@ -146,74 +178,83 @@ foreach side 1 -1
     meas tran b_lag_v  find v(b_lag)  at=11.7n
 
 *   pin errors of the last cycles
-    let a_in = -1
-    let a_fb = -1
-    let b_in = -1
-    let b_fb = -1
-    meas tran a_in when v(a_clk_in)=$half rise=8
-    meas tran a_fb when v(a_clk_fb)=$half rise=8
-    meas tran b_in when v(b_clk_in)=$half rise=8
-    meas tran b_fb when v(b_clk_fb)=$half rise=8
+    let t_a_in = -1
+    let t_a_fb = -1
+    let t_b_in = -1
+    let t_b_fb = -1
+    meas tran t_a_in when v(a_clk_in)=$half rise=8
+    meas tran t_a_fb when v(a_clk_fb)=$half rise=8
+    meas tran t_b_in when v(b_clk_in)=$half rise=8
+    meas tran t_b_fb when v(b_clk_fb)=$half rise=8
     if (a_lead_v lt -0.5) or (a_lag_v lt -0.5) or (b_lead_v lt -0.5) or (b_lag_v lt -0.5)
       set failed = 1
       echo "decision measure failed"
     end
-    if (a_in lt 0) or (a_fb lt 0) or (b_in lt 0) or (b_fb lt 0)
+    if (t_a_in lt 0) or (t_a_fb lt 0) or (t_b_in lt 0) or (t_b_fb lt 0)
       set failed = 1
       echo "pin measure failed"
     end
-    let a_pin = (a_fb - a_in) * 1e12
-    let b_pin = (b_fb - b_in) * 1e12
+    let a_pin = (t_a_fb - t_a_in) * 1e12
+    let b_pin = (t_b_fb - t_b_in) * 1e12
     let a_dec = ((a_lead_v gt $high) and (a_lag_v lt $low)) - ((a_lag_v gt $high) and (a_lead_v lt $low))
     let b_dec = ((b_lead_v gt $high) and (b_lag_v lt $low)) - ((b_lag_v gt $high) and (b_lead_v lt $low))
     echo "search side $side: a $&a_pin ps gives $&a_dec, b $&b_pin ps gives $&b_dec"
-    set a_dec = "$&a_dec"
-    set b_dec = "$&b_dec"
 
-*   bisection of set-up a
+*   set-up a
     if $a_done eq 0
-      if $a_dec eq $side
+      if a_dec eq $side
         set a_hi = $a_test
-        set a_ok = 1
         set a_edge = "$&a_pin"
       else
-        if $a_test eq $a_hi
-          set a_done = 1
-        else
-          set a_lo = $a_test
-        end
+        set a_lo = $a_test
       end
-      if $a_hi - $a_lo le 1
+      let next = floor(($a_lo + $a_hi) / 2)
+      if $a_lo eq -99
+        let next = $a_hi - 2
+      end
+      if $a_hi eq 99
+        let next = $a_lo + 2
+      end
+      set a_test = "$&next"
+      let gap = $a_hi - $a_lo
+      if gap le 1
         set a_done = 1
       end
-      let mid = floor(($a_lo + $a_hi) / 2)
-      set a_test = "$&mid"
+      if abs(next) gt 30
+        set a_done = 2
+      end
     end
 
-*   bisection of set-up b
+*   set-up b
     if $b_done eq 0
-      if $b_dec eq $side
+      if b_dec eq $side
         set b_hi = $b_test
-        set b_ok = 1
         set b_edge = "$&b_pin"
       else
-        if $b_test eq $b_hi
-          set b_done = 1
-        else
-          set b_lo = $b_test
-        end
+        set b_lo = $b_test
       end
-      if $b_hi - $b_lo le 1
+      let next = floor(($b_lo + $b_hi) / 2)
+      if $b_lo eq -99
+        let next = $b_hi - 2
+      end
+      if $b_hi eq 99
+        let next = $b_lo + 2
+      end
+      set b_test = "$&next"
+      let gap = $b_hi - $b_lo
+      if gap le 1
         set b_done = 1
       end
-      let mid = floor(($b_lo + $b_hi) / 2)
-      set b_test = "$&mid"
+      if abs(next) gt 40
+        set b_done = 2
+      end
     end
-    let busy = 2 - $a_done - $b_done
-    set busy = "$&busy"
+    if ($a_done ne 0) and ($b_done ne 0)
+      set busy = 0
+    end
   end
 
-  if ($a_ok eq 1) and ($b_ok eq 1)
+  if ($a_done eq 1) and ($b_done eq 1)
     if $side eq 1
       set dead_lead = $a_edge
       set pin_lead = $b_edge
@@ -227,30 +268,31 @@ foreach side 1 -1
   end
 end
 
-* decision chart: sixteen errors over the period, some runs primed by a lone
-* first edge (ref held primes lead, fb held primes lag). A primed run is
-* cleared one cycle later, because a long pulse still in progress when clear
-* toggles is latched again.
-set chart_a   = ( 20 -20 60 -60 175 -175 325 -325 )
-set chart_b   = ( -100 100 -250 250 -400 400 -480 480 )
-set chart_ref = ( 0 1 0 1 0 1 0 0 )
-set chart_fb  = ( 0 0 1 0 1 0 1 0 )
+* decision chart over the period
+* Every chart run starts with one input held for a period, so its partner's
+* lone first edge primes the latches (ref held primes lead, fb held primes
+* lag). The clear comes one cycle later, because a long pulse still in
+* progress when clear toggles is latched again, as it must be in steady
+* operation. The searches cover small errors from an unprimed start.
+set chart_a   = ( -20 20 325 )
+set chart_b   = ( 480 -480 -175 )
+set chart_ref = ( 1 0 0 )
+set chart_fb  = ( 0 1 1 )
 set wrong = 0
-foreach index 1 2 3 4 5 6 7 8
-  let a_value = $chart_a[$index] * 1e-12
-  let b_value = $chart_b[$index] * 1e-12
+foreach index 1 2 3
+  let ref_delay = $first + $chart_ref[$index] * $per
+  let a_delay = $first + $chart_fb[$index] * $per + $chart_a[$index] * 1e-12
+  let b_delay = $first + $chart_fb[$index] * $per + $trim + $chart_b[$index] * 1e-12
   let clear_at = 1.6e-9 + ($chart_ref[$index] + $chart_fb[$index]) * 1.4e-9
-  let t_read = clear_at + 5 * $period_ps * 1e-12
+  let t_read = clear_at + 5 * $per
   let t_stop = t_read + 20e-12
-  alterparam a_error = $&a_value
-  alterparam b_error = $&b_value
-  alterparam ref_hold = $chart_ref[$index]
-  alterparam fb_hold = $chart_fb[$index]
-  alterparam clear_at = $&clear_at
+  alter @va_ref[pulse] = [ 0 $supply $&ref_delay $edg $edg $width $per ]
+  alter @vb_ref[pulse] = [ 0 $supply $&ref_delay $edg $edg $width $per ]
+  alter @va_fb[pulse]  = [ 0 $supply $&a_delay $edg $edg $width $per ]
+  alter @vb_fb[pulse]  = [ 0 $supply $&b_delay $edg $edg $width $per ]
+  alter @vclear[pulse] = [ 0 $supply $&clear_at $edg $edg 1 2 ]
   set t_read = "$&t_read"
-  set t_stop = "$&t_stop"
-  reset
-  tran 50p $t_stop
+  tran 20p $&t_stop
   let runs = $runs + 1
   set runs = "$&runs"
   let a_lead_v = -1
@@ -277,10 +319,10 @@ end
 * figures
 echo "runs $runs"
 if $failed eq 0
-  let dead_zone_lead_ps = $dead_lead
+  let dead_zone_lead_ps = abs($dead_lead)
   let dead_zone_lag_ps = abs($dead_lag)
   let dead_zone_ps = dead_zone_lead_ps
-  if dead_zone_lag_ps gt dead_zone_lead_ps
+  if dead_zone_lag_ps gt dead_zone_ps
     let dead_zone_ps = dead_zone_lag_ps
   end
   let pin_lead_ps = $pin_lead

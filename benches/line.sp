@@ -7,10 +7,9 @@ Aegdel line bench: coarse range, fine sweep and one-tap moves at 800 MHz
 * ------------------------------------------------------------------------------
 .param period     = 1.25n
 .param edge       = 30p
-.param swap_time  = 2.9n      $ use_odd to the odd tree, tap 0 to tap 63
-.param sweep_tap  = 11.6n     $ use_odd back to the even tree, now on tap 32
-.param sweep      = 13.2n     $ thermometer register starts filling
-.param moves      = 56.2n     $ one-tap moves with fine code 32
+.param sweep      = 3.1n      $ thermometer register starts emptying, on tap 0
+.param swap_time  = 16.2n     $ use_odd to the odd tree, tap 0 to tap 63
+.param moves      = 23.6n     $ one-tap moves with fine code 0
 
 * ------------------------------------------------------------------------------
 * Supplies and clock source
@@ -40,20 +39,20 @@ Xtree clk_out clk_fb vdd_fix vss clock_tree
 * ------------------------------------------------------------------------------
 * Tap codes, through kit buffers as the logic drives them
 * ------------------------------------------------------------------------------
-* Tap 0 is selected first, then tap 63 and tap 32. The one-tap moves at the
-* group boundaries follow the fine sweep, with jumps between them. Each move
-* sets the idle tree first and flips use_odd later, at uneven points of the
-* cycle.
+* Tap 0 is selected first and carries the fine sweep, then tap 63. The one-tap
+* moves cross the group boundaries at 47-48, 31-32 and 15-16, with a jump
+* ahead of each. Each move sets the idle tree first and flips use_odd later,
+* at uneven points of the cycle.
 Veven0  even_source0  0 pwl(0 0)
 Veven1  even_source1  0 pwl(0 0)
 Veven2  even_source2  0 pwl(0 0)
-Veven3  even_source3  0 pwl(0 0 {moves+8.04*period} 0 {moves+8.04*period+edge} {vdd})
-Veven4  even_source4  0 pwl(0 0 {swap_time+0.45n} 0 {swap_time+0.45n+edge} {vdd} {moves+12.83*period} {vdd} {moves+12.83*period+edge} 0)
+Veven3  even_source3  0 pwl(0 0 {moves+0.00*period} 0 {moves+0.00*period+edge} {vdd} {moves+3.35*period} {vdd} {moves+3.35*period+edge} 0 {moves+6.80*period} 0 {moves+6.80*period+edge} {vdd})
+Veven4  even_source4  0 pwl(0 0 {moves+0.00*period} 0 {moves+0.00*period+edge} {vdd} {moves+6.80*period} {vdd} {moves+6.80*period+edge} 0)
 Vodd0  odd_source0  0 pwl(0 {vdd})
 Vodd1  odd_source1  0 pwl(0 {vdd})
 Vodd2  odd_source2  0 pwl(0 {vdd})
-Vodd3  odd_source3  0 pwl(0 {vdd} {moves+4.58*period} {vdd} {moves+4.58*period+edge} 0)
-Vodd4  odd_source4  0 pwl(0 {vdd} {moves+0.0*period} {vdd} {moves+0.0*period+edge} 0 {moves+4.58*period} 0 {moves+4.58*period+edge} {vdd} {moves+16.3*period} {vdd} {moves+16.3*period+edge} 0)
+Vodd3  odd_source3  0 pwl(0 {vdd} {moves+1.60*period} {vdd} {moves+1.60*period+edge} 0 {moves+5.05*period} 0 {moves+5.05*period+edge} {vdd} {moves+8.52*period} {vdd} {moves+8.52*period+edge} 0)
+Vodd4  odd_source4  0 pwl(0 {vdd} {moves+5.05*period} {vdd} {moves+5.05*period+edge} 0)
 Xeven0  even_source0  vss vss vdd vdd even0  sky130_fd_sc_hd__buf_2
 Xeven1  even_source1  vss vss vdd vdd even1  sky130_fd_sc_hd__buf_2
 Xeven2  even_source2  vss vss vdd vdd even2  sky130_fd_sc_hd__buf_2
@@ -64,50 +63,32 @@ Xodd1  odd_source1  vss vss vdd vdd odd1  sky130_fd_sc_hd__buf_2
 Xodd2  odd_source2  vss vss vdd vdd odd2  sky130_fd_sc_hd__buf_2
 Xodd3  odd_source3  vss vss vdd vdd odd3  sky130_fd_sc_hd__buf_2
 Xodd4  odd_source4  vss vss vdd vdd odd4  sky130_fd_sc_hd__buf_2
-Vuse_odd use_source 0 pwl(0 0 {swap_time} 0 {swap_time+edge} {vdd} {sweep_tap} {vdd} {sweep_tap+edge} 0 {moves+1.37*period} 0 {moves+1.37*period+edge} {vdd} {moves+3.12*period} {vdd} {moves+3.12*period+edge} 0 {moves+6.21*period} 0 {moves+6.21*period+edge} {vdd} {moves+9.69*period} {vdd} {moves+9.69*period+edge} 0 {moves+11.26*period} 0 {moves+11.26*period+edge} {vdd} {moves+14.45*period} {vdd} {moves+14.45*period+edge} 0 {moves+17.92*period} 0 {moves+17.92*period+edge} {vdd} {moves+19.55*period} {vdd} {moves+19.55*period+edge} 0)
+Vuse_odd use_source 0 pwl(0 0 {swap_time} 0 {swap_time+edge} {vdd} {moves+1.12*period} {vdd} {moves+1.12*period+edge} 0 {moves+2.87*period} 0 {moves+2.87*period+edge} {vdd} {moves+4.58*period} {vdd} {moves+4.58*period+edge} 0 {moves+6.33*period} 0 {moves+6.33*period+edge} {vdd} {moves+8.04*period} {vdd} {moves+8.04*period+edge} 0 {moves+9.79*period} 0 {moves+9.79*period+edge} {vdd})
 Xuse_odd use_source vss vss vdd vdd use_odd sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
-* Fine code, one more unit after each clk_out rise
+* Fine code, all units first, then codes 8 down to 0
 * ------------------------------------------------------------------------------
-* A thermometer register clocked by clk_out stands in for the logic, so each
-* code lands 0.25 ns after a rise and every later edge sees one settled code.
-Vsweep sweep_level 0 pwl(0 0 {sweep} 0 {sweep+edge} {vdd})
+* A register clocked by clk_out stands in for the logic. Each code lands
+* 0.1 ns after a rise, while the fine node is still low at every corner, and
+* the next rise sees it settled. The sweep runs downwards because an open
+* unit floats: opened while grounded, it swings up from 0 V at once, but one
+* that floats from the operating point is pumped below ground and drifts for
+* many cycles. The largest steps are the first ones, so code 32 is followed
+* by codes 8 down to 0.
+Vsweep sweep_level 0 pwl(0 {vdd} {sweep} {vdd} {sweep+edge} 0)
 Asense [clk_out sweep_level] [out_digital sweep_digital] sense
-Afill0  sweep_digital out_digital null null fill0 null shift
-Afill1  fill0  out_digital null null fill1  null shift
-Afill2  fill1  out_digital null null fill2  null shift
-Afill3  fill2  out_digital null null fill3  null shift
-Afill4  fill3  out_digital null null fill4  null shift
-Afill5  fill4  out_digital null null fill5  null shift
-Afill6  fill5  out_digital null null fill6  null shift
-Afill7  fill6  out_digital null null fill7  null shift
-Afill8  fill7  out_digital null null fill8  null shift
-Afill9  fill8  out_digital null null fill9  null shift
-Afill10 fill9  out_digital null null fill10 null shift
-Afill11 fill10 out_digital null null fill11 null shift
-Afill12 fill11 out_digital null null fill12 null shift
-Afill13 fill12 out_digital null null fill13 null shift
-Afill14 fill13 out_digital null null fill14 null shift
-Afill15 fill14 out_digital null null fill15 null shift
-Afill16 fill15 out_digital null null fill16 null shift
-Afill17 fill16 out_digital null null fill17 null shift
-Afill18 fill17 out_digital null null fill18 null shift
-Afill19 fill18 out_digital null null fill19 null shift
-Afill20 fill19 out_digital null null fill20 null shift
-Afill21 fill20 out_digital null null fill21 null shift
-Afill22 fill21 out_digital null null fill22 null shift
-Afill23 fill22 out_digital null null fill23 null shift
-Afill24 fill23 out_digital null null fill24 null shift
-Afill25 fill24 out_digital null null fill25 null shift
-Afill26 fill25 out_digital null null fill26 null shift
-Afill27 fill26 out_digital null null fill27 null shift
-Afill28 fill27 out_digital null null fill28 null shift
-Afill29 fill28 out_digital null null fill29 null shift
-Afill30 fill29 out_digital null null fill30 null shift
-Afill31 fill30 out_digital null null fill31 null shift
-Adrive [fill0 fill1 fill2 fill3 fill4 fill5 fill6 fill7 fill8 fill9 fill10 fill11 fill12 fill13 fill14 fill15
-+ fill16 fill17 fill18 fill19 fill20 fill21 fill22 fill23 fill24 fill25 fill26 fill27 fill28 fill29 fill30 fill31]
+Afill_all sweep_digital out_digital null null fill_all null shift
+Afill7     fill_all      out_digital null null fill7    null shift
+Afill6     fill7         out_digital null null fill6    null shift
+Afill5     fill6         out_digital null null fill5    null shift
+Afill4     fill5         out_digital null null fill4    null shift
+Afill3     fill4         out_digital null null fill3    null shift
+Afill2     fill3         out_digital null null fill2    null shift
+Afill1     fill2         out_digital null null fill1    null shift
+Afill0     fill1         out_digital null null fill0    null shift
+Adrive [fill0 fill1 fill2 fill3 fill4 fill5 fill6 fill7 fill_all fill_all fill_all fill_all fill_all fill_all fill_all fill_all
++ fill_all fill_all fill_all fill_all fill_all fill_all fill_all fill_all fill_all fill_all fill_all fill_all fill_all fill_all fill_all fill_all]
 + [fine_source0 fine_source1 fine_source2 fine_source3 fine_source4 fine_source5 fine_source6 fine_source7 fine_source8 fine_source9 fine_source10 fine_source11 fine_source12 fine_source13 fine_source14 fine_source15
 + fine_source16 fine_source17 fine_source18 fine_source19 fine_source20 fine_source21 fine_source22 fine_source23 fine_source24 fine_source25 fine_source26 fine_source27 fine_source28 fine_source29 fine_source30 fine_source31] drive
 Xfine0  fine_source0  vss vss vdd vdd fine0  sky130_fd_sc_hd__buf_2
@@ -143,7 +124,7 @@ Xfine29 fine_source29 vss vss vdd vdd fine29 sky130_fd_sc_hd__buf_2
 Xfine30 fine_source30 vss vss vdd vdd fine30 sky130_fd_sc_hd__buf_2
 Xfine31 fine_source31 vss vss vdd vdd fine31 sky130_fd_sc_hd__buf_2
 .model sense adc_bridge(in_low={vdd/2-0.05} in_high={vdd/2+0.05} rise_delay=1p fall_delay=1p)
-.model shift d_dff(clk_delay=250p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
+.model shift d_dff(clk_delay=100p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=1)
 .model drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p)
 
 * ------------------------------------------------------------------------------
@@ -151,94 +132,116 @@ Xfine31 fine_source31 vss vss vdd vdd fine31 sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-tran 25p 82.5n
+tran 25p 40.5n
 
 let half = v(vdd)[0]/2
 let period = 1.25e-9
-let sweep = 13.2e-9
-let moves = 56.2e-9
-let failed = 0
+let sweep = 3.1e-9
+let moves = 23.6e-9
 
 * clk_in reference edge
 let clk_at = -1
 meas tran clk_at when v(clk_in)=$&half rise=2
-if clk_at < 0
-  let failed = failed + 1
-end
 
 * coarse steps at the tap nodes
 let tap_at = vector(64)
 let k = 0
-while k < 64
+while k lt 64
   let edge_at = -1
   meas tran edge_at when v(tap$&k)=$&half rise=2
   let tap_at[k] = edge_at
   let k = k + 1
 end
-if vecmin(tap_at) < 0
-  let failed = failed + 1
-end
 let steps = tap_at[1,63] - tap_at[0,62]
 
-* tap 0 and tap 63 at clk_out
+* tap 0 and tap 63
 * The tree outputs lie ahead of the retiming flop, so their edges count from
-* the first clk_in edge. The clk_out edge is the next rise after them.
+* the first clk_in edge. Tap 0 is also taken at clk_out, the next rise after
+* its tree edge, with code 32. The range is taken between the two identical
+* trees, because a jump from tap 0 to a running tap 63 can leave the 2:1 on
+* tap 0 (at the fast corner the two trees are never low together).
 let even_at = -1
-let out0_at = -1
 let odd_at = -1
+let out0_at = -1
 let out63_at = -1
 meas tran even_at when v(xselect.even_out)=$&half rise=2
-meas tran odd_at when v(xselect.odd_out)=$&half rise=2
-if even_at > 0 & odd_at > 0
+meas tran odd_at when v(xselect.odd_out)=$&half rise=11
+if even_at gt 0
   meas tran out0_at when v(clk_out)=$&half rise=1 td=$&even_at
+end
+if odd_at gt 0
   meas tran out63_at when v(clk_out)=$&half rise=1 td=$&odd_at
 end
-if even_at < 0 | out0_at < 0 | odd_at < 0 | out63_at < 0
-  let failed = failed + 1
-end
-let delay0 = out0_at - clk_at
-let delay63 = out63_at - clk_at
+let delay0_full = out0_at - clk_at
+let tree_range = odd_at - even_at - 9*period
 
-* fine sweep at tap 32
-* Rise n after the register starts carries code n - 1.
-let fine_at = vector(33)
+* fine sweep on tap 0
+* Rise 1 after the register starts carries code 32, and rises 2 to 10 carry
+* codes 8 down to 0.
+let fine_at = vector(10)
+let fine_failed = 0
 let k = 0
-while k < 33
+while k lt 10
   let edge_at = -1
   let rise = k + 1
   meas tran edge_at when v(clk_out)=$&half rise=$&rise td=$&sweep
-  let fine_at[k] = edge_at - k*period
-  if edge_at < 0
-    let failed = failed + 1
+  if edge_at lt 0
+    let fine_failed = fine_failed + 1
   end
+  let fine_at[k] = edge_at - k*period
   let k = k + 1
 end
-let fine_steps = fine_at[1,32] - fine_at[0,31]
+let fine_steps = fine_at[1,8] - fine_at[2,9]
+
+* tree-side and output high times, tap 0 at code 32 and tap 63 at code 0
+let line_rise = -1
+let line_fall = -1
+let out_fall = -1
+let late_rise = -1
+let late_fall = -1
+meas tran line_rise when v(line_out)=$&half rise=1 td=$&sweep
+if line_rise gt 0
+  meas tran line_fall when v(line_out)=$&half fall=1 td=$&line_rise
+end
+let first_at = fine_at[0]
+if first_at gt 0
+  meas tran out_fall when v(clk_out)=$&half fall=1 td=$&first_at
+end
+if out63_at gt 0
+  meas tran late_rise when v(line_out)=$&half rise=1 td=$&out63_at
+end
+if late_rise gt 0
+  meas tran late_fall when v(line_out)=$&half fall=1 td=$&late_rise
+end
 
 * narrowest clk_out pulse over the moves, jumps left out
-let jump_a = moves + 6.21*period
-let jump_b = moves + 14.45*period
-let crossings = 2*19
+let jump_a = moves + 1.12*period
+let jump_b = moves + 4.58*period
+let jump_c = moves + 8.04*period
+let pulse_failed = 0
 let narrowest = 1
 let last_at = -1
 let k = 1
-while k <= crossings
+while k le 24
   let edge_at = -1
   meas tran edge_at when v(clk_out)=$&half cross=$&k td=$&moves
-  if edge_at < 0
-    let failed = failed + 1
+  if edge_at lt 0
+    let pulse_failed = pulse_failed + 1
   end
   let keep = 1
-  if last_at < 0
+  if last_at lt 0
     let keep = 0
   end
-  if last_at >= jump_a & last_at < jump_a + 2.5*period
+  if last_at ge jump_a and last_at lt jump_a + 1.75*period
     let keep = 0
   end
-  if last_at >= jump_b & last_at < jump_b + 2.5*period
+  if last_at ge jump_b and last_at lt jump_b + 1.75*period
     let keep = 0
   end
-  if keep > 0 & edge_at - last_at < narrowest
+  if last_at ge jump_c and last_at lt jump_c + 1.75*period
+    let keep = 0
+  end
+  if keep gt 0 and edge_at - last_at lt narrowest
     let narrowest = edge_at - last_at
   end
   let last_at = edge_at
@@ -246,27 +249,55 @@ while k <= crossings
 end
 
 * figures
-if failed > 0
-  echo "line bench: $&failed measures failed"
-else
-  let range_ns = (delay63 - delay0)*1e9
+* Each figure is printed only when every measure it rests on succeeded.
+if vecmin(tap_at) gt 0
   let step_max = vecmax(steps)*1e12
   let step_min = vecmin(steps)*1e12
-  let fine_range = (fine_at[32] - fine_at[0])*1e12
-  let fine_overlap = fine_range/step_max
-  let fine_step = vecmax(fine_steps)*1e12
-  let fine_step_min = vecmin(fine_steps)*1e12
-  let pulse = narrowest*1e12
-  let delay0_ns = delay0*1e9
-  echo "range_ns = $&range_ns"
-  echo "fine_overlap = $&fine_overlap"
-  echo "fine_step_ps = $&fine_step"
-  echo "fine_step_min_ps = $&fine_step_min"
-  echo "fine_range_ps = $&fine_range"
   echo "coarse_step_max_ps = $&step_max"
   echo "coarse_step_min_ps = $&step_min"
-  echo "min_pulse_ps = $&pulse"
+else
+  echo "line bench: a tap edge is missing"
+end
+if fine_failed eq 0
+  let fine_range = (fine_at[0] - fine_at[9])*1e12
+  let fine_step = vecmax(fine_steps)*1e12
+  let fine_step_min = vecmin(fine_steps)*1e12
+  echo "fine_range_ps = $&fine_range"
+  echo "fine_step_ps = $&fine_step"
+  echo "smallest fine step, ps: $&fine_step_min"
+  if vecmin(tap_at) gt 0
+    let fine_overlap = fine_range/step_max
+    echo "fine_overlap = $&fine_overlap"
+  end
+else
+  echo "line bench: $&fine_failed fine sweep edges missing"
+end
+* Tap 0 at code 0 is the code 32 delay less the fine range.
+if fine_failed eq 0 and clk_at gt 0 and out0_at gt 0
+  let delay0_ns = delay0_full*1e9 - fine_range*1e-3
   echo "line_delay0_ns = $&delay0_ns"
+  if even_at gt 0 and odd_at gt 0
+    let range_ns = tree_range*1e9
+    echo "range_ns = $&range_ns"
+  else
+    echo "line bench: tap 63 delay not measured"
+  end
+else
+  echo "line bench: tap 0 delay or fine sweep not measured"
+end
+if pulse_failed eq 0
+  let pulse = narrowest*1e12
+  echo "min_pulse_ps = $&pulse"
+else
+  echo "line bench: $&pulse_failed clk_out edges missing over the moves"
+end
+if line_rise gt 0 and line_fall gt 0 and out_fall gt 0 and late_fall gt 0
+  let line_high = (line_fall - line_rise)*1e12
+  let late_high = (late_fall - late_rise)*1e12
+  let out_high = (out_fall - first_at)*1e12
+  echo "fine stage input high time, tap 0, ps: $&line_high"
+  echo "fine stage input high time, tap 63, ps: $&late_high"
+  echo "clk_out high time, tap 0 at code 32, ps: $&out_high"
 end
 .endc
 .end

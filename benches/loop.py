@@ -6,11 +6,19 @@
 
 signoff runs this once a corner with SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR and SIGNOFF_VDD set. Open-loop runs of the whole transistor path
-find the lock code first; the logic is then preset a few fine steps outside the
-dead zone and the closed loop runs with the real logic in d_cosim.
+find the lock code and fit the forward path first. A whole closed loop on
+transistors takes over 30 minutes a corner, so two runs stand in its place:
 
---step keeps some blocks behavioural (models in model/), as the loop was
-closed before every block was on transistors.
+  settling run   receivers, detector and tree on transistors, the forward line
+                 and the divider modelled from the open-loop fit, the real
+                 logic in d_cosim, started a few fine steps outside the dead
+                 zone and run until it has settled and locked
+  check run      every block on transistors with the logic, started next to
+                 the settling run's lock code, for the divide count, the sign
+                 of the first correction and the power
+
+--run full makes the whole closed loop on transistors instead (make loop-full),
+and --step the bring-up steps in which blocks were swapped in one at a time.
 """
 
 import argparse
@@ -24,6 +32,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import numpy as np  # noqa: E402
 import waveform  # noqa: E402
 
 FREQUENCY = 800e6
@@ -34,16 +43,16 @@ K_NOMINAL = 21
 HEADROOM_TAPS = 4
 START_STEPS = 4
 DEAD_ZONE_PS = 8.0
-SETTLE_US = 0.9
+SETTLE_US = 1.2
+CHECK_US = 0.22
 WINDOW_CYCLES = 16
 RESET_NS = 20.0
 
-# loop steps: which blocks stay behavioural, as defines of loop_steps_cosim
+# bring-up steps: which blocks stay behavioural, as defines of loop_steps_cosim
 STEPS = {
     "behavioural": ["DETECTOR_MODEL", "DIVIDER_MODEL"],
     "line":        ["DETECTOR_MODEL", "DIVIDER_MODEL"],
     "detector":    ["DIVIDER_MODEL"],
-    "transistor":  [],
 }
 
 # nominal behavioural line (line_model defaults)
@@ -190,7 +199,7 @@ def open_loop_phases(setup, codes):
     vdd = setup.vdd
     first = code_levels(*codes[0], vdd)
     sources = ["* static codes"] + [f"Vcode_{pin} {pin}_src 0 {level}" for pin, level in first.items()]
-    stop = 12 * PERIOD
+    stop = 10 * PERIOD
     control = []
     for tap, fine_count in codes:
         for pin, level in code_levels(tap, fine_count, vdd).items():
@@ -204,7 +213,7 @@ def open_loop_phases(setup, codes):
     deck = (deck_head(setup, "Aegdel open loop at static codes")
             + ip_instance() + "\n".join(sources) + "\n" + logic_drivers("_src") + ip_loads()
             + f"""
-.tran {PERIOD / STEPS_PER_CYCLE} {stop} 0 {PERIOD / STEPS_PER_CYCLE}
+.tran {PERIOD / STEPS_PER_CYCLE} {stop} 0 {PERIOD / STEPS_PER_CYCLE} uic
 .control
 set num_threads=1
 save v(clk_in) v(clk_fb)
@@ -225,10 +234,10 @@ def fold(value_ps):
     return (value_ps + period_ps / 2) % period_ps - period_ps / 2
 
 
-def find_lock_code(setup):
-    """Lock code (tap, fine) from open-loop phases at a few codes."""
+def fit_line(setup):
+    """Delay at fine code 0 along the line, unwrapped, and the fine step."""
     period_ps = PERIOD * 1e12
-    taps = [0, 4, 16, 32, 48]
+    taps = [0, 4, 16, 32]
     codes = [(tap, 0) for tap in taps] + [(0, 32)]
     phases = open_loop_phases(setup, codes)
 
@@ -247,8 +256,16 @@ def find_lock_code(setup):
         if not 20 < coarse_step_here < 250:
             raise BenchError(f"open loop: coarse step {coarse_step_here:.1f} ps between taps "
                              f"{before} and {tap}")
-    print("open loop: delay at fine 0, " + ", ".join(f"tap {tap} {value:.1f} ps" for tap, value in delay.items())
+    print("# open loop: delay at fine 0, " + ", ".join(f"tap {tap} {value:.1f} ps" for tap, value in delay.items())
           + f"; fine step {fine_step:.3f} ps")
+    return {"delay": delay, "fine_step": fine_step, "coarse_step": coarse_step}
+
+
+def lock_code(fit):
+    """Lock code (tap, fine) at the first whole period that keeps the headroom."""
+    period_ps = PERIOD * 1e12
+    delay, fine_step, coarse_step = fit["delay"], fit["fine_step"], fit["coarse_step"]
+    taps = sorted(delay)
 
     def delay_at(tap, fine):
         for low, high in zip(taps, taps[1:] + [63]):
@@ -271,35 +288,126 @@ def find_lock_code(setup):
     fine = 16 + (target - delay_at(tap, 16)) / fine_step
     if not 0 <= fine <= 32:
         raise BenchError(f"open loop: fine lock point {fine:.1f} outside the range at tap {tap}")
-    return tap, fine, fine_step, coarse_step
+    return tap, fine
 
 
 # ------------------------------------------------------------------------------
 # Closed loop
 # ------------------------------------------------------------------------------
 
-def compile_logic(setup, tap, fine):
+def compile_logic(setup, name, tap, fine, top, defines=()):
     """Compile the co-simulated logic with this run's preset."""
-    preset = setup.folder / "preset.svh"
+    preset = setup.folder / f"{name}_preset.svh"
     preset.write_text("// Preset written by loop.py for this run\n"
                       f"`define PRESET_COARSE {tap}\n"
                       f"`define PRESET_FINE   {fine}\n"
                       f"`define PRESET_K      {K_NOMINAL}\n")
-    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    top = [str(ROOT / "tb" / "logic_cosim.sv")]
-    defines = []
-    if setup.step != "transistor":
-        top = [str(ROOT / "tb" / "loop_steps_cosim.sv"), top[0]]
-        top += sorted(str(path) for path in (ROOT / "model").glob("*_model.sv"))
-        defines = [f"-D{name}" for name in STEPS[setup.step]]
-    command = (["iverilog", "-g2012", f"-I{ROOT / 'tb'}", f"-DPRESET_FILE=\"{preset}\""] + defines
-               + ["-o", str(setup.folder / "logic.vvp")] + top + sources)
+    sources = [str(ROOT / path) for path in top]
+    sources += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    command = (["iverilog", "-g2012", f"-I{ROOT / 'tb'}", f"-I{setup.folder}",
+                f"-DPRESET_FILE=\"{preset}\""] + [f"-D{define}" for define in defines]
+               + ["-o", str(setup.folder / f"{name}.vvp")] + sources)
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("iverilog: " + result.stderr.strip())
 
 
-def closed_loop_deck(setup, stop):
+def tree_delay(setup):
+    """Tree delay from the start of a driver's input ramp, and the first clk_in edge."""
+    vdd = setup.vdd
+    ramp = 50e-12
+    deck = f"""Aegdel tree delay behind a modelled line
+.include {setup.header}
+.include {setup.netlist}
+.include {ROOT}/benches/fixtures.spice
+Vfix    vdd_fix   0 {vdd}
+Vlogic  vdd_logic 0 {vdd}
+Vss     vss       0 0
+Vgen gen 0 pulse(0 {vdd} 0 40p 40p {PERIOD / 2 - 40e-12} {PERIOD})
+Xsource gen clk_in vdd_fix vss clock_source
+Vevent event 0 pulse(0 {vdd} 0 {ramp} {ramp} {PERIOD / 2 - ramp} {PERIOD})
+Xedge event vss vss vdd_logic vdd_logic clk_out sky130_fd_sc_hd__clkbuf_16
+Xtree clk_out clk_fb vdd_fix vss clock_tree
+.tran {PERIOD / STEPS_PER_CYCLE} {6 * PERIOD} 0 {PERIOD / STEPS_PER_CYCLE}
+.control
+set num_threads=1
+run
+meas tran t_in when v(clk_in)={vdd / 2} rise=3
+meas tran t_fb when v(clk_fb)={vdd / 2} rise=3
+let tree_ps = (t_fb - {2 * PERIOD}) * 1e12
+let edge0_ps = (t_in - {2 * PERIOD}) * 1e12
+echo "tree_ps = $&tree_ps"
+echo "edge0_ps = $&edge0_ps"
+.endc
+.end
+"""
+    text, _ = run_ngspice(setup, deck, "tree_delay")
+    values = figures_from(text, ["tree_ps", "edge0_ps"], "tree_delay")
+    return values["tree_ps"], values["edge0_ps"]
+
+
+def write_line_fit(setup, fit, tree_ps, edge0_ps):
+    """line_fit.svh: the forward path from the open-loop runs, less the tree."""
+    period_ps = PERIOD * 1e12
+    taps = sorted(fit["delay"])
+    shifted = {tap: fit["delay"][tap] - tree_ps for tap in taps}
+    lowest = min(shifted.values())
+    lift = period_ps * math.ceil(max(0.0, -lowest + 50.0) / period_ps)
+    shifted = {tap: value + lift for tap, value in shifted.items()}
+
+    pieces = []
+    for low, high in zip(taps, taps[1:]):
+        slope = (shifted[high] - shifted[low]) / (high - low)
+        pieces.append((high, f"({shifted[low] / 1000:.6f} + ((tap) - {low}) * {slope / 1000:.7f})"))
+    expression = pieces[-1][1]
+    for high, piece in reversed(pieces[:-1]):
+        expression = f"((tap) < {high} ? {piece} : {expression})"
+    (setup.folder / "line_fit.svh").write_text(
+        "// Forward path fitted by loop.py to this corner's open-loop runs\n"
+        f"`define FIT_PERIOD_NS {PERIOD * 1e9:.6f}\n"
+        f"`define FIT_EDGE0_NS {edge0_ps / 1000:.6f}\n"
+        f"`define FIT_FINE_NS {fit['fine_step'] / 1000:.7f}\n"
+        f"`define FIT_DELAY_NS(tap) {expression}\n")
+
+
+# ------------------------------------------------------------------------------
+# Closed-loop decks
+# ------------------------------------------------------------------------------
+
+LOGIC_TOPS = {
+    "transistor":  ["tb/logic_cosim.sv"],
+    "settling":    ["tb/settling_cosim.sv", "tb/logic_cosim.sv", "model/line_fit_model.sv",
+                    "model/divider_model.sv"],
+    "behavioural": ["tb/loop_steps_cosim.sv", "tb/logic_cosim.sv", "model/line_model.sv",
+                    "model/detector_model.sv", "model/divider_model.sv"],
+}
+LOGIC_TOPS["line"] = LOGIC_TOPS["behavioural"]
+LOGIC_TOPS["detector"] = LOGIC_TOPS["behavioural"]
+
+
+def settling_blocks():
+    """Receivers and detector on transistors, loaded as in the analog top."""
+    return """* receivers and detector
+Xgate_in  clk_in gate_en clk_gated closed    vdd vss clock_gate
+Xgate_fb  clk_fb vdd     fb_gated  fb_closed vdd vss clock_gate
+Xdetector clk_gated fb_gated pd_clear lead lag vdd vss detector
+Xline_load     clk_gated vss load_line vdd vss delay_cell
+Xdivider_load  clk_gated vdd load_div  vdd vss divider
+Xline_dummy    fb_gated  vss dummy_line vdd vss delay_cell
+Xdivider_dummy fb_gated  vdd dummy_div  vdd vss divider
+Xdrive_pd_clear pd_clear_l vss vss vdd_logic vdd_logic pd_clear sky130_fd_sc_hd__buf_2
+Xdrive_gate_en  gate_en_l  vss vss vdd_logic vdd_logic gate_en  sky130_fd_sc_hd__buf_2
+Xload_lead lead vss vss vdd_logic vdd_logic lead_load sky130_fd_sc_hd__buf_2
+Xload_lag  lag  vss vss vdd_logic vdd_logic lag_load  sky130_fd_sc_hd__buf_2
+Cwire_lead lead vss 5f
+Cwire_lag  lag  vss 5f
+
+* modelled line into the tree through a real edge
+Xedge clk_out_model_a vss vss vdd_logic vdd_logic clk_out sky130_fd_sc_hd__clkbuf_16
+"""
+
+
+def loop_deck(setup, kind, stop):
     vdd = setup.vdd
     half = vdd / 2
     control = list(reversed(["pd_clear"] + bus("even", 5) + bus("odd", 5)
@@ -308,86 +416,134 @@ def closed_loop_deck(setup, stop):
     code = list(reversed(bus("code", 18)))
     names = control + fine + code
     inputs = ["stby_a", "lag", "lead", "rst_a", "clk_div"]
-    if setup.step != "transistor":
+    if kind == "settling":
+        names += ["clk_div", "clk_out_model"]
+        inputs = ["stby_a", "lag", "lead", "rst_a"]
+    elif kind != "transistor":
         names += ["clk_div_used", "clk_out_model"]
         inputs = ["clk_fb", "clk_in"] + inputs
-    outputs = [f"{name}_d" for name in names]
-    analog_out = [f"{name}_l" if name in CODE_PINS else f"{name}_a" for name in names]
-    combined = " + ".join(f"{2 ** (bit - 6)}*v(code{bit}_a)" for bit in range(6, 18))
 
-    if setup.step == "behavioural":
-        # no IP: the model's clk_out drives the tree through a real edge
-        analog = f"""* behavioural line into the tree
+    drives = CODE_PINS if kind != "settling" else ["pd_clear", "gate_en"]
+    outputs = [f"{name}_d" for name in names]
+    analog_out = []
+    for name in names:
+        if name in drives:
+            analog_out.append(f"{name}_l")
+        elif kind == "settling" and name == "clk_div":
+            analog_out.append("clk_div")
+        else:
+            analog_out.append(f"{name}_a")
+    combined = " + ".join(f"{2 ** (bit - 6)}*v(code{bit}_a)" for bit in range(6, 18))
+    tap = " + ".join(f"{2 ** bit}*v(code{bit}_a)" for bit in range(6))
+
+    if kind == "behavioural":
+        analog = """* no IP: the modelled line drives the tree through a real edge
 Vlead lead 0 0
 Vlag  lag  0 0
 Vdiv  clk_div 0 0
 Xedge clk_out_model_a vss vss vdd_logic vdd_logic clk_out sky130_fd_sc_hd__clkbuf_16
 """
+    elif kind == "settling":
+        analog = settling_blocks()
     else:
         analog = ip_instance() + logic_drivers("_l") + ip_loads()
 
-    return (deck_head(setup, f"Aegdel closed loop at 800 MHz, step {setup.step}")
+    module = {"transistor": "logic_cosim", "settling": "settling_cosim"}.get(kind, "loop_steps_cosim")
+    return (deck_head(setup, f"Aegdel closed loop at 800 MHz, {kind} run")
             + analog
             + f"""
-* logic in d_cosim
+* logic in d_cosim ({module})
 Vreset rst_a 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {vdd})
 Vstandby stby_a 0 0
 Aadc [{' '.join(inputs)}] [{' '.join(name + '_d' for name in inputs)}] adc
 .model adc adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)
 Alogic [{' '.join(name + '_d' for name in inputs)}]
 + [{' '.join(outputs)}] logic
-.model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=1p
+.model logic d_cosim simulation="ivlng" sim_args=["{kind}.vvp"] delay=1p
 Adac [{' '.join(outputs)}]
 + [{' '.join(analog_out)}] dac
 .model dac dac_bridge(out_low=0 out_high={vdd} out_undef={half} input_load=1f t_rise=50p t_fall=50p)
 
 * monitors
 Bcode code_mon 0 V = ({combined}) / {vdd}
+Btap  tap_mon  0 V = ({tap}) / {vdd}
 
-.tran {PERIOD / STEPS_PER_CYCLE} {stop} 0 {PERIOD / STEPS_PER_CYCLE}
+.tran {PERIOD / STEPS_PER_CYCLE} {stop} 0 {PERIOD / STEPS_PER_CYCLE} uic
 .control
 set num_threads=1
+set numdgt=12
 set wr_singlescale
 set wr_vecnames
-save v(clk_in) v(clk_fb) v(clk_out) v(code_mon) v(locked_a) v(clk_div) v(lead) v(lag) i(vdd)
+save v(clk_in) v(clk_fb) v(code_mon) v(tap_mon) v(locked_a) v(clk_div) i(vdd)
 run
-wrdata loop.txt v(clk_in) v(clk_fb) v(code_mon) v(locked_a) i(vdd)
-echo "closed_loop_done = 1"
+wrdata {kind}.txt v(clk_in) v(clk_fb) v(code_mon) v(tap_mon) v(locked_a) v(clk_div) i(vdd)
+echo "{kind}_done = 1"
 .endc
 .end
 """)
 
 
-def closed_loop(setup, tap, fine_start):
-    stop = setup.stop
-    compile_logic(setup, tap, fine_start)
-    text, elapsed = run_ngspice(setup, closed_loop_deck(setup, stop), "closed_loop")
-    setup.cpu["closed loop"] = elapsed
-    figures_from(text, ["closed_loop_done"], "closed_loop")
+LOOP_VECTORS = ["v(clk_in)", "v(clk_fb)", "v(code_mon)", "v(tap_mon)", "v(locked_a)", "v(clk_div)", "i(vdd)"]
 
-    names = ["v(clk_in)", "v(clk_fb)", "v(code_mon)", "v(locked_a)", "i(vdd)"]
-    data = waveform.read_waveforms(setup.folder / "loop.txt", names)
+
+def run_loop(setup, kind, tap, fine, stop):
+    compile_logic(setup, kind, tap, fine, LOGIC_TOPS[kind], STEPS.get(kind, []))
+    text, elapsed = run_ngspice(setup, loop_deck(setup, kind, stop), kind)
+    setup.cpu[kind] = elapsed
+    figures_from(text, [f"{kind}_done"], kind)
+    return waveform.read_waveforms(setup.folder / f"{kind}.txt", LOOP_VECTORS)
+
+
+def settled(setup, data, stop):
+    """Lock, code and phase error over the last 16 divided cycles."""
     t = data["time"]
     start = stop - WINDOW_CYCLES * DIVIDE * PERIOD
     level = setup.vdd / 2
-
     window = (t >= start) & (t <= stop)
     codes = data["v(code_mon)"][window]
     code_moved = float(codes.max() - codes.min())
     lock_flag = data["v(locked_a)"][-1] > level
-    locked = 1 if lock_flag and code_moved <= 1.5 else 0
-
     errors = waveform.phase_errors(t, data["v(clk_in)"], data["v(clk_fb)"], level, start, stop)
-    static_error = abs(float(errors.mean())) * 1e12
-    power = waveform.mean_power(t, data["i(vdd)"], setup.vdd, start, stop)
+    final_code = int(round(float(data["v(code_mon)"][-1])))
+    final_tap = int(round(float(data["v(tap_mon)"][-1])))
     return {
-        "locked": locked,
+        "locked": 1 if lock_flag and code_moved <= 1.5 else 0,
         "lock_flag": int(lock_flag),
-        "code_moved_steps": code_moved,
-        "static_phase_error_ps": static_error,
-        "signed_phase_error_ps": float(errors.mean()) * 1e12,
-        "power_mw": power,
+        "code_moved": code_moved,
+        "signed_error_ps": float(errors.mean()) * 1e12,
+        "static_error_ps": abs(float(errors.mean())) * 1e12,
+        "tap": final_tap,
+        "fine": final_code - final_tap * K_NOMINAL,
+        "power_mw": waveform.mean_power(t, data["i(vdd)"], setup.vdd, start, stop),
     }
+
+
+def checked(setup, data, stop, expected_sign):
+    """Divide count, first correction and power of the transistor check run."""
+    t = data["time"]
+    level = setup.vdd / 2
+    rises = waveform.crossings(t, data["v(clk_div)"], level, "rise")
+    if len(rises) < 4:
+        raise BenchError("check run: fewer than four clk_div edges")
+    ratio = float(((rises[-1] - rises[-4]) / 3) / PERIOD)
+
+    # code moves after the preset was loaded
+    codes = data["v(code_mon)"]
+    reset_code = 16
+    away = abs(codes - reset_code) > 0.5
+    loaded = t[away][0] if away.any() else None
+    if loaded is None:
+        raise BenchError("check run: the preset code never reached the line")
+    after = t >= loaded + 2 * DIVIDE * PERIOD
+    moves = codes[after]
+    changed = t[after][1:][abs(moves[1:] - moves[:-1]) > 0.5]
+    sign = 0
+    if len(changed):
+        index = int(np.searchsorted(t, changed[0]))
+        sign = int(np.sign(codes[index + 1] - codes[index - 1]))
+    power = waveform.mean_power(t, data["i(vdd)"], setup.vdd, loaded + 2 * DIVIDE * PERIOD, stop)
+    return {"ratio": ratio, "sign": sign, "right": int(sign == expected_sign and abs(ratio - 8) < 0.01),
+            "power_mw": power, "loaded_ns": loaded * 1e9}
 
 
 # ------------------------------------------------------------------------------
@@ -406,10 +562,94 @@ class Setup:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = float(vdd)
         self.timeout = arguments.timeout_minutes * 60
-        self.step = arguments.step
         self.cpu = {}
         self.reversals = {}
-        self.stop = arguments.stop_us * 1e-6
+
+
+def start_fine(fine_lock, fine_step):
+    """Four fine steps outside the dead zone, on the early side."""
+    offset = START_STEPS + math.ceil(DEAD_ZONE_PS / fine_step)
+    return max(0, int(round(fine_lock)) - offset)
+
+
+def two_runs(setup, arguments):
+    fit = fit_line(setup)
+    tap, fine_lock = lock_code(fit)
+    tree_ps, edge0_ps = tree_delay(setup)
+    write_line_fit(setup, fit, tree_ps, edge0_ps)
+    fine = start_fine(fine_lock, fit["fine_step"])
+    print(f"# settling run: preset tap {tap}, fine {fine} (lock point estimated at {fine_lock:.1f})")
+
+    stop = arguments.settle_us * 1e-6
+    settle = settled(setup, run_loop(setup, "settling", tap, fine, stop), stop)
+
+    # The check starts three steps further on the side it settled from, so
+    # its first correction must move the code up.
+    check_fine = max(0, settle["fine"] - 3)
+    check_stop = arguments.check_us * 1e-6
+    print(f"# check run: preset tap {settle['tap']}, fine {check_fine}")
+    check = checked(setup, run_loop(setup, "transistor", settle["tap"], check_fine, check_stop),
+                    check_stop, expected_sign=+1)
+
+    print("# locked: settling run lock flag and code, and check run count and sign")
+    print("# static_phase_error_ps: settling run, at the pins over its last 16 divided cycles")
+    print("# power_mw: check run, IP supply, every block on transistors")
+    return {
+        "locked": 1 if settle["locked"] and check["right"] else 0,
+        "static_phase_error_ps": settle["static_error_ps"],
+        "power_mw": check["power_mw"],
+        "settling_locked": settle["locked"],
+        "settling_lock_flag": settle["lock_flag"],
+        "settling_code_moved_steps": settle["code_moved"],
+        "settling_signed_error_ps": settle["signed_error_ps"],
+        "settling_tap": settle["tap"],
+        "settling_fine": settle["fine"],
+        "settling_power_mw": settle["power_mw"],
+        "check_divide_ratio": check["ratio"],
+        "check_correction_sign": check["sign"],
+        "check_right": check["right"],
+        "preset_tap": tap,
+        "preset_fine": fine,
+        "open_fine_step_ps": fit["fine_step"],
+        "open_coarse_step_ps": fit["coarse_step"],
+        "tree_ps": tree_ps,
+    }
+
+
+def full_run(setup, arguments):
+    if arguments.preset:
+        tap, fine = arguments.preset
+    else:
+        fit = fit_line(setup)
+        tap, fine_lock = lock_code(fit)
+        fine = start_fine(fine_lock, fit["fine_step"])
+    print(f"# full run: preset tap {tap}, fine {fine}")
+    stop = arguments.settle_us * 1e-6
+    result = settled(setup, run_loop(setup, "transistor", tap, fine, stop), stop)
+    return {
+        "locked": result["locked"],
+        "static_phase_error_ps": result["static_error_ps"],
+        "power_mw": result["power_mw"],
+        "full_lock_flag": result["lock_flag"],
+        "full_code_moved_steps": result["code_moved"],
+        "full_signed_error_ps": result["signed_error_ps"],
+        "preset_tap": tap,
+        "preset_fine": fine,
+    }
+
+
+def step_run(setup, arguments):
+    if arguments.step == "behavioural":
+        tap, fine_lock, fine_step = model_lock_code(setup)
+    else:
+        fit = fit_line(setup)
+        tap, fine_lock = lock_code(fit)
+        fine_step = fit["fine_step"]
+    fine = start_fine(fine_lock, fine_step)
+    stop = arguments.settle_us * 1e-6
+    result = settled(setup, run_loop(setup, arguments.step, tap, fine, stop), stop)
+    return {"locked": result["locked"], "static_phase_error_ps": result["static_error_ps"],
+            "code_moved_steps": result["code_moved"], "preset_tap": tap, "preset_fine": fine}
 
 
 def main():
@@ -419,35 +659,30 @@ def main():
     parser.add_argument("--dir")
     parser.add_argument("--vdd")
     parser.add_argument("--timeout-minutes", type=float, default=55)
-    parser.add_argument("--stop-us", type=float, default=SETTLE_US)
-    parser.add_argument("--step", choices=list(STEPS), default="transistor",
-                        help="blocks kept behavioural while the loop was built up")
+    parser.add_argument("--run", choices=["two", "full"], default="two")
+    parser.add_argument("--step", choices=["behavioural", "line", "detector"])
+    parser.add_argument("--settle-us", type=float, default=SETTLE_US)
+    parser.add_argument("--check-us", type=float, default=CHECK_US)
+    parser.add_argument("--preset", type=int, nargs=2, metavar=("TAP", "FINE"),
+                        help="preset code of a full run, in place of its open-loop runs")
     arguments = parser.parse_args()
 
     try:
         setup = Setup(arguments)
-        if setup.step == "behavioural":
-            tap, fine_lock, fine_step, coarse_step = model_lock_code(setup)
+        if arguments.step:
+            figures = step_run(setup, arguments)
+        elif arguments.run == "full":
+            figures = full_run(setup, arguments)
         else:
-            tap, fine_lock, fine_step, coarse_step = find_lock_code(setup)
-
-        # start late by the dead zone and four steps, so the loop must shorten the line
-        offset = START_STEPS + math.ceil(DEAD_ZONE_PS / fine_step)
-        fine_start = min(32, int(round(fine_lock)) + offset)
-        print(f"preset: tap {tap}, fine lock point {fine_lock:.1f}, start at fine {fine_start}")
-
-        figures = closed_loop(setup, tap, fine_start)
+            figures = two_runs(setup, arguments)
     except (BenchError, waveform.WaveformError, subprocess.TimeoutExpired) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 
-    print(f"preset_tap = {tap}")
-    print(f"preset_fine = {fine_start}")
-    print(f"open_fine_step_ps = {fine_step:.3f}")
-    print(f"open_coarse_step_ps = {coarse_step:.2f}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"cosim_time_reversals = {setup.reversals.get('closed_loop', 0)}")
+    for name, count in setup.reversals.items():
+        print(f"cosim_time_reversals_{name} = {count}")
     for name, seconds in setup.cpu.items():
         print(f"cpu_{name.replace(' ', '_')}_s = {seconds:.0f}")
     return 0

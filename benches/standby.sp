@@ -193,72 +193,63 @@ else
 end
 
 * narrowest pulse at every gate copy
-* A pulse that misses 20 % or 80 % of the supply shows up as a difference in
-* the rising crossings of the two levels and counts as zero width.
-let half = 0.5*v(vdd)[1]
+* High pulses are timed at 20 % and low pulses at 80 % of the supply, so a pulse
+* that never reaches full swing still shows up as a narrow one.
 let low = 0.2*v(vdd)[1]
 let high = 0.8*v(vdd)[1]
 let narrowest = 1
 let pulses = 0
-let runts = 0
+let closings = 0
 let k = 0
 while k < 16
-  let n = 1
-  let more = 1
-  while more > 0
-    let next = n + 1
-    let width = -1
-    let gap = -1
-    meas tran width trig v(gated$&k) val=$&half rise=$&n targ v(gated$&k) val=$&half fall=$&n
-    meas tran gap trig v(gated$&k) val=$&half fall=$&n targ v(gated$&k) val=$&half rise=$&next
-    if width > 0
-      let pulses = pulses + 1
-      if width < narrowest
-        let narrowest = width
+  let starts = vector(2)*8n + 1.75n + k*0.078125n
+  let edge = 0
+  while edge < 2
+    let after = starts[edge]
+    let longest = 0
+    let n = 0
+    while n < 3
+      let rise_low = -1
+      let fall_low = -1
+      let fall_high = -1
+      let rise_high = -1
+      meas tran rise_low when v(gated$&k)=$&low rise=1 td=$&after
+      if rise_low > 0
+        meas tran fall_low when v(gated$&k)=$&low fall=1 td=$&rise_low
+        meas tran fall_high when v(gated$&k)=$&high fall=1 td=$&rise_low
       end
-    else
-      let more = 0
+      if fall_high > 0
+        meas tran rise_high when v(gated$&k)=$&high rise=1 td=$&fall_high
+      end
+      if fall_low > 0 and rise_high > 0
+        let pulses = pulses + 1
+        let width = fall_low - rise_low
+        let gap = rise_high - fall_high
+        if width < narrowest
+          let narrowest = width
+        end
+        if gap < narrowest
+          let narrowest = gap
+        end
+        if gap > longest
+          let longest = gap
+        end
+        let after = fall_low
+      else
+        let n = 3
+      end
+      let n = n + 1
     end
-    if gap > 0 and gap < narrowest
-      let narrowest = gap
+    if edge = 0 and longest > 4n
+      let closings = closings + 1
     end
-    let n = n + 1
-  end
-  let count_low = 0
-  let count_high = 0
-  let more = 1
-  while more > 0
-    let next = count_low + 1
-    let crossing = -1
-    meas tran crossing when v(gated$&k)=$&low rise=$&next
-    if crossing > 0
-      let count_low = next
-    else
-      let more = 0
-    end
-  end
-  let more = 1
-  while more > 0
-    let next = count_high + 1
-    let crossing = -1
-    meas tran crossing when v(gated$&k)=$&high rise=$&next
-    if crossing > 0
-      let count_high = next
-    else
-      let more = 0
-    end
-  end
-  if count_low != count_high
-    let runts = runts + 1
+    let edge = edge + 1
   end
   let k = k + 1
 end
 
-* every copy must close and open once, so fewer pulses means a failed sweep
-if pulses > 128 and narrowest < 1
-  if runts > 0
-    let narrowest = 0
-  end
+* every copy must close once and show three pulses after each enable edge
+if closings = 16 and pulses = 96
   let min_pulse_ps = narrowest*1e12
   echo "min_pulse_ps = $&min_pulse_ps"
 else

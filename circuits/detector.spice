@@ -27,6 +27,10 @@ Xup_clock        up_eval_mid      ref          vss              vss  sky130_fd_p
 Xup_out_p        up               up_b         vdd              vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xup_out_n        up               up_b         vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42                   $ weak pull-down stretches short pulses
 
+* up copy with a full-speed fall
+Xup_sharp_p      up_sharp         up_b         vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26                   $ unstretched copy for the long test
+Xup_sharp_n      up_sharp         up_b         vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
 * dn precharge node
 Xdn_pre          dn_pre_mid       fb           vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 Xdn_block        dn_pc            up           dn_pre_mid       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
@@ -42,16 +46,20 @@ Xdn_clock        dn_eval_mid      fb           vss              vss  sky130_fd_p
 Xdn_out_p        dn               dn_b         vdd              vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xdn_out_n        dn               dn_b         vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
+* dn copy with a full-speed fall
+Xdn_sharp_p      dn_sharp         dn_b         vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+Xdn_sharp_n      dn_sharp         dn_b         vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
 * lead raw latch
-Xlead_raw_p      lead_raw         lead_raw_b   vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42                   $ weak, so a short set pulse can flip it
+Xlead_raw_p      lead_raw         lead_raw_b   vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42                   $ short, so the latch regenerates within one short set pulse
 Xlead_raw_n      lead_raw         lead_raw_b   vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xlead_raw_fb_p   lead_raw_b       lead_raw     vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xlead_raw_fb_p   lead_raw_b       lead_raw     vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42                   $ weak, so the set stack wins at once
 Xlead_raw_fb_n   lead_raw_b       lead_raw     vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xlead_raw_set    lead_raw_b       up           vss              vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 Xlead_raw_clear  lead_raw         clear_pulse  vss              vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
 * lag raw latch
-Xlag_raw_p       lag_raw          lag_raw_b    vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xlag_raw_p       lag_raw          lag_raw_b    vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xlag_raw_n       lag_raw          lag_raw_b    vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xlag_raw_fb_p    lag_raw_b        lag_raw      vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xlag_raw_fb_n    lag_raw_b        lag_raw      vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -59,14 +67,16 @@ Xlag_raw_set     lag_raw_b        dn           vss              vss  sky130_fd_p
 Xlag_raw_clear   lag_raw          clear_pulse  vss              vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
 * A pulse still high after its own input has fallen means the error has
-* wrapped past half a period, so it counts for the other side.
+* wrapped past half a period, so it counts for the other side. The test uses
+* the unstretched copy, because the slowed fall of Up and Dn reaches the
+* falling edge at the slow corner.
 
 * up long latch
-Xup_long_p       up_long          up_long_b    vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xup_long_p       up_long          up_long_b    vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42                   $ slow, so the brief overlap at each pulse start is ignored
 Xup_long_n       up_long          up_long_b    vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xup_long_fb_p    up_long_b        up_long      vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xup_long_fb_n    up_long_b        up_long      vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xup_long_set0    up_long_b        up           up_long_set_mid  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+Xup_long_set0    up_long_b        up_sharp     up_long_set_mid  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 Xup_long_set1    up_long_set_mid  ref_n        vss              vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 Xup_long_clear   up_long          clear_pulse  vss              vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
@@ -75,7 +85,7 @@ Xdn_long_p       dn_long          dn_long_b    vdd              vdd  sky130_fd_p
 Xdn_long_n       dn_long          dn_long_b    vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xdn_long_fb_p    dn_long_b        dn_long      vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xdn_long_fb_n    dn_long_b        dn_long      vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xdn_long_set0    dn_long_b        dn           dn_long_set_mid  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+Xdn_long_set0    dn_long_b        dn_sharp     dn_long_set_mid  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 Xdn_long_set1    dn_long_set_mid  fb_n         vss              vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 Xdn_long_clear   dn_long          clear_pulse  vss              vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 

@@ -39,6 +39,13 @@ XMN1   y     a     s1    vss  sky130_fd_pr__nfet_01v8   w=0.84 l=0.15 ad=0.2436 
 XMN2   s1    b     vss   vss  sky130_fd_pr__nfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 .ends select_nand2
 
+.subckt select_join a b y vdd vss
+XMP1   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8   w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58   $ drives the fine stage input (11 um of gate) with a short edge
+XMP2   y     b     vdd   vdd  sky130_fd_pr__pfet_01v8   w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58
+XMN1   y     a     s1    vss  sky130_fd_pr__nfet_01v8   w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58
+XMN2   s1    b     vss   vss  sky130_fd_pr__nfet_01v8   w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58
+.ends select_join
+
 .subckt select_inv a y vdd vss
 XMP1   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8   w=0.84 l=0.3  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XMN1   y     a     vss   vss  sky130_fd_pr__nfet_01v8   w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long channel sets the hold delay ahead of the 2:1
@@ -170,7 +177,7 @@ Xodd_d2    odd_mid    odd_late  vdd vss select_inv
 * 2:1 select
 Xpick_even even_late pick_even even_n vdd vss select_nand2
 Xpick_odd  odd_late  pick_odd  odd_n  vdd vss select_nand2
-Xjoin      even_n    odd_n     out    vdd vss select_nand2
+Xjoin      even_n    odd_n     out    vdd vss select_join
 
 * group enables
 * Runs up to the one after the later selected tap stay enabled. Runs 0 and 1

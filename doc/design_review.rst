@@ -108,3 +108,65 @@ it. A run named "pending" is not built yet and stands in signoff/pending.
        recorded for each bench.
      - loop bench CPU and wall time in the design notes, section on run
        times
+
+2. Second review
+================
+
+A second reading of the plan found the cases below. Each held for the plan
+as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 2.1
+     - Slow drift while locked makes many one-way moves, so a rule that
+       drops the lock flag on any four steps one way drops it although
+       tracking works, and the wake search then moves a live clock by 16
+       steps.
+     - degrades margin
+     - The flag falls only after four consecutive vote windows that each
+       move the code the same way.
+     - logic bench, slow-drift case across three handoffs
+   * - 2.2
+     - At the fast corner and 400 MHz a bracket two taps from tap 0 cannot
+       absorb 57 fine steps of drift, so wake runs into tap 0 and restarts
+       from reset.
+     - misses relock
+     - At least four taps of headroom at both ends from drift and search
+       overshoot; the loop bench presets with four.
+     - pending: cold-start search and model relock cases locking nearest
+       each end
+   * - 2.3
+     - The fine code reaches the fine stage at the divided clock's edge
+       while use_odd is retimed inside the tap select, so a handoff can
+       shorten one period by a coarse step.
+     - degrades margin
+     - Retime the fine code with use_odd on the later tap's falling edge.
+     - pending: handoff-retime
+   * - 2.4
+     - A register access in standby closes the gate before the logic sees
+       reg_req fall, so reg_ack stays high.
+     - degrades margin
+     - reg_ack joins the OR that forms gate_en.
+     - logic bench, two accesses in standby with clk_div gated by gate_en
+   * - 2.5
+     - The static phase error row can pass from the favourable side of the
+       dead zone.
+     - misses static phase error
+     - The loop run starts on the side where the pin offset adds to the
+       dead zone.
+     - loop bench starts early, the larger pin side in every detector
+       bench corner; pending: loop-start-side for choosing it in the bench
+   * - 2.6
+     - The model agreement figure compares the logic with itself, since
+       the third move comes in the same cycle in both.
+     - misses model agreement
+     - Also compare the phase change at the pins up to the third move, and
+       report the larger error.
+     - pending: model agreement

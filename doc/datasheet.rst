@@ -1,0 +1,161 @@
+=====================================
+Aegdel datasheet
+=====================================
+
+1. Description
+==============
+
+Aegdel is a digital delay-locked loop on SKY130 at 1.8 V. It deskews the
+fabric clock of a network-on-chip switch against the switch's clock tree for
+any input from 400 to 800 MHz. The input clock passes a receiver and clock
+gate, a coarse line of 64 NAND delay cells with even and odd tap trees, one
+fine stage loaded by 32 switched MOS capacitors and a tapered output buffer,
+and then enters the tree. The tree's returning clock passes an identical
+receiver and meets the input at a precharge phase detector with an isolated
+reset. Logic clocked at one eighth of the input, from a TSPC divider, turns
+the detector's decisions into coarse and fine codes. The loop settles where
+the delay from clk_in to the tree leaf is a whole number of periods.
+
+2. Pins
+=======
+
+The analog top (circuits/aegdel_analog.spice) has the pins below. Buses are
+separate nodes, least significant bit first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Width
+     - Function
+   * - clk_in
+     - in
+     - 1
+     - input clock, 400 to 800 MHz
+   * - clk_out
+     - out
+     - 1
+     - deskewed clock into the tree, 250 fF
+   * - clk_fb
+     - in
+     - 1
+     - clock returning from the tree's leaf
+   * - gate_en
+     - in
+     - 1
+     - opens the clock gate, synchronised inside on clk_in's falling edge
+   * - pd_clear
+     - in
+     - 1
+     - every toggle clears the detector's decision latches
+   * - even, odd, use_odd
+     - in
+     - 5, 5, 1
+     - tap code: tap 2*even, or 2*odd+1 when use_odd is high
+   * - fine
+     - in
+     - 32
+     - fine code, thermometer; each high bit adds a capacitor
+   * - lead, lag
+     - out
+     - 1 each
+     - detector decisions: clk_fb late, clk_fb early
+   * - clk_div
+     - out
+     - 1
+     - clk_in divided by 8, the logic's clock
+   * - closed
+     - out
+     - 1
+     - high while the clock gate is closed
+   * - vdd, vss
+     - supply
+     - 
+     - 1.8 V +-5 %
+
+The logic (rtl/aegdel_logic.sv) has the ports of the architecture's logic
+table. Its registers are listed below, behind a four-phase handshake
+(reg_req, reg_ack) from the host's own clock domain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Access
+   * - 0
+     - control
+     - bit 0 run, bit 1 code override
+     - 0
+     - read and write
+   * - 1
+     - coarse override
+     - 5:0
+     - 0
+     - read and write
+   * - 2
+     - fine override
+     - 5:0, count 0 to 32
+     - 16
+     - read and write
+   * - 3
+     - K, fine steps in one coarse step
+     - 7:0
+     - 21
+     - read and write
+   * - 4
+     - vote threshold
+     - 3:0
+     - 6
+     - read and write
+   * - 5
+     - status
+     - bit 0 locked, bit 1 cal_fail, bit 2 stby_ack
+     - 0
+     - read
+   * - 6
+     - coarse code
+     - 5:0
+     - 0
+     - read
+   * - 7
+     - fine count
+     - 5:0
+     - 16
+     - read
+
+A write of 3 to address 0 loads the override codes and starts tracking. The
+start-up search and the standby sequencer are not built yet (signoff/pending).
+
+3. Operation
+============
+
+The logic samples the decision latches through two flops once a divided
+cycle and toggles pd_clear right after each sample. The decision of the cycle
+after a code move is discarded, because a move takes up to 3 ns to reach the
+detector. Tracking moves the fine code one step when at least 6 of a window
+of 8 fresh decisions agree, so the fastest correction is one step per 11
+divided cycles. At either end of the fine range the tap moves by one and the
+fine code by K the other way. The idle tap tree is set one cycle ahead, and
+use_odd is retimed inside the tap select when both tree outputs are low, so
+no output pulse is shortened. The lock flag watches the combined code (tap
+times K plus fine), rises after three windows within one step, and falls
+after four consecutive windows that each move the code the same way.
+
+4. Interface timing
+===================
+
+The bench fixtures set the edges at the pins. clk_in is driven by a
+sky130_fd_sc_hd__clkbuf_8 through a pi wire of 50 ohm and 2 x 40 fF, which
+gives a 174 ps edge (10 to 90 %) at tt and 243 ps at ss. The tree is four
+sky130_fd_sc_hd__clkbuf_16 with pi wires of 60 ohm and 2 x 50 fF and a
+150 fF leaf, which gives 269 ps at clk_fb at tt and 373 ps at ss. These are
+scratch-deck figures of the gate design (schematic).
+
+5. Characteristics
+==================
+
+@CHARACTERISTICS@

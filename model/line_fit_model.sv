@@ -1,0 +1,46 @@
+// -----------------------------------------------------------------------------
+// line_fit_model.sv    Forward path fitted to open-loop runs of the line
+// -----------------------------------------------------------------------------
+// Delay from a clk_in edge at the pin to the clk_out event, for the present
+// code. The fit comes from line_fit.svh, which the loop bench writes at each
+// corner from its open-loop runs of the transistor line. The input edges are
+// the clock source's own, so no threshold crossing is detected in the model.
+`timescale 1ns/1ps
+
+`ifndef FIT_PERIOD_NS
+`include "line_fit.svh"
+`endif
+
+module line_fit_model (
+    input  logic [4:0]  even,
+    input  logic [4:0]  odd,
+    input  logic        use_odd,
+    input  logic [31:0] fine,
+    output logic        clk_out
+);
+
+    integer tap;
+    integer fine_count;
+    real    delay_ns;
+    real    edge_ns;
+
+    always @* begin
+        tap        = use_odd ? 2 * odd + 1 : 2 * even;
+        fine_count = $countones(fine);
+        delay_ns   = `FIT_DELAY_NS(tap) + fine_count * `FIT_FINE_NS;
+    end
+
+    // source edges and one scheduled assignment for each
+    initial begin
+        clk_out = 1'b0;
+        edge_ns = `FIT_EDGE0_NS;
+        #(edge_ns);
+        forever begin
+            clk_out <= #(delay_ns) 1'b1;
+            #(`FIT_PERIOD_NS / 2.0);
+            clk_out <= #(delay_ns) 1'b0;
+            #(`FIT_PERIOD_NS / 2.0);
+        end
+    end
+
+endmodule

@@ -1,0 +1,72 @@
+// ------------------------------------------------------------------------------
+// settling_cosim.sv    Logic with the fitted line and divider models
+// ------------------------------------------------------------------------------
+//
+// The settling run keeps the receivers, the detector and the tree on
+// transistors and models the forward line and the divider.
+//
+//   Vector          Bits     Signal
+//   in_bits         0        rst_n
+//                   1        lead
+//                   2        lag
+//                   3        stby_req
+//   out_control     as logic_cosim
+//   out_fine        as logic_cosim
+//   out_code        as logic_cosim
+//   out_clock       0        clk_out from line_fit_model
+//                   1        clk_div from divider_model
+
+`timescale 1ns/1ps
+
+`ifndef FIT_PERIOD_NS
+`include "line_fit.svh"
+`endif
+
+module settling_cosim (
+  input  logic [3:0]  in_bits,
+  output logic [15:0] out_control,
+  output logic [31:0] out_fine,
+  output logic [17:0] out_code,
+  output logic [1:0]  out_clock
+);
+
+  logic clk_out;
+  logic clk_div;
+  logic source_clock;
+
+  // the source's own edges clock the divider model
+  initial begin
+    source_clock = 1'b0;
+    #(`FIT_EDGE0_NS);
+    forever begin
+      source_clock = 1'b1;
+      #(`FIT_PERIOD_NS / 2.0);
+      source_clock = 1'b0;
+      #(`FIT_PERIOD_NS / 2.0);
+    end
+  end
+
+  divider_model u_divider (
+    .clk     (source_clock),
+    .hold    (1'b0),
+    .clk_div (clk_div)
+  );
+
+  line_fit_model u_line (
+    .even    (out_control[5:1]),
+    .odd     (out_control[10:6]),
+    .use_odd (out_control[11]),
+    .fine    (out_fine),
+    .clk_out (clk_out)
+  );
+
+  logic_cosim u_logic (
+    .in_bits     ({in_bits[3], in_bits[2], in_bits[1], in_bits[0], clk_div}),
+    .out_control (out_control),
+    .out_fine    (out_fine),
+    .out_code    (out_code)
+  );
+
+  assign out_clock = {clk_div, clk_out};
+
+endmodule

@@ -1,0 +1,72 @@
+# Aegdel
+
+Aegdel is a digital delay-locked loop IP on SKY130 at 1.8 V. It deskews the fabric clock of a
+network-on-chip switch against the switch's own clock tree for any input from 400 to 800 MHz. The
+loop compares the input clock with the tree's returning clock and settles where the total delay is
+a whole number of periods. Its phase detector is the precharge type with an isolated reset and
+slowed output falls, which shrink the dead zone (A Design of Phase-Frequency Detector for Low Jitter
+and Fast Locking Time of PLL, 2.1.1). A standby state gates the line and holds the codes.
+
+## 1. Block diagram
+
+The forward path runs from clk_in through the line to clk_out, and the tree's leaf returns as clk_fb.
+
+```
+            +------------+   +--------------+   +------------+   +------------+   +----------+
+ clk_in --->| clock gate |-->| coarse line  |-->| tap select |-->| fine stage |-->| output   |--> clk_out
+            | (receiver) |   | 64 NAND cells|   | even/odd   |   | 32 MOS caps|   | buffer   |      |
+            +------------+   +--------------+   | trees, 2:1 |   +------------+   +----------+      |
+               |     |                           +------------+         ^                          |
+               |     v                                 ^                |              clock tree  |
+               |  +---------+                          |                |        (four clkbuf_16)  |
+               |  | divider |--> clk_div --+           |                |                          |
+               |  | TSPC /8 |              v           |                |                          |
+               |  +---------+        +-----------+ even, odd,           |                          |
+               |                     |  logic    |---use_odd------------+--- fine                  |
+               v                     | (SV, on   |                                               |
+            +----------+  lead, lag  |  clk_div) |                                               |
+            | detector |------------>|           |<-- registers, stby_req                        |
+            +----------+             +-----------+                                               |
+               ^                          |  pd_clear                                            |
+               +--------------------------+                                                      |
+               |                                                                                 |
+            +------------+                                                                       |
+ clk_fb --->| clock gate |<----------------------------------------------------------------------+
+            | (always on)|
+            +------------+
+```
+
+## 2. Results
+
+The table below gives the specification's rows as last measured. "Schematic" figures come from the
+transistor schematics with junction areas and estimated wire loads; no block is drawn yet. A run
+named `BENCH/CORNER` is `signoff sim signoff/aegdel.toml BENCH --corner CORNER`, and
+`make test` runs all of them through `signoff run`.
+
+@RESULTS@
+
+Rows not met, and parts of the specification not built yet, are listed with their reasons in
+signoff/pending, which CI prints.
+
+## 3. Use
+
+`signoff` is a tool this project needs: it runs the benches at every corner and holds each figure to
+the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
+that failed is on the pending list. ngspice 45 with d_cosim, Icarus Verilog, Verilator, Yosys with
+read_slang and the SKY130 kit under $PDK_ROOT are also needed. Two commands do all the set-up.
+
+| Command | What it does |
+|---|---|
+| `make loop` | closed-loop bench at tt_025C_1v80 (the settling run and the transistor check run) |
+| `make test` | lint, unit tests, logic bench, then `signoff run signoff/aegdel.toml`, as CI does |
+| `make sim BENCH=line CORNER=ss_n40C_1v71` | one bench at one corner |
+| `make loop-full` | the whole closed loop on transistors at tt_025C_1v80 (over an hour of CPU) |
+| `make plots` | doc/lock_transient.png from the last `make loop` |
+
+.ci/run installs the Python packages, checks that the tools are present, prints signoff/pending and
+calls `make test`.
+
+## 4. Documents
+
+The datasheet is doc/datasheet.rst, the design notes with every failure and its fix are
+doc/design_notes.rst, and the plan review is doc/design_review.rst.

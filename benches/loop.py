@@ -370,6 +370,20 @@ def write_line_fit(setup, fit, tree_ps, edge0_ps):
         f"`define FIT_DELAY_NS(tap) {expression}\n")
 
 
+def model_lock_code(setup):
+    """Lock code of line_model's nominal line, from the tree's measured delay."""
+    tree_ps, _ = tree_delay(setup)
+    period_ps = PERIOD * 1e12
+    fixed = MODEL_FIXED_PS + tree_ps
+    for periods in range(1, 10):
+        tap = int(round((periods * period_ps - fixed - 16 * MODEL_FINE_PS) / MODEL_COARSE_PS))
+        if tap >= HEADROOM_TAPS:
+            break
+    fine = (periods * period_ps - fixed - tap * MODEL_COARSE_PS) / MODEL_FINE_PS
+    print(f"# behavioural line: tree {tree_ps:.1f} ps, lock at tap {tap}, fine {fine:.1f}")
+    return tap, fine, MODEL_FINE_PS
+
+
 # ------------------------------------------------------------------------------
 # Closed-loop decks
 # ------------------------------------------------------------------------------

@@ -23,13 +23,16 @@ DEFAULT_OUTPUT = Path(__file__).resolve().parent.parent / "doc" / "lock_transien
 
 
 def plot_lock(path, output, ref="v(clk_in)", fb="v(clk_fb)", code="v(code_mon)",
-              level=0.9, volts_per_code=1.0):
+              level=0.9, volts_per_code=1.0, start=None):
     waves = read_waveforms(path, [ref, fb, code])
     time = waves["time"]
+    start = time[0] if start is None else start
 
     # per-cycle error at every feedback edge
-    errors = phase_errors(time, waves[ref], waves[fb], level, time[0], time[-1])
+    errors = phase_errors(time, waves[ref], waves[fb], level, start, time[-1])
     edges = crossings(time, waves[fb], level, "rise")
+    edges = edges[(edges >= start) & (edges <= time[-1])]
+    shown = time >= start
 
     figure, (phase_axes, code_axes) = plt.subplots(2, 1, sharex=True, figsize=(8, 5), dpi=100)
     phase_axes.plot(edges * 1e6, errors * 1e12, ".", markersize=2)
@@ -37,7 +40,7 @@ def plot_lock(path, output, ref="v(clk_in)", fb="v(clk_fb)", code="v(code_mon)",
     phase_axes.set_ylabel("Phase error (ps)")
     phase_axes.grid(alpha=0.3)
 
-    code_axes.plot(time * 1e6, waves[code] / volts_per_code, linewidth=1)
+    code_axes.plot(time[shown] * 1e6, waves[code][shown] / volts_per_code, linewidth=1)
     code_axes.set_ylabel("Combined code")
     code_axes.set_xlabel("Time (us)")
     code_axes.grid(alpha=0.3)
@@ -56,11 +59,12 @@ def main(argv=None):
     parser.add_argument("--volts-per-code", type=float, default=1.0, help="code monitor scale")
     parser.add_argument("--level", type=float, default=0.9, help="threshold in V")
     parser.add_argument("--out", default=str(DEFAULT_OUTPUT))
+    parser.add_argument("--from", dest="start", type=float, help="first time shown, in s")
     args = parser.parse_args(argv)
 
     try:
         plot_lock(args.file, args.out, args.ref, args.fb, args.code, args.level,
-                  args.volts_per_code)
+                  args.volts_per_code, args.start)
     except WaveformError as error:
         print(f"plot_lock.py: {error}", file=sys.stderr)
         return 1

@@ -13,9 +13,10 @@ transistors takes over 30 minutes a corner, so two runs stand in its place:
                  and the divider modelled from the open-loop fit, the real
                  logic in d_cosim, started a few fine steps outside the dead
                  zone and run until it has settled and locked
-  check run      every block on transistors with the logic, started next to
-                 the settling run's lock code, for the divide count, the sign
-                 of the first correction and the power
+  check run      every block on transistors at static codes three fine steps
+                 early and six late of the settling run's lock code, with the
+                 logic's clear, for the edge and divide counts, the sign of
+                 each decision and the power
 
 --run full makes the whole closed loop on transistors instead (make loop-full),
 and --step the bring-up steps in which blocks were swapped in one at a time.
@@ -44,7 +45,7 @@ HEADROOM_TAPS = 4
 START_STEPS = 4
 DEAD_ZONE_PS = 8.0
 SETTLE_US = 1.2
-CHECK_US = 0.22
+CHECK_CYCLES = 36
 WINDOW_CYCLES = 16
 RESET_NS = 20.0
 
@@ -532,32 +533,101 @@ def settled(setup, data, stop):
     }
 
 
-def checked(setup, data, stop, expected_sign):
-    """Divide count, first correction and power of the transistor check run."""
-    t = data["time"]
-    level = setup.vdd / 2
-    rises = waveform.crossings(t, data["v(clk_div)"], level, "rise")
-    if len(rises) < 4:
-        raise BenchError("check run: fewer than four clk_div edges")
-    ratio = float(((rises[-1] - rises[-4]) / 3) / PERIOD)
+def check_deck(setup, cases):
+    """Every block on transistors at static codes, with the logic's clear."""
+    vdd = setup.vdd
+    first = code_levels(*cases[0], vdd)
+    sources = ["* static codes"] + [f"Vcode_{pin} {pin}_src 0 {level}"
+                                    for pin, level in first.items() if pin != "pd_clear"]
+    # pd_clear toggles once a divided cycle, as the logic drives it
+    half = DIVIDE * PERIOD
+    sources.append(f"Vcode_pd_clear pd_clear_src 0 pulse(0 {vdd} {half} 50p 50p {half - 50e-12} {2 * half})")
+    stop = CHECK_CYCLES * PERIOD
+    control = []
+    for tap, fine_count in cases:
+        for pin, level in code_levels(tap, fine_count, vdd).items():
+            if pin != "pd_clear":
+                control.append(f"alter Vcode_{pin} dc = {level}")
+        control += ["run",
+                    f"wrdata check_t{tap}_f{fine_count}.txt v(clk_in) v(clk_fb) v(clk_out) v(clk_div) "
+                    "v(lead) v(lag) i(vdd)",
+                    "destroy all"]
+    return (deck_head(setup, "Aegdel check run, every block on transistors")
+            + ip_instance() + "\n".join(sources) + "\n" + logic_drivers("_src") + ip_loads()
+            + f"""
+.tran {PERIOD / STEPS_PER_CYCLE} {stop} 0 {PERIOD / STEPS_PER_CYCLE} uic
+.control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+save v(clk_in) v(clk_fb) v(clk_out) v(clk_div) v(lead) v(lag) i(vdd)
+""" + "\n".join(control) + """
+echo "check_done = 1"
+.endc
+.end
+""")
 
-    # code moves after the preset was loaded
-    codes = data["v(code_mon)"]
-    reset_code = 16
-    away = abs(codes - reset_code) > 0.5
-    loaded = t[away][0] if away.any() else None
-    if loaded is None:
-        raise BenchError("check run: the preset code never reached the line")
-    after = t >= loaded + 2 * DIVIDE * PERIOD
-    moves = codes[after]
-    changed = t[after][1:][abs(moves[1:] - moves[:-1]) > 0.5]
-    sign = 0
-    if len(changed):
-        index = int(np.searchsorted(t, changed[0]))
-        sign = int(np.sign(codes[index + 1] - codes[index - 1]))
-    power = waveform.mean_power(t, data["i(vdd)"], setup.vdd, loaded + 2 * DIVIDE * PERIOD, stop)
-    return {"ratio": ratio, "sign": sign, "right": int(sign == expected_sign and abs(ratio - 8) < 0.01),
-            "power_mw": power, "loaded_ns": loaded * 1e9}
+
+CHECK_VECTORS = ["v(clk_in)", "v(clk_fb)", "v(clk_out)", "v(clk_div)", "v(lead)", "v(lag)", "i(vdd)"]
+
+
+def checked(setup, data, expected):
+    """Counts, decision and power of one check case.
+
+    expected is +1 where clk_fb is late (lead, the line must shorten) and -1
+    where it is early (lag)."""
+    t = data["time"]
+    stop = t[-1]
+    level = setup.vdd / 2
+    settle = 2 * DIVIDE * PERIOD
+
+    # every input edge reaches the output and the leaf
+    inputs = waveform.crossings(t, data["v(clk_in)"], level, "rise")
+    outputs = waveform.crossings(t, data["v(clk_out)"], level, "rise")
+    leaves = waveform.crossings(t, data["v(clk_fb)"], level, "rise")
+    window = lambda edges: int(((edges >= settle) & (edges <= stop - PERIOD)).sum())
+    counted = window(inputs) == window(outputs) == window(leaves) and window(inputs) > 0
+
+    divided = waveform.crossings(t, data["v(clk_div)"], level, "rise")
+    divided = divided[divided >= settle / 2]
+    if len(divided) < 2:
+        raise BenchError("check run: fewer than two clk_div edges after start-up")
+    ratio = float(np.mean(np.diff(divided)) / PERIOD)
+
+    # decisions as the logic samples them, just before each clear
+    clears = np.arange(3, int(stop / (DIVIDE * PERIOD)) + 1) * DIVIDE * PERIOD
+    clears = clears[clears < stop]
+    if len(clears) == 0:
+        raise BenchError("check run: too short for a decision")
+    sample = clears - 0.1e-9
+    lead = np.interp(sample, t, data["v(lead)"]) > level
+    lag = np.interp(sample, t, data["v(lag)"]) > level
+    decisions = np.where(lead & ~lag, 1, np.where(lag & ~lead, -1, 0))
+    right = counted and abs(ratio - DIVIDE) < 0.01 and bool((decisions == expected).all())
+
+    errors = waveform.phase_errors(t, data["v(clk_in)"], data["v(clk_fb)"], level, settle, stop)
+    return {
+        "counted": int(counted),
+        "ratio": ratio,
+        "decisions": decisions.tolist(),
+        "right": int(right),
+        "error_ps": float(errors.mean()) * 1e12,
+        "power_mw": waveform.mean_power(t, data["i(vdd)"], setup.vdd, settle, stop),
+    }
+
+
+def check_run(setup, tap, fine_rest):
+    """The settling run's code three steps early and six steps late."""
+    cases = [(tap, max(0, fine_rest - 3)), (tap, min(32, fine_rest + 6))]
+    text, elapsed = run_ngspice(setup, check_deck(setup, cases), "check")
+    setup.cpu["check"] = elapsed
+    figures_from(text, ["check_done"], "check")
+    results = []
+    for (case_tap, fine), expected in zip(cases, (-1, +1)):
+        data = waveform.read_waveforms(setup.folder / f"check_t{case_tap}_f{fine}.txt", CHECK_VECTORS)
+        results.append(checked(setup, data, expected))
+    return results
 
 
 # ------------------------------------------------------------------------------
@@ -597,21 +667,16 @@ def two_runs(setup, arguments):
     stop = arguments.settle_us * 1e-6
     settle = settled(setup, run_loop(setup, "settling", tap, fine, stop), stop)
 
-    # The check starts three steps further on the side it settled from, so
-    # its first correction must move the code up.
-    check_fine = max(0, settle["fine"] - 3)
-    check_stop = arguments.check_us * 1e-6
-    print(f"# check run: preset tap {settle['tap']}, fine {check_fine}")
-    check = checked(setup, run_loop(setup, "transistor", settle["tap"], check_fine, check_stop),
-                    check_stop, expected_sign=+1)
+    print(f"# check run: tap {settle['tap']}, fine {settle['fine']} less 3 and plus 6")
+    early, late = check_run(setup, settle["tap"], settle["fine"])
 
-    print("# locked: settling run lock flag and code, and check run count and sign")
+    print("# locked: settling run lock flag and code, and check run counts and decisions")
     print("# static_phase_error_ps: settling run, at the pins over its last 16 divided cycles")
-    print("# power_mw: check run, IP supply, every block on transistors")
+    print("# power_mw: check run, IP supply, every block on transistors, three steps from lock")
     return {
-        "locked": 1 if settle["locked"] and check["right"] else 0,
+        "locked": 1 if settle["locked"] and early["right"] and late["right"] else 0,
         "static_phase_error_ps": settle["static_error_ps"],
-        "power_mw": check["power_mw"],
+        "power_mw": early["power_mw"],
         "settling_locked": settle["locked"],
         "settling_lock_flag": settle["lock_flag"],
         "settling_code_moved_steps": settle["code_moved"],
@@ -619,9 +684,12 @@ def two_runs(setup, arguments):
         "settling_tap": settle["tap"],
         "settling_fine": settle["fine"],
         "settling_power_mw": settle["power_mw"],
-        "check_divide_ratio": check["ratio"],
-        "check_correction_sign": check["sign"],
-        "check_right": check["right"],
+        "check_divide_ratio": early["ratio"],
+        "check_early_error_ps": early["error_ps"],
+        "check_early_right": early["right"],
+        "check_late_error_ps": late["error_ps"],
+        "check_late_right": late["right"],
+        "check_late_power_mw": late["power_mw"],
         "preset_tap": tap,
         "preset_fine": fine,
         "open_fine_step_ps": fit["fine_step"],
@@ -676,7 +744,6 @@ def main():
     parser.add_argument("--run", choices=["two", "full"], default="two")
     parser.add_argument("--step", choices=["behavioural", "line", "detector"])
     parser.add_argument("--settle-us", type=float, default=SETTLE_US)
-    parser.add_argument("--check-us", type=float, default=CHECK_US)
     parser.add_argument("--preset", type=int, nargs=2, metavar=("TAP", "FINE"),
                         help="preset code of a full run, in place of its open-loop runs")
     arguments = parser.parse_args()

@@ -99,53 +99,68 @@ def test_settled_one_step_in_window_still_locked():
 # Check run
 # ------------------------------------------------------------------------------
 
-CHECK_STOP = 0.22e-6
+CHECK_STOP = loop.CHECK_CYCLES * PERIOD
 
 
-def test_checked_upward_correction():
-    codes = [(80e-9, 330), (190e-9, 331)]
-    data = record(CHECK_STOP, -20e-12, codes, lock_rise=1.0)
-    result = loop.checked(Bench(), data, CHECK_STOP, expected_sign=+1)
-    assert result["sign"] == 1
-    assert result["ratio"] == pytest.approx(8.0, abs=1e-3)
+def check_record(fb_delay, lead_high, lag_high, divide=8, drop_output_edge=False):
+    t = np.append(np.arange(0, CHECK_STOP, STEP), CHECK_STOP)
+    output = clock(t, 600e-12)
+    if drop_output_edge:
+        output[(t > 24.9e-9) & (t < 27.4e-9)] = 0.0
+    return {
+        "time": t,
+        "v(clk_in)": clock(t, 100e-12),
+        "v(clk_fb)": clock(t, 100e-12 + fb_delay),
+        "v(clk_out)": output,
+        "v(clk_div)": clock(t, 100e-12, divide * PERIOD),
+        "v(lead)": np.full_like(t, VDD if lead_high else 0.0),
+        "v(lag)": np.full_like(t, VDD if lag_high else 0.0),
+        "i(vdd)": np.full_like(t, -2.5e-3),
+    }
+
+
+def test_checked_early_feedback_gives_lag():
+    result = loop.checked(Bench(), check_record(-18e-12, False, True), expected=-1)
     assert result["right"] == 1
-    assert result["loaded_ns"] == pytest.approx(80.0, abs=0.1)
+    assert result["error_ps"] == pytest.approx(-18.0, abs=0.3)
+    assert result["ratio"] == pytest.approx(8.0, abs=1e-3)
+    assert result["power_mw"] == pytest.approx(4.5, rel=1e-3)
 
 
-def test_checked_downward_correction_is_wrong_sign():
-    codes = [(80e-9, 330), (190e-9, 329)]
-    data = record(CHECK_STOP, +20e-12, codes, lock_rise=1.0)
-    result = loop.checked(Bench(), data, CHECK_STOP, expected_sign=+1)
-    assert result["sign"] == -1
+def test_checked_late_feedback_gives_lead():
+    result = loop.checked(Bench(), check_record(+23e-12, True, False), expected=+1)
+    assert result["right"] == 1
+    assert result["error_ps"] == pytest.approx(23.0, abs=0.3)
+
+
+def test_checked_wrong_sign_fails():
+    result = loop.checked(Bench(), check_record(-18e-12, True, False), expected=-1)
     assert result["right"] == 0
 
 
-def test_checked_no_correction():
-    data = record(CHECK_STOP, -20e-12, [(80e-9, 330)], lock_rise=1.0)
-    result = loop.checked(Bench(), data, CHECK_STOP, expected_sign=+1)
-    assert result["sign"] == 0
-    assert result["right"] == 0
+def test_checked_both_or_neither_fails():
+    assert loop.checked(Bench(), check_record(-18e-12, True, True), expected=-1)["right"] == 0
+    assert loop.checked(Bench(), check_record(-18e-12, False, False), expected=-1)["right"] == 0
 
 
-def test_checked_wrong_divide_count():
-    codes = [(80e-9, 330), (190e-9, 331)]
-    data = record(CHECK_STOP, -20e-12, codes, lock_rise=1.0, divide=4)
-    result = loop.checked(Bench(), data, CHECK_STOP, expected_sign=+1)
+def test_checked_wrong_divide_count_fails():
+    result = loop.checked(Bench(), check_record(-18e-12, False, True, divide=4), expected=-1)
     assert result["ratio"] == pytest.approx(4.0, abs=1e-3)
     assert result["right"] == 0
 
 
-def test_checked_preset_never_loaded_fails():
-    data = record(CHECK_STOP, -20e-12, [], lock_rise=1.0)
-    with pytest.raises(loop.BenchError):
-        loop.checked(Bench(), data, CHECK_STOP, expected_sign=+1)
+def test_checked_lost_output_edge_fails():
+    result = loop.checked(Bench(), check_record(-18e-12, False, True, drop_output_edge=True),
+                          expected=-1)
+    assert result["counted"] == 0
+    assert result["right"] == 0
 
 
 def test_checked_stopped_divider_fails():
-    data = record(CHECK_STOP, -20e-12, [(80e-9, 330)], lock_rise=1.0)
+    data = check_record(-18e-12, False, True)
     data["v(clk_div)"] = np.zeros_like(data["time"])
     with pytest.raises(loop.BenchError):
-        loop.checked(Bench(), data, CHECK_STOP, expected_sign=+1)
+        loop.checked(Bench(), data, expected=-1)
 
 
 # ------------------------------------------------------------------------------

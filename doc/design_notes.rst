@@ -24,7 +24,28 @@ repeats each step.
      - Transistors
      - Models
      - Result
-   @STEPS@
+   * - 1, behavioural
+     - tree
+     - line_model, detector_model, divider_model, receivers left out
+     - locked = 1, static phase error 2.3 ps at the pins, 845 CPU s
+       (``--step behavioural``, model)
+   * - 2, settling run
+     - tree, both receivers, detector
+     - line and divider fitted to the open-loop runs of the transistor line
+     - 5 moves from -27 ps to -4.5 ps at the pins in 0.9 us; the lock flag
+       had not risen yet, so the run was lengthened to 1.2 us
+       (``loop.py`` settling run, schematic)
+   * - 3, check run
+     - every block, codes static
+     - none (the logic's clear from a source)
+     - every input edge reached clk_out and the leaf, clk_div at 8.000
+       periods, lag decided in every divided cycle at -99 ps and -59 ps
+       (scratch run at tap 15, schematic)
+   * - 4, whole loop
+     - every block, with the logic in d_cosim
+     - none
+     - stopped after 75 ns of simulated time in 17 CPU minutes with the
+       machine loaded; the 1.2 us run is kept as ``make loop-full``
 
 2. Closed-loop runs
 ===================
@@ -42,7 +63,35 @@ lock code, and shows the divide count, the sign of the first correction and
 the power. The whole transistor loop is kept as ``make loop-full`` and its
 run at the typical corner is recorded below.
 
-@FULL@
+The failures met while bringing the loop up are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first behavioural loop started 48 ps from lock instead of about
+       21 ps
+     - Its preset ignored the delay of the edge that drives the tree.
+     - The tree's delay is measured from the start of that edge, and the
+       preset uses it.
+   * - The waveform reader refused a closed-loop record
+     - wrdata printed eight digits, so two time points 10 fs apart read as
+       equal.
+     - The loop decks set numdgt to 12.
+   * - An open-loop run of the whole IP took 3 to 4 minutes per code
+     - The operating point failed gmin stepping at every run.
+     - Every loop transient starts with uic, and the first divided cycles
+       are discarded.
+   * - The preset cost 23 divided cycles of the transistor run
+     - Four register writes through the four-phase handshake.
+     - The co-simulation wrapper deposits the override registers once the
+       logic's reset is released and writes only the control register.
+   * - The whole transistor loop would take hours a corner
+     - About 2,200 FETs at the kit's models simulate at 5 to 14 CPU seconds
+       a nanosecond, more with the machine loaded.
+     - The two runs that the specification allows stand in its place.
 
 3. Block notes
 ==============
@@ -68,7 +117,62 @@ corner while the coarse step grows by half at ss. Two regular nfets in series
 gave 1.53, 1.03 and 1.75 coarse steps. That spread is wider than the plan's
 window of 1.2 to 1.8 at every corner, so the slow corner sits low.
 
-@LINE@
+The first fine stage lost clk_out edges at ss from code 15 on, because its
+loaded edge did not finish inside the half period. The driver is now a pfet
+of 8 um and a single nfet of 3 um, and each unit is a pfet_01v8 of 0.84/0.72
+um in accumulation (gate on the node, well, source and drain on the switched
+node). Its capacitance stays nearly flat over the swing, so the fine range
+grows at ss as the coarse step does, where the earlier lvt nfet unit loaded
+the edge only above its threshold. The join NAND of the tap select was
+widened to 3.5 um to drive the larger fine-stage input at ss. The line bench
+steps the fine code with an XSPICE register clocked 100 ps after clk_out
+rises, since at 250 ps the code landed on the fine node's edge at ss and left
+units part-charged. ngspice read the comparison operators of a ``let`` in
+the bench as file redirection, so the first bench printed no figure.
+
+A jump between taps about half a period apart can stall the 2:1 select: at
+ff, taps 0 and 63 are never low together, so the retiming flop gets no
+clock. One-tap moves are not affected. The cold-start search, which is not
+built yet, must keep its strides clear of that case.
+
+The line figures are listed below (line/tt_025C_1v80, line/ss_n40C_1v71 and
+line/ff_125C_1v89, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - range_ns
+     - 6.771
+     - 8.789
+     - 5.682
+   * - coarse step, ps
+     - 104.6 to 107.5
+     - 135.8 to 139.9
+     - 88.1 to 90.9
+   * - fine_range_ps
+     - 145.5
+     - 165.8
+     - 124.7
+   * - fine_overlap
+     - 1.353
+     - 1.185
+     - 1.373
+   * - fine_step_ps (largest)
+     - 6.92
+     - 7.15
+     - 4.28
+   * - line_delay0_ns
+     - 0.962
+     - 1.299
+     - 0.786
+   * - min_pulse_ps across one-tap moves
+     - 529
+     - 436
+     - 568
 
 3.2 Detector
 ------------
@@ -107,7 +211,125 @@ The failures met while sizing it are listed below.
      - A low output sits at -5 uV and the sentinel test was "below 0".
      - Sentinel -1, test "below -0.5".
 
-@DETECTOR@
+The first chart of decisions over a period had errors at tt and ss in runs
+that began with a lone edge. The long latches tested the stretched Up and
+Dn, whose slow fall reached ref's falling edge at ss. They now test plain
+inverters on the unstretched nodes, and the lead and lag latches were given
+a strong pull-up so that one pulse sets them within its cycle (a weak one
+made the decision depend on the time step).
+
+The detector figures are listed below (detector/tt_025C_1v80 with its ten
+mismatch samples, detector/ss_n40C_1v71, detector/ff_125C_1v89, schematic).
+The pin figures are taken with clk_fb driven through the tree's last stage
+and leaf.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - dead_zone_ps
+     - lead side
+     - lag side
+     - offset_ps
+     - pin lead / lag, ps
+     - chart_errors
+   * - tt_025C_1v80
+     - 6.6
+     - 6.6
+     - 5.5
+     - -2.3
+     - 4.0 / -8.5
+     - 0
+   * - ss_n40C_1v71
+     - 9.1
+     - 9.1
+     - 8.0
+     - -8.8
+     - -1.2 / -16.3
+     - 0
+   * - ff_125C_1v89
+     - 3.0
+     - 3.0
+     - 1.8
+     - -2.8
+     - -0.5 / -5.1
+     - 0
+   * - tt sample 1
+     - 18.4
+     - 6.1
+     - 18.4
+     - -4.9
+     - 2.9 / -12.7
+     - 0
+   * - tt sample 2
+     - 12.4
+     - 12.4
+     - 1.9
+     - 6.3
+     - 12.1 / 0.5
+     - 0
+   * - tt sample 3
+     - 15.8
+     - 15.8
+     - 3.3
+     - 11.6
+     - 18.3 / 4.8
+     - 0
+   * - tt sample 4
+     - 20.2
+     - 3.8
+     - 20.2
+     - 9.1
+     - 13.9 / 4.3
+     - 0
+   * - tt sample 5
+     - 13.2
+     - 13.2
+     - 1.2
+     - -1.5
+     - 3.8 / -6.7
+     - 0
+   * - tt sample 6
+     - 10.4
+     - 2.4
+     - 10.4
+     - -4.7
+     - 0.2 / -9.6
+     - 0
+   * - tt sample 7
+     - 11.8
+     - 4.0
+     - 11.8
+     - -11.7
+     - -5.6 / -17.8
+     - 0
+   * - tt sample 8
+     - 7.3
+     - 7.3
+     - 5.7
+     - -3.4
+     - 1.7 / -8.5
+     - 0
+   * - tt sample 9
+     - 6.5
+     - 6.5
+     - 3.8
+     - -1.7
+     - 5.3 / -8.7
+     - 0
+   * - tt sample 10
+     - 6.2
+     - 6.2
+     - 5.8
+     - -2.9
+     - 1.9 / -7.7
+     - 0
+
+The mismatch samples miss the specification's 15 ps in samples 1, 3 and 4 (18.4, 15.8 and 20.2 ps). The nominal
+zone is about 12 ps wide at tt, so a centre offset above about 9 ps from the
+detector and the two receivers pushes one side past the limit. Longer and
+wider race devices (reset and evaluation stacks and the reset inverters) are
+the next step; the row stays in signoff/pending until then.
 
 3.3 Clock gate and divider
 --------------------------

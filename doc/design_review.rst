@@ -37,7 +37,8 @@ it. A run named "pending" is not built yet and stands in signoff/pending.
      - Decision latches cleared right after each sample, the decision of
        the cycle after a move discarded, first fresh decision three cycles
        after the move.
-     - logic unit bench (fresh-decision case); loop bench at tt
+     - logic bench, settle cases (moves exactly 11 divided cycles apart);
+       loop bench settling run at every corner
    * - 3
      - A wake search that ends only on a reversal at step 1 never ends
        inside a dead zone several fine steps wide.
@@ -79,7 +80,7 @@ it. A run named "pending" is not built yet and stands in signoff/pending.
      - degrades margin
      - Lock detector on the combined code, loop parks with the fine code
        near 16.
-     - logic unit bench (handoff case)
+     - logic bench, handoff cases at both ends of the fine range
    * - 9
      - The clock gate's enable is not timed to clk_in, so the last pulse
        before standby can be cut short.
@@ -92,7 +93,7 @@ it. A run named "pending" is not built yet and stands in signoff/pending.
        is never acknowledged.
      - degrades margin
      - gate_en includes reg_req (and reg_ack, see case 2.4 below).
-     - logic unit bench (two accesses in standby with a gated clk_div)
+     - logic bench, two accesses in standby with clk_div gated by gate_en
    * - 11
      - The model agreement figure depends on which edge of the dead zone
        is crossed.

@@ -43,7 +43,34 @@ transistor schematics with junction areas and estimated wire loads; no block is 
 named `BENCH/CORNER` is `signoff sim signoff/aegdel.toml BENCH --corner CORNER`, and
 `make test` runs all of them through `signoff run`.
 
-@RESULTS@
+| Row (the specification's limit) | Figure | Worst of the corners | Run | From |
+|---|---|---|---|---|
+| Line range, at least 2.5 ns | line.range_ns | 5.68 ns at ff | line/all corners | schematic |
+| Fine range over the largest coarse step, at least 1.0 | line.fine_overlap | 1.185 at ss | line/all corners | schematic |
+| Fine step, at most 15 ps | line.fine_step_ps | 7.15 ps at ss | line/all corners | schematic |
+| Dead zone, at most 15 ps | detector.dead_zone_ps | 9.1 ps at ss | detector/all corners | schematic |
+| Dead zone under mismatch, at most 15 ps | detector.dead_zone_ps | @DZMM@ | detector/tt, 10 samples | schematic, missed |
+| Divide ratio 8 at 400 and 800 MHz | divider.ratio | 8.000 | divider/all corners | schematic |
+| Lock at the typical corner | loop.locked | @LOCKTT@ | loop/tt_025C_1v80 | schematic, two runs |
+| Lock at every corner | loop.locked | @LOCKALL@ | loop/all corners | schematic, two runs |
+| Static phase error, at most 25 ps | loop.static_phase_error_ps | @SPE@ | loop/all corners, settling run | schematic, line and divider modelled |
+| Power at 800 MHz, at most 8 mW | loop.power_mw | @POWER@ | loop/tt_025C_1v80, check run | schematic |
+| Standby current, at most 20 uA | standby.current_ua | 13.2 uA | standby/tt_025C_1v80 | schematic |
+| Logic bench failures, none | logic.failed_cases | 0 of 8 cases | logic | RTL |
+| Unknown outputs after reset, none | logic.unknown_outputs | 0 | logic | RTL |
+| Relock, cold lock, model agreement | model.* | not built | none | pending |
+| Logic flow slack, routing, logic power | flow.* | not built | none | pending |
+| Random jitter, at most 3 ps (stretch) | jitter.rj_ps | not built | none | pending |
+
+The loop bench makes two runs at each corner, as the specification allows where a whole closed
+loop on transistors would take over 30 minutes. The settling run keeps the receivers, the detector
+and the tree on transistors, models the forward line and the divider from the bench's own open-loop
+runs of the transistor line, and runs the real logic in d_cosim until the lock flag has risen. The
+check run puts every block on transistors at static codes three fine steps early and six late of
+the settling run's lock code, and shows that every edge passes, that clk_div is one eighth of the
+input and that each decision has the right sign. The lock transient of the settling run at the
+typical corner is doc/lock_transient.png.
+
 
 Rows not met, and parts of the specification not built yet, are listed with their reasons in
 signoff/pending, which CI prints.

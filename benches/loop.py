@@ -740,7 +740,7 @@ def main():
     parser.add_argument("--netlist")
     parser.add_argument("--dir")
     parser.add_argument("--vdd")
-    parser.add_argument("--timeout-minutes", type=float, default=55)
+    parser.add_argument("--timeout-minutes", type=float, default=100)
     parser.add_argument("--run", choices=["two", "full"], default="two")
     parser.add_argument("--step", choices=["behavioural", "line", "detector"])
     parser.add_argument("--settle-us", type=float, default=SETTLE_US)

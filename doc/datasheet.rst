@@ -158,4 +158,109 @@ scratch-deck figures of the gate design (schematic).
 5. Characteristics
 ==================
 
-@CHARACTERISTICS@
+The characteristics below are from the schematics with junction areas and
+estimated wire loads, at 800 MHz unless stated. A run named ``BENCH/CORNER``
+is ``signoff sim signoff/aegdel.toml BENCH --corner CORNER``. The loop
+figures come from the loop bench's settling run (receivers, detector and
+tree on transistors, forward line and divider modelled from that corner's
+open-loop runs of the transistor line) and its check run (every block on
+transistors at static codes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt_025C_1v80
+     - ss_n40C_1v71
+     - ff_125C_1v89
+     - Limit
+     - Run
+   * - Line range, ns
+     - 6.77
+     - 8.79
+     - 5.68
+     - at least 2.5
+     - line
+   * - Coarse step, ps
+     - 104.6 to 107.5
+     - 135.8 to 139.9
+     - 88.1 to 90.9
+     - 
+     - line
+   * - Fine range over the largest coarse step
+     - 1.353
+     - 1.185
+     - 1.373
+     - at least 1.0
+     - line
+   * - Largest fine step, ps
+     - 6.92
+     - 7.15
+     - 4.28
+     - at most 15
+     - line
+   * - Narrowest output pulse across one-tap moves, ps
+     - 529
+     - 436
+     - 568
+     - 
+     - line
+   * - Detector dead zone, worse side, ps
+     - 6.6
+     - 9.1
+     - 3.0
+     - at most 15
+     - detector
+   * - Dead zone over 10 mismatch samples, ps
+     - 6.2 to 20.2
+     - 
+     - 
+     - at most 15 (missed)
+     - detector
+   * - Dead zone edges at the pins, ps
+     - -8.5 and +4.0
+     - -16.3 and -1.2
+     - -5.1 and -0.5
+     - 
+     - detector
+   * - Divide ratio at 400 and 800 MHz
+     - 8
+     - 8
+     - 8
+     - 7.99 to 8.01
+     - divider
+   * - Static phase error at the pins, ps
+     - 4.5 (bring-up run, see below)
+     - 
+     - 
+     - at most 25
+     - loop, settling run
+   * - IP power at 800 MHz with 250 fF, mW
+     - 3.1 to 3.2 (59 to 99 ps off lock)
+     - 
+     - 
+     - at most 8 (tt)
+     - loop, check run
+   * - Standby current with clk_in at 800 MHz, uA
+     - 13.2
+     - 
+     - 
+     - at most 20
+     - standby
+   * - Narrowest pulse at clk_gated as the enable edge is swept, ps
+     - 609
+     - 
+     - 
+     - 
+     - standby
+
+The loop figures at tt are from bring-up runs of the loop bench's script made
+before the detector's last change: a 0.9 us settling run that reached the
+edge of the dead zone but ended before the lock flag rose, and a check run at
+static codes 59 and 99 ps early of lock. The 1.2 us runs at every corner had
+not finished when this sheet was written, so the ss and ff loop figures are
+left empty.
+
+The model rows (relock within 1 us of wake, cold lock within 20 us), the
+logic's flow, the detector's layout and the random-jitter budget are not
+built yet and stand in signoff/pending.

@@ -393,4 +393,38 @@ rather than failing on them.
 4. Run times
 ============
 
-@TIMES@
+The CPU time of each bench run is listed below, from the runs named in
+the sections above (one ngspice thread a run). Wall time equals CPU time when
+a run has a core to itself. CI runs every bench at every corner side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU a run
+     - Runs in CI
+   * - line
+     - 503 to 676 s
+     - 3 corners
+   * - detector
+     - 214 to 289 s a corner, about 190 s a sample
+     - 3 corners and 10 samples
+   * - divider
+     - 23 to 29 s a corner, both frequencies
+     - 3 corners
+   * - standby
+     - 337 s
+     - 1
+   * - logic
+     - under 1 s
+     - 1
+   * - loop
+     - at tt and ss, about 570 s for the open-loop runs, 1,300 s for a 0.9 us settling run on a shared machine (about 60 minutes for 1.2 us with the present detector), 720 s for the check run
+     - 3 corners
+
+The loop bench sets its minutes to 110, because its three runs take close to
+an hour a corner when the machine is shared. The first loop runs at all three
+corners were stopped by the bench's own 55-minute limit on one ngspice run,
+while the machine carried eleven runs on eight cores; that limit is now 100
+minutes. On 8 cores CI takes about an hour of wall time, set by the loop
+bench. A machine with 2 cores would take about three times as long.

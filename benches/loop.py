@@ -287,6 +287,14 @@ def lock_code(fit):
     if tap > 63 - HEADROOM_TAPS:
         raise BenchError(f"open loop: lock tap {tap} beyond the line")
     fine = 16 + (target - delay_at(tap, 16)) / fine_step
+
+    # The run starts early of the lock point, so a point too near fine 0 is
+    # taken one tap lower, where the fine code has room on both sides.
+    margin = START_STEPS + math.ceil(DEAD_ZONE_PS / fine_step)
+    if fine < margin and tap - 1 >= HEADROOM_TAPS:
+        lower = fine + (delay_at(tap, 0) - delay_at(tap - 1, 0)) / fine_step
+        if lower <= 32:
+            tap, fine = tap - 1, lower
     if not 0 <= fine <= 32:
         raise BenchError(f"open loop: fine lock point {fine:.1f} outside the range at tap {tap}")
     return tap, fine

@@ -199,3 +199,14 @@ def test_lock_code_skips_a_period_without_headroom():
     tap, fine = loop.lock_code(fit)
     assert tap == 13
     assert 1100.0 + tap * 100.0 + fine * 4.0 == pytest.approx(2500.0)
+
+
+def test_lock_code_moves_down_a_tap_near_fine_zero():
+    # one period falls at tap 5 with fine 3.75, too close to fine 0 for an
+    # early start, so tap 4 with fine 28.75 is taken
+    fit = {"delay": {0: 735.0, 4: 1135.0, 16: 2335.0, 32: 3935.0},
+           "fine_step": 4.0, "coarse_step": 100.0}
+    tap, fine = loop.lock_code(fit)
+    assert tap == 4
+    assert fine == pytest.approx(28.75)
+    assert 735.0 + tap * 100.0 + fine * 4.0 == pytest.approx(1250.0)

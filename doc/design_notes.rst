@@ -88,6 +88,14 @@ The failures met while bringing the loop up are listed below.
      - Four register writes through the four-phase handshake.
      - The co-simulation wrapper deposits the override registers once the
        logic's reset is released and writes only the control register.
+   * - At ss and ff the settling run started at fine 0 and handed off at
+       once
+     - The lock point fell two fine steps above 0, so the early start was
+       clamped, and the handoff uses the nominal K of 21 where the line has
+       27.6 fine steps a tap at ss, which moved the line by 32 ps.
+     - A lock point within the start margin of fine 0 is taken one tap
+       lower, where the fine code has room on both sides (open-loop data of
+       loop/ss_n40C_1v71: tap 7, fine 29.7).
    * - The whole transistor loop would take hours a corner
      - About 2,200 FETs at the kit's models simulate at 5 to 14 CPU seconds
        a nanosecond, more with the machine loaded.

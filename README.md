@@ -71,14 +71,13 @@ the settling run's lock code, and shows that every edge passes, that clk_div is 
 input and that each decision has the right sign. The lock transient of the 0.9 us settling run at the
 typical corner is doc/lock_transient.png (made by `scripts/plot_lock.py` from that run's wrdata).
 
-The loop figures above come from bring-up runs made with the same script before the last detector
-change. The settling run at tt (0.9 us, earlier detector) moved five fine steps from -27 ps to
+The loop figures above come from bring-up runs of the loop bench's script. The settling run at tt
+(0.9 us, made before the detector's last change) moved five fine steps from -27 ps to
 -4.5 ps at the pins and stopped there, but ended before the lock flag had time to rise, so the run
-is now 1.2 us long. The check run at tt (tap 15, errors of -99 and -59 ps at the pins)
-passed every edge, divided by 8.000 and decided lag in every divided cycle, with 3.1 and 3.2 mW
+is now 1.2 us long. The check run at tt (present circuits, tap 15, errors of -99 and -59 ps at the
+pins) passed every edge, divided by 8.000 and decided lag in every divided cycle, with 3.1 and 3.2 mW
 from the IP supply. The 1.2 us runs at all three corners had not finished when this table was
 written; `make test` makes them.
-
 
 Rows not met, and parts of the specification not built yet, are listed with their reasons in
 signoff/pending, which CI prints.

@@ -51,9 +51,9 @@ named `BENCH/CORNER` is `signoff sim signoff/aegdel.toml BENCH --corner CORNER`,
 | Dead zone, at most 15 ps | detector.dead_zone_ps | 9.1 ps at ss | detector/all corners | schematic |
 | Dead zone under mismatch, at most 15 ps | detector.dead_zone_ps | 20.2 ps in sample 4 (3 of 10 over) | detector/tt, 10 samples | schematic, missed |
 | Divide ratio 8 at 400 and 800 MHz | divider.ratio | 8.000 | divider/all corners | schematic |
-| Lock at the typical corner | loop.locked | no finished run recorded yet (see below) | loop/tt_025C_1v80 | schematic, two runs |
+| Lock at the typical corner | loop.locked | settling run locked at tt; check run not finished (see below) | loop/tt_025C_1v80 | schematic, two runs |
 | Lock at every corner | loop.locked | no finished run recorded yet | loop/all corners | schematic, two runs |
-| Static phase error, at most 25 ps | loop.static_phase_error_ps | 4.5 ps at tt, early bring-up run (see below) | settling run at tt | schematic, line and divider modelled |
+| Static phase error, at most 25 ps | loop.static_phase_error_ps | 4.6 ps at tt (fb early) | loop/tt_025C_1v80, settling run | schematic, line and divider modelled |
 | Power at 800 MHz, at most 8 mW | loop.power_mw | 3.1 to 3.2 mW, IP supply, 59 to 99 ps off lock (see below) | check run at tt | schematic |
 | Standby current, at most 20 uA | standby.current_ua | 13.2 uA | standby/tt_025C_1v80 | schematic |
 | Logic bench failures, none | logic.failed_cases | 0 of 8 cases | logic | RTL |
@@ -68,16 +68,21 @@ and the tree on transistors, models the forward line and the divider from the be
 runs of the transistor line, and runs the real logic in d_cosim until the lock flag has risen. The
 check run puts every block on transistors at static codes three fine steps early and six late of
 the settling run's lock code, and shows that every edge passes, that clk_div is one eighth of the
-input and that each decision has the right sign. The lock transient of the 0.9 us settling run at the
-typical corner is doc/lock_transient.png (made by `scripts/plot_lock.py` from that run's wrdata).
+input and that each decision has the right sign. The lock transient of the settling run of
+loop/tt_025C_1v80 is doc/lock_transient.png (made by `scripts/plot_lock.py` from that run's
+wrdata).
 
-The loop figures above come from bring-up runs of the loop bench's script. The settling run at tt
+The 1.2 us settling run of loop/tt_025C_1v80 started at tap 5, fine 6, moved the fine code up five
+steps to 11, raised the lock flag at about 1.0 us and held the code for the last 16 divided cycles,
+with -4.6 ps at the pins.
+
+The other loop figures come from bring-up runs of the loop bench's script. A settling run at tt
 (0.9 us, made before the detector's last change) moved five fine steps from -27 ps to
 -4.5 ps at the pins and stopped there, but ended before the lock flag had time to rise, so the run
 is now 1.2 us long. The check run at tt (present circuits, tap 15, errors of -99 and -59 ps at the
 pins) passed every edge, divided by 8.000 and decided lag in every divided cycle, with 3.1 and 3.2 mW
-from the IP supply. The 1.2 us runs at all three corners had not finished when this table was
-written; `make test` makes them.
+from the IP supply. The check run of loop/tt_025C_1v80 and the loop runs at ss and ff had not
+finished when this table was written; `make test` makes them.
 
 Rows not met, and parts of the specification not built yet, are listed with their reasons in
 signoff/pending, which CI prints.

@@ -230,7 +230,7 @@ transistors at static codes).
      - 7.99 to 8.01
      - divider
    * - Static phase error at the pins, ps
-     - 4.5 (bring-up run, see below)
+     - 4.6 (settling run, locked)
      - 
      - 
      - at most 25
@@ -254,10 +254,10 @@ transistors at static codes).
      - 
      - standby
 
-The loop figures at tt are from bring-up runs of the loop bench's script made
-before the detector's last change: a 0.9 us settling run that reached the
-edge of the dead zone but ended before the lock flag rose, and a check run at
-static codes 59 and 99 ps early of lock. The 1.2 us runs at every corner had
+The static phase error at tt is from the 1.2 us settling run of
+loop/tt_025C_1v80, which raised the lock flag at about 1.0 us. The power is
+from a bring-up check run on the present circuits at static codes 59 and
+99 ps early of lock. The 1.2 us runs at every corner had
 not finished when this sheet was written, so the ss and ff loop figures are
 left empty.
 

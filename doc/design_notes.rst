@@ -34,7 +34,9 @@ repeats each step.
      - line and divider fitted to the open-loop runs of the transistor line
      - 5 moves from -27 ps to -4.5 ps at the pins in 0.9 us; the lock flag
        had not risen yet, so the run was lengthened to 1.2 us
-       (``loop.py`` settling run, schematic)
+       (``loop.py`` settling run, schematic). With the present detector,
+       loop/tt_025C_1v80 moved from fine 6 to 11, raised the lock flag at
+       about 1.0 us and held -4.6 ps at the pins.
    * - 3, check run
      - every block, codes static
      - none (the logic's clear from a source)

@@ -51,7 +51,7 @@ named `BENCH/CORNER` is `signoff sim signoff/aegdel.toml BENCH --corner CORNER`,
 | Dead zone, at most 15 ps | detector.dead_zone_ps | 9.1 ps at ss | detector/all corners | schematic |
 | Dead zone under mismatch, at most 15 ps | detector.dead_zone_ps | 20.2 ps in sample 4 (3 of 10 over) | detector/tt, 10 samples | schematic, missed |
 | Divide ratio 8 at 400 and 800 MHz | divider.ratio | 8.000 | divider/all corners | schematic |
-| Lock at the typical corner | loop.locked | settling run locked at tt; check run not finished (see below) | loop/tt_025C_1v80 | schematic, two runs |
+| Lock at the typical corner | loop.locked | 0: settling run locked, check run inconclusive (see below) | loop/tt_025C_1v80 | schematic, two runs, missed |
 | Lock at every corner | loop.locked | no finished run recorded yet | loop/all corners | schematic, two runs |
 | Static phase error, at most 25 ps | loop.static_phase_error_ps | 4.6 ps at tt (fb early) | loop/tt_025C_1v80, settling run | schematic, line and divider modelled |
 | Power at 800 MHz, at most 8 mW | loop.power_mw | 3.1 to 3.2 mW, IP supply, 59 to 99 ps off lock (see below) | check run at tt | schematic |
@@ -81,8 +81,13 @@ The other loop figures come from bring-up runs of the loop bench's script. A set
 -4.5 ps at the pins and stopped there, but ended before the lock flag had time to rise, so the run
 is now 1.2 us long. The check run at tt (present circuits, tap 15, errors of -99 and -59 ps at the
 pins) passed every edge, divided by 8.000 and decided lag in every divided cycle, with 3.1 and 3.2 mW
-from the IP supply. The check run of loop/tt_025C_1v80 and the loop runs at ss and ff had not
-finished when this table was written; `make test` makes them.
+from the IP supply. The check run of loop/tt_025C_1v80 then held the codes three fine steps below the settling run's lock
+code. On transistors that code read +0.9 ps at the pins, inside the dead zone, so the detector
+decided neither and the bench reports locked = 0. The fitted line differs from the transistor line
+by about 19 ps at that code, so the check codes must be placed from the transistor line's own
+phase; until then lock_typical and lock stand in signoff/pending. That case gave 2.96 mW from the
+IP supply and an exact divide-by-8. The loop runs at ss and ff had not finished with the present
+bench when this table was written.
 
 Rows not met, and parts of the specification not built yet, are listed with their reasons in
 signoff/pending, which CI prints.

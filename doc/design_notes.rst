@@ -98,6 +98,13 @@ The failures met while bringing the loop up are listed below.
      - A lock point within the start margin of fine 0 is taken one tap
        lower, where the fine code has room on both sides (open-loop data of
        loop/ss_n40C_1v71: tap 7, fine 29.7).
+   * - The check run of loop/tt_025C_1v80 decided neither at its early
+       case, so the bench reported locked = 0
+     - The case sits three fine steps below the settling run's lock code,
+       which comes from the fitted line; on transistors it read +0.9 ps,
+       inside the dead zone, since the fit is about 19 ps off at that code.
+     - Open: place the check codes from the transistor line's own phase at
+       the pins (lock_typical and lock stand in signoff/pending).
    * - The whole transistor loop would take hours a corner
      - About 2,200 FETs at the kit's models simulate at 5 to 14 CPU seconds
        a nanosecond, more with the machine loaded.

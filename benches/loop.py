@@ -490,16 +490,8 @@ Adac [{' '.join(outputs)}]
 * monitors
 Bcode code_mon 0 V = ({combined}) / {vdd}
 Btap  tap_mon  0 V = ({tap}) / {vdd}
-
-.tran {PERIOD / STEPS_PER_CYCLE} {stop} 0 {PERIOD / STEPS_PER_CYCLE} uic
-.control
-set num_threads=1
-set numdgt=12
-set wr_singlescale
-set wr_vecnames
-save v(clk_in) v(clk_fb) v(code_mon) v(tap_mon) v(locked_a) v(clk_div) i(vdd)
-run
-wrdata {kind}.txt v(clk_in) v(clk_fb) v(code_mon) v(tap_mon) v(locked_a) v(clk_div) i(vdd)
+""" + transient_head(stop, LOOP_VECTORS) + f"""run
+wrdata {kind}.txt {' '.join(LOOP_VECTORS)}
 echo "{kind}_done = 1"
 .endc
 .end
@@ -541,6 +533,19 @@ def settled(setup, data, stop):
     }
 
 
+def transient_head(stop, vectors):
+    """Transient line and the start of the control block, saving only vectors."""
+    return f"""
+.tran {PERIOD / STEPS_PER_CYCLE} {stop} 0 {PERIOD / STEPS_PER_CYCLE} uic
+.control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+save {' '.join(vectors)}
+"""
+
+
 def check_deck(setup, cases):
     """Every block on transistors at static codes, with the logic's clear."""
     vdd = setup.vdd
@@ -562,15 +567,7 @@ def check_deck(setup, cases):
                     "destroy all"]
     return (deck_head(setup, "Aegdel check run, every block on transistors")
             + ip_instance() + "\n".join(sources) + "\n" + logic_drivers("_src") + ip_loads()
-            + f"""
-.tran {PERIOD / STEPS_PER_CYCLE} {stop} 0 {PERIOD / STEPS_PER_CYCLE} uic
-.control
-set num_threads=1
-set numdgt=12
-set wr_singlescale
-set wr_vecnames
-save v(clk_in) v(clk_fb) v(clk_out) v(clk_div) v(lead) v(lag) i(vdd)
-""" + "\n".join(control) + """
+            + transient_head(stop, CHECK_VECTORS) + "\n".join(control) + """
 echo "check_done = 1"
 .endc
 .end

@@ -68,7 +68,7 @@ $(LOOP_RUN)/header.spice:
 
 # lock transient plot from the last loop run
 plots:
-	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN)/settling.txt --code 'v(code_mon)' \
+	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN)/settling.txt --code 'v(code_mon)' --from 0.1e-6 \
 	    --out doc/lock_transient.png
 
 clean:

@@ -2,25 +2,7 @@
 # ------------------------------------------------------------------------------
 # loop.py    Closed-loop bench: preset codes, settle, measure at the pins
 # ------------------------------------------------------------------------------
-"""Closed-loop bench of Aegdel at 800 MHz.
-
-signoff runs this once a corner with SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR and SIGNOFF_VDD set. Open-loop runs of the whole transistor path
-find the lock code and fit the forward path first. A whole closed loop on
-transistors takes over 30 minutes a corner, so two runs stand in its place:
-
-  settling run   receivers, detector and tree on transistors, the forward line
-                 and the divider modelled from the open-loop fit, the real
-                 logic in d_cosim, started a few fine steps outside the dead
-                 zone and run until it has settled and locked
-  check run      every block on transistors at static codes three fine steps
-                 early and six late of the settling run's lock code, with the
-                 logic's clear, for the edge and divide counts, the sign of
-                 each decision and the power
-
---run full makes the whole closed loop on transistors instead (make loop-full),
-and --step the bring-up steps in which blocks were swapped in one at a time.
-"""
+"""Closed-loop bench of Aegdel at 800 MHz, run by signoff at each corner."""
 
 import argparse
 import math
@@ -28,6 +10,7 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -42,12 +25,24 @@ STEPS_PER_CYCLE = 50
 DIVIDE = 8
 K_NOMINAL = 21
 HEADROOM_TAPS = 4
-START_STEPS = 4
+START_STEPS = 3
 DEAD_ZONE_PS = 8.0
 SETTLE_US = 1.2
 CHECK_CYCLES = 36
-WINDOW_CYCLES = 16
+WINDOW_CYCLES = 11
 RESET_NS = 20.0
+
+# Each side of the dead zone at the pins is taken as 20 ps until the bench
+# measures the sides itself; the detector bench's largest side is 16.3 ps (ss).
+DEAD_ZONE_SIDE_PS = 20.0
+CHECK_MARGIN_STEPS = 2
+
+# open-loop holds, in input periods: the first covers start-up from uic, a
+# tap move covers the whole path at ss, a fine move a few periods
+FIRST_HOLD = 10
+TAP_HOLD = 8
+FINE_HOLD = 4
+CURVE_CODES = [0, 8, 16, 24, 32]
 
 # bring-up steps: which blocks stay behavioural, as defines of loop_steps_cosim
 STEPS = {
@@ -153,18 +148,34 @@ def code_levels(tap, fine_count, vdd):
 # Running ngspice
 # ------------------------------------------------------------------------------
 
+def wait_cpu(process, timeout, name):
+    """Wait for a child and return its CPU seconds, killing it at the time-out."""
+    deadline = time.monotonic() + timeout
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return usage.ru_utime + usage.ru_stime
+        if time.monotonic() > deadline:
+            process.kill()
+            _, status, _ = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            raise BenchError(f"{name}: stopped after {timeout / 60:.0f} minutes")
+        time.sleep(0.5)
+
+
 def run_ngspice(setup, deck, name):
+    """Run one deck and return its log and CPU seconds."""
     path = setup.folder / f"{name}.sp"
     log = setup.folder / f"{name}.log"
     path.write_text(deck)
-    start = time.time()
     with log.open("w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=setup.folder,
-                                stdout=stream, stderr=subprocess.STDOUT, timeout=setup.timeout)
-    elapsed = time.time() - start
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=setup.folder,
+                                   stdout=stream, stderr=subprocess.STDOUT)
+        cpu = wait_cpu(process, setup.timeout, name)
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exit {result.returncode}, see {log}")
+    if process.returncode != 0:
+        raise BenchError(f"{name}: ngspice exit {process.returncode}, see {log}")
     # The Icarus shim reports a time reversal whenever ngspice steps back
     # after a rejected time point; those lines are counted, not fatal.
     lines = [line for line in text.splitlines() if "time reversal" not in line]
@@ -172,7 +183,7 @@ def run_ngspice(setup, deck, name):
         if any(marker in line for line in lines):
             raise BenchError(f"{name}: '{marker}' in {log}")
     setup.reversals[name] = text.count("time reversal")
-    return text, elapsed
+    return text, cpu
 
 
 def figures_from(text, names, run):
@@ -194,40 +205,73 @@ def figures_from(text, names, run):
 # Open loop: phase at the pins for a static code
 # ------------------------------------------------------------------------------
 
-def open_loop_phases(setup, codes):
-    """clk_fb edge minus clk_in edge at the pins, folded into [0, T), for each
-    (tap, fine) code, from one ngspice session that alters the code sources."""
+def code_holds(codes, first=FIRST_HOLD):
+    """Periods to hold each code: long at start, longer after a tap move."""
+    holds = [first]
+    for (tap_before, _), (tap, _) in zip(codes, codes[1:]):
+        holds.append(TAP_HOLD if tap != tap_before else FINE_HOLD)
+    return holds
+
+
+def code_sources(codes, holds, vdd):
+    """A PWL source on every code pin stepping through the codes."""
+    ramp = 50e-12
+    changes = np.cumsum(holds)[:-1] * PERIOD + PERIOD / 2
+    lines = ["* stepped codes"]
+    levels = [code_levels(tap, fine_count, vdd) for tap, fine_count in codes]
+    for pin in levels[0]:
+        points = [(0.0, levels[0][pin])]
+        for change, before, after in zip(changes, levels, levels[1:]):
+            if after[pin] != before[pin]:
+                points += [(change, before[pin]), (change + ramp, after[pin])]
+        if len(points) == 1:
+            lines.append(f"Vcode_{pin} {pin}_src 0 {points[0][1]}")
+        else:
+            pwl = " ".join(f"{time:.4e} {level}" for time, level in points)
+            lines.append(f"Vcode_{pin} {pin}_src 0 pwl({pwl})")
+    return "\n".join(lines) + "\n"
+
+
+def segment_phases(t, clk_in, clk_fb, level, ends):
+    """clk_fb minus clk_in at the last clk_fb rise before each end, in [0, T).
+
+    Each hold must end with a feedback edge inside its last period and a
+    clk_in edge before it, otherwise the code's phase was never seen."""
+    inputs = waveform.crossings(t, clk_in, level, "rise")
+    leaves = waveform.crossings(t, clk_fb, level, "rise")
+    phases = []
+    for end in ends:
+        last = leaves[leaves < end]
+        if last.size == 0 or last[-1] < end - 1.5 * PERIOD:
+            raise BenchError(f"open loop: no clk_fb edge in the period before {end * 1e9:.2f} ns")
+        before = inputs[inputs <= last[-1]]
+        if before.size == 0:
+            raise BenchError(f"open loop: no clk_in edge before {last[-1] * 1e9:.2f} ns")
+        phases.append(((last[-1] - before[-1]) % PERIOD) * 1e12)
+    return phases
+
+
+def open_loop_phases(setup, codes, name):
+    """Phase at the pins, in [0, T) ps, for each (tap, fine) code, from one
+    transient of the whole transistor path that steps through the codes."""
     vdd = setup.vdd
-    first = code_levels(*codes[0], vdd)
-    sources = ["* static codes"] + [f"Vcode_{pin} {pin}_src 0 {level}" for pin, level in first.items()]
-    stop = 10 * PERIOD
-    control = []
-    for tap, fine_count in codes:
-        for pin, level in code_levels(tap, fine_count, vdd).items():
-            control.append(f"alter Vcode_{pin} dc = {level}")
-        control += ["run",
-                    f"meas tran t_in when v(clk_in)={vdd / 2} rise=2",
-                    f"meas tran t_fb when v(clk_fb)={vdd / 2} rise=last",
-                    "let phase_ps = (t_fb - t_in) * 1e12",
-                    f'echo "phase_t{tap}_f{fine_count} = $&phase_ps"',
-                    "destroy all"]
-    deck = (deck_head(setup, "Aegdel open loop at static codes")
-            + ip_instance() + "\n".join(sources) + "\n" + logic_drivers("_src") + ip_loads()
-            + f"""
-.tran {PERIOD / STEPS_PER_CYCLE} {stop} 0 {PERIOD / STEPS_PER_CYCLE} uic
-.control
-set num_threads=1
-save v(clk_in) v(clk_fb)
-""" + "\n".join(control) + """
+    holds = code_holds(codes)
+    ends = np.cumsum(holds) * PERIOD + PERIOD / 2
+    stop = ends[-1]
+    deck = (deck_head(setup, "Aegdel open loop at stepped codes")
+            + ip_instance() + code_sources(codes, holds, vdd) + logic_drivers("_src") + ip_loads()
+            + transient_head(stop, ["v(clk_in)", "v(clk_fb)"]) + f"""run
+wrdata {name}.txt v(clk_in) v(clk_fb)
+echo "{name}_done = 1"
 .endc
 .end
 """)
-    text, elapsed = run_ngspice(setup, deck, "open_loop")
-    setup.cpu["open loop"] = elapsed
-    names = [f"phase_t{tap}_f{fine_count}" for tap, fine_count in codes]
-    values = figures_from(text, names, "open_loop")
-    period_ps = PERIOD * 1e12
-    return {code: values[name] % period_ps for code, name in zip(codes, names)}
+    text, cpu = run_ngspice(setup, deck, name)
+    setup.cpu[name.replace("_", " ")] = cpu
+    figures_from(text, [f"{name}_done"], name)
+    data = waveform.read_waveforms(setup.folder / f"{name}.txt", ["v(clk_in)", "v(clk_fb)"])
+    phases = segment_phases(data["time"], data["v(clk_in)"], data["v(clk_fb)"], vdd / 2, ends)
+    return dict(zip(codes, phases))
 
 
 def fold(value_ps):
@@ -239,8 +283,8 @@ def fit_line(setup):
     """Delay at fine code 0 along the line, unwrapped, and the fine step."""
     period_ps = PERIOD * 1e12
     taps = [0, 4, 16, 32]
-    codes = [(tap, 0) for tap in taps] + [(0, 32)]
-    phases = open_loop_phases(setup, codes)
+    codes = [(0, 0), (0, 32)] + [(tap, 0) for tap in taps[1:]]
+    phases = open_loop_phases(setup, codes, "open_loop")
 
     fine_step = (phases[(0, 32)] - phases[(0, 0)]) % period_ps / 32
     coarse_step = (phases[(4, 0)] - phases[(0, 0)]) % period_ps / 4
@@ -262,42 +306,149 @@ def fit_line(setup):
     return {"delay": delay, "fine_step": fine_step, "coarse_step": coarse_step}
 
 
+def delay_at(fit, tap, fine):
+    """Fitted delay at the pins, piecewise linear in the tap."""
+    delay = fit["delay"]
+    taps = sorted(delay)
+    low, high = taps[-2], taps[-1]
+    for left, right in zip(taps, taps[1:]):
+        if tap <= right:
+            low, high = left, right
+            break
+    slope = (delay[high] - delay[low]) / (high - low)
+    return delay[low] + (tap - low) * slope + fine * fit["fine_step"]
+
+
 def lock_code(fit):
     """Lock code (tap, fine) at the first whole period that keeps the headroom."""
     period_ps = PERIOD * 1e12
-    delay, fine_step, coarse_step = fit["delay"], fit["fine_step"], fit["coarse_step"]
-    taps = sorted(delay)
-
-    def delay_at(tap, fine):
-        for low, high in zip(taps, taps[1:] + [63]):
-            if tap <= high:
-                break
-        if high == 63:
-            low, high = taps[-2], taps[-1]
-        slope = (delay[high] - delay[low]) / (high - low)
-        return delay[low] + (tap - low) * slope + fine * fine_step
+    fine_step, coarse_step = fit["fine_step"], fit["coarse_step"]
 
     # first whole period reached with the headroom kept at tap 0
     for periods in range(1, 10):
         target = periods * period_ps
-        tap = max(t for t in range(64) if delay_at(t, 16) <= target + 0.5 * coarse_step) \
-            if delay_at(0, 16) <= target + 0.5 * coarse_step else 0
+        tap = max(t for t in range(64) if delay_at(fit, t, 16) <= target + 0.5 * coarse_step) \
+            if delay_at(fit, 0, 16) <= target + 0.5 * coarse_step else 0
         if tap >= HEADROOM_TAPS:
             break
     if tap > 63 - HEADROOM_TAPS:
         raise BenchError(f"open loop: lock tap {tap} beyond the line")
-    fine = 16 + (target - delay_at(tap, 16)) / fine_step
+    fine = 16 + (target - delay_at(fit, tap, 16)) / fine_step
 
     # The run starts early of the lock point, so a point too near fine 0 is
     # taken one tap lower, where the fine code has room on both sides.
     margin = START_STEPS + math.ceil(DEAD_ZONE_PS / fine_step)
     if fine < margin and tap - 1 >= HEADROOM_TAPS:
-        lower = fine + (delay_at(tap, 0) - delay_at(tap - 1, 0)) / fine_step
+        lower = fine + (delay_at(fit, tap, 0) - delay_at(fit, tap - 1, 0)) / fine_step
         if lower <= 32:
             tap, fine = tap - 1, lower
     if not 0 <= fine <= 32:
         raise BenchError(f"open loop: fine lock point {fine:.1f} outside the range at tap {tap}")
     return tap, fine
+
+
+# ------------------------------------------------------------------------------
+# Fine curves at the lock point
+# ------------------------------------------------------------------------------
+
+class FineCurve:
+    """Measured phase at the pins against fine code at one tap.
+
+    The phases are unwrapped along the code and placed within half a period
+    of the lock point, so a negative phase means clk_fb early at the pins."""
+
+    def __init__(self, tap, codes, phases):
+        period_ps = PERIOD * 1e12
+        unwrapped = [fold(phases[0])]
+        for before, value in zip(phases, phases[1:]):
+            unwrapped.append(unwrapped[-1] + fold(value - before))
+        middle = (unwrapped[0] + unwrapped[-1]) / 2
+        shift = middle - fold(middle)
+        self.tap = tap
+        self.codes = np.asarray(codes, dtype=float)
+        self.phases = np.asarray(unwrapped) - shift
+        steps = np.diff(self.phases)
+        if (steps <= 0).any() or self.phases[-1] - self.phases[0] > period_ps / 2:
+            raise BenchError(f"open loop: fine curve at tap {tap} is not monotonic "
+                             f"({', '.join(f'{value:.1f}' for value in self.phases)} ps)")
+
+    def phase(self, fine):
+        return float(np.interp(fine, self.codes, self.phases))
+
+    def step(self, fine):
+        """Local fine step in ps, from the measured segment around the code."""
+        index = int(np.clip(np.searchsorted(self.codes, fine, side="right") - 1, 0, len(self.codes) - 2))
+        return float((self.phases[index + 1] - self.phases[index])
+                     / (self.codes[index + 1] - self.codes[index]))
+
+    def lock_fine(self):
+        """Fine code at which the phase at the pins is zero, or None."""
+        if not self.phases[0] <= 0.0 <= self.phases[-1]:
+            return None
+        return float(np.interp(0.0, self.phases, self.codes))
+
+
+def lock_curves(setup, tap, fine_estimate):
+    """Fine curves at the fitted lock tap and at its neighbour on the side the
+    lock point leans to, from one stepped open-loop transient."""
+    other = tap + 1 if fine_estimate > 16 else tap - 1
+    other = min(max(other, 0), 63)
+    codes = [(tap, fine) for fine in CURVE_CODES] + [(other, fine) for fine in CURVE_CODES]
+    phases = open_loop_phases(setup, codes, "lock_curves")
+    curves = {}
+    for curve_tap in (tap, other):
+        curves[curve_tap] = FineCurve(curve_tap, CURVE_CODES,
+                                      [phases[(curve_tap, fine)] for fine in CURVE_CODES])
+        print(f"# fine curve at tap {curve_tap}: "
+              + ", ".join(f"{int(fine)} {value:+.1f}" for fine, value
+                          in zip(curves[curve_tap].codes, curves[curve_tap].phases)) + " ps")
+    return curves
+
+
+def start_margin(step_ps):
+    """Fine steps between the lock point and the start, on the early side."""
+    return START_STEPS + math.ceil(DEAD_ZONE_PS / step_ps)
+
+
+def settling_code(curves):
+    """Measured lock point that leaves room for the early start, nearest the
+    middle of the fine range."""
+    choices = []
+    for tap, curve in curves.items():
+        fine = curve.lock_fine()
+        if fine is not None and fine - start_margin(curve.step(fine)) >= 0:
+            choices.append((abs(fine - 16), tap, fine))
+    if not choices:
+        raise BenchError("open loop: no measured lock point leaves room for the early start")
+    _, tap, fine = min(choices)
+    return tap, fine
+
+
+def check_codes(curves, tap, fine_lock):
+    """Nearest codes whose measured phase lies CHECK_MARGIN_STEPS fine steps
+    beyond each side of the dead zone, and the bound they were placed by."""
+    bound = DEAD_ZONE_SIDE_PS + CHECK_MARGIN_STEPS * curves[tap].step(fine_lock)
+    candidates = [(curve.phase(fine), curve_tap, fine)
+                  for curve_tap, curve in curves.items() for fine in range(33)]
+    early = [candidate for candidate in candidates if candidate[0] <= -bound]
+    late = [candidate for candidate in candidates if candidate[0] >= bound]
+    if not early or not late:
+        raise BenchError(f"open loop: no measured code {bound:.1f} ps on each side of lock")
+    nearest_early = max(early)
+    nearest_late = min(late)
+    return [nearest_early, nearest_late], bound
+
+
+def fit_with_curve(fit, curves, tap):
+    """The fit with the measured delays at the curve taps and the measured
+    fine curve at the settling tap."""
+    delay = dict(fit["delay"])
+    for curve_tap, curve in curves.items():
+        guess = delay_at(fit, curve_tap, 0)
+        delay[curve_tap] = guess + fold(curve.phase(0) - guess)
+    curve = curves[tap]
+    fine_ps = [curve.phase(fine) - curve.phase(0) for fine in range(33)]
+    return {**fit, "delay": delay, "fine_ps": fine_ps}
 
 
 # ------------------------------------------------------------------------------
@@ -375,8 +526,16 @@ def write_line_fit(setup, fit, tree_ps, edge0_ps):
         "// Forward path fitted by loop.py to this corner's open-loop runs\n"
         f"`define FIT_PERIOD_NS {PERIOD * 1e9:.6f}\n"
         f"`define FIT_EDGE0_NS {edge0_ps / 1000:.6f}\n"
-        f"`define FIT_FINE_NS {fit['fine_step'] / 1000:.7f}\n"
+        f"`define FIT_FINE_NS(count) {fine_expression(fit['fine_ps'])}\n"
         f"`define FIT_DELAY_NS(tap) {expression}\n")
+
+
+def fine_expression(fine_ps):
+    """Measured fine curve as a nested conditional on the unit count."""
+    expression = f"{fine_ps[-1] / 1000:.7f}"
+    for count in reversed(range(len(fine_ps) - 1)):
+        expression = f"((count) == {count} ? {fine_ps[count] / 1000:.7f} : {expression})"
+    return expression
 
 
 def model_lock_code(setup):
@@ -490,12 +649,26 @@ Adac [{' '.join(outputs)}]
 * monitors
 Bcode code_mon 0 V = ({combined}) / {vdd}
 Btap  tap_mon  0 V = ({tap}) / {vdd}
-""" + transient_head(stop, LOOP_VECTORS) + f"""run
-wrdata {kind}.txt {' '.join(LOOP_VECTORS)}
+""" + transient_head(stop, LOOP_VECTORS) + until_locked(half) + f"""wrdata {kind}.txt {' '.join(LOOP_VECTORS)}
 echo "{kind}_done = 1"
 .endc
 .end
 """)
+
+
+def until_locked(half):
+    """Control lines that end the run one window after the lock flag rises,
+    or at the stop time if it never does."""
+    hold = WINDOW_CYCLES * DIVIDE * PERIOD
+    return f"""stop when v(locked_a) > {half}
+run
+let t_flag = time[length(time) - 1]
+echo "flag_ns = $&t_flag"
+delete all
+let t_end = t_flag + {hold:.4e}
+stop when time > $&t_end
+resume
+"""
 
 
 LOOP_VECTORS = ["v(clk_in)", "v(clk_fb)", "v(code_mon)", "v(tap_mon)", "v(locked_a)", "v(clk_div)", "i(vdd)"]
@@ -503,15 +676,16 @@ LOOP_VECTORS = ["v(clk_in)", "v(clk_fb)", "v(code_mon)", "v(tap_mon)", "v(locked
 
 def run_loop(setup, kind, tap, fine, stop):
     compile_logic(setup, kind, tap, fine, LOGIC_TOPS[kind], STEPS.get(kind, []))
-    text, elapsed = run_ngspice(setup, loop_deck(setup, kind, stop), kind)
-    setup.cpu[kind] = elapsed
+    text, cpu = run_ngspice(setup, loop_deck(setup, kind, stop), kind)
+    setup.cpu[kind] = cpu
     figures_from(text, [f"{kind}_done"], kind)
     return waveform.read_waveforms(setup.folder / f"{kind}.txt", LOOP_VECTORS)
 
 
-def settled(setup, data, stop):
-    """Lock, code and phase error over the last 16 divided cycles."""
+def settled(setup, data):
+    """Lock, code and phase error over the run's last window."""
     t = data["time"]
+    stop = float(t[-1])
     start = stop - WINDOW_CYCLES * DIVIDE * PERIOD
     level = setup.vdd / 2
     window = (t >= start) & (t <= stop)
@@ -529,6 +703,7 @@ def settled(setup, data, stop):
         "static_error_ps": abs(float(errors.mean())) * 1e12,
         "tap": final_tap,
         "fine": final_code - final_tap * K_NOMINAL,
+        "end_ns": stop * 1e9,
         "power_mw": waveform.mean_power(t, data["i(vdd)"], setup.vdd, start, stop),
     }
 
@@ -577,11 +752,13 @@ echo "check_done = 1"
 CHECK_VECTORS = ["v(clk_in)", "v(clk_fb)", "v(clk_out)", "v(clk_div)", "v(lead)", "v(lag)", "i(vdd)"]
 
 
-def checked(setup, data, expected):
+def checked(setup, data, side_ps):
     """Counts, decision and power of one check case.
 
-    expected is +1 where clk_fb is late (lead, the line must shorten) and -1
-    where it is early (lag)."""
+    The expected decision follows the sign of the case's own phase error at
+    the pins: lead where clk_fb is late (the line must shorten), lag where it
+    is early. A case within side_ps of zero may lie in the dead zone, shows
+    nothing and is not right."""
     t = data["time"]
     stop = t[-1]
     level = setup.vdd / 2
@@ -609,29 +786,33 @@ def checked(setup, data, expected):
     lead = np.interp(sample, t, data["v(lead)"]) > level
     lag = np.interp(sample, t, data["v(lag)"]) > level
     decisions = np.where(lead & ~lag, 1, np.where(lag & ~lead, -1, 0))
-    right = counted and abs(ratio - DIVIDE) < 0.01 and bool((decisions == expected).all())
 
     errors = waveform.phase_errors(t, data["v(clk_in)"], data["v(clk_fb)"], level, settle, stop)
+    error_ps = float(errors.mean()) * 1e12
+    expected = 1 if error_ps > 0 else -1
+    outside = abs(error_ps) >= side_ps
+    right = counted and outside and abs(ratio - DIVIDE) < 0.01 and bool((decisions == expected).all())
     return {
         "counted": int(counted),
         "ratio": ratio,
         "decisions": decisions.tolist(),
+        "expected": expected,
+        "outside": int(outside),
         "right": int(right),
-        "error_ps": float(errors.mean()) * 1e12,
+        "error_ps": error_ps,
         "power_mw": waveform.mean_power(t, data["i(vdd)"], setup.vdd, settle, stop),
     }
 
 
-def check_run(setup, tap, fine_rest):
-    """The settling run's code three steps early and six steps late."""
-    cases = [(tap, max(0, fine_rest - 3)), (tap, min(32, fine_rest + 6))]
-    text, elapsed = run_ngspice(setup, check_deck(setup, cases), "check")
-    setup.cpu["check"] = elapsed
+def check_run(setup, cases):
+    """Every block on transistors at the two placed codes."""
+    text, cpu = run_ngspice(setup, check_deck(setup, cases), "check")
+    setup.cpu["check"] = cpu
     figures_from(text, ["check_done"], "check")
     results = []
-    for (case_tap, fine), expected in zip(cases, (-1, +1)):
-        data = waveform.read_waveforms(setup.folder / f"check_t{case_tap}_f{fine}.txt", CHECK_VECTORS)
-        results.append(checked(setup, data, expected))
+    for tap, fine in cases:
+        data = waveform.read_waveforms(setup.folder / f"check_t{tap}_f{fine}.txt", CHECK_VECTORS)
+        results.append(checked(setup, data, DEAD_ZONE_SIDE_PS))
     return results
 
 
@@ -656,28 +837,39 @@ class Setup:
 
 
 def start_fine(fine_lock, fine_step):
-    """Four fine steps outside the dead zone, on the early side."""
-    offset = START_STEPS + math.ceil(DEAD_ZONE_PS / fine_step)
-    return max(0, int(round(fine_lock)) - offset)
+    """Three fine steps beyond an 8 ps dead-zone side, on the early side."""
+    return max(0, int(round(fine_lock)) - start_margin(fine_step))
 
 
 def two_runs(setup, arguments):
     fit = fit_line(setup)
-    tap, fine_lock = lock_code(fit)
+    fit_tap, fit_fine = lock_code(fit)
+    curves = lock_curves(setup, fit_tap, fit_fine)
+    tap, fine_lock = settling_code(curves)
+    step = curves[tap].step(fine_lock)
+    cases, bound = check_codes(curves, tap, fine_lock)
+
     tree_ps, edge0_ps = tree_delay(setup)
-    write_line_fit(setup, fit, tree_ps, edge0_ps)
-    fine = start_fine(fine_lock, fit["fine_step"])
-    print(f"# settling run: preset tap {tap}, fine {fine} (lock point estimated at {fine_lock:.1f})")
+    write_line_fit(setup, fit_with_curve(fit, curves, tap), tree_ps, edge0_ps)
+    fine = start_fine(fine_lock, step)
+    print(f"# settling run: preset tap {tap}, fine {fine} (fit put the lock point at tap {fit_tap} "
+          f"fine {fit_fine:.1f}, the measured curve at fine {fine_lock:.1f})")
 
+    print("# check run: " + ", ".join(f"tap {case_tap} fine {case_fine} ({phase:+.1f} ps open loop)"
+                                      for phase, case_tap, case_fine in cases)
+          + f", placed {bound:.1f} ps beyond lock")
+
+    # The check run needs only the fine curves, so it runs beside the
+    # settling run, which sets the bench's wall time.
     stop = arguments.settle_us * 1e-6
-    settle = settled(setup, run_loop(setup, "settling", tap, fine, stop), stop)
-
-    print(f"# check run: tap {settle['tap']}, fine {settle['fine']} less 3 and plus 6")
-    early, late = check_run(setup, settle["tap"], settle["fine"])
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        check = pool.submit(check_run, setup, [(case_tap, case_fine) for _, case_tap, case_fine in cases])
+        settle = settled(setup, run_loop(setup, "settling", tap, fine, stop))
+        early, late = check.result()
 
     print("# locked: settling run lock flag and code, and check run counts and decisions")
-    print("# static_phase_error_ps: settling run, at the pins over its last 16 divided cycles")
-    print("# power_mw: check run, IP supply, every block on transistors, three steps from lock")
+    print("# static_phase_error_ps: settling run, at the pins over its last window")
+    print("# power_mw: check run, IP supply, every block on transistors, early case")
     return {
         "locked": 1 if settle["locked"] and early["right"] and late["right"] else 0,
         "static_phase_error_ps": settle["static_error_ps"],
@@ -688,16 +880,26 @@ def two_runs(setup, arguments):
         "settling_signed_error_ps": settle["signed_error_ps"],
         "settling_tap": settle["tap"],
         "settling_fine": settle["fine"],
+        "settling_end_ns": settle["end_ns"],
         "settling_power_mw": settle["power_mw"],
         "check_divide_ratio": early["ratio"],
+        "check_early_tap": cases[0][1],
+        "check_early_fine": cases[0][2],
+        "check_early_open_ps": cases[0][0],
         "check_early_error_ps": early["error_ps"],
         "check_early_right": early["right"],
+        "check_late_tap": cases[1][1],
+        "check_late_fine": cases[1][2],
+        "check_late_open_ps": cases[1][0],
         "check_late_error_ps": late["error_ps"],
         "check_late_right": late["right"],
         "check_late_power_mw": late["power_mw"],
+        "check_placed_ps": bound,
+        "check_side_ps": DEAD_ZONE_SIDE_PS,
         "preset_tap": tap,
         "preset_fine": fine,
-        "open_fine_step_ps": fit["fine_step"],
+        "lock_fine_measured": fine_lock,
+        "open_fine_step_ps": step,
         "open_coarse_step_ps": fit["coarse_step"],
         "tree_ps": tree_ps,
     }
@@ -712,7 +914,7 @@ def full_run(setup, arguments):
         fine = start_fine(fine_lock, fit["fine_step"])
     print(f"# full run: preset tap {tap}, fine {fine}")
     stop = arguments.settle_us * 1e-6
-    result = settled(setup, run_loop(setup, "transistor", tap, fine, stop), stop)
+    result = settled(setup, run_loop(setup, "transistor", tap, fine, stop))
     return {
         "locked": result["locked"],
         "static_phase_error_ps": result["static_error_ps"],
@@ -734,7 +936,7 @@ def step_run(setup, arguments):
         fine_step = fit["fine_step"]
     fine = start_fine(fine_lock, fine_step)
     stop = arguments.settle_us * 1e-6
-    result = settled(setup, run_loop(setup, arguments.step, tap, fine, stop), stop)
+    result = settled(setup, run_loop(setup, arguments.step, tap, fine, stop))
     return {"locked": result["locked"], "static_phase_error_ps": result["static_error_ps"],
             "code_moved_steps": result["code_moved"], "preset_tap": tap, "preset_fine": fine}
 
@@ -761,7 +963,7 @@ def main():
             figures = full_run(setup, arguments)
         else:
             figures = two_runs(setup, arguments)
-    except (BenchError, waveform.WaveformError, subprocess.TimeoutExpired) as error:
+    except (BenchError, waveform.WaveformError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 

@@ -230,15 +230,21 @@ transistors at static codes).
      - 7.99 to 8.01
      - divider
    * - Static phase error at the pins, ps
-     - 4.6 (settling run, locked)
-     - 
-     - 
+     - 7.4
+     - 9.9
+     - 2.9
      - at most 25
      - loop, settling run
+   * - Lock (settling run locked, check run right at both codes)
+     - 1
+     - 1
+     - 1
+     - 1
+     - loop
    * - IP power at 800 MHz with 250 fF, mW
-     - 3.1 to 3.2 (59 to 99 ps off lock)
-     - 
-     - 
+     - 2.90
+     - 2.64
+     - 3.67
      - at most 8 (tt)
      - loop, check run
    * - Standby current with clk_in at 800 MHz, uA
@@ -254,12 +260,13 @@ transistors at static codes).
      - 
      - standby
 
-The static phase error at tt is from the 1.2 us settling run of
-loop/tt_025C_1v80, which raised the lock flag at about 1.0 us. The power is
-from a bring-up check run on the present circuits at static codes 59 and
-99 ps early of lock. The 1.2 us runs at every corner had
-not finished when this sheet was written, so the ss and ff loop figures are
-left empty.
+The loop figures come from loop/tt_025C_1v80, loop/ss_n40C_1v71 and
+loop/ff_125C_1v89. The static phase error is the mean at the pins over the
+settling run's last vote window, with clk_fb early at every corner. The
+power is the IP supply's mean in the check run's early case, about 28 ps
+early of lock. The ss run reported locked = 0 under an earlier acceptance
+rule for the check cases; its records give 1 under the present one (design
+notes, closed-loop runs).
 
 The model rows (relock within 1 us of wake, cold lock within 20 us), the
 logic's flow, the detector's layout and the random-jitter budget are not

@@ -34,15 +34,17 @@ repeats each step.
      - line and divider fitted to the open-loop runs of the transistor line
      - 5 moves from -27 ps to -4.5 ps at the pins in 0.9 us; the lock flag
        had not risen yet, so the run was lengthened to 1.2 us
-       (``loop.py`` settling run, schematic). With the present detector,
-       loop/tt_025C_1v80 moved from fine 6 to 11, raised the lock flag at
-       about 1.0 us and held -4.6 ps at the pins.
+       (``loop.py`` settling run, schematic). With the present detector and
+       the measured fine curve in the fitted line, loop/tt_025C_1v80 moved
+       from fine 2 to 6, raised the lock flag at 724 ns and held -7.4 ps at
+       the pins.
    * - 3, check run
      - every block, codes static
      - none (the logic's clear from a source)
      - every input edge reached clk_out and the leaf, clk_div at 8.000
        periods, lag decided in every divided cycle at -99 ps and -59 ps
-       (scratch run at tap 15, schematic)
+       (scratch run at tap 15, schematic); in loop/tt_025C_1v80, lag at
+       -28.7 ps and lead at +29.3 ps in every divided cycle
    * - 4, whole loop
      - every block, with the logic in d_cosim
      - none
@@ -56,14 +58,30 @@ A whole closed loop on transistors (about 2,200 FETs and 12,500 circuit
 equations at the kit's models) simulates at about 5 CPU seconds per
 nanosecond, so the 0.9 us that the loop needs to settle and raise its lock
 flag costs over an hour a corner. The loop bench therefore uses the two runs
-that the specification allows in its place. The settling run keeps the
-receivers, the detector and the tree on transistors and models the forward
-line and the divider with a fit to the bench's own open-loop runs of the
-transistor line at that corner. The check run puts every block on
-transistors with the logic, starts three fine steps from the settling run's
-lock code, and shows the divide count, the sign of the first correction and
-the power. The whole transistor loop is kept as ``make loop-full`` and its
-run at the typical corner is recorded below.
+that the specification allows in its place, and prepares them with two
+open-loop transients of the whole transistor path.
+
+The first open-loop transient steps the code through taps 0, 4, 16 and 32
+at fine 0 and tap 0 at fine 32, and a piecewise-linear fit of those phases
+gives the tap at which the first whole period with four taps of headroom
+lies. The second steps the fine code through 0, 8, 16, 24 and 32 at that
+tap and at its neighbour on the side the lock point leans to. These fine
+curves, not the fit, place everything that follows. The settling run starts
+at the tap whose measured lock point lies nearest fine 16 with room for the
+early start, and its fitted line carries the measured fine curve. The check
+run holds the two codes whose measured phase at the pins lies nearest to
+lock at least 20 ps plus two fine steps on each side; 20 ps stands for each
+side of the dead zone at the pins until the bench measures the sides
+itself. A check case counts as right when every edge reaches clk_out and the
+leaf, clk_div runs at 8 periods, its measured error lies outside 20 ps, and
+every decision has the sign of that error.
+
+The settling run keeps the receivers, the detector and the tree on
+transistors, models the forward line and the divider from the open-loop
+runs, and runs the real logic in d_cosim. It ends one vote window (11
+divided cycles) after the lock flag rises, and its static phase error is
+the mean at the pins over that window. The whole transistor loop is kept as
+``make loop-full``.
 
 The failures met while bringing the loop up are listed below.
 
@@ -103,8 +121,19 @@ The failures met while bringing the loop up are listed below.
      - The case sits three fine steps below the settling run's lock code,
        which comes from the fitted line; on transistors it read +0.9 ps,
        inside the dead zone, since the fit is about 19 ps off at that code.
-     - Open: place the check codes from the transistor line's own phase at
-       the pins (lock_typical and lock stand in signoff/pending).
+     - The bench measures fine curves of the transistor path at the lock
+       tap and its neighbour and places both check codes from them. The
+       fit's lock point was 3.8, 12.8 and 2.0 fine steps off the measured
+       one at tt, ss and ff (loop/tt_025C_1v80, loop/ss_n40C_1v71,
+       loop/ff_125C_1v89).
+   * - The late check case of loop/ss_n40C_1v71 was reported wrong although
+       it decided lead in every divided cycle
+     - The bench required the measured error to clear the placement bound
+       of 29.8 ps, which holds two fine steps of margin, and the case read
+       29.5 ps on transistors against 30.6 ps in the open-loop curve.
+     - The measured error must clear the dead-zone side (20 ps); the margin
+       belongs to the placement only. The same records then give right
+       decisions in both cases.
    * - The whole transistor loop would take hours a corner
      - About 2,200 FETs at the kit's models simulate at 5 to 14 CPU seconds
        a nanosecond, more with the machine loaded.
@@ -436,12 +465,54 @@ a run has a core to itself. CI runs every bench at every corner side by side.
      - under 1 s
      - 1
    * - loop
-     - at tt and ss, about 570 s for the open-loop runs, 1,300 s for a 0.9 us settling run on a shared machine (about 60 minutes for 1.2 us with the present detector), 720 s for the check run
+     - 5,275 s at tt, 5,312 s at ss, 5,991 s at ff (table below)
      - 3 corners
 
-The loop bench sets its minutes to 110, because its three runs take close to
-an hour a corner when the machine is shared. The first loop runs at all three
-corners were stopped by the bench's own 55-minute limit on one ngspice run,
-while the machine carried eleven runs on eight cores; that limit is now 100
-minutes. On 8 cores CI takes about an hour of wall time, set by the loop
-bench. A machine with 2 cores would take about three times as long.
+The loop bench's runs are listed below (loop/tt_025C_1v80,
+loop/ss_n40C_1v71 and loop/ff_125C_1v89, made with the settling run started
+four fine steps beyond an 8 ps dead-zone side and the check run after it).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run of the loop bench
+     - Simulated
+     - tt
+     - ss
+     - ff
+   * - open loop, five codes stepped
+     - 48.8 ns
+     - 563 s
+     - 527 s
+     - 553 s
+   * - fine curves, ten codes stepped
+     - 60 ns
+     - 660 s
+     - 642 s
+     - 657 s
+   * - settling run
+     - 834, 1,024 and 1,200 ns
+     - 2,955 s
+     - 3,128 s
+     - 3,968 s
+   * - check run, two codes
+     - 90 ns
+     - 1,097 s
+     - 1,015 s
+     - 813 s
+
+Those figures are wall seconds of runs that each had a core to themselves.
+The settling run rejects about 3,000 time points in its co-simulation
+(2,903, 3,261 and 3,028 time reversals reported by the Icarus shim), and
+costs 3.3 to 3.5 CPU seconds a simulated nanosecond. At ff it made seven
+moves, because the ff side of the dead zone at the pins is only 5.1 ps and
+its fine step 3.5 ps, and the lock flag rose at 1,134 ns of the 1.2 us run.
+The bench now starts three steps beyond the 8 ps side, which saves one move
+at every corner, runs the check run beside the settling run, since it needs
+only the fine curves, and reports each run's CPU seconds from the operating
+system rather than its wall time. The serial chain at ss and ff is then
+about 80 minutes, and the bench's minutes stay at 110. Added up from these
+runs and the table above, the whole sign-off takes about 19,000 CPU seconds,
+over the budget of about 12,000 s in the
+architecture's section on budgets, and stands in signoff/pending as
+ci-budget.

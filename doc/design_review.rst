@@ -171,3 +171,100 @@ as written.
      - Also compare the phase change at the pins up to the third move, and
        report the larger error.
      - pending: model agreement
+
+3. Review of the first loop
+===========================
+
+The first closed loop was reviewed as built, and the plan's changes were
+then read by one reviewer who had only the specification and the plan. The
+table below keeps each finding and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A clean-clone CI run took 76 minutes on 8 cores, and the loop bench
+       about 80 minutes a corner, most of it in a settling run whose
+       co-simulation rejects about 3,000 time points per 100 ns.
+     - breaks CI
+     - The loop rows run first; the settling run ends one vote window
+       after the lock flag rises; the open-loop phases come from stepped
+       transients.
+     - CPU table in the design notes; the coupling's cause is not found
+       yet (pending: ci-budget)
+   * - L2
+     - The check run's codes came from the fitted line, so at tt the early
+       case read +0.9 ps on transistors, inside the dead zone, and lock read
+       0 at every corner.
+     - blocks lock
+     - The bench measures fine curves of the transistor path at the lock
+       tap and its neighbour, places both check codes 20 ps plus two fine
+       steps beyond lock from them, and reads the expected sign from each
+       case's measured error. The fitted line takes the measured fine curve.
+     - loop bench at every corner, lock_typical and lock
+   * - L3
+     - The settling run hands off with the nominal K at ss and ff.
+     - blocks lock
+     - Preset K from the line at the corner until calibration is built.
+     - pending: loop-k-preset
+   * - L4
+     - The fine code reaches the fine stage at the divided clock's edge.
+     - degrades margin
+     - The fine stage latches its code on the select's retiming clock.
+     - pending: handoff-retime
+   * - L5
+     - The start side is chosen outside the bench.
+     - degrades margin
+     - The bench measures both sides at the pins itself.
+     - pending: loop-start-side
+   * - L6
+     - Three of ten mismatch samples miss the dead-zone limit.
+     - misses dead_zone_mismatch
+     - Offset analysis by device pair, then sizing.
+     - dead_zone_mismatch, pending with its figure
+   * - L7
+     - The fine capacitors' wells are not simulated.
+     - minor
+     - Estimated well capacitance at each unit node.
+     - pending: fine-stage-wells
+   * - L8
+     - Only codes 32 and 8 down to 0 of the fine curve are timed.
+     - may miss fine_step
+     - Time every code at every corner.
+     - pending: fine-curve-every-code
+   * - L9
+     - A start on a whole step from the dead-zone edge can give two moves
+       in one run and three in the other.
+     - misses model_agreement
+     - Start 2.5 to 3 fine steps beyond the measured edge.
+     - pending: loop-start-side
+   * - L10
+     - The first CPU budget did not add up at the measured rates.
+     - breaks CI
+     - Budget rewritten at about 12,000 CPU seconds.
+     - CPU table in the design notes
+   * - L11
+     - The fine latch can capture a bus that is still changing.
+     - degrades margin
+     - Load toggle after the bus settles, captured on two retiming edges.
+     - pending: handoff-retime
+   * - L12
+     - Calibration can take a fine search that hit the range end as a
+       lock point.
+     - degrades margin
+     - Such a search has measured nothing; K is learned at the first
+       handoff.
+     - pending: logic-cold-start
+   * - L13
+     - Under mismatch the decision edges at the pins spread with a sigma of
+       about 7 ps, so the static phase error misses on a die at three sigma.
+     - misses static phase error
+     - Same cure as L6, aimed at the centre offset too.
+     - detector bench, phase_error_mismatch_lead and _lag, pending with
+       their figures

@@ -27,7 +27,7 @@ module line_fit_model (
     always @* begin
         tap        = use_odd ? 2 * odd + 1 : 2 * even;
         fine_count = $countones(fine);
-        delay_ns   = `FIT_DELAY_NS(tap) + fine_count * `FIT_FINE_NS;
+        delay_ns   = `FIT_DELAY_NS(tap) + `FIT_FINE_NS(fine_count);
     end
 
     // source edges and one scheduled assignment for each

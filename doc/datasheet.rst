@@ -160,7 +160,9 @@ scratch-deck figures of the gate design (schematic).
 
 The characteristics below are from the schematics with junction areas and
 estimated wire loads, at 800 MHz unless stated. A run named ``BENCH/CORNER``
-is ``signoff sim signoff/aegdel.toml BENCH --corner CORNER``. The loop
+is ``signoff sim signoff/aegdel.toml BENCH --corner CORNER``, and one named
+``ci:BENCH/CORNER`` is the same bench inside ``signoff run`` in a clean-clone
+CI run. The loop
 figures come from the loop bench's settling run (receivers, detector and
 tree on transistors, forward line and divider modelled from that corner's
 open-loop runs of the transistor line) and its check run (every block on
@@ -231,7 +233,7 @@ transistors at static codes).
      - divider
    * - Static phase error at the pins, ps
      - 7.4
-     - 9.9
+     - 10.0
      - 2.9
      - at most 25
      - loop, settling run
@@ -260,13 +262,12 @@ transistors at static codes).
      - 
      - standby
 
-The loop figures come from loop/tt_025C_1v80, loop/ss_n40C_1v71 and
-loop/ff_125C_1v89. The static phase error is the mean at the pins over the
-settling run's last vote window, with clk_fb early at every corner. The
+The loop figures come from the loop bench inside ``signoff run`` in a
+clean-clone CI run (ci:loop/tt_025C_1v80, ci:loop/ss_n40C_1v71 and
+ci:loop/ff_125C_1v89). The static phase error is the mean at the pins over
+the settling run's last vote window, with clk_fb early at every corner. The
 power is the IP supply's mean in the check run's early case, about 28 ps
-early of lock. The ss run reported locked = 0 under an earlier acceptance
-rule for the check cases; its records give 1 under the present one (design
-notes, closed-loop runs).
+early of lock.
 
 The model rows (relock within 1 us of wake, cold lock within 20 us), the
 logic's flow, the detector's layout and the random-jitter budget are not

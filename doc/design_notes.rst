@@ -465,54 +465,64 @@ a run has a core to itself. CI runs every bench at every corner side by side.
      - under 1 s
      - 1
    * - loop
-     - 5,275 s at tt, 5,312 s at ss, 5,991 s at ff (table below)
+     - 4,720 s at tt, 4,429 s at ss, 5,290 s at ff (table below)
      - 3 corners
 
-The loop bench's runs are listed below (loop/tt_025C_1v80,
-loop/ss_n40C_1v71 and loop/ff_125C_1v89, made with the settling run started
-four fine steps beyond an 8 ps dead-zone side and the check run after it).
+The loop bench's runs are listed below. The first three columns are
+ci:loop/tt_025C_1v80, ci:loop/ss_n40C_1v71 and ci:loop/ff_125C_1v89, the
+bench inside ``signoff run`` in a clean-clone CI run, with CPU seconds from
+the operating system. The last column is loop/ff_125C_1v89 of the bench
+before its last change (start four fine steps beyond an 8 ps dead-zone
+side, check run after the settling run), in wall seconds of a run that had
+a core to itself.
 
 .. list-table::
    :header-rows: 1
 
    * - Run of the loop bench
-     - Simulated
      - tt
      - ss
      - ff
-   * - open loop, five codes stepped
-     - 48.8 ns
-     - 563 s
-     - 527 s
+     - ff, earlier bench
+   * - open loop, five codes stepped, 48.8 ns
+     - 533 s
+     - 515 s
+     - 538 s
      - 553 s
-   * - fine curves, ten codes stepped
-     - 60 ns
-     - 660 s
-     - 642 s
+   * - fine curves, ten codes stepped, 60 ns
+     - 601 s
+     - 574 s
+     - 595 s
      - 657 s
    * - settling run
-     - 834, 1,024 and 1,200 ns
-     - 2,955 s
-     - 3,128 s
-     - 3,968 s
-   * - check run, two codes
-     - 90 ns
-     - 1,097 s
-     - 1,015 s
+     - 2,611 s, 804 ns
+     - 2,434 s, 834 ns
+     - 3,207 s, 1,054 ns
+     - 3,968 s, 1,200 ns
+   * - check run, two codes, 90 ns (beside the settling run)
+     - 975 s
+     - 906 s
+     - 950 s
      - 813 s
+   * - serial chain
+     - 3,745 s
+     - 3,523 s
+     - 4,340 s
+     - 5,991 s
 
-Those figures are wall seconds of runs that each had a core to themselves.
 The settling run rejects about 3,000 time points in its co-simulation
-(2,903, 3,261 and 3,028 time reversals reported by the Icarus shim), and
-costs 3.3 to 3.5 CPU seconds a simulated nanosecond. At ff it made seven
-moves, because the ff side of the dead zone at the pins is only 5.1 ps and
-its fine step 3.5 ps, and the lock flag rose at 1,134 ns of the 1.2 us run.
-The bench now starts three steps beyond the 8 ps side, which saves one move
-at every corner, runs the check run beside the settling run, since it needs
-only the fine curves, and reports each run's CPU seconds from the operating
-system rather than its wall time. The serial chain at ss and ff is then
-about 80 minutes, and the bench's minutes stay at 110. Added up from these
-runs and the table above, the whole sign-off takes about 19,000 CPU seconds,
-over the budget of about 12,000 s in the
-architecture's section on budgets, and stands in signoff/pending as
-ci-budget.
+(2,992, 2,939 and 2,585 time reversals reported by the Icarus shim) and
+costs 2.9 to 3.3 CPU seconds a simulated nanosecond. With the earlier start,
+ff made seven moves, because its dead-zone side at the pins is only 5.1 ps
+and its fine step 3.5 ps, and the lock flag rose at 1,134 ns of the 1.2 us
+run. The bench now starts three steps beyond the 8 ps side, which saves one
+move at every corner, and runs the check run beside the settling run, since
+it needs only the fine curves. The ff chain of 72 minutes sets the wall
+time, and the bench's minutes stay at 110.
+
+The whole .ci/run of that CI run took 4,571 s of wall time on 8 cores, of
+which ``signoff run`` took 4,548 s. The loop bench took 14,439 CPU seconds
+at the three corners, and with the block benches of the table above the
+sign-off comes to about 19,000 CPU seconds, over the budget of about
+12,000 s in the architecture's section on budgets. It stands in
+signoff/pending as ci-budget.

@@ -193,11 +193,13 @@ table below keeps each finding and the run that covers it.
        about 80 minutes a corner, most of it in a settling run whose
        co-simulation rejects about 3,000 time points per 100 ns.
      - breaks CI
-     - The loop rows run first; the settling run ends one vote window
-       after the lock flag rises; the open-loop phases come from stepped
+     - The loop rows run first. The settling run ends one vote window
+       after the lock flag rises and starts a step closer, the check run
+       runs beside it, and the open-loop phases come from stepped
        transients.
-     - CPU table in the design notes; the coupling's cause is not found
-       yet (pending: ci-budget)
+     - CPU table and the wall time of a clean-clone .ci/run (4,571 s on 8
+       cores) in the design notes; the CPU budget and the coupling's cause
+       stay open (pending: ci-budget)
    * - L2
      - The check run's codes came from the fitted line, so at tt the early
        case read +0.9 ps on transistors, inside the dead zone, and lock read

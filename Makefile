@@ -12,7 +12,7 @@ LOGIC_RTL    := $(wildcard rtl/*.sv)
 LOGIC_PRESET ?= tb/preset_default.svh
 IVERILOG_SV  := iverilog -g2012
 
-.PHONY: all rtl lint unit test signoff sim loop loop-full plots clean
+.PHONY: all rtl lint unit test signoff sim loop crossings plots clean
 
 all: rtl
 
@@ -55,20 +55,20 @@ sim: rtl
 loop: rtl
 	signoff sim $(CONFIG) loop --corner tt_025C_1v80
 
-# Whole closed loop on transistors at tt, with the kit header and cells of
-# the last loop run; it takes over an hour of CPU.
+# block benches at the range crossings, outside CI; the standby row's own
+# corner is replaced, so the fast hot standby runs are judged against 20 uA
+CROSSINGS := ss_125C_1v71,ff_n40C_1v89,ff_125C_1v71,ss_n40C_1v71_rclow,ff_125C_1v89_rchigh
+
+crossings:
+	signoff sim benches/crossings.toml line detector divider standby --corner $(CROSSINGS) \
+	    -j 2 --samples 0 --out $(BUILD)/crossings
+
+# loop run of the last `make loop`
 LOOP_RUN := $(BUILD)/signoff/aegdel.sim.loop/spec/loop/tt_025C_1v80
-
-loop-full: $(LOOP_RUN)/header.spice
-	$(PYTHON) benches/loop.py --run full --header $(LOOP_RUN)/header.spice \
-	    --netlist $(LOOP_RUN)/cells.spice --dir $(BUILD)/loop-full --vdd 1.8 --timeout-minutes 180
-
-$(LOOP_RUN)/header.spice:
-	$(MAKE) loop
 
 # lock transient plot from the last loop run
 plots:
-	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN)/settling.txt --code 'v(code_mon)' --from 0.1e-6 \
+	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN)/settling.txt --code 'v(code_mon)' --from 0.08e-6 \
 	    --out doc/lock_transient.png
 
 clean:

@@ -44,3 +44,15 @@ Xstage2 node1  node2  vdd_fix vss tree_stage
 Xstage3 node2  node3  vdd_fix vss tree_stage
 Xleaf   node3  clk_fb vdd_fix vss tree_leaf
 .ends clock_tree
+
+* ------------------------------------------------------------------------------
+* Divider input: the first stage that a receiver drives
+* ------------------------------------------------------------------------------
+* Sized as the divider's input inverter, with the gates that its output
+* drives, for benches that load a receiver without a whole divider.
+.subckt divider_input clk vdd vss
+XMn      clk_b clk   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMp      clk_b clk   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMnext_n next  clk_b vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMnext_p next  clk_b vdd   vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+.ends divider_input

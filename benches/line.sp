@@ -7,9 +7,9 @@ Aegdel line bench: coarse range, fine sweep and one-tap moves at 800 MHz
 * ------------------------------------------------------------------------------
 .param period     = 1.25n
 .param edge       = 30p
-.param sweep      = 3.1n      $ thermometer register starts emptying, on tap 0
-.param swap_time  = 16.2n     $ use_odd to the odd tree, tap 0 to tap 63
-.param moves      = 23.6n     $ one-tap moves with fine code 0
+.param sweep      = 5.6n      $ thermometer register starts emptying, on tap 0
+.param swap_time  = 47.45n    $ use_odd to the odd tree, tap 0 to tap 63
+.param moves      = 51.2n     $ one-tap moves with fine code 0
 
 * ------------------------------------------------------------------------------
 * Supplies and clock source
@@ -67,28 +67,51 @@ Vuse_odd use_source 0 pwl(0 0 {swap_time} 0 {swap_time+edge} {vdd} {moves+1.12*p
 Xuse_odd use_source vss vss vdd vdd use_odd sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
-* Fine code, all units first, then codes 8 down to 0
+* Fine code, every code from 32 down to 0
 * ------------------------------------------------------------------------------
 * A register clocked by clk_out stands in for the logic. Each code lands
 * 0.1 ns after a rise, while the fine node is still low at every corner, and
 * the next rise sees it settled. The sweep runs downwards because an open
 * unit floats: opened while grounded, it swings up from 0 V at once, but one
 * that floats from the operating point is pumped below ground and drifts for
-* many cycles. The largest steps are the first ones, so code 32 is followed
-* by codes 8 down to 0.
+* many cycles. The sweep waits two more periods after the first clk_out edges,
+* whose timing still moves by up to 4 ps with the solver's time steps.
 Vsweep sweep_level 0 pwl(0 {vdd} {sweep} {vdd} {sweep+edge} 0)
 Asense [clk_out sweep_level] [out_digital sweep_digital] sense
-Afill_all sweep_digital out_digital null null fill_all null shift
-Afill7     fill_all      out_digital null null fill7    null shift
-Afill6     fill7         out_digital null null fill6    null shift
-Afill5     fill6         out_digital null null fill5    null shift
-Afill4     fill5         out_digital null null fill4    null shift
-Afill3     fill4         out_digital null null fill3    null shift
-Afill2     fill3         out_digital null null fill2    null shift
-Afill1     fill2         out_digital null null fill1    null shift
-Afill0     fill1         out_digital null null fill0    null shift
-Adrive [fill0 fill1 fill2 fill3 fill4 fill5 fill6 fill7 fill_all fill_all fill_all fill_all fill_all fill_all fill_all fill_all
-+ fill_all fill_all fill_all fill_all fill_all fill_all fill_all fill_all fill_all fill_all fill_all fill_all fill_all fill_all fill_all fill_all]
+Afill31  sweep_digital out_digital null null fill31 null shift
+Afill30  fill31        out_digital null null fill30 null shift
+Afill29  fill30        out_digital null null fill29 null shift
+Afill28  fill29        out_digital null null fill28 null shift
+Afill27  fill28        out_digital null null fill27 null shift
+Afill26  fill27        out_digital null null fill26 null shift
+Afill25  fill26        out_digital null null fill25 null shift
+Afill24  fill25        out_digital null null fill24 null shift
+Afill23  fill24        out_digital null null fill23 null shift
+Afill22  fill23        out_digital null null fill22 null shift
+Afill21  fill22        out_digital null null fill21 null shift
+Afill20  fill21        out_digital null null fill20 null shift
+Afill19  fill20        out_digital null null fill19 null shift
+Afill18  fill19        out_digital null null fill18 null shift
+Afill17  fill18        out_digital null null fill17 null shift
+Afill16  fill17        out_digital null null fill16 null shift
+Afill15  fill16        out_digital null null fill15 null shift
+Afill14  fill15        out_digital null null fill14 null shift
+Afill13  fill14        out_digital null null fill13 null shift
+Afill12  fill13        out_digital null null fill12 null shift
+Afill11  fill12        out_digital null null fill11 null shift
+Afill10  fill11        out_digital null null fill10 null shift
+Afill9   fill10        out_digital null null fill9  null shift
+Afill8   fill9         out_digital null null fill8  null shift
+Afill7   fill8         out_digital null null fill7  null shift
+Afill6   fill7         out_digital null null fill6  null shift
+Afill5   fill6         out_digital null null fill5  null shift
+Afill4   fill5         out_digital null null fill4  null shift
+Afill3   fill4         out_digital null null fill3  null shift
+Afill2   fill3         out_digital null null fill2  null shift
+Afill1   fill2         out_digital null null fill1  null shift
+Afill0   fill1         out_digital null null fill0  null shift
+Adrive [fill0 fill1 fill2 fill3 fill4 fill5 fill6 fill7 fill8 fill9 fill10 fill11 fill12 fill13 fill14 fill15
++ fill16 fill17 fill18 fill19 fill20 fill21 fill22 fill23 fill24 fill25 fill26 fill27 fill28 fill29 fill30 fill31]
 + [fine_source0 fine_source1 fine_source2 fine_source3 fine_source4 fine_source5 fine_source6 fine_source7 fine_source8 fine_source9 fine_source10 fine_source11 fine_source12 fine_source13 fine_source14 fine_source15
 + fine_source16 fine_source17 fine_source18 fine_source19 fine_source20 fine_source21 fine_source22 fine_source23 fine_source24 fine_source25 fine_source26 fine_source27 fine_source28 fine_source29 fine_source30 fine_source31] drive
 Xfine0  fine_source0  vss vss vdd vdd fine0  sky130_fd_sc_hd__buf_2
@@ -130,14 +153,17 @@ Xfine31 fine_source31 vss vss vdd vdd fine31 sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------------------
+* KLU takes half the run time of the default solver on this deck.
 .control
 set num_threads=1
-tran 25p 40.5n
+option klu
+tran 25p 68.1n
 
 let half = v(vdd)[0]/2
 let period = 1.25e-9
-let sweep = 3.1e-9
-let moves = 23.6e-9
+let sweep = 5.6e-9
+let swap_time = 47.45e-9
+let moves = 51.2e-9
 
 * clk_in reference edge
 let clk_at = -1
@@ -155,33 +181,28 @@ end
 let steps = tap_at[1,63] - tap_at[0,62]
 
 * tap 0 and tap 63
-* The tree outputs lie ahead of the retiming flop, so their edges count from
-* the first clk_in edge. Tap 0 is also taken at clk_out, the next rise after
-* its tree edge, with code 32. The range is taken between the two identical
-* trees, because a jump from tap 0 to a running tap 63 can leave the 2:1 on
-* tap 0 (at the fast corner the two trees are never low together).
+* Both tree outputs are timed on the second clk_in edge, as the taps are. Tap 0
+* is also taken at clk_out, the next rise after its tree edge, with code 32.
+* The range is taken between the two identical trees, because a jump from
+* tap 0 to a running tap 63 can leave the 2:1 on tap 0 (at the fast corner the
+* two trees are never low together).
 let even_at = -1
 let odd_at = -1
 let out0_at = -1
-let out63_at = -1
 meas tran even_at when v(xselect.even_out)=$&half rise=2
-meas tran odd_at when v(xselect.odd_out)=$&half rise=11
+meas tran odd_at when v(xselect.odd_out)=$&half rise=2
 if even_at gt 0
   meas tran out0_at when v(clk_out)=$&half rise=1 td=$&even_at
 end
-if odd_at gt 0
-  meas tran out63_at when v(clk_out)=$&half rise=1 td=$&odd_at
-end
 let delay0_full = out0_at - clk_at
-let tree_range = odd_at - even_at - 9*period
+let tree_range = odd_at - even_at
 
 * fine sweep on tap 0
-* Rise 1 after the register starts carries code 32, and rises 2 to 10 carry
-* codes 8 down to 0.
-let fine_at = vector(10)
+* Rise k + 1 after the register starts carries code 32 - k.
+let fine_at = vector(33)
 let fine_failed = 0
 let k = 0
-while k lt 10
+while k lt 33
   let edge_at = -1
   let rise = k + 1
   meas tran edge_at when v(clk_out)=$&half rise=$&rise td=$&sweep
@@ -191,7 +212,7 @@ while k lt 10
   let fine_at[k] = edge_at - k*period
   let k = k + 1
 end
-let fine_steps = fine_at[1,8] - fine_at[2,9]
+let fine_steps = fine_at[0,31] - fine_at[1,32]
 
 * tree-side and output high times, tap 0 at code 32 and tap 63 at code 0
 let line_rise = -1
@@ -207,9 +228,8 @@ let first_at = fine_at[0]
 if first_at gt 0
   meas tran out_fall when v(clk_out)=$&half fall=1 td=$&first_at
 end
-if out63_at gt 0
-  meas tran late_rise when v(line_out)=$&half rise=1 td=$&out63_at
-end
+let settled = swap_time + 1.5*period
+meas tran late_rise when v(line_out)=$&half rise=1 td=$&settled
 if late_rise gt 0
   meas tran late_fall when v(line_out)=$&half fall=1 td=$&late_rise
 end
@@ -259,12 +279,30 @@ else
   echo "line bench: a tap edge is missing"
 end
 if fine_failed eq 0
-  let fine_range = (fine_at[0] - fine_at[9])*1e12
+  let fine_range = (fine_at[0] - fine_at[32])*1e12
   let fine_step = vecmax(fine_steps)*1e12
   let fine_step_min = vecmin(fine_steps)*1e12
+  let wrong_steps = 0
+  let k = 0
+  while k lt 32
+    if fine_steps[k] lt 0
+      let wrong_steps = wrong_steps + 1
+    end
+    let k = k + 1
+  end
   echo "fine_range_ps = $&fine_range"
   echo "fine_step_ps = $&fine_step"
+  echo "fine_wrong_steps = $&wrong_steps"
   echo "smallest fine step, ps: $&fine_step_min"
+
+  * fine curve, delay over code 0
+  let k = 0
+  while k lt 33
+    let code = 32 - k
+    let added = (fine_at[k] - fine_at[32])*1e12
+    echo "fine_delay_ps_$&code = $&added"
+    let k = k + 1
+  end
   if vecmin(tap_at) gt 0
     let fine_overlap = fine_range/step_max
     echo "fine_overlap = $&fine_overlap"

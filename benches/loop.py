@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# loop.py    Closed-loop bench: preset codes, settle, measure at the pins
+# loop.py    Closed-loop bench at 800 MHz
 # ------------------------------------------------------------------------------
 """Closed-loop bench of Aegdel at 800 MHz, run by signoff at each corner."""
 
@@ -9,196 +9,78 @@ import math
 import os
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import model  # noqa: E402
+import model_measure  # noqa: E402
 import numpy as np  # noqa: E402
 import waveform  # noqa: E402
+from ngspice_run import BenchError, figures_from, fill, run_ngspice, wait_cpu  # noqa: E402,F401
 
 FREQUENCY = 800e6
 PERIOD = 1.0 / FREQUENCY
-STEPS_PER_CYCLE = 50
 DIVIDE = 8
-K_NOMINAL = 21
 HEADROOM_TAPS = 4
-START_STEPS = 3
 DEAD_ZONE_PS = 8.0
 SETTLE_US = 1.2
-CHECK_CYCLES = 36
 WINDOW_CYCLES = 11
-RESET_NS = 20.0
+RESET_NS = 5.0
 
-# Each side of the dead zone at the pins is taken as 20 ps until the bench
-# measures the sides itself; the detector bench's largest side is 16.3 ps (ss).
-DEAD_ZONE_SIDE_PS = 20.0
+# start of the settling run, in fine steps beyond the wider side's edge
+START_STEPS = 3
+START_FROM = 2.5
+START_TO = 3.0
+START_BEST = 2.75
+
+# check codes lie this many fine steps beyond each side's edge
 CHECK_MARGIN_STEPS = 2
 
-# open-loop holds, in input periods: the first covers start-up from uic, a
-# tap move covers the whole path at ss, a fine move a few periods
-FIRST_HOLD = 10
-TAP_HOLD = 8
+# open-loop holds, in input periods: the first covers the gate's opening
+# and the path from uic, a tap move the path up to tap 16 at ss (about 5 ns),
+# a fine move the path at the lock tap
+FIRST_HOLD = 7
+TAP_HOLD = 6
 FINE_HOLD = 4
 CURVE_CODES = [0, 8, 16, 24, 32]
 
-# bring-up steps: which blocks stay behavioural, as defines of loop_steps_cosim
-STEPS = {
-    "behavioural": ["DETECTOR_MODEL", "DIVIDER_MODEL"],
-    "line":        ["DETECTOR_MODEL", "DIVIDER_MODEL"],
-    "detector":    ["DIVIDER_MODEL"],
-}
+# check run: two cases in one transient, two decisions each; the second
+# case's code crosses the path (about 3 ns at ss) in CHECK_SETTLE periods
+CHECK_HOLDS = [24, 24]
+CHECK_FIRST_CLEAR = 8
+CHECK_SETTLE = 6
 
-# nominal behavioural line (line_model defaults)
-MODEL_FIXED_PS = 700.0
-MODEL_COARSE_PS = 70.0
-MODEL_FINE_PS = 3.3
-
-
-class BenchError(Exception):
-    """A run that cannot give a figure."""
+# dead-zone sweep: errors at the pins from late to early across the whole
+# zone, each held three periods after a start-up of eight
+SIDE_ERRORS = list(range(22, -23, -1))
+SIDE_HOLD = 3
+SIDE_START = 8
 
 
 def bus(name, width):
     return [f"{name}{index}" for index in range(width)]
 
 
-def wrap(words, per_line=16):
-    lines = []
-    for start in range(0, len(words), per_line):
-        lines.append("+ " + " ".join(words[start:start + per_line]))
-    return "\n".join(lines)
+def common_fields(setup):
+    return {"header": setup.header, "netlist": setup.netlist, "root": ROOT, "vdd": setup.vdd}
 
 
-# ------------------------------------------------------------------------------
-# Deck pieces
-# ------------------------------------------------------------------------------
-
-IP_PORTS = (["clk_in", "clk_fb", "clk_out", "gate_en", "pd_clear"]
-            + bus("even", 5) + bus("odd", 5) + ["use_odd"] + bus("fine", 32)
-            + ["lead", "lag", "clk_div", "closed", "vdd", "vss"])
-
-CODE_PINS = ["pd_clear"] + bus("even", 5) + bus("odd", 5) + ["use_odd", "gate_en"] + bus("fine", 32)
-
-
-def deck_head(setup, title):
-    vdd = setup.vdd
-    rise = 40e-12
-    return f"""{title}
-.include {setup.header}
-.include {setup.netlist}
-.include {ROOT}/circuits/coarse_line.spice
-.include {ROOT}/circuits/aegdel_analog.spice
-.include {ROOT}/benches/fixtures.spice
-
-* supplies: IP, fixtures and the logic's output drivers apart
-Vdd     vdd       0 {vdd}
-Vfix    vdd_fix   0 {vdd}
-Vlogic  vdd_logic 0 {vdd}
-Vss     vss       0 0
-
-* clock source and tree
-Vgen  gen 0 pulse(0 {vdd} 0 {rise} {rise} {PERIOD / 2 - rise} {PERIOD})
-Xsource gen clk_in vdd_fix vss clock_source
-Xtree clk_out clk_fb vdd_fix vss clock_tree
-"""
-
-
-def ip_instance():
-    return "Xip\n" + wrap(IP_PORTS) + "\n+ aegdel_analog\n"
-
-
-def logic_drivers(source_suffix):
-    """Kit buffers from the logic's outputs into the IP's code pins."""
-    lines = ["* logic output drivers"]
-    for pin in CODE_PINS:
-        lines.append(f"Xdrive_{pin} {pin}{source_suffix} vss vss vdd_logic vdd_logic {pin} "
-                     "sky130_fd_sc_hd__buf_2")
-    return "\n".join(lines) + "\n"
-
-
-def ip_loads():
-    """Next stages of the IP's outputs: the logic's input cells."""
-    return """* logic inputs as loads
-Xload_lead  lead    vss vss vdd_logic vdd_logic lead_load  sky130_fd_sc_hd__buf_2
-Xload_lag   lag     vss vss vdd_logic vdd_logic lag_load   sky130_fd_sc_hd__buf_2
-Xload_clock clk_div vss vss vdd_logic vdd_logic clock_load sky130_fd_sc_hd__buf_2
-Cwire_lead  lead    vss 5f
-Cwire_lag   lag     vss 5f
-Cwire_clock clk_div vss 10f
-"""
-
+CODE_PINS = bus("even", 5) + bus("odd", 5) + ["use_odd", "gate_en"] + bus("fine", 32)
 
 def code_levels(tap, fine_count, vdd):
     """DC levels of every code pin for an open-loop run."""
     even = tap // 2
     odd = tap // 2 if tap % 2 else max(tap // 2 - 1, 0)
-    levels = {"pd_clear": 0.0, "gate_en": vdd, "use_odd": vdd if tap % 2 else 0.0}
+    levels = {"gate_en": vdd, "use_odd": vdd if tap % 2 else 0.0}
     for bit in range(5):
         levels[f"even{bit}"] = vdd if (even >> bit) & 1 else 0.0
         levels[f"odd{bit}"] = vdd if (odd >> bit) & 1 else 0.0
     for bit in range(32):
         levels[f"fine{bit}"] = vdd if bit < fine_count else 0.0
     return levels
-
-
-# ------------------------------------------------------------------------------
-# Running ngspice
-# ------------------------------------------------------------------------------
-
-def wait_cpu(process, timeout, name):
-    """Wait for a child and return its CPU seconds, killing it at the time-out."""
-    deadline = time.monotonic() + timeout
-    while True:
-        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-        if pid:
-            process.returncode = os.waitstatus_to_exitcode(status)
-            return usage.ru_utime + usage.ru_stime
-        if time.monotonic() > deadline:
-            process.kill()
-            _, status, _ = os.wait4(process.pid, 0)
-            process.returncode = os.waitstatus_to_exitcode(status)
-            raise BenchError(f"{name}: stopped after {timeout / 60:.0f} minutes")
-        time.sleep(0.5)
-
-
-def run_ngspice(setup, deck, name):
-    """Run one deck and return its log and CPU seconds."""
-    path = setup.folder / f"{name}.sp"
-    log = setup.folder / f"{name}.log"
-    path.write_text(deck)
-    with log.open("w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=setup.folder,
-                                   stdout=stream, stderr=subprocess.STDOUT)
-        cpu = wait_cpu(process, setup.timeout, name)
-    text = log.read_text(errors="replace")
-    if process.returncode != 0:
-        raise BenchError(f"{name}: ngspice exit {process.returncode}, see {log}")
-    # The Icarus shim reports a time reversal whenever ngspice steps back
-    # after a rejected time point; those lines are counted, not fatal.
-    lines = [line for line in text.splitlines() if "time reversal" not in line]
-    for marker in ("Error", "error:", "Timestep too small", "could not find a valid modelname"):
-        if any(marker in line for line in lines):
-            raise BenchError(f"{name}: '{marker}' in {log}")
-    setup.reversals[name] = text.count("time reversal")
-    return text, cpu
-
-
-def figures_from(text, names, run):
-    values = {}
-    for line in text.splitlines():
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() in names:
-            try:
-                values[parts[0].strip()] = float(parts[1].split()[0])
-            except (ValueError, IndexError) as error:
-                raise BenchError(f"{run}: unparsed line '{line}'") from error
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BenchError(f"{run}: no value for {', '.join(missing)}")
-    return values
 
 
 # ------------------------------------------------------------------------------
@@ -251,26 +133,27 @@ def segment_phases(t, clk_in, clk_fb, level, ends):
     return phases
 
 
+CODE_VECTORS = ["v(clk_in)", "v(clk_fb)", "v(clk_out)", "v(clk_div)", "v(lead)", "v(lag)", "i(vdd)"]
+
+
+def run_codes(setup, codes, holds, name, clear):
+    """One transient of the whole IP stepping through the codes, with the
+    first clear toggle at clear seconds; the waveforms and the hold ends."""
+    ends = np.cumsum(holds) * PERIOD + PERIOD / 2
+    sources = setup.folder / f"{name}_codes.spice"
+    sources.write_text(code_sources(codes, holds, setup.vdd))
+    deck = fill("loop_codes.sp", **common_fields(setup), codes=sources, clear=f"{clear:.4e}",
+                stop=f"{ends[-1]:.4e}", waves=f"{name}.txt")
+    text = run_ngspice(setup, deck, name)
+    figures_from(text, ["codes_done"], name)
+    return waveform.read_waveforms(setup.folder / f"{name}.txt", CODE_VECTORS), ends
+
+
 def open_loop_phases(setup, codes, name):
     """Phase at the pins, in [0, T) ps, for each (tap, fine) code, from one
     transient of the whole transistor path that steps through the codes."""
-    vdd = setup.vdd
-    holds = code_holds(codes)
-    ends = np.cumsum(holds) * PERIOD + PERIOD / 2
-    stop = ends[-1]
-    deck = (deck_head(setup, "Aegdel open loop at stepped codes")
-            + ip_instance() + code_sources(codes, holds, vdd) + logic_drivers("_src") + ip_loads()
-            + transient_head(stop, ["v(clk_in)", "v(clk_fb)"]) + f"""run
-wrdata {name}.txt v(clk_in) v(clk_fb)
-echo "{name}_done = 1"
-.endc
-.end
-""")
-    text, cpu = run_ngspice(setup, deck, name)
-    setup.cpu[name.replace("_", " ")] = cpu
-    figures_from(text, [f"{name}_done"], name)
-    data = waveform.read_waveforms(setup.folder / f"{name}.txt", ["v(clk_in)", "v(clk_fb)"])
-    phases = segment_phases(data["time"], data["v(clk_in)"], data["v(clk_fb)"], vdd / 2, ends)
+    data, ends = run_codes(setup, codes, code_holds(codes), name, clear=1.0)
+    phases = segment_phases(data["time"], data["v(clk_in)"], data["v(clk_fb)"], setup.vdd / 2, ends)
     return dict(zip(codes, phases))
 
 
@@ -282,7 +165,7 @@ def fold(value_ps):
 def fit_line(setup):
     """Delay at fine code 0 along the line, unwrapped, and the fine step."""
     period_ps = PERIOD * 1e12
-    taps = [0, 4, 16, 32]
+    taps = [0, 4, 16]
     codes = [(0, 0), (0, 32)] + [(tap, 0) for tap in taps[1:]]
     phases = open_loop_phases(setup, codes, "open_loop")
 
@@ -405,38 +288,69 @@ def lock_curves(setup, tap, fine_estimate):
     return curves
 
 
-def start_margin(step_ps):
-    """Fine steps between the lock point and the start, on the early side."""
-    return START_STEPS + math.ceil(DEAD_ZONE_PS / step_ps)
 
 
-def settling_code(curves):
-    """Measured lock point that leaves room for the early start, nearest the
-    middle of the fine range."""
+# ------------------------------------------------------------------------------
+# Start, check codes and K from the fine curves
+# ------------------------------------------------------------------------------
+
+def settling_start(curves, sides):
+    """Start code on the side where the offset widens the zone, so the loop
+    makes exactly START_STEPS moves. The edge is the innermost error that
+    still decides, so a start d steps beyond it moves while d - moves >= 0.
+    Of the codes at both taps that give that count, the one nearest
+    START_BEST steps is taken, so a start between START_FROM and START_TO
+    is found where the taps offer one."""
+    name = "lead" if abs(sides["lead"]) >= abs(sides["lag"]) else "lag"
+    sign = 1 if name == "lead" else -1
+    edge = sides[name]
     choices = []
     for tap, curve in curves.items():
-        fine = curve.lock_fine()
-        if fine is not None and fine - start_margin(curve.step(fine)) >= 0:
-            choices.append((abs(fine - 16), tap, fine))
+        if curve.lock_fine() is None:
+            continue
+        for fine in range(33):
+            distance = sign * (curve.phase(fine) - edge) / curve.step(fine)
+            final = fine - sign * START_STEPS
+            if START_STEPS - 1 <= distance < START_STEPS and 0 <= final <= 32:
+                choices.append((abs(distance - START_BEST), tap, fine, distance))
     if not choices:
-        raise BenchError("open loop: no measured lock point leaves room for the early start")
-    _, tap, fine = min(choices)
-    return tap, fine
+        raise BenchError(f"open loop: no code lies {START_STEPS - 1} to {START_STEPS} fine steps "
+                         f"beyond the {name} edge at a tap with its lock point in range")
+    _, tap, fine, distance = min(choices)
+    return {"tap": tap, "fine": fine, "distance": distance, "side": name,
+            "lock_fine": curves[tap].lock_fine()}
 
 
-def check_codes(curves, tap, fine_lock):
+def check_codes(curves, tap, fine_lock, sides):
     """Nearest codes whose measured phase lies CHECK_MARGIN_STEPS fine steps
-    beyond each side of the dead zone, and the bound they were placed by."""
-    bound = DEAD_ZONE_SIDE_PS + CHECK_MARGIN_STEPS * curves[tap].step(fine_lock)
+    beyond each side's edge, and the two bounds they were placed by."""
+    margin = CHECK_MARGIN_STEPS * curves[tap].step(fine_lock)
+    bounds = (sides["lag"] - margin, sides["lead"] + margin)
     candidates = [(curve.phase(fine), curve_tap, fine)
                   for curve_tap, curve in curves.items() for fine in range(33)]
-    early = [candidate for candidate in candidates if candidate[0] <= -bound]
-    late = [candidate for candidate in candidates if candidate[0] >= bound]
+    early = [candidate for candidate in candidates if candidate[0] <= bounds[0]]
+    late = [candidate for candidate in candidates if candidate[0] >= bounds[1]]
     if not early or not late:
-        raise BenchError(f"open loop: no measured code {bound:.1f} ps on each side of lock")
-    nearest_early = max(early)
-    nearest_late = min(late)
-    return [nearest_early, nearest_late], bound
+        raise BenchError(f"open loop: no measured code below {bounds[0]:.1f} ps and above "
+                         f"{bounds[1]:.1f} ps")
+    return [max(early), min(late)], bounds
+
+
+def handoff_k(curves):
+    """Fine steps in one coarse step: the phase between the two measured taps
+    at fine 0 over the mean fine step of the lower tap. The tap select's
+    delay depends on the tap's place in its gates, so this holds for this
+    pair of taps alone."""
+    low, high = sorted(curves)
+    if high - low != 1:
+        raise BenchError(f"open loop: curves at taps {low} and {high} are not neighbours")
+    coarse = fold(curves[high].phase(0) - curves[low].phase(0))
+    fine_range = curves[low].phase(32) - curves[low].phase(0)
+    k_value = int(round(32 * coarse / fine_range))
+    if not 4 <= k_value <= 60:
+        raise BenchError(f"open loop: K of {k_value} from a coarse step of {coarse:.1f} ps "
+                         f"and a fine range of {fine_range:.1f} ps")
+    return k_value
 
 
 def fit_with_curve(fit, curves, tap):
@@ -455,56 +369,47 @@ def fit_with_curve(fit, curves, tap):
 # Closed loop
 # ------------------------------------------------------------------------------
 
-def compile_logic(setup, name, tap, fine, top, defines=()):
+def compile_logic(setup, name, tap, fine, k_value, top):
     """Compile the co-simulated logic with this run's preset."""
     preset = setup.folder / f"{name}_preset.svh"
     preset.write_text("// Preset written by loop.py for this run\n"
                       f"`define PRESET_COARSE {tap}\n"
                       f"`define PRESET_FINE   {fine}\n"
-                      f"`define PRESET_K      {K_NOMINAL}\n")
+                      f"`define PRESET_K      {k_value}\n")
     sources = [str(ROOT / path) for path in top]
     sources += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     command = (["iverilog", "-g2012", f"-I{ROOT / 'tb'}", f"-I{setup.folder}",
-                f"-DPRESET_FILE=\"{preset}\""] + [f"-D{define}" for define in defines]
+                f"-DPRESET_FILE=\"{preset}\""]
                + ["-o", str(setup.folder / f"{name}.vvp")] + sources)
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("iverilog: " + result.stderr.strip())
 
 
+
+
 def tree_delay(setup):
     """Tree delay from the start of a driver's input ramp, and the first clk_in edge."""
-    vdd = setup.vdd
-    ramp = 50e-12
-    deck = f"""Aegdel tree delay behind a modelled line
-.include {setup.header}
-.include {setup.netlist}
-.include {ROOT}/benches/fixtures.spice
-Vfix    vdd_fix   0 {vdd}
-Vlogic  vdd_logic 0 {vdd}
-Vss     vss       0 0
-Vgen gen 0 pulse(0 {vdd} 0 40p 40p {PERIOD / 2 - 40e-12} {PERIOD})
-Xsource gen clk_in vdd_fix vss clock_source
-Vevent event 0 pulse(0 {vdd} 0 {ramp} {ramp} {PERIOD / 2 - ramp} {PERIOD})
-Xedge event vss vss vdd_logic vdd_logic clk_out sky130_fd_sc_hd__clkbuf_16
-Xtree clk_out clk_fb vdd_fix vss clock_tree
-.tran {PERIOD / STEPS_PER_CYCLE} {6 * PERIOD} 0 {PERIOD / STEPS_PER_CYCLE}
-.control
-set num_threads=1
-run
-meas tran t_in when v(clk_in)={vdd / 2} rise=3
-meas tran t_fb when v(clk_fb)={vdd / 2} rise=3
-let tree_ps = (t_fb - {2 * PERIOD}) * 1e12
-let edge0_ps = (t_in - {2 * PERIOD}) * 1e12
-echo "tree_ps = $&tree_ps"
-echo "edge0_ps = $&edge0_ps"
-.endc
-.end
-"""
-    text, _ = run_ngspice(setup, deck, "tree_delay")
+    deck = fill("loop_tree.sp", **common_fields(setup))
+    text = run_ngspice(setup, deck, "tree_delay")
     values = figures_from(text, ["tree_ps", "edge0_ps"], "tree_delay")
     return values["tree_ps"], values["edge0_ps"]
 
+
+LOGIC_TOP = ["tb/settling_cosim.sv", "tb/logic_cosim.sv", "model/line_fit_model.sv",
+             "model/divider_model.sv"]
+LOOP_VECTORS = ["v(clk_in)", "v(clk_fb)", "v(code_mon)", "v(tap_mon)", "v(locked_a)", "v(clk_div)", "i(vdd)"]
+
+
+def settling_run(setup, tap, fine, k_value, stop):
+    compile_logic(setup, "settling", tap, fine, k_value, LOGIC_TOP)
+    deck = fill("loop_settling.sp", **common_fields(setup), half=setup.vdd / 2,
+                reset=f"{RESET_NS}n", released=f"{RESET_NS + 0.1}n", vvp="settling.vvp",
+                stop=f"{stop:.4e}", window=f"{WINDOW_CYCLES * DIVIDE * PERIOD:.4e}",
+                waves="settling.txt")
+    text = run_ngspice(setup, deck, "settling")
+    figures_from(text, ["settling_done"], "settling")
+    return waveform.read_waveforms(setup.folder / "settling.txt", LOOP_VECTORS)
 
 def write_line_fit(setup, fit, tree_ps, edge0_ps):
     """line_fit.svh: the forward path from the open-loop runs, less the tree."""
@@ -538,151 +443,7 @@ def fine_expression(fine_ps):
     return expression
 
 
-def model_lock_code(setup):
-    """Lock code of line_model's nominal line, from the tree's measured delay."""
-    tree_ps, _ = tree_delay(setup)
-    period_ps = PERIOD * 1e12
-    fixed = MODEL_FIXED_PS + tree_ps
-    for periods in range(1, 10):
-        tap = int(round((periods * period_ps - fixed - 16 * MODEL_FINE_PS) / MODEL_COARSE_PS))
-        if tap >= HEADROOM_TAPS:
-            break
-    fine = (periods * period_ps - fixed - tap * MODEL_COARSE_PS) / MODEL_FINE_PS
-    print(f"# behavioural line: tree {tree_ps:.1f} ps, lock at tap {tap}, fine {fine:.1f}")
-    return tap, fine, MODEL_FINE_PS
-
-
-# ------------------------------------------------------------------------------
-# Closed-loop decks
-# ------------------------------------------------------------------------------
-
-LOGIC_TOPS = {
-    "transistor":  ["tb/logic_cosim.sv"],
-    "settling":    ["tb/settling_cosim.sv", "tb/logic_cosim.sv", "model/line_fit_model.sv",
-                    "model/divider_model.sv"],
-    "behavioural": ["tb/loop_steps_cosim.sv", "tb/logic_cosim.sv", "model/line_model.sv",
-                    "model/detector_model.sv", "model/divider_model.sv"],
-}
-LOGIC_TOPS["line"] = LOGIC_TOPS["behavioural"]
-LOGIC_TOPS["detector"] = LOGIC_TOPS["behavioural"]
-
-
-def settling_blocks():
-    """Receivers and detector on transistors, loaded as in the analog top."""
-    return """* receivers and detector
-Xgate_in  clk_in gate_en clk_gated closed    vdd vss clock_gate
-Xgate_fb  clk_fb vdd     fb_gated  fb_closed vdd vss clock_gate
-Xdetector clk_gated fb_gated pd_clear lead lag vdd vss detector
-Xline_load     clk_gated vss load_line vdd vss delay_cell
-Xdivider_load  clk_gated vdd load_div  vdd vss divider
-Xline_dummy    fb_gated  vss dummy_line vdd vss delay_cell
-Xdivider_dummy fb_gated  vdd dummy_div  vdd vss divider
-Xdrive_pd_clear pd_clear_l vss vss vdd_logic vdd_logic pd_clear sky130_fd_sc_hd__buf_2
-Xdrive_gate_en  gate_en_l  vss vss vdd_logic vdd_logic gate_en  sky130_fd_sc_hd__buf_2
-Xload_lead lead vss vss vdd_logic vdd_logic lead_load sky130_fd_sc_hd__buf_2
-Xload_lag  lag  vss vss vdd_logic vdd_logic lag_load  sky130_fd_sc_hd__buf_2
-Cwire_lead lead vss 5f
-Cwire_lag  lag  vss 5f
-
-* modelled line into the tree through a real edge
-Xedge clk_out_model_a vss vss vdd_logic vdd_logic clk_out sky130_fd_sc_hd__clkbuf_16
-"""
-
-
-def loop_deck(setup, kind, stop):
-    vdd = setup.vdd
-    half = vdd / 2
-    control = list(reversed(["pd_clear"] + bus("even", 5) + bus("odd", 5)
-                            + ["use_odd", "gate_en", "locked", "cal_fail", "stby_ack"]))
-    fine = list(reversed(bus("fine", 32)))
-    code = list(reversed(bus("code", 18)))
-    names = control + fine + code
-    inputs = ["stby_a", "lag", "lead", "rst_a", "clk_div"]
-    if kind == "settling":
-        names += ["clk_div", "clk_out_model"]
-        inputs = ["stby_a", "lag", "lead", "rst_a"]
-    elif kind != "transistor":
-        names += ["clk_div_used", "clk_out_model"]
-        inputs = ["clk_fb", "clk_in"] + inputs
-
-    drives = CODE_PINS if kind != "settling" else ["pd_clear", "gate_en"]
-    outputs = [f"{name}_d" for name in names]
-    analog_out = []
-    for name in names:
-        if name in drives:
-            analog_out.append(f"{name}_l")
-        elif kind == "settling" and name == "clk_div":
-            analog_out.append("clk_div")
-        else:
-            analog_out.append(f"{name}_a")
-    combined = " + ".join(f"{2 ** (bit - 6)}*v(code{bit}_a)" for bit in range(6, 18))
-    tap = " + ".join(f"{2 ** bit}*v(code{bit}_a)" for bit in range(6))
-
-    if kind == "behavioural":
-        analog = """* no IP: the modelled line drives the tree through a real edge
-Vlead lead 0 0
-Vlag  lag  0 0
-Vdiv  clk_div 0 0
-Xedge clk_out_model_a vss vss vdd_logic vdd_logic clk_out sky130_fd_sc_hd__clkbuf_16
-"""
-    elif kind == "settling":
-        analog = settling_blocks()
-    else:
-        analog = ip_instance() + logic_drivers("_l") + ip_loads()
-
-    module = {"transistor": "logic_cosim", "settling": "settling_cosim"}.get(kind, "loop_steps_cosim")
-    return (deck_head(setup, f"Aegdel closed loop at 800 MHz, {kind} run")
-            + analog
-            + f"""
-* logic in d_cosim ({module})
-Vreset rst_a 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {vdd})
-Vstandby stby_a 0 0
-Aadc [{' '.join(inputs)}] [{' '.join(name + '_d' for name in inputs)}] adc
-.model adc adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)
-Alogic [{' '.join(name + '_d' for name in inputs)}]
-+ [{' '.join(outputs)}] logic
-.model logic d_cosim simulation="ivlng" sim_args=["{kind}.vvp"] delay=1p
-Adac [{' '.join(outputs)}]
-+ [{' '.join(analog_out)}] dac
-.model dac dac_bridge(out_low=0 out_high={vdd} out_undef={half} input_load=1f t_rise=50p t_fall=50p)
-
-* monitors
-Bcode code_mon 0 V = ({combined}) / {vdd}
-Btap  tap_mon  0 V = ({tap}) / {vdd}
-""" + transient_head(stop, LOOP_VECTORS) + until_locked(half) + f"""wrdata {kind}.txt {' '.join(LOOP_VECTORS)}
-echo "{kind}_done = 1"
-.endc
-.end
-""")
-
-
-def until_locked(half):
-    """Control lines that end the run one window after the lock flag rises,
-    or at the stop time if it never does."""
-    hold = WINDOW_CYCLES * DIVIDE * PERIOD
-    return f"""stop when v(locked_a) > {half}
-run
-let t_flag = time[length(time) - 1]
-echo "flag_ns = $&t_flag"
-delete all
-let t_end = t_flag + {hold:.4e}
-stop when time > $&t_end
-resume
-"""
-
-
-LOOP_VECTORS = ["v(clk_in)", "v(clk_fb)", "v(code_mon)", "v(tap_mon)", "v(locked_a)", "v(clk_div)", "i(vdd)"]
-
-
-def run_loop(setup, kind, tap, fine, stop):
-    compile_logic(setup, kind, tap, fine, LOGIC_TOPS[kind], STEPS.get(kind, []))
-    text, cpu = run_ngspice(setup, loop_deck(setup, kind, stop), kind)
-    setup.cpu[kind] = cpu
-    figures_from(text, [f"{kind}_done"], kind)
-    return waveform.read_waveforms(setup.folder / f"{kind}.txt", LOOP_VECTORS)
-
-
-def settled(setup, data):
+def settled(setup, data, k_value):
     """Lock, code and phase error over the run's last window."""
     t = data["time"]
     stop = float(t[-1])
@@ -702,95 +463,259 @@ def settled(setup, data):
         "signed_error_ps": float(errors.mean()) * 1e12,
         "static_error_ps": abs(float(errors.mean())) * 1e12,
         "tap": final_tap,
-        "fine": final_code - final_tap * K_NOMINAL,
+        "fine": final_code - final_tap * k_value,
         "end_ns": stop * 1e9,
         "power_mw": waveform.mean_power(t, data["i(vdd)"], setup.vdd, start, stop),
     }
 
 
-def transient_head(stop, vectors):
-    """Transient line and the start of the control block, saving only vectors."""
-    return f"""
-.tran {PERIOD / STEPS_PER_CYCLE} {stop} 0 {PERIOD / STEPS_PER_CYCLE} uic
-.control
-set num_threads=1
-set numdgt=12
-set wr_singlescale
-set wr_vecnames
-save {' '.join(vectors)}
-"""
+
+# ------------------------------------------------------------------------------
+# Dead-zone sides at the pins
+# ------------------------------------------------------------------------------
+
+SIDE_VECTORS = ["v(clk_in)", "v(clk_fb)", "v(lead)", "v(lag)"]
 
 
-def check_deck(setup, cases):
-    """Every block on transistors at static codes, with the logic's clear."""
-    vdd = setup.vdd
-    first = code_levels(*cases[0], vdd)
-    sources = ["* static codes"] + [f"Vcode_{pin} {pin}_src 0 {level}"
-                                    for pin, level in first.items() if pin != "pd_clear"]
-    # pd_clear toggles once a divided cycle, as the logic drives it
-    half = DIVIDE * PERIOD
-    sources.append(f"Vcode_pd_clear pd_clear_src 0 pulse(0 {vdd} {half} 50p 50p {half - 50e-12} {2 * half})")
-    stop = CHECK_CYCLES * PERIOD
-    control = []
-    for tap, fine_count in cases:
-        for pin, level in code_levels(tap, fine_count, vdd).items():
-            if pin != "pd_clear":
-                control.append(f"alter Vcode_{pin} dc = {level}")
-        control += ["run",
-                    f"wrdata check_t{tap}_f{fine_count}.txt v(clk_in) v(clk_fb) v(clk_out) v(clk_div) "
-                    "v(lead) v(lag) i(vdd)",
-                    "destroy all"]
-    return (deck_head(setup, "Aegdel check run, every block on transistors")
-            + ip_instance() + "\n".join(sources) + "\n" + logic_drivers("_src") + ip_loads()
-            + transient_head(stop, CHECK_VECTORS) + "\n".join(control) + """
-echo "check_done = 1"
-.endc
-.end
-""")
+def side_shifts():
+    """PWL points of the feedback shift: each error from its first period on,
+    changed a quarter period before that period's edges."""
+    points = [(0.0, SIDE_ERRORS[0])]
+    for index, (before, after) in enumerate(zip(SIDE_ERRORS, SIDE_ERRORS[1:]), start=1):
+        change = (SIDE_START + SIDE_HOLD * index - 0.25) * PERIOD
+        points += [(change, before), (change + 20e-12, after)]
+    return points
 
 
-CHECK_VECTORS = ["v(clk_in)", "v(clk_fb)", "v(clk_out)", "v(clk_div)", "v(lead)", "v(lag)", "i(vdd)"]
-
-
-def checked(setup, data, side_ps):
-    """Counts, decision and power of one check case.
-
-    The expected decision follows the sign of the case's own phase error at
-    the pins: lead where clk_fb is late (the line must shorten), lag where it
-    is early. A case within side_ps of zero may lie in the dead zone, shows
-    nothing and is not right."""
+def side_records(data, level):
+    """Mean error at the pins and decision (+1 lead, -1 lag, 0 neither or
+    both) of each swept error. The latches are cleared at the start of each
+    error's first period and read at the end of its third."""
     t = data["time"]
-    stop = t[-1]
+    records = []
+    for index in range(len(SIDE_ERRORS)):
+        first = SIDE_START + SIDE_HOLD * index
+        start, read = first * PERIOD, (first + 2.9) * PERIOD
+        errors = waveform.phase_errors(t, data["v(clk_in)"], data["v(clk_fb)"], level, start, read)
+        lead = np.interp(read, t, data["v(lead)"]) > level
+        lag = np.interp(read, t, data["v(lag)"]) > level
+        records.append((float(errors.mean()) * 1e12, int(lead and not lag) - int(lag and not lead)))
+    return records
+
+
+def side_edges(records):
+    """Edge of each side at the pins: the innermost error of the run of lead
+    decisions from the late end of the sweep, and of lag decisions from the
+    early end, with the count of decisions found between them."""
+    if len(records) != len(SIDE_ERRORS):
+        raise BenchError(f"dead-zone sweep: {len(records)} records for {len(SIDE_ERRORS)} errors")
+    decisions = [decision for _, decision in records]
+    lead_run = next((index for index, value in enumerate(decisions) if value != 1), len(records))
+    lag_run = next((index for index, value in enumerate(reversed(decisions)) if value != -1), len(records))
+    if lead_run == 0 or lag_run == 0:
+        raise BenchError("dead-zone sweep: no decision at an end of the sweep "
+                         f"({records[0][0]:+.1f} or {records[-1][0]:+.1f} ps)")
+    # A marginal decision next to an edge can flip from cycle to cycle, so
+    # decisions between the two runs are counted, not taken as the edge.
+    middle = decisions[lead_run:len(records) - lag_run]
+    edges = {"lead": records[lead_run - 1][0], "lag": records[len(records) - lag_run][0],
+             "stray": sum(1 for value in middle if value != 0)}
+    if edges["lead"] <= edges["lag"]:
+        raise BenchError(f"dead-zone sweep: lead edge {edges['lead']:+.1f} ps not above "
+                         f"lag edge {edges['lag']:+.1f} ps")
+    return edges
+
+
+def dead_zone_sides(setup):
+    """Both sides of the dead zone at the pins, with fb through the tree's leaf."""
+    stop = (SIDE_START + SIDE_HOLD * len(SIDE_ERRORS)) * PERIOD
+    points = " ".join(f"{time:.4e} {value}" for time, value in side_shifts())
+    deck = fill("loop_sides.sp", **common_fields(setup), shifts=points,
+                clear=f"{SIDE_START * PERIOD:.4e}", stop=f"{stop:.4e}", waves="sides.txt")
+    text = run_ngspice(setup, deck, "sides")
+    figures_from(text, ["sides_done"], "sides")
+    data = waveform.read_waveforms(setup.folder / "sides.txt", SIDE_VECTORS)
+    edges = side_edges(side_records(data, setup.vdd / 2))
+    print(f"# dead zone at the pins: lead from {edges['lead']:+.1f} ps, lag from {edges['lag']:+.1f} ps, "
+          f"{edges['stray']} decisions between them")
+    return edges
+
+
+
+# ------------------------------------------------------------------------------
+# Step response for the model's agreement
+# ------------------------------------------------------------------------------
+
+MOVE_MERGE = 1e-9
+PHASE_SETTLE = 4e-9
+PHASE_SPAN = 8e-9
+
+
+def settling_response(setup, data, preset_code):
+    """Code moves after the preset is loaded, and the phase at the pins at
+    every clk_fb edge, with time counted from the load. The code bits reach
+    the monitor through bridges of their own, so changes within MOVE_MERGE
+    of each other are one move."""
+    t = data["time"]
+    code = data["v(code_mon)"]
+    loaded = np.flatnonzero(np.abs(code - preset_code) < 0.5)
+    if loaded.size == 0:
+        raise BenchError(f"settling run: the preset code {preset_code} never reached the monitor")
+    t_load = t[loaded[0]]
+    after = t >= t_load
+    times = t[after]
+    rounded = np.round(code[after])
+    moves = merged_moves(times[np.flatnonzero(np.diff(rounded) != 0) + 1])
     level = setup.vdd / 2
-    settle = 2 * DIVIDE * PERIOD
+    edges = waveform.crossings(t, data["v(clk_fb)"], level, "rise")
+    edges = edges[(edges >= t_load) & (edges <= t[-1])]
+    errors = waveform.phase_errors(t, data["v(clk_in)"], data["v(clk_fb)"], level, t_load, t[-1])
+    return np.asarray(moves) - t_load, edges - t_load, errors
+
+
+def merged_moves(changes):
+    """Code changes closer than MOVE_MERGE to the one before are one move."""
+    moves = []
+    for change in changes:
+        if not moves or change - moves[-1] > MOVE_MERGE:
+            moves.append(change)
+    return moves
+
+
+def step_response(moves, phase_times, phases, count=START_STEPS):
+    """Time of the count-th move, and the change of the phase at the pins
+    from after the preset has crossed the path to after the count-th move
+    has, with time counted from the load."""
+    moves = np.asarray(moves)
+    phase_times = np.asarray(phase_times)
+    phases = np.asarray(phases)
+    if len(moves) < count:
+        raise BenchError(f"step response: {len(moves)} code moves, {count} wanted")
+    first, last = moves[0], moves[count - 1]
+    before = phases[(phase_times > PHASE_SETTLE) & (phase_times < first)]
+    after = phases[(phase_times > last + PHASE_SETTLE) & (phase_times < last + PHASE_SETTLE + PHASE_SPAN)]
+    if before.size == 0 or after.size == 0:
+        raise BenchError("step response: no clk_fb edge before the first move or after the last")
+    return float(last), float(after.mean() - before.mean())
+
+
+def model_error(transistor, model):
+    """Errors of the model against the transistors, in percent, in the time
+    of the third move and in the phase change up to it, and the larger."""
+    (time_t, change_t), (time_m, change_m) = transistor, model
+    if time_t <= 0 or change_t == 0:
+        raise BenchError("model agreement: the transistor run made no step")
+    time_pct = abs(time_m - time_t) / time_t * 100
+    phase_pct = abs(change_m - change_t) / abs(change_t) * 100
+    return {"model_error_pct": max(time_pct, phase_pct), "model_time_error_pct": time_pct,
+            "model_phase_error_pct": phase_pct}
+
+
+def model_blocks(setup):
+    """The model bench's block runs at this corner, in a folder of their own."""
+    blocks = model.Setup(header=setup.header, netlist=setup.netlist,
+                         folder=setup.folder / "model_blocks", vdd=setup.vdd,
+                         temperature=os.environ.get("SIGNOFF_TEMP"),
+                         corner=os.environ.get("SIGNOFF_CORNER"))
+    parameters = model.block_runs(blocks)
+    setup.cpu.update({f"model_{name}": seconds for name, seconds in blocks.cpu.items()})
+    return parameters
+
+
+def model_agreement(setup, parameters, tap, fine, k_value, response):
+    """The model on the settling run's phase step. Its tree is first shifted
+    so that the phase at the pins at the preset equals the transistor run's,
+    then the time of the third move and the phase change up to it are
+    compared."""
+    moves, times, errors = response
+    phases = errors * 1e12
+    transistor = step_response(moves, times, phases)
+    settled = (times > PHASE_SETTLE) & (times < moves[0])
+    folder = setup.folder / "model_step"
+    folder.mkdir(exist_ok=True)
+    tree_ns = parameters["tree_ns"][1]
+
+    probe = model.model_phase_step(folder, parameters, tap, fine, k_value, tree_ns,
+                                   stop_ns=moves[0] * 1e9)
+    probe_times = np.array([time for time, _ in probe["phases"]]) * 1e-9
+    probe_phases = np.array([phase for _, phase in probe["phases"]])
+    probe_settled = probe_phases[probe_times > PHASE_SETTLE]
+    if probe_settled.size == 0:
+        raise BenchError("model agreement: no model clk_fb edge before the first move")
+    shift_ps = float(phases[settled].mean() - probe_settled.mean())
+
+    stop = transistor[0] + PHASE_SETTLE + PHASE_SPAN + 10e-9
+    record = model.model_phase_step(folder, parameters, tap, fine, k_value,
+                                    tree_ns + shift_ps / 1000, stop_ns=stop * 1e9)
+    model_moves = merged_moves([time * 1e-9 for time, _, _ in record["moves"] if time > 0])
+    model_times = np.array([time for time, _ in record["phases"]]) * 1e-9
+    model_phases = np.array([phase for _, phase in record["phases"]])
+    modelled = step_response(model_moves, model_times, model_phases)
+    return {**model_error(transistor, modelled),
+            "settling_third_move_ns": transistor[0] * 1e9,
+            "settling_phase_change_ps": transistor[1],
+            "model_third_move_ns": modelled[0] * 1e9,
+            "model_phase_change_ps": modelled[1],
+            "model_tree_shift_ps": shift_ps}
+
+
+# ------------------------------------------------------------------------------
+# Check run
+# ------------------------------------------------------------------------------
+
+def check_schedule():
+    """Window and decision reads of each check case, in seconds. The clear
+    toggles every divided cycle from CHECK_FIRST_CLEAR; a case's window opens
+    at the first toggle after its code has crossed the path, and it reads the
+    latches before every toggle up to the end of its hold."""
+    clears = CHECK_FIRST_CLEAR + DIVIDE * np.arange(0, sum(CHECK_HOLDS) // DIVIDE + 2)
+    schedule = []
+    begin = 0
+    for index, hold in enumerate(CHECK_HOLDS):
+        settle = FIRST_HOLD if index == 0 else CHECK_SETTLE
+        end = begin + hold
+        opens = clears[clears >= begin + 0.5 + settle]
+        reads = clears[(clears > opens[0]) & (clears <= end)]
+        schedule.append((opens[0] * PERIOD, end * PERIOD, reads * PERIOD))
+        begin = end
+    return schedule
+
+
+def checked(setup, data, start, stop, reads, sides):
+    """Counts, decisions and power of one check case in its window.
+
+    The expected decision follows the case's own phase error at the pins
+    against the measured edges: lead at or beyond the lead edge (clk_fb late,
+    the line must shorten), lag at or beyond the lag edge. A case between
+    the edges lies in the dead zone, shows nothing and is not right."""
+    t = data["time"]
+    level = setup.vdd / 2
 
     # every input edge reaches the output and the leaf
     inputs = waveform.crossings(t, data["v(clk_in)"], level, "rise")
     outputs = waveform.crossings(t, data["v(clk_out)"], level, "rise")
     leaves = waveform.crossings(t, data["v(clk_fb)"], level, "rise")
-    window = lambda edges: int(((edges >= settle) & (edges <= stop - PERIOD)).sum())
+    window = lambda edges: int(((edges >= start) & (edges <= stop - PERIOD)).sum())
     counted = window(inputs) == window(outputs) == window(leaves) and window(inputs) > 0
 
     divided = waveform.crossings(t, data["v(clk_div)"], level, "rise")
-    divided = divided[divided >= settle / 2]
+    divided = divided[(divided >= start) & (divided <= stop)]
     if len(divided) < 2:
-        raise BenchError("check run: fewer than two clk_div edges after start-up")
+        raise BenchError("check run: fewer than two clk_div edges in the window")
     ratio = float(np.mean(np.diff(divided)) / PERIOD)
 
     # decisions as the logic samples them, just before each clear
-    clears = np.arange(3, int(stop / (DIVIDE * PERIOD)) + 1) * DIVIDE * PERIOD
-    clears = clears[clears < stop]
-    if len(clears) == 0:
-        raise BenchError("check run: too short for a decision")
-    sample = clears - 0.1e-9
+    if len(reads) == 0:
+        raise BenchError("check run: no decision read in the window")
+    sample = np.asarray(reads) - 0.1e-9
     lead = np.interp(sample, t, data["v(lead)"]) > level
     lag = np.interp(sample, t, data["v(lag)"]) > level
     decisions = np.where(lead & ~lag, 1, np.where(lag & ~lead, -1, 0))
 
-    errors = waveform.phase_errors(t, data["v(clk_in)"], data["v(clk_fb)"], level, settle, stop)
+    errors = waveform.phase_errors(t, data["v(clk_in)"], data["v(clk_fb)"], level, start, stop)
     error_ps = float(errors.mean()) * 1e12
-    expected = 1 if error_ps > 0 else -1
-    outside = abs(error_ps) >= side_ps
+    expected = 1 if error_ps >= sides["lead"] else -1 if error_ps <= sides["lag"] else 0
+    outside = expected != 0
     right = counted and outside and abs(ratio - DIVIDE) < 0.01 and bool((decisions == expected).all())
     return {
         "counted": int(counted),
@@ -800,20 +725,16 @@ def checked(setup, data, side_ps):
         "outside": int(outside),
         "right": int(right),
         "error_ps": error_ps,
-        "power_mw": waveform.mean_power(t, data["i(vdd)"], setup.vdd, settle, stop),
+        "power_mw": waveform.mean_power(t, data["i(vdd)"], setup.vdd, start, stop),
     }
 
 
-def check_run(setup, cases):
-    """Every block on transistors at the two placed codes."""
-    text, cpu = run_ngspice(setup, check_deck(setup, cases), "check")
-    setup.cpu["check"] = cpu
-    figures_from(text, ["check_done"], "check")
+def check_run(setup, cases, sides):
+    """Every block on transistors at the two placed codes, in one transient."""
+    codes = [(tap, fine) for _, tap, fine in cases]
+    data, _ = run_codes(setup, codes, CHECK_HOLDS, "check", clear=CHECK_FIRST_CLEAR * PERIOD)
     results = []
-    for tap, fine in cases:
-        data = waveform.read_waveforms(setup.folder / f"check_t{tap}_f{fine}.txt", CHECK_VECTORS)
-        results.append(checked(setup, data, DEAD_ZONE_SIDE_PS))
-    return results
+    return [checked(setup, data, start, stop, reads, sides) for start, stop, reads in check_schedule()]
 
 
 # ------------------------------------------------------------------------------
@@ -836,36 +757,53 @@ class Setup:
         self.reversals = {}
 
 
-def start_fine(fine_lock, fine_step):
-    """Three fine steps beyond an 8 ps dead-zone side, on the early side."""
-    return max(0, int(round(fine_lock)) - start_margin(fine_step))
-
-
 def two_runs(setup, arguments):
+    # The sweep of the dead zone and the model's block runs need nothing
+    # else, so they run beside the open-loop runs.
+    pool = ThreadPoolExecutor(max_workers=2)
+    sides_job = pool.submit(dead_zone_sides, setup)
+    blocks_job = pool.submit(model_blocks, setup)
     fit = fit_line(setup)
+    sides = sides_job.result()
     fit_tap, fit_fine = lock_code(fit)
     curves = lock_curves(setup, fit_tap, fit_fine)
-    tap, fine_lock = settling_code(curves)
+    start = settling_start(curves, sides)
+    tap, fine_lock = start["tap"], start["lock_fine"]
     step = curves[tap].step(fine_lock)
-    cases, bound = check_codes(curves, tap, fine_lock)
+    k_value = handoff_k(curves)
+    cases, bounds = check_codes(curves, tap, fine_lock, sides)
 
     tree_ps, edge0_ps = tree_delay(setup)
     write_line_fit(setup, fit_with_curve(fit, curves, tap), tree_ps, edge0_ps)
-    fine = start_fine(fine_lock, step)
-    print(f"# settling run: preset tap {tap}, fine {fine} (fit put the lock point at tap {fit_tap} "
-          f"fine {fit_fine:.1f}, the measured curve at fine {fine_lock:.1f})")
-
+    if not START_FROM <= start["distance"] <= START_TO:
+        print(f"# note: neither tap offers a start {START_FROM} to {START_TO} steps beyond the edge")
+    print(f"# settling run: preset tap {tap}, fine {start['fine']}, K {k_value}, "
+          f"{start['distance']:.2f} fine steps beyond the {start['side']} edge (fit put the lock "
+          f"point at tap {fit_tap} fine {fit_fine:.1f}, the measured curve at fine {fine_lock:.1f})")
     print("# check run: " + ", ".join(f"tap {case_tap} fine {case_fine} ({phase:+.1f} ps open loop)"
                                       for phase, case_tap, case_fine in cases)
-          + f", placed {bound:.1f} ps beyond lock")
+          + f", placed beyond {bounds[0]:+.1f} and {bounds[1]:+.1f} ps")
 
     # The check run needs only the fine curves, so it runs beside the
     # settling run, which sets the bench's wall time.
     stop = arguments.settle_us * 1e-6
     with ThreadPoolExecutor(max_workers=2) as pool:
-        check = pool.submit(check_run, setup, [(case_tap, case_fine) for _, case_tap, case_fine in cases])
-        settle = settled(setup, run_loop(setup, "settling", tap, fine, stop))
+        check = pool.submit(check_run, setup, cases, sides)
+        settling = settling_run(setup, tap, start["fine"], k_value, stop)
+        settle = settled(setup, settling, k_value)
         early, late = check.result()
+
+    # A model that cannot run leaves model_error_pct unprinted, so its row
+    # fails as not measured, while the lock figures stand.
+    agreement = {}
+    try:
+        parameters = blocks_job.result()
+        response = settling_response(setup, settling, tap * k_value + start["fine"])
+        agreement = model_agreement(setup, parameters, tap, start["fine"], k_value, response)
+    except (BenchError, model.BenchError, model_measure.MeasureError, waveform.WaveformError,
+            KeyError, IndexError) as error:
+        print(f"# model agreement not measured: {error}")
+    pool.shutdown()
 
     print("# locked: settling run lock flag and code, and check run counts and decisions")
     print("# static_phase_error_ps: settling run, at the pins over its last window")
@@ -894,51 +832,22 @@ def two_runs(setup, arguments):
         "check_late_error_ps": late["error_ps"],
         "check_late_right": late["right"],
         "check_late_power_mw": late["power_mw"],
-        "check_placed_ps": bound,
-        "check_side_ps": DEAD_ZONE_SIDE_PS,
+        "check_early_bound_ps": bounds[0],
+        "check_late_bound_ps": bounds[1],
+        "side_lead_ps": sides["lead"],
+        "side_lag_ps": sides["lag"],
+        "side_stray_decisions": sides["stray"],
+        "start_side": 1 if start["side"] == "lead" else -1,
+        "start_steps": start["distance"],
         "preset_tap": tap,
-        "preset_fine": fine,
+        "preset_fine": start["fine"],
+        "preset_k": k_value,
         "lock_fine_measured": fine_lock,
         "open_fine_step_ps": step,
         "open_coarse_step_ps": fit["coarse_step"],
         "tree_ps": tree_ps,
+        **agreement,
     }
-
-
-def full_run(setup, arguments):
-    if arguments.preset:
-        tap, fine = arguments.preset
-    else:
-        fit = fit_line(setup)
-        tap, fine_lock = lock_code(fit)
-        fine = start_fine(fine_lock, fit["fine_step"])
-    print(f"# full run: preset tap {tap}, fine {fine}")
-    stop = arguments.settle_us * 1e-6
-    result = settled(setup, run_loop(setup, "transistor", tap, fine, stop))
-    return {
-        "locked": result["locked"],
-        "static_phase_error_ps": result["static_error_ps"],
-        "power_mw": result["power_mw"],
-        "full_lock_flag": result["lock_flag"],
-        "full_code_moved_steps": result["code_moved"],
-        "full_signed_error_ps": result["signed_error_ps"],
-        "preset_tap": tap,
-        "preset_fine": fine,
-    }
-
-
-def step_run(setup, arguments):
-    if arguments.step == "behavioural":
-        tap, fine_lock, fine_step = model_lock_code(setup)
-    else:
-        fit = fit_line(setup)
-        tap, fine_lock = lock_code(fit)
-        fine_step = fit["fine_step"]
-    fine = start_fine(fine_lock, fine_step)
-    stop = arguments.settle_us * 1e-6
-    result = settled(setup, run_loop(setup, arguments.step, tap, fine, stop))
-    return {"locked": result["locked"], "static_phase_error_ps": result["static_error_ps"],
-            "code_moved_steps": result["code_moved"], "preset_tap": tap, "preset_fine": fine}
 
 
 def main():
@@ -948,21 +857,12 @@ def main():
     parser.add_argument("--dir")
     parser.add_argument("--vdd")
     parser.add_argument("--timeout-minutes", type=float, default=100)
-    parser.add_argument("--run", choices=["two", "full"], default="two")
-    parser.add_argument("--step", choices=["behavioural", "line", "detector"])
     parser.add_argument("--settle-us", type=float, default=SETTLE_US)
-    parser.add_argument("--preset", type=int, nargs=2, metavar=("TAP", "FINE"),
-                        help="preset code of a full run, in place of its open-loop runs")
     arguments = parser.parse_args()
 
     try:
         setup = Setup(arguments)
-        if arguments.step:
-            figures = step_run(setup, arguments)
-        elif arguments.run == "full":
-            figures = full_run(setup, arguments)
-        else:
-            figures = two_runs(setup, arguments)
+        figures = two_runs(setup, arguments)
     except (BenchError, waveform.WaveformError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1

@@ -178,6 +178,7 @@ Cgated15  gated15  0  10f   $ delay cell, detector and divider inputs, estimated
 
 .control
 set num_threads=1
+option klu
 run
 
 * mean IP current over 8 periods in standby

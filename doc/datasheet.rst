@@ -89,7 +89,7 @@ table. Its registers are listed below, behind a four-phase handshake
    * - 0
      - control
      - bit 0 run, bit 1 code override
-     - 0
+     - run 1, override 0
      - read and write
    * - 1
      - coarse override
@@ -124,14 +124,34 @@ table. Its registers are listed below, behind a four-phase handshake
    * - 7
      - fine count
      - 5:0
-     - 16
+     - 0
      - read
 
-A write of 3 to address 0 loads the override codes and starts tracking. The
-start-up search and the standby sequencer are not built yet (signoff/pending).
+A write of 3 to address 0 loads the override codes and starts tracking with
+the K register taken as measured. A write of 1 restarts a stopped or failed
+loop from the cold start, and a write of 0 stops the loop and holds its codes.
+Calibration and the first handoff write K, and a host write of K counts as a
+measured value.
 
 3. Operation
 ============
+
+The loop starts by itself when reset is released. A coarse search from tap 0
+moves in strides of two taps, one fresh decision each, until the decision
+turns from lag to lead after at least one lag. It steps back one stride and
+repeats in single taps. A bracket below tap 8 is passed over for the next
+one, a period later, and strides stop at tap 60, so both codes the loop may
+park on keep four taps to either end of the line. A two-tap stride moves both
+tree indices, so the idle tree stays one tap from the active one and the
+2:1 select never joins taps half a period apart. A fine binary search finds
+the lock point at the coarse code below the bracket, and a second one at the
+next lower tap measures K when the first lock point plus K fits in the fine
+range. A search that ends at either end of the range with every decision the
+same has measured nothing, and K is then learned at the first handoff. The
+loop parks at whichever of the two lock points puts the fine code nearer 16
+and tracks. cal_fail is raised when the search runs off the top of the line,
+when the fine range is below one coarse step, or when K falls outside 12 to
+30.
 
 The logic samples the decision latches through two flops once a divided
 cycle and toggles pd_clear right after each sample. The decision of the cycle
@@ -143,7 +163,46 @@ fine code by K the other way. The idle tap tree is set one cycle ahead, and
 use_odd is retimed inside the tap select when both tree outputs are low, so
 no output pulse is shortened. The lock flag watches the combined code (tap
 times K plus fine), rises after three windows within one step, and falls
-after four consecutive windows that each move the code the same way.
+after four consecutive windows that each move the code the same way. A loss
+of lock starts the wake search from the present codes, and a handoff that
+would reach either end of the line restarts the cold start.
+
+On a standby request the logic finishes the present vote window and any
+register handshake, raises stby_ack, drops run and holds both codes, and the
+gate closes. A request before the first lock stops the start-up, which
+begins again on wake. On wake the gate reopens and the logic searches the
+combined code from the held codes with a step of 16 fine steps that halves at
+each reversal, one fresh decision at a time. At a step of 8 or more a
+decision of neither side keeps the direction. At a step of 4 or less a
+decision of neither side, or a reversal at a step of 2 or less, ends the
+search, and the lock flag rises as tracking resumes.
+
+The sequences take the divided cycles listed below, from the logic bench
+(RTL around its behavioural line and detector, not the model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sequence
+     - Divided cycles
+   * - first code move after reset release
+     - 4
+   * - two-tap stride, with its fresh decision
+     - 4
+   * - fine search decision
+     - 4, at most 5 a search
+   * - lock flag after parking
+     - about 31 (three windows)
+   * - cold lock, logic bench at 800 MHz
+     - 69 to 123
+   * - cold lock, logic bench at 400 MHz
+     - 97 to 173
+   * - standby entry to stby_ack
+     - 2 for the synchroniser, then up to one window (8, or 13 with a handoff)
+   * - wake to first decision
+     - 3 to leave standby, then 4
+   * - wake search decision
+     - 4, or 5 when it crosses a tap
 
 4. Interface timing
 ===================

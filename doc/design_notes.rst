@@ -12,10 +12,12 @@ simulated with junction areas and estimated wire loads. A run named
 ================
 
 The loop was closed first on behavioural blocks and the blocks were then
-swapped for transistors. The behavioural blocks are the models in model/
+swapped for transistors. The behavioural blocks were the models in model/
 (line_model, detector_model, divider_model), co-simulated with the real logic
-in d_cosim through tb/loop_steps_cosim.sv. ``benches/loop.py --step NAME``
-repeats each step.
+in d_cosim through a wrapper of their own, and each step was a mode of the
+loop bench (``--step NAME``). The modes and the wrapper were removed when
+the bench's runs became plain decks, and the steps below are not repeated in
+CI.
 
 .. list-table:: Bring-up steps at tt_025C_1v80, 800 MHz
    :header-rows: 1
@@ -49,7 +51,7 @@ repeats each step.
      - every block, with the logic in d_cosim
      - none
      - stopped after 75 ns of simulated time in 17 CPU minutes with the
-       machine loaded; the 1.2 us run is kept as ``make loop-full``
+       machine loaded, so the two runs stand in its place
 
 2. Closed-loop runs
 ===================
@@ -61,27 +63,43 @@ flag costs over an hour a corner. The loop bench therefore uses the two runs
 that the specification allows in its place, and prepares them with two
 open-loop transients of the whole transistor path.
 
-The first open-loop transient steps the code through taps 0, 4, 16 and 32
-at fine 0 and tap 0 at fine 32, and a piecewise-linear fit of those phases
-gives the tap at which the first whole period with four taps of headroom
-lies. The second steps the fine code through 0, 8, 16, 24 and 32 at that
-tap and at its neighbour on the side the lock point leans to. These fine
-curves, not the fit, place everything that follows. The settling run starts
-at the tap whose measured lock point lies nearest fine 16 with room for the
-early start, and its fitted line carries the measured fine curve. The check
-run holds the two codes whose measured phase at the pins lies nearest to
-lock at least 20 ps plus two fine steps on each side; 20 ps stands for each
-side of the dead zone at the pins until the bench measures the sides
-itself. A check case counts as right when every edge reaches clk_out and the
-leaf, clk_div runs at 8 periods, its measured error lies outside 20 ps, and
-every decision has the sign of that error.
+Every run of the loop bench is a plain ngspice deck in benches/ (loop_codes.sp,
+loop_sides.sp, loop_tree.sp and loop_settling.sp), in which the script fills
+in only the kit files, the supply, the codes, the times and the file names,
+so each can be run by hand.
+
+The first open-loop transient of the whole IP steps the code through taps
+0, 4 and 16 at fine 0 and tap 0 at fine 32, and a piecewise-linear fit of
+those phases gives the tap at which the first whole period with four taps
+of headroom lies. The second steps the fine code through 0, 8, 16, 24 and
+32 at that tap and at its neighbour on the side the lock point leans to.
+These fine curves, not the fit, place everything that follows. K for the
+settling run is the phase between the two taps at fine 0 over the mean fine
+step of the lower one.
+
+Beside the first open-loop run, one sweep measures the two sides of the dead
+zone at the pins, with the receivers loaded by the first stages of their
+next blocks and clk_fb driven through the tree's last stage and leaf. The
+error at the pins steps by 1 ps from +22 to -22 ps, three periods each, with
+the decision latches cleared as each error starts and read as it ends. The
+lead edge is the innermost error of the run of lead decisions from the late
+end, the lag edge that of the run of lag decisions from the early end.
+
+The settling run starts on the side where the offset widens the zone, so
+that the loop comes to rest at the wider side. Its code is the one, at
+either tap, that lies 2 to 3 fine steps beyond that side's edge, so that
+the loop makes exactly three moves, and of those the one nearest 2.75 steps.
+The check run holds two codes whose measured phase lies at least two fine
+steps beyond each edge, both in one transient. A check case counts as right
+when every edge reaches clk_out and the leaf, clk_div runs at 8 periods, its
+measured error lies beyond the edge it was placed by, and every decision is
+the one that edge calls for.
 
 The settling run keeps the receivers, the detector and the tree on
 transistors, models the forward line and the divider from the open-loop
 runs, and runs the real logic in d_cosim. It ends one vote window (11
 divided cycles) after the lock flag rises, and its static phase error is
-the mean at the pins over that window. The whole transistor loop is kept as
-``make loop-full``.
+the mean at the pins over that window.
 
 The failures met while bringing the loop up are listed below.
 
@@ -178,8 +196,22 @@ the bench as file redirection, so the first bench printed no figure.
 
 A jump between taps about half a period apart can stall the 2:1 select: at
 ff, taps 0 and 63 are never low together, so the retiming flop gets no
-clock. One-tap moves are not affected. The cold-start search, which is not
-built yet, must keep its strides clear of that case.
+clock. One-tap moves are not affected. The cold-start search keeps the idle
+tree one tap from the active one in its two-tap strides, so it never asks
+for such a jump.
+
+The tap select's delay depends on where the selected tap enters the stacks
+of its NAND and NOR gates. A whole-IP open-loop run at ss stepping taps 4 to
+12 at fine 0 (scratch run on the kit files of loop/ss_n40C_1v71, schematic,
+448 CPU s) gave single steps of 161, 137, 165, 48, 159, 147, 155 and 144 ps,
+so the step from tap 7 (odd tree, index 3) to tap 8 (even tree, index 4) is
+90 ps short and the steps on either side are up to 25 ps longer than the
+line bench's largest. The line bench times only its group-boundary moves
+and the whole range, which do not show it. K therefore differs from one pair
+of taps to the next (10 fine steps for taps 7 and 8 at ss against about 30
+elsewhere), and the fine range of 167 ps covers a 165 ps step with little to
+spare. It stands in signoff/pending as tap-select-position until the trees
+are balanced.
 
 The line figures are listed below (line/tt_025C_1v80, line/ss_n40C_1v71 and
 line/ff_125C_1v89, schematic).
@@ -424,6 +456,21 @@ gate closed before the logic saw reg_req fall, so gate_en also includes
 reg_ack. The logic bench's standby case makes two accesses with clk_div
 gated by gate_en.
 
+The cold start, calibration and wake search were added on the same bench
+(27 cases, none failing; logic bench in Icarus, RTL around the bench's own
+behavioural line and detector). The lock flag must clear on the edge that
+enters standby, because clk_div stops right after it and a flag left high
+would read as locked through the whole wake. The bench's standby cases first
+waited a fixed count of divided cycles for stby_ack, which never came once
+the gate had stopped clk_div, so they now wait in time. A case with the first
+wake step planted at 4 instead of 16 was not caught by the wake cases, and
+the rule that a no-vote at a step of 8 or more keeps the direction is built
+but no case tells it apart from ending the search, because the bench's
+detector gives no-votes only inside the dead zone and beyond 0.4 T. K found
+by the searches can be off by up to the dead zone's width, because a search
+stops anywhere inside it: after a learned K of 25 at ss, the next handoff
+moved the phase by about 15 ps and the lock flag held.
+
 3.5 Tools
 ---------
 
@@ -526,3 +573,79 @@ at the three corners, and with the block benches of the table above the
 sign-off comes to about 19,000 CPU seconds, over the budget of about
 12,000 s in the architecture's section on budgets. It stands in
 signoff/pending as ci-budget.
+
+4.1 Cost of the co-simulation
+-----------------------------
+
+Most of the settling run's cost came from one ngspice setting, not from
+the event coupling. ngspice lowers trtol from 7 to 1 in every deck that
+holds an XSPICE device (its log says "Reducing trtol to 1 for xspice 'A'
+devices") unless ``xtrtol`` is set, so the earlier comparison with static
+sources ran at trtol 7 against trtol 1. At equal trtol the coupling costs
+about 2 % more iterations. The settling deck now sets ``xtrtol=3``. The
+pieces below are 100 ns of the settling deck at tt with a line fit written
+by hand, preset tap 5 fine 3 (scratch runs, schematic, CPU from the
+operating system on a loaded machine, about 20 % apart from run to run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Accepted
+     - Rejected
+     - Iterations
+     - CPU s
+     - Phase at the pins against trtol 1
+   * - trtol 1, forced
+     - 8,994
+     - 2,086
+     - 41,728
+     - 239
+     - 0
+   * - xtrtol=7
+     - 6,144
+     - 103
+     - 25,548
+     - 154
+     - +1.20 ps
+   * - xtrtol=5
+     - 6,390
+     - 431
+     - 27,240
+     - 165
+     - +1.49 ps
+   * - xtrtol=3
+     - 6,869
+     - 824
+     - 30,487
+     - 169
+     - +0.07 ps
+   * - xtrtol=2
+     - 7,472
+     - 1,423
+     - 34,552
+     - 196
+     - -0.36 ps
+
+A whole settling run at tt with xtrtol=3 took 1,385 CPU s for 804 ns
+(1.72 CPU s a nanosecond, scratch run with the same hand-made fit), against
+2.9 to 3.3 before. At ss a piece went from 220 to 149 CPU s and its phase
+moved by 0.25 ps.
+
+The time reversals that the Icarus shim reports are a smaller effect. After
+each accepted step ngspice runs the hybrid devices, and d_cosim advances
+Icarus to the new time. When Icarus changes an output inside that step
+(clk_out_model every 625 ps, clk_div, pd_clear), d_cosim sets a breakpoint
+a third of its delay later and ngspice backs up, which costs 3 to 10 %. A
+d_cosim delay of 25 ps removed every reversal but was not taken, because the
+logic would then sample lead and lag 24 ps early against the analog edges.
+
+The whole-IP decks are bound by their 25 ps maximum step (about 19 of every
+25 ps of simulated time) and by the expansion of the kit's subcircuits,
+about 170 s a deck before the transient starts. KLU cut a 28 ns open-loop
+piece from 387 to 292 CPU s with the phases equal to 0.001 ps, so the
+open-loop, check and sweep decks use it. bypass, gear integration, a looser
+reltol and a 50 ps maximum step each moved the tree's delay by 0.14 to
+8.1 ps and were not taken. Against a run with a 5 ps maximum step, the
+25 ps step puts the phase at the pins about 2 ps late at tt and ss, and the
+tree's delay 1.8 ps long; the static phase error carries that bias.

@@ -37,21 +37,23 @@ it. A run named "pending" is not built yet and stands in signoff/pending.
      - Decision latches cleared right after each sample, the decision of
        the cycle after a move discarded, first fresh decision three cycles
        after the move.
-     - logic bench, settle cases (moves exactly 11 divided cycles apart);
-       loop bench settling run at every corner
+     - logic bench, every closed-loop case (its line reaches the detector
+       3 ns after a code move); loop bench settling run at every corner
    * - 3
      - A wake search that ends only on a reversal at step 1 never ends
        inside a dead zone several fine steps wide.
      - misses relock
      - Step 16 halving at each reversal, ending on a no-vote at step 4 or
        less or a reversal at step 2 or less.
-     - pending: model relock case at ff and 400 MHz, logic bench wake case
+     - logic bench, wake_no_drift_400 and wake_drift_sweep_400; pending:
+       model relock case at ff and 400 MHz
    * - 4
      - Drift budgeted in typical steps (5 % of 2.5 ns is 39 fine steps at
        ff, up to three handoffs).
      - misses relock
      - Budget in fast-corner steps, at most 11 decisions.
-     - pending: as 3
+     - logic bench, wake_drift_plus_400, wake_drift_minus_400 and
+       wake_drift_800 (125 ps); pending: model relock case
    * - 5
      - NMOS switches on the capacitors' top plates barely load the locked
        edge at ss, so the fine range falls below one coarse step.
@@ -80,7 +82,8 @@ it. A run named "pending" is not built yet and stands in signoff/pending.
      - degrades margin
      - Lock detector on the combined code, loop parks with the fine code
        near 16.
-     - logic bench, handoff cases at both ends of the fine range
+     - logic bench, cold_start_800 (parks at the lower tap, fine 26),
+       drift_across_handoffs, handoff_top and handoff_bottom
    * - 9
      - The clock gate's enable is not timed to clk_in, so the last pulse
        before standby can be cut short.
@@ -93,14 +96,16 @@ it. A run named "pending" is not built yet and stands in signoff/pending.
        is never acknowledged.
      - degrades margin
      - gate_en includes reg_req (and reg_ack, see case 2.4 below).
-     - logic bench, two accesses in standby with clk_div gated by gate_en
+     - logic bench, standby_access and standby_at_access, with clk_div gated
+       by gate_en
    * - 11
      - The model agreement figure depends on which edge of the dead zone
        is crossed.
      - misses model agreement
      - The model gets each side of the dead zone, the loop starts 4 fine
        steps outside it.
-     - pending: loop bench model_error_pct
+     - loop bench, model_error_pct on the settling run's phase step, with
+       both measured pin edges in the model; pending until it is met
    * - 12
      - The CI time budget did not add up once the kit's internal nodes are
        counted.
@@ -141,8 +146,8 @@ as written.
      - misses relock
      - At least four taps of headroom at both ends from drift and search
        overshoot; the loop bench presets with four.
-     - pending: cold-start search and model relock cases locking nearest
-       each end
+     - logic bench, lock points near each end of the line; pending: model
+       relock cases locking nearest each end
    * - 2.3
      - The fine code reaches the fine stage at the divided clock's edge
        while use_odd is retimed inside the tap select, so a handoff can
@@ -155,22 +160,23 @@ as written.
        reg_req fall, so reg_ack stays high.
      - degrades margin
      - reg_ack joins the OR that forms gate_en.
-     - logic bench, two accesses in standby with clk_div gated by gate_en
+     - logic bench, standby_access and standby_at_access, with clk_div gated
+       by gate_en
    * - 2.5
      - The static phase error row can pass from the favourable side of the
        dead zone.
      - misses static phase error
      - The loop run starts on the side where the pin offset adds to the
        dead zone.
-     - loop bench starts early, the larger pin side in every detector
-       bench corner; pending: loop-start-side for choosing it in the bench
+     - loop bench, start_side chosen from its own sweep of the dead zone at
+       every corner
    * - 2.6
      - The model agreement figure compares the logic with itself, since
        the third move comes in the same cycle in both.
      - misses model agreement
      - Also compare the phase change at the pins up to the third move, and
        report the larger error.
-     - pending: model agreement
+     - loop bench, model_time_error_pct and model_phase_error_pct
 
 3. Review of the first loop
 ===========================
@@ -197,9 +203,11 @@ table below keeps each finding and the run that covers it.
        after the lock flag rises and starts a step closer, the check run
        runs beside it, and the open-loop phases come from stepped
        transients.
-     - CPU table and the wall time of a clean-clone .ci/run (4,571 s on 8
-       cores) in the design notes; the CPU budget and the coupling's cause
-       stay open (pending: ci-budget)
+     - CPU table and the wall time of a clean-clone .ci/run in the design
+       notes. The coupling's cost was found in ngspice's trtol of 1 for
+       XSPICE decks (design notes, section 4.1), and the settling run sets
+       xtrtol=3; the budget stays open while the sign-off's CPU exceeds it
+       (pending: ci-budget)
    * - L2
      - The check run's codes came from the fitted line, so at tt the early
        case read +0.9 ps on transistors, inside the dead zone, and lock read
@@ -214,7 +222,7 @@ table below keeps each finding and the run that covers it.
      - The settling run hands off with the nominal K at ss and ff.
      - blocks lock
      - Preset K from the line at the corner until calibration is built.
-     - pending: loop-k-preset
+     - loop bench at every corner, preset_k from the two measured taps
    * - L4
      - The fine code reaches the fine stage at the divided clock's edge.
      - degrades margin
@@ -224,7 +232,8 @@ table below keeps each finding and the run that covers it.
      - The start side is chosen outside the bench.
      - degrades margin
      - The bench measures both sides at the pins itself.
-     - pending: loop-start-side
+     - loop bench at every corner, side_lead_ps and side_lag_ps from one
+       sweep of the error at the pins, start_side
    * - L6
      - Three of ten mismatch samples miss the dead-zone limit.
      - misses dead_zone_mismatch
@@ -232,25 +241,33 @@ table below keeps each finding and the run that covers it.
      - dead_zone_mismatch, pending with its figure
    * - L7
      - The fine capacitors' wells are not simulated.
-     - minor
-     - Estimated well capacitance at each unit node.
-     - pending: fine-stage-wells
+     - minor as found; misses fine_overlap once measured
+     - Estimated well capacitance at each unit node. The kit's junction
+       model gives about 3.5 fF a unit, mostly along the well's edge, not
+       the 0.3 to 0.5 fF of the area alone, and with it fine_overlap falls
+       to 0.70 to 0.78; moving the wells does not help, because the well is
+       the plate that the switch grounds. The unit needs a redesign.
+     - line bench with the wells added (scratch runs at the three corners,
+       schematic); pending: fine-stage-wells
    * - L8
      - Only codes 32 and 8 down to 0 of the fine curve are timed.
      - may miss fine_step
      - Time every code at every corner.
-     - pending: fine-curve-every-code
+     - line bench, fine_step_ps and fine_wrong_steps (row fine_monotonic)
+       with every code from 32 down to 0 at every corner
    * - L9
      - A start on a whole step from the dead-zone edge can give two moves
        in one run and three in the other.
      - misses model_agreement
      - Start 2.5 to 3 fine steps beyond the measured edge.
-     - pending: loop-start-side
+     - loop bench, start_steps; with integer codes at two taps a start
+       between 2.5 and 3 steps is not always on offer (pending:
+       loop-start-side)
    * - L10
      - The first CPU budget did not add up at the measured rates.
      - breaks CI
      - Budget rewritten at about 12,000 CPU seconds.
-     - CPU table in the design notes
+     - CPU table in the design notes, measured at every corner
    * - L11
      - The fine latch can capture a bus that is still changing.
      - degrades margin
@@ -262,7 +279,7 @@ table below keeps each finding and the run that covers it.
      - degrades margin
      - Such a search has measured nothing; K is learned at the first
        handoff.
-     - pending: logic-cold-start
+     - logic bench, calibration_k28_f10 (K learned at the first handoff)
    * - L13
      - Under mismatch the decision edges at the pins spread with a sigma of
        about 7 ps, so the static phase error misses on a die at three sigma.

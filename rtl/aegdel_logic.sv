@@ -27,26 +27,65 @@ module aegdel_logic (
 
   logic        reset_n;
   logic        run;
+  logic        active;
   logic        request;
-  logic        load;
+  logic        register_load;
+  logic        start;
+  logic        k_written;
   logic [5:0]  override_coarse;
   logic [5:0]  override_fine;
   logic [7:0]  k_value;
   logic [3:0]  threshold;
+  logic        k_update;
+  logic [7:0]  k_measured;
+  logic        standby_sync;
   logic        code_move;
+  logic        restart;
+  logic        settle;
   logic        fresh;
   logic        lead_vote;
   logic        lag_vote;
+  logic        track;
   logic        window_done;
+  logic        window_empty;
   logic        step_up;
   logic        step_down;
+  logic        load;
+  logic [5:0]  load_coarse;
+  logic [5:0]  load_fine;
+  logic        move;
+  logic [5:0]  move_coarse;
+  logic [5:0]  move_fine;
+  logic        busy;
+  logic        handoff;
+  logic        handoff_up;
+  logic        run_off;
+  logic [5:0]  k_step;
   logic [5:0]  coarse;
   logic [5:0]  fine_count;
   logic [11:0] combined;
   logic        coarse_end;
-  logic        standby_sync;
-  logic        stby_ack_q;
-  logic        stby_ack_d;
+  logic        lock_enable;
+  logic        set_lock;
+  logic        lost;
+  logic        launch_start;
+  logic        start_active;
+  logic        start_load;
+  logic        start_move;
+  logic [5:0]  start_coarse;
+  logic [5:0]  start_fine;
+  logic        start_done;
+  logic        start_fail;
+  logic        start_k_update;
+  logic [7:0]  start_k_measured;
+  logic        launch_wake;
+  logic        wake_active;
+  logic        wake_move;
+  logic [5:0]  wake_coarse;
+  logic [5:0]  wake_fine;
+  logic        wake_pending;
+  logic        wake_done;
+  logic        wake_run_off;
 
   // reset release
   reset_sync u_reset_sync (
@@ -68,58 +107,178 @@ module aegdel_logic (
     .stby_ack        (stby_ack),
     .coarse          (coarse),
     .fine_count      (fine_count),
+    .k_update        (k_update),
+    .k_measured      (k_measured),
     .reg_ack         (reg_ack),
     .reg_rdata       (reg_rdata),
     .request         (request),
     .run             (run),
-    .load            (load),
+    .load            (register_load),
+    .start           (start),
+    .k_written       (k_written),
     .override_coarse (override_coarse),
     .override_fine   (override_fine),
     .k_value         (k_value),
     .threshold       (threshold)
   );
 
-  // decisions
+  // standby request
+  bit_sync u_standby_sync (
+    .clk_div  (clk_div),
+    .rst_n    (reset_n),
+    .data_in  (stby_req),
+    .data_out (standby_sync)
+  );
+
+  // modes, standby and wake
+  loop_control u_loop_control (
+    .clk_div          (clk_div),
+    .rst_n            (reset_n),
+    .run              (run),
+    .load             (register_load),
+    .start            (start),
+    .standby          (standby_sync),
+    .request          (request),
+    .reg_ack          (reg_ack),
+    .k_written        (k_written),
+    .start_done       (start_done),
+    .start_fail       (start_fail),
+    .start_k_update   (start_k_update),
+    .start_k_measured (start_k_measured),
+    .wake_done        (wake_done),
+    .wake_run_off     (wake_run_off),
+    .wake_pending     (wake_pending),
+    .busy             (busy),
+    .code_move        (code_move),
+    .move             (move),
+    .handoff          (handoff),
+    .handoff_up       (handoff_up),
+    .run_off          (run_off),
+    .fine_count       (fine_count),
+    .window_empty     (window_empty),
+    .window_done      (window_done),
+    .step             (step_up | step_down),
+    .locked           (locked),
+    .lost             (lost),
+    .launch_start     (launch_start),
+    .start_active     (start_active),
+    .launch_wake      (launch_wake),
+    .wake_active      (wake_active),
+    .track            (track),
+    .lock_enable      (lock_enable),
+    .set_lock         (set_lock),
+    .restart          (restart),
+    .k_update         (k_update),
+    .k_measured       (k_measured),
+    .active           (active),
+    .stby_ack         (stby_ack),
+    .cal_fail         (cal_fail)
+  );
+
+  // Decisions. Leaving standby blanks the decisions like a code move, because
+  // the latches hold whatever the reopened gate produced first.
+  assign settle = code_move | restart;
+
   decision_sync u_decision_sync (
     .clk_div   (clk_div),
     .rst_n     (reset_n),
     .lead      (lead),
     .lag       (lag),
-    .code_move (code_move),
+    .code_move (settle),
     .pd_clear  (pd_clear),
     .fresh     (fresh),
     .lead_vote (lead_vote),
     .lag_vote  (lag_vote)
   );
 
-  // fine tracking
-  vote_filter u_vote_filter (
+  // cold start
+  cold_start u_cold_start (
     .clk_div     (clk_div),
     .rst_n       (reset_n),
-    .enable      (run),
-    .restart     (code_move),
+    .launch      (launch_start),
+    .active      (start_active),
     .fresh       (fresh),
     .lead_vote   (lead_vote),
     .lag_vote    (lag_vote),
-    .threshold   (threshold),
-    .window_done (window_done),
-    .step_up     (step_up),
-    .step_down   (step_down)
+    .busy        (busy),
+    .coarse      (coarse),
+    .fine_count  (fine_count),
+    .k_value     (k_value),
+    .load        (start_load),
+    .move        (start_move),
+    .move_coarse (start_coarse),
+    .move_fine   (start_fine),
+    .done        (start_done),
+    .fail        (start_fail),
+    .k_update    (start_k_update),
+    .k_measured  (start_k_measured)
   );
 
-  // Codes. The start-up and wake sequencers will drive load and the step
-  // requests here as well; until then only the register override loads codes.
+  // wake search
+  wake_search u_wake_search (
+    .clk_div     (clk_div),
+    .rst_n       (reset_n),
+    .launch      (launch_wake),
+    .active      (wake_active),
+    .fresh       (fresh),
+    .lead_vote   (lead_vote),
+    .lag_vote    (lag_vote),
+    .busy        (busy),
+    .coarse      (coarse),
+    .fine_count  (fine_count),
+    .k_step      (k_step),
+    .move        (wake_move),
+    .move_coarse (wake_coarse),
+    .move_fine   (wake_fine),
+    .pending     (wake_pending),
+    .done        (wake_done),
+    .run_off     (wake_run_off)
+  );
+
+  // fine tracking
+  vote_filter u_vote_filter (
+    .clk_div      (clk_div),
+    .rst_n        (reset_n),
+    .enable       (track),
+    .restart      (settle),
+    .fresh        (fresh),
+    .lead_vote    (lead_vote),
+    .lag_vote     (lag_vote),
+    .threshold    (threshold),
+    .window_done  (window_done),
+    .window_empty (window_empty),
+    .step_up      (step_up),
+    .step_down    (step_down)
+  );
+
+  // code requests; the register override wins over the cold start's reset
+  assign load        = register_load | start_load;
+  assign load_coarse = register_load ? override_coarse : 6'd0;
+  assign load_fine   = register_load ? override_fine : 6'd0;
+  assign move        = start_move | wake_move;
+  assign move_coarse = wake_active ? wake_coarse : start_coarse;
+  assign move_fine   = wake_active ? wake_fine : start_fine;
+
+  // codes
   code_control u_code_control (
     .clk_div     (clk_div),
     .rst_n       (reset_n),
-    .enable      (run),
+    .track       (track),
     .step_up     (step_up),
     .step_down   (step_down),
     .k_value     (k_value),
     .load        (load),
-    .load_coarse (override_coarse),
-    .load_fine   (override_fine),
+    .load_coarse (load_coarse),
+    .load_fine   (load_fine),
+    .move        (move),
+    .move_coarse (move_coarse),
+    .move_fine   (move_fine),
     .code_move   (code_move),
+    .busy        (busy),
+    .handoff     (handoff),
+    .handoff_up  (handoff_up),
+    .run_off     (run_off),
+    .k_step      (k_step),
     .coarse      (coarse),
     .fine_count  (fine_count),
     .combined    (combined),
@@ -134,38 +293,20 @@ module aegdel_logic (
   lock_detector u_lock_detector (
     .clk_div     (clk_div),
     .rst_n       (reset_n),
-    .enable      (run),
+    .enable      (lock_enable),
+    .set_lock    (set_lock),
     .window_done (window_done),
     .step_up     (step_up),
     .step_down   (step_down),
     .combined    (combined),
     .coarse_end  (coarse_end),
-    .locked      (locked)
+    .locked      (locked),
+    .lost        (lost)
   );
-
-  // standby request
-  bit_sync u_standby_sync (
-    .clk_div  (clk_div),
-    .rst_n    (reset_n),
-    .data_in  (stby_req),
-    .data_out (standby_sync)
-  );
-
-  // The acknowledge is held off while a register request is seen, so a
-  // handshake caught at standby entry still finishes with the clock running.
-  assign stby_ack_d = standby_sync & ~run & ~request;
-
-  always_ff @(posedge clk_div or negedge reset_n) begin
-    if (!reset_n)
-      stby_ack_q <= 1'b0;
-    else
-      stby_ack_q <= stby_ack_d;
-  end
 
   // Gate enable. It is formed from the raw requests because a wake or a
-  // register access must open the gate while clk_div is stopped.
-  assign gate_en  = run | ~stby_req | reg_req | reg_ack;
-  assign stby_ack = stby_ack_q;
-  assign cal_fail = 1'b0;
+  // register access must open the gate while clk_div is stopped. The loop's
+  // own term falls on the edge that raises stby_ack.
+  assign gate_en = active | ~stby_req | reg_req | reg_ack;
 
 endmodule

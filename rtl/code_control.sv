@@ -1,18 +1,26 @@
 // ------------------------------------------------------------------------------
-// code_control.sv    Coarse and fine codes, handoff and tap drive
+// code_control.sv    Coarse and fine codes, moves, handoff and tap drive
 // ------------------------------------------------------------------------------
 
 module code_control (
   input  logic        clk_div,
   input  logic        rst_n,
-  input  logic        enable,
+  input  logic        track,
   input  logic        step_up,
   input  logic        step_down,
   input  logic [7:0]  k_value,
   input  logic        load,
   input  logic [5:0]  load_coarse,
   input  logic [5:0]  load_fine,
+  input  logic        move,
+  input  logic [5:0]  move_coarse,
+  input  logic [5:0]  move_fine,
   output logic        code_move,
+  output logic        busy,
+  output logic        handoff,
+  output logic        handoff_up,
+  output logic        run_off,
+  output logic [5:0]  k_step,
   output logic [5:0]  coarse,
   output logic [5:0]  fine_count,
   output logic [11:0] combined,
@@ -24,7 +32,6 @@ module code_control (
 );
 
   localparam logic [5:0] FINE_MAX   = 6'd32;
-  localparam logic [5:0] FINE_RESET = 6'd16;
   localparam logic [5:0] COARSE_MAX = 6'd63;
 
   logic [5:0] coarse_q;
@@ -37,20 +44,30 @@ module code_control (
   logic [4:0] odd_d;
   logic       use_odd_q;
   logic       use_odd_d;
-  logic       handoff_q;
-  logic       handoff_d;
-  logic       handoff_up_q;
-  logic       handoff_up_d;
-  logic [5:0] k_step;
-  logic [5:0] next_tap;
+  logic       flip_q;
+  logic       flip_d;
+  logic [5:0] flip_coarse_q;
+  logic [5:0] flip_coarse_d;
+  logic [5:0] flip_fine_q;
+  logic [5:0] flip_fine_d;
+  logic       flip_tracking_q;
+  logic       flip_tracking_d;
   logic       top_end;
   logic       bottom_end;
-  logic [4:0] load_index;
-  logic       load_odd;
-  logic [4:0] next_index;
-  logic       next_odd;
+  logic       at_limit;
+  logic [5:0] next_tap;
+  logic [5:0] handoff_fine;
+  logic [5:0] move_distance;
+  logic       move_up;
   logic       k_large;
   logic [5:0] k_low;
+  logic [5:0] load_fine_clamped;
+  logic [4:0] load_index;
+  logic       load_odd;
+  logic [4:0] move_index;
+  logic       move_odd;
+  logic [4:0] next_index;
+  logic       next_odd;
 
   // Handoff step, clamped so that the fine code stays inside 0 to 32
   assign k_large = (k_value > {2'd0, FINE_MAX});
@@ -66,79 +83,116 @@ module code_control (
   end
 
   // handoff conditions
-  assign top_end    = (fine_q == FINE_MAX) && (coarse_q != COARSE_MAX);
-  assign bottom_end = (fine_q == 6'd0) && (coarse_q != 6'd0);
-  assign next_tap   = top_end ? coarse_q + 6'd1 : coarse_q - 6'd1;
+  assign top_end      = (fine_q == FINE_MAX);
+  assign bottom_end   = (fine_q == 6'd0);
+  assign next_tap     = top_end ? coarse_q + 6'd1 : coarse_q - 6'd1;
+  assign handoff_fine = top_end ? fine_q - k_step : fine_q + k_step;
+  assign at_limit     = top_end ? (coarse_q >= COARSE_MAX - 6'd1) : (coarse_q <= 6'd1);
+
+  // requested move
+  assign move_up           = (move_coarse > coarse_q);
+  assign move_distance     = move_up ? move_coarse - coarse_q : coarse_q - move_coarse;
+  assign load_fine_clamped = (load_fine > FINE_MAX) ? FINE_MAX : load_fine;
 
   // tree index and parity of a tap
   assign load_index = load_coarse[5:1];
   assign load_odd   = load_coarse[0];
+  assign move_index = move_coarse[5:1];
+  assign move_odd   = move_coarse[0];
   assign next_index = next_tap[5:1];
   assign next_odd   = next_tap[0];
 
-  // Code update. A handoff takes two edges: the idle tree is pointed at the
-  // neighbouring tap first, then use_odd flips together with the coarse and
-  // fine codes, so the combined code never changes across it.
+  // Code update. A one-tap move takes two edges: the idle tree is pointed at
+  // the new tap first, then use_odd flips together with the coarse and fine
+  // codes. A two-tap stride keeps the selected tree and moves both tree
+  // indices, so the idle tree stays next to the selected tap and the select's
+  // retiming clock keeps running.
   always_comb begin
-    coarse_d     = coarse_q;
-    fine_d       = fine_q;
-    even_d       = even_q;
-    odd_d        = odd_q;
-    use_odd_d    = use_odd_q;
-    handoff_d    = 1'b0;
-    handoff_up_d = handoff_up_q;
-    code_move    = 1'b0;
+    coarse_d        = coarse_q;
+    fine_d          = fine_q;
+    even_d          = even_q;
+    odd_d           = odd_q;
+    use_odd_d       = use_odd_q;
+    flip_d          = 1'b0;
+    flip_coarse_d   = flip_coarse_q;
+    flip_fine_d     = flip_fine_q;
+    flip_tracking_d = 1'b0;
+    code_move       = 1'b0;
+    handoff         = 1'b0;
+    run_off         = 1'b0;
 
     if (load) begin
       coarse_d  = load_coarse;
-      fine_d    = (load_fine > FINE_MAX) ? FINE_MAX : load_fine;
+      fine_d    = load_fine_clamped;
       even_d    = load_index;
       odd_d     = load_index;
       use_odd_d = load_odd;
       code_move = 1'b1;
-    end else if (handoff_q) begin
+    end else if (flip_q) begin
       use_odd_d = ~use_odd_q;
+      coarse_d  = flip_coarse_q;
+      fine_d    = flip_fine_q;
       code_move = 1'b1;
-      if (handoff_up_q) begin
-        coarse_d = coarse_q + 6'd1;
-        fine_d   = fine_q - k_step;
-      end else begin
-        coarse_d = coarse_q - 6'd1;
-        fine_d   = fine_q + k_step;
+      handoff   = flip_tracking_q;
+    end else if (move && move_distance == 6'd1) begin
+      flip_d        = 1'b1;
+      flip_coarse_d = move_coarse;
+      flip_fine_d   = move_fine;
+      if (move_odd)
+        odd_d = move_index;
+      else
+        even_d = move_index;
+    end else if (move) begin
+      fine_d    = move_fine;
+      code_move = 1'b1;
+      if (move_distance == 6'd2) begin
+        coarse_d = move_coarse;
+        even_d   = move_up ? even_q + 5'd1 : even_q - 5'd1;
+        odd_d    = move_up ? odd_q + 5'd1 : odd_q - 5'd1;
       end
-    end else if (enable && step_up && fine_q != FINE_MAX) begin
+    end else if (track && step_up && fine_q != FINE_MAX) begin
       fine_d    = fine_q + 6'd1;
       code_move = 1'b1;
-    end else if (enable && step_down && fine_q != 6'd0) begin
+    end else if (track && step_down && fine_q != 6'd0) begin
       fine_d    = fine_q - 6'd1;
       code_move = 1'b1;
-    end else if (enable && (top_end || bottom_end)) begin
-      handoff_d    = 1'b1;
-      handoff_up_d = top_end;
-      if (next_odd)
-        odd_d = next_index;
-      else
-        even_d = next_index;
+    end else if (track && (top_end || bottom_end)) begin
+      if (at_limit) begin
+        run_off = 1'b1;
+      end else begin
+        flip_d          = 1'b1;
+        flip_coarse_d   = next_tap;
+        flip_fine_d     = handoff_fine;
+        flip_tracking_d = 1'b1;
+        if (next_odd)
+          odd_d = next_index;
+        else
+          even_d = next_index;
+      end
     end
   end
 
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
-      coarse_q     <= 6'd0;
-      fine_q       <= FINE_RESET;
-      even_q       <= 5'd0;
-      odd_q        <= 5'd0;
-      use_odd_q    <= 1'b0;
-      handoff_q    <= 1'b0;
-      handoff_up_q <= 1'b0;
+      coarse_q        <= 6'd0;
+      fine_q          <= 6'd0;
+      even_q          <= 5'd0;
+      odd_q           <= 5'd0;
+      use_odd_q       <= 1'b0;
+      flip_q          <= 1'b0;
+      flip_coarse_q   <= 6'd0;
+      flip_fine_q     <= 6'd0;
+      flip_tracking_q <= 1'b0;
     end else begin
-      coarse_q     <= coarse_d;
-      fine_q       <= fine_d;
-      even_q       <= even_d;
-      odd_q        <= odd_d;
-      use_odd_q    <= use_odd_d;
-      handoff_q    <= handoff_d;
-      handoff_up_q <= handoff_up_d;
+      coarse_q        <= coarse_d;
+      fine_q          <= fine_d;
+      even_q          <= even_d;
+      odd_q           <= odd_d;
+      use_odd_q       <= use_odd_d;
+      flip_q          <= flip_d;
+      flip_coarse_q   <= flip_coarse_d;
+      flip_fine_q     <= flip_fine_d;
+      flip_tracking_q <= flip_tracking_d;
     end
   end
 
@@ -149,6 +203,8 @@ module code_control (
   end
 
   // outputs
+  assign busy       = flip_q | (track & (top_end | bottom_end));
+  assign handoff_up = flip_coarse_q > coarse_q;
   assign coarse     = coarse_q;
   assign fine_count = fine_q;
   assign combined   = {6'd0, coarse_q} * {6'd0, k_step} + {6'd0, fine_q};

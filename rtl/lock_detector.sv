@@ -6,12 +6,14 @@ module lock_detector (
   input  logic        clk_div,
   input  logic        rst_n,
   input  logic        enable,
+  input  logic        set_lock,
   input  logic        window_done,
   input  logic        step_up,
   input  logic        step_down,
   input  logic [11:0] combined,
   input  logic        coarse_end,
-  output logic        locked
+  output logic        locked,
+  output logic        lost
 );
 
   localparam logic [1:0] STABLE_WINDOWS = 2'd3;
@@ -52,6 +54,7 @@ module lock_detector (
     run_d    = run_q;
     run_up_d = run_up_q;
     locked_d = locked_q;
+    lost     = 1'b0;
 
     if (window_done) begin
       if (distance <= 12'd1) begin
@@ -70,9 +73,10 @@ module lock_detector (
         run_d = 3'd1;
       run_up_d = step_up;
 
-      if (run_d == RUN_WINDOWS)
+      if (run_d == RUN_WINDOWS) begin
         locked_d = 1'b0;
-      else if (stable_d == STABLE_WINDOWS)
+        lost     = locked_q;
+      end else if (stable_d == STABLE_WINDOWS)
         locked_d = 1'b1;
     end
 
@@ -80,6 +84,15 @@ module lock_detector (
       stable_d = 2'd0;
       run_d    = 3'd0;
       locked_d = 1'b0;
+      lost     = 1'b0;
+    end
+
+    // lock from the end of the wake search
+    if (set_lock) begin
+      anchor_d = combined;
+      stable_d = STABLE_WINDOWS;
+      run_d    = 3'd0;
+      locked_d = 1'b1;
     end
   end
 

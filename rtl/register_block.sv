@@ -14,11 +14,15 @@ module register_block (
   input  logic       stby_ack,
   input  logic [5:0] coarse,
   input  logic [5:0] fine_count,
+  input  logic       k_update,
+  input  logic [7:0] k_measured,
   output logic       reg_ack,
   output logic [7:0] reg_rdata,
   output logic       request,
   output logic       run,
   output logic       load,
+  output logic       start,
+  output logic       k_written,
   output logic [5:0] override_coarse,
   output logic [5:0] override_fine,
   output logic [7:0] k_value,
@@ -129,14 +133,18 @@ module register_block (
         ADDR_THRESHOLD: threshold_d       = write_threshold;
         default: ;
       endcase
+    end else if (k_update) begin
+      k_value_d = k_measured;
     end
   end
 
+  // Run resets high, so the cold start begins after reset with no register
+  // write.
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
       ack_q             <= 1'b0;
       rdata_q           <= 8'd0;
-      run_q             <= 1'b0;
+      run_q             <= 1'b1;
       override_q        <= 1'b0;
       override_coarse_q <= 6'd0;
       override_fine_q   <= 6'd16;
@@ -154,8 +162,11 @@ module register_block (
     end
   end
 
-  // Run written together with the override bit loads the override codes
-  assign load = write && (reg_addr == ADDR_CONTROL) && write_run && write_override;
+  // Run written together with the override bit loads the override codes and
+  // skips the cold start. Run written alone restarts a stopped or failed loop.
+  assign load      = write && (reg_addr == ADDR_CONTROL) && write_run && write_override;
+  assign start     = write && (reg_addr == ADDR_CONTROL) && write_run && !write_override;
+  assign k_written = write && (reg_addr == ADDR_K);
 
   // outputs
   assign reg_ack         = ack_q;

@@ -12,6 +12,7 @@ module vote_filter (
   input  logic       lag_vote,
   input  logic [3:0] threshold,
   output logic       window_done,
+  output logic       window_empty,
   output logic       step_up,
   output logic       step_down
 );
@@ -31,13 +32,14 @@ module vote_filter (
 
   // window totals
   always_comb begin
-    lead_total  = lead_count_q + {3'd0, fresh & lead_vote};
-    lag_total   = lag_count_q + {3'd0, fresh & lag_vote};
-    window_done = enable & fresh & (count_q == LAST_DECISION);
-    lead_wins   = (lead_total >= threshold);
-    lag_wins    = (lag_total >= threshold);
-    step_down   = window_done & lead_wins & ~lag_wins;
-    step_up     = window_done & lag_wins & ~lead_wins;
+    lead_total   = lead_count_q + {3'd0, fresh & lead_vote};
+    lag_total    = lag_count_q + {3'd0, fresh & lag_vote};
+    window_done  = enable & fresh & (count_q == LAST_DECISION);
+    window_empty = (count_q == 3'd0);
+    lead_wins    = (lead_total >= threshold);
+    lag_wins     = (lag_total >= threshold);
+    step_down    = window_done & lead_wins & ~lag_wins;
+    step_up      = window_done & lag_wins & ~lead_wins;
   end
 
   // window state

@@ -1,32 +1,6 @@
 // ------------------------------------------------------------------------------
 // logic_cosim.sv    Loop logic and preset host for ngspice d_cosim
 // ------------------------------------------------------------------------------
-//
-// The d_cosim shims map each port bit to one node in a fixed order and cannot
-// pass a port wider than 32 bits, so the outputs are split into three vectors.
-// The ngspice node list of every vector is written MSB first, so its last node
-// is bit 0.
-//
-//   Vector          Bits     Signal
-//   in_bits         0        clk_div
-//                   1        rst_n
-//                   2        lead
-//                   3        lag
-//                   4        stby_req
-//   out_control     0        pd_clear
-//                   5:1      even[4:0]
-//                   10:6     odd[4:0]
-//                   11       use_odd
-//                   12       gate_en
-//                   13       locked
-//                   14       cal_fail
-//                   15       stby_ack
-//   out_fine        31:0     fine[31:0]
-//   out_code        5:0      coarse tap (use_odd ? 2*odd+1 : 2*even)
-//                   17:6     combined code (coarse*K + fine count)
-//
-// A run names its own preset file at compile time with
-// -DPRESET_FILE='"RUN/preset.svh"', otherwise preset_default.svh is used.
 
 `timescale 1ns/1ps
 
@@ -36,6 +10,9 @@
 `include "preset_default.svh"
 `endif
 
+// The d_cosim shims map each port bit to one node and pass no port wider
+// than 32 bits, so the outputs are split into three vectors. A deck lists
+// each vector's nodes MSB first.
 module logic_cosim (
   input  logic [4:0]  in_bits,
   output logic [15:0] out_control,
@@ -162,6 +139,7 @@ module logic_cosim (
     combined = {6'd0, coarse} * 12'(`PRESET_K) + {6'd0, fine_count};
   end
 
+  // vectors for the deck
   assign out_control = {stby_ack, cal_fail, locked, gate_en, use_odd, odd, even, pd_clear};
   assign out_fine    = fine;
   assign out_code    = {combined, coarse};

@@ -6,7 +6,7 @@
 
 module logic_reset_tb;
 
-  localparam int CHECK_CYCLES = 40;
+  localparam int CHECK_CYCLES = 400;
 
   logic        clk_div = 1'b0;
   logic        rst_n = 1'b1;
@@ -33,6 +33,17 @@ module logic_reset_tb;
   int          unknown_outputs;
 
   always #5 clk_div = ~clk_div;
+
+  // Decisions that walk the cold start through its search, then a standby
+  // request and a wake
+  int cycle = 0;
+
+  always @(posedge clk_div) begin
+    cycle++;
+    lag      <= (cycle % 23) < 9;
+    lead     <= (cycle % 23) > 12;
+    stby_req <= (cycle > 250) && (cycle < 300);
+  end
 
   aegdel_logic dut (
     .clk_div   (clk_div),

@@ -1,20 +1,6 @@
 // ------------------------------------------------------------------------------
 // settling_cosim.sv    Logic with the fitted line and divider models
 // ------------------------------------------------------------------------------
-//
-// The settling run keeps the receivers, the detector and the tree on
-// transistors and models the forward line and the divider.
-//
-//   Vector          Bits     Signal
-//   in_bits         0        rst_n
-//                   1        lead
-//                   2        lag
-//                   3        stby_req
-//   out_control     as logic_cosim
-//   out_fine        as logic_cosim
-//   out_code        as logic_cosim
-//   out_clock       0        clk_out from line_fit_model
-//                   1        clk_div from divider_model
 
 `timescale 1ns/1ps
 

@@ -52,6 +52,7 @@ def record(stop, fb_delay, codes, lock_rise, tap=15, current=-2e-3, divide=8):
 
 
 STOP = 0.5e-6
+K = 21
 SETTLED_CODES = [(50e-9, 330), (150e-9, 331), (250e-9, 332)]
 
 
@@ -61,31 +62,31 @@ SETTLED_CODES = [(50e-9, 330), (150e-9, 331), (250e-9, 332)]
 
 def test_settled_known_answer():
     data = record(STOP, -7e-12, SETTLED_CODES, lock_rise=0.4e-6)
-    result = loop.settled(Bench(), data)
+    result = loop.settled(Bench(), data, K)
     assert result["locked"] == 1
     assert result["signed_error_ps"] == pytest.approx(-7.0, abs=0.3)
     assert result["static_error_ps"] == pytest.approx(7.0, abs=0.3)
     assert result["tap"] == 15
-    assert result["fine"] == 332 - 15 * loop.K_NOMINAL
+    assert result["fine"] == 332 - 15 * K
     assert result["power_mw"] == pytest.approx(3.6, rel=1e-3)
 
 
 def test_settled_late_feedback_is_positive():
     data = record(STOP, +11e-12, SETTLED_CODES, lock_rise=0.4e-6)
-    result = loop.settled(Bench(), data)
+    result = loop.settled(Bench(), data, K)
     assert result["signed_error_ps"] == pytest.approx(11.0, abs=0.3)
     assert result["static_error_ps"] == pytest.approx(11.0, abs=0.3)
 
 
 def test_settled_not_locked_without_flag():
     data = record(STOP, -7e-12, SETTLED_CODES, lock_rise=1.0)
-    assert loop.settled(Bench(), data)["locked"] == 0
+    assert loop.settled(Bench(), data, K)["locked"] == 0
 
 
 def test_settled_not_locked_when_code_moves_in_window():
     moving = SETTLED_CODES + [(0.45e-6, 334)]
     data = record(STOP, -7e-12, moving, lock_rise=0.4e-6)
-    result = loop.settled(Bench(), data)
+    result = loop.settled(Bench(), data, K)
     assert result["locked"] == 0
     assert result["code_moved"] == pytest.approx(2.0)
 
@@ -93,22 +94,23 @@ def test_settled_not_locked_when_code_moves_in_window():
 def test_settled_one_step_in_window_still_locked():
     dither = SETTLED_CODES + [(0.45e-6, 333)]
     data = record(STOP, -7e-12, dither, lock_rise=0.4e-6)
-    assert loop.settled(Bench(), data)["locked"] == 1
+    assert loop.settled(Bench(), data, K)["locked"] == 1
 
 
 # ------------------------------------------------------------------------------
 # Check run
 # ------------------------------------------------------------------------------
 
-CHECK_STOP = loop.CHECK_CYCLES * PERIOD
-SIDE = 15.0
+SIDES = {"lead": 15.0, "lag": -15.0}
+START, END, READS = loop.check_schedule()[0]
 
 
 def check_record(fb_delay, lead_high, lag_high, divide=8, drop_output_edge=False):
-    t = np.append(np.arange(0, CHECK_STOP, STEP), CHECK_STOP)
+    stop = END + PERIOD / 2
+    t = np.append(np.arange(0, stop, STEP), stop)
     output = clock(t, 600e-12)
     if drop_output_edge:
-        output[(t > 24.9e-9) & (t < 27.4e-9)] = 0.0
+        output[(t > START + 3e-9) & (t < START + 5.5e-9)] = 0.0
     return {
         "time": t,
         "v(clk_in)": clock(t, 100e-12),
@@ -121,8 +123,22 @@ def check_record(fb_delay, lead_high, lag_high, divide=8, drop_output_edge=False
     }
 
 
+def check(data, sides=SIDES):
+    return loop.checked(Bench(), data, START, END, READS, sides)
+
+
+def test_check_schedule_reads_two_decisions_a_case():
+    (start1, end1, reads1), (start2, end2, reads2) = loop.check_schedule()
+    assert start1 / PERIOD == pytest.approx(8)
+    assert list(reads1 / PERIOD) == pytest.approx([16, 24])
+    assert end1 / PERIOD == pytest.approx(24)
+    assert start2 / PERIOD == pytest.approx(32)
+    assert list(reads2 / PERIOD) == pytest.approx([40, 48])
+    assert end2 / PERIOD == pytest.approx(sum(loop.CHECK_HOLDS))
+
+
 def test_checked_early_feedback_gives_lag():
-    result = loop.checked(Bench(), check_record(-18e-12, False, True), side_ps=SIDE)
+    result = check(check_record(-18e-12, False, True))
     assert result["right"] == 1
     assert result["error_ps"] == pytest.approx(-18.0, abs=0.3)
     assert result["ratio"] == pytest.approx(8.0, abs=1e-3)
@@ -130,43 +146,52 @@ def test_checked_early_feedback_gives_lag():
 
 
 def test_checked_late_feedback_gives_lead():
-    result = loop.checked(Bench(), check_record(+23e-12, True, False), side_ps=SIDE)
+    result = check(check_record(+23e-12, True, False))
     assert result["right"] == 1
     assert result["error_ps"] == pytest.approx(23.0, abs=0.3)
 
 
 def test_checked_wrong_sign_fails():
-    result = loop.checked(Bench(), check_record(-18e-12, True, False), side_ps=SIDE)
+    result = check(check_record(-18e-12, True, False))
     assert result["expected"] == -1
     assert result["right"] == 0
-    result = loop.checked(Bench(), check_record(+18e-12, False, True), side_ps=SIDE)
+    result = check(check_record(+18e-12, False, True))
     assert result["expected"] == +1
     assert result["right"] == 0
 
 
 def test_checked_case_inside_the_dead_zone_side_fails():
     # right decision, but 9 ps is inside a 15 ps side, so it shows nothing
-    result = loop.checked(Bench(), check_record(-9e-12, False, True), side_ps=SIDE)
+    result = check(check_record(-9e-12, False, True))
     assert result["outside"] == 0
     assert result["right"] == 0
     # half the side passes the same record
-    assert loop.checked(Bench(), check_record(-9e-12, False, True), side_ps=7.5)["right"] == 1
+    assert check(check_record(-9e-12, False, True), {"lead": 15.0, "lag": -7.5})["right"] == 1
+
+
+def test_checked_zone_offset_to_one_side():
+    # both edges early: a case at -5 ps lies inside, one at +3 ps decides lead
+    sides = {"lead": -1.0, "lag": -16.0}
+    assert check(check_record(-5e-12, False, True), sides)["right"] == 0
+    result = check(check_record(+3e-12, True, False), sides)
+    assert result["expected"] == 1
+    assert result["right"] == 1
+    assert check(check_record(-18e-12, False, True), sides)["right"] == 1
 
 
 def test_checked_both_or_neither_fails():
-    assert loop.checked(Bench(), check_record(-18e-12, True, True), side_ps=SIDE)["right"] == 0
-    assert loop.checked(Bench(), check_record(-18e-12, False, False), side_ps=SIDE)["right"] == 0
+    assert check(check_record(-18e-12, True, True))["right"] == 0
+    assert check(check_record(-18e-12, False, False))["right"] == 0
 
 
 def test_checked_wrong_divide_count_fails():
-    result = loop.checked(Bench(), check_record(-18e-12, False, True, divide=4), side_ps=SIDE)
+    result = check(check_record(-18e-12, False, True, divide=4))
     assert result["ratio"] == pytest.approx(4.0, abs=1e-3)
     assert result["right"] == 0
 
 
 def test_checked_lost_output_edge_fails():
-    result = loop.checked(Bench(), check_record(-18e-12, False, True, drop_output_edge=True),
-                          side_ps=SIDE)
+    result = check(check_record(-18e-12, False, True, drop_output_edge=True))
     assert result["counted"] == 0
     assert result["right"] == 0
 
@@ -175,7 +200,7 @@ def test_checked_stopped_divider_fails():
     data = check_record(-18e-12, False, True)
     data["v(clk_div)"] = np.zeros_like(data["time"])
     with pytest.raises(loop.BenchError):
-        loop.checked(Bench(), data, side_ps=SIDE)
+        check(data)
 
 
 # ------------------------------------------------------------------------------
@@ -298,35 +323,250 @@ def curve(tap, lock, step):
                           [(step * (code - lock)) % (PERIOD * 1e12) for code in loop.CURVE_CODES])
 
 
-def test_check_codes_nearest_each_side():
+def test_check_codes_beyond_each_measured_side():
     curves = {7: curve(7, 16.0, 4.0), 8: curve(8, -9.0, 4.0)}
-    cases, bound = loop.check_codes(curves, 7, 16.0)
-    assert bound == pytest.approx(loop.DEAD_ZONE_SIDE_PS + loop.CHECK_MARGIN_STEPS * 4.0)
-    (early_phase, early_tap, early_fine), (late_phase, late_tap, late_fine) = cases
-    assert (early_tap, early_fine) == (7, 9)
-    assert early_phase == pytest.approx(-28.0)
-    assert (late_tap, late_fine) == (7, 23)
-    assert late_phase == pytest.approx(28.0)
+    cases, bounds = loop.check_codes(curves, 7, 16.0, {"lead": 12.0, "lag": -20.0})
+    assert bounds == pytest.approx((-20.0 - 8.0, 12.0 + 8.0))
+    assert cases[0] == (pytest.approx(-28.0), 7, 9)
+    assert cases[1] == (pytest.approx(20.0), 7, 21)
+    # the sides the other way round
+    cases, bounds = loop.check_codes(curves, 7, 16.0, {"lead": 20.0, "lag": -12.0})
+    assert bounds == pytest.approx((-20.0, 28.0))
+    assert cases[0][1:] == (7, 11)
+    assert cases[1][1:] == (7, 23)
 
 
 def test_check_codes_take_the_neighbour_tap_when_the_range_ends():
     # lock at fine 29: the late case lies on the next tap, where lock is at 4
     curves = {7: curve(7, 29.0, 4.0), 8: curve(8, 4.0, 4.0)}
-    cases, _ = loop.check_codes(curves, 7, 29.0)
+    cases, _ = loop.check_codes(curves, 7, 29.0, {"lead": 20.0, "lag": -20.0})
     assert cases[0][1:] == (7, 22)
     assert cases[1][1:] == (8, 11)
 
 
-def test_settling_code_prefers_room_for_the_start():
-    # tap 7 locks at fine 3, too near 0 for an early start; tap 6 at fine 24
-    curves = {7: curve(7, 3.0, 4.0), 6: curve(6, 24.0, 4.0)}
-    assert loop.settling_code(curves) == (6, pytest.approx(24.0))
+def moves(curves, start, sides):
+    """Fine moves of an ideal loop from the start until it enters the zone."""
+    curve = curves[start["tap"]]
+    sign = 1 if start["side"] == "lead" else -1
+    fine, count = start["fine"], 0
+    while sign * (curve.phase(fine) - sides[start["side"]]) >= 0:
+        fine -= sign
+        count += 1
+    return count
 
 
-def test_settling_code_without_room_fails():
-    curves = {7: curve(7, 3.0, 4.0), 6: curve(6, 40.0, 4.0)}
+def test_settling_start_on_the_wider_side():
+    curves = {7: curve(7, 16.0, 4.0), 8: curve(8, -9.0, 4.0)}
+    sides = {"lead": 12.0, "lag": -20.0}
+    start = loop.settling_start(curves, sides)
+    assert (start["side"], start["tap"], start["fine"]) == ("lag", 7, 9)
+    assert start["distance"] == pytest.approx(2.0)
+    assert moves(curves, start, sides) == loop.START_STEPS
+    sides = {"lead": 20.0, "lag": -12.0}
+    start = loop.settling_start(curves, sides)
+    assert (start["side"], start["tap"], start["fine"]) == ("lead", 7, 23)
+    assert moves(curves, start, sides) == loop.START_STEPS
+
+
+def test_settling_start_prefers_the_code_nearest_best_distance():
+    # tap 7 offers 2.0 steps, tap 6 offers 2.75 steps
+    curves = {7: curve(7, 16.0, 4.0), 6: curve(6, 10.25, 4.0)}
+    sides = {"lead": 20.0, "lag": -12.0}
+    start = loop.settling_start(curves, sides)
+    assert (start["tap"], start["fine"]) == (6, 18)
+    assert start["distance"] == pytest.approx(2.75)
+    assert moves(curves, start, sides) == loop.START_STEPS
+
+
+def test_settling_start_without_room_fails():
+    curves = {7: curve(7, 30.0, 4.0), 8: curve(8, 40.0, 4.0)}
     with pytest.raises(loop.BenchError):
-        loop.settling_code(curves)
+        loop.settling_start(curves, {"lead": 20.0, "lag": -12.0})
+
+
+def test_handoff_k_known_line():
+    # 100 ps between the taps over 4 ps steps: K is 25, whatever the order
+    curves = {7: curve(7, 16.0, 4.0), 8: curve(8, -9.0, 4.0)}
+    assert loop.handoff_k(curves) == 25
+    assert loop.handoff_k({8: curves[8], 7: curves[7]}) == 25
+    # 200 ps over 2 ps steps is 100, beyond any line the stage can give
+    with pytest.raises(loop.BenchError):
+        loop.handoff_k({7: curve(7, 16.0, 2.0), 8: curve(8, -84.0, 2.0)})
+
+
+def test_handoff_k_needs_neighbour_taps():
+    with pytest.raises(loop.BenchError):
+        loop.handoff_k({7: curve(7, 16.0, 4.0), 9: curve(9, -34.0, 4.0)})
+
+
+# ------------------------------------------------------------------------------
+# Dead-zone sweep
+# ------------------------------------------------------------------------------
+
+def sweep_record(lead_edge, lag_edge, swap=False):
+    """The sweep's waveforms for a detector with the given sides at the pins."""
+    count = len(loop.SIDE_ERRORS)
+    stop = (loop.SIDE_START + loop.SIDE_HOLD * count) * PERIOD
+    t = np.append(np.arange(0, stop, STEP / 4), stop)
+    fb = clock(t, 100e-12 + loop.SIDE_ERRORS[0] * 1e-12)
+    lead = np.zeros_like(t)
+    lag = np.zeros_like(t)
+    for index, error in enumerate(loop.SIDE_ERRORS):
+        first = loop.SIDE_START + loop.SIDE_HOLD * index
+        inside = (t >= (first - 0.25) * PERIOD) & (t < (first + 2.75) * PERIOD)
+        fb[inside] = clock(t[inside], 100e-12 + error * 1e-12)
+        cleared = (t >= first * PERIOD) & (t < (first + 3) * PERIOD)
+        lead[cleared] = VDD if error >= lead_edge else 0.0
+        lag[cleared] = VDD if error <= lag_edge else 0.0
+    reference = clock(t, 100e-12)
+    if swap:
+        reference, fb = fb, reference
+    return {"time": t, "v(clk_in)": reference, "v(clk_fb)": fb, "v(lead)": lead, "v(lag)": lag}
+
+
+def test_side_edges_known_answer():
+    records = loop.side_records(sweep_record(7, -11), VDD / 2)
+    assert records[0] == (pytest.approx(22.0, abs=0.3), 1)
+    assert records[-1] == (pytest.approx(-22.0, abs=0.3), -1)
+    edges = loop.side_edges(records)
+    assert edges["lead"] == pytest.approx(7.0, abs=0.3)
+    assert edges["lag"] == pytest.approx(-11.0, abs=0.3)
+    # unequal sides the other way round
+    edges = loop.side_edges(loop.side_records(sweep_record(13, -4), VDD / 2))
+    assert edges["lead"] == pytest.approx(13.0, abs=0.3)
+    assert edges["lag"] == pytest.approx(-4.0, abs=0.3)
+    # the whole zone on the early side
+    edges = loop.side_edges(loop.side_records(sweep_record(-2, -16), VDD / 2))
+    assert edges["lead"] == pytest.approx(-2.0, abs=0.3)
+    assert edges["lag"] == pytest.approx(-16.0, abs=0.3)
+
+
+def test_side_edges_count_a_stray_decision_inside():
+    records = loop.side_records(sweep_record(3, -16), VDD / 2)
+    index = next(i for i, (error, _) in enumerate(records) if abs(error) < 0.5)
+    records[index] = (records[index][0], 1)
+    edges = loop.side_edges(records)
+    assert edges["lead"] == pytest.approx(3.0, abs=0.3)
+    assert edges["lag"] == pytest.approx(-16.0, abs=0.3)
+    assert edges["stray"] == 1
+
+
+def test_side_edges_swapped_pins_fail():
+    records = loop.side_records(sweep_record(7, -11, swap=True), VDD / 2)
+    with pytest.raises(loop.BenchError):
+        loop.side_edges(records)
+
+
+def test_side_edges_beyond_the_sweep_fail():
+    for lead_edge, lag_edge in ((25, -11), (7, -25)):
+        records = loop.side_records(sweep_record(lead_edge, lag_edge), VDD / 2)
+        with pytest.raises(loop.BenchError):
+            loop.side_edges(records)
+
+
+def test_side_edges_short_or_missing_records_fail():
+    records = loop.side_records(sweep_record(7, -11), VDD / 2)
+    with pytest.raises(loop.BenchError):
+        loop.side_edges(records[:-1])
+    data = sweep_record(7, -11)
+    data["v(clk_fb)"] = np.zeros_like(data["time"])
+    with pytest.raises(loop.waveform.WaveformError):
+        loop.side_records(data, VDD / 2)
+
+
+def test_side_shifts_change_before_each_first_edge():
+    points = loop.side_shifts()
+    assert points[0] == (0.0, loop.SIDE_ERRORS[0])
+    change, value = points[1]
+    assert change == pytest.approx((loop.SIDE_START + loop.SIDE_HOLD - 0.25) * PERIOD)
+    assert value == loop.SIDE_ERRORS[0]
+    assert points[2][1] == loop.SIDE_ERRORS[1]
+
+
+# ------------------------------------------------------------------------------
+# Step response and model agreement
+# ------------------------------------------------------------------------------
+
+def step_record(fb_delays, move_times, preset=200, stop=1.0e-6):
+    """A settling record: the code loads at 60 ns and moves at move_times,
+    clk_fb lags by fb_delays[k] after move k takes effect 3 ns later."""
+    t = np.append(np.arange(0, stop, STEP * 4), stop)
+    code = np.full_like(t, 16.0)
+    code[t >= 60e-9] = preset
+    fb = clock(t, 100e-12 + fb_delays[0])
+    for index, move in enumerate(move_times, start=1):
+        code[t >= move] = preset + index
+        # a bit of the monitor changes 30 ps ahead of the rest
+        code[(t >= move - 30e-12) & (t < move)] = preset + 8
+        fb[t >= move + 3e-9] = clock(t[t >= move + 3e-9], 100e-12 + fb_delays[index])
+    return {"time": t, "v(clk_in)": clock(t, 100e-12), "v(clk_fb)": fb, "v(code_mon)": code}
+
+
+def test_settling_response_known_answer():
+    moves_at = [170e-9, 280e-9, 390e-9]
+    data = step_record([-20e-12, -16e-12, -12e-12, -8e-12], moves_at)
+    moves, times, errors = loop.settling_response(Bench(), data, 200)
+    assert moves == pytest.approx(np.asarray(moves_at) - 60e-9, abs=0.1e-9)
+    t_third, change = loop.step_response(moves, times, errors * 1e12)
+    assert t_third == pytest.approx(330e-9, abs=0.1e-9)
+    assert change == pytest.approx(12.0, abs=0.3)
+
+
+def test_settling_response_without_the_preset_fails():
+    data = step_record([-20e-12, -16e-12], [170e-9])
+    with pytest.raises(loop.BenchError):
+        loop.settling_response(Bench(), data, 150)
+
+
+def test_step_response_needs_three_moves():
+    with pytest.raises(loop.BenchError):
+        loop.step_response([100e-9, 210e-9], [50e-9, 400e-9], [-20.0, -12.0])
+
+
+def test_step_response_skips_edges_of_the_code_before_the_load():
+    # the first edge after the load still carries the old code's phase
+    times = [1e-9, 20e-9, 50e-9, 340e-9]
+    phases = [-600.0, -20.0, -20.0, -8.0]
+    assert loop.step_response([110e-9, 220e-9, 330e-9], times, phases) == (
+        pytest.approx(330e-9), pytest.approx(12.0))
+
+
+def test_model_error_takes_the_larger_in_either_order():
+    transistor = (330e-9, 12.0)
+    result = loop.model_error(transistor, (363e-9, 12.6))
+    assert result["model_time_error_pct"] == pytest.approx(10.0)
+    assert result["model_phase_error_pct"] == pytest.approx(5.0)
+    assert result["model_error_pct"] == pytest.approx(10.0)
+    result = loop.model_error(transistor, (346.5e-9, 15.0))
+    assert result["model_time_error_pct"] == pytest.approx(5.0)
+    assert result["model_phase_error_pct"] == pytest.approx(25.0)
+    assert result["model_error_pct"] == pytest.approx(25.0)
+
+
+def test_model_error_of_a_negative_step():
+    result = loop.model_error((330e-9, -12.0), (330e-9, -6.0))
+    assert result["model_phase_error_pct"] == pytest.approx(50.0)
+
+
+def test_model_error_without_a_step_fails():
+    with pytest.raises(loop.BenchError):
+        loop.model_error((330e-9, 0.0), (330e-9, 6.0))
+
+
+# ------------------------------------------------------------------------------
+# Deck fields
+# ------------------------------------------------------------------------------
+
+def test_fill_leaves_no_field():
+    text = loop.fill("loop_tree.sp", header="h.spice", netlist="n.spice", root="/r", vdd=1.8)
+    assert "{{" not in text and ".include h.spice" in text
+
+
+def test_fill_missing_or_unknown_field_fails():
+    with pytest.raises(loop.BenchError):
+        loop.fill("loop_tree.sp", header="h.spice", netlist="n.spice", root="/r")
+    with pytest.raises(loop.BenchError):
+        loop.fill("loop_tree.sp", header="h", netlist="n", root="/r", vdd=1.8, colour="red")
 
 
 # ------------------------------------------------------------------------------
@@ -352,6 +592,7 @@ class Folder:
     def __init__(self, path):
         self.folder = path
         self.timeout = 60
+        self.cpu = {}
         self.reversals = {}
 
 

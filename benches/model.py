@@ -1,0 +1,345 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# model.py    Model bench: block runs, parameters, cold lock and relock
+# ------------------------------------------------------------------------------
+"""Model bench of Aegdel, run by signoff at each corner."""
+
+import argparse
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model_measure as measure  # noqa: E402
+from ngspice_run import BenchError, fill, run_ngspice  # noqa: E402
+
+PERIOD_NS = 1.25
+DRIFT_C = 40.0
+TEMPERATURE_RANGE = (-40.0, 125.0)
+HEADROOM_TAPS = 4
+FINE_START_PERIODS = 4
+FINE_SHORT_PERIODS = 12
+CHANGE_AFTER_NS = 0.15
+LOCK_LIMIT_PS = 25.0
+
+# detector search brackets in ps of shift, each end checked before the search
+LEAD_BRACKET = (-10, 40)
+LAG_BRACKET = (10, -40)
+
+LINE_VECTORS = (["v(clk_in)", "v(xip.clk_gated)"] + [f"v(xip.tap{tap})" for tap in range(64)]
+                + ["v(xip.fine_out)", "v(clk_out)", "v(clk_fb)"])
+FINE_VECTORS = ["v(clk_in)", "v(clk_gated)", "v(clk_out)", "v(clk_div)"]
+
+MODEL_SOURCES = ["tb/model_tb.sv", "model/aegdel_model.sv"]
+
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+class Setup:
+    """Run folder, kit files and supply from signoff's environment."""
+
+    def __init__(self, header=None, netlist=None, folder=None, vdd=None, temperature=None,
+                 corner=None, timeout_minutes=25.0):
+        self.header = header or os.environ.get("SIGNOFF_HEADER")
+        self.netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+        folder = folder or os.environ.get("SIGNOFF_DIR")
+        vdd = vdd or os.environ.get("SIGNOFF_VDD")
+        temperature = temperature if temperature is not None else os.environ.get("SIGNOFF_TEMP")
+        if not (self.header and self.netlist and folder and vdd and temperature is not None):
+            raise BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and "
+                             "SIGNOFF_TEMP must be set")
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.vdd = float(vdd)
+        self.temperature = float(temperature)
+        self.corner = corner or os.environ.get("SIGNOFF_CORNER", "unnamed")
+        self.timeout = timeout_minutes * 60
+        self.cpu = {}
+        self.reversals = {}
+
+
+def temperatures(corner_temperature):
+    """The corner's temperature, then 40 C below and above where the range allows."""
+    cold = corner_temperature - DRIFT_C
+    hot = corner_temperature + DRIFT_C
+    return {
+        "nominal": corner_temperature,
+        "cold": cold if cold >= TEMPERATURE_RANGE[0] else None,
+        "hot": hot if hot <= TEMPERATURE_RANGE[1] else None,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Block runs
+# ------------------------------------------------------------------------------
+
+def line_runs(setup):
+    """Tap nodes, select, buffer and tree at fine code 32, at each temperature."""
+    runs = []
+    for side, value in temperatures(setup.temperature).items():
+        if value is None:
+            continue
+        waves = f"line_{side}.txt"
+        runs.append(f"""option temp={value}
+stop when time > 8n
+tran 25p 40n 0 25p uic
+let t_gated = -1
+let t_tap3 = -1
+meas tran t_gated when v(xip.clk_gated)={setup.vdd / 2} rise=2
+meas tran t_tap3 when v(xip.tap3)={setup.vdd / 2} rise=1 td=$&t_gated
+if (t_gated lt 0) or (t_tap3 lt 0)
+  echo "line run: no second edge at tap 3 by 8 ns"
+  quit 1
+end
+let t_stop = t_gated + 17 * (t_tap3 - t_gated) + 0.3e-9
+delete all
+if t_stop gt 8e-9
+  stop when time > $&t_stop
+  resume
+end
+wrdata {waves} {' '.join(LINE_VECTORS)}
+destroy all""")
+    deck = fill("model_line.sp", header=setup.header, netlist=setup.netlist, root=ROOT,
+                vdd=setup.vdd, runs="\n".join(runs))
+    run_ngspice(setup, deck, "line")
+    results = {}
+    for side, value in temperatures(setup.temperature).items():
+        if value is None:
+            continue
+        data = measure.read_waves(setup.folder / f"line_{side}.txt", LINE_VECTORS)
+        results[side] = measure.line_delays(data, setup.vdd / 2, PERIOD_NS)
+    return results
+
+
+def fine_drivers():
+    """B-sources on the fine pins that take unit i low at its slot."""
+    lines = []
+    for unit in range(32):
+        slot = f"(v(sweep) * {31 - unit} + (1 - v(sweep)) * {0 if unit >= 16 else 1})"
+        lines.append(f"Bfine{unit} fine{unit} 0 V = {{vdd}} * (1 - min(max((time - v(start) "
+                     f"- {slot} * {{period}}) / {{ramp}}, 0), 1))")
+    return "\n".join(lines)
+
+
+def fine_runs(setup, line):
+    """Fine curve at tap 0 (every code at the corner's temperature, codes 32,
+    16 and 0 at 40 C either side) and the divider's delay."""
+    runs = []
+    plans = {}
+    for side, value in temperatures(setup.temperature).items():
+        if value is None:
+            continue
+        sweep = side == "nominal"
+        start = measure.change_time(line[side]["input_ns"], line[side]["out32_ns"], PERIOD_NS,
+                                    FINE_START_PERIODS, CHANGE_AFTER_NS)
+        periods = 33 if sweep else 2
+        stop = start + (periods + 1) * PERIOD_NS
+        stop = max(stop, FINE_SHORT_PERIODS * PERIOD_NS)
+        plans[side] = (start, sweep)
+        runs.append(f"""option temp={value}
+alter vstart dc = {start * 1e-9:.6e}
+alter vsweep dc = {1 if sweep else 0}
+tran 25p {stop:.4f}n 0 25p uic
+wrdata fine_{side}.txt {' '.join(FINE_VECTORS)}
+destroy all""")
+    deck = fill("model_fine.sp", header=setup.header, netlist=setup.netlist, root=ROOT,
+                vdd=setup.vdd, fine_drivers=fine_drivers(), runs="\n".join(runs))
+    run_ngspice(setup, deck, "fine")
+    results = {}
+    for side, (start, sweep) in plans.items():
+        data = measure.read_waves(setup.folder / f"fine_{side}.txt", FINE_VECTORS)
+        codes = list(range(32, -1, -1)) if sweep else [32, 16, 0]
+        slots = measure.code_slots(start, PERIOD_NS, sweep)
+        delays = measure.slot_delays(data, setup.vdd / 2, PERIOD_NS, slots,
+                                     line[side]["out32_ns"])
+        results[side] = {
+            "fine": dict(zip(codes, delays)),
+            "divider_ns": measure.divider_delay(data, setup.vdd / 2, PERIOD_NS),
+        }
+    return results
+
+
+def detector_run(setup):
+    """Lead and lag decision edges at the pins and the latch delay."""
+    deck = fill("model_detector.sp", header=setup.header, netlist=setup.netlist, root=ROOT,
+                vdd=setup.vdd, half=setup.vdd / 2, high=0.8 * setup.vdd, low=0.2 * setup.vdd,
+                lead_low=LEAD_BRACKET[0], lead_high=LEAD_BRACKET[1],
+                lag_low=LAG_BRACKET[0], lag_high=LAG_BRACKET[1])
+    text = run_ngspice(setup, deck, "detector")
+    values = measure.figures(text, ["pin_lead_ps", "pin_lag_ps", "detector_ns", "detector_runs"])
+    return measure.detector_sides(values["pin_lead_ps"], values["pin_lag_ps"],
+                                  values["detector_ns"])
+
+
+def block_runs(setup):
+    """Every block run at the corner: line and detector side by side, then
+    the fine curve, which is timed from the line's output."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        detector = pool.submit(detector_run, setup)
+        line = line_runs(setup)
+        fine = fine_runs(setup, line)
+        sides = detector.result()
+    return measure.parameters(line, fine, sides, setup.corner)
+
+
+# ------------------------------------------------------------------------------
+# Model runs
+# ------------------------------------------------------------------------------
+
+def compile_model(folder, name="model"):
+    """Compile the model bench against this run's parameter include."""
+    sources = [str(ROOT / path) for path in MODEL_SOURCES]
+    sources += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    output = Path(folder) / f"{name}.vvp"
+    command = (["iverilog", "-g2012", f"-I{folder}", f"-I{ROOT / 'model'}", "-o", str(output)]
+               + sources)
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("iverilog: " + result.stderr.strip())
+    return output
+
+
+def run_model(compiled, arguments):
+    """One case of model_tb; its printed lines, with the assertion count checked."""
+    result = subprocess.run(["vvp", "-n", str(compiled)] + [f"+{key}={value}" for key, value
+                                                            in arguments.items()],
+                            capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise BenchError(f"vvp exit {result.returncode}: {text[-400:]}")
+    failures = measure.figures(text, ["assertion_failures"])["assertion_failures"]
+    return text, int(failures)
+
+
+def tree_arguments(parameters, tree_ns):
+    """Tree delay at the corner and its drift, scaled from the measured tree."""
+    tree = parameters["tree_ns"]
+    return {"tree_ns": f"{tree_ns:.5f}",
+            "tree_cold_ns": f"{tree_ns * tree[0] / tree[1]:.5f}",
+            "tree_hot_ns": f"{tree_ns * tree[2] / tree[1]:.5f}"}
+
+
+def corner_tree_ns(parameters):
+    """Tree delay at the corner's temperature, in ns."""
+    return parameters["tree_ns"][1]
+
+
+def cold_lock(compiled, parameters, period_ns, figure):
+    arguments = {"scenario": "cold", "period_ns": period_ns,
+                 **tree_arguments(parameters, corner_tree_ns(parameters))}
+    text, failures = run_model(compiled, arguments)
+    value, note = measure.lock_figure(text, "cold_lock_us", figure, "us")
+    return value, note, failures, text
+
+
+def relock(compiled, parameters, period_ns, tap, drift_c, figure):
+    """Relock after standby with a drift, lock point placed at the tap."""
+    tree_ns, fine, k_value = measure.place_lock(parameters, period_ns, tap)
+    arguments = {"scenario": "relock", "period_ns": period_ns, "tap": tap,
+                 "fine": int(round(fine)), "k": k_value, "drift_c": drift_c,
+                 **tree_arguments(parameters, tree_ns)}
+    text, failures = run_model(compiled, arguments)
+    value, note = measure.lock_figure(text, "relock_ns", figure, "ns")
+    return value, note, failures, text
+
+
+def model_phase_step(folder, parameters, tap, fine, k_value, tree_ns, stop_ns,
+                     period_ns=PERIOD_NS):
+    """The model on a phase step from preset codes.
+
+    Returns the code moves as (t_ns, coarse, fine) and the phase at the pins
+    as (t_ns, error_ps) at every clk_fb edge, with time counted from the
+    override write that loads the preset, as tb/logic_cosim.sv makes it."""
+    folder = Path(folder)
+    measure.write_include(folder / "model_params.svh", parameters)
+    compiled = compile_model(folder, "model_step")
+    arguments = {"scenario": "step", "period_ns": period_ns, "tap": tap, "fine": fine,
+                 "k": k_value, "stop_ns": stop_ns, **tree_arguments(parameters, tree_ns)}
+    text, failures = run_model(compiled, arguments)
+    if failures:
+        raise BenchError(f"model step run: {failures} assertion failures")
+    return measure.step_records(text)
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def model_cases(setup, parameters):
+    """Cold lock at 400 and 800 MHz, relock at both with each drift the
+    range allows and the lock point near each end of the line.
+
+    A case that never raises the lock flag gives the length of its run as
+    its figure, with a note."""
+    compiled = compile_model(setup.folder)
+    figures = {}
+    notes = []
+    total_failures = 0
+
+    for frequency, period_ns in (("400", 2.5), ("800", 1.25)):
+        figure = f"cold_lock_{frequency}_us"
+        value, note, failures, _ = cold_lock(compiled, parameters, period_ns, figure)
+        total_failures += failures
+        figures[figure] = value
+        if note:
+            notes.append(note)
+
+    drifts = [side * DRIFT_C for side, name in ((1, "hot"), (-1, "cold"))
+              if temperatures(setup.temperature)[name] is not None]
+    relocks = []
+    for frequency, period_ns in (("400", 2.5), ("800", 1.25)):
+        for tap in (HEADROOM_TAPS, 63 - HEADROOM_TAPS):
+            for drift in drifts:
+                figure = f"relock_{frequency}_tap{tap}_{'plus' if drift > 0 else 'minus'}40_ns"
+                value, note, failures, _ = relock(compiled, parameters, period_ns, tap, drift,
+                                                  figure)
+                total_failures += failures
+                figures[figure] = value
+                relocks.append(value)
+                if note:
+                    notes.append(note)
+    figures["relock_ns"] = measure.worst(relocks, 2 * 2 * len(drifts))
+    figures["model_assertion_failures"] = total_failures
+    problems = [f"{total_failures} model assertion failures"] if total_failures else []
+    return figures, notes, problems
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--timeout-minutes", type=float, default=25)
+    arguments = parser.parse_args()
+
+    try:
+        setup = Setup(timeout_minutes=arguments.timeout_minutes)
+        parameters = block_runs(setup)
+        measure.write_include(setup.folder / "model_params.svh", parameters)
+        figures, notes, problems = model_cases(setup, parameters)
+    except (BenchError, measure.MeasureError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        for name, seconds in getattr(locals().get("setup"), "cpu", {}).items():
+            print(f"cpu_{name}_s = {seconds:.0f}")
+        return 1
+
+    print("# cold_lock and relock: model, parameters from this corner's schematic block runs")
+    for note in notes:
+        print(f"# {note}")
+    for name, value in measure.parameter_figures(parameters).items():
+        print(f"{name} = {value:.4g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    for name, seconds in setup.cpu.items():
+        print(f"cpu_{name}_s = {seconds:.0f}")
+    for problem in problems:
+        print(f"model bench: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,288 @@
+// ------------------------------------------------------------------------------
+// cold_start.sv    Coarse search, fine search and calibration of K
+// ------------------------------------------------------------------------------
+
+module cold_start (
+  input  logic       clk_div,
+  input  logic       rst_n,
+  input  logic       launch,
+  input  logic       active,
+  input  logic       fresh,
+  input  logic       lead_vote,
+  input  logic       lag_vote,
+  input  logic       busy,
+  input  logic [5:0] coarse,
+  input  logic [5:0] fine_count,
+  input  logic [7:0] k_value,
+  output logic       load,
+  output logic       move,
+  output logic [5:0] move_coarse,
+  output logic [5:0] move_fine,
+  output logic       done,
+  output logic       fail,
+  output logic       k_update,
+  output logic [7:0] k_measured
+);
+
+  localparam logic [2:0] STATE_IDLE      = 3'd0;
+  localparam logic [2:0] STATE_RESET     = 3'd1;
+  localparam logic [2:0] STATE_COARSE    = 3'd2;
+  localparam logic [2:0] STATE_STEP_BACK = 3'd3;
+  localparam logic [2:0] STATE_SINGLE    = 3'd4;
+  localparam logic [2:0] STATE_SEARCH    = 3'd5;
+  localparam logic [2:0] STATE_FINISH    = 3'd6;
+  localparam logic [2:0] STATE_PARK      = 3'd7;
+
+  // Strides visit even taps up to 60, and a bracket must close at tap 8 or
+  // above, so both codes the loop may park on keep four taps to either end.
+  localparam logic [5:0] TOP_STRIDE    = 6'd60;
+  localparam logic [5:0] FIRST_BRACKET = 6'd8;
+  localparam logic [5:0] FINE_MAX      = 6'd32;
+  localparam logic [5:0] FINE_MID      = 6'd16;
+  localparam logic [2:0] LAST_DECISION = 3'd4;
+  localparam logic [5:0] K_MIN         = 6'd12;
+  localparam logic [5:0] K_MAX         = 6'd30;
+
+  logic [2:0] state_q;
+  logic [2:0] state_d;
+  logic       seen_lag_q;
+  logic       seen_lag_d;
+  logic [5:0] bracket_q;
+  logic [5:0] bracket_d;
+  logic [5:0] lock_tap_q;
+  logic [5:0] lock_tap_d;
+  logic [5:0] first_point_q;
+  logic [5:0] first_point_d;
+  logic       calibrating_q;
+  logic       calibrating_d;
+  logic [2:0] count_q;
+  logic [2:0] count_d;
+  logic       all_lag_q;
+  logic       all_lag_d;
+  logic       all_lead_q;
+  logic       all_lead_d;
+  logic [5:0] result_q;
+  logic [5:0] result_d;
+  logic       result_end_q;
+  logic       result_end_d;
+  logic       decide;
+  logic [5:0] search_step;
+  logic [5:0] search_next;
+  logic       fits;
+  logic [5:0] below_bracket;
+  logic [5:0] second_point;
+  logic [5:0] k_found;
+  logic [5:0] first_offset;
+  logic [5:0] second_offset;
+
+  // step of the fine binary search for each decision
+  always_comb begin
+    case (count_q)
+      3'd0:    search_step = 6'd8;
+      3'd1:    search_step = 6'd4;
+      3'd2:    search_step = 6'd2;
+      default: search_step = 6'd1;
+    endcase
+  end
+
+  // search arithmetic
+  assign decide        = active & fresh & ~busy;
+  assign search_next   = lag_vote ? fine_count + search_step : fine_count - search_step;
+  assign fits          = ({3'd0, result_q} + {1'b0, k_value} <= {3'd0, FINE_MAX});
+  assign below_bracket = lag_vote ? coarse : coarse - 6'd1;
+  assign second_point  = result_q;
+  assign k_found       = second_point - first_point_q;
+  assign first_offset  = (first_point_q > FINE_MID) ? first_point_q - FINE_MID : FINE_MID - first_point_q;
+  assign second_offset = (second_point > FINE_MID) ? second_point - FINE_MID : FINE_MID - second_point;
+  assign k_measured    = {2'd0, k_found};
+
+  always_comb begin
+    state_d       = state_q;
+    seen_lag_d    = seen_lag_q;
+    bracket_d     = bracket_q;
+    lock_tap_d    = lock_tap_q;
+    first_point_d = first_point_q;
+    calibrating_d = calibrating_q;
+    count_d       = count_q;
+    all_lag_d     = all_lag_q;
+    all_lead_d    = all_lead_q;
+    result_d      = result_q;
+    result_end_d  = result_end_q;
+    load          = 1'b0;
+    move          = 1'b0;
+    move_coarse   = coarse;
+    move_fine     = fine_count;
+    done          = 1'b0;
+    fail          = 1'b0;
+    k_update      = 1'b0;
+
+    case (state_q)
+      // tap 0, fine 0
+      STATE_RESET: begin
+        if (active) begin
+          load       = 1'b1;
+          seen_lag_d = 1'b0;
+          state_d    = STATE_COARSE;
+        end
+      end
+
+      // Strides of two taps at fine 0 until lag turns to lead. A lead before
+      // any lag continues through the wrap.
+      STATE_COARSE: begin
+        if (decide) begin
+          if (!lag_vote && seen_lag_q && coarse >= FIRST_BRACKET) begin
+            move        = 1'b1;
+            move_coarse = coarse - 6'd2;
+            move_fine   = 6'd0;
+            bracket_d   = coarse;
+            state_d     = STATE_STEP_BACK;
+          end else if (coarse >= TOP_STRIDE) begin
+            fail    = 1'b1;
+            state_d = STATE_IDLE;
+          end else begin
+            move        = 1'b1;
+            move_coarse = coarse + 6'd2;
+            move_fine   = 6'd0;
+            seen_lag_d  = lag_vote;
+          end
+        end
+      end
+
+      // one tap above the stride that lagged
+      STATE_STEP_BACK: begin
+        if (active && !busy) begin
+          move        = 1'b1;
+          move_coarse = bracket_q - 6'd1;
+          move_fine   = 6'd0;
+          state_d     = STATE_SINGLE;
+        end
+      end
+
+      // coarse code below the bracket, then the fine search there
+      STATE_SINGLE: begin
+        if (decide) begin
+          move          = 1'b1;
+          move_coarse   = below_bracket;
+          move_fine     = FINE_MID;
+          lock_tap_d    = below_bracket;
+          calibrating_d = 1'b0;
+          count_d       = 3'd0;
+          all_lag_d     = 1'b1;
+          all_lead_d    = 1'b1;
+          state_d       = STATE_SEARCH;
+        end
+      end
+
+      // Binary search from fine 16 with steps 8, 4, 2, 1 and 1, which reaches
+      // both ends of the range. A decision of neither side stops it.
+      STATE_SEARCH: begin
+        if (decide) begin
+          if (!lag_vote && !lead_vote) begin
+            result_d     = fine_count;
+            result_end_d = 1'b0;
+            state_d      = STATE_FINISH;
+          end else begin
+            move       = 1'b1;
+            move_fine  = search_next;
+            all_lag_d  = all_lag_q & lag_vote;
+            all_lead_d = all_lead_q & lead_vote;
+            count_d    = count_q + 3'd1;
+            if (count_q == LAST_DECISION) begin
+              result_d     = search_next;
+              result_end_d = (all_lag_d && search_next == FINE_MAX) ||
+                             (all_lead_d && search_next == 6'd0);
+              state_d      = STATE_FINISH;
+            end
+          end
+        end
+      end
+
+      // A search that ran into an end with one answer throughout has measured
+      // nothing: at c that means no lock point in range, at c - 1 that K is
+      // left to the first handoff.
+      STATE_FINISH: begin
+        if (active && !busy) begin
+          if (!calibrating_q) begin
+            first_point_d = result_q;
+            if (result_end_q) begin
+              fail    = 1'b1;
+              state_d = STATE_IDLE;
+            end else if (fits) begin
+              move          = 1'b1;
+              move_coarse   = lock_tap_q - 6'd1;
+              move_fine     = FINE_MID;
+              calibrating_d = 1'b1;
+              count_d       = 3'd0;
+              all_lag_d     = 1'b1;
+              all_lead_d    = 1'b1;
+              state_d       = STATE_SEARCH;
+            end else begin
+              done    = 1'b1;
+              state_d = STATE_IDLE;
+            end
+          end else if (result_end_q) begin
+            move        = 1'b1;
+            move_coarse = lock_tap_q;
+            move_fine   = first_point_q;
+            state_d     = STATE_PARK;
+          end else if (second_point < first_point_q + K_MIN || second_point > first_point_q + K_MAX) begin
+            fail    = 1'b1;
+            state_d = STATE_IDLE;
+          end else begin
+            k_update = 1'b1;
+            if (second_offset < first_offset) begin
+              done    = 1'b1;
+              state_d = STATE_IDLE;
+            end else begin
+              move        = 1'b1;
+              move_coarse = lock_tap_q;
+              move_fine   = first_point_q;
+              state_d     = STATE_PARK;
+            end
+          end
+        end
+      end
+
+      STATE_PARK: begin
+        if (active && !busy) begin
+          done    = 1'b1;
+          state_d = STATE_IDLE;
+        end
+      end
+
+      default: ;
+    endcase
+
+    if (launch)
+      state_d = STATE_RESET;
+  end
+
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      state_q       <= STATE_IDLE;
+      seen_lag_q    <= 1'b0;
+      bracket_q     <= 6'd0;
+      lock_tap_q    <= 6'd0;
+      first_point_q <= 6'd0;
+      calibrating_q <= 1'b0;
+      count_q       <= 3'd0;
+      all_lag_q     <= 1'b0;
+      all_lead_q    <= 1'b0;
+      result_q      <= 6'd0;
+      result_end_q  <= 1'b0;
+    end else begin
+      state_q       <= state_d;
+      seen_lag_q    <= seen_lag_d;
+      bracket_q     <= bracket_d;
+      lock_tap_q    <= lock_tap_d;
+      first_point_q <= first_point_d;
+      calibrating_q <= calibrating_d;
+      count_q       <= count_d;
+      all_lag_q     <= all_lag_d;
+      all_lead_q    <= all_lead_d;
+      result_q      <= result_d;
+      result_end_q  <= result_end_d;
+    end
+  end
+
+endmodule

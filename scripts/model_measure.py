@@ -1,0 +1,384 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# model_measure.py    Block delays and model parameters from the model bench
+# ------------------------------------------------------------------------------
+"""Measures of the model bench's block runs, and the parameter include."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+import waveform
+
+
+class MeasureError(Exception):
+    """Input that cannot give a trustworthy figure."""
+
+
+SIDES = ("cold", "nominal", "hot")
+
+
+def read_waves(path, names):
+    try:
+        return waveform.read_waveforms(path, names)
+    except waveform.WaveformError as error:
+        raise MeasureError(str(error)) from error
+
+
+def figures(text, names):
+    """Values printed as 'name = number'; a missing or garbled one fails."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
+        if match and match.group(1) in names:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise MeasureError(f"unparsed line '{line.strip()}'") from error
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"no value for {', '.join(missing)}")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+def edges_ns(data, name, level, edge="rise"):
+    return waveform.crossings(data["time"], data[name], level, edge) * 1e9
+
+
+def first_after(edges, after, within, what):
+    """The first edge after a time, which must come within a limit."""
+    later = edges[edges > after]
+    if later.size == 0 or later[0] - after > within:
+        raise MeasureError(f"no {what} within {within:.3f} ns of {after:.3f} ns")
+    return float(later[0])
+
+
+def last_before(edges, before, within, what):
+    earlier = edges[edges < before]
+    if earlier.size == 0 or before - earlier[-1] > within:
+        raise MeasureError(f"no {what} within {within:.3f} ns before {before:.3f} ns")
+    return float(earlier[-1])
+
+
+def line_delays(data, level, period_ns):
+    """Follow the second gated input edge down the line, then through the
+    select, fine stage, buffer and tree, each stage's edge the first after
+    the one before it."""
+    gated = edges_ns(data, "v(xip.clk_gated)", level)
+    if gated.size < 2:
+        raise MeasureError("fewer than two clk_gated edges")
+    gated_at = float(gated[1])
+    input_at = last_before(edges_ns(data, "v(clk_in)", level), gated_at, period_ns, "clk_in rise")
+
+    taps = []
+    before = gated_at
+    for tap in range(64):
+        before = first_after(edges_ns(data, f"v(xip.tap{tap})", level), before, period_ns / 2,
+                             f"rise at tap {tap}")
+        taps.append(before)
+    fine_fall = first_after(edges_ns(data, "v(xip.fine_out)", level, "fall"), taps[0],
+                            period_ns, "fine node fall")
+    output = first_after(edges_ns(data, "v(clk_out)", level), fine_fall, period_ns / 2,
+                         "clk_out rise")
+    leaf = first_after(edges_ns(data, "v(clk_fb)", level), output, period_ns, "clk_fb rise")
+    return {
+        "input_ns": input_at,
+        "receiver_ns": gated_at - input_at,
+        "tap_ns": [value - gated_at for value in taps],
+        "select32_ns": fine_fall - taps[0],
+        "buffer_ns": output - fine_fall,
+        "out32_ns": output - input_at,
+        "tree_ns": leaf - output,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Fine curve
+# ------------------------------------------------------------------------------
+
+def change_time(input_ns, out32_ns, period_ns, periods, after_ns):
+    """Time of the first code change: just after a clk_out rise, once the
+    run has settled for the given number of input periods."""
+    return periods * period_ns + input_ns % period_ns + out32_ns + after_ns
+
+
+def code_slots(start_ns, period_ns, sweep):
+    """Windows, one a code, in which the clk_out rise carries that code.
+    A sweep runs 32 down to 0, otherwise the codes are 32, 16 and 0."""
+    windows = [(start_ns - period_ns, start_ns)]
+    count = 32 if sweep else 2
+    for index in range(count):
+        windows.append((start_ns + index * period_ns, start_ns + (index + 1) * period_ns))
+    return windows
+
+
+def slot_delays(data, level, period_ns, windows, guide_ns):
+    """clk_in to clk_out for each window's clk_out rise, unwrapped to lie
+    within half a period of the guide delay."""
+    inputs = edges_ns(data, "v(clk_in)", level)
+    outputs = edges_ns(data, "v(clk_out)", level)
+    delays = []
+    for low, high in windows:
+        inside = outputs[(outputs >= low) & (outputs < high)]
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} clk_out rises between {low:.3f} and {high:.3f} ns")
+        raw = (inside[0] - last_before(inputs, inside[0], period_ns, "clk_in rise")) % period_ns
+        delays.append(float(raw + period_ns * round((guide_ns - raw) / period_ns)))
+    return delays
+
+
+def divider_delay(data, level, period_ns):
+    """clk_div rise after the nearest clk_gated edge before it, and which edge."""
+    divided = edges_ns(data, "v(clk_div)", level)
+    divided = divided[divided > 2 * period_ns]
+    if divided.size == 0:
+        raise MeasureError("no clk_div rise after start-up")
+    rise = last_before(edges_ns(data, "v(clk_gated)", level), divided[-1], 2 * period_ns,
+                       "clk_gated rise")
+    fall = last_before(edges_ns(data, "v(clk_gated)", level, "fall"), divided[-1],
+                       2 * period_ns, "clk_gated fall")
+    if rise > fall:
+        return float(divided[-1] - rise), 1
+    return float(divided[-1] - fall), 0
+
+
+# ------------------------------------------------------------------------------
+# Detector
+# ------------------------------------------------------------------------------
+
+def detector_sides(pin_lead_ps, pin_lag_ps, decision_ns, period_ns=1.25):
+    """Offset and the two dead-zone sides from the decision edges at the pins.
+    decision_ns runs from the first feedback edge after a clear to the
+    decision at the latch, which must come within a divided cycle."""
+    if not pin_lead_ps > pin_lag_ps:
+        raise MeasureError(f"lead edge {pin_lead_ps:.1f} ps not above lag edge {pin_lag_ps:.1f} ps")
+    if not 0.0 < decision_ns < 8 * period_ns:
+        raise MeasureError(f"decision delay {decision_ns:.3f} ns outside a divided cycle")
+    offset = (pin_lead_ps + pin_lag_ps) / 2.0
+    return {"pin_lead_ps": pin_lead_ps, "pin_lag_ps": pin_lag_ps, "offset_ps": offset,
+            "lead_side_ps": pin_lead_ps - offset, "lag_side_ps": offset - pin_lag_ps,
+            "detector_ns": decision_ns}
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+
+def three(values, name):
+    """Cold, nominal and hot values; a side not measured is extrapolated from
+    the other, so the model stays linear through the corner."""
+    nominal = values["nominal"]
+    cold = values.get("cold")
+    hot = values.get("hot")
+    if cold is None and hot is None:
+        raise MeasureError(f"{name}: no run 40 C from the corner")
+    if cold is None:
+        cold = 2 * nominal - hot
+    if hot is None:
+        hot = 2 * nominal - cold
+    return [cold, nominal, hot]
+
+
+def parameters(line, fine, sides, corner):
+    """Model parameters at the corner from the line, fine and detector runs."""
+    measured = [side for side in SIDES if side in line]
+    nominal_fine = fine["nominal"]["fine"]
+    if sorted(nominal_fine) != list(range(33)):
+        raise MeasureError("the fine curve at the corner lacks codes")
+    curve = [nominal_fine[code] - nominal_fine[0] for code in range(33)]
+    if curve[32] <= 0:
+        raise MeasureError(f"fine range {curve[32] * 1000:.1f} ps is not positive")
+
+    fine_tables = {}
+    middle_error = {}
+    for side in measured:
+        points = fine[side]["fine"]
+        span = points[32] - points[0]
+        scale = span / curve[32]
+        fine_tables[side] = [value * scale for value in curve]
+        middle_error[side] = (points[16] - points[0]) - fine_tables[side][16]
+
+    def per_side(getter):
+        return {side: getter(side) for side in measured}
+
+    tap_rows = {side: line[side]["tap_ns"] for side in measured}
+    taps = [three({side: tap_rows[side][tap] for side in measured}, f"tap {tap}")
+            for tap in range(64)]
+    fine_rows = [three({side: fine_tables[side][code] for side in measured}, f"fine {code}")
+                 for code in range(33)]
+    edges = {fine[side]["divider_ns"][1] for side in measured}
+    if len(edges) != 1:
+        raise MeasureError("the divider switches on different clk_gated edges across temperature")
+
+    return {
+        "corner": corner,
+        "measured": measured,
+        "receiver_ns": three(per_side(lambda side: line[side]["receiver_ns"]), "receiver"),
+        "select_ns": three(per_side(lambda side: line[side]["select32_ns"]
+                                    - fine_tables[side][32]), "select"),
+        "buffer_ns": three(per_side(lambda side: line[side]["buffer_ns"]), "buffer"),
+        "tree_ns": three(per_side(lambda side: line[side]["tree_ns"]), "tree"),
+        "divider_ns": three(per_side(lambda side: fine[side]["divider_ns"][0]), "divider"),
+        "divider_edge": edges.pop(),
+        "tap_ns": [[row[index] for row in taps] for index in range(3)],
+        "fine_ns": [[row[index] for row in fine_rows] for index in range(3)],
+        "fine_middle_error_ps": {side: value * 1000 for side, value in middle_error.items()},
+        **sides,
+    }
+
+
+def line_delay(parameters, tap, fine, index=1):
+    """Model delay from the clk_in pin to clk_out, in ns, at a code."""
+    fine_table = parameters["fine_ns"][index]
+    low = int(np.clip(np.floor(fine), 0, 31))
+    fine_part = fine_table[low] + (fine - low) * (fine_table[low + 1] - fine_table[low])
+    return (parameters["receiver_ns"][index] + parameters["tap_ns"][index][tap]
+            + parameters["select_ns"][index] + fine_part + parameters["buffer_ns"][index])
+
+
+def handoff_k(parameters, tap, index=1):
+    """Fine code whose delay matches one coarse step at the tap."""
+    taps = parameters["tap_ns"][index]
+    step = taps[tap + 1] - taps[tap] if tap < 63 else taps[tap] - taps[tap - 1]
+    table = parameters["fine_ns"][index]
+    if step <= table[32]:
+        return int(round(float(np.interp(step, table, np.arange(33)))))
+    if table[32] <= table[31]:
+        raise MeasureError(f"the last fine step at tap {tap} is not positive, so K cannot be "
+                           "extrapolated past code 32")
+    return int(round(32 + (step - table[32]) / (table[32] - table[31])))
+
+
+def place_lock(parameters, period_ns, tap):
+    """Tree delay that puts the lock point at the tap with fine code 16,
+    the smallest one no shorter than the measured tree; and K there."""
+    delay = line_delay(parameters, tap, 16)
+    periods = int(np.ceil((delay + parameters["tree_ns"][1]) / period_ns))
+    return periods * period_ns - delay, 16.0, handoff_k(parameters, tap)
+
+
+def sv_list(values, digits=6):
+    return "'{" + ", ".join(f"{value:.{digits}f}" for value in values) + "}"
+
+
+def write_include(path, parameters):
+    """The parameter include that aegdel_model reads, one define a quantity."""
+    temperatures = ", ".join(parameters["measured"])
+    rows = [
+        "// " + "-" * 78,
+        "// model_params.svh    Model parameters at one corner",
+        "// " + "-" * 78,
+        f"// Generated by benches/model.py from its block runs at {parameters['corner']}",
+        "// (schematic). Each triple is 40 C below the corner, at it, and 40 C above;",
+        f"// runs were made at {temperatures}, and a side not run is extrapolated.",
+        "",
+        f"`define MODEL_CORNER        \"{parameters['corner']}\"",
+        f"`define MODEL_RECEIVER_NS   {sv_list(parameters['receiver_ns'])}",
+        f"`define MODEL_SELECT_NS     {sv_list(parameters['select_ns'])}",
+        f"`define MODEL_BUFFER_NS     {sv_list(parameters['buffer_ns'])}",
+        f"`define MODEL_DIVIDER_NS    {sv_list(parameters['divider_ns'])}",
+        f"`define MODEL_DIVIDER_EDGE  {parameters['divider_edge']}",
+        f"`define MODEL_TREE_NS       {sv_list(parameters['tree_ns'])}",
+        f"`define MODEL_DETECTOR_NS   {parameters['detector_ns']:.6f}",
+        f"`define MODEL_LEAD_SIDE_NS  {parameters['lead_side_ps'] / 1000:.6f}",
+        f"`define MODEL_LAG_SIDE_NS   {parameters['lag_side_ps'] / 1000:.6f}",
+        f"`define MODEL_OFFSET_NS     {parameters['offset_ps'] / 1000:.6f}",
+        "",
+        "// clk_gated to each tap node",
+        "`define MODEL_TAP_NS '{ \\",
+        ", \\\n".join("  " + sv_list(row) for row in parameters["tap_ns"]) + " }",
+        "",
+        "// fine curve at clk_out, each code against code 0",
+        "`define MODEL_FINE_NS '{ \\",
+        ", \\\n".join("  " + sv_list(row) for row in parameters["fine_ns"]) + " }",
+        "",
+    ]
+    Path(path).write_text("\n".join(rows))
+
+
+def parameter_figures(parameters):
+    """Printed figures of the block runs, at the corner's temperature."""
+    taps = parameters["tap_ns"][1]
+    fine = parameters["fine_ns"][1]
+    steps = np.diff(fine)
+    figures = {
+        "receiver_ps": parameters["receiver_ns"][1] * 1000,
+        "select_ps": parameters["select_ns"][1] * 1000,
+        "buffer_ps": parameters["buffer_ns"][1] * 1000,
+        "tree_ps": parameters["tree_ns"][1] * 1000,
+        "divider_ps": parameters["divider_ns"][1] * 1000,
+        "divider_edge": parameters["divider_edge"],
+        "tap63_ns": taps[63],
+        "coarse_step_mean_ps": (taps[63] - taps[0]) / 63 * 1000,
+        "coarse_step_max_ps": float(np.max(np.diff(taps))) * 1000,
+        "fine_range_ps": fine[32] * 1000,
+        "fine_step_max_ps": float(np.max(steps)) * 1000,
+        "fine_steps_wrong_way": int(np.sum(steps <= 0)),
+        "pin_lead_ps": parameters["pin_lead_ps"],
+        "pin_lag_ps": parameters["pin_lag_ps"],
+        "detector_offset_ps": parameters["offset_ps"],
+        "detector_decision_ps": parameters["detector_ns"] * 1000,
+    }
+    for side, index in (("cold", 0), ("hot", 2)):
+        if side in parameters["measured"]:
+            figures[f"delay_tap32_{side}_change_ps"] = (line_delay(parameters, 32, 16, index)
+                                                        - line_delay(parameters, 32, 16)) * 1000
+            figures[f"fine_middle_error_{side}_ps"] = parameters["fine_middle_error_ps"][side]
+    return figures
+
+
+def worst(values, expected):
+    """The largest of the cases, which must all be present."""
+    if len(values) != expected:
+        raise MeasureError(f"{len(values)} of {expected} cases gave a value")
+    return max(values)
+
+
+LENGTH_UNITS = {"us": 1000.0, "ns": 1.0}
+
+
+def lock_figure(text, printed, figure, unit):
+    """A model case's lock time in the figure's unit, and a note when the
+    case never raised the lock flag and its run's length stands in."""
+    found = re.search(rf"^\s*{printed}\s*=\s*(\S+)", text, re.M)
+    if found:
+        try:
+            return float(found.group(1)), None
+        except ValueError as error:
+            raise MeasureError(f"unparsed line '{found.group(0).strip()}'") from error
+    missing = re.search(r"no lock flag within (\S+) (\w+)([^,\n]*)", text)
+    if not missing:
+        raise MeasureError(f"{figure}: neither a lock time nor a run without lock")
+    try:
+        length = float(missing.group(1))
+        scale = LENGTH_UNITS[missing.group(2)] / LENGTH_UNITS[unit]
+    except (ValueError, KeyError) as error:
+        raise MeasureError(f"unparsed line '{missing.group(0).strip()}'") from error
+    words = f"no lock within {missing.group(1)} {missing.group(2)}{missing.group(3)}"
+    return length * scale, f"{figure}: {words}, the run's length is printed"
+
+
+def step_records(text):
+    """Code moves and pin phases of a model phase-step run."""
+    moves = []
+    phases = []
+    done = False
+    for line in text.splitlines():
+        fields = line.split()
+        try:
+            if fields[:1] == ["move"]:
+                moves.append((float(fields[1]), int(fields[2]), int(fields[3])))
+            elif fields[:1] == ["phase"]:
+                phases.append((float(fields[1]), float(fields[2])))
+        except (IndexError, ValueError) as error:
+            raise MeasureError(f"unparsed line '{line.strip()}'") from error
+        if line.strip() == "step_done = 1":
+            done = True
+    if not done or not moves:
+        raise MeasureError("the step run did not finish")
+    return {"moves": moves, "phases": phases}

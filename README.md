@@ -68,13 +68,18 @@ a clean clone through .ci/run (SIGNOFF OPEN, 13 of 28 rows met, 4,571 s of wall 
 The loop bench makes two runs at each corner, as the specification allows where a whole closed
 loop on transistors would take over 30 minutes. Two open-loop transients of the whole transistor
 path come first: one finds the lock tap, and one measures the phase at the pins against the fine
-code at that tap and its neighbour. The settling run keeps the receivers, the detector and the tree
-on transistors, models the forward line (with the measured fine curve) and the divider, and runs
-the real logic in d_cosim until the lock flag has held for one vote window. The check run puts every
-block on transistors at two static codes placed from the measured curves, at least 20 ps plus two
-fine steps early and late of lock, and shows that every edge passes, that clk_div is one eighth of
-the input and that each decision has the sign of the measured error. The lock transient of the
-settling run of loop/tt_025C_1v80 is doc/lock_transient.png (made by `make plots`).
+code at that tap and its neighbour. Beside them, one sweep measures both edges of the dead zone at
+the pins. The settling run keeps the receivers, the detector and the tree on transistors, models the
+forward line (with the measured fine curve) and the divider, and runs the real logic in d_cosim. It
+starts on the wider side of the dead zone, two to three fine steps beyond its edge, with K from the
+two measured taps, and ends once the lock flag has held for one vote window. The check run puts
+every block on transistors at two static codes placed two fine steps beyond each measured edge, and
+shows that every edge passes, that clk_div is one eighth of the input and that each decision is the
+one its measured error calls for. The real-number model then runs the settling run's phase step, and
+model_error_pct is the larger of its errors in the time of the third code move and in the phase
+change at the pins up to it. Every run is a plain ngspice deck in benches/ with only kit files,
+codes, times and file names filled in. The lock transient of the settling run at tt is
+doc/lock_transient.png (made by `make plots`).
 
 The loop runs are listed below (schematic; settling run with the line and divider modelled, check
 run on transistors alone).
@@ -100,8 +105,8 @@ read_slang and the SKY130 kit under $PDK_ROOT are also needed. Two commands do a
 | `make loop` | closed-loop bench at tt_025C_1v80 (the settling run and the transistor check run) |
 | `make test` | lint, unit tests, logic bench, then `signoff run signoff/aegdel.toml`, as CI does |
 | `make sim BENCH=line CORNER=ss_n40C_1v71` | one bench at one corner |
-| `make loop-full` | the whole closed loop on transistors at tt_025C_1v80 (over an hour of CPU) |
 | `make plots` | doc/lock_transient.png from the last `make loop` |
+| `make crossings` | the block benches once at the range crossings, outside CI (doc/crossings.rst) |
 
 .ci/run installs the Python packages, checks that the tools are present, prints signoff/pending and
 calls `make test`.
@@ -109,4 +114,5 @@ calls `make test`.
 ## 4. Documents
 
 The datasheet is doc/datasheet.rst, the design notes with every failure and its fix are
-doc/design_notes.rst, and the plan review is doc/design_review.rst.
+doc/design_notes.rst, the plan review is doc/design_review.rst, and the runs at the range
+crossings are doc/crossings.rst.

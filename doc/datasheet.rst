@@ -237,97 +237,164 @@ transistors at static codes).
      - Limit
      - Run
    * - Line range, ns
-     - 6.77
-     - 8.79
-     - 5.68
+     - 6.78
+     - 8.80
+     - 5.69
      - at least 2.5
-     - line
-   * - Coarse step, ps
-     - 104.6 to 107.5
-     - 135.8 to 139.9
-     - 88.1 to 90.9
-     - 
-     - line
+     - ci:line
    * - Fine range over the largest coarse step
-     - 1.353
-     - 1.185
-     - 1.373
+     - 1.348
+     - 1.210
+     - 1.369
      - at least 1.0
-     - line
-   * - Largest fine step, ps
-     - 6.92
-     - 7.15
-     - 4.28
+     - ci:line
+   * - Largest fine step, codes 32 down to 0, ps
+     - 5.76
+     - 6.42
+     - 4.53
      - at most 15
-     - line
+     - ci:line
+   * - Fine steps the wrong way
+     - 0
+     - 0
+     - 0
+     - none (own row)
+     - ci:line
    * - Narrowest output pulse across one-tap moves, ps
-     - 529
-     - 436
-     - 568
+     - 527
+     - 431
+     - 570
      - 
-     - line
+     - ci:line
    * - Detector dead zone, worse side, ps
      - 6.6
      - 9.1
      - 3.0
      - at most 15
-     - detector
+     - ci:detector
    * - Dead zone over 10 mismatch samples, ps
      - 6.2 to 20.2
      - 
      - 
      - at most 15 (missed)
-     - detector
-   * - Dead zone edges at the pins, ps
+     - ci:detector
+   * - Dead zone edges at the pins, detector bench, ps
      - -8.5 and +4.0
      - -16.3 and -1.2
      - -5.1 and -0.5
      - 
-     - detector
+     - ci:detector
+   * - Dead zone edges at the pins, loop bench sweep, ps
+     - -9.6 and +3.3
+     - -17.0 and +2.1
+     - -4.3 and -1.1
+     - 
+     - ci:loop
    * - Divide ratio at 400 and 800 MHz
      - 8
      - 8
      - 8
      - 7.99 to 8.01
-     - divider
+     - ci:divider
    * - Static phase error at the pins, ps
-     - 7.4
-     - 10.0
-     - 2.9
+     - 7.6
+     - 14.8
+     - 2.3
      - at most 25
-     - loop, settling run
+     - ci:loop, settling run
    * - Lock (settling run locked, check run right at both codes)
      - 1
      - 1
      - 1
      - 1
-     - loop
+     - ci:loop
    * - IP power at 800 MHz with 250 fF, mW
-     - 2.90
-     - 2.64
-     - 3.67
+     - 2.92
+     - 2.53
+     - 3.72
      - at most 8 (tt)
-     - loop, check run
+     - ci:loop, check run
+   * - Model against transistors on the settling run's phase step, %
+     - 19.4
+     - 22.4
+     - 12.4
+     - at most 20 (missed at ss)
+     - ci:loop, model and schematic
    * - Standby current with clk_in at 800 MHz, uA
      - 13.2
      - 
      - 
      - at most 20
-     - standby
+     - ci:standby
    * - Narrowest pulse at clk_gated as the enable edge is swept, ps
      - 609
      - 
      - 
      - 
-     - standby
+     - ci:standby
 
-The loop figures come from the loop bench inside ``signoff run`` in a
-clean-clone CI run (ci:loop/tt_025C_1v80, ci:loop/ss_n40C_1v71 and
-ci:loop/ff_125C_1v89). The static phase error is the mean at the pins over
-the settling run's last vote window, with clk_fb early at every corner. The
-power is the IP supply's mean in the check run's early case, about 28 ps
-early of lock.
+Every figure above comes from the benches inside ``signoff run`` in one
+clean-clone CI run (ci:BENCH, at the corner of its column). The static phase
+error is the mean at the pins over the settling run's last vote window,
+with clk_fb early at every corner, since the loop starts on the wider side of
+the dead zone and rests at its edge. The power is the IP supply's mean in
+the check run's early case. The fine range leaves out the capacitor units'
+n-wells, which the kit's junction model puts at about 3.5 fF a unit; with
+them the fine range falls below one coarse step (signoff/pending,
+fine-stage-wells). The single tap steps are uneven, because the tap
+select's delay depends on the tap's place in its gates: at ss the step from
+tap 7 to tap 8 is 48 ps where its neighbours are 137 to 165 ps.
 
-The model rows (relock within 1 us of wake, cold lock within 20 us), the
-logic's flow, the detector's layout and the random-jitter budget are not
+The model rows come from the model bench inside the same CI run
+(ci:model/tt_025C_1v80, ci:model/ss_n40C_1v71 and ci:model/ff_125C_1v89),
+with the model's parameters from that run's block runs of the schematics at
+the corner. Relock is the worst of 400 and 800 MHz, the lock point near
+each end of the line, and +40 and -40 C of drift in standby where the range
+allows (only +40 C at ss and only -40 C at ff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt_025C_1v80
+     - ss_n40C_1v71
+     - ff_125C_1v89
+     - Limit
+   * - Cold lock from reset at 400 MHz, us
+     - 2.81
+     - 1.89
+     - 2.35
+     - at most 20
+   * - Cold lock from reset at 800 MHz, us
+     - 0.95
+     - 1.10
+     - 1.18
+     - at most 20
+   * - Relock after wake with 40 C of drift, ns
+     - 700
+     - 560
+     - 740
+     - at most 1000
+
+The logic's flow, the detector's layout and the random-jitter budget are not
 built yet and stand in signoff/pending.
+
+6. Integration notes
+====================
+
+The lock flag is the fabric's sign that clk_out may be used. It is low
+through the cold start, which takes about 1 to 3 us on the model (table
+above), and through a relock after wake. Strides of two taps move the output
+edge by up to two coarse steps at once before the first lock. A handoff
+while tracking can still move one output edge by up to a coarse step for
+one period, because the fine code is not yet retimed with the tap select,
+and the handoff's K can differ from one pair of taps to the next (both in
+signoff/pending). A register write of 0 to the control register stops the loop and holds its
+codes, and a write of 1 restarts it from the cold start.
+
+The standby current is specified at the typical corner. The block benches
+run once at the range crossings (doc/crossings.rst, schematic) gave 14.2 uA
+at ss, 1.71 V and 125 C, but 49.9 uA at ff, 1.71 V and 125 C and 100.8 uA at
+ff, 1.89 V and 125 C, from the leakage of the fast devices, so a standby
+power budget for a hot die should allow about 100 uA. Every other block row
+held at every crossing.

@@ -156,6 +156,34 @@ The failures met while bringing the loop up are listed below.
      - About 2,200 FETs at the kit's models simulate at 5 to 14 CPU seconds
        a nanosecond, more with the machine loaded.
      - The two runs that the specification allows stand in its place.
+   * - The first dead-zone sweep at ss stopped with "a decision inside the
+       zone"
+     - One error next to the lead edge (+0.1 ps) decided lead where the one
+       outside it (+1.1 ps) decided neither, because a decision at the edge
+       can flip from cycle to cycle.
+     - Each edge is the innermost error of the run of decisions from its
+       own end of the sweep, and decisions between the runs are counted
+       (side_stray_decisions).
+   * - The first sweep swept each side from +20 or -20 ps to 2 ps, and at ss
+       every point of the lead side decided lead
+     - The whole zone lies on the early side at ss (lead edge near 0 ps,
+       lag edge near -17 ps, as the detector bench also shows).
+     - One sweep runs from +22 to -22 ps across the whole zone.
+   * - The first settling deck restarted its transient when the lock flag
+       never rose
+     - After a run that reached its stop time, ``resume`` started the
+       transient again.
+     - The deck resumes only when the run stopped early on the flag.
+   * - Every check case was reported wrong in the first runs of the stepped
+       check deck, with clk_div at 5.9 periods
+     - The divide ratio took clk_div edges from one divided cycle before
+       the window, which held the divider's start from uic.
+     - Only edges inside the window count.
+   * - The preset K at ss was 10 where the handoff check allowed 12 to 40
+     - The step from tap 7 to tap 8 is 48 ps at ss, where its neighbours
+       are 137 to 165 ps (delay line notes).
+     - The bench takes the K of the two measured taps and checks it only
+       against 4 to 60, so a wrong tap pair still fails.
 
 3. Block notes
 ==============
@@ -213,8 +241,14 @@ elsewhere), and the fine range of 167 ps covers a 165 ps step with little to
 spare. It stands in signoff/pending as tap-select-position until the trees
 are balanced.
 
-The line figures are listed below (line/tt_025C_1v80, line/ss_n40C_1v71 and
-line/ff_125C_1v89, schematic).
+The line bench times every fine code from 32 down to 0, one code a period
+on tap 0, from a sweep that starts at 5.6 ns; the earlier bench took code 32
+from the very first output edges, which still move by a few ps, and that,
+not a circuit change, is why fine_overlap at ss reads 1.210 where it read
+1.185. KLU halved the bench's time (1,196 against 553 CPU s at ss, scratch
+runs) and moves single edges by up to about 1.4 ps against the default
+solver. The line figures are listed below (ci:line/tt_025C_1v80,
+ci:line/ss_n40C_1v71 and ci:line/ff_125C_1v89, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -224,33 +258,45 @@ line/ff_125C_1v89, schematic).
      - ss
      - ff
    * - range_ns
-     - 6.771
-     - 8.789
-     - 5.682
-   * - coarse step, ps
-     - 104.6 to 107.5
-     - 135.8 to 139.9
-     - 88.1 to 90.9
+     - 6.784
+     - 8.798
+     - 5.688
    * - fine_range_ps
-     - 145.5
-     - 165.8
-     - 124.7
+     - 144.9
+     - 168.6
+     - 124.4
    * - fine_overlap
-     - 1.353
-     - 1.185
-     - 1.373
+     - 1.348
+     - 1.210
+     - 1.369
    * - fine_step_ps (largest)
-     - 6.92
-     - 7.15
-     - 4.28
+     - 5.76
+     - 6.42
+     - 4.53
+   * - fine_wrong_steps
+     - 0
+     - 0
+     - 0
    * - line_delay0_ns
      - 0.962
-     - 1.299
-     - 0.786
+     - 1.300
+     - 0.787
    * - min_pulse_ps across one-tap moves
-     - 529
-     - 436
-     - 568
+     - 527
+     - 431
+     - 570
+
+The capacitor units' n-wells are left out of these figures. Each unit's
+well is its own switched node, and the kit's junction model for an n-well
+(area 0.092 fF/um2 and edge 0.58 fF/um) puts about 3.5 fF on a well of
+about 2.48 um2 and 6.54 um of edge over the node's swing, where Magic's
+extraction rules count the area alone (0.3 fF). With 3.5 fF at each unit
+node the fine range fell to 84, 97 and 71 ps and fine_overlap to 0.78, 0.70
+and 0.78 at tt, ss and ff (scratch line runs, schematic). Moving the wells
+does not help, because the well is the plate that the switch grounds, and a
+well-free nfet unit of the same gate size gave only 92 to 95 ps in a short
+test circuit. The unit needs a redesign, larger well-free units being the
+next to try, and it stands in signoff/pending as fine-stage-wells.
 
 3.2 Detector
 ------------
@@ -471,7 +517,57 @@ by the searches can be off by up to the dead zone's width, because a search
 stops anywhere inside it: after a learned K of 25 at ss, the next handoff
 moved the phase by about 15 ps and the lock flag held.
 
-3.5 Tools
+A scratch version of the logic bench that closes its loops around the
+real-number model, on seven lines made from the tt parameters (faster,
+narrower dead zone, K of 10, 28 and 40, a 45 ps coarse step), ran the same
+27 cases in 7 to 9 s and found two faults that the bench's own simple line
+did not show. In cold_start_800 the fine search stopped at f1 = 4, inside the
+model's dead zone, and with K = 24 the two candidate codes tie (fine 4 at c
+and fine 28 at c - 1 are both 12 from 16); the rule sends a tie to c, and a
+drift of 16 ps then forces a handoff. In calibration_k28_f10 the K learned at
+the first handoff was 24 where the line's local K is 27.9, because learning
+stops at the first code inside the dead zone, and near codes 24 to 27 the
+model's fine steps run from 0.44 to 5 ps. That bench is held back until the
+park rule and the learning are mended (signoff/pending, logic-bench-model).
+
+3.5 Model
+---------
+
+The model (model/aegdel_model.sv) wraps the real logic unchanged and gives
+every analog block as a delay in real numbers: the receiver and gate, the
+line as the delay to each tap node plus the tap select, the measured fine
+curve and the output buffer, the divider with the edge it switches on, and
+the detector as its two edges at the pins with the latches cleared by
+pd_clear. Each delay is held at the corner's temperature and 40 C either
+side where the range allows, and interpolated in the drift input. Four
+assertions watch the codes' range, coarse moves of more than one tap after
+the first lock, the lock flag outside 25 ps at the pins and a register
+handshake left open.
+
+The model bench (benches/model.py) measures the blocks on the transistor
+netlist at the corner with three plain decks (model_line.sp, model_fine.sp,
+model_detector.sp), writes the parameters as an include of defines, and runs
+cold lock at 400 and 800 MHz and relock with the lock point near each end of
+the line, +40 and -40 C of drift where the range allows and both
+frequencies. A case that never locks prints its run's length, which exceeds
+the limit. The loop bench repeats the same block runs beside its open-loop
+runs and runs the model on its settling run's phase step.
+
+The first model bench took 842 CPU s at tt against a budget of about 400 s.
+KLU in its decks, a fine deck that drops the tree stages it does not
+measure and drives the fine code from sources halved it (407 s at tt,
+341 s at ss, 331 s at ff, scratch runs). Its first ss runs gave no figure,
+because the second gated edge came after the line deck's 4 ns pause and the
+run length, sized from tap 8, took the previous edge where tap 8's delay
+exceeds a period. The deck now pauses 8 ns and sizes the run from tap 3.
+That moved tap times by up to 3 ps and cold_lock_400_us at tt from 2.893 to
+2.813 us, so the model's figures follow a few ps of numerical error in the
+block decks (their 25 ps step). The model bench's divider measure finds
+clk_div following the falling edge of clk_gated at ss and the rising one at
+tt and ff; the model takes the edge measured at its corner, and the cause is
+not looked into yet.
+
+3.6 Tools
 ---------
 
 The kit's FET models are subcircuits that carry their own binned models, so
@@ -486,42 +582,75 @@ rather than failing on them.
 4. Run times
 ============
 
-The CPU time of each bench run is listed below, from the runs named in
-the sections above (one ngspice thread a run). Wall time equals CPU time when
-a run has a core to itself. CI runs every bench at every corner side by side.
+The CPU time of each bench is listed below for the clean-clone CI run whose
+figures the datasheet gives (ci:BENCH). The command benches (loop, model)
+print the CPU seconds of every ngspice run from the operating system. The
+deck benches print none, so their column gives the wall time from deck to
+log in that run, which equals CPU time when a run has a core to itself and
+exceeds it when the machine is loaded (the detector's samples ran beside
+the loop bench's three runs a corner and show it).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU a run
+     - CPU or wall time a run
      - Runs in CI
-   * - line
-     - 503 to 676 s
-     - 3 corners
-   * - detector
-     - 214 to 289 s a corner, about 190 s a sample
-     - 3 corners and 10 samples
-   * - divider
-     - 23 to 29 s a corner, both frequencies
-     - 3 corners
-   * - standby
-     - 337 s
-     - 1
-   * - logic
-     - under 1 s
-     - 1
+     - In all
    * - loop
-     - 4,720 s at tt, 4,429 s at ss, 5,290 s at ff (table below)
+     - 2,238 s at tt, 2,106 s at ss, 2,095 s at ff (CPU, table below)
      - 3 corners
+     - 6,439 s CPU
+   * - model
+     - 396 s at tt, 338 s at ss, 316 s at ff (CPU)
+     - 3 corners
+     - 1,050 s CPU
+   * - line
+     - 478 to 542 s (wall)
+     - 3 corners
+     - 1,550 s
+   * - detector
+     - 440 to 558 s a corner, 269 to 804 s a sample (wall, loaded)
+     - 3 corners and 10 samples
+     - 7,000 s wall, about 5,700 s CPU
+   * - divider
+     - 10 to 14 s (wall)
+     - 3 corners, 2 frequencies
+     - 73 s
+   * - standby
+     - 196 s (wall)
+     - 1
+     - 196 s
+   * - logic
+     - a few seconds
+     - 1
+     - 
+   * - faults
+     - logic bench, divider at every corner and frequency, model at every
+       corner
+     - 3 faults
+     - about 1,130 s
 
-The loop bench's runs are listed below. The first three columns are
-ci:loop/tt_025C_1v80, ci:loop/ss_n40C_1v71 and ci:loop/ff_125C_1v89, the
-bench inside ``signoff run`` in a clean-clone CI run, with CPU seconds from
-the operating system. The last column is loop/ff_125C_1v89 of the bench
-before its last change (start four fine steps beyond an 8 ps dead-zone
-side, check run after the settling run), in wall seconds of a run that had
-a core to itself.
+The whole .ci/run took 2,744 s of wall time and 16,339 CPU seconds (user
+and system, from ``time``) on 8 cores, of which the specification's benches
+took 2,255 s of wall time and the faults 462 s. That is over the budget of
+about 12,000 CPU s in the architecture's section on budgets. Less the
+printed loop and model figures and the run times of the other benches, the
+detector bench takes about 5,700 CPU s, against 1,500 in the budget, and the
+model bench that the cold-lock fault reruns at every corner about 1,000 s
+more. It stands in signoff/pending as ci-budget.
+
+The detector bench then loaded each receiver with the first stages of the
+line and the divider instead of two whole dividers a set-up, as the loop
+bench's sweep and settling run do. A profile of one 11.8 ns search run at
+tt (scratch, ``rusage all``) gave 2,786 circuit equations against 4,438 and
+13.6 s of analysis against 23.2 s, with the same 714 time points.
+
+The loop bench's runs are listed below (ci:loop/tt_025C_1v80,
+ci:loop/ss_n40C_1v71 and ci:loop/ff_125C_1v89, CPU seconds). The sweep and
+the model's block runs run beside the open-loop runs, and the check run
+beside the settling run, so the serial chain is the open loop, the fine
+curves, the tree and the settling run.
 
 .. list-table::
    :header-rows: 1
@@ -530,49 +659,48 @@ a core to itself.
      - tt
      - ss
      - ff
-     - ff, earlier bench
-   * - open loop, five codes stepped, 48.8 ns
-     - 533 s
-     - 515 s
-     - 538 s
-     - 553 s
-   * - fine curves, ten codes stepped, 60 ns
-     - 601 s
-     - 574 s
-     - 595 s
-     - 657 s
+   * - dead-zone sweep, 179 ns
+     - 96 s
+     - 96 s
+     - 96 s
+   * - open loop, four codes stepped, 29 ns
+     - 154 s
+     - 145 s
+     - 153 s
+   * - model block runs (line, fine curve, detector)
+     - 397 s
+     - 339 s
+     - 312 s
+   * - fine curves, ten codes stepped, 56 ns
+     - 276 s
+     - 275 s
+     - 270 s
+   * - tree delay
+     - 3 s
+     - 3 s
+     - 3 s
    * - settling run
-     - 2,611 s, 804 ns
-     - 2,434 s, 834 ns
-     - 3,207 s, 1,054 ns
-     - 3,968 s, 1,200 ns
-   * - check run, two codes, 90 ns (beside the settling run)
-     - 975 s
-     - 906 s
-     - 950 s
-     - 813 s
+     - 1,026 s, 784 ns
+     - 978 s, 784 ns
+     - 982 s, 814 ns
+   * - check run, two codes in one transient, 61 ns
+     - 286 s
+     - 270 s
+     - 279 s
    * - serial chain
-     - 3,745 s
-     - 3,523 s
-     - 4,340 s
-     - 5,991 s
+     - 1,459 s
+     - 1,401 s
+     - 1,408 s
+   * - wall time of the bench in CI
+     - 1,813 s
+     - 1,743 s
+     - 1,762 s
 
-The settling run rejects about 3,000 time points in its co-simulation
-(2,992, 2,939 and 2,585 time reversals reported by the Icarus shim) and
-costs 2.9 to 3.3 CPU seconds a simulated nanosecond. With the earlier start,
-ff made seven moves, because its dead-zone side at the pins is only 5.1 ps
-and its fine step 3.5 ps, and the lock flag rose at 1,134 ns of the 1.2 us
-run. The bench now starts three steps beyond the 8 ps side, which saves one
-move at every corner, and runs the check run beside the settling run, since
-it needs only the fine curves. The ff chain of 72 minutes sets the wall
-time, and the bench's minutes stay at 110.
-
-The whole .ci/run of that CI run took 4,571 s of wall time on 8 cores, of
-which ``signoff run`` took 4,548 s. The loop bench took 14,439 CPU seconds
-at the three corners, and with the block benches of the table above the
-sign-off comes to about 19,000 CPU seconds, over the budget of about
-12,000 s in the architecture's section on budgets. It stands in
-signoff/pending as ci-budget.
+Against the first loop's CI run, the settling run costs 1.2 to 1.3 CPU s a
+simulated nanosecond instead of 2.9 to 3.3 (xtrtol=3, section 4.1), the
+whole-IP decks run with KLU and shorter holds, and the loop bench's CPU fell
+from 14,439 to 6,439 s with the model's block runs added. Its minutes are
+set to 60, about 2.5 times the serial chain at ss.
 
 4.1 Cost of the co-simulation
 -----------------------------

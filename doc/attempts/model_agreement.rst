@@ -12,8 +12,8 @@ phase at the preset equals the settling run's.
 ================
 
 The model took its parameters from the model bench's block runs at each
-corner. Scratch loop runs at the three corners (schematic, with the model's
-block runs repeated on the same kit files) gave the errors below.
+corner, made by the loop bench itself. The loop bench in a clean-clone CI
+run (ci:loop at each corner, schematic and model) gave the errors below.
 
 .. list-table::
    :header-rows: 1
@@ -28,12 +28,12 @@ block runs repeated on the same kit files) gave the errors below.
      - 19.4
    * - ss_n40C_1v71
      - 330.0 / 330.0 ns
-     - 18.4 / 14.3 ps
-     - 22.3
+     - 18.4 / 14.2 ps
+     - 22.4
    * - ff_125C_1v89
      - 330.0 / 330.0 ns
-     - 11.3 / 12.3 ps
-     - 9.6
+     - 11.3 / 12.7 ps
+     - 12.4
 
 The moves come at the same cycles in both, because the same logic runs in
 both, so the figure is the phase change. The model's fine curve is measured

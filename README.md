@@ -39,29 +39,34 @@ The forward path runs from clk_in through the line to clk_out, and the tree's le
 ## 2. Results
 
 The table below gives the specification's rows as last measured. "Schematic" figures come from the
-transistor schematics with junction areas and estimated wire loads; no block is drawn yet. A run
-named `BENCH/CORNER` is `signoff sim signoff/aegdel.toml BENCH --corner CORNER`, and one named
-`ci:BENCH/CORNER` is the same bench inside `signoff run signoff/aegdel.toml`, as `make test` ran it in
-a clean clone through .ci/run (SIGNOFF OPEN, 13 of 28 rows met, 4,571 s of wall time on 8 cores).
+transistor schematics with junction areas and estimated wire loads; no block is drawn yet. "Model"
+figures come from the real-number model with its parameters from block runs of the schematics at the
+same corner. A run named `ci:BENCH/CORNER` is the bench inside `signoff run signoff/aegdel.toml`, as
+`make test` ran it in a clean clone through .ci/run (SIGNOFF OPEN, 17 of 29 specification rows met,
+2,744 s of wall time and 16,339 CPU seconds on 8 cores).
 
 | Row (the specification's limit) | Figure | Worst of the corners | Run | From |
 |---|---|---|---|---|
-| Line range, at least 2.5 ns | line.range_ns | 5.68 ns at ff | line/all corners | schematic |
-| Fine range over the largest coarse step, at least 1.0 | line.fine_overlap | 1.185 at ss | line/all corners | schematic |
-| Fine step, at most 15 ps | line.fine_step_ps | 7.15 ps at ss | line/all corners | schematic |
-| Dead zone, at most 15 ps | detector.dead_zone_ps | 9.1 ps at ss | detector/all corners | schematic |
-| Dead zone under mismatch, at most 15 ps | detector.dead_zone_ps | 20.2 ps in sample 4 (3 of 10 over) | detector/tt_025C_1v80, 10 samples | schematic, missed |
-| Lead decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lead_ps | +27.1 ps | detector/tt_025C_1v80, 10 samples | schematic, missed |
-| Lag decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lag_ps | -28.1 ps | detector/tt_025C_1v80, 10 samples | schematic, missed |
-| Divide ratio 8 at 400 and 800 MHz | divider.ratio | 8.000 | divider/all corners | schematic |
+| Line range, at least 2.5 ns | line.range_ns | 5.69 ns at ff | ci:line/all corners | schematic |
+| Fine range over the largest coarse step, at least 1.0 | line.fine_overlap | 1.210 at ss | ci:line/all corners | schematic, fine-stage wells left out |
+| Fine step, at most 15 ps | line.fine_step_ps | 6.42 ps at ss | ci:line/all corners | schematic |
+| Fine steps the wrong way, none (own row) | line.fine_wrong_steps | 0 | ci:line/all corners | schematic |
+| Dead zone, at most 15 ps | detector.dead_zone_ps | 9.1 ps at ss | ci:detector/all corners | schematic |
+| Dead zone under mismatch, at most 15 ps | detector.dead_zone_ps | 20.2 ps in sample 4 (3 of 10 over) | ci:detector/tt_025C_1v80, 10 samples | schematic, missed |
+| Lead decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lead_ps | +27.1 ps | ci:detector/tt_025C_1v80, 10 samples | schematic, missed |
+| Lag decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lag_ps | -28.1 ps | ci:detector/tt_025C_1v80, 10 samples | schematic, missed |
+| Divide ratio 8 at 400 and 800 MHz | divider.ratio | 8.000 | ci:divider/all corners | schematic |
 | Lock at the typical corner | loop.locked | 1 | ci:loop/tt_025C_1v80 | schematic, two runs |
 | Lock at every corner | loop.locked | 1 at every corner | ci:loop/all corners | schematic, two runs |
-| Static phase error, at most 25 ps | loop.static_phase_error_ps | 10.0 ps at ss (fb early) | ci:loop/all corners, settling run | schematic, line and divider modelled |
-| Power at 800 MHz, at most 8 mW | loop.power_mw | 2.90 mW at tt (3.67 mW at ff) | ci:loop/tt_025C_1v80, check run | schematic |
-| Standby current, at most 20 uA | standby.current_ua | 13.2 uA | standby/tt_025C_1v80 | schematic |
-| Logic bench failures, none | logic.failed_cases | 0 of 8 cases | logic | RTL |
-| Unknown outputs after reset, none | logic.unknown_outputs | 0 | logic | RTL |
-| Relock, cold lock, model agreement | model.* | not built | none | pending |
+| Static phase error, at most 25 ps | loop.static_phase_error_ps | 14.8 ps at ss (fb early) | ci:loop/all corners, settling run | schematic, line and divider modelled |
+| Power at 800 MHz, at most 8 mW | loop.power_mw | 2.92 mW at tt (3.72 mW at ff) | ci:loop/tt_025C_1v80, check run | schematic |
+| Model against transistors on a phase step, within 20 % | loop.model_error_pct | 22.4 % at ss (19.4 % at tt, 12.4 % at ff) | ci:loop/all corners | model and schematic, missed |
+| Relock after wake with 40 C of drift, at most 1 us | model.relock_ns | 740 ns at ff | ci:model/all corners | model |
+| Cold lock at 400 MHz, at most 20 us | model.cold_lock_400_us | 2.81 us at tt | ci:model/all corners | model |
+| Cold lock at 800 MHz, at most 20 us | model.cold_lock_800_us | 1.18 us at ff | ci:model/all corners | model |
+| Standby current, at most 20 uA | standby.current_ua | 13.2 uA | ci:standby/tt_025C_1v80 | schematic |
+| Logic bench failures, none | logic.failed_cases | 0 of 27 cases | ci:logic | RTL, bench's own line |
+| Unknown outputs after reset, none | logic.unknown_outputs | 0 | ci:logic | RTL |
 | Logic flow slack, routing, logic power | flow.* | not built | none | pending |
 | Random jitter, at most 3 ps (stretch) | jitter.rj_ps | not built | none | pending |
 
@@ -82,13 +87,13 @@ codes, times and file names filled in. The lock transient of the settling run at
 doc/lock_transient.png (made by `make plots`).
 
 The loop runs are listed below (schematic; settling run with the line and divider modelled, check
-run on transistors alone).
+run on transistors alone). The dead-zone edges are those of the loop bench's own sweep at the pins.
 
-| Run | Settling run | Static phase error | Check codes (error at the pins) | locked | Power |
-|---|---|---|---|---|---|
-| ci:loop/tt_025C_1v80 | tap 5, fine 3 to 6, flag at 694 ns | 7.4 ps | fine 1 (-28.7 ps, lag), fine 14 (+29.3 ps, lead) | 1 | 2.90 mW |
-| ci:loop/ss_n40C_1v71 | tap 7, fine 11 to 15, flag at 724 ns | 10.0 ps | tap 7 fine 11 (-31.3 ps, lag), tap 8 fine 13 (+29.5 ps, lead) | 1 | 2.64 mW |
-| ci:loop/ff_125C_1v89 | tap 9, fine 19 to 25, flag at 944 ns | 2.9 ps | tap 9 fine 18 (-28.3 ps, lag), tap 10 fine 9 (+27.4 ps, lead) | 1 | 3.67 mW |
+| Run | Edges at the pins | Settling run | Static phase error | Check codes (error at the pins) | locked | Power |
+|---|---|---|---|---|---|---|
+| ci:loop/tt_025C_1v80 | +3.3, -9.6 ps | tap 5, fine 3 to 6, K 28, flag at 674 ns | 7.6 ps | fine 3 (-19.4 ps, lag), fine 11 (+15.7 ps, lead) | 1 | 2.92 mW |
+| ci:loop/ss_n40C_1v71 | +2.1, -17.0 ps | tap 7, fine 11 to 14, K 10, flag at 674 ns | 14.8 ps | tap 8 fine 2 (-29.8 ps, lag), tap 7 fine 19 (+10.8 ps, lead) | 1 | 2.53 mW |
+| ci:loop/ff_125C_1v89 | -1.1, -4.3 ps | tap 9, fine 21 to 25, K 23, flag at 704 ns | 2.3 ps | fine 22 (-13.5 ps, lag), fine 27 (+6.0 ps, lead) | 1 | 3.72 mW |
 
 Rows not met, and parts of the specification not built yet, are listed with their reasons in
 signoff/pending, which CI prints.

@@ -25,6 +25,10 @@ Vb_ref  b_gen_ref 0 PULSE(0 {vdd} {start} {edge} {edge} {period/2-edge} {period}
 Vb_fb   b_gen_fb  0 PULSE(0 {vdd} {start} {edge} {edge} {period/2-edge} {period})
 Vclear  gen_clear 0 PULSE(0 {vdd} 1.6n {edge} {edge} 1 2)
 
+* The running divider is held until just before the first edge, because a
+* TSPC divider has no DC operating point. Its clock input is the same either way.
+Vhold   gen_hold  0 PWL(0 {vdd} 0.2n {vdd} 0.24n 0)
+Xhold   gen_hold 0 0 vdd_fix vdd_fix div_hold sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
 * Set-up a: symmetric pins
@@ -35,13 +39,15 @@ Xa_src_fb   a_gen_fb  a_clk_fb vdd_fix 0 clock_source
 Xa_gate_ref a_clk_in vdd a_ref a_ref_closed vdd 0 clock_gate
 Xa_gate_fb  a_clk_fb vdd a_fb  a_fb_closed  vdd 0 clock_gate
 
-* receiver loads: the first stages of the line and the divider
-Xa_line        a_ref vdd a_tap0      vdd 0 delay_cell
-Xa_line_dummy  a_fb  0   a_dummy_tap vdd 0 delay_cell
-Xa_divider     a_ref vdd 0 divider_input
-Xa_div_dummy   a_fb  vdd 0 divider_input
+* receiver loads as in the analog top
+Xa_line        a_ref vdd      a_tap0      vdd 0 delay_cell
+Xa_line_dummy  a_fb  0        a_dummy_tap vdd 0 delay_cell
+Xa_divider     a_ref div_hold a_div       vdd 0 divider
+Xa_div_dummy   a_fb  vdd      a_dummy_div vdd 0 divider
 Ca_tap0        a_tap0      0 3f
 Ca_dummy_tap   a_dummy_tap 0 3f
+Ca_div         a_div       0 10f
+Ca_dummy_div   a_dummy_div 0 10f
 
 Xa_clear gen_clear 0 0 vdd_fix vdd_fix a_clear sky130_fd_sc_hd__buf_2
 Xa_det   a_ref a_fb a_clear a_lead a_lag vdd 0 detector
@@ -58,13 +64,15 @@ Xb_leaf     b_leaf_in b_clk_fb  vdd_fix 0 tree_leaf
 Xb_gate_ref b_clk_in vdd b_ref b_ref_closed vdd 0 clock_gate
 Xb_gate_fb  b_clk_fb vdd b_fb  b_fb_closed  vdd 0 clock_gate
 
-* receiver loads: the first stages of the line and the divider
-Xb_line        b_ref vdd b_tap0      vdd 0 delay_cell
-Xb_line_dummy  b_fb  0   b_dummy_tap vdd 0 delay_cell
-Xb_divider     b_ref vdd 0 divider_input
-Xb_div_dummy   b_fb  vdd 0 divider_input
+* receiver loads as in the analog top
+Xb_line        b_ref vdd      b_tap0      vdd 0 delay_cell
+Xb_line_dummy  b_fb  0        b_dummy_tap vdd 0 delay_cell
+Xb_divider     b_ref div_hold b_div       vdd 0 divider
+Xb_div_dummy   b_fb  vdd      b_dummy_div vdd 0 divider
 Cb_tap0        b_tap0      0 3f
 Cb_dummy_tap   b_dummy_tap 0 3f
+Cb_div         b_div       0 10f
+Cb_dummy_div   b_dummy_div 0 10f
 
 Xb_clear gen_clear 0 0 vdd_fix vdd_fix b_clear sky130_fd_sc_hd__buf_2
 Xb_det   b_ref b_fb b_clear b_lead b_lag vdd 0 detector

@@ -640,11 +640,18 @@ detector bench takes about 5,700 CPU s, against 1,500 in the budget, and the
 model bench that the cold-lock fault reruns at every corner about 1,000 s
 more. It stands in signoff/pending as ci-budget.
 
-The detector bench then loaded each receiver with the first stages of the
-line and the divider instead of two whole dividers a set-up, as the loop
-bench's sweep and settling run do. A profile of one 11.8 ns search run at
-tt (scratch, ``rusage all``) gave 2,786 circuit equations against 4,438 and
-13.6 s of analysis against 23.2 s, with the same 714 time points.
+Loading the detector bench's receivers with the first stages of the line
+and the divider, instead of two whole dividers a set-up, was tried and not
+kept. A profile of one 11.8 ns search run at tt (scratch, ``rusage all``)
+gave 2,786 circuit equations against 4,438 and 13.6 s of analysis against
+23.2 s, and in a second clean-clone CI run the corner figures moved by
+under 0.01 ps and the bench's wall time fell from about 7,000 to 4,100 s.
+The mismatch samples changed, though: dead_zone_mismatch and the lead edge
+passed and the lag edge moved to -29.6 ps at three sigma, because each
+sample's random draw follows the netlist's devices, so removing the
+dividers drew new samples. The deck keeps its whole dividers until the
+detector is mended, so that the mismatch rows are judged on the same
+draws as before.
 
 The loop bench's runs are listed below (ci:loop/tt_025C_1v80,
 ci:loop/ss_n40C_1v71 and ci:loop/ff_125C_1v89, CPU seconds). The sweep and

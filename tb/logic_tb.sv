@@ -416,6 +416,14 @@ module logic_tb;
     end
   endtask
 
+  task automatic wait_cal_fail(input int limit, output int waited);
+    waited = 0;
+    while (!cal_fail && waited < limit) begin
+      wait_cycles(1);
+      waited++;
+    end
+  endtask
+
   task automatic wait_unlock(input int limit, output int waited);
     waited = 0;
     while (locked && waited < limit) begin
@@ -554,11 +562,7 @@ module logic_tb;
       fail("codes moved in standby");
     stby_req = 1'b0;
     wake_ns  = $realtime;
-    waited   = 0;
-    while (!locked && waited < 200) begin
-      wait_cycles(1);
-      waited++;
-    end
+    wait_lock(200, waited);
     relock_ns = $realtime - wake_ns;
     if (!locked)
       fail("no lock flag after wake");
@@ -713,11 +717,7 @@ module logic_tb;
     set_line(962.0, 105.0, 40.0);
     place_lock(14.0 + 36.0 / 40.0);
     reset_logic();
-    wait_count = 0;
-    while (!cal_fail && wait_count < 1000) begin
-      wait_cycles(1);
-      wait_count++;
-    end
+    wait_cal_fail(1000, wait_count);
     if (!cal_fail)
       fail("cal_fail not raised");
     else
@@ -741,11 +741,7 @@ module logic_tb;
     set_line(962.0, 105.0, 10.0);
     place_lock(14.5);
     reset_logic();
-    wait_count = 0;
-    while (!cal_fail && wait_count < 1000) begin
-      wait_cycles(1);
-      wait_count++;
-    end
+    wait_cal_fail(1000, wait_count);
     if (!cal_fail)
       fail("cal_fail not raised");
     else
@@ -761,11 +757,7 @@ module logic_tb;
     set_line(962.0, 45.0, 23.0);
     place_lock(61.0);
     reset_logic();
-    wait_count = 0;
-    while (!cal_fail && wait_count < 1000) begin
-      wait_cycles(1);
-      wait_count++;
-    end
+    wait_cal_fail(1000, wait_count);
     if (!cal_fail)
       fail("cal_fail not raised");
     else

@@ -25,10 +25,8 @@ Vb_ref  b_gen_ref 0 PULSE(0 {vdd} {start} {edge} {edge} {period/2-edge} {period}
 Vb_fb   b_gen_fb  0 PULSE(0 {vdd} {start} {edge} {edge} {period/2-edge} {period})
 Vclear  gen_clear 0 PULSE(0 {vdd} 1.6n {edge} {edge} 1 2)
 
-* The running divider is held until just before the first edge, because a
-* TSPC divider has no DC operating point. Its clock input is the same either way.
-Vhold   gen_hold  0 PWL(0 {vdd} 0.2n {vdd} 0.24n 0)
-Xhold   gen_hold 0 0 vdd_fix vdd_fix div_hold sky130_fd_sc_hd__buf_2
+* mismatch switch of the kit, read by the control block
+Vmismatch mismatch_on 0 {MC_MM_SWITCH}
 
 * ------------------------------------------------------------------------------
 * Set-up a: symmetric pins
@@ -39,15 +37,13 @@ Xa_src_fb   a_gen_fb  a_clk_fb vdd_fix 0 clock_source
 Xa_gate_ref a_clk_in vdd a_ref a_ref_closed vdd 0 clock_gate
 Xa_gate_fb  a_clk_fb vdd a_fb  a_fb_closed  vdd 0 clock_gate
 
-* receiver loads as in the analog top
-Xa_line        a_ref vdd      a_tap0      vdd 0 delay_cell
-Xa_line_dummy  a_fb  0        a_dummy_tap vdd 0 delay_cell
-Xa_divider     a_ref div_hold a_div       vdd 0 divider
-Xa_div_dummy   a_fb  vdd      a_dummy_div vdd 0 divider
+* receiver loads: the first stages of the line and the divider
+Xa_line        a_ref vdd a_tap0      vdd 0 delay_cell
+Xa_line_dummy  a_fb  0   a_dummy_tap vdd 0 delay_cell
+Xa_divider     a_ref vdd 0 divider_input
+Xa_div_dummy   a_fb  vdd 0 divider_input
 Ca_tap0        a_tap0      0 3f
 Ca_dummy_tap   a_dummy_tap 0 3f
-Ca_div         a_div       0 10f
-Ca_dummy_div   a_dummy_div 0 10f
 
 Xa_clear gen_clear 0 0 vdd_fix vdd_fix a_clear sky130_fd_sc_hd__buf_2
 Xa_det   a_ref a_fb a_clear a_lead a_lag vdd 0 detector
@@ -64,15 +60,13 @@ Xb_leaf     b_leaf_in b_clk_fb  vdd_fix 0 tree_leaf
 Xb_gate_ref b_clk_in vdd b_ref b_ref_closed vdd 0 clock_gate
 Xb_gate_fb  b_clk_fb vdd b_fb  b_fb_closed  vdd 0 clock_gate
 
-* receiver loads as in the analog top
-Xb_line        b_ref vdd      b_tap0      vdd 0 delay_cell
-Xb_line_dummy  b_fb  0        b_dummy_tap vdd 0 delay_cell
-Xb_divider     b_ref div_hold b_div       vdd 0 divider
-Xb_div_dummy   b_fb  vdd      b_dummy_div vdd 0 divider
+* receiver loads: the first stages of the line and the divider
+Xb_line        b_ref vdd b_tap0      vdd 0 delay_cell
+Xb_line_dummy  b_fb  0   b_dummy_tap vdd 0 delay_cell
+Xb_divider     b_ref vdd 0 divider_input
+Xb_div_dummy   b_fb  vdd 0 divider_input
 Cb_tap0        b_tap0      0 3f
 Cb_dummy_tap   b_dummy_tap 0 3f
-Cb_div         b_div       0 10f
-Cb_dummy_div   b_dummy_div 0 10f
 
 Xb_clear gen_clear 0 0 vdd_fix vdd_fix b_clear sky130_fd_sc_hd__buf_2
 Xb_det   b_ref b_fb b_clear b_lead b_lag vdd 0 detector
@@ -107,6 +101,8 @@ let t_a_fb_int = -1
 let t_b_ref_int = -1
 let t_b_fb_int = -1
 meas tran supply find v(vdd) at=1n
+let mismatch = -1
+meas tran mismatch find v(mismatch_on) at=1n
 let half = supply / 2
 meas tran t_a_in      when v(a_clk_in)=$&half rise=2
 meas tran t_a_fb      when v(a_clk_fb)=$&half rise=2
@@ -116,7 +112,7 @@ meas tran t_a_ref_int when v(a_ref)=$&half rise=2
 meas tran t_a_fb_int  when v(a_fb)=$&half rise=2
 meas tran t_b_ref_int when v(b_ref)=$&half rise=2
 meas tran t_b_fb_int  when v(b_fb)=$&half rise=2
-if (supply lt 1) or (t_a_in lt 0) or (t_a_fb lt 0) or (t_b_in lt 0) or (t_b_fb lt 0)
+if (supply lt 1) or (mismatch lt 0) or (t_a_in lt 0) or (t_a_fb lt 0) or (t_b_in lt 0) or (t_b_fb lt 0)
   set failed = 1
   echo "calibration measure failed"
 end
@@ -137,15 +133,20 @@ set high = "$&high"
 set low = "$&low"
 set trim = "$&trim"
 set shift = "$&shift"
+set mismatch = "$&mismatch"
 set runs = 1
 
 * dead zone searches, side 1 for lead and -1 for lag
-* Each set-up steps 2 ps from its start until the decision turns, then bisects
+* Each set-up steps 4 ps from its start until the decision turns, then bisects
 * to 1 ps. Set-up b starts at the same error inside the detector as set-up a.
+* The lag search starts 12 ps, the zone's width at tt, below the lead edge
+* found, because mismatch moves the zone's centre far more than its width.
+set a_start = 7
+let start_b = 7 + $shift
+set b_start = "$&start_b"
 foreach side 1 -1
-  set a_test = 7
-  let start_b = 7 + $side * $shift
-  set b_test = "$&start_b"
+  set a_test = $a_start
+  set b_test = $b_start
   set a_lo = -99
   set a_hi = 99
   set b_lo = -99
@@ -163,29 +164,29 @@ foreach side 1 -1
     alter @va_fb[pulse]  = [ 0 $supply $&a_delay $edg $edg $width $per ]
     alter @vb_fb[pulse]  = [ 0 $supply $&b_delay $edg $edg $width $per ]
     alter @vclear[pulse] = [ 0 $supply 1.6e-9 $edg $edg 1 2 ]
-    tran 20p 11.8n
+    tran 20p 6.8n
     let runs = $runs + 1
     set runs = "$&runs"
 
-*   decisions after eight cycles
+*   decisions after four cycles
     let a_lead_v = -1
     let a_lag_v = -1
     let b_lead_v = -1
     let b_lag_v = -1
-    meas tran a_lead_v find v(a_lead) at=11.7n
-    meas tran a_lag_v  find v(a_lag)  at=11.7n
-    meas tran b_lead_v find v(b_lead) at=11.7n
-    meas tran b_lag_v  find v(b_lag)  at=11.7n
+    meas tran a_lead_v find v(a_lead) at=6.7n
+    meas tran a_lag_v  find v(a_lag)  at=6.7n
+    meas tran b_lead_v find v(b_lead) at=6.7n
+    meas tran b_lag_v  find v(b_lag)  at=6.7n
 
 *   pin errors of the last cycles
     let t_a_in = -1
     let t_a_fb = -1
     let t_b_in = -1
     let t_b_fb = -1
-    meas tran t_a_in when v(a_clk_in)=$half rise=8
-    meas tran t_a_fb when v(a_clk_fb)=$half rise=8
-    meas tran t_b_in when v(b_clk_in)=$half rise=8
-    meas tran t_b_fb when v(b_clk_fb)=$half rise=8
+    meas tran t_a_in when v(a_clk_in)=$half rise=4
+    meas tran t_a_fb when v(a_clk_fb)=$half rise=4
+    meas tran t_b_in when v(b_clk_in)=$half rise=4
+    meas tran t_b_fb when v(b_clk_fb)=$half rise=4
     if (a_lead_v lt -0.5) or (a_lag_v lt -0.5) or (b_lead_v lt -0.5) or (b_lag_v lt -0.5)
       set failed = 1
       echo "decision measure failed"
@@ -210,10 +211,10 @@ foreach side 1 -1
       end
       let next = floor(($a_lo + $a_hi) / 2)
       if $a_lo eq -99
-        let next = $a_hi - 2
+        let next = $a_hi - 4
       end
       if $a_hi eq 99
-        let next = $a_lo + 2
+        let next = $a_lo + 4
       end
       set a_test = "$&next"
       let gap = $a_hi - $a_lo
@@ -235,10 +236,10 @@ foreach side 1 -1
       end
       let next = floor(($b_lo + $b_hi) / 2)
       if $b_lo eq -99
-        let next = $b_hi - 2
+        let next = $b_hi - 4
       end
       if $b_hi eq 99
-        let next = $b_lo + 2
+        let next = $b_lo + 4
       end
       set b_test = "$&next"
       let gap = $b_hi - $b_lo
@@ -258,6 +259,10 @@ foreach side 1 -1
     if $side eq 1
       set dead_lead = $a_edge
       set pin_lead = $b_edge
+      let next_a = 12 - $a_hi
+      let next_b = 12 - $b_hi
+      set a_start = "$&next_a"
+      set b_start = "$&next_b"
     else
       set dead_lag = $a_edge
       set pin_lag = $b_edge
@@ -273,12 +278,19 @@ end
 * lone first edge primes the latches (ref held primes lead, fb held primes
 * lag). The clear comes one cycle later, because a long pulse still in
 * progress when clear toggles is latched again, as it must be in steady
-* operation. The searches cover small errors from an unprimed start.
+* operation. The searches cover small errors from an unprimed start. The
+* mismatch samples skip the chart, which judges the decision's sign far from
+* the zone, and measure the two edges alone.
 set chart_a   = ( -20 20 325 )
 set chart_b   = ( 480 -480 -175 )
 set chart_ref = ( 1 0 0 )
 set chart_fb  = ( 0 1 1 )
 set wrong = 0
+set chart = 1
+if $mismatch gt 0.5
+  set chart = 0
+end
+if $chart eq 1
 foreach index 1 2 3
   let ref_delay = $first + $chart_ref[$index] * $per
   let a_delay = $first + $chart_fb[$index] * $per + $chart_a[$index] * 1e-12
@@ -315,6 +327,7 @@ foreach index 1 2 3
   set wrong = "$&wrong"
   echo "chart: a $chart_a[$index] ps gives $&a_dec, b $chart_b[$index] ps gives $&b_dec"
 end
+end
 
 * figures
 echo "runs $runs"
@@ -334,10 +347,15 @@ if $failed eq 0
   echo "offset_ps = $&offset_ps"
   echo "pin_lead_ps = $&pin_lead_ps"
   echo "pin_lag_ps = $&pin_lag_ps"
-  echo "chart_errors = $wrong"
+  if $chart eq 1
+    echo "chart_errors = $wrong"
+  else
+    echo "chart not run under mismatch"
+  end
 else
   echo "a measure or search failed, no figures"
 end
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 
 .end

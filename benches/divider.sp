@@ -49,5 +49,6 @@ if input_span > 0 and divided_span > 0
 else
   echo "ratio measure failed"
 end
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

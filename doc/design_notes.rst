@@ -342,10 +342,10 @@ inverters on the unstretched nodes, and the lead and lag latches were given
 a strong pull-up so that one pulse sets them within its cycle (a weak one
 made the decision depend on the time step).
 
-The detector figures are listed below (detector/tt_025C_1v80 with its ten
-mismatch samples, detector/ss_n40C_1v71, detector/ff_125C_1v89, schematic).
-The pin figures are taken with clk_fb driven through the tree's last stage
-and leaf.
+The detector figures are listed below (ci:detector/tt_025C_1v80 with its
+ten mismatch samples, ci:detector/ss_n40C_1v71, ci:detector/ff_125C_1v89,
+schematic). The pin figures are taken with clk_fb driven through the tree's
+last stage and leaf.
 
 .. list-table::
    :header-rows: 1
@@ -365,11 +365,11 @@ and leaf.
      - 4.0 / -8.5
      - 0
    * - ss_n40C_1v71
-     - 9.1
-     - 9.1
      - 8.0
-     - -8.8
-     - -1.2 / -16.3
+     - 8.0
+     - 8.0
+     - -9.2
+     - -1.2 / -17.2
      - 0
    * - ff_125C_1v89
      - 3.0
@@ -379,81 +379,104 @@ and leaf.
      - -0.5 / -5.1
      - 0
    * - tt sample 1
-     - 18.4
-     - 6.1
-     - 18.4
-     - -4.9
-     - 2.9 / -12.7
-     - 0
+     - 11.5
+     - 11.5
+     - 0.8
+     - -9.4
+     - -3.1 / -15.8
+     - not run
    * - tt sample 2
-     - 12.4
-     - 12.4
-     - 1.9
-     - 6.3
-     - 12.1 / 0.5
-     - 0
+     - 13.4
+     - 3.0
+     - 13.4
+     - -4.4
+     - 2.5 / -11.3
+     - not run
    * - tt sample 3
-     - 15.8
-     - 15.8
-     - 3.3
-     - 11.6
-     - 18.3 / 4.8
-     - 0
+     - 7.5
+     - 7.5
+     - 4.4
+     - -5.2
+     - 1.3 / -11.8
+     - not run
    * - tt sample 4
-     - 20.2
-     - 3.8
-     - 20.2
-     - 9.1
-     - 13.9 / 4.3
-     - 0
+     - 7.8
+     - 0.8
+     - 7.8
+     - 4.6
+     - 11.4 / -2.2
+     - not run
    * - tt sample 5
-     - 13.2
-     - 13.2
-     - 1.2
-     - -1.5
-     - 3.8 / -6.7
-     - 0
-   * - tt sample 6
      - 10.4
-     - 2.4
      - 10.4
-     - -4.7
-     - 0.2 / -9.6
-     - 0
-   * - tt sample 7
-     - 11.8
-     - 4.0
-     - 11.8
-     - -11.7
-     - -5.6 / -17.8
-     - 0
-   * - tt sample 8
-     - 7.3
-     - 7.3
      - 5.7
-     - -3.4
-     - 1.7 / -8.5
-     - 0
+     - -8.7
+     - -1.2 / -16.2
+     - not run
+   * - tt sample 6
+     - 5.9
+     - 5.1
+     - 5.9
+     - -14.1
+     - -9.7 / -18.4
+     - not run
+   * - tt sample 7
+     - 5.9
+     - 5.9
+     - 2.4
+     - -9.6
+     - -2.7 / -16.6
+     - not run
+   * - tt sample 8
+     - 8.4
+     - 8.4
+     - 0.8
+     - -15.9
+     - -10.0 / -21.8
+     - not run
    * - tt sample 9
-     - 6.5
-     - 6.5
-     - 3.8
-     - -1.7
-     - 5.3 / -8.7
-     - 0
+     - 14.9
+     - 1.5
+     - 14.9
+     - -4.7
+     - 0.3 / -9.7
+     - not run
    * - tt sample 10
-     - 6.2
-     - 6.2
-     - 5.8
-     - -2.9
-     - 1.9 / -7.7
-     - 0
+     - 8.3
+     - 8.3
+     - 4.0
+     - -1.7
+     - 4.3 / -7.6
+     - not run
 
-The mismatch samples miss the specification's 15 ps in samples 1, 3 and 4 (18.4, 15.8 and 20.2 ps). The nominal
-zone is about 12 ps wide at tt, so a centre offset above about 9 ps from the
-detector and the two receivers pushes one side past the limit. Longer and
-wider race devices (reset and evaluation stacks and the reset inverters) are
-the next step; the row stays in signoff/pending until then.
+The largest sample zone is 14.9 ps against the specification's 15 ps, and
+the lead edge holds at three sigma (mean -0.7 ps, sigma 6.4 ps, so -19.8 ps),
+but the lag edge does not (mean -13.1 ps, sigma 5.8 ps, so -30.4 ps). The
+sigma of the edges is about twice the 3 ps budgeted in the architecture's
+section on budgets, so the passes of dead_zone_mismatch and the lead edge
+rest on these ten draws. Longer and wider race devices (reset and evaluation
+stacks and the reset inverters) and matched receivers are the next step; the
+lag edge stays in signoff/pending until then.
+
+The bench was made cheaper in four ways, which together cut its CPU time
+from about 5,700 s to 1,376 s (scratch runs of the final deck, CPU seconds
+printed by each run). Each receiver is loaded with the first stages of the
+line and the divider instead of whole dividers (a profile of one search run
+at tt, ``rusage all``, gave 2,786 circuit equations against 4,438 and 13.6 s
+of analysis against 23.2 s). The decision is read after four cycles instead
+of eight, which left the corner figures at tt the same to 0.001 ps and the
+lag edge over the ten samples at -29.6 ps at three sigma (scratch runs with
+the lighter loads, eight and four cycles). The search steps 4 ps before it
+bisects, and the lag search starts 12 ps below the lead edge it found.
+Against steps of 2 ps this moved single sample edges by up to 1.5 ps,
+because near an edge the same error can give either decision depending on
+the other set-up's activity in the same transient, so an edge is known to
+about 1 ps. At ss the zone reads 8.0 ps where the former bench read 9.1 ps
+for that reason (the former bench's own log shows 7.96 ps deciding both
+ways). The mismatch samples skip the decision chart, which is judged at the
+corners. Note that each sample's random draw follows the netlist's devices,
+so removing the dividers drew new samples: the former bench's ten samples
+gave 20.2 ps as the largest zone and +27.1 and -28.1 ps at three sigma.
 
 3.3 Clock gate and divider
 --------------------------

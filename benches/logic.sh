@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ------------------------------------------------------------------------------
-# logic.sh    Logic bench and reset test in Icarus
+# logic.sh    Logic bench around the model, and reset test
 # ------------------------------------------------------------------------------
 set -euo pipefail
 
@@ -9,14 +9,38 @@ work=${SIGNOFF_DIR:-$root/build/logic}
 mkdir -p "$work"
 sources=$(ls "$root"/rtl/*.sv)
 
-# closed-loop logic bench
-# A failed case is judged by its figure, so only a run that did not finish stops here.
-iverilog -g2012 -o "$work/logic_tb.vvp" "$root/tb/logic_tb.sv" $sources
-vvp -n "$work/logic_tb.vvp" > "$work/logic_tb.log"
-grep -E '^(cases|failed_cases) = ' "$work/logic_tb.log"
-tail -n 1 "$work/logic_tb.log" | grep -qxE 'BENCH (PASS|FAIL)'
+# ------------------------------------------------------------------------------
+# Logic bench, once per line
+# ------------------------------------------------------------------------------
+# The tt line is the committed model include, and the others are made from it.
+lines="fast narrow k28 k40 k10 top ss ff ss_k29 ss_k30 ss_k31 k28_narrow k36"
+python3 "$root/scripts/logic_lines.py" "$root/model/model_params.svh" "$work/lines" $lines
 
-# reset test: no unknown output after reset
+# A failed case is judged by its figure, so only a run that did not finish stops here.
+cases=0
+failed=0
+for line in tt $lines; do
+  include=$work/lines/$line
+  [ "$line" = tt ] && include=$root/model
+  log=$work/logic_tb_$line.log
+  iverilog -g2012 -DLOGIC_LINE="\"$line\"" -I"$include" -o "$work/logic_tb_$line.vvp" \
+    "$root/model/aegdel_model.sv" "$root/tb/logic_tb.sv" $sources
+  vvp -n "$work/logic_tb_$line.vvp" > "$log"
+  tail -n 1 "$log" | grep -qxE 'BENCH (PASS|FAIL)'
+  grep -qx "line = $line (.*)" "$log"
+  line_cases=$(sed -n 's/^cases = \([0-9]\+\)$/\1/p' "$log")
+  line_failed=$(sed -n 's/^failed_cases = \([0-9]\+\)$/\1/p' "$log")
+  [ -n "$line_cases" ] && [ -n "$line_failed" ] && [ "$line_cases" -gt 0 ]
+  grep -E '^missed cases:' "$log" | sed "s/^/$line /" || true
+  cases=$((cases + line_cases))
+  failed=$((failed + line_failed))
+done
+echo "cases = $cases"
+echo "failed_cases = $failed"
+
+# ------------------------------------------------------------------------------
+# Reset test: no unknown output after reset
+# ------------------------------------------------------------------------------
 iverilog -g2012 -o "$work/logic_reset_tb.vvp" "$root/tb/logic_reset_tb.sv" $sources
 vvp -n "$work/logic_reset_tb.vvp" > "$work/logic_reset_tb.log"
 grep -E '^unknown_outputs = ' "$work/logic_reset_tb.log"

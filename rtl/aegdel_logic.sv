@@ -58,7 +58,11 @@ module aegdel_logic (
   logic [5:0]  move_fine;
   logic        busy;
   logic        handoff;
+  // Code control reports the handoff direction, which nothing reads since
+  // the cold start learns K from the taps themselves.
+  /* verilator lint_off UNUSEDSIGNAL */
   logic        handoff_up;
+  /* verilator lint_on UNUSEDSIGNAL */
   logic        run_off;
   logic [5:0]  k_step;
   logic [5:0]  coarse;
@@ -78,6 +82,8 @@ module aegdel_logic (
   logic        start_fail;
   logic        start_k_update;
   logic [7:0]  start_k_measured;
+  logic        start_k_estimated;
+  logic        start_estimate_wide;
   logic        launch_wake;
   logic        wake_active;
   logic        wake_move;
@@ -132,47 +138,45 @@ module aegdel_logic (
 
   // modes, standby and wake
   loop_control u_loop_control (
-    .clk_div          (clk_div),
-    .rst_n            (reset_n),
-    .run              (run),
-    .load             (register_load),
-    .start            (start),
-    .standby          (standby_sync),
-    .request          (request),
-    .reg_ack          (reg_ack),
-    .k_written        (k_written),
-    .start_done       (start_done),
-    .start_fail       (start_fail),
-    .start_k_update   (start_k_update),
-    .start_k_measured (start_k_measured),
-    .wake_done        (wake_done),
-    .wake_run_off     (wake_run_off),
-    .wake_pending     (wake_pending),
-    .busy             (busy),
-    .code_move        (code_move),
-    .move             (move),
-    .handoff          (handoff),
-    .handoff_up       (handoff_up),
-    .run_off          (run_off),
-    .fine_count       (fine_count),
-    .window_empty     (window_empty),
-    .window_done      (window_done),
-    .step             (step_up | step_down),
-    .locked           (locked),
-    .lost             (lost),
-    .launch_start     (launch_start),
-    .start_active     (start_active),
-    .launch_wake      (launch_wake),
-    .wake_active      (wake_active),
-    .track            (track),
-    .lock_enable      (lock_enable),
-    .set_lock         (set_lock),
-    .restart          (restart),
-    .k_update         (k_update),
-    .k_measured       (k_measured),
-    .active           (active),
-    .stby_ack         (stby_ack),
-    .cal_fail         (cal_fail)
+    .clk_div             (clk_div),
+    .rst_n               (reset_n),
+    .run                 (run),
+    .load                (register_load),
+    .start               (start),
+    .standby             (standby_sync),
+    .request             (request),
+    .reg_ack             (reg_ack),
+    .k_written           (k_written),
+    .start_done          (start_done),
+    .start_fail          (start_fail),
+    .start_k_update      (start_k_update),
+    .start_k_measured    (start_k_measured),
+    .start_k_estimated   (start_k_estimated),
+    .start_estimate_wide (start_estimate_wide),
+    .wake_done           (wake_done),
+    .wake_run_off        (wake_run_off),
+    .wake_pending        (wake_pending),
+    .busy                (busy),
+    .code_move           (code_move),
+    .move                (move),
+    .handoff             (handoff),
+    .run_off             (run_off),
+    .window_empty        (window_empty),
+    .locked              (locked),
+    .lost                (lost),
+    .launch_start        (launch_start),
+    .start_active        (start_active),
+    .launch_wake         (launch_wake),
+    .wake_active         (wake_active),
+    .track               (track),
+    .lock_enable         (lock_enable),
+    .set_lock            (set_lock),
+    .restart             (restart),
+    .k_update            (k_update),
+    .k_measured          (k_measured),
+    .active              (active),
+    .stby_ack            (stby_ack),
+    .cal_fail            (cal_fail)
   );
 
   // Decisions. Leaving standby blanks the decisions like a code move, because
@@ -193,25 +197,27 @@ module aegdel_logic (
 
   // cold start
   cold_start u_cold_start (
-    .clk_div     (clk_div),
-    .rst_n       (reset_n),
-    .launch      (launch_start),
-    .active      (start_active),
-    .fresh       (fresh),
-    .lead_vote   (lead_vote),
-    .lag_vote    (lag_vote),
-    .busy        (busy),
-    .coarse      (coarse),
-    .fine_count  (fine_count),
-    .k_value     (k_value),
-    .load        (start_load),
-    .move        (start_move),
-    .move_coarse (start_coarse),
-    .move_fine   (start_fine),
-    .done        (start_done),
-    .fail        (start_fail),
-    .k_update    (start_k_update),
-    .k_measured  (start_k_measured)
+    .clk_div       (clk_div),
+    .rst_n         (reset_n),
+    .launch        (launch_start),
+    .active        (start_active),
+    .fresh         (fresh),
+    .lead_vote     (lead_vote),
+    .lag_vote      (lag_vote),
+    .busy          (busy),
+    .coarse        (coarse),
+    .fine_count    (fine_count),
+    .k_value       (k_value),
+    .load          (start_load),
+    .move          (start_move),
+    .move_coarse   (start_coarse),
+    .move_fine     (start_fine),
+    .done          (start_done),
+    .fail          (start_fail),
+    .k_update      (start_k_update),
+    .k_measured    (start_k_measured),
+    .k_estimated   (start_k_estimated),
+    .estimate_wide (start_estimate_wide)
   );
 
   // wake search

@@ -21,17 +21,22 @@ module cold_start (
   output logic       done,
   output logic       fail,
   output logic       k_update,
-  output logic [7:0] k_measured
+  output logic [7:0] k_measured,
+  output logic       k_estimated,
+  output logic       estimate_wide
 );
 
-  localparam logic [2:0] STATE_IDLE      = 3'd0;
-  localparam logic [2:0] STATE_RESET     = 3'd1;
-  localparam logic [2:0] STATE_COARSE    = 3'd2;
-  localparam logic [2:0] STATE_STEP_BACK = 3'd3;
-  localparam logic [2:0] STATE_SINGLE    = 3'd4;
-  localparam logic [2:0] STATE_SEARCH    = 3'd5;
-  localparam logic [2:0] STATE_FINISH    = 3'd6;
-  localparam logic [2:0] STATE_PARK      = 3'd7;
+  localparam logic [3:0] STATE_IDLE      = 4'd0;
+  localparam logic [3:0] STATE_RESET     = 4'd1;
+  localparam logic [3:0] STATE_COARSE    = 4'd2;
+  localparam logic [3:0] STATE_STEP_BACK = 4'd3;
+  localparam logic [3:0] STATE_SINGLE    = 4'd4;
+  localparam logic [3:0] STATE_SEARCH    = 4'd5;
+  localparam logic [3:0] STATE_FINISH    = 4'd6;
+  localparam logic [3:0] STATE_PARK      = 4'd7;
+  localparam logic [3:0] STATE_LEARN     = 4'd8;
+  localparam logic [3:0] STATE_WALK      = 4'd9;
+  localparam logic [3:0] STATE_BACK      = 4'd10;
 
   // Strides visit even taps up to 60, and a bracket must close at tap 8 or
   // above, so both codes the loop may park on keep four taps to either end.
@@ -43,8 +48,14 @@ module cold_start (
   localparam logic [5:0] K_MIN         = 6'd12;
   localparam logic [5:0] K_MAX         = 6'd30;
 
-  logic [2:0] state_q;
-  logic [2:0] state_d;
+  // An estimate that may be more than four codes off drops the lock flag at
+  // its handoff. At the 5.5 ps mean fine step planned for the slow corner,
+  // where the steps are largest, four codes move the edge by 22 ps, inside
+  // the 25 ps limit.
+  localparam logic [5:0] ESTIMATE_ERROR = 6'd4;
+
+  logic [3:0] state_q;
+  logic [3:0] state_d;
   logic       seen_lag_q;
   logic       seen_lag_d;
   logic [5:0] bracket_q;
@@ -65,6 +76,15 @@ module cold_start (
   logic [5:0] result_d;
   logic       result_end_q;
   logic       result_end_d;
+  logic [5:0] last_coarse_q;
+  logic [5:0] last_coarse_d;
+  logic       learn_up_q;
+  logic       learn_up_d;
+  logic       outward_q;
+  logic       outward_d;
+  logic [5:0] edge_q;
+  logic [5:0] edge_d;
+  logic       learning;
   logic       decide;
   logic [5:0] search_step;
   logic [5:0] search_next;
@@ -74,6 +94,16 @@ module cold_start (
   logic [5:0] k_found;
   logic [5:0] first_offset;
   logic [5:0] second_offset;
+  logic       beyond;
+  logic       walk_up;
+  logic       first_up;
+  logic       range_end;
+  logic [5:0] walk_next;
+  logic [5:0] k_learned;
+  logic [5:0] known_point;
+  logic [5:0] k_above;
+  logic [5:0] k_estimate;
+  logic       estimated;
 
   // step of the fine binary search for each decision
   always_comb begin
@@ -94,7 +124,34 @@ module cold_start (
   assign k_found       = second_point - first_point_q;
   assign first_offset  = (first_point_q > FINE_MID) ? first_point_q - FINE_MID : FINE_MID - first_point_q;
   assign second_offset = (second_point > FINE_MID) ? second_point - FINE_MID : FINE_MID - second_point;
-  assign k_measured    = {2'd0, k_found};
+  assign k_measured    = {2'd0, estimated ? k_estimate : (learning ? k_learned : k_found)};
+  assign k_estimated   = estimated;
+
+  // Estimate where K was not measured. The lead at tap c + 1 and fine 0 puts
+  // K above f1, and a search at c - 1 that ended at 32 on lags puts it above
+  // 32 - f1. K is taken in the middle between that bound and the 30 limit, so
+  // the first handoff moves the edge by as few fine steps as the decisions
+  // allow.
+  assign known_point = calibrating_q ? first_point_q : result_q;
+  assign k_above     = (calibrating_q && FINE_MAX - known_point > known_point) ? FINE_MAX - known_point : known_point;
+  assign k_estimate  = (k_above >= K_MAX) ? K_MAX : 6'((7'(k_above) + 7'(K_MAX) + 7'd1) >> 1);
+
+  // The estimate is off by at most its distance to the bound
+  assign estimate_wide = (k_above < K_MAX) && (k_estimate - k_above > ESTIMATE_ERROR);
+
+  // Learning at a handoff made with an unmeasured K. Tracking reached the old
+  // tap's end code from outside the dead zone, so that code is the zone's edge
+  // on that side (the upper edge for a handoff down). The walk finds the same
+  // edge on the new tap, one fine step a decision from the code the handoff
+  // left, so the zone's width drops out of K and no edge moves by more than
+  // one fine step. Beyond is the decision seen outside that edge.
+  assign learning  = (state_q == STATE_WALK) || (state_q == STATE_BACK);
+  assign beyond    = learn_up_q ? lag_vote : lead_vote;
+  assign walk_up   = learn_up_q ^ outward_q;
+  assign first_up  = learn_up_q ^ ~beyond;
+  assign range_end = walk_up ? (fine_count == FINE_MAX) : (fine_count == 6'd0);
+  assign walk_next = walk_up ? fine_count + 6'd1 : fine_count - 6'd1;
+  assign k_learned = learn_up_q ? FINE_MAX - edge_q : edge_q;
 
   always_comb begin
     state_d       = state_q;
@@ -108,6 +165,10 @@ module cold_start (
     all_lead_d    = all_lead_q;
     result_d      = result_q;
     result_end_d  = result_end_q;
+    last_coarse_d = last_coarse_q;
+    learn_up_d    = learn_up_q;
+    outward_d     = outward_q;
+    edge_d        = edge_q;
     load          = 1'b0;
     move          = 1'b0;
     move_coarse   = coarse;
@@ -115,8 +176,21 @@ module cold_start (
     done          = 1'b0;
     fail          = 1'b0;
     k_update      = 1'b0;
+    estimated     = 1'b0;
 
     case (state_q)
+      // The loop control reenters the start mode without a launch only after
+      // a handoff made with an unmeasured K. The tap just left is the one held
+      // while idle.
+      STATE_IDLE: begin
+        if (active) begin
+          learn_up_d = (coarse > last_coarse_q);
+          state_d    = STATE_LEARN;
+        end else begin
+          last_coarse_d = coarse;
+        end
+      end
+
       // tap 0, fine 0
       STATE_RESET: begin
         if (active) begin
@@ -198,8 +272,8 @@ module cold_start (
       end
 
       // A search that ran into an end with one answer throughout has measured
-      // nothing: at c that means no lock point in range, at c - 1 that K is
-      // left to the first handoff.
+      // nothing. At c that means no lock point in range, at c - 1 that K is
+      // estimated and learned at the first handoff.
       STATE_FINISH: begin
         if (active && !busy) begin
           if (!calibrating_q) begin
@@ -217,10 +291,14 @@ module cold_start (
               all_lead_d    = 1'b1;
               state_d       = STATE_SEARCH;
             end else begin
-              done    = 1'b1;
-              state_d = STATE_IDLE;
+              k_update  = 1'b1;
+              estimated = 1'b1;
+              done      = 1'b1;
+              state_d   = STATE_IDLE;
             end
           end else if (result_end_q) begin
+            k_update    = 1'b1;
+            estimated   = 1'b1;
             move        = 1'b1;
             move_coarse = lock_tap_q;
             move_fine   = first_point_q;
@@ -229,8 +307,14 @@ module cold_start (
             fail    = 1'b1;
             state_d = STATE_IDLE;
           end else begin
+            // A tie parks on the higher fine code at c - 1. The loop delay
+            // grows as the die warms after start-up at every corner, and
+            // tracking then lowers the fine code, so that side keeps the wider
+            // headroom. Only the two points measured here enter the rule. A K
+            // written through the register decides only whether the search
+            // at c - 1 runs.
             k_update = 1'b1;
-            if (second_offset < first_offset) begin
+            if (second_offset <= first_offset) begin
               done    = 1'b1;
               state_d = STATE_IDLE;
             end else begin
@@ -247,6 +331,70 @@ module cold_start (
         if (active && !busy) begin
           done    = 1'b1;
           state_d = STATE_IDLE;
+        end
+      end
+
+      // First decision on the new tap. From beyond the edge the walk goes
+      // inward and stops on the first code that is not beyond it, otherwise it
+      // goes outward and steps back from the first code that is.
+      STATE_LEARN: begin
+        if (!active) begin
+          state_d = STATE_IDLE;
+        end else if (decide) begin
+          outward_d = !beyond;
+          edge_d    = fine_count;
+          if (first_up ? fine_count == FINE_MAX : fine_count == 6'd0) begin
+            fail    = 1'b1;
+            state_d = STATE_IDLE;
+          end else begin
+            move      = 1'b1;
+            move_fine = first_up ? fine_count + 6'd1 : fine_count - 6'd1;
+            state_d   = STATE_WALK;
+          end
+        end
+      end
+
+      // one fine step a decision
+      STATE_WALK: begin
+        if (!active) begin
+          state_d = STATE_IDLE;
+        end else if (decide) begin
+          if (beyond != outward_q) begin
+            if (outward_q)
+              edge_d = fine_count;
+            if (range_end) begin
+              fail    = 1'b1;
+              state_d = STATE_IDLE;
+            end else begin
+              move      = 1'b1;
+              move_fine = walk_next;
+            end
+          end else begin
+            // Inward the present code is the edge. Outward the last one was,
+            // and the code returns to it.
+            if (!outward_q)
+              edge_d = fine_count;
+            state_d = STATE_BACK;
+            if (outward_q) begin
+              move      = 1'b1;
+              move_fine = edge_q;
+            end
+          end
+        end
+      end
+
+      STATE_BACK: begin
+        if (!active) begin
+          state_d = STATE_IDLE;
+        end else if (!busy) begin
+          // A K outside 12 to 30 is still the line's, so it is written,
+          // and the failure is reported.
+          state_d  = STATE_IDLE;
+          k_update = 1'b1;
+          if (k_learned < K_MIN || k_learned > K_MAX)
+            fail = 1'b1;
+          else
+            done = 1'b1;
         end
       end
 
@@ -270,6 +418,10 @@ module cold_start (
       all_lead_q    <= 1'b0;
       result_q      <= 6'd0;
       result_end_q  <= 1'b0;
+      last_coarse_q <= 6'd0;
+      learn_up_q    <= 1'b0;
+      outward_q     <= 1'b0;
+      edge_q        <= 6'd0;
     end else begin
       state_q       <= state_d;
       seen_lag_q    <= seen_lag_d;
@@ -282,6 +434,10 @@ module cold_start (
       all_lead_q    <= all_lead_d;
       result_q      <= result_d;
       result_end_q  <= result_end_d;
+      last_coarse_q <= last_coarse_d;
+      learn_up_q    <= learn_up_d;
+      outward_q     <= outward_d;
+      edge_q        <= edge_d;
     end
   end
 

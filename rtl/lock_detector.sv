@@ -29,9 +29,18 @@ module lock_detector (
   logic [2:0]  run_d;
   logic        run_up_q;
   logic        run_up_d;
+  logic        enabled_q;
+  logic [11:0] expected_q;
   logic [11:0] after_window;
+  logic [11:0] anchor;
   logic [11:0] distance;
   logic        moved;
+
+  // New reference. Tracking moves the combined code only by its own steps, and
+  // a handoff leaves it unchanged, so any other change comes from a new K or a
+  // learning run. The anchor then shifts by the same amount, which keeps the
+  // flag and the count of stable windows.
+  assign anchor = (enabled_q && combined != expected_q) ? anchor_q + (combined - expected_q) : anchor_q;
 
   // code at the end of the window
   always_comb begin
@@ -41,7 +50,7 @@ module lock_detector (
       after_window = combined - 12'd1;
     else
       after_window = combined;
-    distance = (after_window > anchor_q) ? after_window - anchor_q : anchor_q - after_window;
+    distance = (after_window > anchor) ? after_window - anchor : anchor - after_window;
     moved    = step_up | step_down;
   end
 
@@ -49,7 +58,7 @@ module lock_detector (
   // code the same way counts as loss of lock, because slow drift moves the
   // code in one direction too, but with idle windows in between.
   always_comb begin
-    anchor_d = anchor_q;
+    anchor_d = anchor;
     stable_d = stable_q;
     run_d    = run_q;
     run_up_d = run_up_q;
@@ -98,17 +107,21 @@ module lock_detector (
 
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
-      locked_q <= 1'b0;
-      anchor_q <= 12'd0;
-      stable_q <= 2'd0;
-      run_q    <= 3'd0;
-      run_up_q <= 1'b0;
+      locked_q   <= 1'b0;
+      anchor_q   <= 12'd0;
+      stable_q   <= 2'd0;
+      run_q      <= 3'd0;
+      run_up_q   <= 1'b0;
+      enabled_q  <= 1'b0;
+      expected_q <= 12'd0;
     end else begin
-      locked_q <= locked_d;
-      anchor_q <= anchor_d;
-      stable_q <= stable_d;
-      run_q    <= run_d;
-      run_up_q <= run_up_d;
+      locked_q   <= locked_d;
+      anchor_q   <= anchor_d;
+      stable_q   <= stable_d;
+      run_q      <= run_d;
+      run_up_q   <= run_up_d;
+      enabled_q  <= enable;
+      expected_q <= after_window;
     end
   end
 

@@ -16,6 +16,8 @@ module loop_control (
   input  logic       start_fail,
   input  logic       start_k_update,
   input  logic [7:0] start_k_measured,
+  input  logic       start_k_estimated,
+  input  logic       start_estimate_wide,
   input  logic       wake_done,
   input  logic       wake_run_off,
   input  logic       wake_pending,
@@ -23,12 +25,8 @@ module loop_control (
   input  logic       code_move,
   input  logic       move,
   input  logic       handoff,
-  input  logic       handoff_up,
   input  logic       run_off,
-  input  logic [5:0] fine_count,
   input  logic       window_empty,
-  input  logic       window_done,
-  input  logic       step,
   input  logic       locked,
   input  logic       lost,
   output logic       launch_start,
@@ -53,10 +51,6 @@ module loop_control (
   localparam logic [2:0] MODE_STANDBY = 3'd4;
   localparam logic [2:0] MODE_FAILED  = 3'd5;
 
-  localparam logic [5:0] FINE_MAX = 6'd32;
-  localparam logic [5:0] K_MIN    = 6'd12;
-  localparam logic [5:0] K_MAX    = 6'd30;
-
   logic [2:0] mode_q;
   logic [2:0] mode_d;
   logic [2:0] resume_q;
@@ -71,21 +65,17 @@ module loop_control (
   logic       codes_valid_d;
   logic       learn_q;
   logic       learn_d;
-  logic       learn_up_q;
-  logic       learn_up_d;
+  logic       wide_q;
+  logic       wide_d;
   logic       quiet;
   logic       entry;
-  logic [5:0] k_learned;
-  logic       learn_update;
+  logic       unsure;
 
   // Standby entry waits for a finished move, an empty vote window and the end
   // of any register handshake, so the gate never closes on a half-done access.
   assign quiet = ~busy & ~code_move & ~move & ~wake_pending;
   assign entry = standby & quiet & ~request & ~reg_ack &
                  (mode_q != MODE_TRACK || window_empty);
-
-  // K from where tracking settles after the first handoff
-  assign k_learned = learn_up_q ? FINE_MAX - fine_count : fine_count;
 
   always_comb begin
     mode_d        = mode_q;
@@ -95,12 +85,11 @@ module loop_control (
     k_known_d     = k_known_q;
     codes_valid_d = codes_valid_q | locked;
     learn_d       = learn_q;
-    learn_up_d    = learn_up_q;
+    wide_d        = wide_q;
     launch_start  = 1'b0;
     launch_wake   = 1'b0;
     set_lock      = 1'b0;
     restart       = 1'b0;
-    learn_update  = 1'b0;
 
     if (load) begin
       cal_fail_d    = 1'b0;
@@ -134,7 +123,7 @@ module loop_control (
       learn_d   = 1'b0;
       if (mode_q == MODE_IDLE)
         resume_d = MODE_IDLE;
-      else if ((mode_q == MODE_TRACK || mode_q == MODE_WAKE) && codes_valid_q)
+      else if ((mode_q == MODE_TRACK || mode_q == MODE_WAKE || learn_q) && codes_valid_q)
         resume_d = MODE_WAKE;
       else
         resume_d = MODE_START;
@@ -154,19 +143,31 @@ module loop_control (
           end
         end
 
+        // A learning run that fails leaves tracking running, with cal_fail
+        // as status. A host write of K ends the run, since K is then known.
         MODE_START: begin
-          if (start_fail) begin
+          if (start_fail && learn_q) begin
+            mode_d     = MODE_TRACK;
+            cal_fail_d = 1'b1;
+            k_known_d  = 1'b1;
+            learn_d    = 1'b0;
+          end else if (start_fail) begin
             mode_d     = MODE_FAILED;
             cal_fail_d = 1'b1;
-          end else if (start_done) begin
-            mode_d = MODE_TRACK;
+          end else if (start_done || (learn_q && k_written)) begin
+            mode_d  = MODE_TRACK;
+            learn_d = 1'b0;
           end
-          if (start_k_update)
+          if (start_k_update && !start_k_estimated)
             k_known_d = 1'b1;
+          if (start_k_update && start_k_estimated && !k_known_q)
+            wide_d = start_estimate_wide;
         end
 
         // A handoff at a coarse end restarts the cold start, and a loss of
-        // lock runs the wake search from the present codes.
+        // lock runs the wake search from the present codes. A handoff made
+        // with an unmeasured K uses the register's K and hands the loop to the
+        // cold start's learning run without a launch.
         MODE_TRACK: begin
           if (run_off) begin
             mode_d       = MODE_START;
@@ -175,18 +176,8 @@ module loop_control (
             mode_d      = MODE_WAKE;
             launch_wake = 1'b1;
           end else if (handoff && !k_known_q) begin
-            learn_d    = 1'b1;
-            learn_up_d = handoff_up;
-          end else if (learn_q && window_done && !step) begin
-            if (k_learned < K_MIN || k_learned > K_MAX) begin
-              mode_d     = MODE_FAILED;
-              cal_fail_d = 1'b1;
-              learn_d    = 1'b0;
-            end else begin
-              learn_update = 1'b1;
-              k_known_d    = 1'b1;
-              learn_d      = 1'b0;
-            end
+            mode_d  = MODE_START;
+            learn_d = 1'b1;
           end
         end
 
@@ -213,6 +204,7 @@ module loop_control (
       k_known_d     = 1'b0;
       codes_valid_d = 1'b0;
       learn_d       = 1'b0;
+      wide_d        = 1'b0;
     end
 
     if (mode_d == MODE_FAILED)
@@ -228,7 +220,7 @@ module loop_control (
       k_known_q     <= 1'b0;
       codes_valid_q <= 1'b0;
       learn_q       <= 1'b0;
-      learn_up_q    <= 1'b0;
+      wide_q        <= 1'b0;
     end else begin
       mode_q        <= mode_d;
       resume_q      <= resume_d;
@@ -237,21 +229,27 @@ module loop_control (
       k_known_q     <= k_known_d;
       codes_valid_q <= codes_valid_d;
       learn_q       <= learn_d;
-      learn_up_q    <= learn_up_d;
+      wide_q        <= wide_d;
     end
   end
 
   // The lock flag falls on the edge that enters standby, since clk_div stops
-  // right after it, and on a handoff made with an unmeasured K, where the
-  // phase may jump by several fine steps.
+  // right after it. It holds through a learning run, which has no vote
+  // windows and moves the fine code one step a decision, but falls at the
+  // handoff when the estimate of K is wide. It stays low while cal_fail is
+  // raised, since handoffs may then move the edge by more than the flag
+  // allows.
+  assign unsure       = wide_q & ~k_known_q & (learn_q | handoff);
   assign start_active = (mode_q == MODE_START);
   assign wake_active  = (mode_q == MODE_WAKE);
   assign track        = (mode_q == MODE_TRACK);
-  assign lock_enable  = (mode_q == MODE_TRACK) & ~learn_q & ~(handoff & ~k_known_q) & ~entry;
-  assign k_update     = start_k_update | learn_update;
-  assign k_measured   = learn_update ? {2'd0, k_learned} : start_k_measured;
+  assign lock_enable  = (mode_q == MODE_TRACK || learn_q) & ~entry & ~cal_fail_q & ~unsure;
   assign active       = ~standby_q;
   assign stby_ack     = standby_q;
   assign cal_fail     = cal_fail_q;
+
+  // An estimate never replaces a K that the host wrote since the launch
+  assign k_update   = start_k_update & ~(start_k_estimated & k_known_q);
+  assign k_measured = start_k_measured;
 
 endmodule

@@ -131,7 +131,7 @@ A write of 3 to address 0 loads the override codes and starts tracking with
 the K register taken as measured. A write of 1 restarts a stopped or failed
 loop from the cold start, and a write of 0 stops the loop and holds its codes.
 Calibration and the first handoff write K, and a host write of K counts as a
-measured value.
+measured value for handoffs (not for the park rule).
 
 3. Operation
 ============
@@ -147,11 +147,21 @@ tree indices, so the idle tree stays one tap from the active one and the
 the lock point at the coarse code below the bracket, and a second one at the
 next lower tap measures K when the first lock point plus K fits in the fine
 range. A search that ends at either end of the range with every decision the
-same has measured nothing, and K is then learned at the first handoff. The
-loop parks at whichever of the two lock points puts the fine code nearer 16
-and tracks. cal_fail is raised when the search runs off the top of the line,
-when the fine range is below one coarse step, or when K falls outside 12 to
-30.
+same has measured nothing. The loop parks at whichever of the two lock points
+puts the fine code nearer 16, a tie going to the higher fine code because
+the loop delay grows as the die warms, and tracks. cal_fail is raised when
+the search runs off the top of the line or when the fine range is below one
+coarse step.
+
+Where no K was measured, the cold start writes an estimate halfway between
+30 and the lower bound its decisions give, and K counts as unmeasured. The
+first handoff uses the estimate, and the logic then walks the new tap one
+fine step a decision to the same edge of the dead zone that tracking left on
+the old tap, which gives K without the zone's width. The lock flag stays
+high through this unless the estimate can be more than four codes off, in
+which case it falls at the handoff and rises three windows after the walk. A
+learned K outside 12 to 30 raises cal_fail as status, with tracking running
+and the lock flag low.
 
 The logic samples the decision latches through two flops once a divided
 cycle and toggles pd_clear right after each sample. The decision of the cycle
@@ -178,7 +188,7 @@ decision of neither side, or a reversal at a step of 2 or less, ends the
 search, and the lock flag rises as tracking resumes.
 
 The sequences take the divided cycles listed below, from the logic bench
-(RTL around its behavioural line and detector, not the model).
+(RTL around the model on its fourteen lines).
 
 .. list-table::
    :header-rows: 1
@@ -194,9 +204,11 @@ The sequences take the divided cycles listed below, from the logic bench
    * - lock flag after parking
      - about 31 (three windows)
    * - cold lock, logic bench at 800 MHz
-     - 69 to 123
+     - 77 to 123
    * - cold lock, logic bench at 400 MHz
-     - 97 to 173
+     - 93 to 173
+   * - learning walk after a handoff with an estimated K
+     - 16 to 36
    * - standby entry to stby_ack
      - 2 for the synchroniser, then up to one window (8, or 13 with a handoff)
    * - wake to first decision

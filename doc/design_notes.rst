@@ -540,18 +540,155 @@ by the searches can be off by up to the dead zone's width, because a search
 stops anywhere inside it: after a learned K of 25 at ss, the next handoff
 moved the phase by about 15 ps and the lock flag held.
 
-A scratch version of the logic bench that closes its loops around the
-real-number model, on seven lines made from the tt parameters (faster,
-narrower dead zone, K of 10, 28 and 40, a 45 ps coarse step), ran the same
-27 cases in 7 to 9 s and found two faults that the bench's own simple line
-did not show. In cold_start_800 the fine search stopped at f1 = 4, inside the
-model's dead zone, and with K = 24 the two candidate codes tie (fine 4 at c
-and fine 28 at c - 1 are both 12 from 16); the rule sends a tie to c, and a
-drift of 16 ps then forces a handoff. In calibration_k28_f10 the K learned at
-the first handoff was 24 where the line's local K is 27.9, because learning
-stops at the first code inside the dead zone, and near codes 24 to 27 the
-model's fine steps run from 0.44 to 5 ps. That bench is held back until the
-park rule and the learning are mended (signoff/pending, logic-bench-model).
+The logic bench now closes its loops around the real-number model on
+fourteen lines made from the tt model parameters by scripts/logic_lines.py
+(model). The ss-like and ff-like lines scale every delay by the ratio of the
+coarse steps (1.288 and 0.847), set K to 27.2 and 23.9, the detector sides
+to 8.0 and 1.6 ps and the offset to -7.9 and -2.4 ps, and move the cold and
+hot rows so that the loop delay changes by about 21 and 58 ps over 40 C, as
+the model bench found at ss_n40C_1v71 and ff_125C_1v89. Others give K of 10,
+28 to 31, 36 and 40, a narrower dead zone, a faster line and a lock point
+near the top. The bench runs 51 cases, none failing, in about 40 s, and a
+case fails if any model assertion fires unless it says why it expects one.
+
+Around the model the first version of the bench found two faults that its
+own simple line had not shown. In cold_start_800 the fine search stopped at
+f1 = 4 inside the model's dead zone, and with K = 24 the two candidate codes
+tied (fine 4 at c and fine 28 at c - 1 are both 12 from 16). The rule sent a
+tie to c, and a drift of 16 ps then forced a handoff. The loop delay grows as
+the die warms at every corner (40.5, 21.1 and 57.8 ps over +40 C at tt, ss
+and ff, model parameters), and tracking answers it by lowering the fine
+code, so a tie now goes to the higher fine code at c - 1. Only lock points
+that calibration measured enter the rule; a K written through the register
+does not. The case parks at 13/28 and holds through 16 ps of drift with no
+handoff, and park_tie, park_off_tie_f1 and park_off_tie_f3 cover the tie and
+one code either side of it.
+
+In calibration_k28_f10 the K learned at the first handoff was 24 against a
+local 27.9, because the old tap had been left at the first code inside the
+dead zone from one side and tracking at the new tap stopped at the first code
+inside it from the other, so K came out short by the zone's width in codes.
+A first mend that ran the new tap from the far end of the range was rejected
+in review (doc/design_review.rst, section 4), because after the first lock it
+dropped the lock flag, stepped clk_out by up to 36 ps and took about 1.4 us.
+As built, where the fine search at c - 1 ends at fine 32 on lags, or does not
+run because f1 + K does not fit, the cold start writes an estimate halfway
+between 30 and the lower bound its decisions give (f1, or 32 - f1), and K
+stays unmeasured. The first handoff uses the estimate. The cold start then
+walks the new tap one fine step a decision to the same edge of the dead zone
+that tracking left on the old tap, so the zone's width drops out of K. The
+walk takes 16 to 36 divided cycles. A learned K outside 12 to 30 is written,
+and cal_fail is raised as status with tracking running and the lock flag
+low. The lock detector takes a new reference whenever the combined code moves
+other than by a tracking step, which covers a K written through the register
+and a learned one.
+
+A handoff with an estimated K moves the edge by the estimate's error. The
+estimate can be off by half the gap between its bound and 30, and where that
+exceeds four codes the lock flag falls at the handoff and rises again three
+windows after the walk. Four codes of the 5.5 ps mean fine step planned for
+the slow corner move the edge by 22 ps, inside the 25 ps limit. That step is
+a design figure, not a bound the logic knows, so a line whose local steps
+line up above it could pass 25 ps at a held handoff; the held ss cases moved
+up to 17.9 ps. The handoffs made with an estimated K are listed below (logic
+bench, model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Estimate, bound, possible error (codes)
+     - Line's K
+     - Learned K
+     - Edge step at the handoff
+     - Lock flag
+   * - ramp_learn_k_tt (f1 12)
+     - 21, 12, 9
+     - 23.43
+     - 24
+     - 9.5 ps
+     - falls, up 38 cycles after the walk
+   * - ramp_learn_k_tt_f10
+     - 26, 22, 4
+     - 23.41
+     - 24
+     - 8.6 ps
+     - held
+   * - ramp_learn_k_ff (f1 12)
+     - 21, 12, 9
+     - 23.33
+     - 23
+     - 7.7 ps
+     - falls, up 44 cycles after the walk
+   * - ramp_learn_k_ff_f10
+     - 26, 22, 4
+     - 23.30
+     - 23
+     - 7.9 ps
+     - held
+   * - ramp_learn_k_ss (f1 10)
+     - 26, 22, 4
+     - 26.91
+     - 28
+     - 5.5 ps
+     - held
+   * - ramp_learn_k_ss_f16
+     - 23, 16, 7
+     - 26.95
+     - 28
+     - 18.3 ps
+     - falls, up 38 cycles after the walk
+   * - learn_ss_k29 (f1 10)
+     - 26, 22, 4
+     - 28.77
+     - 29
+     - 13.8 ps
+     - held
+   * - learn_ss_k30 (f1 10)
+     - 26, 22, 4
+     - 29.60
+     - 30
+     - 17.9 ps
+     - held
+   * - learn_ss_k30_f16
+     - 23, 16, 7
+     - 29.64
+     - 30
+     - 29.5 ps
+     - falls, up 35 cycles after the walk
+   * - learn_ss_k31 (f1 10)
+     - 26, 22, 4
+     - 31.17
+     - 31, cal_fail
+     - 21.8 ps
+     - held, then low with cal_fail
+   * - calibration_k28_f10
+     - 26, 22, 4
+     - 27.85
+     - 28
+     - 6.9 ps
+     - held
+   * - learn_k_up (f1 24)
+     - 27, 24, 3
+     - 28.08
+     - 29
+     - 8.4 ps
+     - held
+   * - learn_k_impossible (K 36, f1 20)
+     - 25, 20, 5
+     - 36
+     - none, cal_fail
+     - 30.6 ps
+     - falls, stays low
+
+Where K lies above 30 (line ss_k31) the bound does not cover the line: the
+held flag saw -25.7 ps at the pins before cal_fail dropped it, and the case
+lists those 32 model assertions as expected. With K measured or learned, no
+edge moved by more than the local fine step at a handoff (at most 9.6, 7.5
+and 8.2 ps on the tt, ss and ff lines). Relock after 40 C and 125 ps of drift
+in standby took at most 860 ns at 400 MHz and 430 ns at 800 MHz, also with K
+unmeasured when standby began, and cold lock 0.77 to 3.46 us (logic bench,
+model).
 
 3.5 Model
 ---------

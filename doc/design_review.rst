@@ -238,7 +238,9 @@ table below keeps each finding and the run that covers it.
      - Three of ten mismatch samples miss the dead-zone limit.
      - misses dead_zone_mismatch
      - Offset analysis by device pair, then sizing.
-     - dead_zone_mismatch, pending with its figure
+     - dead_zone_mismatch: 14.9 ps in the ten samples of the lighter
+       detector bench, which drew new samples (ci:detector/tt_025C_1v80);
+       the sizing is not done yet
    * - L7
      - The fine capacitors' wells are not simulated.
      - minor as found; misses fine_overlap once measured
@@ -277,13 +279,59 @@ table below keeps each finding and the run that covers it.
      - Calibration can take a fine search that hit the range end as a
        lock point.
      - degrades margin
-     - Such a search has measured nothing; K is learned at the first
-       handoff.
-     - logic bench, calibration_k28_f10 (K learned at the first handoff)
+     - Such a search has measured nothing; K is estimated from the bounds
+       the decisions give and learned at the first handoff by a walk to the
+       same zone edge (section 4, R3).
+     - logic bench, calibration_k28_f10 (K 28 learned against 27.85) and the
+       cases listed under R3
    * - L13
      - Under mismatch the decision edges at the pins spread with a sigma of
        about 7 ps, so the static phase error misses on a die at three sigma.
      - misses static phase error
      - Same cure as L6, aimed at the centre offset too.
-     - detector bench, phase_error_mismatch_lead and _lag, pending with
-       their figures
+     - detector bench, phase_error_mismatch_lead (-19.8 ps at three sigma)
+       and _lag (-30.4 ps, pending with its figure), ci:detector/tt_025C_1v80
+
+
+4. Reviews of changes to the plan
+=================================
+
+Each change below was read before it was built by one reviewer who had only
+the specification and the plan. The table keeps the verdict, what was built
+and the case or run that covers each condition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Change
+     - Verdict
+     - As built
+     - Covered by
+   * - R3
+     - A park tie goes to the higher fine code, because the loop delay grows
+       as the die warms.
+     - accepted with conditions: an exact tie, one code either side, a K
+       written by the host, drift direction at every corner
+     - Only lock points that calibration measured enter the rule; a
+       written K does not. The delay grows with warming at tt, ss and ff
+       (40.5, 21.1 and 57.8 ps over 40 C, model parameters).
+     - logic bench, park_tie (parks at 13/30, no handoff over +40 C, one
+       with the flag held over -40 C), park_off_tie_f1, park_off_tie_f3
+   * - R4
+     - K learned at the first handoff by running the new tap from the far
+       end of the range, with the lock flag low.
+     - rejected: after the first lock it drops the flag in most dies, steps
+       clk_out by up to 36 ps and takes about 1.4 us, longer than the
+       relock limit
+     - Revised: an estimate where calibration measured no K, the flag held
+       at the handoff unless the estimate can be more than four codes off,
+       a walk to the same zone edge, cal_fail as status after lock, a new
+       lock reference whenever K changes. The reviewer's correction by a
+       zone width counted at f1 was not built, because the fine steps vary
+       too much from code to code for a width in codes to carry over.
+     - logic bench, ramp_learn_k at tt, ss and ff with f1 of 10 to 16,
+       learn_ss_k29 to _k31, relock_unmeasured at ss and ff and 400 and
+       800 MHz, standby_during_learning, learn_k_impossible,
+       k_write_rereference (design notes, section 3.4)

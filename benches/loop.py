@@ -39,19 +39,27 @@ START_BEST = 2.75
 # check codes lie this many fine steps beyond each side's edge
 CHECK_MARGIN_STEPS = 2
 
-# open-loop holds, in input periods: the first covers the gate's opening
-# and the path from uic, a tap move the path up to tap 16 at ss (about 5 ns),
-# a fine move the path at the lock tap
-FIRST_HOLD = 7
-TAP_HOLD = 6
-FINE_HOLD = 4
+# open-loop holds, in input periods: the first covers the gate's opening,
+# the first load toggle and its capture, a tap move the path up to tap 16 at
+# ss (about 5 ns), a fine move the path at the lock tap
+FIRST_HOLD = 12
+TAP_HOLD = 7
+FINE_HOLD = 5
 CURVE_CODES = [0, 8, 16, 24, 32]
+
+# The tap select captures use_odd and the fine bus two or three periods
+# after a load toggle, so the first code is loaded by a toggle once the line
+# runs, and every later code launches its latched pins and the toggle
+# LATCH_LEAD periods before its hold starts. The capture then falls in the
+# hold's first period, after the last phase of the code before it was read.
+FIRST_LOAD = 6
+LATCH_LEAD = 2
 
 # check run: two cases in one transient, two decisions each; the second
 # case's code crosses the path (about 3 ns at ss) in CHECK_SETTLE periods
-CHECK_HOLDS = [24, 24]
-CHECK_FIRST_CLEAR = 8
-CHECK_SETTLE = 6
+CHECK_HOLDS = [29, 24]
+CHECK_FIRST_CLEAR = 5
+CHECK_SETTLE = 7
 
 # dead-zone sweep: errors at the pins from late to early across the whole
 # zone, each held three periods after a start-up of eight
@@ -68,7 +76,16 @@ def common_fields(setup):
     return {"header": setup.header, "netlist": setup.netlist, "root": ROOT, "vdd": setup.vdd}
 
 
-CODE_PINS = bus("even", 5) + bus("odd", 5) + ["use_odd", "gate_en"] + bus("fine", 32)
+CODE_PINS = bus("even", 5) + bus("odd", 5) + ["use_odd", "gate_en"] + bus("fine", 6)
+LATCHED_PINS = ["use_odd"] + bus("fine", 6)
+
+
+def fine_bits(fine_count):
+    """Fine bus of a code: binary on bits 0 to 4, all six bits at 32."""
+    if not 0 <= fine_count <= 32:
+        raise BenchError(f"fine code {fine_count} outside 0 to 32")
+    return 0b111111 if fine_count == 32 else fine_count
+
 
 def code_levels(tap, fine_count, vdd):
     """DC levels of every code pin for an open-loop run."""
@@ -78,8 +95,9 @@ def code_levels(tap, fine_count, vdd):
     for bit in range(5):
         levels[f"even{bit}"] = vdd if (even >> bit) & 1 else 0.0
         levels[f"odd{bit}"] = vdd if (odd >> bit) & 1 else 0.0
-    for bit in range(32):
-        levels[f"fine{bit}"] = vdd if bit < fine_count else 0.0
+    bits = fine_bits(fine_count)
+    for bit in range(6):
+        levels[f"fine{bit}"] = vdd if (bits >> bit) & 1 else 0.0
     return levels
 
 
@@ -96,21 +114,34 @@ def code_holds(codes, first=FIRST_HOLD):
 
 
 def code_sources(codes, holds, vdd):
-    """A PWL source on every code pin stepping through the codes."""
+    """A PWL source on every code pin stepping through the codes, and the
+    load toggle: once after the line runs, then with every later code."""
     ramp = 50e-12
+    if holds[0] < FIRST_LOAD + 6 or min(holds[1:], default=LATCH_LEAD + 1) <= LATCH_LEAD:
+        raise BenchError(f"holds {holds} leave no time to capture a code")
     changes = np.cumsum(holds)[:-1] * PERIOD + PERIOD / 2
+    launches = changes - LATCH_LEAD * PERIOD
     lines = ["* stepped codes"]
     levels = [code_levels(tap, fine_count, vdd) for tap, fine_count in codes]
     for pin in levels[0]:
+        times = launches if pin in LATCHED_PINS else changes
         points = [(0.0, levels[0][pin])]
-        for change, before, after in zip(changes, levels, levels[1:]):
+        for time, before, after in zip(times, levels, levels[1:]):
             if after[pin] != before[pin]:
-                points += [(change, before[pin]), (change + ramp, after[pin])]
+                points += [(time, before[pin]), (time + ramp, after[pin])]
         if len(points) == 1:
             lines.append(f"Vcode_{pin} {pin}_src 0 {points[0][1]}")
         else:
             pwl = " ".join(f"{time:.4e} {level}" for time, level in points)
             lines.append(f"Vcode_{pin} {pin}_src 0 pwl({pwl})")
+
+    level = 0.0
+    points = [(0.0, level)]
+    for time in [FIRST_LOAD * PERIOD] + list(launches):
+        points += [(time, level), (time + ramp, vdd - level)]
+        level = vdd - level
+    pwl = " ".join(f"{time:.4e} {value}" for time, value in points)
+    lines.append(f"Vcode_load load_src 0 pwl({pwl})")
     return "\n".join(lines) + "\n"
 
 

@@ -62,9 +62,7 @@ Aadc [stby_a lag lead rst_a] [stby_a_d lag_d lead_d rst_a_d] adc
 Alogic [stby_a_d lag_d lead_d rst_a_d]
 + [
 + stby_ack_d cal_fail_d locked_d gate_en_d use_odd_d odd4_d odd3_d odd2_d odd1_d odd0_d even4_d even3_d
-+ even2_d even1_d even0_d pd_clear_d fine31_d fine30_d fine29_d fine28_d fine27_d fine26_d fine25_d fine24_d
-+ fine23_d fine22_d fine21_d fine20_d fine19_d fine18_d fine17_d fine16_d fine15_d fine14_d fine13_d fine12_d
-+ fine11_d fine10_d fine9_d fine8_d fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d
++ even2_d even1_d even0_d pd_clear_d load_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d
 + code17_d code16_d code15_d code14_d code13_d code12_d code11_d code10_d code9_d code8_d code7_d code6_d
 + code5_d code4_d code3_d code2_d code1_d code0_d clk_div_d clk_out_model_d
 + ] logic
@@ -72,16 +70,12 @@ Alogic [stby_a_d lag_d lead_d rst_a_d]
 
 Adac [
 + stby_ack_d cal_fail_d locked_d gate_en_d use_odd_d odd4_d odd3_d odd2_d odd1_d odd0_d even4_d even3_d
-+ even2_d even1_d even0_d pd_clear_d fine31_d fine30_d fine29_d fine28_d fine27_d fine26_d fine25_d fine24_d
-+ fine23_d fine22_d fine21_d fine20_d fine19_d fine18_d fine17_d fine16_d fine15_d fine14_d fine13_d fine12_d
-+ fine11_d fine10_d fine9_d fine8_d fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d
++ even2_d even1_d even0_d pd_clear_d load_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d
 + code17_d code16_d code15_d code14_d code13_d code12_d code11_d code10_d code9_d code8_d code7_d code6_d
 + code5_d code4_d code3_d code2_d code1_d code0_d clk_div_d clk_out_model_d
 + ] [
 + stby_ack_a cal_fail_a locked_a gate_en_l use_odd_a odd4_a odd3_a odd2_a odd1_a odd0_a even4_a even3_a
-+ even2_a even1_a even0_a pd_clear_l fine31_a fine30_a fine29_a fine28_a fine27_a fine26_a fine25_a fine24_a
-+ fine23_a fine22_a fine21_a fine20_a fine19_a fine18_a fine17_a fine16_a fine15_a fine14_a fine13_a fine12_a
-+ fine11_a fine10_a fine9_a fine8_a fine7_a fine6_a fine5_a fine4_a fine3_a fine2_a fine1_a fine0_a
++ even2_a even1_a even0_a pd_clear_l load_a fine5_a fine4_a fine3_a fine2_a fine1_a fine0_a
 + code17_a code16_a code15_a code14_a code13_a code12_a code11_a code10_a code9_a code8_a code7_a code6_a
 + code5_a code4_a code3_a code2_a code1_a code0_a clk_div clk_out_model_a
 + ] dac

@@ -22,18 +22,28 @@ PERIOD_NS = 1.25
 DRIFT_C = 40.0
 TEMPERATURE_RANGE = (-40.0, 125.0)
 HEADROOM_TAPS = 4
-FINE_START_PERIODS = 4
+FINE_START_PERIODS = 8
 FINE_SHORT_PERIODS = 12
-CHANGE_AFTER_NS = 0.15
+
+# Each fine code is held two periods and timed on the second rise, because
+# the first rise after a carry is slowed while the newly switched units
+# settle.
+FINE_HOLD_PERIODS = 2
 LOCK_LIMIT_PS = 25.0
+
+# The line runs select tap SELECT_TAP, with the idle tree on the tap below as
+# in operation, and time the fine stage LOAD_PERIODS after the retiming edge
+# of the second gated edge, once the tap select has captured fine code 32.
+SELECT_TAP = 32
+LOAD_PERIODS = 4
 
 # detector search brackets in ps of shift, each end checked before the search
 LEAD_BRACKET = (-10, 40)
 LAG_BRACKET = (10, -40)
 
 LINE_VECTORS = (["v(clk_in)", "v(xip.clk_gated)"] + [f"v(xip.tap{tap})" for tap in range(64)]
-                + ["v(xip.fine_out)", "v(clk_out)", "v(clk_fb)"])
-FINE_VECTORS = ["v(clk_in)", "v(clk_gated)", "v(clk_out)", "v(clk_div)"]
+                + ["v(xip.retime)", "v(xip.capture)", "v(xip.fine_out)", "v(clk_out)", "v(clk_fb)"])
+FINE_VECTORS = ["v(clk_in)", "v(clk_gated)", "v(retime)", "v(fine_out)", "v(clk_out)", "v(clk_div)"]
 
 MODEL_SOURCES = ["tb/model_tb.sv", "model/aegdel_model.sv"]
 
@@ -99,6 +109,10 @@ if (t_gated lt 0) or (t_tap3 lt 0)
   quit 1
 end
 let t_stop = t_gated + 17 * (t_tap3 - t_gated) + 0.3e-9
+let t_path = t_gated + 14 * (t_tap3 - t_gated) + {(LOAD_PERIODS + 1) * PERIOD_NS * 1e-9:.4e} + 0.3e-9
+if t_path gt t_stop
+  let t_stop = t_path
+end
 delete all
 if t_stop gt 8e-9
   stop when time > $&t_stop
@@ -114,17 +128,40 @@ destroy all""")
         if value is None:
             continue
         data = measure.read_waves(setup.folder / f"line_{side}.txt", LINE_VECTORS)
-        results[side] = measure.line_delays(data, setup.vdd / 2, PERIOD_NS)
+        results[side] = measure.line_delays(data, setup.vdd / 2, PERIOD_NS, SELECT_TAP,
+                                            LOAD_PERIODS)
     return results
 
 
+def fine_codes(sweep):
+    """Codes after each change: 31 down to 0 in a sweep, else 16 and 0."""
+    return list(range(31, -1, -1)) if sweep else [16, 0]
+
+
 def fine_drivers():
-    """B-sources on the fine pins that take unit i low at its slot."""
+    """B-sources for the six fine bits and load. The bits step from code 32
+    through the codes of fine_codes, one change every FINE_HOLD_PERIODS from
+    v(start); load toggles every period, with every change and between
+    them, so the tap select captures the bus on each retiming edge."""
+    def ramp(index):
+        return (f"min(max((time - v(start) - {index * FINE_HOLD_PERIODS} * {{period}}) / {{ramp}}, 0)"
+                ", 1)")
+
+    def bit_expression(bit, sweep):
+        codes = [32] + fine_codes(sweep)
+        levels = [(0b111111 if code == 32 else code) >> bit & 1 for code in codes]
+        terms = [str(levels[0])]
+        for index, (before, after) in enumerate(zip(levels, levels[1:])):
+            if after != before:
+                terms.append(f"{'+' if after > before else '-'} {ramp(index)}")
+        return "(" + " ".join(terms) + ")"
+
     lines = []
-    for unit in range(32):
-        slot = f"(v(sweep) * {31 - unit} + (1 - v(sweep)) * {0 if unit >= 16 else 1})"
-        lines.append(f"Bfine{unit} fine{unit} 0 V = {{vdd}} * (1 - min(max((time - v(start) "
-                     f"- {slot} * {{period}}) / {{ramp}}, 0), 1))")
+    for bit in range(6):
+        lines.append(f"Bfine{bit} fine{bit}_src 0 V = {{vdd}} * (v(sweep) * {bit_expression(bit, True)}"
+                     f" + (1 - v(sweep)) * {bit_expression(bit, False)})")
+    lines.append("Bload load_src 0 V = {vdd} / 2 * (1 + tanh(20 * sin(pi * (time - v(start)) "
+                 "/ {period})))")
     return "\n".join(lines)
 
 
@@ -137,10 +174,10 @@ def fine_runs(setup, line):
         if value is None:
             continue
         sweep = side == "nominal"
-        start = measure.change_time(line[side]["input_ns"], line[side]["out32_ns"], PERIOD_NS,
-                                    FINE_START_PERIODS, CHANGE_AFTER_NS)
-        periods = 33 if sweep else 2
-        stop = start + (periods + 1) * PERIOD_NS
+        start = measure.change_time(line[side]["input_ns"], line[side]["retime_ns"], PERIOD_NS,
+                                    FINE_START_PERIODS)
+        changes = len(fine_codes(sweep))
+        stop = start + (changes * FINE_HOLD_PERIODS + 3) * PERIOD_NS
         stop = max(stop, FINE_SHORT_PERIODS * PERIOD_NS)
         plans[side] = (start, sweep)
         runs.append(f"""option temp={value}
@@ -155,9 +192,11 @@ destroy all""")
     results = {}
     for side, (start, sweep) in plans.items():
         data = measure.read_waves(setup.folder / f"fine_{side}.txt", FINE_VECTORS)
-        codes = list(range(32, -1, -1)) if sweep else [32, 16, 0]
-        slots = measure.code_slots(start, PERIOD_NS, sweep)
-        delays = measure.slot_delays(data, setup.vdd / 2, PERIOD_NS, slots,
+        codes = [32] + fine_codes(sweep)
+        changes = measure.code_changes(start, PERIOD_NS, sweep, FINE_HOLD_PERIODS)
+        windows = measure.capture_windows(data, setup.vdd / 2, PERIOD_NS, changes,
+                                          FINE_HOLD_PERIODS - 1)
+        delays = measure.slot_delays(data, setup.vdd / 2, PERIOD_NS, windows,
                                      line[side]["out32_ns"])
         results[side] = {
             "fine": dict(zip(codes, delays)),

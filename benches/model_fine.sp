@@ -1,6 +1,6 @@
 Aegdel model bench: fine curve at tap 0
 * ------------------------------------------------------------------------------
-* model_fine.sp    Fine curve at tap 0, one code a period
+* model_fine.sp    Fine curve at tap 0, one code every two periods
 * ------------------------------------------------------------------------------
 * model.py fills in the fields in double braces: file names, the time of the
 * first code change and the temperatures of the runs. The divider is the
@@ -39,12 +39,9 @@ Xselect tap0 tap1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vdd vdd vdd vdd vdd vss line_out
++ vss vss vss vss vss vdd vdd vdd vdd vdd vss load line_out retime capture
 + group0 group1 group2 group3 vdd vss tap_select
-Xfine line_out
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
-+ fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31
-+ fine_out vdd vss fine_stage
+Xfine line_out fine0 fine1 fine2 fine3 fine4 fine5 retime capture fine_out vdd vss fine_stage
 Xbuffer fine_out clk_out vdd vss output_buffer
 
 * The tree's input wire and first two stages load clk_out. The stages after
@@ -58,16 +55,22 @@ Xstage2 node1 node2 vdd_fix vss tree_stage
 * ------------------------------------------------------------------------------
 * Fine code
 * ------------------------------------------------------------------------------
-* Unit i opens at start + slot_i periods, just after a clk_out rise, while
-* the fine node is low, so every code holds for whole periods. Vstart and
-* Vsweep are altered between runs: sweep 1 opens one unit a period (codes
-* 32 down to 0), sweep 0 opens units 16 to 31 and then 0 to 15 (codes 32, 16
-* and 0). The sources drive the pins directly. A code has settled for a
-* period before its edge is measured, and a held switch gate gives the same
-* load whatever drives it.
+* The code changes every second period from start, half a period before a
+* retiming edge, and load toggles every period. Capture then stays high and
+* the tap select latches each code on the next retiming edge. Vstart and
+* Vsweep are altered between runs: sweep 1 steps codes 32 down to 0, sweep 0
+* gives codes 32, 16 and 0. The bits and load reach the pins through the
+* logic's kit buffers.
 Vstart start 0 1
 Vsweep sweep 0 1
 {{fine_drivers}}
+Xd_load  load_src  0 0 vdd_fix vdd_fix load  sky130_fd_sc_hd__buf_2
+Xd_fine0 fine0_src 0 0 vdd_fix vdd_fix fine0 sky130_fd_sc_hd__buf_2
+Xd_fine1 fine1_src 0 0 vdd_fix vdd_fix fine1 sky130_fd_sc_hd__buf_2
+Xd_fine2 fine2_src 0 0 vdd_fix vdd_fix fine2 sky130_fd_sc_hd__buf_2
+Xd_fine3 fine3_src 0 0 vdd_fix vdd_fix fine3 sky130_fd_sc_hd__buf_2
+Xd_fine4 fine4_src 0 0 vdd_fix vdd_fix fine4 sky130_fd_sc_hd__buf_2
+Xd_fine5 fine5_src 0 0 vdd_fix vdd_fix fine5 sky130_fd_sc_hd__buf_2
 
 * Crossings are interpolated between time points up to 25 ps apart, so each
 * delay carries a grid error of a few ps. At tt (schematic) the divider's

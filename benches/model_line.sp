@@ -3,8 +3,9 @@ Aegdel model bench: tap nodes, output and tree at static codes
 * model_line.sp    Forward path delays at tap 0 and every tap node
 * ------------------------------------------------------------------------------
 * model.py fills in the fields in double braces: file names and the
-* temperatures of the runs. The even tree selects tap 0 and the odd tree tap
-* 63, so every group of the line runs and each tap node carries the edge.
+* temperatures of the runs. The even tree selects tap 32 and the idle odd
+* tree sits on tap 31, as in operation, so every group of the line runs, each
+* tap node carries the edge and the retiming clock is clean.
 
 .include {{header}}
 .include {{netlist}}
@@ -28,61 +29,39 @@ Xsource gen clk_in vdd_fix vss clock_source
 Xtree   clk_out clk_fb vdd_fix vss clock_tree
 
 Xip clk_in clk_fb clk_out gate_en pd_clear
-+ even0 even1 even2 even3 even4 odd0 odd1 odd2 odd3 odd4 use_odd
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
-+ fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31
++ even0 even1 even2 even3 even4 odd0 odd1 odd2 odd3 odd4 use_odd load
++ fine0 fine1 fine2 fine3 fine4 fine5
 + lead lag clk_div closed vdd vss
 + aegdel_analog
 
-* static codes: even tree tap 0, odd tree tap 63, fine code 32
+* static codes: even tree tap 32, odd tree tap 31, fine code 32
 Vgate_en gate_en  0 {vdd}
 Vclear   pd_clear 0 0
-Veven    even_all 0 0
-Vodd     odd_all  0 {vdd}
+Vhigh    high     0 {vdd}
 Vuse_odd use_odd  0 0
-Vfine    fine_all 0 {vdd}
-Reven0 even_all even0 1
-Reven1 even_all even1 1
-Reven2 even_all even2 1
-Reven3 even_all even3 1
-Reven4 even_all even4 1
-Rodd0  odd_all  odd0  1
-Rodd1  odd_all  odd1  1
-Rodd2  odd_all  odd2  1
-Rodd3  odd_all  odd3  1
-Rodd4  odd_all  odd4  1
-Rfine0  fine_all fine0  1
-Rfine1  fine_all fine1  1
-Rfine2  fine_all fine2  1
-Rfine3  fine_all fine3  1
-Rfine4  fine_all fine4  1
-Rfine5  fine_all fine5  1
-Rfine6  fine_all fine6  1
-Rfine7  fine_all fine7  1
-Rfine8  fine_all fine8  1
-Rfine9  fine_all fine9  1
-Rfine10 fine_all fine10 1
-Rfine11 fine_all fine11 1
-Rfine12 fine_all fine12 1
-Rfine13 fine_all fine13 1
-Rfine14 fine_all fine14 1
-Rfine15 fine_all fine15 1
-Rfine16 fine_all fine16 1
-Rfine17 fine_all fine17 1
-Rfine18 fine_all fine18 1
-Rfine19 fine_all fine19 1
-Rfine20 fine_all fine20 1
-Rfine21 fine_all fine21 1
-Rfine22 fine_all fine22 1
-Rfine23 fine_all fine23 1
-Rfine24 fine_all fine24 1
-Rfine25 fine_all fine25 1
-Rfine26 fine_all fine26 1
-Rfine27 fine_all fine27 1
-Rfine28 fine_all fine28 1
-Rfine29 fine_all fine29 1
-Rfine30 fine_all fine30 1
-Rfine31 fine_all fine31 1
+Reven0 vss  even0 1
+Reven1 vss  even1 1
+Reven2 vss  even2 1
+Reven3 vss  even3 1
+Reven4 high even4 1
+Rodd0  high odd0  1
+Rodd1  high odd1  1
+Rodd2  high odd2  1
+Rodd3  high odd3  1
+Rodd4  vss  odd4  1
+
+* The fine bus and load come through the logic's kit buffers. The tap
+* select's flops have no reset and its retiming clock starts only when the
+* edges reach tap 31, so load toggles every period and the fine stage is
+* timed at least four periods after the second edge's retiming edge.
+Bload    load_src 0 V = {vdd} / 2 * (1 + tanh(20 * sin(pi * time / {period})))
+Xd_load  load_src 0 0 vdd_fix vdd_fix load  sky130_fd_sc_hd__buf_2
+Xd_fine0 vdd_fix  0 0 vdd_fix vdd_fix fine0 sky130_fd_sc_hd__buf_2
+Xd_fine1 vdd_fix  0 0 vdd_fix vdd_fix fine1 sky130_fd_sc_hd__buf_2
+Xd_fine2 vdd_fix  0 0 vdd_fix vdd_fix fine2 sky130_fd_sc_hd__buf_2
+Xd_fine3 vdd_fix  0 0 vdd_fix vdd_fix fine3 sky130_fd_sc_hd__buf_2
+Xd_fine4 vdd_fix  0 0 vdd_fix vdd_fix fine4 sky130_fd_sc_hd__buf_2
+Xd_fine5 vdd_fix  0 0 vdd_fix vdd_fix fine5 sky130_fd_sc_hd__buf_2
 
 * logic inputs as loads
 Xload_lead  lead    vss vss vdd_fix vdd_fix lead_load  sky130_fd_sc_hd__buf_2
@@ -94,7 +73,8 @@ Cwire_clock clk_div vss 10f
 * Runs
 * ------------------------------------------------------------------------------
 * One transient a temperature. The second gated edge is followed down the
-* line, so the run lasts until it has reached tap 63. Each run pauses at 8 ns
+* line, and the run lasts until it has reached tap 63 and an edge at tap 32
+* four periods after its retiming edge has reached clk_fb. Each run pauses at 8 ns
 * to find that edge, because the gate's flops start from an arbitrary state
 * and at the slow corner the second gated edge came after 4 ns. The run
 * length is scaled from tap 3, 4 cells in, because at the slow corner the

@@ -25,7 +25,8 @@ Vgate_en gate_en_src 0 0
 Xd_gate_en  gate_en_src 0 0 vdd_fix vdd_fix gate_en  sky130_fd_sc_hd__buf_2
 Xd_pd_clear 0           0 0 vdd_fix vdd_fix pd_clear sky130_fd_sc_hd__buf_2
 
-* held codes: tap 20 on the even tree and half the fine range
+* Held codes: tap 20 on the even tree and fine code 16. The line never runs,
+* so load stays low and the latches keep the state of the operating point.
 Xd_even0    0       0 0 vdd_fix vdd_fix even0    sky130_fd_sc_hd__buf_2
 Xd_odd0     0       0 0 vdd_fix vdd_fix odd0     sky130_fd_sc_hd__buf_2
 Xd_even1    vdd_fix 0 0 vdd_fix vdd_fix even1    sky130_fd_sc_hd__buf_2
@@ -37,45 +38,19 @@ Xd_odd3     vdd_fix 0 0 vdd_fix vdd_fix odd3     sky130_fd_sc_hd__buf_2
 Xd_even4    0       0 0 vdd_fix vdd_fix even4    sky130_fd_sc_hd__buf_2
 Xd_odd4     0       0 0 vdd_fix vdd_fix odd4     sky130_fd_sc_hd__buf_2
 Xd_use_odd  0       0 0 vdd_fix vdd_fix use_odd  sky130_fd_sc_hd__buf_2
-Xd_fine0    vdd_fix 0 0 vdd_fix vdd_fix fine0    sky130_fd_sc_hd__buf_2
-Xd_fine1    vdd_fix 0 0 vdd_fix vdd_fix fine1    sky130_fd_sc_hd__buf_2
-Xd_fine2    vdd_fix 0 0 vdd_fix vdd_fix fine2    sky130_fd_sc_hd__buf_2
-Xd_fine3    vdd_fix 0 0 vdd_fix vdd_fix fine3    sky130_fd_sc_hd__buf_2
+Xd_load     0       0 0 vdd_fix vdd_fix load     sky130_fd_sc_hd__buf_2
+Xd_fine0    0       0 0 vdd_fix vdd_fix fine0    sky130_fd_sc_hd__buf_2
+Xd_fine1    0       0 0 vdd_fix vdd_fix fine1    sky130_fd_sc_hd__buf_2
+Xd_fine2    0       0 0 vdd_fix vdd_fix fine2    sky130_fd_sc_hd__buf_2
+Xd_fine3    0       0 0 vdd_fix vdd_fix fine3    sky130_fd_sc_hd__buf_2
 Xd_fine4    vdd_fix 0 0 vdd_fix vdd_fix fine4    sky130_fd_sc_hd__buf_2
-Xd_fine5    vdd_fix 0 0 vdd_fix vdd_fix fine5    sky130_fd_sc_hd__buf_2
-Xd_fine6    vdd_fix 0 0 vdd_fix vdd_fix fine6    sky130_fd_sc_hd__buf_2
-Xd_fine7    vdd_fix 0 0 vdd_fix vdd_fix fine7    sky130_fd_sc_hd__buf_2
-Xd_fine8    vdd_fix 0 0 vdd_fix vdd_fix fine8    sky130_fd_sc_hd__buf_2
-Xd_fine9    vdd_fix 0 0 vdd_fix vdd_fix fine9    sky130_fd_sc_hd__buf_2
-Xd_fine10   vdd_fix 0 0 vdd_fix vdd_fix fine10   sky130_fd_sc_hd__buf_2
-Xd_fine11   vdd_fix 0 0 vdd_fix vdd_fix fine11   sky130_fd_sc_hd__buf_2
-Xd_fine12   vdd_fix 0 0 vdd_fix vdd_fix fine12   sky130_fd_sc_hd__buf_2
-Xd_fine13   vdd_fix 0 0 vdd_fix vdd_fix fine13   sky130_fd_sc_hd__buf_2
-Xd_fine14   vdd_fix 0 0 vdd_fix vdd_fix fine14   sky130_fd_sc_hd__buf_2
-Xd_fine15   vdd_fix 0 0 vdd_fix vdd_fix fine15   sky130_fd_sc_hd__buf_2
-Xd_fine16   0       0 0 vdd_fix vdd_fix fine16   sky130_fd_sc_hd__buf_2
-Xd_fine17   0       0 0 vdd_fix vdd_fix fine17   sky130_fd_sc_hd__buf_2
-Xd_fine18   0       0 0 vdd_fix vdd_fix fine18   sky130_fd_sc_hd__buf_2
-Xd_fine19   0       0 0 vdd_fix vdd_fix fine19   sky130_fd_sc_hd__buf_2
-Xd_fine20   0       0 0 vdd_fix vdd_fix fine20   sky130_fd_sc_hd__buf_2
-Xd_fine21   0       0 0 vdd_fix vdd_fix fine21   sky130_fd_sc_hd__buf_2
-Xd_fine22   0       0 0 vdd_fix vdd_fix fine22   sky130_fd_sc_hd__buf_2
-Xd_fine23   0       0 0 vdd_fix vdd_fix fine23   sky130_fd_sc_hd__buf_2
-Xd_fine24   0       0 0 vdd_fix vdd_fix fine24   sky130_fd_sc_hd__buf_2
-Xd_fine25   0       0 0 vdd_fix vdd_fix fine25   sky130_fd_sc_hd__buf_2
-Xd_fine26   0       0 0 vdd_fix vdd_fix fine26   sky130_fd_sc_hd__buf_2
-Xd_fine27   0       0 0 vdd_fix vdd_fix fine27   sky130_fd_sc_hd__buf_2
-Xd_fine28   0       0 0 vdd_fix vdd_fix fine28   sky130_fd_sc_hd__buf_2
-Xd_fine29   0       0 0 vdd_fix vdd_fix fine29   sky130_fd_sc_hd__buf_2
-Xd_fine30   0       0 0 vdd_fix vdd_fix fine30   sky130_fd_sc_hd__buf_2
-Xd_fine31   0       0 0 vdd_fix vdd_fix fine31   sky130_fd_sc_hd__buf_2
+Xd_fine5    0       0 0 vdd_fix vdd_fix fine5    sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
 * IP and its loads
 * ------------------------------------------------------------------------------
-Xip clk_in clk_fb clk_out gate_en pd_clear even0 even1 even2 even3 even4 odd0 odd1 odd2 odd3 odd4 use_odd fine0 fine1 fine2 fine3 fine4
-+ fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20
-+ fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31 lead lag clk_div closed vdd 0 aegdel_analog
+Xip clk_in clk_fb clk_out gate_en pd_clear even0 even1 even2 even3 even4 odd0 odd1 odd2 odd3 odd4 use_odd load
++ fine0 fine1 fine2 fine3 fine4 fine5 lead lag clk_div closed vdd 0 aegdel_analog
 Xload_lead  lead    0 0 vdd_fix vdd_fix lead_load  sky130_fd_sc_hd__buf_2
 Xload_lag   lag     0 0 vdd_fix vdd_fix lag_load   sky130_fd_sc_hd__buf_2
 Xload_clock clk_div 0 0 vdd_fix vdd_fix clock_load sky130_fd_sc_hd__clkbuf_2

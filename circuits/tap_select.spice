@@ -154,7 +154,7 @@ Cw_out     out     vss 4f     $ tree to the 2:1 and the retiming nor
 .subckt tap_select
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
 + tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63
-+ even0 even1 even2 even3 even4 odd0 odd1 odd2 odd3 odd4 use_odd out
++ even0 even1 even2 even3 even4 odd0 odd1 odd2 odd3 odd4 use_odd load out retime capture
 + group0 group1 group2 group3 vdd vss
 
 * even and odd trees
@@ -163,12 +163,30 @@ Xeven tap0 tap2 tap4 tap6 tap8 tap10 tap12 tap14 tap16 tap18 tap20 tap22 tap24 t
 Xodd  tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 tap27 tap29 tap31 tap33 tap35 tap37 tap39 tap41 tap43 tap45 tap47 tap49 tap51 tap53 tap55 tap57 tap59 tap61 tap63
 + odd0 odd1 odd2 odd3 odd4 odd_out vdd vss select_tree
 
-* select retiming
-* The flop fires when both tree outputs are low, which is the later tap's
-* falling edge. The tree outputs reach the 2:1 through two slow inverters, so
-* the select lands inside the low window with margin on both sides.
-Xboth_low  even_out odd_out vss vss vdd vdd retime_clk         sky130_fd_sc_hd__nor2_1
-Xretime    retime_clk use_odd vss vss vdd vdd pick_odd pick_even sky130_fd_sc_hd__dfxbp_1
+* retiming clock
+* It rises when both tree outputs are low, which is the later tap's falling
+* edge. The tree outputs reach the 2:1 through two slow inverters, so the
+* select lands inside the low window with margin on both sides. The nor
+* drives only a clock buffer, because with the ten register clocks on it the
+* pulse from adjacent taps at the slow corner peaked at 1.1 V.
+Xboth_low  even_out odd_out vss vss vdd vdd both_low  sky130_fd_sc_hd__nor2_1
+Xretime    both_low vss vss vdd vdd retime            sky130_fd_sc_hd__clkbuf_2
+
+* load synchroniser
+* The code bus and the load toggle leave the logic on the same edge. Capture
+* is taken from the second and third flops, never the first, which may be
+* metastable, so use_odd and the fine code are sampled at least one retiming
+* period after the toggle was first seen. The buffer keeps capture inside
+* the enables' setup at the slow corner, where the xor alone on seven of
+* them took 0.57 ns.
+Xsample1   retime load    vss vss vdd vdd loaded1  sky130_fd_sc_hd__dfxtp_1
+Xsample2   retime loaded1 vss vss vdd vdd loaded2  sky130_fd_sc_hd__dfxtp_1
+Xsample3   retime loaded2 vss vss vdd vdd loaded3  sky130_fd_sc_hd__dfxtp_1
+Xchanged   loaded2 loaded3 vss vss vdd vdd changed sky130_fd_sc_hd__xor2_1
+Xcapture   changed vss vss vdd vdd capture         sky130_fd_sc_hd__buf_2
+
+* select register
+Xselect    retime use_odd capture vss vss vdd vdd pick_odd pick_even sky130_fd_sc_hd__edfxbp_1
 Xeven_d1   even_out   even_mid  vdd vss select_inv
 Xeven_d2   even_mid   even_late vdd vss select_inv
 Xodd_d1    odd_out    odd_mid   vdd vss select_inv
@@ -190,8 +208,9 @@ Xgroup3 even4 odd4 vss vss vdd vdd group3 sky130_fd_sc_hd__or2_1
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-Cw_clk   retime_clk vss 1f
-Cw_out   out        vss 2f     $ 2:1 to the fine stage
-Cw_group2 group2    vss 8f     $ enable line along sixteen cells
-Cw_group3 group3    vss 8f     $ enable line along sixteen cells
+Cw_retime  retime     vss 6f     $ to the fine stage's clock gate beside the capacitor row
+Cw_capture capture    vss 4f     $ to the fine stage
+Cw_out     out        vss 2f     $ 2:1 to the fine stage
+Cw_group2  group2     vss 8f     $ enable line along sixteen cells
+Cw_group3  group3     vss 8f     $ enable line along sixteen cells
 .ends tap_select

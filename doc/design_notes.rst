@@ -590,7 +590,7 @@ windows after the walk. Four codes of the 5.5 ps mean fine step planned for
 the slow corner move the edge by 22 ps, inside the 25 ps limit. That step is
 a design figure, not a bound the logic knows, so a line whose local steps
 line up above it could pass 25 ps at a held handoff; the held ss cases moved
-up to 17.9 ps. The handoffs made with an estimated K are listed below (logic
+up to 16.5 ps. The handoffs made with an estimated K are listed below (logic
 bench, model).
 
 .. list-table::
@@ -626,11 +626,11 @@ bench, model).
      - 23
      - 7.9 ps
      - held
-   * - ramp_learn_k_ss (f1 10)
-     - 26, 22, 4
+   * - ramp_learn_k_ss (f1 9)
+     - 27, 24, 3
      - 26.91
      - 28
-     - 5.5 ps
+     - 0.5 ps
      - held
    * - ramp_learn_k_ss_f16
      - 23, 16, 7
@@ -638,17 +638,17 @@ bench, model).
      - 28
      - 18.3 ps
      - falls, up 38 cycles after the walk
-   * - learn_ss_k29 (f1 10)
-     - 26, 22, 4
+   * - learn_ss_k29 (f1 9)
+     - 27, 24, 3
      - 28.77
      - 29
-     - 13.8 ps
+     - 8.1 ps
      - held
-   * - learn_ss_k30 (f1 10)
-     - 26, 22, 4
+   * - learn_ss_k30 (f1 9)
+     - 27, 24, 3
      - 29.60
      - 30
-     - 17.9 ps
+     - 12.4 ps
      - held
    * - learn_ss_k30_f16
      - 23, 16, 7
@@ -656,11 +656,11 @@ bench, model).
      - 30
      - 29.5 ps
      - falls, up 35 cycles after the walk
-   * - learn_ss_k31 (f1 10)
-     - 26, 22, 4
+   * - learn_ss_k31 (f1 9)
+     - 27, 24, 3
      - 31.17
      - 31, cal_fail
-     - 21.8 ps
+     - 16.5 ps
      - held, then low with cal_fail
    * - calibration_k28_f10
      - 26, 22, 4
@@ -681,12 +681,14 @@ bench, model).
      - 30.6 ps
      - falls, stays low
 
-Where K lies above 30 (line ss_k31) the bound does not cover the line: the
-held flag saw -25.7 ps at the pins before cal_fail dropped it, and the case
-lists those 32 model assertions as expected. With K measured or learned, no
-edge moved by more than the local fine step at a handoff (at most 9.6, 7.5
+Where K lies above 30 (line ss_k31) the bound does not cover the line, and
+the held flag saw a 16.5 ps step before cal_fail dropped it. The model gives
+use_odd and the fine code three clk_in periods to reach the line after the
+divided clock's edge, as the latched fine stage does, which moved the ss
+cold starts to f1 = 9 and their estimates to 27. With K measured or learned, no
+edge moved by more than the local fine step at a handoff (at most 9.6, 10.9
 and 8.2 ps on the tt, ss and ff lines). Relock after 40 C and 125 ps of drift
-in standby took at most 860 ns at 400 MHz and 430 ns at 800 MHz, also with K
+in standby took at most 860 ns at 400 MHz and 460 ns at 800 MHz, also with K
 unmeasured when standby began, and cold lock 0.77 to 3.46 us (logic bench,
 model).
 

@@ -331,7 +331,7 @@ and the case or run that covers each condition.
        lock reference whenever K changes. The reviewer's correction by a
        zone width counted at f1 was not built, because the fine steps vary
        too much from code to code for a width in codes to carry over.
-     - logic bench, ramp_learn_k at tt, ss and ff with f1 of 10 to 16,
+     - logic bench, ramp_learn_k at tt, ss and ff with f1 of 9 to 16,
        learn_ss_k29 to _k31, relock_unmeasured at ss and ff and 400 and
        800 MHz, standby_during_learning, learn_k_impossible,
        k_write_rereference (design notes, section 3.4)

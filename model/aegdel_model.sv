@@ -42,9 +42,10 @@ module aegdel_model (
   // ------------------------------------------------------------------------------
   // Each quantity is held at the corner temperature and at 40 C either side,
   // index 0 cold, 1 at the corner, 2 hot, and interpolated in drift_c.
-  localparam real DRIFT_STEP_C = 40.0;
-  localparam real LOCK_LIMIT_PS = 25.0;
+  localparam real DRIFT_STEP_C       = 40.0;
+  localparam real LOCK_LIMIT_PS      = 25.0;
   localparam real HANDSHAKE_LIMIT_NS = 2000.0;
+  localparam real CAPTURE_PERIODS    = 3.0;
 
   real receiver_ns [0:2];
   real select_ns   [0:2];
@@ -86,7 +87,8 @@ module aegdel_model (
   logic [4:0]  even;
   logic [4:0]  odd;
   logic        use_odd;
-  logic [31:0] fine;
+  logic [5:0]  fine;
+  logic        load;
   logic        gate_en;
 
   aegdel_logic u_logic (
@@ -100,6 +102,7 @@ module aegdel_model (
     .odd       (odd),
     .use_odd   (use_odd),
     .fine      (fine),
+    .load      (load),
     .gate_en   (gate_en),
     .locked    (locked),
     .cal_fail  (cal_fail),
@@ -112,10 +115,9 @@ module aegdel_model (
     .reg_rdata (reg_rdata)
   );
 
-  always_comb begin
-    coarse     = use_odd ? {odd, 1'b1} : {even, 1'b0};
-    fine_count = 6'($countones(fine));
-  end
+  // codes as the logic drives them; fine bus weights 1, 2, 4, 8, 16 and 1
+  assign coarse     = use_odd ? {odd, 1'b1} : {even, 1'b0};
+  assign fine_count = {1'b0, fine[4:0]} + {5'd0, fine[5]};
 
   // ------------------------------------------------------------------------------
   // Receivers and clock gate
@@ -127,6 +129,7 @@ module aegdel_model (
   logic clk_pass;
   logic clk_gated;
   real  receiver_delay;
+  real  period_ns;
 
   initial begin
     enable_sync = 1'b0;
@@ -148,16 +151,34 @@ module aegdel_model (
   // ------------------------------------------------------------------------------
   // Line, fine stage and output buffer
   // ------------------------------------------------------------------------------
+  // The tap select captures use_odd and the fine code on a retiming edge two
+  // or three input periods after the load toggle, so both reach the line a
+  // fixed three periods after the clk_div edge that changes them. The tree
+  // indices are not latched and act at once.
+  logic       line_use_odd;
+  logic [5:0] line_fine_count;
+  logic [5:0] line_coarse;
+  real        capture_ns;
+
+  always @* capture_ns = CAPTURE_PERIODS * period_ns;
+
+  always @(use_odd) line_use_odd <= #(capture_ns) use_odd;
+
+  always @(fine_count) line_fine_count <= #(capture_ns) fine_count;
+
+  always @* line_coarse = line_use_odd ? {odd, 1'b1} : {even, 1'b0};
+
   // Delay from clk_gated to clk_out: tap node, select with the fine stage at
   // code 0, the fine curve and the buffer. Each edge takes the codes present
-  // when it enters the line.
+  // at the line when it enters.
   real line_delay;
 
   always @* begin
-    line_delay = at_drift(tap_ns[0][coarse], tap_ns[1][coarse], tap_ns[2][coarse], drift_c)
-               + at_drift(select_ns[0], select_ns[1], select_ns[2], drift_c)
-               + at_drift(fine_ns[0][fine_count], fine_ns[1][fine_count], fine_ns[2][fine_count],
+    line_delay = at_drift(tap_ns[0][line_coarse], tap_ns[1][line_coarse], tap_ns[2][line_coarse],
                           drift_c)
+               + at_drift(select_ns[0], select_ns[1], select_ns[2], drift_c)
+               + at_drift(fine_ns[0][line_fine_count], fine_ns[1][line_fine_count],
+                          fine_ns[2][line_fine_count], drift_c)
                + at_drift(buffer_ns[0], buffer_ns[1], buffer_ns[2], drift_c);
   end
 
@@ -194,7 +215,6 @@ module aegdel_model (
   // precharge detector's does.
   real input_edge_ns;
   real last_input_ns;
-  real period_ns;
   real error_ns;
 
   initial begin
@@ -236,26 +256,29 @@ module aegdel_model (
   // ------------------------------------------------------------------------------
   // Assertions
   // ------------------------------------------------------------------------------
+  // The logic's own assertions on the code bus count with the model's.
+  int         model_failures;
   logic       first_lock_seen;
   logic [5:0] last_coarse;
   real        request_since;
   real        release_since;
 
+  assign assertion_failures = model_failures + u_logic.assertion_failures;
+
   initial begin
-    assertion_failures = 0;
+    model_failures     = 0;
     first_lock_seen    = 1'b0;
     last_coarse        = 6'd0;
     request_since      = -1.0;
     release_since      = -1.0;
   end
 
-  // codes in range
-  always @(even or odd or use_odd or fine) begin
+  // codes in range; bit 5 of the fine bus only with code 32
+  always @(even or odd or use_odd or fine or load) begin
     if (rst_n === 1'b1) begin
-      assert ((^{even, odd, use_odd, fine}) !== 1'bx
-              && {1'b0, fine} == (33'd1 << $countones(fine)) - 33'd1)
+      assert ((^{even, odd, use_odd, fine, load}) !== 1'bx && (!fine[5] || fine[4:0] == 5'b11111))
       else begin
-        assertion_failures = assertion_failures + 1;
+        model_failures = model_failures + 1;
         $error("model: codes out of range, coarse %0d, fine %b", coarse, fine);
       end
     end
@@ -270,7 +293,7 @@ module aegdel_model (
     if (first_lock_seen && (^coarse) !== 1'bx) begin
       assert (int'(coarse) - int'(last_coarse) <= 1 && int'(last_coarse) - int'(coarse) <= 1)
       else begin
-        assertion_failures = assertion_failures + 1;
+        model_failures = model_failures + 1;
         $error("model: coarse moved from %0d to %0d after the first lock", last_coarse, coarse);
       end
     end
@@ -283,7 +306,7 @@ module aegdel_model (
     if (locked === 1'b1) begin
       assert (phase_error_ps <= LOCK_LIMIT_PS && phase_error_ps >= -LOCK_LIMIT_PS)
       else begin
-        assertion_failures = assertion_failures + 1;
+        model_failures = model_failures + 1;
         $error("model: lock flag high with %0.1f ps at the pins", phase_error_ps);
       end
     end
@@ -299,7 +322,7 @@ module aegdel_model (
   always #(HANDSHAKE_LIMIT_NS / 4.0) begin
     if ((request_since >= 0.0 && $realtime - request_since > HANDSHAKE_LIMIT_NS)
         || (release_since >= 0.0 && $realtime - release_since > HANDSHAKE_LIMIT_NS)) begin
-      assertion_failures = assertion_failures + 1;
+      model_failures = model_failures + 1;
       $error("model: register handshake open for over %0.0f ns", HANDSHAKE_LIMIT_NS);
       request_since = -1.0;
       release_since = -1.0;

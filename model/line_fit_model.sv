@@ -5,6 +5,9 @@
 // code. The fit comes from line_fit.svh, which the loop bench writes at each
 // corner from its open-loop runs of the transistor line. The input edges are
 // the clock source's own, so no threshold crossing is detected in the model.
+// The tap select captures use_odd and the fine code two or three input
+// periods after the load toggle, so both act a fixed three periods after they
+// change. The tree indices are not latched and act at once.
 `timescale 1ns/1ps
 
 `ifndef FIT_PERIOD_NS
@@ -15,18 +18,27 @@ module line_fit_model (
     input  logic [4:0]  even,
     input  logic [4:0]  odd,
     input  logic        use_odd,
-    input  logic [31:0] fine,
+    input  logic [5:0]  fine,
     output logic        clk_out
 );
 
-    integer tap;
-    integer fine_count;
-    real    delay_ns;
-    real    edge_ns;
+    localparam real CAPTURE_NS = 3.0 * `FIT_PERIOD_NS;
 
+    logic       line_use_odd;
+    logic [5:0] line_fine;
+    integer     tap;
+    integer     fine_count;
+    real        delay_ns;
+    real        edge_ns;
+
+    always @(use_odd) line_use_odd <= #(CAPTURE_NS) use_odd;
+
+    always @(fine) line_fine <= #(CAPTURE_NS) fine;
+
+    // fine bus weights 1, 2, 4, 8, 16 and 1
     always @* begin
-        tap        = use_odd ? 2 * odd + 1 : 2 * even;
-        fine_count = $countones(fine);
+        tap        = line_use_odd ? 2 * odd + 1 : 2 * even;
+        fine_count = line_fine[4:0] + line_fine[5];
         delay_ns   = `FIT_DELAY_NS(tap) + `FIT_FINE_NS(fine_count);
     end
 

@@ -12,7 +12,8 @@ module aegdel_logic (
   output logic [4:0]  even,
   output logic [4:0]  odd,
   output logic        use_odd,
-  output logic [31:0] fine,
+  output logic [5:0]  fine,
+  output logic        load,
   output logic        gate_en,
   output logic        locked,
   output logic        cal_fail,
@@ -50,9 +51,9 @@ module aegdel_logic (
   logic        window_empty;
   logic        step_up;
   logic        step_down;
-  logic        load;
-  logic [5:0]  load_coarse;
-  logic [5:0]  load_fine;
+  logic        preset;
+  logic [5:0]  preset_coarse;
+  logic [5:0]  preset_fine;
   logic        move;
   logic [5:0]  move_coarse;
   logic [5:0]  move_fine;
@@ -258,41 +259,43 @@ module aegdel_logic (
   );
 
   // code requests; the register override wins over the cold start's reset
-  assign load        = register_load | start_load;
-  assign load_coarse = register_load ? override_coarse : 6'd0;
-  assign load_fine   = register_load ? override_fine : 6'd0;
-  assign move        = start_move | wake_move;
-  assign move_coarse = wake_active ? wake_coarse : start_coarse;
-  assign move_fine   = wake_active ? wake_fine : start_fine;
+  assign preset        = register_load | start_load;
+  assign preset_coarse = register_load ? override_coarse : 6'd0;
+  assign preset_fine   = register_load ? override_fine : 6'd0;
+  assign move          = start_move | wake_move;
+  assign move_coarse   = wake_active ? wake_coarse : start_coarse;
+  assign move_fine     = wake_active ? wake_fine : start_fine;
 
   // codes
   code_control u_code_control (
-    .clk_div     (clk_div),
-    .rst_n       (reset_n),
-    .track       (track),
-    .step_up     (step_up),
-    .step_down   (step_down),
-    .k_value     (k_value),
-    .load        (load),
-    .load_coarse (load_coarse),
-    .load_fine   (load_fine),
-    .move        (move),
-    .move_coarse (move_coarse),
-    .move_fine   (move_fine),
-    .code_move   (code_move),
-    .busy        (busy),
-    .handoff     (handoff),
-    .handoff_up  (handoff_up),
-    .run_off     (run_off),
-    .k_step      (k_step),
-    .coarse      (coarse),
-    .fine_count  (fine_count),
-    .combined    (combined),
-    .coarse_end  (coarse_end),
-    .even        (even),
-    .odd         (odd),
-    .use_odd     (use_odd),
-    .fine        (fine)
+    .clk_div       (clk_div),
+    .rst_n         (reset_n),
+    .track         (track),
+    .step_up       (step_up),
+    .step_down     (step_down),
+    .k_value       (k_value),
+    .wake          (restart),
+    .preset        (preset),
+    .preset_coarse (preset_coarse),
+    .preset_fine   (preset_fine),
+    .move          (move),
+    .move_coarse   (move_coarse),
+    .move_fine     (move_fine),
+    .code_move     (code_move),
+    .busy          (busy),
+    .handoff       (handoff),
+    .handoff_up    (handoff_up),
+    .run_off       (run_off),
+    .k_step        (k_step),
+    .coarse        (coarse),
+    .fine_count    (fine_count),
+    .combined      (combined),
+    .coarse_end    (coarse_end),
+    .even          (even),
+    .odd           (odd),
+    .use_odd       (use_odd),
+    .fine          (fine),
+    .load          (load)
   );
 
   // lock flag
@@ -314,5 +317,85 @@ module aegdel_logic (
   // register access must open the gate while clk_div is stopped. The loop's
   // own term falls on the edge that raises stby_ack.
   assign gate_en = active | ~stby_req | reg_req | reg_ack;
+
+`ifndef SYNTHESIS
+  // ------------------------------------------------------------------------------
+  // Assertions on the code bus
+  // ------------------------------------------------------------------------------
+  // Each edge checks what the edge before it launched. A model or testbench
+  // reads assertion_failures, because an immediate assertion only prints. The
+  // checks count with blocking assignments, so that two failures on one edge
+  // both count.
+  // verilator lint_off BLKSEQ
+  // verilator lint_off UNUSEDSIGNAL
+  int          assertion_failures;
+  // verilator lint_on UNUSEDSIGNAL
+  int          edge_failures;
+  int          between_failures;
+  logic        launched_q;
+  logic        first_q;
+  logic        wake_q;
+  logic        load_before_q;
+  logic [6:0]  bus_before_q;
+  logic        load_toggled;
+  logic        bus_changed;
+  realtime     edge_time;
+
+  initial begin
+    edge_failures    = 0;
+    between_failures = 0;
+    edge_time        = 0.0;
+  end
+
+  assign assertion_failures = edge_failures + between_failures;
+  assign load_toggled       = (load != load_before_q);
+  assign bus_changed        = ({use_odd, fine} != bus_before_q);
+
+  // A reset_n that is still unknown counts as reset.
+  always @(posedge clk_div or negedge reset_n) begin
+    edge_time = $realtime;
+    if (reset_n !== 1'b1) begin
+      launched_q <= 1'b0;
+    end else begin
+      // code 32 is the only code with bit 5 set
+      assert (!fine[5] || fine[4:0] == 5'b11111)
+      else begin
+        edge_failures++;
+        $error("aegdel_logic: fine bus %b is not a code", fine);
+      end
+
+      // a new bus comes with a toggle
+      assert (!launched_q || !bus_changed || load_toggled)
+      else begin
+        edge_failures++;
+        $error("aegdel_logic: code bus changed without a load toggle");
+      end
+
+      // a toggle comes with a new bus, after reset or on wake
+      assert (!launched_q || !load_toggled || bus_changed || first_q || wake_q)
+      else begin
+        edge_failures++;
+        $error("aegdel_logic: load toggled with no new bus");
+      end
+
+      launched_q    <= 1'b1;
+      first_q       <= ~launched_q;
+      wake_q        <= restart;
+      load_before_q <= load;
+      bus_before_q  <= {use_odd, fine};
+    end
+  end
+
+  // The bus must hold from the toggle's edge to the next one, so it changes
+  // only at an edge of clk_div or when reset is asserted.
+  always @(use_odd or fine) begin
+    assert ($realtime == edge_time)
+    else begin
+      between_failures++;
+      $error("aegdel_logic: code bus changed between clk_div edges");
+    end
+  end
+  // verilator lint_on BLKSEQ
+`endif
 
 endmodule

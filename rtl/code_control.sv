@@ -9,9 +9,10 @@ module code_control (
   input  logic        step_up,
   input  logic        step_down,
   input  logic [7:0]  k_value,
-  input  logic        load,
-  input  logic [5:0]  load_coarse,
-  input  logic [5:0]  load_fine,
+  input  logic        wake,
+  input  logic        preset,
+  input  logic [5:0]  preset_coarse,
+  input  logic [5:0]  preset_fine,
   input  logic        move,
   input  logic [5:0]  move_coarse,
   input  logic [5:0]  move_fine,
@@ -28,7 +29,8 @@ module code_control (
   output logic [4:0]  even,
   output logic [4:0]  odd,
   output logic        use_odd,
-  output logic [31:0] fine
+  output logic [5:0]  fine,
+  output logic        load
 );
 
   localparam logic [5:0] FINE_MAX   = 6'd32;
@@ -52,6 +54,9 @@ module code_control (
   logic [5:0] flip_fine_d;
   logic       flip_tracking_q;
   logic       flip_tracking_d;
+  logic       load_q;
+  logic       load_d;
+  logic       started_q;
   logic       top_end;
   logic       bottom_end;
   logic       at_limit;
@@ -61,9 +66,9 @@ module code_control (
   logic       move_up;
   logic       k_large;
   logic [5:0] k_low;
-  logic [5:0] load_fine_clamped;
-  logic [4:0] load_index;
-  logic       load_odd;
+  logic [5:0] preset_fine_clamped;
+  logic [4:0] preset_index;
+  logic       preset_odd;
   logic [4:0] move_index;
   logic       move_odd;
   logic [4:0] next_index;
@@ -90,17 +95,17 @@ module code_control (
   assign at_limit     = top_end ? (coarse_q >= COARSE_MAX - 6'd1) : (coarse_q <= 6'd1);
 
   // requested move
-  assign move_up           = (move_coarse > coarse_q);
-  assign move_distance     = move_up ? move_coarse - coarse_q : coarse_q - move_coarse;
-  assign load_fine_clamped = (load_fine > FINE_MAX) ? FINE_MAX : load_fine;
+  assign move_up             = (move_coarse > coarse_q);
+  assign move_distance       = move_up ? move_coarse - coarse_q : coarse_q - move_coarse;
+  assign preset_fine_clamped = (preset_fine > FINE_MAX) ? FINE_MAX : preset_fine;
 
   // tree index and parity of a tap
-  assign load_index = load_coarse[5:1];
-  assign load_odd   = load_coarse[0];
-  assign move_index = move_coarse[5:1];
-  assign move_odd   = move_coarse[0];
-  assign next_index = next_tap[5:1];
-  assign next_odd   = next_tap[0];
+  assign preset_index = preset_coarse[5:1];
+  assign preset_odd   = preset_coarse[0];
+  assign move_index   = move_coarse[5:1];
+  assign move_odd     = move_coarse[0];
+  assign next_index   = next_tap[5:1];
+  assign next_odd     = next_tap[0];
 
   // Code update. A one-tap move takes two edges: the idle tree is pointed at
   // the new tap first, then use_odd flips together with the coarse and fine
@@ -121,12 +126,12 @@ module code_control (
     handoff         = 1'b0;
     run_off         = 1'b0;
 
-    if (load) begin
-      coarse_d  = load_coarse;
-      fine_d    = load_fine_clamped;
-      even_d    = load_index;
-      odd_d     = load_index;
-      use_odd_d = load_odd;
+    if (preset) begin
+      coarse_d  = preset_coarse;
+      fine_d    = preset_fine_clamped;
+      even_d    = preset_index;
+      odd_d     = preset_index;
+      use_odd_d = preset_odd;
       code_move = 1'b1;
     end else if (flip_q) begin
       use_odd_d = ~use_odd_q;
@@ -172,6 +177,13 @@ module code_control (
     end
   end
 
+  // Load toggle. The tap select samples it on one retiming edge and captures
+  // use_odd and the fine bus on a later one, so it flips on the edge that
+  // launches a new bus. The first edge after reset and the wake edge flip it
+  // too, because the tap select's flops have no reset and may have missed the
+  // last toggle while the line was stopped.
+  assign load_d = load_q ^ ((use_odd_d != use_odd_q) | (fine_d != fine_q) | ~started_q | wake);
+
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
       coarse_q        <= 6'd0;
@@ -183,6 +195,8 @@ module code_control (
       flip_coarse_q   <= 6'd0;
       flip_fine_q     <= 6'd0;
       flip_tracking_q <= 1'b0;
+      load_q          <= 1'b0;
+      started_q       <= 1'b0;
     end else begin
       coarse_q        <= coarse_d;
       fine_q          <= fine_d;
@@ -193,14 +207,14 @@ module code_control (
       flip_coarse_q   <= flip_coarse_d;
       flip_fine_q     <= flip_fine_d;
       flip_tracking_q <= flip_tracking_d;
+      load_q          <= load_d;
+      started_q       <= 1'b1;
     end
   end
 
-  // thermometer fine code
-  always_comb begin
-    for (int i = 0; i < 32; i++)
-      fine[i] = (fine_q > 6'(i));
-  end
+  // Fine bus. Bits 0 to 4 carry codes 0 to 31 in binary with weights 1 to 16,
+  // and code 32 also sets bit 5, a second unit of weight 1.
+  assign fine = fine_q[5] ? 6'b111111 : {1'b0, fine_q[4:0]};
 
   // outputs
   assign busy       = flip_q | (track & (top_end | bottom_end));
@@ -212,5 +226,6 @@ module code_control (
   assign even       = even_q;
   assign odd        = odd_q;
   assign use_odd    = use_odd_q;
+  assign load       = load_q;
 
 endmodule

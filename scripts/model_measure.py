@@ -65,10 +65,14 @@ def last_before(edges, before, within, what):
     return float(earlier[-1])
 
 
-def line_delays(data, level, period_ns):
-    """Follow the second gated input edge down the line, then through the
-    select, fine stage, buffer and tree, each stage's edge the first after
-    the one before it."""
+def line_delays(data, level, period_ns, select_tap=32, load_periods=4):
+    """Follow the second gated input edge down the line. The select, fine
+    stage, buffer and tree are timed on the first edge at the selected tap
+    that comes load_periods after the retiming edge of the second gated edge,
+    once the tap select has captured fine code 32, and the capture must be
+    seen. Edges before the second gated one may come from the start-up. The
+    select is timed from the selected tap, and the retiming edge and the path
+    to clk_out at code 32 are given for tap 0."""
     gated = edges_ns(data, "v(xip.clk_gated)", level)
     if gated.size < 2:
         raise MeasureError("fewer than two clk_gated edges")
@@ -81,18 +85,32 @@ def line_delays(data, level, period_ns):
         before = first_after(edges_ns(data, f"v(xip.tap{tap})", level), before, period_ns / 2,
                              f"rise at tap {tap}")
         taps.append(before)
-    fine_fall = first_after(edges_ns(data, "v(xip.fine_out)", level, "fall"), taps[0],
+
+    selected = edges_ns(data, f"v(xip.tap{select_tap})", level)
+    first_retime = first_after(edges_ns(data, "v(xip.retime)", level), taps[select_tap],
+                               period_ns, "retiming edge")
+    measured = first_after(selected, first_retime + load_periods * period_ns, period_ns,
+                           f"rise at tap {select_tap}")
+    time_ns = data["time"] * 1e9
+    window = (time_ns > first_retime) & (time_ns < measured)
+    if not np.any(data["v(xip.capture)"][window] > level):
+        raise MeasureError(f"no capture within {load_periods} periods of the first retiming edge")
+    retime = first_after(edges_ns(data, "v(xip.retime)", level), measured, period_ns,
+                         "retiming edge")
+    fine_fall = first_after(edges_ns(data, "v(xip.fine_out)", level, "fall"), measured,
                             period_ns, "fine node fall")
     output = first_after(edges_ns(data, "v(clk_out)", level), fine_fall, period_ns / 2,
                          "clk_out rise")
     leaf = first_after(edges_ns(data, "v(clk_fb)", level), output, period_ns, "clk_fb rise")
+    receiver = gated_at - input_at
     return {
         "input_ns": input_at,
-        "receiver_ns": gated_at - input_at,
+        "receiver_ns": receiver,
         "tap_ns": [value - gated_at for value in taps],
-        "select32_ns": fine_fall - taps[0],
+        "retime_ns": receiver + taps[0] - gated_at + retime - measured,
+        "select32_ns": fine_fall - measured,
         "buffer_ns": output - fine_fall,
-        "out32_ns": output - input_at,
+        "out32_ns": receiver + taps[0] - gated_at + output - measured,
         "tree_ns": leaf - output,
     }
 
@@ -101,20 +119,44 @@ def line_delays(data, level, period_ns):
 # Fine curve
 # ------------------------------------------------------------------------------
 
-def change_time(input_ns, out32_ns, period_ns, periods, after_ns):
-    """Time of the first code change: just after a clk_out rise, once the
-    run has settled for the given number of input periods."""
-    return periods * period_ns + input_ns % period_ns + out32_ns + after_ns
+def change_time(input_ns, retime_ns, period_ns, periods):
+    """Time of the first code change, after the given number of input
+    periods, half a period before a retiming edge, so that the bus settles
+    well before the tap select captures it."""
+    phase = (input_ns + retime_ns - period_ns / 2) % period_ns
+    return periods * period_ns + phase
 
 
-def code_slots(start_ns, period_ns, sweep):
-    """Windows, one a code, in which the clk_out rise carries that code.
-    A sweep runs 32 down to 0, otherwise the codes are 32, 16 and 0."""
-    windows = [(start_ns - period_ns, start_ns)]
-    count = 32 if sweep else 2
-    for index in range(count):
-        windows.append((start_ns + index * period_ns, start_ns + (index + 1) * period_ns))
-    return windows
+def code_changes(start_ns, period_ns, sweep, hold=1):
+    """Times of the code changes, one every hold periods from start_ns. A
+    sweep runs 32 down to 0, otherwise the codes are 32, 16 and 0."""
+    return [start_ns + index * hold * period_ns for index in range(32 if sweep else 2)]
+
+
+def capture_windows(data, level, period_ns, changes, settle=0):
+    """Windows, one a code from 32 on, in which the clk_out rise carries that
+    code, settle periods after the first rise that does. Load toggles with
+    every change, so each code is captured on the first retiming edge after
+    its change and reaches the first fine node fall after that edge. Code 32
+    is carried by the rise a period before the first change reaches the
+    line."""
+    retimes = edges_ns(data, "v(retime)", level)
+    falls = edges_ns(data, "v(fine_out)", level, "fall")
+    windows = []
+    for change in changes:
+        edge = first_after(retimes, change, period_ns, "retiming edge")
+        if edge - change < period_ns / 4:
+            raise MeasureError(f"code change at {change:.3f} ns only {(edge - change) * 1000:.0f} ps "
+                               "before the retiming edge")
+        fall = first_after(falls, edge, period_ns, "fine node fall")
+        if fall - edge < period_ns / 8:
+            raise MeasureError(f"fine node fall at {fall:.3f} ns only {(fall - edge) * 1000:.0f} ps "
+                               "after the retiming edge")
+        windows.append((fall + settle * period_ns, fall + (settle + 1) * period_ns))
+    if not windows:
+        raise MeasureError("no code change")
+    first = windows[0][0] - settle * period_ns
+    return [(first - period_ns, first)] + windows
 
 
 def slot_delays(data, level, period_ns, windows, guide_ns):

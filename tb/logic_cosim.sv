@@ -16,7 +16,7 @@
 module logic_cosim (
   input  logic [4:0]  in_bits,
   output logic [15:0] out_control,
-  output logic [31:0] out_fine,
+  output logic [6:0]  out_bus,
   output logic [17:0] out_code
 );
 
@@ -28,7 +28,8 @@ module logic_cosim (
   logic [4:0]  even;
   logic [4:0]  odd;
   logic        use_odd;
-  logic [31:0] fine;
+  logic [5:0]  fine;
+  logic        load;
   logic        gate_en;
   logic        locked;
   logic        cal_fail;
@@ -62,6 +63,7 @@ module logic_cosim (
     .odd       (odd),
     .use_odd   (use_odd),
     .fine      (fine),
+    .load      (load),
     .gate_en   (gate_en),
     .locked    (locked),
     .cal_fail  (cal_fail),
@@ -130,18 +132,14 @@ module logic_cosim (
   assign reg_req = request_q;
   assign reg_we  = 1'b1;
 
-  // observability
-  always_comb begin
-    coarse     = use_odd ? {odd, 1'b1} : {even, 1'b0};
-    fine_count = 6'd0;
-    for (int i = 0; i < 32; i++)
-      fine_count = fine_count + {5'd0, fine[i]};
-    combined = {6'd0, coarse} * 12'(`PRESET_K) + {6'd0, fine_count};
-  end
+  // observability; fine bus weights 1, 2, 4, 8, 16 and 1
+  assign coarse     = use_odd ? {odd, 1'b1} : {even, 1'b0};
+  assign fine_count = {1'b0, fine[4:0]} + {5'd0, fine[5]};
+  assign combined   = {6'd0, coarse} * 12'(`PRESET_K) + {6'd0, fine_count};
 
   // vectors for the deck
   assign out_control = {stby_ack, cal_fail, locked, gate_en, use_odd, odd, even, pd_clear};
-  assign out_fine    = fine;
+  assign out_bus     = {load, fine};
   assign out_code    = {combined, coarse};
 
 endmodule

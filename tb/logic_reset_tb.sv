@@ -21,15 +21,16 @@ module logic_reset_tb;
   logic [4:0]  even;
   logic [4:0]  odd;
   logic        use_odd;
-  logic [31:0] fine;
+  logic [5:0]  fine;
+  logic        load;
   logic        gate_en;
   logic        locked;
   logic        cal_fail;
   logic        stby_ack;
   logic        reg_ack;
   logic [7:0]  reg_rdata;
-  logic [60:0] outputs;
-  logic [60:0] unknown = '0;
+  logic [31:0] outputs;
+  logic [31:0] unknown = '0;
   int          unknown_outputs;
 
   always #5 clk_div = ~clk_div;
@@ -56,6 +57,7 @@ module logic_reset_tb;
     .odd       (odd),
     .use_odd   (use_odd),
     .fine      (fine),
+    .load      (load),
     .gate_en   (gate_en),
     .locked    (locked),
     .cal_fail  (cal_fail),
@@ -68,8 +70,8 @@ module logic_reset_tb;
     .reg_rdata (reg_rdata)
   );
 
-  assign outputs = {pd_clear, even, odd, use_odd, fine, gate_en, locked, cal_fail, stby_ack,
-                    reg_ack, reg_rdata};
+  assign outputs = {pd_clear, even, odd, use_odd, fine, load, gate_en, locked, cal_fail,
+                    stby_ack, reg_ack, reg_rdata};
 
   // Every output bit that is ever X or Z once reset has been asserted counts
   task automatic check_outputs();

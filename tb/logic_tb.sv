@@ -1831,12 +1831,7 @@ module logic_tb;
     // with cal_fail raised and the lock flag low.
     if (line_set == "ss_k29" || line_set == "ss_k30" || line_set == "ss_k31") begin
       begin_case({"learn_", line_set});
-      if (line_set == "ss_k31") begin
-        watch_locked_error = 1'b0;
-        expect_assertions("the handoff with the estimated K of 26 moves the edge past 25 ps before K is learned");
-      end
       learn_large_k(line_set, 10.0, 1'b1);
-      watch_locked_error = 1'b1;
       end_case({"learn_", line_set});
     end
 

@@ -11,7 +11,7 @@
 module settling_cosim (
   input  logic [3:0]  in_bits,
   output logic [15:0] out_control,
-  output logic [31:0] out_fine,
+  output logic [6:0]  out_bus,
   output logic [17:0] out_code,
   output logic [1:0]  out_clock
 );
@@ -42,14 +42,14 @@ module settling_cosim (
     .even    (out_control[5:1]),
     .odd     (out_control[10:6]),
     .use_odd (out_control[11]),
-    .fine    (out_fine),
+    .fine    (out_bus[5:0]),
     .clk_out (clk_out)
   );
 
   logic_cosim u_logic (
     .in_bits     ({in_bits[3], in_bits[2], in_bits[1], in_bits[0], clk_div}),
     .out_control (out_control),
-    .out_fine    (out_fine),
+    .out_bus     (out_bus),
     .out_code    (out_code)
   );
 

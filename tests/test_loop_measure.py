@@ -129,11 +129,11 @@ def check(data, sides=SIDES):
 
 def test_check_schedule_reads_two_decisions_a_case():
     (start1, end1, reads1), (start2, end2, reads2) = loop.check_schedule()
-    assert start1 / PERIOD == pytest.approx(8)
-    assert list(reads1 / PERIOD) == pytest.approx([16, 24])
-    assert end1 / PERIOD == pytest.approx(24)
-    assert start2 / PERIOD == pytest.approx(32)
-    assert list(reads2 / PERIOD) == pytest.approx([40, 48])
+    assert start1 / PERIOD == pytest.approx(13)
+    assert list(reads1 / PERIOD) == pytest.approx([21, 29])
+    assert end1 / PERIOD == pytest.approx(29)
+    assert start2 / PERIOD == pytest.approx(37)
+    assert list(reads2 / PERIOD) == pytest.approx([45, 53])
     assert end2 / PERIOD == pytest.approx(sum(loop.CHECK_HOLDS))
 
 
@@ -296,6 +296,71 @@ def test_segment_phases_swapped_pins_change_sign():
 def test_code_holds_follow_tap_moves():
     assert loop.code_holds([(0, 0), (0, 32), (4, 0), (4, 8)]) == [
         loop.FIRST_HOLD, loop.FINE_HOLD, loop.TAP_HOLD, loop.FINE_HOLD]
+
+
+# ------------------------------------------------------------------------------
+# Code sources
+# ------------------------------------------------------------------------------
+
+def pwl_points(text, pin):
+    """(time, level) points of one code source line."""
+    line = next(line for line in text.splitlines() if line.startswith(f"Vcode_{pin} "))
+    if "pwl(" not in line:
+        return [(0.0, float(line.split()[-1]))]
+    values = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def level_at(points, time):
+    return float(np.interp(time, [point[0] for point in points], [point[1] for point in points]))
+
+
+def test_fine_bits_binary_with_bit_5_at_32():
+    assert loop.fine_bits(21) == 0b010101
+    assert loop.fine_bits(31) == 0b011111
+    assert loop.fine_bits(32) == 0b111111
+    assert loop.fine_bits(0) == 0
+    with pytest.raises(loop.BenchError):
+        loop.fine_bits(33)
+
+
+def test_code_levels_of_an_odd_tap_and_fine_21():
+    levels = loop.code_levels(17, 21, VDD)
+    assert [levels[f"fine{bit}"] for bit in range(6)] == [VDD, 0.0, VDD, 0.0, VDD, 0.0]
+    assert levels["use_odd"] == VDD
+    assert [levels[f"even{bit}"] for bit in range(5)] == [0.0, 0.0, 0.0, VDD, 0.0]
+
+
+def test_code_sources_launch_the_latched_pins_early_and_toggle_load():
+    codes = [(0, 0), (0, 32), (5, 32)]
+    holds = loop.code_holds(codes)
+    text = loop.code_sources(codes, holds, VDD)
+    changes = (np.cumsum(holds)[:-1] + 0.5) * PERIOD
+    launches = changes - loop.LATCH_LEAD * PERIOD
+
+    fine5 = pwl_points(text, "fine5")
+    assert level_at(fine5, launches[0] - 1e-12) == 0.0
+    assert level_at(fine5, launches[0] + 0.1e-9) == VDD
+
+    use_odd = pwl_points(text, "use_odd")
+    assert level_at(use_odd, launches[1] - 1e-12) == 0.0
+    assert level_at(use_odd, launches[1] + 0.1e-9) == VDD
+    even1 = pwl_points(text, "even1")
+    assert level_at(even1, launches[1] + 0.1e-9) == 0.0
+    assert level_at(even1, changes[1] + 0.1e-9) == VDD
+
+    load = pwl_points(text, "load")
+    toggles = [loop.FIRST_LOAD * PERIOD] + list(launches)
+    moments = [0.5 * PERIOD] + [time + 0.1e-9 for time in toggles]
+    seen = [level_at(load, time) for time in moments]
+    assert seen == [0.0, VDD, 0.0, VDD]
+
+
+def test_code_sources_refuse_holds_too_short_to_capture():
+    with pytest.raises(loop.BenchError):
+        loop.code_sources([(0, 0), (0, 8)], [loop.FIRST_LOAD + 2, loop.FINE_HOLD], VDD)
+    with pytest.raises(loop.BenchError):
+        loop.code_sources([(0, 0), (0, 8)], [loop.FIRST_HOLD, loop.LATCH_LEAD], VDD)
 
 
 def test_fine_curve_unwraps_through_the_period():

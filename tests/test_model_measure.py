@@ -34,14 +34,21 @@ def square(t, first_rise, period=PERIOD, count=None, ramp=0.02, invert=False):
 # Line
 # ------------------------------------------------------------------------------
 
-def line_data(receiver=0.15, tap0=0.05, step=0.07, select=0.3, buffer=0.1, tree=0.7):
-    t = np.arange(0.0, 12.0, 0.001)
+def line_data(receiver=0.15, tap0=0.05, step=0.07, select=0.3, buffer=0.1, tree=0.7,
+              retime=0.2, capture_at=None):
+    """Waves of a line run that selects tap 32: every tap node, the retiming
+    clock after tap 32, one capture pulse and the path through the select."""
+    t = np.arange(0.0, 24.0, 0.001)
     data = {"time": t * 1e-9, "v(clk_in)": square(t, 0.1)}
     gated_first = 0.1 + 2 * PERIOD + receiver
     data["v(xip.clk_gated)"] = square(t, gated_first)
     for tap in range(64):
         data[f"v(xip.tap{tap})"] = square(t, gated_first + tap0 + step * tap)
-    fine_at = gated_first + tap0 + select
+    selected = gated_first + tap0 + step * 32
+    data["v(xip.retime)"] = square(t, selected + retime)
+    capture_at = selected + retime + 2 * PERIOD if capture_at is None else capture_at
+    data["v(xip.capture)"] = square(t, capture_at, count=1)
+    fine_at = selected + select
     data["v(xip.fine_out)"] = square(t, fine_at, invert=True)
     data["v(clk_out)"] = square(t, fine_at + buffer)
     data["v(clk_fb)"] = square(t, fine_at + buffer + tree)
@@ -53,11 +60,22 @@ def test_line_delays_known_answer():
     assert result["receiver_ns"] == pytest.approx(0.15, abs=2e-3)
     assert result["tap_ns"][0] == pytest.approx(0.05, abs=2e-3)
     assert result["tap_ns"][40] == pytest.approx(0.05 + 40 * 0.07, abs=2e-3)
+    assert result["retime_ns"] == pytest.approx(0.15 + 0.05 + 0.2, abs=2e-3)
     assert result["select32_ns"] == pytest.approx(0.3, abs=2e-3)
     assert result["buffer_ns"] == pytest.approx(0.1, abs=2e-3)
     assert result["tree_ns"] == pytest.approx(0.7, abs=2e-3)
     assert result["out32_ns"] == pytest.approx(0.15 + 0.05 + 0.3 + 0.1, abs=2e-3)
     assert result["input_ns"] == pytest.approx(0.1 + 3 * PERIOD + 0.01, abs=2e-3)
+
+
+def test_line_delays_time_the_fine_stage_after_the_capture():
+    data = line_data()
+    selected = 0.1 + 2 * PERIOD + 0.15 + 0.05 + 0.07 * 32
+    late = data["time"] > (selected + 4.5 * PERIOD) * 1e-9
+    data["v(xip.fine_out)"] = np.where(late, data["v(xip.fine_out)"],
+                                       square(data["time"] * 1e9, selected + 0.6, invert=True))
+    result = measure.line_delays(data, LEVEL, PERIOD)
+    assert result["select32_ns"] == pytest.approx(0.3, abs=2e-3)
 
 
 def test_line_delays_follow_a_line_longer_than_a_period():
@@ -72,79 +90,167 @@ def test_line_delays_fail_without_a_tap_edge():
         measure.line_delays(data, LEVEL, PERIOD)
 
 
+def test_line_delays_fail_without_a_capture():
+    data = line_data()
+    data["v(xip.capture)"] = np.zeros_like(data["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.line_delays(data, LEVEL, PERIOD)
+
+
+def test_line_delays_fail_on_a_capture_after_the_timed_edge():
+    with pytest.raises(measure.MeasureError):
+        measure.line_delays(line_data(capture_at=20.0), LEVEL, PERIOD)
+
+
+def test_line_delays_fail_without_a_retiming_clock():
+    data = line_data()
+    data["v(xip.retime)"] = np.zeros_like(data["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.line_delays(data, LEVEL, PERIOD)
+
+
 # ------------------------------------------------------------------------------
 # Fine curve and divider
 # ------------------------------------------------------------------------------
 
-def sweep_data(start, delays, sweep=True):
-    """clk_out whose delay follows the codes of each slot."""
-    t = np.arange(0.0, start + 36 * PERIOD, 0.001)
-    inputs = 0.2 + PERIOD * np.arange(60)
+RETIME_AT = 0.2 + 0.45    # first retiming edge, about half a period before the fine node falls
+BUFFER = 0.1              # fine node fall to clk_out rise
+
+
+def sweep_data(start, delays, sweep=True, hold=2, first_edge_ps=0.0):
+    """clk_in, retiming clock, fine node and clk_out of the fine run. The bus
+    steps one code every hold periods from start and is latched on every
+    retiming edge; each rise carries the code latched before its fine node
+    fall, and the first rise after a change is late by first_edge_ps."""
+    t = np.arange(0.0, start + (33 * hold + 4) * PERIOD, 0.001)
+    codes = [32] + (list(range(31, -1, -1)) if sweep else [16, 0])
+    changes = [start + index * hold * PERIOD for index in range(len(codes) - 1)]
+
+    def latched(at):
+        retimes = [RETIME_AT + k * PERIOD for k in range(80) if RETIME_AT + k * PERIOD < at]
+        if not retimes:
+            return 32
+        count = sum(1 for change in changes if change <= retimes[-1])
+        return codes[count]
+
     out = np.zeros_like(t)
-    for edge in inputs:
-        slot = int(np.floor((edge + delays[32] - start) / PERIOD)) + 1
-        code = 32 if slot <= 0 else (32 - slot if sweep else (16 if slot == 1 else 0))
-        rise = edge + delays[max(code, 0)]
+    low = np.zeros_like(t)
+    before = 32
+    for edge in 0.2 + PERIOD * np.arange(int(t[-1] / PERIOD)):
+        code = latched(edge + delays[32] - BUFFER)
+        rise = edge + delays[code] + (first_edge_ps / 1000 if code != before else 0.0)
+        before = code
         out = np.maximum(out, square(t, rise, count=1))
-    return {"time": t * 1e-9, "v(clk_in)": square(t, 0.2), "v(clk_out)": out}
+        low = np.maximum(low, square(t, rise - BUFFER, count=1))
+    return {"time": t * 1e-9, "v(clk_in)": square(t, 0.2), "v(retime)": square(t, RETIME_AT),
+            "v(fine_out)": 1.8 - low, "v(clk_out)": out}
 
 
-def test_slot_delays_recover_the_fine_curve():
+def fine_curve(delays, sweep=True, shift=0.0, hold=2, first_edge_ps=0.0):
+    start = measure.change_time(0.21, RETIME_AT - 0.21, PERIOD, 8) + shift
+    data = sweep_data(start, delays, sweep, hold, first_edge_ps)
+    windows = measure.capture_windows(data, LEVEL, PERIOD,
+                                      measure.code_changes(start, PERIOD, sweep, hold), hold - 1)
+    return measure.slot_delays(data, LEVEL, PERIOD, windows, delays[32])
+
+
+def test_change_time_half_a_period_before_the_retiming_edge():
+    start = measure.change_time(0.21, 0.9, PERIOD, 8)
+    assert start == pytest.approx(8 * PERIOD + (1.11 - PERIOD / 2) % PERIOD)
+
+
+def test_capture_windows_recover_the_fine_curve():
     delays = {code: 0.9 + 0.004 * code + 0.00005 * code ** 2 for code in range(33)}
-    start = measure.change_time(0.2, delays[32], PERIOD, 4, 0.15)
-    data = sweep_data(start, delays)
-    windows = measure.code_slots(start, PERIOD, True)
-    found = measure.slot_delays(data, LEVEL, PERIOD, windows, delays[32])
+    found = fine_curve(delays)
     assert len(found) == 33
     for code, value in zip(range(32, -1, -1), found):
         assert value == pytest.approx(delays[code], abs=2e-3)
 
 
-def test_slot_delays_short_sweep():
-    delays = {code: 0.6 + 0.005 * code for code in range(33)}
-    start = measure.change_time(0.2, delays[32], PERIOD, 4, 0.15)
-    found = measure.slot_delays(sweep_data(start, delays, sweep=False), LEVEL, PERIOD,
-                                measure.code_slots(start, PERIOD, False), delays[32])
-    assert found == pytest.approx([delays[32], delays[16], delays[0]], abs=2e-3)
+def test_capture_windows_skip_the_first_edge_after_a_change():
+    delays = {code: 0.9 + 0.004 * code for code in range(33)}
+    found = fine_curve(delays, first_edge_ps=20.0)
+    assert found == pytest.approx([delays[code] for code in range(32, -1, -1)], abs=2e-3)
+    first = fine_curve(delays, hold=1, first_edge_ps=20.0)
+    assert first[1] == pytest.approx(delays[31] + 0.02, abs=2e-3)
+
+
+def test_capture_windows_short_sweep():
+    delays = {code: 0.8 + 0.005 * code for code in range(33)}
+    assert fine_curve(delays, sweep=False) == pytest.approx([delays[32], delays[16], delays[0]],
+                                                            abs=2e-3)
+
+
+def test_capture_windows_fail_on_a_change_at_the_retiming_edge():
+    delays = {code: 0.9 + 0.004 * code for code in range(33)}
+    with pytest.raises(measure.MeasureError):
+        fine_curve(delays, shift=PERIOD / 2 - 0.1)
+
+
+def test_capture_windows_fail_on_a_fall_at_the_retiming_edge():
+    delays = {code: 0.9 + 0.004 * code for code in range(33)}
+    start = measure.change_time(0.21, RETIME_AT - 0.21, PERIOD, 8)
+    data = sweep_data(start, delays)
+    data["v(retime)"] = square(data["time"] * 1e9, 0.2 + 0.85)
+    with pytest.raises(measure.MeasureError):
+        measure.capture_windows(data, LEVEL, PERIOD, measure.code_changes(start, PERIOD, True, 2), 1)
 
 
 def test_slot_delays_fail_on_a_missing_rise():
     delays = {code: 0.9 for code in range(33)}
-    start = measure.change_time(0.2, 0.9, PERIOD, 4, 0.15)
+    start = measure.change_time(0.21, RETIME_AT - 0.21, PERIOD, 8)
     data = sweep_data(start, delays)
+    windows = measure.capture_windows(data, LEVEL, PERIOD,
+                                      measure.code_changes(start, PERIOD, True, 2), 1)
     data["v(clk_out)"][data["time"] > (start + 5 * PERIOD) * 1e-9] = 0.0
     with pytest.raises(measure.MeasureError):
-        measure.slot_delays(data, LEVEL, PERIOD, measure.code_slots(start, PERIOD, True), 0.9)
+        measure.slot_delays(data, LEVEL, PERIOD, windows, 0.9)
 
 
-def pin_levels(sweep, time_ns, start_ns=5.0):
-    """Levels of the fine pins from the bench's B-source lines."""
+def pin_levels(sweep, time_ns, start_ns=10.0):
+    """Fine code and load level from the bench's B-source lines."""
+    import math
+
     import model
 
-    levels = []
+    levels = {}
     for line in model.fine_drivers().splitlines():
-        expression = line.split("V = ", 1)[1]
-        for name, value in (("{vdd}", "1.8"), ("{period}", "1.25e-9"), ("{ramp}", "40e-12"),
-                            ("v(sweep)", str(sweep)), ("v(start)", f"{start_ns}e-9"),
-                            ("time", f"{time_ns}e-9")):
-            expression = expression.replace(name, value)
-        levels.append(eval(expression, {"min": min, "max": max}))
-    return np.array(levels)
+        name, expression = line.split()[1], line.split("V = ", 1)[1]
+        for key, value in (("{vdd}", "1.8"), ("{period}", "1.25e-9"), ("{ramp}", "40e-12"),
+                           ("v(sweep)", str(sweep)), ("v(start)", f"{start_ns}e-9"),
+                           ("time", f"{time_ns}e-9")):
+            expression = expression.replace(key, value)
+        levels[name] = eval(expression, {"min": min, "max": max, "tanh": math.tanh,
+                                         "sin": math.sin, "pi": math.pi})
+    bits = [levels[f"fine{bit}_src"] > 0.9 for bit in range(6)]
+    for bit in range(6):
+        assert levels[f"fine{bit}_src"] == pytest.approx(1.8 if bits[bit] else 0.0, abs=1e-6)
+    if bits[5]:
+        assert all(bits), "bit 5 without code 32"
+    return sum(1 << bit for bit in range(5) if bits[bit]) + int(bits[5]), levels["load_src"]
 
 
-def test_fine_pins_count_down_one_unit_a_period():
-    assert np.all(pin_levels(1, 4.9) == pytest.approx(1.8))
-    assert int(np.sum(pin_levels(1, 5.0 + 0.1) > 0.9)) == 31
-    assert int(np.sum(pin_levels(1, 5.0 + 10 * PERIOD + 0.1) > 0.9)) == 21
-    assert np.all(pin_levels(1, 5.0 + 32 * PERIOD) == pytest.approx(0.0))
-    low = pin_levels(1, 5.0 + 10 * PERIOD + 0.1) < 0.9
-    assert np.all(low[21:]) and not np.any(low[:21])
+def test_fine_pins_count_down_one_code_a_hold():
+    hold = 2 * PERIOD
+    assert pin_levels(1, 9.9)[0] == 32
+    assert pin_levels(1, 10.0 + 0.1)[0] == 31
+    assert pin_levels(1, 10.0 + hold - 0.1)[0] == 31
+    assert pin_levels(1, 10.0 + 10 * hold + 0.1)[0] == 21
+    assert pin_levels(1, 10.0 + 16 * hold + 0.1)[0] == 15
+    assert pin_levels(1, 10.0 + 31 * hold + 0.1)[0] == 0
+    assert pin_levels(1, 10.0 + 40 * hold)[0] == 0
 
 
 def test_fine_pins_short_sweep_gives_16_then_0():
-    assert int(np.sum(pin_levels(0, 5.0 + 0.1) > 0.9)) == 16
-    assert np.all(pin_levels(0, 5.0 + 0.1)[:16] > 0.9)
-    assert np.all(pin_levels(0, 5.0 + PERIOD + 0.1) < 0.9)
+    assert pin_levels(0, 9.9)[0] == 32
+    assert pin_levels(0, 10.0 + 0.1)[0] == 16
+    assert pin_levels(0, 10.0 + 2 * PERIOD + 0.1)[0] == 0
+
+
+def test_load_toggles_with_every_change():
+    levels = [pin_levels(1, 10.0 + (index + 0.5) * PERIOD)[1] for index in range(-3, 4)]
+    for before, after in zip(levels, levels[1:]):
+        assert abs(after - before) == pytest.approx(1.8, abs=0.01)
 
 
 @pytest.mark.parametrize("edge", [1, 0])

@@ -35,10 +35,13 @@ Cleaf  clk_fb vss 150f
 * ------------------------------------------------------------------------------
 * Clock tree: 250 fF input wire and four clkbuf_16
 * ------------------------------------------------------------------------------
-.subckt clock_tree clk_out clk_fb vdd_fix vss
+* trim is extra wire on the first branch, which the loop bench uses to set
+* its tree delay to a fraction of a fine step.
+.subckt clock_tree clk_out clk_fb vdd_fix vss trim=0
 Cnear  clk_out vss 120f
 Rwire  clk_out root 40
 Cfar   root vss 120f
+Ctrim  node1 vss {trim}
 Xstage1 root   node1  vdd_fix vss tree_stage
 Xstage2 node1  node2  vdd_fix vss tree_stage
 Xstage3 node2  node3  vdd_fix vss tree_stage

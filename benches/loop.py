@@ -30,11 +30,13 @@ SETTLE_US = 1.2
 WINDOW_CYCLES = 11
 RESET_NS = 5.0
 
-# start of the settling run, in fine steps beyond the wider side's edge
+# start of the settling run, in fine steps beyond the wider side's edge,
+# and the tree trim of the probe run that sets it
 START_STEPS = 3
 START_FROM = 2.5
 START_TO = 3.0
 START_BEST = 2.75
+TRIM_PROBE = 20e-15
 
 # check codes lie this many fine steps beyond each side's edge
 CHECK_MARGIN_STEPS = 2
@@ -329,9 +331,9 @@ def settling_start(curves, sides):
     """Start code on the side where the offset widens the zone, so the loop
     makes exactly START_STEPS moves. The edge is the innermost error that
     still decides, so a start d steps beyond it moves while d - moves >= 0.
-    Of the codes at both taps that give that count, the one nearest
-    START_BEST steps is taken, so a start between START_FROM and START_TO
-    is found where the taps offer one."""
+    Integer codes rarely lie START_BEST steps out, so the code is taken
+    whose distance a later tree (clk_fb later at the pins) brings to
+    START_BEST with less than one step of trim, the least trim first."""
     name = "lead" if abs(sides["lead"]) >= abs(sides["lag"]) else "lag"
     sign = 1 if name == "lead" else -1
     edge = sides[name]
@@ -340,16 +342,23 @@ def settling_start(curves, sides):
         if curve.lock_fine() is None:
             continue
         for fine in range(33):
-            distance = sign * (curve.phase(fine) - edge) / curve.step(fine)
+            step = curve.step(fine)
+            distance = sign * (curve.phase(fine) - edge) / step
+            trim_ps = sign * (START_BEST - distance) * step
             final = fine - sign * START_STEPS
-            if START_STEPS - 1 <= distance < START_STEPS and 0 <= final <= 32:
-                choices.append((abs(distance - START_BEST), tap, fine, distance))
+            if 0.0 <= trim_ps < step and 0 <= final <= 32:
+                choices.append((trim_ps, tap, fine, distance, step))
     if not choices:
-        raise BenchError(f"open loop: no code lies {START_STEPS - 1} to {START_STEPS} fine steps "
+        raise BenchError(f"open loop: no code lies within one fine step of {START_BEST} steps "
                          f"beyond the {name} edge at a tap with its lock point in range")
-    _, tap, fine, distance = min(choices)
-    return {"tap": tap, "fine": fine, "distance": distance, "side": name,
-            "lock_fine": curves[tap].lock_fine()}
+    trim_ps, tap, fine, distance, step = min(choices)
+    return {"tap": tap, "fine": fine, "untrimmed": distance, "trim_ps": trim_ps, "step": step,
+            "sign": sign, "side": name, "lock_fine": curves[tap].lock_fine()}
+
+
+def trimmed_distance(start, added_ps):
+    """Start distance in fine steps once the tree is later by added_ps."""
+    return start["untrimmed"] + start["sign"] * added_ps / start["step"]
 
 
 def check_codes(curves, tap, fine_lock, sides):
@@ -384,16 +393,33 @@ def handoff_k(curves):
     return k_value
 
 
-def fit_with_curve(fit, curves, tap):
+def fine_at_tap(curve, shape_ps=None):
+    """Fine curve at the curve's tap, relative to code 0, at every code.
+    Between the measured codes it follows the shape of an every-code curve
+    (measured at another tap) scaled to each measured segment, or a straight
+    line where no shape is given or the shape is flat."""
+    codes = [int(code) for code in curve.codes]
+    fine_ps = []
+    for code in range(33):
+        index = min(max(np.searchsorted(codes, code, side="right") - 1, 0), len(codes) - 2)
+        low, high = codes[index], codes[index + 1]
+        rise = curve.phases[index + 1] - curve.phases[index]
+        if shape_ps is not None and shape_ps[high] != shape_ps[low]:
+            part = (shape_ps[code] - shape_ps[low]) / (shape_ps[high] - shape_ps[low])
+        else:
+            part = (code - low) / (high - low)
+        fine_ps.append(curve.phases[index] + part * rise - curve.phases[0])
+    return fine_ps
+
+
+def fit_with_curve(fit, curves, tap, shape_ps=None):
     """The fit with the measured delays at the curve taps and the measured
     fine curve at the settling tap."""
     delay = dict(fit["delay"])
     for curve_tap, curve in curves.items():
         guess = delay_at(fit, curve_tap, 0)
         delay[curve_tap] = guess + fold(curve.phase(0) - guess)
-    curve = curves[tap]
-    fine_ps = [curve.phase(fine) - curve.phase(0) for fine in range(33)]
-    return {**fit, "delay": delay, "fine_ps": fine_ps}
+    return {**fit, "delay": delay, "fine_ps": fine_at_tap(curves[tap], shape_ps)}
 
 
 # ------------------------------------------------------------------------------
@@ -419,12 +445,26 @@ def compile_logic(setup, name, tap, fine, k_value, top):
 
 
 
-def tree_delay(setup):
-    """Tree delay from the start of a driver's input ramp, and the first clk_in edge."""
-    deck = fill("loop_tree.sp", **common_fields(setup))
+def tree_delay(setup, trim):
+    """Tree delay from the start of a driver's input ramp, the same with
+    trim farads on the tree's first branch, and the first clk_in edge."""
+    deck = fill("loop_tree.sp", **common_fields(setup), trim=f"{trim:.4e}")
     text = run_ngspice(setup, deck, "tree_delay")
-    values = figures_from(text, ["tree_ps", "edge0_ps"], "tree_delay")
-    return values["tree_ps"], values["edge0_ps"]
+    values = figures_from(text, ["tree_ps", "trimmed_ps", "edge0_ps"], "tree_delay")
+    return values["tree_ps"], values["trimmed_ps"], values["edge0_ps"]
+
+
+def tree_trim(setup, wanted_ps):
+    """Trim capacitance that makes the tree later by wanted_ps, from the
+    slope of one probe run, and the delay it adds in a second run."""
+    tree_ps, probe_ps, edge0_ps = tree_delay(setup, TRIM_PROBE)
+    slope = (probe_ps - tree_ps) / TRIM_PROBE
+    if slope <= 0:
+        raise BenchError(f"tree trim: {TRIM_PROBE * 1e15:.0f} fF moved the tree by "
+                         f"{probe_ps - tree_ps:+.2f} ps")
+    trim = wanted_ps / slope
+    tree_ps, trimmed_ps, edge0_ps = tree_delay(setup, trim)
+    return trim, tree_ps, trimmed_ps - tree_ps, edge0_ps
 
 
 LOGIC_TOP = ["tb/settling_cosim.sv", "tb/logic_cosim.sv", "model/line_fit_model.sv",
@@ -432,9 +472,9 @@ LOGIC_TOP = ["tb/settling_cosim.sv", "tb/logic_cosim.sv", "model/line_fit_model.
 LOOP_VECTORS = ["v(clk_in)", "v(clk_fb)", "v(code_mon)", "v(tap_mon)", "v(locked_a)", "v(clk_div)", "i(vdd)"]
 
 
-def settling_run(setup, tap, fine, k_value, stop):
+def settling_run(setup, tap, fine, k_value, stop, trim):
     compile_logic(setup, "settling", tap, fine, k_value, LOGIC_TOP)
-    deck = fill("loop_settling.sp", **common_fields(setup), half=setup.vdd / 2,
+    deck = fill("loop_settling.sp", **common_fields(setup), half=setup.vdd / 2, trim=f"{trim:.4e}",
                 reset=f"{RESET_NS}n", released=f"{RESET_NS + 0.1}n", vvp="settling.vvp",
                 stop=f"{stop:.4e}", window=f"{WINDOW_CYCLES * DIVIDE * PERIOD:.4e}",
                 waves="settling.txt")
@@ -804,12 +844,27 @@ def two_runs(setup, arguments):
     k_value = handoff_k(curves)
     cases, bounds = check_codes(curves, tap, fine_lock, sides)
 
-    tree_ps, edge0_ps = tree_delay(setup)
-    write_line_fit(setup, fit_with_curve(fit, curves, tap), tree_ps, edge0_ps)
-    if not START_FROM <= start["distance"] <= START_TO:
-        print(f"# note: neither tap offers a start {START_FROM} to {START_TO} steps beyond the edge")
+    # The fitted line is the forward path less the untrimmed tree, so the
+    # trimmed tree of the settling run adds its trim to every phase.
+    trim, tree_ps, added_ps, edge0_ps = tree_trim(setup, start["trim_ps"])
+    distance = trimmed_distance(start, added_ps)
+
+    # The fitted line takes the shape of the model's every-code fine curve
+    # between the codes measured at the settling tap. Without the model's
+    # block runs it is straight between them.
+    try:
+        shape_ps = [value * 1000 for value in blocks_job.result()["fine_ns"][1]]
+    except (BenchError, model.BenchError, model_measure.MeasureError, waveform.WaveformError,
+            KeyError, IndexError) as error:
+        shape_ps = None
+        print(f"# fitted fine curve straight between measured codes: {error}")
+    write_line_fit(setup, fit_with_curve(fit, curves, tap, shape_ps), tree_ps, edge0_ps)
+    if not START_FROM <= distance <= START_TO:
+        print(f"# note: the trimmed start lies {distance:.2f} steps beyond the edge, "
+              f"outside {START_FROM} to {START_TO}")
     print(f"# settling run: preset tap {tap}, fine {start['fine']}, K {k_value}, "
-          f"{start['distance']:.2f} fine steps beyond the {start['side']} edge (fit put the lock "
+          f"{start['untrimmed']:.2f} fine steps beyond the {start['side']} edge untrimmed, "
+          f"{distance:.2f} with {trim * 1e15:.1f} fF of tree trim ({added_ps:+.2f} ps) (fit put the lock "
           f"point at tap {fit_tap} fine {fit_fine:.1f}, the measured curve at fine {fine_lock:.1f})")
     print("# check run: " + ", ".join(f"tap {case_tap} fine {case_fine} ({phase:+.1f} ps open loop)"
                                       for phase, case_tap, case_fine in cases)
@@ -820,7 +875,7 @@ def two_runs(setup, arguments):
     stop = arguments.settle_us * 1e-6
     with ThreadPoolExecutor(max_workers=2) as pool:
         check = pool.submit(check_run, setup, cases, sides)
-        settling = settling_run(setup, tap, start["fine"], k_value, stop)
+        settling = settling_run(setup, tap, start["fine"], k_value, stop, trim)
         settle = settled(setup, settling, k_value)
         early, late = check.result()
 
@@ -869,7 +924,9 @@ def two_runs(setup, arguments):
         "side_lag_ps": sides["lag"],
         "side_stray_decisions": sides["stray"],
         "start_side": 1 if start["side"] == "lead" else -1,
-        "start_steps": start["distance"],
+        "start_steps": distance,
+        "start_steps_untrimmed": start["untrimmed"],
+        "tree_trim_ps": added_ps,
         "preset_tap": tap,
         "preset_fine": start["fine"],
         "preset_k": k_value,

@@ -25,7 +25,7 @@ Vss     vss       0 0
 
 Vgen    gen 0 pulse(0 {vdd} 0 {rise} {rise} {period/2-rise} {period})
 Xsource gen clk_in vdd_fix vss clock_source
-Xtree   clk_out clk_fb vdd_fix vss clock_tree
+Xtree   clk_out clk_fb vdd_fix vss clock_tree trim={{trim}}
 
 * ------------------------------------------------------------------------------
 * Receivers, detector and their first loads

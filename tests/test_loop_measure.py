@@ -410,11 +410,12 @@ def test_check_codes_take_the_neighbour_tap_when_the_range_ends():
 
 
 def moves(curves, start, sides):
-    """Fine moves of an ideal loop from the start until it enters the zone."""
+    """Fine moves of an ideal loop from the start until it enters the zone,
+    with the start's tree trim added to every phase."""
     curve = curves[start["tap"]]
     sign = 1 if start["side"] == "lead" else -1
     fine, count = start["fine"], 0
-    while sign * (curve.phase(fine) - sides[start["side"]]) >= 0:
+    while sign * (curve.phase(fine) + start["trim_ps"] - sides[start["side"]]) >= 0:
         fine -= sign
         count += 1
     return count
@@ -424,29 +425,70 @@ def test_settling_start_on_the_wider_side():
     curves = {7: curve(7, 16.0, 4.0), 8: curve(8, -9.0, 4.0)}
     sides = {"lead": 12.0, "lag": -20.0}
     start = loop.settling_start(curves, sides)
-    assert (start["side"], start["tap"], start["fine"]) == ("lag", 7, 9)
-    assert start["distance"] == pytest.approx(2.0)
+    assert (start["side"], start["tap"], start["fine"]) == ("lag", 7, 8)
+    assert start["untrimmed"] == pytest.approx(3.0)
+    assert start["trim_ps"] == pytest.approx(1.0)
+    assert loop.trimmed_distance(start, start["trim_ps"]) == pytest.approx(loop.START_BEST)
     assert moves(curves, start, sides) == loop.START_STEPS
     sides = {"lead": 20.0, "lag": -12.0}
     start = loop.settling_start(curves, sides)
     assert (start["side"], start["tap"], start["fine"]) == ("lead", 7, 23)
+    assert start["untrimmed"] == pytest.approx(2.0)
+    assert start["trim_ps"] == pytest.approx(3.0)
+    assert loop.trimmed_distance(start, start["trim_ps"]) == pytest.approx(loop.START_BEST)
     assert moves(curves, start, sides) == loop.START_STEPS
 
 
-def test_settling_start_prefers_the_code_nearest_best_distance():
-    # tap 7 offers 2.0 steps, tap 6 offers 2.75 steps
+def test_settling_start_takes_the_least_trim():
+    # tap 7 needs 3 ps of trim, tap 6 lies 2.75 steps out already
     curves = {7: curve(7, 16.0, 4.0), 6: curve(6, 10.25, 4.0)}
     sides = {"lead": 20.0, "lag": -12.0}
     start = loop.settling_start(curves, sides)
     assert (start["tap"], start["fine"]) == (6, 18)
-    assert start["distance"] == pytest.approx(2.75)
+    assert start["trim_ps"] == pytest.approx(0.0)
     assert moves(curves, start, sides) == loop.START_STEPS
+    # the same the other way round
+    start = loop.settling_start({6: curves[6], 7: curves[7]}, sides)
+    assert (start["tap"], start["fine"]) == (6, 18)
+
+
+def test_settling_start_off_a_whole_step():
+    # every code lies 0.1 step past a whole step, which would make four
+    # moves untrimmed; the trim brings the start to 2.75 steps
+    curves = {7: curve(7, 15.9, 4.0)}
+    sides = {"lead": 20.0, "lag": -12.0}
+    start = loop.settling_start(curves, sides)
+    assert start["untrimmed"] == pytest.approx(2.1)
+    assert start["trim_ps"] == pytest.approx(2.6)
+    assert moves(curves, start, sides) == loop.START_STEPS
+    # a tree that came out 1 ps short of the trim leaves the start at 2.5
+    assert loop.trimmed_distance(start, start["trim_ps"] - 1.0) == pytest.approx(2.5)
 
 
 def test_settling_start_without_room_fails():
     curves = {7: curve(7, 30.0, 4.0), 8: curve(8, 40.0, 4.0)}
     with pytest.raises(loop.BenchError):
         loop.settling_start(curves, {"lead": 20.0, "lag": -12.0})
+
+
+def test_fine_at_tap_follows_the_shape_between_measured_codes():
+    # measured 40 ps per segment at the tap; the shape puts three quarters of
+    # each segment in its first half
+    measured = loop.FineCurve(7, loop.CURVE_CODES, [-60.0, -20.0, 20.0, 60.0, 100.0])
+    shape = []
+    for code in range(33):
+        low, offset = divmod(code, 8)
+        shape.append(20.0 * low + (offset * 3.75 if offset <= 4 else 15.0 + (offset - 4) * 1.25))
+    shape[32] = 80.0
+    fine = loop.fine_at_tap(measured, shape)
+    assert fine[0] == pytest.approx(0.0)
+    assert fine[8] == pytest.approx(40.0)
+    assert fine[32] == pytest.approx(160.0)
+    assert fine[4] == pytest.approx(30.0)
+    assert fine[12] == pytest.approx(70.0)
+    # no shape, or a flat one, gives a straight line between measured codes
+    assert loop.fine_at_tap(measured)[4] == pytest.approx(20.0)
+    assert loop.fine_at_tap(measured, [0.0] * 33)[4] == pytest.approx(20.0)
 
 
 def test_handoff_k_known_line():
@@ -623,15 +665,15 @@ def test_model_error_without_a_step_fails():
 # ------------------------------------------------------------------------------
 
 def test_fill_leaves_no_field():
-    text = loop.fill("loop_tree.sp", header="h.spice", netlist="n.spice", root="/r", vdd=1.8)
+    text = loop.fill("loop_tree.sp", header="h.spice", netlist="n.spice", root="/r", vdd=1.8, trim=0)
     assert "{{" not in text and ".include h.spice" in text
 
 
 def test_fill_missing_or_unknown_field_fails():
     with pytest.raises(loop.BenchError):
-        loop.fill("loop_tree.sp", header="h.spice", netlist="n.spice", root="/r")
+        loop.fill("loop_tree.sp", header="h.spice", netlist="n.spice", root="/r", trim=0)
     with pytest.raises(loop.BenchError):
-        loop.fill("loop_tree.sp", header="h", netlist="n", root="/r", vdd=1.8, colour="red")
+        loop.fill("loop_tree.sp", header="h", netlist="n", root="/r", vdd=1.8, trim=0, colour="red")
 
 
 # ------------------------------------------------------------------------------

@@ -5,50 +5,87 @@
 * ------------------------------------------------------------------------------
 * Gates of the trees
 * ------------------------------------------------------------------------------
+* Each input of a merge gate has a branch of its own, cut by a decoded enable
+* next to the output, so every tap index passes the same devices and stack
+* nodes. Only the selected tap toggles, and the other inputs rest.
 .subckt select_nand3 a b c y vdd vss
-XMP1   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMP2   y     b     vdd   vdd  sky130_fd_pr__pfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMP3   y     c     vdd   vdd  sky130_fd_pr__pfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMN1   y     a     s1    vss  sky130_fd_pr__nfet_01v8   w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86   $ tap on the top device, the stack below is already settled
-XMN2   s1    b     s2    vss  sky130_fd_pr__nfet_01v8   w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
-XMN3   s2    c     vss   vss  sky130_fd_pr__nfet_01v8   w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
+XMP1   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ tap gate matches the copy on the delay cell's mid node
+XMP2   y     b     vdd   vdd  sky130_fd_pr__pfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMP3   y     c     vdd   vdd  sky130_fd_pr__pfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMN1   y     a     s1    vss  sky130_fd_pr__nfet_01v8    w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86   $ tap on the top device, the stack below is already settled
+XMN2   s1    b     s2    vss  sky130_fd_pr__nfet_01v8    w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
+XMN3   s2    c     vss   vss  sky130_fd_pr__nfet_01v8    w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
 .ends select_nand3
 
-.subckt select_nand4 a b c d y vdd vss
-XMP1   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8   w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
-XMP2   y     b     vdd   vdd  sky130_fd_pr__pfet_01v8   w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
-XMP3   y     c     vdd   vdd  sky130_fd_pr__pfet_01v8   w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
-XMP4   y     d     vdd   vdd  sky130_fd_pr__pfet_01v8   w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
-XMN1   y     a     s1    vss  sky130_fd_pr__nfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMN2   s1    b     s2    vss  sky130_fd_pr__nfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMN3   s2    c     s3    vss  sky130_fd_pr__nfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMN4   s3    d     vss   vss  sky130_fd_pr__nfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-.ends select_nand4
+* Inputs rest high. Branch i conducts when e_i is high.
+.subckt select_merge_high8 a0 a1 a2 a3 a4 a5 a6 a7 e0 e1 e2 e3 e4 e5 e6 e7 y vdd vss
+XMP0   y     a0    vdd   vdd  sky130_fd_pr__pfet_01v8    w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86   $ one pull-up per input, 1.5x the stack so rise and fall match
+XMP1   y     a1    vdd   vdd  sky130_fd_pr__pfet_01v8    w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
+XMP2   y     a2    vdd   vdd  sky130_fd_pr__pfet_01v8    w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
+XMP3   y     a3    vdd   vdd  sky130_fd_pr__pfet_01v8    w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
+XMP4   y     a4    vdd   vdd  sky130_fd_pr__pfet_01v8    w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
+XMP5   y     a5    vdd   vdd  sky130_fd_pr__pfet_01v8    w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
+XMP6   y     a6    vdd   vdd  sky130_fd_pr__pfet_01v8    w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
+XMP7   y     a7    vdd   vdd  sky130_fd_pr__pfet_01v8    w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86  ps=1.86
+XME0   y     e0    m0    vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ minimum width keeps the sixteen drains on the output small
+XMD0   m0    a0    vss   vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XME1   y     e1    m1    vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMD1   m1    a1    vss   vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XME2   y     e2    m2    vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMD2   m2    a2    vss   vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XME3   y     e3    m3    vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMD3   m3    a3    vss   vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XME4   y     e4    m4    vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMD4   m4    a4    vss   vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XME5   y     e5    m5    vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMD5   m5    a5    vss   vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XME6   y     e6    m6    vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMD6   m6    a6    vss   vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XME7   y     e7    m7    vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMD7   m7    a7    vss   vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+.ends select_merge_high8
 
-.subckt select_nor2 a b y vdd vss
-XMP1   y     a     s1    vdd  sky130_fd_pr__pfet_01v8   w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
-XMP2   s1    b     vdd   vdd  sky130_fd_pr__pfet_01v8   w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
-XMN1   y     a     vss   vss  sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMN2   y     b     vss   vss  sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-.ends select_nor2
+* Inputs rest low. Branch 0 conducts when s is low, branch 1 when s_n is low.
+.subckt select_merge_low2 a0 a1 s s_n y vdd vss
+XMN0   y     a0    vss   vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ single pull-down, minimum width is enough
+XMN1   y     a1    vss   vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XME0   y     s     m0    vdd  sky130_fd_pr__pfet_01v8    w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1    $ two-high pmos stack, 3x the nmos for an even rise and fall
+XMD0   m0    a0    vdd   vdd  sky130_fd_pr__pfet_01v8    w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+XME1   y     s_n   m1    vdd  sky130_fd_pr__pfet_01v8    w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+XMD1   m1    a1    vdd   vdd  sky130_fd_pr__pfet_01v8    w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1
+.ends select_merge_low2
+
+* Inputs rest high. Branch 0 conducts when s_n is high, branch 1 when s is high.
+.subckt select_merge_high2 a0 a1 s s_n y vdd vss
+XMP0   y     a0    vdd   vdd  sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ drives the 2:1, the retiming nor and the output wire
+XMP1   y     a1    vdd   vdd  sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XME0   y     s_n   m0    vss  sky130_fd_pr__nfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ two-high stack as strong as the pull-up
+XMD0   m0    a0    vss   vss  sky130_fd_pr__nfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XME1   y     s     m1    vss  sky130_fd_pr__nfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMD1   m1    a1    vss   vss  sky130_fd_pr__nfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+.ends select_merge_high2
 
 .subckt select_nand2 a b y vdd vss
-XMP1   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMP2   y     b     vdd   vdd  sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMN1   y     a     s1    vss  sky130_fd_pr__nfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMN2   s1    b     vss   vss  sky130_fd_pr__nfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMP1   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMP2   y     b     vdd   vdd  sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMN1   y     a     s1    vss  sky130_fd_pr__nfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMN2   s1    b     vss   vss  sky130_fd_pr__nfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 .ends select_nand2
 
+* The pull-down is split into two stacks with the inputs in opposite order,
+* so the even and odd sides reach the fine stage with the same delay.
 .subckt select_join a b y vdd vss
-XMP1   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8   w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58   $ drives the fine stage input (11 um of gate) with a short edge
-XMP2   y     b     vdd   vdd  sky130_fd_pr__pfet_01v8   w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58
-XMN1   y     a     s1    vss  sky130_fd_pr__nfet_01v8   w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58
-XMN2   s1    b     vss   vss  sky130_fd_pr__nfet_01v8   w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58
+XMP1   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8    w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58   $ drives the fine stage input (11 um of gate) with a short edge
+XMP2   y     b     vdd   vdd  sky130_fd_pr__pfet_01v8    w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58
+XMN1   y     a     s1    vss  sky130_fd_pr__nfet_01v8    w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08  ps=4.08   $ each stack half of the 3.5 um pull-down
+XMN2   s1    b     vss   vss  sky130_fd_pr__nfet_01v8    w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08  ps=4.08
+XMN3   y     b     s2    vss  sky130_fd_pr__nfet_01v8    w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08  ps=4.08
+XMN4   s2    a     vss   vss  sky130_fd_pr__nfet_01v8    w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08  ps=4.08
 .ends select_join
 
 .subckt select_inv a y vdd vss
-XMP1   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8   w=0.84 l=0.3  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMN1   y     a     vss   vss  sky130_fd_pr__nfet_01v8   w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long channel sets the hold delay ahead of the 2:1
+XMP1   y     a     vdd   vdd  sky130_fd_pr__pfet_01v8    w=0.84 l=0.3  ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMN1   y     a     vss   vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ long channel sets the hold delay ahead of the 2:1
 .ends select_inv
 
 * ------------------------------------------------------------------------------
@@ -64,87 +101,77 @@ Xinv1  code1  vss vss vdd vdd code1_n  sky130_fd_sc_hd__inv_1
 Xinv2  code2  vss vss vdd vdd code2_n  sky130_fd_sc_hd__inv_1
 Xinv3  code3  vss vss vdd vdd code3_n  sky130_fd_sc_hd__inv_1
 Xinv4  code4  vss vss vdd vdd code4_n  sky130_fd_sc_hd__inv_1
-Xlow0  code0   code1   vss vss vdd vdd low0   sky130_fd_sc_hd__nor2_1
-Xlow1  code0_n code1   vss vss vdd vdd low1   sky130_fd_sc_hd__nor2_1
-Xlow2  code0   code1_n vss vss vdd vdd low2   sky130_fd_sc_hd__nor2_1
-Xlow3  code0_n code1_n vss vss vdd vdd low3   sky130_fd_sc_hd__nor2_1
-Xhigh0 code2   code3   code4   vss vss vdd vdd high0  sky130_fd_sc_hd__nor3_1
-Xhigh1 code2_n code3   code4   vss vss vdd vdd high1  sky130_fd_sc_hd__nor3_1
-Xhigh2 code2   code3_n code4   vss vss vdd vdd high2  sky130_fd_sc_hd__nor3_1
-Xhigh3 code2_n code3_n code4   vss vss vdd vdd high3  sky130_fd_sc_hd__nor3_1
-Xhigh4 code2   code3   code4_n vss vss vdd vdd high4  sky130_fd_sc_hd__nor3_1
-Xhigh5 code2_n code3   code4_n vss vss vdd vdd high5  sky130_fd_sc_hd__nor3_1
-Xhigh6 code2   code3_n code4_n vss vss vdd vdd high6  sky130_fd_sc_hd__nor3_1
-Xhigh7 code2_n code3_n code4_n vss vss vdd vdd high7  sky130_fd_sc_hd__nor3_1
+Xlow0  code0   code1   code2   vss vss vdd vdd low0   sky130_fd_sc_hd__nor3_1
+Xlow1  code0_n code1   code2   vss vss vdd vdd low1   sky130_fd_sc_hd__nor3_1
+Xlow2  code0   code1_n code2   vss vss vdd vdd low2   sky130_fd_sc_hd__nor3_1
+Xlow3  code0_n code1_n code2   vss vss vdd vdd low3   sky130_fd_sc_hd__nor3_1
+Xlow4  code0   code1   code2_n vss vss vdd vdd low4   sky130_fd_sc_hd__nor3_1
+Xlow5  code0_n code1   code2_n vss vss vdd vdd low5   sky130_fd_sc_hd__nor3_1
+Xlow6  code0   code1_n code2_n vss vss vdd vdd low6   sky130_fd_sc_hd__nor3_1
+Xlow7  code0_n code1_n code2_n vss vss vdd vdd low7   sky130_fd_sc_hd__nor3_1
+Xhigh0 code3   code4   vss vss vdd vdd high0  sky130_fd_sc_hd__nor2_1
+Xhigh1 code3_n code4   vss vss vdd vdd high1  sky130_fd_sc_hd__nor2_1
+Xhigh2 code3   code4_n vss vss vdd vdd high2  sky130_fd_sc_hd__nor2_1
+Xhigh3 code3_n code4_n vss vss vdd vdd high3  sky130_fd_sc_hd__nor2_1
 
 * first level, one gate a tap
+* Only the selected tap's gate toggles. The others rest high, which the
+* merge gates below rely on.
 Xfirst0   t0   low0 high0 first0   vdd vss select_nand3
 Xfirst1   t1   low1 high0 first1   vdd vss select_nand3
 Xfirst2   t2   low2 high0 first2   vdd vss select_nand3
 Xfirst3   t3   low3 high0 first3   vdd vss select_nand3
-Xfirst4   t4   low0 high1 first4   vdd vss select_nand3
-Xfirst5   t5   low1 high1 first5   vdd vss select_nand3
-Xfirst6   t6   low2 high1 first6   vdd vss select_nand3
-Xfirst7   t7   low3 high1 first7   vdd vss select_nand3
-Xfirst8   t8   low0 high2 first8   vdd vss select_nand3
-Xfirst9   t9   low1 high2 first9   vdd vss select_nand3
-Xfirst10  t10  low2 high2 first10  vdd vss select_nand3
-Xfirst11  t11  low3 high2 first11  vdd vss select_nand3
-Xfirst12  t12  low0 high3 first12  vdd vss select_nand3
-Xfirst13  t13  low1 high3 first13  vdd vss select_nand3
-Xfirst14  t14  low2 high3 first14  vdd vss select_nand3
-Xfirst15  t15  low3 high3 first15  vdd vss select_nand3
-Xfirst16  t16  low0 high4 first16  vdd vss select_nand3
-Xfirst17  t17  low1 high4 first17  vdd vss select_nand3
-Xfirst18  t18  low2 high4 first18  vdd vss select_nand3
-Xfirst19  t19  low3 high4 first19  vdd vss select_nand3
-Xfirst20  t20  low0 high5 first20  vdd vss select_nand3
-Xfirst21  t21  low1 high5 first21  vdd vss select_nand3
-Xfirst22  t22  low2 high5 first22  vdd vss select_nand3
-Xfirst23  t23  low3 high5 first23  vdd vss select_nand3
-Xfirst24  t24  low0 high6 first24  vdd vss select_nand3
-Xfirst25  t25  low1 high6 first25  vdd vss select_nand3
-Xfirst26  t26  low2 high6 first26  vdd vss select_nand3
-Xfirst27  t27  low3 high6 first27  vdd vss select_nand3
-Xfirst28  t28  low0 high7 first28  vdd vss select_nand3
-Xfirst29  t29  low1 high7 first29  vdd vss select_nand3
-Xfirst30  t30  low2 high7 first30  vdd vss select_nand3
-Xfirst31  t31  low3 high7 first31  vdd vss select_nand3
+Xfirst4   t4   low4 high0 first4   vdd vss select_nand3
+Xfirst5   t5   low5 high0 first5   vdd vss select_nand3
+Xfirst6   t6   low6 high0 first6   vdd vss select_nand3
+Xfirst7   t7   low7 high0 first7   vdd vss select_nand3
+Xfirst8   t8   low0 high1 first8   vdd vss select_nand3
+Xfirst9   t9   low1 high1 first9   vdd vss select_nand3
+Xfirst10  t10  low2 high1 first10  vdd vss select_nand3
+Xfirst11  t11  low3 high1 first11  vdd vss select_nand3
+Xfirst12  t12  low4 high1 first12  vdd vss select_nand3
+Xfirst13  t13  low5 high1 first13  vdd vss select_nand3
+Xfirst14  t14  low6 high1 first14  vdd vss select_nand3
+Xfirst15  t15  low7 high1 first15  vdd vss select_nand3
+Xfirst16  t16  low0 high2 first16  vdd vss select_nand3
+Xfirst17  t17  low1 high2 first17  vdd vss select_nand3
+Xfirst18  t18  low2 high2 first18  vdd vss select_nand3
+Xfirst19  t19  low3 high2 first19  vdd vss select_nand3
+Xfirst20  t20  low4 high2 first20  vdd vss select_nand3
+Xfirst21  t21  low5 high2 first21  vdd vss select_nand3
+Xfirst22  t22  low6 high2 first22  vdd vss select_nand3
+Xfirst23  t23  low7 high2 first23  vdd vss select_nand3
+Xfirst24  t24  low0 high3 first24  vdd vss select_nand3
+Xfirst25  t25  low1 high3 first25  vdd vss select_nand3
+Xfirst26  t26  low2 high3 first26  vdd vss select_nand3
+Xfirst27  t27  low3 high3 first27  vdd vss select_nand3
+Xfirst28  t28  low4 high3 first28  vdd vss select_nand3
+Xfirst29  t29  low5 high3 first29  vdd vss select_nand3
+Xfirst30  t30  low6 high3 first30  vdd vss select_nand3
+Xfirst31  t31  low7 high3 first31  vdd vss select_nand3
 
-* second level, one gate a high decode line
-Xsecond0 first0 first1 first2 first3 second0 vdd vss select_nand4
-Xsecond1 first4 first5 first6 first7 second1 vdd vss select_nand4
-Xsecond2 first8 first9 first10 first11 second2 vdd vss select_nand4
-Xsecond3 first12 first13 first14 first15 second3 vdd vss select_nand4
-Xsecond4 first16 first17 first18 first19 second4 vdd vss select_nand4
-Xsecond5 first20 first21 first22 first23 second5 vdd vss select_nand4
-Xsecond6 first24 first25 first26 first27 second6 vdd vss select_nand4
-Xsecond7 first28 first29 first30 first31 second7 vdd vss select_nand4
+* second level, code bits 0 to 2
+Xsecond0 first0 first1 first2 first3 first4 first5 first6 first7 low0 low1 low2 low3 low4 low5 low6 low7 second0 vdd vss select_merge_high8
+Xsecond1 first8 first9 first10 first11 first12 first13 first14 first15 low0 low1 low2 low3 low4 low5 low6 low7 second1 vdd vss select_merge_high8
+Xsecond2 first16 first17 first18 first19 first20 first21 first22 first23 low0 low1 low2 low3 low4 low5 low6 low7 second2 vdd vss select_merge_high8
+Xsecond3 first24 first25 first26 first27 first28 first29 first30 first31 low0 low1 low2 low3 low4 low5 low6 low7 second3 vdd vss select_merge_high8
 
-* third level
-Xthird0 second0 second1 third0 vdd vss select_nor2
-Xthird1 second2 second3 third1 vdd vss select_nor2
-Xthird2 second4 second5 third2 vdd vss select_nor2
-Xthird3 second6 second7 third3 vdd vss select_nor2
+* third level, code bit 3
+Xthird0 second0 second1 code3 code3_n third0 vdd vss select_merge_low2
+Xthird1 second2 second3 code3 code3_n third1 vdd vss select_merge_low2
 
-* output
-Xfourth third0 third1 third2 third3 out vdd vss select_nand4
+* output, code bit 4
+Xfourth third0 third1 code4 code4_n out vdd vss select_merge_high2
 
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-Cw_second0 second0 vss 1f     $ short run inside the tree
-Cw_second1 second1 vss 1f     $ short run inside the tree
-Cw_second2 second2 vss 1f     $ short run inside the tree
-Cw_second3 second3 vss 1f     $ short run inside the tree
-Cw_second4 second4 vss 1f     $ short run inside the tree
-Cw_second5 second5 vss 1f     $ short run inside the tree
-Cw_second6 second6 vss 1f     $ short run inside the tree
-Cw_second7 second7 vss 1f     $ short run inside the tree
+Cw_second0 second0 vss 2f     $ a quarter of the tree width
+Cw_second1 second1 vss 2f     $ a quarter of the tree width
+Cw_second2 second2 vss 2f     $ a quarter of the tree width
+Cw_second3 second3 vss 2f     $ a quarter of the tree width
 Cw_third0  third0  vss 2f     $ half the tree width in met2
 Cw_third1  third1  vss 2f     $ half the tree width in met2
-Cw_third2  third2  vss 2f     $ half the tree width in met2
-Cw_third3  third3  vss 2f     $ half the tree width in met2
 Cw_out     out     vss 4f     $ tree to the 2:1 and the retiming nor
 .ends select_tree
 

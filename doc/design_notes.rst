@@ -228,18 +228,55 @@ clock. One-tap moves are not affected. The cold-start search keeps the idle
 tree one tap from the active one in its two-tap strides, so it never asks
 for such a jump.
 
-The tap select's delay depends on where the selected tap enters the stacks
-of its NAND and NOR gates. A whole-IP open-loop run at ss stepping taps 4 to
-12 at fine 0 (scratch run on the kit files of loop/ss_n40C_1v71, schematic,
-448 CPU s) gave single steps of 161, 137, 165, 48, 159, 147, 155 and 144 ps,
-so the step from tap 7 (odd tree, index 3) to tap 8 (even tree, index 4) is
-90 ps short and the steps on either side are up to 25 ps longer than the
-line bench's largest. The line bench times only its group-boundary moves
-and the whole range, which do not show it. K therefore differs from one pair
-of taps to the next (10 fine steps for taps 7 and 8 at ss against about 30
-elsewhere), and the fine range of 167 ps covers a 165 ps step with little to
-spare. It stands in signoff/pending as tap-select-position until the trees
-are balanced.
+The tap select's delay depended on where the selected tap entered the
+stacks of its NAND4 and NOR2 gates, because a gate whose switching input sits
+low in a stack must also empty the stack's inner nodes. At ss the select's
+rising delay ran from 809 to 1,006 ps across the 64 taps, and single coarse
+steps from 45 ps (47 to 48) to 162 ps (62 to 63), so K differed from one
+pair of taps to the next and the line bench, which times only its
+group-boundary moves, did not see the largest step. Levels 2 to 4 of each
+tree are now merge gates in which every input has its own two-transistor
+branch, cut off by a decoded enable next to the output, so the signal passes
+the same devices and the same inner node whichever tap is selected. The
+join's pull-down is split into two stacks with the inputs in opposite
+order, because one stack made the odd side 14 ps slower. A scratch deck of
+the coarse line, the tap select, the fine stage and the buffer, timing every
+tap (schematic), gave the results below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Select delay over the 64 taps, before
+     - After
+     - Coarse steps, before
+     - After
+   * - tt_025C_1v80
+     - 589 to 724 ps
+     - 659.8 to 662.3 ps
+     - 39 to 123 ps
+     - 106.3 to 109.9 ps
+   * - ss_n40C_1v71
+     - 809 to 1,006 ps
+     - 909.5 to 913.0 ps
+     - 45 to 162 ps
+     - 137.7 to 142.5 ps
+   * - ff_125C_1v89
+     - 469 to 568 ps
+     - 522.7 to 525.0 ps
+     - 38 to 103 ps
+     - 89.4 to 92.9 ps
+
+The trees grew by 26 FETs each and the tap select by 54 (834 in all), the
+select's supply stayed near 0.37 mW at tt, and the shortest window in which
+both tree outputs are low grew from 495 to 509 ps at ss. The line bench's
+fine_overlap divides the fine range by the largest step it times at the tap
+nodes; with the select flat to 3.6 ps, that step is within a few ps of the
+largest step at the output. Against the scratch deck's largest steps the
+fine range covered 1.04 coarse steps at ss before the change and 1.16 after
+(units of the earlier fine stage). The decoder now settles about 1.15 ns
+after a code edge at ss, 50 to 80 ps later than before, because the merge
+enables load the low decode lines.
 
 The line bench times every fine code from 32 down to 0, one code a period
 on tap 0, from a sweep that starts at 5.6 ns; the earlier bench took code 32

@@ -87,15 +87,17 @@ def line_delays(data, level, period_ns, select_tap=32, load_periods=4):
         taps.append(before)
 
     selected = edges_ns(data, f"v(xip.tap{select_tap})", level)
+    # The retiming edge follows the later tap's fall through the select, which
+    # at ss is more than a period after the tap's rise.
     first_retime = first_after(edges_ns(data, "v(xip.retime)", level), taps[select_tap],
-                               period_ns, "retiming edge")
+                               2 * period_ns, "retiming edge")
     measured = first_after(selected, first_retime + load_periods * period_ns, period_ns,
                            f"rise at tap {select_tap}")
     time_ns = data["time"] * 1e9
     window = (time_ns > first_retime) & (time_ns < measured)
     if not np.any(data["v(xip.capture)"][window] > level):
         raise MeasureError(f"no capture within {load_periods} periods of the first retiming edge")
-    retime = first_after(edges_ns(data, "v(xip.retime)", level), measured, period_ns,
+    retime = first_after(edges_ns(data, "v(xip.retime)", level), measured, 2 * period_ns,
                          "retiming edge")
     fine_fall = first_after(edges_ns(data, "v(xip.fine_out)", level, "fall"), measured,
                             period_ns, "fine node fall")

@@ -86,9 +86,19 @@ lead edge is the innermost error of the run of lead decisions from the late
 end, the lag edge that of the run of lag decisions from the early end.
 
 The settling run starts on the side where the offset widens the zone, so
-that the loop comes to rest at the wider side. Its code is the one, at
-either tap, that lies 2 to 3 fine steps beyond that side's edge, so that
-the loop makes exactly three moves, and of those the one nearest 2.75 steps.
+that the loop comes to rest at the wider side, 2.75 fine steps beyond that
+side's edge, so that the loop makes exactly three moves. Integer codes rarely
+lie at 2.75 steps: at ff the only code on the wide side once lay 2.99 steps
+out and the loop made four moves. The bench therefore takes the code, at
+either tap, that a later tree brings to 2.75 steps with less than one fine
+step of trim, the least trim first, and puts that trim on the settling run's
+tree as extra wire capacitance on its first branch. One tree run gives the
+delay against a 20 fF probe, a second the delay at the chosen trim, and the
+start distance printed (start_steps) is the one the trimmed tree gives. The
+fitted line is the forward path less the untrimmed tree, so the trim adds to
+every phase of the settling run, and the model's tree is shifted to the
+settling run's phase as before. The open-loop and check runs keep the
+untrimmed tree.
 The check run holds two codes whose measured phase lies at least two fine
 steps beyond each edge, both in one transient. A check case counts as right
 when every edge reaches clk_out and the leaf, clk_div runs at 8 periods, its

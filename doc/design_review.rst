@@ -262,9 +262,9 @@ table below keeps each finding and the run that covers it.
        in one run and three in the other.
      - misses model_agreement
      - Start 2.5 to 3 fine steps beyond the measured edge.
-     - loop bench, start_steps; with integer codes at two taps a start
-       between 2.5 and 3 steps is not always on offer (pending:
-       loop-start-side)
+     - loop bench, start_steps at every corner: the code within one fine
+       step short of 2.75 steps is brought there by trimming the settling
+       run's tree (tree_trim_ps, start_steps_untrimmed)
    * - L10
      - The first CPU budget did not add up at the measured rates.
      - breaks CI

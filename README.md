@@ -76,7 +76,7 @@ path come first: one finds the lock tap, and one measures the phase at the pins 
 code at that tap and its neighbour. Beside them, one sweep measures both edges of the dead zone at
 the pins. The settling run keeps the receivers, the detector and the tree on transistors, models the
 forward line (with the measured fine curve) and the divider, and runs the real logic in d_cosim. It
-starts on the wider side of the dead zone, two to three fine steps beyond its edge, with K from the
+starts on the wider side of the dead zone, 2.75 fine steps beyond its edge (the tree trimmed by under one fine step to place it), with K from the
 two measured taps, and ends once the lock flag has held for one vote window. The check run puts
 every block on transistors at two static codes placed two fine steps beyond each measured edge, and
 shows that every edge passes, that clk_div is one eighth of the input and that each decision is the

@@ -231,5 +231,6 @@ if closings = 16 and pulses = 96
 else
   echo "min_pulse_ps measure failed"
 end
+shell sh $ROOT/benches/cpu_seconds.sh
 .endc
 .end

@@ -192,10 +192,12 @@ Xodd  tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 t
 
 * retiming clock
 * It rises when both tree outputs are low, which is the later tap's falling
-* edge. The tree outputs reach the 2:1 through two slow inverters, so the
-* select lands inside the low window with margin on both sides. The nor
-* drives only a clock buffer, because with the ten register clocks on it the
-* pulse from adjacent taps at the slow corner peaked at 1.1 V.
+* edge. The tree outputs reach the 2:1 through four slow inverters, so the
+* select and the fine code land inside the low window. With two, a move to
+* the earlier tap at the slow corner reached the output one edge before the
+* fine code, a period error of K fine steps. The nor drives only a clock
+* buffer, because with the ten register clocks on it the pulse from adjacent
+* taps at the slow corner peaked at 1.1 V.
 Xboth_low  even_out odd_out vss vss vdd vdd both_low  sky130_fd_sc_hd__nor2_1
 Xretime    both_low vss vss vdd vdd retime            sky130_fd_sc_hd__clkbuf_2
 
@@ -214,10 +216,14 @@ Xcapture   changed vss vss vdd vdd capture         sky130_fd_sc_hd__buf_2
 
 * select register
 Xselect    retime use_odd capture vss vss vdd vdd pick_odd pick_even sky130_fd_sc_hd__edfxbp_1
-Xeven_d1   even_out   even_mid  vdd vss select_inv
-Xeven_d2   even_mid   even_late vdd vss select_inv
-Xodd_d1    odd_out    odd_mid   vdd vss select_inv
-Xodd_d2    odd_mid    odd_late  vdd vss select_inv
+Xeven_d1   even_out   even_d1   vdd vss select_inv
+Xeven_d2   even_d1    even_d2   vdd vss select_inv
+Xeven_d3   even_d2    even_d3   vdd vss select_inv
+Xeven_d4   even_d3    even_late vdd vss select_inv
+Xodd_d1    odd_out    odd_d1    vdd vss select_inv
+Xodd_d2    odd_d1     odd_d2    vdd vss select_inv
+Xodd_d3    odd_d2     odd_d3    vdd vss select_inv
+Xodd_d4    odd_d3     odd_late  vdd vss select_inv
 
 * 2:1 select
 Xpick_even even_late pick_even even_n vdd vss select_nand2

@@ -65,6 +65,12 @@ figures of the fast passive case match those that the datasheet gives at
 CI's fast corner, apart from the largest fine step (4.40 against 4.28 ps)
 and the narrowest output pulse (569 against 568 ps).
 
+These runs were made on the design before its fine stage was latched and
+given grounded wells, its tap trees balanced and the detector bench's loads
+lightened. The line, detector and standby crossings have not been run on the
+present design and stand in signoff/pending (crossings); the divider has not
+changed.
+
 2. Delay line
 =============
 

@@ -9,7 +9,8 @@ Aegdel is a digital delay-locked loop on SKY130 at 1.8 V. It deskews the
 fabric clock of a network-on-chip switch against the switch's clock tree for
 any input from 400 to 800 MHz. The input clock passes a receiver and clock
 gate, a coarse line of 64 NAND delay cells with even and odd tap trees, one
-fine stage loaded by 32 switched MOS capacitors and a tapered output buffer,
+fine stage loaded by 32 switched MOS capacitor units (latched on the tap
+select's retiming clock) and a tapered output buffer,
 and then enters the tree. The tree's returning clock passes an identical
 receiver and meets the input at a precharge phase detector with an isolated
 reset. Logic clocked at one eighth of the input, from a TSPC divider, turns
@@ -53,10 +54,16 @@ separate nodes, least significant bit first.
      - in
      - 5, 5, 1
      - tap code: tap 2*even, or 2*odd+1 when use_odd is high
+   * - load
+     - in
+     - 1
+     - toggles with every change of use_odd or fine; use_odd and fine are
+       captured together on the second or third retiming edge after it
    * - fine
      - in
-     - 32
-     - fine code, thermometer; each high bit adds a capacitor
+     - 6
+     - fine code; bits 0 to 4 switch 1, 2, 4, 8 and 16 capacitor units and
+       bit 5 one more, so codes 0 to 31 are binary and code 32 sets all six
    * - lead, lag
      - out
      - 1 each
@@ -170,7 +177,8 @@ detector. Tracking moves the fine code one step when at least 6 of a window
 of 8 fresh decisions agree, so the fastest correction is one step per 11
 divided cycles. At either end of the fine range the tap moves by one and the
 fine code by K the other way. The idle tap tree is set one cycle ahead, and
-use_odd is retimed inside the tap select when both tree outputs are low, so
+use_odd and the fine code are captured together inside the tap select and
+the fine stage on a retiming edge, when both tree outputs are low, so
 no output pulse is shortened. The lock flag watches the combined code (tap
 times K plus fine), rises after three windows within one step, and falls
 after four consecutive windows that each move the code the same way. A loss
@@ -350,12 +358,11 @@ clean-clone CI run (ci:BENCH, at the corner of its column). The static phase
 error is the mean at the pins over the settling run's last vote window,
 with clk_fb early at every corner, since the loop starts on the wider side of
 the dead zone and rests at its edge. The power is the IP supply's mean in
-the check run's early case. The fine range leaves out the capacitor units'
-n-wells, which the kit's junction model puts at about 3.5 fF a unit; with
-them the fine range falls below one coarse step (signoff/pending,
-fine-stage-wells). The single tap steps are uneven, because the tap
-select's delay depends on the tap's place in its gates: at ss the step from
-tap 7 to tap 8 is 48 ps where its neighbours are 137 to 165 ps.
+the check run's early case. The capacitor units' wells are tied to ground
+and carry no signal, and every junction that switches is in the netlist. The
+single tap steps are even to within 5 ps at every corner, because the tap
+select's delay no longer depends on the tap's place in its gates (scratch
+runs of every tap, design notes section 3.1).
 
 The model rows come from the model bench inside the same CI run
 (ci:model/tt_025C_1v80, ci:model/ss_n40C_1v71 and ci:model/ff_125C_1v89),
@@ -398,10 +405,11 @@ The lock flag is the fabric's sign that clk_out may be used. It is low
 through the cold start, which takes about 1 to 3 us on the model (table
 above), and through a relock after wake. Strides of two taps move the output
 edge by up to two coarse steps at once before the first lock. A handoff
-while tracking can still move one output edge by up to a coarse step for
-one period, because the fine code is not yet retimed with the tap select,
-and the handoff's K can differ from one pair of taps to the next (both in
-signoff/pending). A register write of 0 to the control register stops the loop and holds its
+while tracking moves one output period by at most 0.77 fine steps at tt and
+by up to 1.68 at ss (line handoff bench, schematic; over one step at ss and
+ff, in signoff/pending), and a first handoff made with an estimated K can
+move the edge by more, with the lock flag low where the estimate is wide
+(section 3). A register write of 0 to the control register stops the loop and holds its
 codes, and a write of 1 restarts it from the cold start.
 
 The standby current is specified at the typical corner. The block benches

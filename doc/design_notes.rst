@@ -210,8 +210,9 @@ against 2.5 ns), so the step was not tuned down.
 
 The kit's dfxtp_1 takes 217, 325 and 163 ps from clock to Q (tt, ss, ff). The
 window in which both tree outputs are low is about 450 ps at ss, too tight
-for the NOR, the flop and an inverter. Two slow inverters between each tree
-and the 2:1 NAND move the select change into the middle of that window.
+for the NOR, the flop and an inverter. Slow inverters between each tree and
+the 2:1 NAND move the select change into the middle of that window (two at
+first, four since the select register moved behind a clock buffer).
 
 A fine stage with one lvt pull-down gave a fine range of only 0.85, 0.50 and
 1.08 coarse steps (tt, ss, ff), because the fine range hardly moves with the
@@ -220,10 +221,10 @@ gave 1.53, 1.03 and 1.75 coarse steps. That spread is wider than the plan's
 window of 1.2 to 1.8 at every corner, so the slow corner sits low.
 
 The first fine stage lost clk_out edges at ss from code 15 on, because its
-loaded edge did not finish inside the half period. The driver is now a pfet
-of 8 um and a single nfet of 3 um, and each unit is a pfet_01v8 of 0.84/0.72
-um in accumulation (gate on the node, well, source and drain on the switched
-node). Its capacitance stays nearly flat over the swing, so the fine range
+loaded edge did not finish inside the half period. The driver became a pfet
+of 8 um and a single nfet of 3 um, and each unit a pfet_01v8 of 0.84/0.72 um
+in accumulation (gate on the node, well, source and drain on the switched
+node), whose capacitance stays nearly flat over the swing, so the fine range
 grows at ss as the coarse step does, where the earlier lvt nfet unit loaded
 the edge only above its threshold. The join NAND of the tap select was
 widened to 3.5 um to drive the larger fine-stage input at ss. The line bench
@@ -288,14 +289,90 @@ fine range covered 1.04 coarse steps at ss before the change and 1.16 after
 after a code edge at ss, 50 to 80 ps later than before, because the merge
 enables load the low decode lines.
 
-The line bench times every fine code from 32 down to 0, one code a period
-on tap 0, from a sweep that starts at 5.6 ns; the earlier bench took code 32
-from the very first output edges, which still move by a few ps, and that,
-not a circuit change, is why fine_overlap at ss reads 1.210 where it read
-1.185. KLU halved the bench's time (1,196 against 553 CPU s at ss, scratch
-runs) and moves single edges by up to about 1.4 ps against the default
-solver. The line figures are listed below (ci:line/tt_025C_1v80,
-ci:line/ss_n40C_1v71 and ci:line/ff_125C_1v89, schematic).
+The first units, pfets in accumulation with their own n-wells on the
+switched node, left the wells out of the simulation. The kit's junction model
+for an n-well (area 0.092 fF/um2 and edge 0.58 fF/um) puts about 3.5 fF on
+such a well over the node's swing, where Magic's extraction rules count the
+area alone (0.3 fF), and with 3.5 fF at each unit node the fine range fell to
+84, 97 and 71 ps and fine_overlap to 0.78, 0.70 and 0.78 at tt, ss and ff
+(scratch line runs, schematic). The well was the plate that the switch
+grounded, so the switch moved to the signal side, a change read by one
+reviewer first (doc/design_review.rst, section 4, R2).
+
+The fine stage is an inverter (pfet 12 um, nfet 3 um) whose node carries 32
+identical capacitor units in groups of 1, 2, 4, 8, 16 and 1, one group for
+each bit of fine[5:0]. Each unit is a transmission gate (nfet_01v8_lvt
+0.64/0.15 um and pfet_01v8_lvt 0.84/0.35 um) from the node to the gate of a
+pfet_01v8 of 0.84/0.33 um whose source, drain and n-well are tied to ground.
+The capacitor's well is therefore at the substrate's potential and its
+junction carries no charge. The gate's pfet sits in the n-well at the supply,
+which does not switch either. Every diffusion that swings (both sides of each
+transmission gate and the drivers) carries ad, as, pd and ps in the netlist,
+so the wells need no estimated load.
+
+The unit was chosen from the C-V curve over 0 to 1.8 V of a 0.84/0.72 um
+device with its source, drain and body grounded (scratch runs, schematic).
+The accumulation pfet gives 4.39, 4.59 and 4.08 fF averaged over the swing
+at tt, ss and ff and is flat above 0.35 V at ss, where an nfet in inversion
+gives 3.93, 3.75 and 4.11 fF and loads only above its threshold. A unit
+loads the node with 5.81, 5.57 and 6.04 fF when on and 0.82, 0.87 and
+1.09 fF when off (slow ramp of the node, gates at the rails, scratch runs).
+
+Regular-threshold gates were tried first. At ss both devices are near
+threshold in the middle of the swing, the plates trailed the node by 0.4 to
+0.6 V and the fine range hardly grew with the capacitor (scratch stage
+bench, schematic). The lvt pair has an on-resistance at ss of 1.2 kOhm at
+ground, 24 kOhm at 0.9 V and 5.9 kOhm at the supply, so R_on times C_unit
+is 7, 134 and 33 ps. The unit's plate crosses mid-supply 28 ps (tt) and
+50 ps (ss) after the node on the falling edge at code 32 (line runs). Near
+ground the gate meets a tenth of the node's edge time, and in the middle of
+the swing it does not.
+
+The code is held by six sky130_fd_sc_hd__edfxbp_1 clocked by retime and
+enabled by capture, so the bits load on the same retiming edge as use_odd.
+Each group's gate lines are driven by an inverter pair whose width follows
+the group's size, with a predriver on the 8 and 16-unit groups. The gate
+devices couple the node into these lines. With one inv_2 on each line of
+the two large groups, the 16-unit group came out about one unit short of
+16, so the step from code 16 to 15 was 2.4 ps at tt and 0.2 ps at ff (line
+runs, schematic). With proportional drive it is 5.2 and 4.2 ps.
+
+Units switch on while the node is high, because the register loads on the
+retiming edge, when both trees are low. An off plate floats at the level
+it had when its gate opened. The line handoff bench starts every plate at
+ground and turns all 32 units on together while the node is high. No extra
+clk_out edge appears at any corner, and the narrowest clk_out pulse around
+that change is 519, 488 and 533 ps at tt, ss and ff (line_handoff runs,
+schematic).
+
+In the tap select the retiming nor drives a clkbuf_2, which drives the
+select register, the three flops of the load synchroniser and the fine
+stage's register. Driving the ten clocks directly, the nor's pulse from
+adjacent taps peaked at 1.1 V at ss and no code was captured. Capture is the
+xor of the second and third synchroniser flops through a buf_2, since the
+xor alone took 0.57 ns at ss into the seven enables and missed their setup.
+The tree outputs reach the 2:1 through four slow inverters. With two, a
+handoff to the earlier tap at ss put the coarse step on one output edge and
+the fine jump on the next, a period error of 25.8 fine steps.
+
+A handoff's fine jump and tap change now reach the line on the same
+retiming edge (doc/design_review.rst, section 4, R1). The logic drives fine
+as six bits with unit weights 1, 2, 4, 8, 16 and 1 (code 32 sets all six) and
+flips load on the divided-clock edge that changes use_odd or the fine code,
+once after reset and once on wake. The tap select samples load on the
+retiming clock in three flops, and capture, the xor of the last two, enables
+the use_odd register and the fine stage's six registers on the next
+retiming edge. Launching the toggle with the code is safe because capture
+comes at least one retiming period after the toggle is first sampled, and
+the bus skew is far below that. The code therefore reaches the line two or
+three clk_in periods after the divided clock's edge, which the model and the
+settling run's fitted line carry as a fixed three periods. The latch bank,
+synchroniser and group drivers added 390 FETs, about 17 % of a whole-IP run.
+
+The line bench drives the six bits and load through kit buffers from pulse
+sources, code and toggle on the same edge, holds every code from 32 down to 0
+for three periods and times the last. The line figures are listed below
+(ci:line at each corner, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -304,46 +381,43 @@ ci:line/ss_n40C_1v71 and ci:line/ff_125C_1v89, schematic).
      - tt
      - ss
      - ff
-   * - range_ns
-     - 6.784
-     - 8.798
-     - 5.688
-   * - fine_range_ps
-     - 144.9
-     - 168.6
-     - 124.4
-   * - fine_overlap
-     - 1.348
-     - 1.210
-     - 1.369
-   * - fine_step_ps (largest)
-     - 5.76
-     - 6.42
-     - 4.53
-   * - fine_wrong_steps
-     - 0
-     - 0
-     - 0
-   * - line_delay0_ns
-     - 0.962
-     - 1.300
-     - 0.787
-   * - min_pulse_ps across one-tap moves
-     - 527
-     - 431
-     - 570
+@LINE_TABLE@
 
-The capacitor units' n-wells are left out of these figures. Each unit's
-well is its own switched node, and the kit's junction model for an n-well
-(area 0.092 fF/um2 and edge 0.58 fF/um) puts about 3.5 fF on a well of
-about 2.48 um2 and 6.54 um of edge over the node's swing, where Magic's
-extraction rules count the area alone (0.3 fF). With 3.5 fF at each unit
-node the fine range fell to 84, 97 and 71 ps and fine_overlap to 0.78, 0.70
-and 0.78 at tt, ss and ff (scratch line runs, schematic). Moving the wells
-does not help, because the well is the plate that the switch grounds, and a
-well-free nfet unit of the same gate size gave only 92 to 95 ps in a short
-test circuit. The unit needs a redesign, larger well-free units being the
-next to try, and it stands in signoff/pending as fine-stage-wells.
+The line handoff bench (benches/line_handoff.sp) first measures K between
+taps 16 and 17, then makes a handoff up and one down and times every output
+period across them, then repeats the handoff at eight launch points across
+one retiming period, and makes the one-tap moves 16 to 15, 32 to 31 and 48
+to 47. Its figures are listed below (ci:line_handoff at each corner,
+schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+@HANDOFF_TABLE@
+
+The largest period error across a handoff is over one fine step at ss and
+ff, most of it on handoffs to the earlier tap, and at ff the first edge after
+a handoff lands about 7 ps late and the next about 4 ps early, so part of it
+is the units settling rather than K's rounding. The solver's own scatter is
+about 1.4 ps. With two slow inverters ahead of the 2:1 select, a handoff to
+the earlier tap at ss put the coarse step on one output edge and the fine
+jump on the next, a period error of 25.8 fine steps; four inverters brought
+it to 1.23 steps with the earlier trees and 1.68 with the balanced ones
+(scratch line_handoff runs at ss, schematic). The row handoff_error of the
+project's own configuration stands in signoff/pending with its figure.
+
+The first rise after a carry is slow while the newly switched units settle,
+by up to 15.8 ps at code 16 to 15 when each code was held one period (scratch
+fine runs, milestone stage, schematic), so the model bench's fine run holds
+each code two periods and times the second rise, and the line bench holds
+three. A tracking step through a carry puts that one-period error on
+clk_out; the model leaves it out. The fine stage draws about 0.6 mW at code
+32 and 0.19 mW at code 0 at tt (line runs), over the plan's 0.3 mW above
+about code 8.
 
 3.2 Detector
 ------------

@@ -226,8 +226,10 @@ table below keeps each finding and the run that covers it.
    * - L4
      - The fine code reaches the fine stage at the divided clock's edge.
      - degrades margin
-     - The fine stage latches its code on the select's retiming clock.
-     - pending: handoff-retime
+     - The fine stage latches its code on the select's retiming clock
+       (section 4, R1).
+     - line_handoff bench, handoff_error at every corner (ci:line_handoff;
+       over one fine step at ss and ff, pending with its figure)
    * - L5
      - The start side is chosen outside the bench.
      - degrades margin
@@ -244,13 +246,12 @@ table below keeps each finding and the run that covers it.
    * - L7
      - The fine capacitors' wells are not simulated.
      - minor as found; misses fine_overlap once measured
-     - Estimated well capacitance at each unit node. The kit's junction
-       model gives about 3.5 fF a unit, mostly along the well's edge, not
-       the 0.3 to 0.5 fF of the area alone, and with it fine_overlap falls
-       to 0.70 to 0.78; moving the wells does not help, because the well is
-       the plate that the switch grounds. The unit needs a redesign.
-     - line bench with the wells added (scratch runs at the three corners,
-       schematic); pending: fine-stage-wells
+     - The kit's junction model gives about 3.5 fF a unit, mostly along the
+       well's edge, and with it fine_overlap fell to 0.70 to 0.78. The
+       switch moved to the signal side as a transmission gate and the
+       capacitor's well is tied to ground (section 4, R2).
+     - line bench, fine_overlap at every corner (ci:line), every swinging
+       junction in the netlist
    * - L8
      - Only codes 32 and 8 down to 0 of the fine curve are timed.
      - may miss fine_step
@@ -273,8 +274,10 @@ table below keeps each finding and the run that covers it.
    * - L11
      - The fine latch can capture a bus that is still changing.
      - degrades margin
-     - Load toggle after the bus settles, captured on two retiming edges.
-     - pending: handoff-retime
+     - Load toggle launched with the bus, sampled by three flops on the
+       retiming clock, capture from the last two (section 4, R1).
+     - line_handoff bench, the launch swept over eight points of one
+       retiming period at every corner (ci:line_handoff)
    * - L12
      - Calibration can take a fine search that hit the range end as a
        lock point.
@@ -309,6 +312,38 @@ and the case or run that covers each condition.
      - Verdict
      - As built
      - Covered by
+   * - R1
+     - Handoff retiming with a small latch bank: the fine code as six bits
+       with unit weights 1, 2, 4, 8, 16 and 1, a load toggle, and use_odd
+       and the code captured together on a retiming edge.
+     - accepted with conditions: three synchroniser flops with capture from
+       the last two, capture inside the window where both trees are low, a
+       latency the discard rule covers, bus assertions, a toggle after reset
+       and on wake, the added devices measured
+     - As proposed, with enabled flops clocked from a buffered retiming
+       clock. The toggle is launched with the code, which the reviewer
+       allowed where the bus skew is under a retiming period; the code
+       reaches the line within three clk_in periods, inside the discarded
+       cycle. 390 FETs added.
+     - logic assertions in rtl/aegdel_logic.sv (counted by the model), the
+       model's three-period latency, line_handoff at every corner
+       (handoff_error pending at ss and ff), opposite-rail test in
+       line_handoff, line bench fine_wrong_steps and carry steps
+   * - R2
+     - Fine units with the switch on the signal side and the capacitor's
+       source, drain and well on a static node.
+     - accepted with conditions: a transmission gate, R_on times C_unit
+       under a tenth of the edge at ss, accumulation pfet from the C-V
+       curve, no extra edge when floating plates turn on, full swing at
+       code 32, power and the off-state load reported
+     - A transmission gate of lvt devices and a pfet_01v8 in accumulation
+       with its well at ground. R_on times C_unit is 7 ps at ground and
+       134 ps at mid-supply at ss, so the condition holds near the rails
+       only; the plate trails the node by 50 ps at ss. The fine stage draws
+       0.6 mW at code 32, over the plan's 0.3 mW.
+     - line bench (fine_overlap, swing at code 32, stage power), line_handoff
+       opposite-rail case (narrowest pulse 488 ps at ss), scratch C-V runs
+       (design notes, section 3.1)
    * - R3
      - A park tie goes to the higher fine code, because the loop delay grows
        as the die warms.

@@ -52,9 +52,12 @@ Rodd4  vss  odd4  1
 
 * The fine bus and load come through the logic's kit buffers. The tap
 * select's flops have no reset and its retiming clock starts only when the
-* edges reach tap 31, so load toggles every period and the fine stage is
-* timed at least four periods after the second edge's retiming edge.
-Bload    load_src 0 V = {vdd} / 2 * (1 + tanh(20 * sin(pi * time / {period})))
+* edges reach tap 31, so load toggles and the fine stage is timed at least
+* four periods after the second edge's retiming edge. Load toggles every one
+* and a half periods, because a toggle on every period edge met the retiming
+* edge itself at tt and -15 C and was never seen; every second toggle now
+* falls half a period from the first.
+Bload    load_src 0 V = {vdd} / 2 * (1 + tanh(20 * sin(pi * time / (1.5 * {period}))))
 Xd_load  load_src 0 0 vdd_fix vdd_fix load  sky130_fd_sc_hd__buf_2
 Xd_fine0 vdd_fix  0 0 vdd_fix vdd_fix fine0 sky130_fd_sc_hd__buf_2
 Xd_fine1 vdd_fix  0 0 vdd_fix vdd_fix fine1 sky130_fd_sc_hd__buf_2

@@ -197,22 +197,27 @@ Xodd  tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 t
 * the earlier tap at the slow corner reached the output one edge before the
 * fine code, a period error of K fine steps. The nor drives only a clock
 * buffer, because with the ten register clocks on it the pulse from adjacent
-* taps at the slow corner peaked at 1.1 V.
+* taps at the slow corner peaked at 1.1 V. A clkbuf_4 sharpens the clock at
+* the registers, which shortens their setup on the enable; a clkbuf_8 loads
+* the nor so much that the retiming edge comes later and the margin is lost.
 Xboth_low  even_out odd_out vss vss vdd vdd both_low  sky130_fd_sc_hd__nor2_1
-Xretime    both_low vss vss vdd vdd retime            sky130_fd_sc_hd__clkbuf_2
+Xretime    both_low vss vss vdd vdd retime            sky130_fd_sc_hd__clkbuf_4
 
 * load synchroniser
 * The code bus and the load toggle leave the logic on the same edge. Capture
 * is taken from the second and third flops, never the first, which may be
 * metastable, so use_odd and the fine code are sampled at least one retiming
-* period after the toggle was first seen. The buffer keeps capture inside
-* the enables' setup at the slow corner, where the xor alone on seven of
-* them took 0.57 ns.
+* period after the toggle was first seen. Capture reaches the seven enables
+* about 0.56 ns before the next retiming edge at the slow corner, where the
+* kit's enable setup is 0.5 ns or more, so the xor and the buffer are sized
+* for a sharp edge. With an xor2_1 and a buf_2 one register of the fine code
+* missed a capture that the others took, and the wrong code stood until the
+* next toggle.
 Xsample1   retime load    vss vss vdd vdd loaded1  sky130_fd_sc_hd__dfxtp_1
 Xsample2   retime loaded1 vss vss vdd vdd loaded2  sky130_fd_sc_hd__dfxtp_1
 Xsample3   retime loaded2 vss vss vdd vdd loaded3  sky130_fd_sc_hd__dfxtp_1
-Xchanged   loaded2 loaded3 vss vss vdd vdd changed sky130_fd_sc_hd__xor2_1
-Xcapture   changed vss vss vdd vdd capture         sky130_fd_sc_hd__buf_2
+Xchanged   loaded2 loaded3 vss vss vdd vdd changed sky130_fd_sc_hd__xor2_2
+Xcapture   changed vss vss vdd vdd capture         sky130_fd_sc_hd__buf_8
 
 * select register
 Xselect    retime use_odd capture vss vss vdd vdd pick_odd pick_even sky130_fd_sc_hd__edfxbp_1

@@ -240,8 +240,10 @@ scratch-deck figures of the gate design (schematic).
 The characteristics below are from the schematics with junction areas and
 estimated wire loads, at 800 MHz unless stated. A run named ``BENCH/CORNER``
 is ``signoff sim signoff/aegdel.toml BENCH --corner CORNER``, and one named
-``ci:BENCH/CORNER`` is the same bench inside ``signoff run`` in a clean-clone
-CI run. The loop
+``ci2:BENCH/CORNER`` is the same bench inside ``signoff run`` in the
+clean-clone CI run of commit 2f3ef18 and ``ci1:BENCH/CORNER`` that of commit
+f9f4d30, stopped before its end; ``ci:BENCH/CORNER`` is that of commit
+cf2f2e6, on the design before its fine stage was latched. The loop
 figures come from the loop bench's settling run (receivers, detector and
 tree on transistors, forward line and divider modelled from that corner's
 open-loop runs of the transistor line) and its check run (every block on
@@ -257,53 +259,59 @@ transistors at static codes).
      - Limit
      - Run
    * - Line range, ns
-     - 6.78
-     - 8.80
+     - 6.72
+     - 8.66
      - 5.69
      - at least 2.5
-     - ci:line
+     - ci1:line
    * - Fine range over the largest coarse step
-     - 1.348
-     - 1.210
-     - 1.369
+     - 1.614
+     - 1.322
+     - 1.737
      - at least 1.0
-     - ci:line
+     - ci1:line
    * - Largest fine step, codes 32 down to 0, ps
-     - 5.76
-     - 6.42
-     - 4.53
+     - 5.94
+     - 6.46
+     - 6.10
      - at most 15
-     - ci:line
+     - ci1:line
    * - Fine steps the wrong way
      - 0
      - 0
      - 0
      - none (own row)
-     - ci:line
+     - ci1:line
    * - Narrowest output pulse across one-tap moves, ps
-     - 527
-     - 431
-     - 570
+     - 430.5
+     - 452.3
+     - 459.2
      - 
-     - ci:line
+     - scratch hand_v5_tt, hand_v6_ss, hand_v5_ff
+   * - Largest period error across a handoff, fine steps
+     - 0.77
+     - 1.68
+     - 1.18
+     - at most 1 (own row, missed)
+     - scratch hand_v5_tt, hand_v6_ss, hand_v5_ff
    * - Detector dead zone, worse side, ps
      - 6.6
-     - 9.1
+     - 8.0
      - 3.0
      - at most 15
-     - ci:detector
+     - ci2:detector
    * - Dead zone over 10 mismatch samples, ps
-     - 6.2 to 20.2
+     - 5.9 to 14.9
      - 
      - 
-     - at most 15 (missed)
-     - ci:detector
+     - at most 15
+     - ci2:detector
    * - Dead zone edges at the pins, detector bench, ps
      - -8.5 and +4.0
-     - -16.3 and -1.2
+     - -17.2 and -1.2
      - -5.1 and -0.5
      - 
-     - ci:detector
+     - ci2:detector
    * - Dead zone edges at the pins, loop bench sweep, ps
      - -9.6 and +3.3
      - -17.0 and +2.1

@@ -372,7 +372,9 @@ synchroniser and group drivers added 390 FETs, about 17 % of a whole-IP run.
 The line bench drives the six bits and load through kit buffers from pulse
 sources, code and toggle on the same edge, holds every code from 32 down to 0
 for three periods and times the last. The line figures are listed below
-(ci:line at each corner, schematic).
+(ci1:line at each corner, the line bench inside the first whole run of this
+design, a clean-clone .ci/run of commit f9f4d30 that was stopped before its
+end, schematic; the retiming clock's buffer was enlarged after it).
 
 .. list-table::
    :header-rows: 1
@@ -381,14 +383,50 @@ for three periods and times the last. The line figures are listed below
      - tt
      - ss
      - ff
-@LINE_TABLE@
+   * - range_ns
+     - 6.722
+     - 8.657
+     - 5.690
+   * - fine_range_ps
+     - 175.8
+     - 184.2
+     - 160.2
+   * - coarse step, largest and smallest, ps
+     - 109.0, 105.0
+     - 139.4, 136.3
+     - 92.2, 88.6
+   * - fine_overlap
+     - 1.614
+     - 1.322
+     - 1.737
+   * - fine_step_ps (largest)
+     - 5.94
+     - 6.46
+     - 6.10
+   * - carry 16 to 15 and 32 to 31, ps
+     - 5.29, 5.27
+     - 5.49, 5.32
+     - 4.32, 4.82
+   * - fine_wrong_steps
+     - 0
+     - 0
+     - 0
+   * - line_delay0_ns
+     - 1.215
+     - 1.626
+     - 0.999
+   * - CPU s
+     - 758
+     - 733
+     - 746
 
 The line handoff bench (benches/line_handoff.sp) first measures K between
 taps 16 and 17, then makes a handoff up and one down and times every output
 period across them, then repeats the handoff at eight launch points across
 one retiming period, and makes the one-tap moves 16 to 15, 32 to 31 and 48
-to 47. Its figures are listed below (ci:line_handoff at each corner,
-schematic).
+to 47. Its figures are listed below (scratch runs hand_v5_tt, hand_v6_ss
+with the balanced trees and hand_v5_ff with the earlier ones, signoff sim,
+schematic, before the retiming clock's buffer was enlarged).
 
 .. list-table::
    :header-rows: 1
@@ -397,7 +435,30 @@ schematic).
      - tt
      - ss
      - ff
-@HANDOFF_TABLE@
+   * - handoff_k
+     - 23
+     - 25
+     - 21
+   * - coarse step at taps 16 and 17, ps
+     - 126.5
+     - 142.0
+     - 105.7
+   * - handoff_error_steps, up and down
+     - 0.60
+     - 1.54
+     - 0.82
+   * - handoff_error_steps, launch swept
+     - 0.77
+     - 1.68
+     - 1.18
+   * - min_pulse_ps across the one-tap moves
+     - 430.5
+     - 452.3
+     - 459.2
+   * - narrowest pulse, plates from the opposite rail, ps
+     - 521.8
+     - 477.8
+     - 532.4
 
 The largest period error across a handoff is over one fine step at ss and
 ff, most of it on handoffs to the earlier tap, and at ff the first edge after
@@ -409,6 +470,27 @@ jump on the next, a period error of 25.8 fine steps; four inverters brought
 it to 1.23 steps with the earlier trees and 1.68 with the balanced ones
 (scratch line_handoff runs at ss, schematic). The row handoff_error of the
 project's own configuration stands in signoff/pending with its figure.
+
+Three failures of the latched stage were found in the first whole run of
+the sign-off. In the loop bench's open-loop run at ss the fine curve at tap 5
+came out flat from code 16 to 24 and twice as steep from 8 to 16: at the
+change from 8 to 16 the register of bit 3 missed the capture that bit 4 took,
+so the stage held 24 units until the next toggle (scratch rerun of that deck
+with the synchroniser's nodes saved, schematic). Capture reached the enables
+0.55 ns before the retiming edge, against an enable setup of 0.5 to 0.85 ns
+in the kit's ss_n40C_1v76 Liberty. A clkbuf_4 on the retiming clock, an
+xor2_2 and a buf_8 on capture put the three steps at 48, 48 and 47 ps in the
+same rerun; a clkbuf_8 and an xor2_4 loaded the nor and the xor so that
+capture came later and bit 3 missed again. The margin is tens of ps at ss,
+and a clock gate ahead of plain registers, whose latch takes the enable half
+a period earlier, is the better cure. In the model bench's line run at tt
+and -15 C, load toggled on every period edge, which met the retiming edge
+itself, and no capture was seen; it now toggles every one and a half
+periods. The same run times the select at ss from the fine node's fall that
+follows tap 32's rise within a period, but the path from tap 32 to the fine
+node is now longer than a period there, so select_ps reads one period short
+(-162.6 ps at ss in the first whole run) and the model's line delays at ss
+are short by a period; the model's rows are measured with those delays.
 
 The first rise after a carry is slow while the newly switched units settle,
 by up to 15.8 ps at code 16 to 15 when each code was held one period (scratch

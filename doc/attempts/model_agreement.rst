@@ -41,3 +41,22 @@ at tap 0, while the loop locks at taps 5 to 9, and the edge that reaches the
 fine stage differs from tap to tap because the tap select's delay depends on
 the tap's place in its gates (design notes, delay line). The next attempt
 is to measure the model's fine curve on the tap that the loop locks at.
+
+2. Second measure
+=================
+
+Three changes bear on the figure. The model now gives use_odd and the fine
+code three clk_in periods to reach the line after the divided clock's edge,
+as the latched fine stage does. The settling run's fitted line takes the
+shape of the model's every-code fine curve between the five codes measured
+at the lock tap, in place of straight segments eight codes long, so both
+sides see the same local steps near the start. The settling run's tree is
+trimmed by under one fine step so that the start lies 2.75 steps beyond the
+edge and both sides make exactly three moves. A scratch loop run at tt of an
+intermediate design (the latched stage before its final units, without the
+shaped fitted curve) gave 3.6 % (loop bench, signoff sim, model and
+schematic). The first whole run of the present design lost the loop bench at
+ss and the model's block runs at tt to two capture faults, since mended
+(design notes, section 3.1), so the figure at the three corners is not yet
+measured on it.
+

@@ -38,35 +38,37 @@ The forward path runs from clk_in through the line to clk_out, and the tree's le
 
 ## 2. Results
 
-The table below gives the specification's rows as last measured. "Schematic" figures come from the
-transistor schematics with junction areas and estimated wire loads; no block is drawn yet. "Model"
-figures come from the real-number model with its parameters from block runs of the schematics at the
-same corner. A run named `ci:BENCH/CORNER` is the bench inside `signoff run signoff/aegdel.toml`, as
-`make test` ran it in a clean clone through .ci/run (SIGNOFF OPEN, 17 of 29 specification rows met,
-2,744 s of wall time and 16,339 CPU seconds on 8 cores).
+The table below gives the specification's rows as last measured on the present design. "Schematic"
+figures come from the transistor schematics with junction areas and estimated wire loads; no block
+is drawn yet. "Model" figures come from the real-number model with its parameters from block runs of
+the schematics at the same corner. A run named `ci2:BENCH/CORNER` is the bench inside `signoff run
+signoff/aegdel.toml` in a clean-clone .ci/run of commit 2f3ef18; `ci1:BENCH/CORNER` is the same in the
+run of commit f9f4d30, which was stopped once its loop bench at ss had failed on a missed capture
+(mended in ecc984e, design notes section 3.1). Other runs are `signoff sim` runs of one bench at one
+corner in a scratch copy, named in the design notes.
 
 | Row (the specification's limit) | Figure | Worst of the corners | Run | From |
 |---|---|---|---|---|
-| Line range, at least 2.5 ns | line.range_ns | 5.69 ns at ff | ci:line/all corners | schematic |
-| Fine range over the largest coarse step, at least 1.0 | line.fine_overlap | 1.210 at ss | ci:line/all corners | schematic, fine-stage wells left out |
-| Fine step, at most 15 ps | line.fine_step_ps | 6.42 ps at ss | ci:line/all corners | schematic |
-| Fine steps the wrong way, none (own row) | line.fine_wrong_steps | 0 | ci:line/all corners | schematic |
-| Dead zone, at most 15 ps | detector.dead_zone_ps | 9.1 ps at ss | ci:detector/all corners | schematic |
-| Dead zone under mismatch, at most 15 ps | detector.dead_zone_ps | 20.2 ps in sample 4 (3 of 10 over) | ci:detector/tt_025C_1v80, 10 samples | schematic, missed |
-| Lead decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lead_ps | +27.1 ps | ci:detector/tt_025C_1v80, 10 samples | schematic, missed |
-| Lag decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lag_ps | -28.1 ps | ci:detector/tt_025C_1v80, 10 samples | schematic, missed |
-| Divide ratio 8 at 400 and 800 MHz | divider.ratio | 8.000 | ci:divider/all corners | schematic |
-| Lock at the typical corner | loop.locked | 1 | ci:loop/tt_025C_1v80 | schematic, two runs |
-| Lock at every corner | loop.locked | 1 at every corner | ci:loop/all corners | schematic, two runs |
-| Static phase error, at most 25 ps | loop.static_phase_error_ps | 14.8 ps at ss (fb early) | ci:loop/all corners, settling run | schematic, line and divider modelled |
-| Power at 800 MHz, at most 8 mW | loop.power_mw | 2.92 mW at tt (3.72 mW at ff) | ci:loop/tt_025C_1v80, check run | schematic |
-| Model against transistors on a phase step, within 20 % | loop.model_error_pct | 22.4 % at ss (19.4 % at tt, 12.4 % at ff) | ci:loop/all corners | model and schematic, missed |
-| Relock after wake with 40 C of drift, at most 1 us | model.relock_ns | 740 ns at ff | ci:model/all corners | model |
-| Cold lock at 400 MHz, at most 20 us | model.cold_lock_400_us | 2.81 us at tt | ci:model/all corners | model |
-| Cold lock at 800 MHz, at most 20 us | model.cold_lock_800_us | 1.18 us at ff | ci:model/all corners | model |
-| Standby current, at most 20 uA | standby.current_ua | 13.2 uA | ci:standby/tt_025C_1v80 | schematic |
-| Logic bench failures, none | logic.failed_cases | 0 of 27 cases | ci:logic | RTL, bench's own line |
-| Unknown outputs after reset, none | logic.unknown_outputs | 0 | ci:logic | RTL |
+| Line range, at least 2.5 ns | line.range_ns | 5.69 ns at ff | ci1:line/all corners | schematic |
+| Fine range over the largest coarse step, at least 1.0 | line.fine_overlap | 1.322 at ss | ci1:line/all corners | schematic |
+| Fine step, at most 15 ps | line.fine_step_ps | 6.46 ps at ss | ci1:line/all corners | schematic |
+| Fine steps the wrong way, none (own row) | line.fine_wrong_steps | 0 | ci1:line/all corners | schematic |
+| Period error across a handoff, at most one fine step (own row) | line_handoff.handoff_error_steps | 1.68 steps at ss (0.77 at tt, 1.18 at ff) | scratch hand_v6_ss, hand_v5_tt, hand_v5_ff | schematic, missed |
+| Dead zone, at most 15 ps | detector.dead_zone_ps | 8.0 ps at ss | ci2:detector/all corners | schematic |
+| Dead zone under mismatch, at most 15 ps | detector.dead_zone_ps | 14.9 ps in sample 9 | ci2:detector/tt_025C_1v80, 10 samples | schematic |
+| Lead decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lead_ps | -19.8 ps | ci2:detector/tt_025C_1v80, 10 samples | schematic |
+| Lag decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lag_ps | -30.4 ps | ci2:detector/tt_025C_1v80, 10 samples | schematic, missed |
+| Divide ratio 8 at 400 and 800 MHz | divider.ratio | 8.000 | ci2:divider/all corners | schematic |
+| Lock at the typical corner and at every corner | loop.locked | not yet measured on the present design | ci2:loop (running) | schematic, two runs |
+| Static phase error, at most 25 ps | loop.static_phase_error_ps | not yet measured on the present design | ci2:loop (running) | schematic |
+| Power at 800 MHz, at most 8 mW | loop.power_mw | not yet measured on the present design | ci2:loop (running) | schematic |
+| Model against transistors on a phase step, within 20 % | loop.model_error_pct | not yet measured on the present design | ci2:loop (running) | model and schematic |
+| Relock after wake with 40 C of drift, at most 1 us | model.relock_ns | 820 ns at ff | ci1:model/ff_125C_1v89, scratch chk2 (tt) and chk (ss) | model |
+| Cold lock at 400 MHz, at most 20 us | model.cold_lock_400_us | 2.51 us at ss | ci1:model/ff_125C_1v89, scratch chk2 (tt) and chk (ss) | model |
+| Cold lock at 800 MHz, at most 20 us | model.cold_lock_800_us | 1.13 us at ss | ci1:model/ff_125C_1v89, scratch chk2 (tt) and chk (ss) | model |
+| Standby current, at most 20 uA | standby.current_ua | 13.2 uA | ci1:standby/tt_025C_1v80 | schematic |
+| Logic bench failures, none | logic.failed_cases | 0 of 51 cases | ci1:logic | RTL around the model |
+| Unknown outputs after reset, none | logic.unknown_outputs | 0 | ci1:logic | RTL |
 | Logic flow slack, routing, logic power | flow.* | not built | none | pending |
 | Random jitter, at most 3 ps (stretch) | jitter.rj_ps | not built | none | pending |
 
@@ -86,8 +88,9 @@ change at the pins up to it. Every run is a plain ngspice deck in benches/ with 
 codes, times and file names filled in. The lock transient of the settling run at tt is
 doc/lock_transient.png (made by `make plots`).
 
-The loop runs are listed below (schematic; settling run with the line and divider modelled, check
-run on transistors alone). The dead-zone edges are those of the loop bench's own sweep at the pins.
+The loop runs listed below were made on the design before its fine stage was latched and its tap
+trees balanced (ci:loop of commit cf2f2e6, schematic; settling run with the line and divider
+modelled, check run on transistors alone). The present design's loop runs are those of ci2:loop.
 
 | Run | Edges at the pins | Settling run | Static phase error | Check codes (error at the pins) | locked | Power |
 |---|---|---|---|---|---|---|

@@ -996,6 +996,15 @@ the loop bench's three runs a corner and show it).
      - 3 faults
      - about 1,130 s
 
+The latched fine stage made the whole-IP runs larger: a line, line handoff
+or check run now takes 1.5 to 1.9 GB, and the sign-off starts every bench at
+once, so about twelve such runs fill the machine's 24 GB. In the first whole
+runs of the present design, ngspice runs were killed for memory (ngspice exit
+-9 in the loop bench's model block runs at tt) while runs of a stopped
+clean-clone run were still alive beside them. The table below holds the
+runs of the design before the fine stage was latched; the present design's
+line bench took 733 to 758 CPU s a corner (ci1:line).
+
 The whole .ci/run took 2,744 s of wall time and 16,339 CPU seconds (user
 and system, from ``time``) on 8 cores, of which the specification's benches
 took 2,255 s of wall time and the faults 462 s. That is over the budget of

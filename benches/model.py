@@ -109,7 +109,7 @@ if (t_gated lt 0) or (t_tap3 lt 0)
   quit 1
 end
 let t_stop = t_gated + 17 * (t_tap3 - t_gated) + 0.3e-9
-let t_path = t_gated + 14 * (t_tap3 - t_gated) + {(LOAD_PERIODS + 1) * PERIOD_NS * 1e-9:.4e} + 0.3e-9
+let t_path = t_gated + 14 * (t_tap3 - t_gated) + {(LOAD_PERIODS + 3) * PERIOD_NS * 1e-9:.4e} + 0.3e-9
 if t_path gt t_stop
   let t_stop = t_path
 end

@@ -486,7 +486,8 @@ and a clock gate ahead of plain registers, whose latch takes the enable half
 a period earlier, is the better cure. In the model bench's line run at tt
 and -15 C, load toggled on every period edge, which met the retiming edge
 itself, and no capture was seen; it now toggles every one and a half
-periods. The same run times the select at ss from the fine node's fall that
+periods, and the run lasts two periods longer, because a capture that comes
+a period later left the clk_fb edge it times past the end of the run. The same run times the select at ss from the fine node's fall that
 follows tap 32's rise within a period, but the path from tap 32 to the fine
 node is now longer than a period there, so select_ps reads one period short
 (-162.6 ps at ss in the first whole run) and the model's line delays at ss

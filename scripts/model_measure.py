@@ -47,6 +47,8 @@ def figures(text, names):
 # ------------------------------------------------------------------------------
 
 def edges_ns(data, name, level, edge="rise"):
+    if name not in data:
+        raise MeasureError(f"no vector {name}")
     return waveform.crossings(data["time"], data[name], level, edge) * 1e9
 
 
@@ -99,7 +101,11 @@ def line_delays(data, level, period_ns, select_tap=32, load_periods=4):
         raise MeasureError(f"no capture within {load_periods} periods of the first retiming edge")
     retime = first_after(edges_ns(data, "v(xip.retime)", level), measured, 2 * period_ns,
                          "retiming edge")
-    fine_fall = first_after(edges_ns(data, "v(xip.fine_out)", level, "fall"), measured,
+    # The path from the tap to the fine node is longer than a period at ss, so
+    # it is followed through the select's output, each part within a period.
+    line_rise = first_after(edges_ns(data, "v(xip.line_out)", level), measured, period_ns,
+                            "select output rise")
+    fine_fall = first_after(edges_ns(data, "v(xip.fine_out)", level, "fall"), line_rise,
                             period_ns, "fine node fall")
     output = first_after(edges_ns(data, "v(clk_out)", level), fine_fall, period_ns / 2,
                          "clk_out rise")
@@ -213,12 +219,17 @@ def detector_sides(pin_lead_ps, pin_lag_ps, decision_ns, period_ns=1.25):
 # Parameters
 # ------------------------------------------------------------------------------
 
-def three(values, name):
+def three(values, name, drift=True):
     """Cold, nominal and hot values; a side not measured is extrapolated from
-    the other, so the model stays linear through the corner."""
+    the other, so the model stays linear through the corner. Without drift
+    only the corner's temperature is run, and its value stands for all three."""
     nominal = values["nominal"]
     cold = values.get("cold")
     hot = values.get("hot")
+    if not drift:
+        if cold is not None or hot is not None:
+            raise MeasureError(f"{name}: runs 40 C from the corner where no drift was asked")
+        return [nominal, nominal, nominal]
     if cold is None and hot is None:
         raise MeasureError(f"{name}: no run 40 C from the corner")
     if cold is None:
@@ -228,8 +239,9 @@ def three(values, name):
     return [cold, nominal, hot]
 
 
-def parameters(line, fine, sides, corner):
-    """Model parameters at the corner from the line, fine and detector runs."""
+def parameters(line, fine, sides, corner, drift=True):
+    """Model parameters at the corner from the line, fine and detector runs;
+    without drift, from runs at the corner's temperature alone."""
     measured = [side for side in SIDES if side in line]
     nominal_fine = fine["nominal"]["fine"]
     if sorted(nominal_fine) != list(range(33)):
@@ -251,9 +263,9 @@ def parameters(line, fine, sides, corner):
         return {side: getter(side) for side in measured}
 
     tap_rows = {side: line[side]["tap_ns"] for side in measured}
-    taps = [three({side: tap_rows[side][tap] for side in measured}, f"tap {tap}")
+    taps = [three({side: tap_rows[side][tap] for side in measured}, f"tap {tap}", drift)
             for tap in range(64)]
-    fine_rows = [three({side: fine_tables[side][code] for side in measured}, f"fine {code}")
+    fine_rows = [three({side: fine_tables[side][code] for side in measured}, f"fine {code}", drift)
                  for code in range(33)]
     edges = {fine[side]["divider_ns"][1] for side in measured}
     if len(edges) != 1:
@@ -262,12 +274,12 @@ def parameters(line, fine, sides, corner):
     return {
         "corner": corner,
         "measured": measured,
-        "receiver_ns": three(per_side(lambda side: line[side]["receiver_ns"]), "receiver"),
+        "receiver_ns": three(per_side(lambda side: line[side]["receiver_ns"]), "receiver", drift),
         "select_ns": three(per_side(lambda side: line[side]["select32_ns"]
-                                    - fine_tables[side][32]), "select"),
-        "buffer_ns": three(per_side(lambda side: line[side]["buffer_ns"]), "buffer"),
-        "tree_ns": three(per_side(lambda side: line[side]["tree_ns"]), "tree"),
-        "divider_ns": three(per_side(lambda side: fine[side]["divider_ns"][0]), "divider"),
+                                    - fine_tables[side][32]), "select", drift),
+        "buffer_ns": three(per_side(lambda side: line[side]["buffer_ns"]), "buffer", drift),
+        "tree_ns": three(per_side(lambda side: line[side]["tree_ns"]), "tree", drift),
+        "divider_ns": three(per_side(lambda side: fine[side]["divider_ns"][0]), "divider", drift),
         "divider_edge": edges.pop(),
         "tap_ns": [[row[index] for row in taps] for index in range(3)],
         "fine_ns": [[row[index] for row in fine_rows] for index in range(3)],
@@ -388,7 +400,15 @@ LENGTH_UNITS = {"us": 1000.0, "ns": 1.0}
 
 def lock_figure(text, printed, figure, unit):
     """A model case's lock time in the figure's unit, and a note when the
-    case never raised the lock flag and its run's length stands in."""
+    case never raised the lock flag, or raised it while a model assertion
+    failed: such a case counts as not locked, and the length of its wait
+    stands in."""
+    failures = figures(text, ["assertion_failures"])["assertion_failures"]
+    if failures:
+        length, wait_unit = case_wait(text)
+        value = length * LENGTH_UNITS[wait_unit] / LENGTH_UNITS[unit]
+        return value, (f"{figure}: {failures:.0f} model assertion failures, so the case counts "
+                       f"as not locked and its wait of {length:g} {wait_unit} is printed")
     found = re.search(rf"^\s*{printed}\s*=\s*(\S+)", text, re.M)
     if found:
         try:
@@ -405,6 +425,20 @@ def lock_figure(text, printed, figure, unit):
         raise MeasureError(f"unparsed line '{missing.group(0).strip()}'") from error
     words = f"no lock within {missing.group(1)} {missing.group(2)}{missing.group(3)}"
     return length * scale, f"{figure}: {words}, the run's length is printed"
+
+
+def case_wait(text):
+    """The wait of a model case, as printed by model_tb: (length, unit)."""
+    found = re.search(r"^\s*case_wait\s*=\s*(\S+)\s+(\w+)", text, re.M)
+    if not found:
+        raise MeasureError("no case_wait line in the model case's output")
+    try:
+        length = float(found.group(1))
+    except ValueError as error:
+        raise MeasureError(f"unparsed line '{found.group(0).strip()}'") from error
+    if found.group(2) not in LENGTH_UNITS:
+        raise MeasureError(f"unparsed line '{found.group(0).strip()}'")
+    return length, found.group(2)
 
 
 def step_records(text):

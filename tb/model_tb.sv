@@ -147,7 +147,13 @@ module model_tb;
       $display("phase %0.4f %0.3f", $realtime - load_ns, phase_error_ps);
   end
 
+  // The wait that a case's figure stands at when it does not lock, or locks
+  // with a model assertion failing.
   task automatic finish_case();
+    if (scenario == "cold")
+      $display("case_wait = %0.1f us", COLD_LIMIT_US);
+    else if (scenario == "relock")
+      $display("case_wait = %0.0f ns", WAKE_LIMIT_NS);
     $display("assertion_failures = %0d", assertion_failures);
     $display("cal_fail = %0d", cal_fail);
     $finish;

@@ -35,9 +35,10 @@ def square(t, first_rise, period=PERIOD, count=None, ramp=0.02, invert=False):
 # ------------------------------------------------------------------------------
 
 def line_data(receiver=0.15, tap0=0.05, step=0.07, select=0.3, buffer=0.1, tree=0.7,
-              retime=0.2, capture_at=None):
+              retime=0.2, capture_at=None, select_out=0.1):
     """Waves of a line run that selects tap 32: every tap node, the retiming
-    clock after tap 32, one capture pulse and the path through the select."""
+    clock after tap 32, one capture pulse and the path through the select's
+    output (select_out after the tap) to the fine node (select after it)."""
     t = np.arange(0.0, 24.0, 0.001)
     data = {"time": t * 1e-9, "v(clk_in)": square(t, 0.1)}
     gated_first = 0.1 + 2 * PERIOD + receiver
@@ -48,6 +49,7 @@ def line_data(receiver=0.15, tap0=0.05, step=0.07, select=0.3, buffer=0.1, tree=
     data["v(xip.retime)"] = square(t, selected + retime)
     capture_at = selected + retime + 2 * PERIOD if capture_at is None else capture_at
     data["v(xip.capture)"] = square(t, capture_at, count=1)
+    data["v(xip.line_out)"] = square(t, selected + select_out)
     fine_at = selected + select
     data["v(xip.fine_out)"] = square(t, fine_at, invert=True)
     data["v(clk_out)"] = square(t, fine_at + buffer)
@@ -76,6 +78,19 @@ def test_line_delays_time_the_fine_stage_after_the_capture():
                                        square(data["time"] * 1e9, selected + 0.6, invert=True))
     result = measure.line_delays(data, LEVEL, PERIOD)
     assert result["select32_ns"] == pytest.approx(0.3, abs=2e-3)
+
+
+def test_line_delays_follow_a_select_path_longer_than_a_period():
+    result = measure.line_delays(line_data(select=1.4, select_out=0.7), LEVEL, PERIOD)
+    assert result["select32_ns"] == pytest.approx(1.4, abs=2e-3)
+    assert result["buffer_ns"] == pytest.approx(0.1, abs=2e-3)
+
+
+def test_line_delays_fail_without_the_select_output():
+    data = line_data()
+    del data["v(xip.line_out)"]
+    with pytest.raises(measure.MeasureError):
+        measure.line_delays(data, LEVEL, PERIOD)
 
 
 def test_line_delays_follow_a_line_longer_than_a_period():
@@ -291,6 +306,12 @@ def test_worst_relock_fails_on_a_missing_case():
         measure.worst([410.0], 2)
 
 
+def test_three_holds_the_corner_value_without_drift():
+    assert measure.three({"nominal": 1.0}, "x", drift=False) == pytest.approx([1.0, 1.0, 1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.three({"nominal": 1.0, "hot": 1.2}, "x", drift=False)
+
+
 def test_three_extrapolates_the_missing_side():
     assert measure.three({"nominal": 1.0, "hot": 1.2}, "x") == pytest.approx([0.8, 1.0, 1.2])
     assert measure.three({"nominal": 1.0, "cold": 1.1}, "x") == pytest.approx([1.1, 1.0, 0.9])
@@ -355,6 +376,24 @@ def test_lock_figure_converts_the_run_length_to_the_figure_unit():
     assert note.startswith("relock_800_tap59_minus40_ns: no lock within 5000 ns of wake")
     cold = (CASES / "model_cold_no_lock.txt").read_text()
     assert measure.lock_figure(cold, "cold_lock_us", "x", "ns")[0] == pytest.approx(40000.0)
+
+
+def test_lock_figure_counts_a_lock_with_assertion_failures_as_not_locked():
+    cold = (CASES / "model_cold_lock_with_failures.txt").read_text()
+    value, note = measure.lock_figure(cold, "cold_lock_us", "cold_lock_400_us", "us")
+    assert value == pytest.approx(40.0)
+    assert note.startswith("cold_lock_400_us: 3 model assertion failures")
+    relock = (CASES / "model_relock_lock_with_failures.txt").read_text()
+    value, note = measure.lock_figure(relock, "relock_ns", "relock_400_tap4_plus40_ns", "ns")
+    assert value == pytest.approx(5000.0)
+    assert measure.lock_figure(relock, "relock_ns", "x", "us")[0] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("wait", ["", "case_wait = forty us\n", "case_wait = 40.0 ms\n"])
+def test_lock_figure_fails_without_a_readable_wait_when_assertions_failed(wait):
+    text = f"cold_lock_us = 2.1530 coarse 20 fine 14\n{wait}assertion_failures = 2\n"
+    with pytest.raises(measure.MeasureError):
+        measure.lock_figure(text, "cold_lock_us", "cold_lock_400_us", "us")
 
 
 @pytest.mark.parametrize("text", [

@@ -683,11 +683,13 @@ def model_error(transistor, model):
 
 
 def model_blocks(setup):
-    """The model bench's block runs at this corner, in a folder of their own."""
+    """The model bench's block runs at this corner, in a folder of their own.
+    The phase step has no drift, so the runs at 40 C either side are left
+    out."""
     blocks = model.Setup(header=setup.header, netlist=setup.netlist,
                          folder=setup.folder / "model_blocks", vdd=setup.vdd,
                          temperature=os.environ.get("SIGNOFF_TEMP"),
-                         corner=os.environ.get("SIGNOFF_CORNER"))
+                         corner=os.environ.get("SIGNOFF_CORNER"), drift=False)
     parameters = model.block_runs(blocks)
     setup.cpu.update({f"model_{name}": seconds for name, seconds in blocks.cpu.items()})
     return parameters

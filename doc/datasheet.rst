@@ -243,7 +243,9 @@ is ``signoff sim signoff/aegdel.toml BENCH --corner CORNER``, and one named
 ``ci2:BENCH/CORNER`` is the same bench inside ``signoff run`` in the
 clean-clone CI run of commit 2f3ef18 and ``ci1:BENCH/CORNER`` that of commit
 f9f4d30, stopped before its end; ``ci:BENCH/CORNER`` is that of commit
-cf2f2e6, on the design before its fine stage was latched. The loop
+cf2f2e6, on the design before its fine stage was latched. Runs named
+loop_tt, loop_ss and loop_ff are ``signoff sim`` runs of the loop bench on
+the present design in scratch copies. The loop
 figures come from the loop bench's settling run (receivers, detector and
 tree on transistors, forward line and divider modelled from that corner's
 open-loop runs of the transistor line) and its check run (every block on
@@ -282,18 +284,24 @@ transistors at static codes).
      - 0
      - none (own row)
      - ci1:line
-   * - Narrowest output pulse across one-tap moves, ps
-     - 430.5
-     - 452.3
-     - 459.2
+   * - Narrowest output pulse across handoffs and one-tap moves, ps
+     - 450.8
+     - 447.0
+     - 457.3
      - 
-     - scratch hand_v5_tt, hand_v6_ss, hand_v5_ff
+     - scratch hand2_tt, hand2_ss, hand2_ff
    * - Largest period error across a handoff, fine steps
-     - 0.77
-     - 1.68
-     - 1.18
+     - 0.56
+     - 1.41
+     - 0.44
+     - at most 1 (own row, missed at ss)
+     - scratch hand2_tt, hand2_ss, hand2_ff
+   * - The same, code launch swept across one period, fine steps
+     - 
+     - 1.57
+     - 
      - at most 1 (own row, missed)
-     - scratch hand_v5_tt, hand_v6_ss, hand_v5_ff
+     - scratch sweep_ss
    * - Detector dead zone, worse side, ps
      - 6.6
      - 8.0
@@ -317,7 +325,7 @@ transistors at static codes).
      - -17.0 and +2.1
      - -4.3 and -1.1
      - 
-     - ci:loop
+     - loop_tt, loop_ss, loop_ff
    * - Divide ratio at 400 and 800 MHz
      - 8
      - 8
@@ -325,29 +333,29 @@ transistors at static codes).
      - 7.99 to 8.01
      - ci:divider
    * - Static phase error at the pins, ps
-     - 7.6
-     - 14.8
-     - 2.3
+     - 9.6
+     - 16.3
+     - 1.6
      - at most 25
-     - ci:loop, settling run
+     - loop_tt, loop_ss, loop_ff, settling run
    * - Lock (settling run locked, check run right at both codes)
      - 1
      - 1
      - 1
      - 1
-     - ci:loop
+     - loop_tt, loop_ss, loop_ff
    * - IP power at 800 MHz with 250 fF, mW
-     - 2.92
-     - 2.53
-     - 3.72
+     - 3.22
+     - 3.02
+     - 4.12
      - at most 8 (tt)
-     - ci:loop, check run
+     - loop_tt, loop_ss, loop_ff, check run
    * - Model against transistors on the settling run's phase step, %
-     - 19.4
-     - 22.4
-     - 12.4
+     - 16.7
+     - 34.7
+     - 15.0
      - at most 20 (missed at ss)
-     - ci:loop, model and schematic
+     - loop_tt, loop_ss, loop_ff, model and schematic
    * - Standby current with clk_in at 800 MHz, uA
      - 13.2
      - 
@@ -361,8 +369,9 @@ transistors at static codes).
      - 
      - ci:standby
 
-Every figure above comes from the benches inside ``signoff run`` in one
-clean-clone CI run (ci:BENCH, at the corner of its column). The static phase
+Every figure above names its run; the loop figures are of the present
+design, and the divider and standby figures come from the first loop's CI
+run (ci:BENCH), to be measured again on the present design. The static phase
 error is the mean at the pins over the settling run's last vote window,
 with clk_fb early at every corner, since the loop starts on the wider side of
 the dead zone and rests at its edge. The power is the IP supply's mean in
@@ -372,10 +381,9 @@ single tap steps are even to within 5 ps at every corner, because the tap
 select's delay no longer depends on the tap's place in its gates (scratch
 runs of every tap, design notes section 3.1).
 
-The model rows come from the model bench inside the same CI run
-(ci:model/tt_025C_1v80, ci:model/ss_n40C_1v71 and ci:model/ff_125C_1v89),
-with the model's parameters from that run's block runs of the schematics at
-the corner. Relock is the worst of 400 and 800 MHz, the lock point near
+The model rows come from the model bench (scratch chk3 at tt and model_ss
+at ss of the present design, ci1:model/ff_125C_1v89 at ff), with the model's
+parameters from that run's block runs of the schematics at the corner. Relock is the worst of 400 and 800 MHz, the lock point near
 each end of the line, and +40 and -40 C of drift in standby where the range
 allows (only +40 C at ss and only -40 C at ff).
 
@@ -388,19 +396,19 @@ allows (only +40 C at ss and only -40 C at ff).
      - ff_125C_1v89
      - Limit
    * - Cold lock from reset at 400 MHz, us
-     - 2.81
-     - 1.89
-     - 2.35
+     - 2.15
+     - 2.25
+     - 1.95
      - at most 20
    * - Cold lock from reset at 800 MHz, us
-     - 0.95
-     - 1.10
-     - 1.18
+     - 1.09
+     - 2.18
+     - 0.98
      - at most 20
    * - Relock after wake with 40 C of drift, ns
-     - 700
-     - 560
-     - 740
+     - 640
+     - 800
+     - 820
      - at most 1000
 
 The logic's flow, the detector's layout and the random-jitter budget are not
@@ -413,9 +421,9 @@ The lock flag is the fabric's sign that clk_out may be used. It is low
 through the cold start, which takes about 1 to 3 us on the model (table
 above), and through a relock after wake. Strides of two taps move the output
 edge by up to two coarse steps at once before the first lock. A handoff
-while tracking moves one output period by at most 0.77 fine steps at tt and
-by up to 1.68 at ss (line handoff bench, schematic; over one step at ss and
-ff, in signoff/pending), and a first handoff made with an estimated K can
+while tracking moves one output period by at most 0.56 fine steps at tt,
+0.44 at ff and up to 1.57 at ss (line handoff benches, schematic; over one
+step at ss, in signoff/pending), and a first handoff made with an estimated K can
 move the edge by more, with the lock flag low where the estimate is wide
 (section 3). A register write of 0 to the control register stops the loop and holds its
 codes, and a write of 1 restarts it from the cold start.

@@ -420,13 +420,23 @@ end, schematic; the retiming clock's buffer was enlarged after it).
      - 733
      - 746
 
-The line handoff bench (benches/line_handoff.sp) first measures K between
-taps 16 and 17, then makes a handoff up and one down and times every output
-period across them, then repeats the handoff at eight launch points across
-one retiming period, and makes the one-tap moves 16 to 15, 32 to 31 and 48
-to 47. Its figures are listed below (scratch runs hand_v5_tt, hand_v6_ss
-with the balanced trees and hand_v5_ff with the earlier ones, signoff sim,
-schematic, before the retiming clock's buffer was enlarged).
+Two line handoff benches share one circuit (benches/handoff_circuit.spice)
+and two control scripts. Each runs one transient that stops after 22.1 ns,
+where handoff_probe.ngs measures K between taps 16 and 17 (the coarse step
+at code 0 in mean fine steps of tap 16) and sets the bits of the handoff
+codes on DC sources that the fine code's B-sources read once the transient
+resumes; handoff_events.ngs then times every output period around each
+event. benches/line_handoff.sp, at every corner, makes one handoff up (tap
+16 at code 32 to tap 17 at 32 - K) and one down (tap 17 at code 0 to tap 16
+at K), then the one-tap moves 16 to 15, 32 to 31 and 48 to 47 for their
+pulses. benches/line_handoff_sweep.sp, at ss alone (row
+handoff_sweep_error), repeats the up handoff and its reverse at eight launch
+points across one retiming period. The earlier single deck ran the probe and
+the handoffs as two transients of 22.1 and 151.3 ns at every corner, about
+1,250 CPU s a corner. The figures below are from scratch runs of the split
+benches (signoff sim, schematic): hand2_tt, hand2_ss and hand2_ff for
+line_handoff (hand_tt, hand_ss and hand_ff, before the moves were mended as
+below, gave the same handoff figures) and sweep_ss for line_handoff_sweep.
 
 .. list-table::
    :header-rows: 1
@@ -436,40 +446,81 @@ schematic, before the retiming clock's buffer was enlarged).
      - ss
      - ff
    * - handoff_k
-     - 23
+     - 20
      - 25
-     - 21
+     - 19
    * - coarse step at taps 16 and 17, ps
-     - 126.5
-     - 142.0
-     - 105.7
+     - 108.7
+     - 142.9
+     - 95.9
    * - handoff_error_steps, up and down
-     - 0.60
-     - 1.54
-     - 0.82
-   * - handoff_error_steps, launch swept
-     - 0.77
-     - 1.68
-     - 1.18
-   * - min_pulse_ps across the one-tap moves
-     - 430.5
-     - 452.3
-     - 459.2
+     - 0.56
+     - 1.41
+     - 0.44
+   * - handoff_sweep_error_steps, launch swept
+     - 
+     - 1.57
+     - 
+   * - min_pulse_ps, handoffs and one-tap moves
+     - 450.8
+     - 447.0
+     - 457.3
+   * - move_least_steps, smallest one-tap move
+     - 20.5
+     - 24.8
+     - 18.0
    * - narrowest pulse, plates from the opposite rail, ps
-     - 521.8
-     - 477.8
-     - 532.4
+     - 490.7
+     - 477.5
+     - 495.7
+   * - CPU s
+     - 441
+     - 449 (sweep 651)
+     - 448
 
-The largest period error across a handoff is over one fine step at ss and
-ff, most of it on handoffs to the earlier tap, and at ff the first edge after
-a handoff lands about 7 ps late and the next about 4 ps early, so part of it
-is the units settling rather than K's rounding. The solver's own scatter is
-about 1.4 ps. With two slow inverters ahead of the 2:1 select, a handoff to
-the earlier tap at ss put the coarse step on one output edge and the fine
-jump on the next, a period error of 25.8 fine steps; four inverters brought
-it to 1.23 steps with the earlier trees and 1.68 with the balanced ones
-(scratch line_handoff runs at ss, schematic). The row handoff_error of the
-project's own configuration stands in signoff/pending with its figure.
+The largest period error across a handoff is over one fine step at ss, on
+the handoffs to the earlier tap: in the sweep those give 0.99 to 1.57 steps
+and the handoffs to the later tap 0.26 to 0.52, so most of it is the units
+settling behind the tap change rather than K's rounding, which would be the
+same both ways. The solver's own scatter is about 1.4 ps. With two slow
+inverters ahead of the 2:1 select, a handoff to the earlier tap at ss put
+the coarse step on one output edge and the fine jump on the next, a period
+error of 25.8 fine steps; four inverters brought it to 1.23 steps with the
+earlier trees and 1.68 with the balanced ones (scratch line_handoff runs at
+ss, schematic). The rows handoff_error and handoff_sweep_error of the
+project's own configuration stand in signoff/pending with their figures.
+
+The down handoff at ss was followed node by node (scratch probe_ss, the
+fixed deck to 47 ns with the select's and fine stage's nodes saved). The
+retiming edge at 43.13 ns latched the code: the fine registers' outputs
+rose 260 to 316 ps later, the gate lines of bits 0, 3 and 4 by 43.57 ns, and
+the select's register switched to the even tree at 43.52 ns, inside the
+516 ps in which both delayed tree outputs were low (301 ps after the later
+one fell, 215 ps before the earlier one rose). The units were therefore
+switched some 360 ps before the node's next edge. The output's first period
+after the handoff was 8 ps long and the next 4 ps short: the steady change
+of about +4 ps (0.7 fine steps) is K's rounding (24.68 steps rounded to 25)
+and the fine curve's shape against the mean step, and the other 4 ps is the
+select's first edge, whose nand gate switched its other input 215 ps before
+the edge passed. Centring the select's switch in its window, or a register
+with a shorter clock-to-output on the select, is the next attempt on
+handoff_error; the static part stays under one step.
+
+The first handoff deck's one-tap moves at taps 32 and 48 showed no step at
+tt: their largest period errors were 1.3 and 0.5 fine steps where a coarse
+step is about 20 (ci2:line_handoff/tt_025C_1v80, and the first split deck,
+scratch hand_tt), against about K at ss and ff. The deck reached tap 32 and
+48 by pointing the idle tree there while the selected tree stood 17 taps
+away, about half a period at tt. The retiming clock rises only while both
+tree outputs are low, and with the two trees half a period apart it gave no
+rising edge from 55.9 to 62.6 ns (scratch probe_tt with the synchroniser's
+nodes saved), so the toggles of those moves were never captured, and the
+output instead jumped through the selected tree when its own code changed.
+The logic never leaves the trees apart (a one-tap move points the idle tree
+next to the selected one, a stride moves both, a preset sets both to one
+index), so the fault was the bench's. The deck now moves both trees at once
+between the timed moves, and prints the smallest timed move in fine steps
+(move_least_steps), which is about K when every move is captured.
 
 Three failures of the latched stage were found in the first whole run of
 the sign-off. In the loop bench's open-loop run at ss the fine curve at tap 5
@@ -933,12 +984,40 @@ clk_div following the falling edge of clk_gated at ss and the rising one at
 tt and ff; the model takes the edge measured at its corner, and the cause is
 not looked into yet.
 
+At ss the path from tap 32 through the select to the fine node is longer
+than a period (the select's delay of 1,088 ps and the fine stage's 182 ps at
+code 32, against 1.25 ns), and the line run took
+the fine node's fall of the edge before, so select_ps read -162.6 ps
+(ci1:model/ss_n40C_1v71) and the model's line delays at ss were a period
+short. The line run now follows the edge through the select's output, each
+part within a period: select_ps reads 1,088 ps at ss, and at ss relock is
+800 ns and cold lock 2.25 us at 400 MHz and 2.18 us at 800 MHz, with no model
+assertion failing (scratch model_ss, signoff sim, model; CPU 73 s detector,
+222 s line, 393 s fine).
+
+A model case whose assertions fail counts as not locked, and its figure is
+the length of its wait (40 us for cold lock, 5 us for relock), as for a case
+that never raises the lock flag. The bench used to exit with an error
+instead, so that under the fault fine_unit_length (fine units drawn with
+l=2.0) the cold-lock row gave no value rather than a failing one, and the
+fault was judged uncatchable. Under that fault at tt the bench now prints
+cold_lock_400_us and cold_lock_800_us of 40 us (no lock) and relock_ns of
+5,000 ns (20 model assertion failures in all, which of the four was not
+recorded), so all three rows fail (scratch fault2, signoff sim of the
+patched copy, model).
+
+The loop bench's copy of the block runs leaves out the runs at 40 C either
+side of the corner, since the phase step it compares has no drift; the
+model then holds every delay at its corner value.
+
 3.6 Tools
 ---------
 
-The kit's FET models are subcircuits that carry their own binned models, so
-ngspice's subcircuit expansion grows with the square of the FET count: about
-8 s for 640 FETs, 86 s for 1,900 and 335 s for 3,800 (scratch decks). The
+The kit's FET models are subcircuits that carry their own binned models.
+Without the sign-off's ngspice settings the subcircuit expansion grows with
+the square of the FET count: about 8 s for 640 FETs, 86 s for 1,900 and
+335 s for 3,800 (scratch decks); with them it is a few seconds (section 4.1).
+The
 operating point of the whole line failed gmin stepping and cost minutes at
 each run, so the loop bench starts its transients with uic. The Icarus shim
 of d_cosim reports a time reversal whenever ngspice steps back after a
@@ -948,13 +1027,110 @@ rather than failing on them.
 4. Run times
 ============
 
-The CPU time of each bench is listed below for the clean-clone CI run whose
-figures the datasheet gives (ci:BENCH). The command benches (loop, model)
-print the CPU seconds of every ngspice run from the operating system. The
-deck benches print none, so their column gives the wall time from deck to
-log in that run, which equals CPU time when a run has a core to itself and
-exceeds it when the machine is loaded (the detector's samples ran beside
-the loop bench's three runs a corner and show it).
+Every bench prints the CPU seconds of its ngspice runs (the command benches
+from the operating system for each run, the deck benches through
+benches/cpu_seconds.sh). The table below gives the present design's benches
+by corner from their latest runs, each named (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - Runs
+   * - loop
+     - 2,315
+     - 2,427
+     - 2,497
+     - scratch loop_tt, loop_ss, loop_ff
+   * - model
+     - 822
+     - 688
+     - about 690
+     - scratch chk3, model_ss; ci1:model/ff_125C_1v89
+   * - line
+     - 758
+     - 733
+     - 746
+     - ci1:line
+   * - line_handoff
+     - 441
+     - 449
+     - 448
+     - scratch hand2_tt, hand2_ss, hand2_ff
+   * - line_handoff_sweep
+     - 
+     - 651
+     - 
+     - scratch sweep_ss
+   * - detector, 3 corners and 10 samples
+     - 
+     - 
+     - 
+     - 1,376 in all (scratch runs of the final deck)
+   * - divider, 2 frequencies
+     - 32
+     - 
+     - 
+     - scratch divider run at tt
+
+The loop bench's runs at each corner, in CPU seconds (the same runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run of the loop bench
+     - tt
+     - ss
+     - ff
+   * - dead-zone sweep
+     - 89
+     - 96
+     - 95
+   * - open loop, four codes stepped
+     - 224
+     - 218
+     - 215
+   * - model block runs (detector, line, fine curve), corner temperature only
+     - 517
+     - 494
+     - 498
+   * - fine curves at the lock tap and its neighbour, ten codes stepped
+     - 414
+     - 383
+     - 401
+   * - tree delay
+     - 7
+     - 8
+     - 8
+   * - check run, two codes in one transient
+     - 334
+     - 334
+     - 353
+   * - settling run
+     - 730
+     - 894
+     - 927
+
+Adding the standby bench (about 200 s), the logic bench and the faults (the
+model bench again at every corner for fine_unit_length, about 2,200 s, and
+the divider at every corner and frequency), the whole sign-off comes to
+roughly 17,500 CPU s, against the budget of about 12,000 in the
+architecture's section on budgets: the loop bench is inside its 7,400 s,
+the line and its two handoff benches take about 4,200 s against 1,200, and
+the model bench with its fault about 4,400 s against 1,200. It stands in
+signoff/pending as ci-budget, with its attempts in "CI budget: attempts".
+
+The earlier figures below are of the first loop's clean-clone CI run, on
+the design before the fine stage was latched (ci:BENCH of that run). The
+command benches (loop, model) printed the CPU seconds of every ngspice run
+from the operating system. The deck benches printed none then, so their
+column gives the wall time from deck to log in that run, which equals CPU
+time when a run has a core to itself and exceeds it when the machine is
+loaded (the detector's samples ran beside the loop bench's three runs a
+corner and show it).
 
 .. list-table::
    :header-rows: 1
@@ -1151,8 +1327,16 @@ d_cosim delay of 25 ps removed every reversal but was not taken, because the
 logic would then sample lead and lag 24 ps early against the analog edges.
 
 The whole-IP decks are bound by their 25 ps maximum step (about 19 of every
-25 ps of simulated time) and by the expansion of the kit's subcircuits,
-about 170 s a deck before the transient starts. KLU cut a 28 ns open-loop
+25 ps of simulated time) and by device evaluation: a 20 ns piece of the
+model bench's fine deck at tt (about 700 FETs) took 1,025 time points, 4,945
+iterations and 79 s, of which 61 s were matrix loading (``rusage all``,
+scratch prof_fine), and driving its code from plain sources instead of
+B-sources saved 5 %. The expansion of the kit's subcircuits is small under
+the sign-off's own ngspice settings (ngbehavior=hsa and ng_nomodcheck): 12 s
+for the whole line's deck, and 8 s with skywaterpdk, which the
+configuration now sets (scratch prof runs, a 5 ns transient of that deck
+bit-identical with and without it). The 147 s (61 s with skywaterpdk)
+measured before came from runs without those settings. KLU cut a 28 ns open-loop
 piece from 387 to 292 CPU s with the phases equal to 0.001 ps, so the
 open-loop, check and sweep decks use it. bypass, gear integration, a looser
 reltol and a 50 ps maximum step each moved the tree's delay by 0.14 to

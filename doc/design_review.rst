@@ -228,8 +228,9 @@ table below keeps each finding and the run that covers it.
      - degrades margin
      - The fine stage latches its code on the select's retiming clock
        (section 4, R1).
-     - line_handoff bench, handoff_error at every corner (ci:line_handoff;
-       over one fine step at ss and ff, pending with its figure)
+     - line_handoff bench, handoff_error at every corner (scratch hand2_tt,
+       hand2_ss, hand2_ff: 0.56, 1.41, 0.44 fine steps; over one step at ss,
+       pending with its figure)
    * - L5
      - The start side is chosen outside the bench.
      - degrades margin
@@ -276,8 +277,9 @@ table below keeps each finding and the run that covers it.
      - degrades margin
      - Load toggle launched with the bus, sampled by three flops on the
        retiming clock, capture from the last two (section 4, R1).
-     - line_handoff bench, the launch swept over eight points of one
-       retiming period at every corner (ci:line_handoff)
+     - line_handoff_sweep bench, the launch swept over eight points of one
+       retiming period at ss (row handoff_sweep_error; scratch sweep_ss:
+       1.57 fine steps, pending with its figure)
    * - L12
      - Calibration can take a fine search that hit the range end as a
        lock point.
@@ -326,9 +328,10 @@ and the case or run that covers each condition.
        reaches the line within three clk_in periods, inside the discarded
        cycle. 390 FETs added.
      - logic assertions in rtl/aegdel_logic.sv (counted by the model), the
-       model's three-period latency, line_handoff at every corner
-       (handoff_error pending at ss and ff), opposite-rail test in
-       line_handoff, line bench fine_wrong_steps and carry steps
+       model's three-period latency, line_handoff at every corner and
+       line_handoff_sweep at ss (handoff_error and handoff_sweep_error
+       pending at ss), opposite-rail test in both, line bench
+       fine_wrong_steps and carry steps
    * - R2
      - Fine units with the switch on the signal side and the capacitor's
        source, drain and well on a static node.

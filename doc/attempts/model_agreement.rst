@@ -57,6 +57,35 @@ intermediate design (the latched stage before its final units, without the
 shaped fitted curve) gave 3.6 % (loop bench, signoff sim, model and
 schematic). The first whole run of the present design lost the loop bench at
 ss and the model's block runs at tt to two capture faults, since mended
-(design notes, section 3.1), so the figure at the three corners is not yet
-measured on it.
+(design notes, section 3.1). Scratch loop runs of the present design at each
+corner (loop_tt, loop_ss and loop_ff, signoff sim, schematic and model, with
+the model bench's select timed through the select's output at ss) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Third move, settling run / model
+     - Phase change up to it, settling run / model
+     - model_error_pct
+   * - tt_025C_1v80
+     - 330 / 330 ns
+     - 16.3 / 13.6 ps
+     - 16.7
+   * - ss_n40C_1v71
+     - 330 / 330 ns
+     - 21.5 / 14.0 ps
+     - 34.7
+   * - ff_125C_1v89
+     - 330 / 330 ns
+     - 13.1 / 11.2 ps
+     - 15.0
+
+The moves again come at the same cycles, and the model's phase change is
+short at every corner, most at ss. The settling run moves through the fine
+curve measured at its lock tap (tap 5 at ss, where codes 16 to 24 span
+48.0 ps), while the model keeps the curve measured at tap 0 for every tap.
+The third attempt is a fine curve by tap in the model: the model bench
+measures the curve at more than one tap and the model interpolates between
+them.
 

@@ -1,0 +1,48 @@
+=====================================
+CI budget: attempts
+=====================================
+
+The architecture's section on budgets gives the whole sign-off about 12,000
+CPU seconds, so that CI ends inside its 120 minutes on a 2-core machine. The
+figures below are CPU seconds that the benches print (design notes, section
+4, names every run).
+
+1. The first loop
+=================
+
+The first loop's clean-clone CI run took 16,339 CPU s (user and system from
+``time``) on 8 cores. The detector bench took about 5,700 s of it. The
+settling run's cost came mostly from ngspice lowering trtol to 1 in any deck
+with an XSPICE device; ``xtrtol=3`` brought it from 2.9 to 3.3 CPU s a
+simulated nanosecond to 1.2 to 1.3 (design notes, section 4.1). KLU, shorter
+holds and a settling run that ends once the lock flag has held one vote
+window took the loop bench from 14,439 to 6,439 CPU s in all.
+
+2. The latched fine stage
+=========================
+
+The present design added the latched fine stage, the line handoff bench and
+the loop bench's copy of the model's block runs. The detector bench's
+receivers were loaded with the first stages of their next blocks, decisions
+were read after four cycles and the search steps made coarser: 1,376 s in all
+against about 5,700. The ci2 run's loop bench took 2,899 s at ss, and the
+line handoff bench about 1,250 s a corner.
+
+3. Handoff benches, drift runs and the kit's reading
+====================================================
+
+The line handoff bench became two benches of one transient each: the
+handoffs up and down and the one-tap moves at every corner (441 to 449 s a
+corner) and the launch sweep at ss alone (651 s), against about 1,250 s a
+corner for the single deck. The loop bench's copy of the model's block runs
+leaves out the runs at 40 C either side of the corner (model block runs 494
+to 517 s a corner against 714 s at ss before), and the loop bench took
+2,315, 2,427 and 2,497 s at tt, ss and ff. ngspice's skywaterpdk setting cut
+the expansion of the whole line's deck from 12 to 8 s. The whole sign-off
+comes to roughly 17,500 CPU s, still over the budget: the line with its two
+handoff benches takes about 4,200 s against the 1,200 planned for the line,
+and the model bench, which the fault fine_unit_length runs again at every
+corner, about 4,400 s against 1,200. The next cuts are the line bench's fine
+sweep at two periods a code with a pipelined capture (about 600 s), fewer
+codes in the loop's fine curves at the lock tap, and a model fine run that
+holds each code one period.

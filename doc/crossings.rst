@@ -51,32 +51,31 @@ A run named ``BENCH/CORNER`` is
 from the project's root, one ngspice thread each. Every figure below comes
 from the schematics with junction areas and estimated wire loads. The
 mismatch rows were left out, because they are taken at the typical corner.
-The line bench of these runs times fine code 32 and codes 8 down to 0.
 
 The res and cap settings select the kit's parameters for its resistors and
 capacitors and for the drift resistance of its high-voltage devices. The IP
 uses none of these (its capacitors are pfet_01v8 devices in accumulation and
 the fixture wires are plain R and C elements), so the two passive cases
-nearly repeat CI's slow and fast corners. To show this, the line was also
-run at CI's slow corner (line/ss_n40C_1v71, with signoff/aegdel.toml). It
-agrees with line/ss_n40C_1v71_rclow in range (8.789 and 8.788 ns), fine
-overlap (1.185), coarse step and fine range (165.8 and 165.7 ps). The
-figures of the fast passive case match those that the datasheet gives at
-CI's fast corner, apart from the largest fine step (4.40 against 4.28 ps)
-and the narrowest output pulse (569 against 568 ps).
+nearly repeat CI's slow and fast corners. The line figures of the two
+passive cases equal those of the line bench at CI's slow and fast corners
+in the first whole run of the present design (ci1:line): range 8.657 and
+5.690 ns, fine overlap 1.322 and 1.737, and largest fine step 6.45 against
+6.46 ps at the slow corner and 6.10 at the fast one.
 
-These runs were made on the design before its fine stage was latched and
-given grounded wells, its tap trees balanced and the detector bench's loads
-lightened. The line, detector and standby crossings have not been run on the
-present design and stand in signoff/pending (crossings); the divider has not
-changed.
+The figures below are from the second set of runs, on the present design
+(the latched six-bit fine stage with grounded wells, the balanced tap trees
+and the lighter detector loads), made with ``make crossings`` in a clean
+clone of the project, two runs at a time. The first set, on the design
+before those changes, also met every row; its figures are kept in the
+project's history.
 
 2. Delay line
 =============
 
-The line figures are given below for each case (line/CORNER). The narrowest
-output pulse and the high times have no row and are given for comparison
-with the half period of 625 ps.
+The line figures are given below for each case (line/CORNER). The line bench
+times every fine code from 32 down to 0 at tap 0; the output pulses across
+handoffs and one-tap moves belong to the line handoff benches, which were
+not run at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -89,81 +88,95 @@ with the half period of 625 ps.
      - ff_125C_1v89_rchigh
      - Limit
    * - Line range, ns
-     - 9.44
-     - 5.19
-     - 6.42
-     - 8.79
-     - 5.68
+     - 9.33
+     - 5.20
+     - 6.39
+     - 8.66
+     - 5.69
      - at least 2.5
    * - Fine range over the largest coarse step
-     - 1.173
-     - 1.411
-     - 1.312
-     - 1.185
-     - 1.373
+     - 1.491
+     - 1.696
+     - 1.715
+     - 1.322
+     - 1.737
      - at least 1.0
    * - Largest fine step, ps
+     - 8.02
+     - 6.10
+     - 6.30
      - 6.45
-     - 4.38
-     - 4.93
-     - 6.70
-     - 4.40
+     - 6.10
      - at most 15
+   * - Fine steps the wrong way
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - none (own row)
    * - Smallest fine step, ps
-     - 4.90
-     - 3.21
-     - 3.91
-     - 4.20
-     - 3.83
+     - 6.22
+     - 2.80
+     - 5.02
+     - 5.11
+     - 4.25
+     -
+   * - Steps at the carries into bits 4 and 5, ps
+     - 6.79 and 6.23
+     - 6.10 and 4.64
+     - 5.60 and 5.41
+     - 5.71 and 5.31
+     - 4.34 and 4.82
      -
    * - Fine range, ps
-     - 175.3
-     - 116.6
-     - 133.4
-     - 165.7
-     - 124.8
+     - 223.2
+     - 142.0
+     - 176.3
+     - 184.2
+     - 160.2
      -
    * - Coarse step, ps
-     - 147.1 to 149.4
-     - 80.2 to 82.6
-     - 99.3 to 101.7
-     - 135.8 to 139.9
-     - 88.1 to 90.9
+     - 147.4 to 149.7
+     - 80.2 to 83.7
+     - 99.8 to 102.8
+     - 136.2 to 139.4
+     - 88.6 to 92.2
      -
    * - Delay at tap 0 and fine code 0, ns
-     - 1.276
-     - 0.732
-     - 0.897
-     - 1.299
-     - 0.786
+     - 1.623
+     - 0.924
+     - 1.138
+     - 1.626
+     - 0.999
      -
-   * - Narrowest output pulse across one-tap moves, ps
-     - 383
-     - 454
-     - 555
-     - 434
-     - 569
+   * - Code launch after and before the retiming edges, ps
+     - 293 and 957
+     - 907 and 343
+     - 754 and 494
+     - 311 and 939
+     - 859 and 389
      -
-   * - Fine stage input high time at tap 0 and tap 63, ps
-     - 694 and 667
-     - 662 and 575
-     - 687 and 577
-     - 643 and 468
-     - 670 and 672
+   * - Fine stage input high time at tap 0, ps
+     - 653
+     - 631
+     - 636
+     - 607
+     - 630
      -
    * - clk_out high time at tap 0 and code 32, ps
-     - 544
-     - 545
-     - 562
-     - 543
-     - 555
+     - 491
+     - 521
+     - 513
+     - 486
+     - 517
      -
 
 3. Detector
 ===========
 
 The detector figures are given below (detector/CORNER). The decision chart
-was right in all three of its runs at every case.
+was right at every case (chart_errors 0).
 
 .. list-table::
    :header-rows: 1
@@ -179,21 +192,21 @@ was right in all three of its runs at every case.
      - 3.9
      - 6.7
      - 3.7
-     - 9.1
+     - 8.0
      - 3.0
      - at most 15
    * - Dead zone, lead and lag, ps
      - 3.9 and 2.7
      - 6.7 and 6.7
      - 3.7 and 1.9
-     - 9.1 and 8.0
+     - 8.0 and 8.0
      - 3.0 and 1.8
      -
    * - Decision edges at the pins, lead and lag, ps
      - -5.8 and -12.2
      - +8.3 and -5.5
      - -1.6 and -6.1
-     - -1.2 and -16.3
+     - -1.2 and -17.2
      - -0.5 and -5.1
      -
    * - Chart errors
@@ -207,8 +220,9 @@ was right in all three of its runs at every case.
 4. Divider
 ==========
 
-The divide ratio was 8 at 400 and at 800 MHz in every case, against a limit
-of 7.99 to 8.01 (divider/CORNER, two runs each).
+The divide ratio was 8 at 400 and at 800 MHz in every case (8.00001 at
+ss_125C_1v71), against a limit of 7.99 to 8.01 (divider/CORNER, two runs
+each).
 
 5. Standby
 ==========
@@ -229,14 +243,14 @@ shown for comparison.
      - Limit
    * - Standby current with clk_in at 800 MHz, uA
      - 14.2
-     - 14.1
-     - 49.9
-     - 11.7
-     - 100.8
+     - no figure
+     - 59.0
+     - 11.8
+     - 107.0
      - at most 20 (typical corner)
    * - Narrowest pulse at clk_gated as the enable edge is swept, ps
      - 600
-     - 617
+     - no figure
      - 629
      - 603
      - 627
@@ -245,39 +259,41 @@ shown for comparison.
 6. Findings
 ===========
 
-All rows that bind at each corner were met in all five cases, and no block
-stopped working. The figures that stand out are listed below.
+Every row that binds at each corner was met in all five cases, except that
+the standby bench gave no figure at ff_n40C_1v89: its operating point failed
+dynamic and true gmin stepping and source stepping, and the transient
+operating point that ngspice then starts had not finished when the run was
+stopped at 30 minutes (standby/ff_n40C_1v89). The first set finished that
+case in 704 s. The case stands in signoff/pending (crossings) until the
+standby deck starts from a state it sets itself, as the loop bench's decks
+do with uic. The figures that stand out are listed below.
 
-The standby current at the fast corner and 125 C is 49.9 uA at 1.71 V
-(standby/ff_125C_1v71) and 100.8 uA at 1.89 V (standby/ff_125C_1v89_rchigh),
+The standby current at the fast corner and 125 C is 59.0 uA at 1.71 V
+(standby/ff_125C_1v71) and 107.0 uA at 1.89 V (standby/ff_125C_1v89_rchigh),
 against 14.2 uA in the slow hot case and 13.2 uA at the typical corner
-(standby/tt_025C_1v80, given in the datasheet). The excess is most likely
+(ci1:standby/tt_025C_1v80). The first set gave 49.9 and 100.8 uA; the cause
+of the increase was not looked into. The excess is most likely
 subthreshold leakage of the fast devices at 125 C, which grows with the
 supply. The standby row binds at the typical corner alone, so nothing was
-mended, but a system budget for standby must allow about 100 uA at the fast
-hot corner. Because ``--corner`` takes the place of
-the row's own corner, these two runs judge the row and exit with status 1.
+mended, but a system budget for standby must allow about 110 uA at the fast
+hot corner. Because ``--corner`` takes the place of the row's own corner,
+these two runs judge the row and exit with status 1.
 
-The narrowest output pulse across one-tap moves is 383 ps in the slow hot
-case (line/ss_125C_1v71), lower than at any of CI's corners (436 ps in
-line/ss_n40C_1v71). No row binds this figure and its cause was not looked
-into.
+The smallest fine step is 2.80 ps at ff_n40C_1v89 against a largest of
+6.10 ps, the widest spread of the five cases; no step goes the wrong way.
+No row binds the smallest step.
 
-The largest fine step reads 7.15 ps in line/ss_n40C_1v71 and 6.70 ps in
-line/ss_n40C_1v71_rclow. The deck of line/ss_n40C_1v71, run again directly
-in ngspice, gave the same figures to every digit, so the change comes from
-the passive parameter files and not from the simulator. The two operating
-points agree to five digits and the transients took 3,329 and 3,328 time
-points, so a change that small moves the figure by 0.45 ps. The bench
-resolves the largest fine step to about 0.5 ps, well inside its limit.
+At ss_125C_1v71 and ss_n40C_1v71_rclow the line bench's code launch comes
+293 and 311 ps after a retiming edge. The bench's launch phase is its own
+choice; the logic's launch has no fixed phase to that clock, which the load
+synchroniser covers (design notes, section 3.1).
 
 7. Run times
 ============
 
-The CPU time of each run is given below in seconds (user and system time of
-the whole ``signoff sim`` call, with other jobs loading the machine). The
-twenty runs took 8,357 CPU seconds in all. line/ss_n40C_1v71 took 650 s,
-and its deck run again took 668 s.
+The CPU seconds that each run printed are given below (cpu_s, from the
+ngspice process, two runs at a time, beside two loop bench runs for the
+first half hour).
 
 .. list-table::
    :header-rows: 1
@@ -289,26 +305,26 @@ and its deck run again took 668 s.
      - ss_n40C_1v71_rclow
      - ff_125C_1v89_rchigh
    * - line
-     - 611
-     - 1,038
-     - 804
-     - 774
-     - 861
+     - 616
+     - 911
+     - 697
+     - 710
+     - 672
    * - detector
-     - 375
-     - 308
-     - 416
-     - 353
-     - 379
-   * - divider
-     - 29
-     - 31
+     - 140
+     - 189
+     - 117
+     - 114
+     - 112
+   * - divider, 400 and 800 MHz
+     - 26
      - 28
-     - 32
-     - 31
+     - 25
+     - 26
+     - 29
    * - standby
-     - 454
-     - 704
-     - 384
-     - 361
-     - 384
+     - 202
+     - stopped at 1,800 s
+     - 216
+     - 182
+     - 203

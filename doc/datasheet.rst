@@ -429,8 +429,10 @@ move the edge by more, with the lock flag low where the estimate is wide
 codes, and a write of 1 restarts it from the cold start.
 
 The standby current is specified at the typical corner. The block benches
-run once at the range crossings (doc/crossings.rst, schematic) gave 14.2 uA
-at ss, 1.71 V and 125 C, but 49.9 uA at ff, 1.71 V and 125 C and 100.8 uA at
-ff, 1.89 V and 125 C, from the leakage of the fast devices, so a standby
-power budget for a hot die should allow about 100 uA. Every other block row
-held at every crossing.
+run once at the range crossings on the present design (doc/crossings.rst,
+schematic) gave 14.2 uA at ss, 1.71 V and 125 C, but 59.0 uA at ff, 1.71 V
+and 125 C and 107.0 uA at ff, 1.89 V and 125 C, most likely from the leakage
+of the fast devices, so a standby power budget for a hot die should allow
+about 110 uA. Every other block row held at every crossing, except that the
+standby bench at ff, 1.89 V and -40 C gave no figure (its operating point did
+not converge within the run's 30 minutes; in signoff/pending).

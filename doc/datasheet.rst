@@ -238,14 +238,9 @@ scratch-deck figures of the gate design (schematic).
 ==================
 
 The characteristics below are from the schematics with junction areas and
-estimated wire loads, at 800 MHz unless stated. A run named ``BENCH/CORNER``
-is ``signoff sim signoff/aegdel.toml BENCH --corner CORNER``, and one named
-``ci2:BENCH/CORNER`` is the same bench inside ``signoff run`` in the
-clean-clone CI run of commit 2f3ef18 and ``ci1:BENCH/CORNER`` that of commit
-f9f4d30, stopped before its end; ``ci:BENCH/CORNER`` is that of commit
-cf2f2e6, on the design before its fine stage was latched. Runs named
-loop_tt, loop_ss and loop_ff are ``signoff sim`` runs of the loop bench on
-the present design in scratch copies. The loop
+estimated wire loads, at 800 MHz unless stated. A run named ``ci3:BENCH``
+is that bench inside ``signoff run signoff/aegdel.toml`` at the corner of
+its column, in the clean-clone CI run of commit 1fb211e. The loop
 figures come from the loop bench's settling run (receivers, detector and
 tree on transistors, forward line and divider modelled from that corner's
 open-loop runs of the transistor line) and its check run (every block on
@@ -265,113 +260,111 @@ transistors at static codes).
      - 8.66
      - 5.69
      - at least 2.5
-     - ci1:line
+     - ci3:line
    * - Fine range over the largest coarse step
      - 1.614
      - 1.322
      - 1.737
      - at least 1.0
-     - ci1:line
+     - ci3:line
    * - Largest fine step, codes 32 down to 0, ps
-     - 5.94
-     - 6.46
+     - 5.93
+     - 6.45
      - 6.10
      - at most 15
-     - ci1:line
+     - ci3:line
    * - Fine steps the wrong way
      - 0
      - 0
      - 0
      - none (own row)
-     - ci1:line
+     - ci3:line
    * - Narrowest output pulse across handoffs and one-tap moves, ps
      - 450.8
      - 447.0
      - 457.3
      - 
-     - scratch hand2_tt, hand2_ss, hand2_ff
+     - ci3:line_handoff
    * - Largest period error across a handoff, fine steps
      - 0.56
      - 1.41
      - 0.44
      - at most 1 (own row, missed at ss)
-     - scratch hand2_tt, hand2_ss, hand2_ff
+     - ci3:line_handoff
    * - The same, code launch swept across one period, fine steps
      - 
      - 1.57
      - 
      - at most 1 (own row, missed)
-     - scratch sweep_ss
+     - ci3:line_handoff_sweep
    * - Detector dead zone, worse side, ps
      - 6.6
      - 8.0
      - 3.0
      - at most 15
-     - ci2:detector
+     - ci3:detector
    * - Dead zone over 10 mismatch samples, ps
      - 5.9 to 14.9
      - 
      - 
      - at most 15
-     - ci2:detector
+     - ci3:detector
    * - Dead zone edges at the pins, detector bench, ps
      - -8.5 and +4.0
      - -17.2 and -1.2
      - -5.1 and -0.5
      - 
-     - ci2:detector
+     - ci3:detector
    * - Dead zone edges at the pins, loop bench sweep, ps
      - -9.6 and +3.3
      - -17.0 and +2.1
      - -4.3 and -1.1
      - 
-     - loop_tt, loop_ss, loop_ff
+     - ci3:loop
    * - Divide ratio at 400 and 800 MHz
      - 8
      - 8
      - 8
      - 7.99 to 8.01
-     - ci:divider
+     - ci3:divider
    * - Static phase error at the pins, ps
      - 9.6
      - 16.3
      - 1.6
      - at most 25
-     - loop_tt, loop_ss, loop_ff, settling run
+     - ci3:loop, settling run
    * - Lock (settling run locked, check run right at both codes)
      - 1
      - 1
      - 1
      - 1
-     - loop_tt, loop_ss, loop_ff
+     - ci3:loop
    * - IP power at 800 MHz with 250 fF, mW
      - 3.22
      - 3.02
      - 4.12
      - at most 8 (tt)
-     - loop_tt, loop_ss, loop_ff, check run
+     - ci3:loop, check run
    * - Model against transistors on the settling run's phase step, %
      - 16.7
      - 34.7
      - 15.0
      - at most 20 (missed at ss)
-     - loop_tt, loop_ss, loop_ff, model and schematic
+     - ci3:loop, model and schematic
    * - Standby current with clk_in at 800 MHz, uA
      - 13.2
      - 
      - 
      - at most 20
-     - ci:standby
+     - ci3:standby
    * - Narrowest pulse at clk_gated as the enable edge is swept, ps
-     - 609
+     - 610
      - 
      - 
      - 
-     - ci:standby
+     - ci3:standby
 
-Every figure above names its run; the loop figures are of the present
-design, and the divider and standby figures come from the first loop's CI
-run (ci:BENCH), to be measured again on the present design. The static phase
+Every figure above names its run, all of the present design. The static phase
 error is the mean at the pins over the settling run's last vote window,
 with clk_fb early at every corner, since the loop starts on the wider side of
 the dead zone and rests at its edge. The power is the IP supply's mean in
@@ -381,8 +374,7 @@ single tap steps are even to within 5 ps at every corner, because the tap
 select's delay no longer depends on the tap's place in its gates (scratch
 runs of every tap, design notes section 3.1).
 
-The model rows come from the model bench (scratch chk3 at tt and model_ss
-at ss of the present design, ci1:model/ff_125C_1v89 at ff), with the model's
+The model rows come from the model bench (ci3:model), with the model's
 parameters from that run's block runs of the schematics at the corner. Relock is the worst of 400 and 800 MHz, the lock point near
 each end of the line, and +40 and -40 C of drift in standby where the range
 allows (only +40 C at ss and only -40 C at ff).

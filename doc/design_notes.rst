@@ -1029,8 +1029,8 @@ rather than failing on them.
 
 Every bench prints the CPU seconds of its ngspice runs (the command benches
 from the operating system for each run, the deck benches through
-benches/cpu_seconds.sh). The table below gives the present design's benches
-by corner from their latest runs, each named (schematic).
+benches/cpu_seconds.sh). The table below gives them by bench and corner for
+the clean-clone .ci/run of commit 1fb211e (ci3:BENCH, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1039,44 +1039,67 @@ by corner from their latest runs, each named (schematic).
      - tt
      - ss
      - ff
-     - Runs
+     - In all
    * - loop
-     - 2,315
-     - 2,427
-     - 2,497
-     - scratch loop_tt, loop_ss, loop_ff
+     - 2,407
+     - 2,327
+     - 2,335
+     - 7,069
    * - model
-     - 822
-     - 688
-     - about 690
-     - scratch chk3, model_ss; ci1:model/ff_125C_1v89
+     - 800
+     - 647
+     - 631
+     - 2,078
    * - line
-     - 758
-     - 733
-     - 746
-     - ci1:line
+     - 706
+     - 687
+     - 681
+     - 2,074
    * - line_handoff
-     - 441
-     - 449
-     - 448
-     - scratch hand2_tt, hand2_ss, hand2_ff
+     - 436
+     - 421
+     - 408
+     - 1,265
    * - line_handoff_sweep
      - 
-     - 651
+     - 544
      - 
-     - scratch sweep_ss
+     - 544
    * - detector, 3 corners and 10 samples
-     - 
-     - 
-     - 
-     - 1,376 in all (scratch runs of the final deck)
+     - 118
+     - 133
+     - 122
+     - 1,304
    * - divider, 2 frequencies
-     - 32
+     - 31
+     - 26
+     - 26
+     - 83
+   * - standby
+     - 220
      - 
      - 
-     - scratch divider run at tt
+     - 220
+   * - faults: model again at every corner (fine_unit_length), divider
+       again at every corner and frequency (divider_stage), logic bench
+       (short_settle)
+     - 
+     - 
+     - 
+     - 2,114
 
-The loop bench's runs at each corner, in CPU seconds (the same runs):
+The whole .ci/run took 57 minutes 29 s of wall time on 8 cores and
+17,072 CPU seconds (user and system, from ``time``), of which the
+specification's benches took 2,207 s of wall time and the faults 1,174 s.
+That is over the budget of about 12,000 CPU s in the architecture's section
+on budgets, and on a 2-core machine it would take about 142 minutes against
+CI's 120. The loop bench is inside its 7,400 s; the line bench with its two
+handoff benches takes 3,883 s against the 1,200 planned for the line, and
+the model bench with the fault that reruns it 4,111 s against 1,200. It
+stands in signoff/pending as ci-budget, with its attempts in "CI budget:
+attempts".
+
+The loop bench's runs at each corner, in CPU seconds (the same run):
 
 .. list-table::
    :header-rows: 1
@@ -1086,42 +1109,33 @@ The loop bench's runs at each corner, in CPU seconds (the same runs):
      - ss
      - ff
    * - dead-zone sweep
-     - 89
-     - 96
-     - 95
+     - 90
+     - 90
+     - 91
    * - open loop, four codes stepped
-     - 224
-     - 218
-     - 215
+     - 217
+     - 205
+     - 216
    * - model block runs (detector, line, fine curve), corner temperature only
-     - 517
-     - 494
-     - 498
+     - 492
+     - 492
+     - 476
    * - fine curves at the lock tap and its neighbour, ten codes stepped
-     - 414
-     - 383
-     - 401
+     - 385
+     - 378
+     - 378
    * - tree delay
      - 7
-     - 8
-     - 8
+     - 4
+     - 6
    * - check run, two codes in one transient
-     - 334
-     - 334
-     - 353
+     - 367
+     - 342
+     - 343
    * - settling run
-     - 730
-     - 894
-     - 927
-
-Adding the standby bench (about 200 s), the logic bench and the faults (the
-model bench again at every corner for fine_unit_length, about 2,200 s, and
-the divider at every corner and frequency), the whole sign-off comes to
-roughly 17,500 CPU s, against the budget of about 12,000 in the
-architecture's section on budgets: the loop bench is inside its 7,400 s,
-the line and its two handoff benches take about 4,200 s against 1,200, and
-the model bench with its fault about 4,400 s against 1,200. It stands in
-signoff/pending as ci-budget, with its attempts in "CI budget: attempts".
+     - 849
+     - 816
+     - 825
 
 The earlier figures below are of the first loop's clean-clone CI run, on
 the design before the fine stage was latched (ci:BENCH of that run). The

@@ -37,12 +37,14 @@ corner) and the launch sweep at ss alone (651 s), against about 1,250 s a
 corner for the single deck. The loop bench's copy of the model's block runs
 leaves out the runs at 40 C either side of the corner (model block runs 494
 to 517 s a corner against 714 s at ss before), and the loop bench took
-2,315, 2,427 and 2,497 s at tt, ss and ff. ngspice's skywaterpdk setting cut
-the expansion of the whole line's deck from 12 to 8 s. The whole sign-off
-comes to roughly 17,500 CPU s, still over the budget: the line with its two
-handoff benches takes about 4,200 s against the 1,200 planned for the line,
-and the model bench, which the fault fine_unit_length runs again at every
-corner, about 4,400 s against 1,200. The next cuts are the line bench's fine
+2,315, 2,427 and 2,497 s at tt, ss and ff (scratch runs). ngspice's
+skywaterpdk setting cut the expansion of the whole line's deck from 12 to
+8 s. The clean-clone .ci/run of commit 1fb211e (ci3) then took 17,072 CPU s
+and 57 minutes of wall time on 8 cores, still over the budget: the loop bench
+7,069 s, inside its 7,400, but the line with its two handoff benches
+3,883 s against the 1,200 planned for the line, and the model bench, which
+the fault fine_unit_length runs again at every corner, 4,111 s against
+1,200. The next cuts are the line bench's fine
 sweep at two periods a code with a pipelined capture (about 600 s), fewer
 codes in the loop's fine curves at the lock tap, and a model fine run that
 holds each code one period.

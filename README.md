@@ -38,39 +38,37 @@ The forward path runs from clk_in through the line to clk_out, and the tree's le
 
 ## 2. Results
 
-The table below gives the specification's rows as last measured on the present design. "Schematic"
+The table below gives the specification's rows as measured on the present design. "Schematic"
 figures come from the transistor schematics with junction areas and estimated wire loads; no block
 is drawn yet. "Model" figures come from the real-number model with its parameters from block runs of
-the schematics at the same corner. A run named `ci2:BENCH/CORNER` is the bench inside `signoff run
-signoff/aegdel.toml` in a clean-clone .ci/run of commit 2f3ef18; `ci1:BENCH/CORNER` is the same in the
-run of commit f9f4d30, which was stopped once its loop bench at ss had failed on a missed capture
-(mended in ecc984e, design notes section 3.1). Other runs are `signoff sim` runs of one bench at one
-corner in a scratch copy of the design named, each named in the design notes; the loop, handoff
-and model runs named loop_*, hand2_*, sweep_ss, model_ss and chk3 are of the present design.
+the schematics at the same corner. A run named `ci3:BENCH` is the bench inside `signoff run
+signoff/aegdel.toml` at every corner in a clean-clone .ci/run of commit 1fb211e, which ended SIGNOFF
+OPEN with every fault caught (57 minutes on 8 cores). Other runs named in the design notes are
+`signoff sim` runs of one bench at one corner in a scratch copy.
 
 | Row (the specification's limit) | Figure | Worst of the corners | Run | From |
 |---|---|---|---|---|
-| Line range, at least 2.5 ns | line.range_ns | 5.69 ns at ff | ci1:line/all corners | schematic |
-| Fine range over the largest coarse step, at least 1.0 | line.fine_overlap | 1.322 at ss | ci1:line/all corners | schematic |
-| Fine step, at most 15 ps | line.fine_step_ps | 6.46 ps at ss | ci1:line/all corners | schematic |
-| Fine steps the wrong way, none (own row) | line.fine_wrong_steps | 0 | ci1:line/all corners | schematic |
-| Period error across a handoff, at most one fine step (own row) | line_handoff.handoff_error_steps | 1.41 steps at ss (0.56 at tt, 0.44 at ff) | scratch hand2_ss, hand2_tt, hand2_ff | schematic, missed at ss |
-| The same with the code launch swept across one period, at ss (own row) | line_handoff_sweep.handoff_sweep_error_steps | 1.57 steps | scratch sweep_ss | schematic, missed |
-| Dead zone, at most 15 ps | detector.dead_zone_ps | 8.0 ps at ss | ci2:detector/all corners | schematic |
-| Dead zone under mismatch, at most 15 ps | detector.dead_zone_ps | 14.9 ps in sample 9 | ci2:detector/tt_025C_1v80, 10 samples | schematic |
-| Lead decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lead_ps | -19.8 ps | ci2:detector/tt_025C_1v80, 10 samples | schematic |
-| Lag decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lag_ps | -30.4 ps | ci2:detector/tt_025C_1v80, 10 samples | schematic, missed |
-| Divide ratio 8 at 400 and 800 MHz | divider.ratio | 8.000 | ci2:divider/all corners | schematic |
-| Lock at the typical corner and at every corner | loop.locked | 1 at every corner | scratch loop_tt, loop_ss, loop_ff | schematic, two runs |
-| Static phase error, at most 25 ps | loop.static_phase_error_ps | 16.3 ps at ss (9.6 at tt, 1.6 at ff) | scratch loop_ss, loop_tt, loop_ff | schematic |
-| Power at 800 MHz, at most 8 mW | loop.power_mw | 4.12 mW at ff (3.22 at tt, 3.02 at ss) | scratch loop_ff, loop_tt, loop_ss | schematic |
-| Model against transistors on a phase step, within 20 % | loop.model_error_pct | 34.7 % at ss (16.7 at tt, 15.0 at ff) | scratch loop_ss, loop_tt, loop_ff | model and schematic, missed at ss |
-| Relock after wake with 40 C of drift, at most 1 us | model.relock_ns | 820 ns at ff (800 at ss, 640 at tt) | ci1:model/ff_125C_1v89, scratch model_ss (ss) and chk3 (tt) | model |
-| Cold lock at 400 MHz, at most 20 us | model.cold_lock_400_us | 2.25 us at ss (2.15 at tt, 1.95 at ff) | scratch model_ss (ss) and chk3 (tt), ci1:model/ff_125C_1v89 | model |
-| Cold lock at 800 MHz, at most 20 us | model.cold_lock_800_us | 2.18 us at ss (1.09 at tt, 0.98 at ff) | scratch model_ss (ss) and chk3 (tt), ci1:model/ff_125C_1v89 | model |
-| Standby current, at most 20 uA | standby.current_ua | 13.2 uA | ci1:standby/tt_025C_1v80 | schematic |
-| Logic bench failures, none | logic.failed_cases | 0 of 51 cases | ci1:logic | RTL around the model |
-| Unknown outputs after reset, none | logic.unknown_outputs | 0 | ci1:logic | RTL |
+| Line range, at least 2.5 ns | line.range_ns | 5.69 ns at ff | ci3:line | schematic |
+| Fine range over the largest coarse step, at least 1.0 | line.fine_overlap | 1.322 at ss | ci3:line | schematic |
+| Fine step, at most 15 ps | line.fine_step_ps | 6.45 ps at ss | ci3:line | schematic |
+| Fine steps the wrong way, none (own row) | line.fine_wrong_steps | 0 | ci3:line | schematic |
+| Period error across a handoff, at most one fine step (own row) | line_handoff.handoff_error_steps | 1.41 steps at ss (0.56 at tt, 0.44 at ff) | ci3:line_handoff | schematic, missed at ss |
+| The same with the code launch swept across one period, at ss (own row) | line_handoff_sweep.handoff_sweep_error_steps | 1.57 steps | ci3:line_handoff_sweep | schematic, missed |
+| Dead zone, at most 15 ps | detector.dead_zone_ps | 8.0 ps at ss | ci3:detector | schematic |
+| Dead zone under mismatch, at most 15 ps | detector.dead_zone_ps | 14.9 ps in sample 9 | ci3:detector, 10 samples at tt | schematic |
+| Lead decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lead_ps | -19.8 ps | ci3:detector, 10 samples at tt | schematic |
+| Lag decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lag_ps | -30.4 ps | ci3:detector, 10 samples at tt | schematic, missed |
+| Divide ratio 8 at 400 and 800 MHz | divider.ratio | 8.000 | ci3:divider | schematic |
+| Lock at the typical corner and at every corner | loop.locked | 1 at every corner | ci3:loop | schematic, two runs |
+| Static phase error, at most 25 ps | loop.static_phase_error_ps | 16.3 ps at ss (9.6 at tt, 1.6 at ff) | ci3:loop | schematic |
+| Power at 800 MHz, at most 8 mW | loop.power_mw | 3.22 mW at tt (3.02 at ss, 4.12 at ff) | ci3:loop | schematic |
+| Model against transistors on a phase step, within 20 % | loop.model_error_pct | 34.7 % at ss (16.7 at tt, 15.0 at ff) | ci3:loop | model and schematic, missed at ss |
+| Relock after wake with 40 C of drift, at most 1 us | model.relock_ns | 820 ns at ff (640 at tt, 800 at ss) | ci3:model | model |
+| Cold lock at 400 MHz, at most 20 us | model.cold_lock_400_us | 2.25 us at ss (2.15 at tt, 1.95 at ff) | ci3:model | model |
+| Cold lock at 800 MHz, at most 20 us | model.cold_lock_800_us | 2.18 us at ss (1.09 at tt, 0.98 at ff) | ci3:model | model |
+| Standby current, at most 20 uA | standby.current_ua | 13.2 uA | ci3:standby | schematic |
+| Logic bench failures, none | logic.failed_cases | 0 of 51 cases | ci3:logic | RTL around the model |
+| Unknown outputs after reset, none | logic.unknown_outputs | 0 | ci3:logic | RTL |
 | Logic flow slack, routing, logic power | flow.* | not built | none | pending |
 | Random jitter, at most 3 ps (stretch) | jitter.rj_ps | not built | none | pending |
 
@@ -90,15 +88,15 @@ change at the pins up to it. Every run is a plain ngspice deck in benches/ with 
 codes, times and file names filled in. The lock transient of the settling run at tt is
 doc/lock_transient.png (made by `make plots`).
 
-The loop runs listed below are scratch `signoff sim` runs of the loop bench on the present design
-(loop_tt, loop_ss and loop_ff, schematic; settling run with the line and divider modelled, check
-run on transistors alone).
+The loop runs listed below are those of ci3:loop (schematic; settling run with the line and divider
+modelled, check run on transistors alone); scratch runs loop_tt, loop_ss and loop_ff of the same
+design gave the same figures.
 
 | Run | Edges at the pins | Settling run | Static phase error | Check codes (error at the pins) | locked | Power |
 |---|---|---|---|---|---|---|
-| loop_tt (tt_025C_1v80) | +3.3, -9.6 ps | tap 14, ends at fine 22, K 19, 784 ns | 9.6 ps | tap 15 fine 0 (-21.4 ps, lag), tap 15 fine 7 (+18.0 ps, lead) | 1 | 3.22 mW |
-| loop_ss (ss_n40C_1v71) | +2.1, -17.0 ps | tap 5, ends at fine 21, K 24, 784 ns | 16.3 ps | tap 5 fine 19 (-29.3 ps, lag), tap 5 fine 27 (+14.1 ps, lead) | 1 | 3.02 mW |
-| loop_ff (ff_125C_1v89) | -1.1, -4.3 ps | tap 7, ends at fine 19, K 18, 814 ns | 1.6 ps | tap 7 fine 16 (-17.1 ps, lag), tap 8 fine 4 (+10.1 ps, lead) | 1 | 4.12 mW |
+| ci3:loop/tt_025C_1v80 | +3.3, -9.6 ps | tap 14, ends at fine 22, K 19, 784 ns | 9.6 ps | tap 15 fine 0 (-21.4 ps, lag), tap 15 fine 7 (+18.0 ps, lead) | 1 | 3.22 mW |
+| ci3:loop/ss_n40C_1v71 | +2.1, -17.0 ps | tap 5, ends at fine 21, K 24, 784 ns | 16.3 ps | tap 5 fine 19 (-29.3 ps, lag), tap 5 fine 27 (+14.1 ps, lead) | 1 | 3.02 mW |
+| ci3:loop/ff_125C_1v89 | -1.1, -4.3 ps | tap 7, ends at fine 19, K 18, 814 ns | 1.6 ps | tap 7 fine 16 (-17.1 ps, lag), tap 8 fine 4 (+10.1 ps, lead) | 1 | 4.12 mW |
 
 Rows not met, and parts of the specification not built yet, are listed with their reasons in
 signoff/pending, which CI prints.

@@ -491,7 +491,8 @@ ss, schematic). The rows handoff_error and handoff_sweep_error of the
 project's own configuration stand in signoff/pending with their figures.
 
 The down handoff at ss was followed node by node (scratch probe_ss, the
-fixed deck to 47 ns with the select's and fine stage's nodes saved). The
+fixed deck to 47 ns with the select's and fine stage's nodes saved,
+schematic). The
 retiming edge at 43.13 ns latched the code: the fine registers' outputs
 rose 260 to 316 ps later, the gate lines of bits 0, 3 and 4 by 43.57 ns, and
 the select's register switched to the even tree at 43.52 ns, inside the
@@ -514,7 +515,7 @@ scratch hand_tt), against about K at ss and ff. The deck reached tap 32 and
 away, about half a period at tt. The retiming clock rises only while both
 tree outputs are low, and with the two trees half a period apart it gave no
 rising edge from 55.9 to 62.6 ns (scratch probe_tt with the synchroniser's
-nodes saved), so the toggles of those moves were never captured, and the
+nodes saved, schematic), so the toggles of those moves were never captured, and the
 output instead jumped through the selected tree when its own code changed.
 The logic never leaves the trees apart (a one-tap move points the idle tree
 next to the selected one, a stride moves both, a preset sets both to one

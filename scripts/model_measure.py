@@ -405,10 +405,13 @@ def lock_figure(text, printed, figure, unit):
     stands in."""
     failures = figures(text, ["assertion_failures"])["assertion_failures"]
     if failures:
-        length, wait_unit = case_wait(text)
-        value = length * LENGTH_UNITS[wait_unit] / LENGTH_UNITS[unit]
+        wait = re.search(r"^\s*case_wait\s*=\s*(\S+)\s+(\w+)", text, re.M)
+        if not wait:
+            raise MeasureError("no case_wait line in the model case's output")
+        value = printed_length(wait, unit)
         return value, (f"{figure}: {failures:.0f} model assertion failures, so the case counts "
-                       f"as not locked and its wait of {length:g} {wait_unit} is printed")
+                       f"as not locked and its wait of {float(wait.group(1)):g} {wait.group(2)} "
+                       "is printed")
     found = re.search(rf"^\s*{printed}\s*=\s*(\S+)", text, re.M)
     if found:
         try:
@@ -418,27 +421,18 @@ def lock_figure(text, printed, figure, unit):
     missing = re.search(r"no lock flag within (\S+) (\w+)([^,\n]*)", text)
     if not missing:
         raise MeasureError(f"{figure}: neither a lock time nor a run without lock")
-    try:
-        length = float(missing.group(1))
-        scale = LENGTH_UNITS[missing.group(2)] / LENGTH_UNITS[unit]
-    except (ValueError, KeyError) as error:
-        raise MeasureError(f"unparsed line '{missing.group(0).strip()}'") from error
+    value = printed_length(missing, unit)
     words = f"no lock within {missing.group(1)} {missing.group(2)}{missing.group(3)}"
-    return length * scale, f"{figure}: {words}, the run's length is printed"
+    return value, f"{figure}: {words}, the run's length is printed"
 
 
-def case_wait(text):
-    """The wait of a model case, as printed by model_tb: (length, unit)."""
-    found = re.search(r"^\s*case_wait\s*=\s*(\S+)\s+(\w+)", text, re.M)
-    if not found:
-        raise MeasureError("no case_wait line in the model case's output")
+def printed_length(found, unit):
+    """A length matched as number (group 1) and unit (group 2), in the unit
+    given; a garbled number or an unknown unit fails."""
     try:
-        length = float(found.group(1))
-    except ValueError as error:
+        return float(found.group(1)) * LENGTH_UNITS[found.group(2)] / LENGTH_UNITS[unit]
+    except (ValueError, KeyError) as error:
         raise MeasureError(f"unparsed line '{found.group(0).strip()}'") from error
-    if found.group(2) not in LENGTH_UNITS:
-        raise MeasureError(f"unparsed line '{found.group(0).strip()}'")
-    return length, found.group(2)
 
 
 def step_records(text):

@@ -46,6 +46,14 @@ Xd_fine3    0       0 0 vdd_fix vdd_fix fine3    sky130_fd_sc_hd__buf_2
 Xd_fine4    vdd_fix 0 0 vdd_fix vdd_fix fine4    sky130_fd_sc_hd__buf_2
 Xd_fine5    0       0 0 vdd_fix vdd_fix fine5    sky130_fd_sc_hd__buf_2
 
+* start of the input gate
+* The operating point is taken with clk_in low, where the master node of each
+* synchroniser flop has neither pull-up nor pull-down, so closed and the
+* divider's hold rest on leakage alone. At ff and -40 C that left the
+* operating point unsolved. The nodes start at 0 V, which the low enable
+* writes on every high phase of clk_in.
+.ic v(xip.xgate_in.xsync1.master)=0 v(xip.xgate_in.xsync2.master)=0
+
 * ------------------------------------------------------------------------------
 * IP and its loads
 * ------------------------------------------------------------------------------

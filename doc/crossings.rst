@@ -65,9 +65,11 @@ in the first whole run of the present design (ci1:line): range 8.657 and
 The figures below are from the second set of runs, on the present design
 (the latched six-bit fine stage with grounded wells, the balanced tap trees
 and the lighter detector loads), made with ``make crossings`` in a clean
-clone of the project, two runs at a time. The first set, on the design
-before those changes, also met every row; its figures are kept in the
-project's history.
+clone of the project, two runs at a time. The standby figures are from a
+third set on the same design, made one run at a time with the command above
+after the standby deck was given a defined start (section 6). The first
+set, on the design before those changes, also met every row. Its figures
+are kept in the project's history.
 
 2. Delay line
 =============
@@ -227,9 +229,9 @@ each).
 5. Standby
 ==========
 
-The standby figures are given below (standby/CORNER). The specification
-limits the standby current at the typical corner only, so the limit is
-shown for comparison.
+The standby figures of the third set are given below (standby/CORNER). The
+specification limits the standby current at the typical corner only, so the
+limit is shown for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -243,14 +245,14 @@ shown for comparison.
      - Limit
    * - Standby current with clk_in at 800 MHz, uA
      - 14.2
-     - no figure
-     - 59.0
-     - 11.8
-     - 107.0
+     - 32.6
+     - 47.2
+     - 11.7
+     - 62.3
      - at most 20 (typical corner)
    * - Narrowest pulse at clk_gated as the enable edge is swept, ps
      - 600
-     - no figure
+     - 618
      - 629
      - 603
      - 627
@@ -259,25 +261,47 @@ shown for comparison.
 6. Findings
 ===========
 
-Every row that binds at each corner was met in all five cases, except that
-the standby bench gave no figure at ff_n40C_1v89: its operating point failed
-dynamic and true gmin stepping and source stepping, and the transient
-operating point that ngspice then starts had not finished when the run was
-stopped at 30 minutes (standby/ff_n40C_1v89). The first set finished that
-case in 704 s. The case stands in signoff/pending (crossings) until the
-standby deck starts from a state it sets itself, as the loop bench's decks
-do with uic. The figures that stand out are listed below.
+Every row that binds at each corner was met in all five cases. The figures
+that stand out are listed below.
 
-The standby current at the fast corner and 125 C is 59.0 uA at 1.71 V
-(standby/ff_125C_1v71) and 107.0 uA at 1.89 V (standby/ff_125C_1v89_rchigh),
-against 14.2 uA in the slow hot case and 13.2 uA at the typical corner
-(ci1:standby/tt_025C_1v80). The first set gave 49.9 and 100.8 uA; the cause
-of the increase was not looked into. The excess is most likely
-subthreshold leakage of the fast devices at 125 C, which grows with the
-supply. The standby row binds at the typical corner alone, so nothing was
-mended, but a system budget for standby must allow about 110 uA at the fast
-hot corner. Because ``--corner`` takes the place of the row's own corner,
-these two runs judge the row and exit with status 1.
+In the second set the standby bench gave no figure at ff_n40C_1v89. Its
+operating point failed gmin and source stepping, and ngspice's transient
+operating point had not finished when the run was stopped at 30 minutes. The
+operating point is taken with clk_in low, where the master node of each
+synchroniser flop of the input gate has neither pull-up nor pull-down, so
+closed and the divider's hold rest on leakage alone. The deck now starts
+those two nodes at 0 V, the level that the low enable writes on every high
+phase of clk_in (design notes, section 3.3), and the case took 85 CPU s.
+Because the gate was open in the old operating point at the typical corner,
+the first clk_in pulse used to run the line, the divider and the detector
+before the gate closed, and left them in another held state. With the
+defined start the standby current at the typical corner is 13.34 uA against
+13.23 uA before, and the narrowest pulse 609.0 ps against 610.2 ps
+(standby/tt_025C_1v80 of signoff/aegdel.toml with and without the start,
+signoff sim, schematic).
+
+The standby current at ff_n40C_1v89 is 32.6 uA, against 14.1 uA in the
+first set. In the operating point the detector's up_b rests on leakage at
+0.83 V, because ref and fb stop low in standby and leave the node undriven.
+It stays there through the measured window (scratch run ffdet, the bench's
+deck with the detector's nodes saved, schematic), so the two inverters on it
+(up and up_sharp, which rests at 1.48 V) conduct. The two inverters alone
+draw 18.8 uA at 0.83 V (scratch deck of the two inverters at ff_n40C_1v89,
+schematic), and the IP draws 25.2 uA at the operating point, before clk_in
+moves. The standby row binds at the typical corner alone, where up_b rests
+at 1.46 V and the operating point draws 0.22 uA, so the detector was not
+changed.
+
+The standby current at the fast corner and 125 C is 47.2 uA at 1.71 V
+(standby/ff_125C_1v71) and 62.3 uA at 1.89 V (standby/ff_125C_1v89_rchigh),
+against 14.2 uA in the slow hot case. At 1.89 V the operating point alone
+draws 45.3 uA with no gate in the IP driven from between the rails, so
+leakage of the fast devices at 125 C is most of it. The second set, from the
+deck without the defined start, gave 59.0 and 107.0 uA, and the first set
+49.9 and 100.8 uA. A system budget for standby must allow about 65 uA at the
+fast hot corner and 35 uA at the fast cold one. Because ``--corner`` takes
+the place of the row's own corner, these three runs judge the row and exit
+with status 1.
 
 The smallest fine step is 2.80 ps at ff_n40C_1v89 against a largest of
 6.10 ps, the widest spread of the five cases; no step goes the wrong way.
@@ -292,8 +316,9 @@ synchroniser covers (design notes, section 3.1).
 ============
 
 The CPU seconds that each run printed are given below (cpu_s, from the
-ngspice process, two runs at a time, beside two loop bench runs for the
-first half hour).
+ngspice process). The second set ran two runs at a time, beside two loop
+bench runs for the first half hour. The standby runs of the third set ran
+one at a time on a machine shared with other runs.
 
 .. list-table::
    :header-rows: 1
@@ -323,8 +348,8 @@ first half hour).
      - 26
      - 29
    * - standby
-     - 202
-     - stopped at 1,800 s
-     - 216
-     - 182
-     - 203
+     - 96
+     - 85
+     - 104
+     - 95
+     - 88

@@ -760,6 +760,24 @@ The failures met on the gate and the divider are listed below.
      - About 1,500 measures on every saved node.
      - Only the needed vectors saved, three pulses timed after each enable
        edge.
+   * - The standby bench found no operating point at ff_n40C_1v89, and
+       ngspice's transient operating point had not finished after 30
+       minutes
+     - The operating point is taken with clk_in low. With the enable low,
+       the master node of each synchroniser flop of the input gate then has
+       neither pull-up nor pull-down, so closed and the divider's hold rest
+       on cold leakage. Dynamic gmin stepping failed at its last step
+       (scratch runs of the bench's deck, schematic).
+     - An .ic of 0 V on the two master nodes, the level that the low enable
+       writes on every high phase of clk_in. The operating point then took
+       dynamic gmin stepping alone and the run 85 CPU s
+       (scratch run standby_ff_cold, signoff sim, schematic).
+
+The node floats only while clk_in is stopped, and in standby clk_in runs, so
+the gate itself was not changed. The feedback gate's flops hold a node on
+leakage for the whole of standby, because clk_fb stops low. With their input
+high, master_x is undriven. It rests at 1.01 V at ff_n40C_1v89 (operating
+point of standby_ff_cold), which still keeps the flops' outputs high.
 
 The pin edges from the fixtures are slower than the plan assumed: 174 ps at
 clk_in and 269 ps at the tree leaf (10 to 90 %, tt), 243 and 373 ps at ss.

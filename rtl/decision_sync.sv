@@ -14,17 +14,21 @@ module decision_sync (
   output logic lag_vote
 );
 
-  // Blanking after a move. The sample taken at the move edge still belongs to
-  // the old code and the next one mixes both codes (the path to the detector is
-  // up to 3 ns), so the three decisions that leave the synchroniser after a move
-  // are dropped. The first fresh one is consumed four edges after the move.
-  localparam logic [1:0] SETTLE_CYCLES = 2'd3;
+  // Blanking after a move. The new code reaches the line three input periods
+  // after the move edge, and its first decision follows a whole loop and the
+  // detector's latency (3.3 ns) later. With the longest loops at ss (tap 59,
+  // 11.25 ns at 800 MHz and 12.5 ns at 400 MHz) that is 18.3 and 23.3 ns. The
+  // latch window of the second cycle after the move opens 16 input periods
+  // (20 and 40 ns) after it, so the four decisions that leave the synchroniser
+  // after a move are dropped and the first fresh one is consumed five edges
+  // after the move.
+  localparam logic [2:0] SETTLE_CYCLES = 3'd4;
 
   logic       lead_sync;
   logic       lag_sync;
   logic       pd_clear_q;
-  logic [1:0] settle_q;
-  logic [1:0] settle_d;
+  logic [2:0] settle_q;
+  logic [2:0] settle_d;
 
   // latch sampling
   bit_sync u_lead_sync (
@@ -45,10 +49,10 @@ module decision_sync (
   always_comb begin
     if (code_move)
       settle_d = SETTLE_CYCLES;
-    else if (settle_q != 2'd0)
-      settle_d = settle_q - 2'd1;
+    else if (settle_q != 3'd0)
+      settle_d = settle_q - 3'd1;
     else
-      settle_d = 2'd0;
+      settle_d = 3'd0;
   end
 
   // Each toggle clears the detector's latches just after the edge that sampled
@@ -65,7 +69,7 @@ module decision_sync (
 
   // votes
   assign pd_clear  = pd_clear_q;
-  assign fresh     = (settle_q == 2'd0);
+  assign fresh     = (settle_q == 3'd0);
   assign lead_vote = lead_sync & ~lag_sync;
   assign lag_vote  = lag_sync & ~lead_sync;
 

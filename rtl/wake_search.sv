@@ -61,7 +61,10 @@ module wake_search (
   assign pending  = (remaining_q != 8'sd0);
 
   // Decision rules. A no-vote before any direction is set means the held
-  // code already lies in the dead zone, so the search ends at once.
+  // code already lies in the dead zone, so the search ends at once. A no-vote
+  // at a step of 8 or more keeps the direction but halves the step, which
+  // bounds the overshoot past the zone to 8 codes. Each decision costs five
+  // divided cycles, and 400 MHz relocks otherwise reached 1,040 ns.
   always_comb begin
     step_d          = step_q;
     direction_d     = direction_q;
@@ -72,10 +75,13 @@ module wake_search (
 
     if (decide) begin
       if (vote == DIRECTION_NONE) begin
-        if (direction_q == DIRECTION_NONE || step_q <= END_STEP)
+        if (direction_q == DIRECTION_NONE || step_q <= END_STEP) begin
           done = 1'b1;
-        else
-          shift = 1'b1;
+        end else begin
+          shift      = 1'b1;
+          shift_step = step_q >> 1;
+          step_d     = step_q >> 1;
+        end
       end else if (direction_q != DIRECTION_NONE && vote != direction_q) begin
         if (step_q <= REVERSAL_STEP) begin
           done = 1'b1;

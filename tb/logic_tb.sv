@@ -256,7 +256,7 @@ module logic_tb;
   // ------------------------------------------------------------------------------
   // Monitors
   // ------------------------------------------------------------------------------
-  localparam int   MOVE_SPACING    = 11;
+  localparam int   MOVE_SPACING    = 12;
   localparam int   HANDOFF_DELAY   = 2;
   localparam real  LOCKED_ERROR_PS = 25.0;
 

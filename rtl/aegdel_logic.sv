@@ -84,7 +84,6 @@ module aegdel_logic (
   logic        start_k_update;
   logic [7:0]  start_k_measured;
   logic        start_k_estimated;
-  logic        start_estimate_wide;
   logic        launch_wake;
   logic        wake_active;
   logic        wake_move;
@@ -153,7 +152,6 @@ module aegdel_logic (
     .start_k_update      (start_k_update),
     .start_k_measured    (start_k_measured),
     .start_k_estimated   (start_k_estimated),
-    .start_estimate_wide (start_estimate_wide),
     .wake_done           (wake_done),
     .wake_run_off        (wake_run_off),
     .wake_pending        (wake_pending),
@@ -217,8 +215,7 @@ module aegdel_logic (
     .fail          (start_fail),
     .k_update      (start_k_update),
     .k_measured    (start_k_measured),
-    .k_estimated   (start_k_estimated),
-    .estimate_wide (start_estimate_wide)
+    .k_estimated   (start_k_estimated)
   );
 
   // wake search

@@ -22,8 +22,7 @@ module cold_start (
   output logic       fail,
   output logic       k_update,
   output logic [7:0] k_measured,
-  output logic       k_estimated,
-  output logic       estimate_wide
+  output logic       k_estimated
 );
 
   localparam logic [3:0] STATE_IDLE      = 4'd0;
@@ -47,12 +46,6 @@ module cold_start (
   localparam logic [2:0] LAST_DECISION = 3'd4;
   localparam logic [5:0] K_MIN         = 6'd12;
   localparam logic [5:0] K_MAX         = 6'd30;
-
-  // An estimate that may be more than four codes off drops the lock flag at
-  // its handoff. At the 5.5 ps mean fine step planned for the slow corner,
-  // where the steps are largest, four codes move the edge by 22 ps, inside
-  // the 25 ps limit.
-  localparam logic [5:0] ESTIMATE_ERROR = 6'd4;
 
   logic [3:0] state_q;
   logic [3:0] state_d;
@@ -103,6 +96,7 @@ module cold_start (
   logic [5:0] known_point;
   logic [5:0] k_above;
   logic [5:0] k_estimate;
+  logic       k_beyond;
   logic       estimated;
 
   // step of the fine binary search for each decision
@@ -136,8 +130,13 @@ module cold_start (
   assign k_above     = (calibrating_q && FINE_MAX - known_point > known_point) ? FINE_MAX - known_point : known_point;
   assign k_estimate  = (k_above >= K_MAX) ? K_MAX : 6'((7'(k_above) + 7'(K_MAX) + 7'd1) >> 1);
 
-  // The estimate is off by at most its distance to the bound
-  assign estimate_wide = (k_above < K_MAX) && (k_estimate - k_above > ESTIMATE_ERROR);
+  // No decision at one lock point bounds K from above. A fine range shorter
+  // than a coarse step (K of 40, f1 = 5) and one that spans it (K of 28,
+  // f1 = 5) give the same decisions at c - 1, c and c + 1, so an estimate
+  // always counts as wide and K is learned at the first handoff. Only a bound
+  // of 30 or more shows at calibration that the range cannot hold K inside 12
+  // to 30, and it raises cal_fail there.
+  assign k_beyond = (k_above >= K_MAX);
 
   // Learning at a handoff made with an unmeasured K. Tracking reached the old
   // tap's end code from outside the dead zone, so that code is the zone's edge
@@ -272,8 +271,9 @@ module cold_start (
       end
 
       // A search that ran into an end with one answer throughout has measured
-      // nothing. At c that means no lock point in range, at c - 1 that K is
-      // estimated and learned at the first handoff.
+      // nothing. At c that means no lock point in range, at c - 1 above 32
+      // that K is estimated and learned at the first handoff. Below 0 at c - 1
+      // contradicts the point at c and fails on the K range.
       STATE_FINISH: begin
         if (active && !busy) begin
           if (!calibrating_q) begin
@@ -290,13 +290,19 @@ module cold_start (
               all_lag_d     = 1'b1;
               all_lead_d    = 1'b1;
               state_d       = STATE_SEARCH;
+            end else if (k_beyond) begin
+              fail    = 1'b1;
+              state_d = STATE_IDLE;
             end else begin
               k_update  = 1'b1;
               estimated = 1'b1;
               done      = 1'b1;
               state_d   = STATE_IDLE;
             end
-          end else if (result_end_q) begin
+          end else if (result_end_q && result_q == FINE_MAX && k_beyond) begin
+            fail    = 1'b1;
+            state_d = STATE_IDLE;
+          end else if (result_end_q && result_q == FINE_MAX) begin
             k_update    = 1'b1;
             estimated   = 1'b1;
             move        = 1'b1;

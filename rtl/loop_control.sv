@@ -17,7 +17,6 @@ module loop_control (
   input  logic       start_k_update,
   input  logic [7:0] start_k_measured,
   input  logic       start_k_estimated,
-  input  logic       start_estimate_wide,
   input  logic       wake_done,
   input  logic       wake_run_off,
   input  logic       wake_pending,
@@ -65,8 +64,8 @@ module loop_control (
   logic       codes_valid_d;
   logic       learn_q;
   logic       learn_d;
-  logic       wide_q;
-  logic       wide_d;
+  logic       estimated_q;
+  logic       estimated_d;
   logic       quiet;
   logic       entry;
   logic       unsure;
@@ -85,7 +84,7 @@ module loop_control (
     k_known_d     = k_known_q;
     codes_valid_d = codes_valid_q | locked;
     learn_d       = learn_q;
-    wide_d        = wide_q;
+    estimated_d   = estimated_q;
     launch_start  = 1'b0;
     launch_wake   = 1'b0;
     set_lock      = 1'b0;
@@ -161,7 +160,7 @@ module loop_control (
           if (start_k_update && !start_k_estimated)
             k_known_d = 1'b1;
           if (start_k_update && start_k_estimated && !k_known_q)
-            wide_d = start_estimate_wide;
+            estimated_d = 1'b1;
         end
 
         // A handoff at a coarse end restarts the cold start, and a loss of
@@ -204,7 +203,7 @@ module loop_control (
       k_known_d     = 1'b0;
       codes_valid_d = 1'b0;
       learn_d       = 1'b0;
-      wide_d        = 1'b0;
+      estimated_d   = 1'b0;
     end
 
     if (mode_d == MODE_FAILED)
@@ -220,7 +219,7 @@ module loop_control (
       k_known_q     <= 1'b0;
       codes_valid_q <= 1'b0;
       learn_q       <= 1'b0;
-      wide_q        <= 1'b0;
+      estimated_q   <= 1'b0;
     end else begin
       mode_q        <= mode_d;
       resume_q      <= resume_d;
@@ -229,17 +228,16 @@ module loop_control (
       k_known_q     <= k_known_d;
       codes_valid_q <= codes_valid_d;
       learn_q       <= learn_d;
-      wide_q        <= wide_d;
+      estimated_q   <= estimated_d;
     end
   end
 
   // The lock flag falls on the edge that enters standby, since clk_div stops
-  // right after it. It holds through a learning run, which has no vote
-  // windows and moves the fine code one step a decision, but falls at the
-  // handoff when the estimate of K is wide. It stays low while cal_fail is
-  // raised, since handoffs may then move the edge by more than the flag
-  // allows.
-  assign unsure       = wide_q & ~k_known_q & (learn_q | handoff);
+  // right after it. It falls at a handoff made with an estimated K, because
+  // nothing bounds the estimate's error, and stays low through the learning
+  // run. It stays low while cal_fail is raised, since handoffs may then move
+  // the edge by more than the flag allows.
+  assign unsure       = estimated_q & ~k_known_q & (learn_q | handoff);
   assign start_active = (mode_q == MODE_START);
   assign wake_active  = (mode_q == MODE_WAKE);
   assign track        = (mode_q == MODE_TRACK);

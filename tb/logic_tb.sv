@@ -917,8 +917,8 @@ module logic_tb;
   // delay topped up to +125 ps, through at least one handoff. With K measured
   // at cold start every edge moves by at most one fine step and the lock flag
   // holds. With K unmeasured the first handoff uses the estimated K, learns K,
-  // and every other edge keeps to one fine step. The flag then holds only
-  // where the estimate is narrow (hold).
+  // and every other edge keeps to one fine step. The flag falls at that
+  // handoff unless the case expects it held (hold).
   task automatic warm_ramp(input string name, input real fine_position, input bit measured, input bit hold);
     int cycles;
     hold_reset();
@@ -1112,7 +1112,7 @@ module logic_tb;
         fail($sformatf("parked at %0d/%0d, expected 14/10", tap, fine_count));
       if (k_measured_now)
         fail($sformatf("K %0d counted as measured; the search at c - 1 measured nothing", k_register));
-      // drift to the first handoff, where K is learned with the lock flag held
+      // drift to the first handoff, where K is learned with the lock flag low
       start_watch();
       drift_rate_ps = mean_fine_step_ps() / 60.0;
       wait_count = 0;
@@ -1123,12 +1123,14 @@ module logic_tb;
       if (handoffs_down < 1)
         fail("no handoff");
       wait_learned(400, wait_count);
+      wait_lock(5 * MOVE_SPACING, wait_count);
       check_learned("at the first handoff", k_line);
-      check_learn_flag(1'b1, "at the first handoff");
+      check_learn_flag(1'b0, "at the first handoff");
       if (!k_measured_now || cal_fail || k_register != walk_k)
         fail($sformatf("learned K not taken (K %0d, cal_fail %0b)", k_register, cal_fail));
       // the second handoff moves no edge by more than one fine step
       widest_edge_ps = 0.0;
+      lock_falls     = 0;
       wait_count = 0;
       while (handoffs_down < 2 && wait_count < 4000) begin
         wait_cycles(1);
@@ -1164,9 +1166,11 @@ module logic_tb;
       if (handoffs_up < 1)
         fail("no handoff");
       wait_learned(400, wait_count);
+      wait_lock(5 * MOVE_SPACING, wait_count);
       check_learned("at the first handoff", k_line);
-      check_learn_flag(1'b1, "at the first handoff");
+      check_learn_flag(1'b0, "at the first handoff");
       widest_edge_ps = 0.0;
+      lock_falls     = 0;
       wait_count = 0;
       while (handoffs_up < 2 && wait_count < 4000) begin
         wait_cycles(1);
@@ -1225,11 +1229,12 @@ module logic_tb;
       if (handoffs_up < 1)
         fail("no handoff after wake");
       wait_learned(400, wait_count);
+      wait_lock(5 * MOVE_SPACING, wait_count);
       drift_rate_ps = 0.0;
       tracking      = 1'b0;
       check_learned("at the next handoff", k_line);
       if (!locked || !k_measured_now)
-        fail("lock flag fell or K not taken after learning");
+        fail("lock flag low or K not taken after learning");
       end_case("standby_during_learning");
     end
 
@@ -1788,23 +1793,22 @@ module logic_tb;
 
     // Warming through handoffs on the ss-, tt- and ff-like lines, with K
     // measured at cold start (f1 near 4 to 6) and unmeasured. At f1 = 10 the
-    // search at c - 1 bounds K above 22, and the estimate of 26 is narrow
-    // enough to hold the lock flag. At f1 = 12 on the tt and ff lines that
-    // search does not run, and at f1 = 16 it bounds K only above 16, so the
-    // estimate is wide and the flag falls at the handoff.
+    // search at c - 1 bounds K above 22, at f1 = 12 on the tt and ff lines
+    // that search does not run, and at f1 = 16 it bounds K above 16. No
+    // decision bounds K from above, so the flag falls at the handoff in each.
     if (line_set == "tt" || line_set == "ss" || line_set == "ff") begin
       begin_case({"ramp_measured_k_", line_set});
       warm_ramp("K measured", line_set == "ss" ? 4.0 : 6.0, 1'b1, 1'b1);
       end_case({"ramp_measured_k_", line_set});
 
       begin_case({"ramp_learn_k_", line_set});
-      warm_ramp("K unmeasured", line_set == "ss" ? 10.0 : 12.0, 1'b0, line_set == "ss");
+      warm_ramp("K unmeasured", line_set == "ss" ? 10.0 : 12.0, 1'b0, 1'b0);
       end_case({"ramp_learn_k_", line_set});
     end
 
     if (line_set == "tt" || line_set == "ff") begin
       begin_case({"ramp_learn_k_", line_set, "_f10"});
-      warm_ramp("K unmeasured", 10.0, 1'b0, 1'b1);
+      warm_ramp("K unmeasured", 10.0, 1'b0, 1'b0);
       end_case({"ramp_learn_k_", line_set, "_f10"});
     end
 
@@ -1826,12 +1830,12 @@ module logic_tb;
       end
     end
 
-    // K of 29, 30 and 31 at ss, with f1 at 10 and the lock flag held. K of 31
-    // lies above the range the estimate assumes, so the learned K is written
-    // with cal_fail raised and the lock flag low.
+    // K of 29, 30 and 31 at ss, with f1 at 10 and the lock flag falling at the
+    // handoff. K of 31 lies above the 30 limit, so the learned K is written
+    // with cal_fail raised and the lock flag stays low.
     if (line_set == "ss_k29" || line_set == "ss_k30" || line_set == "ss_k31") begin
       begin_case({"learn_", line_set});
-      learn_large_k(line_set, 10.0, 1'b1);
+      learn_large_k(line_set, 10.0, 1'b0);
       end_case({"learn_", line_set});
     end
 

@@ -12,9 +12,12 @@ sources=$(ls "$root"/rtl/*.sv)
 # ------------------------------------------------------------------------------
 # Logic bench, once per line
 # ------------------------------------------------------------------------------
-# The tt line is the committed model include, and the others are made from it.
+# The tt line is the committed model include, and the others are made from
+# it, except ss_corner, which the model bench's ss parameters give unchanged.
 lines="fast narrow k28 k40 k10 top ss ff ss_k29 ss_k30 ss_k31 k28_narrow k36"
 python3 "$root/scripts/logic_lines.py" "$root/model/model_params.svh" "$work/lines" $lines
+python3 "$root/scripts/logic_lines.py" "$root/tests/cases/logic_params_ss.svh" "$work/lines" ss_corner
+lines="$lines ss_corner"
 
 # A failed case is judged by its figure, so only a run that did not finish stops here.
 cases=0

@@ -164,6 +164,7 @@ LINES = {
     "k28_narrow": (narrow_k28, f"as k28, with both detector sides at {NARROW_SIDE_NS * 1000:.1f} ps"),
     "k36":    (lambda p: fine_for_k(p, UNLEARNABLE_K),
                f"fine curve scaled to {UNLEARNABLE_K:.0f} codes in a mean coarse step"),
+    "ss_corner": (dict, "the source's own parameters, unchanged"),
 }
 
 for _name, _settings in CORNERS.items():

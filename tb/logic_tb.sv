@@ -278,6 +278,8 @@ module logic_tb;
   bit  tracking = 1'b0;
   bit  one_tap_moves = 1'b0;
   bit  watch_locked_error = 1'b1;
+  bit  own_drift = 1'b0;
+  real rise_error_ps = 0.0;
   bit  was_locked = 1'b0;
   int  previous_tap = 0;
   int  previous_fine = 0;
@@ -464,6 +466,9 @@ module logic_tb;
     previous_use_odd  = dut.use_odd;
   end
 
+  // phase against the zone centre where the lock flag rises
+  always @(posedge locked) rise_error_ps = error_ps;
+
   // mode and code trace with +trace
   bit         trace = 1'b0;
   int         trace_tap = 0;
@@ -557,6 +562,7 @@ module logic_tb;
     tracking              = 1'b0;
     one_tap_moves         = 1'b0;
     watch_locked_error    = 1'b1;
+    own_drift             = 1'b0;
     $display("case %s", name);
   endtask
 
@@ -857,7 +863,8 @@ module logic_tb;
 
   // Standby with a temperature step and a change of the loop delay while the
   // gate is closed, then wake. Returns the time from the falling request to
-  // the lock flag.
+  // the lock flag. With own_drift the loop changes by the model's own
+  // temperature coefficients alone.
   task automatic standby_and_wake(input real step_c, input real drift_step_ps, input real hold_ns,
                                   output real relock_ns);
     int   waited;
@@ -878,7 +885,10 @@ module logic_tb;
     held_fine  = fine_count;
     cycle_mark = cycle;
     #(hold_ns / 2.0);
-    drift_loop(step_c, drift_step_ps);
+    if (own_drift)
+      drift_c = drift_c + step_c;
+    else
+      drift_loop(step_c, drift_step_ps);
     #(hold_ns / 2.0);
     if (cycle != cycle_mark)
       fail("clk_div ran in standby");
@@ -912,6 +922,7 @@ module logic_tb;
   int         anchor_gap;
   int         combined_before;
   bit         timed_out;
+  bit         calibration_failed;
 
   // Cold lock at a fine position of tap 14, then the +40 C ramp with the loop
   // delay topped up to +125 ps, through at least one handoff. With K measured
@@ -1013,6 +1024,64 @@ module logic_tb;
     if (dut.u_logic.u_loop_control.mode_q != 3'd2)
       fail($sformatf("loop left tracking (mode %0d)", dut.u_logic.u_loop_control.mode_q));
     tracking = 1'b0;
+  endtask
+
+  // Wake after 40 C in standby on a long loop, the loop delay changing by the
+  // model's own coefficients: to +40 C, back to the corner and on to -40 C.
+  // The flag must rise within 1 us and with the phase inside the dead zone,
+  // which a decision taken before the last move would not ensure.
+  task automatic wake_long_loop(input real period, input int coarse_tap);
+    real loop_ns;
+    real step_c;
+    hold_reset();
+    period_ns = period;
+    place_fine(coarse_tap, 16.0);
+    loop_ns = (line_ps(coarse_tap, 16.0, 0.0) + tree_at_ps(0.0)) / 1000.0;
+    $display("  loop of %0.2f ns, %0.0f periods at %0.0f MHz, tap %0d", loop_ns, loop_ns / period_ns,
+             1000.0 / period_ns, coarse_tap);
+    start_from(coarse_tap, 16);
+    tracking = 1'b0;
+    wait_lock(120, wait_count);
+    if (!locked)
+      fail("no lock flag before standby");
+    check_holds(2);
+    own_drift     = 1'b1;
+    one_tap_moves = 1'b1;
+    for (int leg = 0; leg < 3; leg++) begin
+      step_c = (leg == 0) ? DRIFT_STEP_C : -DRIFT_STEP_C;
+      standby_and_wake(step_c, 0.0, 2000.0, relock_ns);
+      $display("  relock %0.0f ns at %0.0f C, at tap %0d, fine %0d; flag rose at %0.1f ps from the zone centre (zone %0.1f to %0.1f ps)",
+               relock_ns, drift_c, tap, fine_count, rise_error_ps, -lag_edge_ps, lead_edge_ps);
+      if (relock_ns > RELOCK_LIMIT_NS)
+        fail($sformatf("relock took %0.0f ns at %0.0f C", relock_ns, drift_c));
+      if (relock_ns > worst_relock_ns && period_ns > 2.0)
+        worst_relock_ns = relock_ns;
+      if (rise_error_ps > lead_edge_ps + ROUNDING_PS || rise_error_ps < -lag_edge_ps - ROUNDING_PS)
+        fail($sformatf("lock flag rose at %0.1f ps from the zone centre, outside the dead zone", rise_error_ps));
+      check_holds(3);
+    end
+  endtask
+
+  // Cold start on a line whose lock point at c - 1 lies beyond fine 32
+  // (f1 + K above 32), then drift to the first handoff. Returns whether cal_fail
+  // rose at calibration, the lock flag never having been high, or the loop locked.
+  task automatic short_range_start(input real fine_position, output bit failed_at_calibration);
+    int waited;
+    hold_reset();
+    period_ns = 1.25;
+    place_fine(14, fine_position);
+    reset_logic();
+    rise_cycle = -1;
+    lock_falls = 0;
+    waited = 0;
+    while (!locked && !cal_fail && waited < 3000) begin
+      wait_cycles(1);
+      waited++;
+    end
+    failed_at_calibration = cal_fail;
+    $display("  after %0d cycles: cal_fail %0b, locked %0b at tap %0d, fine %0d, f1 %0d, K %0d (bound %0d)",
+             waited, cal_fail, locked, tap, fine_count, int'(dut.u_logic.u_cold_start.first_point_q),
+             k_register, int'(dut.u_logic.u_cold_start.k_above));
   endtask
 
   initial begin
@@ -1187,6 +1256,33 @@ module logic_tb;
       tracking      = 1'b0;
       end_case("learn_k_up");
 
+      // f1 = 5 and K = 28 give the decisions of short_range_f5 at calibration,
+      // and K is learned at the first handoff inside 12 to 30
+      begin_case("calibration_k28_f5");
+      short_range_start(5.0, calibration_failed);
+      if (calibration_failed || !locked)
+        fail("no lock at calibration");
+      if (k_measured_now)
+        fail($sformatf("K %0d counted as measured", k_register));
+      start_watch();
+      drift_rate_ps = mean_fine_step_ps() / 60.0;
+      wait_count = 0;
+      while (handoffs_down < 1 && wait_count < 4000) begin
+        wait_cycles(1);
+        wait_count++;
+      end
+      if (handoffs_down < 1)
+        fail("no handoff");
+      wait_learned(400, wait_count);
+      wait_lock(5 * MOVE_SPACING, wait_count);
+      drift_rate_ps = 0.0;
+      tracking      = 1'b0;
+      check_learned("at the first handoff", k_line);
+      check_learn_flag(1'b0, "at the first handoff");
+      if (cal_fail || !k_measured_now || k_register != walk_k)
+        fail($sformatf("learned K not taken (K %0d, cal_fail %0b)", k_register, cal_fail));
+      end_case("calibration_k28_f5");
+
       // A standby request during the learning run resumes with the wake
       // search, and the next handoff learns K.
       begin_case("standby_during_learning");
@@ -1261,6 +1357,56 @@ module logic_tb;
       if (!locked || cal_fail)
         fail("no lock after the restart");
       end_case("cal_fail_fine_range");
+    end
+
+    // Fine range of 0.8 coarse steps with the lock point near fine 5. The
+    // decisions at calibration are those of a line with K of 28 (case
+    // calibration_k28_f5), so K is estimated and cal_fail can only rise when
+    // the first handoff's walk runs off the range. The lock flag, correct while
+    // the point stays at tap 14, must fall at that handoff before the edge
+    // moves and stay low.
+    if (line_set == "k40") begin
+      begin_case("short_range_f5");
+      short_range_start(5.0, calibration_failed);
+      if (calibration_failed || !locked)
+        fail("no lock at the point in range");
+      if (k_measured_now)
+        fail($sformatf("K %0d counted as measured", k_register));
+      start_watch();
+      tracking      = 1'b0;
+      drift_rate_ps = mean_fine_step_ps() / 60.0;
+      wait_count = 0;
+      while (!cal_fail && wait_count < 4000) begin
+        wait_cycles(1);
+        wait_count++;
+      end
+      drift_rate_ps = 0.0;
+      wait_cycles(3 * MOVE_SPACING);
+      $display("  cal_fail %0b after %0d cycles of drift, at tap %0d, fine %0d; phase step at the handoff %0.1f ps",
+               cal_fail, wait_count, tap, fine_count, unmeasured_step_ps);
+      if (learn_tap < 0)
+        fail("no handoff with an unmeasured K");
+      else if (handoff_locked)
+        fail("lock flag high at the handoff with an estimated K");
+      if (!cal_fail || locked)
+        fail($sformatf("cal_fail %0b and the lock flag %0b after the walk", cal_fail, locked));
+      if (lock_falls != 1)
+        fail($sformatf("lock flag fell %0d times", lock_falls));
+      end_case("short_range_f5");
+
+      // Near fine 30 the lead at tap 15 puts K above f1 = 30, and near fine 0
+      // the bracket falls one tap higher, where no point lies in range. Both
+      // raise cal_fail at calibration with the lock flag never high.
+      for (int point = 0; point < 2; point++) begin
+        begin_case(point == 0 ? "short_range_high" : "short_range_low");
+        short_range_start(point == 0 ? 30.5 : 0.5, calibration_failed);
+        if (!calibration_failed)
+          fail("cal_fail not raised at calibration");
+        wait_cycles(100);
+        if (locked || rise_cycle >= 0)
+          fail("lock flag high at calibration");
+        end_case(point == 0 ? "short_range_high" : "short_range_low");
+      end
     end
 
     // fine range of 3.2 coarse steps: K measured as 10
@@ -1906,6 +2052,36 @@ module logic_tb;
         fail("lock flag fell or K not counted as measured after the write");
       check_holds(3);
       end_case("k_write_rereference");
+    end
+
+    // ----------------------------------------------------------------------------
+    // Corner's own line
+    // ----------------------------------------------------------------------------
+
+    // cold lock at both frequencies on the ss parameters
+    if (line_set == "ss_corner") begin
+      for (int frequency = 0; frequency < 2; frequency++) begin
+        begin_case($sformatf("cold_start_ss_corner_%0d", frequency == 0 ? 400 : 800));
+        hold_reset();
+        period_ns = (frequency == 0) ? 2.5 : 1.25;
+        place_fine(14, 10.0);
+        cold_lock("ss corner", lock_cycles);
+        check_holds(3);
+        end_case($sformatf("cold_start_ss_corner_%0d", frequency == 0 ? 400 : 800));
+      end
+
+      // wake on loops of 4 and 9 periods at 800 MHz and 5 at 400 MHz
+      begin_case("wake_ss_corner_800_tap15");
+      wake_long_loop(1.25, 15);
+      end_case("wake_ss_corner_800_tap15");
+
+      begin_case("wake_ss_corner_800_tap59");
+      wake_long_loop(1.25, 59);
+      end_case("wake_ss_corner_800_tap59");
+
+      begin_case("wake_ss_corner_400_tap59");
+      wake_long_loop(2.5, 59);
+      end_case("wake_ss_corner_400_tap59");
     end
 
     // summary

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import logic_lines as lines  # noqa: E402
 
 LINEAR = ROOT / "tests" / "cases" / "logic_line_linear.svh"
+SS = ROOT / "tests" / "cases" / "logic_params_ss.svh"
 LINEAR_K = 32 * 0.100 / 0.120
 
 
@@ -52,6 +53,17 @@ def test_mean_k(linear):
 def test_committed_include_reads():
     parameters = lines.read_include((ROOT / "model" / "model_params.svh").read_text())
     assert 12 < lines.mean_k(parameters) < 30
+
+
+def test_committed_ss_include():
+    """137.5 ps mean coarse step and 181.6 ps fine range, as the ss model run printed."""
+    parameters = lines.read_include(SS.read_text())
+    assert parameters["CORNER"] == "ss_n40C_1v71"
+    assert coarse_step_ps(parameters) == pytest.approx(137.5, abs=0.05)
+    assert parameters["FINE_NS"][1][32] * 1000 == pytest.approx(181.6, abs=0.05)
+    assert lines.mean_k(parameters) == pytest.approx(32 * 137.47 / 181.57, rel=1e-3)
+    assert parameters["LAG_SIDE_NS"] == pytest.approx(0.008037)
+    assert parameters["OFFSET_NS"] == pytest.approx(-0.00794)
 
 
 # ------------------------------------------------------------------------------
@@ -119,6 +131,12 @@ def test_corner_swing_order():
 def test_k_variants(linear, name, k):
     line = lines.LINES[name][0](linear)
     assert lines.mean_k(line) == pytest.approx(k, rel=1e-5)
+
+
+def test_corner_line_is_the_source(linear):
+    line = lines.LINES["ss_corner"][0](linear)
+    assert line == linear
+    assert line is not linear
 
 
 def test_narrow_k28(linear):

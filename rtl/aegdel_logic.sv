@@ -44,6 +44,7 @@ module aegdel_logic (
   logic        restart;
   logic        settle;
   logic        fresh;
+  logic        early;
   logic        lead_vote;
   logic        lag_vote;
   logic        track;
@@ -190,6 +191,7 @@ module aegdel_logic (
     .code_move (settle),
     .pd_clear  (pd_clear),
     .fresh     (fresh),
+    .early     (early),
     .lead_vote (lead_vote),
     .lag_vote  (lag_vote)
   );
@@ -225,6 +227,7 @@ module aegdel_logic (
     .launch      (launch_wake),
     .active      (wake_active),
     .fresh       (fresh),
+    .early       (early),
     .lead_vote   (lead_vote),
     .lag_vote    (lag_vote),
     .busy        (busy),

@@ -10,6 +10,7 @@ module decision_sync (
   input  logic code_move,
   output logic pd_clear,
   output logic fresh,
+  output logic early,
   output logic lead_vote,
   output logic lag_vote
 );
@@ -70,6 +71,7 @@ module decision_sync (
   // votes
   assign pd_clear  = pd_clear_q;
   assign fresh     = (settle_q == 3'd0);
+  assign early     = (settle_q == 3'd1);
   assign lead_vote = lead_sync & ~lag_sync;
   assign lag_vote  = lag_sync & ~lead_sync;
 

@@ -8,6 +8,7 @@ module wake_search (
   input  logic       launch,
   input  logic       active,
   input  logic       fresh,
+  input  logic       early,
   input  logic       lead_vote,
   input  logic       lag_vote,
   input  logic       busy,
@@ -39,6 +40,7 @@ module wake_search (
   logic signed [7:0] remaining_q;
   logic signed [7:0] remaining_d;
   logic [1:0]        vote;
+  logic              reversal;
   logic              decide;
   logic              hop;
   logic              shift;
@@ -54,7 +56,13 @@ module wake_search (
   logic [5:0]        landed_code;
 
   assign vote     = lag_vote ? DIRECTION_UP : lead_vote ? DIRECTION_DOWN : DIRECTION_NONE;
-  assign decide   = active & fresh & ~busy & (remaining_q == 8'sd0);
+  // The window one cycle before the first fresh one may still hold decisions
+  // on the code before the move, which repeat the vote that made the move or,
+  // mixed with new ones, give both sides. A clean vote the other way can only
+  // come from the new code, so a reversal is taken from that window, a cycle
+  // early.
+  assign reversal = (direction_q != DIRECTION_NONE) && (vote != DIRECTION_NONE) && (vote != direction_q);
+  assign decide   = active & (fresh | (early & reversal)) & ~busy & (remaining_q == 8'sd0);
   assign hop      = active & ~busy & (remaining_q != 8'sd0);
   assign fine_now = $signed({2'd0, fine_count});
   assign k_now    = $signed({2'd0, k_step});
@@ -63,8 +71,8 @@ module wake_search (
   // Decision rules. A no-vote before any direction is set means the held
   // code already lies in the dead zone, so the search ends at once. A no-vote
   // at a step of 8 or more keeps the direction but halves the step, which
-  // bounds the overshoot past the zone to 8 codes. Each decision costs five
-  // divided cycles, and 400 MHz relocks otherwise reached 1,040 ns.
+  // bounds the overshoot past the zone, because each decision costs five
+  // divided cycles (100 ns at 400 MHz).
   always_comb begin
     step_d          = step_q;
     direction_d     = direction_q;

@@ -1062,9 +1062,8 @@ module logic_tb;
     end
   endtask
 
-  // Cold start on a line whose lock point at c - 1 lies beyond fine 32
-  // (f1 + K above 32), then drift to the first handoff. Returns whether cal_fail
-  // rose at calibration, the lock flag never having been high, or the loop locked.
+  // Cold start with the lock point at a fine position of tap 14, up to the
+  // lock flag or cal_fail, whichever comes first
   task automatic short_range_start(input real fine_position, output bit failed_at_calibration);
     int waited;
     hold_reset();

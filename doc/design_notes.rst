@@ -788,24 +788,25 @@ enters standby, because clk_div stops right after it and a flag left high
 would read as locked through the whole wake. The bench's standby cases first
 waited a fixed count of divided cycles for stby_ack, which never came once
 the gate had stopped clk_div, so they now wait in time. A case with the first
-wake step planted at 4 instead of 16 was not caught by the wake cases, and
-the rule that a no-vote at a step of 8 or more keeps the direction is built
-but no case tells it apart from ending the search, because the bench's
-detector gives no-votes only inside the dead zone and beyond 0.4 T. K found
-by the searches can be off by up to the dead zone's width, because a search
-stops anywhere inside it: after a learned K of 25 at ss, the next handoff
-moved the phase by about 15 ps and the lock flag held.
+wake step planted at 4 instead of 16 was not caught by the wake cases. K
+found by the searches can be off by up to the dead zone's width, because a
+search stops anywhere inside it: after a learned K of 25 at ss, the next
+handoff moved the phase by about 15 ps and the lock flag held.
 
-The logic bench now closes its loops around the real-number model on
-fourteen lines made from the tt model parameters by scripts/logic_lines.py
-(model). The ss-like and ff-like lines scale every delay by the ratio of the
-coarse steps (1.288 and 0.847), set K to 27.2 and 23.9, the detector sides
-to 8.0 and 1.6 ps and the offset to -7.9 and -2.4 ps, and move the cold and
-hot rows so that the loop delay changes by about 21 and 58 ps over 40 C, as
-the model bench found at ss_n40C_1v71 and ff_125C_1v89. Others give K of 10,
-28 to 31, 36 and 40, a narrower dead zone, a faster line and a lock point
-near the top. The bench runs 51 cases, none failing, in about 40 s, and a
-case fails if any model assertion fires unless it says why it expects one.
+The logic bench closes its loops around the real-number model on fifteen
+lines. Fourteen are made from the tt model parameters by
+scripts/logic_lines.py (model). The ss-like and ff-like lines scale every
+delay by the ratio of the coarse steps (1.288 and 0.847), set K to 27.2 and
+23.9, the detector sides to 8.0 and 1.6 ps and the offset to -7.9 and
+-2.4 ps, and move the cold and hot rows so that the loop delay changes by
+about 21 and 58 ps over 40 C. Others give K of 10, 28 to 31, 36 and 40, a
+narrower dead zone, a faster line and a lock point near the top. The
+fifteenth, ss_corner, is the model bench's own include at ss_n40C_1v71,
+kept in tests/cases/logic_params_ss.svh (scratch run model_ss_base,
+schematic block runs). It has K of 24.2, a 137.5 ps mean coarse step,
+8.0 ps detector sides around a -7.9 ps offset and 3.28 ns of decision
+latency. A case fails if any model assertion fires unless it says why it
+expects one.
 
 Around the model the first version of the bench found two faults that its
 own simple line had not shown. In cold_start_800 the fine search stopped at
@@ -825,7 +826,7 @@ local 27.9, because the old tap had been left at the first code inside the
 dead zone from one side and tracking at the new tap stopped at the first code
 inside it from the other, so K came out short by the zone's width in codes.
 A first mend that ran the new tap from the far end of the range was rejected
-in review (doc/design_review.rst, section 4), because after the first lock it
+in review (Aegdel design review, section 4), because after the first lock it
 dropped the lock flag, stepped clk_out by up to 36 ps and took about 1.4 us.
 As built, where the fine search at c - 1 ends at fine 32 on lags, or does not
 run because f1 + K does not fit, the cold start writes an estimate halfway
@@ -833,120 +834,315 @@ between 30 and the lower bound its decisions give (f1, or 32 - f1), and K
 stays unmeasured. The first handoff uses the estimate. The cold start then
 walks the new tap one fine step a decision to the same edge of the dead zone
 that tracking left on the old tap, so the zone's width drops out of K. The
-walk takes 16 to 36 divided cycles. A learned K outside 12 to 30 is written,
+walk takes 10 to 45 divided cycles. A learned K outside 12 to 30 is written,
 and cal_fail is raised as status with tracking running and the lock flag
 low. The lock detector takes a new reference whenever the combined code moves
 other than by a tracking step, which covers a K written through the register
 and a learned one.
 
-A handoff with an estimated K moves the edge by the estimate's error. The
-estimate can be off by half the gap between its bound and 30, and where that
-exceeds four codes the lock flag falls at the handoff and rises again three
-windows after the walk. Four codes of the 5.5 ps mean fine step planned for
-the slow corner move the edge by 22 ps, inside the 25 ps limit. That step is
-a design figure, not a bound the logic knows, so a line whose local steps
-line up above it could pass 25 ps at a held handoff; the held ss cases moved
-up to 16.5 ps. The handoffs made with an estimated K are listed below (logic
-bench, model).
+3.4.1 Calibration of a short fine range
+.......................................
+
+An estimate of K used to hold the lock flag through its handoff when it lay
+within four codes of its bound, on the assumption that K is at most 30. On a
+line whose fine range is 0.8 of a coarse step (k40) a lock point near fine 5
+then locked with cal_fail low and f1 = 4, and the first handoff moved the
+edge by 28.4 ps with the flag held. The pins reached -27.0 ps, 32 model
+assertions fired, and cal_fail rose only when the walk reached the end of
+the range (scratch run short_range_old, the logic of commit 4c2cde0 on the
+present bench, model). The assumption cannot be checked at calibration.
+Every decision there compares one code with the same lock point, and with
+f1 = 5 the codes of taps c - 1, c and c + 1 decide alike for K of 28 and K
+of 40, since neither neighbour's lock point lies in range. The rule is now
+as follows:
+
+* An estimated K always counts as wide. The lock flag falls at the handoff
+  that uses it, before the new code reaches the line, and rises three or
+  four windows after the walk.
+* Where the lower bound is already 30 or more (f1 of 30 or more, or a search
+  at c - 1 that ends at 32 on lags with f1 of 2 or less), K cannot lie inside
+  12 to 30 and cal_fail rises at calibration with the flag never high.
+* A search at c - 1 that ends at fine 0 on leads contradicts the point at c
+  and fails on the K range.
+
+A short range with its lock point between those bounds therefore locks
+correctly where the point lies, and cal_fail rises when the first handoff's
+walk runs off the range, with the flag already low. Raising cal_fail at
+calibration there would also fail the k28 line with the same f1, whose K of
+28 is learned at its first handoff (case calibration_k28_f5). The handoffs
+made with an estimated K are listed below (scratch run logic_final of
+``bash benches/logic.sh`` at commit 0b15768, model).
 
 .. list-table::
    :header-rows: 1
 
    * - Case
-     - Estimate, bound, possible error (codes)
+     - Estimate, bound (codes)
      - Line's K
      - Learned K
      - Edge step at the handoff
      - Lock flag
    * - ramp_learn_k_tt (f1 12)
-     - 21, 12, 9
+     - 21, 12
      - 23.43
      - 24
      - 9.5 ps
-     - falls, up 38 cycles after the walk
+     - falls, up 40 cycles after the walk
    * - ramp_learn_k_tt_f10
-     - 26, 22, 4
+     - 26, 22
      - 23.41
      - 24
      - 8.6 ps
-     - held
+     - falls, up 37 cycles after the walk
    * - ramp_learn_k_ff (f1 12)
-     - 21, 12, 9
+     - 21, 12
      - 23.33
      - 23
      - 7.7 ps
-     - falls, up 44 cycles after the walk
+     - falls, up 48 cycles after the walk
    * - ramp_learn_k_ff_f10
-     - 26, 22, 4
+     - 26, 22
      - 23.30
      - 23
      - 7.9 ps
-     - held
-   * - ramp_learn_k_ss (f1 9)
-     - 27, 24, 3
+     - falls, up 45 cycles after the walk
+   * - ramp_learn_k_ss (f1 10)
+     - 26, 22
      - 26.91
      - 28
-     - 0.5 ps
-     - held
+     - 5.5 ps
+     - falls, up 40 cycles after the walk
    * - ramp_learn_k_ss_f16
-     - 23, 16, 7
+     - 23, 16
      - 26.95
      - 28
      - 18.3 ps
-     - falls, up 38 cycles after the walk
-   * - learn_ss_k29 (f1 9)
-     - 27, 24, 3
+     - falls, up 40 cycles after the walk
+   * - learn_ss_k29 (f1 10)
+     - 26, 22
      - 28.77
      - 29
-     - 8.1 ps
-     - held
-   * - learn_ss_k30 (f1 9)
-     - 27, 24, 3
+     - 13.8 ps
+     - falls, up 36 cycles after the walk
+   * - learn_ss_k30 (f1 10)
+     - 26, 22
      - 29.60
      - 30
-     - 12.4 ps
-     - held
+     - 17.9 ps
+     - falls, up 36 cycles after the walk
    * - learn_ss_k30_f16
-     - 23, 16, 7
+     - 23, 16
      - 29.64
      - 30
      - 29.5 ps
-     - falls, up 35 cycles after the walk
-   * - learn_ss_k31 (f1 9)
-     - 27, 24, 3
+     - falls, up 36 cycles after the walk
+   * - learn_ss_k31 (f1 10)
+     - 26, 22
      - 31.17
      - 31, cal_fail
-     - 16.5 ps
-     - held, then low with cal_fail
+     - 21.8 ps
+     - falls, stays low
    * - calibration_k28_f10
-     - 26, 22, 4
+     - 26, 22
      - 27.85
      - 28
      - 6.9 ps
-     - held
+     - falls, up 40 cycles after the walk
+   * - calibration_k28_f5
+     - 28, 26
+     - 27.85
+     - 28
+     - 0.4 ps
+     - falls, up 28 cycles after the walk
    * - learn_k_up (f1 24)
-     - 27, 24, 3
+     - 27, 24
      - 28.08
      - 29
      - 8.4 ps
-     - held
+     - falls, up 40 cycles after the walk
    * - learn_k_impossible (K 36, f1 20)
-     - 25, 20, 5
+     - 25, 20
      - 36
      - none, cal_fail
      - 30.6 ps
      - falls, stays low
+   * - short_range_f5 (K 40, f1 4)
+     - 29, 28
+     - 40
+     - none, cal_fail
+     - 28.4 ps
+     - falls, stays low
 
-Where K lies above 30 (line ss_k31) the bound does not cover the line, and
-the held flag saw a 16.5 ps step before cal_fail dropped it. The model gives
-use_odd and the fine code three clk_in periods to reach the line after the
-divided clock's edge, as the latched fine stage does, which moved the ss
-cold starts to f1 = 9 and their estimates to 27. With K measured or learned, no
-edge moved by more than the local fine step at a handoff (at most 9.6, 10.9
-and 8.2 ps on the tt, ss and ff lines). Relock after 40 C and 125 ps of drift
-in standby took at most 860 ns at 400 MHz and 460 ns at 800 MHz, also with K
-unmeasured when standby began, and cold lock 0.77 to 3.46 us (logic bench,
+Eight of these cases expected the flag held under the old rule
+(ramp_learn_k_ss, ramp_learn_k_tt_f10, ramp_learn_k_ff_f10, learn_ss_k29 to
+learn_ss_k31, calibration_k28_f10 and learn_k_up), and
+standby_during_learning expected it high right after its walk. They now
+expect one fall and the rise after the walk, and keep their names. On the
+k40 line short_range_high (point at fine 30.5, f1 = 30) and short_range_low
+(point at fine 0.5) raise cal_fail at calibration in 79 and 78 divided
+cycles. The low point needed no new rule:
+its zero-code decision at tap 14 falls inside the dead zone, the bracket
+closes a tap higher, and the search there finds no point in range. With K
+measured or learned, no edge moved by more than the local fine step at a
+handoff (at most 9.6, 10.9 and 8.2 ps on the tt, ss and ff lines).
+
+3.4.2 Decisions after a move
+............................
+
+A code move reaches the line three input periods after the divided edge that
+makes it, and its first decision follows a whole loop and the detector's
+latency later. The longest loops come at ss with the lock point at tap 59,
+11.25 ns (9 periods) at 800 MHz and 12.5 ns (5 periods) at 400 MHz, and the
+latency there is 3.28 ns (scratch run model_ss_base, schematic), so the
+first decision on the new code lands 18.3 ns after the move at 800 MHz and
+23.3 ns at 400 MHz. The logic dropped three decisions, so its first window
+opened 8 input periods after the move (10 and 20 ns), which covers loops of
+at most 3.0 ns at 800 MHz and 9.2 ns at 400 MHz. It now drops four, and the
+first window opens 16 periods after the move (20 and 40 ns). A tracking step
+then takes at least 12 divided cycles instead of 11. With the old discard the
+model bench's relock case at ss, 400 MHz and tap 59 raised the flag at
+-17.4 ps at the pins, outside the lag edge at -16.0 ps, and with the new one
+at -6.5 ps (scratch runs of that case on the parameters of model_ss_base,
 model).
+
+Each wake decision then cost five divided cycles, 100 ns at 400 MHz, and
+the 400 MHz wake cases with 125 ps of drift took 1,040 ns on the fast line
+and up to 1,040 ns in the narrow line's sweep (scratch run logic_s4, model).
+A trace showed a no-vote inside the dead zone at step 16, after which the
+search went 16 codes past the zone and came back in steps of 8 and 4, ten
+decisions in all. Four changes to the wake search were tried.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result (scratch runs, model)
+     - Kept
+   * - Any no-vote ends the search
+     - Worst 400 MHz relock 940 ns, but lock_fast_ramp failed because the
+       search ended inside the zone while the ramp went on, and the flag fell
+       again during the hold (logic_nv)
+     - no
+   * - A no-vote at a step of 8 or more halves the step and keeps the
+       direction
+     - Worst 400 MHz relock 940 ns, every wake case passing (logic_nvb)
+     - yes
+   * - The step halves at every decision after the first reversal
+     - wake_drift_plus_400 took 1,120 ns, because with K unmeasured a
+       tap's end code in the combined code is off by the error of K. The
+       bracket was wrong and the search ended at fine 32 in single steps.
+       lock_fast_ramp failed as well (logic_c)
+     - no
+   * - A clean reversal is taken from the window one cycle before the first
+       fresh one
+     - Worst model relock at ff from 1,000 to 920 ns, worst 400 MHz logic
+       bench relock 900 ns (logic_e)
+     - yes
+
+The early reversal holds because that window can only mix decisions on the
+code before the move, which repeat the vote that made the move, with new
+ones, which then show both sides. A clean vote the other way can only come
+from the new code. The relock at ff, 400 MHz, tap 59 and -40 C had been
+1,000 ns with the old discard as well (scratch run model_ff_base), so it met
+the specification's limit with no margin before this work.
+
+On ss_corner the wake cases on loops of 4 and 9 periods at 800 MHz and
+5 periods at 400 MHz relocked in 290, 340 to 450 and 580 to 800 ns, and the
+flag rose at -7.2 to +5.7 ps from the centre of the 16 ps dead zone. At ss
+two fine steps (at most 14.4 ps) are narrower than the zone, so a search on
+fresh decisions cannot end on a reversal outside it. At ff the zone is
+3.2 ps wide and an end on a reversal at step 2 can leave the phase one fine
+step outside it (-8.0 ps at the pins against an edge at -4.0 ps in the
+model bench's relock case at 400 MHz and tap 59, scratch run of that case
+on the parameters of model_ff_base, model).
+
+3.4.3 Cases and results
+.......................
+
+The logic bench runs 60 cases on its fifteen lines, all passing, and the
+reset test reports 0 unknown outputs (scratch run logic_final, model, 23 CPU
+seconds). The cases are listed below by line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Cases
+   * - tt
+     - cold_start_800, cold_start_400_wrap, lock_near_bottom,
+       lock_bottom_passed, standby_during_start, loss_of_lock_relock,
+       coarse_end_restart, settle_late, settle_early, handoff_top,
+       handoff_bottom, lock_slow_drift, lock_fast_ramp,
+       register_round_trip, standby_access, standby_at_access,
+       ramp_measured_k_tt, ramp_learn_k_tt, ramp_learn_k_tt_f10,
+       k_write_rereference
+   * - fast
+     - wake_no_drift_400, wake_drift_plus_400, wake_drift_minus_400,
+       wake_drift_800
+   * - narrow
+     - wake_drift_sweep_400
+   * - k28
+     - calibration_k28_f10, learn_k_up, calibration_k28_f5,
+       standby_during_learning, drift_across_handoffs, park_tie
+   * - k28_narrow
+     - park_off_tie_f1, park_off_tie_f3
+   * - k40
+     - cal_fail_fine_range, short_range_f5, short_range_high,
+       short_range_low
+   * - k10
+     - cal_fail_k_range
+   * - top
+     - lock_near_top, cal_fail_off_end
+   * - ss, ff
+     - ramp_measured_k, ramp_learn_k, relock_unmeasured at 400 and 800 MHz,
+       and ramp_learn_k_ss_f16 or ramp_learn_k_ff_f10
+   * - ss_k29, ss_k30, ss_k31
+     - learn_ss_k29, learn_ss_k30, learn_ss_k30_f16, learn_ss_k31
+   * - k36
+     - learn_k_impossible
+   * - ss_corner
+     - cold_start_ss_corner_400, cold_start_ss_corner_800,
+       wake_ss_corner_800_tap15, wake_ss_corner_800_tap59,
+       wake_ss_corner_400_tap59
+
+Relock after 40 C and 125 ps of drift in standby took at most 900 ns at
+400 MHz and 420 ns at 800 MHz, also with K unmeasured when standby began,
+and cold lock took 0.86 to 4.12 us (scratch run logic_final, model). The
+model bench gave the figures below with the present logic, each from the
+model on the schematic block runs of its corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - relock_ns
+     - cold_lock_400_us
+     - cold_lock_800_us
+     - Run
+   * - ss_n40C_1v71
+     - 660 (800 before)
+     - 2.609 (2.249 before)
+     - 1.305 (2.175 before)
+     - model_ss_final (before: model_ss_base)
+   * - tt_025C_1v80
+     - 740
+     - 2.493
+     - 1.257
+     - model_tt_final
+   * - ff_125C_1v89
+     - 920 (1,000 before)
+     - 2.233 (2.233 before)
+     - 1.117 (1.117 before)
+     - model_ff_final (before: model_ff_base)
+
+The runs are ``signoff sim signoff/aegdel.toml model --corner CORNER --out
+build/RUN``, the final ones with the logic of commit 2c9f723 and the earlier
+ones at 4c2cde0, with no model assertion failing. The worst relock is at 400
+MHz and tap 59 at every corner (+40 C at ss and tt, -40 C at ff). Cold lock at
+400 MHz at ss is slower because every search decision now takes five divided
+cycles, and at 800 MHz the cold start at ss now parks at tap 14, fine 26
+instead of tap 15, fine 3. The runs took 336, 449 and 402 CPU seconds at ss,
+tt and ff with the present logic (user and system, from ``time``).
 
 3.5 Model
 ---------

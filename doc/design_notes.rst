@@ -1144,6 +1144,14 @@ cycles, and at 800 MHz the cold start at ss now parks at tap 14, fine 26
 instead of tap 15, fine 3. The runs took 336, 449 and 402 CPU seconds at ss,
 tt and ff with the present logic (user and system, from ``time``).
 
+The planted slip short_settle (one decision dropped after a move) still
+applies and fails 54 of the 60 cases (scratch run of the patched copy of
+commit 0b15768, model). Under the circuit fault fine_unit_length the model
+bench at tt still prints cold_lock_400_us and cold_lock_800_us of 40 us (no
+lock), while relock_ns is now 840 ns with no assertion failing, so the
+relock row no longer fails under it (scratch run fault_tt, signoff sim of
+the patched copy of commit 98f61d1, schematic block runs, 361 CPU seconds).
+
 3.5 Model
 ---------
 

@@ -44,6 +44,7 @@ module aegdel_logic (
   logic        restart;
   logic        settle;
   logic        fresh;
+  logic        early;
   logic        lead_vote;
   logic        lag_vote;
   logic        track;
@@ -84,7 +85,6 @@ module aegdel_logic (
   logic        start_k_update;
   logic [7:0]  start_k_measured;
   logic        start_k_estimated;
-  logic        start_estimate_wide;
   logic        launch_wake;
   logic        wake_active;
   logic        wake_move;
@@ -153,7 +153,6 @@ module aegdel_logic (
     .start_k_update      (start_k_update),
     .start_k_measured    (start_k_measured),
     .start_k_estimated   (start_k_estimated),
-    .start_estimate_wide (start_estimate_wide),
     .wake_done           (wake_done),
     .wake_run_off        (wake_run_off),
     .wake_pending        (wake_pending),
@@ -192,6 +191,7 @@ module aegdel_logic (
     .code_move (settle),
     .pd_clear  (pd_clear),
     .fresh     (fresh),
+    .early     (early),
     .lead_vote (lead_vote),
     .lag_vote  (lag_vote)
   );
@@ -217,8 +217,7 @@ module aegdel_logic (
     .fail          (start_fail),
     .k_update      (start_k_update),
     .k_measured    (start_k_measured),
-    .k_estimated   (start_k_estimated),
-    .estimate_wide (start_estimate_wide)
+    .k_estimated   (start_k_estimated)
   );
 
   // wake search
@@ -228,6 +227,7 @@ module aegdel_logic (
     .launch      (launch_wake),
     .active      (wake_active),
     .fresh       (fresh),
+    .early       (early),
     .lead_vote   (lead_vote),
     .lag_vote    (lag_vote),
     .busy        (busy),

@@ -373,3 +373,90 @@ and the case or run that covers each condition.
        learn_ss_k29 to _k31, relock_unmeasured at ss and ff and 400 and
        800 MHz, standby_during_learning, learn_k_impossible,
        k_write_rereference (design notes, section 3.4)
+
+
+5. Review of logic, model and corners
+=====================================
+
+The tree after the logic, model and corners work was reviewed as built. Its
+netlists, benches, logic, model, tests and pending list were read, CI was
+repeated on a clean clone, and a whole-IP closed loop on transistors and
+static decks of the same IP at several time steps were run. The table below
+keeps each finding and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The CPU seconds test asked a small deck for more than 1 CPU second.
+       On an idle machine it used 0.975 s, and CI stopped before the
+       sign-off.
+     - blocks landing
+     - The deck runs a fixed count of time points, and the test compares
+       the printed figure with the process's own time, with no floor.
+     - tests/test_cpu_seconds.py; the clean-clone CI run of this tree
+   * - M2
+     - An off fine unit left its capacitor's gate floating, so the first
+       edge after a code change read 4 to 14 ps away from the settled delay
+       of the same code at ss.
+     - degrades margin
+     - FINE_FIX
+     - FINE_COVER
+   * - M3
+     - Between the five codes measured at the lock tap, the settling run's
+       line followed the model's own fine curve, so model_error_pct compared
+       the model partly with itself. The divider model had no delay and
+       switched on the ideal source, and a failed model block run fell back
+       to a straight curve.
+     - weakens model agreement
+     - LOOP_FIX_M3
+     - LOOP_COVER_M3
+   * - M4
+     - The tree trim placed the loop's rest 0.25 step inside the wider edge,
+       so the static phase error was placed, not bounded.
+     - understates static phase error
+     - static_phase_error_ps is the larger of the settled error and the
+       wider dead-zone edge at the pins from the same bench's sweep. The
+       trim stays for the model's three-move comparison.
+     - LOOP_COVER_M4
+   * - M5
+     - A fine range shorter than one coarse step locked with cal_fail low
+       and the flag high, and its first handoff moved the edge by about
+       30 ps with the flag held.
+     - wrong flag, cal_fail late
+     - LOGIC_FIX_M5
+     - LOGIC_COVER_M5
+   * - M6
+     - The discard after a move covered loops of up to 3 ns, while a loop at
+       ss reaches about 11 ns and the decision latency is 3.0 to 3.3 ns, so
+       the lock flag rose at -21 ps where the lag edge is -16 ps.
+     - degrades margin on relock
+     - LOGIC_FIX_M6
+     - LOGIC_COVER_M6
+   * - M7
+     - The code-range assertion checked a code already mapped into range,
+       and the one-tap assertion, armed by the first lock, fired on a
+       restart.
+     - assertions can't catch what they name
+     - MODEL_FIX_M7
+     - MODEL_COVER_M7
+   * - M8
+     - The fitted line's code in the loop bench had no known-answer tests.
+     - hides bench faults
+     - Known-answer tests with a synthetic line, the generated include
+       evaluated against expected delays, unequal values in both orders and
+       garbled inputs.
+     - LOOP_COVER_M8
+   * - M9
+     - The absolute phase at the pins of the whole-IP decks moved by 33 ps
+       between a 25 ps and a 2 ps step, and the cycle-to-cycle spread at
+       25 ps made both handoff rows miss.
+     - made both handoff rows miss
+     - STEP_FIX
+     - STEP_COVER

@@ -192,14 +192,14 @@ Xodd  tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 t
 
 * retiming clock
 * It rises when both tree outputs are low, which is the later tap's falling
-* edge. The tree outputs reach the 2:1 through four slow inverters, so the
+* edge. The tree outputs reach the 2:1 through six slow inverters, so the
 * select and the fine code land inside the low window. With two, a move to
 * the earlier tap at the slow corner reached the output one edge before the
-* fine code, a period error of K fine steps. The nor drives only a clock
-* buffer, because with the ten register clocks on it the pulse from adjacent
-* taps at the slow corner peaked at 1.1 V. A clkbuf_4 sharpens the clock at
-* the registers, which shortens their setup on the enable; a clkbuf_8 loads
-* the nor so much that the retiming edge comes later and the margin is lost.
+* fine code, a period error of K fine steps. Four sufficed until the clock
+* gates ahead of the registers delayed the code by about 0.2 ns at ss. The
+* nor drives only a clock buffer, because with the register clocks on it the
+* pulse from adjacent taps at the slow corner peaked at 1.1 V. A clkbuf_8
+* loads the nor so much that the retiming edge comes later.
 Xboth_low  even_out odd_out vss vss vdd vdd both_low  sky130_fd_sc_hd__nor2_1
 Xretime    both_low vss vss vdd vdd retime            sky130_fd_sc_hd__clkbuf_4
 
@@ -207,12 +207,10 @@ Xretime    both_low vss vss vdd vdd retime            sky130_fd_sc_hd__clkbuf_4
 * The code bus and the load toggle leave the logic on the same edge. Capture
 * is taken from the second and third flops, never the first, which may be
 * metastable, so use_odd and the fine code are sampled at least one retiming
-* period after the toggle was first seen. Capture reaches the seven enables
-* about 0.56 ns before the next retiming edge at the slow corner, where the
-* kit's enable setup is 0.5 ns or more, so the xor and the buffer are sized
-* for a sharp edge. With an xor2_1 and a buf_2 one register of the fine code
-* missed a capture that the others took, and the wrong code stood until the
-* next toggle.
+* period after the toggle was first seen. Capture reaches the clock gates
+* here and in the fine stage about 0.56 ns before the next retiming edge at
+* the slow corner, against a gate setup of 0.15 to 0.24 ns in the kit's slow
+* Liberty.
 Xsample1   retime load    vss vss vdd vdd loaded1  sky130_fd_sc_hd__dfxtp_1
 Xsample2   retime loaded1 vss vss vdd vdd loaded2  sky130_fd_sc_hd__dfxtp_1
 Xsample3   retime loaded2 vss vss vdd vdd loaded3  sky130_fd_sc_hd__dfxtp_1
@@ -220,15 +218,20 @@ Xchanged   loaded2 loaded3 vss vss vdd vdd changed sky130_fd_sc_hd__xor2_2
 Xcapture   changed vss vss vdd vdd capture         sky130_fd_sc_hd__buf_8
 
 * select register
-Xselect    retime use_odd capture vss vss vdd vdd pick_odd pick_even sky130_fd_sc_hd__edfxbp_1
+Xselect_gate retime capture vss vss vdd vdd select_clock sky130_fd_sc_hd__dlclkp_1
+Xselect    select_clock use_odd vss vss vdd vdd pick_odd pick_even sky130_fd_sc_hd__dfxbp_1
 Xeven_d1   even_out   even_d1   vdd vss select_inv
 Xeven_d2   even_d1    even_d2   vdd vss select_inv
 Xeven_d3   even_d2    even_d3   vdd vss select_inv
-Xeven_d4   even_d3    even_late vdd vss select_inv
+Xeven_d4   even_d3    even_d4   vdd vss select_inv
+Xeven_d5   even_d4    even_d5   vdd vss select_inv
+Xeven_d6   even_d5    even_late vdd vss select_inv
 Xodd_d1    odd_out    odd_d1    vdd vss select_inv
 Xodd_d2    odd_d1     odd_d2    vdd vss select_inv
 Xodd_d3    odd_d2     odd_d3    vdd vss select_inv
-Xodd_d4    odd_d3     odd_late  vdd vss select_inv
+Xodd_d4    odd_d3     odd_d4    vdd vss select_inv
+Xodd_d5    odd_d4     odd_d5    vdd vss select_inv
+Xodd_d6    odd_d5     odd_late  vdd vss select_inv
 
 * 2:1 select
 Xpick_even even_late pick_even even_n vdd vss select_nand2

@@ -130,7 +130,9 @@ let tree_range = odd_at - even_at
 * fine sweep on tap 0
 * Code 32 - k is launched at sweep + k*step and captured two or three
 * retiming edges later. It is timed from the even tree's rise that follows
-* sweep + k*step + 3.5 periods to the next clk_out rise.
+* sweep + k*step + 3.5 periods to the clk_out rise it causes. That path is
+* longer than a period at ss, so the rise is sought from 0.4 ns after the
+* tree's, below the path's delay at every corner.
 let fine_at = vector(33)
 let fine_failed = 0
 let k = 0
@@ -140,7 +142,8 @@ while k lt 33
   let from = sweep + k*step + 3.5*period
   meas tran tree_at when v(xselect.even_out)=$&half rise=1 td=$&from
   if tree_at gt 0
-    meas tran edge_at when v(clk_out)=$&half rise=1 td=$&tree_at
+    let after = tree_at + 0.4e-9
+    meas tran edge_at when v(clk_out)=$&half rise=1 td=$&after
   end
   if tree_at lt 0 or edge_at lt 0
     let fine_failed = fine_failed + 1

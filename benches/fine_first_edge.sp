@@ -53,7 +53,8 @@ Xstage2 node1 node2 vdd_fix vss tree_stage
 * Fine code and load toggle, through the logic's kit buffers
 * ------------------------------------------------------------------------------
 * Codes 15, 16, 15, 16, 31, 32, 31, 32, one at each event. Every plate
-* starts at ground, as after power-up or a long standby.
+* starts at ground, as at power-up, so a plate that is not held shows on the
+* first change that turns its unit on.
 Vfine0 fine_source0 0 pwl(0 {vdd} {event1} {vdd} {event1+edge} 0 {event2} 0 {event2+edge} {vdd} {event3} {vdd} {event3+edge} 0 {event4} 0 {event4+edge} {vdd})
 Vfine1 fine_source1 0 pwl(0 {vdd} {event1} {vdd} {event1+edge} 0 {event2} 0 {event2+edge} {vdd} {event3} {vdd} {event3+edge} 0 {event4} 0 {event4+edge} {vdd})
 Vfine2 fine_source2 0 pwl(0 {vdd} {event1} {vdd} {event1+edge} 0 {event2} 0 {event2+edge} {vdd} {event3} {vdd} {event3+edge} 0 {event4} 0 {event4+edge} {vdd})

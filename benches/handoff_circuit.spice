@@ -73,6 +73,7 @@ Xfine4  fine_source4  vss vss vdd vdd fine4    sky130_fd_sc_hd__buf_2
 Xfine5  fine_source5  vss vss vdd vdd fine5    sky130_fd_sc_hd__buf_2
 Xload   load_source   vss vss vdd vdd load     sky130_fd_sc_hd__buf_2
 
-* Code 0 from power-up, whose plates start at ground.
+* Code 0 from power-up. Every plate starts at ground, and the hold pfets
+* take the off plates to the supply long before the first change.
 .ic v(xfine.plate0)=0 v(xfine.plate1)=0 v(xfine.plate2)=0 v(xfine.plate3)=0 v(xfine.plate4)=0 v(xfine.plate5)=0 v(xfine.plate6)=0 v(xfine.plate7)=0 v(xfine.plate8)=0 v(xfine.plate9)=0 v(xfine.plate10)=0 v(xfine.plate11)=0 v(xfine.plate12)=0 v(xfine.plate13)=0 v(xfine.plate14)=0 v(xfine.plate15)=0
 .ic v(xfine.plate16)=0 v(xfine.plate17)=0 v(xfine.plate18)=0 v(xfine.plate19)=0 v(xfine.plate20)=0 v(xfine.plate21)=0 v(xfine.plate22)=0 v(xfine.plate23)=0 v(xfine.plate24)=0 v(xfine.plate25)=0 v(xfine.plate26)=0 v(xfine.plate27)=0 v(xfine.plate28)=0 v(xfine.plate29)=0 v(xfine.plate30)=0 v(xfine.plate31)=0

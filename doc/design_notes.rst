@@ -212,7 +212,8 @@ The kit's dfxtp_1 takes 217, 325 and 163 ps from clock to Q (tt, ss, ff). The
 window in which both tree outputs are low is about 450 ps at ss, too tight
 for the NOR, the flop and an inverter. Slow inverters between each tree and
 the 2:1 NAND move the select change into the middle of that window (two at
-first, four since the select register moved behind a clock buffer).
+first, four once the select register moved behind a clock buffer, six since
+the registers moved behind clock gates).
 
 A fine stage with one lvt pull-down gave a fine range of only 0.85, 0.50 and
 1.08 coarse steps (tt, ss, ff), because the fine range hardly moves with the
@@ -306,9 +307,14 @@ each bit of fine[5:0]. Each unit is a transmission gate (nfet_01v8_lvt
 pfet_01v8 of 0.84/0.33 um whose source, drain and n-well are tied to ground.
 The capacitor's well is therefore at the substrate's potential and its
 junction carries no charge. The gate's pfet sits in the n-well at the supply,
-which does not switch either. Every diffusion that swings (both sides of each
-transmission gate and the drivers) carries ad, as, pd and ps in the netlist,
-so the wells need no estimated load.
+which does not switch either. An off unit's plate is held at the supply by a
+minimum pfet (0.42/0.15 um) in the same well, whose gate is the group's on
+line. Every diffusion that swings (both sides of each transmission gate, the
+hold pfet's drain and the drivers) carries ad, as, pd and ps in the netlist,
+so the wells need no estimated load. The node strap is estimated at 7 fF,
+about 35 um of met1 along the 32 units and on to the driver at 0.2 fF/um,
+the figure the gate lines use for area, fringe and the neighbouring lines.
+The earlier 3 fF was about half of what that length gives.
 
 The unit was chosen from the C-V curve over 0 to 1.8 V of a 0.84/0.72 um
 device with its source, drain and body grounded (scratch runs, schematic).
@@ -328,8 +334,10 @@ is 7, 134 and 33 ps. The unit's plate crosses mid-supply 28 ps (tt) and
 ground the gate meets a tenth of the node's edge time, and in the middle of
 the swing it does not.
 
-The code is held by six sky130_fd_sc_hd__edfxbp_1 clocked by retime and
-enabled by capture, so the bits load on the same retiming edge as use_odd.
+The code is held by six sky130_fd_sc_hd__dfxbp_1 clocked from retime through
+a kit clock gate (sky130_fd_sc_hd__dlclkp_2) whose enable is capture, so the
+bits load on the same retiming edge as use_odd, whose register sits behind a
+dlclkp_1 in the tap select.
 Each group's gate lines are driven by an inverter pair whose width follows
 the group's size, with a predriver on the 8 and 16-unit groups. The gate
 devices couple the node into these lines. With one inv_2 on each line of
@@ -337,23 +345,27 @@ the two large groups, the 16-unit group came out about one unit short of
 16, so the step from code 16 to 15 was 2.4 ps at tt and 0.2 ps at ff (line
 runs, schematic). With proportional drive it is 5.2 and 4.2 ps.
 
-Units switch on while the node is high, because the register loads on the
-retiming edge, when both trees are low. An off plate floats at the level
-it had when its gate opened. The line handoff bench starts every plate at
-ground and turns all 32 units on together while the node is high. No extra
-clk_out edge appears at any corner, and the narrowest clk_out pulse around
-that change is 519, 488 and 533 ps at tt, ss and ff (line_handoff runs,
-schematic).
+Units switch while the node is high, because the registers load on the
+retiming edge, when both trees are low, so a plate held at the supply meets
+the node at its own level whether the unit joins or leaves it. Until the
+hold was added an off plate floated at the level it had when its gate
+opened, and its charge followed the code before and the leakage since. The
+line handoff bench starts every plate at ground and turns all 32 units on
+together while the node is high, the power-up case. No extra clk_out edge
+appeared at any corner with floating plates, and the narrowest clk_out pulse
+around that change was 519, 488 and 533 ps at tt, ss and ff (line_handoff
+runs, schematic).
 
-In the tap select the retiming nor drives a clkbuf_2, which drives the
-select register, the three flops of the load synchroniser and the fine
-stage's register. Driving the ten clocks directly, the nor's pulse from
-adjacent taps peaked at 1.1 V at ss and no code was captured. Capture is the
-xor of the second and third synchroniser flops through a buf_2, since the
-xor alone took 0.57 ns at ss into the seven enables and missed their setup.
-The tree outputs reach the 2:1 through four slow inverters. With two, a
-handoff to the earlier tap at ss put the coarse step on one output edge and
-the fine jump on the next, a period error of 25.8 fine steps.
+In the tap select the retiming nor drives a clock buffer, which drives the
+three flops of the load synchroniser and the clock gates of the select
+register and the fine stage's registers. Driving the ten clocks directly,
+the nor's pulse from adjacent taps peaked at 1.1 V at ss and no code was
+captured. Capture is the xor of the second and third synchroniser flops
+through a buffer, since the xor alone took 0.57 ns at ss into the seven
+enables of the first latched stage and missed their setup. The tree outputs
+reach the 2:1 through six slow inverters. With two, a handoff to the earlier
+tap at ss put the coarse step on one output edge and the fine jump on the
+next, a period error of 25.8 fine steps.
 
 A handoff's fine jump and tap change now reach the line on the same
 retiming edge (doc/design_review.rst, section 4, R1). The logic drives fine
@@ -533,9 +545,10 @@ with the synchroniser's nodes saved, schematic). Capture reached the enables
 in the kit's ss_n40C_1v76 Liberty. A clkbuf_4 on the retiming clock, an
 xor2_2 and a buf_8 on capture put the three steps at 48, 48 and 47 ps in the
 same rerun; a clkbuf_8 and an xor2_4 loaded the nor and the xor so that
-capture came later and bit 3 missed again. The margin is tens of ps at ss,
-and a clock gate ahead of plain registers, whose latch takes the enable half
-a period earlier, is the better cure. In the model bench's line run at tt
+capture came later and bit 3 missed again. That left a margin of tens of ps
+at ss. Both register banks now sit behind kit clock gates, whose enable
+setup is 0.15 to 0.24 ns in the same Liberty, so capture, which reaches the
+gates no later than it reached the enabled flops, has about 0.3 ns to spare. In the model bench's line run at tt
 and -15 C, load toggled on every period edge, which met the retiming edge
 itself, and no capture was seen; it now toggles every one and a half
 periods, and the run lasts two periods longer, because a capture that comes
@@ -553,6 +566,153 @@ three. A tracking step through a carry puts that one-period error on
 clk_out; the model leaves it out. The fine stage draws about 0.6 mW at code
 32 and 0.19 mW at code 0 at tt (line runs), over the plan's 0.3 mW above
 about code 8.
+
+With every off plate held, the clock gates and six slow inverters ahead of
+the 2:1, the line figures are listed below (scratch runs line_ss, line_tt and
+line_ff, signoff sim, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - range_ns
+     - 6.721
+     - 8.659
+     - 5.690
+   * - fine_range_ps
+     - 182.0
+     - 194.4
+     - 165.1
+   * - coarse step, largest and smallest, ps
+     - 108.7, 104.9
+     - 139.4, 136.2
+     - 92.2, 88.6
+   * - fine_overlap
+     - 1.674
+     - 1.395
+     - 1.790
+   * - fine_step_ps (largest)
+     - 6.04
+     - 8.00
+     - 6.15
+   * - carry 16 to 15 and 32 to 31, ps
+     - 5.84, 5.57
+     - 6.08, 5.74
+     - 5.46, 4.12
+   * - fine_wrong_steps
+     - 0
+     - 0
+     - 0
+   * - line_delay0_ns
+     - 1.364
+     - 1.815
+     - 1.125
+   * - fine stage power at codes 32 and 0, uW
+     - 633, 135
+     - 537, 135
+     - 702, 160
+   * - CPU s
+     - 371
+     - 397
+     - 391
+
+Against the first table of this section the fine range grew by 3 to 6 %
+with the hold pfets' drains on the plates, and fine_overlap at ff now sits at
+the top of the plan's window of 1.2 to 1.8. The fine stage draws less at low
+codes because off plates no longer swing. The line's fixed delay grew by 126
+to 189 ps (ff to ss) with the two inverters and the larger strap.
+
+The first-edge bench (row fine_first_edge, at ss and ff, at most one step)
+drives the fine stage as the line does: clk_in through two delay cells to
+taps 0 and 1, the tap select on tap 0 with the odd tree idle on tap 1, the
+output buffer and the tree's first two stages. The code steps 15, 16, 15,
+16, 31, 32, 31 and 32 through the logic's kit buffers and the load toggle,
+eight periods apart. Every plate starts at ground, as at power-up, so a plate
+that is not held shows on the first change that turns its unit on. For each
+change the bench times the first clk_out rise after
+the register of the changing bit switched, from the line_out rise before it,
+against the third rise after that, and prints the worst difference in
+settled steps of the same carry (first_edge_error_steps). A run takes about
+110 CPU s. Its figures on the stage with floating plates, and with the hold
+and the clock gates, are listed below (scratch runs fe_before_ss,
+fe_before_ff, fe_after_ss and fe_after_ff, signoff sim, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, floating
+     - ss, held
+     - ff, floating
+     - ff, held
+   * - first_edge_error_steps
+     - 0.56
+     - 0.07
+     - 0.56
+     - 0.01
+   * - worst change, first and settled edge, ps
+     - 16 to 15, 434.25 and 430.75
+     - 31 to 32, 543.71 and 543.32
+     - 16 to 15, 318.80 and 316.49
+     - 16 to 15, 321.94 and 321.89
+   * - settled carry steps 15 to 16 and 31 to 32, ps
+     - 6.21, 5.64
+     - 6.11, 5.77
+     - 4.11, 4.72
+     - 5.57, 4.58
+   * - register switch before the node's fall, ps
+     - 496 to 703
+     - 561 to 687
+     - 642 to 777
+     - 675 to 775
+   * - CPU s
+     - 143
+     - 118
+     - 135
+     - 106
+
+Through the retimed path the units switch half a nanosecond or more ahead
+of the node's fall, so even a plate that starts at ground has time to charge
+and the floating stage's worst first edge is 3.5 ps at ss. The larger errors
+seen on a fine stage alone at ss, with the code captured at mid-period (first
+edges 85.26, 105.47 and 98.21 ps against 91.17 ps settled at code 15 and
+94.10 ps at 16, Design review of the Aegdel plan, review of logic, model
+and corners, finding M2, schematic), need a switch while the node moves, which the retiming edge
+does not make. The hazard that remains in operation is the floating charge
+itself, which depends on how long a unit was off, and the hold removes it.
+The floating stage's 16 to 15 edge was slow because the enabled flop's Q_N
+(0.61 to 0.80 ns in the kit's slow Liberty) turned group 4's pfet gates off
+late.
+
+The failures met while adding the hold and the clock gates are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the clock gates and four slow inverters the first edge after
+       15 to 16 at ss came 9.3 ps early, 1.41 steps (first of the two
+       fe_after_ss runs, schematic)
+     - The gate added about 0.2 ns before the registers, so group 4's off
+       line switched only 222 ps before the node's fall (scratch probe run
+       probe_ss, schematic) and its pfets were still turning on as the fall
+       began. The select register's switch also came within 120 ps of the end
+       of the 2:1's low window
+     - Two more slow inverters on each tree's way to the 2:1 moved the node's
+       fall 193 ps later, the off line to 415 ps ahead of it and the select
+       near the middle of its window (scratch probe run probe2_ss,
+       schematic); the first edge is now within 0.07 steps
+   * - The line bench read a fine range of -1,054 ps and one wrong step at
+       ss (first of the two line_ss runs, schematic)
+     - The path from the tree to clk_out grew past a period at ss (about
+       1.3 ns at code 32), so code 32 was paired with the previous tree edge
+     - Each fine-sweep edge is sought from 0.4 ns after its tree edge, below
+       the path's delay at every corner
 
 3.2 Detector
 ------------

@@ -207,10 +207,10 @@ Xretime    both_low vss vss vdd vdd retime            sky130_fd_sc_hd__clkbuf_4
 * The code bus and the load toggle leave the logic on the same edge. Capture
 * is taken from the second and third flops, never the first, which may be
 * metastable, so use_odd and the fine code are sampled at least one retiming
-* period after the toggle was first seen. Capture reaches the clock gates
-* here and in the fine stage about 0.56 ns before the next retiming edge at
-* the slow corner, against a gate setup of 0.15 to 0.24 ns in the kit's slow
-* Liberty.
+* period after the toggle was first seen. Capture reached seven enabled
+* flops about 0.56 ns before the next retiming edge at the slow corner, and
+* reaches the two clock gates here and in the fine stage no later, against a
+* gate setup of 0.15 to 0.24 ns in the kit's slow Liberty.
 Xsample1   retime load    vss vss vdd vdd loaded1  sky130_fd_sc_hd__dfxtp_1
 Xsample2   retime loaded1 vss vss vdd vdd loaded2  sky130_fd_sc_hd__dfxtp_1
 Xsample3   retime loaded2 vss vss vdd vdd loaded3  sky130_fd_sc_hd__dfxtp_1

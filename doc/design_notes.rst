@@ -687,6 +687,57 @@ The floating stage's 16 to 15 edge was slow because the enabled flop's Q_N
 (0.61 to 0.80 ns in the kit's slow Liberty) turned group 4's pfet gates off
 late.
 
+The handoff benches now cap the step at 2.5 ps with ngspice's default trtol,
+the setting at which the forward path's phases converge, and the figures in
+the handoff table above, taken at 25 ps, are not converged. With the held
+plates, the clock gates and six inverters, both handoff rows are met (scratch
+runs hand_ss, hand_tt, hand_ff and sweep_ss, signoff sim, schematic), as
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - handoff_k
+     - 19
+     - 23
+     - 18
+   * - coarse step at taps 16 and 17, ps
+     - 108.7
+     - 141.3
+     - 91.6
+   * - handoff_error_steps, up and down
+     - 0.15, 0.03
+     - 0.34, 0.20
+     - 0.09, 0.64
+   * - handoff_sweep_error_steps, launch swept
+     - 
+     - 0.40
+     - 
+   * - min_pulse_ps, handoffs and one-tap moves
+     - 425.8
+     - 431.3
+     - 437.3
+   * - move_least_steps, smallest one-tap move
+     - 19.0
+     - 24.2
+     - 17.4
+   * - join_min_pulse_ps, all 32 units joining
+     - 487.2
+     - 473.1
+     - 493.6
+   * - CPU s
+     - 1,158
+     - 1,167 (sweep 1,584)
+     - 1,182
+
+The largest error at ff is the down handoff, where K's rounding alone is
+0.35 steps (17.65 steps rounded to 18). In the sweep the handoffs to the
+later tap give 0.34 to 0.35 steps and those to the earlier tap 0.40.
+
 The failures met while adding the hold and the clock gates are listed below.
 
 .. list-table::

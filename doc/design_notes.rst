@@ -635,10 +635,10 @@ that is not held shows on the first change that turns its unit on. For each
 change the bench times the first clk_out rise after
 the register of the changing bit switched, from the line_out rise before it,
 against the third rise after that, and prints the worst difference in
-settled steps of the same carry (first_edge_error_steps). A run takes about
-110 CPU s. Its figures on the stage with floating plates, and with the hold
-and the clock gates, are listed below (scratch runs fe_before_ss,
-fe_before_ff, fe_after_ss and fe_after_ff, signoff sim, schematic).
+settled steps of the same carry (first_edge_error_steps). Its figures on
+the stage with floating plates, and with the hold and the clock gates, at a
+25 ps step are listed below (scratch runs fe_before_ss, fe_before_ff,
+fe_after_ss and fe_after_ff, signoff sim, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -686,6 +686,13 @@ itself, which depends on how long a unit was off, and the hold removes it.
 The floating stage's 16 to 15 edge was slow because the enabled flop's Q_N
 (0.61 to 0.80 ns in the kit's slow Liberty) turned group 4's pfet gates off
 late.
+
+The bench now caps its step at 2.5 ps, as the handoff benches do. There the
+held stage gives 0.09 steps at ss (15 to 16, 445.30 ps first against
+445.88 ps settled) and 0.01 at ff, with settled carry steps of 6.22 and
+5.67 ps at ss and 5.21 and 4.90 ps at ff (scratch runs fe_step_ss and
+fe_step_ff, signoff sim, schematic). A run takes 743 CPU s at ss and 769 s
+at ff, against about 110 s at 25 ps.
 
 The handoff benches now cap the step at 2.5 ps with ngspice's default trtol,
 the setting at which the forward path's phases converge, and the figures in

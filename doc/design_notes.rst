@@ -623,7 +623,10 @@ Against the first table of this section the fine range grew by 3 to 6 %
 with the hold pfets' drains on the plates, and fine_overlap at ff now sits at
 the top of the plan's window of 1.2 to 1.8. The fine stage draws less at low
 codes because off plates no longer swing. The line's fixed delay grew by 126
-to 189 ps (ff to ss) with the two inverters and the larger strap.
+to 189 ps (ff to ss) with the two inverters and the larger strap. Off plates
+held at the supply leave a leakage path through each off transmission gate
+while the node rests low, and the standby current at tt is 13.24 uA (scratch
+run standby_tt, signoff sim, schematic, 119 CPU s), as before.
 
 The first-edge bench (row fine_first_edge, at ss and ff, at most one step)
 drives the fine stage as the line does: clk_in through two delay cells to

@@ -63,6 +63,12 @@ crossings:
 	signoff sim benches/crossings.toml line detector divider standby --corner $(CROSSINGS) \
 	    -j 2 --samples 0 --out $(BUILD)/crossings
 
+# time-step convergence table, outside CI, two ngspice runs at a time
+.PHONY: convergence
+convergence:
+	signoff sim benches/convergence.toml convergence --corner $(CORNER) --out $(BUILD)/convergence
+	@sed -n 's/^row //p' $(BUILD)/convergence/spec/convergence/$(CORNER)/command.log
+
 # loop run of the last `make loop`
 LOOP_RUN := $(BUILD)/signoff/aegdel.sim.loop/spec/loop/tt_025C_1v80
 

@@ -86,6 +86,21 @@ def edge_delays(path, source, target, level, start, cycles, edges=("rise", "rise
     return float(np.mean(delays)), float(np.ptp(delays))
 
 
+def paired_delays(path, source, target, level, first, cycles):
+    """Delays in ps from the k-th source rise to the k-th target rise for k
+    from first on, for a target that follows every source edge from the
+    start however long its delay: their mean and peak-to-peak spread."""
+    data = waveform.read_waveforms(path, [source, target])
+    sources = waveform.crossings(data["time"], data[source], level, "rise")
+    targets = waveform.crossings(data["time"], data[target], level, "rise")
+    last = first + cycles
+    if sources.size < last or targets.size < last:
+        raise BenchError(f"{path}: {sources.size} {source} and {targets.size} {target} rises, "
+                         f"{last} needed")
+    delays = (targets[first:last] - sources[first:last]) * 1e12
+    return float(np.mean(delays)), float(np.ptp(delays))
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -126,8 +141,9 @@ def run_path(setup, step_ps, trtol, fine=19):
 
 
 def run_fine(setup, step_ps, trtol, fine):
-    """Delay from clk_in to clk_out at tap 0, and the fine stage's own delay
-    from the rise at line_out to the fall at fine_out."""
+    """clk_out's phase after the last clk_in rise at tap 0, whose difference
+    between two codes is a fine step, and the fine stage's own delay from the
+    rise at line_out to the fall at fine_out."""
     name = run_name("fine", step_ps, trtol, fine)
     start = FINE_FROM * PERIOD
     stop = start + (CYCLES + 1) * PERIOD
@@ -137,19 +153,19 @@ def run_fine(setup, step_ps, trtol, fine):
     level = setup.vdd / 2
     path, spread = edge_delays(waves, "v(clk_in)", "v(clk_out)", level, start, CYCLES)
     stage, _ = edge_delays(waves, "v(line_out)", "v(fine_out)", level, start, CYCLES, ("rise", "fall"))
-    return {"name": name, "path_ps": path, "spread_ps": spread, "stage_ps": stage,
+    return {"name": name, "out_phase_ps": path, "spread_ps": spread, "stage_ps": stage,
             "cpu_s": setup.cpu[name]}
 
 
 def run_tree(setup, step_ps, trtol):
-    """Delay from the start of the ramp into the tree's driver to clk_fb."""
+    """Delay from the start of the ramp into the tree's driver to clk_fb,
+    which exceeds a period at ss."""
     name = run_name("tree", step_ps, trtol)
-    start = TREE_FROM * PERIOD
-    stop = start + (CYCLES + 1) * PERIOD
+    stop = (TREE_FROM + CYCLES + 2) * PERIOD
     run_deck(setup, "convergence_tree.sp", name, ["tree_done"],
              step=step_text(step_ps), trtol=trtol, stop=f"{stop:.4e}", waves=f"{name}.txt")
-    delay, spread = edge_delays(setup.folder / f"{name}.txt", "v(event)", "v(clk_fb)",
-                                setup.vdd / 2, start, CYCLES)
+    delay, spread = paired_delays(setup.folder / f"{name}.txt", "v(event)", "v(clk_fb)",
+                                  setup.vdd / 2, TREE_FROM, CYCLES)
     # the ramp's midpoint is half its 50 ps after its start
     return {"name": name, "tree_ps": delay + 25.0, "spread_ps": spread, "cpu_s": setup.cpu[name]}
 
@@ -209,7 +225,7 @@ def table_rows(results):
             put("fine stage delay, ps", step, row["stage_ps"])
             upper = results.get(job[:3] + (high,))
             if upper is not None:
-                put("fine step, ps", step, upper["path_ps"] - row["path_ps"])
+                put("fine step, ps", step, upper["out_phase_ps"] - row["out_phase_ps"])
         elif kind == "tree":
             put("tree delay, ps", step, row["tree_ps"])
         elif kind == "detector":

@@ -87,8 +87,8 @@ def test_job_reads_back():
 
 def test_table_rows_take_differences_with_their_sign():
     results = {
-        ("fine", 5.0, 7, 19): {"path_ps": 700.0, "stage_ps": 90.0, "cpu_s": 10.0},
-        ("fine", 5.0, 7, 20): {"path_ps": 705.5, "stage_ps": 95.0, "cpu_s": 12.0},
+        ("fine", 5.0, 7, 19): {"out_phase_ps": 700.0, "stage_ps": 90.0, "cpu_s": 10.0},
+        ("fine", 5.0, 7, 20): {"out_phase_ps": 705.5, "stage_ps": 95.0, "cpu_s": 12.0},
         ("detector", 5.0, 7): {"lead_ps": 2.5, "lag_ps": -7.5, "cpu_s": 40.0},
     }
     rows = convergence.table_rows(results)
@@ -99,5 +99,18 @@ def test_table_rows_take_differences_with_their_sign():
 
 
 def test_fine_step_needs_both_codes():
-    rows = convergence.table_rows({("fine", 5.0, 7, 20): {"path_ps": 705.5, "stage_ps": 95.0, "cpu_s": 12.0}})
+    rows = convergence.table_rows({("fine", 5.0, 7, 20): {"out_phase_ps": 705.5, "stage_ps": 95.0, "cpu_s": 12.0}})
     assert "fine step, ps" not in rows
+
+
+def test_paired_delay_counts_edges_from_the_start():
+    delay, spread = convergence.paired_delays(CLOCKS, "v(clk_in)", "v(clk_fb)", LEVEL, 0, 6)
+    assert delay == pytest.approx(-56.5, abs=0.01)
+    assert spread == pytest.approx(3.0, abs=0.01)
+    delay, _ = convergence.paired_delays(CLOCKS, "v(clk_fb)", "v(clk_in)", LEVEL, 1, 2)
+    assert delay == pytest.approx(56.5, abs=0.01)
+
+
+def test_paired_delay_with_too_few_edges_fails():
+    with pytest.raises(BenchError):
+        convergence.paired_delays(CLOCKS, "v(clk_in)", "v(clk_fb)", LEVEL, 2, 5)

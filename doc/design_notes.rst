@@ -1358,3 +1358,187 @@ reltol and a 50 ps maximum step each moved the tree's delay by 0.14 to
 8.1 ps and were not taken. Against a run with a 5 ps maximum step, the
 25 ps step puts the phase at the pins about 2 ps late at tt and ss, and the
 tree's delay 1.8 ps long; the static phase error carries that bias.
+
+4.2 Time-step convergence
+-------------------------
+
+A phase at the pins sums the delays of every stage between clk_in and
+clk_fb, and each stage is integrated with a small error at the maximum time
+step. An absolute phase can therefore be far from converged while a
+difference of two phases in one run is close. A deck whose phases pass into another run,
+or whose period errors are judged, runs at the maximum step where halving
+it moves its figure by under 0.5 ps. Every such deck runs at trtol 7, and a
+deck with an XSPICE device sets ``xtrtol=7`` so that ngspice keeps that
+value. The steps are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck class
+     - Decks
+     - Maximum step
+   * - Forward path on transistors
+     - loop_codes.sp (open loop and check), model_line.sp, model_fine.sp,
+       line_handoff.sp, line_handoff_sweep.sp
+     - 2.5 ps
+   * - Tree, and the settling run (line modelled)
+     - loop_tree.sp, loop_settling.sp
+     - 10 ps
+   * - Detector and dead-zone sweeps
+     - loop_sides.sp, detector.sp, model_detector.sp
+     - 10 ps
+
+The figures behind these steps come from four static decks
+(benches/convergence_path.sp, convergence_fine.sp, convergence_tree.sp and
+convergence_detector.sp). ``make convergence`` runs them through
+benches/convergence.py and prints the rows of the table below. The path
+deck is the whole IP at tap 14, fine 19, with the idle tree at tap 15, read
+as the mean phase over eight cycles from 17.5 ns. The fine deck is the
+model bench's fine deck with the code held at tap 0. The tree deck times the
+tree from the start of the 50 ps ramp into its driver. The detector deck is
+the model bench's detector deck with both edges bisected to 0.2 ps. The
+figures are from scratch runs of convergence.py at tt_025C_1v80
+(schematic, trtol 7, CPU seconds from the operating system on a loaded
+machine), named by the pattern in the last column with the step in place of
+STEP (2p5 for 2.5 ps). The detector's coarsest run is at its own bench's
+20 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 25 ps
+     - 10 ps
+     - 5 ps
+     - 2.5 ps
+     - 2 ps
+     - 1.25 ps
+     - Scratch runs
+   * - Whole IP, phase at the pins (ps)
+     - -25.05
+     - -52.87
+     - -57.23
+     - -58.38
+     - -58.53
+     - -58.68
+     - path_STEPps_trtol7_fine19
+   * - Whole IP, CPU s
+     - 83
+     - 149
+     - 257
+     - 437
+     - 501
+     - 798
+     - the same
+   * - Fine deck, clk_out phase at fine 19 (ps)
+     - 232.49
+     - 224.12
+     - 222.76
+     - 222.39
+     - 222.34
+     - 222.29
+     - fine_STEPps_trtol7_fine19
+   * - Fine step, 19 to 20 (ps)
+     - 4.96
+     - 5.52
+     - 5.50
+     - 5.51
+     - 5.51
+     - 5.51
+     - fine_STEPps_trtol7_fine19 and _fine20
+   * - Fine stage delay at fine 19, line_out to fine_out (ps)
+     - 118.48
+     - 117.81
+     - 117.68
+     - 117.68
+     - 117.66
+     - 117.66
+     - fine_STEPps_trtol7_fine19
+   * - Fine deck, CPU s for both codes
+     - 71
+     - 140
+     - 239
+     - 448
+     - 591
+     - 886
+     - the same
+   * - Tree delay (ps)
+     - 963.67
+     - 961.94
+     - 961.76
+     - 961.70
+     - 961.70
+     - 961.69
+     - tree_STEPps_trtol7
+   * - Tree, CPU s
+     - 1.6
+     - 2.5
+     - 4.4
+     - 8.9
+     - 9.3
+     - 15.7
+     - the same
+   * - Detector, lead edge at the pins (ps)
+     - 3.51 (20 ps)
+     - 2.53
+     - 2.32
+     - 2.11
+     - 2.11
+     -
+     - detector_STEPps_trtol7
+   * - Detector, lag edge at the pins (ps)
+     - -8.44 (20 ps)
+     - -7.55
+     - -7.37
+     - -7.19
+     - -7.19
+     -
+     - the same
+   * - Detector, CPU s
+     - 29 (20 ps)
+     - 46
+     - 79
+     - 160
+     - 201
+     -
+     - the same
+
+The whole IP moves by 1.15 ps from 5 to 2.5 ps and by 0.30 ps from 2.5 to
+1.25 ps, which sets the forward path's 2.5 ps. At ss_n40C_1v71 the same deck
+read -68.12 ps at 2.5 ps and -68.31 ps at 1.25 ps (scratch runs
+path_2p5ps_trtol7_fine19 and path_1p25ps_trtol7_fine19 at ss, schematic,
+457 and 817 CPU s). The shorter fine deck alone would pass at 5 ps (0.37 ps
+to 2.5 ps), and the fine step itself at 10 ps, but the model bench's fine
+curve is carried into a line whose delays are compared with the whole
+path's, so the fine deck keeps the forward path's step. The tree moves by
+0.18 ps from 10 to 5 ps and the detector's edges by 0.21 and 0.18 ps, and
+both run at 10 ps. At ss the tree read 1,389.62 ps at 10 ps and 1,389.61 ps
+at 5 ps, and the detector's edges -1.36 and -16.19 ps at 10 ps against
+-1.62 and -15.99 ps at 5 ps (scratch runs tree_10ps_trtol7,
+tree_5ps_trtol7, detector_10ps_trtol7 and detector_5ps_trtol7 at ss,
+schematic). The settling run takes their step, because it keeps only the source, the
+receivers, the detector and the tree on transistors and models the line.
+
+The trtol matters only while the step is free to grow. At 5 ps the whole IP
+read -57.23 ps at trtol 1 as at trtol 7, and at 10 ps -53.11 ps at trtol 1
+and -53.28 ps with reltol 1e-4 (scratch runs path_5ps_trtol1_fine19,
+path_10ps_trtol1_fine19 and path_10ps_reltol4, a copy of the 10 ps deck,
+schematic, 222, 147 and 165 CPU s). The error is set by the step limit, and
+only a smaller step removes it. The tree and the detector at 10 ps moved by
+0.07 and 0.17 ps at most between trtol 7 and 1 (scratch runs
+tree_10ps_trtol1 and detector_10ps_trtol1, schematic). The cycle-to-cycle spread of
+the whole IP stays between 0.05 and 0.06 ps at every step, because the
+deck's sources and every step here repeat with the period. Decks with
+events off that grid, such as the handoffs and d_cosim, show the same bias
+as spread.
+
+Against the 25 ps step, the forward-path decks cost 5.3 times as much CPU
+and the tree deck 1.6 times. The detector decks cost 1.6 times as much as
+at their 20 ps.
+
+Two faults of the convergence script were met on the way. The phase was
+first read over a fixed span, which lost an edge whenever clk_fb fell near
+its end. The script now takes the first eight clk_fb edges after the start.
+The tree's delay exceeds a period at ss, and timing clk_fb from the last
+ramp before it gave 140 ps. The tree run now pairs each ramp with the
+clk_fb edge of the same count.

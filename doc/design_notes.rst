@@ -1365,11 +1365,11 @@ tree's delay 1.8 ps long; the static phase error carries that bias.
 A phase at the pins sums the delays of every stage between clk_in and
 clk_fb, and each stage is integrated with a small error at the maximum time
 step. An absolute phase can therefore be far from converged while a
-difference of two phases in one run is close. A deck whose phases pass into another run,
-or whose period errors are judged, runs at the maximum step where halving
-it moves its figure by under 0.5 ps. Every such deck runs at trtol 7, and a
-deck with an XSPICE device sets ``xtrtol=7`` so that ngspice keeps that
-value. The steps are listed below.
+difference of two phases in one run is close. A deck whose phases pass into
+another run, or whose period errors are judged, runs at the maximum step
+where halving it moves its figure by under 0.5 ps. Every such deck runs at
+trtol 7, and a deck with an XSPICE device sets ``xtrtol=7`` so that ngspice
+keeps that value. The steps are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1377,10 +1377,12 @@ value. The steps are listed below.
    * - Deck class
      - Decks
      - Maximum step
-   * - Forward path on transistors
-     - loop_codes.sp (open loop and check), model_line.sp, model_fine.sp,
-       line_handoff.sp, line_handoff_sweep.sp
+   * - Whole IP, absolute phases
+     - loop_codes.sp (open loop and check)
      - 2.5 ps
+   * - Forward path, differences of edges in one run
+     - line_handoff.sp, line_handoff_sweep.sp, model_line.sp, model_fine.sp
+     - 10 ps
    * - Tree, and the settling run (line modelled)
      - loop_tree.sp, loop_settling.sp
      - 10 ps
@@ -1391,17 +1393,16 @@ value. The steps are listed below.
 The figures behind these steps come from four static decks
 (benches/convergence_path.sp, convergence_fine.sp, convergence_tree.sp and
 convergence_detector.sp). ``make convergence`` runs them through
-benches/convergence.py and prints the rows of the table below. The path
-deck is the whole IP at tap 14, fine 19, with the idle tree at tap 15, read
-as the mean phase over eight cycles from 17.5 ns. The fine deck is the
-model bench's fine deck with the code held at tap 0. The tree deck times the
-tree from the start of the 50 ps ramp into its driver. The detector deck is
-the model bench's detector deck with both edges bisected to 0.2 ps. The
-figures are from scratch runs of convergence.py at tt_025C_1v80
-(schematic, trtol 7, CPU seconds from the operating system on a loaded
-machine), named by the pattern in the last column with the step in place of
-STEP (2p5 for 2.5 ps). The detector's coarsest run is at its own bench's
-20 ps.
+benches/convergence.py and prints the rows of the table below. The path deck
+is the whole IP at tap 14, fine 19, with the idle tree at tap 15, read as
+the mean phase over eight cycles from 17.5 ns. The fine deck is the model
+bench's fine deck with the code held at tap 0. The tree deck times the tree
+from the start of the 50 ps ramp into its driver. The detector deck is the
+model bench's detector deck with both edges bisected to 0.2 ps. The figures
+are from scratch runs of convergence.py at tt_025C_1v80 (schematic, trtol 7,
+CPU seconds from the operating system on a loaded machine), named by the
+pattern in the last column with the step in place of STEP (2p5 for 2.5 ps).
+The detector's coarsest run is at its own bench's 20 ps.
 
 .. list-table::
    :header-rows: 1
@@ -1504,20 +1505,31 @@ STEP (2p5 for 2.5 ps). The detector's coarsest run is at its own bench's
      - the same
 
 The whole IP moves by 1.15 ps from 5 to 2.5 ps and by 0.30 ps from 2.5 to
-1.25 ps, which sets the forward path's 2.5 ps. At ss_n40C_1v71 the same deck
+1.25 ps, which sets the whole IP's 2.5 ps. At ss_n40C_1v71 the same deck
 read -68.12 ps at 2.5 ps and -68.31 ps at 1.25 ps (scratch runs
-path_2p5ps_trtol7_fine19 and path_1p25ps_trtol7_fine19 at ss, schematic,
-457 and 817 CPU s). The shorter fine deck alone would pass at 5 ps (0.37 ps
-to 2.5 ps), and the fine step itself at 10 ps, but the model bench's fine
-curve is carried into a line whose delays are compared with the whole
-path's, so the fine deck keeps the forward path's step. The tree moves by
-0.18 ps from 10 to 5 ps and the detector's edges by 0.21 and 0.18 ps, and
-both run at 10 ps. At ss the tree read 1,389.62 ps at 10 ps and 1,389.61 ps
-at 5 ps, and the detector's edges -1.36 and -16.19 ps at 10 ps against
--1.62 and -15.99 ps at 5 ps (scratch runs tree_10ps_trtol7,
+path_2p5ps_trtol7_fine19 and path_1p25ps_trtol7_fine19 at ss, schematic, 457
+and 817 CPU s). The model bench takes tap steps, fine steps and block delays
+from its decks, and the loop bench shifts the model's tree to the transistor
+phase at the preset, so offsets common to the path cancel. The fine step
+moved by 0.02 ps from 10 to 5 ps, while the fine deck's clk_out phase, which
+no run carries, moved by 1.36 ps.
+
+The handoff benches judge period errors in fine steps, which are differences
+of edges one period apart in one run. The handoff sweep at ss_n40C_1v71 read
+0.726 fine steps at 10 ps and 0.721 at 5 ps, 0.03 ps apart, against 1.57 at
+25 ps in the Aegdel design review, finding M9 (scratch runs sweep10 and
+sweep5, copies of line_handoff_sweep.sp with only the step changed, signoff
+sim, schematic, 531 and 874 CPU s). Its coarse step read 141.58 and 141.39
+ps.
+
+The tree moves by 0.18 ps from 10 to 5 ps and the detector's edges by 0.21
+and 0.18 ps, and both run at 10 ps. At ss the tree read 1,389.62 ps at 10 ps
+and 1,389.61 ps at 5 ps, and the detector's edges -1.36 and -16.19 ps at 10
+ps against -1.62 and -15.99 ps at 5 ps (scratch runs tree_10ps_trtol7,
 tree_5ps_trtol7, detector_10ps_trtol7 and detector_5ps_trtol7 at ss,
-schematic). The settling run takes their step, because it keeps only the source, the
-receivers, the detector and the tree on transistors and models the line.
+schematic). The settling run takes their step, because it keeps only the
+source, the receivers, the detector and the tree on transistors and models
+the line.
 
 The trtol matters only while the step is free to grow. At 5 ps the whole IP
 read -57.23 ps at trtol 1 as at trtol 7, and at 10 ps -53.11 ps at trtol 1
@@ -1526,19 +1538,19 @@ path_10ps_trtol1_fine19 and path_10ps_reltol4, a copy of the 10 ps deck,
 schematic, 222, 147 and 165 CPU s). The error is set by the step limit, and
 only a smaller step removes it. The tree and the detector at 10 ps moved by
 0.07 and 0.17 ps at most between trtol 7 and 1 (scratch runs
-tree_10ps_trtol1 and detector_10ps_trtol1, schematic). The cycle-to-cycle spread of
-the whole IP stays between 0.05 and 0.06 ps at every step, because the
-deck's sources and every step here repeat with the period. Decks with
+tree_10ps_trtol1 and detector_10ps_trtol1, schematic). The cycle-to-cycle
+spread of the whole IP stays between 0.05 and 0.06 ps at every step, because
+the deck's sources and every step here repeat with the period. Decks with
 events off that grid, such as the handoffs and d_cosim, show the same bias
 as spread.
 
-Against the 25 ps step, the forward-path decks cost 5.3 times as much CPU
-and the tree deck 1.6 times. The detector decks cost 1.6 times as much as
-at their 20 ps.
+Against the 25 ps step, the whole-IP deck costs 5.3 times as much CPU at 2.5
+ps, and the fine deck 2.0 times and the tree deck 1.6 times at 10 ps. The
+detector deck costs 1.6 times as much at 10 ps as at its 20 ps.
 
 Two faults of the convergence script were met on the way. The phase was
 first read over a fixed span, which lost an edge whenever clk_fb fell near
 its end. The script now takes the first eight clk_fb edges after the start.
 The tree's delay exceeds a period at ss, and timing clk_fb from the last
-ramp before it gave 140 ps. The tree run now pairs each ramp with the
-clk_fb edge of the same count.
+ramp before it gave 140 ps. The tree run now pairs each ramp with the clk_fb
+edge of the same count.

@@ -3,9 +3,9 @@ Aegdel convergence: detector decision edges at the pins
 * convergence_detector.sp    Lead and lag edges at the pins, one time step
 * ------------------------------------------------------------------------------
 * convergence.py fills in the fields in double braces. The circuit is the
-* model bench's detector deck. Both copies bisect their shift until the
-* bracket is {{resolution}} ps wide, and each edge is the mean of the pin errors
-* at the bracket's two ends.
+* model bench's detector deck. Both copies bisect their shift down to the
+* resolution field, in ps, and each edge is the mean of the pin errors at the
+* bracket's two ends.
 
 .include {{header}}
 .include {{netlist}}

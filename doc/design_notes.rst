@@ -1515,12 +1515,14 @@ moved by 0.02 ps from 10 to 5 ps, while the fine deck's clk_out phase, which
 no run carries, moved by 1.36 ps.
 
 The handoff benches judge period errors in fine steps, which are differences
-of edges one period apart in one run. The handoff sweep at ss_n40C_1v71 read
-0.726 fine steps at 10 ps and 0.721 at 5 ps, 0.03 ps apart, against 1.57 at
-25 ps in the Aegdel design review, finding M9 (scratch runs sweep10 and
-sweep5, copies of line_handoff_sweep.sp with only the step changed, signoff
-sim, schematic, 531 and 874 CPU s). Its coarse step read 141.58 and 141.39
-ps.
+of edges one period apart in one run. At ss_n40C_1v71 the handoff bench read
+0.589 fine steps at 10 ps and 0.596 at 5 ps, 0.04 ps apart, and its smallest
+one-tap move 24.71 and 24.66 fine steps (scratch runs handoff10 and
+handoff5, copies of line_handoff.sp with only the step changed, signoff sim,
+schematic, 427 and 668 CPU s). The handoff sweep read 0.726 fine steps at 10
+ps and 0.721 at 5 ps, 0.03 ps apart, against 1.57 at 25 ps in the Aegdel
+design review, finding M9 (scratch runs sweep10 and sweep5, copies of
+line_handoff_sweep.sp made the same way, schematic, 531 and 874 CPU s).
 
 The tree moves by 0.18 ps from 10 to 5 ps and the detector's edges by 0.21
 and 0.18 ps, and both run at 10 ps. At ss the tree read 1,389.62 ps at 10 ps
@@ -1536,13 +1538,16 @@ read -57.23 ps at trtol 1 as at trtol 7, and at 10 ps -53.11 ps at trtol 1
 and -53.28 ps with reltol 1e-4 (scratch runs path_5ps_trtol1_fine19,
 path_10ps_trtol1_fine19 and path_10ps_reltol4, a copy of the 10 ps deck,
 schematic, 222, 147 and 165 CPU s). The error is set by the step limit, and
-only a smaller step removes it. The tree and the detector at 10 ps moved by
-0.07 and 0.17 ps at most between trtol 7 and 1 (scratch runs
-tree_10ps_trtol1 and detector_10ps_trtol1, schematic). The cycle-to-cycle
-spread of the whole IP stays between 0.05 and 0.06 ps at every step, because
-the deck's sources and every step here repeat with the period. Decks with
-events off that grid, such as the handoffs and d_cosim, show the same bias
-as spread.
+only a smaller step removes it. A smaller step in the read window alone did
+not pay: the 25 ps deck with a breakpoint every 2.5 ps over its last 13.75
+ns had used 884 CPU s when it was stopped unfinished, twice the whole run at
+2.5 ps, because ngspice shortens the step after each breakpoint (scratch run
+path_grid, schematic). The tree and the detector at 10 ps moved by 0.07 and
+0.17 ps at most between trtol 7 and 1 (scratch runs tree_10ps_trtol1 and
+detector_10ps_trtol1, schematic). The cycle-to-cycle spread of the whole IP
+stays between 0.05 and 0.06 ps at every step, because the deck's sources and
+every step here repeat with the period. Decks with events off that grid,
+such as the handoffs and d_cosim, show the same bias as spread.
 
 Against the 25 ps step, the whole-IP deck costs 5.3 times as much CPU at 2.5
 ps, and the fine deck 2.0 times and the tree deck 1.6 times at 10 ps. The

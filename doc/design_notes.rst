@@ -1539,7 +1539,7 @@ and -53.28 ps with reltol 1e-4 (scratch runs path_5ps_trtol1_fine19,
 path_10ps_trtol1_fine19 and path_10ps_reltol4, a copy of the 10 ps deck,
 schematic, 222, 147 and 165 CPU s). The error is set by the step limit, and
 only a smaller step removes it. A smaller step in the read window alone did
-not pay: the 25 ps deck with a breakpoint every 2.5 ps over its last 13.75
+not pay. The 25 ps deck with a breakpoint every 2.5 ps over its last 13.75
 ns had used 884 CPU s when it was stopped unfinished, twice the whole run at
 2.5 ps, because ngspice shortens the step after each breakpoint (scratch run
 path_grid, schematic). The tree and the detector at 10 ps moved by 0.07 and

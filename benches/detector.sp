@@ -78,8 +78,9 @@ Cb_lag   b_lag  0 2f
 * ------------------------------------------------------------------------------
 * Every figure comes from a checked measure. A failed measure leaves its
 * sentinel in place, so the run is marked failed and no figures are printed.
-* The time step is held to 20 ps, because the latches' decision near the
-* dead zone changed with a 50 ps step. KLU cuts the run time by about a third.
+* The time step is held to 10 ps, where halving it moves each decision edge
+* by under 0.5 ps (20 ps moved them by 1 ps). KLU cuts the run time by about
+* a third.
 .control
 set num_threads=1
 option klu
@@ -90,7 +91,7 @@ set width = 5.85e-10
 set first = 0.6e-9
 
 * calibration: leaf trim and receiver skews
-tran 20p 3n
+tran 10p 3n
 let supply = -1
 let t_a_in = -1
 let t_a_fb = -1
@@ -164,7 +165,7 @@ foreach side 1 -1
     alter @va_fb[pulse]  = [ 0 $supply $&a_delay $edg $edg $width $per ]
     alter @vb_fb[pulse]  = [ 0 $supply $&b_delay $edg $edg $width $per ]
     alter @vclear[pulse] = [ 0 $supply 1.6e-9 $edg $edg 1 2 ]
-    tran 20p 6.8n
+    tran 10p 6.8n
     let runs = $runs + 1
     set runs = "$&runs"
 
@@ -304,7 +305,7 @@ foreach index 1 2 3
   alter @vb_fb[pulse]  = [ 0 $supply $&b_delay $edg $edg $width $per ]
   alter @vclear[pulse] = [ 0 $supply $&clear_at $edg $edg 1 2 ]
   set t_read = "$&t_read"
-  tran 20p $&t_stop
+  tran 10p $&t_stop
   let runs = $runs + 1
   set runs = "$&runs"
   let a_lead_v = -1

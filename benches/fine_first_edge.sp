@@ -83,12 +83,13 @@ Xload  load_source  vss vss vdd vdd load  sky130_fd_sc_hd__buf_2
 * changing bit switched, and its settled edge the third rise after that. Both
 * are timed from the line_out rise one stage delay before, which is shorter
 * than a period at every corner.
-* The step is capped at 2.5 ps, where halving it moves the forward path's
-* phases by under 0.5 ps, with ngspice's default trtol of 7.
+* The step is capped at 10 ps with ngspice's default trtol of 7. The figures
+* are differences of edges in one run, which move by under 0.5 ps when the
+* step is halved (design notes, time-step convergence).
 .control
 set num_threads=1
 option klu
-tran 2.5p 80n 0 2.5p
+tran 10p 80n 0 10p
 
 let half = v(vdd)[0]/2
 let period = 1.25e-9

@@ -58,13 +58,14 @@ Vload   load_source   0 pwl(0 0 {start} 0 {start+edge} {vdd} {start+3*period} {v
 * One transient. It stops after 22.1 ns for the probe, which sets the bits of
 * the handoff codes from K, and resumes. The up and down handoffs are then
 * timed, and every event gives its narrowest pulse.
-* The step is capped at 2.5 ps, where halving it moves the forward path's
-* phases by under 0.5 ps, with ngspice's default trtol of 7.
+* The step is capped at 10 ps with ngspice's default trtol of 7. The figures
+* are differences of edges in one run, which move by under 0.5 ps when the
+* step is halved (design notes, time-step convergence).
 .control
 set num_threads=1
 option klu
 stop when time > 22.1n
-tran 2.5p 85.3n 0 2.5p
+tran 10p 85.3n 0 10p
 source $ROOT/benches/handoff_probe.ngs
 delete all
 resume

@@ -7,8 +7,10 @@
 import argparse
 import math
 import os
+import json
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -29,6 +31,14 @@ DEAD_ZONE_PS = 8.0
 SETTLE_US = 1.2
 WINDOW_CYCLES = 11
 RESET_NS = 5.0
+
+# Every deck whose phases pass into another run shares one maximum step and
+# one trtol; the decks with XSPICE devices set it as xtrtol.
+TIME_STEP = 25e-12
+TRTOL = 7
+
+# ngspice processes at once, the model's block runs included
+JOBS = int(os.environ.get("LOOP_JOBS", "3"))
 
 # start of the settling run, in fine steps beyond the wider side's edge,
 # and the tree trim of the probe run that sets it
@@ -75,7 +85,21 @@ def bus(name, width):
 
 
 def common_fields(setup):
-    return {"header": setup.header, "netlist": setup.netlist, "root": ROOT, "vdd": setup.vdd}
+    return {"header": setup.header, "netlist": setup.netlist, "root": ROOT, "vdd": setup.vdd,
+            "step": f"{TIME_STEP:.4e}", "trtol": TRTOL}
+
+
+SLOTS = threading.BoundedSemaphore(max(JOBS, 1))
+
+
+def run_deck(setup, deck, name):
+    """run_ngspice within the bench's limit on ngspice processes."""
+    with SLOTS:
+        return run_ngspice(setup, deck, name)
+
+
+# The model's block runs take their turn in the same slots.
+model.run_ngspice = run_deck
 
 
 CODE_PINS = bus("even", 5) + bus("odd", 5) + ["use_odd", "gate_en"] + bus("fine", 6)
@@ -177,7 +201,7 @@ def run_codes(setup, codes, holds, name, clear):
     sources.write_text(code_sources(codes, holds, setup.vdd))
     deck = fill("loop_codes.sp", **common_fields(setup), codes=sources, clear=f"{clear:.4e}",
                 stop=f"{ends[-1]:.4e}", waves=f"{name}.txt")
-    text = run_ngspice(setup, deck, name)
+    text = run_deck(setup, deck, name)
     figures_from(text, ["codes_done"], name)
     return waveform.read_waveforms(setup.folder / f"{name}.txt", CODE_VECTORS), ends
 
@@ -195,15 +219,25 @@ def fold(value_ps):
     return (value_ps + period_ps / 2) % period_ps - period_ps / 2
 
 
+FIT_CODES = [(0, 0), (0, 32), (4, 0), (16, 0)]
+
+
 def fit_line(setup):
-    """Delay at fine code 0 along the line, unwrapped, and the fine step."""
+    """Delay at fine code 0 along the line, unwrapped, and the fine step,
+    from one open-loop transient."""
+    return fit_from_phases(open_loop_phases(setup, FIT_CODES, "open_loop"))
+
+
+def fit_from_phases(phases):
+    """The piecewise-linear fit of phases measured at FIT_CODES."""
     period_ps = PERIOD * 1e12
-    taps = [0, 4, 16]
-    codes = [(0, 0), (0, 32)] + [(tap, 0) for tap in taps[1:]]
-    phases = open_loop_phases(setup, codes, "open_loop")
+    missing = [code for code in FIT_CODES if code not in phases]
+    if missing:
+        raise BenchError(f"open loop: no phase at codes {missing}")
+    taps = sorted({tap for tap, fine in FIT_CODES if fine == 0})
 
     fine_step = (phases[(0, 32)] - phases[(0, 0)]) % period_ps / 32
-    coarse_step = (phases[(4, 0)] - phases[(0, 0)]) % period_ps / 4
+    coarse_step = (phases[(taps[1], 0)] - phases[(0, 0)]) % period_ps / taps[1]
     if not (0.5 < fine_step < 20 and 20 < coarse_step < 250):
         raise BenchError(f"open loop: fine step {fine_step:.2f} ps, coarse step "
                          f"{coarse_step:.2f} ps out of any sane range")
@@ -356,11 +390,6 @@ def settling_start(curves, sides):
             "sign": sign, "side": name, "lock_fine": curves[tap].lock_fine()}
 
 
-def trimmed_distance(start, added_ps):
-    """Start distance in fine steps once the tree is later by added_ps."""
-    return start["untrimmed"] + start["sign"] * added_ps / start["step"]
-
-
 def check_codes(curves, tap, fine_lock, sides):
     """Nearest codes whose measured phase lies CHECK_MARGIN_STEPS fine steps
     beyond each side's edge, and the two bounds they were placed by."""
@@ -393,33 +422,135 @@ def handoff_k(curves):
     return k_value
 
 
-def fine_at_tap(curve, shape_ps=None):
-    """Fine curve at the curve's tap, relative to code 0, at every code.
-    Between the measured codes it follows the shape of an every-code curve
-    (measured at another tap) scaled to each measured segment, or a straight
-    line where no shape is given or the shape is flat."""
+def fine_at_tap(curve):
+    """Fine curve at the curve's tap, relative to code 0, at every code,
+    straight between the measured codes."""
     codes = [int(code) for code in curve.codes]
     fine_ps = []
     for code in range(33):
         index = min(max(np.searchsorted(codes, code, side="right") - 1, 0), len(codes) - 2)
         low, high = codes[index], codes[index + 1]
         rise = curve.phases[index + 1] - curve.phases[index]
-        if shape_ps is not None and shape_ps[high] != shape_ps[low]:
-            part = (shape_ps[code] - shape_ps[low]) / (shape_ps[high] - shape_ps[low])
-        else:
-            part = (code - low) / (high - low)
-        fine_ps.append(curve.phases[index] + part * rise - curve.phases[0])
+        fine_ps.append(curve.phases[index] + (code - low) / (high - low) * rise - curve.phases[0])
     return fine_ps
 
 
-def fit_with_curve(fit, curves, tap, shape_ps=None):
+def fit_with_curve(fit, curves, tap):
     """The fit with the measured delays at the curve taps and the measured
-    fine curve at the settling tap."""
+    fine curve at the settling tap, for codes the phase step never visits."""
     delay = dict(fit["delay"])
     for curve_tap, curve in curves.items():
         guess = delay_at(fit, curve_tap, 0)
         delay[curve_tap] = guess + fold(curve.phase(0) - guess)
-    return {**fit, "delay": delay, "fine_ps": fine_at_tap(curves[tap], shape_ps)}
+    return {**fit, "delay": delay, "fine_ps": fine_at_tap(curves[tap])}
+
+
+def path_delay(fit, tap, fine):
+    """Delay of the fit with its fine curve, in ps."""
+    return delay_at(fit, tap, 0) + fit["fine_ps"][fine]
+
+
+def measured_delays(fit, phases):
+    """Measured phases at the pins of whole codes, unwrapped to delays by the
+    fit with its fine curve."""
+    delays = {}
+    for (tap, fine), phase in phases.items():
+        guess = path_delay(fit, tap, fine)
+        delays[(tap, fine)] = guess + fold(phase - guess)
+    return delays
+
+
+# ------------------------------------------------------------------------------
+# Codes of the phase step
+# ------------------------------------------------------------------------------
+
+def step_codes(tap, fine, direction, k_value, moves):
+    """Codes the loop sits on from (tap, fine) over moves of the combined
+    code (direction +1 for more delay), with the count of moves made at
+    each. A move past either end of the fine range first flips to the next
+    tap with the fine code K the other way, as the handoff does, which
+    leaves the combined code where it was."""
+    codes, counts = [(tap, fine)], [0]
+    for count in range(1, moves + 1):
+        if not 0 <= fine + direction <= 32:
+            tap, fine = tap + direction, fine - direction * k_value
+            if not (0 <= tap <= 63 and 0 <= fine + direction <= 32):
+                raise BenchError(f"phase step: handoff to tap {tap} fine {fine} leaves the line")
+            codes.append((tap, fine))
+            counts.append(count - 1)
+        fine += direction
+        codes.append((tap, fine))
+        counts.append(count)
+    return codes, counts
+
+
+def step_window(start, k_value):
+    """Codes timed for the phase step: one code before the estimated start
+    and START_STEPS + 2 moves after it, so a start one code either side of
+    the estimate has its own codes and the rest code one more."""
+    direction = -start["sign"]
+    tap, fine = start["tap"], start["fine"]
+    moves = START_STEPS + 2
+    if 0 <= fine - direction <= 32:
+        fine -= direction
+        moves += 1
+    return step_codes(tap, fine, direction, k_value, moves)
+
+
+def phase_along(values, position):
+    """Phase at a fractional move count along measured phases, straight
+    between them and past either end."""
+    index = int(np.clip(math.floor(position), 0, len(values) - 2))
+    return values[index] + (position - index) * (values[index + 1] - values[index])
+
+
+def edge_position(values, edge):
+    """Move count along measured phases at which the phase reaches the edge.
+    The phases run towards the edge, so the count is the start's distance
+    from it in moves of the codes it visits."""
+    steps = np.diff(values)
+    if len(values) < 2 or not ((steps > 0).all() or (steps < 0).all()):
+        raise BenchError("phase step: measured phases "
+                         f"({', '.join(f'{value:+.1f}' for value in values)} ps) are not monotonic")
+    parts = [(edge - values[index]) / step for index, step in enumerate(steps)]
+    if parts[0] < 0.0:
+        return parts[0]
+    index = next((index for index, part in enumerate(parts) if part <= 1.0), len(parts) - 1)
+    return index + parts[index]
+
+
+def placed_start(codes, counts, phases, edge, sign, side):
+    """Start of the settling run from phases measured at the window's codes.
+
+    A candidate start is a code from which START_STEPS moves stay on its
+    tap. Its tree trim (clk_fb later by trim_ps) puts the edge START_BEST
+    moves along its own measured codes, so an odd step at a carry counts as
+    what it is. The least trim that is not negative is taken."""
+    choices = []
+    for index in range(len(codes) - START_STEPS):
+        run = codes[index:index + START_STEPS + 1]
+        if counts[index + START_STEPS] - counts[index] != START_STEPS or len({tap for tap, _ in run}) != 1:
+            continue
+        values = [fold(phases[code]) for code in run]
+        if not all(sign * (after - before) < 0 for before, after in zip(values, values[1:])):
+            raise BenchError(f"phase step: phases {values} from tap {run[0][0]} fine {run[0][1]} "
+                             f"do not move towards the {side} edge")
+        trim_ps = edge - phase_along(values, START_BEST)
+        if trim_ps >= 0.0:
+            choices.append((trim_ps, index, values))
+    if not choices:
+        raise BenchError(f"phase step: no start in the measured codes lies {START_BEST} moves or more "
+                         f"beyond the {side} edge at {edge:+.1f} ps")
+    trim_ps, index, values = min(choices)
+    tap, fine = codes[index]
+    return {"tap": tap, "fine": fine, "trim_ps": trim_ps, "sign": sign, "side": side,
+            "phases": values, "untrimmed": edge_position(values, edge), "edge": edge,
+            "visited": codes[index:]}
+
+
+def trimmed_distance(start, added_ps):
+    """Start distance in moves once the tree is later by added_ps."""
+    return edge_position([value + added_ps for value in start["phases"]], start["edge"])
 
 
 # ------------------------------------------------------------------------------
@@ -449,7 +580,7 @@ def tree_delay(setup, trim):
     """Tree delay from the start of a driver's input ramp, the same with
     trim farads on the tree's first branch, and the first clk_in edge."""
     deck = fill("loop_tree.sp", **common_fields(setup), trim=f"{trim:.4e}")
-    text = run_ngspice(setup, deck, "tree_delay")
+    text = run_deck(setup, deck, "tree_delay")
     values = figures_from(text, ["tree_ps", "trimmed_ps", "edge0_ps"], "tree_delay")
     return values["tree_ps"], values["trimmed_ps"], values["edge0_ps"]
 
@@ -473,21 +604,24 @@ LOOP_VECTORS = ["v(clk_in)", "v(clk_fb)", "v(code_mon)", "v(tap_mon)", "v(locked
 
 
 def settling_run(setup, tap, fine, k_value, stop, trim):
+    """The settling run from the preset; line_fit.svh must be written."""
     compile_logic(setup, "settling", tap, fine, k_value, LOGIC_TOP)
     deck = fill("loop_settling.sp", **common_fields(setup), half=setup.vdd / 2, trim=f"{trim:.4e}",
                 reset=f"{RESET_NS}n", released=f"{RESET_NS + 0.1}n", vvp="settling.vvp",
                 stop=f"{stop:.4e}", window=f"{WINDOW_CYCLES * DIVIDE * PERIOD:.4e}",
                 waves="settling.txt")
-    text = run_ngspice(setup, deck, "settling")
+    text = run_deck(setup, deck, "settling")
     figures_from(text, ["settling_done"], "settling")
     return waveform.read_waveforms(setup.folder / "settling.txt", LOOP_VECTORS)
 
-def write_line_fit(setup, fit, tree_ps, edge0_ps):
-    """line_fit.svh: the forward path from the open-loop runs, less the tree."""
+def line_fit_text(fit, measured, tree_ps, edge0_ps, divider):
+    """line_fit.svh: the forward path less the tree, as measured at the
+    codes of the phase step and from the fit at every other code, and the
+    divider's measured delay and edge."""
     period_ps = PERIOD * 1e12
     taps = sorted(fit["delay"])
     shifted = {tap: fit["delay"][tap] - tree_ps for tap in taps}
-    lowest = min(shifted.values())
+    lowest = min(list(shifted.values()) + [value - tree_ps for value in measured.values()])
     lift = period_ps * math.ceil(max(0.0, -lowest + 50.0) / period_ps)
     shifted = {tap: value + lift for tap, value in shifted.items()}
 
@@ -498,12 +632,24 @@ def write_line_fit(setup, fit, tree_ps, edge0_ps):
     expression = pieces[-1][1]
     for high, piece in reversed(pieces[:-1]):
         expression = f"((tap) < {high} ? {piece} : {expression})"
-    (setup.folder / "line_fit.svh").write_text(
-        "// Forward path fitted by loop.py to this corner's open-loop runs\n"
-        f"`define FIT_PERIOD_NS {PERIOD * 1e9:.6f}\n"
-        f"`define FIT_EDGE0_NS {edge0_ps / 1000:.6f}\n"
-        f"`define FIT_FINE_NS(count) {fine_expression(fit['fine_ps'])}\n"
-        f"`define FIT_DELAY_NS(tap) {expression}\n")
+
+    path = "(`FIT_DELAY_NS(tap) + `FIT_FINE_NS(count))"
+    for (tap, fine), value in sorted(measured.items(), reverse=True):
+        path = (f"((tap) == {tap} && (count) == {fine} ? {(value - tree_ps + lift) / 1000:.7f} "
+                f": {path})")
+    divider_ns, divider_edge = divider
+    return ("// line_fit.svh written by benches/loop.py from this corner's open-loop runs\n"
+            f"`define FIT_PERIOD_NS {PERIOD * 1e9:.6f}\n"
+            f"`define FIT_EDGE0_NS {edge0_ps / 1000:.6f}\n"
+            f"`define FIT_DIVIDER_NS {divider_ns:.6f}\n"
+            f"`define FIT_DIVIDER_EDGE {int(divider_edge)}\n"
+            f"`define FIT_FINE_NS(count) {fine_expression(fit['fine_ps'])}\n"
+            f"`define FIT_DELAY_NS(tap) {expression}\n"
+            f"`define FIT_PATH_NS(tap, count) {path}\n")
+
+
+def write_line_fit(setup, fit, measured, tree_ps, edge0_ps, divider):
+    (setup.folder / "line_fit.svh").write_text(line_fit_text(fit, measured, tree_ps, edge0_ps, divider))
 
 
 def fine_expression(fine_ps):
@@ -527,7 +673,9 @@ def settled(setup, data, k_value):
     errors = waveform.phase_errors(t, data["v(clk_in)"], data["v(clk_fb)"], level, start, stop)
     final_code = int(round(float(data["v(code_mon)"][-1])))
     final_tap = int(round(float(data["v(tap_mon)"][-1])))
+    raised = np.flatnonzero(data["v(locked_a)"] > level)
     return {
+        "flag_ns": float(t[raised[0]]) * 1e9 if raised.size else float("nan"),
         "locked": 1 if lock_flag and code_moved <= 1.5 else 0,
         "lock_flag": int(lock_flag),
         "code_moved": code_moved,
@@ -539,6 +687,31 @@ def settled(setup, data, k_value):
         "power_mw": waveform.mean_power(t, data["i(vdd)"], setup.vdd, start, stop),
     }
 
+
+
+def static_phase_error(settled_ps, sides):
+    """The larger of the settled error and the wider edge of the dead zone
+    at the pins, because the loop can rest anywhere inside the zone."""
+    edge = max(abs(sides["lead"]), abs(sides["lag"]))
+    return {"static_phase_error_ps": max(abs(settled_ps), edge),
+            "static_error_settled_ps": abs(settled_ps), "static_error_edge_ps": edge}
+
+
+def visited_codes(data, k_value, t_from):
+    """(tap, fine) codes at every clk_in rise from t_from on, in order of
+    first visit."""
+    t = data["time"]
+    level = float(np.max(data["v(clk_in)"])) / 2
+    edges = waveform.crossings(t, data["v(clk_in)"], level, "rise")
+    edges = edges[edges >= t_from]
+    codes = np.round(np.interp(edges, t, data["v(code_mon)"])).astype(int)
+    taps = np.round(np.interp(edges, t, data["v(tap_mon)"])).astype(int)
+    visited = []
+    for code, tap in zip(codes, taps):
+        pair = (int(tap), int(code - tap * k_value))
+        if pair not in visited:
+            visited.append(pair)
+    return visited
 
 
 # ------------------------------------------------------------------------------
@@ -603,7 +776,7 @@ def dead_zone_sides(setup):
     points = " ".join(f"{time:.4e} {value}" for time, value in side_shifts())
     deck = fill("loop_sides.sp", **common_fields(setup), shifts=points,
                 clear=f"{SIDE_START * PERIOD:.4e}", stop=f"{stop:.4e}", waves="sides.txt")
-    text = run_ngspice(setup, deck, "sides")
+    text = run_deck(setup, deck, "sides")
     figures_from(text, ["sides_done"], "sides")
     data = waveform.read_waveforms(setup.folder / "sides.txt", SIDE_VECTORS)
     edges = side_edges(side_records(data, setup.vdd / 2))
@@ -717,7 +890,9 @@ def model_agreement(setup, parameters, tap, fine, k_value, response):
         raise BenchError("model agreement: no model clk_fb edge before the first move")
     shift_ps = float(phases[settled].mean() - probe_settled.mean())
 
-    stop = transistor[0] + PHASE_SETTLE + PHASE_SPAN + 10e-9
+    # The model runs to twice the transistors' third move, so a late third
+    # move gives a figure rather than no move at all.
+    stop = 2 * transistor[0] + PHASE_SETTLE + PHASE_SPAN + 10e-9
     record = model.model_phase_step(folder, parameters, tap, fine, k_value,
                                     tree_ns + shift_ps / 1000, stop_ns=stop * 1e9)
     model_moves = merged_moves([time * 1e-9 for time, _, _ in record["moves"] if time > 0])
@@ -806,7 +981,6 @@ def check_run(setup, cases, sides):
     """Every block on transistors at the two placed codes, in one transient."""
     codes = [(tap, fine) for _, tap, fine in cases]
     data, _ = run_codes(setup, codes, CHECK_HOLDS, "check", clear=CHECK_FIRST_CLEAR * PERIOD)
-    results = []
     return [checked(setup, data, start, stop, reads, sides) for start, stop, reads in check_schedule()]
 
 
@@ -831,83 +1005,104 @@ class Setup:
 
 
 def two_runs(setup, arguments):
-    # The sweep of the dead zone and the model's block runs need nothing
-    # else, so they run beside the open-loop runs.
-    pool = ThreadPoolExecutor(max_workers=2)
+    # The dead-zone sweep and the model's block runs need nothing else, so
+    # they run beside the open-loop runs.
+    pool = ThreadPoolExecutor(max_workers=3)
     sides_job = pool.submit(dead_zone_sides, setup)
     blocks_job = pool.submit(model_blocks, setup)
     fit = fit_line(setup)
-    sides = sides_job.result()
     fit_tap, fit_fine = lock_code(fit)
     curves = lock_curves(setup, fit_tap, fit_fine)
-    start = settling_start(curves, sides)
-    tap, fine_lock = start["tap"], start["lock_fine"]
-    step = curves[tap].step(fine_lock)
+    sides = sides_job.result()
+    estimate = settling_start(curves, sides)
     k_value = handoff_k(curves)
-    cases, bounds = check_codes(curves, tap, fine_lock, sides)
+    cases, bounds = check_codes(curves, estimate["tap"], estimate["lock_fine"], sides)
+
+    # The check run needs only the fine curves, so it runs beside the rest.
+    check_job = pool.submit(check_run, setup, cases, sides)
+
+    # codes of the phase step, timed on transistors
+    window, counts = step_window(estimate, k_value)
+    phases = open_loop_phases(setup, window, "step_codes")
+    print("# phase step codes: " + ", ".join(f"tap {tap} fine {fine} {fold(phases[(tap, fine)]):+.1f} ps"
+                                             for tap, fine in window))
+    start = placed_start(window, counts, phases, sides[estimate["side"]], estimate["sign"],
+                         estimate["side"])
+    tap, fine = start["tap"], start["fine"]
 
     # The fitted line is the forward path less the untrimmed tree, so the
     # trimmed tree of the settling run adds its trim to every phase.
     trim, tree_ps, added_ps, edge0_ps = tree_trim(setup, start["trim_ps"])
     distance = trimmed_distance(start, added_ps)
 
-    # The fitted line takes the shape of the model's every-code fine curve
-    # between the codes measured at the settling tap. Without the model's
-    # block runs it is straight between them.
-    try:
-        shape_ps = [value * 1000 for value in blocks_job.result()["fine_ns"][1]]
-    except (BenchError, model.BenchError, model_measure.MeasureError, waveform.WaveformError,
-            KeyError, IndexError) as error:
-        shape_ps = None
-        print(f"# fitted fine curve straight between measured codes: {error}")
-    write_line_fit(setup, fit_with_curve(fit, curves, tap, shape_ps), tree_ps, edge0_ps)
+    # A failed block run fails the bench, since the divider model takes its
+    # delay and edge from it.
+    parameters = blocks_job.result()
+    divider = (parameters["divider_ns"][1], parameters["divider_edge"])
+    fallback = fit_with_curve(fit, curves, estimate["tap"])
+    measured = measured_delays(fallback, phases)
+    write_line_fit(setup, fallback, measured, tree_ps, edge0_ps, divider)
     if not START_FROM <= distance <= START_TO:
-        print(f"# note: the trimmed start lies {distance:.2f} steps beyond the edge, "
+        print(f"# note: the trimmed start lies {distance:.2f} moves beyond the edge, "
               f"outside {START_FROM} to {START_TO}")
-    print(f"# settling run: preset tap {tap}, fine {start['fine']}, K {k_value}, "
-          f"{start['untrimmed']:.2f} fine steps beyond the {start['side']} edge untrimmed, "
-          f"{distance:.2f} with {trim * 1e15:.1f} fF of tree trim ({added_ps:+.2f} ps) (fit put the lock "
-          f"point at tap {fit_tap} fine {fit_fine:.1f}, the measured curve at fine {fine_lock:.1f})")
+    print(f"# settling run: preset tap {tap}, fine {fine}, K {k_value}, "
+          f"{start['untrimmed']:.2f} moves beyond the {start['side']} edge untrimmed, "
+          f"{distance:.2f} with {trim * 1e15:.1f} fF of tree trim ({added_ps:+.2f} ps); divider "
+          f"{divider[0] * 1000:.1f} ps after the clk_gated {'rise' if divider[1] else 'fall'} "
+          f"(fit put the lock point at tap {fit_tap} fine {fit_fine:.1f})")
     print("# check run: " + ", ".join(f"tap {case_tap} fine {case_fine} ({phase:+.1f} ps open loop)"
                                       for phase, case_tap, case_fine in cases)
           + f", placed beyond {bounds[0]:+.1f} and {bounds[1]:+.1f} ps")
+    (setup.folder / "settling_start.json").write_text(json.dumps({
+        "header": setup.header, "netlist": setup.netlist, "vdd": setup.vdd, "tap": tap,
+        "fine": fine, "k": k_value, "trim": trim, "step": TIME_STEP, "trtol": TRTOL,
+        "spice_init": os.environ.get("SPICE_USERINIT_DIR")}, indent=1))
 
-    # The check run needs only the fine curves, so it runs beside the
-    # settling run, which sets the bench's wall time.
     stop = arguments.settle_us * 1e-6
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        check = pool.submit(check_run, setup, cases, sides)
-        settling = settling_run(setup, tap, start["fine"], k_value, stop, trim)
-        settle = settled(setup, settling, k_value)
-        early, late = check.result()
-
-    # A model that cannot run leaves model_error_pct unprinted, so its row
-    # fails as not measured, while the lock figures stand.
-    agreement = {}
-    try:
-        parameters = blocks_job.result()
-        response = settling_response(setup, settling, tap * k_value + start["fine"])
-        agreement = model_agreement(setup, parameters, tap, start["fine"], k_value, response)
-    except (BenchError, model.BenchError, model_measure.MeasureError, waveform.WaveformError,
-            KeyError, IndexError) as error:
-        print(f"# model agreement not measured: {error}")
+    settling = settling_run(setup, tap, fine, k_value, stop, trim)
+    settle = settled(setup, settling, k_value)
+    early, late = check_job.result()
     pool.shutdown()
 
+    response = settling_response(setup, settling, tap * k_value + fine)
+    t_load = float(settling["time"][np.flatnonzero(
+        np.abs(settling["v(code_mon)"] - (tap * k_value + fine)) < 0.5)[0]])
+    unmeasured = [code for code in visited_codes(settling, k_value, t_load + 3 * PERIOD)
+                  if code not in measured]
+    if unmeasured:
+        print("# settling run visited codes not timed in the open loop: "
+              + ", ".join(f"tap {code_tap} fine {code_fine}" for code_tap, code_fine in unmeasured))
+
+    # A model step run that fails leaves model_error_pct unprinted, so its
+    # row fails as not measured.
+    agreement = {}
+    try:
+        agreement = model_agreement(setup, parameters, tap, fine, k_value, response)
+    except (BenchError, model_measure.MeasureError, waveform.WaveformError) as error:
+        print(f"# model agreement not measured: {error}")
+
+    static = static_phase_error(settle["signed_error_ps"], sides)
     print("# locked: settling run lock flag and code, and check run counts and decisions")
-    print("# static_phase_error_ps: settling run, at the pins over its last window")
+    print("# static_phase_error_ps: the larger of the settling run's error at the pins over its "
+          "last window and the wider dead-zone edge at the pins of the sweep")
+    print("# settling run: receivers, detector and tree on transistors (schematic); line and "
+          "divider modelled from transistor runs; logic in d_cosim")
     print("# power_mw: check run, IP supply, every block on transistors, early case")
     return {
         "locked": 1 if settle["locked"] and early["right"] and late["right"] else 0,
-        "static_phase_error_ps": settle["static_error_ps"],
+        **static,
         "power_mw": early["power_mw"],
         "settling_locked": settle["locked"],
         "settling_lock_flag": settle["lock_flag"],
+        "settling_flag_ns": settle["flag_ns"],
+        "settling_moves": len(response[0]),
         "settling_code_moved_steps": settle["code_moved"],
         "settling_signed_error_ps": settle["signed_error_ps"],
         "settling_tap": settle["tap"],
         "settling_fine": settle["fine"],
         "settling_end_ns": settle["end_ns"],
         "settling_power_mw": settle["power_mw"],
+        "settling_unmeasured_codes": len(unmeasured),
         "check_divide_ratio": early["ratio"],
         "check_early_tap": cases[0][1],
         "check_early_fine": cases[0][2],
@@ -930,13 +1125,44 @@ def two_runs(setup, arguments):
         "start_steps_untrimmed": start["untrimmed"],
         "tree_trim_ps": added_ps,
         "preset_tap": tap,
-        "preset_fine": start["fine"],
+        "preset_fine": fine,
         "preset_k": k_value,
-        "lock_fine_measured": fine_lock,
-        "open_fine_step_ps": step,
+        "divider_ps": divider[0] * 1000,
+        "open_fine_step_ps": curves[estimate["tap"]].step(estimate["lock_fine"]),
         "open_coarse_step_ps": fit["coarse_step"],
         "tree_ps": tree_ps,
         **agreement,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Whole IP in closed loop
+# ------------------------------------------------------------------------------
+
+def whole_run(setup, start, stop):
+    """Every block on transistors with the logic in d_cosim, from the
+    settling run's preset codes, K and tree trim."""
+    compile_logic(setup, "whole", start["tap"], start["fine"], start["k"], ["tb/logic_cosim.sv"])
+    deck = fill("loop_whole.sp", **common_fields(setup), half=setup.vdd / 2,
+                trim=f"{start['trim']:.4e}", reset=f"{RESET_NS}n", released=f"{RESET_NS + 0.1}n",
+                vvp="whole.vvp", stop=f"{stop:.4e}",
+                window=f"{WINDOW_CYCLES * DIVIDE * PERIOD:.4e}", waves="whole.txt")
+    text = run_deck(setup, deck, "whole")
+    figures_from(text, ["whole_done"], "whole")
+    data = waveform.read_waveforms(setup.folder / "whole.txt", LOOP_VECTORS)
+    settle = settled(setup, data, start["k"])
+    moves, _, _ = settling_response(setup, data, start["tap"] * start["k"] + start["fine"])
+    return {
+        "whole_locked": settle["locked"],
+        "whole_lock_flag": settle["lock_flag"],
+        "whole_flag_ns": settle["flag_ns"],
+        "whole_moves": len(moves),
+        "whole_move_ns": [move * 1e9 for move in moves],
+        "whole_signed_error_ps": settle["signed_error_ps"],
+        "whole_tap": settle["tap"],
+        "whole_fine": settle["fine"],
+        "whole_end_ns": settle["end_ns"],
+        "whole_power_mw": settle["power_mw"],
     }
 
 
@@ -948,17 +1174,41 @@ def main():
     parser.add_argument("--vdd")
     parser.add_argument("--timeout-minutes", type=float, default=100)
     parser.add_argument("--settle-us", type=float, default=SETTLE_US)
+    parser.add_argument("--whole", metavar="LOOP_RUN",
+                        help="run the whole IP in closed loop from this loop run's settling preset")
     arguments = parser.parse_args()
 
     try:
-        setup = Setup(arguments)
-        figures = two_runs(setup, arguments)
-    except (BenchError, waveform.WaveformError) as error:
+        if arguments.whole:
+            start_file = Path(arguments.whole) / "settling_start.json"
+            if not start_file.is_file():
+                raise BenchError(f"{start_file}: no such file")
+            start = json.loads(start_file.read_text())
+            arguments.header = arguments.header or start["header"]
+            arguments.netlist = arguments.netlist or start["netlist"]
+            arguments.vdd = arguments.vdd or str(start["vdd"])
+            if start["step"] != TIME_STEP or start["trtol"] != TRTOL:
+                raise BenchError(f"{start_file}: run at a {start['step'] * 1e12:.0f} ps step and "
+                                 f"trtol {start['trtol']}, this bench at {TIME_STEP * 1e12:.0f} ps "
+                                 f"and {TRTOL}")
+            # the kit's reading as signoff set it for the loop run
+            if start.get("spice_init"):
+                os.environ["SPICE_USERINIT_DIR"] = start["spice_init"]
+            setup = Setup(arguments)
+            figures = whole_run(setup, start, arguments.settle_us * 1e-6)
+        else:
+            setup = Setup(arguments)
+            figures = two_runs(setup, arguments)
+    except (BenchError, waveform.WaveformError, model_measure.MeasureError, KeyError,
+            json.JSONDecodeError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+        if isinstance(value, list):
+            print(f"# {name}: " + ", ".join(f"{item:.1f}" for item in value))
+        else:
+            print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     for name, count in setup.reversals.items():
         print(f"cosim_time_reversals_{name} = {count}")
     for name, seconds in setup.cpu.items():

@@ -36,7 +36,9 @@ Xtree   clk_out clk_fb vdd_fix vss clock_tree
 * decision clear, toggled once a divided cycle as the logic does
 Vclear  pd_clear_src 0 pulse(0 {vdd} {clear} 50p 50p {8*period-50p} {16*period})
 
-.tran 25p {{stop}} 0 25p uic
+.tran {{step}} {{stop}} 0 {{step}} uic
+
+.options trtol={{trtol}}
 
 .control
 set num_threads=1

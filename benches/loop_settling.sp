@@ -3,7 +3,8 @@ Aegdel loop bench: settling run with the logic in d_cosim
 * loop_settling.sp    Settling run, receivers and detector on transistors
 * ------------------------------------------------------------------------------
 * The loop bench fills in the fields in double braces. The compiled logic
-* (settling_cosim) carries its preset codes and the line fitted at the corner.
+* (settling_cosim) carries its preset codes, the line fitted at the corner
+* and the divider model, which counts on the bridged clk_gated.
 
 .include {{header}}
 .include {{netlist}}
@@ -56,10 +57,10 @@ Xedge clk_out_model_a vss vss vdd_logic vdd_logic clk_out sky130_fd_sc_hd__clkbu
 Vreset   rst_a  0 pwl(0 0 {{reset}} 0 {{released}} {vdd})
 Vstandby stby_a 0 0
 
-Aadc [stby_a lag lead rst_a] [stby_a_d lag_d lead_d rst_a_d] adc
+Aadc [stby_a lag lead rst_a clk_gated] [stby_a_d lag_d lead_d rst_a_d clk_gated_d] adc
 .model adc adc_bridge(in_low={{half}} in_high={{half}} rise_delay=1p fall_delay=1p)
 
-Alogic [stby_a_d lag_d lead_d rst_a_d]
+Alogic [stby_a_d lag_d lead_d rst_a_d clk_gated_d]
 + [
 + stby_ack_d cal_fail_d locked_d gate_en_d use_odd_d odd4_d odd3_d odd2_d odd1_d odd0_d even4_d even3_d
 + even2_d even1_d even0_d pd_clear_d load_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d
@@ -85,16 +86,16 @@ Adac [
 Bcode code_mon 0 V = (1*v(code6_a) + 2*v(code7_a) + 4*v(code8_a) + 8*v(code9_a) + 16*v(code10_a) + 32*v(code11_a) + 64*v(code12_a) + 128*v(code13_a) + 256*v(code14_a) + 512*v(code15_a) + 1024*v(code16_a) + 2048*v(code17_a)) / {vdd}
 Btap  tap_mon  0 V = (1*v(code0_a) + 2*v(code1_a) + 4*v(code2_a) + 8*v(code3_a) + 16*v(code4_a) + 32*v(code5_a)) / {vdd}
 
-.tran 25p {{stop}} 0 25p uic
+.tran {{step}} {{stop}} 0 {{step}} uic
 
 * The run stops once the lock flag rises and then goes on for one vote
 * window, or ends at the stop time if the flag never rises. A resume after
 * the stop time would start the transient again.
 .control
 set num_threads=1
-* ngspice cuts trtol to 1 for any deck with XSPICE devices, which nearly
-* doubles the run; 3 moves the phase at the pins by under 0.1 ps.
-set xtrtol=3
+* ngspice cuts trtol to 1 for any deck with XSPICE devices unless xtrtol is
+* set, so the open-loop runs' trtol is given here as xtrtol.
+set xtrtol={{trtol}}
 set numdgt=12
 set wr_singlescale
 set wr_vecnames

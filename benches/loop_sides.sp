@@ -56,8 +56,8 @@ Xload_lag  lag  vss vss vdd_fix vdd_fix lag_load  sky130_fd_sc_hd__buf_2
 Cwire_lead lead vss 5f
 Cwire_lag  lag  vss 5f
 
-* The time step is held to 20 ps, because the latches' decision near the
-* dead zone moved with a 50 ps step in the detector bench.
+.options trtol={{trtol}}
+
 .control
 set num_threads=1
 option klu
@@ -66,7 +66,7 @@ set wr_singlescale
 set wr_vecnames
 
 * leaf delay with no shift
-tran 20p 5n 0 20p uic
+tran {{step}} 5n 0 {{step}} uic
 let half = {{vdd}} / 2
 let t_in = -1
 let t_fb = -1
@@ -81,7 +81,7 @@ echo "trim_ps = $&trim_ps"
 alter vtrim dc = $&trim_ps
 
 * sweep
-tran 20p {{stop}} 0 20p uic
+tran {{step}} {{stop}} 0 {{step}} uic
 wrdata {{waves}} v(clk_in) v(clk_fb) v(lead) v(lag) v(clear)
 echo "sides_done = 1"
 .endc

@@ -30,7 +30,9 @@ Xtree   clk_out clk_fb vdd_fix vss clock_tree
 Xedge_trim event vss vss vdd_logic vdd_logic clk_out_trim sky130_fd_sc_hd__clkbuf_16
 Xtree_trim clk_out_trim clk_fb_trim vdd_fix vss clock_tree trim={{trim}}
 
-.tran 25p 7.5n 0 25p
+.tran {{step}} 7.5n 0 {{step}}
+
+.options trtol={{trtol}}
 
 .control
 set num_threads=1

@@ -1,13 +1,13 @@
 // -----------------------------------------------------------------------------
 // line_fit_model.sv    Forward path fitted to open-loop runs of the line
 // -----------------------------------------------------------------------------
-// Delay from a clk_in edge at the pin to the clk_out event, for the present
-// code. The fit comes from line_fit.svh, which the loop bench writes at each
-// corner from its open-loop runs of the transistor line. The input edges are
-// the clock source's own, so no threshold crossing is detected in the model.
-// The tap select captures use_odd and the fine code two or three input
-// periods after the load toggle, so both act a fixed three periods after they
-// change. The tree indices are not latched and act at once.
+// The path delay comes from line_fit.svh, which the loop bench writes at each
+// corner: measured on the whole transistor path at the codes of the phase
+// step, fitted at every other code. The input edges are the clock source's
+// own, so no threshold crossing is detected in the model. The tap select
+// captures use_odd and the fine code two or three input periods after the
+// load toggle, so both act a fixed three periods after they change. The tree
+// indices are not latched and act at once.
 `timescale 1ns/1ps
 
 `ifndef FIT_PERIOD_NS
@@ -39,7 +39,7 @@ module line_fit_model (
     always @* begin
         tap        = line_use_odd ? 2 * odd + 1 : 2 * even;
         fine_count = line_fine[4:0] + line_fine[5];
-        delay_ns   = `FIT_DELAY_NS(tap) + `FIT_FINE_NS(fine_count);
+        delay_ns   = `FIT_PATH_NS(tap, fine_count);
     end
 
     // source edges and one scheduled assignment for each

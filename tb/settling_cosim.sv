@@ -9,7 +9,7 @@
 `endif
 
 module settling_cosim (
-  input  logic [3:0]  in_bits,
+  input  logic [4:0]  in_bits,
   output logic [15:0] out_control,
   output logic [6:0]  out_bus,
   output logic [17:0] out_code,
@@ -18,22 +18,13 @@ module settling_cosim (
 
   logic clk_out;
   logic clk_div;
-  logic source_clock;
 
-  // the source's own edges clock the divider model
-  initial begin
-    source_clock = 1'b0;
-    #(`FIT_EDGE0_NS);
-    forever begin
-      source_clock = 1'b1;
-      #(`FIT_PERIOD_NS / 2.0);
-      source_clock = 1'b0;
-      #(`FIT_PERIOD_NS / 2.0);
-    end
-  end
-
-  divider_model u_divider (
-    .clk     (source_clock),
+  // divider on the bridged clk_gated, as the TSPC stages run
+  divider_model #(
+    .DELAY_NS (`FIT_DIVIDER_NS),
+    .EDGE     (1'(`FIT_DIVIDER_EDGE))
+  ) u_divider (
+    .clk     (in_bits[0]),
     .hold    (1'b0),
     .clk_div (clk_div)
   );
@@ -47,7 +38,7 @@ module settling_cosim (
   );
 
   logic_cosim u_logic (
-    .in_bits     ({in_bits[3], in_bits[2], in_bits[1], in_bits[0], clk_div}),
+    .in_bits     ({in_bits[4], in_bits[3], in_bits[2], in_bits[1], clk_div}),
     .out_control (out_control),
     .out_bus     (out_bus),
     .out_code    (out_code)

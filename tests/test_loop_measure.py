@@ -428,14 +428,12 @@ def test_settling_start_on_the_wider_side():
     assert (start["side"], start["tap"], start["fine"]) == ("lag", 7, 8)
     assert start["untrimmed"] == pytest.approx(3.0)
     assert start["trim_ps"] == pytest.approx(1.0)
-    assert loop.trimmed_distance(start, start["trim_ps"]) == pytest.approx(loop.START_BEST)
     assert moves(curves, start, sides) == loop.START_STEPS
     sides = {"lead": 20.0, "lag": -12.0}
     start = loop.settling_start(curves, sides)
     assert (start["side"], start["tap"], start["fine"]) == ("lead", 7, 23)
     assert start["untrimmed"] == pytest.approx(2.0)
     assert start["trim_ps"] == pytest.approx(3.0)
-    assert loop.trimmed_distance(start, start["trim_ps"]) == pytest.approx(loop.START_BEST)
     assert moves(curves, start, sides) == loop.START_STEPS
 
 
@@ -461,8 +459,6 @@ def test_settling_start_off_a_whole_step():
     assert start["untrimmed"] == pytest.approx(2.1)
     assert start["trim_ps"] == pytest.approx(2.6)
     assert moves(curves, start, sides) == loop.START_STEPS
-    # a tree that came out 1 ps short of the trim leaves the start at 2.5
-    assert loop.trimmed_distance(start, start["trim_ps"] - 1.0) == pytest.approx(2.5)
 
 
 def test_settling_start_without_room_fails():
@@ -471,24 +467,15 @@ def test_settling_start_without_room_fails():
         loop.settling_start(curves, {"lead": 20.0, "lag": -12.0})
 
 
-def test_fine_at_tap_follows_the_shape_between_measured_codes():
-    # measured 40 ps per segment at the tap; the shape puts three quarters of
-    # each segment in its first half
-    measured = loop.FineCurve(7, loop.CURVE_CODES, [-60.0, -20.0, 20.0, 60.0, 100.0])
-    shape = []
-    for code in range(33):
-        low, offset = divmod(code, 8)
-        shape.append(20.0 * low + (offset * 3.75 if offset <= 4 else 15.0 + (offset - 4) * 1.25))
-    shape[32] = 80.0
-    fine = loop.fine_at_tap(measured, shape)
+def test_fine_at_tap_straight_between_measured_codes():
+    measured = loop.FineCurve(7, loop.CURVE_CODES, [-60.0, -20.0, 20.0, 70.0, 100.0])
+    fine = loop.fine_at_tap(measured)
+    assert len(fine) == 33
     assert fine[0] == pytest.approx(0.0)
+    assert fine[4] == pytest.approx(20.0)
     assert fine[8] == pytest.approx(40.0)
+    assert fine[20] == pytest.approx(80.0 + 50.0 / 2)
     assert fine[32] == pytest.approx(160.0)
-    assert fine[4] == pytest.approx(30.0)
-    assert fine[12] == pytest.approx(70.0)
-    # no shape, or a flat one, gives a straight line between measured codes
-    assert loop.fine_at_tap(measured)[4] == pytest.approx(20.0)
-    assert loop.fine_at_tap(measured, [0.0] * 33)[4] == pytest.approx(20.0)
 
 
 def test_handoff_k_known_line():
@@ -665,15 +652,19 @@ def test_model_error_without_a_step_fails():
 # ------------------------------------------------------------------------------
 
 def test_fill_leaves_no_field():
-    text = loop.fill("loop_tree.sp", header="h.spice", netlist="n.spice", root="/r", vdd=1.8, trim=0)
+    text = loop.fill("loop_tree.sp", header="h.spice", netlist="n.spice", root="/r", vdd=1.8, trim=0,
+                     step="5e-12", trtol=1)
     assert "{{" not in text and ".include h.spice" in text
+    assert ".tran 5e-12 7.5n 0 5e-12" in text and "trtol=1" in text
 
 
 def test_fill_missing_or_unknown_field_fails():
     with pytest.raises(loop.BenchError):
-        loop.fill("loop_tree.sp", header="h.spice", netlist="n.spice", root="/r", trim=0)
+        loop.fill("loop_tree.sp", header="h.spice", netlist="n.spice", root="/r", trim=0, step=1,
+                  trtol=1)
     with pytest.raises(loop.BenchError):
-        loop.fill("loop_tree.sp", header="h", netlist="n", root="/r", vdd=1.8, trim=0, colour="red")
+        loop.fill("loop_tree.sp", header="h", netlist="n", root="/r", vdd=1.8, trim=0, step=1,
+                  trtol=1, colour="red")
 
 
 # ------------------------------------------------------------------------------
@@ -707,3 +698,363 @@ def test_run_ngspice_fails_on_a_broken_deck(tmp_path):
     deck = "broken deck\nR1 a 0 1k\nXmissing a b nosuchcell\n.tran 1n 10n\n.end\n"
     with pytest.raises(loop.BenchError):
         loop.run_ngspice(Folder(tmp_path), deck, "broken")
+
+
+# ------------------------------------------------------------------------------
+# Fitted line
+# ------------------------------------------------------------------------------
+
+PERIOD_PS = PERIOD * 1e12
+
+
+def line_phase(tap, fine, base=400.0, coarse=75.0, fine_step=3.1):
+    return (base + coarse * tap + fine_step * fine) % PERIOD_PS
+
+
+def test_fit_from_phases_known_line():
+    phases = {code: line_phase(*code) for code in loop.FIT_CODES}
+    fit = loop.fit_from_phases(phases)
+    assert fit["fine_step"] == pytest.approx(3.1)
+    assert fit["coarse_step"] == pytest.approx(75.0)
+    # tap 16 lies 1,600 ps out, past one period, and is unwrapped
+    assert fit["delay"] == {0: pytest.approx(400.0), 4: pytest.approx(700.0), 16: pytest.approx(1600.0)}
+
+
+def test_fit_from_phases_line_running_backwards_fails():
+    phases = {(tap, fine): (1000.0 - 75.0 * tap - 3.1 * fine) % PERIOD_PS for tap, fine in loop.FIT_CODES}
+    with pytest.raises(loop.BenchError):
+        loop.fit_from_phases(phases)
+
+
+def test_fit_from_phases_missing_code_fails():
+    phases = {code: line_phase(*code) for code in loop.FIT_CODES[:-1]}
+    with pytest.raises(loop.BenchError):
+        loop.fit_from_phases(phases)
+
+
+def test_delay_at_piecewise_in_the_tap():
+    fit = {"delay": {0: 400.0, 4: 700.0, 16: 1660.0}, "fine_step": 3.0}
+    assert loop.delay_at(fit, 2, 0) == pytest.approx(550.0)
+    assert loop.delay_at(fit, 10, 0) == pytest.approx(700.0 + 6 * 80.0)
+    # past the last tap the last segment goes on
+    assert loop.delay_at(fit, 20, 0) == pytest.approx(1660.0 + 4 * 80.0)
+    assert loop.delay_at(fit, 10, 5) - loop.delay_at(fit, 10, 0) == pytest.approx(15.0)
+
+
+def fallback_fit():
+    fit = {"delay": {0: 400.0, 4: 700.0, 16: 1600.0}, "fine_step": 3.0, "coarse_step": 75.0}
+    curves = {7: loop.FineCurve(7, loop.CURVE_CODES, [line_phase(7, code, fine_step=3.0) + 5.0
+                                                      for code in loop.CURVE_CODES])}
+    return loop.fit_with_curve(fit, curves, 7)
+
+
+def test_fit_with_curve_takes_the_measured_tap():
+    fit = fallback_fit()
+    # tap 7 measured 5 ps later than the fit, unwrapped past one period
+    assert fit["delay"][7] == pytest.approx(400.0 + 7 * 75.0 + 5.0)
+    assert fit["fine_ps"][10] == pytest.approx(30.0)
+    assert loop.path_delay(fit, 7, 10) == pytest.approx(960.0)
+
+
+def test_measured_delays_unwrap_near_the_fit():
+    fit = fallback_fit()
+    # 1,290 ps is past a period: the phase reads 40 ps and is unwrapped
+    delays = loop.measured_delays(fit, {(7, 20): 1290.0 % PERIOD_PS, (7, 19): 1000.0})
+    assert delays[(7, 20)] == pytest.approx(1290.0)
+    assert delays[(7, 19)] == pytest.approx(1000.0)
+
+
+def test_fine_expression_picks_each_count():
+    text = loop.fine_expression([0.0, 4.0, 9.0])
+    assert text.startswith("((count) == 0 ? 0.0000000")
+    assert "((count) == 1 ? 0.0040000" in text
+    assert text.endswith("0.0090000))")
+
+
+SV_PROBE = """`timescale 1ns/1ps
+`include "line_fit.svh"
+module probe;
+  integer tap;
+  integer count;
+  initial begin
+    $display("divider %.6f %0d edge0 %.6f period %.6f", `FIT_DIVIDER_NS, `FIT_DIVIDER_EDGE,
+             `FIT_EDGE0_NS, `FIT_PERIOD_NS);
+    for (tap = 0; tap < 20; tap = tap + 1)
+      for (count = 0; count <= 32; count = count + 1)
+        $display("path %0d %0d %.7f", tap, count, `FIT_PATH_NS(tap, count));
+  end
+endmodule
+"""
+
+
+def evaluate_line_fit(tmp_path, text):
+    (tmp_path / "line_fit.svh").write_text(text)
+    (tmp_path / "probe.sv").write_text(SV_PROBE)
+    compiled = tmp_path / "probe.vvp"
+    subprocess.run(["iverilog", "-g2012", f"-I{tmp_path}", "-o", str(compiled), str(tmp_path / "probe.sv")],
+                   check=True, capture_output=True, text=True)
+    output = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True,
+                            text=True).stdout
+    paths = {}
+    header = None
+    for line in output.splitlines():
+        words = line.split()
+        if words[0] == "path":
+            paths[(int(words[1]), int(words[2]))] = float(words[3]) * 1000
+        elif words[0] == "divider":
+            header = words
+    return paths, header
+
+
+def test_line_fit_include_gives_the_delays(tmp_path):
+    fit = fallback_fit()
+    measured = {(7, 20): 1083.0, (7, 19): 1081.5, (8, 0): 1004.0}
+    text = loop.line_fit_text(fit, measured, tree_ps=600.0, edge0_ps=31.0, divider=(0.4125, 0))
+    paths, header = evaluate_line_fit(tmp_path, text)
+    assert header[1:] == ["0.412500", "0", "edge0", "0.031000", "period", "1.250000"]
+
+    # less the tree, lifted by whole periods to stay positive
+    lift = paths[(0, 0)] - (400.0 - 600.0)
+    assert lift == pytest.approx(PERIOD_PS, abs=1e-3)
+    for code, value in measured.items():
+        assert paths[code] == pytest.approx(value - 600.0 + lift, abs=1e-3)
+
+    # every other code from the fit and its fine curve
+    assert paths[(7, 18)] == pytest.approx(loop.path_delay(fit, 7, 18) - 600.0 + lift, abs=1e-3)
+    assert paths[(2, 5)] == pytest.approx(550.0 + 15.0 - 600.0 + lift, abs=1e-3)
+    assert paths[(19, 32)] == pytest.approx(loop.path_delay(fit, 19, 32) - 600.0 + lift, abs=1e-3)
+    assert paths[(8, 1)] == pytest.approx(loop.path_delay(fit, 8, 1) - 600.0 + lift, abs=1e-3)
+
+
+def test_line_fit_include_without_a_lift(tmp_path):
+    fit = fallback_fit()
+    text = loop.line_fit_text(fit, {}, tree_ps=100.0, edge0_ps=31.0, divider=(0.4, 1))
+    paths, header = evaluate_line_fit(tmp_path, text)
+    assert header[2] == "1"
+    assert paths[(0, 0)] == pytest.approx(300.0, abs=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Codes of the phase step
+# ------------------------------------------------------------------------------
+
+def test_step_codes_inside_the_range():
+    codes, counts = loop.step_codes(7, 20, -1, 25, 3)
+    assert codes == [(7, 20), (7, 19), (7, 18), (7, 17)]
+    assert counts == [0, 1, 2, 3]
+    codes, _ = loop.step_codes(7, 20, +1, 25, 2)
+    assert codes == [(7, 20), (7, 21), (7, 22)]
+
+
+def test_step_codes_cross_a_handoff_each_way():
+    codes, counts = loop.step_codes(7, 1, -1, 25, 3)
+    assert codes == [(7, 1), (7, 0), (6, 25), (6, 24), (6, 23)]
+    assert counts == [0, 1, 1, 2, 3]
+    codes, counts = loop.step_codes(7, 31, +1, 25, 3)
+    assert codes == [(7, 31), (7, 32), (8, 7), (8, 8), (8, 9)]
+    assert counts == [0, 1, 1, 2, 3]
+
+
+def test_step_window_starts_one_code_before_the_estimate():
+    codes, _ = loop.step_window({"tap": 7, "fine": 20, "sign": 1}, 25)
+    assert codes[0] == (7, 21) and codes[1] == (7, 20)
+    assert codes[-1] == (7, 15)
+    codes, _ = loop.step_window({"tap": 7, "fine": 8, "sign": -1}, 25)
+    assert codes[0] == (7, 7) and codes[-1] == (7, 13)
+    # no code before a start at the end of the range
+    codes, _ = loop.step_window({"tap": 7, "fine": 32, "sign": 1}, 25)
+    assert codes[0] == (7, 32)
+
+
+def test_edge_position_known_answer():
+    # 4 ps steps and an odd 9 ps step at a carry between moves 1 and 2
+    values = [-30.0, -26.0, -17.0, -13.0]
+    assert loop.edge_position(values, -26.0) == pytest.approx(1.0)
+    assert loop.edge_position(values, -14.0) == pytest.approx(2.75)
+    assert loop.edge_position(values, -21.5) == pytest.approx(1.5)
+    assert loop.edge_position(values, -9.0) == pytest.approx(4.0)
+    assert loop.edge_position(values, -34.0) == pytest.approx(-1.0)
+    # the same steps falling towards a lead edge
+    assert loop.edge_position([30.0, 26.0, 17.0, 13.0], 14.0) == pytest.approx(2.75)
+    with pytest.raises(loop.BenchError):
+        loop.edge_position([30.0, 26.0, 27.0, 13.0], 14.0)
+
+
+def window_phases(codes, phase_of):
+    return {code: phase_of(code) % PERIOD_PS for code in codes}
+
+
+def carry_phase(offset):
+    """4 ps fine steps with a 9 ps step from fine 15 to 16."""
+    return lambda code: offset + 4.0 * code[1] + (5.0 if code[1] >= 16 else 0.0)
+
+
+def test_placed_start_counts_the_odd_step_at_a_carry_lag_side():
+    # From fine 13 the codes read -30, -26, -22 and -13 ps, so the lag edge at
+    # -15 ps lies 2.78 moves out, where 4 ps steps would put it at 3.75. From
+    # 12 the trim would be 8 ps, and from 14 or 15 it would have to be negative.
+    estimate = {"tap": 7, "fine": 13, "sign": -1}
+    codes, counts = loop.step_window(estimate, 25)
+    assert codes[0] == (7, 12)
+    start = loop.placed_start(codes, counts, window_phases(codes, carry_phase(-82.0)), -15.0, -1, "lag")
+    assert (start["tap"], start["fine"]) == (7, 13)
+    assert start["phases"] == pytest.approx([-30.0, -26.0, -22.0, -13.0])
+    assert start["trim_ps"] == pytest.approx(0.25)
+    assert start["untrimmed"] == pytest.approx(2.0 + 7.0 / 9.0)
+    assert loop.trimmed_distance(start, start["trim_ps"]) == pytest.approx(loop.START_BEST)
+    assert start["visited"][:4] == [(7, 13), (7, 14), (7, 15), (7, 16)]
+
+
+def test_placed_start_counts_the_odd_step_at_a_carry_lead_side():
+    # the mirror case: fine 18 down to 15 reads 24.5, 20.5, 16.5 and 7.5 ps
+    # against a lead edge at +15 ps; fine 17 needs 5.5 ps and fine 19 a
+    # negative trim
+    estimate = {"tap": 7, "fine": 18, "sign": 1}
+    codes, counts = loop.step_window(estimate, 25)
+    start = loop.placed_start(codes, counts, window_phases(codes, carry_phase(-47.5)), 15.0, 1, "lead")
+    assert (start["tap"], start["fine"]) == (7, 18)
+    assert start["trim_ps"] == pytest.approx(0.25)
+    assert loop.trimmed_distance(start, start["trim_ps"]) == pytest.approx(loop.START_BEST)
+    # a tree 1 ps short of its trim leaves the edge nearer the start
+    assert loop.trimmed_distance(start, start["trim_ps"] - 1.0) == pytest.approx(2.75 - 1.0 / 9.0)
+
+
+def test_placed_start_skips_a_run_across_a_handoff():
+    # the runs from fine 2 and 1 cross the handoff to tap 6 and are passed
+    # over, so only starts whose three moves stay on tap 7 count
+    codes, counts = loop.step_codes(7, 4, -1, 25, 5)
+    phases = {code: (40.0 + 4.0 * code[1] - 100.0 * (7 - code[0])) % PERIOD_PS for code in codes}
+    start = loop.placed_start(codes, counts, phases, 45.0, 1, "lead")
+    assert (start["tap"], start["fine"]) == (7, 4)
+    with pytest.raises(loop.BenchError):
+        loop.placed_start(codes[2:], counts[2:], phases, 45.0, 1, "lead")
+
+
+def test_placed_start_out_of_reach_fails():
+    estimate = {"tap": 7, "fine": 13, "sign": -1}
+    codes, counts = loop.step_window(estimate, 25)
+    with pytest.raises(loop.BenchError):
+        loop.placed_start(codes, counts, window_phases(codes, carry_phase(-40.0)), -15.0, -1, "lag")
+
+
+def test_placed_start_wrong_direction_fails():
+    # phases that move away from the edge: a swapped sign
+    estimate = {"tap": 7, "fine": 13, "sign": -1}
+    codes, counts = loop.step_window(estimate, 25)
+    with pytest.raises(loop.BenchError):
+        loop.placed_start(codes, counts, window_phases(codes, carry_phase(-82.0)), 15.0, 1, "lead")
+
+
+# ------------------------------------------------------------------------------
+# Tree trim, static phase error and codes visited
+# ------------------------------------------------------------------------------
+
+def linear_tree(slope_ps_per_ff, calls):
+    def tree_delay(setup, trim):
+        calls.append(trim)
+        return 800.0, 800.0 + slope_ps_per_ff * trim * 1e15, 31.0
+    return tree_delay
+
+
+def test_tree_trim_known_slope(monkeypatch):
+    calls = []
+    monkeypatch.setattr(loop, "tree_delay", linear_tree(0.25, calls))
+    trim, tree_ps, added_ps, edge0_ps = loop.tree_trim(Bench(), 2.0)
+    assert calls[0] == pytest.approx(loop.TRIM_PROBE)
+    assert trim == pytest.approx(8e-15)
+    assert added_ps == pytest.approx(2.0)
+    assert (tree_ps, edge0_ps) == (800.0, 31.0)
+
+
+def test_tree_trim_probe_moving_the_wrong_way_fails(monkeypatch):
+    monkeypatch.setattr(loop, "tree_delay", linear_tree(-0.25, []))
+    with pytest.raises(loop.BenchError):
+        loop.tree_trim(Bench(), 2.0)
+
+
+def test_static_phase_error_larger_part_either_way():
+    result = loop.static_phase_error(-7.0, {"lead": 3.0, "lag": -16.5})
+    assert result["static_phase_error_ps"] == pytest.approx(16.5)
+    assert result["static_error_settled_ps"] == pytest.approx(7.0)
+    assert result["static_error_edge_ps"] == pytest.approx(16.5)
+    result = loop.static_phase_error(+21.0, {"lead": 16.5, "lag": -3.0})
+    assert result["static_phase_error_ps"] == pytest.approx(21.0)
+    assert result["static_error_edge_ps"] == pytest.approx(16.5)
+    assert result["static_error_settled_ps"] == pytest.approx(21.0)
+
+
+def test_settled_flag_time():
+    data = record(STOP, -7e-12, SETTLED_CODES, lock_rise=0.4e-6)
+    assert loop.settled(Bench(), data, K)["flag_ns"] == pytest.approx(400.0, abs=0.01)
+    data = record(STOP, -7e-12, SETTLED_CODES, lock_rise=1.0)
+    assert np.isnan(loop.settled(Bench(), data, K)["flag_ns"])
+
+
+def test_visited_codes_in_order():
+    # tap 15 with K 21: combined 330 to 332 are fine 15 to 17
+    data = record(STOP, -7e-12, SETTLED_CODES, lock_rise=0.4e-6)
+    assert loop.visited_codes(data, K, 40e-9) == [(0, 16), (15, 15), (15, 16), (15, 17)]
+    assert loop.visited_codes(data, K, 60e-9) == [(15, 15), (15, 16), (15, 17)]
+
+
+# ------------------------------------------------------------------------------
+# Model agreement
+# ------------------------------------------------------------------------------
+
+def model_step_of(third_ns, change_ps, calls, tree0_ns=2.0):
+    """A model whose phase at the pins is -20 ps plus its tree's change,
+    stepping by a third of change_ps 3 ns after each of its three moves."""
+    def model_phase_step(folder, parameters, tap, fine, k_value, tree_ns, stop_ns, period_ns=1.25):
+        calls.append(tree_ns)
+        moves = [110.0, 220.0, third_ns]
+        phases = []
+        for time in np.arange(1.0, stop_ns, 1.25):
+            done = sum(1 for move in moves if time > move + 3.0)
+            phases.append((float(time), -20.0 + (tree_ns - tree0_ns) * 1000 + done * change_ps / 3))
+        return {"moves": [(move, 7, fine + index + 1) for index, move in enumerate(moves)
+                          if move < stop_ns],
+                "phases": phases}
+    return model_phase_step
+
+
+def transistor_response(offset_ps=-25.0):
+    moves = np.array([110e-9, 220e-9, 330e-9])
+    times = np.arange(1e-9, 400e-9, PERIOD)
+    done = np.array([np.sum(time > moves + 3e-9) for time in times])
+    return moves, times, (offset_ps + 4.0 * done) * 1e-12
+
+
+@pytest.mark.parametrize("third_ns, change_ps, time_pct, phase_pct", [
+    (363.0, 10.5, 10.0, 12.5),
+    (396.0, 11.4, 20.0, 5.0),
+])
+def test_model_agreement_known_answer(tmp_path, monkeypatch, third_ns, change_ps, time_pct, phase_pct):
+    calls = []
+    monkeypatch.setattr(loop.model, "model_phase_step", model_step_of(third_ns, change_ps, calls))
+    bench = Folder(tmp_path)
+    result = loop.model_agreement(bench, {"tree_ns": [2.0, 2.0, 2.0]}, 7, 20, 25, transistor_response())
+    # the model's tree is moved 5 ps earlier to meet the transistors' -25 ps
+    assert result["model_tree_shift_ps"] == pytest.approx(-5.0, abs=0.01)
+    assert calls[-1] == pytest.approx(2.0 - 0.005)
+    assert result["settling_phase_change_ps"] == pytest.approx(12.0)
+    assert result["model_phase_change_ps"] == pytest.approx(change_ps)
+    assert result["model_third_move_ns"] == pytest.approx(third_ns)
+    assert result["model_time_error_pct"] == pytest.approx(time_pct)
+    assert result["model_phase_error_pct"] == pytest.approx(phase_pct)
+    assert result["model_error_pct"] == pytest.approx(max(time_pct, phase_pct))
+
+
+def test_model_agreement_with_a_failed_model_run_fails(tmp_path, monkeypatch):
+    def broken(*arguments, **keywords):
+        raise loop.BenchError("model step run: 2 assertion failures")
+    monkeypatch.setattr(loop.model, "model_phase_step", broken)
+    with pytest.raises(loop.BenchError):
+        loop.model_agreement(Folder(tmp_path), {"tree_ns": [2.0, 2.0, 2.0]}, 7, 20, 25,
+                             transistor_response())
+
+
+def test_model_agreement_with_two_model_moves_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop.model, "model_phase_step", model_step_of(900.0, 10.5, []))
+    with pytest.raises(loop.BenchError):
+        loop.model_agreement(Folder(tmp_path), {"tree_ns": [2.0, 2.0, 2.0]}, 7, 20, 25,
+                             transistor_response())

@@ -364,5 +364,5 @@ def test_lock_plot_size(tmp_path):
         "v(code_mon)": np.floor(300 + 20 * (1 - np.exp(-t / 30e-9))),
     })
     output = tmp_path / "lock.png"
-    assert main([str(source), "--out", str(output)]) == 0
+    assert main([str(source), "--vdd", "1.8", "--out", str(output)]) == 0
     assert imread(output).shape[:2] == (500, 800)

@@ -12,7 +12,7 @@ LOGIC_RTL    := $(wildcard rtl/*.sv)
 LOGIC_PRESET ?= tb/preset_default.svh
 IVERILOG_SV  := iverilog -g2012
 
-.PHONY: all rtl lint unit test signoff sim loop crossings plots clean
+.PHONY: all rtl lint unit test signoff sim loop loop-whole crossings plots clean
 
 all: rtl
 
@@ -66,10 +66,19 @@ crossings:
 # loop run of the last `make loop`
 LOOP_RUN := $(BUILD)/signoff/aegdel.sim.loop/spec/loop/tt_025C_1v80
 
-# lock transient plot from the last loop run
+# lock transient plot from the last loop run, edges at half its supply
 plots:
 	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN)/settling.txt --code 'v(code_mon)' --from 0.08e-6 \
 	    --out doc/lock_transient.png
+
+# whole IP on transistors in closed loop from a loop run's settling preset,
+# outside CI (over an hour of CPU at tt)
+LOOP_WHOLE_FROM ?= $(LOOP_RUN)
+LOOP_WHOLE_US   ?= 1.2
+
+loop-whole:
+	$(PYTHON) benches/loop.py --whole $(LOOP_WHOLE_FROM) --dir $(BUILD)/loop_whole \
+	    --settle-us $(LOOP_WHOLE_US) --timeout-minutes 300
 
 clean:
 	rm -rf $(BUILD)

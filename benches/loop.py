@@ -996,7 +996,7 @@ class Setup:
         vdd = arguments.vdd or os.environ.get("SIGNOFF_VDD")
         if not (self.header and self.netlist and folder and vdd):
             raise BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD must be set")
-        self.folder = Path(folder)
+        self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = float(vdd)
         self.timeout = arguments.timeout_minutes * 60

@@ -65,17 +65,21 @@ open-loop transients of the whole transistor path.
 
 Every run of the loop bench is a plain ngspice deck in benches/ (loop_codes.sp,
 loop_sides.sp, loop_tree.sp and loop_settling.sp), in which the script fills
-in only the kit files, the supply, the codes, the times and the file names,
-so each can be run by hand.
+in only the kit files, the supply, the codes, the times, the time step and
+the file names, so each can be run by hand. Every deck whose phases pass
+into another run takes the same maximum step and trtol (TIME_STEP and TRTOL
+in loop.py), and the settling deck, which holds XSPICE devices, gives the
+same trtol as xtrtol. The bench runs at most three ngspice processes at
+once, the model's block runs included (LOOP_JOBS).
 
 The first open-loop transient of the whole IP steps the code through taps
 0, 4 and 16 at fine 0 and tap 0 at fine 32, and a piecewise-linear fit of
 those phases gives the tap at which the first whole period with four taps
 of headroom lies. The second steps the fine code through 0, 8, 16, 24 and
 32 at that tap and at its neighbour on the side the lock point leans to.
-These fine curves, not the fit, place everything that follows. K for the
-settling run is the phase between the two taps at fine 0 over the mean fine
-step of the lower one.
+These fine curves give K for the settling run (the phase between the two
+taps at fine 0 over the mean fine step of the lower one), the check codes
+and an estimate of the start.
 
 Beside the first open-loop run, one sweep measures the two sides of the dead
 zone at the pins, with the receivers loaded by the first stages of their
@@ -86,19 +90,20 @@ lead edge is the innermost error of the run of lead decisions from the late
 end, the lag edge that of the run of lag decisions from the early end.
 
 The settling run starts on the side where the offset widens the zone, so
-that the loop comes to rest at the wider side, 2.75 fine steps beyond that
-side's edge, so that the loop makes exactly three moves. Integer codes rarely
-lie at 2.75 steps: at ff the only code on the wide side once lay 2.99 steps
-out and the loop made four moves. The bench therefore takes the code, at
-either tap, that a later tree brings to 2.75 steps with less than one fine
-step of trim, the least trim first, and puts that trim on the settling run's
-tree as extra wire capacitance on its first branch. One tree run gives the
-delay against a 20 fF probe, a second the delay at the chosen trim, and the
-start distance printed (start_steps) is the one the trimmed tree gives. The
-fitted line is the forward path less the untrimmed tree, so the trim adds to
-every phase of the settling run, and the model's tree is shifted to the
-settling run's phase as before. The open-loop and check runs keep the
-untrimmed tree.
+that the loop comes to rest at the wider side, and it must make exactly
+three moves. A third open-loop transient times the codes of the phase step
+on transistors: the estimated start, one code before it and five codes
+after it, with the flip code of a handoff where the step would leave the
+fine range. From these phases alone the bench takes the start, at the code
+from which three moves stay on one tap and the least tree trim puts the
+edge 2.75 moves out, counted along the measured phases of the codes the
+loop visits. An odd step at a carry therefore counts as what it is. The trim
+is extra wire capacitance on the tree's first branch. One tree run gives
+the delay against a 20 fF probe, a second the delay at the chosen trim, and
+the start distance printed (start_steps) is the one the trimmed tree gives
+on the measured phases. The open-loop and check runs keep the untrimmed
+tree.
+
 The check run holds two codes whose measured phase lies at least two fine
 steps beyond each edge, both in one transient. A check case counts as right
 when every edge reaches clk_out and the leaf, clk_div runs at 8 periods, its
@@ -106,10 +111,33 @@ measured error lies beyond the edge it was placed by, and every decision is
 the one that edge calls for.
 
 The settling run keeps the receivers, the detector and the tree on
-transistors, models the forward line and the divider from the open-loop
-runs, and runs the real logic in d_cosim. It ends one vote window (11
-divided cycles) after the lock flag rises, and its static phase error is
-the mean at the pins over that window.
+transistors and runs the real logic in d_cosim. Its line model takes the
+delay at each code of the phase step from the third open-loop run, less the
+untrimmed tree, so no part of its reference comes from the model. At any
+other code (before the preset is loaded, or past the measured codes) the
+line follows the first fit and the straight segments of the fine curve at
+the start's tap, and the bench prints how many such codes the loop visited
+after the load (settling_unmeasured_codes). The divider model counts on
+clk_gated, bridged from the transistor gate, and sets clk_div after the
+delay that the model's block run at the corner measures, on the clk_gated
+edge that run found. The settling run therefore waits for the block runs,
+and a failed block run fails the bench. The run ends one vote window (11
+divided cycles) after the lock flag rises.
+
+The bench's static phase error is the larger of the settled error (the mean
+of clk_fb minus clk_in at the pins over the settling run's last window, as
+an absolute value) and the wider edge of the dead zone at the pins from the
+bench's own sweep, because the loop can rest anywhere inside the zone
+whatever the tree delay. Both parts are printed (static_error_settled_ps
+and static_error_edge_ps). The tree trim is kept, since it makes the
+transistors and the model take exactly three moves for model_error_pct.
+
+The whole IP in closed loop on transistors is run outside CI by ``make
+loop-whole`` (benches/loop_whole.sp, ``loop.py --whole RUN``). It starts
+from the settling run's preset codes, K and tree trim, which the loop bench
+leaves in its run folder (settling_start.json), runs the real logic in
+d_cosim on the transistor divider, and prints the settling run's figures
+(moves, flag time, rest error at the pins).
 
 The failures met while bringing the loop up are listed below.
 

@@ -5,9 +5,9 @@
 """Closed-loop bench of Aegdel at 800 MHz, run by signoff at each corner."""
 
 import argparse
+import json
 import math
 import os
-import json
 import subprocess
 import sys
 import threading
@@ -40,8 +40,8 @@ TRTOL = 7
 # ngspice processes at once, the model's block runs included
 JOBS = int(os.environ.get("LOOP_JOBS", "3"))
 
-# start of the settling run, in fine steps beyond the wider side's edge,
-# and the tree trim of the probe run that sets it
+# start of the settling run, in moves beyond the wider side's edge, and
+# the tree trim of the probe run that sets it
 START_STEPS = 3
 START_FROM = 2.5
 START_TO = 3.0
@@ -362,8 +362,9 @@ def lock_curves(setup, tap, fine_estimate):
 # ------------------------------------------------------------------------------
 
 def settling_start(curves, sides):
-    """Start code on the side where the offset widens the zone, so the loop
-    makes exactly START_STEPS moves. The edge is the innermost error that
+    """Estimated start on the side where the offset widens the zone, from
+    the fine curves, which places the codes of the phase step that are then
+    timed (placed_start). The edge is the innermost error that
     still decides, so a start d steps beyond it moves while d - moves >= 0.
     Integer codes rarely lie START_BEST steps out, so the code is taken
     whose distance a later tree (clk_fb later at the pins) brings to
@@ -712,6 +713,26 @@ def visited_codes(data, k_value, t_from):
         if pair not in visited:
             visited.append(pair)
     return visited
+
+
+def phases_by_code(data, k_value, t_from, settle=10e-9):
+    """Mean phase at the pins, in ps, of the clk_fb rises under each (tap,
+    fine) code from t_from on, counting only rises settle seconds or more
+    after the code changed, so the path holds one code."""
+    t = data["time"]
+    level = float(np.max(data["v(clk_in)"])) / 2
+    edges = waveform.crossings(t, data["v(clk_fb)"], level, "rise")
+    edges = edges[edges >= t_from]
+    errors = waveform.phase_errors(t, data["v(clk_in)"], data["v(clk_fb)"], level, t_from, t[-1])
+    now = np.round(np.interp(edges, t, data["v(code_mon)"]))
+    before = np.round(np.interp(edges - settle, t, data["v(code_mon)"]))
+    taps = np.round(np.interp(edges, t, data["v(tap_mon)"]))
+    taps_before = np.round(np.interp(edges - settle, t, data["v(tap_mon)"]))
+    held = (now == before) & (taps == taps_before)
+    result = {}
+    for code, tap, error in zip(now[held], taps[held], errors[held]):
+        result.setdefault((int(tap), int(code - tap * k_value)), []).append(error * 1e12)
+    return {code: float(np.mean(values)) for code, values in result.items()}
 
 
 # ------------------------------------------------------------------------------
@@ -1069,6 +1090,10 @@ def two_runs(setup, arguments):
         np.abs(settling["v(code_mon)"] - (tap * k_value + fine)) < 0.5)[0]])
     unmeasured = [code for code in visited_codes(settling, k_value, t_load + 3 * PERIOD)
                   if code not in measured]
+    print("# settling run at the pins: " + ", ".join(
+        f"tap {code_tap} fine {code_fine} {value:+.1f} ps (open loop {fold(phases[(code_tap, code_fine)]) + added_ps:+.1f})"
+        if (code_tap, code_fine) in phases else f"tap {code_tap} fine {code_fine} {value:+.1f} ps"
+        for (code_tap, code_fine), value in phases_by_code(settling, k_value, t_load).items()))
     if unmeasured:
         print("# settling run visited codes not timed in the open loop: "
               + ", ".join(f"tap {code_tap} fine {code_fine}" for code_tap, code_fine in unmeasured))
@@ -1151,7 +1176,12 @@ def whole_run(setup, start, stop):
     figures_from(text, ["whole_done"], "whole")
     data = waveform.read_waveforms(setup.folder / "whole.txt", LOOP_VECTORS)
     settle = settled(setup, data, start["k"])
-    moves, _, _ = settling_response(setup, data, start["tap"] * start["k"] + start["fine"])
+    preset = start["tap"] * start["k"] + start["fine"]
+    moves, _, _ = settling_response(setup, data, preset)
+    t_load = float(data["time"][np.flatnonzero(np.abs(data["v(code_mon)"] - preset) < 0.5)[0]])
+    print("# whole IP at the pins: " + ", ".join(
+        f"tap {tap} fine {fine} {value:+.1f} ps"
+        for (tap, fine), value in phases_by_code(data, start["k"], t_load).items()))
     return {
         "whole_locked": settle["locked"],
         "whole_lock_flag": settle["lock_flag"],

@@ -1058,3 +1058,14 @@ def test_model_agreement_with_two_model_moves_fails(tmp_path, monkeypatch):
     with pytest.raises(loop.BenchError):
         loop.model_agreement(Folder(tmp_path), {"tree_ns": [2.0, 2.0, 2.0]}, 7, 20, 25,
                              transistor_response())
+
+
+def test_phases_by_code_known_answer():
+    # fine 15 at -7 ps from 60 ns, fine 16 at +4 ps from the move at 150 ns
+    data = record(STOP, -7e-12, SETTLED_CODES[:2], lock_rise=0.4e-6)
+    late = data["time"] >= 150e-9 + 3e-9
+    data["v(clk_fb)"][late] = clock(data["time"][late], 100e-12 + 4e-12)
+    result = loop.phases_by_code(data, K, 60e-9)
+    assert sorted(result) == [(15, 15), (15, 16)]
+    assert result[(15, 15)] == pytest.approx(-7.0, abs=0.3)
+    assert result[(15, 16)] == pytest.approx(4.0, abs=0.3)

@@ -222,6 +222,48 @@ The failures met while bringing the loop up are listed below.
        are 137 to 165 ps (delay line notes).
      - The bench takes the K of the two measured taps and checks it only
        against 4 to 60, so a wrong tap pair still fails.
+   * - At ff the settling run made four moves from a start placed 2.75
+       steps beyond the edge
+     - The start sat at the carry from fine 15 to 16, whose step is larger
+       than the mean step of the fine curve's segment, and the distance
+       was counted in that mean step.
+     - The codes of the phase step are timed on transistors and the start
+       distance is counted along their measured phases.
+   * - The settling run's fitted line copied the model's fine curve between
+       the five codes measured at the lock tap, so model_error_pct compared
+       the model partly with itself
+     - The fitted line took its shape between measured codes from the
+       model's every-code curve at tap 0.
+     - The line takes the measured phase at every code of the phase step
+       and nothing from the model.
+   * - The divider model switched on the ideal source with no delay
+     - The settling run clocked it from a Verilog copy of the source.
+     - It counts on the bridged clk_gated and adds the delay that the
+       model's block run measures at the corner.
+   * - A failed model block run left a straight fitted line and the lock
+       figures in place
+     - The bench caught the failure and went on.
+     - A failed block run fails the bench, since the divider model needs
+       its delay.
+   * - The model agreement gave no figure when the model's third move came
+       more than 22 ns after the transistors'
+     - The model ran only to 22 ns past the transistors' third move. A
+       known-answer test with the model's third move 10 % late found it.
+     - The model runs to twice the time of the transistors' third move.
+   * - ``loop.py --whole`` with a relative run folder stopped at once
+     - ngspice runs in the run folder and was given the deck's relative
+       path.
+     - The run folder is made absolute.
+   * - A scratch whole-IP deck outside signoff spent 161 s expanding its
+       subcircuits for 49 s of transient (scratch run whole_smoke,
+       schematic, 20 ns)
+     - ngspice read the kit without signoff's own settings (set
+       skywaterpdk).
+     - The loop bench records signoff's init folder in settling_start.json
+       and ``--whole`` passes it on.
+   * - The lock plot at ss took its edges at 0.9 V on a 1.71 V supply
+     - The threshold was fixed.
+     - It is half the run's supply, from the loop run's record or --vdd.
 
 3. Block notes
 ==============

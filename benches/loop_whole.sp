@@ -68,7 +68,9 @@ Btap  tap_mon  0 V = (1*v(code0_a) + 2*v(code1_a) + 4*v(code2_a) + 8*v(code3_a) 
 .tran {{step}} {{stop}} 0 {{step}} uic
 
 * As in the settling run, the transient stops one vote window after the
-* lock flag rises, or at the stop time.
+* lock flag rises, or at the stop time. It pauses every 100 ns to write the
+* waveforms so far, because the run takes hours and a run cut short must
+* still show where it went.
 .control
 set num_threads=1
 set xtrtol={{trtol}}
@@ -77,18 +79,37 @@ set numdgt=12
 set wr_singlescale
 set wr_vecnames
 save v(clk_in) v(clk_fb) v(code_mon) v(tap_mon) v(locked_a) v(clk_div) i(vdd)
+let t_chunk = 100e-9
+let t_next = t_chunk
+let t_end = {{stop}}
+let seen = 0
 stop when v(locked_a) > {{half}}
+stop when time > $&t_next
 run
-let t_flag = time[length(time) - 1]
-echo "flag_s = $&t_flag"
-if t_flag lt {{stop}} - 1e-12
+while 1
+  let t_now = time[length(time) - 1]
+  let level = v(locked_a)[length(time) - 1]
+  echo "progress_s = $&t_now"
+  wrdata {{waves}} v(clk_in) v(clk_fb) v(code_mon) v(tap_mon) v(locked_a) v(clk_div) i(vdd)
   delete all
-  let t_end = t_flag + {{window}}
-  stop when time > $&t_end
+  if t_now ge t_end - 1e-12
+    break
+  end
+  if (seen eq 0) and (level gt {{half}})
+    let seen = 1
+    echo "flag_s = $&t_now"
+    let t_end = t_now + {{window}}
+  end
+  let t_next = t_now + t_chunk
+  if t_next gt t_end
+    let t_next = t_end
+  end
+  if seen eq 0
+    stop when v(locked_a) > {{half}}
+  end
+  stop when time > $&t_next
   resume
 end
-rusage all
-wrdata {{waves}} v(clk_in) v(clk_fb) v(code_mon) v(tap_mon) v(locked_a) v(clk_div) i(vdd)
 echo "whole_done = 1"
 .endc
 

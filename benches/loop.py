@@ -32,9 +32,10 @@ SETTLE_US = 1.2
 WINDOW_CYCLES = 11
 RESET_NS = 5.0
 
-# Every deck whose phases pass into another run shares one maximum step and
-# one trtol; the decks with XSPICE devices set it as xtrtol.
-TIME_STEP = 25e-12
+# Maximum steps at which halving moves a phase by under 0.5 ps, by deck, and
+# the one trtol that every deck shares; the decks with XSPICE devices set it
+# as xtrtol, since ngspice would cut it to 1.
+STEPS = {"path": 2.5e-12, "settling": 10e-12, "tree": 10e-12, "sides": 10e-12}
 TRTOL = 7
 
 # ngspice processes at once, the model's block runs included
@@ -84,9 +85,9 @@ def bus(name, width):
     return [f"{name}{index}" for index in range(width)]
 
 
-def common_fields(setup):
+def common_fields(setup, deck_class):
     return {"header": setup.header, "netlist": setup.netlist, "root": ROOT, "vdd": setup.vdd,
-            "step": f"{TIME_STEP:.4e}", "trtol": TRTOL}
+            "step": f"{STEPS[deck_class]:.4e}", "trtol": TRTOL}
 
 
 SLOTS = threading.BoundedSemaphore(max(JOBS, 1))
@@ -199,7 +200,7 @@ def run_codes(setup, codes, holds, name, clear):
     ends = np.cumsum(holds) * PERIOD + PERIOD / 2
     sources = setup.folder / f"{name}_codes.spice"
     sources.write_text(code_sources(codes, holds, setup.vdd))
-    deck = fill("loop_codes.sp", **common_fields(setup), codes=sources, clear=f"{clear:.4e}",
+    deck = fill("loop_codes.sp", **common_fields(setup, "path"), codes=sources, clear=f"{clear:.4e}",
                 stop=f"{ends[-1]:.4e}", waves=f"{name}.txt")
     text = run_deck(setup, deck, name)
     figures_from(text, ["codes_done"], name)
@@ -580,7 +581,7 @@ def compile_logic(setup, name, tap, fine, k_value, top):
 def tree_delay(setup, trim):
     """Tree delay from the start of a driver's input ramp, the same with
     trim farads on the tree's first branch, and the first clk_in edge."""
-    deck = fill("loop_tree.sp", **common_fields(setup), trim=f"{trim:.4e}")
+    deck = fill("loop_tree.sp", **common_fields(setup, "tree"), trim=f"{trim:.4e}")
     text = run_deck(setup, deck, "tree_delay")
     values = figures_from(text, ["tree_ps", "trimmed_ps", "edge0_ps"], "tree_delay")
     return values["tree_ps"], values["trimmed_ps"], values["edge0_ps"]
@@ -607,7 +608,7 @@ LOOP_VECTORS = ["v(clk_in)", "v(clk_fb)", "v(code_mon)", "v(tap_mon)", "v(locked
 def settling_run(setup, tap, fine, k_value, stop, trim):
     """The settling run from the preset; line_fit.svh must be written."""
     compile_logic(setup, "settling", tap, fine, k_value, LOGIC_TOP)
-    deck = fill("loop_settling.sp", **common_fields(setup), half=setup.vdd / 2, trim=f"{trim:.4e}",
+    deck = fill("loop_settling.sp", **common_fields(setup, "settling"), half=setup.vdd / 2, trim=f"{trim:.4e}",
                 reset=f"{RESET_NS}n", released=f"{RESET_NS + 0.1}n", vvp="settling.vvp",
                 stop=f"{stop:.4e}", window=f"{WINDOW_CYCLES * DIVIDE * PERIOD:.4e}",
                 waves="settling.txt")
@@ -795,7 +796,7 @@ def dead_zone_sides(setup):
     """Both sides of the dead zone at the pins, with fb through the tree's leaf."""
     stop = (SIDE_START + SIDE_HOLD * len(SIDE_ERRORS)) * PERIOD
     points = " ".join(f"{time:.4e} {value}" for time, value in side_shifts())
-    deck = fill("loop_sides.sp", **common_fields(setup), shifts=points,
+    deck = fill("loop_sides.sp", **common_fields(setup, "sides"), shifts=points,
                 clear=f"{SIDE_START * PERIOD:.4e}", stop=f"{stop:.4e}", waves="sides.txt")
     text = run_deck(setup, deck, "sides")
     figures_from(text, ["sides_done"], "sides")
@@ -1076,7 +1077,7 @@ def two_runs(setup, arguments):
           + f", placed beyond {bounds[0]:+.1f} and {bounds[1]:+.1f} ps")
     (setup.folder / "settling_start.json").write_text(json.dumps({
         "header": setup.header, "netlist": setup.netlist, "vdd": setup.vdd, "tap": tap,
-        "fine": fine, "k": k_value, "trim": trim, "step": TIME_STEP, "trtol": TRTOL,
+        "fine": fine, "k": k_value, "trim": trim, "steps": STEPS, "trtol": TRTOL,
         "spice_init": os.environ.get("SPICE_USERINIT_DIR")}, indent=1))
 
     stop = arguments.settle_us * 1e-6
@@ -1168,7 +1169,7 @@ def whole_run(setup, start, stop):
     """Every block on transistors with the logic in d_cosim, from the
     settling run's preset codes, K and tree trim."""
     compile_logic(setup, "whole", start["tap"], start["fine"], start["k"], ["tb/logic_cosim.sv"])
-    deck = fill("loop_whole.sp", **common_fields(setup), half=setup.vdd / 2,
+    deck = fill("loop_whole.sp", **common_fields(setup, "path"), half=setup.vdd / 2,
                 trim=f"{start['trim']:.4e}", reset=f"{RESET_NS}n", released=f"{RESET_NS + 0.1}n",
                 vvp="whole.vvp", stop=f"{stop:.4e}",
                 window=f"{WINDOW_CYCLES * DIVIDE * PERIOD:.4e}", waves="whole.txt")
@@ -1217,10 +1218,9 @@ def main():
             arguments.header = arguments.header or start["header"]
             arguments.netlist = arguments.netlist or start["netlist"]
             arguments.vdd = arguments.vdd or str(start["vdd"])
-            if start["step"] != TIME_STEP or start["trtol"] != TRTOL:
-                raise BenchError(f"{start_file}: run at a {start['step'] * 1e12:.0f} ps step and "
-                                 f"trtol {start['trtol']}, this bench at {TIME_STEP * 1e12:.0f} ps "
-                                 f"and {TRTOL}")
+            if start.get("steps") != STEPS or start.get("trtol") != TRTOL:
+                raise BenchError(f"{start_file}: steps {start.get('steps')} and trtol "
+                                 f"{start.get('trtol')}, this bench {STEPS} and {TRTOL}")
             # the kit's reading as signoff set it for the loop run
             if start.get("spice_init"):
                 os.environ["SPICE_USERINIT_DIR"] = start["spice_init"]

@@ -66,11 +66,14 @@ open-loop transients of the whole transistor path.
 Every run of the loop bench is a plain ngspice deck in benches/ (loop_codes.sp,
 loop_sides.sp, loop_tree.sp and loop_settling.sp), in which the script fills
 in only the kit files, the supply, the codes, the times, the time step and
-the file names, so each can be run by hand. Every deck whose phases pass
-into another run takes the same maximum step and trtol (TIME_STEP and TRTOL
-in loop.py), and the settling deck, which holds XSPICE devices, gives the
-same trtol as xtrtol. The bench runs at most three ngspice processes at
-once, the model's block runs included (LOOP_JOBS).
+the file names, so each can be run by hand. Each deck runs at the largest maximum step at
+which halving it moves its phase by under 0.5 ps (the convergence table):
+2.5 ps for the decks with the whole forward path on transistors (open-loop,
+check and whole-IP runs) and 10 ps for the settling, tree and dead-zone
+decks, whose line is modelled or absent. Every deck runs at trtol 7, and
+the decks with XSPICE devices set it as xtrtol, because ngspice otherwise
+cuts it to 1 (STEPS and TRTOL in loop.py). The bench runs at most three
+ngspice processes at once, the model's block runs included (LOOP_JOBS).
 
 The first open-loop transient of the whole IP steps the code through taps
 0, 4 and 16 at fine 0 and tap 0 at fine 32, and a piecewise-linear fit of

@@ -207,11 +207,22 @@ def run_codes(setup, codes, holds, name, clear):
     return waveform.read_waveforms(setup.folder / f"{name}.txt", CODE_VECTORS), ends
 
 
-def open_loop_phases(setup, codes, name):
-    """Phase at the pins, in [0, T) ps, for each (tap, fine) code, from one
-    transient of the whole transistor path that steps through the codes."""
-    data, ends = run_codes(setup, codes, code_holds(codes), name, clear=1.0)
-    phases = segment_phases(data["time"], data["v(clk_in)"], data["v(clk_fb)"], setup.vdd / 2, ends)
+def open_loop_phases(setup, codes, name, parts=2):
+    """Phase at the pins, in [0, T) ps, for each (tap, fine) code, from
+    transients of the whole transistor path that step through the codes.
+    The codes are split into parts run side by side, since these runs lie
+    on the bench's critical path."""
+    size = math.ceil(len(codes) / parts)
+    groups = [codes[index:index + size] for index in range(0, len(codes), size)]
+
+    def measure(index):
+        group = groups[index]
+        data, ends = run_codes(setup, group, code_holds(group), f"{name}_{index + 1}", clear=1.0)
+        level = setup.vdd / 2
+        return segment_phases(data["time"], data["v(clk_in)"], data["v(clk_fb)"], level, ends)
+
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        phases = [phase for part in pool.map(measure, range(len(groups))) for phase in part]
     return dict(zip(codes, phases))
 
 

@@ -1069,3 +1069,22 @@ def test_phases_by_code_known_answer():
     assert sorted(result) == [(15, 15), (15, 16)]
     assert result[(15, 15)] == pytest.approx(-7.0, abs=0.3)
     assert result[(15, 16)] == pytest.approx(4.0, abs=0.3)
+
+
+def test_open_loop_phases_in_parts_keep_each_code(monkeypatch):
+    # each part's record holds its own codes; a code's delay is 20 ps a fine
+    # unit and 100 ps a tap, so a swapped part shows
+    runs = []
+
+    def run_codes(setup, codes, holds, name, clear):
+        runs.append((name, list(codes)))
+        delays = [300.0 + 100.0 * tap + 20.0 * fine for tap, fine in codes]
+        t, clk_in, clk_fb, ends = stepped_record(delays, holds)
+        return {"time": t, "v(clk_in)": clk_in, "v(clk_fb)": clk_fb}, ends
+
+    monkeypatch.setattr(loop, "run_codes", run_codes)
+    codes = [(7, 0), (7, 8), (7, 16), (8, 0), (8, 8)]
+    phases = loop.open_loop_phases(Bench(), codes, "curves")
+    assert sorted(runs) == [("curves_1", codes[:3]), ("curves_2", codes[3:])]
+    for (tap, fine), phase in phases.items():
+        assert phase == pytest.approx((300.0 + 100.0 * tap + 20.0 * fine) % PERIOD_PS, abs=0.5)

@@ -75,11 +75,14 @@ the decks with XSPICE devices set it as xtrtol, because ngspice otherwise
 cuts it to 1 (STEPS and TRTOL in loop.py). The bench runs at most three
 ngspice processes at once, the model's block runs included (LOOP_JOBS).
 
-The first open-loop transient of the whole IP steps the code through taps
-0, 4 and 16 at fine 0 and tap 0 at fine 32, and a piecewise-linear fit of
-those phases gives the tap at which the first whole period with four taps
-of headroom lies. The second steps the fine code through 0, 8, 16, 24 and
-32 at that tap and at its neighbour on the side the lock point leans to.
+The open-loop runs of the whole IP step the code through a list of codes
+and read the phase at the pins at the end of each hold. Each list is split
+into two transients run side by side, because these runs lie on the bench's
+critical path. The first list holds taps 0, 4 and 16 at fine 0 and tap 0 at
+fine 32, and a piecewise-linear fit of those phases gives the tap at which
+the first whole period with four taps of headroom lies. The second steps the
+fine code through 0, 8, 16, 24 and 32 at that tap and at its neighbour on
+the side the lock point leans to.
 These fine curves give K for the settling run (the phase between the two
 taps at fine 0 over the mean fine step of the lower one), the check codes
 and an estimate of the start.
@@ -94,8 +97,8 @@ end, the lag edge that of the run of lag decisions from the early end.
 
 The settling run starts on the side where the offset widens the zone, so
 that the loop comes to rest at the wider side, and it must make exactly
-three moves. A third open-loop transient times the codes of the phase step
-on transistors: the estimated start, one code before it and five codes
+three moves. A third open-loop list times the codes of the phase step on
+transistors: the estimated start, one code before it and five codes
 after it, with the flip code of a handoff where the step would leave the
 fine range. From these phases alone the bench takes the start, at the code
 from which three moves stay on one tap and the least tree trim puts the

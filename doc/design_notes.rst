@@ -60,14 +60,15 @@ A whole closed loop on transistors (about 2,200 FETs and 12,500 circuit
 equations at the kit's models) simulates at about 5 CPU seconds per
 nanosecond, so the 0.9 us that the loop needs to settle and raise its lock
 flag costs over an hour a corner. The loop bench therefore uses the two runs
-that the specification allows in its place, and prepares them with two
-open-loop transients of the whole transistor path.
+that the specification allows in its place, and prepares them with
+open-loop runs of the whole transistor path.
 
 Every run of the loop bench is a plain ngspice deck in benches/ (loop_codes.sp,
 loop_sides.sp, loop_tree.sp and loop_settling.sp), in which the script fills
 in only the kit files, the supply, the codes, the times, the time step and
-the file names, so each can be run by hand. Each deck runs at the largest maximum step at
-which halving it moves its phase by under 0.5 ps (the convergence table):
+the file names, so each can be run by hand. Each deck runs at the largest
+maximum step at which halving it moves its phase by under 0.5 ps (the
+convergence table):
 2.5 ps for the decks with the whole forward path on transistors (open-loop,
 check and whole-IP runs) and 10 ps for the settling, tree and dead-zone
 decks, whose line is modelled or absent. Every deck runs at trtol 7, and
@@ -122,7 +123,7 @@ delay at each code of the phase step from the third open-loop run, less the
 untrimmed tree, so no part of its reference comes from the model. At any
 other code (before the preset is loaded, or past the measured codes) the
 line follows the first fit and the straight segments of the fine curve at
-the start's tap, and the bench prints how many such codes the loop visited
+the estimated start's tap, and the bench prints how many such codes the loop visited
 after the load (settling_unmeasured_codes). The divider model counts on
 clk_gated, bridged from the transistor gate, and sets clk_div after the
 delay that the model's block run at the corner measures, on the clk_gated

@@ -146,6 +146,61 @@ leaves in its run folder (settling_start.json), runs the real logic in
 d_cosim on the transistor divider, and prints the settling run's figures
 (moves, flag time, rest error at the pins).
 
+The loop bench at these steps gave the figures below (signoff sim runs
+loop_tt, loop_ss and loop_ff, schematic; settling run with the line and
+divider modelled from transistor runs, the model with its block runs at
+the corner).
+
+.. list-table:: Loop bench at the converged steps
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_n40C_1v71
+     - ff_125C_1v89
+   * - locked
+     - 1
+     - RESULT_SS_LOCKED
+     - RESULT_FF_LOCKED
+   * - static_phase_error_ps (settled, edge)
+     - 8.1 (6.5, 8.1)
+     - RESULT_SS_STATIC
+     - RESULT_FF_STATIC
+   * - dead-zone edges at the pins, lead and lag
+     - +3.1, -8.1 ps
+     - -1.0, -17.0 ps
+     - -1.0, -4.1 ps
+   * - power_mw (check run)
+     - 3.28
+     - RESULT_SS_POWER
+     - RESULT_FF_POWER
+   * - model_error_pct (time, phase)
+     - 14.8 (0.0, 14.8)
+     - RESULT_SS_MODEL
+     - RESULT_FF_MODEL
+   * - phase change to the third move, settling run and model
+     - 16.7, 14.3 ps
+     - RESULT_SS_CHANGE
+     - RESULT_FF_CHANGE
+   * - preset, K, start distance (untrimmed)
+     - tap 14 fine 25, K 20, 2.75 (2.87) moves
+     - RESULT_SS_START
+     - RESULT_FF_START
+   * - moves, flag, rest code
+     - 3, 675 ns, fine 28
+     - RESULT_SS_MOVES
+     - RESULT_FF_MOVES
+   * - CPU s of all runs (wall time, ngspice processes)
+     - 4,724 (38 min, 3)
+     - RESULT_SS_CPU
+     - RESULT_FF_CPU
+
+At tt the settling run sat 0.8 to 1.4 ps later than the open-loop phases
+at the four codes it visited (-21.3, -16.3, -11.3 and -5.4 ps against
+-22.7, -17.4, -12.1 and -6.8 ps with the trim). The model's tree was moved
+by -34.3 ps to meet the settling run's phase at the preset, because the
+model's block runs still ran at a 25 ps step.
+
 The failures met while bringing the loop up are listed below.
 
 .. list-table::
@@ -268,6 +323,15 @@ The failures met while bringing the loop up are listed below.
        skywaterpdk).
      - The loop bench records signoff's init folder in settling_start.json
        and ``--whole`` passes it on.
+   * - At a 25 ps step every deck, the settling run made four moves at tt
+       and at ff (scratch runs dev_tt and dev_ff, signoff sim, schematic)
+     - At tt the settling run sat 1.5 to 3.4 ps later than the open-loop
+       phases at every code, and its clk_fb spread by 0.95 ps from cycle
+       to cycle, so the rest code 1.3 ps inside the lag edge still decided
+       lag in enough cycles of a window to move.
+     - Each deck runs at its converged step (2.5 ps with the forward path,
+       10 ps without). loop_tt then made exactly three moves and sat
+       within 1.4 ps of the open-loop phases.
    * - The lock plot at ss took its edges at 0.9 V on a 1.71 V supply
      - The threshold was fixed.
      - It is half the run's supply, from the loop run's record or --vdd.

@@ -1088,3 +1088,43 @@ def test_open_loop_phases_in_parts_keep_each_code(monkeypatch):
     assert sorted(runs) == [("curves_1", codes[:3]), ("curves_2", codes[3:])]
     for (tap, fine), phase in phases.items():
         assert phase == pytest.approx((300.0 + 100.0 * tap + 20.0 * fine) % PERIOD_PS, abs=0.5)
+
+
+# ------------------------------------------------------------------------------
+# Divider model
+# ------------------------------------------------------------------------------
+
+DIVIDER_PROBE = """`timescale 1ns/1ps
+module probe;
+  logic clk = 1'b0;
+  logic hold = 1'b0;
+  logic clk_div;
+  divider_model #(.DELAY_NS(0.4125), .EDGE(1'b{edge})) u_divider (.clk(clk), .hold(hold), .clk_div(clk_div));
+  // rises at 1.0 + 1.25 k ns, falls 0.625 ns later
+  initial begin
+    #1.0;
+    repeat (40) begin
+      clk = 1'b1;
+      #0.625;
+      clk = 1'b0;
+      #0.625;
+    end
+    $finish;
+  end
+  always @(posedge clk_div) $display("rise %.4f", $realtime);
+endmodule
+"""
+
+
+@pytest.mark.parametrize("edge, first_ns", [(1, 1.0 + 3 * 1.25 + 0.4125), (0, 1.625 + 3 * 1.25 + 0.4125)])
+def test_divider_model_counts_on_its_edge_with_its_delay(tmp_path, edge, first_ns):
+    (tmp_path / "probe.sv").write_text(DIVIDER_PROBE.replace("{edge}", str(edge)))
+    compiled = tmp_path / "probe.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(tmp_path / "probe.sv"),
+                    str(ROOT / "model" / "divider_model.sv")], check=True, capture_output=True)
+    output = subprocess.run(["vvp", "-n", str(compiled)], check=True, capture_output=True,
+                            text=True).stdout
+    rises = [float(line.split()[1]) for line in output.splitlines() if line.startswith("rise")]
+    # the fourth counted edge sets bit 2, then every eighth
+    assert rises[0] == pytest.approx(first_ns, abs=1e-3)
+    assert np.diff(rises) == pytest.approx([8 * 1.25] * (len(rises) - 1), abs=1e-3)

@@ -89,3 +89,47 @@ The third attempt is a fine curve by tap in the model: the model bench
 measures the curve at more than one tap and the model interpolates between
 them.
 
+
+3. Third measure
+================
+
+The settling run's reference no longer takes anything from the model. The
+open-loop runs time the transistor path at exactly the codes that the
+phase step visits, and the fitted line takes its delay at those codes from
+the measured phases alone, so the start distance and every step of the
+reference are the transistors' own (an odd step at a carry included). The
+divider model counts on clk_gated with the delay that the model's block
+run measures at the corner, and a failed block run fails the bench. Every
+deck runs at its converged step (2.5 ps with the whole forward path, 10 ps
+for the settling run, trtol 7 throughout). The model itself was not changed
+in this attempt, so it still carries one fine curve, measured at one tap,
+for every tap, and its block runs still ran at a 25 ps step. The runs gave
+the figures below (signoff sim runs of the loop bench, schematic and
+model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and run
+     - Third move, settling run / model
+     - Phase change up to it, settling run / model
+     - model_error_pct
+   * - tt_025C_1v80, loop_tt, converged steps
+     - 330 / 330 ns
+     - 16.7 / 14.3 ps
+     - 14.8
+   * - ff_125C_1v89, dev_ff, 25 ps step
+     - 330 / 330 ns
+     - 17.7 / 11.2 ps
+     - 37.2
+
+The ff figure comes from a run at a 25 ps step, whose absolute phases are
+not converged, and it is kept only because the converged run at ff could
+not be finished. It misses for the reason the second measure gave at ss.
+The settling run moves through the codes at its lock tap (tap 7 at ff,
+fine 15 to 18, 15.8 ps in the open-loop runs), while the model keeps the
+fine curve of its own block run's tap, whose steps there are about a third
+smaller. The loop bench at ss_n40C_1v71 did not finish at the converged
+steps within its 60 minutes (two ngspice processes on a loaded machine).
+The next attempt is the model's fine curve by tap, which is measured on
+the model bench's side.

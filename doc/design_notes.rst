@@ -147,9 +147,12 @@ d_cosim on the transistor divider, and prints the settling run's figures
 (moves, flag time, rest error at the pins).
 
 The loop bench at these steps gave the figures below (signoff sim runs
-loop_tt, loop_ss and loop_ff, schematic; settling run with the line and
-divider modelled from transistor runs, the model with its block runs at
-the corner).
+loop_tt and loop_ss, schematic; settling run with the line and divider
+modelled from transistor runs, the model with its block runs at the
+corner). The run at ff (loop_ff, one ngspice process beside loop_ss on a
+loaded machine) was stopped after its fine curves to leave a process for
+the whole-IP run, so its row gives only what its dead-zone sweep measured,
+and the static phase error there is at least its edge part.
 
 .. list-table:: Loop bench at the converged steps
    :header-rows: 1
@@ -160,46 +163,71 @@ the corner).
      - ff_125C_1v89
    * - locked
      - 1
-     - RESULT_SS_LOCKED
-     - RESULT_FF_LOCKED
+     - 1
+     - not measured
    * - static_phase_error_ps (settled, edge)
      - 8.1 (6.5, 8.1)
-     - RESULT_SS_STATIC
-     - RESULT_FF_STATIC
+     - 17.0 (16.0, 17.0)
+     - at least 4.1 (edge)
    * - dead-zone edges at the pins, lead and lag
      - +3.1, -8.1 ps
      - -1.0, -17.0 ps
      - -1.0, -4.1 ps
    * - power_mw (check run)
      - 3.28
-     - RESULT_SS_POWER
-     - RESULT_FF_POWER
+     - 3.04
+     - not measured
    * - model_error_pct (time, phase)
      - 14.8 (0.0, 14.8)
-     - RESULT_SS_MODEL
-     - RESULT_FF_MODEL
+     - 24.3 (0.0, 24.3)
+     - not measured
    * - phase change to the third move, settling run and model
      - 16.7, 14.3 ps
-     - RESULT_SS_CHANGE
-     - RESULT_FF_CHANGE
+     - 19.0, 14.4 ps
+     - not measured
    * - preset, K, start distance (untrimmed)
      - tap 14 fine 25, K 20, 2.75 (2.87) moves
-     - RESULT_SS_START
-     - RESULT_FF_START
+     - tap 5 fine 20, K 24, 2.75 (3.10) moves
+     - not reached
    * - moves, flag, rest code
      - 3, 675 ns, fine 28
-     - RESULT_SS_MOVES
-     - RESULT_FF_MOVES
+     - 3, 677 ns, fine 23
+     - not measured
+   * - divider delay after clk_gated (model block run)
+     - 645 ps after the rise
+     - 186 ps after the fall
+     - not reached
    * - CPU s of all runs (wall time, ngspice processes)
      - 4,724 (38 min, 3)
-     - RESULT_SS_CPU
-     - RESULT_FF_CPU
+     - 4,804 (46 min, 2)
+     - stopped
 
-At tt the settling run sat 0.8 to 1.4 ps later than the open-loop phases
-at the four codes it visited (-21.3, -16.3, -11.3 and -5.4 ps against
--22.7, -17.4, -12.1 and -6.8 ps with the trim). The model's tree was moved
-by -34.3 ps to meet the settling run's phase at the preset, because the
-model's block runs still ran at a 25 ps step.
+The settling run sat 0.8 to 1.4 ps later than the open-loop phases at the
+four codes it visited, at tt (-21.3, -16.3, -11.3 and -5.4 ps against
+-22.7, -17.4, -12.1 and -6.8 ps with the trim) and at ss (-31.3, -25.7,
+-20.6 and -14.2 ps against -32.5, -26.9, -21.2 and -15.6 ps). The model's
+tree was moved by -34.3 ps at tt and -13.8 ps at ss to meet the settling
+run's phase at the preset, because the model's block runs still ran at a
+25 ps step. The CPU seconds of loop_tt by run were: dead-zone sweep 47,
+model block runs 261 (detector 25, line 54, fine 182), open loop 329 and
+382, fine curves 657 and 665, phase step codes 530 and 421, tree 3, check
+run 1,009 and settling run 420. At ss the check run (1,041 s) and the two
+fine-curve transients (665 and 656 s) were again the largest.
+
+The whole IP in closed loop at tt (scratch run loop_whole, ``loop.py
+--whole`` from loop_tt's preset, schematic, 2.5 ps step, trtol 7) could not
+finish in the time there was. It reached 100 ns of simulated time in about
+1,500 CPU seconds (about 15 CPU s per ns with the machine loaded), so the
+830 ns that the settling run needed to raise its flag and hold it one
+window would take about 12,500 CPU seconds, three and a half hours. It was
+stopped after 1,920 CPU seconds. By then the preset had loaded (82.3 ns,
+against 74.8 ns in the settling run, whose divider model starts at once)
+and the phase at the pins at tap 14 fine 25 had settled at -25.0 ps. The
+settling run read -22.4 ps on the same code over its first cycles and the
+open-loop run -22.7 ps with the trim, so the whole IP sat 2.6 ps earlier
+than the settling run at the preset. The reviewed runs at a 25 ps step had
+the whole IP 7 to 11 ps earlier at every code. The moves, flag time and
+rest error of the whole IP are not measured yet.
 
 The failures met while bringing the loop up are listed below.
 

@@ -218,8 +218,8 @@ The whole IP in closed loop at tt (scratch run loop_whole, ``loop.py
 --whole`` from loop_tt's preset, schematic, 2.5 ps step, trtol 7) could not
 finish in the time there was. It reached 100 ns of simulated time in about
 1,500 CPU seconds (about 15 CPU s per ns with the machine loaded), so the
-830 ns that the settling run needed to raise its flag and hold it one
-window would take about 12,500 CPU seconds, three and a half hours. It was
+785 ns that the settling run needed to raise its flag and hold it one
+window would take about 11,800 CPU seconds, over three hours. It was
 stopped after 1,920 CPU seconds. By then the preset had loaded (82.3 ns,
 against 74.8 ns in the settling run, whose divider model starts at once)
 and the phase at the pins at tap 14 fine 25 had settled at -25.0 ps. The

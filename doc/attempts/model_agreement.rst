@@ -118,18 +118,22 @@ model).
      - 330 / 330 ns
      - 16.7 / 14.3 ps
      - 14.8
+   * - ss_n40C_1v71, loop_ss, converged steps
+     - 330 / 330 ns
+     - 19.0 / 14.4 ps
+     - 24.3
    * - ff_125C_1v89, dev_ff, 25 ps step
      - 330 / 330 ns
      - 17.7 / 11.2 ps
      - 37.2
 
 The ff figure comes from a run at a 25 ps step, whose absolute phases are
-not converged, and it is kept only because the converged run at ff could
-not be finished. It misses for the reason the second measure gave at ss.
-The settling run moves through the codes at its lock tap (tap 7 at ff,
-fine 15 to 18, 15.8 ps in the open-loop runs), while the model keeps the
-fine curve of its own block run's tap, whose steps there are about a third
-smaller. The loop bench at ss_n40C_1v71 did not finish at the converged
-steps within its 60 minutes (two ngspice processes on a loaded machine).
-The next attempt is the model's fine curve by tap, which is measured on
-the model bench's side.
+not converged, and it is kept only because the converged run at ff was not
+finished. The figure misses at ss and ff for the reason the second measure
+gave. The settling run moves through the codes at its lock tap (tap 5 at
+ss, fine 20 to 23, 17.0 ps in the open-loop runs; tap 7 at ff, fine 15 to
+18, 15.8 ps), while the model keeps the fine curve of its own block run's
+tap for every tap, whose steps there are smaller (14.4 ps at ss, 11.2 ps at
+ff). The moves came at the same cycles in both at every corner. The next
+attempt is the model's fine curve by tap, which is measured on the model
+bench's side.

@@ -60,22 +60,33 @@ A whole closed loop on transistors (about 2,200 FETs and 12,500 circuit
 equations at the kit's models) simulates at about 5 CPU seconds per
 nanosecond, so the 0.9 us that the loop needs to settle and raise its lock
 flag costs over an hour a corner. The loop bench therefore uses the two runs
-that the specification allows in its place, and prepares them with two
-open-loop transients of the whole transistor path.
+that the specification allows in its place, and prepares them with
+open-loop runs of the whole transistor path.
 
 Every run of the loop bench is a plain ngspice deck in benches/ (loop_codes.sp,
 loop_sides.sp, loop_tree.sp and loop_settling.sp), in which the script fills
-in only the kit files, the supply, the codes, the times and the file names,
-so each can be run by hand.
+in only the kit files, the supply, the codes, the times, the time step and
+the file names, so each can be run by hand. Each deck runs at the largest
+maximum step at which halving it moves its phase by under 0.5 ps (the
+convergence table):
+2.5 ps for the decks with the whole forward path on transistors (open-loop,
+check and whole-IP runs) and 10 ps for the settling, tree and dead-zone
+decks, whose line is modelled or absent. Every deck runs at trtol 7, and
+the decks with XSPICE devices set it as xtrtol, because ngspice otherwise
+cuts it to 1 (STEPS and TRTOL in loop.py). The bench runs at most three
+ngspice processes at once, the model's block runs included (LOOP_JOBS).
 
-The first open-loop transient of the whole IP steps the code through taps
-0, 4 and 16 at fine 0 and tap 0 at fine 32, and a piecewise-linear fit of
-those phases gives the tap at which the first whole period with four taps
-of headroom lies. The second steps the fine code through 0, 8, 16, 24 and
-32 at that tap and at its neighbour on the side the lock point leans to.
-These fine curves, not the fit, place everything that follows. K for the
-settling run is the phase between the two taps at fine 0 over the mean fine
-step of the lower one.
+The open-loop runs of the whole IP step the code through a list of codes
+and read the phase at the pins at the end of each hold. Each list is split
+into two transients run side by side, because these runs lie on the bench's
+critical path. The first list holds taps 0, 4 and 16 at fine 0 and tap 0 at
+fine 32, and a piecewise-linear fit of those phases gives the tap at which
+the first whole period with four taps of headroom lies. The second steps the
+fine code through 0, 8, 16, 24 and 32 at that tap and at its neighbour on
+the side the lock point leans to.
+These fine curves give K for the settling run (the phase between the two
+taps at fine 0 over the mean fine step of the lower one), the check codes
+and an estimate of the start.
 
 Beside the first open-loop run, one sweep measures the two sides of the dead
 zone at the pins, with the receivers loaded by the first stages of their
@@ -86,19 +97,20 @@ lead edge is the innermost error of the run of lead decisions from the late
 end, the lag edge that of the run of lag decisions from the early end.
 
 The settling run starts on the side where the offset widens the zone, so
-that the loop comes to rest at the wider side, 2.75 fine steps beyond that
-side's edge, so that the loop makes exactly three moves. Integer codes rarely
-lie at 2.75 steps: at ff the only code on the wide side once lay 2.99 steps
-out and the loop made four moves. The bench therefore takes the code, at
-either tap, that a later tree brings to 2.75 steps with less than one fine
-step of trim, the least trim first, and puts that trim on the settling run's
-tree as extra wire capacitance on its first branch. One tree run gives the
-delay against a 20 fF probe, a second the delay at the chosen trim, and the
-start distance printed (start_steps) is the one the trimmed tree gives. The
-fitted line is the forward path less the untrimmed tree, so the trim adds to
-every phase of the settling run, and the model's tree is shifted to the
-settling run's phase as before. The open-loop and check runs keep the
-untrimmed tree.
+that the loop comes to rest at the wider side, and it must make exactly
+three moves. A third open-loop list times the codes of the phase step on
+transistors: the estimated start, one code before it and five codes
+after it, with the flip code of a handoff where the step would leave the
+fine range. From these phases alone the bench takes the start, at the code
+from which three moves stay on one tap and the least tree trim puts the
+edge 2.75 moves out, counted along the measured phases of the codes the
+loop visits. An odd step at a carry therefore counts as what it is. The trim
+is extra wire capacitance on the tree's first branch. One tree run gives
+the delay against a 20 fF probe, a second the delay at the chosen trim, and
+the start distance printed (start_steps) is the one the trimmed tree gives
+on the measured phases. The open-loop and check runs keep the untrimmed
+tree.
+
 The check run holds two codes whose measured phase lies at least two fine
 steps beyond each edge, both in one transient. A check case counts as right
 when every edge reaches clk_out and the leaf, clk_div runs at 8 periods, its
@@ -106,10 +118,116 @@ measured error lies beyond the edge it was placed by, and every decision is
 the one that edge calls for.
 
 The settling run keeps the receivers, the detector and the tree on
-transistors, models the forward line and the divider from the open-loop
-runs, and runs the real logic in d_cosim. It ends one vote window (11
-divided cycles) after the lock flag rises, and its static phase error is
-the mean at the pins over that window.
+transistors and runs the real logic in d_cosim. Its line model takes the
+delay at each code of the phase step from the third open-loop run, less the
+untrimmed tree, so no part of its reference comes from the model. At any
+other code (before the preset is loaded, or past the measured codes) the
+line follows the first fit and the straight segments of the fine curve at
+the estimated start's tap, and the bench prints how many such codes the loop visited
+after the load (settling_unmeasured_codes). The divider model counts on
+clk_gated, bridged from the transistor gate, and sets clk_div after the
+delay that the model's block run at the corner measures, on the clk_gated
+edge that run found. The settling run therefore waits for the block runs,
+and a failed block run fails the bench. The run ends one vote window (11
+divided cycles) after the lock flag rises.
+
+The bench's static phase error is the larger of the settled error (the mean
+of clk_fb minus clk_in at the pins over the settling run's last window, as
+an absolute value) and the wider edge of the dead zone at the pins from the
+bench's own sweep, because the loop can rest anywhere inside the zone
+whatever the tree delay. Both parts are printed (static_error_settled_ps
+and static_error_edge_ps). The tree trim is kept, since it makes the
+transistors and the model take exactly three moves for model_error_pct.
+
+The whole IP in closed loop on transistors is run outside CI by ``make
+loop-whole`` (benches/loop_whole.sp, ``loop.py --whole RUN``). It starts
+from the settling run's preset codes, K and tree trim, which the loop bench
+leaves in its run folder (settling_start.json), runs the real logic in
+d_cosim on the transistor divider, and prints the settling run's figures
+(moves, flag time, rest error at the pins).
+
+The loop bench at these steps gave the figures below (signoff sim runs
+loop_tt and loop_ss, schematic; settling run with the line and divider
+modelled from transistor runs, the model with its block runs at the
+corner). The run at ff (loop_ff, one ngspice process beside loop_ss on a
+loaded machine) was stopped after its fine curves to leave a process for
+the whole-IP run, so its row gives only what its dead-zone sweep measured,
+and the static phase error there is at least its edge part.
+
+.. list-table:: Loop bench at the converged steps
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_n40C_1v71
+     - ff_125C_1v89
+   * - locked
+     - 1
+     - 1
+     - not measured
+   * - static_phase_error_ps (settled, edge)
+     - 8.1 (6.5, 8.1)
+     - 17.0 (16.0, 17.0)
+     - at least 4.1 (edge)
+   * - dead-zone edges at the pins, lead and lag
+     - +3.1, -8.1 ps
+     - -1.0, -17.0 ps
+     - -1.0, -4.1 ps
+   * - power_mw (check run)
+     - 3.28
+     - 3.04
+     - not measured
+   * - model_error_pct (time, phase)
+     - 14.8 (0.0, 14.8)
+     - 24.3 (0.0, 24.3)
+     - not measured
+   * - phase change to the third move, settling run and model
+     - 16.7, 14.3 ps
+     - 19.0, 14.4 ps
+     - not measured
+   * - preset, K, start distance (untrimmed)
+     - tap 14 fine 25, K 20, 2.75 (2.87) moves
+     - tap 5 fine 20, K 24, 2.75 (3.10) moves
+     - not reached
+   * - moves, flag, rest code
+     - 3, 675 ns, fine 28
+     - 3, 677 ns, fine 23
+     - not measured
+   * - divider delay after clk_gated (model block run)
+     - 645 ps after the rise
+     - 186 ps after the fall
+     - not reached
+   * - CPU s of all runs (wall time, ngspice processes)
+     - 4,724 (38 min, 3)
+     - 4,804 (46 min, 2)
+     - stopped
+
+The settling run sat 0.8 to 1.4 ps later than the open-loop phases at the
+four codes it visited, at tt (-21.3, -16.3, -11.3 and -5.4 ps against
+-22.7, -17.4, -12.1 and -6.8 ps with the trim) and at ss (-31.3, -25.7,
+-20.6 and -14.2 ps against -32.5, -26.9, -21.2 and -15.6 ps). The model's
+tree was moved by -34.3 ps at tt and -13.8 ps at ss to meet the settling
+run's phase at the preset, because the model's block runs still ran at a
+25 ps step. The CPU seconds of loop_tt by run were: dead-zone sweep 47,
+model block runs 261 (detector 25, line 54, fine 182), open loop 329 and
+382, fine curves 657 and 665, phase step codes 530 and 421, tree 3, check
+run 1,009 and settling run 420. At ss the check run (1,041 s) and the two
+fine-curve transients (665 and 656 s) were again the largest.
+
+The whole IP in closed loop at tt (scratch run loop_whole, ``loop.py
+--whole`` from loop_tt's preset, schematic, 2.5 ps step, trtol 7) could not
+finish in the time there was. It reached 100 ns of simulated time in about
+1,500 CPU seconds (about 15 CPU s per ns with the machine loaded), so the
+785 ns that the settling run needed to raise its flag and hold it one
+window would take about 11,800 CPU seconds, over three hours. It was
+stopped after 1,920 CPU seconds. By then the preset had loaded (82.3 ns,
+against 74.8 ns in the settling run, whose divider model starts at once)
+and the phase at the pins at tap 14 fine 25 had settled at -25.0 ps. The
+settling run read -22.4 ps on the same code over its first cycles and the
+open-loop run -22.7 ps with the trim, so the whole IP sat 2.6 ps earlier
+than the settling run at the preset. The reviewed runs at a 25 ps step had
+the whole IP 7 to 11 ps earlier at every code. The moves, flag time and
+rest error of the whole IP are not measured yet.
 
 The failures met while bringing the loop up are listed below.
 
@@ -194,6 +312,57 @@ The failures met while bringing the loop up are listed below.
        are 137 to 165 ps (delay line notes).
      - The bench takes the K of the two measured taps and checks it only
        against 4 to 60, so a wrong tap pair still fails.
+   * - At ff the settling run made four moves from a start placed 2.75
+       steps beyond the edge
+     - The start sat at the carry from fine 15 to 16, whose step is larger
+       than the mean step of the fine curve's segment, and the distance
+       was counted in that mean step.
+     - The codes of the phase step are timed on transistors and the start
+       distance is counted along their measured phases.
+   * - The settling run's fitted line copied the model's fine curve between
+       the five codes measured at the lock tap, so model_error_pct compared
+       the model partly with itself
+     - The fitted line took its shape between measured codes from the
+       model's every-code curve at tap 0.
+     - The line takes the measured phase at every code of the phase step
+       and nothing from the model.
+   * - The divider model switched on the ideal source with no delay
+     - The settling run clocked it from a Verilog copy of the source.
+     - It counts on the bridged clk_gated and adds the delay that the
+       model's block run measures at the corner.
+   * - A failed model block run left a straight fitted line and the lock
+       figures in place
+     - The bench caught the failure and went on.
+     - A failed block run fails the bench, since the divider model needs
+       its delay.
+   * - The model agreement gave no figure when the model's third move came
+       more than 22 ns after the transistors'
+     - The model ran only to 22 ns past the transistors' third move. A
+       known-answer test with the model's third move 10 % late found it.
+     - The model runs to twice the time of the transistors' third move.
+   * - ``loop.py --whole`` with a relative run folder stopped at once
+     - ngspice runs in the run folder and was given the deck's relative
+       path.
+     - The run folder is made absolute.
+   * - A scratch whole-IP deck outside signoff spent 161 s expanding its
+       subcircuits for 49 s of transient (scratch run whole_smoke,
+       schematic, 20 ns)
+     - ngspice read the kit without signoff's own settings (set
+       skywaterpdk).
+     - The loop bench records signoff's init folder in settling_start.json
+       and ``--whole`` passes it on.
+   * - At a 25 ps step every deck, the settling run made four moves at tt
+       and at ff (scratch runs dev_tt and dev_ff, signoff sim, schematic)
+     - At tt the settling run sat 1.5 to 3.4 ps later than the open-loop
+       phases at every code, and its clk_fb spread by 0.95 ps from cycle
+       to cycle, so the rest code 1.3 ps inside the lag edge still decided
+       lag in enough cycles of a window to move.
+     - Each deck runs at its converged step (2.5 ps with the forward path,
+       10 ps without). loop_tt then made exactly three moves and sat
+       within 1.4 ps of the open-loop phases.
+   * - The lock plot at ss took its edges at 0.9 V on a 1.71 V supply
+     - The threshold was fixed.
+     - It is half the run's supply, from the loop run's record or --vdd.
 
 3. Block notes
 ==============

@@ -29,7 +29,7 @@ DIVIDE = 8
 HEADROOM_TAPS = 4
 DEAD_ZONE_PS = 8.0
 SETTLE_US = 1.2
-WINDOW_CYCLES = 11
+WINDOW_CYCLES = 12
 RESET_NS = 5.0
 
 # Maximum steps at which halving moves a phase by under 0.5 ps, by deck, and

@@ -37,6 +37,11 @@ LOCK_LIMIT_PS = 25.0
 SELECT_TAP = 32
 LOAD_PERIODS = 4
 
+# The fine curve is swept at each of FINE_TAPS at the corner's temperature,
+# and the model interpolates it between them. Tap 0 also gives the curve's
+# drift and the divider.
+FINE_TAPS = (0, 10, 20)
+
 # detector search brackets in ps of shift, each end checked before the search
 LEAD_BRACKET = (-10, 40)
 LAG_BRACKET = (10, -40)
@@ -168,39 +173,66 @@ def fine_drivers():
     return "\n".join(lines)
 
 
-def fine_runs(setup, line):
-    """Fine curve at tap 0 (every code at the corner's temperature, codes 32,
-    16 and 0 at 40 C either side) and the divider's delay."""
+def line_head(tap):
+    """Delay cells up to the one after the timed tap, and the tap select
+    pointed at it with the idle tree on the tap below. Every placed tap node
+    drives its select input."""
+    cells = [f"Xcell{index} {'clk_gated' if index == 0 else f'tap{index - 1}'} group{index // 16} "
+             f"tap{index} vdd vss delay_cell" for index in range(tap + 2)]
+    idle = (tap - 1) % 64
+    inputs = [f"tap{index}" if index <= tap + 1 else "vss" for index in range(64)]
+    even, odd = (tap, idle) if tap % 2 == 0 else (idle, tap)
+
+    def index_pins(selected):
+        return ["vdd" if (selected // 2) >> bit & 1 else "vss" for bit in range(5)]
+
+    pins = inputs + index_pins(even) + index_pins(odd) + ["vdd" if tap % 2 else "vss"]
+    rows = [" ".join(pins[start:start + 16]) for start in range(0, len(pins), 16)]
+    select = ("Xselect " + "\n+ ".join(rows)
+              + "\n+ load line_out retime capture group0 group1 group2 group3 vdd vss tap_select")
+    return "\n".join(cells), select
+
+
+def fine_deck(setup, tap, runs):
+    head, select = line_head(tap)
+    return fill("model_fine.sp", header=setup.header, netlist=setup.netlist, root=ROOT,
+                vdd=setup.vdd, line_head=head, select=select, fine_drivers=fine_drivers(),
+                runs="\n".join(runs))
+
+
+def fine_run(setup, line, tap):
+    """Fine curve at one tap and the divider's delay. Tap 0 is swept at the
+    corner's temperature and gives codes 32, 16 and 0 at 40 C either side;
+    the other taps are swept at the corner's temperature alone."""
+    name = "fine" if tap == 0 else f"fine_tap{tap}"
     runs = []
     plans = {}
     for side, value in temperatures(setup.temperature, setup.drift).items():
-        if value is None:
+        if value is None or (tap and side != "nominal"):
             continue
         sweep = side == "nominal"
-        start = measure.change_time(line[side]["input_ns"], line[side]["retime_ns"], PERIOD_NS,
-                                    FINE_START_PERIODS)
+        shift = line[side]["tap_ns"][tap] - line[side]["tap_ns"][0]
+        start = measure.change_time(line[side]["input_ns"], line[side]["retime_ns"] + shift,
+                                    PERIOD_NS, FINE_START_PERIODS)
         changes = len(fine_codes(sweep))
         stop = start + (changes * FINE_HOLD_PERIODS + 3) * PERIOD_NS
         stop = max(stop, FINE_SHORT_PERIODS * PERIOD_NS)
-        plans[side] = (start, sweep)
+        plans[side] = (start, sweep, line[side]["out32_ns"] + shift)
         runs.append(f"""option temp={value}
 alter vstart dc = {start * 1e-9:.6e}
 alter vsweep dc = {1 if sweep else 0}
 tran 25p {stop:.4f}n 0 25p uic
-wrdata fine_{side}.txt {' '.join(FINE_VECTORS)}
+wrdata {name}_{side}.txt {' '.join(FINE_VECTORS)}
 destroy all""")
-    deck = fill("model_fine.sp", header=setup.header, netlist=setup.netlist, root=ROOT,
-                vdd=setup.vdd, fine_drivers=fine_drivers(), runs="\n".join(runs))
-    run_ngspice(setup, deck, "fine")
+    run_ngspice(setup, fine_deck(setup, tap, runs), name)
     results = {}
-    for side, (start, sweep) in plans.items():
-        data = measure.read_waves(setup.folder / f"fine_{side}.txt", FINE_VECTORS)
+    for side, (start, sweep, guide) in plans.items():
+        data = measure.read_waves(setup.folder / f"{name}_{side}.txt", FINE_VECTORS)
         codes = [32] + fine_codes(sweep)
         changes = measure.code_changes(start, PERIOD_NS, sweep, FINE_HOLD_PERIODS)
         windows = measure.capture_windows(data, setup.vdd / 2, PERIOD_NS, changes,
                                           FINE_HOLD_PERIODS - 1)
-        delays = measure.slot_delays(data, setup.vdd / 2, PERIOD_NS, windows,
-                                     line[side]["out32_ns"])
+        delays = measure.slot_delays(data, setup.vdd / 2, PERIOD_NS, windows, guide)
         results[side] = {
             "fine": dict(zip(codes, delays)),
             "divider_ns": measure.divider_delay(data, setup.vdd / 2, PERIOD_NS),
@@ -221,14 +253,17 @@ def detector_run(setup):
 
 
 def block_runs(setup):
-    """Every block run at the corner: line and detector side by side, then
-    the fine curve, which is timed from the line's output."""
+    """Every block run at the corner, at most two decks at a time: line and
+    detector side by side, then the fine curve at each of FINE_TAPS, which is
+    timed from the line's output."""
     with ThreadPoolExecutor(max_workers=2) as pool:
         detector = pool.submit(detector_run, setup)
         line = line_runs(setup)
-        fine = fine_runs(setup, line)
+        fine_jobs = {tap: pool.submit(fine_run, setup, line, tap) for tap in FINE_TAPS}
+        fine = {tap: job.result() for tap, job in fine_jobs.items()}
         sides = detector.result()
-    return measure.parameters(line, fine, sides, setup.corner, setup.drift)
+    curves = {tap: fine[tap]["nominal"]["fine"] for tap in FINE_TAPS}
+    return measure.parameters(line, fine[0], sides, setup.corner, setup.drift, curves)
 
 
 # ------------------------------------------------------------------------------

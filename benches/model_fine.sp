@@ -1,12 +1,14 @@
-Aegdel model bench: fine curve at tap 0
+Aegdel model bench: fine curve at one tap
 * ------------------------------------------------------------------------------
-* model_fine.sp    Fine curve at tap 0, one code every two periods
+* model_fine.sp    Fine curve at one tap, one code every two periods
 * ------------------------------------------------------------------------------
-* model.py fills in the fields in double braces: file names, the time of the
-* first code change and the temperatures of the runs. The divider is the
-* real one, so its delay comes from the same runs. Only the first two
-* cells of the line are placed, because the edge is taken from tap 0; the
-* other tap inputs of the select sit low, as a disabled group leaves them.
+* model.py fills in the fields in double braces: file names, the line head,
+* the select's pins, the time of the first code change and the temperatures
+* of the runs. The divider is the real one, so its delay comes from the same
+* runs. The line is placed up to the cell after the timed tap. Only the timed
+* tap and the idle tree's tap below it reach the select, and its other tap
+* inputs sit low, as a disabled group leaves them. At tap 0 the idle tree
+* points at tap 63, which then carries no edge.
 
 .include {{header}}
 .include {{netlist}}
@@ -32,15 +34,9 @@ Xdivider    clk_gated closed clk_div vdd vss divider
 Xload_clock clk_div vss vss vdd_fix vdd_fix clock_load sky130_fd_sc_hd__buf_2
 Cwire_clock clk_div vss 10f
 
-Xcell0 clk_gated group0 tap0 vdd vss delay_cell
-Xcell1 tap0      group0 tap1 vdd vss delay_cell
+{{line_head}}
 
-Xselect tap0 tap1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vdd vdd vdd vdd vdd vss load line_out retime capture
-+ group0 group1 group2 group3 vdd vss tap_select
+{{select}}
 Xfine line_out fine0 fine1 fine2 fine3 fine4 fine5 retime capture fine_out vdd vss fine_stage
 Xbuffer fine_out clk_out vdd vss output_buffer
 

@@ -47,12 +47,21 @@ module aegdel_model (
   localparam real HANDSHAKE_LIMIT_NS = 2000.0;
   localparam real CAPTURE_PERIODS    = 3.0;
 
+  // An include without curves by tap gives the tap-0 curve for every tap
+`ifdef MODEL_FINE_TAP_NS
+  localparam int FINE_TAP_COUNT = `MODEL_FINE_TAP_COUNT;
+`else
+  localparam int FINE_TAP_COUNT = 1;
+`endif
+
   real receiver_ns [0:2];
   real select_ns   [0:2];
   real buffer_ns   [0:2];
   real divider_ns  [0:2];
   real tap_ns      [0:2][0:63];
   real fine_ns     [0:2][0:32];
+  int  fine_taps   [0:FINE_TAP_COUNT-1];
+  real fine_tap_ns [0:FINE_TAP_COUNT-1][0:2][0:32];
   real detector_ns;
   real lead_side_ns;
   real lag_side_ns;
@@ -69,6 +78,14 @@ module aegdel_model (
     lead_side_ns = `MODEL_LEAD_SIDE_NS;
     lag_side_ns  = `MODEL_LAG_SIDE_NS;
     offset_ns    = `MODEL_OFFSET_NS;
+`ifdef MODEL_FINE_TAP_NS
+    fine_taps    = `MODEL_FINE_TAPS;
+    fine_tap_ns  = `MODEL_FINE_TAP_NS;
+`else
+    fine_taps[0] = 0;
+    foreach (fine_ns[side, code])
+      fine_tap_ns[0][side][code] = fine_ns[side][code];
+`endif
   end
 
   // Linear in drift between the corner and the measured point on its side
@@ -78,6 +95,22 @@ module aegdel_model (
       return nominal + (hot - nominal) * drift / DRIFT_STEP_C;
     else
       return nominal + (nominal - cold) * drift / DRIFT_STEP_C;
+  endfunction
+
+  // Fine curve at a tap, linear between the taps measured and held at the
+  // nearest one outside them
+  function automatic real fine_at(input int tap, input int code, input int side);
+    int  upper;
+    real weight;
+    if (tap <= fine_taps[0])
+      return fine_tap_ns[0][side][code];
+    if (tap >= fine_taps[FINE_TAP_COUNT-1])
+      return fine_tap_ns[FINE_TAP_COUNT-1][side][code];
+    upper = 1;
+    while (fine_taps[upper] < tap)
+      upper = upper + 1;
+    weight = real'(tap - fine_taps[upper-1]) / real'(fine_taps[upper] - fine_taps[upper-1]);
+    return fine_tap_ns[upper-1][side][code] * (1.0 - weight) + fine_tap_ns[upper][side][code] * weight;
   endfunction
 
   // ------------------------------------------------------------------------------
@@ -169,16 +202,17 @@ module aegdel_model (
   always @* line_coarse = line_use_odd ? {odd, 1'b1} : {even, 1'b0};
 
   // Delay from clk_gated to clk_out: tap node, select with the fine stage at
-  // code 0, the fine curve and the buffer. Each edge takes the codes present
-  // at the line when it enters.
+  // code 0, the fine curve at the tap and the buffer. Each edge takes the
+  // codes present at the line when it enters.
   real line_delay;
 
   always @* begin
     line_delay = at_drift(tap_ns[0][line_coarse], tap_ns[1][line_coarse], tap_ns[2][line_coarse],
                           drift_c)
                + at_drift(select_ns[0], select_ns[1], select_ns[2], drift_c)
-               + at_drift(fine_ns[0][line_fine_count], fine_ns[1][line_fine_count],
-                          fine_ns[2][line_fine_count], drift_c)
+               + at_drift(fine_at(line_coarse, line_fine_count, 0),
+                          fine_at(line_coarse, line_fine_count, 1),
+                          fine_at(line_coarse, line_fine_count, 2), drift_c)
                + at_drift(buffer_ns[0], buffer_ns[1], buffer_ns[2], drift_c);
   end
 
@@ -273,28 +307,40 @@ module aegdel_model (
     release_since      = -1.0;
   end
 
-  // codes in range; bit 5 of the fine bus only with code 32
-  always @(even or odd or use_odd or fine or load) begin
-    if (rst_n === 1'b1) begin
-      assert ((^{even, odd, use_odd, fine, load}) !== 1'bx && (!fine[5] || fine[4:0] == 5'b11111))
+  // Codes in range. The check is on the code that the logic holds for the
+  // line, because the fine bus carries codes 33 to 63 as 32, and the bus must
+  // carry exactly that code. It runs between clk_div edges, once the bus and
+  // the logic's code have both settled.
+  always @(negedge clk_div) begin
+    if (rst_n === 1'b1 && u_logic.reset_n === 1'b1) begin
+      assert ((^{even, odd, use_odd, fine, load}) !== 1'bx && u_logic.fine_count <= 6'd32
+              && (!fine[5] || fine[4:0] == 5'b11111) && fine_count == u_logic.fine_count
+              && coarse == u_logic.coarse)
       else begin
         model_failures = model_failures + 1;
-        $error("model: codes out of range, coarse %0d, fine %b", coarse, fine);
+        $error("model: code out of range or off the bus, coarse %0d fine %0d, bus coarse %0d fine %b",
+               u_logic.coarse, u_logic.fine_count, coarse, fine);
       end
     end
   end
 
-  // one tap at a time once locked
+  // One tap at a time once locked. Each cold start disarms the check until
+  // the next lock, since its search moves in strides from tap 0.
   always @(posedge locked) first_lock_seen = 1'b1;
 
   always @(negedge rst_n) first_lock_seen = 1'b0;
+
+  always @(posedge clk_div) begin
+    if (u_logic.launch_start === 1'b1)
+      first_lock_seen = 1'b0;
+  end
 
   always @(coarse) begin
     if (first_lock_seen && (^coarse) !== 1'bx) begin
       assert (int'(coarse) - int'(last_coarse) <= 1 && int'(last_coarse) - int'(coarse) <= 1)
       else begin
         model_failures = model_failures + 1;
-        $error("model: coarse moved from %0d to %0d after the first lock", last_coarse, coarse);
+        $error("model: coarse moved from %0d to %0d after the lock", last_coarse, coarse);
       end
     end
     last_coarse = coarse;

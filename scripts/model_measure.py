@@ -239,69 +239,111 @@ def three(values, name, drift=True):
     return [cold, nominal, hot]
 
 
-def parameters(line, fine, sides, corner, drift=True):
+def relative_curve(points, what):
+    """A measured every-code curve against code 0, in ns."""
+    if sorted(points) != list(range(33)):
+        raise MeasureError(f"the fine curve {what} lacks codes")
+    curve = [points[code] - points[0] for code in range(33)]
+    if curve[32] <= 0:
+        raise MeasureError(f"fine range {what} of {curve[32] * 1000:.1f} ps is not positive")
+    return curve
+
+
+def parameters(line, fine, sides, corner, drift=True, curves=None):
     """Model parameters at the corner from the line, fine and detector runs;
-    without drift, from runs at the corner's temperature alone."""
+    without drift, from runs at the corner's temperature alone. fine holds
+    the tap-0 runs, and curves the every-code curve at the corner's
+    temperature by tap (tap 0's from fine when not given). Each tap's curve
+    takes the range change with temperature measured at tap 0."""
     measured = [side for side in SIDES if side in line]
     nominal_fine = fine["nominal"]["fine"]
-    if sorted(nominal_fine) != list(range(33)):
-        raise MeasureError("the fine curve at the corner lacks codes")
-    curve = [nominal_fine[code] - nominal_fine[0] for code in range(33)]
-    if curve[32] <= 0:
-        raise MeasureError(f"fine range {curve[32] * 1000:.1f} ps is not positive")
+    curve = relative_curve(nominal_fine, "at tap 0")
+    curves = dict(curves or {0: nominal_fine})
+    if curves.get(0, nominal_fine) != nominal_fine:
+        raise MeasureError("the curve given for tap 0 is not the tap-0 run's")
+    curves[0] = nominal_fine
+    tap_curves = {tap: relative_curve(curves[tap], f"at tap {tap}") for tap in sorted(curves)}
 
-    fine_tables = {}
+    scales = {}
     middle_error = {}
     for side in measured:
         points = fine[side]["fine"]
-        span = points[32] - points[0]
-        scale = span / curve[32]
-        fine_tables[side] = [value * scale for value in curve]
-        middle_error[side] = (points[16] - points[0]) - fine_tables[side][16]
+        scales[side] = (points[32] - points[0]) / curve[32]
+        middle_error[side] = (points[16] - points[0]) - curve[16] * scales[side]
 
     def per_side(getter):
         return {side: getter(side) for side in measured}
 
+    def rows(values):
+        table = [three({side: values[code] * scales[side] for side in measured},
+                       f"fine {code}", drift) for code in range(33)]
+        return [[row[index] for row in table] for index in range(3)]
+
     tap_rows = {side: line[side]["tap_ns"] for side in measured}
     taps = [three({side: tap_rows[side][tap] for side in measured}, f"tap {tap}", drift)
             for tap in range(64)]
-    fine_rows = [three({side: fine_tables[side][code] for side in measured}, f"fine {code}", drift)
-                 for code in range(33)]
+    fine_by_tap = {tap: rows(values) for tap, values in tap_curves.items()}
     edges = {fine[side]["divider_ns"][1] for side in measured}
     if len(edges) != 1:
         raise MeasureError("the divider switches on different clk_gated edges across temperature")
+
+    # The line run times the select at tap 32 and code 32, so the select is
+    # taken with the fine stage at code 0 through the curve at tap 32.
+    anchor = {"fine_taps": sorted(fine_by_tap), "fine_tap_ns": fine_by_tap}
+    select_range = {side: fine_at_tap(anchor, 32, 32, SIDES.index(side)) for side in measured}
 
     return {
         "corner": corner,
         "measured": measured,
         "receiver_ns": three(per_side(lambda side: line[side]["receiver_ns"]), "receiver", drift),
-        "select_ns": three(per_side(lambda side: line[side]["select32_ns"]
-                                    - fine_tables[side][32]), "select", drift),
+        "select_ns": three(per_side(lambda side: line[side]["select32_ns"] - select_range[side]),
+                           "select", drift),
         "buffer_ns": three(per_side(lambda side: line[side]["buffer_ns"]), "buffer", drift),
         "tree_ns": three(per_side(lambda side: line[side]["tree_ns"]), "tree", drift),
         "divider_ns": three(per_side(lambda side: fine[side]["divider_ns"][0]), "divider", drift),
         "divider_edge": edges.pop(),
         "tap_ns": [[row[index] for row in taps] for index in range(3)],
-        "fine_ns": [[row[index] for row in fine_rows] for index in range(3)],
+        "fine_ns": fine_by_tap[0],
+        "fine_taps": sorted(fine_by_tap),
+        "fine_tap_ns": fine_by_tap,
         "fine_middle_error_ps": {side: value * 1000 for side, value in middle_error.items()},
         **sides,
     }
 
 
+def fine_at_tap(parameters, tap, fine, index=1):
+    """Fine curve value at a tap and a whole code, linear in the tap between
+    the taps measured and held at the nearest one outside them."""
+    taps = parameters.get("fine_taps", [0])
+    tables = parameters.get("fine_tap_ns", {0: parameters.get("fine_ns")})
+    if tap <= taps[0]:
+        return tables[taps[0]][index][fine]
+    if tap >= taps[-1]:
+        return tables[taps[-1]][index][fine]
+    upper = next(position for position, value in enumerate(taps) if value >= tap)
+    low, high = taps[upper - 1], taps[upper]
+    weight = (tap - low) / (high - low)
+    return (tables[low][index][fine] * (1 - weight) + tables[high][index][fine] * weight)
+
+
 def line_delay(parameters, tap, fine, index=1):
     """Model delay from the clk_in pin to clk_out, in ns, at a code."""
-    fine_table = parameters["fine_ns"][index]
     low = int(np.clip(np.floor(fine), 0, 31))
-    fine_part = fine_table[low] + (fine - low) * (fine_table[low + 1] - fine_table[low])
+    below = fine_at_tap(parameters, tap, low, index)
+    fine_part = below + (fine - low) * (fine_at_tap(parameters, tap, low + 1, index) - below)
     return (parameters["receiver_ns"][index] + parameters["tap_ns"][index][tap]
             + parameters["select_ns"][index] + fine_part + parameters["buffer_ns"][index])
+
+
+def tap_curve(parameters, tap, index=1):
+    return [fine_at_tap(parameters, tap, code, index) for code in range(33)]
 
 
 def handoff_k(parameters, tap, index=1):
     """Fine code whose delay matches one coarse step at the tap."""
     taps = parameters["tap_ns"][index]
     step = taps[tap + 1] - taps[tap] if tap < 63 else taps[tap] - taps[tap - 1]
-    table = parameters["fine_ns"][index]
+    table = tap_curve(parameters, tap, index)
     if step <= table[32]:
         return int(round(float(np.interp(step, table, np.arange(33)))))
     if table[32] <= table[31]:
@@ -322,9 +364,14 @@ def sv_list(values, digits=6):
     return "'{" + ", ".join(f"{value:.{digits}f}" for value in values) + "}"
 
 
-def write_include(path, parameters):
-    """The parameter include that aegdel_model reads, one define a quantity."""
+REMAKE_CORNER = "tt_025C_1v80"
+
+
+def write_include(path, parameters, design=None):
+    """The parameter include that aegdel_model reads, one define a quantity.
+    design, when given, names the circuits the runs were made on."""
     temperatures = ", ".join(parameters["measured"])
+    taps = parameters["fine_taps"]
     rows = [
         "// " + "-" * 78,
         "// model_params.svh    Model parameters at one corner",
@@ -332,6 +379,14 @@ def write_include(path, parameters):
         f"// Generated by benches/model.py from its block runs at {parameters['corner']}",
         "// (schematic). Each triple is 40 C below the corner, at it, and 40 C above;",
         f"// runs were made at {temperatures}, and a side not run is extrapolated.",
+        "// The committed model/model_params.svh is the copy made at",
+        f"// {REMAKE_CORNER} and is remade, never edited, with",
+        f"//   signoff sim signoff/aegdel.toml model --corner {REMAKE_CORNER} --out build/params",
+        f"//   python3 benches/model.py --write-params build/params/spec/model/{REMAKE_CORNER}",
+    ]
+    if design:
+        rows.append(f"// Design: {design}")
+    rows += [
         "",
         f"`define MODEL_CORNER        \"{parameters['corner']}\"",
         f"`define MODEL_RECEIVER_NS   {sv_list(parameters['receiver_ns'])}",
@@ -349,9 +404,17 @@ def write_include(path, parameters):
         "`define MODEL_TAP_NS '{ \\",
         ", \\\n".join("  " + sv_list(row) for row in parameters["tap_ns"]) + " }",
         "",
-        "// fine curve at clk_out, each code against code 0",
+        "// fine curve at clk_out at tap 0, each code against code 0",
         "`define MODEL_FINE_NS '{ \\",
         ", \\\n".join("  " + sv_list(row) for row in parameters["fine_ns"]) + " }",
+        "",
+        "// fine curves at the taps swept, in the same form",
+        f"`define MODEL_FINE_TAP_COUNT {len(taps)}",
+        "`define MODEL_FINE_TAPS '{" + ", ".join(str(tap) for tap in taps) + "}",
+        "`define MODEL_FINE_TAP_NS '{ \\",
+        ", \\\n".join("  '{ \\\n" + ", \\\n".join("    " + sv_list(row) for row in
+                                                  parameters["fine_tap_ns"][tap]) + " }"
+                      for tap in taps) + " }",
         "",
     ]
     Path(path).write_text("\n".join(rows))
@@ -385,6 +448,11 @@ def parameter_figures(parameters):
             figures[f"delay_tap32_{side}_change_ps"] = (line_delay(parameters, 32, 16, index)
                                                         - line_delay(parameters, 32, 16)) * 1000
             figures[f"fine_middle_error_{side}_ps"] = parameters["fine_middle_error_ps"][side]
+    for tap in parameters["fine_taps"]:
+        if tap:
+            curve = np.array(parameters["fine_tap_ns"][tap][1])
+            figures[f"fine_range_tap{tap}_ps"] = curve[32] * 1000
+            figures[f"fine_tap{tap}_shift_max_ps"] = float(np.max(np.abs(curve - fine))) * 1000
     return figures
 
 

@@ -8,7 +8,7 @@ module model_tb;
   // ------------------------------------------------------------------------------
   // Case settings
   // ------------------------------------------------------------------------------
-  // Plusargs: scenario (cold, relock or step), period_ns, tree_ns with
+  // Plusargs: scenario (cold, restart, relock or step), period_ns, tree_ns with
   // tree_cold_ns and tree_hot_ns at 40 C either side, and for relock and step
   // the preset tap, fine and k; relock takes drift_c, step takes stop_ns.
   logic [8*8-1:0] scenario;
@@ -27,6 +27,7 @@ module model_tb;
   localparam real LOCK_LIMIT_US = 40.0;
   localparam real STANDBY_NS    = 2000.0;
   localparam real WAKE_LIMIT_NS = 5000.0;
+  localparam int  IDLE_CYCLES   = 8;
 
   // ------------------------------------------------------------------------------
   // Model and tree
@@ -150,7 +151,7 @@ module model_tb;
   // The wait that a case's figure stands at when it does not lock, or locks
   // with a model assertion failing.
   task automatic finish_case();
-    if (scenario == "cold")
+    if (scenario == "cold" || scenario == "restart")
       $display("case_wait = %0.1f us", COLD_LIMIT_US);
     else if (scenario == "relock")
       $display("case_wait = %0.0f ns", WAKE_LIMIT_NS);
@@ -208,6 +209,28 @@ module model_tb;
       else
         $display("cold_lock_us = %0.4f coarse %0d fine %0d", (lock_ns - RESET_NS) / 1000.0,
                  coarse, fine_count);
+    end
+
+    // cold lock, then run written low and high again, which restarts the
+    // cold start from tap 0
+    else if (scenario == "restart") begin
+      wait_lock(COLD_LIMIT_US * 1000.0, lock_ns);
+      if (lock_ns < 0.0) begin
+        $display("restart: no first lock flag within %0.1f us", COLD_LIMIT_US);
+        finish_case();
+      end
+      $display("restart: first lock at coarse %0d fine %0d", coarse, fine_count);
+      write_register(3'd0, 8'd0);
+      repeat (IDLE_CYCLES) @(negedge clk_div);
+      write_register(3'd0, 8'd1);
+      wake_ns = load_ns;
+      wait_lock(COLD_LIMIT_US * 1000.0, lock_ns);
+      if (lock_ns < 0.0)
+        $display("cold_lock: no lock flag within %0.1f us of the restart, coarse %0d fine %0d",
+                 COLD_LIMIT_US, coarse, fine_count);
+      else
+        $display("cold_lock_us = %0.4f coarse %0d fine %0d after the restart",
+                 (lock_ns - wake_ns) / 1000.0, coarse, fine_count);
     end
 
     // lock at the preset, standby, drift, wake

@@ -333,6 +333,83 @@ def toy_parameters():
     return measure.parameters(line, fine, sides, "test")
 
 
+def tap_parameters(scale_at_10=2.0):
+    """The toy line with its every-code curve swept at taps 0 and 10, the
+    curve at tap 10 scale_at_10 times that at tap 0."""
+    line = {side: {"receiver_ns": 0.15, "tap_ns": [0.05 + 0.07 * tap for tap in range(64)],
+                   "select32_ns": 0.4, "buffer_ns": 0.1, "tree_ns": 0.7, "out32_ns": 0.7,
+                   "input_ns": 2.0}
+            for side in ("nominal", "hot")}
+    curve = {code: 0.0033 * code for code in range(33)}
+    fine = {"nominal": {"fine": curve, "divider_ns": (0.3, 1)},
+            "hot": {"fine": {code: curve[code] * 1.1 for code in (32, 16, 0)},
+                    "divider_ns": (0.32, 1)}}
+    curves = {10: {code: 1.0 + 0.0033 * scale_at_10 * code for code in range(33)}, 0: curve}
+    return measure.parameters(line, fine, measure.detector_sides(8.0, -8.0, 0.2), "test",
+                              curves=curves)
+
+
+def test_fine_curve_by_tap_interpolates_and_holds_the_nearest():
+    parameters = tap_parameters()
+    assert parameters["fine_taps"] == [0, 10]
+    assert parameters["fine_ns"] == parameters["fine_tap_ns"][0]
+    assert parameters["fine_ns"][1][32] == pytest.approx(32 * 0.0033)
+    assert measure.fine_at_tap(parameters, 0, 20) == pytest.approx(20 * 0.0033)
+    assert measure.fine_at_tap(parameters, 5, 20) == pytest.approx(20 * 0.0033 * 1.5)
+    assert measure.fine_at_tap(parameters, 10, 20) == pytest.approx(20 * 0.0066)
+    assert measure.fine_at_tap(parameters, 40, 20) == pytest.approx(20 * 0.0066)
+    assert measure.fine_at_tap(parameters, 10, 20, 2) == pytest.approx(20 * 0.0066 * 1.1)
+
+
+def test_select_is_taken_through_the_curve_at_tap_32():
+    parameters = tap_parameters()
+    assert parameters["select_ns"][1] == pytest.approx(0.4 - 32 * 0.0066)
+    assert measure.line_delay(parameters, 32, 32) == pytest.approx(0.15 + 0.05 + 0.07 * 32 + 0.4
+                                                                   + 0.1)
+
+
+def test_k_follows_the_curve_at_its_tap():
+    assert measure.handoff_k(tap_parameters(), 0) == 21
+    assert measure.handoff_k(tap_parameters(), 5) == 14
+    assert measure.handoff_k(tap_parameters(), 12) == 11
+    assert measure.handoff_k(tap_parameters(0.5), 12) == 42
+
+
+def test_fine_curve_by_tap_fails_on_a_missing_code():
+    line = {"nominal": {"receiver_ns": 0.15, "tap_ns": [0.07 * tap for tap in range(64)],
+                        "select32_ns": 0.4, "buffer_ns": 0.1, "tree_ns": 0.7}}
+    curve = {code: 0.0033 * code for code in range(33)}
+    fine = {"nominal": {"fine": curve, "divider_ns": (0.3, 1)}}
+    sides = measure.detector_sides(8.0, -8.0, 0.2)
+    gapped = {code: value for code, value in curve.items() if code != 7}
+    with pytest.raises(measure.MeasureError):
+        measure.parameters(line, fine, sides, "test", False, {0: curve, 10: gapped})
+    with pytest.raises(measure.MeasureError):
+        measure.parameters(line, fine, sides, "test", False, {0: gapped})
+    flat = {code: 0.2 for code in range(33)}
+    with pytest.raises(measure.MeasureError):
+        measure.parameters(line, fine, sides, "test", False, {0: curve, 10: flat})
+
+
+def test_fine_deck_points_the_select_at_its_tap():
+    import model
+
+    assert model.FINE_TAPS[0] == 0
+    cells, select = model.line_head(5)
+    assert cells.splitlines()[0] == "Xcell0 clk_gated group0 tap0 vdd vss delay_cell"
+    assert cells.splitlines()[-1] == "Xcell6 tap5 group0 tap6 vdd vss delay_cell"
+    pins = select.replace("\n+", " ").split()[1:]
+    assert pins[:8] == [f"tap{index}" for index in range(7)] + ["vss"]
+    assert pins[64:75] == ["vss", "vdd", "vss", "vss", "vss", "vss", "vdd", "vss", "vss", "vss",
+                           "vdd"]
+    cells, select = model.line_head(20)
+    assert cells.splitlines()[-1] == "Xcell21 tap20 group1 tap21 vdd vss delay_cell"
+    pins = select.replace("\n+", " ").split()[1:]
+    assert pins[64:75] == ["vss", "vdd", "vss", "vdd", "vss", "vdd", "vss", "vss", "vdd", "vss",
+                           "vss"]
+    assert pins[-2:] == ["vss", "tap_select"]
+
+
 def test_parameters_and_lock_placement():
     parameters = toy_parameters()
     assert parameters["select_ns"][1] == pytest.approx(0.4 - 32 * 0.0033)
@@ -451,12 +528,28 @@ def test_model_phase_at_the_pins(tmp_path):
     assert np.mean(settled) == pytest.approx(-3 * 3.3, abs=0.5)
 
 
+@pytest.mark.parametrize("tap, step_ps", [(10, 6.6), (5, 4.95), (20, 6.6)])
+def test_model_phase_follows_the_curve_at_its_tap(tmp_path, tap, step_ps):
+    """Three fine steps below the lock point at a tap whose curve is twice
+    tap 0's, and halfway between."""
+    import model
+
+    parameters = tap_parameters()
+    tree, _, k_value = measure.place_lock(parameters, PERIOD, tap)
+    records = model.model_phase_step(tmp_path, parameters, tap, 13, k_value, tree, 60.0)
+    assert records["moves"][0][1:] == (tap, 13)
+    settled = [error for moment, error in records["phases"] if moment > 20.0]
+    assert settled
+    assert np.mean(settled) == pytest.approx(-3 * step_ps, abs=0.5)
+
+
 def test_cold_case_without_lock_prints_the_run_length(tmp_path):
     """A unit fine step over a ninth of the coarse step fails calibration."""
     import model
 
     parameters = toy_parameters()
     parameters["fine_ns"] = [[value * 2.4 for value in row] for row in parameters["fine_ns"]]
+    parameters["fine_tap_ns"] = {0: parameters["fine_ns"]}
     measure.write_include(tmp_path / "model_params.svh", parameters)
     compiled = model.compile_model(tmp_path)
     value, note, failures, text = model.cold_lock(compiled, parameters, 1.25, "cold_lock_800_us")

@@ -388,10 +388,41 @@ def model_cases(setup, parameters):
     return figures, notes
 
 
+def write_params(folder, design=None, target=ROOT / "model" / "model_params.svh"):
+    """Copy the include of a model bench run at the remake corner to
+    model/model_params.svh, with the design named in its header."""
+    source = Path(folder) / "model_params.svh"
+    try:
+        text = source.read_text()
+    except OSError as error:
+        raise BenchError(f"no parameter include in {folder}: {error}") from error
+    corner = f'`define MODEL_CORNER        "{measure.REMAKE_CORNER}"'
+    if corner not in text.splitlines() or "`define MODEL_FINE_TAP_NS" not in text:
+        raise BenchError(f"{source} is not a complete include made at {measure.REMAKE_CORNER}")
+    header, rest = text.split("\n\n", 1)
+    if design:
+        header = "\n".join(line for line in header.splitlines() if not line.startswith("// Design:"))
+        header += f"\n// Design: {design}"
+    target = Path(target)
+    target.write_text(header + "\n\n" + rest)
+    return target
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--timeout-minutes", type=float, default=25)
+    parser.add_argument("--write-params", metavar="FOLDER",
+                        help="copy the include of a run folder at tt to model/model_params.svh")
+    parser.add_argument("--design", help="the circuits the run was made on, for the header")
     arguments = parser.parse_args()
+
+    if arguments.write_params:
+        try:
+            print(f"wrote {write_params(arguments.write_params, arguments.design)}")
+        except BenchError as error:
+            print(f"model bench: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     try:
         setup = Setup(timeout_minutes=arguments.timeout_minutes)

@@ -453,6 +453,7 @@ def parameter_figures(parameters):
             curve = np.array(parameters["fine_tap_ns"][tap][1])
             figures[f"fine_range_tap{tap}_ps"] = curve[32] * 1000
             figures[f"fine_tap{tap}_shift_max_ps"] = float(np.max(np.abs(curve - fine))) * 1000
+            figures[f"fine_tap{tap}_steps_wrong_way"] = int(np.sum(np.diff(curve) <= 0))
     return figures
 
 

@@ -569,6 +569,42 @@ def test_cold_case_with_lock_prints_its_time(tmp_path):
     assert 0.1 < value < 20.0
 
 
+def test_write_params_copies_the_tt_include_with_its_design(tmp_path):
+    import model
+
+    parameters = tap_parameters()
+    parameters["corner"] = "tt_025C_1v80"
+    measure.write_include(tmp_path / "model_params.svh", parameters)
+    target = tmp_path / "committed.svh"
+    model.write_params(tmp_path, "circuits of a test", target)
+    text = target.read_text()
+    assert text.count("// Design: circuits of a test") == 1
+    assert text.index("// Design:") < text.index("`define MODEL_CORNER")
+    assert "`define MODEL_FINE_TAPS '{0, 10}" in text
+    assert text.replace("// Design: circuits of a test\n", "") == (
+        tmp_path / "model_params.svh").read_text()
+    model.write_params(tmp_path, "another", target)
+    assert "circuits of a test" not in target.read_text()
+
+
+def test_write_params_fails_on_another_corner_or_no_include(tmp_path):
+    import model
+
+    measure.write_include(tmp_path / "model_params.svh", tap_parameters())
+    with pytest.raises(model.BenchError):
+        model.write_params(tmp_path, None, tmp_path / "committed.svh")
+    with pytest.raises(model.BenchError):
+        model.write_params(tmp_path / "none", None, tmp_path / "committed.svh")
+    parameters = tap_parameters()
+    parameters["corner"] = "tt_025C_1v80"
+    measure.write_include(tmp_path / "model_params.svh", parameters)
+    text = (tmp_path / "model_params.svh").read_text()
+    (tmp_path / "model_params.svh").write_text(text[:text.index("// fine curves at the taps")])
+    with pytest.raises(model.BenchError):
+        model.write_params(tmp_path, None, tmp_path / "committed.svh")
+    assert not (tmp_path / "committed.svh").exists()
+
+
 def test_corner_tree_is_the_middle_value():
     import model
 

@@ -47,7 +47,8 @@ LEAD_BRACKET = (-10, 40)
 LAG_BRACKET = (10, -40)
 
 LINE_VECTORS = (["v(clk_in)", "v(xip.clk_gated)"] + [f"v(xip.tap{tap})" for tap in range(64)]
-                + ["v(xip.retime)", "v(xip.capture)", "v(xip.line_out)", "v(xip.fine_out)", "v(clk_out)",
+                + ["v(xip.retime)", "v(xip.capture)", "v(xip.xselect.even_out)", "v(xip.line_out)",
+                   "v(xip.fine_out)", "v(clk_out)",
                    "v(clk_fb)"])
 FINE_VECTORS = ["v(clk_in)", "v(clk_gated)", "v(retime)", "v(fine_out)", "v(clk_out)", "v(clk_div)"]
 

@@ -72,7 +72,7 @@ def line_delays(data, level, period_ns, select_tap=32, load_periods=4):
     stage, buffer and tree are timed on the first edge at the selected tap
     that comes load_periods after the retiming edge of the second gated edge,
     once the tap select has captured fine code 32, and the capture must be
-    seen. Edges before the second gated one may come from the start-up. The
+    seen. The selected tap must be even, on the even tree. Edges before the second gated one may come from the start-up. The
     select is timed from the selected tap, and the retiming edge and the path
     to clk_out at code 32 are given for tap 0."""
     gated = edges_ns(data, "v(xip.clk_gated)", level)
@@ -102,8 +102,11 @@ def line_delays(data, level, period_ns, select_tap=32, load_periods=4):
     retime = first_after(edges_ns(data, "v(xip.retime)", level), measured, 2 * period_ns,
                          "retiming edge")
     # The path from the tap to the fine node is longer than a period at ss, so
-    # it is followed through the select's output, each part within a period.
-    line_rise = first_after(edges_ns(data, "v(xip.line_out)", level), measured, period_ns,
+    # it is followed through the selected tree's output and the select's
+    # output, each part within a period.
+    tree_rise = first_after(edges_ns(data, "v(xip.xselect.even_out)", level), measured,
+                            period_ns, "select tree output rise")
+    line_rise = first_after(edges_ns(data, "v(xip.line_out)", level), tree_rise, period_ns,
                             "select output rise")
     fine_fall = first_after(edges_ns(data, "v(xip.fine_out)", level, "fall"), line_rise,
                             period_ns, "fine node fall")

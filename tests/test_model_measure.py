@@ -35,10 +35,11 @@ def square(t, first_rise, period=PERIOD, count=None, ramp=0.02, invert=False):
 # ------------------------------------------------------------------------------
 
 def line_data(receiver=0.15, tap0=0.05, step=0.07, select=0.3, buffer=0.1, tree=0.7,
-              retime=0.2, capture_at=None, select_out=0.1):
+              retime=0.2, capture_at=None, select_out=0.1, tree_out=None):
     """Waves of a line run that selects tap 32: every tap node, the retiming
     clock after tap 32, one capture pulse and the path through the select's
-    output (select_out after the tap) to the fine node (select after it)."""
+    output (select_out after the tap, through the tree's output at tree_out)
+    to the fine node (select after it)."""
     t = np.arange(0.0, 24.0, 0.001)
     data = {"time": t * 1e-9, "v(clk_in)": square(t, 0.1)}
     gated_first = 0.1 + 2 * PERIOD + receiver
@@ -49,6 +50,8 @@ def line_data(receiver=0.15, tap0=0.05, step=0.07, select=0.3, buffer=0.1, tree=
     data["v(xip.retime)"] = square(t, selected + retime)
     capture_at = selected + retime + 2 * PERIOD if capture_at is None else capture_at
     data["v(xip.capture)"] = square(t, capture_at, count=1)
+    data["v(xip.xselect.even_out)"] = square(t, selected + (select_out / 2 if tree_out is None
+                                                            else tree_out))
     data["v(xip.line_out)"] = square(t, selected + select_out)
     fine_at = selected + select
     data["v(xip.fine_out)"] = square(t, fine_at, invert=True)
@@ -86,9 +89,16 @@ def test_line_delays_follow_a_select_path_longer_than_a_period():
     assert result["buffer_ns"] == pytest.approx(0.1, abs=2e-3)
 
 
-def test_line_delays_fail_without_the_select_output():
+def test_line_delays_follow_a_tap_to_select_output_longer_than_a_period():
+    result = measure.line_delays(line_data(select=1.5, select_out=1.3, tree_out=0.5), LEVEL,
+                                 PERIOD)
+    assert result["select32_ns"] == pytest.approx(1.5, abs=2e-3)
+
+
+@pytest.mark.parametrize("name", ["v(xip.line_out)", "v(xip.xselect.even_out)"])
+def test_line_delays_fail_without_the_select_output(name):
     data = line_data()
-    del data["v(xip.line_out)"]
+    del data[name]
     with pytest.raises(measure.MeasureError):
         measure.line_delays(data, LEVEL, PERIOD)
 

@@ -19,6 +19,11 @@ import model_measure as measure  # noqa: E402
 from ngspice_run import BenchError, fill, run_ngspice  # noqa: E402
 
 PERIOD_NS = 1.25
+
+# Largest time step of the line and fine decks, where halving it moves the
+# forward path's phase by under 0.5 ps. It divides the period, so a static
+# deck repeats its grid every cycle.
+STEP_PS = 2.5
 DRIFT_C = 40.0
 TEMPERATURE_RANGE = (-40.0, 125.0)
 HEADROOM_TAPS = 4
@@ -38,9 +43,10 @@ SELECT_TAP = 32
 LOAD_PERIODS = 4
 
 # The fine curve is swept at each of FINE_TAPS at the corner's temperature,
-# and the model interpolates it between them. Tap 0 also gives the curve's
-# drift and the divider.
-FINE_TAPS = (0, 10, 20)
+# and the model interpolates it between them. The first tap also gives the
+# curve's drift and the divider. The loop locks at taps 5 to 17 at every
+# corner, and each sweep costs about 1,000 CPU s at the converged step.
+FINE_TAPS = (4, 20)
 
 # detector search brackets in ps of shift, each end checked before the search
 LEAD_BRACKET = (-10, 40)
@@ -108,7 +114,7 @@ def line_runs(setup):
         waves = f"line_{side}.txt"
         runs.append(f"""option temp={value}
 stop when time > 8n
-tran 25p 40n 0 25p uic
+tran {STEP_PS}p 40n 0 {STEP_PS}p uic
 let t_gated = -1
 let t_tap3 = -1
 meas tran t_gated when v(xip.clk_gated)={setup.vdd / 2} rise=2
@@ -202,14 +208,14 @@ def fine_deck(setup, tap, runs):
 
 
 def fine_run(setup, line, tap):
-    """Fine curve at one tap and the divider's delay. Tap 0 is swept at the
-    corner's temperature and gives codes 32, 16 and 0 at 40 C either side;
-    the other taps are swept at the corner's temperature alone."""
-    name = "fine" if tap == 0 else f"fine_tap{tap}"
+    """Fine curve at one tap and the divider's delay. The first of FINE_TAPS
+    is swept at the corner's temperature and gives codes 32, 16 and 0 at 40 C
+    either side; the other taps are swept at the corner's temperature alone."""
+    name = f"fine_tap{tap}"
     runs = []
     plans = {}
     for side, value in temperatures(setup.temperature, setup.drift).items():
-        if value is None or (tap and side != "nominal"):
+        if value is None or (tap != FINE_TAPS[0] and side != "nominal"):
             continue
         sweep = side == "nominal"
         shift = line[side]["tap_ns"][tap] - line[side]["tap_ns"][0]
@@ -222,7 +228,7 @@ def fine_run(setup, line, tap):
         runs.append(f"""option temp={value}
 alter vstart dc = {start * 1e-9:.6e}
 alter vsweep dc = {1 if sweep else 0}
-tran 25p {stop:.4f}n 0 25p uic
+tran {STEP_PS}p {stop:.4f}n 0 {STEP_PS}p uic
 wrdata {name}_{side}.txt {' '.join(FINE_VECTORS)}
 destroy all""")
     run_ngspice(setup, fine_deck(setup, tap, runs), name)
@@ -264,7 +270,8 @@ def block_runs(setup):
         fine = {tap: job.result() for tap, job in fine_jobs.items()}
         sides = detector.result()
     curves = {tap: fine[tap]["nominal"]["fine"] for tap in FINE_TAPS}
-    return measure.parameters(line, fine[0], sides, setup.corner, setup.drift, curves)
+    return measure.parameters(line, fine[FINE_TAPS[0]], sides, setup.corner, setup.drift,
+                              curves, FINE_TAPS[0])
 
 
 # ------------------------------------------------------------------------------

@@ -61,8 +61,8 @@ Xlag  gen_ref gen_fb_lag  clear in_lag  fb_lag  lead_lag  lag_lag  vdd vdd_fix v
 * ------------------------------------------------------------------------------
 * Search
 * ------------------------------------------------------------------------------
-* The time step is held to 20 ps, because the latches' decision near the
-* dead zone moved with a 50 ps step in the detector bench. A shift is an
+* The time step is held to 10 ps, where halving it moves each edge at the
+* pins by under 0.5 ps (0.22 ps at tt, 0.26 ps at ss). A shift is an
 * integer number of ps. The lead copy keeps lo_lead without a lead decision
 * and hi_lead with one, the lag copy alike, until the two are 1 ps apart.
 .control
@@ -73,7 +73,7 @@ set high = {{high}}
 set low = {{low}}
 
 * leaf delay with no shift
-tran 20p 5n 0 20p uic
+tran 10p 5n 0 10p uic
 let t_in = -1
 let t_fb = -1
 meas tran t_in when v(in_lead)=$half rise=3
@@ -116,7 +116,7 @@ while $busy eq 1
   end
   alter vshift_lead dc = $shift_lead
   alter vshift_lag dc = $shift_lag
-  tran 20p 7.5n 0 20p uic
+  tran 10p 7.5n 0 10p uic
   let runs = $runs + 1
   set runs = "$&runs"
 

@@ -252,19 +252,19 @@ def relative_curve(points, what):
     return curve
 
 
-def parameters(line, fine, sides, corner, drift=True, curves=None):
+def parameters(line, fine, sides, corner, drift=True, curves=None, fine_tap=0):
     """Model parameters at the corner from the line, fine and detector runs;
     without drift, from runs at the corner's temperature alone. fine holds
-    the tap-0 runs, and curves the every-code curve at the corner's
-    temperature by tap (tap 0's from fine when not given). Each tap's curve
-    takes the range change with temperature measured at tap 0."""
+    the runs at fine_tap, and curves the every-code curve at the corner's
+    temperature by tap (fine_tap's from fine when not given). Each tap's
+    curve takes the range change with temperature measured at fine_tap."""
     measured = [side for side in SIDES if side in line]
     nominal_fine = fine["nominal"]["fine"]
-    curve = relative_curve(nominal_fine, "at tap 0")
-    curves = dict(curves or {0: nominal_fine})
-    if curves.get(0, nominal_fine) != nominal_fine:
-        raise MeasureError("the curve given for tap 0 is not the tap-0 run's")
-    curves[0] = nominal_fine
+    curve = relative_curve(nominal_fine, f"at tap {fine_tap}")
+    curves = dict(curves or {fine_tap: nominal_fine})
+    if curves.get(fine_tap, nominal_fine) != nominal_fine:
+        raise MeasureError(f"the curve given for tap {fine_tap} is not that tap's run")
+    curves[fine_tap] = nominal_fine
     tap_curves = {tap: relative_curve(curves[tap], f"at tap {tap}") for tap in sorted(curves)}
 
     scales = {}
@@ -306,7 +306,8 @@ def parameters(line, fine, sides, corner, drift=True, curves=None):
         "divider_ns": three(per_side(lambda side: fine[side]["divider_ns"][0]), "divider", drift),
         "divider_edge": edges.pop(),
         "tap_ns": [[row[index] for row in taps] for index in range(3)],
-        "fine_ns": fine_by_tap[0],
+        "fine_ns": fine_by_tap[fine_tap],
+        "fine_tap": fine_tap,
         "fine_taps": sorted(fine_by_tap),
         "fine_tap_ns": fine_by_tap,
         "fine_middle_error_ps": {side: value * 1000 for side, value in middle_error.items()},
@@ -317,8 +318,8 @@ def parameters(line, fine, sides, corner, drift=True, curves=None):
 def fine_at_tap(parameters, tap, fine, index=1):
     """Fine curve value at a tap and a whole code, linear in the tap between
     the taps measured and held at the nearest one outside them."""
-    taps = parameters.get("fine_taps", [0])
-    tables = parameters.get("fine_tap_ns", {0: parameters.get("fine_ns")})
+    taps = parameters.get("fine_taps", [parameters.get("fine_tap", 0)])
+    tables = parameters.get("fine_tap_ns", {taps[0]: parameters.get("fine_ns")})
     if tap <= taps[0]:
         return tables[taps[0]][index][fine]
     if tap >= taps[-1]:
@@ -407,7 +408,7 @@ def write_include(path, parameters, design=None):
         "`define MODEL_TAP_NS '{ \\",
         ", \\\n".join("  " + sv_list(row) for row in parameters["tap_ns"]) + " }",
         "",
-        "// fine curve at clk_out at tap 0, each code against code 0",
+        f"// fine curve at clk_out at tap {parameters['fine_tap']}, each code against code 0",
         "`define MODEL_FINE_NS '{ \\",
         ", \\\n".join("  " + sv_list(row) for row in parameters["fine_ns"]) + " }",
         "",
@@ -452,7 +453,7 @@ def parameter_figures(parameters):
                                                         - line_delay(parameters, 32, 16)) * 1000
             figures[f"fine_middle_error_{side}_ps"] = parameters["fine_middle_error_ps"][side]
     for tap in parameters["fine_taps"]:
-        if tap:
+        if tap != parameters["fine_tap"]:
             curve = np.array(parameters["fine_tap_ns"][tap][1])
             figures[f"fine_range_tap{tap}_ps"] = curve[32] * 1000
             figures[f"fine_tap{tap}_shift_max_ps"] = float(np.max(np.abs(curve - fine))) * 1000

@@ -371,6 +371,30 @@ def test_fine_curve_by_tap_interpolates_and_holds_the_nearest():
     assert measure.fine_at_tap(parameters, 10, 20, 2) == pytest.approx(20 * 0.0066 * 1.1)
 
 
+def test_fine_curve_drift_tap_need_not_be_tap_0(tmp_path):
+    line = {side: {"receiver_ns": 0.15, "tap_ns": [0.05 + 0.07 * tap for tap in range(64)],
+                   "select32_ns": 0.4, "buffer_ns": 0.1, "tree_ns": 0.7}
+            for side in ("nominal", "hot")}
+    curve = {code: 0.0033 * code for code in range(33)}
+    fine = {"nominal": {"fine": curve, "divider_ns": (0.3, 1)},
+            "hot": {"fine": {code: curve[code] * 1.1 for code in (32, 16, 0)},
+                    "divider_ns": (0.32, 1)}}
+    doubled = {code: 0.0066 * code for code in range(33)}
+    sides = measure.detector_sides(8.0, -8.0, 0.2)
+    parameters = measure.parameters(line, fine, sides, "test", True, {20: doubled, 4: curve}, 4)
+    assert parameters["fine_taps"] == [4, 20]
+    assert parameters["fine_ns"] == parameters["fine_tap_ns"][4]
+    assert measure.fine_at_tap(parameters, 0, 32) == pytest.approx(32 * 0.0033)
+    assert measure.fine_at_tap(parameters, 12, 32) == pytest.approx(32 * 0.0033 * 1.5)
+    assert measure.fine_at_tap(parameters, 20, 32, 2) == pytest.approx(32 * 0.0066 * 1.1)
+    measure.write_include(tmp_path / "model_params.svh", parameters)
+    text = (tmp_path / "model_params.svh").read_text()
+    assert "// fine curve at clk_out at tap 4, each code against code 0" in text
+    assert "`define MODEL_FINE_TAPS '{4, 20}" in text
+    with pytest.raises(measure.MeasureError):
+        measure.parameters(line, fine, sides, "test", True, {4: doubled, 20: curve}, 4)
+
+
 def test_select_is_taken_through_the_curve_at_tap_32():
     parameters = tap_parameters()
     assert parameters["select_ns"][1] == pytest.approx(0.4 - 32 * 0.0066)
@@ -404,7 +428,7 @@ def test_fine_curve_by_tap_fails_on_a_missing_code():
 def test_fine_deck_points_the_select_at_its_tap():
     import model
 
-    assert model.FINE_TAPS[0] == 0
+    assert list(model.FINE_TAPS) == sorted(set(model.FINE_TAPS))
     cells, select = model.line_head(5)
     assert cells.splitlines()[0] == "Xcell0 clk_gated group0 tap0 vdd vss delay_cell"
     assert cells.splitlines()[-1] == "Xcell6 tap5 group0 tap6 vdd vss delay_cell"

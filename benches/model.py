@@ -105,14 +105,10 @@ def temperatures(corner_temperature, drift=True):
 # Block runs
 # ------------------------------------------------------------------------------
 
-def line_runs(setup):
-    """Tap nodes, select, buffer and tree at fine code 32, at each temperature."""
-    runs = []
-    for side, value in temperatures(setup.temperature, setup.drift).items():
-        if value is None:
-            continue
-        waves = f"line_{side}.txt"
-        runs.append(f"""option temp={value}
+def line_run(setup, side, value):
+    """Tap nodes, select, buffer and tree at fine code 32, at one temperature."""
+    waves = f"line_{side}.txt"
+    run = f"""option temp={value}
 stop when time > 8n
 tran {STEP_PS}p 40n 0 {STEP_PS}p uic
 let t_gated = -1
@@ -134,18 +130,12 @@ if t_stop gt 8e-9
   resume
 end
 wrdata {waves} {' '.join(LINE_VECTORS)}
-destroy all""")
+destroy all"""
     deck = fill("model_line.sp", header=setup.header, netlist=setup.netlist, root=ROOT,
-                vdd=setup.vdd, runs="\n".join(runs))
-    run_ngspice(setup, deck, "line")
-    results = {}
-    for side, value in temperatures(setup.temperature, setup.drift).items():
-        if value is None:
-            continue
-        data = measure.read_waves(setup.folder / f"line_{side}.txt", LINE_VECTORS)
-        results[side] = measure.line_delays(data, setup.vdd / 2, PERIOD_NS, SELECT_TAP,
-                                            LOAD_PERIODS)
-    return results
+                vdd=setup.vdd, runs=run)
+    run_ngspice(setup, deck, f"line_{side}")
+    data = measure.read_waves(setup.folder / waves, LINE_VECTORS)
+    return measure.line_delays(data, setup.vdd / 2, PERIOD_NS, SELECT_TAP, LOAD_PERIODS)
 
 
 def fine_codes(sweep):
@@ -207,16 +197,15 @@ def fine_deck(setup, tap, runs):
                 runs="\n".join(runs))
 
 
-def fine_run(setup, line, tap):
-    """Fine curve at one tap and the divider's delay. The first of FINE_TAPS
-    is swept at the corner's temperature and gives codes 32, 16 and 0 at 40 C
-    either side; the other taps are swept at the corner's temperature alone."""
-    name = f"fine_tap{tap}"
+def fine_run(setup, line, tap, sides):
+    """Fine curve at one tap and the divider's delay, one transient for each
+    side (temperature) given: every code at the corner's temperature, codes
+    32, 16 and 0 at 40 C either side."""
+    name = f"fine_tap{tap}" + ("" if "nominal" in sides else "_drift")
     runs = []
     plans = {}
-    for side, value in temperatures(setup.temperature, setup.drift).items():
-        if value is None or (tap != FINE_TAPS[0] and side != "nominal"):
-            continue
+    for side in sides:
+        value = temperatures(setup.temperature, setup.drift)[side]
         sweep = side == "nominal"
         shift = line[side]["tap_ns"][tap] - line[side]["tap_ns"][0]
         start = measure.change_time(line[side]["input_ns"], line[side]["retime_ns"] + shift,
@@ -229,12 +218,12 @@ def fine_run(setup, line, tap):
 alter vstart dc = {start * 1e-9:.6e}
 alter vsweep dc = {1 if sweep else 0}
 tran {STEP_PS}p {stop:.4f}n 0 {STEP_PS}p uic
-wrdata {name}_{side}.txt {' '.join(FINE_VECTORS)}
+wrdata fine_tap{tap}_{side}.txt {' '.join(FINE_VECTORS)}
 destroy all""")
     run_ngspice(setup, fine_deck(setup, tap, runs), name)
     results = {}
     for side, (start, sweep, guide) in plans.items():
-        data = measure.read_waves(setup.folder / f"{name}_{side}.txt", FINE_VECTORS)
+        data = measure.read_waves(setup.folder / f"fine_tap{tap}_{side}.txt", FINE_VECTORS)
         codes = [32] + fine_codes(sweep)
         changes = measure.code_changes(start, PERIOD_NS, sweep, FINE_HOLD_PERIODS)
         windows = measure.capture_windows(data, setup.vdd / 2, PERIOD_NS, changes,
@@ -260,17 +249,31 @@ def detector_run(setup):
 
 
 def block_runs(setup):
-    """Every block run at the corner, at most two decks at a time: line and
-    detector side by side, then the fine curve at each of FINE_TAPS, which is
-    timed from the line's output."""
+    """Every block run at the corner, one deck a temperature and at most two
+    decks at a time. The line runs come first, the corner's temperature
+    ahead of the detector, and each fine run follows the line runs it is
+    timed from: the sweeps at FINE_TAPS, then codes 32, 16 and 0 at 40 C
+    either side at the first of them."""
+    sides = [side for side, value in temperatures(setup.temperature, setup.drift).items()
+             if value is not None]
+    drift_sides = [side for side in sides if side != "nominal"]
     with ThreadPoolExecutor(max_workers=2) as pool:
+        line_jobs = {"nominal": pool.submit(line_run, setup, "nominal", setup.temperature)}
         detector = pool.submit(detector_run, setup)
-        line = line_runs(setup)
-        fine_jobs = {tap: pool.submit(fine_run, setup, line, tap) for tap in FINE_TAPS}
-        fine = {tap: job.result() for tap, job in fine_jobs.items()}
-        sides = detector.result()
+        for side in drift_sides:
+            line_jobs[side] = pool.submit(line_run, setup, side,
+                                          temperatures(setup.temperature, setup.drift)[side])
+        line = {"nominal": line_jobs["nominal"].result()}
+        sweeps = {tap: pool.submit(fine_run, setup, line, tap, ["nominal"]) for tap in FINE_TAPS}
+        line.update({side: line_jobs[side].result() for side in drift_sides})
+        drift = (pool.submit(fine_run, setup, line, FINE_TAPS[0], drift_sides) if drift_sides
+                 else None)
+        fine = {tap: job.result() for tap, job in sweeps.items()}
+        if drift:
+            fine[FINE_TAPS[0]].update(drift.result())
+        sides_found = detector.result()
     curves = {tap: fine[tap]["nominal"]["fine"] for tap in FINE_TAPS}
-    return measure.parameters(line, fine[FINE_TAPS[0]], sides, setup.corner, setup.drift,
+    return measure.parameters(line, fine[FINE_TAPS[0]], sides_found, setup.corner, setup.drift,
                               curves, FINE_TAPS[0])
 
 

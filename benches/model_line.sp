@@ -3,9 +3,10 @@ Aegdel model bench: tap nodes, output and tree at static codes
 * model_line.sp    Forward path delays at tap 0 and every tap node
 * ------------------------------------------------------------------------------
 * model.py fills in the fields in double braces: file names and the
-* temperatures of the runs. The even tree selects tap 32 and the idle odd
-* tree sits on tap 31, as in operation, so every group of the line runs, each
-* tap node carries the edge and the retiming clock is clean.
+* temperature of the run, one deck a temperature. The even tree selects tap
+* 32 and the idle odd tree sits on tap 31, as in operation, so every group of
+* the line runs, each tap node carries the edge and the retiming clock is
+* clean.
 
 .include {{header}}
 .include {{netlist}}
@@ -75,13 +76,13 @@ Cwire_clock clk_div vss 10f
 * ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
-* One transient a temperature. The second gated edge is followed down the
-* line, and the run lasts until it has reached tap 63 and an edge at tap 32
-* four periods after its retiming edge has reached clk_fb. Each run pauses at 8 ns
-* to find that edge, because the gate's flops start from an arbitrary state
-* and at the slow corner the second gated edge came after 4 ns. The run
-* length is scaled from tap 3, 4 cells in, because at the slow corner the
-* first edge still reaches tap 8 after the second has entered the line.
+* The second gated edge is followed down the line, and the run lasts until
+* it has reached tap 63 and an edge at tap 32 four periods after its
+* retiming edge has reached clk_fb. The run pauses at 8 ns to find that
+* edge, because the gate's flops start from an arbitrary state and at the
+* slow corner the second gated edge came after 4 ns. The run length is scaled
+* from tap 3, 4 cells in, because at the slow corner the first edge still
+* reaches tap 8 after the second has entered the line.
 .control
 set num_threads=1
 option klu

@@ -652,3 +652,44 @@ def test_model_compiles_with_the_committed_include(tmp_path):
                             + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")),
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("temperature, drift, expected", [(25.0, True, ["cold", "hot"]),
+                                                          (-40.0, True, ["hot"]),
+                                                          (25.0, False, [])])
+def test_block_runs_time_each_fine_run_from_its_line_runs(tmp_path, monkeypatch, temperature,
+                                                          drift, expected):
+    import model
+
+    calls = []
+
+    def line_run(setup, side, value):
+        calls.append(("line", side, value))
+        return {"side": side}
+
+    def fine_run(setup, line, tap, sides):
+        assert all(line[side]["side"] == side for side in sides)
+        calls.append(("fine", tap, tuple(sides)))
+        return {side: {"fine": {"tap": tap}} for side in sides}
+
+    def parameters(line, fine, sides, corner, drift_wanted, curves, fine_tap):
+        return {"line": sorted(line), "fine": sorted(fine), "curves": curves,
+                "fine_tap": fine_tap, "sides": sides}
+
+    monkeypatch.setattr(model, "line_run", line_run)
+    monkeypatch.setattr(model, "fine_run", fine_run)
+    monkeypatch.setattr(model, "detector_run", lambda setup: "edges")
+    monkeypatch.setattr(model.measure, "parameters", parameters)
+    setup = model.Setup(header="h", netlist="n", folder=tmp_path, vdd=1.8,
+                        temperature=temperature, drift=drift)
+    result = model.block_runs(setup)
+    assert sorted(result["line"]) == sorted(["nominal"] + expected)
+    assert sorted(result["fine"]) == sorted(["nominal"] + expected)
+    assert result["curves"] == {tap: {"tap": tap} for tap in model.FINE_TAPS}
+    assert result["fine_tap"] == model.FINE_TAPS[0] and result["sides"] == "edges"
+    lines = [call for call in calls if call[0] == "line"]
+    assert ("line", "nominal", temperature) in lines and len(lines) == 1 + len(expected)
+    fines = [call for call in calls if call[0] == "fine"]
+    assert sorted(fines) == sorted([("fine", tap, ("nominal",)) for tap in model.FINE_TAPS]
+                                   + ([("fine", model.FINE_TAPS[0], tuple(expected))]
+                                      if expected else []))

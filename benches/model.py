@@ -24,6 +24,7 @@ PERIOD_NS = 1.25
 # forward path's phase by under 0.5 ps. It divides the period, so a static
 # deck repeats its grid every cycle.
 STEP_PS = 2.5
+
 DRIFT_C = 40.0
 TEMPERATURE_RANGE = (-40.0, 125.0)
 HEADROOM_TAPS = 4
@@ -31,8 +32,9 @@ FINE_START_PERIODS = 8
 FINE_SHORT_PERIODS = 12
 
 # Each fine code is held two periods and timed on the second rise, because
-# the first rise after a carry is slowed while the newly switched units
-# settle.
+# the first rise after a carry was slowed while the newly switched units
+# settled. On the stage that holds its off plates, the two rises agree within
+# 0.13 ps at tt at the 2.5 ps step; ff is not yet shown.
 FINE_HOLD_PERIODS = 2
 LOCK_LIMIT_PS = 25.0
 
@@ -54,8 +56,7 @@ LAG_BRACKET = (10, -40)
 
 LINE_VECTORS = (["v(clk_in)", "v(xip.clk_gated)"] + [f"v(xip.tap{tap})" for tap in range(64)]
                 + ["v(xip.retime)", "v(xip.capture)", "v(xip.xselect.even_out)", "v(xip.line_out)",
-                   "v(xip.fine_out)", "v(clk_out)",
-                   "v(clk_fb)"])
+                   "v(xip.fine_out)", "v(clk_out)", "v(clk_fb)"])
 FINE_VECTORS = ["v(clk_in)", "v(clk_gated)", "v(retime)", "v(fine_out)", "v(clk_out)", "v(clk_div)"]
 
 MODEL_SOURCES = ["tb/model_tb.sv", "model/aegdel_model.sv"]

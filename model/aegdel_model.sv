@@ -47,7 +47,7 @@ module aegdel_model (
   localparam real HANDSHAKE_LIMIT_NS = 2000.0;
   localparam real CAPTURE_PERIODS    = 3.0;
 
-  // An include without curves by tap gives the tap-0 curve for every tap
+  // An include without curves by tap gives MODEL_FINE_NS at every tap
 `ifdef MODEL_FINE_TAP_NS
   localparam int FINE_TAP_COUNT = `MODEL_FINE_TAP_COUNT;
 `else
@@ -110,7 +110,8 @@ module aegdel_model (
     while (fine_taps[upper] < tap)
       upper = upper + 1;
     weight = real'(tap - fine_taps[upper-1]) / real'(fine_taps[upper] - fine_taps[upper-1]);
-    return fine_tap_ns[upper-1][side][code] * (1.0 - weight) + fine_tap_ns[upper][side][code] * weight;
+    return fine_tap_ns[upper-1][side][code] * (1.0 - weight)
+           + fine_tap_ns[upper][side][code] * weight;
   endfunction
 
   // ------------------------------------------------------------------------------

@@ -165,9 +165,14 @@ while $busy eq 1
     end
   end
 
-* decision delay from the lead copy's first feedback edge after the clear
+* Decision delay from the lead copy's first feedback edge after the clear,
+* taken at the bracket's lead end only. Near the dead zone's edge the latch
+* took about a period longer at a 20 ps step (3.20 ns against 1.75 ns at
+* tt), which the model would apply to every decision.
   if decision_a eq 1
     set pin_lead = "$&error_a"
+  end
+  if $checked eq 0
     let t_edge = -1
     let t_set = -1
     meas tran t_edge when v(fb_lead)=$half rise=1 td=2.65n

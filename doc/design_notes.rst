@@ -957,14 +957,16 @@ line as the delay to each tap node plus the tap select, the measured fine
 curve and the output buffer, the divider with the edge it switches on, and
 the detector as its two edges at the pins with the latches cleared by
 pd_clear. Each delay is held at the corner's temperature and 40 C either
-side where the range allows, and interpolated in the drift input. Four
-assertions watch the codes' range, coarse moves of more than one tap after
-the first lock, the lock flag outside 25 ps at the pins and a register
-handshake left open.
+side where the range allows, and interpolated in the drift input. The fine
+curve is held by tap and interpolated in the tap. Four assertions watch the
+range of the code that the logic holds for the line, coarse moves of more
+than one tap between a lock and the next cold start, the lock flag outside
+25 ps at the pins and a register handshake left open.
 
 The model bench (benches/model.py) measures the blocks on the transistor
-netlist at the corner with three plain decks (model_line.sp, model_fine.sp,
-model_detector.sp), writes the parameters as an include of defines, and runs
+netlist at the corner with three plain decks (model_line.sp, model_fine.sp
+once a tap swept, model_detector.sp), writes the parameters as an include of
+defines, and runs
 cold lock at 400 and 800 MHz and relock with the lock point near each end of
 the line, +40 and -40 C of drift where the range allows and both
 frequencies. A case that never locks prints its run's length, which exceeds
@@ -1010,6 +1012,142 @@ patched copy, model).
 The loop bench's copy of the block runs leaves out the runs at 40 C either
 side of the corner, since the phase step it compares has no drift; the
 model then holds every delay at its corner value.
+
+The loop locks at taps 5 to 17 at every corner, and the fine curve was swept
+at tap 0 alone. The fine deck now places the line up to the cell after the
+timed tap, with every placed tap node on its select input and the idle tree
+on the tap below, and the model bench sweeps every code at taps 4 and 20.
+Tap 4 alone is also run at 40 C either side and gives the divider, and each
+tap's curve takes the change of range with temperature measured there. The
+model interpolates the curve linearly in the tap between taps 4 and 20 and
+holds the nearer one outside them. The include keeps MODEL_FINE_NS, now the
+curve at tap 4, and adds MODEL_FINE_TAPS and MODEL_FINE_TAP_NS. An include
+without them, as the logic bench's lines are, gives MODEL_FINE_NS at every
+tap. The select is taken with the fine stage at code 0 through the curve at
+tap 32 (that of tap 20), because the line run times it at tap 32 and code 32.
+Sweeps at taps 0, 10 and 20 at the old 25 ps step differed from tap 0 by at
+most 2 to 5 ps, which could not be told from the grid error of single edges
+at that step (scratch model_tt_1 and ss_new2, schematic). Two taps spanning
+the lock range were kept, because each sweep costs about 1,000 CPU s at the
+2.5 ps step. At that step the two curves agree at tt, while at ss the curve
+at tap 20 spans 7.2 ps more than at tap 4, as the table below shows (model
+bench on the fine stage that holds every off plate at the supply,
+schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Fine range at tap 4
+     - Fine range at tap 20
+     - Largest difference at one code
+   * - tt_final, tt_025C_1v80
+     - 181.3 ps
+     - 181.8 ps
+     - 0.52 ps
+   * - ss_final, ss_n40C_1v71
+     - 189.3 ps
+     - 196.5 ps
+     - 7.21 ps
+
+The line and fine decks now run at a 2.5 ps step and the detector search at
+10 ps, where halving the step moves the figures by under 0.5 ps. At tt the
+line decks then took about 330 CPU s each, each sweep about 990 s and the runs
+of tap 4 at 40 C either side 399 s, about 3,400 CPU s in all against 779 s
+with three sweeps at 25 ps (model_tt_1). With the three line runs in one
+deck, tt_final outlasted the bench's 30 minutes while the run at 40 C above
+was still going; it was finished from its saved decks by the bench's own
+functions. The line runs and the fine runs at 40 C either side are now one
+deck a temperature, so that two decks run at once from the start. The
+bench's time limit still needs raising for the 2.5 ps step.
+
+Every code of the fine runs is still held two periods. On the stage that
+holds every off plate at the supply, the first and second rises after each
+change differed by at most 1.2 ps at tap 0 and 2.3 ps at taps 10 and 20
+(means 0.1 to 0.3 ps) at ss and the 25 ps step (scratch ss_new2, schematic),
+which is the spread of single edges at that step. At the 2.5 ps step they
+differ by at most 0.13 ps at tap 4 and 0.11 ps at tap 20 at tt (tt_final,
+schematic), and by at most 0.45 ps at tap 4 and 0.40 ps at tap 20 at ss
+(ss_final, schematic). The hold stays at two periods until ff is shown too,
+since leakage is highest there.
+
+With six slow inverters ahead of the tap select's 2:1 (section 3.1),
+the path from tap 32 to the select's output is longer than a period at ss
+(1,292 ps), and the line run took the select output of the edge before.
+select_ps read 14.6 ps, the model's line was a period short, and relock at
+800 MHz from tap 59 raised the lock flag with -29.5 ps at the pins (20 model
+assertion failures; scratch ss_new, 25 ps, schematic). The run now follows
+tap 32 through the selected tree's output, and select_ps reads 1,263 ps at
+ss (scratch ss_new2, 25 ps, schematic).
+
+The code-range assertion checked the fine bus, on which code_control puts
+every code from 33 to 63 as 32, so it could not fire. It now checks between
+clk_div edges that the logic's own fine code is at most 32 and that the bus
+carries exactly the logic's codes (the fine count and the selected tree's
+tap). With the clamp on a preset fine code removed (the deliberate bug in
+tests/faults/model_preset_unclamped.patch), a preset of fine 40 gives 96
+failures on the tests' linear line, and none without the bug. The one-tap
+assertion was armed by the first lock and cleared only by reset, so the cold
+start's strides after a restart counted as moves after a lock: a cold lock
+followed by run written low and high (the restart case of tb/model_tb.sv)
+gave 11 failures on the same line. The check is now disarmed when a cold
+start is launched and armed again by the next lock, and the case gives none.
+A wake search move past fine 32 that goes up two taps
+(tests/faults/model_wake_two_taps.patch) gives one failure in a relock from
+tap 10 with 40 C of cooling. tests/test_model_assertions.py applies each
+patch to a copy of the tree and runs its case in Icarus, under a second each.
+The logic bench's coarse_end_restart case expected the old firing on its
+restart, so it reports a missing assertion until it stops expecting one.
+
+The model bench's figures on the same design at the converged steps are
+listed below (schematic block runs, model cases in Icarus). Both runs took
+the detector's decision delay from the last run of its search. The bench was
+not run at ff at these steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - relock_ns
+     - cold_lock_400_us
+     - cold_lock_800_us
+     - Model assertion failures
+     - CPU s
+   * - tt_final, tt_025C_1v80
+     - 640
+     - 2.293
+     - 1.097
+     - 0
+     - about 3,400
+   * - ss_final, ss_n40C_1v71
+     - 960
+     - 1.729
+     - 0.8648
+     - 0
+     - 3,107
+relock_ns is still the largest of the relock cases (400 and 800 MHz, taps 4
+and 59, +40 and -40 C where the range allows). At tt it is 640 ns, from
+400 MHz at tap 59. At ss it is 960 ns, from 400 MHz at tap 59 with +40 C,
+where the same case took 1,400 ns at the 25 ps step (scratch ss_new2).
+
+detector_ns read 3.20 ns at tt at the 20 ps step (model_tt_1) and 1.80 ns at
+10 ps (tt_final), and 2.02 ns at ss at 10 ps (ss_final). The deck took it from the last run of the search, 1 ps
+from the dead zone's edge, where at 20 ps the latch decided about a period
+late (3.04 and 3.20 ns in the last two runs), while every run further
+out decided 1.75 to 1.80 ns after the first feedback edge at both steps. It
+is now taken from the run at the bracket's lead end (40 ps), a clear
+decision, and reads 1.75 ns at tt (scratch det_check, 10 ps, schematic). The earlier figure of 3.0 to 3.3 ns for the latency from a
+clk_fb edge to its decision came from the late decisions.
+
+model/model_params.svh is the bench's include at tt, copied by
+``benches/model.py --write-params`` as its header states. The copy before it
+predated the latched fine stage (a 10.9 ps step from code 4 to 5). The
+present one comes from tt_final, on the circuits of 4c2cde0 with the fine
+stage and tap select of 6226830. On it the logic bench's tt line has a K of
+18.3 codes against 23.9 before, and the cases whose expected codes were set
+on the old include (cold_start_800, cold_start_400_wrap, lock_near_bottom,
+ramp_measured_k_tt and ramp_learn_k_tt_f10) fail until those codes are set
+again.
 
 3.6 Tools
 ---------

@@ -44,11 +44,6 @@ def model_copy(folder, patch=None):
     return output
 
 
-def run_case(compiled, arguments):
-    text, failures = model.run_model(compiled, arguments)
-    return text, failures
-
-
 # Tap 10 of the toy line, its tree set so that the loop locks at fine 24, and
 # 40 C of cooling in standby: the wake search crosses to tap 11.
 def wake_arguments():
@@ -71,13 +66,13 @@ def preset_arguments():
 # ------------------------------------------------------------------------------
 
 def test_preset_beyond_32_is_clamped_without_failures(tmp_path):
-    text, failures = run_case(model_copy(tmp_path), preset_arguments())
+    text, failures = model.run_model(model_copy(tmp_path), preset_arguments())
     assert "step_done = 1" in text
     assert failures == 0
 
 
 def test_unclamped_preset_fires_the_code_range_assertion(tmp_path):
-    text, failures = run_case(model_copy(tmp_path, "model_preset_unclamped.patch"),
+    text, failures = model.run_model(model_copy(tmp_path, "model_preset_unclamped.patch"),
                               preset_arguments())
     assert failures > 0
     assert "model: code out of range or off the bus, coarse 10 fine 40" in text
@@ -88,7 +83,7 @@ def test_unclamped_preset_fires_the_code_range_assertion(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_wake_across_a_tap_relocks_without_failures(tmp_path):
-    text, failures = run_case(model_copy(tmp_path), wake_arguments())
+    text, failures = model.run_model(model_copy(tmp_path), wake_arguments())
     value, note = measure.lock_figure(text, "relock_ns", "relock", "ns")
     assert note is None and failures == 0
     assert "relock_ns" in text and " coarse 11 " in text.split("relock_ns")[1]
@@ -96,7 +91,7 @@ def test_wake_across_a_tap_relocks_without_failures(tmp_path):
 
 
 def test_two_tap_wake_move_fires_the_one_tap_assertion(tmp_path):
-    text, failures = run_case(model_copy(tmp_path, "model_wake_two_taps.patch"), wake_arguments())
+    text, failures = model.run_model(model_copy(tmp_path, "model_wake_two_taps.patch"), wake_arguments())
     assert failures > 0
     assert "model: coarse moved from 10 to 12 after the lock" in text
 
@@ -107,7 +102,7 @@ def test_restart_rearms_the_one_tap_check(tmp_path):
     parameters = toy_parameters()
     arguments = {"scenario": "restart", "period_ns": PERIOD,
                  **model.tree_arguments(parameters, model.corner_tree_ns(parameters))}
-    text, failures = run_case(model_copy(tmp_path), arguments)
+    text, failures = model.run_model(model_copy(tmp_path), arguments)
     assert "restart: first lock" in text
     assert "after the restart" in text and "cold_lock_us" in text
     assert failures == 0

@@ -34,7 +34,8 @@ FINE_SHORT_PERIODS = 12
 # Each fine code is held two periods and timed on the second rise, because
 # the first rise after a carry was slowed while the newly switched units
 # settled. On the stage that holds its off plates, the two rises agree within
-# 0.13 ps at tt and 0.45 ps at ss at the 2.5 ps step; ff is not yet shown.
+# 0.13, 0.45 and 0.03 ps at tt, ss and ff at the 2.5 ps step, so one period
+# would do once the bench is rerun with it.
 FINE_HOLD_PERIODS = 2
 LOCK_LIMIT_PS = 25.0
 

@@ -1049,6 +1049,10 @@ schematic).
      - 189.3 ps
      - 196.5 ps
      - 7.21 ps
+   * - ff_final, ff_125C_1v89
+     - 165.7 ps
+     - 166.0 ps
+     - 0.30 ps
 
 The line and fine decks now run at a 2.5 ps step and the detector search at
 10 ps, where halving the step moves the figures by under 0.5 ps. At tt the
@@ -1068,8 +1072,10 @@ change differed by at most 1.2 ps at tap 0 and 2.3 ps at taps 10 and 20
 which is the spread of single edges at that step. At the 2.5 ps step they
 differ by at most 0.13 ps at tap 4 and 0.11 ps at tap 20 at tt (tt_final,
 schematic), and by at most 0.45 ps at tap 4 and 0.40 ps at tap 20 at ss
-(ss_final, schematic). The hold stays at two periods until ff is shown too,
-since leakage is highest there.
+(ss_final, schematic), and 0.03 ps at both taps at ff (ff_final, schematic),
+so one period is exact on this stage. The figures here were made with the
+two-period hold, which is kept until the bench is rerun with one period; that
+would save about 40 % of every sweep.
 
 With six slow inverters ahead of the tap select's 2:1 (section 3.1),
 the path from tap 32 to the select's output is longer than a period at ss
@@ -1100,9 +1106,9 @@ The logic bench's coarse_end_restart case expected the old firing on its
 restart, so it reports a missing assertion until it stops expecting one.
 
 The model bench's figures on the same design at the converged steps are
-listed below (schematic block runs, model cases in Icarus). Both runs took
-the detector's decision delay from the last run of its search. The bench was
-not run at ff at these steps.
+listed below (schematic block runs, model cases in Icarus). The tt and ss
+runs took the detector's decision delay from the last run of its search, and
+the ff run from its lead end.
 
 .. list-table::
    :header-rows: 1
@@ -1125,10 +1131,17 @@ not run at ff at these steps.
      - 0.8648
      - 0
      - 3,107
+   * - ff_final, ff_125C_1v89
+     - 820
+     - 2.013
+     - 1.007
+     - 0
+     - 2,543
 relock_ns is still the largest of the relock cases (400 and 800 MHz, taps 4
 and 59, +40 and -40 C where the range allows). At tt it is 640 ns, from
 400 MHz at tap 59. At ss it is 960 ns, from 400 MHz at tap 59 with +40 C,
-where the same case took 1,400 ns at the 25 ps step (scratch ss_new2).
+where the same case took 1,400 ns at the 25 ps step (scratch ss_new2). At ff
+it is 820 ns, from 400 MHz at tap 59 with -40 C.
 
 detector_ns read 3.20 ns at tt at the 20 ps step (model_tt_1) and 1.80 ns at
 10 ps (tt_final), and 2.02 ns at ss at 10 ps (ss_final). The deck took it from the last run of the search, 1 ps

@@ -19,6 +19,12 @@ import model_measure as measure  # noqa: E402
 from ngspice_run import BenchError, fill, run_ngspice  # noqa: E402
 
 PERIOD_NS = 1.25
+
+# Largest time step of the line and fine decks, where halving it moves the
+# forward path's phase by under 0.5 ps. It divides the period, so a static
+# deck repeats its grid every cycle.
+STEP_PS = 2.5
+
 DRIFT_C = 40.0
 TEMPERATURE_RANGE = (-40.0, 125.0)
 HEADROOM_TAPS = 4
@@ -26,8 +32,10 @@ FINE_START_PERIODS = 8
 FINE_SHORT_PERIODS = 12
 
 # Each fine code is held two periods and timed on the second rise, because
-# the first rise after a carry is slowed while the newly switched units
-# settle.
+# the first rise after a carry was slowed while the newly switched units
+# settled. On the stage that holds its off plates, the two rises agree within
+# 0.13, 0.45 and 0.03 ps at tt, ss and ff at the 2.5 ps step, so one period
+# would do once the bench is rerun with it.
 FINE_HOLD_PERIODS = 2
 LOCK_LIMIT_PS = 25.0
 
@@ -37,13 +45,19 @@ LOCK_LIMIT_PS = 25.0
 SELECT_TAP = 32
 LOAD_PERIODS = 4
 
+# The fine curve is swept at each of FINE_TAPS at the corner's temperature,
+# and the model interpolates it between them. The first tap also gives the
+# curve's drift and the divider. The loop locks at taps 5 to 17 at every
+# corner, and each sweep costs about 1,000 CPU s at the converged step.
+FINE_TAPS = (4, 20)
+
 # detector search brackets in ps of shift, each end checked before the search
 LEAD_BRACKET = (-10, 40)
 LAG_BRACKET = (10, -40)
 
 LINE_VECTORS = (["v(clk_in)", "v(xip.clk_gated)"] + [f"v(xip.tap{tap})" for tap in range(64)]
-                + ["v(xip.retime)", "v(xip.capture)", "v(xip.line_out)", "v(xip.fine_out)", "v(clk_out)",
-                   "v(clk_fb)"])
+                + ["v(xip.retime)", "v(xip.capture)", "v(xip.xselect.even_out)", "v(xip.line_out)",
+                   "v(xip.fine_out)", "v(clk_out)", "v(clk_fb)"])
 FINE_VECTORS = ["v(clk_in)", "v(clk_gated)", "v(retime)", "v(fine_out)", "v(clk_out)", "v(clk_div)"]
 
 MODEL_SOURCES = ["tb/model_tb.sv", "model/aegdel_model.sv"]
@@ -93,16 +107,12 @@ def temperatures(corner_temperature, drift=True):
 # Block runs
 # ------------------------------------------------------------------------------
 
-def line_runs(setup):
-    """Tap nodes, select, buffer and tree at fine code 32, at each temperature."""
-    runs = []
-    for side, value in temperatures(setup.temperature, setup.drift).items():
-        if value is None:
-            continue
-        waves = f"line_{side}.txt"
-        runs.append(f"""option temp={value}
+def line_run(setup, side, value):
+    """Tap nodes, select, buffer and tree at fine code 32, at one temperature."""
+    waves = f"line_{side}.txt"
+    run = f"""option temp={value}
 stop when time > 8n
-tran 25p 40n 0 25p uic
+tran {STEP_PS}p 40n 0 {STEP_PS}p uic
 let t_gated = -1
 let t_tap3 = -1
 meas tran t_gated when v(xip.clk_gated)={setup.vdd / 2} rise=2
@@ -122,18 +132,12 @@ if t_stop gt 8e-9
   resume
 end
 wrdata {waves} {' '.join(LINE_VECTORS)}
-destroy all""")
+destroy all"""
     deck = fill("model_line.sp", header=setup.header, netlist=setup.netlist, root=ROOT,
-                vdd=setup.vdd, runs="\n".join(runs))
-    run_ngspice(setup, deck, "line")
-    results = {}
-    for side, value in temperatures(setup.temperature, setup.drift).items():
-        if value is None:
-            continue
-        data = measure.read_waves(setup.folder / f"line_{side}.txt", LINE_VECTORS)
-        results[side] = measure.line_delays(data, setup.vdd / 2, PERIOD_NS, SELECT_TAP,
-                                            LOAD_PERIODS)
-    return results
+                vdd=setup.vdd, runs=run)
+    run_ngspice(setup, deck, f"line_{side}")
+    data = measure.read_waves(setup.folder / waves, LINE_VECTORS)
+    return measure.line_delays(data, setup.vdd / 2, PERIOD_NS, SELECT_TAP, LOAD_PERIODS)
 
 
 def fine_codes(sweep):
@@ -168,39 +172,65 @@ def fine_drivers():
     return "\n".join(lines)
 
 
-def fine_runs(setup, line):
-    """Fine curve at tap 0 (every code at the corner's temperature, codes 32,
-    16 and 0 at 40 C either side) and the divider's delay."""
+def line_head(tap):
+    """Delay cells up to the one after the timed tap, and the tap select
+    pointed at it with the idle tree on the tap below. Every placed tap node
+    drives its select input."""
+    cells = [f"Xcell{index} {'clk_gated' if index == 0 else f'tap{index - 1}'} group{index // 16} "
+             f"tap{index} vdd vss delay_cell" for index in range(tap + 2)]
+    idle = (tap - 1) % 64
+    inputs = [f"tap{index}" if index <= tap + 1 else "vss" for index in range(64)]
+    even, odd = (tap, idle) if tap % 2 == 0 else (idle, tap)
+
+    def index_pins(selected):
+        return ["vdd" if (selected // 2) >> bit & 1 else "vss" for bit in range(5)]
+
+    pins = inputs + index_pins(even) + index_pins(odd) + ["vdd" if tap % 2 else "vss"]
+    rows = [" ".join(pins[start:start + 16]) for start in range(0, len(pins), 16)]
+    select = ("Xselect " + "\n+ ".join(rows)
+              + "\n+ load line_out retime capture group0 group1 group2 group3 vdd vss tap_select")
+    return "\n".join(cells), select
+
+
+def fine_deck(setup, tap, runs):
+    head, select = line_head(tap)
+    return fill("model_fine.sp", header=setup.header, netlist=setup.netlist, root=ROOT,
+                vdd=setup.vdd, line_head=head, select=select, fine_drivers=fine_drivers(),
+                runs="\n".join(runs))
+
+
+def fine_run(setup, line, tap, sides):
+    """Fine curve at one tap and the divider's delay, one transient for each
+    side (temperature) given: every code at the corner's temperature, codes
+    32, 16 and 0 at 40 C either side."""
+    name = f"fine_tap{tap}" + ("" if "nominal" in sides else "_drift")
     runs = []
     plans = {}
-    for side, value in temperatures(setup.temperature, setup.drift).items():
-        if value is None:
-            continue
+    for side in sides:
+        value = temperatures(setup.temperature, setup.drift)[side]
         sweep = side == "nominal"
-        start = measure.change_time(line[side]["input_ns"], line[side]["retime_ns"], PERIOD_NS,
-                                    FINE_START_PERIODS)
+        shift = line[side]["tap_ns"][tap] - line[side]["tap_ns"][0]
+        start = measure.change_time(line[side]["input_ns"], line[side]["retime_ns"] + shift,
+                                    PERIOD_NS, FINE_START_PERIODS)
         changes = len(fine_codes(sweep))
         stop = start + (changes * FINE_HOLD_PERIODS + 3) * PERIOD_NS
         stop = max(stop, FINE_SHORT_PERIODS * PERIOD_NS)
-        plans[side] = (start, sweep)
+        plans[side] = (start, sweep, line[side]["out32_ns"] + shift)
         runs.append(f"""option temp={value}
 alter vstart dc = {start * 1e-9:.6e}
 alter vsweep dc = {1 if sweep else 0}
-tran 25p {stop:.4f}n 0 25p uic
-wrdata fine_{side}.txt {' '.join(FINE_VECTORS)}
+tran {STEP_PS}p {stop:.4f}n 0 {STEP_PS}p uic
+wrdata fine_tap{tap}_{side}.txt {' '.join(FINE_VECTORS)}
 destroy all""")
-    deck = fill("model_fine.sp", header=setup.header, netlist=setup.netlist, root=ROOT,
-                vdd=setup.vdd, fine_drivers=fine_drivers(), runs="\n".join(runs))
-    run_ngspice(setup, deck, "fine")
+    run_ngspice(setup, fine_deck(setup, tap, runs), name)
     results = {}
-    for side, (start, sweep) in plans.items():
-        data = measure.read_waves(setup.folder / f"fine_{side}.txt", FINE_VECTORS)
+    for side, (start, sweep, guide) in plans.items():
+        data = measure.read_waves(setup.folder / f"fine_tap{tap}_{side}.txt", FINE_VECTORS)
         codes = [32] + fine_codes(sweep)
         changes = measure.code_changes(start, PERIOD_NS, sweep, FINE_HOLD_PERIODS)
         windows = measure.capture_windows(data, setup.vdd / 2, PERIOD_NS, changes,
                                           FINE_HOLD_PERIODS - 1)
-        delays = measure.slot_delays(data, setup.vdd / 2, PERIOD_NS, windows,
-                                     line[side]["out32_ns"])
+        delays = measure.slot_delays(data, setup.vdd / 2, PERIOD_NS, windows, guide)
         results[side] = {
             "fine": dict(zip(codes, delays)),
             "divider_ns": measure.divider_delay(data, setup.vdd / 2, PERIOD_NS),
@@ -221,14 +251,32 @@ def detector_run(setup):
 
 
 def block_runs(setup):
-    """Every block run at the corner: line and detector side by side, then
-    the fine curve, which is timed from the line's output."""
+    """Every block run at the corner, one deck a temperature and at most two
+    decks at a time. The line runs come first, the corner's temperature
+    ahead of the detector, and each fine run follows the line runs it is
+    timed from: the sweeps at FINE_TAPS, then codes 32, 16 and 0 at 40 C
+    either side at the first of them."""
+    sides = [side for side, value in temperatures(setup.temperature, setup.drift).items()
+             if value is not None]
+    drift_sides = [side for side in sides if side != "nominal"]
     with ThreadPoolExecutor(max_workers=2) as pool:
+        line_jobs = {"nominal": pool.submit(line_run, setup, "nominal", setup.temperature)}
         detector = pool.submit(detector_run, setup)
-        line = line_runs(setup)
-        fine = fine_runs(setup, line)
-        sides = detector.result()
-    return measure.parameters(line, fine, sides, setup.corner, setup.drift)
+        for side in drift_sides:
+            line_jobs[side] = pool.submit(line_run, setup, side,
+                                          temperatures(setup.temperature, setup.drift)[side])
+        line = {"nominal": line_jobs["nominal"].result()}
+        sweeps = {tap: pool.submit(fine_run, setup, line, tap, ["nominal"]) for tap in FINE_TAPS}
+        line.update({side: line_jobs[side].result() for side in drift_sides})
+        drift = (pool.submit(fine_run, setup, line, FINE_TAPS[0], drift_sides) if drift_sides
+                 else None)
+        fine = {tap: job.result() for tap, job in sweeps.items()}
+        if drift:
+            fine[FINE_TAPS[0]].update(drift.result())
+        sides_found = detector.result()
+    curves = {tap: fine[tap]["nominal"]["fine"] for tap in FINE_TAPS}
+    return measure.parameters(line, fine[FINE_TAPS[0]], sides_found, setup.corner, setup.drift,
+                              curves, FINE_TAPS[0])
 
 
 # ------------------------------------------------------------------------------
@@ -353,10 +401,41 @@ def model_cases(setup, parameters):
     return figures, notes
 
 
+def write_params(folder, design=None, target=ROOT / "model" / "model_params.svh"):
+    """Copy the include of a model bench run at the remake corner to
+    model/model_params.svh, with the design named in its header."""
+    source = Path(folder) / "model_params.svh"
+    try:
+        text = source.read_text()
+    except OSError as error:
+        raise BenchError(f"no parameter include in {folder}: {error}") from error
+    corner = f'`define MODEL_CORNER        "{measure.REMAKE_CORNER}"'
+    if corner not in text.splitlines() or "`define MODEL_FINE_TAP_NS" not in text:
+        raise BenchError(f"{source} is not a complete include made at {measure.REMAKE_CORNER}")
+    header, rest = text.split("\n\n", 1)
+    if design:
+        header = "\n".join(line for line in header.splitlines() if not line.startswith("// Design:"))
+        header += f"\n// Design: {design}"
+    target = Path(target)
+    target.write_text(header + "\n\n" + rest)
+    return target
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--timeout-minutes", type=float, default=25)
+    parser.add_argument("--write-params", metavar="FOLDER",
+                        help="copy the include of a run folder at tt to model/model_params.svh")
+    parser.add_argument("--design", help="the circuits the run was made on, for the header")
     arguments = parser.parse_args()
+
+    if arguments.write_params:
+        try:
+            print(f"wrote {write_params(arguments.write_params, arguments.design)}")
+        except BenchError as error:
+            print(f"model bench: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     try:
         setup = Setup(timeout_minutes=arguments.timeout_minutes)

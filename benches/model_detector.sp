@@ -61,8 +61,8 @@ Xlag  gen_ref gen_fb_lag  clear in_lag  fb_lag  lead_lag  lag_lag  vdd vdd_fix v
 * ------------------------------------------------------------------------------
 * Search
 * ------------------------------------------------------------------------------
-* The time step is held to 20 ps, because the latches' decision near the
-* dead zone moved with a 50 ps step in the detector bench. A shift is an
+* The time step is held to 10 ps, where halving it moves each edge at the
+* pins by under 0.5 ps (0.22 ps at tt, 0.26 ps at ss). A shift is an
 * integer number of ps. The lead copy keeps lo_lead without a lead decision
 * and hi_lead with one, the lag copy alike, until the two are 1 ps apart.
 .control
@@ -73,7 +73,7 @@ set high = {{high}}
 set low = {{low}}
 
 * leaf delay with no shift
-tran 20p 5n 0 20p uic
+tran 10p 5n 0 10p uic
 let t_in = -1
 let t_fb = -1
 meas tran t_in when v(in_lead)=$half rise=3
@@ -116,7 +116,7 @@ while $busy eq 1
   end
   alter vshift_lead dc = $shift_lead
   alter vshift_lag dc = $shift_lag
-  tran 20p 7.5n 0 20p uic
+  tran 10p 7.5n 0 10p uic
   let runs = $runs + 1
   set runs = "$&runs"
 
@@ -165,9 +165,14 @@ while $busy eq 1
     end
   end
 
-* decision delay from the lead copy's first feedback edge after the clear
+* Decision delay from the lead copy's first feedback edge after the clear,
+* taken at the bracket's lead end only. Near the dead zone's edge the latch
+* took about a period longer at a 20 ps step (3.20 ns against 1.75 ns at
+* tt), which the model would apply to every decision.
   if decision_a eq 1
     set pin_lead = "$&error_a"
+  end
+  if $checked eq 0
     let t_edge = -1
     let t_set = -1
     meas tran t_edge when v(fb_lead)=$half rise=1 td=2.65n

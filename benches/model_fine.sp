@@ -1,12 +1,14 @@
-Aegdel model bench: fine curve at tap 0
+Aegdel model bench: fine curve at one tap
 * ------------------------------------------------------------------------------
-* model_fine.sp    Fine curve at tap 0, one code every two periods
+* model_fine.sp    Fine curve at one tap, one code every two periods
 * ------------------------------------------------------------------------------
-* model.py fills in the fields in double braces: file names, the time of the
-* first code change and the temperatures of the runs. The divider is the
-* real one, so its delay comes from the same runs. Only the first two
-* cells of the line are placed, because the edge is taken from tap 0; the
-* other tap inputs of the select sit low, as a disabled group leaves them.
+* model.py fills in the fields in double braces: file names, the line head,
+* the select's pins, the time of the first code change and the temperatures
+* of the runs. The divider is the real one, so its delay comes from the same
+* runs. The line is placed up to the cell after the timed tap. Only the timed
+* tap and the idle tree's tap below it reach the select, and its other tap
+* inputs sit low, as a disabled group leaves them. At tap 0 the idle tree
+* points at tap 63, which then carries no edge.
 
 .include {{header}}
 .include {{netlist}}
@@ -32,15 +34,9 @@ Xdivider    clk_gated closed clk_div vdd vss divider
 Xload_clock clk_div vss vss vdd_fix vdd_fix clock_load sky130_fd_sc_hd__buf_2
 Cwire_clock clk_div vss 10f
 
-Xcell0 clk_gated group0 tap0 vdd vss delay_cell
-Xcell1 tap0      group0 tap1 vdd vss delay_cell
+{{line_head}}
 
-Xselect tap0 tap1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vdd vdd vdd vdd vdd vss load line_out retime capture
-+ group0 group1 group2 group3 vdd vss tap_select
+{{select}}
 Xfine line_out fine0 fine1 fine2 fine3 fine4 fine5 retime capture fine_out vdd vss fine_stage
 Xbuffer fine_out clk_out vdd vss output_buffer
 
@@ -72,10 +68,10 @@ Xd_fine3 fine3_src 0 0 vdd_fix vdd_fix fine3 sky130_fd_sc_hd__buf_2
 Xd_fine4 fine4_src 0 0 vdd_fix vdd_fix fine4 sky130_fd_sc_hd__buf_2
 Xd_fine5 fine5_src 0 0 vdd_fix vdd_fix fine5 sky130_fd_sc_hd__buf_2
 
-* Crossings are interpolated between time points up to 25 ps apart, so each
-* delay carries a grid error of a few ps. At tt (schematic) the divider's
-* delay moved by 4.5 ps and the fine curve by up to 2.1 ps when only the tree
-* stages after clk_out were left out.
+* The time step is held to 2.5 ps, where halving it moves the forward path's
+* phase by under 0.5 ps; at 25 ps single edges carried a grid error of 1 to
+* 2 ps. At tt (schematic) the divider's delay moved by 4.5 ps and the fine
+* curve by up to 2.1 ps when only the tree stages after clk_out were left out.
 .control
 set num_threads=1
 option klu

@@ -35,10 +35,11 @@ def square(t, first_rise, period=PERIOD, count=None, ramp=0.02, invert=False):
 # ------------------------------------------------------------------------------
 
 def line_data(receiver=0.15, tap0=0.05, step=0.07, select=0.3, buffer=0.1, tree=0.7,
-              retime=0.2, capture_at=None, select_out=0.1):
+              retime=0.2, capture_at=None, select_out=0.1, tree_out=None):
     """Waves of a line run that selects tap 32: every tap node, the retiming
     clock after tap 32, one capture pulse and the path through the select's
-    output (select_out after the tap) to the fine node (select after it)."""
+    output (select_out after the tap, through the tree's output at tree_out)
+    to the fine node (select after it)."""
     t = np.arange(0.0, 24.0, 0.001)
     data = {"time": t * 1e-9, "v(clk_in)": square(t, 0.1)}
     gated_first = 0.1 + 2 * PERIOD + receiver
@@ -49,6 +50,8 @@ def line_data(receiver=0.15, tap0=0.05, step=0.07, select=0.3, buffer=0.1, tree=
     data["v(xip.retime)"] = square(t, selected + retime)
     capture_at = selected + retime + 2 * PERIOD if capture_at is None else capture_at
     data["v(xip.capture)"] = square(t, capture_at, count=1)
+    data["v(xip.xselect.even_out)"] = square(t, selected + (select_out / 2 if tree_out is None
+                                                            else tree_out))
     data["v(xip.line_out)"] = square(t, selected + select_out)
     fine_at = selected + select
     data["v(xip.fine_out)"] = square(t, fine_at, invert=True)
@@ -86,9 +89,16 @@ def test_line_delays_follow_a_select_path_longer_than_a_period():
     assert result["buffer_ns"] == pytest.approx(0.1, abs=2e-3)
 
 
-def test_line_delays_fail_without_the_select_output():
+def test_line_delays_follow_a_tap_to_select_output_longer_than_a_period():
+    result = measure.line_delays(line_data(select=1.5, select_out=1.3, tree_out=0.5), LEVEL,
+                                 PERIOD)
+    assert result["select32_ns"] == pytest.approx(1.5, abs=2e-3)
+
+
+@pytest.mark.parametrize("name", ["v(xip.line_out)", "v(xip.xselect.even_out)"])
+def test_line_delays_fail_without_the_select_output(name):
     data = line_data()
-    del data["v(xip.line_out)"]
+    del data[name]
     with pytest.raises(measure.MeasureError):
         measure.line_delays(data, LEVEL, PERIOD)
 
@@ -333,6 +343,107 @@ def toy_parameters():
     return measure.parameters(line, fine, sides, "test")
 
 
+def tap_parameters(scale_at_10=2.0):
+    """The toy line with its every-code curve swept at taps 0 and 10, the
+    curve at tap 10 scale_at_10 times that at tap 0."""
+    line = {side: {"receiver_ns": 0.15, "tap_ns": [0.05 + 0.07 * tap for tap in range(64)],
+                   "select32_ns": 0.4, "buffer_ns": 0.1, "tree_ns": 0.7, "out32_ns": 0.7,
+                   "input_ns": 2.0}
+            for side in ("nominal", "hot")}
+    curve = {code: 0.0033 * code for code in range(33)}
+    fine = {"nominal": {"fine": curve, "divider_ns": (0.3, 1)},
+            "hot": {"fine": {code: curve[code] * 1.1 for code in (32, 16, 0)},
+                    "divider_ns": (0.32, 1)}}
+    curves = {10: {code: 1.0 + 0.0033 * scale_at_10 * code for code in range(33)}, 0: curve}
+    return measure.parameters(line, fine, measure.detector_sides(8.0, -8.0, 0.2), "test",
+                              curves=curves)
+
+
+def test_fine_curve_by_tap_interpolates_and_holds_the_nearest():
+    parameters = tap_parameters()
+    assert parameters["fine_taps"] == [0, 10]
+    assert parameters["fine_ns"] == parameters["fine_tap_ns"][0]
+    assert parameters["fine_ns"][1][32] == pytest.approx(32 * 0.0033)
+    assert measure.fine_at_tap(parameters, 0, 20) == pytest.approx(20 * 0.0033)
+    assert measure.fine_at_tap(parameters, 5, 20) == pytest.approx(20 * 0.0033 * 1.5)
+    assert measure.fine_at_tap(parameters, 10, 20) == pytest.approx(20 * 0.0066)
+    assert measure.fine_at_tap(parameters, 40, 20) == pytest.approx(20 * 0.0066)
+    assert measure.fine_at_tap(parameters, 10, 20, 2) == pytest.approx(20 * 0.0066 * 1.1)
+
+
+def test_fine_curve_drift_tap_need_not_be_tap_0(tmp_path):
+    line = {side: {"receiver_ns": 0.15, "tap_ns": [0.05 + 0.07 * tap for tap in range(64)],
+                   "select32_ns": 0.4, "buffer_ns": 0.1, "tree_ns": 0.7}
+            for side in ("nominal", "hot")}
+    curve = {code: 0.0033 * code for code in range(33)}
+    fine = {"nominal": {"fine": curve, "divider_ns": (0.3, 1)},
+            "hot": {"fine": {code: curve[code] * 1.1 for code in (32, 16, 0)},
+                    "divider_ns": (0.32, 1)}}
+    doubled = {code: 0.0066 * code for code in range(33)}
+    sides = measure.detector_sides(8.0, -8.0, 0.2)
+    parameters = measure.parameters(line, fine, sides, "test", True, {20: doubled, 4: curve}, 4)
+    assert parameters["fine_taps"] == [4, 20]
+    assert parameters["fine_ns"] == parameters["fine_tap_ns"][4]
+    assert measure.fine_at_tap(parameters, 0, 32) == pytest.approx(32 * 0.0033)
+    assert measure.fine_at_tap(parameters, 12, 32) == pytest.approx(32 * 0.0033 * 1.5)
+    assert measure.fine_at_tap(parameters, 20, 32, 2) == pytest.approx(32 * 0.0066 * 1.1)
+    measure.write_include(tmp_path / "model_params.svh", parameters)
+    text = (tmp_path / "model_params.svh").read_text()
+    assert "// fine curve at clk_out at tap 4, each code against code 0" in text
+    assert "`define MODEL_FINE_TAPS '{4, 20}" in text
+    with pytest.raises(measure.MeasureError):
+        measure.parameters(line, fine, sides, "test", True, {4: doubled, 20: curve}, 4)
+
+
+def test_select_is_taken_through_the_curve_at_tap_32():
+    parameters = tap_parameters()
+    assert parameters["select_ns"][1] == pytest.approx(0.4 - 32 * 0.0066)
+    assert measure.line_delay(parameters, 32, 32) == pytest.approx(0.15 + 0.05 + 0.07 * 32 + 0.4
+                                                                   + 0.1)
+
+
+def test_k_follows_the_curve_at_its_tap():
+    assert measure.handoff_k(tap_parameters(), 0) == 21
+    assert measure.handoff_k(tap_parameters(), 5) == 14
+    assert measure.handoff_k(tap_parameters(), 12) == 11
+    assert measure.handoff_k(tap_parameters(0.5), 12) == 42
+
+
+def test_fine_curve_by_tap_fails_on_a_missing_code():
+    line = {"nominal": {"receiver_ns": 0.15, "tap_ns": [0.07 * tap for tap in range(64)],
+                        "select32_ns": 0.4, "buffer_ns": 0.1, "tree_ns": 0.7}}
+    curve = {code: 0.0033 * code for code in range(33)}
+    fine = {"nominal": {"fine": curve, "divider_ns": (0.3, 1)}}
+    sides = measure.detector_sides(8.0, -8.0, 0.2)
+    gapped = {code: value for code, value in curve.items() if code != 7}
+    with pytest.raises(measure.MeasureError):
+        measure.parameters(line, fine, sides, "test", False, {0: curve, 10: gapped})
+    with pytest.raises(measure.MeasureError):
+        measure.parameters(line, fine, sides, "test", False, {0: gapped})
+    flat = {code: 0.2 for code in range(33)}
+    with pytest.raises(measure.MeasureError):
+        measure.parameters(line, fine, sides, "test", False, {0: curve, 10: flat})
+
+
+def test_fine_deck_points_the_select_at_its_tap():
+    import model
+
+    assert list(model.FINE_TAPS) == sorted(set(model.FINE_TAPS))
+    cells, select = model.line_head(5)
+    assert cells.splitlines()[0] == "Xcell0 clk_gated group0 tap0 vdd vss delay_cell"
+    assert cells.splitlines()[-1] == "Xcell6 tap5 group0 tap6 vdd vss delay_cell"
+    pins = select.replace("\n+", " ").split()[1:]
+    assert pins[:8] == [f"tap{index}" for index in range(7)] + ["vss"]
+    assert pins[64:75] == ["vss", "vdd", "vss", "vss", "vss", "vss", "vdd", "vss", "vss", "vss",
+                           "vdd"]
+    cells, select = model.line_head(20)
+    assert cells.splitlines()[-1] == "Xcell21 tap20 group1 tap21 vdd vss delay_cell"
+    pins = select.replace("\n+", " ").split()[1:]
+    assert pins[64:75] == ["vss", "vdd", "vss", "vdd", "vss", "vdd", "vss", "vss", "vdd", "vss",
+                           "vss"]
+    assert pins[-2:] == ["vss", "tap_select"]
+
+
 def test_parameters_and_lock_placement():
     parameters = toy_parameters()
     assert parameters["select_ns"][1] == pytest.approx(0.4 - 32 * 0.0033)
@@ -451,12 +562,28 @@ def test_model_phase_at_the_pins(tmp_path):
     assert np.mean(settled) == pytest.approx(-3 * 3.3, abs=0.5)
 
 
+@pytest.mark.parametrize("tap, step_ps", [(10, 6.6), (5, 4.95), (20, 6.6)])
+def test_model_phase_follows_the_curve_at_its_tap(tmp_path, tap, step_ps):
+    """Three fine steps below the lock point at a tap whose curve is twice
+    tap 0's, and halfway between."""
+    import model
+
+    parameters = tap_parameters()
+    tree, _, k_value = measure.place_lock(parameters, PERIOD, tap)
+    records = model.model_phase_step(tmp_path, parameters, tap, 13, k_value, tree, 60.0)
+    assert records["moves"][0][1:] == (tap, 13)
+    settled = [error for moment, error in records["phases"] if moment > 20.0]
+    assert settled
+    assert np.mean(settled) == pytest.approx(-3 * step_ps, abs=0.5)
+
+
 def test_cold_case_without_lock_prints_the_run_length(tmp_path):
     """A unit fine step over a ninth of the coarse step fails calibration."""
     import model
 
     parameters = toy_parameters()
     parameters["fine_ns"] = [[value * 2.4 for value in row] for row in parameters["fine_ns"]]
+    parameters["fine_tap_ns"] = {0: parameters["fine_ns"]}
     measure.write_include(tmp_path / "model_params.svh", parameters)
     compiled = model.compile_model(tmp_path)
     value, note, failures, text = model.cold_lock(compiled, parameters, 1.25, "cold_lock_800_us")
@@ -476,6 +603,42 @@ def test_cold_case_with_lock_prints_its_time(tmp_path):
     assert 0.1 < value < 20.0
 
 
+def test_write_params_copies_the_tt_include_with_its_design(tmp_path):
+    import model
+
+    parameters = tap_parameters()
+    parameters["corner"] = "tt_025C_1v80"
+    measure.write_include(tmp_path / "model_params.svh", parameters)
+    target = tmp_path / "committed.svh"
+    model.write_params(tmp_path, "circuits of a test", target)
+    text = target.read_text()
+    assert text.count("// Design: circuits of a test") == 1
+    assert text.index("// Design:") < text.index("`define MODEL_CORNER")
+    assert "`define MODEL_FINE_TAPS '{0, 10}" in text
+    assert text.replace("// Design: circuits of a test\n", "") == (
+        tmp_path / "model_params.svh").read_text()
+    model.write_params(tmp_path, "another", target)
+    assert "circuits of a test" not in target.read_text()
+
+
+def test_write_params_fails_on_another_corner_or_no_include(tmp_path):
+    import model
+
+    measure.write_include(tmp_path / "model_params.svh", tap_parameters())
+    with pytest.raises(model.BenchError):
+        model.write_params(tmp_path, None, tmp_path / "committed.svh")
+    with pytest.raises(model.BenchError):
+        model.write_params(tmp_path / "none", None, tmp_path / "committed.svh")
+    parameters = tap_parameters()
+    parameters["corner"] = "tt_025C_1v80"
+    measure.write_include(tmp_path / "model_params.svh", parameters)
+    text = (tmp_path / "model_params.svh").read_text()
+    (tmp_path / "model_params.svh").write_text(text[:text.index("// fine curves at the taps")])
+    with pytest.raises(model.BenchError):
+        model.write_params(tmp_path, None, tmp_path / "committed.svh")
+    assert not (tmp_path / "committed.svh").exists()
+
+
 def test_corner_tree_is_the_middle_value():
     import model
 
@@ -489,3 +652,44 @@ def test_model_compiles_with_the_committed_include(tmp_path):
                             + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")),
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("temperature, drift, expected", [(25.0, True, ["cold", "hot"]),
+                                                          (-40.0, True, ["hot"]),
+                                                          (25.0, False, [])])
+def test_block_runs_time_each_fine_run_from_its_line_runs(tmp_path, monkeypatch, temperature,
+                                                          drift, expected):
+    import model
+
+    calls = []
+
+    def line_run(setup, side, value):
+        calls.append(("line", side, value))
+        return {"side": side}
+
+    def fine_run(setup, line, tap, sides):
+        assert all(line[side]["side"] == side for side in sides)
+        calls.append(("fine", tap, tuple(sides)))
+        return {side: {"fine": {"tap": tap}} for side in sides}
+
+    def parameters(line, fine, sides, corner, drift_wanted, curves, fine_tap):
+        return {"line": sorted(line), "fine": sorted(fine), "curves": curves,
+                "fine_tap": fine_tap, "sides": sides}
+
+    monkeypatch.setattr(model, "line_run", line_run)
+    monkeypatch.setattr(model, "fine_run", fine_run)
+    monkeypatch.setattr(model, "detector_run", lambda setup: "edges")
+    monkeypatch.setattr(model.measure, "parameters", parameters)
+    setup = model.Setup(header="h", netlist="n", folder=tmp_path, vdd=1.8,
+                        temperature=temperature, drift=drift)
+    result = model.block_runs(setup)
+    assert sorted(result["line"]) == sorted(["nominal"] + expected)
+    assert sorted(result["fine"]) == sorted(["nominal"] + expected)
+    assert result["curves"] == {tap: {"tap": tap} for tap in model.FINE_TAPS}
+    assert result["fine_tap"] == model.FINE_TAPS[0] and result["sides"] == "edges"
+    lines = [call for call in calls if call[0] == "line"]
+    assert ("line", "nominal", temperature) in lines and len(lines) == 1 + len(expected)
+    fines = [call for call in calls if call[0] == "fine"]
+    assert sorted(fines) == sorted([("fine", tap, ("nominal",)) for tap in model.FINE_TAPS]
+                                   + ([("fine", model.FINE_TAPS[0], tuple(expected))]
+                                      if expected else []))

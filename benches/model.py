@@ -20,10 +20,13 @@ from ngspice_run import BenchError, fill, run_ngspice  # noqa: E402
 
 PERIOD_NS = 1.25
 
-# Largest time step of the line and fine decks, where halving it moves the
-# forward path's phase by under 0.5 ps. It divides the period, so a static
-# deck repeats its grid every cycle.
-STEP_PS = 2.5
+# Largest time step of the line and fine decks. The model takes differences
+# of edges from them (tap and fine steps, the select and divider delays),
+# which move by under 0.5 ps when 10 ps is halved, and the loop bench moves
+# the model's tree onto the transistor phase, so the forward path's common
+# offset drops out. The step divides the period, so a static deck repeats its
+# grid every cycle.
+STEP_PS = 10
 
 DRIFT_C = 40.0
 TEMPERATURE_RANGE = (-40.0, 125.0)
@@ -34,7 +37,7 @@ FINE_SHORT_PERIODS = 12
 # Each fine code is held two periods and timed on the second rise, because
 # the first rise after a carry was slowed while the newly switched units
 # settled. On the stage that holds its off plates, the two rises agree within
-# 0.13, 0.45 and 0.03 ps at tt, ss and ff at the 2.5 ps step, so one period
+# 0.13, 0.45 and 0.03 ps at tt, ss and ff at a 2.5 ps step, so one period
 # would do once the bench is rerun with it.
 FINE_HOLD_PERIODS = 2
 LOCK_LIMIT_PS = 25.0

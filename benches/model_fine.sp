@@ -68,10 +68,9 @@ Xd_fine3 fine3_src 0 0 vdd_fix vdd_fix fine3 sky130_fd_sc_hd__buf_2
 Xd_fine4 fine4_src 0 0 vdd_fix vdd_fix fine4 sky130_fd_sc_hd__buf_2
 Xd_fine5 fine5_src 0 0 vdd_fix vdd_fix fine5 sky130_fd_sc_hd__buf_2
 
-* The time step is held to 2.5 ps, where halving it moves the forward path's
-* phase by under 0.5 ps; at 25 ps single edges carried a grid error of 1 to
-* 2 ps. At tt (schematic) the divider's delay moved by 4.5 ps and the fine
-* curve by up to 2.1 ps when only the tree stages after clk_out were left out.
+* The time step is set by the bench (STEP_PS). At tt (schematic) the
+* divider's delay moved by 4.5 ps and the fine curve by up to 2.1 ps when
+* only the tree stages after clk_out were left out.
 .control
 set num_threads=1
 option klu

@@ -866,8 +866,9 @@ held stage gives 0.09 steps at ss (15 to 16, 445.30 ps first against
 fe_step_ff, signoff sim, schematic). A run takes 743 CPU s at ss and 769 s
 at ff, against about 110 s at 25 ps.
 
-The handoff benches now cap the step at 2.5 ps with ngspice's default trtol,
-the setting at which the forward path's phases converge, and the figures in
+The handoff benches were first capped at 2.5 ps with ngspice's default
+trtol, the setting at which the forward path's absolute phases converge,
+and the figures in
 the handoff table above, taken at 25 ps, are not converged. With the held
 plates, the clock gates and six inverters, both handoff rows are met (scratch
 runs hand_ss, hand_tt, hand_ff and sweep_ss, signoff sim, schematic), as
@@ -1675,7 +1676,12 @@ deck, tt_final outlasted the bench's 30 minutes while the run at 40 C above
 was still going; it was finished from its saved decks by the bench's own
 functions. The line runs and the fine runs at 40 C either side are now one
 deck a temperature, so that two decks run at once from the start. The
-bench's time limit still needs raising for the 2.5 ps step.
+line and fine decks were then set to 10 ps, because the model takes only
+differences of edges from them (tap and fine steps, the select and divider
+delays), which move by under 0.5 ps from 10 to 5 ps, and the loop bench
+shifts the model's tree onto the transistor phase (section 4.2). That brings
+the bench back to about a third of its cost at 2.5 ps, inside its limit of
+45 minutes. The figures of this section are from the 2.5 ps runs.
 
 Every code of the fine runs is still held two periods. On the stage that
 holds every off plate at the supply, the first and second rises after each
@@ -2144,7 +2150,8 @@ keeps that value. The steps are listed below.
      - loop_codes.sp (open loop and check)
      - 2.5 ps
    * - Forward path, differences of edges in one run
-     - line_handoff.sp, line_handoff_sweep.sp, model_line.sp, model_fine.sp
+     - line_handoff.sp, line_handoff_sweep.sp, fine_first_edge.sp,
+       model_line.sp, model_fine.sp
      - 10 ps
    * - Tree, and the settling run (line modelled)
      - loop_tree.sp, loop_settling.sp

@@ -406,8 +406,14 @@ keeps each finding and the test or run that covers it.
        edge after a code change read 4 to 14 ps away from the settled delay
        of the same code at ss.
      - degrades margin
-     - FINE_FIX
-     - FINE_COVER
+     - Each off plate is held at the supply by a minimum pfet gated by its
+       group's on line, so a plate joins the node at the node's own level.
+       The code and select registers are plain flops behind kit clock gates,
+       which also closes the capture margin. The node strap is estimated at
+       7 fF from its length.
+     - fine_first_edge bench (own row fine_first_edge at ss and ff);
+       line_handoff at every corner and line_handoff_sweep at ss, both met;
+       line bench at every corner
    * - M3
      - Between the five codes measured at the lock tap, the settling run's
        line followed the model's own fine curve, so model_error_pct compared
@@ -415,8 +421,13 @@ keeps each finding and the test or run that covers it.
        switched on the ideal source, and a failed model block run fell back
        to a straight curve.
      - weakens model agreement
-     - LOOP_FIX_M3
-     - LOOP_COVER_M3
+     - The open-loop runs time the transistor path at the codes the phase
+       step visits, and the settling run's line takes those phases alone.
+       The divider model counts on clk_gated with its measured delay, a
+       failed block run fails the bench, and the model carries a fine curve
+       by tap (taps 4 and 20, interpolated).
+     - loop bench at three corners (model_error_pct, pending at ss with
+       three attempts recorded); tests/test_loop_measure.py
    * - M4
      - The tree trim placed the loop's rest 0.25 step inside the wider edge,
        so the static phase error was placed, not bounded.
@@ -424,39 +435,60 @@ keeps each finding and the test or run that covers it.
      - static_phase_error_ps is the larger of the settled error and the
        wider dead-zone edge at the pins from the same bench's sweep. The
        trim stays for the model's three-move comparison.
-     - LOOP_COVER_M4
+     - loop bench at three corners, static_phase_error_ps with its parts
+       static_error_settled_ps and static_error_edge_ps
    * - M5
      - A fine range shorter than one coarse step locked with cal_fail low
        and the flag high, and its first handoff moved the edge by about
        30 ps with the flag held.
      - wrong flag, cal_fail late
-     - LOGIC_FIX_M5
-     - LOGIC_COVER_M5
+     - Every K that calibration estimates counts as wide, so the flag falls
+       at the handoff that uses it and rises after the walk. cal_fail rises
+       at calibration where the lower bound alone reaches 30. A lock point
+       near fine 5 gives the same decisions for a range that spans one step
+       (K 28) as for one that doesn't, so there cal_fail rises when the walk
+       runs off the range, with the flag already down.
+     - logic bench cases short_range_f5, short_range_high,
+       short_range_low and calibration_k28_f5
    * - M6
      - The discard after a move covered loops of up to 3 ns, while a loop at
        ss reaches about 11 ns and the decision latency is 3.0 to 3.3 ns, so
        the lock flag rose at -21 ps where the lag edge is -16 ps.
      - degrades margin on relock
-     - LOGIC_FIX_M6
-     - LOGIC_COVER_M6
+     - Four decisions are dropped after each move, so the first window
+       opens 16 input periods after it. A no-vote at a step of 8 or more
+       halves the step, and a clean reversal is taken from the window just
+       before the first fresh one, which keeps relock inside 1 us.
+     - logic bench line ss_corner (wake at +40 and -40 C on loops of 4
+       and 9 periods at 800 MHz and 12.5 ns at 400 MHz); model bench,
+       relock_ns at three corners
    * - M7
      - The code-range assertion checked a code already mapped into range,
        and the one-tap assertion, armed by the first lock, fired on a
        restart.
      - assertions can't catch what they name
-     - MODEL_FIX_M7
-     - MODEL_COVER_M7
+     - The code-range check reads the logic's own code and the bus between
+       clk_div edges. The one-tap check is disarmed at each cold start and
+       armed again by the next lock.
+     - tests/test_model_assertions.py with the planted bugs
+       model_preset_unclamped.patch and model_wake_two_taps.patch; the
+       model's restart case
    * - M8
      - The fitted line's code in the loop bench had no known-answer tests.
      - hides bench faults
      - Known-answer tests with a synthetic line, the generated include
        evaluated against expected delays, unequal values in both orders and
        garbled inputs.
-     - LOOP_COVER_M8
+     - tests/test_loop_measure.py (the generated line include compiled
+       with Icarus and read against expected delays)
    * - M9
      - The absolute phase at the pins of the whole-IP decks moved by 33 ps
        between a 25 ps and a 2 ps step, and the cycle-to-cycle spread at
        25 ps made both handoff rows miss.
      - made both handoff rows miss
-     - STEP_FIX
-     - STEP_COVER
+     - Each deck runs at the step where halving it moves its figure by
+       under 0.5 ps: 2.5 ps for the whole IP's absolute phases, 10 ps for
+       differences of edges in one run, the tree, the detector and the
+       settling run, with trtol 7 in every deck.
+     - design notes, time-step convergence (make convergence); loop,
+       model, handoff, first-edge and detector benches at those steps

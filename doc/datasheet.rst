@@ -164,18 +164,23 @@ Where no K was measured, the cold start writes an estimate halfway between
 30 and the lower bound its decisions give, and K counts as unmeasured. The
 first handoff uses the estimate, and the logic then walks the new tap one
 fine step a decision to the same edge of the dead zone that tracking left on
-the old tap, which gives K without the zone's width. The lock flag stays
-high through this unless the estimate can be more than four codes off, in
-which case it falls at the handoff and rises three windows after the walk. A
+the old tap, which gives K without the zone's width. Every estimate counts as
+wide, so the lock flag falls at that handoff, before the new code reaches the
+line, and rises three or four windows after the walk. Where the lower bound
+alone reaches 30, cal_fail is raised at calibration and the flag never
+rises. A lock point near fine 5 gives the same decisions for a fine range
+that spans one coarse step as for one that doesn't, so a range that is too
+short is found by the walk, which runs off the range and raises cal_fail. A
 learned K outside 12 to 30 raises cal_fail as status, with tracking running
 and the lock flag low.
 
 The logic samples the decision latches through two flops once a divided
-cycle and toggles pd_clear right after each sample. The decision of the cycle
-after a code move is discarded, because a move takes up to 3 ns to reach the
-detector. Tracking moves the fine code one step when at least 6 of a window
-of 8 fresh decisions agree, so the fastest correction is one step per 11
-divided cycles. At either end of the fine range the tap moves by one and the
+cycle and toggles pd_clear right after each sample. Four decisions after a
+code move are dropped, because the move reaches the line three input
+periods after the divided edge and the detector a whole loop (up to 12.5 ns
+at ss) and the detector's latency later. Tracking moves the fine code one
+step when at least 6 of a window of 8 fresh decisions agree, so the fastest
+correction is one step per 12 divided cycles. At either end of the fine range the tap moves by one and the
 fine code by K the other way. The idle tap tree is set one cycle ahead, and
 use_odd and the fine code are captured together inside the tap select and
 the fine stage on a retiming edge, when both tree outputs are low, so
@@ -191,9 +196,12 @@ gate closes. A request before the first lock stops the start-up, which
 begins again on wake. On wake the gate reopens and the logic searches the
 combined code from the held codes with a step of 16 fine steps that halves at
 each reversal, one fresh decision at a time. At a step of 8 or more a
-decision of neither side keeps the direction. At a step of 4 or less a
-decision of neither side, or a reversal at a step of 2 or less, ends the
-search, and the lock flag rises as tracking resumes.
+decision of neither side keeps the direction and halves the step. A clean
+reversal is taken from the window just before the first fresh one, since
+that window can only add decisions on the new code to decisions that repeat
+the last move. At a step of 4 or less a decision of neither side, or a
+reversal at a step of 2 or less, ends the search, and the lock flag rises as
+tracking resumes.
 
 The sequences take the divided cycles listed below, from the logic bench
 (RTL around the model on its fourteen lines).

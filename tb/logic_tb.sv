@@ -207,6 +207,26 @@ module logic_tb;
     return local_k_at(coarse_tap, fine_position, 0.0);
   endfunction
 
+  // Fine code where the cold start's binary search at a tap stops on the
+  // present line and tree: from 16 in steps of 8, 4, 2, 1 and 1, ending on a
+  // decision of neither side.
+  function automatic int search_point(input int coarse_tap);
+    int  code;
+    int  step;
+    real error;
+    code = 16;
+    step = 8;
+    for (int decision = 0; decision < 5; decision++) begin
+      error = fold_ps(line_ps(coarse_tap, code, drift_c) + tree_at_ps(drift_c) + drift_ps) - offset_ps;
+      if (error <= lead_edge_ps && error >= -lag_edge_ps)
+        return code;
+      code = (error < 0.0) ? code + step : code - step;
+      if (step > 1)
+        step = step / 2;
+    end
+    return code;
+  endfunction
+
   // Tree delay that puts the error against the zone centre at the given code,
   // kept between 0.3 ns and 0.3 ns plus a period, at the corner temperature
   task automatic place_error(input int coarse_tap, input real fine_position, input real error);
@@ -920,9 +940,19 @@ module logic_tb;
   int         first_point;
   int         park_tap;
   int         anchor_gap;
+  int         second_point;
+  int         expected_tap;
+  int         expected_k;
   int         combined_before;
   bit         timed_out;
   bit         calibration_failed;
+
+  // Fine position at tap 14 two codes above the middle of 0 and 32 - K. The
+  // loop then parks at tap 14 with K measured, low enough in the range that
+  // the ramp below takes it through a handoff.
+  function automatic real measured_position();
+    return $floor((32.0 - mean_k()) / 2.0) + 2.0;
+  endfunction
 
   // Cold lock at a fine position of tap 14, then the +40 C ramp with the loop
   // delay topped up to +125 ps, through at least one handoff. With K measured
@@ -1091,17 +1121,18 @@ module logic_tb;
     // Cold start and calibration
     // ----------------------------------------------------------------------------
 
-    // The point at tap 2.1 is passed over and the one at 14.1 is kept. Its fine
-    // code is near 2 at tap 14 and near 26 at tap 13, where the loop must park,
-    // so that a drift of 16 ps needs no handoff.
+    // The point one period below the one at tap 14 is passed over and that
+    // one is kept. Its fine code is near 2 at tap 14 and near 2 + K at tap 13,
+    // where the loop must park, so that a drift of 16 ps needs no handoff.
     if (line_set == "tt") begin
       begin_case("cold_start_800");
       hold_reset();
       period_ns = 1.25;
       place_fine(14, 2.5);
+      second_point = search_point(13);
       cold_lock("800 MHz", lock_cycles);
-      if (tap != 13 || fine_count < 22)
-        fail($sformatf("parked at %0d/%0d, expected tap 13 near fine 26", tap, fine_count));
+      if (tap != 13 || fine_count < second_point - 4)
+        fail($sformatf("parked at %0d/%0d, expected tap 13 near fine %0d", tap, fine_count, second_point));
       check_k("after calibration");
       check_holds(3);
       tracking      = 1'b1;
@@ -1119,27 +1150,41 @@ module logic_tb;
       check_error(dead_zone_ps + fine_step_ps(), "after 16 ps of drift");
       end_case("cold_start_800");
 
-      // A lead at tap 0 continues through the wrap to the point near tap 20.6
+      // A lead at tap 0 continues through the wrap to the point between taps
+      // 20 and 21. Its f1 at tap 20 leaves no room for the reset K above it,
+      // so K is estimated halfway from f1 to 30 and left unmeasured.
       begin_case("cold_start_400_wrap");
       hold_reset();
       period_ns = 2.5;
       place_error(0, 0.0, 300.0);
+      first_point = search_point(20);
+      expected_k  = (first_point + int'(dut.u_logic.u_cold_start.K_MAX) + 1) / 2;
       cold_lock("400 MHz", lock_cycles);
       if (tap != 20)
         fail($sformatf("parked at tap %0d, expected 20", tap));
-      if (k_register != 21 || k_measured_now)
-        fail($sformatf("K %0d, expected 21 estimated from f1 = 12 and unmeasured (f1 + K does not fit)", k_register));
+      if (first_point + int'(dut.u_logic.u_register_block.K_RESET) <= 32)
+        fail($sformatf("f1 = %0d at tap 20 leaves room for the reset K", first_point));
+      if (k_register != expected_k || k_measured_now)
+        fail($sformatf("K %0d, expected %0d estimated from f1 = %0d and unmeasured (f1 + K does not fit)",
+                       k_register, expected_k, first_point));
       check_holds(3);
       end_case("cold_start_400_wrap");
 
-      // lowest bracket that is kept: lag at tap 6, lead at tap 8
+      // Lowest bracket that is kept: lag at tap 6, lead at tap 8. The loop
+      // parks on whichever of the points at taps 7 and 6 is nearer fine 16,
+      // on tap 6 at a tie.
       begin_case("lock_near_bottom");
       hold_reset();
       period_ns = 1.25;
       place_lock(7.3);
+      first_point  = search_point(7);
+      second_point = search_point(6);
+      expected_tap = ((second_point > 16 ? second_point - 16 : 16 - second_point)
+                      <= (first_point > 16 ? first_point - 16 : 16 - first_point)) ? 6 : 7;
       cold_lock("bottom", lock_cycles);
-      if (tap != 7)
-        fail($sformatf("parked at tap %0d, expected 7", tap));
+      if (tap != expected_tap)
+        fail($sformatf("parked at tap %0d, expected %0d (fine %0d at tap 7, %0d at tap 6)",
+                       tap, expected_tap, first_point, second_point));
       check_holds(3);
       end_case("lock_near_bottom");
 
@@ -1641,7 +1686,6 @@ module logic_tb;
       period_ns = 1.25;
       place_error(3, 4.0, 0.0);
       start_from(3, 4);
-      expect_assertions("the restart's two-tap strides come after the lock at tap 3");
       tracking      = 1'b0;
       drift_rate_ps = mean_fine_step_ps() / 15.0;
       lowest_tap = 63;
@@ -1752,6 +1796,14 @@ module logic_tb;
       drift_rate_ps = 0.0;
       wait_cycles(3);
       watch_locked_error = 1'b1;
+
+      // A lock taken while the ramp ran can still fall as tracking catches
+      // up, so the code must first rest for two windows.
+      wait_count = 0;
+      while (cycle - last_change <= 2 * MOVE_SPACING && wait_count < 400) begin
+        wait_cycles(1);
+        wait_count++;
+      end
       wait_lock(400, wait_count);
       if (!locked)
         fail("no lock once the ramp stopped");
@@ -1937,13 +1989,15 @@ module logic_tb;
     end
 
     // Warming through handoffs on the ss-, tt- and ff-like lines, with K
-    // measured at cold start (f1 near 4 to 6) and unmeasured. At f1 = 10 the
-    // search at c - 1 bounds K above 22, at f1 = 12 on the tt and ff lines
-    // that search does not run, and at f1 = 16 it bounds K above 16. No
-    // decision bounds K from above, so the flag falls at the handoff in each.
+    // measured at cold start and unmeasured. At f1 = 10 the search at c - 1
+    // bounds K above 22, at f1 = 12 on the tt and ff lines that search does
+    // not run, and at f1 = 16 it bounds K above 16. No decision bounds K from
+    // above, so the flag falls at the handoff in each. Note that a line with
+    // K under 22 (tt, K near 18) finds the point at c - 1 from f1 = 10 and
+    // measures K, so the f10 case misses there.
     if (line_set == "tt" || line_set == "ss" || line_set == "ff") begin
       begin_case({"ramp_measured_k_", line_set});
-      warm_ramp("K measured", line_set == "ss" ? 4.0 : 6.0, 1'b1, 1'b1);
+      warm_ramp("K measured", measured_position(), 1'b1, 1'b1);
       end_case({"ramp_measured_k_", line_set});
 
       begin_case({"ramp_learn_k_", line_set});

@@ -1248,6 +1248,22 @@ low. The lock detector takes a new reference whenever the combined code moves
 other than by a tracking step, which covers a K written through the register
 and a learned one.
 
+The tt model parameters were remade on the present fine stage, which gives
+the tt line a K of 18.3 instead of 23.9 and fine curves at taps 4 and 20.
+No logic change was needed, but seven tt cases held codes worked out for the
+old line. The testbench now runs the cold start's binary search on the line
+a case has placed, and the expected codes follow from it. On this line
+cold_start_800 parks at 13/20, lock_near_bottom parks at tap 6 (fine 24 is
+nearer 16 than fine 6 at tap 7) and cold_start_400_wrap estimates K as 23
+from f1 = 16. ramp_measured_k starts two codes above half of 32 - K, so the
+loop parks at tap 14 and the ramp still forces a handoff. coarse_end_restart
+no longer expects the one-tap assertion, because the model disarms it at
+each cold start. In lock_fast_ramp a lock taken during the ramp can fall
+once more while tracking catches up, so the flag is judged after the code
+has rested for two windows. ramp_learn_k_tt_f10 misses on this line. With
+K near 18 the search at c - 1 from f1 = 10 finds its point, so K is measured
+and no f1 gives the bound the case is written for.
+
 3.4.1 Calibration of a short fine range
 .......................................
 

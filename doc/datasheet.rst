@@ -204,7 +204,7 @@ reversal at a step of 2 or less, ends the search, and the lock flag rises as
 tracking resumes.
 
 The sequences take the divided cycles listed below, from the logic bench
-(RTL around the model on its fourteen lines).
+(RTL around the model on its fifteen lines).
 
 .. list-table::
    :header-rows: 1
@@ -214,23 +214,23 @@ The sequences take the divided cycles listed below, from the logic bench
    * - first code move after reset release
      - 4
    * - two-tap stride, with its fresh decision
-     - 4
+     - 5
    * - fine search decision
-     - 4, at most 5 a search
+     - 5, at most 5 a search
    * - lock flag after parking
-     - about 31 (three windows)
+     - about 36 (three windows)
    * - cold lock, logic bench at 800 MHz
-     - 77 to 123
+     - 76 to 143
    * - cold lock, logic bench at 400 MHz
-     - 93 to 173
+     - 106 to 216
    * - learning walk after a handoff with an estimated K
-     - 16 to 36
+     - 10 to 45
    * - standby entry to stby_ack
      - 2 for the synchroniser, then up to one window (8, or 13 with a handoff)
    * - wake to first decision
-     - 3 to leave standby, then 4
+     - 3 to leave standby, then 5
    * - wake search decision
-     - 4, or 5 when it crosses a tap
+     - 5, or 6 when it crosses a tap
 
 4. Interface timing
 ===================

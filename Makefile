@@ -56,7 +56,8 @@ loop: rtl
 	signoff sim $(CONFIG) loop --corner tt_025C_1v80
 
 # block benches at the range crossings, outside CI; the standby row's own
-# corner is replaced, so the fast hot standby runs are judged against 20 uA
+# corner is replaced, so the fast standby runs are judged against 20 uA and
+# the command exits 1 on them
 CROSSINGS := ss_125C_1v71,ff_n40C_1v89,ff_125C_1v71,ss_n40C_1v71_rclow,ff_125C_1v89_rchigh
 
 crossings:

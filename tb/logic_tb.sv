@@ -739,6 +739,21 @@ module logic_tb;
       fail("learning run did not end");
   endtask
 
+  // Slow drift to the first handoff down, then its learning run and relock
+  task automatic drift_to_learning(output int waited);
+    start_watch();
+    drift_rate_ps = mean_fine_step_ps() / 60.0;
+    waited = 0;
+    while (handoffs_down < 1 && waited < 4000) begin
+      wait_cycles(1);
+      waited++;
+    end
+    if (handoffs_down < 1)
+      fail("no handoff");
+    wait_learned(400, waited);
+    wait_lock(5 * MOVE_SPACING, waited);
+  endtask
+
   // Wider of the two fine steps next to a code
   function automatic real fine_gap_ps(input int code, input real drift);
     real below;
@@ -1226,17 +1241,7 @@ module logic_tb;
       if (k_measured_now)
         fail($sformatf("K %0d counted as measured; the search at c - 1 measured nothing", k_register));
       // drift to the first handoff, where K is learned with the lock flag low
-      start_watch();
-      drift_rate_ps = mean_fine_step_ps() / 60.0;
-      wait_count = 0;
-      while (handoffs_down < 1 && wait_count < 4000) begin
-        wait_cycles(1);
-        wait_count++;
-      end
-      if (handoffs_down < 1)
-        fail("no handoff");
-      wait_learned(400, wait_count);
-      wait_lock(5 * MOVE_SPACING, wait_count);
+      drift_to_learning(wait_count);
       check_learned("at the first handoff", k_line);
       check_learn_flag(1'b0, "at the first handoff");
       if (!k_measured_now || cal_fail || k_register != walk_k)
@@ -1308,17 +1313,7 @@ module logic_tb;
         fail("no lock at calibration");
       if (k_measured_now)
         fail($sformatf("K %0d counted as measured", k_register));
-      start_watch();
-      drift_rate_ps = mean_fine_step_ps() / 60.0;
-      wait_count = 0;
-      while (handoffs_down < 1 && wait_count < 4000) begin
-        wait_cycles(1);
-        wait_count++;
-      end
-      if (handoffs_down < 1)
-        fail("no handoff");
-      wait_learned(400, wait_count);
-      wait_lock(5 * MOVE_SPACING, wait_count);
+      drift_to_learning(wait_count);
       drift_rate_ps = 0.0;
       tracking      = 1'b0;
       check_learned("at the first handoff", k_line);

@@ -73,20 +73,28 @@ OPEN with every fault caught (57 minutes on 8 cores). Other runs named in the de
 | Random jitter, at most 3 ps (stretch) | jitter.rj_ps | not built | none | pending |
 
 The loop bench makes two runs at each corner, as the specification allows where a whole closed
-loop on transistors would take over 30 minutes. Two open-loop transients of the whole transistor
-path come first: one finds the lock tap, and one measures the phase at the pins against the fine
-code at that tap and its neighbour. Beside them, one sweep measures both edges of the dead zone at
-the pins. The settling run keeps the receivers, the detector and the tree on transistors, models the
-forward line (with the measured fine curve) and the divider, and runs the real logic in d_cosim. It
-starts on the wider side of the dead zone, 2.75 fine steps beyond its edge (the tree trimmed by under one fine step to place it), with K from the
-two measured taps, and ends once the lock flag has held for one vote window. The check run puts
-every block on transistors at two static codes placed two fine steps beyond each measured edge, and
-shows that every edge passes, that clk_div is one eighth of the input and that each decision is the
-one its measured error calls for. The real-number model then runs the settling run's phase step, and
-model_error_pct is the larger of its errors in the time of the third code move and in the phase
-change at the pins up to it. Every run is a plain ngspice deck in benches/ with only kit files,
-codes, times and file names filled in. The lock transient of the settling run at tt is
-doc/lock_transient.png (made by `make plots`).
+loop on transistors would take over 30 minutes. Open-loop transients of the whole transistor path
+come first: one finds the lock tap, one measures the phase at the pins against the fine code at
+that tap and its neighbour, and one times exactly the codes that the settling run's phase step will
+visit. Beside them, one sweep measures both edges of the dead zone at the pins. The settling run
+keeps the receivers, the detector and the tree on transistors, models the forward line (its delay
+at the visited codes taken from the open-loop phases alone) and the divider (counting on clk_gated
+with the delay the block run measures), and runs the real logic in d_cosim. It starts on the wider
+side of the dead zone, 2.75 fine steps beyond its edge by the measured phases (the tree trimmed by
+under one fine step to place it), with K from the two measured taps, and ends once the lock flag
+has held for one vote window. The check run puts every block on transistors at two static codes
+placed two fine steps beyond each measured edge, and shows that every edge passes, that clk_div is
+one eighth of the input and that each decision is the one its measured error calls for. The static
+phase error is the larger of the settling run's error at the pins over its last window and the
+wider edge of the dead zone at the pins, because the loop can rest anywhere inside the zone whatever
+the tree delay. The real-number model then runs the settling run's phase step, and model_error_pct
+is the larger of its errors in the time of the third code move and in the phase change at the pins
+up to it. Every deck whose phases pass into another run runs at the time step where halving it
+moves its figure by under 0.5 ps (2.5 ps for the whole forward path, design notes section 4.2).
+Every run is a plain ngspice deck in benches/ with only kit files, codes, times and file names
+filled in. `make loop-whole` runs the whole IP on transistors in closed loop from the settling
+run's preset, outside CI. The lock transient of the settling run at tt is doc/lock_transient.png
+(made by `make plots`).
 
 The loop runs listed below are those of ci3:loop (schematic; settling run with the line and divider
 modelled, check run on transistors alone); scratch runs loop_tt, loop_ss and loop_ff of the same

@@ -123,6 +123,8 @@ read_slang and the SKY130 kit under $PDK_ROOT are also needed. Two commands do a
 | `make sim BENCH=line CORNER=ss_n40C_1v71` | one bench at one corner |
 | `make plots` | doc/lock_transient.png from the last `make loop` |
 | `make crossings` | the block benches once at the range crossings, outside CI (doc/crossings.rst) |
+| `make convergence` | the time-step convergence decks at one corner, outside CI (design notes, section 4.2) |
+| `make loop-whole` | the whole IP on transistors in closed loop from the last `make loop`'s preset, outside CI (hours of CPU) |
 
 .ci/run installs the Python packages, checks that the tools are present, prints signoff/pending and
 calls `make test`.

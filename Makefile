@@ -42,8 +42,10 @@ unit: rtl
 	$(PYTHON) -m pytest -q tests
 	SIGNOFF_DIR=$(abspath $(LOGIC_BUILD)) bash benches/logic.sh
 
+# Five benches at a time: every whole-line ngspice run holds about 2 GB with
+# the kit's models, and with a worker a core the machine ran out of memory.
 signoff: rtl
-	signoff run $(CONFIG)
+	signoff run -j 5 $(CONFIG)
 
 test: lint unit signoff
 

@@ -38,8 +38,10 @@ RESET_NS = 5.0
 STEPS = {"path": 2.5e-12, "settling": 10e-12, "tree": 10e-12, "sides": 10e-12}
 TRTOL = 7
 
-# ngspice processes at once, the model's block runs included
-JOBS = int(os.environ.get("LOOP_JOBS", "3"))
+# ngspice processes at once, the model's block runs included. A whole-IP run
+# holds about 1.8 GB with the kit's models, so three corners at three each
+# beside the other benches ran the 24 GB machine out of memory.
+JOBS = int(os.environ.get("LOOP_JOBS", "2"))
 
 # start of the settling run, in moves beyond the wider side's edge, and
 # the tree trim of the probe run that sets it

@@ -1793,8 +1793,9 @@ present one comes from tt_final, on the circuits of 4c2cde0 with the fine
 stage and tap select of 6226830. On it the logic bench's tt line has a K of
 18.3 codes against 23.9 before, and the cases whose expected codes were set
 on the old include (cold_start_800, cold_start_400_wrap, lock_near_bottom,
-ramp_measured_k_tt and ramp_learn_k_tt_f10) fail until those codes are set
-again.
+ramp_measured_k_tt and ramp_learn_k_tt_f10) now take their expected codes
+from the line's own parameters (section 3.4), and ramp_learn_k_tt_f10 stays
+a listed miss, because its scenario can't occur on this line.
 
 3.6 Tools
 ---------
@@ -2059,6 +2060,16 @@ simulated nanosecond instead of 2.9 to 3.3 (xtrtol=3, section 4.1), the
 whole-IP decks run with KLU and shorter holds, and the loop bench's CPU fell
 from 14,439 to 6,439 s with the model's block runs added. Its minutes are
 set to 60, about 2.5 times the serial chain at ss.
+
+The first clean-clone run at the converged steps (ciA, commit 52a5940) ran
+the machine out of memory. Every ngspice run of the whole line or the whole
+IP holds 1.5 to 2.6 GB with the kit's models loaded, and signoff's eight
+workers, with the three loop benches at three ngspice runs each and the
+model bench at two, put fourteen of them on the 24 GB machine. The kernel
+killed runs of the model bench at every corner and of line_handoff at ss and
+ff, so that run could give no verdict. The sign-off now runs five benches at
+a time and the loop bench two ngspice runs at a time, which keeps about ten
+runs alive at once.
 
 4.1 Cost of the co-simulation
 -----------------------------

@@ -382,8 +382,9 @@ single tap steps are even to within 5 ps at every corner, because the tap
 select's delay no longer depends on the tap's place in its gates (scratch
 runs of every tap, design notes section 3.1).
 
-The model rows come from the model bench (ci3:model), with the model's
-parameters from that run's block runs of the schematics at the corner. Relock is the worst of 400 and 800 MHz, the lock point near
+The model rows come from the model bench (ciB:model), with the model's
+parameters from that run's block runs of the schematics at the corner. The
+model's fine curve is measured at taps 4 and 20 and interpolated by tap. Relock is the worst of 400 and 800 MHz, the lock point near
 each end of the line, and +40 and -40 C of drift in standby where the range
 allows (only +40 C at ss and only -40 C at ff).
 
@@ -396,19 +397,19 @@ allows (only +40 C at ss and only -40 C at ff).
      - ff_125C_1v89
      - Limit
    * - Cold lock from reset at 400 MHz, us
-     - 2.15
-     - 2.25
-     - 1.95
+     - 2.67
+     - 1.97
+     - 1.89
      - at most 20
    * - Cold lock from reset at 800 MHz, us
-     - 1.09
-     - 2.18
+     - 1.27
      - 0.98
+     - 0.95
      - at most 20
    * - Relock after wake with 40 C of drift, ns
-     - 640
-     - 800
-     - 820
+     - 740
+     - 700
+     - 920
      - at most 1000
 
 The logic's flow, the detector's layout and the random-jitter budget are not

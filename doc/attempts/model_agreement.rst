@@ -129,11 +129,43 @@ model).
 
 The ff figure comes from a run at a 25 ps step, whose absolute phases are
 not converged, and it is kept only because the converged run at ff was not
-finished. The figure misses at ss and ff for the reason the second measure
-gave. The settling run moves through the codes at its lock tap (tap 5 at
-ss, fine 20 to 23, 17.0 ps in the open-loop runs; tap 7 at ff, fine 15 to
-18, 15.8 ps), while the model keeps the fine curve of its own block run's
-tap for every tap, whose steps there are smaller (14.4 ps at ss, 11.2 ps at
-ff). The moves came at the same cycles in both at every corner. The next
-attempt is the model's fine curve by tap, which is measured on the model
-bench's side.
+finished. The figure missed at ss and ff for the reason the second measure
+gave: the settling run moves through the codes at its lock tap, while the
+model kept the fine curve of its own block run's tap for every tap.
+
+The model then gained its fine curve by tap (measured at taps 4 and 20 and
+interpolated), its block runs moved to 10 ps, and the tap select and fine
+stage changed (held plates, clock gates and six inverters ahead of the 2:1
+select). The clean-clone CI run of commit 6e08f87 (ciB:loop, schematic and
+model) gave the figures below, which stand as the third attempt's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and run
+     - Third move, settling run / model
+     - Phase change up to it, settling run / model
+     - model_error_pct
+   * - tt_025C_1v80, ciB:loop
+     - 360 / 360 ns
+     - 18.97 / 14.77 ps
+     - 22.1
+   * - ss_n40C_1v71, ciB:loop
+     - 360 / 360 ns
+     - 17.58 / 16.60 ps
+     - 5.6
+   * - ff_125C_1v89, ciB:loop
+     - 360 / 360 ns
+     - 15.61 / 14.26 ps
+     - 8.6
+
+The fine curve by tap brought ss and ff inside the limit, and tt now
+misses. At tt the settling run moves at tap 13 (fine 16 to 19), where the
+transistors' steps (about 6.3 ps each over the three moves) are larger than
+the model's 4.9 ps, although the model's curves at taps 4 and 20 agree
+within 0.5 ps at tt (design notes, section 3.5). The step is therefore not
+set by the tap's place between the two measured taps, and a curve measured
+at the lock tap itself, or a model of the fine stage's load that follows
+the edge at the fine node, is the next step. With three attempts recorded,
+the row stays pending with its best figures above until every part of the
+specification is built.

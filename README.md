@@ -41,36 +41,42 @@ The forward path runs from clk_in through the line to clk_out, and the tree's le
 The table below gives the specification's rows as measured on the present design. "Schematic"
 figures come from the transistor schematics with junction areas and estimated wire loads; no block
 is drawn yet. "Model" figures come from the real-number model with its parameters from block runs of
-the schematics at the same corner. A run named `ci3:BENCH` is the bench inside `signoff run
-signoff/aegdel.toml` at every corner in a clean-clone .ci/run of commit 1fb211e, which ended SIGNOFF
-OPEN with every fault caught (57 minutes on 8 cores). Other runs named in the design notes are
-`signoff sim` runs of one bench at one corner in a scratch copy.
+the schematics at the same corner. The loop bench's settling run keeps the receivers, the detector
+and the tree on transistors and models the forward line and the divider from transistor runs at the
+corner, so its figures are "schematic, line and divider modelled". A run named `ciB:BENCH` is the
+bench inside `signoff run signoff/aegdel.toml` at every corner in a clean-clone .ci/run of commit
+6e08f87 at the converged time steps. Other runs named in the design notes are `signoff sim` runs of
+one bench at one corner in a scratch copy.
 
 | Row (the specification's limit) | Figure | Worst of the corners | Run | From |
 |---|---|---|---|---|
-| Line range, at least 2.5 ns | line.range_ns | 5.69 ns at ff | ci3:line | schematic |
-| Fine range over the largest coarse step, at least 1.0 | line.fine_overlap | 1.322 at ss | ci3:line | schematic |
-| Fine step, at most 15 ps | line.fine_step_ps | 6.45 ps at ss | ci3:line | schematic |
-| Fine steps the wrong way, none (own row) | line.fine_wrong_steps | 0 | ci3:line | schematic |
-| Period error across a handoff, at most one fine step (own row) | line_handoff.handoff_error_steps | 1.41 steps at ss (0.56 at tt, 0.44 at ff) | ci3:line_handoff | schematic, missed at ss |
-| The same with the code launch swept across one period, at ss (own row) | line_handoff_sweep.handoff_sweep_error_steps | 1.57 steps | ci3:line_handoff_sweep | schematic, missed |
-| Dead zone, at most 15 ps | detector.dead_zone_ps | 8.0 ps at ss | ci3:detector | schematic |
-| Dead zone under mismatch, at most 15 ps | detector.dead_zone_ps | 14.9 ps in sample 9 | ci3:detector, 10 samples at tt | schematic |
-| Lead decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lead_ps | -19.8 ps | ci3:detector, 10 samples at tt | schematic |
-| Lag decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lag_ps | -30.4 ps | ci3:detector, 10 samples at tt | schematic, missed |
-| Divide ratio 8 at 400 and 800 MHz | divider.ratio | 8.000 | ci3:divider | schematic |
-| Lock at the typical corner and at every corner | loop.locked | 1 at every corner | ci3:loop | schematic, two runs |
-| Static phase error, at most 25 ps | loop.static_phase_error_ps | 16.3 ps at ss (9.6 at tt, 1.6 at ff) | ci3:loop | schematic |
-| Power at 800 MHz, at most 8 mW | loop.power_mw | 3.22 mW at tt (3.02 at ss, 4.12 at ff) | ci3:loop | schematic |
-| Model against transistors on a phase step, within 20 % | loop.model_error_pct | 34.7 % at ss (16.7 at tt, 15.0 at ff) | ci3:loop | model and schematic, missed at ss |
-| Relock after wake with 40 C of drift, at most 1 us | model.relock_ns | 820 ns at ff (640 at tt, 800 at ss) | ci3:model | model |
-| Cold lock at 400 MHz, at most 20 us | model.cold_lock_400_us | 2.25 us at ss (2.15 at tt, 1.95 at ff) | ci3:model | model |
-| Cold lock at 800 MHz, at most 20 us | model.cold_lock_800_us | 2.18 us at ss (1.09 at tt, 0.98 at ff) | ci3:model | model |
-| Standby current, at most 20 uA | standby.current_ua | 13.2 uA | ci3:standby | schematic |
-| Logic bench failures, none | logic.failed_cases | 0 of 51 cases | ci3:logic | RTL around the model |
-| Unknown outputs after reset, none | logic.unknown_outputs | 0 | ci3:logic | RTL |
+| Line range, at least 2.5 ns | line.range_ns | 5.69 ns at ff | ciB:line | schematic |
+| Fine range over the largest coarse step, at least 1.0 | line.fine_overlap | 1.395 at ss | ciB:line | schematic |
+| Fine step, at most 15 ps | line.fine_step_ps | 8.00 ps at ss | ciB:line | schematic |
+| Fine steps the wrong way, none (own row) | line.fine_wrong_steps | 0 | ciB:line | schematic |
+| First edge after a fine change against its settled delay, at most one fine step (own row) | fine_first_edge.first_edge_error_steps | 0.092 steps at ss (0.004 at ff) | ciB:fine_first_edge | schematic |
+| Period error across a handoff, at most one fine step (own row) | line_handoff.handoff_error_steps | 0.57 steps at ff (0.21 at tt, 0.35 at ss) | ciB:line_handoff | schematic |
+| The same with the code launch swept across one period, at ss (own row) | line_handoff_sweep.handoff_sweep_error_steps | 0.44 steps | ciB:line_handoff_sweep | schematic |
+| Dead zone, at most 15 ps | detector.dead_zone_ps | 8.1 ps at ss | ciB:detector | schematic |
+| Dead zone under mismatch, at most 15 ps | detector.dead_zone_ps | 13.3 ps in sample 9 | ciB:detector, 10 samples at tt | schematic |
+| Lead decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lead_ps | -20.0 ps | ciB:detector, 10 samples at tt | schematic |
+| Lag decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lag_ps | -30.7 ps | ciB:detector, 10 samples at tt | schematic, missed |
+| Divide ratio 8 at 400 and 800 MHz | divider.ratio | 8.000 | ciB:divider | schematic |
+| Lock at the typical corner and at every corner | loop.locked | 1 at every corner | ciB:loop | schematic, line and divider modelled in the settling run |
+| Static phase error, at most 25 ps | loop.static_phase_error_ps | 17.0 ps at ss (8.1 at tt, 4.1 at ff) | ciB:loop | schematic, line and divider modelled in the settling run |
+| Power at 800 MHz, at most 8 mW | loop.power_mw | 3.40 mW at tt (2.90 at ss, 4.06 at ff) | ciB:loop, check run | schematic |
+| Model against transistors on a phase step, within 20 % | loop.model_error_pct | 22.1 % at tt (5.6 at ss, 8.6 at ff) | ciB:loop | model and schematic, missed at tt |
+| Relock after wake with 40 C of drift, at most 1 us | model.relock_ns | 920 ns at ff (740 at tt, 700 at ss) | ciB:model | model |
+| Cold lock at 400 MHz, at most 20 us | model.cold_lock_400_us | 2.67 us at tt (1.97 at ss, 1.89 at ff) | ciB:model | model |
+| Cold lock at 800 MHz, at most 20 us | model.cold_lock_800_us | 1.27 us at tt (0.98 at ss, 0.95 at ff) | ciB:model | model |
+| Standby current, at most 20 uA | standby.current_ua | 13.3 uA | ciB:standby | schematic |
+| Logic bench failures, none | logic.failed_cases | 1 of 60 cases (ramp_learn_k_tt_f10, a listed miss) | ciB:logic | RTL around the model, missed |
+| Unknown outputs after reset, none | logic.unknown_outputs | 0 | ciB:logic | RTL |
 | Logic flow slack, routing, logic power | flow.* | not built | none | pending |
 | Random jitter, at most 3 ps (stretch) | jitter.rj_ps | not built | none | pending |
+
+The static phase error is the larger of the settled error at the pins and the wider edge of the
+dead zone at the pins (settled 6.4, 16.1 and 2.4 ps at tt, ss and ff).
 
 The loop bench makes two runs at each corner, as the specification allows where a whole closed
 loop on transistors would take over 30 minutes. Open-loop transients of the whole transistor path
@@ -96,15 +102,14 @@ filled in. `make loop-whole` runs the whole IP on transistors in closed loop fro
 run's preset, outside CI. The lock transient of the settling run at tt is doc/lock_transient.png
 (made by `make plots`).
 
-The loop runs listed below are those of ci3:loop (schematic; settling run with the line and divider
-modelled, check run on transistors alone); scratch runs loop_tt, loop_ss and loop_ff of the same
-design gave the same figures.
+The loop runs listed below are those of ciB:loop (schematic; settling run with the line and divider
+modelled, check run on transistors alone). Each settling run made exactly three moves.
 
-| Run | Edges at the pins | Settling run | Static phase error | Check codes (error at the pins) | locked | Power |
+| Run | Edges at the pins | Settling run | Static phase error (settled, edge) | Check codes (error at the pins) | locked | Power |
 |---|---|---|---|---|---|---|
-| ci3:loop/tt_025C_1v80 | +3.3, -9.6 ps | tap 14, ends at fine 22, K 19, 784 ns | 9.6 ps | tap 15 fine 0 (-21.4 ps, lag), tap 15 fine 7 (+18.0 ps, lead) | 1 | 3.22 mW |
-| ci3:loop/ss_n40C_1v71 | +2.1, -17.0 ps | tap 5, ends at fine 21, K 24, 784 ns | 16.3 ps | tap 5 fine 19 (-29.3 ps, lag), tap 5 fine 27 (+14.1 ps, lead) | 1 | 3.02 mW |
-| ci3:loop/ff_125C_1v89 | -1.1, -4.3 ps | tap 7, ends at fine 19, K 18, 814 ns | 1.6 ps | tap 7 fine 16 (-17.1 ps, lag), tap 8 fine 4 (+10.1 ps, lead) | 1 | 4.12 mW |
+| ciB:loop/tt_025C_1v80 | +3.1, -8.1 ps | tap 13, fine 16 to 19, K 18, flag at 715 ns | 8.1 ps (6.4, 8.1) | tap 13 fine 17 (-19.8 ps), tap 14 fine 5 (+13.8 ps) | 1 | 3.40 mW |
+| ciB:loop/ss_n40C_1v71 | -1.0, -17.0 ps | tap 4, fine 10 to 13, K 23, flag at 717 ns | 17.0 ps (16.1, 17.0) | tap 4 fine 11 (-33.6 ps), tap 4 fine 19 (+14.8 ps) | 1 | 2.90 mW |
+| ciB:loop/ff_125C_1v89 | -1.0, -4.1 ps | tap 6, fine 14 to 17, K 17, flag at 715 ns | 4.1 ps (2.4, 4.1) | tap 6 fine 15 (-15.0 ps), tap 6 fine 20 (+10.6 ps) | 1 | 4.06 mW |
 
 Rows not met, and parts of the specification not built yet, are listed with their reasons in
 signoff/pending, which CI prints.

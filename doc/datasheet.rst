@@ -246,13 +246,14 @@ scratch-deck figures of the gate design (schematic).
 ==================
 
 The characteristics below are from the schematics with junction areas and
-estimated wire loads, at 800 MHz unless stated. A run named ``ci3:BENCH``
+estimated wire loads, at 800 MHz unless stated. A run named ``ciB:BENCH``
 is that bench inside ``signoff run signoff/aegdel.toml`` at the corner of
-its column, in the clean-clone CI run of commit 1fb211e. The loop
-figures come from the loop bench's settling run (receivers, detector and
-tree on transistors, forward line and divider modelled from that corner's
-open-loop runs of the transistor line) and its check run (every block on
-transistors at static codes).
+its column, in the clean-clone CI run of commit 6e08f87 at the converged
+time steps. The loop figures come from the loop bench's settling run
+(receivers, detector and tree on transistors, forward line and divider
+modelled from that corner's open-loop runs of the transistor path at the
+codes the run visits) and its check run (every block on transistors at
+static codes).
 
 .. list-table::
    :header-rows: 1
@@ -268,119 +269,122 @@ transistors at static codes).
      - 8.66
      - 5.69
      - at least 2.5
-     - ci3:line
+     - ciB:line
    * - Fine range over the largest coarse step
-     - 1.614
-     - 1.322
-     - 1.737
+     - 1.674
+     - 1.395
+     - 1.790
      - at least 1.0
-     - ci3:line
+     - ciB:line
    * - Largest fine step, codes 32 down to 0, ps
-     - 5.93
-     - 6.45
-     - 6.10
+     - 6.04
+     - 8.00
+     - 6.15
      - at most 15
-     - ci3:line
+     - ciB:line
    * - Fine steps the wrong way
      - 0
      - 0
      - 0
      - none (own row)
-     - ci3:line
-   * - Narrowest output pulse across handoffs and one-tap moves, ps
-     - 450.8
-     - 447.0
-     - 457.3
+     - ciB:line
+   * - First edge after a fine change against its settled delay, fine steps
      - 
-     - ci3:line_handoff
+     - 0.092
+     - 0.004
+     - at most 1 (own row)
+     - ciB:fine_first_edge
+   * - Narrowest output pulse across handoffs and one-tap moves, ps
+     - 426.3
+     - 431.6
+     - 438.2
+     - 
+     - ciB:line_handoff
    * - Largest period error across a handoff, fine steps
-     - 0.56
-     - 1.41
-     - 0.44
-     - at most 1 (own row, missed at ss)
-     - ci3:line_handoff
+     - 0.21
+     - 0.35
+     - 0.57
+     - at most 1 (own row)
+     - ciB:line_handoff
    * - The same, code launch swept across one period, fine steps
      - 
-     - 1.57
+     - 0.44
      - 
-     - at most 1 (own row, missed)
-     - ci3:line_handoff_sweep
+     - at most 1 (own row)
+     - ciB:line_handoff_sweep
    * - Detector dead zone, worse side, ps
-     - 6.6
-     - 8.0
-     - 3.0
+     - 5.9
+     - 8.1
+     - 1.9
      - at most 15
-     - ci3:detector
+     - ciB:detector
    * - Dead zone over 10 mismatch samples, ps
-     - 5.9 to 14.9
+     - 4.5 to 13.3
      - 
      - 
      - at most 15
-     - ci3:detector
+     - ciB:detector
    * - Dead zone edges at the pins, detector bench, ps
-     - -8.5 and +4.0
-     - -17.2 and -1.2
-     - -5.1 and -0.5
+     - -8.0 and +2.8
+     - -17.1 and -1.1
+     - -3.9 and -1.1
      - 
-     - ci3:detector
+     - ciB:detector
    * - Dead zone edges at the pins, loop bench sweep, ps
-     - -9.6 and +3.3
-     - -17.0 and +2.1
-     - -4.3 and -1.1
+     - -8.1 and +3.1
+     - -17.0 and -1.0
+     - -4.1 and -1.0
      - 
-     - ci3:loop
+     - ciB:loop
    * - Divide ratio at 400 and 800 MHz
      - 8
      - 8
      - 8
      - 7.99 to 8.01
-     - ci3:divider
-   * - Static phase error at the pins, ps
-     - 9.6
-     - 16.3
-     - 1.6
+     - ciB:divider
+   * - Static phase error at the pins (larger of settled error and wider edge), ps
+     - 8.1
+     - 17.0
+     - 4.1
      - at most 25
-     - ci3:loop, settling run
+     - ciB:loop, settling run and sweep
    * - Lock (settling run locked, check run right at both codes)
      - 1
      - 1
      - 1
      - 1
-     - ci3:loop
+     - ciB:loop
    * - IP power at 800 MHz with 250 fF, mW
-     - 3.22
-     - 3.02
-     - 4.12
+     - 3.40
+     - 2.90
+     - 4.06
      - at most 8 (tt)
-     - ci3:loop, check run
+     - ciB:loop, check run
    * - Model against transistors on the settling run's phase step, %
-     - 16.7
-     - 34.7
-     - 15.0
-     - at most 20 (missed at ss)
-     - ci3:loop, model and schematic
+     - 22.1
+     - 5.6
+     - 8.6
+     - at most 20 (missed at tt)
+     - ciB:loop, model and schematic
    * - Standby current with clk_in at 800 MHz, uA
-     - 13.2
+     - 13.3
      - 
      - 
      - at most 20
-     - ci3:standby
+     - ciB:standby
    * - Narrowest pulse at clk_gated as the enable edge is swept, ps
-     - 610
+     - 609
      - 
      - 
      - 
-     - ci3:standby
+     - ciB:standby
 
-Every figure above names its run, all of the present design. The static phase
-error is the mean at the pins over the settling run's last vote window,
-with clk_fb early at every corner, since the loop starts on the wider side of
-the dead zone and rests at its edge. The power is the IP supply's mean in
-the check run's early case. The capacitor units' wells are tied to ground
-and carry no signal, and every junction that switches is in the netlist. The
-single tap steps are even to within 5 ps at every corner, because the tap
-select's delay no longer depends on the tap's place in its gates (scratch
-runs of every tap, design notes section 3.1).
+Every figure above names its run, all of the present design. The static
+phase error bounds where the loop can rest, since it rests anywhere inside
+the dead zone whatever the tree delay; the settled errors were 6.4, 16.1 and
+2.4 ps with clk_fb early at every corner. The power is the IP supply's mean
+in the check run's early case. Off fine units hold their plates at the
+supply, so no edge depends on the code before it.
 
 The model rows come from the model bench (ciB:model), with the model's
 parameters from that run's block runs of the schematics at the corner. The
@@ -422,18 +426,17 @@ The lock flag is the fabric's sign that clk_out may be used. It is low
 through the cold start, which takes about 1 to 3 us on the model (table
 above), and through a relock after wake. Strides of two taps move the output
 edge by up to two coarse steps at once before the first lock. A handoff
-while tracking moves one output period by at most 0.56 fine steps at tt,
-0.44 at ff and up to 1.57 at ss (line handoff benches, schematic; over one
-step at ss, in signoff/pending), and a first handoff made with an estimated K can
-move the edge by more, with the lock flag low where the estimate is wide
+while tracking moves one output period by at most 0.21 fine steps at tt,
+0.35 at ss and 0.57 at ff (ciB:line_handoff, schematic), and a first handoff
+made with an estimated K can move the edge by more, with the lock flag low
 (section 3). A register write of 0 to the control register stops the loop and holds its
 codes, and a write of 1 restarts it from the cold start.
 
 The standby current is specified at the typical corner. The block benches
-run once at the range crossings on the present design (doc/crossings.rst,
-schematic) gave 14.2 uA at ss, 1.71 V and 125 C, but 59.0 uA at ff, 1.71 V
-and 125 C and 107.0 uA at ff, 1.89 V and 125 C, most likely from the leakage
-of the fast devices, so a standby power budget for a hot die should allow
-about 110 uA. Every other block row held at every crossing, except that the
-standby bench at ff, 1.89 V and -40 C gave no figure (its operating point did
-not converge within the run's 30 minutes; in signoff/pending).
+run once at the range crossings (doc/crossings.rst, schematic) gave 14.2 uA
+at ss, 1.71 V and 125 C, but 47.2 uA at ff, 1.71 V and 125 C, 62.3 uA at ff,
+1.89 V and 125 C with passives opposite the transistors, and 32.6 uA at ff,
+1.89 V and -40 C, so a standby power budget for a fast die should allow
+about 70 uA. Much of the cold figure is the detector's up_b and dn_b, which
+float while both of its clocks are stopped (in signoff/pending). Every other
+block row held at every crossing.

@@ -1817,7 +1817,75 @@ rather than failing on them.
 Every bench prints the CPU seconds of its ngspice runs (the command benches
 from the operating system for each run, the deck benches through
 benches/cpu_seconds.sh). The table below gives them by bench and corner for
-the clean-clone .ci/run of commit 1fb211e (ci3:BENCH, schematic).
+the clean-clone .ci/run of commit 6e08f87 at the converged time steps
+(ciB:BENCH, schematic), with nothing else running on the 8-core machine. The
+sign-off ran five benches at a time, so about ten ngspice runs shared the
+eight cores and every figure carries that load. The detector's tt column
+holds its ten mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - In all
+   * - loop
+     - 5,332
+     - 5,323
+     - 5,387
+     - 16,042
+   * - model
+     - 1,244
+     - 1,125
+     - 868
+     - 3,237
+   * - line
+     - 356
+     - 378
+     - 384
+     - 1,118
+   * - line_handoff
+     - 447
+     - 406
+     - 398
+     - 1,251
+   * - line_handoff_sweep
+     -
+     - 530
+     -
+     - 530
+   * - fine_first_edge
+     -
+     - 234
+     - 205
+     - 439
+   * - detector
+     - 476
+     - 51
+     - 55
+     - 582
+   * - divider
+     - 15
+     - 12
+     - 15
+     - 42
+   * - standby
+     - 93
+     -
+     -
+     - 93
+
+The spec benches printed 23,334 CPU s and took 3,357 s of wall time. FAULTS_LINE
+Each loop bench ran about 5,300 CPU s a corner: the open-loop runs about
+800 s, the lock curves about 1,200 s, the runs at the codes the phase step
+visits about 1,000 s, the check run about 1,050 s and the model's block
+runs about 780 s, all with the whole forward path at the 2.5 ps step, and
+the settling run at 10 ps only about 450 s.
+
+The earlier table below is of the clean-clone .ci/run of commit 1fb211e
+(ci3:BENCH, schematic), at a 25 ps step.
 
 .. list-table::
    :header-rows: 1

@@ -77,7 +77,7 @@ LOOP_RUN := $(BUILD)/signoff/aegdel.sim.loop/spec/loop/tt_025C_1v80
 
 # lock transient plot from the last loop run, edges at half its supply
 plots:
-	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN)/settling.txt --code 'v(code_mon)' --from 0.08e-6 \
+	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN)/settling.txt --code 'v(code_mon)' --from 0.09e-6 \
 	    --out doc/lock_transient.png
 
 # whole IP on transistors in closed loop from a loop run's settling preset,

@@ -99,7 +99,7 @@ up to it. Every deck whose phases pass into another run runs at the time step wh
 moves its figure by under 0.5 ps (2.5 ps for the whole forward path, design notes section 4.2).
 Every run is a plain ngspice deck in benches/ with only kit files, codes, times and file names
 filled in. `make loop-whole` runs the whole IP on transistors in closed loop from the settling
-run's preset, outside CI. The lock transient of the settling run at tt is doc/lock_transient.png
+run's preset, outside CI. The lock transient of the settling run at tt (ciB:loop/tt_025C_1v80) is doc/lock_transient.png
 (made by `make plots`).
 
 The loop runs listed below are those of ciB:loop (schematic; settling run with the line and divider

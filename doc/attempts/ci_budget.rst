@@ -48,3 +48,24 @@ the fault fine_unit_length runs again at every corner, 4,111 s against
 sweep at two periods a code with a pipelined capture (about 600 s), fewer
 codes in the loop's fine curves at the lock tap, and a model fine run that
 holds each code one period.
+
+4. Converged time steps
+=======================
+
+Every deck whose phases pass into another run now runs at the step where
+halving it moves its figure by under 0.5 ps (design notes, section 4.2).
+The whole forward path needs 2.5 ps, about five times the CPU of the 25 ps
+step, while the decks whose figures are differences of edges in one run
+(the handoff, first-edge and model block decks), the tree, the detector and
+the settling run hold at 10 ps. The clean-clone .ci/run of commit 6e08f87
+(ciB) printed 23,334 CPU s in its spec benches, against 17,072 in ci3 at
+25 ps: the loop bench 16,042 s (5,300 s a corner), the model bench 3,237 s,
+the line with its handoff and first-edge benches 3,338 s and the detector
+582 s. A first run of the same steps ran the machine out of memory, because
+every whole-line ngspice run holds about 2 GB with the kit's models, so the
+sign-off now runs five benches at a time and the loop bench two ngspice
+runs at a time. The budget of about 12,000 CPU s is not met. The largest
+remaining items are the loop bench's four whole-IP transients at 2.5 ps
+(open loop, lock curves, visited codes and check, about 4,000 s a corner),
+which could share one transient, and the model's fine sweeps, whose
+two-period hold one period would replace on the stage with held plates.

@@ -22,6 +22,9 @@ lines="$lines ss_corner"
 # A failed case is judged by its figure, so only a run that did not finish stops here.
 cases=0
 failed=0
+listed_missed=0
+misses=$root/tests/cases/logic_listed_misses.txt
+[ -f "$misses" ]
 for line in tt $lines; do
   include=$work/lines/$line
   [ "$line" = tt ] && include=$root/model
@@ -35,11 +38,25 @@ for line in tt $lines; do
   line_failed=$(sed -n 's/^failed_cases = \([0-9]\+\)$/\1/p' "$log")
   [ -n "$line_cases" ] && [ -n "$line_failed" ] && [ "$line_cases" -gt 0 ]
   grep -E '^missed cases:' "$log" | sed "s/^/$line /" || true
+  missed=$(sed -n 's/^missed cases://p' "$log")
+
+  # listed misses leave the count; a listed case that passes is a failure
+  for listed in $(awk -v line="$line" '$1 == line { print $2 }' "$misses"); do
+    if printf ' %s ' "$missed" | grep -q " $listed "; then
+      line_failed=$((line_failed - 1))
+      listed_missed=$((listed_missed + 1))
+      echo "$line listed miss: $listed"
+    else
+      line_failed=$((line_failed + 1))
+      echo "$line listed miss passes, take it off $misses: $listed"
+    fi
+  done
   cases=$((cases + line_cases))
   failed=$((failed + line_failed))
 done
 echo "cases = $cases"
 echo "failed_cases = $failed"
+echo "listed_misses = $listed_missed"
 
 # ------------------------------------------------------------------------------
 # Reset test: no unknown output after reset

@@ -1877,7 +1877,9 @@ holds its ten mismatch samples.
      -
      - 93
 
-The spec benches printed 23,334 CPU s and took 3,357 s of wall time. FAULTS_LINE
+The spec benches printed 23,334 CPU s and took 3,357 s of wall time, and
+the faults 1,700 s more. The whole .ci/run took 85 minutes of wall time and
+26,811 CPU s of user and system time.
 Each loop bench ran about 5,300 CPU s a corner: the open-loop runs about
 800 s, the lock curves about 1,200 s, the runs at the codes the phase step
 visits about 1,000 s, the check run about 1,050 s and the model's block

@@ -70,7 +70,7 @@ one bench at one corner in a scratch copy.
 | Cold lock at 400 MHz, at most 20 us | model.cold_lock_400_us | 2.67 us at tt (1.97 at ss, 1.89 at ff) | ciB:model | model |
 | Cold lock at 800 MHz, at most 20 us | model.cold_lock_800_us | 1.27 us at tt (0.98 at ss, 0.95 at ff) | ciB:model | model |
 | Standby current, at most 20 uA | standby.current_ua | 13.3 uA | ciB:standby | schematic |
-| Logic bench failures, none | logic.failed_cases | 0 of 60 cases, with ramp_learn_k_tt_f10 a listed miss (signoff/pending) | scratch run of benches/logic.sh on the final tree (ciB counted the listed miss as a failure) | RTL around the model |
+| Logic bench failures, none | logic.failed_cases | 0 of 60 cases, with ramp_learn_k_tt_f10 a listed miss (signoff/pending) | logic_check, signoff sim of the final tree (ciB counted the listed miss as a failure) | RTL around the model |
 | Unknown outputs after reset, none | logic.unknown_outputs | 0 | ciB:logic | RTL |
 | Logic flow slack, routing, logic power | flow.* | not built | none | pending |
 | Random jitter, at most 3 ps (stretch) | jitter.rj_ps | not built | none | pending |

@@ -12,7 +12,7 @@ LOGIC_RTL    := $(wildcard rtl/*.sv)
 LOGIC_PRESET ?= tb/preset_default.svh
 IVERILOG_SV  := iverilog -g2012
 
-.PHONY: all rtl lint unit test signoff sim loop loop-whole crossings plots clean
+.PHONY: all rtl gds layout-plot lint unit test signoff sim loop loop-whole crossings plots clean
 
 all: rtl
 
@@ -35,6 +35,23 @@ lint:
 	yosys -q -p 'read_slang $(LOGIC_RTL) --top aegdel_logic'
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+# klayout.db from $(PYTHON_EXE), else from python3
+KLAYOUT_PYTHON := $(shell for p in "$$PYTHON_EXE" python3; do \
+	[ -n "$$p" ] && "$$p" -c 'import klayout.db' 2>/dev/null && { echo "$$p"; break; }; done)
+
+gds: $(BUILD)/gds/detector.gds
+
+$(BUILD)/gds/detector.gds: layout/detector.py
+	@[ -n "$(KLAYOUT_PYTHON)" ] || { echo "no Python with the klayout module: set PYTHON_EXE"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/detector.py $@
+
+layout-plot: $(BUILD)/gds/detector.gds
+	$(PYTHON) scripts/plot_layout.py $< --out doc/detector_layout.png
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -44,8 +61,9 @@ unit: rtl
 
 # Five benches at a time: every whole-line ngspice run holds about 2 GB with
 # the kit's models, and with a worker a core the machine ran out of memory.
-signoff: rtl
+signoff: rtl gds
 	signoff run -j 5 $(CONFIG)
+	signoff run -j 5 signoff/detector.toml
 
 test: lint unit signoff
 

@@ -124,7 +124,9 @@ read_slang and the SKY130 kit under $PDK_ROOT are also needed. Two commands do a
 | Command | What it does |
 |---|---|
 | `make loop` | closed-loop bench at tt_025C_1v80 (the settling run and the transistor check run) |
-| `make test` | lint, unit tests, logic bench, then `signoff run signoff/aegdel.toml`, as CI does |
+| `make test` | lint, unit tests, logic bench, the detector's GDS, then `signoff run` on signoff/aegdel.toml and signoff/detector.toml, as CI does |
+| `make gds` | build/gds/detector.gds from layout/detector.py (klayout.db, from $PYTHON_EXE or python3) |
+| `make layout-plot` | doc/detector_layout.png from the detector's GDS |
 | `make sim BENCH=line CORNER=ss_n40C_1v71` | one bench at one corner |
 | `make plots` | doc/lock_transient.png from the last `make loop` |
 | `make crossings` | the block benches once at the range crossings, outside CI (doc/crossings.rst) |

@@ -39,7 +39,7 @@ lint:
 # ------------------------------------------------------------------------------
 
 # klayout.db from $(PYTHON_EXE), else from python3
-KLAYOUT_PYTHON := $(shell for p in "$$PYTHON_EXE" python3; do \
+KLAYOUT_PYTHON = $(shell for p in "$$PYTHON_EXE" python3; do \
 	[ -n "$$p" ] && "$$p" -c 'import klayout.db' 2>/dev/null && { echo "$$p"; break; }; done)
 
 gds: $(BUILD)/gds/detector.gds

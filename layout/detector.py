@@ -11,93 +11,130 @@ import klayout.db as db
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
-# Placement order, left to right. A device with a twin is drawn with it,
-# finger by finger in the order A B B A (A B with one finger each).
+# Placement order, left to right, each device with its twin. Sizes and nets
+# come from the schematic. A device with a twin is drawn with it, finger by
+# finger in the order A B B A (A B with one finger each).
 
-DEVICES = [
-    # name             type  w     l     drain            gate          source  twin
-    ("Xlead_drive_p",   "p", 1.00, 0.15, "lead",          "lead_b",     "vdd",  None),
-    ("Xlead_drive_n",   "n", 0.50, 0.15, "lead",          "lead_b",     "vss",  None),
-    ("Xlead_b_p",       "p", 0.84, 0.15, "lead_b",        "dn_long",    "lead_mid", None),
-    ("Xlead_b_n",       "n", 0.42, 0.15, "lead_b",        "dn_long",    "vss",  None),
-    ("Xlead_a1_p",      "p", 0.84, 0.15, "lead_mid",      "lead_raw",   "vdd",  None),
-    ("Xlead_a1_n",      "n", 0.42, 0.15, "lead_b",        "lead_raw",   "lead_and", None),
-    ("Xlead_a2_p",      "p", 0.84, 0.15, "lead_mid",      "up_long_b",  "vdd",  None),
-    ("Xlead_a2_n",      "n", 0.42, 0.15, "lead_and",      "up_long_b",  "vss",  None),
-    ("Xlead_raw_p",     "p", 0.42, 0.15, "lead_raw",      "lead_raw_b", "vdd",  None),
-    ("Xlead_raw_n",     "n", 0.42, 0.15, "lead_raw",      "lead_raw_b", "vss",  None),
-    ("Xlead_raw_fb_p",  "p", 0.42, 0.50, "lead_raw_b",    "lead_raw",   "vdd",  None),
-    ("Xlead_raw_fb_n",  "n", 0.42, 0.30, "lead_raw_b",    "lead_raw",   "vss",  None),
-    ("Xlead_raw_set",   "n", 0.84, 0.15, "lead_raw_b",    "up",         "vss",  None),
-    ("Xlead_raw_clear", "n", 0.84, 0.15, "lead_raw",      "clear_pulse", "vss", None),
-    ("Xup_long_p",      "p", 0.42, 0.50, "up_long",       "up_long_b",  "vdd",  None),
-    ("Xup_long_n",      "n", 0.42, 0.15, "up_long",       "up_long_b",  "vss",  None),
-    ("Xup_long_fb_p",   "p", 0.42, 0.50, "up_long_b",     "up_long",    "vdd",  None),
-    ("Xup_long_fb_n",   "n", 0.42, 0.30, "up_long_b",     "up_long",    "vss",  None),
-    ("Xup_long_set0",   "n", 0.84, 0.15, "up_long_b",     "up_sharp",   "up_long_set_mid", None),
-    ("Xup_long_set1",   "n", 0.84, 0.15, "up_long_set_mid", "ref_n",    "vss",  None),
-    ("Xup_long_clear",  "n", 0.84, 0.15, "up_long",       "clear_pulse", "vss", None),
+SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits",
+                         "detector.spice")
+
+PLACEMENT = [
+    # name                twin
+    ("Xlead_drive_p",    None),
+    ("Xlead_drive_n",    None),
+    ("Xlead_b_p",        None),
+    ("Xlead_b_n",        None),
+    ("Xlead_a1_p",       None),
+    ("Xlead_a1_n",       None),
+    ("Xlead_a2_p",       None),
+    ("Xlead_a2_n",       None),
+    ("Xlead_raw_p",      None),
+    ("Xlead_raw_n",      None),
+    ("Xlead_raw_fb_p",   None),
+    ("Xlead_raw_fb_n",   None),
+    ("Xlead_raw_set",    None),
+    ("Xlead_raw_clear",  None),
+    ("Xup_long_p",       None),
+    ("Xup_long_n",       None),
+    ("Xup_long_fb_p",    None),
+    ("Xup_long_fb_n",    None),
+    ("Xup_long_set0",    None),
+    ("Xup_long_set1",    None),
+    ("Xup_long_clear",   None),
 
     # matched core
-    ("Xup_sharp_p",     "p", 0.84, 0.15, "up_sharp",      "up_b",       "vdd",  "Xdn_sharp_p"),
-    ("Xdn_sharp_p",     "p", 0.84, 0.15, "dn_sharp",      "dn_b",       "vdd",  None),
-    ("Xup_sharp_n",     "n", 0.42, 0.15, "up_sharp",      "up_b",       "vss",  "Xdn_sharp_n"),
-    ("Xdn_sharp_n",     "n", 0.42, 0.15, "dn_sharp",      "dn_b",       "vss",  None),
-    ("Xup_out_p",       "p", 1.00, 0.15, "up",            "up_b",       "vdd",  "Xdn_out_p"),
-    ("Xdn_out_p",       "p", 1.00, 0.15, "dn",            "dn_b",       "vdd",  None),
-    ("Xup_out_n",       "n", 0.42, 0.60, "up",            "up_b",       "vss",  "Xdn_out_n"),
-    ("Xdn_out_n",       "n", 0.42, 0.60, "dn",            "dn_b",       "vss",  None),
-    ("Xup_load",        "p", 0.84, 0.15, "up_b",          "up_pc",      "vdd",  "Xdn_load"),
-    ("Xdn_load",        "p", 0.84, 0.15, "dn_b",          "dn_pc",      "vdd",  None),
-    ("Xup_eval",        "n", 3.00, 0.15, "up_b",          "up_pc",      "up_eval_mid", "Xdn_eval"),
-    ("Xdn_eval",        "n", 3.00, 0.15, "dn_b",          "dn_pc",      "dn_eval_mid", None),
-    ("Xup_block",       "p", 0.84, 0.15, "up_pc",         "dn",         "up_pre_mid", "Xdn_block"),
-    ("Xdn_block",       "p", 0.84, 0.15, "dn_pc",         "up",         "dn_pre_mid", None),
-    ("Xup_clock",       "n", 3.00, 0.15, "up_eval_mid",   "ref",        "vss",  "Xdn_clock"),
-    ("Xdn_clock",       "n", 3.00, 0.15, "dn_eval_mid",   "fb",         "vss",  None),
-    ("Xup_pre",         "p", 0.84, 0.15, "up_pre_mid",    "ref",        "vdd",  "Xdn_pre"),
-    ("Xdn_pre",         "p", 0.84, 0.15, "dn_pre_mid",    "fb",         "vdd",  None),
-    ("Xup_reset",       "n", 1.00, 0.15, "up_pc",         "fb",         "up_reset_mid", "Xdn_reset"),
-    ("Xdn_reset",       "n", 1.00, 0.15, "dn_pc",         "ref",        "dn_reset_mid", None),
-    ("Xref_n_p",        "p", 0.42, 0.50, "ref_n",         "ref",        "vdd",  "Xfb_n_p"),
-    ("Xfb_n_p",         "p", 0.42, 0.50, "fb_n",          "fb",         "vdd",  None),
-    ("Xup_reset_n",     "n", 1.00, 0.15, "up_reset_mid",  "fb_n",       "vss",  "Xdn_reset_n"),
-    ("Xdn_reset_n",     "n", 1.00, 0.15, "dn_reset_mid",  "ref_n",      "vss",  None),
-    ("Xref_n_n",        "n", 0.42, 0.50, "ref_n",         "ref",        "vss",  "Xfb_n_n"),
-    ("Xfb_n_n",         "n", 0.42, 0.50, "fb_n",          "fb",         "vss",  None),
+    ("Xup_sharp_p",      "Xdn_sharp_p"),
+    ("Xdn_sharp_p",      None),
+    ("Xup_sharp_n",      "Xdn_sharp_n"),
+    ("Xdn_sharp_n",      None),
+    ("Xup_out_p",        "Xdn_out_p"),
+    ("Xdn_out_p",        None),
+    ("Xup_out_n",        "Xdn_out_n"),
+    ("Xdn_out_n",        None),
+    ("Xup_load",         "Xdn_load"),
+    ("Xdn_load",         None),
+    ("Xup_eval",         "Xdn_eval"),
+    ("Xdn_eval",         None),
+    ("Xup_block",        "Xdn_block"),
+    ("Xdn_block",        None),
+    ("Xup_clock",        "Xdn_clock"),
+    ("Xdn_clock",        None),
+    ("Xup_pre",          "Xdn_pre"),
+    ("Xdn_pre",          None),
+    ("Xup_reset",        "Xdn_reset"),
+    ("Xdn_reset",        None),
+    ("Xref_n_p",         "Xfb_n_p"),
+    ("Xfb_n_p",          None),
+    ("Xup_reset_n",      "Xdn_reset_n"),
+    ("Xdn_reset_n",      None),
+    ("Xref_n_n",         "Xfb_n_n"),
+    ("Xfb_n_n",          None),
 
-    ("Xdn_long_set1",   "n", 0.84, 0.15, "dn_long_set_mid", "fb_n",     "vss",  None),
-    ("Xdn_long_set0",   "n", 0.84, 0.15, "dn_long_b",     "dn_sharp",   "dn_long_set_mid", None),
-    ("Xdn_long_fb_p",   "p", 0.42, 0.50, "dn_long_b",     "dn_long",    "vdd",  None),
-    ("Xdn_long_fb_n",   "n", 0.42, 0.30, "dn_long_b",     "dn_long",    "vss",  None),
-    ("Xdn_long_p",      "p", 0.42, 0.50, "dn_long",       "dn_long_b",  "vdd",  None),
-    ("Xdn_long_n",      "n", 0.42, 0.15, "dn_long",       "dn_long_b",  "vss",  None),
-    ("Xdn_long_clear",  "n", 0.84, 0.15, "dn_long",       "clear_pulse", "vss", None),
-    ("Xlag_raw_set",    "n", 0.84, 0.15, "lag_raw_b",     "dn",         "vss",  None),
-    ("Xlag_raw_clear",  "n", 0.84, 0.15, "lag_raw",       "clear_pulse", "vss", None),
-    ("Xlag_raw_fb_p",   "p", 0.42, 0.50, "lag_raw_b",     "lag_raw",    "vdd",  None),
-    ("Xlag_raw_fb_n",   "n", 0.42, 0.30, "lag_raw_b",     "lag_raw",    "vss",  None),
-    ("Xlag_raw_p",      "p", 0.42, 0.15, "lag_raw",       "lag_raw_b",  "vdd",  None),
-    ("Xlag_raw_n",      "n", 0.42, 0.15, "lag_raw",       "lag_raw_b",  "vss",  None),
-    ("Xlag_a1_p",       "p", 0.84, 0.15, "lag_mid",       "lag_raw",    "vdd",  None),
-    ("Xlag_a1_n",       "n", 0.42, 0.15, "lag_b",         "lag_raw",    "lag_and", None),
-    ("Xlag_a2_p",       "p", 0.84, 0.15, "lag_mid",       "dn_long_b",  "vdd",  None),
-    ("Xlag_a2_n",       "n", 0.42, 0.15, "lag_and",       "dn_long_b",  "vss",  None),
-    ("Xlag_b_p",        "p", 0.84, 0.15, "lag_b",         "up_long",    "lag_mid", None),
-    ("Xlag_b_n",        "n", 0.42, 0.15, "lag_b",         "up_long",    "vss",  None),
-    ("Xlag_drive_p",    "p", 1.00, 0.15, "lag",           "lag_b",      "vdd",  None),
-    ("Xlag_drive_n",    "n", 0.50, 0.15, "lag",           "lag_b",      "vss",  None),
+    ("Xdn_long_set1",    None),
+    ("Xdn_long_set0",    None),
+    ("Xdn_long_fb_p",    None),
+    ("Xdn_long_fb_n",    None),
+    ("Xdn_long_p",       None),
+    ("Xdn_long_n",       None),
+    ("Xdn_long_clear",   None),
+    ("Xlag_raw_set",     None),
+    ("Xlag_raw_clear",   None),
+    ("Xlag_raw_fb_p",    None),
+    ("Xlag_raw_fb_n",    None),
+    ("Xlag_raw_p",       None),
+    ("Xlag_raw_n",       None),
+    ("Xlag_a1_p",        None),
+    ("Xlag_a1_n",        None),
+    ("Xlag_a2_p",        None),
+    ("Xlag_a2_n",        None),
+    ("Xlag_b_p",         None),
+    ("Xlag_b_n",         None),
+    ("Xlag_drive_p",     None),
+    ("Xlag_drive_n",     None),
 
     # clear pulse
-    ("Xclear_d1_p",     "p", 0.42, 0.50, "clear_d1",      "clear",      "vdd",  None),
-    ("Xclear_d1_n",     "n", 0.42, 0.50, "clear_d1",      "clear",      "vss",  None),
-    ("Xclear_d2_p",     "p", 0.42, 0.50, "clear_d2",      "clear_d1",   "vdd",  None),
-    ("Xclear_d2_n",     "n", 0.42, 0.50, "clear_d2",      "clear_d1",   "vss",  None),
-    ("Xclear_d3_p",     "p", 0.42, 0.50, "clear_d3",      "clear_d2",   "vdd",  None),
-    ("Xclear_d3_n",     "n", 0.42, 0.50, "clear_d3",      "clear_d2",   "vss",  None),
-    ("Xclear_d4_p",     "p", 0.42, 0.50, "clear_late",    "clear_d3",   "vdd",  None),
-    ("Xclear_d4_n",     "n", 0.42, 0.50, "clear_late",    "clear_d3",   "vss",  None),
+    ("Xclear_d1_p",      None),
+    ("Xclear_d1_n",      None),
+    ("Xclear_d2_p",      None),
+    ("Xclear_d2_n",      None),
+    ("Xclear_d3_p",      None),
+    ("Xclear_d3_n",      None),
+    ("Xclear_d4_p",      None),
+    ("Xclear_d4_n",      None),
 ]
+
+
+def read_devices(path):
+    """Transistors of the schematic: name, type, w, l, drain, gate, source."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        sys.exit(f"detector.py: {error}")
+    devices = {}
+    for line in lines:
+        fields = line.split("$")[0].split()
+        if len(fields) < 6 or not fields[0].startswith("X") or not fields[5].startswith("sky130_fd_pr__"):
+            continue
+        sizes = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+        try:
+            width, length = float(sizes["w"]), float(sizes["l"])
+        except (KeyError, ValueError):
+            sys.exit(f"detector.py: no w or l in '{line}'")
+        kind = "n" if "nfet" in fields[5] else "p"
+        devices[fields[0]] = (fields[0], kind, width, length, fields[1], fields[2], fields[3])
+    return devices
+
+
+def device_table():
+    """Placement rows with the schematic's sizes and nets, every device once."""
+    devices = read_devices(SCHEMATIC)
+    placed = [name for name, _ in PLACEMENT]
+    if sorted(placed) != sorted(devices):
+        missing = sorted(set(devices) - set(placed))
+        extra = sorted(set(placed) - set(devices))
+        sys.exit(f"detector.py: placement and schematic differ: missing {missing}, extra {extra}")
+    return [devices[name] + (twin,) for name, twin in PLACEMENT]
+
 
 # kit cell after the last column: pin, net
 XOR_CELL = "sky130_fd_sc_hd__xor2_1"
@@ -164,12 +201,12 @@ def finger_count(width, matched):
     return count
 
 
-def fingers():
+def fingers(devices):
     """Fingers in drawing order: (device, width, mirrored)."""
-    table = {row[0]: row for row in DEVICES}
-    twins = {row[7] for row in DEVICES if row[7]}
+    table = {row[0]: row for row in devices}
+    twins = {row[7] for row in devices if row[7]}
     order = []
-    for row in DEVICES:
+    for row in devices:
         name, twin = row[0], row[7]
         if name in twins:
             continue
@@ -191,8 +228,8 @@ def fingers():
     return order
 
 
-def check_table():
-    for row in DEVICES:
+def check_table(devices):
+    for row in devices:
         if row[1] not in ("n", "p") or row[2] < MIN_FINGER - 1e-9 or row[3] < 0.15 - 1e-9:
             sys.exit(f"detector.py: bad device row {row}")
 
@@ -291,14 +328,15 @@ def assign_tracks(spans, fixed):
 
 
 def build(path):
-    check_table()
+    devices = device_table()
+    check_table(devices)
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("detector")
     canvas = Canvas(layout, top)
 
     # rows
-    placed = fingers()
+    placed = fingers(devices)
     n_width = max(width for row, width, _ in placed if row[1] == "n")
     p_width = max(width for row, width, _ in placed if row[1] == "p")
     n_ring_low = 0.0

@@ -1886,6 +1886,34 @@ visits about 1,000 s, the check run about 1,050 s and the model's block
 runs about 780 s, all with the whole forward path at the 2.5 ps step, and
 the settling run at 10 ps only about 450 s.
 
+The drawn detector adds a second configuration. The following table gives
+its runs with nothing else on the machine but the three bench runs at once
+(runs ext_det_tt, ext_det_ss and ext_det_ff, signoff sim of the detector's
+configuration, extracted detector with schematic receivers, and run
+det_phys for the checks of the drawn cell).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss
+     - ff
+     - In all
+   * - detector bench, extracted (CPU s)
+     - 118
+     - 105
+     - 75
+     - 298
+   * - DRC, LVS and extraction (wall s)
+     -
+     -
+     -
+     - 8
+
+The whole sign-off is still over the budget of the architecture's section on
+budgets, as the item ci-budget in signoff/pending records.
+
 The earlier table below is of the clean-clone .ci/run of commit 1fb211e
 (ci3:BENCH, schematic), at a 25 ps step.
 

@@ -207,6 +207,14 @@ if vecmin(tap_at) gt 0
   let step_min = vecmin(steps)*1e12
   echo "coarse_step_max_ps = $&step_max"
   echo "coarse_step_min_ps = $&step_min"
+
+  * coarse curve, delay at each tap over tap 0
+  let k = 0
+  while k lt 64
+    let added = (tap_at[k] - tap_at[0])*1e12
+    echo "coarse_delay_ps_$&k = $&added"
+    let k = k + 1
+  end
 else
   echo "line bench: a tap edge is missing"
 end

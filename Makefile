@@ -11,10 +11,24 @@ LOGIC_BUILD  := $(BUILD)/logic
 LOGIC_RTL    := $(wildcard rtl/*.sv)
 LOGIC_PRESET ?= tb/preset_default.svh
 IVERILOG_SV  := iverilog -g2012
+PACKAGES     := pytest numpy matplotlib
 
-.PHONY: all rtl gds layout-plot lint unit test signoff sim loop loop-whole crossings plots clean
+.PHONY: all setup rtl gds layout-plot lint unit test signoff sim loop loop-whole crossings plots clean
 
 all: rtl
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+# Python packages are installed only when one fails to import; tools and the
+# kit are checked, never installed.
+setup:
+	@sh scripts/check_tools.sh
+	@$(PYTHON) -c 'import importlib, sys; [importlib.import_module(name) for name in sys.argv[1:]]' \
+	    $(PACKAGES) 2> /dev/null \
+	    || $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore $(PACKAGES) \
+	    || { echo "could not install the Python packages: $(PACKAGES)"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Logic
@@ -30,7 +44,7 @@ $(LOGIC_BUILD)/logic.vvp: tb/logic_cosim.sv $(LOGIC_PRESET) $(LOGIC_RTL) | $(LOG
 	$(IVERILOG_SV) -Itb -DPRESET_FILE='"$(abspath $(LOGIC_PRESET))"' -o $@ tb/logic_cosim.sv $(LOGIC_RTL)
 
 # the three front ends must accept the same source
-lint:
+lint: setup
 	verilator --lint-only -Wall --top-module aegdel_logic $(LOGIC_RTL)
 	yosys -q -p 'read_slang $(LOGIC_RTL) --top aegdel_logic'
 
@@ -55,24 +69,24 @@ layout-plot: $(BUILD)/gds/detector.gds
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-unit: rtl
+unit: setup rtl
 	$(PYTHON) -m pytest -q tests
 	SIGNOFF_DIR=$(abspath $(LOGIC_BUILD)) bash benches/logic.sh
 
 # Five benches at a time: every whole-line ngspice run holds about 2 GB with
 # the kit's models, and with a worker a core the machine ran out of memory.
-signoff: rtl gds
+signoff: setup rtl gds
 	signoff run -j 5 $(CONFIG)
 	signoff run -j 5 signoff/detector.toml
 
-test: lint unit signoff
+test: setup lint unit signoff
 
 # one bench at one corner while designing
-sim: rtl
+sim: setup rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # closed loop at the typical corner
-loop: rtl
+loop: setup rtl
 	signoff sim $(CONFIG) loop --corner tt_025C_1v80
 
 # block benches at the range crossings, outside CI; the standby row's own

@@ -119,10 +119,14 @@ signoff/pending, which CI prints.
 `signoff` is a tool this project needs: it runs the benches at every corner and holds each figure to
 the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is on the pending list. ngspice 45 with d_cosim, Icarus Verilog, Verilator, Yosys with
-read_slang and the SKY130 kit under $PDK_ROOT are also needed. Two commands do all the set-up.
+read_slang, Magic, Netgen, OpenROAD, a Python with the klayout module (python3 or $PYTHON_EXE) and
+the SKY130 kit under $PDK_ROOT are also needed. Two commands, `make loop` and `make test`, do all the
+set-up. Each first runs `make setup`, which names every missing tool or kit (scripts/check_tools.sh)
+and installs pytest, numpy and matplotlib with pip when one of them does not import.
 
 | Command | What it does |
 |---|---|
+| `make setup` | tool and kit check, and the Python packages (run by the targets that need them) |
 | `make loop` | closed-loop bench at tt_025C_1v80 (the settling run and the transistor check run) |
 | `make test` | lint, unit tests, logic bench, the detector's GDS, then `signoff run` on signoff/aegdel.toml and signoff/detector.toml, as CI does |
 | `make gds` | build/gds/detector.gds from layout/detector.py (klayout.db, from $PYTHON_EXE or python3) |
@@ -133,8 +137,7 @@ read_slang and the SKY130 kit under $PDK_ROOT are also needed. Two commands do a
 | `make convergence` | the time-step convergence decks at one corner, outside CI (design notes, section 4.2) |
 | `make loop-whole` | the whole IP on transistors in closed loop from the last `make loop`'s preset, outside CI (hours of CPU) |
 
-.ci/run installs the Python packages, checks that the tools are present, prints signoff/pending and
-calls `make test`.
+.ci/run installs make and rsync with apt, prints signoff/pending and calls `make test`.
 
 ## 4. Documents
 

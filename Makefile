@@ -13,7 +13,7 @@ LOGIC_PRESET ?= tb/preset_default.svh
 IVERILOG_SV  := iverilog -g2012
 PACKAGES     := pytest numpy matplotlib
 
-.PHONY: all setup rtl gds layout-plot lint unit test signoff sim loop loop-whole crossings plots clean
+.PHONY: all setup rtl gds layout-plot lint unit test signoff sim loop loop-whole crossings plots tuning tuning-plot clean
 
 all: rtl
 
@@ -111,6 +111,17 @@ LOOP_RUN := $(BUILD)/signoff/aegdel.sim.loop/spec/loop/tt_025C_1v80
 plots:
 	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN)/settling.txt --code 'v(code_mon)' --from 0.09e-6 \
 	    --out doc/lock_transient.png
+
+# line bench at three corners, one run at a time, and its tuning curves
+TUNING_CORNERS := tt_025C_1v80,ss_n40C_1v71,ff_125C_1v89
+TUNING_RUNS    ?= $(BUILD)/tuning
+
+tuning: setup
+	signoff sim $(CONFIG) line --corner $(TUNING_CORNERS) -j 1 --out $(BUILD)/tuning
+	$(MAKE) tuning-plot TUNING_RUNS=$(BUILD)/tuning
+
+tuning-plot:
+	$(PYTHON) scripts/plot_tuning.py $(TUNING_RUNS) --out doc/tuning_curves.png
 
 # whole IP on transistors in closed loop from a loop run's settling preset,
 # outside CI (over an hour of CPU at tt)

@@ -133,6 +133,7 @@ and installs pytest, numpy and matplotlib with pip when one of them does not imp
 | `make layout-plot` | doc/detector_layout.png from the detector's GDS |
 | `make sim BENCH=line CORNER=ss_n40C_1v71` | one bench at one corner |
 | `make plots` | doc/lock_transient.png from the last `make loop` |
+| `make tuning` | the line bench at tt, ss and ff one run at a time, then doc/tuning_curves.png (`make tuning-plot TUNING_RUNS="..."` plots other runs) |
 | `make crossings` | the block benches once at the range crossings, outside CI (doc/crossings.rst) |
 | `make convergence` | the time-step convergence decks at one corner, outside CI (design notes, section 4.2) |
 | `make loop-whole` | the whole IP on transistors in closed loop from the last `make loop`'s preset, outside CI (hours of CPU) |

@@ -9,19 +9,20 @@ Aegdel is a digital delay-locked loop on SKY130 at 1.8 V. It deskews the
 fabric clock of a network-on-chip switch against the switch's clock tree for
 any input from 400 to 800 MHz. The input clock passes a receiver and clock
 gate, a coarse line of 64 NAND delay cells with even and odd tap trees, one
-fine stage loaded by 32 switched MOS capacitor units (latched on the tap
-select's retiming clock) and a tapered output buffer,
-and then enters the tree. The tree's returning clock passes an identical
-receiver and meets the input at a precharge phase detector with an isolated
-reset. Logic clocked at one eighth of the input, from a TSPC divider, turns
-the detector's decisions into coarse and fine codes. The loop settles where
-the delay from clk_in to the tree leaf is a whole number of periods.
+fine stage loaded by 32 switched MOS capacitor units and a tapered output
+buffer, and then enters the tree. The tree's returning clock passes an
+identical receiver and meets the input at a precharge phase detector with an
+isolated reset. Logic clocked at one eighth of the input, from a TSPC
+divider, turns the detector's decisions into coarse and fine codes. The loop
+settles where the delay from clk_in to the tree leaf is a whole number of
+periods, so the tree's own delay need not be known. A standby state closes
+the clock gate and holds both codes.
 
 2. Pins
 =======
 
-The analog top (circuits/aegdel_analog.spice) has the pins below. Buses are
-separate nodes, least significant bit first.
+The IP is the analog top (circuits/aegdel_analog.spice) and the logic
+(rtl/aegdel_logic.sv). The pins that the fabric connects are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -42,48 +43,92 @@ separate nodes, least significant bit first.
      - in
      - 1
      - clock returning from the tree's leaf
-   * - gate_en
+   * - rst_n
      - in
+     - 1
+     - reset, asserted low, asynchronous
+   * - stby_req
+     - in
+     - 1
+     - standby request, asynchronous
+   * - stby_ack
+     - out
+     - 1
+     - standby entered, codes held
+   * - locked
+     - out
+     - 1
+     - clk_out is in lock and may be used
+   * - cal_fail
+     - out
+     - 1
+     - the cold start or a learned K failed
+   * - reg_req, reg_we
+     - in
+     - 1 each
+     - register request and write, four-phase handshake
+   * - reg_addr, reg_wdata
+     - in
+     - 3, 8
+     - register address and write data
+   * - reg_ack, reg_rdata
+     - out
+     - 1, 8
+     - register acknowledge and read data
+   * - vdd, vss
+     - supply
+     -
+     - 1.8 V +-5 %
+
+The analog top and the logic are joined by the nets below. Buses are
+separate nodes in the analog top, least significant bit first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - From
+     - Width
+     - Function
+   * - gate_en
+     - logic
      - 1
      - opens the clock gate, synchronised inside on clk_in's falling edge
    * - pd_clear
-     - in
+     - logic
      - 1
      - every toggle clears the detector's decision latches
    * - even, odd, use_odd
-     - in
+     - logic
      - 5, 5, 1
-     - tap code: tap 2*even, or 2*odd+1 when use_odd is high
+     - tap code, tap 2*even, or 2*odd+1 when use_odd is high
    * - load
-     - in
+     - logic
      - 1
-     - toggles with every change of use_odd or fine; use_odd and fine are
-       captured together on the second or third retiming edge after it
+     - toggles with every change of use_odd or fine
    * - fine
-     - in
+     - logic
      - 6
-     - fine code; bits 0 to 4 switch 1, 2, 4, 8 and 16 capacitor units and
+     - fine code, bits 0 to 4 switch 1, 2, 4, 8 and 16 capacitor units and
        bit 5 one more, so codes 0 to 31 are binary and code 32 sets all six
    * - lead, lag
-     - out
+     - analog top
      - 1 each
-     - detector decisions: clk_fb late, clk_fb early
+     - detector decisions (clk_fb late, clk_fb early)
    * - clk_div
-     - out
+     - analog top
      - 1
      - clk_in divided by 8, the logic's clock
    * - closed
-     - out
+     - analog top
      - 1
      - high while the clock gate is closed
-   * - vdd, vss
-     - supply
-     - 
-     - 1.8 V +-5 %
 
-The logic (rtl/aegdel_logic.sv) has the ports of the architecture's logic
-table. Its registers are listed below, behind a four-phase handshake
-(reg_req, reg_ack) from the host's own clock domain.
+3. Registers
+============
+
+The registers sit behind a four-phase handshake from the host's own clock
+domain and are listed below. A write to a read-only address is ignored.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +145,7 @@ table. Its registers are listed below, behind a four-phase handshake
      - read and write
    * - 1
      - coarse override
-     - 5:0
+     - 5:0, tap
      - 0
      - read and write
    * - 2
@@ -115,7 +160,7 @@ table. Its registers are listed below, behind a four-phase handshake
      - read and write
    * - 4
      - vote threshold
-     - 3:0
+     - 3:0, of a window of 8
      - 6
      - read and write
    * - 5
@@ -125,7 +170,7 @@ table. Its registers are listed below, behind a four-phase handshake
      - read
    * - 6
      - coarse code
-     - 5:0
+     - 5:0, tap
      - 0
      - read
    * - 7
@@ -134,14 +179,18 @@ table. Its registers are listed below, behind a four-phase handshake
      - 0
      - read
 
-A write of 3 to address 0 loads the override codes and starts tracking with
-the K register taken as measured. A write of 1 restarts a stopped or failed
-loop from the cold start, and a write of 0 stops the loop and holds its codes.
-Calibration and the first handoff write K, and a host write of K counts as a
-measured value for handoffs (not for the park rule).
+A write of 3 to the control register loads the override codes and starts
+tracking with the K register taken as measured. A write of 1 restarts a
+stopped or failed loop from the cold start, and a write of 0 stops the loop
+and holds its codes. Calibration and the first handoff write K, and a host
+write of K counts as a measured value for handoffs but not for the park
+rule.
 
-3. Operation
+4. Operation
 ============
+
+4.1 Cold start
+--------------
 
 The loop starts by itself when reset is released. A coarse search from tap 0
 moves in strides of two taps, one fresh decision each, until the decision
@@ -150,58 +199,75 @@ repeats in single taps. A bracket below tap 8 is passed over for the next
 one, a period later, and strides stop at tap 60, so both codes the loop may
 park on keep four taps to either end of the line. A two-tap stride moves both
 tree indices, so the idle tree stays one tap from the active one and the
-2:1 select never joins taps half a period apart. A fine binary search finds
-the lock point at the coarse code below the bracket, and a second one at the
-next lower tap measures K when the first lock point plus K fits in the fine
-range. A search that ends at either end of the range with every decision the
-same has measured nothing. The loop parks at whichever of the two lock points
-puts the fine code nearer 16, a tie going to the higher fine code because
-the loop delay grows as the die warms, and tracks. cal_fail is raised when
-the search runs off the top of the line or when the fine range is below one
-coarse step.
+2:1 select never joins taps half a period apart.
 
-Where no K was measured, the cold start writes an estimate halfway between
-30 and the lower bound its decisions give, and K counts as unmeasured. The
-first handoff uses the estimate, and the logic then walks the new tap one
-fine step a decision to the same edge of the dead zone that tracking left on
-the old tap, which gives K without the zone's width. Every estimate counts as
-wide, so the lock flag falls at that handoff, before the new code reaches the
-line, and rises three or four windows after the walk. Where the lower bound
-alone reaches 30, cal_fail is raised at calibration and the flag never
-rises. A lock point near fine 5 gives the same decisions for a fine range
-that spans one coarse step as for one that doesn't, so a range that is too
-short is found by the walk, which runs off the range and raises cal_fail. A
-learned K outside 12 to 30 raises cal_fail as status, with tracking running
-and the lock flag low.
+A fine binary search then finds the lock point at the coarse code below the
+bracket, and a second one at the next lower tap measures K when the first
+lock point plus K fits in the fine range. The loop parks at whichever of the
+two lock points puts the fine code nearer 16, a tie going to the higher fine
+code because the loop delay grows as the die warms, and starts tracking.
+
+4.2 Tracking
+------------
 
 The logic samples the decision latches through two flops once a divided
-cycle and toggles pd_clear right after each sample. Four decisions after a
+cycle and toggles pd_clear right after each sample. Tracking moves the fine
+code one step when at least 6 of a window of 8 fresh decisions agree, so the
+fastest correction is one step per 12 divided cycles. Four decisions after a
 code move are dropped, because the move reaches the line three input
 periods after the divided edge and the detector a whole loop (up to 12.5 ns
-at ss) and the detector's latency later. Tracking moves the fine code one
-step when at least 6 of a window of 8 fresh decisions agree, so the fastest
-correction is one step per 12 divided cycles. At either end of the fine range the tap moves by one and the
-fine code by K the other way. The idle tap tree is set one cycle ahead, and
-use_odd and the fine code are captured together inside the tap select and
-the fine stage on a retiming edge, when both tree outputs are low, so
-no output pulse is shortened. The lock flag watches the combined code (tap
-times K plus fine), rises after three windows within one step, and falls
-after four consecutive windows that each move the code the same way. A loss
-of lock starts the wake search from the present codes, and a handoff that
-would reach either end of the line restarts the cold start.
+at ss) and the detector's latency later.
+
+At either end of the fine range the tap moves by one and the fine code by K
+the other way. The idle tap tree is set one cycle ahead, and use_odd and the
+fine code are captured together inside the tap select and the fine stage on
+a retiming edge, when both tree outputs are low, so no output pulse is
+shortened. The lock flag watches the combined code (tap times K plus fine).
+It rises after three windows within one step and falls after four
+consecutive windows that each move the code the same way. A loss of lock
+starts the wake search from the present codes, and a handoff that would
+reach either end of the line restarts the cold start.
+
+4.3 Standby and wake
+--------------------
 
 On a standby request the logic finishes the present vote window and any
 register handshake, raises stby_ack, drops run and holds both codes, and the
 gate closes. A request before the first lock stops the start-up, which
-begins again on wake. On wake the gate reopens and the logic searches the
-combined code from the held codes with a step of 16 fine steps that halves at
-each reversal, one fresh decision at a time. At a step of 8 or more a
-decision of neither side keeps the direction and halves the step. A clean
-reversal is taken from the window just before the first fresh one, since
-that window can only add decisions on the new code to decisions that repeat
-the last move. At a step of 4 or less a decision of neither side, or a
-reversal at a step of 2 or less, ends the search, and the lock flag rises as
-tracking resumes.
+begins again on wake.
+
+On wake the gate reopens and the logic searches the combined code from the
+held codes with a step of 16 fine steps that halves at each reversal, one
+fresh decision at a time. At a step of 8 or more a decision of neither side
+keeps the direction and halves the step. A clean reversal is taken from the
+window just before the first fresh one, since that window can only add
+decisions on the new code to decisions that repeat the last move. At a step
+of 4 or less a decision of neither side, or a reversal at a step of 2 or
+less, ends the search, and the lock flag rises as tracking resumes.
+
+4.4 Calibration cases
+---------------------
+
+A fine search that ends at either end of the range with every decision the
+same has measured nothing. Where no K was measured, the cold start writes an
+estimate halfway between 30 and the lower bound its decisions give, and K
+counts as unmeasured. The first handoff uses the estimate, and the logic
+then walks the new tap one fine step a decision to the same edge of the dead
+zone that tracking left on the old tap, which gives K without the zone's
+width. Every estimate counts as wide, so the lock flag falls at that
+handoff, before the new code reaches the line, and rises three or four
+windows after the walk.
+
+cal_fail is raised when the search runs off the top of the line, when the
+fine range is below one coarse step, or when the lower bound of K alone
+reaches 30, and the flag then never rises. A lock point near fine 5 gives the
+same decisions for a fine range that spans one coarse step as for one that
+doesn't, so a range that is too short is found by the walk, which runs off
+the range and raises cal_fail. A learned K outside 12 to 30 raises cal_fail
+as status, with tracking running and the lock flag low.
+
+4.5 Sequence times
+------------------
 
 The sequences take the divided cycles listed below, from the logic bench
 (RTL around the model on its fifteen lines).
@@ -232,28 +298,93 @@ The sequences take the divided cycles listed below, from the logic bench
    * - wake search decision
      - 5, or 6 when it crosses a tap
 
-4. Interface timing
+5. Interface timing
 ===================
 
-The bench fixtures set the edges at the pins. clk_in is driven by a
-sky130_fd_sc_hd__clkbuf_8 through a pi wire of 50 ohm and 2 x 40 fF, which
-gives a 174 ps edge (10 to 90 %) at tt and 243 ps at ss. The tree is four
+The timing at the IP's pins is listed below. Edges at clk_in and clk_fb are
+those of the bench fixtures. clk_in is driven by a sky130_fd_sc_hd__clkbuf_8
+through a pi wire of 50 ohm and 2 x 40 fF, and the tree is four
 sky130_fd_sc_hd__clkbuf_16 with pi wires of 60 ohm and 2 x 50 fF and a
-150 fF leaf, which gives 269 ps at clk_fb at tt and 373 ps at ss. These are
-scratch-deck figures of the gate design (schematic).
+150 fF leaf. Edge times are from scratch decks of the gate design
+(schematic), and cycle counts follow from the RTL.
 
-5. Characteristics
-==================
+.. list-table::
+   :header-rows: 1
 
-The characteristics below are from the schematics with junction areas and
-estimated wire loads, at 800 MHz unless stated. A run named ``ciB:BENCH``
-is that bench inside ``signoff run signoff/aegdel.toml`` at the corner of
-its column, in the clean-clone CI run of commit 6e08f87 at the converged
-time steps. The loop figures come from the loop bench's settling run
-(receivers, detector and tree on transistors, forward line and divider
-modelled from that corner's open-loop runs of the transistor path at the
-codes the run visits) and its check run (every block on transistors at
-static codes).
+   * - Parameter
+     - Value
+     - Condition
+     - From
+   * - clk_in frequency
+     - 400 to 800 MHz
+     - any duty cycle the receiver passes, 50 % in every bench
+     - specification
+   * - clk_in edge at the pin, 10 to 90 %
+     - 174 ps at tt, 243 ps at ss
+     - bench fixture
+     - schematic
+   * - clk_fb edge at the pin, 10 to 90 %
+     - 269 ps at tt, 373 ps at ss
+     - tree of the benches
+     - schematic
+   * - clk_out load
+     - 250 fF
+     - every bench
+     - specification
+   * - rst_n release to the first code move
+     - 4 divided cycles
+     - clk_in running and stby_req low, release synchronised by two flops
+     - logic bench
+   * - reg_req rise to reg_ack rise
+     - third rising edge of clk_div
+     - reg_we, reg_addr and reg_wdata held from reg_req rise to reg_ack rise
+     - RTL
+   * - reg_rdata valid
+     - from reg_ack rise to the next access
+     - read
+     - RTL
+   * - reg_req fall to reg_ack fall
+     - third rising edge of clk_div
+     -
+     - RTL
+   * - stby_req rise to stby_ack rise
+     - 2 divided cycles, then up to one window (8, or 13 with a handoff)
+     - stby_req held high
+     - RTL, logic bench
+   * - stby_ack rise to gate closed
+     - second falling edge of clk_in
+     - no register access open
+     - clock gate design
+   * - stby_req fall to gate open
+     - second falling edge of clk_in
+     - gate_en rises without clk_div
+     - clock gate design
+   * - wake to the first decision
+     - 3 divided cycles, then 5
+     -
+     - RTL, logic bench
+   * - locked, cal_fail, stby_ack
+     - change on rising edges of clk_div
+     - asynchronous to the fabric
+     - RTL
+
+6. Results by corner
+====================
+
+The results are listed by block, each with the run that made it and whether
+it comes from the model, the schematic or an extracted layout. The
+schematics are simulated with junction areas and estimated wire loads, at
+800 MHz unless stated. A run named ``ciB:BENCH`` is that bench inside
+``signoff run signoff/aegdel.toml`` at the corner of its column, in the
+clean-clone CI run of commit 6e08f87 at the converged time steps. Runs
+``tune_tt``, ``tune_ss`` and ``tune_ff`` are ``signoff sim`` runs of the line
+bench at one corner each. A row marked "final run" is filled from the
+sign-off run of the release candidate.
+
+6.1 Delay line
+--------------
+
+The delay line results are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -264,133 +395,87 @@ static codes).
      - ff_125C_1v89
      - Limit
      - Run
+     - From
    * - Line range, ns
      - 6.72
      - 8.66
      - 5.69
      - at least 2.5
      - ciB:line
+     - schematic
+   * - Coarse step, ps
+     - 104.9 to 108.7
+     - 136.2 to 139.4
+     - FF_STEP
+     -
+     - tune_tt, tune_ss, tune_ff
+     - schematic
+   * - Delay at tap 0 and fine code 0, ns
+     - 1.364
+     - 1.815
+     - FF_DELAY0
+     -
+     - tune_tt, tune_ss, tune_ff
+     - schematic
    * - Fine range over the largest coarse step
      - 1.674
      - 1.395
      - 1.790
      - at least 1.0
      - ciB:line
+     - schematic
    * - Largest fine step, codes 32 down to 0, ps
      - 6.04
      - 8.00
      - 6.15
      - at most 15
      - ciB:line
+     - schematic
    * - Fine steps the wrong way
      - 0
      - 0
      - 0
      - none (own row)
      - ciB:line
+     - schematic
    * - First edge after a fine change against its settled delay, fine steps
-     - 
+     -
      - 0.092
      - 0.004
      - at most 1 (own row)
      - ciB:fine_first_edge
+     - schematic
    * - Narrowest output pulse across handoffs and one-tap moves, ps
      - 426.3
      - 431.6
      - 438.2
-     - 
+     -
      - ciB:line_handoff
+     - schematic
    * - Largest period error across a handoff, fine steps
      - 0.21
      - 0.35
      - 0.57
      - at most 1 (own row)
      - ciB:line_handoff
+     - schematic
    * - The same, code launch swept across one period, fine steps
-     - 
+     -
      - 0.44
-     - 
+     -
      - at most 1 (own row)
      - ciB:line_handoff_sweep
-   * - Detector dead zone, worse side, ps
-     - 5.9
-     - 8.1
-     - 1.9
-     - at most 15
-     - ciB:detector
-   * - Dead zone over 10 mismatch samples, ps
-     - 4.5 to 13.3
-     - 
-     - 
-     - at most 15
-     - ciB:detector
-   * - Dead zone edges at the pins, detector bench, ps
-     - -8.0 and +2.8
-     - -17.1 and -1.1
-     - -3.9 and -1.1
-     - 
-     - ciB:detector
-   * - Dead zone edges at the pins, loop bench sweep, ps
-     - -8.1 and +3.1
-     - -17.0 and -1.0
-     - -4.1 and -1.0
-     - 
-     - ciB:loop
-   * - Divide ratio at 400 and 800 MHz
-     - 8
-     - 8
-     - 8
-     - 7.99 to 8.01
-     - ciB:divider
-   * - Static phase error at the pins (larger of settled error and wider edge), ps
-     - 8.1
-     - 17.0
-     - 4.1
-     - at most 25
-     - ciB:loop, settling run and sweep
-   * - Lock (settling run locked, check run right at both codes)
-     - 1
-     - 1
-     - 1
-     - 1
-     - ciB:loop
-   * - IP power at 800 MHz with 250 fF, mW
-     - 3.40
-     - 2.90
-     - 4.06
-     - at most 8 (tt)
-     - ciB:loop, check run
-   * - Model against transistors on the settling run's phase step, %
-     - 22.1
-     - 5.6
-     - 8.6
-     - at most 20 (missed at tt)
-     - ciB:loop, model and schematic
-   * - Standby current with clk_in at 800 MHz, uA
-     - 13.3
-     - 
-     - 
-     - at most 20
-     - ciB:standby
-   * - Narrowest pulse at clk_gated as the enable edge is swept, ps
-     - 609
-     - 
-     - 
-     - 
-     - ciB:standby
+     - schematic
 
-Every figure above names its run, all of the present design. The static
-phase error bounds where the loop can rest, since it rests anywhere inside
-the dead zone whatever the tree delay; the settled errors were 6.4, 16.1 and
-2.4 ps with clk_fb early at every corner. The power is the IP supply's mean
-in the check run's early case. Off fine units hold their plates at the
-supply, so no edge depends on the code before it.
+Off fine units hold their plates at the supply, so no edge depends on the
+code before it.
 
-The model rows come from the model bench (ciB:model), with the model's
-parameters from that run's block runs of the schematics at the corner. The
-model's fine curve is measured at taps 4 and 20 and interpolated by tap. Relock is the worst of 400 and 800 MHz, the lock point near
-each end of the line, and +40 and -40 C of drift in standby where the range
-allows (only +40 C at ss and only -40 C at ff).
+6.2 Detector
+------------
+
+The detector's results from the drawn and extracted cell are listed below.
+They are the figures that the specification judges, and each is filled from
+the final run.
 
 .. list-table::
    :header-rows: 1
@@ -400,43 +485,348 @@ allows (only +40 C at ss and only -40 C at ff).
      - ss_n40C_1v71
      - ff_125C_1v89
      - Limit
+     - Run
+     - From
+   * - Dead zone, worse side, ps
+     - final run
+     - final run
+     - final run
+     - at most 15
+     - final run
+     - extracted
+   * - Dead zone over 10 mismatch samples, ps
+     - final run
+     -
+     -
+     - at most 15
+     - final run
+     - extracted
+   * - Lead and lag decision edges at the pins under mismatch, three sigma, ps
+     - final run
+     -
+     -
+     - within 25
+     - final run
+     - extracted
+   * - Dead zone edges at the pins, ps
+     - final run
+     - final run
+     - final run
+     -
+     - final run
+     - extracted
+
+The drawn detector's extraction does not give a dead zone yet. At tt its
+lead edge lies at +24.2 ps and no lag decision comes down to -31 ps (run
+ext_det_tt, extracted detector with schematic receivers), for the reasons
+given in Detector layout, section 2. Until it does, the schematic figures
+below stand for the detector in every bench of the IP.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt_025C_1v80
+     - ss_n40C_1v71
+     - ff_125C_1v89
+     - Limit
+     - Run
+     - From
+   * - Dead zone, worse side, ps
+     - 5.9
+     - 8.1
+     - 1.9
+     - at most 15
+     - ciB:detector
+     - schematic
+   * - Dead zone over 10 mismatch samples, ps
+     - 4.5 to 13.3
+     -
+     -
+     - at most 15
+     - ciB:detector
+     - schematic
+   * - Lead decision edge at the pins under mismatch, three sigma, ps
+     - -20.0
+     -
+     -
+     - within 25
+     - ciB:detector
+     - schematic
+   * - Lag decision edge at the pins under mismatch, three sigma, ps
+     - -30.7
+     -
+     -
+     - within 25 (missed)
+     - ciB:detector
+     - schematic
+   * - Dead zone edges at the pins, detector bench, ps
+     - -8.0 and +2.8
+     - -17.1 and -1.1
+     - -3.9 and -1.1
+     -
+     - ciB:detector
+     - schematic
+   * - Dead zone edges at the pins, loop bench sweep, ps
+     - -8.1 and +3.1
+     - -17.0 and -1.0
+     - -4.1 and -1.0
+     -
+     - ciB:loop
+     - schematic
+
+6.3 Loop, divider and standby
+-----------------------------
+
+The loop results come from the loop bench's settling run (receivers,
+detector and tree on transistors, forward line and divider modelled from
+that corner's open-loop runs of the transistor path at the codes the run
+visits) and its check run (every block on transistors at static codes).
+They are listed below with the divider and standby results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt_025C_1v80
+     - ss_n40C_1v71
+     - ff_125C_1v89
+     - Limit
+     - Run
+     - From
+   * - Static phase error at the pins (larger of settled error and wider edge), ps
+     - 8.1
+     - 17.0
+     - 4.1
+     - at most 25
+     - ciB:loop, settling run and sweep
+     - schematic, line and divider modelled
+   * - Lock (settling run locked, check run right at both codes)
+     - 1
+     - 1
+     - 1
+     - 1
+     - ciB:loop
+     - schematic, line and divider modelled
+   * - IP power at 800 MHz with 250 fF, mW
+     - 3.40
+     - 2.90
+     - 4.06
+     - at most 8 (tt)
+     - ciB:loop, check run
+     - schematic
+   * - Model against transistors on the settling run's phase step, %
+     - 22.1
+     - 5.6
+     - 8.6
+     - at most 20 (missed at tt)
+     - ciB:loop
+     - model and schematic
+   * - Static phase error with the extracted detector, ps
+     - final run
+     - final run
+     - final run
+     - at most 25
+     - final run
+     - extracted detector
+   * - Divide ratio at 400 and 800 MHz
+     - 8
+     - 8
+     - 8
+     - 7.99 to 8.01
+     - ciB:divider
+     - schematic
+   * - Standby current with clk_in at 800 MHz, uA
+     - 13.3
+     -
+     -
+     - at most 20
+     - ciB:standby
+     - schematic
+   * - Narrowest pulse at clk_gated as the enable edge is swept, ps
+     - 609
+     -
+     -
+     -
+     - ciB:standby
+     - schematic
+
+The static phase error bounds where the loop can rest, since it rests
+anywhere inside the dead zone whatever the tree delay. The settled errors
+were 6.4, 16.1 and 2.4 ps with clk_fb early at every corner. The power is
+the IP supply's mean in the check run's early case.
+
+6.4 Model
+---------
+
+The model's results come from the model bench (ciB:model), with the model's
+parameters from that run's block runs of the schematics at the corner, and
+are listed below. The model's fine curve is measured at taps 4 and 20 and
+interpolated by tap. Relock is the worst of 400 and 800 MHz, the lock point
+near each end of the line, and +40 and -40 C of drift in standby where the
+range allows (only +40 C at ss and only -40 C at ff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt_025C_1v80
+     - ss_n40C_1v71
+     - ff_125C_1v89
+     - Limit
+     - Run
+     - From
    * - Cold lock from reset at 400 MHz, us
      - 2.67
      - 1.97
      - 1.89
      - at most 20
+     - ciB:model
+     - model
    * - Cold lock from reset at 800 MHz, us
      - 1.27
      - 0.98
      - 0.95
      - at most 20
+     - ciB:model
+     - model
    * - Relock after wake with 40 C of drift, ns
      - 740
      - 700
      - 920
      - at most 1000
+     - ciB:model
+     - model
 
-The logic's flow, the detector's layout and the random-jitter budget are not
-built yet and stand in signoff/pending.
+6.5 Logic, flow and jitter
+--------------------------
 
-6. Integration notes
+The logic's results are listed below. The flow and the jitter budget are
+not built yet, so their rows are filled from the final run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Figure
+     - Limit
+     - Run
+     - From
+   * - Logic bench failures
+     - 0 of 60 cases, ramp_learn_k_tt_f10 a listed miss
+     - none
+     - logic_check
+     - RTL around the model
+   * - Unknown outputs after reset
+     - 0
+     - none
+     - ciB:logic
+     - RTL
+   * - Setup and hold slack at slow and fast corners, 5 % derate, ns
+     - final run
+     - not negative
+     - final run
+     - routed logic
+   * - Routing violations
+     - final run
+     - none
+     - final run
+     - routed logic
+   * - Logic power at 100 MHz, mW
+     - final run
+     -
+     - final run
+     - routed logic
+   * - Random jitter at 800 MHz, ps rms
+     - final run
+     - at most 3 (stretch)
+     - final run
+     - estimate from .noise and simulated sensitivities
+
+7. Plots
+========
+
+7.1 Tuning curves
+-----------------
+
+The delay of the line against its coarse and fine codes is shown below at
+the three corners (runs tune_tt, tune_ss and tune_ff, schematic). The coarse
+curve is the delay at each tap node over tap 0, and the fine curve the delay
+from the even tree's output to clk_out over fine code 0, on tap 0. The delay
+at tap 0 and fine code 0 is given in each label. The plot is made by
+``make tuning``.
+
+.. figure:: tuning_curves.png
+
+   Delay against coarse and fine code at tt, ss and ff (tune_tt, tune_ss and
+   tune_ff, schematic).
+
+7.2 Lock transient
+------------------
+
+The phase error at the pins and the combined code of the settling run at tt
+are shown below from 90 ns (run ciB:loop/tt_025C_1v80, schematic with the
+line and divider modelled). The plot is made by ``make plots``.
+
+.. figure:: lock_transient.png
+
+   Lock transient at tt (ciB:loop/tt_025C_1v80).
+
+7.3 Phase noise by source
+-------------------------
+
+The phase noise at clk_out is shown below by source. It is an estimate from
+.noise at each stage's switching point and simulated delay sensitivities,
+because ngspice has no periodic noise analysis and its devices are silent
+in transient. The run that made it is still to be named here (section 6.5).
+
+.. figure:: phase_noise_by_source.png
+
+   Phase noise by source, estimate from .noise (run to be named).
+
+7.4 Detector layout
+-------------------
+
+The drawn detector is shown below, as written by layout/detector.py and
+checked in run det_phys (drawn layout). The plot is made by
+``make layout-plot``.
+
+.. figure:: detector_layout.png
+
+   Detector layout (det_phys).
+
+8. Integration notes
 ====================
 
 The lock flag is the fabric's sign that clk_out may be used. It is low
-through the cold start, which takes about 1 to 3 us on the model (table
-above), and through a relock after wake. Strides of two taps move the output
-edge by up to two coarse steps at once before the first lock. A handoff
-while tracking moves one output period by at most 0.21 fine steps at tt,
-0.35 at ss and 0.57 at ff (ciB:line_handoff, schematic), and a first handoff
-made with an estimated K can move the edge by more, with the lock flag low
-(section 3). A register write of 0 to the control register stops the loop and holds its
-codes, and a write of 1 restarts it from the cold start.
+through the cold start, which takes about 1 to 3 us on the model, and
+through a relock after wake. Strides of two taps move the output edge by up
+to two coarse steps at once before the first lock. A handoff while tracking
+moves one output period by at most 0.57 fine steps (ciB:line_handoff,
+schematic), and a first handoff made with an estimated K can move the edge
+by more, with the lock flag low. locked, cal_fail, stby_ack and reg_ack
+change on clk_div, so the fabric must synchronise them into its own clock
+domain.
+
+The tree's leaf must return to clk_fb with an edge like the bench's
+(section 5). The loop settles at a whole number of periods, so the tree may
+have any delay, because the line covers more than one period of the slowest
+input at every corner (5.69 ns at ff against 2.5 ns, section 6.1).
+
+stby_req is a level. A request that falls before stby_ack rises is dropped,
+so the fabric should count on the held codes only once stby_ack is high.
+clk_in runs in standby in every bench, and the gate reopens on its falling
+edges at wake, so clk_in must keep running through standby. A register
+access in standby opens the gate for its own duration, so the
+divided clock runs while the handshake is open. A write of 0 to the control
+register stops the loop and holds its codes, and a write of 1 restarts it
+from the cold start.
 
 The standby current is specified at the typical corner. The block benches
-run once at the range crossings (doc/crossings.rst, schematic) gave 14.2 uA
-at ss, 1.71 V and 125 C, but 47.2 uA at ff, 1.71 V and 125 C, 62.3 uA at ff,
-1.89 V and 125 C with passives opposite the transistors, and 32.6 uA at ff,
-1.89 V and -40 C, so a standby power budget for a fast die should allow
-about 70 uA. Much of the cold figure is the detector's up_b and dn_b, which
-float while both of its clocks are stopped (in signoff/pending). Every other
-block row held at every crossing.
+run once at the range crossings (Aegdel range crossings, section 5,
+schematic) gave 14.2 uA at ss, 1.71 V and 125 C, but 47.2 uA at ff, 1.71 V
+and 125 C, 62.3 uA at ff, 1.89 V and 125 C with passives opposite the
+transistors, and 32.6 uA at ff, 1.89 V and -40 C, so a standby power budget
+for a fast die should allow about 70 uA. Much of the cold figure is the
+detector's up_b and dn_b, which float while both of its clocks are stopped.
+Every other block row held at every crossing.

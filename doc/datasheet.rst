@@ -406,14 +406,14 @@ The delay line results are listed below.
    * - Coarse step, ps
      - 104.9 to 108.7
      - 136.2 to 139.4
-     - FF_STEP
+     - 88.6 to 92.2
      -
      - tune_tt, tune_ss, tune_ff
      - schematic
    * - Delay at tap 0 and fine code 0, ns
      - 1.364
      - 1.815
-     - FF_DELAY0
+     - 1.125
      -
      - tune_tt, tune_ss, tune_ff
      - schematic

@@ -753,8 +753,8 @@ The delay of the line against its coarse and fine codes is shown below at
 the three corners (runs tune_tt, tune_ss and tune_ff, schematic). The coarse
 curve is the delay at each tap node over tap 0, and the fine curve the delay
 from the even tree's output to clk_out over fine code 0, on tap 0. The delay
-at tap 0 and fine code 0 is given in each label. The plot is made by
-``make tuning``.
+at tap 0 and fine code 0 is given in each label. ``make tuning`` remakes the
+three runs and the plot.
 
 .. figure:: tuning_curves.png
 

@@ -100,7 +100,9 @@ moves its figure by under 0.5 ps (2.5 ps for the whole forward path, design note
 Every run is a plain ngspice deck in benches/ with only kit files, codes, times and file names
 filled in. `make loop-whole` runs the whole IP on transistors in closed loop from the settling
 run's preset, outside CI. The lock transient of the settling run at tt (ciB:loop/tt_025C_1v80) is doc/lock_transient.png
-(made by `make plots`).
+(made by `make plots`). The line's delay against its coarse and fine codes at tt, ss and ff is
+doc/tuning_curves.png (runs tune_tt, tune_ss and tune_ff, `signoff sim` of the line bench,
+schematic, plotted by scripts/plot_tuning.py). `make tuning` remakes the three runs and the plot.
 
 The loop runs listed below are those of ciB:loop (schematic; settling run with the line and divider
 modelled, check run on transistors alone). Each settling run made exactly three moves.

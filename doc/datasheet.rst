@@ -12,7 +12,10 @@ gate, a coarse line of 64 NAND delay cells with even and odd tap trees, one
 fine stage loaded by 32 switched MOS capacitor units and a tapered output
 buffer, and then enters the tree. The tree's returning clock passes an
 identical receiver and meets the input at a precharge phase detector with an
-isolated reset. Logic clocked at one eighth of the input, from a TSPC
+isolated reset. An extra NMOS on each precharge node, driven through an
+inverter, keeps the feedback level from resetting Up, and slowed fall times
+of the output inverters shrink the dead zone (A Design of Phase-Frequency
+Detector for Low Jitter and Fast Locking Time of PLL, 2.1.1). Logic clocked at one eighth of the input, from a TSPC
 divider, turns the detector's decisions into coarse and fine codes. The loop
 settles where the delay from clk_in to the tree leaf is a whole number of
 periods, so the tree's own delay need not be known. A standby state closes
@@ -105,7 +108,8 @@ separate nodes in the analog top, least significant bit first.
    * - load
      - logic
      - 1
-     - toggles with every change of use_odd or fine
+     - toggles with every change of use_odd or fine, which are captured
+       together on the second or third retiming edge after it
    * - fine
      - logic
      - 6

@@ -382,8 +382,8 @@ schematics are simulated with junction areas and estimated wire loads, at
 ``signoff run signoff/aegdel.toml`` at the corner of its column, in the
 clean-clone CI run of commit 6e08f87 at the converged time steps. Runs
 ``tune_tt``, ``tune_ss`` and ``tune_ff`` are ``signoff sim`` runs of the line
-bench at one corner each. A row marked "final run" is filled from the
-sign-off run of the release candidate.
+bench at one corner each. A figure marked "to be filled" will come from the
+final sign-off run, named "final run" in the Run column.
 
 6.1 Delay line
 --------------
@@ -492,30 +492,30 @@ the final run.
      - Run
      - From
    * - Dead zone, worse side, ps
-     - final run
-     - final run
-     - final run
+     - to be filled
+     - to be filled
+     - to be filled
      - at most 15
      - final run
      - extracted
    * - Dead zone over 10 mismatch samples, ps
-     - final run
+     - to be filled
      -
      -
      - at most 15
      - final run
      - extracted
    * - Lead and lag decision edges at the pins under mismatch, three sigma, ps
-     - final run
+     - to be filled
      -
      -
      - within 25
      - final run
      - extracted
    * - Dead zone edges at the pins, ps
-     - final run
-     - final run
-     - final run
+     - to be filled
+     - to be filled
+     - to be filled
      -
      - final run
      - extracted
@@ -627,9 +627,9 @@ They are listed below with the divider and standby results.
      - ciB:loop
      - model and schematic
    * - Static phase error with the extracted detector, ps
-     - final run
-     - final run
-     - final run
+     - to be filled
+     - to be filled
+     - to be filled
      - at most 25
      - final run
      - extracted detector
@@ -727,22 +727,22 @@ not built yet, so their rows are filled from the final run.
      - ciB:logic
      - RTL
    * - Setup and hold slack at slow and fast corners, 5 % derate, ns
-     - final run
+     - to be filled
      - not negative
      - final run
      - routed logic
    * - Routing violations
-     - final run
+     - to be filled
      - none
      - final run
      - routed logic
    * - Logic power at 100 MHz, mW
-     - final run
+     - to be filled
      -
      - final run
      - routed logic
    * - Random jitter at 800 MHz, ps rms
-     - final run
+     - to be filled
      - at most 3 (stretch)
      - final run
      - estimate from .noise and simulated sensitivities

@@ -262,9 +262,10 @@ width. Every estimate counts as wide, so the lock flag falls at that
 handoff, before the new code reaches the line, and rises three or four
 windows after the walk.
 
-cal_fail is raised when the search runs off the top of the line, when the
-fine range is below one coarse step, or when the lower bound of K alone
-reaches 30, and the flag then never rises. A lock point near fine 5 gives the
+cal_fail is raised when the search runs off the top of the line or when the
+fine range is below one coarse step. Where the lower bound of K alone reaches
+30, cal_fail is raised at calibration and the lock flag never rises. A lock
+point near fine 5 gives the
 same decisions for a fine range that spans one coarse step as for one that
 doesn't, so a range that is too short is found by the walk, which runs off
 the range and raises cal_fail. A learned K outside 12 to 30 raises cal_fail

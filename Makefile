@@ -12,7 +12,7 @@ LOGIC_RTL    := $(wildcard rtl/*.sv)
 LOGIC_PRESET ?= tb/preset_default.svh
 IVERILOG_SV  := iverilog -g2012
 
-.PHONY: all rtl gds layout-plot lint unit test signoff sim loop loop-whole crossings plots clean
+.PHONY: all rtl flow gds layout-plot lint unit test signoff sim loop loop-whole crossings plots clean
 
 all: rtl
 
@@ -28,6 +28,11 @@ rtl: $(LOGIC_BUILD)/logic.vvp
 
 $(LOGIC_BUILD)/logic.vvp: tb/logic_cosim.sv $(LOGIC_PRESET) $(LOGIC_RTL) | $(LOGIC_BUILD)
 	$(IVERILOG_SV) -Itb -DPRESET_FILE='"$(abspath $(LOGIC_PRESET))"' -o $@ tb/logic_cosim.sv $(LOGIC_RTL)
+
+# routed logic through the stock ORFS flow, and its figures
+flow:
+	bash flow/run_flow.sh $(BUILD)/flow
+	$(PYTHON) scripts/flow_figures.py $(BUILD)/flow
 
 # the three front ends must accept the same source
 lint:

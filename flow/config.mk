@@ -1,0 +1,33 @@
+# ------------------------------------------------------------------------------
+# config.mk    Stock ORFS settings for the loop logic
+# ------------------------------------------------------------------------------
+
+export DESIGN_NAME     = aegdel_logic
+export DESIGN_NICKNAME = aegdel_logic
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES      = $(sort $(wildcard $(AEGDEL_ROOT)/rtl/*.sv))
+export SDC_FILE           = $(AEGDEL_ROOT)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+# The kit has no 1.71 V or 1.89 V Liberty, so the flow brackets the project's
+# corners with 1.60 V cold and 1.95 V cold, the slowest and fastest views.
+
+LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export CORNERS           = slow fast
+export SLOW_LIB_FILES    = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES    = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
+export TNS_END_PERCENT  = 100

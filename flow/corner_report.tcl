@@ -25,9 +25,7 @@ read_sdc     $results/6_final.sdc
 read_spef    $results/6_final.spef
 set_propagated_clock [all_clocks]
 
-# Inputs toggle in one cycle of five, twice OpenSTA's default, as the
-# register port and the detector's decisions rarely change every cycle.
-set_power_activity -input -activity 0.2
+read_vcd -scope logic_reset_tb/dut $::env(ACTIVITY_VCD)
 
 close [open $report w]
 section $report "corner"
@@ -52,5 +50,7 @@ report_checks -path_delay min -format full_clock_expanded -digits 4 >> $report
 # Power
 # ------------------------------------------------------------------------------
 
+section $report "report_activity_annotation"
+report_activity_annotation >> $report
 section $report "report_power"
 report_power -digits 6 >> $report

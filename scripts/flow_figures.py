@@ -109,8 +109,26 @@ def worst_slack_ns(found, kind):
     return float(values[0])
 
 
+def check_activity(found, most_unannotated=0.01):
+    """Power counts only if the simulated activity reached nearly every pin."""
+    body = section(found, "report_activity_annotation")
+    counts = {}
+    for line in body.splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"(\w+)\s+(\d+)", line.strip())
+        if not match:
+            raise ReportError(f"unparsed annotation line '{line.strip()}'")
+        counts[match.group(1)] = int(match.group(2))
+    if counts.get("vcd", 0) == 0:
+        raise ReportError("no pin has activity from the simulation")
+    if counts.get("unannotated", 0) > most_unannotated * sum(counts.values()):
+        raise ReportError(f"{counts['unannotated']} of {sum(counts.values())} pins have no activity")
+
+
 def total_power_mw(found):
     """Total of report_power, which prints watts."""
+    check_activity(found)
     body = section(found, "report_power")
     if "(Watts)" not in body:
         raise ReportError("report_power does not give its unit in watts")

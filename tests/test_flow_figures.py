@@ -142,6 +142,16 @@ def test_truncated_power_fails():
         flow.total_power_mw(flow.sections(cut))
 
 
+def test_activity_must_reach_the_pins():
+    text = (CASES / "flow_corner_typical.rpt").read_text()
+    with pytest.raises(flow.ReportError, match="no activity"):
+        flow.total_power_mw(flow.sections(text.replace("unannotated     1", "unannotated   900")))
+    with pytest.raises(flow.ReportError, match="no pin"):
+        flow.total_power_mw(flow.sections(text.replace("vcd         11549", "vcd             0")))
+    with pytest.raises(flow.ReportError, match="report_activity_annotation"):
+        flow.total_power_mw(flow.sections(text.replace("report_activity_annotation\n", "")))
+
+
 # ------------------------------------------------------------------------------
 # Routing
 # ------------------------------------------------------------------------------

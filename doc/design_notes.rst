@@ -1577,6 +1577,132 @@ lock), while relock_ns is now 840 ns with no assertion failing, so the
 relock row no longer fails under it (scratch run fault_tt, signoff sim of
 the patched copy of commit 98f61d1, schematic block runs, 361 CPU seconds).
 
+3.4.4 Stock flow
+................
+
+The logic is taken from rtl/ to a routed layout by the kit's stock
+OpenROAD-flow-scripts (ORFS) on platform sky130hd, with flow/run_flow.sh,
+flow/config.mk and flow/constraint.sdc (``make flow``, or the flow bench).
+Every output of the flow goes to the run folder given to the script. The
+run stops at the flow's final report, because the logic needs no LVS and
+the flow's own LVS target fails on this installation. ORFS reads the
+SystemVerilog through Yosys's built-in read_slang (SYNTH_HDL_FRONTEND set to
+slang), and the RTL goes through it unchanged. The settings are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Clock
+     - clk_div, 10 ns
+   * - Port delays
+     - 2 ns on every input and output, against clk_div
+   * - Derate
+     - 0.95 early, 1.05 late (set_timing_derate in the SDC)
+   * - Slow corner
+     - sky130_fd_sc_hd ss_n40C_1v60
+   * - Fast corner
+     - sky130_fd_sc_hd ff_n40C_1v95
+   * - Setup and hold margin in repair
+     - 0.1 ns
+   * - Core utilisation, placement density
+     - 40 %, 0.60
+
+The kit has no standard-cell Liberty at 1.71 V or 1.89 V, so the flow brackets
+the specification's slow corner with the ss view at 1.60 V and -40 C and its
+fast corner with the ff view at 1.95 V. At 1.95 V the cold view is the faster
+one (dfxtp_1 clock to output 0.166 ns against 0.172 ns hot at the smallest
+load in the kit's Liberty), so it serves as the fast corner. The flow
+repairs both corners together (CORNERS set to slow and fast). The figures
+are then taken from the routed netlist with its OpenRCX parasitics, one
+corner to an OpenROAD session with only that corner's Liberty loaded
+(flow/corner_report.tcl), since several corners in one session mix their
+clock latencies.
+
+Power is taken at tt_025C_1v80 from simulated activity. The routed netlist
+runs the reset bench in Icarus with the kit's functional cell models: 400
+divided cycles at 100 MHz whose decisions walk the cold start through its
+search, then a standby request and a wake. The bench must pass on the
+netlist, and its VCD annotates 11,549 pins with one left over. The flow
+bench reads every figure from the flow's written SDC, the corner reports and
+the detailed router's metrics (scripts/flow_figures.py), and a missing
+section or an unreadable line fails it.
+
+The results are from the extracted layout of run sim_flow3 (``signoff sim
+signoff/aegdel.toml flow --corner tt_025C_1v80``, commit 159155f). Run flow1,
+the same flow started by hand before that commit, gave an identical layout
+(the same database checksum at every stage), and the scratch figures below
+come from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Clock period
+     - 10 ns
+     - 10 ns at most
+   * - Derate
+     - 5 %
+     - 5 % at least
+   * - Setup slack, slow corner
+     - -14.28 ns (missed)
+     - 0 at least
+   * - Setup slack, fast corner
+     - 3.52 ns
+     - 0 at least
+   * - Hold slack, slow corner
+     - 0.100 ns
+     - 0 at least
+   * - Hold slack, fast corner
+     - 0.093 ns
+     - 0 at least
+   * - Routing violations
+     - 0
+     - 0
+   * - Logic power, tt_025C_1v80
+     - 2.14 mW
+     - 8 mW at most
+
+The die is 236.2 by 236.2 um (55,783 um2), and the core is 59.8 % full after
+repair. It holds 4,200 cells besides fill: 218 flip-flops, 2,095 multi-input
+gates, 222 inverters, 914 buffers added by timing repair, 54 clock-tree cells
+and 696 taps. Power is 1.05 mW in the clock tree, 0.90 mW in
+the flip-flops and 0.19 mW in the gates. The run took 696 s of wall time and
+1,228 CPU seconds (user and system of the whole bench, two cores).
+
+Failures met on the way are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix or state
+   * - Setup slack at the slow corner is -14.3 ns, and 124 endpoints fail
+     - The worst path runs from the K register through the clamp of
+       k_step, the product of coarse and K in the combined code and the
+       lock detector's anchor arithmetic into anchor_q, about 23 ns at the
+       slow corner before repair. Sizing cannot recover that. The same
+       layout misses by 7.56 ns with the ss view at 1.76 V and by 0.68 ns
+       at tt_025C_1v80 (scratch STA of run flow1).
+     - Open. Registering the combined code alone moved the worst path to
+       the one from the synchroniser of lead through the vote filter and the
+       searches into the product, -20.0 ns after clock-tree repair (scratch
+       run exp1, stopped there). The code arithmetic must be spread over
+       more than one divided cycle, and the logic bench must then pass
+       again.
+   * - Vectorless power read 14.5 mW at tt with OpenSTA's input activity
+       of 0.1 and 16.1 mW at 0.2
+     - OpenSTA gives every flip-flop output an assumed activity and carries
+       it through the code arithmetic, so about 12 mW landed in the gates
+       whatever the inputs did (scratch STA of run flow1).
+     - Power is read with the activity of the netlist simulation above,
+       2.14 mW on the same layout.
+
 3.5 Model
 ---------
 

@@ -13,15 +13,16 @@ export SYNTH_HDL_FRONTEND = slang
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
-# The kit has no 1.71 V or 1.89 V Liberty, so the flow brackets the project's
-# corners with 1.60 V cold and 1.95 V cold, the slowest and fastest views.
+# The kit has no 1.71 V or 1.89 V Liberty, so the flow brackets the slow and
+# fast corners with the ss view at 1.60 V and the ff view at 1.95 V. At 1.95 V
+# the cold view is the faster one.
 
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES    = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export HOLD_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # ------------------------------------------------------------------------------

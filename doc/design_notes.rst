@@ -1633,7 +1633,7 @@ section or an unreadable line fails it.
 The results are from the extracted layout of run sim_flow3 (``signoff sim
 signoff/aegdel.toml flow --corner tt_025C_1v80``, commit 159155f). Run flow1,
 the same flow started by hand before that commit, gave an identical layout
-(the same database checksum at every stage), and the scratch figures below
+(the same checksum of the routed database), and the scratch figures below
 come from it.
 
 .. list-table::
@@ -1686,9 +1686,12 @@ Failures met on the way are listed below.
      - The worst path runs from the K register through the clamp of
        k_step, the product of coarse and K in the combined code and the
        lock detector's anchor arithmetic into anchor_q, about 23 ns at the
-       slow corner before repair. Sizing cannot recover that. The same
-       layout misses by 7.56 ns with the ss view at 1.76 V and by 0.68 ns
-       at tt_025C_1v80 (scratch STA of run flow1).
+       slow corner before repair. Sizing cannot recover that. The failing
+       endpoints lie in every module but the register block's port side,
+       92 of them on paths from the synchroniser of lead through the vote
+       filter and the sequencers, 11 to 14 ns short. The same layout misses
+       by 7.56 ns with the ss view at 1.76 V and by 0.68 ns at
+       tt_025C_1v80 (scratch STA of run flow1).
      - Open. Registering the combined code alone moved the worst path to
        the one from the synchroniser of lead through the vote filter and the
        searches into the product, -20.0 ns after clock-tree repair (scratch

@@ -1687,8 +1687,9 @@ Failures met on the way are listed below.
        k_step, the product of coarse and K in the combined code and the
        lock detector's anchor arithmetic into anchor_q, about 23 ns at the
        slow corner before repair. Sizing cannot recover that. The failing
-       endpoints lie in every module, 92 of the 124 on paths from the synchroniser of lead through the vote
-       filter and the sequencers, 11 to 14 ns short. The same layout misses
+       endpoints lie in every module, 92 of the 124 on paths from the
+       synchroniser of lead through the vote filter and the sequencers,
+       11 to 14 ns short. The same layout misses
        by 7.56 ns with the ss view at 1.76 V and by 0.68 ns at
        tt_025C_1v80 (scratch STA of run flow1).
      - Open. Registering the combined code alone moved the worst path to

@@ -44,7 +44,7 @@ $(LOGIC_BUILD)/logic.vvp: tb/logic_cosim.sv $(LOGIC_PRESET) $(LOGIC_RTL) | $(LOG
 	$(IVERILOG_SV) -Itb -DPRESET_FILE='"$(abspath $(LOGIC_PRESET))"' -o $@ tb/logic_cosim.sv $(LOGIC_RTL)
 
 # routed logic through the stock ORFS flow, and its figures
-flow:
+flow: setup
 	bash flow/run_flow.sh $(BUILD)/flow
 	$(PYTHON) scripts/flow_figures.py $(BUILD)/flow
 

@@ -5,22 +5,22 @@
 .subckt clock_gate clk_in enable clk_gated closed vdd vss
 
 * receiver
-XMrx_n     rx_b      clk_in    vss       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.65  l=0.15  ad=0.1885  as=0.1885  pd=1.88  ps=1.88   $ lvt, keeps the delay nearly independent of the pin edge
-XMrx_p     rx_b      clk_in    vdd       vdd  sky130_fd_pr__pfet_01v8      w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58  ps=3.58   $ trip point near mid-supply
-XMrx2_n    rx        rx_b      vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XMrx2_p    rx        rx_b      vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.65  l=0.15  ad=0.1885  as=0.1885  pd=1.88  ps=1.88
+XMrx_n     rx_b      clk_in    vss       vss  sky130_fd_pr__nfet_01v8_lvt  w=1.3   l=0.15  ad=0.377   as=0.377   pd=3.18  ps=3.18   $ lvt and wide, so the rising edge trips early and matches between pins
+XMrx_p     rx_b      clk_in    vdd       vdd  sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.87    as=0.87    pd=6.58  ps=6.58   $ trip point near mid-supply
+XMrx2_n    rx        rx_b      vss       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XMrx2_p    rx        rx_b      vdd       vdd  sky130_fd_pr__pfet_01v8      w=1.3   l=0.15  ad=0.377   as=0.377   pd=3.18  ps=3.18   $ rising path, doubled for matching
 
 * synchroniser on the falling edge of clk_in
 Xsync1 enable rx open1 vdd vss clock_gate_flop
 Xsync2 open1  rx open2 vdd vss clock_gate_flop
 
 * gate
-XMgate_n1  gate_b    rx        gate_n    vss  sky130_fd_pr__nfet_01v8      w=0.65  l=0.15  ad=0.1885  as=0.1885  pd=1.88  ps=1.88
-XMgate_n2  gate_n    open2     vss       vss  sky130_fd_pr__nfet_01v8      w=0.65  l=0.15  ad=0.1885  as=0.1885  pd=1.88  ps=1.88
-XMgate_p1  gate_b    rx        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42   $ small, every clk_in edge in standby charges it
-XMgate_p2  gate_b    open2     vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XMout_n    clk_gated gate_b    vss       vss  sky130_fd_pr__nfet_01v8      w=1.3   l=0.15  ad=0.377   as=0.377   pd=3.18  ps=3.18
-XMout_p    clk_gated gate_b    vdd       vdd  sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.87    as=0.87    pd=6.58  ps=6.58   $ drives the line, detector and divider
+XMgate_n1  gate_b    rx        gate_n    vss  sky130_fd_pr__nfet_01v8      w=1.3   l=0.15  ad=0.377   as=0.377   pd=3.18  ps=3.18   $ rising path, doubled for matching
+XMgate_n2  gate_n    open2     vss       vss  sky130_fd_pr__nfet_01v8      w=1.3   l=0.15  ad=0.377   as=0.377   pd=3.18  ps=3.18
+XMgate_p1  gate_b    rx        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26   $ every clk_in edge in standby charges it
+XMgate_p2  gate_b    open2     vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XMout_n    clk_gated gate_b    vss       vss  sky130_fd_pr__nfet_01v8      w=2.6   l=0.15  ad=0.754   as=0.754   pd=5.78  ps=5.78
+XMout_p    clk_gated gate_b    vdd       vdd  sky130_fd_pr__pfet_01v8      w=6     l=0.15  ad=1.74    as=1.74    pd=12.58 ps=12.58  $ drives the line, detector and divider, wide for matching
 
 * closed flag
 XMcl_n     closed    open2     vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42

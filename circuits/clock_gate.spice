@@ -5,9 +5,9 @@
 .subckt clock_gate clk_in enable clk_gated closed vdd vss
 
 * receiver
-XMrx_n     rx_b      clk_in    vss       vss  sky130_fd_pr__nfet_01v8_lvt  w=1.3   l=0.15  ad=0.377   as=0.377   pd=3.18  ps=3.18   $ lvt and wide, so the rising edge trips early and matches between pins
-XMrx_p     rx_b      clk_in    vdd       vdd  sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.87    as=0.87    pd=6.58  ps=6.58   $ trip point near mid-supply
-XMrx2_n    rx        rx_b      vss       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XMrx_n     rx_b      clk_in    vss       vss  sky130_fd_pr__nfet_01v8_lvt  w=1.3   l=0.3   ad=0.377   as=0.377   pd=3.18  ps=3.18   $ lvt for a delay that hardly depends on the pin edge, long for matching
+XMrx_p     rx_b      clk_in    vdd       vdd  sky130_fd_pr__pfet_01v8      w=1.5   l=0.15  ad=0.435   as=0.435   pd=3.58  ps=3.58   $ trip point near mid-supply
+XMrx2_n    rx        rx_b      vss       vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26   $ doubled with the rising path, so the high phase keeps its length
 XMrx2_p    rx        rx_b      vdd       vdd  sky130_fd_pr__pfet_01v8      w=1.3   l=0.15  ad=0.377   as=0.377   pd=3.18  ps=3.18   $ rising path, doubled for matching
 
 * synchroniser on the falling edge of clk_in

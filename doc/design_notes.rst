@@ -1100,10 +1100,9 @@ The largest sample zone is 14.9 ps against the specification's 15 ps, and
 the lead edge holds at three sigma (mean -0.7 ps, sigma 6.4 ps, so -19.8 ps),
 but the lag edge does not (mean -13.1 ps, sigma 5.8 ps, so -30.4 ps). The
 sigma of the edges is about twice the 3 ps budgeted in the architecture's
-section on budgets, so the passes of dead_zone_mismatch and the lead edge
-rest on these ten draws. Longer and wider race devices (reset and evaluation
-stacks and the reset inverters) and matched receivers are the next step; the
-lag edge stays in signoff/pending until then.
+section on budgets. These figures predate the receivers' resizing for
+matching in section 3.2.1, which brings both edges inside 25 ps at three
+sigma.
 
 The bench was made cheaper in four ways, which together cut its CPU time
 from about 5,700 s to 1,376 s (scratch runs of the final deck, CPU seconds
@@ -1124,6 +1123,153 @@ ways). The mismatch samples skip the decision chart, which is judged at the
 corners. Note that each sample's random draw follows the netlist's devices,
 so removing the dividers drew new samples: the former bench's ten samples
 gave 20.2 ps as the largest zone and +27.1 and -28.1 ps at three sigma.
+
+3.2.1 Offset under mismatch
+...........................
+
+The kit's mismatch is a threshold shift alone, with a sigma of A_vt/sqrt(WL),
+where A_vt is 3.356 mV um for nfet_01v8, 5.456 mV um for nfet_01v8_lvt and
+5.856 mV um for pfet_01v8. Each device of the detector and of the two
+receivers in front of it was weakened by 20 mV, one at a time, through a DC
+source in series with its gate. Both decision edges at the pins were then
+bisected to 0.1 ps with clk_fb taken through the tree's leaf, at the 10 ps
+step of section 4.2, where the edges themselves move by about 0.2 ps against
+5 ps. A device's share is its centre shift scaled to one sigma of its own
+threshold, and a pair's share is the root sum of squares of its two members.
+A weaker device on the ref side delays ref and moves both edges up, and one
+on the fb side moves them down.
+
+The table below ranks the pairs by share in the design before the resizing
+(scratch run sens_tt, 51 runs in 2,056 CPU s, schematic). The pairs not
+listed have shares under 0.05 ps each, at the limit of the search's
+resolution.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rank
+     - Pair
+     - W/L (um)
+     - Sigma (mV)
+     - Centre shift for 20 mV, ref or up side / fb or dn side (ps)
+     - Share, one sigma (ps)
+   * - 1
+     - Receiver rx_n (nfet_01v8_lvt)
+     - 0.65/0.15
+     - 17.5
+     - +1.97 / -2.69
+     - 2.92
+   * - 2
+     - Receiver rx2_p
+     - 0.65/0.15
+     - 18.8
+     - +1.95 / -1.91
+     - 2.56
+   * - 3
+     - Receiver gate_n1
+     - 0.65/0.15
+     - 10.7
+     - +2.02 / -1.91
+     - 1.49
+   * - 4
+     - Receiver out_p
+     - 3/0.15
+     - 8.7
+     - +1.39 / -1.31
+     - 0.83
+   * - 5
+     - Detector up_reset, dn_reset
+     - 1/0.15
+     - 8.7
+     - -0.52 / +0.59
+     - 0.34
+   * - 6
+     - Receiver rx_p
+     - 1.5/0.15
+     - 12.3
+     - -0.17 / +0.44
+     - 0.29
+   * - 7
+     - Detector up_out_p, dn_out_p
+     - 1/0.15
+     - 15.1
+     - +0.21 / -0.18
+     - 0.20
+   * - 8
+     - Receiver gate_n2
+     - 0.65/0.15
+     - 10.7
+     - +0.24 / -0.21
+     - 0.17
+   * - 9
+     - Detector up_clock, dn_clock
+     - 3/0.15
+     - 5.0
+     - +0.35 / -0.32
+     - 0.12
+   * - 10
+     - Detector up_eval, dn_eval
+     - 3/0.15
+     - 5.0
+     - +0.29 / -0.29
+     - 0.10
+
+The pairs add up to 4.3 ps for the centre and for each edge. The ten samples
+had given 5.8 and 6.4 ps, but ten draws fix a sigma only to about a quarter.
+The receivers carry nearly all of it, in the four devices that switch on the
+rising edge (rx_n, rx2_p, gate_n1 and out_p), because the detector decides
+on rising edges. The detector's largest pair, the upper reset devices, adds
+0.34 ps, so the detector's devices were left as they were.
+
+The receivers' rising path was therefore made larger. Matching area on a
+node that switches in standby costs supply current, because clk_in keeps
+running and each femtofarad there draws about 1.4 uA at 800 MHz. The first
+inverter's nfet is long rather than wide (1.3/0.3 um), which quadruples its
+area and keeps its trip point and its drain on rx_b close to the old ones.
+The second inverter, the gate and the output stage are doubled in width,
+with the falling path, so the receiver's high phase keeps its length. A
+doubled rising path alone failed the decision chart, and a doubled first
+inverter raised the standby current over its limit (both in "Dead zone
+under mismatch: attempts"). The figures of the resized receivers are listed
+below (schematic, detector unchanged, runs candG_corners, mend3_ff and
+candG_mc of the detector bench and candG_sby_tt of the standby bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - dead_zone_ps at tt_025C_1v80, ss_n40C_1v71, ff_125C_1v89
+     - 6.95, 8.11, 3.84
+   * - offset_ps at tt_025C_1v80, ss_n40C_1v71, ff_125C_1v89
+     - -3.61, -6.53, -3.64
+   * - Widest zone of the ten samples at tt
+     - 10.39 ps (sample 9)
+   * - Lead edge at the pins over the samples, mean and three sigma
+     - 1.97 ps, -6.56 to 10.49 ps
+   * - Lag edge at the pins over the samples, mean and three sigma
+     - -11.75 ps, -18.56 to -4.95 ps
+   * - Standby current at tt
+     - 19.00 uA
+   * - Chart errors at tt, ss and ff
+     - 0, 0, 0
+
+The lag edge now has 6.4 ps to its limit at three sigma and the standby
+current 1 uA. The receivers are not drawn yet, and wiring on rx_b and rx
+will take from both.
+
+With 10 fF on each of the detector's ten inner and input nets (ref, fb,
+ref_n, fb_n, up_pc, dn_pc, up, dn, up_b and dn_b), neither decision came
+within 31 ps on either side at tt (scratch run mend2_cw10_tt, a copy of the
+detector with the receivers of attempt 4). 10 fF on ref_n and fb_n alone,
+with every other load as estimated, did the same (scratch run
+mend3_inv10_tt). The reset inverters' delay sets the reset window, so the
+detector does not yet tolerate the wiring that a drawn layout adds on those
+two nets. Reset inverters three times as wide (1.26/0.5 um) gave a 4.9 ps
+zone at the estimated loads but three chart errors (scratch run inv_v1nom),
+and with 10 fF on every net they decided the wrong side at +31 and -31 ps
+(scratch run inv_v1cw). The line bench at tt kept every row with the
+resized receivers (scratch run mend3_line_tt, 249 CPU s).
 
 3.3 Clock gate and divider
 --------------------------

@@ -292,6 +292,11 @@ moves. The standby row binds at the typical corner alone, where up_b rests
 at 1.46 V and the operating point draws 0.22 uA, so the detector was not
 changed.
 
+The receivers were later resized for matching (design notes, section 3.2.1).
+The standby current then read 19.0 uA at the typical corner and 38.2 uA at
+ff_n40C_1v89 (scratch runs candG_sby_tt and mend3_sby_ffcold, schematic).
+The other crossing cases in the table above predate the resizing.
+
 The standby current at the fast corner and 125 C is 47.2 uA at 1.71 V
 (standby/ff_125C_1v71) and 62.3 uA at 1.89 V (standby/ff_125C_1v89_rchigh),
 against 14.2 uA in the slow hot case. At 1.89 V the operating point alone

@@ -1231,8 +1231,8 @@ with the falling path, so the receiver's high phase keeps its length. A
 doubled rising path alone failed the decision chart, and a doubled first
 inverter raised the standby current over its limit (both in "Dead zone
 under mismatch: attempts"). The figures of the resized receivers are listed
-below (schematic, detector unchanged, runs candG_corners, mend3_ff and
-candG_mc of the detector bench and candG_sby_tt of the standby bench).
+below (schematic, detector unchanged, scratch runs candG_corners, mend3_ff
+and mend3_mc of the detector bench and candG_sby_tt of the standby bench).
 
 .. list-table::
    :header-rows: 1

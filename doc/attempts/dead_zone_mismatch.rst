@@ -82,15 +82,15 @@ rest of the receiver stays doubled as in attempt 4. All rows hold
      - 47
    * - Widest zone of ten samples at tt
      - 10.39 ps (sample 9)
-     - candG_mc
-     - 344 for the samples
+     - mend3_mc
+     - 389 with the nominal run
    * - Lead edge at the pins, mean and three sigma
      - 1.97 ps, -6.56 to 10.49 ps
-     - candG_mc
+     - mend3_mc
      - the same
    * - Lag edge at the pins, mean and three sigma
      - -11.75 ps, -18.56 to -4.95 ps
-     - candG_mc
+     - mend3_mc
      - the same
    * - Standby current at tt
      - 19.00 uA

@@ -57,10 +57,10 @@ one bench at one corner in a scratch copy.
 | First edge after a fine change against its settled delay, at most one fine step (own row) | fine_first_edge.first_edge_error_steps | 0.092 steps at ss (0.004 at ff) | ciB:fine_first_edge | schematic |
 | Period error across a handoff, at most one fine step (own row) | line_handoff.handoff_error_steps | 0.57 steps at ff (0.21 at tt, 0.35 at ss) | ciB:line_handoff | schematic |
 | The same with the code launch swept across one period, at ss (own row) | line_handoff_sweep.handoff_sweep_error_steps | 0.44 steps | ciB:line_handoff_sweep | schematic |
-| Dead zone, at most 15 ps | detector.dead_zone_ps | 8.1 ps at ss | ciB:detector | schematic |
-| Dead zone under mismatch, at most 15 ps | detector.dead_zone_ps | 13.3 ps in sample 9 | ciB:detector, 10 samples at tt | schematic |
-| Lead decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lead_ps | -20.0 ps | ciB:detector, 10 samples at tt | schematic |
-| Lag decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lag_ps | -30.7 ps | ciB:detector, 10 samples at tt | schematic, missed |
+| Dead zone, at most 15 ps | detector.dead_zone_ps | 8.1 ps at ss (6.9 at tt, 3.8 at ff) | candG_corners and mend3_ff, scratch runs of the resized receivers | schematic |
+| Dead zone under mismatch, at most 15 ps | detector.dead_zone_ps | 10.4 ps in sample 9 | mend3_mc, 10 samples at tt, scratch run | schematic |
+| Lead decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lead_ps | 10.5 ps (-6.6 at the other end) | mend3_mc, 10 samples at tt, scratch run | schematic |
+| Lag decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lag_ps | -18.6 ps (-4.9 at the other end) | mend3_mc, 10 samples at tt, scratch run | schematic |
 | Divide ratio 8 at 400 and 800 MHz | divider.ratio | 8.000 | ciB:divider | schematic |
 | Lock at the typical corner and at every corner | loop.locked | 1 at every corner | ciB:loop | schematic, line and divider modelled in the settling run |
 | Static phase error, at most 25 ps | loop.static_phase_error_ps | 17.0 ps at ss (8.1 at tt, 4.1 at ff) | ciB:loop | schematic, line and divider modelled in the settling run |
@@ -69,7 +69,7 @@ one bench at one corner in a scratch copy.
 | Relock after wake with 40 C of drift, at most 1 us | model.relock_ns | 920 ns at ff (740 at tt, 700 at ss) | ciB:model | model |
 | Cold lock at 400 MHz, at most 20 us | model.cold_lock_400_us | 2.67 us at tt (1.97 at ss, 1.89 at ff) | ciB:model | model |
 | Cold lock at 800 MHz, at most 20 us | model.cold_lock_800_us | 1.27 us at tt (0.98 at ss, 0.95 at ff) | ciB:model | model |
-| Standby current, at most 20 uA | standby.current_ua | 13.3 uA | ciB:standby | schematic |
+| Standby current, at most 20 uA | standby.current_ua | 19.0 uA | candG_sby_tt, scratch run of the resized receivers | schematic |
 | Logic bench failures, none | logic.failed_cases | 0 of 60 cases, with ramp_learn_k_tt_f10 a listed miss (signoff/pending) | logic_check, signoff sim of the final tree (ciB counted the listed miss as a failure) | RTL around the model |
 | Unknown outputs after reset, none | logic.unknown_outputs | 0 | ciB:logic | RTL |
 | Logic flow slack, routing, logic power | flow.* | not built | none | pending |

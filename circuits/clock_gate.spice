@@ -17,9 +17,9 @@ Xsync2 open1  rx open2 vdd vss clock_gate_flop
 * gate
 XMgate_n1  gate_b    rx        gate_n    vss  sky130_fd_pr__nfet_01v8      w=1.3   l=0.15  ad=0.377   as=0.377   pd=3.18  ps=3.18   $ rising path, doubled for matching
 XMgate_n2  gate_n    open2     vss       vss  sky130_fd_pr__nfet_01v8      w=1.3   l=0.15  ad=0.377   as=0.377   pd=3.18  ps=3.18
-XMgate_p1  gate_b    rx        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26   $ every clk_in edge in standby charges it
+XMgate_p1  gate_b    rx        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26   $ doubled with the rising path, though every clk_in edge in standby charges it
 XMgate_p2  gate_b    open2     vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XMout_n    clk_gated gate_b    vss       vss  sky130_fd_pr__nfet_01v8      w=2.6   l=0.15  ad=0.754   as=0.754   pd=5.78  ps=5.78
+XMout_n    clk_gated gate_b    vss       vss  sky130_fd_pr__nfet_01v8      w=2.6   l=0.15  ad=0.754   as=0.754   pd=5.78  ps=5.78   $ doubled with out_p
 XMout_p    clk_gated gate_b    vdd       vdd  sky130_fd_pr__pfet_01v8      w=6     l=0.15  ad=1.74    as=1.74    pd=12.58 ps=12.58  $ drives the line, detector and divider, wide for matching
 
 * closed flag

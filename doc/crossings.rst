@@ -297,6 +297,15 @@ The standby current then read 19.0 uA at the typical corner and 38.2 uA at
 ff_n40C_1v89 (scratch runs candG_sby_tt and mend3_sby_ffcold, schematic).
 The other crossing cases in the table above predate the resizing.
 
+A half keeper on each floating node (a pfet of 0.42/0.5 um from vdd to up_b,
+gated by up, and its twin on dn_b) held both nodes high in standby and
+brought the current at ff_n40C_1v89 to 19.4 uA. It also fights the
+evaluation stack and loads up and dn, and the dead zone grew to 19.9 ps at
+tt and 21.1 ps at ss, with one chart error at ss (scratch runs
+keep_sby_ffcold and keep_det, a copy of the detector, schematic), so it was
+not kept. A hold that acts only while the gate is closed needs the closed
+signal at the detector.
+
 The standby current at the fast corner and 125 C is 47.2 uA at 1.71 V
 (standby/ff_125C_1v71) and 62.3 uA at 1.89 V (standby/ff_125C_1v89_rchigh),
 against 14.2 uA in the slow hot case. At 1.89 V the operating point alone

@@ -1258,8 +1258,8 @@ With the resized receivers the largest pairs add up to 2.3 ps (rx_n 1.61,
 rx2_p 1.39, gate_n1 0.81, out_p 0.43 and the reset devices 0.23 ps, scratch
 run sens_final, 15 runs in 639 CPU s), against 2.8 and 2.3 ps for the lead
 and lag edges over the ten samples. The lag edge now has 6.4 ps to its limit
-at three sigma and the standby current 1 uA. The receivers are not drawn yet, and wiring on rx_b and rx
-will take from both.
+at three sigma and the standby current 1 uA. The receivers are not drawn
+yet, and wiring on rx_b and rx will take from both.
 
 With 10 fF on each of the detector's ten inner and input nets (ref, fb,
 ref_n, fb_n, up_pc, dn_pc, up, dn, up_b and dn_b), neither decision came

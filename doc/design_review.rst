@@ -241,9 +241,12 @@ table below keeps each finding and the run that covers it.
      - Three of ten mismatch samples miss the dead-zone limit.
      - misses dead_zone_mismatch
      - Offset analysis by device pair, then sizing.
-     - dead_zone_mismatch: 14.9 ps in the ten samples of the lighter
-       detector bench, which drew new samples (ci:detector/tt_025C_1v80);
-       the sizing is not done yet
+     - Offset analysis by device pair (design notes, offset under
+       mismatch; scratch run sens_tt): the receivers' rising-edge devices
+       set the zone's centre, the detector's pairs 0.34 ps at most. The
+       receivers were resized, identical on both pins. dead_zone_mismatch:
+       10.39 ps in the widest of ten samples (scratch run mend3_mc,
+       schematic)
    * - L7
      - The fine capacitors' wells are not simulated.
      - minor as found; misses fine_overlap once measured
@@ -294,8 +297,10 @@ table below keeps each finding and the run that covers it.
        about 7 ps, so the static phase error misses on a die at three sigma.
      - misses static phase error
      - Same cure as L6, aimed at the centre offset too.
-     - detector bench, phase_error_mismatch_lead (-19.8 ps at three sigma)
-       and _lag (-30.4 ps, pending with its figure), ci:detector/tt_025C_1v80
+     - detector bench, phase_error_mismatch_lead and _lag at three sigma
+       over ten samples: -6.56 to 10.49 ps and -18.56 to -4.95 ps after the
+       receivers' resizing (scratch run mend3_mc, schematic), against
+       -19.8 and -30.4 ps before (ci:detector/tt_025C_1v80)
 
 
 4. Reviews of changes to the plan

@@ -11,8 +11,9 @@ LOGIC_BUILD  := $(BUILD)/logic
 LOGIC_RTL    := $(wildcard rtl/*.sv)
 LOGIC_PRESET ?= tb/preset_default.svh
 IVERILOG_SV  := iverilog -g2012
+comma        := ,
 
-.PHONY: all rtl gds layout-plot lint unit test signoff sim loop loop-whole crossings plots clean
+.PHONY: all rtl gds layout-plot lint unit test signoff sim loop loop-whole crossings plots jitter-plot clean
 
 all: rtl
 
@@ -106,6 +107,15 @@ LOOP_WHOLE_US   ?= 1.2
 loop-whole:
 	$(PYTHON) benches/loop.py --whole $(LOOP_WHOLE_FROM) --dir $(BUILD)/loop_whole \
 	    --settle-us $(LOOP_WHOLE_US) --timeout-minutes 300
+
+# random-jitter estimate at the three corners and its plot
+JITTER_CORNERS := tt_025C_1v80,ss_n40C_1v71,ff_125C_1v89
+JITTER_RUN     := $(BUILD)/jitter/spec/jitter
+
+jitter-plot:
+	signoff sim $(CONFIG) jitter --corner $(JITTER_CORNERS) --out $(BUILD)/jitter
+	$(PYTHON) scripts/plot_jitter.py $(foreach corner,$(subst $(comma), ,$(JITTER_CORNERS)),$(JITTER_RUN)/$(corner)/jitter_budget.json) \
+	    --out doc/phase_noise_by_source.png
 
 clean:
 	rm -rf $(BUILD)

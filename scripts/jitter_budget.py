@@ -41,6 +41,9 @@ SELECT_INVERTERS = 6
 # which a numerical derivative of the transient would only make noisier.
 SLOPE_SPAN = 0.2
 STEP_PS = 2
+
+# 16 steps on each source leave a bracket of 1.8 V / 2^32, about 0.4 nV
+BISECTIONS = 16
 TRAN_NS = 6
 JOBS = 2
 
@@ -352,37 +355,43 @@ def figures(text, names, run):
 # ------------------------------------------------------------------------------
 
 def bias_search(node, half, vdd, label):
-    """Puts the node at half supply: a sweep of the whole range, then four
-    sweeps around each crossing, each 1/50 of the last. The base source
-    keeps the coarse value, since a value passed through a control
-    variable keeps six digits."""
-    passes = [f"""alter vbase dc=0
-alter vdelta dc=0
-dc vdelta 0 {vdd} 10m
-meas dc {label}_b1 when v({node})={half} cross=1
-set base = "$&{label}_b1"
+    """Puts the node at half supply by bisection on the input: BISECTIONS
+    steps on the coarse source over the supply, then as many on the fine
+    source over the bracket left. Two sources in series keep the precision,
+    because a value passed through a control variable keeps six digits."""
+    def halve(source):
+        return f"""repeat {BISECTIONS}
+let m = ($lo + $hi) / 2
+set mid = "$&m"
+alter {source} dc=$mid
+op
+let s = (v({node}) - {half}) * ($sign)
+if s gt 0
+set lo = "$mid"
+else
+set hi = "$mid"
+end
 destroy all
-alter vbase dc=$base
-dc vdelta -12m 12m 240u
-meas dc {label}_b2 when v({node})={half} cross=1"""]
-    width = 480e-6
-    for index in range(3, 6):
-        passes.append(f"""let lo = {label}_b{index - 1} - {width / 2:.3e}
-let hi = {label}_b{index - 1} + {width / 2:.3e}
-set lo = "$&lo"
-set hi = "$&hi"
+end"""
+    return f"""alter vbase dc=0
+alter vfine dc=0
+op
+let s = v({node}) - {half}
+set sign = "$&s"
 destroy all
-dc vdelta $lo $hi {width / 100:.3e}
-meas dc {label}_b{index} when v({node})={half} cross=1""")
-        width /= 50
-    passes.append(f"""set delta = "$&{label}_b5"
-destroy all
-alter vdelta dc=$delta
+set lo = 0
+set hi = {vdd}
+{halve("vbase")}
+alter vbase dc=$lo
+let w = $hi - $lo
+set lo = 0
+set hi = "$&w"
+{halve("vfine")}
+alter vfine dc=$lo
 op
 let bias = v({node})
 echo "{label}_bias_v = $&bias"
-destroy all""")
-    return "\n".join(passes)
+destroy all"""
 
 
 def deck_head(name, setup, kind):
@@ -412,13 +421,14 @@ def noise_deck(name, setup):
     nodesets = block["nodesets"]("n", setup.vdd)
     nodeset = ".nodeset " + " ".join(nodesets) if nodesets else ""
     return f"""{deck_head(name, setup, "noise")}
-Vbase  n_base 0 dc 0
-Vdelta n_in n_base dc 0 ac 1
+Vbase  n_bias1 0 dc 0
+Vfine  n_bias2 n_bias1 dc 0
+Vdelta n_in n_bias2 dc 0 ac 1
 {block['body']('n')}
 {nodeset}
 
 * The bias search needs tight tolerances, because four gates in a row
-* multiply an error of the first by about a thousand.
+* multiply an error of the first by about ten thousand.
 .control
 set num_threads=1
 set filetype=ascii
@@ -551,7 +561,7 @@ def main():
 
     print("Estimate, not a simulation of random jitter: each gate's .noise at its "
           "switching point over its simulated output slope, summed in quadrature.")
-    print(f"band = {BAND_HZ[0]:g} to {BAND_HZ[1]:g} Hz, lock tap {tap} "
+    print(f"Band {BAND_HZ[0]:g} to {BAND_HZ[1]:g} Hz, lock tap {tap} "
           f"(cell delay {cell_delay_ps:.1f} ps), corner {setup.corner}")
     for label, group, sigma, count in gates:
         repeat = tap + 1 if count == "cells" else count

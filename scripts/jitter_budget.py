@@ -12,6 +12,7 @@ import argparse
 import json
 import math
 import os
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,7 +20,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from ngspice_run import BenchError, run_ngspice  # noqa: E402
+from ngspice_run import BenchError, wait_cpu  # noqa: E402
 
 PERIOD_NS = 1.25
 EDGE_PS = 40
@@ -501,6 +502,31 @@ class Setup:
         self.timeout = 10 * 60
         self.cpu = {}
         self.reversals = {}
+
+
+# A failed gmin or source step is only a warning when the operating point
+# then converges by another route, which these decks often need at ff.
+FAILURE_MARKERS = ("Error", "error:", "aborted", "Timestep too small",
+                   "could not find a valid modelname")
+
+
+def run_ngspice(setup, deck, name):
+    """Run one deck in the run folder, keep its CPU seconds, and return its
+    log; a non-zero exit or a failure line fails."""
+    path = setup.folder / f"{name}.sp"
+    log = setup.folder / f"{name}.log"
+    path.write_text(deck)
+    with log.open("w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=setup.folder,
+                                   stdout=stream, stderr=subprocess.STDOUT)
+        setup.cpu[name] = wait_cpu(process, setup.timeout, name)
+    text = log.read_text(errors="replace")
+    if process.returncode != 0:
+        raise BenchError(f"{name}: ngspice exit {process.returncode}, see {log}")
+    for line in text.splitlines():
+        if any(marker in line for marker in FAILURE_MARKERS):
+            raise BenchError(f"{name}: '{line.strip()}' in {log}")
+    return text
 
 
 def run_block(setup, name):

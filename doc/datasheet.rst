@@ -416,8 +416,12 @@ allows (only +40 C at ss and only -40 C at ff).
      - 920
      - at most 1000
 
-The logic's flow, the detector's layout and the random-jitter budget are not
-built yet and stand in signoff/pending.
+The logic's flow and the detector's layout are not built yet and stand in
+signoff/pending. Random jitter at 800 MHz is estimated at 2.86 ps rms at
+tt, 3.66 ps at ss and 1.92 ps at ff from .noise at each gate's switching
+point and its simulated slope on the schematic (runs jit_tt, jit_ss and
+jit_ff, design notes, section 3.7), so the stretch row of 3 ps is missed
+at ss.
 
 6. Integration notes
 ====================

@@ -1811,6 +1811,108 @@ of d_cosim reports a time reversal whenever ngspice steps back after a
 rejected time point. The loop bench counts those lines and prints the count
 rather than failing on them.
 
+3.7 Jitter budget
+-----------------
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the random jitter of the forward path is an estimate. Every
+figure here comes from scripts/jitter_budget.py on the schematic, run as
+``signoff sim signoff/aegdel.toml jitter`` (runs jit_tt, jit_ss and jit_ff,
+one a corner). No figure is taken from a noiseless transient.
+
+The script places each block of the path at 800 MHz twice, in small decks of
+its own. In the noise deck the block's input sits on two DC sources in
+series, and a bisection on them puts the output of one gate at half supply
+while the gate is loaded by its next stage. A .noise analysis at that point
+gives the output noise density of that gate's own devices, which is
+integrated from 10 kHz to 100 GHz. The lower end is the inverse of a 100 us
+record, below which the noise is wander rather than cycle jitter. The upper
+end lies a decade past the slowest roll-off, and the script fails when the
+density at 100 GHz is above 1 % of its peak. In the transient deck the block
+is driven through the clock source fixture and a copy of its real driver,
+and the slope of each gate is the middle fifth of the swing over the time
+the edge takes to cross it, the shallower of rise and fall. The rms jitter
+of a gate is its noise voltage over that slope, and gates add in quadrature.
+
+The path holds the receiver and gate (four gates), two NAND gates for each
+delay cell up to the lock tap, the selected branch of the tap tree (four
+gates), the six slow inverters, the 2:1 NAND and join, the fine stage at
+code 16, and the three inverters of the output buffer into the tree's first
+two stages. The lock tap depends on the user's tree, so the budget takes the
+latest tap at which the search can park at 800 MHz: tap 8, one period of
+cells and one more for the two-tap stride. The detector sits outside the
+forward path, and its decisions move the code only through the vote filter,
+so its noise is no cycle jitter of clk_out and is not in rj_ps. The figure
+rj_detector_inputs_ps gives the two equally loaded receivers ahead of it.
+The detector's precharge nodes are dynamic and have no static switching
+point, so .noise can't bias them, and the race inside is not estimated.
+
+Note that the method holds each gate at its switching point for the whole
+band, where its static gain raises the noise below the node's own pole. The
+real edge passes that point within tens of picoseconds, so the figures are
+an upper estimate.
+
+The table below gives the budget by source. Shares are of rj_ps squared.
+
+.. list-table:: Random jitter at 800 MHz, estimate (schematic)
+   :header-rows: 1
+
+   * - Source
+     - jit_tt (tt_025C_1v80)
+     - jit_ss (ss_n40C_1v71)
+     - jit_ff (ff_125C_1v89)
+   * - receiver and gate
+     - 0.79 ps (7.6 %)
+     - 1.01 ps (7.6 %)
+     - 0.48 ps (6.2 %)
+   * - coarse line
+     - 0.83 ps (8.3 %)
+     - 1.01 ps (7.5 %)
+     - 0.85 ps (19.4 %)
+   * - tap select
+     - 2.60 ps (82.5 %)
+     - 3.36 ps (83.9 %)
+     - 1.63 ps (72.2 %)
+   * - fine stage
+     - 0.22 ps (0.6 %)
+     - 0.18 ps (0.2 %)
+     - 0.14 ps (0.5 %)
+   * - output buffer
+     - 0.28 ps (1.0 %)
+     - 0.32 ps (0.8 %)
+     - 0.25 ps (1.7 %)
+   * - rj_ps
+     - 2.86 ps
+     - 3.66 ps
+     - 1.92 ps
+   * - lock tap (cell delay)
+     - 22 (104.1 ps)
+     - 19 (134.3 ps)
+     - 24 (87.9 ps)
+   * - detector inputs
+     - 1.11 ps
+     - 1.42 ps
+     - 0.68 ps
+   * - CPU s
+     - 68
+     - 61
+     - 152
+
+The stretch row of 3 ps is met at tt and ff and missed at ss. The tap
+select carries over 70 % of the budget at every corner, most of it in the six
+long-channel inverters that delay the tree outputs ahead of the 2:1 (0.92 ps
+each at tt, 1.15 ps at ss). They are slow by design, to land the select and
+the fine code inside the low window, and their shallow edges turn a few
+millivolts of noise into a large share of the budget. The eight-way merge of
+the tree follows (0.81 ps at tt, 1.18 ps at ss). Each delay cell adds only
+0.17 ps at tt, so the line matters only through its length. At ff the
+deck with the fine stage needed a transient operating point at every bias
+step, which is most of that corner's CPU time.
+
+doc/phase_noise_by_source.png, made by scripts/plot_jitter.py (``make
+jitter-plot``) from the three runs, shows each source's noise referred to
+time at tt and the shares at the three corners.
+
 4. Run times
 ============
 

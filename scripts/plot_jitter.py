@@ -75,7 +75,7 @@ def main():
     right.set_ylabel("share of rj_ps$^2$ (%)")
     right.set_title("shares, estimate", fontsize=9)
     figure.tight_layout()
-    figure.savefig(args.out)
+    figure.savefig(args.out, metadata={"Software": "scripts/plot_jitter.py"})
 
 
 if __name__ == "__main__":

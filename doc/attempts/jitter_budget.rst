@@ -32,8 +32,8 @@ cause and fix. Every run was at tt_025C_1v80 on the schematic.
      - ngspice 45 does not support deriv in a control-section measure.
      - The slope is the middle fifth of the swing (0.4 to 0.6 of the supply)
        over the time the edge takes across it.
-   * - The bench took 345 CPU s at tt (run jit_tt, first version), against
-       53 CPU s for the same decks run by hand.
+   * - The bench took 345 CPU s at tt (its first run under signoff sim),
+       against 53 CPU s for the same decks run by hand.
      - Under the sign-off's ngspice settings (ngbehavior=hsa) each DC solve
        of these decks costs about ten times as much, and the bias search
        swept about 580 points for each gate.
@@ -45,3 +45,10 @@ cause and fix. Every run was at tt_025C_1v80 on the schematic.
      - The fine bias source's node was named n_fine, the same as the fine
        stage's output in the noise copy.
      - The bias nodes are n_bias1 and n_bias2.
+   * - The first runs at ss and ff stopped on the word "failed".
+     - The bench shared the loop bench's list of failure lines, which
+       counts a failed gmin or source step as a failure even where the
+       operating point then converges by a transient, as the join and tree
+       decks do at those corners.
+     - The budget keeps its own list (errors, aborted analyses, time steps
+       too small, missing models), and a measure that fails still fails.

@@ -73,7 +73,7 @@ one bench at one corner in a scratch copy.
 | Logic bench failures, none | logic.failed_cases | 0 of 60 cases, with ramp_learn_k_tt_f10 a listed miss (signoff/pending) | logic_check, signoff sim of the final tree (ciB counted the listed miss as a failure) | RTL around the model |
 | Unknown outputs after reset, none | logic.unknown_outputs | 0 | ciB:logic | RTL |
 | Logic flow slack, routing, logic power | flow.* | not built | none | pending |
-| Random jitter, at most 3 ps (stretch) | jitter.rj_ps | not built | none | pending |
+| Random jitter, at most 3 ps (stretch) | jitter.rj_ps | 3.66 ps at ss, missed (2.86 at tt, 1.92 at ff) | jit_ss, jit_tt, jit_ff (signoff sim of the jitter bench) | estimate from .noise and schematic slopes |
 
 The static phase error is the larger of the settled error at the pins and the wider edge of the
 dead zone at the pins (settled 6.4, 16.1 and 2.4 ps at tt, ss and ff).

@@ -523,10 +523,18 @@ def run_ngspice(setup, deck, name):
     text = log.read_text(errors="replace")
     if process.returncode != 0:
         raise BenchError(f"{name}: ngspice exit {process.returncode}, see {log}")
+    failure = failure_line(text)
+    if failure:
+        raise BenchError(f"{name}: '{failure}' in {log}")
+    return text
+
+
+def failure_line(text):
+    """The first line of an ngspice log that marks a failed run, or None."""
     for line in text.splitlines():
         if any(marker in line for marker in FAILURE_MARKERS):
-            raise BenchError(f"{name}: '{line.strip()}' in {log}")
-    return text
+            return line.strip()
+    return None
 
 
 def run_block(setup, name):

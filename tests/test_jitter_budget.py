@@ -158,3 +158,11 @@ def test_missing_slope():
         budget.figures("rx_rise = failed\n", ["rx_rise"], "case")
     with pytest.raises(BenchError):
         budget.edge_slope(1.8, 0.0)
+
+
+def test_failure_lines():
+    recovered = ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+                 "Note: Transient op finished successfully\n")
+    assert budget.failure_line(recovered) is None
+    assert budget.failure_line(recovered + "Error: measure  rx_rise failed:\n")
+    assert budget.failure_line("noise simulation(s) aborted\n")

@@ -12,8 +12,9 @@ LOGIC_RTL    := $(wildcard rtl/*.sv)
 LOGIC_PRESET ?= tb/preset_default.svh
 IVERILOG_SV  := iverilog -g2012
 PACKAGES     := pytest numpy matplotlib
+comma        := ,
 
-.PHONY: all setup rtl flow gds layout-plot lint unit test signoff sim loop loop-whole crossings plots tuning tuning-plot clean
+.PHONY: all setup rtl flow gds layout-plot lint unit test signoff sim loop loop-whole crossings plots tuning tuning-plot jitter-plot clean
 
 all: rtl
 
@@ -136,6 +137,15 @@ LOOP_WHOLE_US   ?= 1.2
 loop-whole:
 	$(PYTHON) benches/loop.py --whole $(LOOP_WHOLE_FROM) --dir $(BUILD)/loop_whole \
 	    --settle-us $(LOOP_WHOLE_US) --timeout-minutes 300
+
+# random-jitter estimate at the three corners and its plot
+JITTER_CORNERS := tt_025C_1v80,ss_n40C_1v71,ff_125C_1v89
+JITTER_RUN     := $(BUILD)/jitter/spec/jitter
+
+jitter-plot:
+	signoff sim $(CONFIG) jitter --corner $(JITTER_CORNERS) --out $(BUILD)/jitter
+	$(PYTHON) scripts/plot_jitter.py $(foreach corner,$(subst $(comma), ,$(JITTER_CORNERS)),$(JITTER_RUN)/$(corner)/jitter_budget.json) \
+	    --out doc/phase_noise_by_source.png
 
 clean:
 	rm -rf $(BUILD)

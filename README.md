@@ -78,7 +78,7 @@ one bench at one corner in a scratch copy.
 | Hold slack at the flow's slow and fast corners, none negative | flow.hold_slack_slow_ns, flow.hold_slack_fast_ns | 0.100 ns slow, 0.093 ns fast | sim_flow3 | extracted layout |
 | Routing violations, none | flow.route_violations | 0 | sim_flow3 | extracted layout |
 | Logic power at 100 MHz, at most 8 mW | flow.power_mw | 2.14 mW at tt | sim_flow3 | extracted layout, activity of the reset bench on the netlist |
-| Random jitter, at most 3 ps (stretch) | jitter.rj_ps | not built | none | pending |
+| Random jitter, at most 3 ps (stretch) | jitter.rj_ps | 3.66 ps at ss, missed (2.86 at tt, 1.92 at ff) | jit_ss, jit_tt, jit_ff (signoff sim of the jitter bench) | estimate from .noise and schematic slopes |
 
 The static phase error is the larger of the settled error at the pins and the wider edge of the
 dead zone at the pins (settled 6.4, 16.1 and 2.4 ps at tt, ss and ff).

@@ -2284,6 +2284,9 @@ keeps that value. The steps are listed below.
    * - Detector and dead-zone sweeps
      - loop_sides.sp, detector.sp, model_detector.sp
      - 10 ps
+   * - Gate pulse widths in one run
+     - standby.sp
+     - 25 ps
 
 The figures behind these steps come from four static decks
 (benches/convergence_path.sp, convergence_fine.sp, convergence_tree.sp and
@@ -2418,6 +2421,14 @@ schematic, 427 and 668 CPU s). The handoff sweep read 0.726 fine steps at 10
 ps and 0.721 at 5 ps, 0.03 ps apart, against 1.57 at 25 ps in the Aegdel
 design review, finding M9 (scratch runs sweep10 and sweep5, copies of
 line_handoff_sweep.sp made the same way, schematic, 531 and 874 CPU s).
+
+The standby bench's narrowest pulse at clk_gated is the width of one pulse
+in one run. It read 608.97 ps at the bench's 25 ps step and 608.91 ps at
+12.5 ps, 0.06 ps apart, and the standby current 13.34 and 13.30 uA (scratch
+runs step_standby_tt_25 and step_standby_tt_12p5 at tt_025C_1v80, copies of
+standby.sp with only the step changed, signoff sim, schematic, 72 and 96 CPU
+s). The bench prints no other figure in picoseconds and keeps its 25 ps
+step.
 
 The tree moves by 0.18 ps from 10 to 5 ps and the detector's edges by 0.21
 and 0.18 ps, and both run at 10 ps. At ss the tree read 1,389.62 ps at 10 ps

@@ -92,11 +92,14 @@ Xload   load_source   vss vss vdd vdd load     sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------------------
-* KLU takes half the run time of the default solver on this deck.
+* KLU takes half the run time of the default solver on this deck. At 12.5 ps
+* the coarse and fine steps move by under 0.5 ps when the step is halved, and
+* at 25 ps the fine step at ss does not. Delays summed over many cells still
+* move at 12.5 ps.
 .control
 set num_threads=1
 option klu
-tran 25p 143.5n
+tran 12.5p 143.5n
 
 let half = v(vdd)[0]/2
 let period = 1.25e-9

@@ -2437,11 +2437,11 @@ The line bench times one clk_in edge through all 64 taps and the fine sweep
 on tap 0. Its coarse and fine steps are differences of neighbouring edges,
 while the delay at a tap over tap 0 sums the error of every cell before it
 and the tap-0 delay that of the whole forward path. Copies of line.sp with
-only the step changed were run down to 6.25 ps (scratch runs
-step_line_tt_STEP and step_line_ss_STEP at tt_025C_1v80 and ss_n40C_1v71,
-signoff sim, schematic, trtol 7, bench CPU seconds). The figures are listed
-below, and the moves of the per-code fine delays are each the largest over
-the 33 codes against the next coarser step.
+only the step changed were run down to 3.125 ps at tt and 6.25 ps at ss
+(scratch runs step_line_tt_STEP and step_line_ss_STEP at tt_025C_1v80 and
+ss_n40C_1v71, signoff sim, schematic, trtol 7, bench CPU seconds). The
+figures are listed below, and the moves of the per-code fine delays are each
+the largest over the 33 codes against the next coarser step.
 
 .. list-table::
    :header-rows: 1
@@ -2450,67 +2450,83 @@ the 33 codes against the next coarser step.
      - 25 ps
      - 12.5 ps
      - 6.25 ps
+     - 3.125 ps
    * - tt, largest coarse step (ps)
      - 108.71
      - 106.87
      - 106.61
+     - 106.54
    * - tt, delay at tap 63 over tap 0 (ps)
      - 6,726.25
      - 6,657.72
      - 6,638.59
+     - 6,633.59
    * - tt, tap-0 delay (ps)
      - 1,363.89
      - 1,357.08
      - 1,355.12
+     - 1,354.67
    * - tt, largest fine step (ps)
      - 6.04
+     - 5.90
      - 5.90
      - 5.90
    * - tt, largest move of a per-code delay (ps)
      -
      - 0.40
      - 0.16
+     - 0.10
    * - tt, CPU s
      - 273
      - 426
      - 719
+     - 1,252
    * - ss, largest coarse step (ps)
      - 139.36
      - 138.73
      - 138.54
+     -
    * - ss, delay at tap 63 over tap 0 (ps)
      - 8,658.30
      - 8,612.68
      - 8,600.78
+     -
    * - ss, tap-0 delay (ps)
      - 1,814.55
      - 1,811.82
      - 1,810.89
+     -
    * - ss, largest fine step (ps)
      - 8.00
      - 6.33
      - 6.30
+     -
    * - ss, largest move of a per-code delay (ps)
      -
      - 1.80
      - 0.10
+     -
    * - ss, CPU s
      - 248
      - 356
      - 773
+     -
 
 From 12.5 to 6.25 ps the largest and smallest coarse steps moved by under
 0.3 ps and every fine step and per-code delay by 0.2 ps at most at both
 corners, while from 25 ps the largest fine step at ss moved by 1.67 ps and a
 per-code delay by 1.80 ps. The step of a single tap, which the bench does
-not print, moved by up to 0.57 ps at tt (tap 39 to 40). The bench therefore
-runs at 12.5 ps, which costs 153 CPU s more at tt and 108 s more at ss than
-25 ps. The sums over many cells do not converge there. The delay at tap 63
-over tap 0 moved by 68.5 and 19.1 ps at tt on each halving and by 45.6 and
-11.9 ps at ss, the tuning range with it, and the tap-0 delay by 6.8 and 2.0
-ps at tt and 2.7 and 0.9 ps at ss. The clk_out high time and the code launch
-against the retiming edge also moved by 0.6 and 1.0 ps from 12.5 to 6.25 ps
-at tt. These figures stand in signoff/pending as step-unchecked.
+not print, moved by up to 0.57 ps at tt (tap 39 to 40) and by 0.11 ps from
+6.25 to 3.125 ps. The bench therefore runs at 12.5 ps, which costs 153 CPU s
+more at tt and 108 s more at ss than 25 ps. The sums over many cells do not
+converge there. The delay at tap 63 over tap 0 moved by 68.5, 19.1 and 5.0
+ps at tt on each halving and by 45.6 and 11.9 ps at ss, the tuning range
+with it, so each halving removes about three quarters of the move and the
+curve needs a step near 1.5 ps. The tap-0 delay moved by 6.8, 2.0 and 0.45
+ps at tt and by 2.7 and 0.9 ps at ss, and the clk_out high time and the code
+launch against the retiming edge by 0.6 and 1.0 ps from 12.5 to 6.25 ps at
+tt and by 0.04 and 0.28 ps from 6.25 to 3.125 ps. These figures stand in
+signoff/pending as step-unchecked.
 
 The tree moves by 0.18 ps from 10 to 5 ps and the detector's edges by 0.21
 and 0.18 ps, and both run at 10 ps. At ss the tree read 1,389.62 ps at 10 ps

@@ -2439,9 +2439,10 @@ while the delay at a tap over tap 0 sums the error of every cell before it
 and the tap-0 delay that of the whole forward path. Copies of line.sp with
 only the step changed were run down to 3.125 ps at tt and 6.25 ps at ss
 (scratch runs step_line_tt_STEP and step_line_ss_STEP at tt_025C_1v80 and
-ss_n40C_1v71, signoff sim, schematic, trtol 7, bench CPU seconds). The
-figures are listed below, and the moves of the per-code fine delays are each
-the largest over the 33 codes against the next coarser step.
+ss_n40C_1v71, signoff sim, schematic, trtol 7, bench CPU seconds, 12p5 in a
+name for 12.5 ps). The figures are listed below, and the moves of the per-
+code fine delays are each the largest over the 33 codes against the next
+coarser step.
 
 .. list-table::
    :header-rows: 1

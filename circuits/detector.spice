@@ -120,11 +120,4 @@ Xclear_d4_p      clear_late       clear_d3     vdd              vdd  sky130_fd_p
 Xclear_d4_n      clear_late       clear_d3     vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xclear_xor clear clear_late vss vss vdd vdd clear_pulse sky130_fd_sc_hd__xor2_1
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-Cw_ref   ref   vss  1.0f  $ input wire to both halves
-Cw_fb    fb    vss  1.0f  $ input wire to both halves
-Cw_up    up    vss  0.5f  $ to three latches
-Cw_dn    dn    vss  0.5f  $ to three latches
 .ends detector

@@ -9,99 +9,57 @@ import sys
 import klayout.db as db
 
 # ------------------------------------------------------------------------------
-# Devices
+# Floorplan
 # ------------------------------------------------------------------------------
-# Placement order, left to right, each device with its twin. Sizes and nets
-# come from the schematic. A device with a twin is drawn with it, finger by
-# finger in the order A B B A (A B with one finger each).
+# The up half is listed from the outer edge in to the centre line, and the dn
+# half is drawn as its mirror image, each device opposite its twin. The clear
+# pulse chain sits on the centre line, d1 and d2 left of the kit cell and d3
+# and d4 in the mirrored places right of it. Sizes and nets come from the
+# schematic.
 
 SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits",
                          "detector.spice")
 
-PLACEMENT = [
-    # name                twin
-    ("Xlead_drive_p",    None),
-    ("Xlead_drive_n",    None),
-    ("Xlead_b_p",        None),
-    ("Xlead_b_n",        None),
-    ("Xlead_a1_p",       None),
-    ("Xlead_a1_n",       None),
-    ("Xlead_a2_p",       None),
-    ("Xlead_a2_n",       None),
-    ("Xlead_raw_p",      None),
-    ("Xlead_raw_n",      None),
-    ("Xlead_raw_fb_p",   None),
-    ("Xlead_raw_fb_n",   None),
-    ("Xlead_raw_set",    None),
-    ("Xlead_raw_clear",  None),
-    ("Xup_long_p",       None),
-    ("Xup_long_n",       None),
-    ("Xup_long_fb_p",    None),
-    ("Xup_long_fb_n",    None),
-    ("Xup_long_set0",    None),
-    ("Xup_long_set1",    None),
-    ("Xup_long_clear",   None),
+UP_HALF = [
+    # lead output
+    "Xlead_drive_p", "Xlead_drive_n", "Xlead_b_p", "Xlead_b_n",
+    "Xlead_a1_p", "Xlead_a1_n", "Xlead_a2_p", "Xlead_a2_n",
 
-    # matched core
-    ("Xup_sharp_p",      "Xdn_sharp_p"),
-    ("Xdn_sharp_p",      None),
-    ("Xup_sharp_n",      "Xdn_sharp_n"),
-    ("Xdn_sharp_n",      None),
-    ("Xup_out_p",        "Xdn_out_p"),
-    ("Xdn_out_p",        None),
-    ("Xup_out_n",        "Xdn_out_n"),
-    ("Xdn_out_n",        None),
-    ("Xup_load",         "Xdn_load"),
-    ("Xdn_load",         None),
-    ("Xup_eval",         "Xdn_eval"),
-    ("Xdn_eval",         None),
-    ("Xup_block",        "Xdn_block"),
-    ("Xdn_block",        None),
-    ("Xup_clock",        "Xdn_clock"),
-    ("Xdn_clock",        None),
-    ("Xup_pre",          "Xdn_pre"),
-    ("Xdn_pre",          None),
-    ("Xup_reset",        "Xdn_reset"),
-    ("Xdn_reset",        None),
-    ("Xref_n_p",         "Xfb_n_p"),
-    ("Xfb_n_p",          None),
-    ("Xup_reset_n",      "Xdn_reset_n"),
-    ("Xdn_reset_n",      None),
-    ("Xref_n_n",         "Xfb_n_n"),
-    ("Xfb_n_n",          None),
+    # lead raw latch
+    "Xlead_raw_p", "Xlead_raw_n", "Xlead_raw_fb_p", "Xlead_raw_fb_n",
+    "Xlead_raw_set", "Xlead_raw_clear",
 
-    ("Xdn_long_set1",    None),
-    ("Xdn_long_set0",    None),
-    ("Xdn_long_fb_p",    None),
-    ("Xdn_long_fb_n",    None),
-    ("Xdn_long_p",       None),
-    ("Xdn_long_n",       None),
-    ("Xdn_long_clear",   None),
-    ("Xlag_raw_set",     None),
-    ("Xlag_raw_clear",   None),
-    ("Xlag_raw_fb_p",    None),
-    ("Xlag_raw_fb_n",    None),
-    ("Xlag_raw_p",       None),
-    ("Xlag_raw_n",       None),
-    ("Xlag_a1_p",        None),
-    ("Xlag_a1_n",        None),
-    ("Xlag_a2_p",        None),
-    ("Xlag_a2_n",        None),
-    ("Xlag_b_p",         None),
-    ("Xlag_b_n",         None),
-    ("Xlag_drive_p",     None),
-    ("Xlag_drive_n",     None),
+    # up long latch
+    "Xup_long_p", "Xup_long_n", "Xup_long_fb_p", "Xup_long_fb_n",
+    "Xup_long_clear", "Xup_long_set0", "Xup_long_set1",
 
-    # clear pulse
-    ("Xclear_d1_p",      None),
-    ("Xclear_d1_n",      None),
-    ("Xclear_d2_p",      None),
-    ("Xclear_d2_n",      None),
-    ("Xclear_d3_p",      None),
-    ("Xclear_d3_n",      None),
-    ("Xclear_d4_p",      None),
-    ("Xclear_d4_n",      None),
+    # race core and its reset inverter
+    "Xup_sharp_p", "Xup_sharp_n", "Xup_out_p", "Xup_out_n",
+    "Xup_load", "Xup_eval", "Xup_pre", "Xup_clock", "Xup_block", "Xup_reset", "Xup_reset_n",
+    "Xref_n_p", "Xref_n_n",
 ]
+
+# left of the kit cell, right of it
+CENTRE = [
+    ("Xclear_d1_p", "Xclear_d4_p"),
+    ("Xclear_d1_n", "Xclear_d4_n"),
+    ("Xclear_d2_p", "Xclear_d3_p"),
+    ("Xclear_d2_n", "Xclear_d3_n"),
+]
+
+TWIN_WORDS = {"up": "dn", "dn": "up", "ref": "fb", "fb": "ref", "lead": "lag", "lag": "lead"}
+UP_WORDS = ("up", "ref", "lead")
+
+
+def twin(net):
+    """The other half's name: its first word swapped (fb later in a name is
+    a latch's feedback)."""
+    first, _, rest = net.partition("_")
+    return "_".join(filter(None, [TWIN_WORDS.get(first, first), rest]))
+
+
+def twin_device(name):
+    return "X" + twin(name[1:])
 
 
 def read_devices(path):
@@ -125,20 +83,29 @@ def read_devices(path):
     return devices
 
 
-def device_table():
-    """Placement rows with the schematic's sizes and nets, every device once."""
+def device_pairs():
+    """Placement pairs (left device, right device), each device once. The
+    halves must be twins, net for net."""
     devices = read_devices(SCHEMATIC)
-    placed = [name for name, _ in PLACEMENT]
+    pairs = [(name, twin_device(name)) for name in UP_HALF] + CENTRE
+    placed = [name for pair in pairs for name in pair]
     if sorted(placed) != sorted(devices):
         missing = sorted(set(devices) - set(placed))
         extra = sorted(set(placed) - set(devices))
         sys.exit(f"detector.py: placement and schematic differ: missing {missing}, extra {extra}")
-    return [devices[name] + (twin,) for name, twin in PLACEMENT]
+    for name in UP_HALF:
+        left, right = devices[name], devices[twin_device(name)]
+        if right[1] != left[1] or list(right[4:]) != [twin(net) for net in left[4:]]:
+            sys.exit(f"detector.py: {right[0]} is not the twin of {name}")
+    return [(devices[left], devices[right]) for left, right in pairs]
 
 
-# kit cell after the last column: pin, net
+# kit cell on the centre line, its pins' nets on tracks upward in this order;
+# A drops on met2, so it takes the top one
 XOR_CELL = "sky130_fd_sc_hd__xor2_1"
-XOR_PINS = {"A": "clear", "B": "clear_late", "X": "clear_pulse"}
+XOR_PINS = {"X": "clear_pulse", "B": "clear_late", "A": "clear"}
+XOR_WIDTH = 3.22
+XOR_GAP = 0.5        # kit cell to the chain's diffusion
 
 PORTS = ["ref", "fb", "clear", "lead", "lag", "vdd", "vss"]
 MAX_FINGER = 2.0
@@ -152,12 +119,12 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
     "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
-    "met2": (69, 20), "met1_label": (68, 5), "met1_pin": (68, 16),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "met1_label": (68, 5), "met1_pin": (68, 16),
     "met2_label": (69, 5), "met2_pin": (69, 16), "boundary": (235, 4),
 }
 
 SLOT = 0.46          # pitch of the vertical met1 drops
-TRACK = 0.40         # pitch of the met2 tracks
+TRACK = 0.42         # pitch of the met2 tracks, room for a via2 landing
 STRAP = 0.26         # met1 drop and met2 track width, to enclose via1
 CONTACT = 0.17
 CONTACT_PITCH = 0.36
@@ -167,6 +134,8 @@ RING_GAP = 0.40      # ring tap to device diffusion
 GATE_CONTACT = 0.33  # diffusion edge to the centre of the poly contact
 IMPLANT = 0.125
 WELL = 0.18
+CROSS = 0.5          # centre line to the vias of a crossover
+PAD = 0.185          # met2 past the centre of a via along its track
 XOR_SOURCE = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 
 
@@ -194,44 +163,55 @@ class Canvas:
 # Fingers
 # ------------------------------------------------------------------------------
 
-def finger_count(width, matched):
-    count = max(1, math.ceil(width / MAX_FINGER - 1e-9))
-    if matched and width / 2 >= MIN_FINGER - 1e-9:
-        count += count % 2
-    return count
+def finger_count(width):
+    return max(1, math.ceil(width / MAX_FINGER - 1e-9))
 
 
-def fingers(devices):
-    """Fingers in drawing order: (device, width, mirrored)."""
-    table = {row[0]: row for row in devices}
-    twins = {row[7] for row in devices if row[7]}
-    order = []
-    for row in devices:
-        name, twin = row[0], row[7]
-        if name in twins:
-            continue
-        if twin is None:
-            count = finger_count(row[2], False)
-            order += [(row, row[2] / count, False)] * count
-            continue
-        other = table[twin]
-        count = min(finger_count(row[2], True), finger_count(other[2], True))
-        half = count // 2
-        if count == 1:
-            order += [(row, row[2], False), (other, other[2], False)]
-        else:
-            for index in range(count):
-                mirrored = index >= half
-                first, second = (other, row) if mirrored else (row, other)
-                order += [(first, first[2] / count, mirrored),
-                          (second, second[2] / count, mirrored)]
-    return order
+def check_device(row):
+    if row[1] not in ("n", "p") or row[2] < MIN_FINGER - 1e-9 or row[3] < 0.15 - 1e-9:
+        sys.exit(f"detector.py: bad device row {row}")
 
 
-def check_table(devices):
-    for row in devices:
-        if row[1] not in ("n", "p") or row[2] < MIN_FINGER - 1e-9 or row[3] < 0.15 - 1e-9:
-            sys.exit(f"detector.py: bad device row {row}")
+def place(pairs):
+    """Fingers of the left side, outer edge first, as (x0, pitch, left row,
+    left width, right row, right width, side), and the centre line. A pair
+    takes the larger finger count and length of its two devices, so the
+    right finger lies exactly opposite the left one."""
+    placed = []
+    x = TAP_WIDTH + RING_GAP + CONTACT / 2 + DIFF_END
+    last_kind = None
+    for index, (left, right) in enumerate(pairs):
+        check_device(left)
+        check_device(right)
+        count = max(finger_count(left[2]), finger_count(right[2]))
+        pitch = gate_pitch(max(left[3], right[3]))
+        side = "half" if index < len(UP_HALF) else "centre"
+        for _ in range(count):
+            if left[1] == last_kind:
+                x += SLOT
+            last_kind = left[1]
+            placed.append((x, pitch, left, left[2] / count, right, right[2] / count, side))
+            x += 2 * pitch + SLOT
+    left_end = x - SLOT + CONTACT / 2 + DIFF_END
+    return placed, left_end + XOR_GAP + XOR_WIDTH / 2
+
+
+def terminals(x0, pitch, mirrored):
+    """Columns of a finger: (x, terminal)."""
+    swap = {"drain": "source", "source": "drain"} if mirrored else {}
+    return [(x0, swap.get("drain", "drain")), (x0 + pitch, "gate"),
+            (x0 + 2 * pitch, swap.get("source", "source"))]
+
+
+def copies(placed, centre):
+    """Every finger as (row, x0, width, pitch, mirrored, side). The right copy
+    is the left one mirrored about the centre line; side is L, R or C."""
+    result = []
+    for x0, pitch, left, left_width, right, right_width, side in placed:
+        result.append((left, x0, left_width, pitch, False, "L" if side == "half" else "C"))
+        result.append((right, 2 * centre - x0 - 2 * pitch, right_width, pitch, True,
+                       "R" if side == "half" else "C"))
+    return result
 
 
 # ------------------------------------------------------------------------------
@@ -249,11 +229,10 @@ def gate_pitch(length):
     return max(SLOT, round((length / 2 + 0.145) / 0.005) * 0.005)
 
 
-def draw_finger(canvas, x0, base, toward, width, length, mirrored):
+def draw_finger(canvas, x0, base, toward, width, length, pitch, mirrored):
     """One finger, its diffusion edge at base, grown away from the channel,
     which lies at +y for toward = 1. Gives its pins as (x, y, terminal)."""
     sign = -toward
-    pitch = gate_pitch(length)
     x_left, x_gate, x_right = x0, x0 + pitch, x0 + 2 * pitch
     far = base + sign * width
 
@@ -310,61 +289,96 @@ def draw_ring(canvas, kind, x1, y1, x2, y2, rail_y):
     canvas.box("met1", x1, rail_y - 0.24, x2, rail_y + 0.24)
 
 
-def assign_tracks(spans, fixed):
-    """Left-edge packing of net spans onto tracks; fixed nets keep theirs."""
-    tracks = {}
-    busy = {}
-    for net, track in fixed.items():
-        tracks[net] = track
-        busy.setdefault(track, []).append(spans[net])
-    for net in sorted((n for n in spans if n not in fixed), key=lambda n: spans[n]):
-        low, high = spans[net]
-        track = 0
-        while any(low < b + 0.3 and a < high + 0.3 for a, b in busy.get(track, [])):
-            track += 1
-        tracks[net] = track
-        busy.setdefault(track, []).append((low, high))
-    return tracks
+# ------------------------------------------------------------------------------
+# Tracks
+# ------------------------------------------------------------------------------
 
+def is_up(net):
+    return net.split("_")[0] in UP_WORDS
+
+
+def plan_tracks(pins, centre, xor_spots):
+    """Met2 segments keyed (net, side), with spans and tracks. A net of the
+    left half and its twin's mirrored segment share a track. Twins that both
+    reach the other half take two tracks and cross over on the centre line.
+    Gives spans, tracks, the segment of each (net, side), and the pairs."""
+    columns = {}
+    for x, net, side in pins:
+        if net not in ("vdd", "vss"):
+            columns.setdefault((net, side), []).append(x)
+    for pin, net in XOR_PINS.items():
+        columns.setdefault((net, "C"), []).append(xor_spots[pin])
+    left_nets = {net for net, side in columns if side == "L"}
+    pairs = sorted({(net, twin(net)) for net in left_nets
+                    if is_up(net) and twin(net) != net and twin(net) in left_nets})
+
+    # nets on both sides of the line that are their own twins become one segment
+    segment_of = {key: key for key in columns}
+    for net, side in list(columns):
+        if side != "C" and twin(net) == net:
+            columns.setdefault((net, "C"), []).extend(columns.pop((net, side)))
+            segment_of[(net, side)] = (net, "C")
+    spans = {key: (min(xs) - PAD, max(xs) + PAD) for key, xs in columns.items()}
+
+    # crossing pairs first, then the kit cell's nets above them
+    tracks = {}
+    for index, (up_net, dn_net) in enumerate(pairs):
+        for net, track in ((up_net, 3 * index), (dn_net, 3 * index + 1)):
+            tracks[(net, "L")] = track
+            tracks[(twin(net), "R")] = track
+            spans[(net, "L")] = (spans[(net, "L")][0], centre - CROSS + PAD)
+            spans[(twin(net), "R")] = (centre + CROSS - PAD, spans[(twin(net), "R")][1])
+    top = 3 * len(pairs) - 1
+    for offset, net in enumerate(XOR_PINS.values()):
+        tracks[(net, "C")] = top + offset
+    busy = {}
+    for key, track in tracks.items():
+        busy.setdefault(track, []).append(spans[key])
+
+    # the A pin drops on met2, so nothing runs above its track under the cell
+    blocked = (centre - XOR_WIDTH / 2 - 0.3, centre + XOR_WIDTH / 2 + 0.3)
+    for track in range(top + len(XOR_PINS), top + len(XOR_PINS) + 100):
+        busy.setdefault(track, []).append(blocked)
+
+    # the rest by left edge, each left net with its mirrored twin
+    units = []
+    for key in sorted(spans, key=lambda key: spans[key]):
+        if key in tracks or key[1] == "R":
+            continue
+        keys = [key] if key[1] == "C" else [key, (twin(key[0]), "R")]
+        units.append(keys)
+    for keys in units:
+        track = 0
+        while any(low < b + 0.3 and a < high + 0.3
+                  for key in keys for low, high in [spans[key]] for a, b in busy.get(track, [])):
+            track += 1
+        for key in keys:
+            tracks[key] = track
+            busy.setdefault(track, []).append(spans[key])
+    return spans, tracks, segment_of, pairs
+
+
+# ------------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------------
 
 def build(path):
-    devices = device_table()
-    check_table(devices)
+    pairs = device_pairs()
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("detector")
     canvas = Canvas(layout, top)
 
-    # rows
-    placed = fingers(devices)
-    n_width = max(width for row, width, _ in placed if row[1] == "n")
-    p_width = max(width for row, width, _ in placed if row[1] == "p")
-    n_ring_low = 0.0
-    n_base = n_ring_low + TAP_WIDTH + RING_GAP + n_width
-    n_ring_high = n_base + GATE_CONTACT + 0.45 + RING_GAP
-    channel_low = n_ring_high + 0.3
-
-    # columns
-    x = TAP_WIDTH + RING_GAP + CONTACT / 2 + DIFF_END
+    # fingers, both halves
+    placed, centre = place(pairs)
+    fingers_all = copies(placed, centre)
+    width_total = 2 * centre
     pins = []
-    last_kind = None
-    p_fingers = []
-    for row, width, mirrored in placed:
-        name, kind, _, length, drain, gate, source, _ = row
-        if kind == last_kind:
-            x += SLOT
-        last_kind = kind
-        nets = {"drain": drain, "gate": gate, "source": source}
-        if kind == "n":
-            finger_pins, x_end = draw_finger(canvas, x, n_base, 1, width, length, mirrored)
-            pins += [(px, py, nets[t], "n") for px, py, t in finger_pins]
-        else:
-            p_fingers.append((x, width, length, mirrored, nets))
-            x_end = x + 2 * gate_pitch(length) + CONTACT / 2 + DIFF_END
-        x = x_end + SLOT - CONTACT / 2 - DIFF_END
-    columns_end = x
+    for row, x0, width, pitch, mirrored, side in fingers_all:
+        nets = {"drain": row[4], "gate": row[5], "source": row[6]}
+        pins += [(x, nets[terminal], side) for x, terminal in terminals(x0, pitch, mirrored)]
 
-    # kit cell pins, right of the columns
+    # kit cell on the centre line
     kit = db.Layout()
     if "PDK_ROOT" not in os.environ:
         sys.exit("detector.py: PDK_ROOT is not set")
@@ -374,88 +388,103 @@ def build(path):
     pin_spots = {}
     for shape in kit.cell(XOR_CELL).shapes(kit.layer(67, 5)).each():
         pin_spots[shape.text.string] = (shape.text.x / 1000, shape.text.y / 1000)
-    xor_x = columns_end + 1.0
-
-    # tracks
-    spans = {}
-    for px, py, net, kind in pins:
-        if net not in ("vdd", "vss"):
-            spans.setdefault(net, []).append(px)
-    # the p row is not drawn yet, but its pin columns are known
-    p_pins = []
-    for x0, width, length, mirrored, nets in p_fingers:
-        pitch = gate_pitch(length)
-        terminals = [(x0 + pitch, "gate"), (x0, "drain"), (x0 + 2 * pitch, "source")]
-        for px, terminal in terminals:
-            if mirrored and terminal != "gate":
-                terminal = "source" if terminal == "drain" else "drain"
-            if nets[terminal] not in ("vdd", "vss"):
-                spans.setdefault(nets[terminal], []).append(px)
-    for pin, net in XOR_PINS.items():
-        spans.setdefault(net, []).append(xor_x + pin_spots[pin][0])
-    spans = {net: (min(xs) - 0.16, max(xs) + 0.16) for net, xs in spans.items()}
-    xor_order = sorted(XOR_PINS, key=lambda pin: -pin_spots[pin][0])
-    fixed = {XOR_PINS[pin]: index for index, pin in enumerate(xor_order)}
-    tracks = assign_tracks(spans, fixed)
+    xor_x = centre - XOR_WIDTH / 2
+    spans, tracks, segment_of, crossing = plan_tracks(
+        pins, centre, {pin: xor_x + pin_spots[pin][0] for pin in XOR_PINS})
     track_count = max(tracks.values()) + 1
-    track_y = {net: channel_low + 0.2 + TRACK * track for net, track in tracks.items()}
-    xor_y = channel_low + TRACK * len(XOR_PINS) + 0.6
-    channel_high = max(channel_low + TRACK * track_count + 0.1, xor_y + 3.3)
 
+    # rows and channel
+    n_width = max(width for row, _, width, _, _, _ in fingers_all if row[1] == "n")
+    p_width = max(width for row, _, width, _, _, _ in fingers_all if row[1] == "p")
+    n_ring_low = 0.0
+    n_base = n_ring_low + TAP_WIDTH + RING_GAP + n_width
+    n_ring_high = n_base + GATE_CONTACT + 0.45 + RING_GAP
+    channel_low = n_ring_high + 0.3
+    track_y = {key: channel_low + 0.2 + TRACK * track for key, track in tracks.items()}
+    xor_y = channel_low + 0.2 + TRACK * (track_count - 1) + 0.6
+    channel_high = xor_y + 3.3
     p_ring_low = channel_high + 0.3
     p_base = p_ring_low + TAP_WIDTH + RING_GAP + 0.45 + GATE_CONTACT
     p_ring_high = p_base + p_width + RING_GAP + TAP_WIDTH
-    width_total = xor_x + 3.22 + 0.6
 
-    # p row
-    for x0, width, length, mirrored, nets in p_fingers:
-        finger_pins, _ = draw_finger(canvas, x0, p_base, -1, width, length, mirrored)
-        pins += [(px, py, nets[t], "p") for px, py, t in finger_pins]
+    # devices
+    drops = []
+    for row, x0, width, pitch, mirrored, side in fingers_all:
+        nets = {"drain": row[4], "gate": row[5], "source": row[6]}
+        base, toward = (n_base, 1) if row[1] == "n" else (p_base, -1)
+        finger_pins, _ = draw_finger(canvas, x0, base, toward, width, row[3], pitch, mirrored)
+        drops += [(px, py, nets[terminal], row[1], side) for px, py, terminal in finger_pins]
 
     # rings, implants and well
     draw_ring(canvas, "n", 0, n_ring_low, width_total, n_ring_high, n_ring_low + TAP_WIDTH / 2)
     draw_ring(canvas, "p", 0, p_ring_low, width_total, p_ring_high, p_ring_high - TAP_WIDTH / 2)
     inner = TAP_WIDTH + IMPLANT
-    canvas.box("nsdm", inner, n_ring_low + inner, columns_end, n_ring_high - inner)
-    canvas.box("psdm", inner, p_ring_low + inner, columns_end, p_ring_high - inner)
+    canvas.box("nsdm", inner, n_ring_low + inner, width_total - inner, n_ring_high - inner)
+    canvas.box("psdm", inner, p_ring_low + inner, width_total - inner, p_ring_high - inner)
     canvas.box("nwell", -WELL, p_ring_low - WELL, width_total + WELL, p_ring_high + WELL)
 
     # drops: supplies to the rails, signals to their tracks
-    for px, py, net, kind in pins:
+    for px, py, net, kind, side in drops:
         if net == "vss":
             end = n_ring_low + TAP_WIDTH / 2
         elif net == "vdd":
             end = p_ring_high - TAP_WIDTH / 2
         else:
-            end = track_y[net]
+            end = track_y[segment_of[(net, side)]]
             canvas.square("via", px, end, 0.075)
             end += 0.16 if kind == "n" else -0.16
         canvas.box("met1", px - STRAP / 2, py, px + STRAP / 2, end)
-    for net, (low, high) in spans.items():
-        canvas.box("met2", low, track_y[net] - STRAP / 2, high, track_y[net] + STRAP / 2)
+    for key, (low, high) in spans.items():
+        canvas.box("met2", low, track_y[key] - STRAP / 2, high, track_y[key] + STRAP / 2)
 
-    # kit cell: its pins rise to met2 and drop to their tracks, which end
-    # under the cell, so no drop crosses another net's track
+    # crossovers: the up net steps over on met1, its twin on met3
+    left, right = centre - CROSS, centre + CROSS
+    for up_net, dn_net in crossing:
+        low, high = track_y[(up_net, "L")], track_y[(dn_net, "L")]
+        canvas.square("via", left, low, 0.075)
+        canvas.square("via", right, high, 0.075)
+        canvas.box("met1", left - STRAP / 2, low - 0.16, left + STRAP / 2, high + STRAP / 2)
+        canvas.box("met1", left - STRAP / 2, high - STRAP / 2, right + 0.16, high + STRAP / 2)
+        for x, y in ((left, high), (right, low)):
+            canvas.square("via2", x, y, 0.1)
+            canvas.box("met2", x - PAD, y - 0.14, x + PAD, y + 0.14)
+        canvas.box("met3", left - 0.165, low - 0.165, left + 0.165, high + 0.165)
+        canvas.box("met3", left - 0.165, low - 0.165, right + 0.165, low + 0.165)
+
+    # kit cell: A drops to its track on met2, B and X on met3 past the others
     top.insert(db.CellInstArray(xor_cell.cell_index(), db.Trans(nm(xor_x), nm(xor_y))))
     for pin, net in XOR_PINS.items():
         px, py = xor_x + pin_spots[pin][0], xor_y + pin_spots[pin][1]
+        end = track_y[(net, "C")]
         canvas.square("mcon", px, py, CONTACT / 2)
         canvas.box("met1", px - 0.13, py - 0.17, px + 0.13, py + 0.17)
         canvas.square("via", px, py, 0.075)
-        canvas.box("met2", px - STRAP / 2, track_y[net] - STRAP / 2, px + STRAP / 2, py + 0.16)
-    rail_x = xor_x + 3.22 - 0.3
+        if pin == "A":
+            canvas.box("met2", px - STRAP / 2, end - STRAP / 2, px + STRAP / 2, py + 0.16)
+            continue
+        step = py - 0.45
+        canvas.box("met2", px - 0.14, step - PAD, px + 0.14, py + 0.16)
+        for y in (step, end):
+            canvas.square("via2", px, y, 0.1)
+        canvas.box("met2", px - PAD, end - 0.14, px + PAD, end + 0.14)
+        canvas.box("met3", px - 0.165, end - 0.165, px + 0.165, step + 0.165)
+    rail_x = xor_x + XOR_WIDTH - 0.3
     canvas.box("met1", rail_x - 0.15, n_ring_low, rail_x + 0.15, xor_y)
     canvas.box("met1", rail_x - 0.15, xor_y + 2.72, rail_x + 0.15, p_ring_high)
     canvas.box("nwell", xor_x - 0.19, xor_y + 1.305, xor_x + 3.41, p_ring_low)
 
-    # ports
+    # ports, the dn half's at the mirrored places of the up half's
     for net in PORTS:
         if net == "vss":
             x, y, layer = 1.0, n_ring_low + TAP_WIDTH / 2, "met1"
         elif net == "vdd":
             x, y, layer = 1.0, p_ring_high - TAP_WIDTH / 2, "met1"
+        elif (net, "L") in spans:
+            x, y, layer = spans[(net, "L")][0] + 0.2, track_y[(net, "L")], "met2"
+        elif (net, "R") in spans:
+            x, y, layer = spans[(net, "R")][1] - 0.2, track_y[(net, "R")], "met2"
         else:
-            x, y, layer = spans[net][0] + 0.2, track_y[net], "met2"
+            x, y, layer = spans[(net, "C")][0] + 0.2, track_y[(net, "C")], "met2"
         canvas.label(layer + "_label", net, x, y)
         canvas.square(layer + "_pin", x, y, 0.07)
     canvas.box("boundary", -WELL, n_ring_low, width_total + WELL, p_ring_high + WELL)
@@ -463,7 +492,7 @@ def build(path):
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
     area = (width_total + 2 * WELL) * (p_ring_high + WELL - n_ring_low)
-    print(f"detector: {len(placed)} fingers, {track_count} tracks, "
+    print(f"detector: {len(fingers_all)} fingers, {track_count} tracks, "
           f"{width_total + 2 * WELL:.2f} x {p_ring_high + WELL - n_ring_low:.2f} um, {area:.0f} um2")
 
 

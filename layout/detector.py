@@ -27,16 +27,16 @@ UP_HALF = [
 
     # lead raw latch
     "Xlead_raw_p", "Xlead_raw_n", "Xlead_raw_fb_p", "Xlead_raw_fb_n",
-    "Xlead_raw_set", "Xlead_raw_clear",
+    "Xlead_raw_clear", "Xlead_raw_set",
 
-    # up long latch
+    # race core
+    "Xup_out_p", "Xup_out_n", "Xup_sharp_p", "Xup_sharp_n",
+    "Xup_load", "Xup_eval", "Xup_pre", "Xup_clock", "Xup_block", "Xup_reset",
+
+    # up long latch, reset inverter and the reset device it drives
     "Xup_long_p", "Xup_long_n", "Xup_long_fb_p", "Xup_long_fb_n",
     "Xup_long_clear", "Xup_long_set0", "Xup_long_set1",
-
-    # race core and its reset inverter
-    "Xup_sharp_p", "Xup_sharp_n", "Xup_out_p", "Xup_out_n",
-    "Xup_load", "Xup_eval", "Xup_pre", "Xup_clock", "Xup_block", "Xup_reset", "Xup_reset_n",
-    "Xref_n_p", "Xref_n_n",
+    "Xref_n_p", "Xref_n_n", "Xup_reset_n",
 ]
 
 # left of the kit cell, right of it

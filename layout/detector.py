@@ -105,6 +105,8 @@ def device_pairs():
 XOR_CELL = "sky130_fd_sc_hd__xor2_1"
 XOR_PINS = {"X": "clear_pulse", "B": "clear_late", "A": "clear"}
 XOR_WIDTH = 3.22
+TAP_CELL = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+TAP_CELL_WIDTH = 0.46
 XOR_GAP = 0.5        # kit cell to the chain's diffusion
 
 PORTS = ["ref", "fb", "clear", "lead", "lag", "vdd", "vss"]
@@ -401,8 +403,7 @@ def build(path):
     n_ring_high = n_base + GATE_CONTACT + 0.45 + RING_GAP
     channel_low = n_ring_high + 0.3
     track_y = {key: channel_low + 0.2 + TRACK * track for key, track in tracks.items()}
-    xor_y = channel_low + 0.2 + TRACK * (track_count - 1) + 0.6
-    channel_high = xor_y + 3.3
+    channel_high = channel_low + 0.2 + TRACK * (track_count - 1) + 0.3
     p_ring_low = channel_high + 0.3
     p_base = p_ring_low + TAP_WIDTH + RING_GAP + 0.45 + GATE_CONTACT
     p_ring_high = p_base + p_width + RING_GAP + TAP_WIDTH
@@ -451,10 +452,29 @@ def build(path):
         canvas.box("met3", left - 0.165, low - 0.165, left + 0.165, high + 0.165)
         canvas.box("met3", left - 0.165, low - 0.165, right + 0.165, low + 0.165)
 
-    # kit cell: A drops to its track on met2, B and X on met3 past the others
-    top.insert(db.CellInstArray(xor_cell.cell_index(), db.Trans(nm(xor_x), nm(xor_y))))
+    # kit cell and a tap cell above the p ring, flipped so that VPWR faces
+    # the ring; the kit cell's implants must clear the ring's n+ tap
+    xor_y = p_ring_high + 3.05
+    flip = db.Trans(0, True, nm(xor_x), nm(xor_y))
+    top.insert(db.CellInstArray(xor_cell.cell_index(), flip))
+    tap_cell = layout.create_cell(TAP_CELL)
+    tap_cell.copy_tree(kit.cell(TAP_CELL))
+    top.insert(db.CellInstArray(tap_cell.cell_index(), db.Trans(0, True, nm(xor_x - TAP_CELL_WIDTH), nm(xor_y))))
+    rail_y = p_ring_high - TAP_WIDTH / 2
+    canvas.box("met1", xor_x - TAP_CELL_WIDTH, rail_y, xor_x + XOR_WIDTH, xor_y - 2.72)
+
+    # vss reaches VGND on met3, left of the pins and the crossovers
+    vss_x = xor_x - TAP_CELL_WIDTH - 0.6
+    canvas.box("met1", vss_x - 0.2, xor_y - 0.24, xor_x, xor_y + 0.24)
+    for y, step in ((xor_y, xor_y - 0.5), (n_ring_low + TAP_WIDTH / 2, n_ring_low + TAP_WIDTH / 2 + 0.5)):
+        canvas.square("via", vss_x, y, 0.075)
+        canvas.square("via2", vss_x, step, 0.1)
+        canvas.box("met2", vss_x - 0.14, min(y, step) - PAD, vss_x + 0.14, max(y, step) + PAD)
+    canvas.box("met3", vss_x - 0.165, n_ring_low + TAP_WIDTH / 2 + 0.5 - 0.165, vss_x + 0.165, xor_y - 0.5 + 0.165)
+
+    # pins: A drops to its track on met2, B and X on met3 past the others
     for pin, net in XOR_PINS.items():
-        px, py = xor_x + pin_spots[pin][0], xor_y + pin_spots[pin][1]
+        px, py = xor_x + pin_spots[pin][0], xor_y - pin_spots[pin][1]
         end = track_y[(net, "C")]
         canvas.square("mcon", px, py, CONTACT / 2)
         canvas.box("met1", px - 0.13, py - 0.17, px + 0.13, py + 0.17)
@@ -468,10 +488,6 @@ def build(path):
             canvas.square("via2", px, y, 0.1)
         canvas.box("met2", px - PAD, end - 0.14, px + PAD, end + 0.14)
         canvas.box("met3", px - 0.165, end - 0.165, px + 0.165, step + 0.165)
-    rail_x = xor_x + XOR_WIDTH - 0.3
-    canvas.box("met1", rail_x - 0.15, n_ring_low, rail_x + 0.15, xor_y)
-    canvas.box("met1", rail_x - 0.15, xor_y + 2.72, rail_x + 0.15, p_ring_high)
-    canvas.box("nwell", xor_x - 0.19, xor_y + 1.305, xor_x + 3.41, p_ring_low)
 
     # ports, the dn half's at the mirrored places of the up half's
     for net in PORTS:
@@ -487,13 +503,13 @@ def build(path):
             x, y, layer = spans[(net, "C")][0] + 0.2, track_y[(net, "C")], "met2"
         canvas.label(layer + "_label", net, x, y)
         canvas.square(layer + "_pin", x, y, 0.07)
-    canvas.box("boundary", -WELL, n_ring_low, width_total + WELL, p_ring_high + WELL)
+    canvas.box("boundary", -WELL, n_ring_low, width_total + WELL, xor_y + 0.24)
 
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
-    area = (width_total + 2 * WELL) * (p_ring_high + WELL - n_ring_low)
+    height = xor_y + 0.24 - n_ring_low
     print(f"detector: {len(fingers_all)} fingers, {track_count} tracks, "
-          f"{width_total + 2 * WELL:.2f} x {p_ring_high + WELL - n_ring_low:.2f} um, {area:.0f} um2")
+          f"{width_total + 2 * WELL:.2f} x {height:.2f} um, {(width_total + 2 * WELL) * height:.0f} um2")
 
 
 if __name__ == "__main__":

@@ -13,8 +13,8 @@ Xfb_n_p          fb_n             fb           vdd              vdd  sky130_fd_p
 Xfb_n_n          fb_n             fb           vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * up precharge node
-Xup_pre          up_pre_mid       ref          vdd              vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94                   $ wide, so up_pc is precharged through its wiring at ss
-Xup_block        up_pc            dn           up_pre_mid       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94                   $ opposite output holds the node low
+Xup_pre          up_pre_mid       ref          vdd              vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58                   $ wide, so up_pc is precharged through its wiring at ss
+Xup_block        up_pc            dn           up_pre_mid       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58                   $ opposite output holds the node low
 Xup_reset        up_pc            fb           up_reset_mid     vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58                   $ reset speed, one side of the race
 Xup_reset_n      up_reset_mid     fb_n         vss              vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58                   $ driven through the inverter, so only the edge resets
 
@@ -32,8 +32,8 @@ Xup_sharp_p      up_sharp         up_b         vdd              vdd  sky130_fd_p
 Xup_sharp_n      up_sharp         up_b         vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * dn precharge node
-Xdn_pre          dn_pre_mid       fb           vdd              vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
-Xdn_block        dn_pc            up           dn_pre_mid       vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+Xdn_pre          dn_pre_mid       fb           vdd              vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+Xdn_block        dn_pc            up           dn_pre_mid       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 Xdn_reset        dn_pc            ref          dn_reset_mid     vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xdn_reset_n      dn_reset_mid     ref_n        vss              vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 

@@ -32,16 +32,16 @@ cell's A pin drops to its track on met2 and its B and X pins on met3. Every
 port is labelled in the top cell, the signals on met2 and the supplies on
 their met1 rails.
 
-The following table gives the drawn cell as checked in run lay2_phys
-(``signoff run --only drc,lvs,pex signoff/detector.toml``, commit fedcacb).
+The following table gives the drawn cell as checked in run x2_phys
+(``signoff run --only drc,lvs,pex signoff/detector.toml``, commit 0ab3e68).
 
 ======================  ==============================================
 Item                    Result
 ======================  ==============================================
-Size                    123.6 um x 17.4 um, 2145 um2, 80 fingers
+Size                    127.3 um x 17.7 um, 2274 um2, 82 fingers
 DRC                     zero errors in the kit's KLayout deck and in Magic
 LVS                     netgen: circuits match uniquely, 86 devices, 7 ports
-Extraction              Magic, capacitance only, 281.9 fF of wiring
+Extraction              Magic, capacitance only, 298.1 fF of wiring
 ======================  ==============================================
 
 A placement fault is kept in tests/faults/crossover_via_shifted.patch. It
@@ -95,35 +95,40 @@ dn          0.5               18.6
 3. Extracted detector
 =====================
 
+The devices that charge the longest nets are sized for the drawn wiring.
+The reset inverter's pull-up is 1 um by 0.15 um, so ref_n and fb_n return
+to the rail within the low half-period, while its long pull-down still sets
+the reset window. The precharge pair is 2 um wide, so up_pc and dn_pc are
+precharged through their wiring at ss, and the output pull-up is 3 um wide,
+so a short pulse still charges the 19 fF of up and dn. The weak pull-down of
+the output keeps its slowed fall.
+
 The following table gives the detector bench on the extracted detector with
 schematic receivers (``signoff sim signoff/detector.toml detector``, one
-corner a run, layout of commit fedcacb).
+corner a run, layout of commit 0ab3e68). Edges are at the pins.
 
-=============  ==========  ============  ===========  ===========  ======
-Corner         Run         Dead zone     Lead edge    Lag edge     CPU s
-=============  ==========  ============  ===========  ===========  ======
-tt_025C_1v80   lay2_det_tt no figure     none         none         85
-ss_n40C_1v71   lay2_det_ss no figure     none         none         96
-ff_125C_1v89   lay2_det_ff 6.9 ps        +2.9 ps      -5.9 ps      53
-=============  ==========  ============  ===========  ===========  ======
+=============  ==========  ==========  ==========  ==========  ======  ======
+Corner         Run         Dead zone   Lead edge   Lag edge    Chart   CPU s
+=============  ==========  ==========  ==========  ==========  ======  ======
+tt_025C_1v80   x2_det_tt   1.0 ps      -3.1 ps     -4.1 ps     1       59
+ss_n40C_1v71   x2_det_ss   11.9 ps     -2.1 ps     -18.2 ps    3       42
+ff_125C_1v89   x2_det_ff   13.8 ps     +9.8 ps     -18.0 ps    0       53
+=============  ==========  ==========  ==========  ==========  ======  ======
 
-At tt neither decision turns within 31 ps of the symmetric set-up, and the
-chart gives no decision at 20 ps either way. At ss every chart point reads
-lag. At ff the edges are found, but the chart misreads both wrapped errors
-of the leaf set-up (480 ps and -480 ps), so chart_errors is 2. The detector
-bench of aegdel.toml, which now simulates the same extraction, gives the tt
-result again (run agl_det_tt, 85 CPU s).
+The chart column counts misread chart points. At tt the leaf set-up at
+-175 ps gives no decision. At ss both wrapped errors read lag and the 325 ps
+and -175 ps points give no decision. A transient at a 325 ps lead at ss
+(scratch run probe, schematic with the extracted capacitors) shows up held
+high through every cycle, so it blocks the precharge of dn_pc and the long
+latch sets slowly. The large-error chart is still to be mended at ss.
 
-A transient of the tt deck at a 20 ps lead (scratch run probe_tt, the deck
-of run lay2_det_tt) shows the cause. The reset inverter's pull-up (0.42 um
-by 0.5 um) takes about 500 ps to raise ref_n to 1 V through its 8.8 fF of
-wiring, so ref_n reaches only 1 V by the next rising edge. The reset window then leaves up_pc at about 1 V, the evaluation never
-ends, and up and dn stay high and block each other's precharge. Copies of
-the same extraction with its capacitors scaled (scratch runs probe_tt)
-decide correctly with all wiring at half its value and fail with only
-ref_n and fb_n at 0.3 of it, so the sizes of the race core and the reset
-inverters must allow for wiring of this size, and the wiring must come down
-too.
+With the precharge pair at 1.68 um the chart was clean at tt and ff, but the
+zone was 17.9 ps at ss (x1_det_tt 4.9 ps, x1_det_ss 17.9 ps with three chart
+errors, x1_det_ff 10.8 ps, layout of commit 5242f5e). Wider precharge
+devices speed the lagging side's evaluation too, so at ff both outputs are
+set over a wider band of small errors. At 2.5 um (scratch run probe,
+schematic with the extracted capacitors) both outputs were set at 8 ps of
+error at ff.
 
 4. Design failures
 ==================
@@ -151,3 +156,16 @@ Reset inverter far from the centre line
    (run lay_det_ss). The long latch, the reset inverter and the reset device
    it drives were moved beside the centre line, which brought ref_n to
    8.8 fF but raised ref and up, and the bench still finds no decision at tt.
+
+Reset inverter too weak for its wiring
+   With the 0.42 um by 0.5 um pull-up the reset inverter raised ref_n to
+   only 1 V through 8.8 fF before the next edge, the reset window left up_pc
+   at about 1 V, and up and dn blocked each other (runs lay2_det_tt and
+   lay2_det_ss gave no figure). The pull-up was shortened to 0.15 um and
+   widened to 1 um, and the output and precharge devices were widened.
+
+Clear pulse chain shortened
+   The drawn wiring stretches the clear pulse from 634 ps to 1.41 ns at tt
+   (scratch run probe). Inverters of 0.3 um length restore 600 ps, but the
+   long latches, which regenerate through 23 fF and 14 fF, then settle in
+   the wrong state at every corner, so the chain was left at 0.5 um.

@@ -40,7 +40,7 @@ Item                    Result
 ======================  ==============================================
 Size                    127.3 um x 17.7 um, 2274 um2, 82 fingers
 DRC                     zero errors in the kit's KLayout deck and in Magic
-LVS                     netgen: circuits match uniquely, 86 devices, 7 ports
+LVS                     netgen: circuits match uniquely, 93 devices, 7 ports
 Extraction              Magic, capacitance only, 298.1 fF of wiring
 ======================  ==============================================
 
@@ -155,7 +155,7 @@ Reset inverter far from the centre line
    12.9 fF each and the bench found no decision at tt (run lay_det_tt) or ss
    (run lay_det_ss). The long latch, the reset inverter and the reset device
    it drives were moved beside the centre line, which brought ref_n to
-   8.8 fF but raised ref and up, and the bench still finds no decision at tt.
+   8.8 fF but raised ref and up, and the bench still found no decision at tt.
 
 Reset inverter too weak for its wiring
    With the 0.42 um by 0.5 um pull-up the reset inverter raised ref_n to

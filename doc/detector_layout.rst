@@ -130,6 +130,11 @@ set over a wider band of small errors. At 2.5 um (scratch run probe,
 schematic with the extracted capacitors) both outputs were set at 8 ps of
 error at ff.
 
+The mismatch samples of aegdel.toml run the same extraction at tt (run
+x2_agl_mc, ten samples, 609 CPU s in all). The widest zone is 8.85 ps, and
+the decision edges at the pins stay within -12.2 ps and +8.7 ps (lead) and
+-11.9 ps and +0.8 ps (lag) at three sigma.
+
 4. Design failures
 ==================
 

@@ -107,7 +107,7 @@ XOR_PINS = {"X": "clear_pulse", "B": "clear_late", "A": "clear"}
 XOR_WIDTH = 3.22
 TAP_CELL = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 TAP_CELL_WIDTH = 0.46
-XOR_GAP = 0.5        # kit cell to the chain's diffusion
+CENTRE_GAP = 0.8     # centre line to the chain's diffusion, clear of the crossovers
 
 PORTS = ["ref", "fb", "clear", "lead", "lag", "vdd", "vss"]
 MAX_FINGER = 2.0
@@ -195,7 +195,7 @@ def place(pairs):
             placed.append((x, pitch, left, left[2] / count, right, right[2] / count, side))
             x += 2 * pitch + SLOT
     left_end = x - SLOT + CONTACT / 2 + DIFF_END
-    return placed, left_end + XOR_GAP + XOR_WIDTH / 2
+    return placed, left_end + CENTRE_GAP
 
 
 def terminals(x0, pitch, mirrored):

@@ -20,34 +20,40 @@ nwell with an n+ tap ring on the vdd rail. Nets run on met2 tracks between
 the rows and drop to the devices on met1. The lead output and its raw latch
 lie at the outer edge, then the race core, and the long latch, the reset
 inverter and the reset device it drives lie beside the centre line, so that
-ref_n and fb_n stay short. The clear pulse chain and the kit's xor2_1 sit on
-the centre line, d1 and d2 left of the kit cell and d3 and d4 in the mirrored
-places right of it.
+ref_n and fb_n stay short. The clear pulse chain sits in the rows on the
+centre line, d1 and d2 left of it and d3 and d4 in the mirrored places
+right of it.
+
+The kit's xor2_1 and a tapvpwrvgnd_1 stand above the p ring on the centre
+line, flipped so that their VPWR rail faces the ring and strapped to it in
+met1. Their implants must clear the ring's n+ tap, so the kit cell stands
+3.05 um above the ring. Its VGND reaches the vss rail through a met3 strap
+left of the crossovers. The A pin drops to its track on met2 and the B and
+X pins on met3, so the channel between the rows holds tracks alone.
 
 Four pairs of twins reach into the other half (ref and fb, ref_n and fb_n,
-up and dn, up_long and dn_long). Each pair holds two tracks and the two nets
-swap tracks under the kit cell, the up net stepping across on met1 and its
-twin on met3, so each net has the same track length on both sides. The kit
-cell's A pin drops to its track on met2 and its B and X pins on met3. Every
-port is labelled in the top cell, the signals on met2 and the supplies on
-their met1 rails.
+up and dn, up_long and dn_long). Each pair holds two tracks, and the two
+nets swap tracks on the centre line, the up net stepping across on met1 and
+its twin on met3, so each net has the same track length on both sides.
+Every port is labelled in the top cell, the signals on met2 and the
+supplies on their met1 rails.
 
-The following table gives the drawn cell as checked in run lay2_phys
-(``signoff run --only drc,lvs,pex signoff/detector.toml``, commit fedcacb).
+The following table gives the drawn cell as checked in run lay4_phys
+(``signoff run --only drc,lvs,pex signoff/detector.toml``, commit 0b57abc).
 
 ======================  ==============================================
 Item                    Result
 ======================  ==============================================
-Size                    123.6 um x 17.4 um, 2145 um2, 80 fingers
+Size                    121.0 um x 16.7 um, 2026 um2, 80 fingers
 DRC                     zero errors in the kit's KLayout deck and in Magic
 LVS                     netgen: circuits match uniquely, 86 devices, 7 ports
-Extraction              Magic, capacitance only, 281.9 fF of wiring
+Extraction              Magic, capacitance only, 270 fF of wiring
 ======================  ==============================================
 
 A placement fault is kept in tests/faults/crossover_via_shifted.patch. It
 moves the via that returns each crossing up net to met2 by 0.3 um off its
 met1 landing, and the match then fails on ref_n, fb_n and the other
-crossing nets (run lay_fault, ``signoff run --only faults``, with the GDS
+crossing nets (run lay4_fault, ``signoff run --only faults``, with the GDS
 rebuilt from the patched script by ``make gds``).
 
 2. Wiring capacitance
@@ -55,41 +61,41 @@ rebuilt from the patched script by ``make gds``).
 
 The following table gives the extracted wiring capacitance of each twin
 net, ground and coupling summed over every capacitor on the net (run
-lay2_phys, extracted layout).
+lay4_phys, extracted layout).
 
 ================  =======  ================  =======
 Net               fF       Twin              fF
 ================  =======  ================  =======
-ref               17.8     fb                17.8
-ref_n             8.8      fb_n              8.8
-up_pc             8.3      dn_pc             8.3
-up_b              9.0      dn_b              9.0
-up                18.6     dn                18.6
-up_sharp          8.7      dn_sharp          8.7
-up_long           24.3     dn_long           24.2
-up_long_b         15.0     dn_long_b         15.0
-lead_raw          10.0     lag_raw           10.0
-lead_b            5.7      lag_b             5.7
+ref               16.3     fb                16.3
+ref_n             7.7      fb_n              7.7
+up_pc             7.2      dn_pc             7.2
+up_b              7.5      dn_b              7.5
+up                16.8     dn                16.9
+up_sharp          8.2      dn_sharp          8.2
+up_long           22.0     dn_long           22.0
+up_long_b         13.6     dn_long_b         13.6
+lead_raw          8.5      lag_raw           8.5
+lead_b            4.8      lag_b             4.8
 up_eval_mid       4.1      dn_eval_mid       4.1
 up_reset_mid      5.0      dn_reset_mid      5.0
 ================  =======  ================  =======
 
 Every twin pair agrees within 0.2 %, and up_pc and dn_pc no longer couple
 to each other. Each crossing pair runs on adjacent tracks, so the twins of
-a pair couple by 5.5 fF (ref and fb, up and dn), which loads both sides
-alike.
+a pair couple by 5.2 fF (ref and fb) and 5.3 fF (up and dn), which loads
+both sides alike.
 
 The schematic carried four estimated wire loads until the extraction came
 back into the benches. The following table compares them with the extracted
-wiring of the same nets (run lay2_phys).
+wiring of the same nets (run lay4_phys).
 
 ==========  ================  ===============
 Net         Estimated (fF)    Extracted (fF)
 ==========  ================  ===============
-ref         1.0               17.8
-fb          1.0               17.8
-up          0.5               18.6
-dn          0.5               18.6
+ref         1.0               16.3
+fb          1.0               16.3
+up          0.5               16.8
+dn          0.5               16.9
 ==========  ================  ===============
 
 3. Extracted detector
@@ -97,33 +103,34 @@ dn          0.5               18.6
 
 The following table gives the detector bench on the extracted detector with
 schematic receivers (``signoff sim signoff/detector.toml detector``, one
-corner a run, layout of commit fedcacb).
+corner a run, layout of commit 0b57abc).
 
-=============  ==========  ============  ===========  ===========  ======
-Corner         Run         Dead zone     Lead edge    Lag edge     CPU s
-=============  ==========  ============  ===========  ===========  ======
-tt_025C_1v80   lay2_det_tt no figure     none         none         85
-ss_n40C_1v71   lay2_det_ss no figure     none         none         96
-ff_125C_1v89   lay2_det_ff 6.9 ps        +2.9 ps      -5.9 ps      53
-=============  ==========  ============  ===========  ===========  ======
+=============  ============  ============  ===========  ===========  ======
+Corner         Run           Dead zone     Lead edge    Lag edge     CPU s
+=============  ============  ============  ===========  ===========  ======
+tt_025C_1v80   lay4_det_tt   no figure     none         none         84
+ss_n40C_1v71   lay4_det_ss   no figure     none         none         85
+ff_125C_1v89   lay4_det_ff   5.9 ps        +5.9 ps      -7.9 ps      41
+=============  ============  ============  ===========  ===========  ======
 
 At tt neither decision turns within 31 ps of the symmetric set-up, and the
 chart gives no decision at 20 ps either way. At ss every chart point reads
 lag. At ff the edges are found, but the chart misreads both wrapped errors
 of the leaf set-up (480 ps and -480 ps), so chart_errors is 2. The detector
 bench of aegdel.toml, which now simulates the same extraction, gives the tt
-result again (run agl_det_tt, 85 CPU s).
+result again (run agl4_det_tt, 83 CPU s).
 
-A transient of the tt deck at a 20 ps lead (scratch run probe_tt, the deck
-of run lay2_det_tt) shows the cause. The reset inverter's pull-up (0.42 um
-by 0.5 um) takes about 500 ps to raise ref_n to 1 V through its 8.8 fF of
-wiring, so ref_n reaches only 1 V by the next rising edge. The reset window then leaves up_pc at about 1 V, the evaluation never
-ends, and up and dn stay high and block each other's precharge. Copies of
-the same extraction with its capacitors scaled (scratch runs probe_tt)
-decide correctly with all wiring at half its value and fail with only
-ref_n and fb_n at 0.3 of it, so the sizes of the race core and the reset
-inverters must allow for wiring of this size, and the wiring must come down
-too.
+A transient of the tt deck at a 20 ps lead (scratch run probe4_tt, the deck
+of run lay4_det_tt) shows the cause. The reset inverter's pull-up (0.42 um
+by 0.5 um) takes 550 ps after ref falls to raise ref_n to 1 V through its
+7.7 fF of wiring, so ref_n is near 1 V at the next rising edge. The reset
+window then leaves up_pc at about 1 V, the evaluation never ends, and up
+and dn stay high and block each other's precharge. Copies of the same
+extraction with every capacitor scaled to 0.7 or 0.5 of its value decide
+correctly at 20 ps (scratch runs probe4_tt), so the wiring is about a third
+too heavy for the present sizes. The race core and the reset inverters must
+be sized for wiring of this order, because the floorplan leaves little more
+to gain.
 
 4. Design failures
 ==================
@@ -150,4 +157,12 @@ Reset inverter far from the centre line
    12.9 fF each and the bench found no decision at tt (run lay_det_tt) or ss
    (run lay_det_ss). The long latch, the reset inverter and the reset device
    it drives were moved beside the centre line, which brought ref_n to
-   8.8 fF but raised ref and up, and the bench still finds no decision at tt.
+   8.8 fF but raised ref and up, and the bench still found no decision at tt
+   (run lay2_det_tt).
+
+Kit cell in the channel
+   With the xor2_1 placed between the rows, the channel grew by 3.6 um and
+   every PMOS drop with it (up_pc 8.3 fF, up_b 9.0 fF). The kit cell was
+   moved above the p ring and the clear chain closed in on the crossovers,
+   which brought up_pc to 7.2 fF and up_b to 7.5 fF, and the bench still
+   finds no decision at tt (run lay4_det_tt).

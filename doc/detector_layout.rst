@@ -44,7 +44,7 @@ The following table gives the drawn cell as checked in run lay4_phys
 ======================  ==============================================
 Item                    Result
 ======================  ==============================================
-Size                    121.0 um x 16.7 um, 2026 um2, 80 fingers
+Size                    121.0 um x 16.7 um, 2041 um2, 80 fingers
 DRC                     zero errors in the kit's KLayout deck and in Magic
 LVS                     netgen: circuits match uniquely, 86 devices, 7 ports
 Extraction              Magic, capacitance only, 270 fF of wiring

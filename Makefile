@@ -44,7 +44,8 @@ KLAYOUT_PYTHON = $(shell for p in "$$PYTHON_EXE" python3; do \
 
 gds: $(BUILD)/gds/detector.gds
 
-$(BUILD)/gds/detector.gds: layout/detector.py
+# the script reads sizes and nets from the schematic
+$(BUILD)/gds/detector.gds: layout/detector.py circuits/detector.spice
 	@[ -n "$(KLAYOUT_PYTHON)" ] || { echo "no Python with the klayout module: set PYTHON_EXE"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/detector.py $@
 

@@ -166,3 +166,10 @@ Kit cell in the channel
    moved above the p ring and the clear chain closed in on the crossovers,
    which brought up_pc to 7.2 fF and up_b to 7.5 fF, and the bench still
    finds no decision at tt (run lay4_det_tt).
+
+Twin tracks apart
+   Each crossing pair was given a free track between its two nets (run
+   lay5_phys). The coupling from ref to fb fell from 5.2 to 1.3 fF, but the
+   channel grew by four tracks, which raised up_pc to 7.6 fF and up_b to
+   8.5 fF and the cell to 2244 um2. The pairs were put back on adjacent
+   tracks.

@@ -13,9 +13,8 @@ import klayout.db as db
 # ------------------------------------------------------------------------------
 # The up half is listed from the outer edge in to the centre line, and the dn
 # half is drawn as its mirror image, each device opposite its twin. The clear
-# pulse chain sits on the centre line, d1 and d2 left of the kit cell and d3
-# and d4 in the mirrored places right of it. Sizes and nets come from the
-# schematic.
+# pulse chain sits on the centre line, d1 and d2 left of it and d3 and d4 in
+# the mirrored places right of it. Sizes and nets come from the schematic.
 
 SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits",
                          "detector.spice")
@@ -39,7 +38,7 @@ UP_HALF = [
     "Xref_n_p", "Xref_n_n", "Xup_reset_n",
 ]
 
-# left of the kit cell, right of it
+# left of the centre line, right of it
 CENTRE = [
     ("Xclear_d1_p", "Xclear_d4_p"),
     ("Xclear_d1_n", "Xclear_d4_n"),

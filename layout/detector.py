@@ -13,9 +13,8 @@ import klayout.db as db
 # ------------------------------------------------------------------------------
 # The up half is listed from the outer edge in to the centre line, and the dn
 # half is drawn as its mirror image, each device opposite its twin. The clear
-# pulse chain sits on the centre line, d1 and d2 left of the kit cell and d3
-# and d4 in the mirrored places right of it. Sizes and nets come from the
-# schematic.
+# pulse chain sits on the centre line, d1 and d2 left of it and d3 and d4 in
+# the mirrored places right of it. Sizes and nets come from the schematic.
 
 SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits",
                          "detector.spice")
@@ -39,7 +38,7 @@ UP_HALF = [
     "Xref_n_p", "Xref_n_n", "Xup_reset_n",
 ]
 
-# left of the kit cell, right of it
+# left of the centre line, right of it
 CENTRE = [
     ("Xclear_d1_p", "Xclear_d4_p"),
     ("Xclear_d1_n", "Xclear_d4_n"),
@@ -107,7 +106,7 @@ XOR_PINS = {"X": "clear_pulse", "B": "clear_late", "A": "clear"}
 XOR_WIDTH = 3.22
 TAP_CELL = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 TAP_CELL_WIDTH = 0.46
-XOR_GAP = 0.5        # kit cell to the chain's diffusion
+CENTRE_GAP = 0.8     # centre line to the chain's diffusion, clear of the crossovers
 
 PORTS = ["ref", "fb", "clear", "lead", "lag", "vdd", "vss"]
 MAX_FINGER = 2.0
@@ -195,7 +194,7 @@ def place(pairs):
             placed.append((x, pitch, left, left[2] / count, right, right[2] / count, side))
             x += 2 * pitch + SLOT
     left_end = x - SLOT + CONTACT / 2 + DIFF_END
-    return placed, left_end + XOR_GAP + XOR_WIDTH / 2
+    return placed, left_end + CENTRE_GAP
 
 
 def terminals(x0, pitch, mirrored):

@@ -32,44 +32,45 @@ cell's A pin drops to its track on met2 and its B and X pins on met3. Every
 port is labelled in the top cell, the signals on met2 and the supplies on
 their met1 rails.
 
-The following table gives the drawn cell as checked in run x2_phys
-(``signoff run --only drc,lvs,pex signoff/detector.toml``, commit 0ab3e68).
+The following table gives the drawn cell as checked in run both_phys
+(``signoff run --only drc,lvs,pex signoff/detector.toml``, the resized
+devices of the schematic drawn by the final placement).
 
 ======================  ==============================================
 Item                    Result
 ======================  ==============================================
-Size                    127.3 um x 17.7 um, 2274 um2, 82 fingers
+Size                    124.7 um x 17.7 um, 2227 um2, 82 fingers
 DRC                     zero errors in the kit's KLayout deck and in Magic
-LVS                     netgen: circuits match uniquely, 93 devices, 7 ports
-Extraction              Magic, capacitance only, 298.1 fF of wiring
+LVS                     netgen: circuits match uniquely, 86 devices, 7 ports
+Extraction              Magic, capacitance only, 293.3 fF of wiring
 ======================  ==============================================
 
 A placement fault is kept in tests/faults/crossover_via_shifted.patch. It
 moves the via that returns each crossing up net to met2 by 0.3 um off its
 met1 landing, and the match then fails on ref_n, fb_n and the other
-crossing nets (run lay_fault, ``signoff run --only faults``, with the GDS
-rebuilt from the patched script by ``make gds``).
+crossing nets (runs lay4_fault and both_fault, ``signoff run --only
+faults``, with the GDS rebuilt from the patched script by ``make gds``).
 
 2. Wiring capacitance
 =====================
 
 The following table gives the extracted wiring capacitance of each twin
 net, ground and coupling summed over every capacitor on the net (run
-lay2_phys, extracted layout).
+both_phys, extracted layout).
 
 ================  =======  ================  =======
 Net               fF       Twin              fF
 ================  =======  ================  =======
-ref               17.8     fb                17.8
-ref_n             8.8      fb_n              8.8
-up_pc             8.3      dn_pc             8.3
+ref               16.3     fb                16.3
+ref_n             7.8      fb_n              7.8
+up_pc             7.4      dn_pc             7.4
 up_b              9.0      dn_b              9.0
-up                18.6     dn                18.6
-up_sharp          8.7      dn_sharp          8.7
-up_long           24.3     dn_long           24.2
-up_long_b         15.0     dn_long_b         15.0
-lead_raw          10.0     lag_raw           10.0
-lead_b            5.7      lag_b             5.7
+up                18.4     dn                18.4
+up_sharp          8.2      dn_sharp          8.2
+up_long           22.3     dn_long           22.3
+up_long_b         13.8     dn_long_b         13.8
+lead_raw          8.4      lag_raw           8.4
+lead_b            4.7      lag_b             4.7
 up_eval_mid       4.1      dn_eval_mid       4.1
 up_reset_mid      5.0      dn_reset_mid      5.0
 ================  =======  ================  =======
@@ -81,15 +82,15 @@ alike.
 
 The schematic carried four estimated wire loads until the extraction came
 back into the benches. The following table compares them with the extracted
-wiring of the same nets (run lay2_phys).
+wiring of the same nets (run both_phys).
 
 ==========  ================  ===============
 Net         Estimated (fF)    Extracted (fF)
 ==========  ================  ===============
-ref         1.0               17.8
-fb          1.0               17.8
-up          0.5               18.6
-dn          0.5               18.6
+ref         1.0               16.3
+fb          1.0               16.3
+up          0.5               18.4
+dn          0.5               18.4
 ==========  ================  ===============
 
 3. Extracted detector
@@ -105,22 +106,28 @@ the output keeps its slowed fall.
 
 The following table gives the detector bench on the extracted detector with
 schematic receivers (``signoff sim signoff/detector.toml detector``, one
-corner a run, layout of commit 0ab3e68). Edges are at the pins.
+corner a run, the final placement with the resized devices, the same netlist
+as run both_phys). Edges are at the pins.
 
-=============  ==========  ==========  ==========  ==========  ======  ======
-Corner         Run         Dead zone   Lead edge   Lag edge    Chart   CPU s
-=============  ==========  ==========  ==========  ==========  ======  ======
-tt_025C_1v80   x2_det_tt   1.0 ps      -3.1 ps     -4.1 ps     1       59
-ss_n40C_1v71   x2_det_ss   11.9 ps     -2.1 ps     -18.2 ps    3       42
-ff_125C_1v89   x2_det_ff   13.8 ps     +9.8 ps     -18.0 ps    0       53
-=============  ==========  ==========  ==========  ==========  ======  ======
+=============  ===========  ==========  ==========  ==========  ======  ======
+Corner         Run          Dead zone   Lead edge   Lag edge    Chart   CPU s
+=============  ===========  ==========  ==========  ==========  ======  ======
+tt_025C_1v80   both_det_tt  2.0 ps      -2.0 ps     -4.1 ps     0       59
+ss_n40C_1v71   both_det_ss  9.0 ps      +1.8 ps     -13.1 ps    2       51
+ff_125C_1v89   both_det_ff  14.8 ps     +10.8 ps    -18.0 ps    0       70
+=============  ===========  ==========  ==========  ==========  ======  ======
 
-The chart column counts misread chart points. At tt the leaf set-up at
--175 ps gives no decision. At ss both wrapped errors read lag and the 325 ps
-and -175 ps points give no decision. A transient at a 325 ps lead at ss
-(scratch run probe, schematic with the extracted capacitors) shows up held
-high through every cycle, so it blocks the precharge of dn_pc and the long
-latch sets slowly. The large-error chart is still to be mended at ss.
+The chart column counts misread chart points. At ss the 325 ps lead of the
+symmetric set-up reads lag and the -175 ps lag of the leaf set-up reads
+lead, while the wrapped errors of 480 and -480 ps read right. The same
+sizes drawn with the earlier placement (layout of commit 0ab3e68, before the
+clear chain moved in beside the crossovers) gave 1.0, 11.9 and 13.8 ps
+with one misread point at tt and three at ss (runs x2_det_tt, x2_det_ss and
+x2_det_ff). A transient at a 325 ps lead at ss (scratch run probe, schematic
+with the extracted capacitors) shows up held high through every cycle, so it
+blocks the precharge of dn_pc and the long latch sets slowly. The
+large-error chart at ss is not mended, and ff keeps 0.2 ps of margin to the
+limit of 15 ps.
 
 With the precharge pair at 1.68 um the chart was clean at tt and ff, but the
 zone was 17.9 ps at ss (x1_det_tt 4.9 ps, x1_det_ss 17.9 ps with three chart
@@ -131,9 +138,11 @@ schematic with the extracted capacitors) both outputs were set at 8 ps of
 error at ff.
 
 The mismatch samples of aegdel.toml run the same extraction at tt (run
-x2_agl_mc, ten samples, 609 CPU s in all). The widest zone is 8.85 ps, and
-the decision edges at the pins stay within -12.2 ps and +8.7 ps (lead) and
--11.9 ps and +0.8 ps (lag) at three sigma.
+both_agl_mc, ten samples, 45 to 62 CPU s a sample). The widest zone is
+6.86 ps (sample 3), and the decision edges at the pins stay within
+-11.50 ps and +7.76 ps (lead) and -16.63 ps and +2.62 ps (lag) at three
+sigma. The earlier placement gave 8.85 ps, -12.2 to +8.7 ps and -11.9 to
++0.8 ps (run x2_agl_mc).
 
 4. Design failures
 ==================

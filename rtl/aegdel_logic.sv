@@ -56,7 +56,7 @@ module aegdel_logic (
   logic [5:0]  preset_coarse;
   logic [5:0]  preset_fine;
   logic        move;
-  logic [5:0]  move_coarse;
+  logic [2:0]  move_shift;
   logic [5:0]  move_fine;
   logic        busy;
   logic        handoff;
@@ -69,7 +69,7 @@ module aegdel_logic (
   logic [5:0]  k_step;
   logic [5:0]  coarse;
   logic [5:0]  fine_count;
-  logic [11:0] combined;
+  logic [11:0] combined_late;
   logic        coarse_end;
   logic        lock_enable;
   logic        set_lock;
@@ -78,7 +78,7 @@ module aegdel_logic (
   logic        start_active;
   logic        start_load;
   logic        start_move;
-  logic [5:0]  start_coarse;
+  logic [2:0]  start_shift;
   logic [5:0]  start_fine;
   logic        start_done;
   logic        start_fail;
@@ -88,7 +88,7 @@ module aegdel_logic (
   logic        launch_wake;
   logic        wake_active;
   logic        wake_move;
-  logic [5:0]  wake_coarse;
+  logic [2:0]  wake_shift;
   logic [5:0]  wake_fine;
   logic        wake_pending;
   logic        wake_done;
@@ -126,6 +126,7 @@ module aegdel_logic (
     .override_coarse (override_coarse),
     .override_fine   (override_fine),
     .k_value         (k_value),
+    .k_step          (k_step),
     .threshold       (threshold)
   );
 
@@ -211,7 +212,7 @@ module aegdel_logic (
     .k_value       (k_value),
     .load          (start_load),
     .move          (start_move),
-    .move_coarse   (start_coarse),
+    .move_shift    (start_shift),
     .move_fine     (start_fine),
     .done          (start_done),
     .fail          (start_fail),
@@ -235,7 +236,7 @@ module aegdel_logic (
     .fine_count  (fine_count),
     .k_step      (k_step),
     .move        (wake_move),
-    .move_coarse (wake_coarse),
+    .move_shift  (wake_shift),
     .move_fine   (wake_fine),
     .pending     (wake_pending),
     .done        (wake_done),
@@ -263,7 +264,7 @@ module aegdel_logic (
   assign preset_coarse = register_load ? override_coarse : 6'd0;
   assign preset_fine   = register_load ? override_fine : 6'd0;
   assign move          = start_move | wake_move;
-  assign move_coarse   = wake_active ? wake_coarse : start_coarse;
+  assign move_shift    = wake_active ? wake_shift : start_shift;
   assign move_fine     = wake_active ? wake_fine : start_fine;
 
   // codes
@@ -273,23 +274,22 @@ module aegdel_logic (
     .track         (track),
     .step_up       (step_up),
     .step_down     (step_down),
-    .k_value       (k_value),
+    .k_step        (k_step),
     .wake          (restart),
     .preset        (preset),
     .preset_coarse (preset_coarse),
     .preset_fine   (preset_fine),
     .move          (move),
-    .move_coarse   (move_coarse),
+    .move_shift    (move_shift),
     .move_fine     (move_fine),
     .code_move     (code_move),
     .busy          (busy),
     .handoff       (handoff),
     .handoff_up    (handoff_up),
     .run_off       (run_off),
-    .k_step        (k_step),
     .coarse        (coarse),
     .fine_count    (fine_count),
-    .combined      (combined),
+    .combined_late (combined_late),
     .coarse_end    (coarse_end),
     .even          (even),
     .odd           (odd),
@@ -307,7 +307,7 @@ module aegdel_logic (
     .window_done (window_done),
     .step_up     (step_up),
     .step_down   (step_down),
-    .combined    (combined),
+    .combined_late (combined_late),
     .coarse_end  (coarse_end),
     .locked      (locked),
     .lost        (lost)

@@ -8,23 +8,22 @@ module code_control (
   input  logic        track,
   input  logic        step_up,
   input  logic        step_down,
-  input  logic [7:0]  k_value,
+  input  logic [5:0]  k_step,
   input  logic        wake,
   input  logic        preset,
   input  logic [5:0]  preset_coarse,
   input  logic [5:0]  preset_fine,
   input  logic        move,
-  input  logic [5:0]  move_coarse,
+  input  logic [2:0]  move_shift,
   input  logic [5:0]  move_fine,
   output logic        code_move,
   output logic        busy,
   output logic        handoff,
   output logic        handoff_up,
   output logic        run_off,
-  output logic [5:0]  k_step,
   output logic [5:0]  coarse,
   output logic [5:0]  fine_count,
-  output logic [11:0] combined,
+  output logic [11:0] combined_late,
   output logic        coarse_end,
   output logic [4:0]  even,
   output logic [4:0]  odd,
@@ -35,6 +34,11 @@ module code_control (
 
   localparam logic [5:0] FINE_MAX   = 6'd32;
   localparam logic [5:0] COARSE_MAX = 6'd63;
+
+  localparam logic [2:0] MOVE_UP_ONE   = 3'd1;
+  localparam logic [2:0] MOVE_UP_TWO   = 3'd2;
+  localparam logic [2:0] MOVE_DOWN_ONE = 3'd7;
+  localparam logic [2:0] MOVE_DOWN_TWO = 3'd6;
 
   logic [5:0] coarse_q;
   logic [5:0] coarse_d;
@@ -57,15 +61,20 @@ module code_control (
   logic       load_q;
   logic       load_d;
   logic       started_q;
+  logic [11:0] product_q;
+  logic [5:0]  fine_late_q;
+  logic [11:0] combined_q;
   logic       top_end;
   logic       bottom_end;
   logic       at_limit;
   logic [5:0] next_tap;
   logic [5:0] handoff_fine;
-  logic [5:0] move_distance;
+  logic [5:0] tap_up;
+  logic [5:0] tap_down;
   logic       move_up;
-  logic       k_large;
-  logic [5:0] k_low;
+  logic       move_one;
+  logic       move_two;
+  logic [5:0] move_tap;
   logic [5:0] preset_fine_clamped;
   logic [4:0] preset_index;
   logic       preset_odd;
@@ -74,19 +83,6 @@ module code_control (
   logic [4:0] next_index;
   logic       next_odd;
 
-  // Handoff step, clamped so that the fine code stays inside 0 to 32
-  assign k_large = (k_value > {2'd0, FINE_MAX});
-  assign k_low   = k_value[5:0];
-
-  always_comb begin
-    if (k_large)
-      k_step = FINE_MAX;
-    else if (k_low == 6'd0)
-      k_step = 6'd1;
-    else
-      k_step = k_low;
-  end
-
   // handoff conditions
   assign top_end      = (fine_q == FINE_MAX);
   assign bottom_end   = (fine_q == 6'd0);
@@ -94,16 +90,21 @@ module code_control (
   assign handoff_fine = top_end ? fine_q - k_step : fine_q + k_step;
   assign at_limit     = top_end ? (coarse_q >= COARSE_MAX - 6'd1) : (coarse_q <= 6'd1);
 
-  // requested move
-  assign move_up             = (move_coarse > coarse_q);
-  assign move_distance       = move_up ? move_coarse - coarse_q : coarse_q - move_coarse;
+  // Requested move. The sequencers give the tap as a shift of at most two from
+  // the present one, so its arithmetic is done on registers only.
+  assign tap_up              = coarse_q + 6'd1;
+  assign tap_down            = coarse_q - 6'd1;
+  assign move_up             = ~move_shift[2];
+  assign move_one            = (move_shift == MOVE_UP_ONE) || (move_shift == MOVE_DOWN_ONE);
+  assign move_two            = (move_shift == MOVE_UP_TWO) || (move_shift == MOVE_DOWN_TWO);
+  assign move_tap            = move_up ? tap_up : tap_down;
   assign preset_fine_clamped = (preset_fine > FINE_MAX) ? FINE_MAX : preset_fine;
 
   // tree index and parity of a tap
   assign preset_index = preset_coarse[5:1];
   assign preset_odd   = preset_coarse[0];
-  assign move_index   = move_coarse[5:1];
-  assign move_odd     = move_coarse[0];
+  assign move_index   = move_tap[5:1];
+  assign move_odd     = ~coarse_q[0];
   assign next_index   = next_tap[5:1];
   assign next_odd     = next_tap[0];
 
@@ -139,9 +140,9 @@ module code_control (
       fine_d    = flip_fine_q;
       code_move = 1'b1;
       handoff   = flip_tracking_q;
-    end else if (move && move_distance == 6'd1) begin
+    end else if (move && move_one) begin
       flip_d        = 1'b1;
-      flip_coarse_d = move_coarse;
+      flip_coarse_d = move_tap;
       flip_fine_d   = move_fine;
       if (move_odd)
         odd_d = move_index;
@@ -150,8 +151,8 @@ module code_control (
     end else if (move) begin
       fine_d    = move_fine;
       code_move = 1'b1;
-      if (move_distance == 6'd2) begin
-        coarse_d = move_coarse;
+      if (move_two) begin
+        coarse_d = move_up ? coarse_q + 6'd2 : coarse_q - 6'd2;
         even_d   = move_up ? even_q + 5'd1 : even_q - 5'd1;
         odd_d    = move_up ? odd_q + 5'd1 : odd_q - 5'd1;
       end
@@ -212,6 +213,21 @@ module code_control (
     end
   end
 
+  // Combined code for the lock detector, two cycles late. The product and the
+  // sum take a cycle each, because together they are longer than a divided
+  // cycle at the slow corner.
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      product_q   <= 12'd0;
+      fine_late_q <= 6'd0;
+      combined_q  <= 12'd0;
+    end else begin
+      product_q   <= {6'd0, coarse_q} * {6'd0, k_step};
+      fine_late_q <= fine_q;
+      combined_q  <= product_q + {6'd0, fine_late_q};
+    end
+  end
+
   // Fine bus. Bits 0 to 4 carry codes 0 to 31 in binary with weights 1 to 16,
   // and code 32 also sets bit 5, a second unit of weight 1.
   assign fine = fine_q[5] ? 6'b111111 : {1'b0, fine_q[4:0]};
@@ -221,7 +237,7 @@ module code_control (
   assign handoff_up = flip_coarse_q > coarse_q;
   assign coarse     = coarse_q;
   assign fine_count = fine_q;
-  assign combined   = {6'd0, coarse_q} * {6'd0, k_step} + {6'd0, fine_q};
+  assign combined_late = combined_q;
   assign coarse_end = (coarse_q == 6'd0) || (coarse_q == COARSE_MAX);
   assign even       = even_q;
   assign odd        = odd_q;

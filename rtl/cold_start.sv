@@ -16,7 +16,7 @@ module cold_start (
   input  logic [7:0] k_value,
   output logic       load,
   output logic       move,
-  output logic [5:0] move_coarse,
+  output logic [2:0] move_shift,
   output logic [5:0] move_fine,
   output logic       done,
   output logic       fail,
@@ -47,12 +47,16 @@ module cold_start (
   localparam logic [5:0] K_MIN         = 6'd12;
   localparam logic [5:0] K_MAX         = 6'd30;
 
+  localparam logic [2:0] MOVE_HOLD     = 3'd0;
+  localparam logic [2:0] MOVE_UP_ONE   = 3'd1;
+  localparam logic [2:0] MOVE_UP_TWO   = 3'd2;
+  localparam logic [2:0] MOVE_DOWN_ONE = 3'd7;
+  localparam logic [2:0] MOVE_DOWN_TWO = 3'd6;
+
   logic [3:0] state_q;
   logic [3:0] state_d;
   logic       seen_lag_q;
   logic       seen_lag_d;
-  logic [5:0] bracket_q;
-  logic [5:0] bracket_d;
   logic [5:0] lock_tap_q;
   logic [5:0] lock_tap_d;
   logic [5:0] first_point_q;
@@ -80,6 +84,8 @@ module cold_start (
   logic       learning;
   logic       decide;
   logic [5:0] search_step;
+  logic [5:0] search_up;
+  logic [5:0] search_down;
   logic [5:0] search_next;
   logic       fits;
   logic [5:0] below_bracket;
@@ -111,7 +117,9 @@ module cold_start (
 
   // search arithmetic
   assign decide        = active & fresh & ~busy;
-  assign search_next   = lag_vote ? fine_count + search_step : fine_count - search_step;
+  assign search_up     = fine_count + search_step;
+  assign search_down   = fine_count - search_step;
+  assign search_next   = lag_vote ? search_up : search_down;
   assign fits          = ({3'd0, result_q} + {1'b0, k_value} <= {3'd0, FINE_MAX});
   assign below_bracket = lag_vote ? coarse : coarse - 6'd1;
   assign second_point  = result_q;
@@ -155,7 +163,6 @@ module cold_start (
   always_comb begin
     state_d       = state_q;
     seen_lag_d    = seen_lag_q;
-    bracket_d     = bracket_q;
     lock_tap_d    = lock_tap_q;
     first_point_d = first_point_q;
     calibrating_d = calibrating_q;
@@ -170,7 +177,7 @@ module cold_start (
     edge_d        = edge_q;
     load          = 1'b0;
     move          = 1'b0;
-    move_coarse   = coarse;
+    move_shift    = MOVE_HOLD;
     move_fine     = fine_count;
     done          = 1'b0;
     fail          = 1'b0;
@@ -205,27 +212,26 @@ module cold_start (
         if (decide) begin
           if (!lag_vote && seen_lag_q && coarse >= FIRST_BRACKET) begin
             move        = 1'b1;
-            move_coarse = coarse - 6'd2;
+            move_shift  = MOVE_DOWN_TWO;
             move_fine   = 6'd0;
-            bracket_d   = coarse;
             state_d     = STATE_STEP_BACK;
           end else if (coarse >= TOP_STRIDE) begin
             fail    = 1'b1;
             state_d = STATE_IDLE;
           end else begin
             move        = 1'b1;
-            move_coarse = coarse + 6'd2;
+            move_shift  = MOVE_UP_TWO;
             move_fine   = 6'd0;
             seen_lag_d  = lag_vote;
           end
         end
       end
 
-      // one tap above the stride that lagged
+      // one tap above the stride that lagged, which is below the bracket
       STATE_STEP_BACK: begin
         if (active && !busy) begin
           move        = 1'b1;
-          move_coarse = bracket_q - 6'd1;
+          move_shift  = MOVE_UP_ONE;
           move_fine   = 6'd0;
           state_d     = STATE_SINGLE;
         end
@@ -235,7 +241,7 @@ module cold_start (
       STATE_SINGLE: begin
         if (decide) begin
           move          = 1'b1;
-          move_coarse   = below_bracket;
+          move_shift    = lag_vote ? MOVE_HOLD : MOVE_DOWN_ONE;
           move_fine     = FINE_MID;
           lock_tap_d    = below_bracket;
           calibrating_d = 1'b0;
@@ -262,8 +268,8 @@ module cold_start (
             count_d    = count_q + 3'd1;
             if (count_q == LAST_DECISION) begin
               result_d     = search_next;
-              result_end_d = (all_lag_d && search_next == FINE_MAX) ||
-                             (all_lead_d && search_next == 6'd0);
+              result_end_d = lag_vote ? all_lag_q && search_up == FINE_MAX :
+                                        all_lead_q && lead_vote && search_down == 6'd0;
               state_d      = STATE_FINISH;
             end
           end
@@ -283,7 +289,7 @@ module cold_start (
               state_d = STATE_IDLE;
             end else if (fits) begin
               move          = 1'b1;
-              move_coarse   = lock_tap_q - 6'd1;
+              move_shift    = MOVE_DOWN_ONE;
               move_fine     = FINE_MID;
               calibrating_d = 1'b1;
               count_d       = 3'd0;
@@ -306,7 +312,7 @@ module cold_start (
             k_update    = 1'b1;
             estimated   = 1'b1;
             move        = 1'b1;
-            move_coarse = lock_tap_q;
+            move_shift  = MOVE_UP_ONE;
             move_fine   = first_point_q;
             state_d     = STATE_PARK;
           end else if (second_point < first_point_q + K_MIN || second_point > first_point_q + K_MAX) begin
@@ -325,7 +331,7 @@ module cold_start (
               state_d = STATE_IDLE;
             end else begin
               move        = 1'b1;
-              move_coarse = lock_tap_q;
+              move_shift  = MOVE_UP_ONE;
               move_fine   = first_point_q;
               state_d     = STATE_PARK;
             end
@@ -415,7 +421,6 @@ module cold_start (
     if (!rst_n) begin
       state_q       <= STATE_IDLE;
       seen_lag_q    <= 1'b0;
-      bracket_q     <= 6'd0;
       lock_tap_q    <= 6'd0;
       first_point_q <= 6'd0;
       calibrating_q <= 1'b0;
@@ -431,7 +436,6 @@ module cold_start (
     end else begin
       state_q       <= state_d;
       seen_lag_q    <= seen_lag_d;
-      bracket_q     <= bracket_d;
       lock_tap_q    <= lock_tap_d;
       first_point_q <= first_point_d;
       calibrating_q <= calibrating_d;

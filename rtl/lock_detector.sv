@@ -10,7 +10,7 @@ module lock_detector (
   input  logic        window_done,
   input  logic        step_up,
   input  logic        step_down,
-  input  logic [11:0] combined,
+  input  logic [11:0] combined_late,
   input  logic        coarse_end,
   output logic        locked,
   output logic        lost
@@ -18,63 +18,74 @@ module lock_detector (
 
   localparam logic [1:0] STABLE_WINDOWS = 2'd3;
   localparam logic [2:0] RUN_WINDOWS    = 3'd4;
+  localparam int         DELAY          = 4;
 
-  logic        locked_q;
-  logic        locked_d;
-  logic [11:0] anchor_q;
-  logic [11:0] anchor_d;
-  logic [1:0]  stable_q;
-  logic [1:0]  stable_d;
-  logic [2:0]  run_q;
-  logic [2:0]  run_d;
-  logic        run_up_q;
-  logic        run_up_d;
-  logic        enabled_q;
-  logic [11:0] expected_q;
-  logic [11:0] after_window;
-  logic [11:0] anchor;
-  logic [11:0] distance;
-  logic        moved;
-
-  // New reference. Tracking moves the combined code only by its own steps, and
-  // a handoff leaves it unchanged, so any other change comes from a new K or a
-  // learning run. The anchor then shifts by the same amount, which keeps the
-  // flag and the count of stable windows.
-  assign anchor = (enabled_q && combined != expected_q) ? anchor_q + (combined - expected_q) : anchor_q;
-
-  // code at the end of the window
-  always_comb begin
-    if (step_up)
-      after_window = combined + 12'd1;
-    else if (step_down)
-      after_window = combined - 12'd1;
+  logic              locked_q;
+  logic              locked_d;
+  logic [2:0]        run_q;
+  logic [2:0]        run_d;
+  logic              run_up_q;
+  logic              run_up_d;
+  logic              clear;
+  logic              settled;
+  logic [DELAY-1:0]  enable_q;
+  logic [DELAY-1:0]  window_q;
+  logic [DELAY-1:0]  up_q;
+  logic [DELAY-1:0]  down_q;
+  logic [DELAY-1:0]  set_q;
+  logic [DELAY-1:0]  clear_q;
+  logic [11:0]       combined_q;
+  logic [11:0]       back_q;
+  logic [11:0]       back_up_q;
+  logic [11:0]       back_down_q;
+  logic [11:0]       offset_q;
+  logic [11:0]       offset_d;
+  logic [1:0]        stable_q;
+  logic [1:0]        stable_d;
+  // code at the end of the window within one step of the reference
+  function automatic logic within_one(input logic [11:0] offset, input logic up, input logic down);
+    if (up)
+      return (offset == 12'd0) || (offset == 12'd1) || (offset == 12'd2);
+    else if (down)
+      return (offset == 12'hffe) || (offset == 12'hfff) || (offset == 12'd0);
     else
-      after_window = combined;
-    distance = (after_window > anchor) ? after_window - anchor : anchor - after_window;
-    moved    = step_up | step_down;
-  end
+      return (offset == 12'hfff) || (offset == 12'd0) || (offset == 12'd1);
+  endfunction
 
-  // Window bookkeeping. Only an unbroken run of windows that each move the
-  // code the same way counts as loss of lock, because slow drift moves the
-  // code in one direction too, but with idle windows in between.
+  logic              late_enable;
+  logic              late_window;
+  logic              late_up;
+  logic              late_down;
+  logic              late_set;
+  logic              late_clear;
+  logic              near;
+  logic              near_now;
+  logic [11:0]       follow;
+  logic [11:0]       reanchor;
+
+  // ------------------------------------------------------------------------------
+  // Flag and loss of lock, on time
+  // ------------------------------------------------------------------------------
+  // Only an unbroken run of windows that each move the code the same way
+  // counts as loss of lock, because slow drift moves the code in one direction
+  // too, but with idle windows in between. The reference below is kept DELAY
+  // cycles late. Windows lie at least eight cycles apart, and a wake search
+  // sets the flag at least eight cycles before the next window, so the late
+  // offset and count of stable windows are the present ones at a window unless
+  // the detector was cleared within DELAY cycles, which leaves the count at
+  // zero and the flag low anyway.
+  assign clear    = ~enable | coarse_end;
+  assign settled  = (clear_q == '0) && (stable_q >= STABLE_WINDOWS - 2'd1);
+  assign near_now = within_one(offset_q, step_up, step_down);
+
   always_comb begin
-    anchor_d = anchor;
-    stable_d = stable_q;
     run_d    = run_q;
     run_up_d = run_up_q;
     locked_d = locked_q;
     lost     = 1'b0;
 
     if (window_done) begin
-      if (distance <= 12'd1) begin
-        if (stable_q != STABLE_WINDOWS)
-          stable_d = stable_q + 2'd1;
-      end else begin
-        anchor_d = after_window;
-        stable_d = 2'd0;
-      end
-
-      if (!moved)
+      if (!(step_up | step_down))
         run_d = 3'd0;
       else if (run_q != 3'd0 && run_up_q == step_up)
         run_d = (run_q == RUN_WINDOWS) ? RUN_WINDOWS : run_q + 3'd1;
@@ -85,12 +96,11 @@ module lock_detector (
       if (run_d == RUN_WINDOWS) begin
         locked_d = 1'b0;
         lost     = locked_q;
-      end else if (stable_d == STABLE_WINDOWS)
+      end else if (settled && near_now)
         locked_d = 1'b1;
     end
 
-    if (!enable || coarse_end) begin
-      stable_d = 2'd0;
+    if (clear) begin
       run_d    = 3'd0;
       locked_d = 1'b0;
       lost     = 1'b0;
@@ -98,30 +108,98 @@ module lock_detector (
 
     // lock from the end of the wake search
     if (set_lock) begin
-      anchor_d = combined;
-      stable_d = STABLE_WINDOWS;
       run_d    = 3'd0;
       locked_d = 1'b1;
     end
   end
 
+  // ------------------------------------------------------------------------------
+  // Reference, DELAY cycles late
+  // ------------------------------------------------------------------------------
+  // The reference is kept as its offset from the combined code. Tracking moves
+  // the code only by its own steps, and a handoff leaves it unchanged, so any
+  // other change comes from a new K or a learning run, and the reference
+  // shifts with it while the detector is enabled. The offset then changes only
+  // by the tracking steps. While the detector is disabled the reference holds
+  // and the offset follows the change of the code, which the late copies of
+  // the combined code give one cycle ahead.
+  assign late_enable = enable_q[DELAY-1];
+  assign late_window = window_q[DELAY-1];
+  assign late_up     = up_q[DELAY-1];
+  assign late_down   = down_q[DELAY-1];
+  assign late_set    = set_q[DELAY-1];
+  assign late_clear  = clear_q[DELAY-1];
+
+  assign near = within_one(offset_q, late_up, late_down);
+
+  // offset after a cycle without a new reference, and after a new one
+  always_comb begin
+    if (late_enable)
+      follow = late_up ? offset_q - 12'd1 : late_down ? offset_q + 12'd1 : offset_q;
+    else
+      follow = offset_q + back_q;
+    if (late_enable)
+      reanchor = 12'd0;
+    else
+      reanchor = late_up ? back_up_q : late_down ? back_down_q : back_q;
+  end
+
+  always_comb begin
+    offset_d = follow;
+    stable_d = stable_q;
+
+    if (late_window) begin
+      if (near) begin
+        if (stable_q != STABLE_WINDOWS)
+          stable_d = stable_q + 2'd1;
+      end else begin
+        offset_d = reanchor;
+        stable_d = 2'd0;
+      end
+    end
+
+    if (late_clear)
+      stable_d = 2'd0;
+
+    if (late_set) begin
+      offset_d = late_enable ? 12'd0 : back_q;
+      stable_d = STABLE_WINDOWS;
+    end
+  end
+
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
-      locked_q   <= 1'b0;
-      anchor_q   <= 12'd0;
-      stable_q   <= 2'd0;
-      run_q      <= 3'd0;
-      run_up_q   <= 1'b0;
-      enabled_q  <= 1'b0;
-      expected_q <= 12'd0;
+      locked_q    <= 1'b0;
+      run_q       <= 3'd0;
+      run_up_q    <= 1'b0;
+      enable_q    <= '0;
+      window_q    <= '0;
+      up_q        <= '0;
+      down_q      <= '0;
+      set_q       <= '0;
+      clear_q     <= '0;
+      combined_q  <= 12'd0;
+      back_q      <= 12'd0;
+      back_up_q   <= 12'd0;
+      back_down_q <= 12'd0;
+      offset_q    <= 12'd0;
+      stable_q    <= 2'd0;
     end else begin
-      locked_q   <= locked_d;
-      anchor_q   <= anchor_d;
-      stable_q   <= stable_d;
-      run_q      <= run_d;
-      run_up_q   <= run_up_d;
-      enabled_q  <= enable;
-      expected_q <= after_window;
+      locked_q    <= locked_d;
+      run_q       <= run_d;
+      run_up_q    <= run_up_d;
+      enable_q    <= {enable_q[DELAY-2:0], enable};
+      window_q    <= {window_q[DELAY-2:0], window_done};
+      up_q        <= {up_q[DELAY-2:0], step_up};
+      down_q      <= {down_q[DELAY-2:0], step_down};
+      set_q       <= {set_q[DELAY-2:0], set_lock};
+      clear_q     <= {clear_q[DELAY-2:0], clear};
+      combined_q  <= combined_late;
+      back_q      <= combined_q - combined_late;
+      back_up_q   <= combined_q - combined_late + 12'd1;
+      back_down_q <= combined_q - combined_late - 12'd1;
+      offset_q    <= offset_d;
+      stable_q    <= stable_d;
     end
   end
 

@@ -26,6 +26,7 @@ module register_block (
   output logic [5:0] override_coarse,
   output logic [5:0] override_fine,
   output logic [7:0] k_value,
+  output logic [5:0] k_step,
   output logic [3:0] threshold
 );
 
@@ -41,6 +42,7 @@ module register_block (
 
   localparam logic [7:0] K_RESET         = 8'd21;
   localparam logic [3:0] THRESHOLD_RESET = 4'd6;
+  localparam logic [5:0] FINE_MAX        = 6'd32;
 
   logic       request_sync;
   logic       access;
@@ -59,6 +61,9 @@ module register_block (
   logic [5:0] override_fine_d;
   logic [7:0] k_value_q;
   logic [7:0] k_value_d;
+  logic [5:0] k_step_q;
+  logic [5:0] k_step_d;
+  logic [5:0] k_low_d;
   logic [3:0] threshold_q;
   logic [3:0] threshold_d;
   logic       write;
@@ -138,6 +143,20 @@ module register_block (
     end
   end
 
+  // Handoff step, clamped so that the fine code stays inside 0 to 32. It is
+  // kept in a register of its own, written with K, because the clamp would
+  // otherwise sit in front of the code arithmetic.
+  assign k_low_d = k_value_d[5:0];
+
+  always_comb begin
+    if (k_value_d > {2'd0, FINE_MAX})
+      k_step_d = FINE_MAX;
+    else if (k_low_d == 6'd0)
+      k_step_d = 6'd1;
+    else
+      k_step_d = k_low_d;
+  end
+
   // Run resets high, so the cold start begins after reset with no register
   // write.
   always_ff @(posedge clk_div or negedge rst_n) begin
@@ -149,6 +168,7 @@ module register_block (
       override_coarse_q <= 6'd0;
       override_fine_q   <= 6'd16;
       k_value_q         <= K_RESET;
+      k_step_q          <= K_RESET[5:0];
       threshold_q       <= THRESHOLD_RESET;
     end else begin
       ack_q             <= ack_d;
@@ -158,6 +178,7 @@ module register_block (
       override_coarse_q <= override_coarse_d;
       override_fine_q   <= override_fine_d;
       k_value_q         <= k_value_d;
+      k_step_q          <= k_step_d;
       threshold_q       <= threshold_d;
     end
   end
@@ -176,6 +197,7 @@ module register_block (
   assign override_coarse = override_coarse_q;
   assign override_fine   = override_fine_q;
   assign k_value         = k_value_q;
+  assign k_step          = k_step_q;
   assign threshold       = threshold_q;
 
 endmodule

@@ -27,8 +27,19 @@ module vote_filter (
   logic [3:0] lag_count_d;
   logic [3:0] lead_total;
   logic [3:0] lag_total;
+  logic       lead_reached;
+  logic       lead_reached_next;
+  logic       lag_reached;
+  logic       lag_reached_next;
   logic       lead_wins;
   logic       lag_wins;
+
+  // Both outcomes of each count are compared before the decision arrives, so
+  // the decision only selects one.
+  assign lead_reached      = ({1'b0, lead_count_q} >= {1'b0, threshold});
+  assign lead_reached_next = ({1'b0, lead_count_q} + 5'd1 >= {1'b0, threshold});
+  assign lag_reached       = ({1'b0, lag_count_q} >= {1'b0, threshold});
+  assign lag_reached_next  = ({1'b0, lag_count_q} + 5'd1 >= {1'b0, threshold});
 
   // window totals
   always_comb begin
@@ -36,8 +47,8 @@ module vote_filter (
     lag_total    = lag_count_q + {3'd0, fresh & lag_vote};
     window_done  = enable & fresh & (count_q == LAST_DECISION);
     window_empty = (count_q == 3'd0);
-    lead_wins    = (lead_total >= threshold);
-    lag_wins     = (lag_total >= threshold);
+    lead_wins    = (fresh & lead_vote) ? lead_reached_next : lead_reached;
+    lag_wins     = (fresh & lag_vote) ? lag_reached_next : lag_reached;
     step_down    = window_done & lead_wins & ~lag_wins;
     step_up      = window_done & lag_wins & ~lead_wins;
   end

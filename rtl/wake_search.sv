@@ -16,7 +16,7 @@ module wake_search (
   input  logic [5:0] fine_count,
   input  logic [5:0] k_step,
   output logic       move,
-  output logic [5:0] move_coarse,
+  output logic [2:0] move_shift,
   output logic [5:0] move_fine,
   output logic       pending,
   output logic       done,
@@ -33,27 +33,48 @@ module wake_search (
 
   localparam logic signed [7:0] FINE_MAX = 8'sd32;
 
-  logic [4:0]        step_q;
-  logic [4:0]        step_d;
-  logic [1:0]        direction_q;
-  logic [1:0]        direction_d;
-  logic signed [7:0] remaining_q;
-  logic signed [7:0] remaining_d;
-  logic [1:0]        vote;
-  logic              reversal;
-  logic              decide;
-  logic              hop;
-  logic              shift;
-  logic [4:0]        shift_step;
-  logic [1:0]        shift_direction;
-  logic signed [7:0] offset;
-  logic signed [7:0] fine_now;
-  logic signed [7:0] k_now;
-  logic signed [7:0] target;
-  logic signed [7:0] landed;
-  logic signed [7:0] landed_up;
-  logic signed [7:0] landed_down;
-  logic [5:0]        landed_code;
+  localparam logic [2:0] MOVE_HOLD     = 3'd0;
+  localparam logic [2:0] MOVE_UP_ONE   = 3'd1;
+  localparam logic [2:0] MOVE_DOWN_ONE = 3'd7;
+
+  // candidate moves: whole step up and down, half step up and down, rest of a hop
+  localparam int CANDIDATES = 5;
+  localparam int STEP_UP    = 0;
+  localparam int STEP_DOWN  = 1;
+  localparam int HALF_UP    = 2;
+  localparam int HALF_DOWN  = 3;
+  localparam int REST       = 4;
+
+  logic [4:0]                         step_q;
+  logic [4:0]                         step_d;
+  logic [1:0]                         direction_q;
+  logic [1:0]                         direction_d;
+  logic signed [7:0]                  remaining_q;
+  logic signed [7:0]                  remaining_d;
+  logic [1:0]                         vote;
+  logic                               reversal;
+  logic                               ready;
+  logic                               decide;
+  logic                               hop;
+  logic                               shift;
+  logic [2:0]                         choice;
+  logic signed [7:0]                  fine_now;
+  logic signed [7:0]                  k_now;
+  logic [4:0]                         half_step;
+  logic [CANDIDATES-1:0][7:0]         offset;
+  logic [CANDIDATES-1:0][2:0]         shift_d;
+  logic [CANDIDATES-1:0][5:0]         fine_d;
+  logic [CANDIDATES-1:0][7:0]         rest_d;
+  logic [CANDIDATES-1:0]              off_end_d;
+  logic [CANDIDATES-1:0][2:0]         shift_q;
+  logic [CANDIDATES-1:0][5:0]         fine_q;
+  logic [CANDIDATES-1:0][7:0]         rest_q;
+  logic [CANDIDATES-1:0]              off_end_q;
+  logic [5:0]                         fine_seen_q;
+  logic [5:0]                         coarse_seen_q;
+  logic [5:0]                         k_seen_q;
+  logic [4:0]                         step_seen_q;
+  logic [7:0]                         remaining_seen_q;
 
   assign vote     = lag_vote ? DIRECTION_UP : lead_vote ? DIRECTION_DOWN : DIRECTION_NONE;
   // The window one cycle before the first fresh one may still hold decisions
@@ -62,11 +83,55 @@ module wake_search (
   // come from the new code, so a reversal is taken from that window, a cycle
   // early.
   assign reversal = (direction_q != DIRECTION_NONE) && (vote != DIRECTION_NONE) && (vote != direction_q);
-  assign decide   = active & (fresh | (early & reversal)) & ~busy & (remaining_q == 8'sd0);
-  assign hop      = active & ~busy & (remaining_q != 8'sd0);
   assign fine_now = $signed({2'd0, fine_count});
   assign k_now    = $signed({2'd0, k_step});
   assign pending  = (remaining_q != 8'sd0);
+
+  // Candidate moves. Every move the search can make next is worked out on the
+  // cycle before it, so a decision only selects one. The codes hold for at
+  // least three cycles before a decision, and a decision waits while the
+  // candidates were worked out from other codes, which delays only a hop by
+  // one cycle and a decision after a write of K.
+  assign half_step         = step_q >> 1;
+  assign offset[STEP_UP]   = $signed({3'd0, step_q});
+  assign offset[STEP_DOWN] = -$signed({3'd0, step_q});
+  assign offset[HALF_UP]   = $signed({3'd0, half_step});
+  assign offset[HALF_DOWN] = -$signed({3'd0, half_step});
+  assign offset[REST]      = remaining_q;
+
+  assign ready = (fine_seen_q == fine_count) && (coarse_seen_q == coarse) && (k_seen_q == k_step) &&
+                 (step_seen_q == step_q) && (remaining_seen_q == remaining_q);
+
+  // A move that leaves the fine range crosses one tap with the fine code
+  // shifted by K, and repeats while the rest of the offset still leaves the
+  // range (only when K is below 16).
+  always_comb begin
+    for (int index = 0; index < CANDIDATES; index++) begin
+      logic signed [7:0] target;
+      logic signed [7:0] landed;
+      target = fine_now + $signed(offset[index]);
+      if (target > FINE_MAX) begin
+        landed           = (target - k_now > FINE_MAX) ? FINE_MAX : target - k_now;
+        shift_d[index]   = MOVE_UP_ONE;
+        rest_d[index]    = $signed(offset[index]) - (landed - fine_now + k_now);
+        off_end_d[index] = (coarse >= 6'd62);
+      end else if (target < 8'sd0) begin
+        landed           = (target + k_now < 8'sd0) ? 8'sd0 : target + k_now;
+        shift_d[index]   = MOVE_DOWN_ONE;
+        rest_d[index]    = $signed(offset[index]) - (landed - fine_now - k_now);
+        off_end_d[index] = (coarse <= 6'd1);
+      end else begin
+        landed           = target;
+        shift_d[index]   = MOVE_HOLD;
+        rest_d[index]    = 8'd0;
+        off_end_d[index] = 1'b0;
+      end
+      fine_d[index] = 6'(landed);
+    end
+  end
+
+  assign decide = active & (fresh | (early & reversal)) & ~busy & ready & (remaining_q == 8'sd0);
+  assign hop    = active & ~busy & ready & (remaining_q != 8'sd0);
 
   // Decision rules. A no-vote before any direction is set means the held
   // code already lies in the dead zone, so the search ends at once. A no-vote
@@ -74,87 +139,83 @@ module wake_search (
   // bounds the overshoot past the zone, because each decision costs five
   // divided cycles (100 ns at 400 MHz).
   always_comb begin
-    step_d          = step_q;
-    direction_d     = direction_q;
-    shift           = 1'b0;
-    shift_step      = step_q;
-    shift_direction = direction_q;
-    done            = 1'b0;
+    step_d      = step_q;
+    direction_d = direction_q;
+    shift       = 1'b0;
+    choice      = 3'(REST);
+    done        = 1'b0;
 
     if (decide) begin
       if (vote == DIRECTION_NONE) begin
         if (direction_q == DIRECTION_NONE || step_q <= END_STEP) begin
           done = 1'b1;
         end else begin
-          shift      = 1'b1;
-          shift_step = step_q >> 1;
-          step_d     = step_q >> 1;
+          shift  = 1'b1;
+          choice = (direction_q == DIRECTION_UP) ? 3'(HALF_UP) : 3'(HALF_DOWN);
+          step_d = half_step;
         end
       end else if (direction_q != DIRECTION_NONE && vote != direction_q) begin
         if (step_q <= REVERSAL_STEP) begin
           done = 1'b1;
         end else begin
-          shift           = 1'b1;
-          shift_step      = step_q >> 1;
-          shift_direction = vote;
-          step_d          = step_q >> 1;
-          direction_d     = vote;
+          shift       = 1'b1;
+          choice      = (vote == DIRECTION_UP) ? 3'(HALF_UP) : 3'(HALF_DOWN);
+          step_d      = half_step;
+          direction_d = vote;
         end
       end else begin
-        shift           = 1'b1;
-        shift_direction = vote;
-        direction_d     = vote;
+        shift       = 1'b1;
+        choice      = (vote == DIRECTION_UP) ? 3'(STEP_UP) : 3'(STEP_DOWN);
+        direction_d = vote;
       end
     end
   end
 
-  // Move on the combined code. A move that leaves the fine range crosses one
-  // tap with the fine code shifted by K, and repeats while the rest of the
-  // offset still leaves the range (only when K is below 16).
-  assign offset      = hop ? remaining_q :
-                       (shift_direction == DIRECTION_UP) ? $signed({3'd0, shift_step}) :
-                       -$signed({3'd0, shift_step});
-  assign target      = fine_now + offset;
-  assign landed_up   = (target - k_now > FINE_MAX) ? FINE_MAX : target - k_now;
-  assign landed_down = (target + k_now < 8'sd0) ? 8'sd0 : target + k_now;
-  assign landed      = (target > FINE_MAX) ? landed_up : (target < 8'sd0) ? landed_down : target;
-  assign landed_code = landed[5:0];
-
+  // chosen move
   always_comb begin
     move        = 1'b0;
     run_off     = 1'b0;
-    move_coarse = coarse;
+    move_shift  = MOVE_HOLD;
     move_fine   = fine_count;
     remaining_d = remaining_q;
 
     if (hop || shift) begin
-      if (target > FINE_MAX) begin
-        if (coarse >= 6'd62) begin
-          run_off = 1'b1;
-        end else begin
-          move        = 1'b1;
-          move_coarse = coarse + 6'd1;
-          move_fine   = landed_code;
-          remaining_d = offset - (landed - fine_now + k_now);
-        end
-      end else if (target < 8'sd0) begin
-        if (coarse <= 6'd1) begin
-          run_off = 1'b1;
-        end else begin
-          move        = 1'b1;
-          move_coarse = coarse - 6'd1;
-          move_fine   = landed_code;
-          remaining_d = offset - (landed - fine_now - k_now);
-        end
+      if (off_end_q[choice]) begin
+        run_off = 1'b1;
       end else begin
         move        = 1'b1;
-        move_fine   = landed_code;
-        remaining_d = 8'sd0;
+        move_shift  = shift_q[choice];
+        move_fine   = fine_q[choice];
+        remaining_d = $signed(rest_q[choice]);
       end
     end
 
     if (!active)
       remaining_d = 8'sd0;
+  end
+
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      shift_q          <= '0;
+      fine_q           <= '0;
+      rest_q           <= '0;
+      off_end_q        <= '0;
+      fine_seen_q      <= 6'd0;
+      coarse_seen_q    <= 6'd0;
+      k_seen_q         <= 6'd0;
+      step_seen_q      <= 5'd0;
+      remaining_seen_q <= 8'd0;
+    end else begin
+      shift_q          <= shift_d;
+      fine_q           <= fine_d;
+      rest_q           <= rest_d;
+      off_end_q        <= off_end_d;
+      fine_seen_q      <= fine_count;
+      coarse_seen_q    <= coarse;
+      k_seen_q         <= k_step;
+      step_seen_q      <= step_q;
+      remaining_seen_q <= remaining_q;
+    end
   end
 
   always_ff @(posedge clk_div or negedge rst_n) begin

@@ -2084,16 +2084,16 @@ module logic_tb;
       place_lock(14.3);
       cold_lock("typical", lock_cycles);
       check_holds(3);
-      anchor_gap      = int'(dut.u_logic.u_lock_detector.anchor_q) - int'(dut.u_logic.combined);
-      combined_before = int'(dut.u_logic.combined);
+      anchor_gap      = int'($signed(dut.u_logic.u_lock_detector.offset_q));
+      combined_before = combined;
       write_register(3'd3, 8'(k_register + 3));
       wait_cycles(2);
-      if (int'(dut.u_logic.combined) - combined_before != 3 * tap)
-        fail($sformatf("combined code moved by %0d after the write, expected %0d", int'(dut.u_logic.combined) - combined_before, 3 * tap));
+      if (combined - combined_before != 3 * tap)
+        fail($sformatf("combined code moved by %0d after the write, expected %0d", combined - combined_before, 3 * tap));
       wait_cycles(2 * MOVE_SPACING);
-      if (int'(dut.u_logic.u_lock_detector.anchor_q) - int'(dut.u_logic.combined) != anchor_gap)
+      if (int'($signed(dut.u_logic.u_lock_detector.offset_q)) != anchor_gap)
         fail($sformatf("reference %0d from the code after the write, %0d before",
-                       int'(dut.u_logic.u_lock_detector.anchor_q) - int'(dut.u_logic.combined), anchor_gap));
+                       int'($signed(dut.u_logic.u_lock_detector.offset_q)), anchor_gap));
       if (dut.u_logic.u_lock_detector.stable_q != 2'd3)
         fail($sformatf("%0d stable windows after the write", dut.u_logic.u_lock_detector.stable_q));
       if (!locked || !k_measured_now)

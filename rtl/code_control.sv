@@ -61,8 +61,11 @@ module code_control (
   logic       load_q;
   logic       load_d;
   logic       started_q;
-  logic [11:0] product_q;
+  logic [8:0]  product_low_q;
+  logic [8:0]  product_high_q;
   logic [5:0]  fine_late_q;
+  logic [11:0] product_q;
+  logic [5:0]  fine_later_q;
   logic [11:0] combined_q;
   logic       top_end;
   logic       bottom_end;
@@ -71,6 +74,12 @@ module code_control (
   logic [5:0] handoff_fine;
   logic [5:0] tap_up;
   logic [5:0] tap_down;
+  logic [5:0] tap_up_two;
+  logic [5:0] tap_down_two;
+  logic [4:0] even_up;
+  logic [4:0] even_down;
+  logic [4:0] odd_up;
+  logic [4:0] odd_down;
   logic       move_up;
   logic       move_one;
   logic       move_two;
@@ -94,6 +103,12 @@ module code_control (
   // the present one, so its arithmetic is done on registers only.
   assign tap_up              = coarse_q + 6'd1;
   assign tap_down            = coarse_q - 6'd1;
+  assign tap_up_two          = coarse_q + 6'd2;
+  assign tap_down_two        = coarse_q - 6'd2;
+  assign even_up             = even_q + 5'd1;
+  assign even_down           = even_q - 5'd1;
+  assign odd_up              = odd_q + 5'd1;
+  assign odd_down            = odd_q - 5'd1;
   assign move_up             = ~move_shift[2];
   assign move_one            = (move_shift == MOVE_UP_ONE) || (move_shift == MOVE_DOWN_ONE);
   assign move_two            = (move_shift == MOVE_UP_TWO) || (move_shift == MOVE_DOWN_TWO);
@@ -152,9 +167,9 @@ module code_control (
       fine_d    = move_fine;
       code_move = 1'b1;
       if (move_two) begin
-        coarse_d = move_up ? coarse_q + 6'd2 : coarse_q - 6'd2;
-        even_d   = move_up ? even_q + 5'd1 : even_q - 5'd1;
-        odd_d    = move_up ? odd_q + 5'd1 : odd_q - 5'd1;
+        coarse_d = move_up ? tap_up_two : tap_down_two;
+        even_d   = move_up ? even_up : even_down;
+        odd_d    = move_up ? odd_up : odd_down;
       end
     end else if (track && step_up && fine_q != FINE_MAX) begin
       fine_d    = fine_q + 6'd1;
@@ -213,18 +228,24 @@ module code_control (
     end
   end
 
-  // Combined code for the lock detector, two cycles late. The product and the
-  // sum take a cycle each, because together they are longer than a divided
-  // cycle at the slow corner.
+  // Combined code for the lock detector, three cycles late. The two halves of
+  // the product, their sum and the fine code take a cycle each, because
+  // together they are longer than a divided cycle at the slow corner.
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
-      product_q   <= 12'd0;
-      fine_late_q <= 6'd0;
-      combined_q  <= 12'd0;
+      product_low_q  <= 9'd0;
+      product_high_q <= 9'd0;
+      fine_late_q    <= 6'd0;
+      product_q      <= 12'd0;
+      fine_later_q   <= 6'd0;
+      combined_q     <= 12'd0;
     end else begin
-      product_q   <= {6'd0, coarse_q} * {6'd0, k_step};
-      fine_late_q <= fine_q;
-      combined_q  <= product_q + {6'd0, fine_late_q};
+      product_low_q  <= {6'd0, coarse_q[2:0]} * {3'd0, k_step};
+      product_high_q <= {6'd0, coarse_q[5:3]} * {3'd0, k_step};
+      fine_late_q    <= fine_q;
+      product_q      <= {product_high_q, 3'd0} + {3'd0, product_low_q};
+      fine_later_q   <= fine_late_q;
+      combined_q     <= product_q + {6'd0, fine_later_q};
     end
   end
 

@@ -18,7 +18,7 @@ module lock_detector (
 
   localparam logic [1:0] STABLE_WINDOWS = 2'd3;
   localparam logic [2:0] RUN_WINDOWS    = 3'd4;
-  localparam int         DELAY          = 4;
+  localparam int         DELAY          = 5;
 
   logic              locked_q;
   logic              locked_d;
@@ -35,6 +35,12 @@ module lock_detector (
   logic [DELAY-1:0]  set_q;
   logic [DELAY-1:0]  clear_q;
   logic [11:0]       combined_q;
+  logic [11:0]       combined_up_q;
+  logic [11:0]       combined_down_q;
+  logic [6:0]        sum_low;
+  logic [5:0]        sum_high;
+  logic [5:0]        sum_high_carry;
+  logic [11:0]       sum;
   logic [11:0]       back_q;
   logic [11:0]       back_up_q;
   logic [11:0]       back_down_q;
@@ -132,12 +138,19 @@ module lock_detector (
 
   assign near = within_one(offset_q, late_up, late_down);
 
+  // The sum for a disabled cycle is split in halves, with the upper half
+  // formed for both carries, because it closes a loop on offset_q.
+  assign sum_low        = {1'b0, offset_q[5:0]} + {1'b0, back_q[5:0]};
+  assign sum_high       = offset_q[11:6] + back_q[11:6];
+  assign sum_high_carry = offset_q[11:6] + back_q[11:6] + 6'd1;
+  assign sum            = {sum_low[6] ? sum_high_carry : sum_high, sum_low[5:0]};
+
   // offset after a cycle without a new reference, and after a new one
   always_comb begin
     if (late_enable)
       follow = late_up ? offset_q - 12'd1 : late_down ? offset_q + 12'd1 : offset_q;
     else
-      follow = offset_q + back_q;
+      follow = sum;
     if (late_enable)
       reanchor = 12'd0;
     else
@@ -179,6 +192,8 @@ module lock_detector (
       set_q       <= '0;
       clear_q     <= '0;
       combined_q  <= 12'd0;
+      combined_up_q   <= 12'd0;
+      combined_down_q <= 12'd0;
       back_q      <= 12'd0;
       back_up_q   <= 12'd0;
       back_down_q <= 12'd0;
@@ -195,9 +210,11 @@ module lock_detector (
       set_q       <= {set_q[DELAY-2:0], set_lock};
       clear_q     <= {clear_q[DELAY-2:0], clear};
       combined_q  <= combined_late;
+      combined_up_q   <= combined_late + 12'd1;
+      combined_down_q <= combined_late - 12'd1;
       back_q      <= combined_q - combined_late;
-      back_up_q   <= combined_q - combined_late + 12'd1;
-      back_down_q <= combined_q - combined_late - 12'd1;
+      back_up_q   <= combined_up_q - combined_late;
+      back_down_q <= combined_down_q - combined_late;
       offset_q    <= offset_d;
       stable_q    <= stable_d;
     end

@@ -63,7 +63,8 @@ module register_block (
   logic [7:0] k_value_d;
   logic [5:0] k_step_q;
   logic [5:0] k_step_d;
-  logic [5:0] k_low_d;
+  logic [5:0] k_step_written;
+  logic [5:0] k_step_measured;
   logic [3:0] threshold_q;
   logic [3:0] threshold_d;
   logic       write;
@@ -145,16 +146,27 @@ module register_block (
 
   // Handoff step, clamped so that the fine code stays inside 0 to 32. It is
   // kept in a register of its own, written with K, because the clamp would
-  // otherwise sit in front of the code arithmetic.
-  assign k_low_d = k_value_d[5:0];
+  // otherwise sit in front of the code arithmetic. Each source is clamped
+  // before the select to keep the clamp off the end of the measurement.
+  function automatic logic [5:0] clamp_step(input logic [7:0] value);
+    if (value > {2'd0, FINE_MAX})
+      return FINE_MAX;
+    else if (value[5:0] == 6'd0)
+      return 6'd1;
+    else
+      return value[5:0];
+  endfunction
+
+  assign k_step_written  = clamp_step(reg_wdata);
+  assign k_step_measured = clamp_step(k_measured);
 
   always_comb begin
-    if (k_value_d > {2'd0, FINE_MAX})
-      k_step_d = FINE_MAX;
-    else if (k_low_d == 6'd0)
-      k_step_d = 6'd1;
+    if (write && reg_addr == ADDR_K)
+      k_step_d = k_step_written;
+    else if (!write && k_update)
+      k_step_d = k_step_measured;
     else
-      k_step_d = k_low_d;
+      k_step_d = k_step_q;
   end
 
   // Run resets high, so the cold start begins after reset with no register

@@ -108,25 +108,29 @@ module wake_search (
   always_comb begin
     for (int index = 0; index < CANDIDATES; index++) begin
       logic signed [7:0] target;
-      logic signed [7:0] landed;
+      logic signed [7:0] above;
+      logic signed [7:0] below;
+      logic [5:0]        landed;
       target = fine_now + $signed(offset[index]);
+      above  = target - k_now;
+      below  = target + k_now;
       if (target > FINE_MAX) begin
-        landed           = (target - k_now > FINE_MAX) ? FINE_MAX : target - k_now;
+        landed           = (above > FINE_MAX) ? 6'd32 : 6'(above);
         shift_d[index]   = MOVE_UP_ONE;
-        rest_d[index]    = $signed(offset[index]) - (landed - fine_now + k_now);
+        rest_d[index]    = (above > FINE_MAX) ? above - FINE_MAX : 8'sd0;
         off_end_d[index] = (coarse >= 6'd62);
       end else if (target < 8'sd0) begin
-        landed           = (target + k_now < 8'sd0) ? 8'sd0 : target + k_now;
+        landed           = (below < 8'sd0) ? 6'd0 : 6'(below);
         shift_d[index]   = MOVE_DOWN_ONE;
-        rest_d[index]    = $signed(offset[index]) - (landed - fine_now - k_now);
+        rest_d[index]    = (below < 8'sd0) ? below : 8'sd0;
         off_end_d[index] = (coarse <= 6'd1);
       end else begin
-        landed           = target;
+        landed           = 6'(target);
         shift_d[index]   = MOVE_HOLD;
         rest_d[index]    = 8'd0;
         off_end_d[index] = 1'b0;
       end
-      fine_d[index] = 6'(landed);
+      fine_d[index] = landed;
     end
   end
 

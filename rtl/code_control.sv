@@ -92,10 +92,17 @@ module code_control (
   logic [4:0] next_index;
   logic       next_odd;
 
+  // Choice between two neighbours of a code. It is written as gates rather
+  // than a multiplexer, because Yosys's resource sharing would otherwise
+  // merge the two adders behind one adder after the late select.
+  function automatic logic [5:0] either(input logic pick, input logic [5:0] first, input logic [5:0] second);
+    return (first & {6{pick}}) | (second & {6{~pick}});
+  endfunction
+
   // handoff conditions
   assign top_end      = (fine_q == FINE_MAX);
   assign bottom_end   = (fine_q == 6'd0);
-  assign next_tap     = top_end ? coarse_q + 6'd1 : coarse_q - 6'd1;
+  assign next_tap     = either(top_end, tap_up, tap_down);
   assign handoff_fine = top_end ? fine_q - k_step : fine_q + k_step;
   assign at_limit     = top_end ? (coarse_q >= COARSE_MAX - 6'd1) : (coarse_q <= 6'd1);
 
@@ -112,7 +119,7 @@ module code_control (
   assign move_up             = ~move_shift[2];
   assign move_one            = (move_shift == MOVE_UP_ONE) || (move_shift == MOVE_DOWN_ONE);
   assign move_two            = (move_shift == MOVE_UP_TWO) || (move_shift == MOVE_DOWN_TWO);
-  assign move_tap            = move_up ? tap_up : tap_down;
+  assign move_tap            = either(move_up, tap_up, tap_down);
   assign preset_fine_clamped = (preset_fine > FINE_MAX) ? FINE_MAX : preset_fine;
 
   // tree index and parity of a tap
@@ -167,9 +174,9 @@ module code_control (
       fine_d    = move_fine;
       code_move = 1'b1;
       if (move_two) begin
-        coarse_d = move_up ? tap_up_two : tap_down_two;
-        even_d   = move_up ? even_up : even_down;
-        odd_d    = move_up ? odd_up : odd_down;
+        coarse_d = either(move_up, tap_up_two, tap_down_two);
+        even_d   = 5'(either(move_up, {1'b0, even_up}, {1'b0, even_down}));
+        odd_d    = 5'(either(move_up, {1'b0, odd_up}, {1'b0, odd_down}));
       end
     end else if (track && step_up && fine_q != FINE_MAX) begin
       fine_d    = fine_q + 6'd1;
@@ -228,6 +235,17 @@ module code_control (
     end
   end
 
+  // Twelve-bit sum with the upper half formed for both carries
+  function automatic logic [11:0] sum(input logic [11:0] first, input logic [11:0] second);
+    logic [6:0] low;
+    logic [5:0] high;
+    logic [5:0] high_carry;
+    low        = {1'b0, first[5:0]} + {1'b0, second[5:0]};
+    high       = first[11:6] + second[11:6];
+    high_carry = first[11:6] + second[11:6] + 6'd1;
+    return {low[6] ? high_carry : high, low[5:0]};
+  endfunction
+
   // Combined code for the lock detector, three cycles late. The two halves of
   // the product, their sum and the fine code take a cycle each, because
   // together they are longer than a divided cycle at the slow corner.
@@ -243,9 +261,9 @@ module code_control (
       product_low_q  <= {6'd0, coarse_q[2:0]} * {3'd0, k_step};
       product_high_q <= {6'd0, coarse_q[5:3]} * {3'd0, k_step};
       fine_late_q    <= fine_q;
-      product_q      <= {product_high_q, 3'd0} + {3'd0, product_low_q};
+      product_q      <= sum({product_high_q, 3'd0}, {3'd0, product_low_q});
       fine_later_q   <= fine_late_q;
-      combined_q     <= product_q + {6'd0, fine_later_q};
+      combined_q     <= sum(product_q, {6'd0, fine_later_q});
     end
   end
 

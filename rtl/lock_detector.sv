@@ -58,6 +58,19 @@ module lock_detector (
       return (offset == 12'hfff) || (offset == 12'd0) || (offset == 12'd1);
   endfunction
 
+  // Twelve-bit difference with the upper half formed for both borrows, since
+  // a ripple over all twelve bits is longer than a divided cycle at the slow
+  // corner.
+  function automatic logic [11:0] difference(input logic [11:0] minuend, input logic [11:0] subtrahend);
+    logic [6:0] low;
+    logic [5:0] high;
+    logic [5:0] high_borrow;
+    low         = {1'b0, minuend[5:0]} - {1'b0, subtrahend[5:0]};
+    high        = minuend[11:6] - subtrahend[11:6];
+    high_borrow = minuend[11:6] - subtrahend[11:6] - 6'd1;
+    return {low[6] ? high_borrow : high, low[5:0]};
+  endfunction
+
   logic              late_enable;
   logic              late_window;
   logic              late_up;
@@ -212,9 +225,9 @@ module lock_detector (
       combined_q  <= combined_late;
       combined_up_q   <= combined_late + 12'd1;
       combined_down_q <= combined_late - 12'd1;
-      back_q      <= combined_q - combined_late;
-      back_up_q   <= combined_up_q - combined_late;
-      back_down_q <= combined_down_q - combined_late;
+      back_q      <= difference(combined_q, combined_late);
+      back_up_q   <= difference(combined_up_q, combined_late);
+      back_down_q <= difference(combined_down_q, combined_late);
       offset_q    <= offset_d;
       stable_q    <= stable_d;
     end

@@ -93,6 +93,7 @@ module aegdel_logic (
   logic        wake_pending;
   logic        wake_done;
   logic        wake_run_off;
+  logic        codes_changed;
 
   // reset release
   reset_sync u_reset_sync (
@@ -221,26 +222,29 @@ module aegdel_logic (
     .k_estimated   (start_k_estimated)
   );
 
-  // wake search
+  // wake search; its candidate moves are stale after any change of the codes or K
+  assign codes_changed = code_move | k_written | k_update;
+
   wake_search u_wake_search (
-    .clk_div     (clk_div),
-    .rst_n       (reset_n),
-    .launch      (launch_wake),
-    .active      (wake_active),
-    .fresh       (fresh),
-    .early       (early),
-    .lead_vote   (lead_vote),
-    .lag_vote    (lag_vote),
-    .busy        (busy),
-    .coarse      (coarse),
-    .fine_count  (fine_count),
-    .k_step      (k_step),
-    .move        (wake_move),
-    .move_shift  (wake_shift),
-    .move_fine   (wake_fine),
-    .pending     (wake_pending),
-    .done        (wake_done),
-    .run_off     (wake_run_off)
+    .clk_div       (clk_div),
+    .rst_n         (reset_n),
+    .launch        (launch_wake),
+    .active        (wake_active),
+    .fresh         (fresh),
+    .early         (early),
+    .lead_vote     (lead_vote),
+    .lag_vote      (lag_vote),
+    .busy          (busy),
+    .codes_changed (codes_changed),
+    .coarse        (coarse),
+    .fine_count    (fine_count),
+    .k_step        (k_step),
+    .move          (wake_move),
+    .move_shift    (wake_shift),
+    .move_fine     (wake_fine),
+    .pending       (wake_pending),
+    .done          (wake_done),
+    .run_off       (wake_run_off)
   );
 
   // fine tracking

@@ -12,6 +12,7 @@ module wake_search (
   input  logic       lead_vote,
   input  logic       lag_vote,
   input  logic       busy,
+  input  logic       codes_changed,
   input  logic [5:0] coarse,
   input  logic [5:0] fine_count,
   input  logic [5:0] k_step,
@@ -53,7 +54,7 @@ module wake_search (
   logic signed [7:0]                  remaining_d;
   logic [1:0]                         vote;
   logic                               reversal;
-  logic                               ready;
+  logic                               ready_q;
   logic                               decide;
   logic                               hop;
   logic                               shift;
@@ -70,11 +71,6 @@ module wake_search (
   logic [CANDIDATES-1:0][5:0]         fine_q;
   logic [CANDIDATES-1:0][7:0]         rest_q;
   logic [CANDIDATES-1:0]              off_end_q;
-  logic [5:0]                         fine_seen_q;
-  logic [5:0]                         coarse_seen_q;
-  logic [5:0]                         k_seen_q;
-  logic [4:0]                         step_seen_q;
-  logic [7:0]                         remaining_seen_q;
 
   assign vote     = lag_vote ? DIRECTION_UP : lead_vote ? DIRECTION_DOWN : DIRECTION_NONE;
   // The window one cycle before the first fresh one may still hold decisions
@@ -91,7 +87,8 @@ module wake_search (
   // cycle before it, so a decision only selects one. The codes hold for at
   // least three cycles before a decision, and a decision waits while the
   // candidates were worked out from other codes, which delays only a hop by
-  // one cycle and a decision after a write of K.
+  // one cycle and a decision after a write of K. Any edge that may change the
+  // codes, K, the step or the rest of a hop counts as a change.
   assign half_step         = step_q >> 1;
   assign offset[STEP_UP]   = $signed({3'd0, step_q});
   assign offset[STEP_DOWN] = -$signed({3'd0, step_q});
@@ -99,8 +96,6 @@ module wake_search (
   assign offset[HALF_DOWN] = -$signed({3'd0, half_step});
   assign offset[REST]      = remaining_q;
 
-  assign ready = (fine_seen_q == fine_count) && (coarse_seen_q == coarse) && (k_seen_q == k_step) &&
-                 (step_seen_q == step_q) && (remaining_seen_q == remaining_q);
 
   // A move that leaves the fine range crosses one tap with the fine code
   // shifted by K, and repeats while the rest of the offset still leaves the
@@ -134,8 +129,8 @@ module wake_search (
     end
   end
 
-  assign decide = active & (fresh | (early & reversal)) & ~busy & ready & (remaining_q == 8'sd0);
-  assign hop    = active & ~busy & ready & (remaining_q != 8'sd0);
+  assign decide = active & (fresh | (early & reversal)) & ~busy & ready_q & (remaining_q == 8'sd0);
+  assign hop    = active & ~busy & ready_q & (remaining_q != 8'sd0);
 
   // Decision rules. A no-vote before any direction is set means the held
   // code already lies in the dead zone, so the search ends at once. A no-vote
@@ -204,21 +199,13 @@ module wake_search (
       fine_q           <= '0;
       rest_q           <= '0;
       off_end_q        <= '0;
-      fine_seen_q      <= 6'd0;
-      coarse_seen_q    <= 6'd0;
-      k_seen_q         <= 6'd0;
-      step_seen_q      <= 5'd0;
-      remaining_seen_q <= 8'd0;
+      ready_q          <= 1'b0;
     end else begin
       shift_q          <= shift_d;
       fine_q           <= fine_d;
       rest_q           <= rest_d;
       off_end_q        <= off_end_d;
-      fine_seen_q      <= fine_count;
-      coarse_seen_q    <= coarse;
-      k_seen_q         <= k_step;
-      step_seen_q      <= step_q;
-      remaining_seen_q <= remaining_q;
+      ready_q          <= ~(codes_changed | decide | hop | launch | ~active);
     end
   end
 

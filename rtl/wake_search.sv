@@ -54,8 +54,12 @@ module wake_search (
   logic signed [7:0]                  remaining_d;
   logic [1:0]                         vote;
   logic                               reversal;
+  logic                               settled_q;
   logic                               ready_q;
+  logic [CANDIDATES-1:0][7:0]         target_d;
+  logic [CANDIDATES-1:0][7:0]         target_q;
   logic                               decide;
+  logic                               changing;
   logic                               hop;
   logic                               shift;
   logic [2:0]                         choice;
@@ -83,11 +87,11 @@ module wake_search (
   assign k_now    = $signed({2'd0, k_step});
   assign pending  = (remaining_q != 8'sd0);
 
-  // Candidate moves. Every move the search can make next is worked out on the
-  // cycle before it, so a decision only selects one. The codes hold for at
-  // least three cycles before a decision, and a decision waits while the
-  // candidates were worked out from other codes, which delays only a hop by
-  // one cycle and a decision after a write of K. Any edge that may change the
+  // Candidate moves. Every move the search can make next is worked out over
+  // the two cycles before it, so a decision only selects one. The codes hold
+  // for at least three cycles before a decision, and a decision waits while
+  // the candidates were worked out from other codes, which delays only a hop
+  // by two cycles and a decision after a write of K. Any edge that may change the
   // codes, K, the step or the rest of a hop counts as a change.
   assign half_step         = step_q >> 1;
   assign offset[STEP_UP]   = $signed({3'd0, step_q});
@@ -100,13 +104,20 @@ module wake_search (
   // A move that leaves the fine range crosses one tap with the fine code
   // shifted by K, and repeats while the rest of the offset still leaves the
   // range (only when K is below 16).
+  // first half: the target of each candidate
+  always_comb begin
+    for (int index = 0; index < CANDIDATES; index++)
+      target_d[index] = fine_now + $signed(offset[index]);
+  end
+
+  // second half: the tap it lands on
   always_comb begin
     for (int index = 0; index < CANDIDATES; index++) begin
       logic signed [7:0] target;
       logic signed [7:0] above;
       logic signed [7:0] below;
       logic [5:0]        landed;
-      target = fine_now + $signed(offset[index]);
+      target = $signed(target_q[index]);
       above  = target - k_now;
       below  = target + k_now;
       if (target > FINE_MAX) begin
@@ -129,6 +140,7 @@ module wake_search (
     end
   end
 
+  assign changing = codes_changed | decide | hop | launch | ~active;
   assign decide = active & (fresh | (early & reversal)) & ~busy & ready_q & (remaining_q == 8'sd0);
   assign hop    = active & ~busy & ready_q & (remaining_q != 8'sd0);
 
@@ -199,13 +211,17 @@ module wake_search (
       fine_q           <= '0;
       rest_q           <= '0;
       off_end_q        <= '0;
+      target_q         <= '0;
+      settled_q        <= 1'b0;
       ready_q          <= 1'b0;
     end else begin
       shift_q          <= shift_d;
       fine_q           <= fine_d;
       rest_q           <= rest_d;
       off_end_q        <= off_end_d;
-      ready_q          <= ~(codes_changed | decide | hop | launch | ~active);
+      target_q         <= target_d;
+      settled_q        <= ~changing;
+      ready_q          <= settled_q & ~changing;
     end
   end
 

@@ -1630,11 +1630,66 @@ bench reads every figure from the flow's written SDC, the corner reports and
 the detailed router's metrics (scripts/flow_figures.py), and a missing
 section or an unreadable line fails it.
 
-The results are from the extracted layout of run sim_flow3 (``signoff sim
-signoff/aegdel.toml flow --corner tt_025C_1v80``, commit 159155f). Run flow1,
-the same flow started by hand before that commit, gave an identical layout
-(the same checksum of the routed database), and the scratch figures below
-come from it.
+At the slow corner a full adder's carry takes about 1 ns, so a divided
+cycle holds about eight of them after clock to output and setup. The first
+layout missed setup there by 14.3 ns (table of failures below), and the logic
+was retimed so that no register-to-register path crosses more than one short
+adder. A decision still moves the code on the edge that consumes it, so the
+decision timing of section 3.4.2 holds. Every case of the logic bench printed
+the same log, line by line, before and after the retiming (scratch runs
+logic_base at commit b151411 and step9 at commit 1796ccc, model), so the model
+bench was not rerun. The changes are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Change
+   * - Vote filter
+     - Each count is compared with the threshold for both outcomes of the
+       decision, which then selects one.
+   * - Code control
+     - A move names its tap as a shift of at most two from the present one,
+       since every move of the cold start and the wake search stays within
+       two taps. The neighbouring taps and tree indices are formed from the
+       registers, and the late choice between them is written as gates,
+       because Yosys's resource sharing otherwise put one adder behind the
+       select.
+   * - Wake search
+     - The five moves it can make next (a whole or half step either way, and
+       the rest of a hop) are worked out over the two cycles before, and a
+       decision selects one. A register marks them ready after two cycles
+       without a change of the codes, K, the step or the hop. The codes rest
+       at least three cycles before a decision, so only a hop (K below 16)
+       and a decision right after a write of K wait.
+   * - Register block
+     - The handoff step (K clamped to 1 to 32) has a register of its own,
+       written with K, with each source clamped before the select.
+   * - Combined code
+     - It reaches the lock detector three cycles late, over the two half
+       products, their sum and the sum with the fine code.
+   * - Lock detector
+     - The reference is kept as its offset from the combined code, five
+       cycles late. While the detector is enabled the offset changes only by
+       tracking steps, and while it is disabled it follows the change of the
+       code, which the late copies give one cycle ahead. The flag and loss of
+       lock stay on time. Windows lie at least eight cycles apart and a wake
+       search sets the flag at least eight cycles before the next window, so
+       at a window the late offset and count of stable windows are the
+       present ones, unless the detector was cleared within five cycles, in
+       which case the count is zero and the flag cannot rise.
+
+The twelve-bit sums and differences of the combined code and the offset are
+formed in halves, with the upper half ready for both carries. The testbench
+case k_write_rereference reads the detector's offset, which must be the same
+before and after the write, instead of its anchor.
+
+The results are from the extracted layout of run sim_retime2 (``signoff
+sim signoff/aegdel.toml flow --corner tt_025C_1v80``, commit 1796ccc), with
+the first layout's in brackets (run sim_flow3, commit 159155f). Run flow1,
+the same flow started by hand before that commit, gave a layout identical to
+sim_flow3 (the same checksum of the routed database), and the scratch figures
+of the first layout come from it.
 
 .. list-table::
    :header-rows: 1
@@ -1649,30 +1704,40 @@ come from it.
      - 5 %
      - 5 % at least
    * - Setup slack, slow corner
-     - -14.28 ns (missed)
+     - -0.53 ns, missed (-14.28 ns)
      - 0 at least
    * - Setup slack, fast corner
-     - 3.52 ns
+     - 5.66 ns (3.52 ns)
      - 0 at least
    * - Hold slack, slow corner
-     - 0.100 ns
+     - 0.170 ns (0.100 ns)
      - 0 at least
    * - Hold slack, fast corner
-     - 0.093 ns
+     - 0.130 ns (0.093 ns)
      - 0 at least
    * - Routing violations
-     - 0
+     - 0 (0)
      - 0
    * - Logic power, tt_025C_1v80
-     - 2.14 mW
+     - 4.24 mW (2.14 mW)
      - 8 mW at most
 
-The die is 236.2 by 236.2 um (55,783 um2), and the core is 59.8 % full after
-repair. It holds 4,200 cells besides fill: 218 flip-flops, 2,095 multi-input
-gates, 222 inverters, 914 buffers added by timing repair, 54 clock-tree cells
-and 696 taps. Power is 1.05 mW in the clock tree, 0.90 mW in
-the flip-flops and 0.19 mW in the gates. The run took 696 s of wall time and
-1,228 CPU seconds (user and system of the whole bench, two cores).
+The retimed layout misses setup at the slow corner on 8 endpoints, and its
+worst slack at tt_025C_1v80 is 5.19 ns (scratch STA of run sim_retime2). The
+worst path runs from the cold start's decision count through the step of its
+fine search and the new fine code into the load toggle. The others run from
+the cold start's search result through its K range checks into the mode
+register. Power has roughly doubled, because the wake search's candidate
+registers and the combined code's pipeline toggle on every cycle.
+
+The first layout (sim_flow3) was 236.2 by 236.2 um (55,783 um2), and its
+core was 59.8 % full after repair. It held 4,200 cells besides fill: 218
+flip-flops, 2,095 multi-input gates, 222 inverters, 914 buffers added by
+timing repair, 54 clock-tree cells and 696 taps. Its power was 1.05 mW in
+the clock tree, 0.90 mW in the flip-flops and 0.19 mW in the gates. The
+flow bench took 696 s of wall time and 1,228 CPU seconds on the first
+layout and 565 s and 988 CPU seconds on the retimed one (user and system of
+the whole bench, two cores).
 
 Failures met on the way are listed below.
 
@@ -1683,6 +1748,7 @@ Failures met on the way are listed below.
      - Cause
      - Fix or state
    * - Setup slack at the slow corner is -14.3 ns, and 124 endpoints fail
+       (run sim_flow3)
      - The worst path runs from the K register through the clamp of
        k_step, the product of coarse and K in the combined code and the
        lock detector's anchor arithmetic into anchor_q, about 23 ns at the
@@ -1692,12 +1758,27 @@ Failures met on the way are listed below.
        11 to 14 ns short. The same layout misses
        by 7.56 ns with the ss view at 1.76 V and by 0.68 ns at
        tt_025C_1v80 (scratch STA of run flow1).
-     - Open. Registering the combined code alone moved the worst path to
-       the one from the synchroniser of lead through the vote filter and the
+     - Registering the combined code alone moved the worst path to the
+       one from the synchroniser of lead through the vote filter and the
        searches into the product, -20.0 ns after clock-tree repair (scratch
-       run exp1, stopped there). The code arithmetic must be spread over
-       more than one divided cycle, and the logic bench must then pass
-       again.
+       run exp1, stopped there). The logic was retimed as described above.
+   * - Setup slack at the slow corner is -1.78 ns after the first retiming
+       (run sim_retime1, commit 242a645, 953 CPU s)
+     - The worst path ran from the wake search's step through the select of
+       its candidate moves into the tree indices. The candidates were then
+       worked out in one cycle and marked ready by comparing copies of the
+       codes, and the neighbouring taps were chosen by a multiplexer, behind
+       which Yosys's resource sharing had put one adder.
+     - The candidates take two cycles and a register marks them ready, and
+       the taps are chosen by gates (run sim_retime2, -0.53 ns).
+   * - Setup slack at the slow corner is -0.53 ns on 8 endpoints (run
+       sim_retime2, commit 1796ccc)
+     - The cold start's fine search forms its next code from the decision
+       count after the decision, and its K range checks compare the two
+       search results on the edge that ends calibration.
+     - Open. Both can be worked out a cycle ahead, as in the wake search,
+       since the codes and results rest for at least three cycles before
+       they are used.
    * - Vectorless power read 14.5 mW at tt with OpenSTA's input activity
        of 0.1 and 16.1 mW at 0.2
      - OpenSTA gives every flip-flop output an assumed activity and carries

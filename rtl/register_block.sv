@@ -26,6 +26,7 @@ module register_block (
   output logic [5:0] override_coarse,
   output logic [5:0] override_fine,
   output logic [7:0] k_value,
+  output logic [5:0] k_step,
   output logic [3:0] threshold
 );
 
@@ -41,6 +42,7 @@ module register_block (
 
   localparam logic [7:0] K_RESET         = 8'd21;
   localparam logic [3:0] THRESHOLD_RESET = 4'd6;
+  localparam logic [5:0] FINE_MAX        = 6'd32;
 
   logic       request_sync;
   logic       access;
@@ -59,6 +61,10 @@ module register_block (
   logic [5:0] override_fine_d;
   logic [7:0] k_value_q;
   logic [7:0] k_value_d;
+  logic [5:0] k_step_q;
+  logic [5:0] k_step_d;
+  logic [5:0] k_step_written;
+  logic [5:0] k_step_measured;
   logic [3:0] threshold_q;
   logic [3:0] threshold_d;
   logic       write;
@@ -138,6 +144,31 @@ module register_block (
     end
   end
 
+  // Handoff step, clamped so that the fine code stays inside 0 to 32. It is
+  // kept in a register of its own, written with K, because the clamp would
+  // otherwise sit in front of the code arithmetic. Each source is clamped
+  // before the select to keep the clamp off the end of the measurement.
+  function automatic logic [5:0] clamp_step(input logic [7:0] value);
+    if (value > {2'd0, FINE_MAX})
+      return FINE_MAX;
+    else if (value[5:0] == 6'd0)
+      return 6'd1;
+    else
+      return value[5:0];
+  endfunction
+
+  assign k_step_written  = clamp_step(reg_wdata);
+  assign k_step_measured = clamp_step(k_measured);
+
+  always_comb begin
+    if (write && reg_addr == ADDR_K)
+      k_step_d = k_step_written;
+    else if (!write && k_update)
+      k_step_d = k_step_measured;
+    else
+      k_step_d = k_step_q;
+  end
+
   // Run resets high, so the cold start begins after reset with no register
   // write.
   always_ff @(posedge clk_div or negedge rst_n) begin
@@ -149,6 +180,7 @@ module register_block (
       override_coarse_q <= 6'd0;
       override_fine_q   <= 6'd16;
       k_value_q         <= K_RESET;
+      k_step_q          <= K_RESET[5:0];
       threshold_q       <= THRESHOLD_RESET;
     end else begin
       ack_q             <= ack_d;
@@ -158,6 +190,7 @@ module register_block (
       override_coarse_q <= override_coarse_d;
       override_fine_q   <= override_fine_d;
       k_value_q         <= k_value_d;
+      k_step_q          <= k_step_d;
       threshold_q       <= threshold_d;
     end
   end
@@ -176,6 +209,7 @@ module register_block (
   assign override_coarse = override_coarse_q;
   assign override_fine   = override_fine_q;
   assign k_value         = k_value_q;
+  assign k_step          = k_step_q;
   assign threshold       = threshold_q;
 
 endmodule

@@ -478,9 +478,14 @@ code before it.
 6.2 Detector
 ------------
 
-The detector's results from the drawn and extracted cell are listed below.
-They are the figures that the specification judges, and each is filled from
-the final run.
+The detector is drawn by layout/detector.py and every bench simulates its
+extraction (capacitance only, Magic). The drawn cell is 124.7 um by 17.7 um
+(2227 um2), with zero DRC errors in the kit's KLayout deck and in Magic, a
+unique netgen match and 293 fF of wiring (run both_phys). Its results on
+the extracted netlist, with the receivers in front of it as schematics, are
+listed below. The corner runs are ``signoff sim`` runs of the detector bench
+of signoff/detector.toml, and the mismatch run is that of aegdel.toml at tt
+with its ten samples.
 
 .. list-table::
    :header-rows: 1
@@ -493,92 +498,51 @@ the final run.
      - Run
      - From
    * - Dead zone, worse side, ps
-     - to be filled
-     - to be filled
-     - to be filled
+     - 2.0
+     - 9.0
+     - 14.8
      - at most 15
-     - final run
+     - both_det_tt, both_det_ss, both_det_ff
      - extracted
    * - Dead zone over 10 mismatch samples, ps
-     - to be filled
+     - 0.9 to 6.9
      -
      -
      - at most 15
-     - final run
+     - both_agl_mc
      - extracted
-   * - Lead and lag decision edges at the pins under mismatch, three sigma, ps
-     - to be filled
+   * - Lead decision edge at the pins under mismatch, three sigma, ps
+     - -11.50 to 7.76
      -
      -
      - within 25
-     - final run
+     - both_agl_mc
+     - extracted
+   * - Lag decision edge at the pins under mismatch, three sigma, ps
+     - -16.63 to 2.62
+     -
+     -
+     - within 25
+     - both_agl_mc
      - extracted
    * - Dead zone edges at the pins, ps
-     - to be filled
-     - to be filled
-     - to be filled
+     - -4.1 and -2.0
+     - -13.1 and +1.8
+     - -18.0 and +10.8
      -
-     - final run
+     - both_det_tt, both_det_ss, both_det_ff
+     - extracted
+   * - Misread points of the decision chart
+     - 0
+     - 2
+     - 0
+     -
+     - both_det_tt, both_det_ss, both_det_ff
      - extracted
 
-The drawn detector's extraction does not give a dead zone yet. At tt its
-lead edge lies at +24.2 ps and no lag decision comes down to -31 ps (run
-ext_det_tt, extracted detector with schematic receivers), for the reasons
-given in Detector layout, section 2. Until it does, the schematic figures
-below stand for the detector in every bench of the IP.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - tt_025C_1v80
-     - ss_n40C_1v71
-     - ff_125C_1v89
-     - Limit
-     - Run
-     - From
-   * - Dead zone, worse side, ps
-     - 5.9
-     - 8.1
-     - 1.9
-     - at most 15
-     - ciB:detector
-     - schematic
-   * - Dead zone over 10 mismatch samples, ps
-     - 4.5 to 13.3
-     -
-     -
-     - at most 15
-     - ciB:detector
-     - schematic
-   * - Lead decision edge at the pins under mismatch, three sigma, ps
-     - -20.0
-     -
-     -
-     - within 25
-     - ciB:detector
-     - schematic
-   * - Lag decision edge at the pins under mismatch, three sigma, ps
-     - -30.7
-     -
-     -
-     - within 25 (missed)
-     - ciB:detector
-     - schematic
-   * - Dead zone edges at the pins, detector bench, ps
-     - -8.0 and +2.8
-     - -17.1 and -1.1
-     - -3.9 and -1.1
-     -
-     - ciB:detector
-     - schematic
-   * - Dead zone edges at the pins, loop bench sweep, ps
-     - -8.1 and +3.1
-     - -17.0 and -1.0
-     - -4.1 and -1.0
-     -
-     - ciB:loop
-     - schematic
+The chart's misread points at ss are a 325 ps lead that reads lag and a
+-175 ps lag that reads lead. No row holds the chart, and the case is listed
+in signoff/pending. At ff the zone keeps 0.2 ps of margin.
 
 6.3 Loop, divider and standby
 -----------------------------
@@ -783,22 +747,22 @@ line and divider modelled). The plot is made by ``make plots``.
 The phase noise at clk_out is shown below by source. It is an estimate from
 .noise at each stage's switching point and simulated delay sensitivities,
 because ngspice has no periodic noise analysis and its devices are silent
-in transient. The run that made it is still to be named here (section 6.5).
+in transient. The figures are from runs jit_tt, jit_ss and jit_ff (schematic).
 
 .. figure:: phase_noise_by_source.png
 
-   Phase noise by source, estimate from .noise (run to be named).
+   Phase noise by source, estimate from .noise (jit_tt, jit_ss, jit_ff).
 
 7.4 Detector layout
 -------------------
 
 The drawn detector is shown below, as written by layout/detector.py and
-checked in run det_phys (drawn layout). The plot is made by
+checked in run both_phys (drawn layout). The plot is made by
 ``make layout-plot``.
 
 .. figure:: detector_layout.png
 
-   Detector layout (det_phys).
+   Detector layout (both_phys).
 
 8. Integration notes
 ====================

@@ -981,6 +981,12 @@ The failures met while sizing it are listed below.
    * - A decision measure flagged as failed
      - A low output sits at -5 uV and the sentinel test was "below 0".
      - Sentinel -1, test "below -0.5".
+   * - No decision within 31 ps at tt and ss on the extraction
+     - The drawn wiring (8 to 22 fF a net) left the reset inverter's
+       0.42/0.5 pull-up too slow to restore ref_n within the low half
+       period, so up_pc stayed near 1 V.
+     - Reset inverter pull-up 1/0.15, precharge pair 2 um, output pull-up
+       3 um (Detector layout, section 3).
 
 The first chart of decisions over a period had errors at tt and ss in runs
 that began with a lone edge. The long latches tested the stretched Up and

@@ -81,18 +81,31 @@ module cold_start (
   logic       outward_d;
   logic [5:0] edge_q;
   logic [5:0] edge_d;
+  logic [5:0] search_up_q;
+  logic [5:0] search_down_q;
+  logic [5:0] bound_low_q;
+  logic [5:0] bound_high_q;
+  logic [5:0] near_low_q;
+  logic [5:0] near_high_q;
+  logic       first_beyond_q;
+  logic [10:0] checks_here_q;
+  logic [10:0] checks_up_q;
+  logic [10:0] checks_down_q;
+  logic [10:0] checks_q;
+  logic [10:0] checks_d;
+  logic [5:0] first_offset;
+  logic [5:0] first_above;
+  logic       result_fits;
+  logic       result_top;
+  logic       result_beyond;
+  logic       result_outside;
+  logic       result_near;
   logic       learning;
   logic       decide;
   logic [5:0] search_step;
-  logic [5:0] search_up;
-  logic [5:0] search_down;
   logic [5:0] search_next;
-  logic       fits;
   logic [5:0] below_bracket;
-  logic [5:0] second_point;
   logic [5:0] k_found;
-  logic [5:0] first_offset;
-  logic [5:0] second_offset;
   logic       beyond;
   logic       walk_up;
   logic       first_up;
@@ -117,17 +130,35 @@ module cold_start (
 
   // search arithmetic
   assign decide        = active & fresh & ~busy;
-  assign search_up     = fine_count + search_step;
-  assign search_down   = fine_count - search_step;
-  assign search_next   = lag_vote ? search_up : search_down;
-  assign fits          = ({3'd0, result_q} + {1'b0, k_value} <= {3'd0, FINE_MAX});
+  assign search_next   = lag_vote ? search_up_q : search_down_q;
   assign below_bracket = lag_vote ? coarse : coarse - 6'd1;
-  assign second_point  = result_q;
-  assign k_found       = second_point - first_point_q;
-  assign first_offset  = (first_point_q > FINE_MID) ? first_point_q - FINE_MID : FINE_MID - first_point_q;
-  assign second_offset = (second_point > FINE_MID) ? second_point - FINE_MID : FINE_MID - second_point;
+  assign k_found       = result_q - first_point_q;
   assign k_measured    = {2'd0, estimated ? k_estimate : (learning ? k_learned : k_found)};
   assign k_estimated   = estimated;
+
+  // Checks of a search result against the first point, K and the range ends:
+  // room to 32 (its sign set above 32), then 32, 30 or more, outside 12 to
+  // 30 above the first point, and no farther from 16 than the first point.
+  function automatic logic [10:0] result_checks(input logic [5:0] point);
+    logic [6:0] room;
+    room = {1'b0, FINE_MAX} - {1'b0, point};
+    return {room,
+            point == FINE_MAX,
+            point >= K_MAX,
+            point < bound_low_q || point > bound_high_q,
+            point >= near_low_q && point <= near_high_q};
+  endfunction
+
+  // distance of the first point from 16, and the bound on K it gives alone
+  assign first_offset = (first_point_q > FINE_MID) ? first_point_q - FINE_MID : FINE_MID - first_point_q;
+  assign first_above  = (FINE_MAX - first_point_q > first_point_q) ? FINE_MAX - first_point_q : first_point_q;
+
+  // checks of the result that ends the search
+  assign result_fits    = ~checks_q[10] & (k_value <= {2'd0, checks_q[9:4]});
+  assign result_top     = checks_q[3];
+  assign result_beyond  = checks_q[2];
+  assign result_outside = checks_q[1];
+  assign result_near    = checks_q[0];
 
   // Estimate where K was not measured. The lead at tap c + 1 and fine 0 puts
   // K above f1, and a search at c - 1 that ended at 32 on lags puts it above
@@ -144,7 +175,7 @@ module cold_start (
   // always counts as wide and K is learned at the first handoff. Only a bound
   // of 30 or more shows at calibration that the range cannot hold K inside 12
   // to 30, and it raises cal_fail there.
-  assign k_beyond = (k_above >= K_MAX);
+  assign k_beyond = calibrating_q ? first_beyond_q : result_beyond;
 
   // Learning at a handoff made with an unmeasured K. Tracking reached the old
   // tap's end code from outside the dead zone, so that code is the zone's edge
@@ -175,6 +206,7 @@ module cold_start (
     learn_up_d    = learn_up_q;
     outward_d     = outward_q;
     edge_d        = edge_q;
+    checks_d      = checks_q;
     load          = 1'b0;
     move          = 1'b0;
     move_shift    = MOVE_HOLD;
@@ -259,6 +291,7 @@ module cold_start (
           if (!lag_vote && !lead_vote) begin
             result_d     = fine_count;
             result_end_d = 1'b0;
+            checks_d     = checks_here_q;
             state_d      = STATE_FINISH;
           end else begin
             move       = 1'b1;
@@ -268,8 +301,9 @@ module cold_start (
             count_d    = count_q + 3'd1;
             if (count_q == LAST_DECISION) begin
               result_d     = search_next;
-              result_end_d = lag_vote ? all_lag_q && search_up == FINE_MAX :
-                                        all_lead_q && lead_vote && search_down == 6'd0;
+              checks_d     = lag_vote ? checks_up_q : checks_down_q;
+              result_end_d = lag_vote ? all_lag_q && search_up_q == FINE_MAX :
+                                        all_lead_q && lead_vote && search_down_q == 6'd0;
               state_d      = STATE_FINISH;
             end
           end
@@ -287,7 +321,7 @@ module cold_start (
             if (result_end_q) begin
               fail    = 1'b1;
               state_d = STATE_IDLE;
-            end else if (fits) begin
+            end else if (result_fits) begin
               move          = 1'b1;
               move_shift    = MOVE_DOWN_ONE;
               move_fine     = FINE_MID;
@@ -305,17 +339,17 @@ module cold_start (
               done      = 1'b1;
               state_d   = STATE_IDLE;
             end
-          end else if (result_end_q && result_q == FINE_MAX && k_beyond) begin
+          end else if (result_end_q && result_top && k_beyond) begin
             fail    = 1'b1;
             state_d = STATE_IDLE;
-          end else if (result_end_q && result_q == FINE_MAX) begin
+          end else if (result_end_q && result_top) begin
             k_update    = 1'b1;
             estimated   = 1'b1;
             move        = 1'b1;
             move_shift  = MOVE_UP_ONE;
             move_fine   = first_point_q;
             state_d     = STATE_PARK;
-          end else if (second_point < first_point_q + K_MIN || second_point > first_point_q + K_MAX) begin
+          end else if (result_outside) begin
             fail    = 1'b1;
             state_d = STATE_IDLE;
           end else begin
@@ -326,7 +360,7 @@ module cold_start (
             // written through the register decides only whether the search
             // at c - 1 runs.
             k_update = 1'b1;
-            if (second_offset <= first_offset) begin
+            if (result_near) begin
               done    = 1'b1;
               state_d = STATE_IDLE;
             end else begin
@@ -433,6 +467,7 @@ module cold_start (
       learn_up_q    <= 1'b0;
       outward_q     <= 1'b0;
       edge_q        <= 6'd0;
+      checks_q      <= 11'd0;
     end else begin
       state_q       <= state_d;
       seen_lag_q    <= seen_lag_d;
@@ -448,6 +483,39 @@ module cold_start (
       learn_up_q    <= learn_up_d;
       outward_q     <= outward_d;
       edge_q        <= edge_d;
+      checks_q      <= checks_d;
+    end
+  end
+
+  // Search moves and result checks, worked out ahead. The next fine codes are
+  // registered from the present code and step, the bounds from the first
+  // point, and the checks of each code the search can end on from those. A
+  // code move blanks the decisions for four cycles and the first point rests
+  // through the whole second search, so every register is current at the
+  // decision that uses it.
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) begin
+      search_up_q    <= 6'd0;
+      search_down_q  <= 6'd0;
+      bound_low_q    <= 6'd0;
+      bound_high_q   <= 6'd0;
+      near_low_q     <= 6'd0;
+      near_high_q    <= 6'd0;
+      first_beyond_q <= 1'b0;
+      checks_here_q  <= 11'd0;
+      checks_up_q    <= 11'd0;
+      checks_down_q  <= 11'd0;
+    end else begin
+      search_up_q    <= fine_count + search_step;
+      search_down_q  <= fine_count - search_step;
+      bound_low_q    <= first_point_q + K_MIN;
+      bound_high_q   <= first_point_q + K_MAX;
+      near_low_q     <= FINE_MID - first_offset;
+      near_high_q    <= FINE_MID + first_offset;
+      first_beyond_q <= (first_above >= K_MAX);
+      checks_here_q  <= result_checks(fine_count);
+      checks_up_q    <= result_checks(search_up_q);
+      checks_down_q  <= result_checks(search_down_q);
     end
   end
 

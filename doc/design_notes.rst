@@ -1787,7 +1787,9 @@ adder. A decision still moves the code on the edge that consumes it, so the
 decision timing of section 3.4.2 holds. Every case of the logic bench printed
 the same log, line by line, before and after the retiming (scratch runs
 logic_base at commit b151411 and step9 at commit 1796ccc, model), so the model
-bench was not rerun. The changes are listed below.
+bench was not rerun. The same held for the cold start's change (scratch runs
+base_logic at commit e5bd6fe and step1 at commit 8d362da, model). The changes
+are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1811,6 +1813,17 @@ bench was not rerun. The changes are listed below.
        without a change of the codes, K, the step or the hop. The codes rest
        at least three cycles before a decision, so only a hop (K below 16)
        and a decision right after a write of K wait.
+   * - Cold start
+     - The fine search's next codes, a step either way, are registered from
+       the present code and step, and a decision selects one. The checks of
+       each code the search can end on (its room up to fine 32, the range
+       end, the K range above the first point and the distance from fine 16)
+       are registered from those and from bounds formed from the first point.
+       The decision that ends the search stores the chosen set beside the
+       result. K is compared with the room only when the search ends,
+       because the host can write it at any time. A code move blanks
+       decisions for four cycles, so both stages are current at every
+       decision.
    * - Register block
      - The handoff step (K clamped to 1 to 32) has a register of its own,
        written with K, with each source clamped before the select.
@@ -1833,8 +1846,8 @@ formed in halves, with the upper half ready for both carries. The testbench
 case k_write_rereference reads the detector's offset, which must be the same
 before and after the write, instead of its anchor.
 
-The results are from the extracted layout of run sim_retime2 (``signoff
-sim signoff/aegdel.toml flow --corner tt_025C_1v80``, commit 1796ccc), with
+The results are from the extracted layout of run sim_retime3 (``signoff
+sim signoff/aegdel.toml flow --corner tt_025C_1v80``, commit 8d362da), with
 the first layout's in brackets (run sim_flow3, commit 159155f). Run flow1,
 the same flow started by hand before that commit, gave a layout identical to
 sim_flow3 (the same checksum of the routed database), and the scratch figures
@@ -1853,31 +1866,31 @@ of the first layout come from it.
      - 5 %
      - 5 % at least
    * - Setup slack, slow corner
-     - -0.53 ns, missed (-14.28 ns)
+     - 0.227 ns (-14.28 ns)
      - 0 at least
    * - Setup slack, fast corner
-     - 5.66 ns (3.52 ns)
+     - 5.63 ns (3.52 ns)
      - 0 at least
    * - Hold slack, slow corner
-     - 0.170 ns (0.100 ns)
+     - 0.132 ns (0.100 ns)
      - 0 at least
    * - Hold slack, fast corner
-     - 0.130 ns (0.093 ns)
+     - 0.102 ns (0.093 ns)
      - 0 at least
    * - Routing violations
      - 0 (0)
      - 0
    * - Logic power, tt_025C_1v80
-     - 4.24 mW (2.14 mW)
+     - 4.96 mW (2.14 mW)
      - 8 mW at most
 
-The retimed layout misses setup at the slow corner on 8 endpoints, and its
-worst slack at tt_025C_1v80 is 5.19 ns (scratch STA of run sim_retime2). The
-worst path runs from the cold start's decision count through the step of its
-fine search and the new fine code into the load toggle. The others run from
-the cold start's search result through its K range checks into the mode
-register. Power has roughly doubled, because the wake search's candidate
-registers and the combined code's pipeline toggle on every cycle.
+The retimed layout meets setup at the slow corner, and its worst slack at
+tt_025C_1v80 is 5.23 ns (the flow's typical report of run sim_retime3). The
+worst path at the slow corner now runs from the loop control's mode register
+into the load toggle. Power has more than doubled, because the wake search's
+candidate registers and the combined code's pipeline toggle on every cycle
+(4.24 mW in run sim_retime2). The cold start's registers are loaded on every
+cycle too and raised it to 4.96 mW.
 
 The first layout (sim_flow3) was 236.2 by 236.2 um (55,783 um2), and its
 core was 59.8 % full after repair. It held 4,200 cells besides fill: 218
@@ -1885,8 +1898,8 @@ flip-flops, 2,095 multi-input gates, 222 inverters, 914 buffers added by
 timing repair, 54 clock-tree cells and 696 taps. Its power was 1.05 mW in
 the clock tree, 0.90 mW in the flip-flops and 0.19 mW in the gates. The
 flow bench took 696 s of wall time and 1,228 CPU seconds on the first
-layout and 565 s and 988 CPU seconds on the retimed one (user and system of
-the whole bench, two cores).
+layout, 565 s and 988 CPU seconds on run sim_retime2 and 676 s and 1,200 CPU
+seconds on run sim_retime3 (user and system of the whole bench, two cores).
 
 Failures met on the way are listed below.
 
@@ -1925,9 +1938,9 @@ Failures met on the way are listed below.
      - The cold start's fine search forms its next code from the decision
        count after the decision, and its K range checks compare the two
        search results on the edge that ends calibration.
-     - Open. Both can be worked out a cycle ahead, as in the wake search,
-       since the codes and results rest for at least three cycles before
-       they are used.
+     - The next codes of the fine search and the checks of every code it
+       can end on are registered a cycle or two ahead, as in the wake search
+       (run sim_retime3, commit 8d362da, 0.227 ns, 1,200 CPU s).
    * - Vectorless power read 14.5 mW at tt with OpenSTA's input activity
        of 0.1 and 16.1 mW at 0.2
      - OpenSTA gives every flip-flop output an assumed activity and carries

@@ -136,9 +136,9 @@ module cold_start (
   assign k_measured    = {2'd0, estimated ? k_estimate : (learning ? k_learned : k_found)};
   assign k_estimated   = estimated;
 
-  // Checks of a search result against the first point, K and the range ends:
-  // room to 32 (its sign set above 32), then 32, 30 or more, outside 12 to
-  // 30 above the first point, and no farther from 16 than the first point.
+  // Checks of a code the search can end on, from the top bit down: the room
+  // up to fine 32 (negative above it), fine 32, 30 or more, outside 12 to 30
+  // above the first point, and no farther from fine 16 than the first point.
   function automatic logic [10:0] result_checks(input logic [5:0] point);
     logic [6:0] room;
     room = {1'b0, FINE_MAX} - {1'b0, point};

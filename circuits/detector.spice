@@ -7,14 +7,14 @@
 .subckt detector ref fb clear lead lag vdd vss
 
 * reset inverters
-Xref_n_p         ref_n            ref          vdd              vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58                   $ short, so ref_n is back at the rail through its wiring before the next edge
+Xref_n_p         ref_n            ref          vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42                   $ long, so the reset window empties the node
 Xref_n_n         ref_n            ref          vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xfb_n_p          fb_n             fb           vdd              vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xfb_n_p          fb_n             fb           vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xfb_n_n          fb_n             fb           vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * up precharge node
-Xup_pre          up_pre_mid       ref          vdd              vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58                   $ wide, so up_pc is precharged through its wiring at ss
-Xup_block        up_pc            dn           up_pre_mid       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58                   $ opposite output holds the node low
+Xup_pre          up_pre_mid       ref          vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+Xup_block        up_pc            dn           up_pre_mid       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26                   $ opposite output holds the node low
 Xup_reset        up_pc            fb           up_reset_mid     vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58                   $ reset speed, one side of the race
 Xup_reset_n      up_reset_mid     fb_n         vss              vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58                   $ driven through the inverter, so only the edge resets
 
@@ -24,7 +24,7 @@ Xup_eval         up_b             up_pc        up_eval_mid      vss  sky130_fd_p
 Xup_clock        up_eval_mid      ref          vss              vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58                   $ evaluation speed, other side of the race
 
 * up output, slowed fall
-Xup_out_p        up               up_b         vdd              vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58                   $ wide, so a short pulse still charges the up wiring
+Xup_out_p        up               up_b         vdd              vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xup_out_n        up               up_b         vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42                   $ weak pull-down stretches short pulses
 
 * up copy with a full-speed fall
@@ -32,8 +32,8 @@ Xup_sharp_p      up_sharp         up_b         vdd              vdd  sky130_fd_p
 Xup_sharp_n      up_sharp         up_b         vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * dn precharge node
-Xdn_pre          dn_pre_mid       fb           vdd              vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-Xdn_block        dn_pc            up           dn_pre_mid       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+Xdn_pre          dn_pre_mid       fb           vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+Xdn_block        dn_pc            up           dn_pre_mid       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 Xdn_reset        dn_pc            ref          dn_reset_mid     vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xdn_reset_n      dn_reset_mid     ref_n        vss              vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
@@ -43,7 +43,7 @@ Xdn_eval         dn_b             dn_pc        dn_eval_mid      vss  sky130_fd_p
 Xdn_clock        dn_eval_mid      fb           vss              vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
 
 * dn output, slowed fall
-Xdn_out_p        dn               dn_b         vdd              vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+Xdn_out_p        dn               dn_b         vdd              vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xdn_out_n        dn               dn_b         vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * dn copy with a full-speed fall
@@ -120,4 +120,11 @@ Xclear_d4_p      clear_late       clear_d3     vdd              vdd  sky130_fd_p
 Xclear_d4_n      clear_late       clear_d3     vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xclear_xor clear clear_late vss vss vdd vdd clear_pulse sky130_fd_sc_hd__xor2_1
 
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+Cw_ref   ref   vss  1.0f  $ input wire to both halves
+Cw_fb    fb    vss  1.0f  $ input wire to both halves
+Cw_up    up    vss  0.5f  $ to three latches
+Cw_dn    dn    vss  0.5f  $ to three latches
 .ends detector

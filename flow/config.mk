@@ -10,6 +10,10 @@ export VERILOG_FILES      = $(sort $(wildcard $(AEGDEL_ROOT)/rtl/*.sv))
 export SDC_FILE           = $(AEGDEL_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# The logic's clock gates map to the kit's latched gate (dlclkp) through the
+# platform's OPENROAD_CLKGATE cell, which is a plain wire without this define.
+export VERILOG_DEFINES    = -D OPENROAD_CLKGATE
+
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
@@ -22,8 +26,10 @@ LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES     = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# Setup repair aims 0.3 ns above zero, because with 0.1 ns the routed
+# layout with the clock gate missed setup at the slow corner.
 export HOLD_SLACK_MARGIN  = 0.1
-export SETUP_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.3
 
 # ------------------------------------------------------------------------------
 # Floorplan

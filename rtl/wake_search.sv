@@ -75,6 +75,7 @@ module wake_search (
   logic [CANDIDATES-1:0][5:0]         fine_q;
   logic [CANDIDATES-1:0][7:0]         rest_q;
   logic [CANDIDATES-1:0]              off_end_q;
+  logic                               candidate_clk;
 
   assign vote     = lag_vote ? DIRECTION_UP : lead_vote ? DIRECTION_DOWN : DIRECTION_NONE;
   // The window one cycle before the first fresh one may still hold decisions
@@ -205,23 +206,38 @@ module wake_search (
       remaining_d = 8'sd0;
   end
 
+  // Candidate clock. The candidates are read only while ready_q is set, and
+  // then they already hold their sources' values, so their clock is stopped
+  // there and outside a wake to save their clock power.
+  clock_gate u_candidate_gate (
+    .clk       (clk_div),
+    .enable    (active & ~ready_q),
+    .gated_clk (candidate_clk)
+  );
+
+  always_ff @(posedge candidate_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      shift_q   <= '0;
+      fine_q    <= '0;
+      rest_q    <= '0;
+      off_end_q <= '0;
+      target_q  <= '0;
+    end else begin
+      shift_q   <= shift_d;
+      fine_q    <= fine_d;
+      rest_q    <= rest_d;
+      off_end_q <= off_end_d;
+      target_q  <= target_d;
+    end
+  end
+
   always_ff @(posedge clk_div or negedge rst_n) begin
     if (!rst_n) begin
-      shift_q          <= '0;
-      fine_q           <= '0;
-      rest_q           <= '0;
-      off_end_q        <= '0;
-      target_q         <= '0;
-      settled_q        <= 1'b0;
-      ready_q          <= 1'b0;
+      settled_q <= 1'b0;
+      ready_q   <= 1'b0;
     end else begin
-      shift_q          <= shift_d;
-      fine_q           <= fine_d;
-      rest_q           <= rest_d;
-      off_end_q        <= off_end_d;
-      target_q         <= target_d;
-      settled_q        <= ~changing;
-      ready_q          <= settled_q & ~changing;
+      settled_q <= ~changing;
+      ready_q   <= settled_q & ~changing;
     end
   end
 

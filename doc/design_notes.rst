@@ -1760,10 +1760,14 @@ below.
      - sky130_fd_sc_hd ss_n40C_1v60
    * - Fast corner
      - sky130_fd_sc_hd ff_n40C_1v95
-   * - Setup and hold margin in repair
+   * - Setup margin in repair
+     - 0.3 ns
+   * - Hold margin in repair
      - 0.1 ns
    * - Core utilisation, placement density
      - 40 %, 0.60
+   * - Clock gates
+     - sky130_fd_sc_hd__dlclkp_1, from the platform's OPENROAD_CLKGATE cell
 
 The kit has no standard-cell Liberty at 1.71 V or 1.89 V, so the flow brackets
 the specification's slow corner with the ss view at 1.60 V and -40 C and its
@@ -1852,12 +1856,34 @@ formed in halves, with the upper half ready for both carries. The testbench
 case k_write_rereference reads the detector's offset, which must be the same
 before and after the write, instead of its anchor.
 
-The results are from the extracted layout of run sim_retime3 (``signoff
-sim signoff/aegdel.toml flow --corner tt_025C_1v80``, commit 8d362da), with
-the first layout's in brackets (run sim_flow3, commit 159155f). Run flow1,
-the same flow started by hand before that commit, gave a layout identical to
-sim_flow3 (the same checksum of the routed database), and the scratch figures
-of the first layout come from it.
+Nearly all of the logic's power is clock power and does not depend on the
+data. In the retimed layout each flip-flop drew about 4.1 uW at tt whether
+its data changed or not, the 545 flip-flops 2.26 mW together, the clock tree
+2.53 mW and the gates 0.17 mW (run sim_retime3, with the power of each
+instance from a scratch STA session on its database). An enable in front of
+a flip-flop leaves its clock running, so it saves nothing here, and the
+arithmetic that feeds the registers costs little. The wake search's
+candidate registers are therefore clocked through a kit clock gate
+(rtl/clock_gate.sv). ORFS maps its OPENROAD_CLKGATE cell to
+sky130_fd_sc_hd__dlclkp_1 when the define OPENROAD_CLKGATE is set, which
+flow/config.mk does, and TritonCTS builds a subtree of 115 sinks behind
+it. The enable is the wake state with the ready register clear. The
+candidates are read only while ready is set, and then they already hold the
+values of their sources, so a stopped clock changes nothing. Outside a wake
+they are never read. Without the define, lint and the simulators get a
+latch and an AND gate of the same function, which form the gated clock in
+the same time step as clk_div, before any register updates. Every case of
+the logic bench printed the same log, line by line, with and without the
+gate (scratch runs logic_base at commit a3b214f and logic_gate1, model), and
+the reset bench passed on the routed netlist.
+
+The results are from the extracted layout of run sim_power2 (``signoff sim
+signoff/aegdel.toml flow --corner tt_025C_1v80``, commit 17db134), with
+those of the retimed layout before the clock gate in brackets (run
+sim_retime3, commit 8d362da). The first layout is that of run sim_flow3
+(commit 159155f). Run flow1, the same flow started by hand before that
+commit, gave a layout identical to sim_flow3 (the same checksum of the
+routed database), and the scratch figures of the first layout come from it.
 
 .. list-table::
    :header-rows: 1
@@ -1872,31 +1898,34 @@ of the first layout come from it.
      - 5 %
      - 5 % at least
    * - Setup slack, slow corner
-     - 0.227 ns (-14.28 ns)
+     - 0.415 ns (0.227 ns)
      - 0 at least
    * - Setup slack, fast corner
-     - 5.63 ns (3.52 ns)
+     - 5.62 ns (5.63 ns)
      - 0 at least
    * - Hold slack, slow corner
-     - 0.132 ns (0.100 ns)
+     - 0.143 ns (0.132 ns)
      - 0 at least
    * - Hold slack, fast corner
-     - 0.102 ns (0.093 ns)
+     - 0.101 ns (0.102 ns)
      - 0 at least
    * - Routing violations
      - 0 (0)
      - 0
    * - Logic power, tt_025C_1v80
-     - 4.96 mW (2.14 mW)
+     - 4.05 mW (4.96 mW)
      - 8 mW at most
 
 The retimed layout meets setup at the slow corner, and its worst slack at
 tt_025C_1v80 is 5.23 ns (the flow's typical report of run sim_retime3). The
-worst path at the slow corner now runs from the loop control's mode register
-into the load toggle. Power has more than doubled, because the wake search's
-candidate registers and the combined code's pipeline toggle on every cycle
-(4.24 mW in run sim_retime2). The cold start's registers are loaded on every
-cycle too and raised it to 4.96 mW.
+worst path at the slow corner runs from the loop control's mode register
+into the load toggle. Power more than doubled with the retiming, which added
+registers clocked on every cycle (4.24 mW in run sim_retime2, 4.96 mW in run
+sim_retime3, against 2.14 mW in the first layout). The clock gate of the
+wake search's candidates brought it to 4.05 mW (1.81 mW in the
+flip-flops, 2.08 mW in the clock tree and 0.16 mW in the gates, run
+sim_power2). Its worst path at the slow corner runs from the lag
+synchroniser through the vote filter into the load toggle.
 
 The first layout (sim_flow3) was 236.2 by 236.2 um (55,783 um2), and its
 core was 59.8 % full after repair. It held 4,200 cells besides fill: 218
@@ -1904,8 +1933,9 @@ flip-flops, 2,095 multi-input gates, 222 inverters, 914 buffers added by
 timing repair, 54 clock-tree cells and 696 taps. Its power was 1.05 mW in
 the clock tree, 0.90 mW in the flip-flops and 0.19 mW in the gates. The
 flow bench took 696 s of wall time and 1,228 CPU seconds on the first
-layout, 565 s and 988 CPU seconds on run sim_retime2 and 676 s and 1,200 CPU
-seconds on run sim_retime3 (user and system of the whole bench, two cores).
+layout, 565 s and 988 CPU seconds on run sim_retime2, 676 s and 1,200 CPU
+seconds on run sim_retime3, and 511 s and 893 CPU seconds on run sim_power2
+(user and system of the whole bench, two cores).
 
 Failures met on the way are listed below.
 
@@ -1954,6 +1984,15 @@ Failures met on the way are listed below.
        whatever the inputs did (scratch STA of run flow1).
      - Power is read with the activity of the netlist simulation above,
        2.14 mW on the same layout.
+   * - Setup slack at the slow corner is -0.054 ns with the wake search's
+       clock gate (run sim_power1, 1,008 CPU s)
+     - The worst path runs from the lag synchroniser through the vote
+       filter into the code control's load toggle. The gate's clock subtree
+       changed the placement, and the 0.227 ns of the layout before left
+       little room for it. Power was 4.14 mW and hold was met (0.173 ns
+       slow, 0.136 ns fast).
+     - Timing repair aims at a setup margin of 0.3 ns instead of 0.1 ns
+       (run sim_power2, 0.415 ns).
 
 3.5 Model
 ---------

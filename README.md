@@ -74,12 +74,12 @@ one bench at one corner in a scratch copy.
 | Standby current, at most 20 uA | standby.current_ua | 19.0 uA | candG_sby_tt, scratch run of the resized receivers | schematic |
 | Logic bench failures, none | logic.failed_cases | 0 of 60 cases, with ramp_learn_k_tt_f10 a listed miss (signoff/pending) | logic_check, signoff sim of the final tree (ciB counted the listed miss as a failure) | RTL around the model |
 | Unknown outputs after reset, none | logic.unknown_outputs | 0 | ciB:logic | RTL |
-| Logic clock period in the flow, at most 10 ns | flow.clock_period_ns | 10 ns | sim_retime3 | extracted layout |
-| Derate in the flow, at least 5 % | flow.derate_pct | 5 % | sim_retime3 | extracted layout |
-| Setup slack at the flow's slow and fast corners, none negative | flow.setup_slack_slow_ns, flow.setup_slack_fast_ns | 0.227 ns slow, 5.63 ns fast | sim_retime3 | extracted layout |
-| Hold slack at the flow's slow and fast corners, none negative | flow.hold_slack_slow_ns, flow.hold_slack_fast_ns | 0.132 ns slow, 0.102 ns fast | sim_retime3 | extracted layout |
-| Routing violations, none | flow.route_violations | 0 | sim_retime3 | extracted layout |
-| Logic power at 100 MHz, at most 8 mW | flow.power_mw | 4.96 mW at tt | sim_retime3 | extracted layout, activity of the reset bench on the netlist |
+| Logic clock period in the flow, at most 10 ns | flow.clock_period_ns | 10 ns | sim_power2 | extracted layout |
+| Derate in the flow, at least 5 % | flow.derate_pct | 5 % | sim_power2 | extracted layout |
+| Setup slack at the flow's slow and fast corners, none negative | flow.setup_slack_slow_ns, flow.setup_slack_fast_ns | 0.415 ns slow, 5.62 ns fast | sim_power2 | extracted layout |
+| Hold slack at the flow's slow and fast corners, none negative | flow.hold_slack_slow_ns, flow.hold_slack_fast_ns | 0.143 ns slow, 0.101 ns fast | sim_power2 | extracted layout |
+| Routing violations, none | flow.route_violations | 0 | sim_power2 | extracted layout |
+| Logic power at 100 MHz, at most 8 mW | flow.power_mw | 4.05 mW at tt | sim_power2 | extracted layout, activity of the reset bench on the netlist |
 | Random jitter, at most 3 ps (stretch) | jitter.rj_ps | 3.66 ps at ss, missed (2.86 at tt, 1.92 at ff) | jit_ss, jit_tt, jit_ff (signoff sim of the jitter bench) | estimate from .noise and schematic slopes |
 
 The static phase error is the larger of the settled error at the pins and the wider edge of the

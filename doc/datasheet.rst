@@ -383,8 +383,8 @@ schematics are simulated with junction areas and estimated wire loads, at
 ``signoff run signoff/aegdel.toml`` at the corner of its column, in the
 clean-clone CI run of commit 6e08f87 at the converged time steps. Runs
 ``tune_tt``, ``tune_ss`` and ``tune_ff`` are ``signoff sim`` runs of the line
-bench at one corner each. A figure marked "to be filled" will come from the
-final sign-off run, named "final run" in the Run column.
+bench at one corner each, and a run named ``ciE:BENCH`` is that bench in the
+clean-clone CI run of commit e5bd6fe.
 
 6.1 Delay line
 --------------
@@ -478,14 +478,11 @@ code before it.
 6.2 Detector
 ------------
 
-The detector is drawn by layout/detector.py and every bench simulates its
-extraction (capacitance only, Magic). The drawn cell is 124.7 um by 17.7 um
-(2227 um2), with zero DRC errors in the kit's KLayout deck and in Magic, a
-unique netgen match and 293 fF of wiring (run both_phys). Its results on
-the extracted netlist, with the receivers in front of it as schematics, are
-listed below. The corner runs are ``signoff sim`` runs of the detector bench
-of signoff/detector.toml, and the mismatch run is that of aegdel.toml at tt
-with its ten samples.
+The detector's results on the schematic, with its estimated wire loads and
+the receivers resized for matching, are listed below. Every bench of the IP
+simulates this schematic. The corner runs are ``signoff sim`` runs of the
+detector bench, and the mismatch run is that bench at tt with its ten
+samples.
 
 .. list-table::
    :header-rows: 1
@@ -498,51 +495,42 @@ with its ten samples.
      - Run
      - From
    * - Dead zone, worse side, ps
-     - 2.0
-     - 9.0
-     - 14.8
+     - 6.95
+     - 8.11
+     - 3.84
      - at most 15
-     - both_det_tt, both_det_ss, both_det_ff
-     - extracted
+     - candG_corners (tt, ss), mend3_ff
+     - schematic
    * - Dead zone over 10 mismatch samples, ps
-     - 0.9 to 6.9
+     - 10.39 in the widest
      -
      -
      - at most 15
-     - both_agl_mc
-     - extracted
+     - mend3_mc
+     - schematic
    * - Lead decision edge at the pins under mismatch, three sigma, ps
-     - -11.50 to 7.76
+     - -6.56 to 10.49
      -
      -
      - within 25
-     - both_agl_mc
-     - extracted
+     - mend3_mc
+     - schematic
    * - Lag decision edge at the pins under mismatch, three sigma, ps
-     - -16.63 to 2.62
+     - -18.56 to -4.95
      -
      -
      - within 25
-     - both_agl_mc
-     - extracted
-   * - Dead zone edges at the pins, ps
-     - -4.1 and -2.0
-     - -13.1 and +1.8
-     - -18.0 and +10.8
-     -
-     - both_det_tt, both_det_ss, both_det_ff
-     - extracted
-   * - Misread points of the decision chart
-     - 0
-     - 2
-     - 0
-     -
-     - both_det_tt, both_det_ss, both_det_ff
-     - extracted
+     - mend3_mc
+     - schematic
 
-The chart's misread points at ss are a 325 ps lead that reads lag and a
--175 ps lag that reads lead. No row holds the chart, and the case is listed
-in signoff/pending. At ff the zone keeps 0.2 ps of margin.
+The detector is also drawn (Detector layout). At the schematic's sizes its
+extraction gives no decision within 31 ps at tt and ss (runs lay4_det_tt
+and lay4_det_ss, extracted), because the drawn wiring is 7 to 22 fF a net
+against the 0.5 to 1 fF estimated. Resized for that wiring it meets the
+dead zone with 2.0, 9.0 and 14.8 ps at tt, ss and ff (runs both_det_tt,
+both_det_ss and both_det_ff, extracted), but in the loop at ss and in
+standby it failed (run ciE), so the drawn detector is not yet in the IP's
+benches.
 
 6.3 Loop, divider and standby
 -----------------------------
@@ -591,13 +579,6 @@ They are listed below with the divider and standby results.
      - at most 20 (missed at tt)
      - ciB:loop
      - model and schematic
-   * - Static phase error with the extracted detector, ps
-     - to be filled
-     - to be filled
-     - to be filled
-     - at most 25
-     - final run
-     - extracted detector
    * - Divide ratio at 400 and 800 MHz
      - 8
      - 8
@@ -670,8 +651,10 @@ range allows (only +40 C at ss and only -40 C at ff).
 6.5 Logic, flow and jitter
 --------------------------
 
-The logic's results are listed below. The flow and the jitter budget are
-not built yet, so their rows are filled from the final run.
+The logic's results and the random-jitter estimate are listed below. The
+flow figures are from run sim_power2 (``signoff sim`` of the flow bench),
+and the jitter figures from the jitter bench in the clean-clone run ciE,
+with the receivers as committed.
 
 .. list-table::
    :header-rows: 1
@@ -691,25 +674,30 @@ not built yet, so their rows are filled from the final run.
      - none
      - ciB:logic
      - RTL
-   * - Setup and hold slack at slow and fast corners, 5 % derate, ns
-     - to be filled
+   * - Setup slack, slow and fast corners, 5 % derate, ns
+     - 0.415 and 5.615
      - not negative
-     - final run
+     - sim_power2
+     - routed logic
+   * - Hold slack, slow and fast corners, 5 % derate, ns
+     - 0.143 and 0.101
+     - not negative
+     - sim_power2
      - routed logic
    * - Routing violations
-     - to be filled
+     - 0
      - none
-     - final run
+     - sim_power2
      - routed logic
-   * - Logic power at 100 MHz, mW
-     - to be filled
-     -
-     - final run
-     - routed logic
-   * - Random jitter at 800 MHz, ps rms
-     - to be filled
-     - at most 3 (stretch)
-     - final run
+   * - Logic power at 100 MHz, tt, mW
+     - 4.05
+     - at most 8 with the IP's power (goal)
+     - sim_power2
+     - routed logic, activity of the reset bench
+   * - Random jitter at 800 MHz, ps rms, tt, ss and ff
+     - 2.79, 3.56 and 1.90
+     - at most 3 (stretch, missed at ss)
+     - ciE:jitter
      - estimate from .noise and simulated sensitivities
 
 7. Plots
@@ -757,12 +745,12 @@ in transient. The figures are from runs jit_tt, jit_ss and jit_ff (schematic).
 -------------------
 
 The drawn detector is shown below, as written by layout/detector.py and
-checked in run both_phys (drawn layout). The plot is made by
+checked in run lay4_phys (drawn layout). The plot is made by
 ``make layout-plot``.
 
 .. figure:: detector_layout.png
 
-   Detector layout (both_phys).
+   Detector layout (lay4_phys).
 
 8. Integration notes
 ====================

@@ -246,8 +246,7 @@ table below keeps each finding and the run that covers it.
        set the zone's centre, the detector's pairs 0.34 ps at most. The
        receivers were resized, identical on both pins. dead_zone_mismatch:
        10.39 ps in the widest of ten samples (scratch run mend3_mc,
-       schematic), 6.86 ps on the extracted detector (scratch run
-       both_agl_mc)
+       schematic)
    * - L7
      - The fine capacitors' wells are not simulated.
      - minor as found; misses fine_overlap once measured
@@ -301,9 +300,7 @@ table below keeps each finding and the run that covers it.
      - detector bench, phase_error_mismatch_lead and _lag at three sigma
        over ten samples: -6.56 to 10.49 ps and -18.56 to -4.95 ps after the
        receivers' resizing (scratch run mend3_mc, schematic), against
-       -19.8 and -30.4 ps before (ci:detector/tt_025C_1v80); -11.50 to
-       7.76 ps and -16.63 to 2.62 ps on the extracted detector (scratch run
-       both_agl_mc)
+       -19.8 and -30.4 ps before (ci:detector/tt_025C_1v80)
 
 
 4. Reviews of changes to the plan

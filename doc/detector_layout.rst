@@ -32,117 +32,119 @@ cell's A pin drops to its track on met2 and its B and X pins on met3. Every
 port is labelled in the top cell, the signals on met2 and the supplies on
 their met1 rails.
 
-The following table gives the drawn cell as checked in run both_phys
-(``signoff run --only drc,lvs,pex signoff/detector.toml``, the resized
-devices of the schematic drawn by the final placement).
+The following table gives the drawn cell at the schematic's sizes as
+checked in run lay4_phys (``signoff run --only drc,lvs,pex
+signoff/detector.toml``, on a copy of the schematic without its four
+estimated wire loads, which the match refuses as ideal elements).
 
 ======================  ==============================================
 Item                    Result
 ======================  ==============================================
-Size                    124.7 um x 17.7 um, 2227 um2, 82 fingers
+Size                    121.0 um x 16.7 um, 2041 um2, 80 fingers
 DRC                     zero errors in the kit's KLayout deck and in Magic
 LVS                     netgen: circuits match uniquely, 86 devices, 7 ports
-Extraction              Magic, capacitance only, 293.3 fF of wiring
+Extraction              Magic, capacitance only, 270 fF of wiring
 ======================  ==============================================
 
-A placement fault is kept in tests/faults/crossover_via_shifted.patch. It
-moves the via that returns each crossing up net to met2 by 0.3 um off its
-met1 landing, and the match then fails on ref_n, fb_n and the other
-crossing nets (runs lay4_fault and both_fault, ``signoff run --only
-faults``, with the GDS rebuilt from the patched script by ``make gds``).
+With the wire loads in the schematic the match fails, so signoff/detector.toml
+reports its LVS as open. A placement fault is kept in
+tests/faults/crossover_via_shifted.patch. It moves the via that returns each
+crossing up net to met2 by 0.3 um off its met1 landing, and the match then
+fails on ref_n, fb_n and the other crossing nets (runs lay4_fault and
+both_fault, ``signoff run --only faults`` on the schematic without wire
+loads, with the GDS rebuilt from the patched script by ``make gds``). It is
+not yet listed as a fault of the configuration, because the match already
+fails without it.
 
 2. Wiring capacitance
 =====================
 
 The following table gives the extracted wiring capacitance of each twin
 net, ground and coupling summed over every capacitor on the net (run
-both_phys, extracted layout).
+lay4_phys, extracted layout).
 
 ================  =======  ================  =======
 Net               fF       Twin              fF
 ================  =======  ================  =======
 ref               16.3     fb                16.3
-ref_n             7.8      fb_n              7.8
-up_pc             7.4      dn_pc             7.4
-up_b              9.0      dn_b              9.0
-up                18.4     dn                18.4
+ref_n             7.7      fb_n              7.7
+up_pc             7.2      dn_pc             7.2
+up_b              7.5      dn_b              7.5
+up                16.8     dn                16.9
 up_sharp          8.2      dn_sharp          8.2
-up_long           22.3     dn_long           22.3
-up_long_b         13.8     dn_long_b         13.8
-lead_raw          8.4      lag_raw           8.4
-lead_b            4.7      lag_b             4.7
-up_eval_mid       4.1      dn_eval_mid       4.1
-up_reset_mid      5.0      dn_reset_mid      5.0
+up_long           22.0     dn_long           22.0
+up_long_b         13.6     dn_long_b         13.6
+lead_raw          8.5      lag_raw           8.5
 ================  =======  ================  =======
 
-Every twin pair agrees within 0.2 %, and up_pc and dn_pc no longer couple
-to each other. Each crossing pair runs on adjacent tracks, so the twins of
-a pair couple by 5.5 fF (ref and fb, up and dn), which loads both sides
+Every twin pair agrees within 1 %, and up_pc and dn_pc do not couple to each
+other. Each crossing pair runs on adjacent tracks, so the twins of a pair
+couple by about 5.2 fF (ref and fb, up and dn), which loads both sides
 alike.
 
-The schematic carried four estimated wire loads until the extraction came
-back into the benches. The following table compares them with the extracted
-wiring of the same nets (run both_phys).
+The following table compares the schematic's estimated wire loads with the
+extracted wiring of the same nets (run lay4_phys).
 
 ==========  ================  ===============
 Net         Estimated (fF)    Extracted (fF)
 ==========  ================  ===============
 ref         1.0               16.3
 fb          1.0               16.3
-up          0.5               18.4
-dn          0.5               18.4
+up          0.5               16.8
+dn          0.5               16.9
 ==========  ================  ===============
+
+The drawn wiring is 15 to 30 times the estimate, and the nets the estimate
+leaves out (ref_n, up_pc, up_b and the latches) carry 7 to 22 fF each.
 
 3. Extracted detector
 =====================
 
-The devices that charge the longest nets are sized for the drawn wiring.
-The reset inverter's pull-up is 1 um by 0.15 um, so ref_n and fb_n return
-to the rail within the low half-period, while its long pull-down still sets
-the reset window. The precharge pair is 2 um wide, so up_pc and dn_pc are
-precharged through their wiring at ss, and the output pull-up is 3 um wide,
-so a short pulse still charges the 19 fF of up and dn. The weak pull-down of
-the output keeps its slowed fall.
-
 The following table gives the detector bench on the extracted detector with
 schematic receivers (``signoff sim signoff/detector.toml detector``, one
-corner a run, the final placement with the resized devices, the same netlist
-as run both_phys). Edges are at the pins.
+corner a run). The first three runs are of the schematic's sizes. Edges are
+at the pins, and the chart column counts misread chart points.
 
 =============  ===========  ==========  ==========  ==========  ======  ======
 Corner         Run          Dead zone   Lead edge   Lag edge    Chart   CPU s
 =============  ===========  ==========  ==========  ==========  ======  ======
+tt_025C_1v80   lay4_det_tt  none        none        none        -       84
+ss_n40C_1v71   lay4_det_ss  none        none        none        -       85
+ff_125C_1v89   lay4_det_ff  5.9 ps      +5.9 ps     -7.9 ps     2       41
 tt_025C_1v80   both_det_tt  2.0 ps      -2.0 ps     -4.1 ps     0       59
 ss_n40C_1v71   both_det_ss  9.0 ps      +1.8 ps     -13.1 ps    2       51
 ff_125C_1v89   both_det_ff  14.8 ps     +10.8 ps    -18.0 ps    0       70
 =============  ===========  ==========  ==========  ==========  ======  ======
 
-The chart column counts misread chart points. At ss the 325 ps lead of the
-symmetric set-up reads lag and the -175 ps lag of the leaf set-up reads
-lead, while the wrapped errors of 480 and -480 ps read right. The same
-sizes drawn with the earlier placement (layout of commit 0ab3e68, before the
-clear chain moved in beside the crossovers) gave 1.0, 11.9 and 13.8 ps
-with one misread point at tt and three at ss (runs x2_det_tt, x2_det_ss and
-x2_det_ff). A transient at a 325 ps lead at ss (scratch run probe, schematic
-with the extracted capacitors) shows up held high through every cycle, so it
-blocks the precharge of dn_pc and the long latch sets slowly. The
-large-error chart at ss is not mended, and ff keeps 0.2 ps of margin to the
-limit of 15 ps.
+At the schematic's sizes no decision turns within 31 ps at tt and ss. A
+transient of the tt deck (scratch run probe4_tt) shows the cause. The reset
+inverter's pull-up (0.42 um by 0.5 um) takes 550 ps after ref falls to lift
+ref_n to 1 V through its 7.7 fF of wiring, so the next reset window leaves
+up_pc at about 1 V, and up and dn both stay high and block each other's
+precharge.
 
-With the precharge pair at 1.68 um the chart was clean at tt and ff, but the
-zone was 17.9 ps at ss (x1_det_tt 4.9 ps, x1_det_ss 17.9 ps with three chart
-errors, x1_det_ff 10.8 ps, layout of commit 5242f5e). Wider precharge
-devices speed the lagging side's evaluation too, so at ff both outputs are
-set over a wider band of small errors. At 2.5 um (scratch run probe,
-schematic with the extracted capacitors) both outputs were set at 8 ps of
-error at ff.
+The runs named both_det are of the devices resized for the wiring, with the
+same placement: the reset inverter's pull-up 1 um by 0.15 um, the precharge
+pair 2 um wide and the output pull-up 3 um wide. These sizes meet the dead
+zone at every corner, and ten mismatch samples at tt gave 6.86 ps in the
+widest zone with the decision edges at the pins within -11.50 and +7.76 ps
+(lead) and -16.63 and +2.62 ps (lag) at three sigma (scratch run
+both_agl_mc). At ss a 325 ps lead reads lag and a -175 ps lag reads lead,
+because up is held high through every cycle and blocks the precharge of
+dn_pc.
 
-The mismatch samples of aegdel.toml run the same extraction at tt (run
-both_agl_mc, ten samples, 45 to 62 CPU s a sample). The widest zone is
-6.86 ps (sample 3), and the decision edges at the pins stay within
--11.50 ps and +7.76 ps (lead) and -16.63 ps and +2.62 ps (lag) at three
-sigma. The earlier placement gave 8.85 ps, -12.2 to +8.7 ps and -11.9 to
-+0.8 ps (run x2_agl_mc).
+With those sizes in every bench of aegdel.toml (clean-clone run ciE), the
+loop bench at ss_n40C_1v71 found no decision at an end of its dead-zone
+sweep (+22.0 or -22.1 ps), the standby current read 21.5 uA at tt against
+the limit of 20 uA, and the loop's power rose from 3.32 to 3.88 mW at tt.
+In standby up_b and dn_b float at 1.31 V and the wider output pull-ups
+conduct. A weak keeper on up_b and dn_b (0.42 um by 4 um, gated by the
+output) brought the standby current to 18.8 uA (scratch run hold_sby_tt)
+but widened the zone to 10.8 ps at tt and moved the lead edge to +26.7 ps
+at ss (scratch runs hold_det_tt and hold_det_ss), since it restores the
+small discharges of up_b that decide the small errors. The schematic
+therefore keeps the sizes that the loop was signed off with, and the drawn
+detector is not back in the loop.
 
 4. Design failures
 ==================
@@ -175,8 +177,10 @@ Reset inverter too weak for its wiring
    With the 0.42 um by 0.5 um pull-up the reset inverter raised ref_n to
    only 1 V through 8.8 fF before the next edge, the reset window left up_pc
    at about 1 V, and up and dn blocked each other (runs lay2_det_tt and
-   lay2_det_ss gave no figure). The pull-up was shortened to 0.15 um and
-   widened to 1 um, and the output and precharge devices were widened.
+   lay2_det_ss gave no figure). Shortened to 0.15 um and widened to 1 um,
+   with the output and precharge devices widened, it met the zone on the
+   extraction but failed in the loop at ss and in standby (section 3), so
+   the schematic keeps the 0.42 um by 0.5 um pull-up for now.
 
 Clear pulse chain shortened
    The drawn wiring stretches the clear pulse from 634 ps to 1.41 ns at tt

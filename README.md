@@ -40,9 +40,9 @@ The forward path runs from clk_in through the line to clk_out, and the tree's le
 
 The table below gives the specification's rows as measured on the present design. "Schematic"
 figures come from the transistor schematics with junction areas and estimated wire loads.
-"Extracted" figures come from a drawn layout: the detector is drawn by layout/detector.py, and
-every bench of aegdel.toml simulates its extraction (capacitance only) with the other blocks as
-schematics. "Model" figures come from the real-number model with its parameters from block runs of
+"Extracted" figures come from a drawn layout: the detector is drawn by layout/detector.py and
+its extraction is judged in signoff/detector.toml, while every bench of aegdel.toml still simulates
+its schematic (signoff/pending, detector-in-loop). "Model" figures come from the real-number model with its parameters from block runs of
 the schematics at the same corner. The loop bench's settling run keeps the receivers, the detector
 and the tree on transistors and models the forward line and the divider from transistor runs at the
 corner, so its figures are "schematic, line and divider modelled". A run named `ciB:BENCH` is the

@@ -47,18 +47,19 @@ the schematics at the same corner. The loop bench's settling run keeps the recei
 and the tree on transistors and models the forward line and the divider from transistor runs at the
 corner, so its figures are "schematic, line and divider modelled". A run named `ciB:BENCH` is the
 bench inside `signoff run signoff/aegdel.toml` at every corner in a clean-clone .ci/run of commit
-6e08f87 at the converged time steps. Other runs named in the design notes are `signoff sim` runs of
+6e08f87 at the converged time steps, and `ciE:BENCH` the same in the clean-clone run of commit
+e5bd6fe, whose line, handoff and jitter benches hold no detector. Other runs named in the design notes are `signoff sim` runs of
 one bench at one corner in a scratch copy.
 
 | Row (the specification's limit) | Figure | Worst of the corners | Run | From |
 |---|---|---|---|---|
-| Line range, at least 2.5 ns | line.range_ns | 5.69 ns at ff | ciB:line | schematic |
-| Fine range over the largest coarse step, at least 1.0 | line.fine_overlap | 1.395 at ss | ciB:line | schematic |
-| Fine step, at most 15 ps | line.fine_step_ps | 8.00 ps at ss | ciB:line | schematic |
-| Fine steps the wrong way, none (own row) | line.fine_wrong_steps | 0 | ciB:line | schematic |
-| First edge after a fine change against its settled delay, at most one fine step (own row) | fine_first_edge.first_edge_error_steps | 0.092 steps at ss (0.004 at ff) | ciB:fine_first_edge | schematic |
-| Period error across a handoff, at most one fine step (own row) | line_handoff.handoff_error_steps | 0.57 steps at ff (0.21 at tt, 0.35 at ss) | ciB:line_handoff | schematic |
-| The same with the code launch swept across one period, at ss (own row) | line_handoff_sweep.handoff_sweep_error_steps | 0.44 steps | ciB:line_handoff_sweep | schematic |
+| Line range, at least 2.5 ns | line.range_ns | 5.60 ns at ff (6.65 at tt, 8.61 at ss) | ciE:line | schematic |
+| Fine range over the largest coarse step, at least 1.0 | line.fine_overlap | 1.397 at ss | ciE:line | schematic |
+| Fine step, at most 15 ps | line.fine_step_ps | 6.33 ps at ss, at the line bench's 12.5 ps step | ciE:line | schematic |
+| Fine steps the wrong way, none (own row) | line.fine_wrong_steps | 0 | ciE:line | schematic |
+| First edge after a fine change against its settled delay, at most one fine step (own row) | fine_first_edge.first_edge_error_steps | 0.092 steps at ss (0.004 at ff) | ciE:fine_first_edge | schematic |
+| Period error across a handoff, at most one fine step (own row) | line_handoff.handoff_error_steps | 0.57 steps at ff (0.21 at tt, 0.35 at ss) | ciE:line_handoff | schematic |
+| The same with the code launch swept across one period, at ss (own row) | line_handoff_sweep.handoff_sweep_error_steps | 0.44 steps | ciE:line_handoff_sweep | schematic |
 | Dead zone, at most 15 ps | detector.dead_zone_ps | 8.1 ps at ss (6.9 at tt, 3.8 at ff) | candG_corners and mend3_ff, scratch runs of the resized receivers | schematic |
 | Dead zone under mismatch, at most 15 ps | detector.dead_zone_ps | 10.4 ps in sample 9 | mend3_mc, 10 samples at tt, scratch run | schematic |
 | Lead decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lead_ps | 10.5 ps (-6.6 at the other end) | mend3_mc, 10 samples at tt, scratch run | schematic |
@@ -80,7 +81,7 @@ one bench at one corner in a scratch copy.
 | Hold slack at the flow's slow and fast corners, none negative | flow.hold_slack_slow_ns, flow.hold_slack_fast_ns | 0.143 ns slow, 0.101 ns fast | sim_power2 | extracted layout |
 | Routing violations, none | flow.route_violations | 0 | sim_power2 | extracted layout |
 | Logic power at 100 MHz, at most 8 mW | flow.power_mw | 4.05 mW at tt | sim_power2 | extracted layout, activity of the reset bench on the netlist |
-| Random jitter, at most 3 ps (stretch) | jitter.rj_ps | 3.66 ps at ss, missed (2.86 at tt, 1.92 at ff) | jit_ss, jit_tt, jit_ff (signoff sim of the jitter bench) | estimate from .noise and schematic slopes |
+| Random jitter, at most 3 ps (stretch) | jitter.rj_ps | 3.56 ps at ss, missed (2.79 at tt, 1.90 at ff) | ciE:jitter | estimate from .noise and schematic slopes |
 
 The static phase error is the larger of the settled error at the pins and the wider edge of the
 dead zone at the pins (settled 6.4, 16.1 and 2.4 ps at tt, ss and ff).

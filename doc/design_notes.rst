@@ -3083,3 +3083,16 @@ its end. The script now takes the first eight clk_fb edges after the start.
 The tree's delay exceeds a period at ss, and timing clk_fb from the last
 ramp before it gave 140 ps. The tree run now pairs each ramp with the clk_fb
 edge of the same count.
+4.3 Run times with the flow and the jitter budget
+-------------------------------------------------
+
+The clean-clone run ciE (commit e5bd6fe) ran the aegdel configuration with
+the flow and jitter benches added, on a machine shared with other runs, so
+its times read high. The whole .ci/run took 23,537 CPU s (23,319 user and
+218 system) and 73 minutes of wall time, and stopped after the aegdel
+configuration, which failed. The runs of the loop bench printed 4,922 CPU s
+at tt and 4,955 at ff, and those of the model bench 916, 798 and 711 CPU s
+at tt, ss and ff. The jitter bench took 94, 86 and 189 CPU s, and the flow
+about 1,000 CPU s on two cores (runs sim_retime3 and sim_power2 read 1,200
+and 893 CPU s). The total stays about twice the budget in the
+architecture's section on budgets (signoff/pending, ci-budget).

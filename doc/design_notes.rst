@@ -985,8 +985,10 @@ The failures met while sizing it are listed below.
      - The drawn wiring (8 to 22 fF a net) left the reset inverter's
        0.42/0.5 pull-up too slow to restore ref_n within the low half
        period, so up_pc stayed near 1 V.
-     - Reset inverter pull-up 1/0.15, precharge pair 2 um, output pull-up
-       3 um (Detector layout, section 3).
+     - Reset inverter pull-up 1/0.15, precharge pair 2 um and output
+       pull-up 3 um met the zone on the extraction but failed in the loop at
+       ss and in standby (Detector layout, section 3), so the schematic keeps
+       its sizes and the drawn detector stays out of the loop.
 
 The first chart of decisions over a period had errors at tt and ss in runs
 that began with a lone edge. The long latches tested the stretched Up and

@@ -65,10 +65,10 @@ one bench at one corner in a scratch copy.
 | Lead decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lead_ps | 10.5 ps (-6.6 at the other end) | mend3_mc, 10 samples at tt, scratch run | schematic |
 | Lag decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lag_ps | -18.6 ps (-4.9 at the other end) | mend3_mc, 10 samples at tt, scratch run | schematic |
 | Divide ratio 8 at 400 and 800 MHz | divider.ratio | 8.000 | ciB:divider | schematic |
-| Lock at the typical corner and at every corner | loop.locked | 1 at every corner | ciB:loop | schematic, line and divider modelled in the settling run |
-| Static phase error, at most 25 ps | loop.static_phase_error_ps | 17.0 ps at ss (8.1 at tt, 4.1 at ff) | ciB:loop | schematic, line and divider modelled in the settling run |
-| Power at 800 MHz, at most 8 mW | loop.power_mw | 3.40 mW at tt (2.90 at ss, 4.06 at ff) | ciB:loop, check run | schematic |
-| Model against transistors on a phase step, within 20 % | loop.model_error_pct | 22.1 % at tt (5.6 at ss, 8.6 at ff) | ciB:loop | model and schematic, missed at tt |
+| Lock at the typical corner and at every corner | loop.locked | 1 at every corner | pre_loop_tt, land_loop_ss, land_loop_ff | schematic, line and divider modelled in the settling run |
+| Static phase error, at most 25 ps | loop.static_phase_error_ps | 14.98 ps at ss (10.13 at tt, 8.13 at ff) | pre_loop_tt, land_loop_ss, land_loop_ff | schematic, line and divider modelled in the settling run |
+| Power at 800 MHz, at most 8 mW | loop.power_mw | 3.32 mW at tt (2.87 at ss, 3.93 at ff) | pre_loop_tt, land_loop_ss, land_loop_ff, check runs | schematic |
+| Model against transistors on a phase step, within 20 % | loop.model_error_pct | 14.19 % at ss (7.88 at tt, 12.24 at ff) | pre_loop_tt, land_loop_ss, land_loop_ff | model and schematic |
 | Relock after wake with 40 C of drift, at most 1 us | model.relock_ns | 920 ns at ff (740 at tt, 700 at ss) | ciB:model | model |
 | Cold lock at 400 MHz, at most 20 us | model.cold_lock_400_us | 2.67 us at tt (1.97 at ss, 1.89 at ff) | ciB:model | model |
 | Cold lock at 800 MHz, at most 20 us | model.cold_lock_800_us | 1.27 us at tt (0.98 at ss, 0.95 at ff) | ciB:model | model |
@@ -112,8 +112,11 @@ run's preset, outside CI. The lock transient of the settling run at tt (ciB:loop
 doc/tuning_curves.png (runs tune_tt, tune_ss and tune_ff, `signoff sim` of the line bench,
 schematic, plotted by scripts/plot_tuning.py). `make tuning` remakes the three runs and the plot.
 
-The loop runs listed below are those of ciB:loop (schematic; settling run with the line and divider
-modelled, check run on transistors alone). Each settling run made exactly three moves.
+The loop rows above are from `signoff sim` runs of the loop bench with the receivers resized for
+matching (pre_loop_tt, and land_loop_ss and land_loop_ff with the retimed logic, whose logic bench
+gives the same logs). The loop runs listed below are those of ciB:loop, before that resizing
+(schematic; settling run with the line and divider modelled, check run on transistors alone). Each
+settling run made exactly three moves.
 
 | Run | Edges at the pins | Settling run | Static phase error (settled, edge) | Check codes (error at the pins) | locked | Power |
 |---|---|---|---|---|---|---|

@@ -173,5 +173,5 @@ specification is built.
 With the receivers resized for matching, the row is met at every corner:
 7.88 % at tt, 14.19 % at ss and 12.24 % at ff (scratch runs pre_loop_tt,
 land_loop_ss and land_loop_ff, ``signoff sim`` of the loop bench, model and
-schematic). The receivers' rising-edge delay moved the third move's phase
-change on the transistors closer to the model's.
+schematic). Which change of the transistors' response brought it there is
+not analysed.

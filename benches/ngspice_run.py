@@ -52,7 +52,16 @@ def wait_cpu(process, timeout, name):
         time.sleep(0.5)
 
 
-def run_ngspice(setup, deck, name):
+def failure_line(text, markers=FAILURE_MARKERS):
+    """The first line of an ngspice log that marks a failed run, or None;
+    time reversals are not failures."""
+    for line in text.splitlines():
+        if REVERSAL not in line and any(marker in line for marker in markers):
+            return line.strip()
+    return None
+
+
+def run_ngspice(setup, deck, name, markers=FAILURE_MARKERS):
     """Run one deck in the run folder, keep its CPU seconds and time
     reversals in setup.cpu and setup.reversals, and return its log."""
     path = setup.folder / f"{name}.sp"
@@ -65,10 +74,9 @@ def run_ngspice(setup, deck, name):
     text = log.read_text(errors="replace")
     if process.returncode != 0:
         raise BenchError(f"{name}: ngspice exit {process.returncode}, see {log}")
-    lines = [line for line in text.splitlines() if REVERSAL not in line]
-    for marker in FAILURE_MARKERS:
-        if any(marker in line for line in lines):
-            raise BenchError(f"{name}: '{marker}' in {log}")
+    failure = failure_line(text, markers)
+    if failure:
+        raise BenchError(f"{name}: '{failure}' in {log}")
     setup.reversals[name] = text.count(REVERSAL)
     return text
 

@@ -12,7 +12,6 @@ import argparse
 import json
 import math
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -20,7 +19,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from ngspice_run import BenchError, wait_cpu  # noqa: E402
+import ngspice_run  # noqa: E402
+from ngspice_run import BenchError  # noqa: E402
 
 PERIOD_NS = 1.25
 EDGE_PS = 40
@@ -511,30 +511,13 @@ FAILURE_MARKERS = ("Error", "error:", "aborted", "Timestep too small",
 
 
 def run_ngspice(setup, deck, name):
-    """Run one deck in the run folder, keep its CPU seconds, and return its
-    log; a non-zero exit or a failure line fails."""
-    path = setup.folder / f"{name}.sp"
-    log = setup.folder / f"{name}.log"
-    path.write_text(deck)
-    with log.open("w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=setup.folder,
-                                   stdout=stream, stderr=subprocess.STDOUT)
-        setup.cpu[name] = wait_cpu(process, setup.timeout, name)
-    text = log.read_text(errors="replace")
-    if process.returncode != 0:
-        raise BenchError(f"{name}: ngspice exit {process.returncode}, see {log}")
-    failure = failure_line(text)
-    if failure:
-        raise BenchError(f"{name}: '{failure}' in {log}")
-    return text
+    """A deck run with this budget's own failure lines."""
+    return ngspice_run.run_ngspice(setup, deck, name, FAILURE_MARKERS)
 
 
 def failure_line(text):
     """The first line of an ngspice log that marks a failed run, or None."""
-    for line in text.splitlines():
-        if any(marker in line for marker in FAILURE_MARKERS):
-            return line.strip()
-    return None
+    return ngspice_run.failure_line(text, FAILURE_MARKERS)
 
 
 def run_block(setup, name):

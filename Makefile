@@ -79,11 +79,16 @@ unit: setup rtl
 	$(PYTHON) -m pytest -q tests
 	SIGNOFF_DIR=$(abspath $(LOGIC_BUILD)) bash benches/logic.sh
 
-# Five benches at a time: every whole-line ngspice run holds about 2 GB with
-# the kit's models, and with a worker a core the machine ran out of memory.
+# Benches at a time: one a core, and no more than the memory holds at two
+# whole-line runs of about 2 GB a bench (5 on 24 GB); the loop and model
+# benches admit each of their ngspice runs by cores and memory as well
+# (benches/ngspice_run.py).
+SIGNOFF_JOBS ?= $(shell $(PYTHON) benches/ngspice_run.py)
+
 signoff: setup rtl gds
-	signoff run -j 5 $(CONFIG)
-	signoff run -j 5 signoff/detector.toml
+	@[ -n "$(SIGNOFF_JOBS)" ] || { echo "could not size the sign-off's jobs from this machine"; exit 1; }
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) signoff/detector.toml
 
 test: setup lint unit signoff
 

@@ -94,12 +94,41 @@ Xload   load_source   vss vss vdd vdd load     sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * KLU takes half the run time of the default solver on this deck. At 12.5 ps
 * the coarse and fine steps move by under 0.5 ps when the step is halved, and
-* at 25 ps the fine step at ss does not. Delays summed over many cells still
-* move at 12.5 ps.
+* at 25 ps the fine step at ss does not. Delays summed over many cells (the
+* range, the delay at each tap over tap 0 and the tap-0 delay) still move at
+* 12.5 ps, so the second clk_in edge through all 64 taps is also run at
+* 6.25 ps, up to the odd tree's move to tap 1, and those sums are taken as
+* d12 + 4/3 (d6 - d12): the trapezoidal rule's error goes as the step squared
+* (design notes, time-step convergence).
 .control
 set num_threads=1
 option klu
+
+* sums over many cells at 6.25 ps, up to idle_time (12.6 ns)
+tran 6.25p 12.6n
+set short_plot = $curplot
+let half = v(vdd)[0]/2
+let short_clk = -1
+meas tran short_clk when v(clk_in)=$&half rise=2
+let short_tap = vector(64)
+let k = 0
+while k lt 64
+  let edge_at = -1
+  meas tran edge_at when v(tap$&k)=$&half rise=2
+  let short_tap[k] = edge_at
+  let k = k + 1
+end
+let short_even = -1
+let short_odd = -1
+meas tran short_even when v(xselect.even_out)=$&half rise=2
+meas tran short_odd when v(xselect.odd_out)=$&half rise=2
+
+* everything at 12.5 ps, with the 6.25 ps measures copied into its plot
 tran 12.5p 143.5n
+let short_taps = {$short_plot}.short_tap
+let short_clk_at = {$short_plot}.short_clk
+let short_even_at = {$short_plot}.short_even
+let short_odd_at = {$short_plot}.short_odd
 
 let half = v(vdd)[0]/2
 let period = 1.25e-9
@@ -204,19 +233,30 @@ if line_rise gt 0 and line_fall gt 0
 end
 
 * figures
-* Each figure is printed only when every measure it rests on succeeded.
+* Each figure is printed only when every measure it rests on succeeded. A
+* sum over many cells is printed extrapolated from 12.5 and 6.25 ps.
+let short_ok = 0
+if vecmin(short_taps) gt 0 and short_clk_at gt 0 and short_even_at gt 0 and short_odd_at gt 0
+  let short_ok = 1
+else
+  echo "line bench: an edge of the 6.25 ps run is missing"
+end
 if vecmin(tap_at) gt 0
   let step_max = vecmax(steps)*1e12
   let step_min = vecmin(steps)*1e12
   echo "coarse_step_max_ps = $&step_max"
   echo "coarse_step_min_ps = $&step_min"
 
-  * coarse curve, delay at each tap over tap 0
-  let k = 0
-  while k lt 64
-    let added = (tap_at[k] - tap_at[0])*1e12
-    echo "coarse_delay_ps_$&k = $&added"
-    let k = k + 1
+  * coarse curve, delay at each tap over tap 0, extrapolated
+  if short_ok gt 0
+    let k = 0
+    while k lt 64
+      let coarse12 = tap_at[k] - tap_at[0]
+      let coarse6 = short_taps[k] - short_taps[0]
+      let added = (coarse12 + 4/3*(coarse6 - coarse12))*1e12
+      echo "coarse_delay_ps_$&k = $&added"
+      let k = k + 1
+    end
   end
 else
   echo "line bench: a tap edge is missing"
@@ -257,17 +297,23 @@ if fine_failed eq 0
 else
   echo "line bench: $&fine_failed fine sweep edges missing"
 end
-if fine_failed eq 0 and clk_at gt 0 and even_at gt 0
-  let delay0_ns = (even_at - clk_at + fine_at[32])*1e9
+if fine_failed eq 0 and clk_at gt 0 and even_at gt 0 and short_ok gt 0
+  let head12 = even_at - clk_at
+  let head6 = short_even_at - short_clk_at
+  let delay0_ns = (head12 + 4/3*(head6 - head12) + fine_at[32])*1e9
   echo "line_delay0_ns = $&delay0_ns"
   if odd_at gt 0
-    let range_ns = tree_range*1e9
+    let range6 = short_odd_at - short_even_at
+    let range_ns = (tree_range + 4/3*(range6 - tree_range))*1e9
+    let range12_ns = tree_range*1e9
+    let range6_ns = range6*1e9
     echo "range_ns = $&range_ns"
+    echo "range at 12.5 and 6.25 ps, ns: $&range12_ns $&range6_ns"
   else
     echo "line bench: tap 63 delay not measured"
   end
 else
-  echo "line bench: tap 0 delay or fine sweep not measured"
+  echo "line bench: tap 0 delay, fine sweep or the 6.25 ps run not measured"
 end
 if retime_before gt 0 and retime_before lt launch_at and retime_after gt 0
   let launch_late = (launch_at - retime_before)*1e12

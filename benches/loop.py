@@ -10,7 +10,6 @@ import math
 import os
 import subprocess
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -21,7 +20,8 @@ import model  # noqa: E402
 import model_measure  # noqa: E402
 import numpy as np  # noqa: E402
 import waveform  # noqa: E402
-from ngspice_run import BenchError, figures_from, fill, run_ngspice, wait_cpu  # noqa: E402,F401
+from ngspice_run import (PEAKS, Admission, BenchError, figures_from, fill,  # noqa: E402,F401
+                         run_ngspice, wait_cpu)
 
 FREQUENCY = 800e6
 PERIOD = 1.0 / FREQUENCY
@@ -32,16 +32,25 @@ SETTLE_US = 1.2
 WINDOW_CYCLES = 12
 RESET_NS = 5.0
 
-# Maximum steps at which halving moves a phase by under 0.5 ps, by deck, and
-# the one trtol that every deck shares; the decks with XSPICE devices set it
-# as xtrtol, since ngspice would cut it to 1.
-STEPS = {"path": 2.5e-12, "settling": 10e-12, "tree": 10e-12, "sides": 10e-12}
+# Maximum step of each run, set by what its figure needs (design notes,
+# time-step convergence), and the one trtol that every deck shares; the
+# decks with XSPICE devices set it as xtrtol, since ngspice would cut it to 1.
+#   fit       the tap of the lock point, within one code: 10 ps
+#   curves    differences along the fine code, and placement with one code
+#             of slack, the check bound widened by the measured step error
+#   codes     phases carried into the settling run: 10 ps, anchored at one
+#             code that the curves ran at 5 ps (ANCHOR_FACTOR)
+#   check     signs only
+#   path      the whole IP in closed loop, outside CI: absolute phases
+#             unanchored, where halving 2.5 ps moves them by under 0.5 ps
+STEPS = {"fit": 10e-12, "curves": 5e-12, "codes": 10e-12, "check": 5e-12, "path": 2.5e-12,
+         "settling": 10e-12, "tree": 10e-12, "sides": 10e-12}
 TRTOL = 7
 
-# ngspice processes at once, the model's block runs included. A whole-IP run
-# holds about 1.8 GB with the kit's models, so three corners at three each
-# beside the other benches ran the 24 GB machine out of memory.
-JOBS = int(os.environ.get("LOOP_JOBS", "2"))
+# The trapezoidal rule's error goes as the step squared, so from phases p10
+# and p5 at 10 and 5 ps the converged phase is p10 + 4/3 (p5 - p10), and the
+# 5 ps phase lies (p10 - p5) / 3 from it.
+ANCHOR_FACTOR = 4.0 / 3.0
 
 # start of the settling run, in moves beyond the wider side's edge, and
 # the tree trim of the probe run that sets it
@@ -56,10 +65,14 @@ CHECK_MARGIN_STEPS = 2
 
 # open-loop holds, in input periods: the first covers the gate's opening,
 # the first load toggle and its capture, a tap move the path up to tap 16 at
-# ss (about 5 ns), a fine move the path at the lock tap
+# ss (about 5 ns), a fine move the path from the fine stage to the leaf. The
+# phase is read on the hold's last clk_fb rise. After a fine move at ss the
+# third rise is the first to carry the new code and is up to 4.4 ps off, and
+# the fourth agrees with the fifth within 0.05 ps (run new_loop_ss, design
+# notes, time-step convergence), so a fine move holds four periods.
 FIRST_HOLD = 12
 TAP_HOLD = 7
-FINE_HOLD = 5
+FINE_HOLD = 4
 CURVE_CODES = [0, 8, 16, 24, 32]
 
 # The tap select captures use_odd and the fine bus two or three periods
@@ -92,17 +105,16 @@ def common_fields(setup, deck_class):
             "step": f"{STEPS[deck_class]:.4e}", "trtol": TRTOL}
 
 
-SLOTS = threading.BoundedSemaphore(max(JOBS, 1))
+# Every ngspice run of the bench, the model's block runs included, is
+# admitted by cores and memory, the serial chain (fit, curves, step codes,
+# tree, settling) ahead of the rest.
+ADMISSION = Admission()
+model.ADMISSION = ADMISSION
 
 
-def run_deck(setup, deck, name):
-    """run_ngspice within the bench's limit on ngspice processes."""
-    with SLOTS:
-        return run_ngspice(setup, deck, name)
-
-
-# The model's block runs take their turn in the same slots.
-model.run_ngspice = run_deck
+def run_deck(setup, deck, name, peak="whole", chain=False):
+    """run_ngspice once the bench admits it."""
+    return ADMISSION.run(setup, deck, name, PEAKS[peak], chain=chain)
 
 
 CODE_PINS = bus("even", 5) + bus("odd", 5) + ["use_odd", "gate_en"] + bus("fine", 6)
@@ -196,30 +208,32 @@ def segment_phases(t, clk_in, clk_fb, level, ends):
 CODE_VECTORS = ["v(clk_in)", "v(clk_fb)", "v(clk_out)", "v(clk_div)", "v(lead)", "v(lag)", "i(vdd)"]
 
 
-def run_codes(setup, codes, holds, name, clear):
-    """One transient of the whole IP stepping through the codes, with the
-    first clear toggle at clear seconds; the waveforms and the hold ends."""
+def run_codes(setup, codes, holds, name, clear, deck_class, chain):
+    """One transient of the whole IP stepping through the codes at the step
+    of deck_class, with the first clear toggle at clear seconds; the
+    waveforms and the hold ends."""
     ends = np.cumsum(holds) * PERIOD + PERIOD / 2
     sources = setup.folder / f"{name}_codes.spice"
     sources.write_text(code_sources(codes, holds, setup.vdd))
-    deck = fill("loop_codes.sp", **common_fields(setup, "path"), codes=sources, clear=f"{clear:.4e}",
+    deck = fill("loop_codes.sp", **common_fields(setup, deck_class), codes=sources, clear=f"{clear:.4e}",
                 stop=f"{ends[-1]:.4e}", waves=f"{name}.txt")
-    text = run_deck(setup, deck, name)
+    text = run_deck(setup, deck, name, chain=chain)
     figures_from(text, ["codes_done"], name)
     return waveform.read_waveforms(setup.folder / f"{name}.txt", CODE_VECTORS), ends
 
 
-def open_loop_phases(setup, codes, name, parts=2):
+def open_loop_phases(setup, codes, name, deck_class, parts=2):
     """Phase at the pins, in [0, T) ps, for each (tap, fine) code, from
-    transients of the whole transistor path that step through the codes.
-    The codes are split into parts run side by side, since these runs lie
-    on the bench's critical path."""
+    transients of the whole transistor path that step through the codes at
+    the step of deck_class. The codes are split into parts run side by
+    side, since these runs lie on the bench's serial chain."""
     size = math.ceil(len(codes) / parts)
     groups = [codes[index:index + size] for index in range(0, len(codes), size)]
 
     def measure(index):
         group = groups[index]
-        data, ends = run_codes(setup, group, code_holds(group), f"{name}_{index + 1}", clear=1.0)
+        data, ends = run_codes(setup, group, code_holds(group), f"{name}_{index + 1}", clear=1.0,
+                               deck_class=deck_class, chain=True)
         level = setup.vdd / 2
         return segment_phases(data["time"], data["v(clk_in)"], data["v(clk_fb)"], level, ends)
 
@@ -239,7 +253,7 @@ FIT_CODES = [(0, 0), (0, 32), (4, 0), (16, 0)]
 def fit_line(setup):
     """Delay at fine code 0 along the line, unwrapped, and the fine step,
     from one open-loop transient."""
-    return fit_from_phases(open_loop_phases(setup, FIT_CODES, "open_loop"))
+    return fit_from_phases(open_loop_phases(setup, FIT_CODES, "open_loop", "fit"))
 
 
 def fit_from_phases(phases):
@@ -354,11 +368,12 @@ class FineCurve:
 
 def lock_curves(setup, tap, fine_estimate):
     """Fine curves at the fitted lock tap and at its neighbour on the side the
-    lock point leans to, from one stepped open-loop transient."""
+    lock point leans to, from one stepped open-loop transient, and the
+    phases they were made from."""
     other = tap + 1 if fine_estimate > 16 else tap - 1
     other = min(max(other, 0), 63)
     codes = [(tap, fine) for fine in CURVE_CODES] + [(other, fine) for fine in CURVE_CODES]
-    phases = open_loop_phases(setup, codes, "lock_curves")
+    phases = open_loop_phases(setup, codes, "lock_curves", "curves")
     curves = {}
     for curve_tap in (tap, other):
         curves[curve_tap] = FineCurve(curve_tap, CURVE_CODES,
@@ -366,9 +381,36 @@ def lock_curves(setup, tap, fine_estimate):
         print(f"# fine curve at tap {curve_tap}: "
               + ", ".join(f"{int(fine)} {value:+.1f}" for fine, value
                           in zip(curves[curve_tap].codes, curves[curve_tap].phases)) + " ps")
-    return curves
+    return curves, phases
 
 
+
+
+# ------------------------------------------------------------------------------
+# Anchor of the step codes
+# ------------------------------------------------------------------------------
+
+def anchor_code(tap, fine):
+    """The curve code at the tap nearest the fine code (the lower of two),
+    which the curves ran at 5 ps and the step codes run again at 10 ps."""
+    return tap, min(CURVE_CODES, key=lambda code: (abs(code - fine), code))
+
+
+def anchored(phases, anchor, phase10, phase5):
+    """Phases run at 10 ps moved by the anchor's extrapolated error: each
+    becomes p10 + 4/3 (p5 - p10) with p5 and p10 the anchor's phases at 5
+    and 10 ps. Returns the moved phases in [0, T), the shift, and the 5 ps
+    phase's own error against the extrapolation (p5 - p0), which the
+    curves carry."""
+    period_ps = PERIOD * 1e12
+    for value in (phase10, phase5):
+        if not 0.0 <= value < period_ps:
+            raise BenchError(f"anchor at tap {anchor[0]} fine {anchor[1]}: phase {value:.2f} ps "
+                             "outside one period")
+    difference = fold(phase5 - phase10)
+    shift = ANCHOR_FACTOR * difference
+    moved = {code: (value + shift) % period_ps for code, value in phases.items()}
+    return moved, shift, difference - shift
 
 
 # ------------------------------------------------------------------------------
@@ -405,10 +447,13 @@ def settling_start(curves, sides):
             "sign": sign, "side": name, "lock_fine": curves[tap].lock_fine()}
 
 
-def check_codes(curves, tap, fine_lock, sides):
+def check_codes(curves, tap, fine_lock, sides, widen_ps=0.0):
     """Nearest codes whose measured phase lies CHECK_MARGIN_STEPS fine steps
-    beyond each side's edge, and the two bounds they were placed by."""
-    margin = CHECK_MARGIN_STEPS * curves[tap].step(fine_lock)
+    and widen_ps (the curves' own step error) beyond each side's edge, and
+    the two bounds they were placed by."""
+    if widen_ps < 0:
+        raise BenchError(f"check codes: bound widened by {widen_ps:.2f} ps")
+    margin = CHECK_MARGIN_STEPS * curves[tap].step(fine_lock) + widen_ps
     bounds = (sides["lag"] - margin, sides["lead"] + margin)
     candidates = [(curve.phase(fine), curve_tap, fine)
                   for curve_tap, curve in curves.items() for fine in range(33)]
@@ -595,7 +640,7 @@ def tree_delay(setup, trim):
     """Tree delay from the start of a driver's input ramp, the same with
     trim farads on the tree's first branch, and the first clk_in edge."""
     deck = fill("loop_tree.sp", **common_fields(setup, "tree"), trim=f"{trim:.4e}")
-    text = run_deck(setup, deck, "tree_delay")
+    text = run_deck(setup, deck, "tree_delay", peak="small", chain=True)
     values = figures_from(text, ["tree_ps", "trimmed_ps", "edge0_ps"], "tree_delay")
     return values["tree_ps"], values["trimmed_ps"], values["edge0_ps"]
 
@@ -625,7 +670,7 @@ def settling_run(setup, tap, fine, k_value, stop, trim):
                 reset=f"{RESET_NS}n", released=f"{RESET_NS + 0.1}n", vvp="settling.vvp",
                 stop=f"{stop:.4e}", window=f"{WINDOW_CYCLES * DIVIDE * PERIOD:.4e}",
                 waves="settling.txt")
-    text = run_deck(setup, deck, "settling")
+    text = run_deck(setup, deck, "settling", peak="small", chain=True)
     figures_from(text, ["settling_done"], "settling")
     return waveform.read_waveforms(setup.folder / "settling.txt", LOOP_VECTORS)
 
@@ -811,7 +856,7 @@ def dead_zone_sides(setup):
     points = " ".join(f"{time:.4e} {value}" for time, value in side_shifts())
     deck = fill("loop_sides.sp", **common_fields(setup, "sides"), shifts=points,
                 clear=f"{SIDE_START * PERIOD:.4e}", stop=f"{stop:.4e}", waves="sides.txt")
-    text = run_deck(setup, deck, "sides")
+    text = run_deck(setup, deck, "sides", peak="small", chain=True)
     figures_from(text, ["sides_done"], "sides")
     data = waveform.read_waveforms(setup.folder / "sides.txt", SIDE_VECTORS)
     edges = side_edges(side_records(data, setup.vdd / 2))
@@ -900,6 +945,7 @@ def model_blocks(setup):
                          corner=os.environ.get("SIGNOFF_CORNER"), drift=False)
     parameters = model.block_runs(blocks)
     setup.cpu.update({f"model_{name}": seconds for name, seconds in blocks.cpu.items()})
+    setup.memory.update({f"model_{name}": peak for name, peak in blocks.memory.items()})
     return parameters
 
 
@@ -1015,7 +1061,8 @@ def checked(setup, data, start, stop, reads, sides):
 def check_run(setup, cases, sides):
     """Every block on transistors at the two placed codes, in one transient."""
     codes = [(tap, fine) for _, tap, fine in cases]
-    data, _ = run_codes(setup, codes, CHECK_HOLDS, "check", clear=CHECK_FIRST_CLEAR * PERIOD)
+    data, _ = run_codes(setup, codes, CHECK_HOLDS, "check", clear=CHECK_FIRST_CLEAR * PERIOD,
+                        deck_class="check", chain=False)
     return [checked(setup, data, start, stop, reads, sides) for start, stop, reads in check_schedule()]
 
 
@@ -1036,6 +1083,7 @@ class Setup:
         self.vdd = float(vdd)
         self.timeout = arguments.timeout_minutes * 60
         self.cpu = {}
+        self.memory = {}
         self.reversals = {}
 
 
@@ -1047,20 +1095,30 @@ def two_runs(setup, arguments):
     blocks_job = pool.submit(model_blocks, setup)
     fit = fit_line(setup)
     fit_tap, fit_fine = lock_code(fit)
-    curves = lock_curves(setup, fit_tap, fit_fine)
+    curves, curve_phases = lock_curves(setup, fit_tap, fit_fine)
     sides = sides_job.result()
     estimate = settling_start(curves, sides)
     k_value = handoff_k(curves)
-    cases, bounds = check_codes(curves, estimate["tap"], estimate["lock_fine"], sides)
 
-    # The check run needs only the fine curves, so it runs beside the rest.
-    check_job = pool.submit(check_run, setup, cases, sides)
-
-    # codes of the phase step, timed on transistors
+    # codes of the phase step, timed on transistors at 10 ps with the anchor
+    # code that the curves ran at 5 ps
     window, counts = step_window(estimate, k_value)
-    phases = open_loop_phases(setup, window, "step_codes")
+    anchor = anchor_code(estimate["tap"], estimate["fine"])
+    timed = window + ([anchor] if anchor not in window else [])
+    raw = open_loop_phases(setup, timed, "step_codes", "codes")
+    phases, anchor_shift, curve_error = anchored({code: raw[code] for code in window}, anchor,
+                                                 raw[anchor], curve_phases[anchor])
+    print(f"# step codes anchored at tap {anchor[0]} fine {anchor[1]}: {fold(raw[anchor]):+.2f} ps at "
+          f"10 ps, {fold(curve_phases[anchor]):+.2f} ps at 5 ps, every phase moved by "
+          f"{anchor_shift:+.2f} ps; the curves' 5 ps step error {curve_error:+.2f} ps")
     print("# phase step codes: " + ", ".join(f"tap {tap} fine {fine} {fold(phases[(tap, fine)]):+.1f} ps"
                                              for tap, fine in window))
+
+    # The check run needs the curves and their step error, and runs beside
+    # the rest of the chain.
+    cases, bounds = check_codes(curves, estimate["tap"], estimate["lock_fine"], sides,
+                                abs(curve_error))
+    check_job = pool.submit(check_run, setup, cases, sides)
     start = placed_start(window, counts, phases, sides[estimate["side"]], estimate["sign"],
                          estimate["side"])
     tap, fine = start["tap"], start["fine"]
@@ -1170,6 +1228,8 @@ def two_runs(setup, arguments):
         "open_fine_step_ps": curves[estimate["tap"]].step(estimate["lock_fine"]),
         "open_coarse_step_ps": fit["coarse_step"],
         "tree_ps": tree_ps,
+        "anchor_shift_ps": anchor_shift,
+        "curve_step_error_ps": curve_error,
         **agreement,
     }
 
@@ -1256,6 +1316,9 @@ def main():
         print(f"cosim_time_reversals_{name} = {count}")
     for name, seconds in setup.cpu.items():
         print(f"cpu_{name.replace(' ', '_')}_s = {seconds:.0f}")
+    print(f"cpu_total_s = {sum(setup.cpu.values()):.0f}")
+    for name, peak in setup.memory.items():
+        print(f"peak_memory_{name.replace(' ', '_')}_gb = {peak / 2**30:.2f}")
     return 0
 
 

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model_measure as measure  # noqa: E402
-from ngspice_run import BenchError, fill, run_ngspice  # noqa: E402
+from ngspice_run import PEAKS, Admission, BenchError, fill  # noqa: E402
 
 PERIOD_NS = 1.25
 
@@ -34,12 +34,11 @@ HEADROOM_TAPS = 4
 FINE_START_PERIODS = 8
 FINE_SHORT_PERIODS = 12
 
-# Each fine code is held two periods and timed on the second rise, because
-# the first rise after a carry was slowed while the newly switched units
-# settled. On the stage that holds its off plates, the two rises agree within
-# 0.13, 0.45 and 0.03 ps at tt, ss and ff at a 2.5 ps step, so one period
-# would do once the bench is rerun with it.
-FINE_HOLD_PERIODS = 2
+# Each fine code is held one period and timed on the first rise that carries
+# it. On the stage that holds its off plates the first and second rises after
+# a change agree within 0.13, 0.45 and 0.03 ps at tt, ss and ff (2.5 ps step),
+# so the second period that the first stage needed is left out.
+FINE_HOLD_PERIODS = 1
 LOCK_LIMIT_PS = 25.0
 
 # The line runs select tap SELECT_TAP, with the idle tree on the tap below as
@@ -64,6 +63,20 @@ LINE_VECTORS = (["v(clk_in)", "v(xip.clk_gated)"] + [f"v(xip.tap{tap})" for tap 
 FINE_VECTORS = ["v(clk_in)", "v(clk_gated)", "v(retime)", "v(fine_out)", "v(clk_out)", "v(clk_div)"]
 
 MODEL_SOURCES = ["tb/model_tb.sv", "model/aegdel_model.sv"]
+
+# Every ngspice run is admitted by cores and memory (benches/ngspice_run.py);
+# the loop bench puts its own admission here, so the block runs it makes
+# share it. The line runs hold the whole line.
+ADMISSION = Admission()
+RUN_PEAKS = {"line": "line", "fine": "block", "detector": "small"}
+
+
+def run_deck(setup, deck, name):
+    """run_ngspice once the bench admits it, with the peak of its kind."""
+    kind = name.split("_")[0]
+    if kind not in RUN_PEAKS:
+        raise BenchError(f"{name}: no memory peak for runs of kind {kind}")
+    return ADMISSION.run(setup, deck, name, PEAKS[RUN_PEAKS[kind]])
 
 
 # ------------------------------------------------------------------------------
@@ -91,6 +104,7 @@ class Setup:
         self.timeout = timeout_minutes * 60
         self.drift = drift
         self.cpu = {}
+        self.memory = {}
         self.reversals = {}
 
 
@@ -138,7 +152,7 @@ wrdata {waves} {' '.join(LINE_VECTORS)}
 destroy all"""
     deck = fill("model_line.sp", header=setup.header, netlist=setup.netlist, root=ROOT,
                 vdd=setup.vdd, runs=run)
-    run_ngspice(setup, deck, f"line_{side}")
+    run_deck(setup, deck, f"line_{side}")
     data = measure.read_waves(setup.folder / waves, LINE_VECTORS)
     return measure.line_delays(data, setup.vdd / 2, PERIOD_NS, SELECT_TAP, LOAD_PERIODS)
 
@@ -225,7 +239,7 @@ alter vsweep dc = {1 if sweep else 0}
 tran {STEP_PS}p {stop:.4f}n 0 {STEP_PS}p uic
 wrdata fine_tap{tap}_{side}.txt {' '.join(FINE_VECTORS)}
 destroy all""")
-    run_ngspice(setup, fine_deck(setup, tap, runs), name)
+    run_deck(setup, fine_deck(setup, tap, runs), name)
     results = {}
     for side, (start, sweep, guide) in plans.items():
         data = measure.read_waves(setup.folder / f"fine_tap{tap}_{side}.txt", FINE_VECTORS)
@@ -247,7 +261,7 @@ def detector_run(setup):
                 vdd=setup.vdd, half=setup.vdd / 2, high=0.8 * setup.vdd, low=0.2 * setup.vdd,
                 lead_low=LEAD_BRACKET[0], lead_high=LEAD_BRACKET[1],
                 lag_low=LAG_BRACKET[0], lag_high=LAG_BRACKET[1])
-    text = run_ngspice(setup, deck, "detector")
+    text = run_deck(setup, deck, "detector")
     values = measure.figures(text, ["pin_lead_ps", "pin_lag_ps", "detector_ns", "detector_runs"])
     return measure.detector_sides(values["pin_lead_ps"], values["pin_lag_ps"],
                                   values["detector_ns"])
@@ -460,6 +474,7 @@ def main():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     for name, seconds in setup.cpu.items():
         print(f"cpu_{name}_s = {seconds:.0f}")
+    print(f"cpu_total_s = {sum(setup.cpu.values()):.0f}")
     return 0
 
 

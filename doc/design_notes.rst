@@ -66,15 +66,36 @@ open-loop runs of the whole transistor path.
 Every run of the loop bench is a plain ngspice deck in benches/ (loop_codes.sp,
 loop_sides.sp, loop_tree.sp and loop_settling.sp), in which the script fills
 in only the kit files, the supply, the codes, the times, the time step and
-the file names, so each can be run by hand. Each deck runs at the largest
-maximum step at which halving it moves its phase by under 0.5 ps (the
-convergence table):
-2.5 ps for the decks with the whole forward path on transistors (open-loop,
-check and whole-IP runs) and 10 ps for the settling, tree and dead-zone
-decks, whose line is modelled or absent. Every deck runs at trtol 7, and
-the decks with XSPICE devices set it as xtrtol, because ngspice otherwise
-cuts it to 1 (STEPS and TRTOL in loop.py). The bench runs at most three
-ngspice processes at once, the model's block runs included (LOOP_JOBS).
+the file names, so each can be run by hand. Each run takes the step that
+its figure needs (STEPS in loop.py, section 4.2). The fit, which needs the
+lock tap within one code, runs at 10 ps. The fine curves, from which K, the
+start estimate and the check codes come as differences and as placements
+with a code of slack, run at 5 ps. The step codes, whose phases the
+settling run carries, run at 10 ps and are anchored at one code that the
+curves ran at 5 ps. The check run, which needs signs only, runs at 5 ps
+with its bounds widened by the curves' own step error. The settling, tree
+and dead-zone decks, whose line is modelled or absent, run at 10 ps, and
+the whole IP in closed loop (outside CI) at 2.5 ps. Every deck runs at
+trtol 7, and the decks with XSPICE devices set it as xtrtol, because
+ngspice otherwise cuts it to 1 (TRTOL in loop.py).
+
+The bench admits each ngspice run, the model's block runs included, only
+while fewer ngspice processes run on the machine than it has cores and the
+peaks still to come of its own runs fit beside the new run's peak in the
+available memory less 1 GB (benches/ngspice_run.py): 2.0 GB for a
+whole-path run, 2.1 GB for the model's line run, 1.6 GB for a fine sweep
+and 0.5 GB for the settling, tree, dead-zone and detector runs, from the
+peaks that the bench prints (run new_loop_ss). A run's peak counts from its
+admission until its resident memory reaches it, because free memory read
+as a run starts misses runs that have not grown yet. The serial chain (fit,
+curves, step codes, tree, settling, and the dead-zone sweep that the start
+needs) goes ahead of the bench's other runs, and those leave one core free
+for a chain run on a machine of three cores or more. The sign-off runs as
+many benches at a time as the machine has cores, and no more than its
+memory less the margin holds at two whole-line runs a bench (5 on this
+machine of 8 cores and 24 GB, 2 on two cores), since a deck bench such as
+the line bench (2.26 GB at its peak, run line_ss2) is not admitted by
+memory.
 
 The open-loop runs of the whole IP step the code through a list of codes
 and read the phase at the pins at the end of each hold. Each list is split
@@ -3043,12 +3064,75 @@ not print, moved by up to 0.57 ps at tt (tap 39 to 40) and by 0.11 ps from
 more at tt and 108 s more at ss than 25 ps. The sums over many cells do not
 converge there. The delay at tap 63 over tap 0 moved by 68.5, 19.1 and 5.0
 ps at tt on each halving and by 45.6 and 11.9 ps at ss, the tuning range
-with it, so each halving removes about three quarters of the move and the
-curve needs a step near 1.5 ps. The tap-0 delay moved by 6.8, 2.0 and 0.45
-ps at tt and by 2.7 and 0.9 ps at ss, and the clk_out high time and the code
-launch against the retiming edge by 0.6 and 1.0 ps from 12.5 to 6.25 ps at
-tt and by 0.04 and 0.28 ps from 6.25 to 3.125 ps. These figures stand in
-signoff/pending as step-unchecked.
+with it: each halving removes about three quarters of the move, as an error
+that goes as the step squared does. The tap-0 delay moved by 6.8, 2.0 and
+0.45 ps at tt and by 2.7 and 0.9 ps at ss, and the clk_out high time and
+the code launch against the retiming edge by 0.6 and 1.0 ps from 12.5 to
+6.25 ps at tt and by 0.04 and 0.28 ps from 6.25 to 3.125 ps.
+
+The sums are therefore taken from two steps rather than at a step near
+1.5 ps. The bench first runs the second clk_in edge through all 64 taps at
+6.25 ps, up to 12.6 ns where the odd tree leaves tap 63, and then the whole
+deck at 12.5 ps. The range, the delay at each tap over tap 0 and the clk_in
+to even-tree part of the tap-0 delay are printed as d12 + 4/3 (d6 - d12).
+The same extrapolation from 6.25 and 3.125 ps shows whether it holds. Both
+were run at tt and ss in one deck of three short transients (scratch runs
+line_sums at tt_025C_1v80 and ss_n40C_1v71, a copy of the bench's short
+transient at 12.5, 6.25 and 3.125 ps, signoff sim, schematic, 263 and 264
+CPU s):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ps)
+     - 12.5
+     - 6.25
+     - 3.125
+     - from 12.5 and 6.25
+     - from 6.25 and 3.125
+   * - tt, range (odd tree at tap 63 over even tree at tap 0)
+     - 6,652.63
+     - 6,633.60
+     - 6,628.61
+     - 6,627.26
+     - 6,626.95
+   * - tt, delay at tap 63 over tap 0
+     - 6,657.72
+     - 6,638.59
+     - 6,633.59
+     - 6,632.21
+     - 6,631.92
+   * - tt, clk_in to the even tree at tap 0
+     - 494.18
+     - 493.52
+     - 493.37
+     - 493.30
+     - 493.17
+   * - ss, range
+     - 8,612.17
+     - 8,600.22
+     - 8,597.16
+     - 8,596.24
+     - 8,596.14
+   * - ss, delay at tap 63 over tap 0
+     - 8,612.68
+     - 8,600.78
+     - 8,597.76
+     - 8,596.81
+     - 8,596.75
+   * - ss, clk_in to the even tree at tap 0
+     - 708.02
+     - 707.59
+     - 707.49
+     - 707.45
+     - 707.45
+
+The two extrapolations agree within 0.31 ps at tt and 0.10 ps at ss, so the
+bench's printed sums stand at the 0.5 ps rule. The short transient adds
+about 65 CPU s a corner. The fine-stage part of the tap-0 delay (even tree
+to clk_out at code 32) stays at 12.5 ps, where the per-code delays move by
+0.16 ps at most from 12.5 to 6.25 ps at tt. The clk_out high time and the
+code launch against the retiming edge are printed as notes, not figures.
 
 The tree moves by 0.18 ps from 10 to 5 ps and the detector's edges by 0.21
 and 0.18 ps, and both run at 10 ps. At ss the tree read 1,389.62 ps at 10 ps

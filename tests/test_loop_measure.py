@@ -401,6 +401,17 @@ def test_check_codes_beyond_each_measured_side():
     assert cases[1][1:] == (7, 23)
 
 
+def test_check_codes_widened_by_the_step_error():
+    # 2 steps of 4 ps and 3 ps of step error beyond each edge
+    curves = {7: curve(7, 16.0, 4.0), 8: curve(8, -9.0, 4.0)}
+    cases, bounds = loop.check_codes(curves, 7, 16.0, {"lead": 12.0, "lag": -20.0}, 3.0)
+    assert bounds == pytest.approx((-31.0, 23.0))
+    assert cases[0][1:] == (7, 8)
+    assert cases[1][1:] == (7, 22)
+    with pytest.raises(loop.BenchError):
+        loop.check_codes(curves, 7, 16.0, {"lead": 12.0, "lag": -20.0}, -3.0)
+
+
 def test_check_codes_take_the_neighbour_tap_when_the_range_ends():
     # lock at fine 29: the late case lies on the next tap, where lock is at 4
     curves = {7: curve(7, 29.0, 4.0), 8: curve(8, 4.0, 4.0)}
@@ -1076,16 +1087,18 @@ def test_open_loop_phases_in_parts_keep_each_code(monkeypatch):
     # unit and 100 ps a tap, so a swapped part shows
     runs = []
 
-    def run_codes(setup, codes, holds, name, clear):
-        runs.append((name, list(codes)))
+    def run_codes(setup, codes, holds, name, clear, deck_class, chain):
+        runs.append((name, list(codes), deck_class, chain))
         delays = [300.0 + 100.0 * tap + 20.0 * fine for tap, fine in codes]
         t, clk_in, clk_fb, ends = stepped_record(delays, holds)
         return {"time": t, "v(clk_in)": clk_in, "v(clk_fb)": clk_fb}, ends
 
     monkeypatch.setattr(loop, "run_codes", run_codes)
     codes = [(7, 0), (7, 8), (7, 16), (8, 0), (8, 8)]
-    phases = loop.open_loop_phases(Bench(), codes, "curves")
-    assert sorted(runs) == [("curves_1", codes[:3]), ("curves_2", codes[3:])]
+    phases = loop.open_loop_phases(Bench(), codes, "curves", "curves")
+    # both parts run at the curves' step, as chain runs
+    assert sorted(runs) == [("curves_1", codes[:3], "curves", True),
+                            ("curves_2", codes[3:], "curves", True)]
     for (tap, fine), phase in phases.items():
         assert phase == pytest.approx((300.0 + 100.0 * tap + 20.0 * fine) % PERIOD_PS, abs=0.5)
 
@@ -1128,3 +1141,55 @@ def test_divider_model_counts_on_its_edge_with_its_delay(tmp_path, edge, first_n
     # the fourth counted edge sets bit 2, then every eighth
     assert rises[0] == pytest.approx(first_ns, abs=1e-3)
     assert np.diff(rises) == pytest.approx([8 * 1.25] * (len(rises) - 1), abs=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Anchor of the step codes
+# ------------------------------------------------------------------------------
+
+def trap_phase(converged, step_ps, coefficient=0.06):
+    """A phase whose error goes as the step squared, as the trapezoidal rule's."""
+    return (converged + coefficient * step_ps ** 2) % PERIOD_PS
+
+
+@pytest.mark.parametrize("coefficient", [0.06, -0.06])
+def test_anchor_recovers_the_converged_phases(coefficient):
+    # step codes at 10 ps, the anchor also at 5 ps: every phase moves by the
+    # anchor's extrapolated error, 6 ps here (1.5 ps at 5 ps), either sign
+    converged = {(7, 20): 300.0, (7, 19): 294.5, (8, 0): 1240.0}
+    at10 = {code: trap_phase(value, 10.0, coefficient) for code, value in converged.items()}
+    anchor = (7, 20)
+    moved, shift, error5 = loop.anchored(at10, anchor, at10[anchor],
+                                         trap_phase(converged[anchor], 5.0, coefficient))
+    assert shift == pytest.approx(-coefficient * 100.0)
+    assert error5 == pytest.approx(coefficient * 25.0)
+    for code, value in converged.items():
+        assert loop.fold(moved[code] - value) == pytest.approx(0.0, abs=1e-9)
+    assert all(0.0 <= value < PERIOD_PS for value in moved.values())
+
+
+def test_anchor_across_the_period_wrap():
+    # the 5 ps phase just past 0, the 10 ps one just under T
+    moved, shift, error5 = loop.anchored({(7, 0): PERIOD_PS - 2.0}, (7, 0), PERIOD_PS - 2.0, 1.0)
+    assert shift == pytest.approx(4.0)
+    assert error5 == pytest.approx(-1.0)
+    assert moved[(7, 0)] == pytest.approx(2.0)
+
+
+def test_anchor_phase_outside_a_period_fails():
+    with pytest.raises(loop.BenchError):
+        loop.anchored({(7, 0): 10.0}, (7, 0), 10.0, -3.0)
+    with pytest.raises(loop.BenchError):
+        loop.anchored({(7, 0): 10.0}, (7, 0), PERIOD_PS + 1.0, 10.0)
+
+
+@pytest.mark.parametrize("fine, nearest", [(0, 0), (3, 0), (4, 0), (5, 8), (13, 16), (20, 16),
+                                           (21, 24), (31, 32), (32, 32)])
+def test_anchor_code_is_the_nearest_curve_code(fine, nearest):
+    assert loop.anchor_code(9, fine) == (9, nearest)
+
+
+def test_every_run_has_a_step_and_compared_runs_one_trtol():
+    assert loop.STEPS["codes"] == pytest.approx(2 * loop.STEPS["curves"])
+    assert loop.STEPS["check"] <= loop.STEPS["curves"]
+    assert loop.ANCHOR_FACTOR == pytest.approx(4.0 / 3.0)

@@ -256,7 +256,9 @@ def pin_levels(sweep, time_ns, start_ns=10.0):
 
 
 def test_fine_pins_count_down_one_code_a_hold():
-    hold = 2 * PERIOD
+    import model
+
+    hold = model.FINE_HOLD_PERIODS * PERIOD
     assert pin_levels(1, 9.9)[0] == 32
     assert pin_levels(1, 10.0 + 0.1)[0] == 31
     assert pin_levels(1, 10.0 + hold - 0.1)[0] == 31
@@ -267,9 +269,13 @@ def test_fine_pins_count_down_one_code_a_hold():
 
 
 def test_fine_pins_short_sweep_gives_16_then_0():
+    import model
+
+    hold = model.FINE_HOLD_PERIODS * PERIOD
     assert pin_levels(0, 9.9)[0] == 32
     assert pin_levels(0, 10.0 + 0.1)[0] == 16
-    assert pin_levels(0, 10.0 + 2 * PERIOD + 0.1)[0] == 0
+    assert pin_levels(0, 10.0 + hold - 0.1)[0] == 16
+    assert pin_levels(0, 10.0 + hold + 0.1)[0] == 0
 
 
 def test_load_toggles_with_every_change():

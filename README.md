@@ -103,8 +103,14 @@ phase error is the larger of the settling run's error at the pins over its last 
 wider edge of the dead zone at the pins, because the loop can rest anywhere inside the zone whatever
 the tree delay. The real-number model then runs the settling run's phase step, and model_error_pct
 is the larger of its errors in the time of the third code move and in the phase change at the pins
-up to it. Every deck whose phases pass into another run runs at the time step where halving it
-moves its figure by under 0.5 ps (2.5 ps for the whole forward path, design notes section 4.2).
+up to it. Each run takes the time step its figure needs (design notes section 4.2): the fit that
+finds the lock tap and the step codes run at 10 ps, the fine curves and the check run at 5 ps, and
+the step codes' phases, which the settling run carries, are anchored at one code that the curves
+ran at 5 ps (p = p10 + 4/3 (p5 - p10), since the trapezoidal rule's error goes as the step squared).
+The check codes' bounds are widened by the curves' own 5 ps error. The bench starts its serial
+chain (fit, curves, step codes, tree, settling) ahead of its other runs, and admits each ngspice
+run only while fewer run on the machine than it has cores and the peaks still to come fit in
+memory (benches/ngspice_run.py).
 Every run is a plain ngspice deck in benches/ with only kit files, codes, times and file names
 filled in. `make loop-whole` runs the whole IP on transistors in closed loop from the settling
 run's preset, outside CI. The lock transient of the settling run at tt (ciB:loop/tt_025C_1v80) is doc/lock_transient.png
@@ -141,7 +147,7 @@ and installs pytest, numpy and matplotlib with pip when one of them does not imp
 |---|---|
 | `make setup` | tool and kit check, and the Python packages (run by the targets that need them) |
 | `make loop` | closed-loop bench at tt_025C_1v80 (the settling run and the transistor check run) |
-| `make test` | lint, unit tests, logic bench, the detector's GDS, then `signoff run` on signoff/aegdel.toml and signoff/detector.toml, as CI does |
+| `make test` | lint, unit tests, logic bench, the detector's GDS, then `signoff run` on signoff/aegdel.toml and signoff/detector.toml, as CI does, with as many benches at a time as the machine has cores and memory for two whole-line runs of about 2 GB a bench (`python3 benches/ngspice_run.py` prints the count) |
 | `make gds` | build/gds/detector.gds from layout/detector.py (klayout.db, from $PYTHON_EXE or python3) |
 | `make layout-plot` | doc/detector_layout.png from the detector's GDS |
 | `make sim BENCH=line CORNER=ss_n40C_1v71` | one bench at one corner |

@@ -2813,8 +2813,14 @@ keeps that value. The steps are listed below.
    * - Deck class
      - Decks
      - Maximum step
-   * - Whole IP, absolute phases
-     - loop_codes.sp (open loop and check)
+   * - Whole IP, the fit's tap and the step codes' phases (anchored, below)
+     - loop_codes.sp (open_loop and step_codes runs)
+     - 10 ps
+   * - Whole IP, fine curves (differences, placement) and check (signs)
+     - loop_codes.sp (lock_curves and check runs)
+     - 5 ps
+   * - Whole IP in closed loop, absolute phases unanchored
+     - loop_whole.sp (outside CI)
      - 2.5 ps
    * - Forward path, differences of edges in one run
      - line_handoff.sp, line_handoff_sweep.sp, fine_first_edge.sp,
@@ -2826,9 +2832,10 @@ keeps that value. The steps are listed below.
    * - Detector and dead-zone sweeps
      - loop_sides.sp, detector.sp, model_detector.sp
      - 10 ps
-   * - Coarse and fine steps in one run
+   * - Coarse and fine steps in one run; sums over many cells from two
+       steps (below)
      - line.sp
-     - 12.5 ps
+     - 12.5 ps, and 6.25 ps for the sums
    * - Gate pulse widths in one run
      - standby.sp
      - 25 ps

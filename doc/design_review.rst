@@ -497,3 +497,61 @@ keeps each finding and the test or run that covers it.
        settling run, with trtol 7 in every deck.
      - design notes, time-step convergence (make convergence); loop,
        model, handoff, first-edge and detector benches at those steps
+
+6. Review of the drawn detector and the release
+===============================================
+
+The landed tree after the detector's mend and layout, the logic flow and
+the jitter budget was reviewed as built, and .ci/run was repeated on a
+clean clone. Findings R1 to R13 are those of the Design review of the
+Aegdel plan, section "Review of the drawn detector and the release". The
+table below
+keeps those that the project has covered so far and the test or run that
+covers each. R1 to R5, R7 to R10, R12 and R13 are not covered yet: the
+drawn detector (R1 to R3), the forward path's jitter (R4), the logic's
+power (R5, R12), the override while locked (R7), the documents (R8), the
+wake's relock margin (R9), the unmeasured K at the first handoff (R10) and
+the standby margin (R13) have no test or run of their own yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6
+     - The clean-clone .ci/run of the reviewed tree took over 120 minutes
+       of wall time on 8 cores; the loop bench printed 9,500 to 9,800 CPU s
+       a corner, with seven whole-path transistor runs at 2.5 ps each, and
+       the fine stage's circuit fault reran the model bench at every
+       corner.
+     - blocks landing
+     - Each whole-path run at the step its figure needs: the fit and the
+       step codes at 10 ps, the fine curves and the check at 5 ps, the
+       step codes anchored at a curve code (p10 + 4/3 (p5 - p10)); fine
+       holds of four periods in the open-loop runs and of one period in
+       the model's block runs; the line bench's sums from 12.5 and 6.25
+       ps; the circuit fault aimed at cold_lock_400_typical, a row of the
+       project's own at tt alone.
+     - the CPU table and wall times of the clean-clone run ciH (design
+       notes, run times); the anchored phases against 2.5 ps runs of the
+       same codes (design notes, time-step convergence);
+       tests/test_loop_measure.py (the anchor's known answers, the
+       widened check bounds)
+   * - R11
+     - Admitting runs by free memory alone over-admits: runs that have not
+       grown yet are missed, and 23 GB admits eleven whole-line runs on 8
+       cores.
+     - degrades CI time
+     - Each bench admits a run only while fewer ngspice processes run on
+       the machine than it has cores and the peaks still to come of its
+       own runs fit beside the new run's peak; the serial chain goes
+       first and the other runs leave a core for it; the sign-off runs
+       as many benches as cores and memory for two whole-line runs a
+       bench allow.
+     - tests/test_admission.py (core and memory bounds, the growth still
+       to come, chain runs first, order within a class, garbled memory
+       lines); the wall time of the clean-clone run ciH

@@ -2211,6 +2211,7 @@ the ff run from its lead end.
      - 1.007
      - 0
      - 2,543
+
 relock_ns is still the largest of the relock cases (400 and 800 MHz, taps 4
 and 59, +40 and -40 C where the range allows). At tt it is 640 ns, from
 400 MHz at tap 59. At ss it is 960 ns, from 400 MHz at tap 59 with +40 C,
@@ -2359,11 +2360,208 @@ time at tt and the shares at the three corners.
 Every bench prints the CPU seconds of its ngspice runs (the command benches
 from the operating system for each run, the deck benches through
 benches/cpu_seconds.sh). The table below gives them by bench and corner for
-the clean-clone .ci/run of commit 6e08f87 at the converged time steps
-(ciB:BENCH, schematic), with nothing else running on the 8-core machine. The
-sign-off ran five benches at a time, so about ten ngspice runs shared the
-eight cores and every figure carries that load. The detector's tt column
-holds its ten mismatch samples.
+the clean-clone .ci/run of commit 3ea7089 (ciH:BENCH, schematic), with each
+loop run at the step its figure needs (section 4.2), on the 8-core, 24 GB
+machine with nothing else running. The sign-off ran five benches at a time
+and the loop and model benches admitted their own runs by cores and memory
+(section 2), so up to eight ngspice runs shared the eight cores and every
+figure carries that load. The detector's tt column holds its ten mismatch
+samples, the divider's columns both frequencies. The flow and the logic
+bench print no CPU seconds; their wall times are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - In all
+   * - loop
+     - 2,555
+     - 2,658
+     - 2,566
+     - 7,779
+   * - model
+     - 759
+     - 592
+     - 622
+     - 1,973
+   * - line
+     - 565
+     - 549
+     - 576
+     - 1,690
+   * - line_handoff
+     - 339
+     - 318
+     - 337
+     - 994
+   * - line_handoff_sweep
+     -
+     - 481
+     -
+     - 481
+   * - fine_first_edge
+     -
+     - 183
+     - 177
+     - 360
+   * - detector
+     - 477
+     - 57
+     - 53
+     - 587
+   * - divider
+     - 11
+     - 10
+     - 10
+     - 31
+   * - standby
+     - 79
+     -
+     -
+     - 79
+   * - jitter
+     - 62
+     - 66
+     - 171
+     - 299
+   * - faults: model at tt (fine_unit_length, on cold_lock_400_typical),
+       divider at every corner and frequency (divider_stage), logic bench
+       (short_settle, no CPU printed)
+     -
+     -
+     -
+     - 714
+   * - detector configuration: detector bench on the extraction
+     - 110
+     - 98
+     - 55
+     - 263
+
+The specification's benches printed 14,273 CPU s, the faults 714 s and the
+detector configuration 263 s: 15,250 CPU s in all as printed, against about
+12,000 in the architecture's section on budgets and 23,334 for the
+specification's benches alone in ciB. The whole .ci/run took 49 minutes 31 s
+of wall time (2,971 s) and 16,392 CPU s of user and system time (16,173 user
+and 220 system, from ``time``), which holds the flow, the unit tests, the
+logic bench and the layout besides the printed figures. Its groups took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group of the ciH run
+     - Wall time
+   * - set-up, lint, unit tests, logic bench and the drawn detector's GDS
+     - 40 s
+   * - aegdel.toml, specification rows (signoff's spec line)
+     - 2,458 s
+   * - aegdel.toml, faults
+     - 361 s
+   * - detector.toml (DRC, extraction, LVS, the extracted detector bench)
+     - about 116 s
+   * - the flow inside the specification group (from its folder's times)
+     - 550 s
+   * - the logic bench inside the specification group
+     - 22 s
+
+The specification group's longest path was the loop bench at ff (1,401 s
+from the group's start), then the line bench at ff in the slot it freed
+(576 s) and then the handoff sweep (481 s), which ended at 2,458 s. The loop benches took 1,257,
+1,433 and 1,401 s of wall time at tt, ss and ff against their 60 minutes.
+Their serial chains, from the first run's admission to the end of the
+settling run, took 1,200, 1,088 and 1,399 s, against about 1,083 s of CPU in
+the chain's runs at ss (sweep 53, the larger fit transient 120, the larger
+curve transient 299, the larger step-code transient 145, tree 3, settling
+463). At ss the chain waited almost nowhere. At ff the settling run was
+admitted five minutes after the tree run ended, because it waits for the
+divider's delay from the model's block runs, which are not chain runs and
+queued behind them.
+
+On a machine of 2 cores the sign-off runs two benches at a time
+(benches/ngspice_run.py). From the printed CPU the run would take at least
+16,392 / 2 = 8,196 s, about 137 minutes, against CI's 120, so the budget is
+not met there; the loop chain at ss (about 1,100 CPU s) bounds nothing on two
+cores.
+
+The loop bench's runs in ciH, in CPU seconds (each pair of transients given
+as their sum):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run of the loop bench
+     - Step
+     - tt
+     - ss
+     - ff
+     - Architecture's plan (ciB scale)
+   * - dead-zone sweep
+     - 10 ps
+     - 53
+     - 53
+     - 52
+     - 550 with tree and settling
+   * - fit, two transients
+     - 10 ps
+     - 233
+     - 223
+     - 236
+     - 270
+   * - lock curves, two transients
+     - 5 ps
+     - 587
+     - 579
+     - 601
+     - 700
+   * - step codes with the anchor code, two transients
+     - 10 ps
+     - 251
+     - 289
+     - 241
+     - 400
+   * - tree
+     - 10 ps
+     - 5
+     - 3
+     - 4
+     - (above)
+   * - settling
+     - 10 ps
+     - 452
+     - 463
+     - 428
+     - (above)
+   * - check, two codes in one transient
+     - 5 ps
+     - 529
+     - 529
+     - 546
+     - 600
+   * - model block runs (detector, line, fine at taps 4 and 20)
+     - 10 ps
+     - 444
+     - 516
+     - 458
+     - 450
+   * - in all
+     -
+     - 2,555
+     - 2,658
+     - 2,566
+     - 2,970
+
+Each whole-path run held 1.78 GB at its peak, the model's line run 1.98 to
+1.99 GB, its fine runs 1.40 to 1.53 GB and the settling run 0.33 GB (the
+bench's printed peaks, ciH:loop). The earlier tables follow.
+
+The table below gives the printed CPU seconds by bench and corner for the
+clean-clone .ci/run of commit 6e08f87 at the converged time steps, every
+whole-IP run at 2.5 ps (ciB:BENCH, schematic), with nothing else running on
+the 8-core machine. The sign-off ran five benches at a time, so about ten
+ngspice runs shared the eight cores and every figure carries that load. The
+detector's tt column holds its ten mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -3176,6 +3374,144 @@ its end. The script now takes the first eight clk_fb edges after the start.
 The tree's delay exceeds a period at ss, and timing clk_fb from the last
 ramp before it gave 140 ps. The tree run now pairs each ramp with the clk_fb
 edge of the same count.
+
+4.2.1 Steps of the loop bench's runs
+....................................
+
+Each of the loop bench's whole-path runs takes the step that its figure
+needs (section 2). The fit needs the lock tap within one code and runs at
+10 ps. The fine curves give K and the start estimate as differences, and the
+check codes as placements with a code of slack, and run at 5 ps. The check
+needs signs only and runs at 5 ps, its bounds widened by the curves' own
+step error. The step codes' phases are carried into the settling run, so
+they keep the 0.5 ps rule: they run at 10 ps with one code of the curves
+among them, and every phase is moved by that code's extrapolated error. The
+trapezoidal rule's error goes as the step squared, so a phase without it is
+p0 = p10 + 4/3 (p5 - p10). On the path deck of the table above at tt this
+gives -52.87 + 4/3 (-57.23 + 52.87) = -58.68 ps, against -58.68 ps at
+1.25 ps. The anchor is the curve code nearest the start estimate.
+
+The step codes of ciH:loop were run again at 2.5 ps, with the deck of the
+bench's own run and only the step changed (scratch runs cmp_tt, cmp_ss and
+cmp_ff, schematic, 748, 807 and 685 CPU s for the two transients). The
+settling run was then run again with the delays of those codes moved to
+the 2.5 ps phases and the tree trim scaled to the 2.5 ps start's (scratch
+runs settle25_tt, settle25_ss and settle25_ff, the bench's settling deck
+and logic otherwise unchanged, 439, 425 and 438 CPU s). Phases are at the
+pins in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_n40C_1v71
+     - ff_125C_1v89
+   * - anchor code
+     - tap 14 fine 8
+     - tap 5 fine 0
+     - tap 7 fine 0
+   * - anchor at 10 ps, 5 ps (ciH:loop)
+     - -5.61, -10.28
+     - -44.02, -45.48
+     - -22.46, -26.83
+   * - anchor extrapolated from 10 and 5 ps
+     - -11.84
+     - -45.97
+     - -28.29
+   * - anchor at 2.5 ps (cmp runs), and extrapolated from 5 and 2.5 ps
+     - -11.44, -11.83
+     - -46.26, -46.52
+     - -27.94, -28.31
+   * - anchored phase less the 2.5 ps phase, over the step codes
+     - -0.28 to -0.54 (-0.28 to -0.45 at the codes visited)
+     - +0.23 to +0.34
+     - -0.35 to -0.49
+   * - the curves' 5 ps step error at the anchor (widens the check bounds)
+     - +1.56
+     - +0.49
+     - +1.46
+   * - start from the anchored phases: code, trim, distance untrimmed
+     - tap 14 fine 5, 3.17 ps, 3.30 moves
+     - tap 5 fine 2, 2.14 ps, 3.10 moves
+     - tap 7 fine 1, 1.13 ps, 2.97 moves
+   * - start from the 2.5 ps phases
+     - tap 14 fine 5, 2.80 ps, 3.23 moves
+     - tap 5 fine 2, 2.46 ps, 3.15 moves
+     - tap 7 fine 1, 0.65 ps, 2.87 moves
+   * - settling run from the anchored phases (ciH:loop): moves, rest code,
+       settled error, flag
+     - 4, fine 9, -3.64 ps, 755 ns
+     - 4, fine 6, -8.30 ps, 756 ns
+     - 4, fine 5, -2.00 ps, 755 ns
+   * - settling run from the 2.5 ps phases (settle25 runs)
+     - 3, fine 8, -9.07 ps, 715 ns
+     - 3, fine 5, -14.29 ps, 716 ns
+     - 4, fine 5, -2.47 ps, 755 ns
+   * - static phase error, new steps (ciH:loop) and the present design at
+       2.5 ps (pre_loop_tt, land_loop_ss, land_loop_ff)
+     - 10.13, 10.13
+     - 14.98, 14.98
+     - 8.13, 8.13
+   * - fit's lock point, and the tap pair of the curves (ciH:loop)
+     - tap 14 fine 9.0; taps 14 and 13
+     - tap 5 fine 7.9; taps 5 and 4
+     - tap 6 fine 21.9; taps 6 and 7
+   * - K (ciH:loop)
+     - 18
+     - 24
+     - 17
+   * - check codes, error at the pins against the widened bound, decision
+       (ciH:loop)
+     - tap 14 fine 5, -27.6 beyond -23.3; tap 14 fine 13, +18.5 beyond
+       +16.2; both right
+     - tap 4 fine 26, -27.8 beyond -27.7; tap 5 fine 10, +15.4 beyond
+       +14.8; both right
+     - tap 7 fine 1, -21.8 beyond -20.0; tap 6 fine 25, +13.7 beyond
+       +10.9; both right
+   * - power, check run (ciH:loop; 2.5 ps runs)
+     - 3.31 mW; 3.32 mW
+     - 3.13 mW; 2.87 mW
+     - 3.93 mW; 3.93 mW
+   * - model agreement (ciH:loop; 2.5 ps runs)
+     - 4.51 %; 7.88 %
+     - 15.75 %; 14.19 %
+     - 6.12 %; 12.24 %
+
+At tt and ff the anchor extrapolated from 10 and 5 ps lies within 0.02 ps
+of the same from 5 and 2.5 ps, and the anchored phases lie 0.28 to 0.49 ps
+earlier than the 2.5 ps phases at the codes the settling run visits, as
+the 2.5 ps step's own error (0.30 ps on the path deck) would put them. At ss
+the phases do not move as the step squared (1.46 ps from 10 to 5 ps, 0.78 ps
+from 5 to 2.5 ps), and the anchored phases lie 0.23 to 0.34 ps later than the
+2.5 ps phases, while the path deck moved by 0.19 ps from 2.5 to 1.25 ps at
+ss: the anchored phases at ss are within 0.34 ps of the 2.5 ps phases, whose
+step meets the 0.5 ps rule, and perhaps 0.5 ps from the converged value,
+which no run here gives. Each start is the same code from both sets of
+phases, and the trims differ by 0.32 to 0.48 ps.
+
+The settled error is not a converged figure at that level. With the
+anchored phases the settling runs at tt and ss made a fourth move, with the
+2.5 ps phases they made three: after the third move the phase at the pins
+lay 0.5 to 2.1 ps inside the sweep's edge (-8.6 against -10.1 ps at tt,
+-12.9 against -15.0 ps at ss), where the settling run's detector still
+decided once more in ciH but not at -8.0 and -12.6 ps in the settle25 runs.
+The settling run's lag edge therefore lies 1.5 to 2.5 ps inside the sweep's,
+and a move of the carried phases by a few tenths of a picosecond decides
+whether the loop rests one fine step further in. The static phase error
+takes the wider of the settled error and the sweep's edge, so it reads the
+same with either set of phases and at the 2.5 ps step. The model agreement
+compares the model's response to the third move and moved with the new
+model block runs as well as with the steps; it stays within 20 % at every
+corner.
+
+The first 2.5 ps reruns of the step codes were made without the run
+folder's ngspice start-up file, so ngspice read the kit's models without
+the hsa compatibility mode, and their phases lay 1.3 to 9.5 ps from the
+bench's (scratch runs cmp_ss and cmp_ff of that first attempt). The figures
+above are from reruns with SPICE_USERINIT_DIR set to the run's spice
+folder, as the sign-off sets it.
+
 4.3 Run times with the flow and the jitter budget
 -------------------------------------------------
 

@@ -69,3 +69,33 @@ remaining items are the loop bench's four whole-IP transients at 2.5 ps
 (open loop, lock curves, visited codes and check, about 4,000 s a corner),
 which could share one transient, and the model's fine sweeps, whose
 two-period hold one period would replace on the stage with held plates.
+
+5. Each run at the step its figure needs
+========================================
+
+The loop bench's whole-path runs left the common 2.5 ps step for the step
+that each figure needs (design notes, sections 2 and 4.2): the fit and the
+step codes at 10 ps, the step codes anchored at one code of the curves as
+p10 + 4/3 (p5 - p10), the fine curves and the check at 5 ps with the check's
+bounds widened by the curves' own step error. The model's block runs hold
+each fine code one period, the open-loop runs four periods. The line bench
+takes its sums from 12.5 and 6.25 ps instead of a shorter step. The fine
+stage's circuit fault reruns the model at tt alone, on the project's row
+cold_lock_400_typical. Each bench admits its ngspice runs by cores and
+memory with the serial chain first, and the sign-off runs five benches at a
+time on 8 cores and 24 GB, two on 2 cores.
+
+The clean-clone .ci/run of commit 3ea7089 (ciH, 8 cores, nothing else
+running) passed aegdel.toml with all 33 items and the three faults in 49
+minutes 31 s of wall time. Its benches printed 15,250 CPU s: 14,273 in the
+specification's benches (the loop bench 7,779 against 16,042 in ciB, the
+model bench 1,973), 714 in the faults and 263 in the detector configuration.
+The whole .ci/run took 16,392 CPU s of user and system time. Every figure of
+aegdel.toml that was met stays met (design notes, sections 4 and 4.2).
+
+That is inside 60 minutes on 8 cores but still over the budget of about
+12,000 CPU s, and on 2 cores the printed CPU alone gives about 137 minutes
+against CI's 120. The cuts that remain are those the architecture's section
+on budgets names: lock curves at 10 ps anchored like the step codes (about
+300 CPU s a corner), a check run of fewer cycles (529 to 546 s a corner
+today) and shorter holds per code.

@@ -21,7 +21,7 @@ import model_measure  # noqa: E402
 import numpy as np  # noqa: E402
 import waveform  # noqa: E402
 from ngspice_run import (PEAKS, Admission, BenchError, figures_from, fill,  # noqa: E402,F401
-                         run_ngspice, wait_cpu)
+                         run_ngspice)
 
 FREQUENCY = 800e6
 PERIOD = 1.0 / FREQUENCY
@@ -382,8 +382,6 @@ def lock_curves(setup, tap, fine_estimate):
               + ", ".join(f"{int(fine)} {value:+.1f}" for fine, value
                           in zip(curves[curve_tap].codes, curves[curve_tap].phases)) + " ps")
     return curves, phases
-
-
 
 
 # ------------------------------------------------------------------------------

@@ -39,11 +39,6 @@ def fill(deck, **fields):
     return text
 
 
-def wait_cpu(process, timeout, name):
-    """Wait for a child and return its CPU seconds, killing it at the time-out."""
-    return wait_usage(process, timeout, name)[0]
-
-
 def wait_usage(process, timeout, name):
     """Wait for a child and return its CPU seconds and its peak resident
     memory in bytes, killing it at the time-out."""
@@ -132,8 +127,9 @@ def machine_cores():
     return len(os.sched_getaffinity(0))
 
 
-def meminfo_bytes(field, meminfo="/proc/meminfo"):
-    """A field of /proc/meminfo, given there in kB, in bytes."""
+def meminfo_bytes(field, meminfo="/proc/meminfo", missing=None):
+    """A field given in kB, as in /proc/meminfo or /proc/PID/status, in
+    bytes; missing, where given, stands for a field the file lacks."""
     with open(meminfo) as stream:
         for line in stream:
             if line.startswith(field + ":"):
@@ -141,6 +137,8 @@ def meminfo_bytes(field, meminfo="/proc/meminfo"):
                     return int(line.split()[1]) * 1024
                 except (IndexError, ValueError) as error:
                     raise BenchError(f"{meminfo}: unparsed line '{line.strip()}'") from error
+    if missing is not None:
+        return missing
     raise BenchError(f"{meminfo}: no {field} line")
 
 
@@ -166,15 +164,12 @@ def ngspice_processes(proc="/proc"):
 
 
 def resident_memory(pid):
-    """Resident memory of a process in bytes, 0 once it has ended."""
+    """Resident memory of a process in bytes, 0 once it has ended (an ended
+    process that is not yet reaped has no VmRSS line)."""
     try:
-        with open(f"/proc/{pid}/status") as stream:
-            for line in stream:
-                if line.startswith("VmRSS:"):
-                    return int(line.split()[1]) * 1024
+        return meminfo_bytes("VmRSS", f"/proc/{pid}/status", missing=0)
     except OSError:
-        pass
-    return 0
+        return 0
 
 
 def signoff_jobs(cores, memory):

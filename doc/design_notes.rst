@@ -3333,7 +3333,10 @@ CPU s):
      - 707.45
 
 The two extrapolations agree within 0.31 ps at tt and 0.10 ps at ss, so the
-bench's printed sums stand at the 0.5 ps rule. The short transient adds
+bench's printed sums stand at the 0.5 ps rule. The deck's first version read the
+6.25 ps measures inside ``if`` conditions as ``{$short_plot}.name``, which
+ngspice expands in ``let`` but not in ``if``; the deck now copies them into
+the 12.5 ps plot with ``let`` before any test. The short transient adds
 about 65 CPU s a corner. The fine-stage part of the tap-0 delay (even tree
 to clk_out at code 32) stays at 12.5 ps, where the per-code delays move by
 0.16 ps at most from 12.5 to 6.25 ps at tt. The clk_out high time and the
@@ -3462,7 +3465,8 @@ pins in ps.
      - 24
      - 17
    * - check codes, error at the pins against the widened bound, decision
-       (ciH:loop)
+       (ciH:loop; the check run's 5 ps step holds the signs, not the
+       picoseconds)
      - tap 14 fine 5, -27.6 beyond -23.3; tap 14 fine 13, +18.5 beyond
        +16.2; both right
      - tap 4 fine 26, -27.8 beyond -27.7; tap 5 fine 10, +15.4 beyond

@@ -2,6 +2,7 @@
 # test_admission.py    Admission of ngspice runs by cores and memory
 # ------------------------------------------------------------------------------
 
+import os
 import sys
 import threading
 import time
@@ -63,12 +64,44 @@ def test_memory_line_missing_fails(tmp_path):
         ngspice_run.total_memory(meminfo)
 
 
+def test_resident_memory(tmp_path):
+    # a process's own status file, the one of an ended process that is not
+    # yet reaped (no VmRSS line), and a process gone
+    status = tmp_path / "status"
+    status.write_text("Name: ngspice\nVmPeak: 900 kB\nVmRSS:     1500 kB\n")
+    assert ngspice_run.meminfo_bytes("VmRSS", status, missing=0) == 1500 * 1024
+    status.write_text("Name: ngspice\nState: Z (zombie)\n")
+    assert ngspice_run.meminfo_bytes("VmRSS", status, missing=0) == 0
+    status.write_text("VmRSS: lots kB\n")
+    with pytest.raises(BenchError):
+        ngspice_run.meminfo_bytes("VmRSS", status, missing=0)
+    assert ngspice_run.resident_memory(os.getpid()) > 0
+    assert ngspice_run.resident_memory(2 ** 30) == 0
+
+
 def test_ngspice_processes_counted_by_name(tmp_path):
     for pid, name in ((11, "ngspice"), (12, "python3"), (13, "ngspice"), (14, "ngspice-tool")):
         (tmp_path / str(pid)).mkdir()
         (tmp_path / str(pid) / "comm").write_text(name + "\n")
     (tmp_path / "self").mkdir()
     assert ngspice_run.ngspice_processes(tmp_path) == 2
+
+
+# Threads are ordered by what the admission holds, not by sleeps, so the
+# tests pass on a loaded machine as on an idle one; the polls and joins only
+# bound a hang.
+POLLS = 20000
+JOIN_S = 60
+
+
+def wait_queued(admission, count):
+    """Return once count runs wait in the admission's queue."""
+    for _ in range(POLLS):
+        with admission.condition:
+            if len(admission.queue) == count:
+                return
+        time.sleep(0.001)
+    raise AssertionError(f"{count} runs never waited in the queue")
 
 
 def test_chain_runs_go_first():
@@ -85,19 +118,21 @@ def test_chain_runs_go_first():
 
     other = threading.Thread(target=ask, args=("other", False))
     other.start()
-    time.sleep(0.05)
+    wait_queued(admission, 1)
     chain = threading.Thread(target=ask, args=("chain", True))
     chain.start()
-    time.sleep(0.05)
+    wait_queued(admission, 2)
     assert order == []
     state["running"] = 0
-    other.join(2)
-    chain.join(2)
+    other.join(JOIN_S)
+    chain.join(JOIN_S)
     assert order == ["chain", "other"]
 
 
 def test_runs_of_one_class_in_the_order_asked():
-    admission = Admission(cores=1, poll=0.01, probe=lambda: (0, 100 * GIB))
+    # one core, taken by the runs this admission holds
+    admission = Admission(cores=1, poll=0.01)
+    admission.probe = lambda: (len(admission.running), 100 * GIB)
     order = []
     lock = threading.Lock()
 
@@ -109,13 +144,13 @@ def test_runs_of_one_class_in_the_order_asked():
 
     first = admission.acquire(GIB, False)
     threads = []
-    for name in ("a", "b", "c"):
+    for count, name in enumerate(("a", "b", "c"), start=1):
         threads.append(threading.Thread(target=ask, args=(name,)))
         threads[-1].start()
-        time.sleep(0.03)
+        wait_queued(admission, count)
     admission.release(first)
     for thread in threads:
-        thread.join(2)
+        thread.join(JOIN_S)
     assert order == ["a", "b", "c"]
 
 

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
+import ngspice_run  # noqa: E402
 
 VDD = 1.8
 PERIOD = loop.PERIOD
@@ -682,18 +683,19 @@ def test_fill_missing_or_unknown_field_fails():
 # Runs
 # ------------------------------------------------------------------------------
 
-def test_wait_cpu_counts_the_child_alone():
+def test_wait_usage_counts_the_child_alone():
     burn = "import time\nend = time.process_time() + 0.4\nwhile time.process_time() < end: pass\n"
     process = subprocess.Popen([sys.executable, "-c", burn])
-    cpu = loop.wait_cpu(process, 30, "burn")
+    cpu, peak = ngspice_run.wait_usage(process, 30, "burn")
     assert process.returncode == 0
     assert 0.3 < cpu < 2.0
+    assert peak > 0
 
 
-def test_wait_cpu_stops_a_run_at_its_time_out():
+def test_wait_usage_stops_a_run_at_its_time_out():
     process = subprocess.Popen(["sleep", "30"])
     with pytest.raises(loop.BenchError):
-        loop.wait_cpu(process, 1, "sleeper")
+        ngspice_run.wait_usage(process, 1, "sleeper")
     assert process.returncode != 0
 
 

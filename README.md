@@ -127,7 +127,7 @@ at ff), and the settling run's detector still decided once more. With the step c
 (design notes, time-step convergence). The static phase error takes the sweep's edge where it is
 the wider, and reads the same either way.
 
-| Run | Edges at the pins | Settling run | Static phase error (settled, edge) | Check codes (error at the pins) | locked | Power |
+| Run | Edges at the pins | Settling run | Static phase error (settled, edge) | Check codes (error at the pins in the check run, whose 5 ps step is for signs only) | locked | Power |
 |---|---|---|---|---|---|---|
 | ciH:loop/tt_025C_1v80 | +3.0, -10.1 ps | tap 14, fine 5 to 9, K 18, flag at 755 ns | 10.1 ps (3.6, 10.1) | tap 14 fine 5 (-27.6 ps), tap 14 fine 13 (+18.5 ps) | 1 | 3.31 mW |
 | ciH:loop/ss_n40C_1v71 | +2.1, -15.0 ps | tap 5, fine 2 to 6, K 24, flag at 756 ns | 15.0 ps (8.3, 15.0) | tap 4 fine 26 (-27.8 ps), tap 5 fine 10 (+15.4 ps) | 1 | 3.13 mW |

@@ -47,7 +47,7 @@ Xline_dummy fb_gated  vss dummy_line vdd vss delay_cell
 Xdiv_load   clk_gated vdd vss divider_input
 Xdiv_dummy  fb_gated  vdd vss divider_input
 Cline_load  load_line vss 3f
-Xdetector clk_gated fb_gated clear lead lag vdd vss detector
+Xdetector clk_gated fb_gated clear closed lead lag vdd vss detector
 Xload_lead lead vss vss vdd_fix vdd_fix lead_load sky130_fd_sc_hd__buf_2
 Xload_lag  lag  vss vss vdd_fix vdd_fix lag_load  sky130_fd_sc_hd__buf_2
 Cwire_lead lead vss 5f

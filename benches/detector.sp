@@ -46,7 +46,7 @@ Ca_tap0        a_tap0      0 3f
 Ca_dummy_tap   a_dummy_tap 0 3f
 
 Xa_clear gen_clear 0 0 vdd_fix vdd_fix a_clear sky130_fd_sc_hd__buf_2
-Xa_det   a_ref a_fb a_clear a_lead a_lag vdd 0 detector
+Xa_det   a_ref a_fb a_clear a_ref_closed a_lead a_lag vdd 0 detector
 Ca_lead  a_lead 0 2f
 Ca_lag   a_lag  0 2f
 
@@ -69,7 +69,7 @@ Cb_tap0        b_tap0      0 3f
 Cb_dummy_tap   b_dummy_tap 0 3f
 
 Xb_clear gen_clear 0 0 vdd_fix vdd_fix b_clear sky130_fd_sc_hd__buf_2
-Xb_det   b_ref b_fb b_clear b_lead b_lag vdd 0 detector
+Xb_det   b_ref b_fb b_clear b_ref_closed b_lead b_lag vdd 0 detector
 Cb_lead  b_lead 0 2f
 Cb_lag   b_lag  0 2f
 
@@ -281,21 +281,27 @@ end
 * progress when clear toggles is latched again, as it must be in steady
 * operation. The searches cover small errors from an unprimed start. The
 * mismatch samples skip the chart, which judges the decision's sign far from
-* the zone, and measure the two edges alone.
-set chart_a   = ( -20 20 325 )
-set chart_b   = ( 480 -480 -175 )
-set chart_ref = ( 1 0 0 )
-set chart_fb  = ( 0 1 1 )
+* the zone, and measure the two edges alone. The last run's errors wrap: an
+* edge of clk_fb 800 ps after clk_in is 450 ps early and must read lag, and
+* one 800 ps before it must read lead. The long latches decide them.
+set chart_a      = ( -20 20 325 800 )
+set chart_b      = ( 480 -480 -175 -800 )
+set chart_a_want = ( -1 1 1 -1 )
+set chart_b_want = ( 1 -1 -1 1 )
+set chart_ref    = ( 1 0 0 1 )
+set chart_fb     = ( 0 1 1 0 )
 set wrong = 0
 set chart = 1
 if $mismatch gt 0.5
   set chart = 0
 end
 if $chart eq 1
-foreach index 1 2 3
+foreach index 1 2 3 4
   let ref_delay = $first + $chart_ref[$index] * $per
   let a_delay = $first + $chart_fb[$index] * $per + $chart_a[$index] * 1e-12
   let b_delay = $first + $chart_fb[$index] * $per + $trim + $chart_b[$index] * 1e-12
+  let a_delay = a_delay + (a_delay lt $first - $per / 2) * $per
+  let b_delay = b_delay + (b_delay lt $first - $per / 2) * $per
   let clear_at = 1.6e-9 + ($chart_ref[$index] + $chart_fb[$index]) * 1.4e-9
   let t_read = clear_at + 5 * $per
   let t_stop = t_read + 20e-12
@@ -322,8 +328,8 @@ foreach index 1 2 3
   end
   let a_dec = ((a_lead_v gt $high) and (a_lag_v lt $low)) - ((a_lag_v gt $high) and (a_lead_v lt $low))
   let b_dec = ((b_lead_v gt $high) and (b_lag_v lt $low)) - ((b_lag_v gt $high) and (b_lead_v lt $low))
-  let a_want = ($chart_a[$index] gt 0) - ($chart_a[$index] lt 0)
-  let b_want = ($chart_b[$index] gt 0) - ($chart_b[$index] lt 0)
+  let a_want = $chart_a_want[$index]
+  let b_want = $chart_b_want[$index]
   let wrong = $wrong + (a_dec ne a_want) + (b_dec ne b_want)
   set wrong = "$&wrong"
   echo "chart: a $chart_a[$index] ps gives $&a_dec, b $chart_b[$index] ps gives $&b_dec"

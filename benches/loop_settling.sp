@@ -33,7 +33,7 @@ Xtree   clk_out clk_fb vdd_fix vss clock_tree trim={{trim}}
 * ------------------------------------------------------------------------------
 Xgate_in    clk_in gate_en clk_gated closed    vdd vss clock_gate
 Xgate_fb    clk_fb vdd     fb_gated  fb_closed vdd vss clock_gate
-Xdetector   clk_gated fb_gated pd_clear lead lag vdd vss detector
+Xdetector   clk_gated fb_gated pd_clear closed lead lag vdd vss detector
 
 Xline_load  clk_gated vdd load_line  vdd vss delay_cell
 Xline_dummy fb_gated  vss dummy_line vdd vss delay_cell

@@ -49,7 +49,7 @@ Cline_load  load_line vss 3f
 
 Vclear    gen_clear 0 pulse(0 {vdd} {clear} 50p 50p {3*period-50p} {6*period})
 Xclear    gen_clear vss vss vdd_fix vdd_fix clear sky130_fd_sc_hd__buf_2
-Xdetector clk_gated fb_gated clear lead lag vdd vss detector
+Xdetector clk_gated fb_gated clear closed lead lag vdd vss detector
 
 Xload_lead lead vss vss vdd_fix vdd_fix lead_load sky130_fd_sc_hd__buf_2
 Xload_lag  lag  vss vss vdd_fix vdd_fix lag_load  sky130_fd_sc_hd__buf_2

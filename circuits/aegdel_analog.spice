@@ -28,7 +28,7 @@ Xfine line_out fine0 fine1 fine2 fine3 fine4 fine5 retime capture fine_out vdd v
 Xbuffer fine_out clk_out vdd vss output_buffer
 
 * detector and divider
-Xdetector clk_gated fb_gated pd_clear lead lag vdd vss detector
+Xdetector clk_gated fb_gated pd_clear closed lead lag vdd vss detector
 Xdivider  clk_gated closed clk_div vdd vss divider
 
 * feedback receiver dummies

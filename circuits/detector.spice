@@ -4,13 +4,13 @@
 * After A Design of Phase-Frequency Detector for Low Jitter and Fast Locking
 * Time of PLL, 2.1.1.
 
-.subckt detector ref fb clear lead lag vdd vss
+.subckt detector ref fb clear hold lead lag vdd vss
 
 * reset inverters
-Xref_n_p         ref_n            ref          vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42                   $ long, so the reset window empties the node
-Xref_n_n         ref_n            ref          vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xfb_n_p          fb_n             fb           vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-Xfb_n_n          fb_n             fb           vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xref_n_p         ref_n            ref          vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26                   $ back at the rail before the next edge, through the drawn wiring
+Xref_n_n         ref_n            ref          vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42                   $ long fall sets a reset window that empties the precharge node at ss
+Xfb_n_p          fb_n             fb           vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+Xfb_n_n          fb_n             fb           vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * up precharge node
 Xup_pre          up_pre_mid       ref          vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
@@ -26,6 +26,9 @@ Xup_clock        up_eval_mid      ref          vss              vss  sky130_fd_p
 * up output, slowed fall
 Xup_out_p        up               up_b         vdd              vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xup_out_n        up               up_b         vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42                   $ weak pull-down stretches short pulses
+
+* up hold in standby
+Xup_hold         up_b             hold_b       vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42                   $ both clocks stop low with up_pc high, so up_b would float
 
 * up copy with a full-speed fall
 Xup_sharp_p      up_sharp         up_b         vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26                   $ unstretched copy for the long test
@@ -45,6 +48,9 @@ Xdn_clock        dn_eval_mid      fb           vss              vss  sky130_fd_p
 * dn output, slowed fall
 Xdn_out_p        dn               dn_b         vdd              vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 Xdn_out_n        dn               dn_b         vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* dn hold in standby
+Xdn_hold         dn_b             hold_b       vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * dn copy with a full-speed fall
 Xdn_sharp_p      dn_sharp         dn_b         vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
@@ -120,11 +126,55 @@ Xclear_d4_p      clear_late       clear_d3     vdd              vdd  sky130_fd_p
 Xclear_d4_n      clear_late       clear_d3     vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xclear_xor clear clear_late vss vss vdd vdd clear_pulse sky130_fd_sc_hd__xor2_1
 
+* hold inverter
+Xhold_b_p        hold_b           hold         vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xhold_b_n        hold_b           hold         vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-Cw_ref   ref   vss  1.0f  $ input wire to both halves
-Cw_fb    fb    vss  1.0f  $ input wire to both halves
-Cw_up    up    vss  0.5f  $ to three latches
-Cw_dn    dn    vss  0.5f  $ to three latches
+Cw_ref              ref              vss  2.5f  $ wiring budget of the compact floorplan, until drawn
+Cw_fb               fb               vss  2.5f
+Cw_up               up               vss  2.5f
+Cw_dn               dn               vss  2.5f
+Cw_up_long          up_long          vss  2.5f
+Cw_dn_long          dn_long          vss  2.5f
+Cw_up_sharp         up_sharp         vss  1.5f
+Cw_dn_sharp         dn_sharp         vss  1.5f
+Cw_up_long_b        up_long_b        vss  1.5f
+Cw_dn_long_b        dn_long_b        vss  1.5f
+Cw_lead_raw         lead_raw         vss  1.5f
+Cw_lag_raw          lag_raw          vss  1.5f
+Cw_ref_n            ref_n            vss  1.0f
+Cw_fb_n             fb_n             vss  1.0f
+Cw_up_pc            up_pc            vss  1.0f
+Cw_dn_pc            dn_pc            vss  1.0f
+Cw_up_b             up_b             vss  1.0f
+Cw_dn_b             dn_b             vss  1.0f
+Cw_clear_pulse      clear_pulse      vss  3.0f
+Cw_up_pre_mid       up_pre_mid       vss  0.8f
+Cw_dn_pre_mid       dn_pre_mid       vss  0.8f
+Cw_up_reset_mid     up_reset_mid     vss  0.8f
+Cw_dn_reset_mid     dn_reset_mid     vss  0.8f
+Cw_up_eval_mid      up_eval_mid      vss  0.8f
+Cw_dn_eval_mid      dn_eval_mid      vss  0.8f
+Cw_lead_raw_b       lead_raw_b       vss  0.8f
+Cw_lag_raw_b        lag_raw_b        vss  0.8f
+Cw_up_long_set_mid  up_long_set_mid  vss  0.8f
+Cw_dn_long_set_mid  dn_long_set_mid  vss  0.8f
+Cw_lead_mid         lead_mid         vss  0.8f
+Cw_lag_mid          lag_mid          vss  0.8f
+Cw_lead_and         lead_and         vss  0.8f
+Cw_lag_and          lag_and          vss  0.8f
+Cw_lead_b           lead_b           vss  0.8f
+Cw_lag_b            lag_b            vss  0.8f
+Cw_lead             lead             vss  0.8f
+Cw_lag              lag              vss  0.8f
+Cw_clear            clear            vss  0.8f
+Cw_clear_d1         clear_d1         vss  0.8f
+Cw_clear_d2         clear_d2         vss  0.8f
+Cw_clear_d3         clear_d3         vss  0.8f
+Cw_clear_late       clear_late       vss  0.8f
+Cw_hold             hold             vss  0.8f
+Cw_hold_b           hold_b           vss  0.8f
 .ends detector

@@ -66,7 +66,7 @@ def receiver_body(p):
     return f"""X{p}_g {p}_in vdd {p}_gated {p}_closed vdd vss clock_gate
 X{p}_c0 {p}_gated vdd {p}_tap0 vdd vss delay_cell
 X{p}_div {p}_gated vdd vss divider_input
-X{p}_det {p}_gated vss vss {p}_lead {p}_lag vdd vss detector"""
+X{p}_det {p}_gated vss vss {p}_closed {p}_lead {p}_lag vdd vss detector"""
 
 
 def cell_body(p):

@@ -6,99 +6,212 @@ Detector layout
 ============
 
 The detector is drawn by layout/detector.py, a klayout.db script that writes
-build/gds/detector.gds (``make gds``). The up half lies left of the centre
-line and the dn half right of it, drawn as its mirror image, so every device
-stands opposite its twin and every twin net has the same shape and length.
-Sizes and nets are read from the schematic, and the script stops if a device
-of the dn half is not the twin of its up-half partner, net for net. A twin
-pair takes the larger finger count and gate length of its two devices, so
-the mirror holds even when the two are sized apart.
+build/gds/detector.gds (``make gds``). Sizes and nets are read from the
+schematic, and devices wider than 1.5 um are folded into fingers. The script
+stops if a device of the dn half is not the twin of its up-half partner, net
+for net, or if a shared diffusion of the up half has no twin in the dn half.
 
-In each half the NMOS devices sit in a row along the bottom, inside a p+ tap
-ring on the vss rail, and the PMOS devices in a row along the top, in an
-nwell with an n+ tap ring on the vdd rail. Nets run on met2 tracks between
-the rows and drop to the devices on met1. The lead output and its raw latch
-lie at the outer edge, then the race core, and the long latch, the reset
-inverter and the reset device it drives lie beside the centre line, so that
-ref_n and fb_n stay short. The clear pulse chain and the kit's xor2_1 sit on
-the centre line, d1 and d2 left of the kit cell and d3 and d4 in the mirrored
-places right of it.
+Two row pairs share one vdd rail and one nwell. Row pair A lies below the
+rail and holds the race cores, the lead_raw and lag_raw latches and, in the
+central column, the hold inverter and both reset inverters. Row pair B lies
+above it and holds the long latches, the output gates and, in the central
+column, the clear chain (d1 and d2 left, d3 and d4 right) around the kit's
+sky130_fd_sc_hd__xor2_1, which is placed from the kit GDS, flipped so that
+its VPWR lies on the vdd rail. In each row pair the NMOS row faces the PMOS
+row across a channel of met2 tracks, with a p+ tap strip on the vss rail
+outside the NMOS row.
 
-Four pairs of twins reach into the other half (ref and fb, ref_n and fb_n,
-up and dn, up_long and dn_long). Each pair holds two tracks and the two nets
-swap tracks under the kit cell, the up net stepping across on met1 and its
-twin on met3, so each net has the same track length on both sides. The kit
-cell's A pin drops to its track on met2 and its B and X pins on met3. Every
-port is labelled in the top cell, the signals on met2 and the supplies on
-their met1 rails.
+The up half lies left of the centre line and the dn half right of it as its
+mirror image. Each half lists its devices from the column outward: the race
+core next to the column and the latches and output gates outside it.
+Neighbours share diffusion wherever their nets allow (Xup_eval with
+Xup_clock, interleaved as two fingers each, Xup_pre with Xup_block,
+Xup_reset with Xup_reset_n, Xup_long_set0 with Xup_long_set1, Xlead_a1_n
+with Xlead_a2_n, Xlead_b_p with Xlead_a1_p and Xlead_a2_p). An NMOS and a
+PMOS device of the same gate (Xname_n and Xname_p) take one pitch, so their
+drops line up.
+
+Each gate and each signal diffusion column drops on met1 to its track, and
+supply columns reach their rail on li1. A net and its mirrored twin share a
+track. The pairs that reach into the other half (ref and fb, ref_n and fb_n,
+up and dn in pair A, up_long and dn_long in pair B) swap tracks on the
+centre line, the up net stepping over on met1 and its twin on met3, so each
+net has the same length on both sides. Nets used in both row pairs climb
+between the channels on met3, and the kit cell's pins reach their tracks on
+met3. Tracks are packed from the edge of the channel, with a net whose NMOS
+drop stands at the place of another net's PMOS drop kept nearer the NMOS
+row. If no such order exists, the PMOS rows are moved outward in 50 nm
+steps, and the script stops when none clears.
+
+Every port is labelled in the top cell, the signals on met2 and the
+supplies on their met1 rails. The two vss rails are joined at both cell
+edges on met2.
 
 The following table gives the drawn cell at the schematic's sizes as
-checked in run lay4_phys (``signoff run --only drc,lvs,pex
-signoff/detector.toml``, on a copy of the schematic without its four
-estimated wire loads, which the match refuses as ideal elements).
+checked in run lay2_phys (``signoff run --only drc,lvs,pex
+signoff/detector.toml``, on a copy of the schematic without its estimated
+wire loads, which the match refuses as ideal elements).
 
 ======================  ==============================================
 Item                    Result
 ======================  ==============================================
-Size                    121.0 um x 16.7 um, 2041 um2, 80 fingers
+Size                    31.7 um x 18.0 um, 571 um2, 84 fingers
+Tracks                  10 in pair A, 9 in pair B
 DRC                     zero errors in the kit's KLayout deck and in Magic
-LVS                     netgen: circuits match uniquely, 86 devices, 7 ports
-Extraction              Magic, capacitance only, 270 fF of wiring
+LVS                     netgen: 90 devices and 8 ports match uniquely
+Extraction              Magic, capacitance only, 127.8 fF of wiring
 ======================  ==============================================
 
 With the wire loads in the schematic the match fails, so signoff/detector.toml
 reports its LVS as open. A placement fault is kept in
-tests/faults/crossover_via_shifted.patch. It moves the via that returns each
-crossing up net to met2 by 0.3 um off its met1 landing, and the match then
-fails on ref_n, fb_n and the other crossing nets (runs lay4_fault and
-both_fault, ``signoff run --only faults`` on the schematic without wire
-loads, with the GDS rebuilt from the patched script by ``make gds``). It is
-not yet listed as a fault of the configuration, because the match already
-fails without it.
+tests/faults/crossover_via_shifted.patch. It moves the via that lands each
+crossing up net on its track right of the centre line 0.3 um off the end of
+its met1 jog. The match then fails on ref, ref_n, up and up_long, and the
+kit's KLayout deck and Magic both report the via without its met1
+enclosure (run lay2_fault, ``signoff run --only drc,lvs`` on the schematic
+without wire loads).
+
+The following limitation applies to resizing. With the reset inverters'
+pull-down at 1 um length (the schematic's present sizes), Xup_eval and
+Xup_clock or Xup_reset and Xup_reset_n at twice their width, or Xlead_drive_p
+at 2 um, the cell is rebuilt clean in both decks and the match holds
+(scratch run lay_sizes). Doubling
+Xup_out_p or the precharge pair Xup_pre and Xup_block to two fingers leaves
+no track order in pair A for any shift of the PMOS row, and the script
+stops with that message.
 
 2. Wiring capacitance
 =====================
 
-The following table gives the extracted wiring capacitance of each twin
-net, ground and coupling summed over every capacitor on the net (run
-lay4_phys, extracted layout).
+The wiring of a net is every capacitor of Magic's capacitance-only
+extraction that touches the net, to ground and to other nets, so a coupling
+capacitor counts on both of its nets. Device junction and gate capacitance
+stays in the transistor models and is not counted. The report is printed by
+``python3 scripts/net_wiring.py build/extracted/detector.spice``, against the
+budget of the architecture, section 3.
 
-================  =======  ================  =======
-Net               fF       Twin              fF
-================  =======  ================  =======
-ref               16.3     fb                16.3
-ref_n             7.7      fb_n              7.7
-up_pc             7.2      dn_pc             7.2
-up_b              7.5      dn_b              7.5
-up                16.8     dn                16.9
-up_sharp          8.2      dn_sharp          8.2
-up_long           22.0     dn_long           22.0
-up_long_b         13.6     dn_long_b         13.6
-lead_raw          8.5      lag_raw           8.5
-================  =======  ================  =======
+The following table gives each twin pair's budget, the schematic's estimated
+wire load (Cw) and the extracted wiring (run lay2_phys, extracted layout).
 
-Every twin pair agrees within 1 %, and up_pc and dn_pc do not couple to each
-other. Each crossing pair runs on adjacent tracks, so the twins of a pair
-couple by about 5.2 fF (ref and fb, up and dn), which loads both sides
-alike.
+================  ================  ======  ======  =========  =========
+Net               Twin              Budget  Cw      Net        Twin
+                                    (fF)    (fF)    (fF)       (fF)
+================  ================  ======  ======  =========  =========
+ref               fb                2.5     2.5     8.37       8.31
+up                dn                2.5     2.5     7.43       7.38
+up_long           dn_long           2.5     2.5     9.04       9.08
+up_sharp          dn_sharp          1.5     1.5     5.65       5.65
+up_long_b         dn_long_b         1.5     1.5     6.21       6.21
+lead_raw          lag_raw           1.5     1.5     7.95       7.95
+ref_n             fb_n              1.0     1.0     6.78       6.66
+up_pc             dn_pc             1.0     1.0     4.51       4.51
+up_b              dn_b              1.0     1.0     6.46       6.46
+up_pre_mid        dn_pre_mid        0.8     0.8     0.14       0.14
+up_reset_mid      dn_reset_mid      0.8     0.8     0.16       0.16
+up_eval_mid       dn_eval_mid       0.8     0.8     1.52       1.52
+up_long_set_mid   dn_long_set_mid   0.8     0.8     0.13       0.13
+lead_raw_b        lag_raw_b         0.8     0.8     2.98       2.98
+lead_mid          lag_mid           0.8     0.8     2.69       2.70
+lead_and          lag_and           0.8     0.8     0.07       0.07
+lead_b            lag_b             0.8     0.8     4.08       4.08
+lead              lag               0.8     0.8     1.89       1.89
+================  ================  ======  ======  =========  =========
 
-The following table compares the schematic's estimated wire loads with the
-extracted wiring of the same nets (run lay4_phys).
+Every twin pair agrees within 2 %. The following table gives the nets of the
+central column, which have no twin (run lay2_phys, extracted layout).
 
-==========  ================  ===============
-Net         Estimated (fF)    Extracted (fF)
-==========  ================  ===============
-ref         1.0               16.3
-fb          1.0               16.3
-up          0.5               16.8
-dn          0.5               16.9
-==========  ================  ===============
+================  ======  ======  =========
+Net               Budget  Cw      Extracted
+                  (fF)    (fF)    (fF)
+================  ======  ======  =========
+clear_pulse       3.0     3.0     13.50
+clear             0.8     0.8     3.06
+clear_d1          0.8     0.8     3.19
+clear_d2          0.8     0.8     3.88
+clear_d3          0.8     0.8     3.01
+clear_late        0.8     0.8     3.29
+hold              0.8     0.8     1.68
+hold_b            0.8     0.8     5.06
+================  ======  ======  =========
 
-The drawn wiring is 15 to 30 times the estimate, and the nets the estimate
-leaves out (ref_n, up_pc, up_b and the latches) carry 7 to 22 fF each.
+Thirty-six of the 44 nets are over budget, and the cell carries 127.8 fF of
+wiring against about 40 fF in the budget. The common cause is the channel.
+Every gate and every signal diffusion reaches its net on a met1 drop of up
+to 4.6 um (pair A) or 4.1 um (pair B), beside other drops 0.4 um away, so a
+net with both NMOS and PMOS pins pays about one channel height a pin
+whatever its track. Only the nets that stay in one shared diffusion column
+(up_pre_mid, up_reset_mid, up_long_set_mid, lead_and) are within budget.
+The nets over budget are explained below, each with its twin.
+
+ref, fb
+   Five gates (Xup_pre, both Xup_clock fingers, the reset inverter) and the
+   dn half's Xdn_reset, on 10 um of track left of the centre and 6 um right.
+
+up, dn
+   The output drains, Xdn_block in the other core and Xlead_raw_set at the
+   far edge of the latch, 13 um of track left and 6 um right.
+
+up_long, dn_long
+   The latch in pair B to Xlag_b in the other half's output gate, 8.5 um and
+   10 um of track across the centre.
+
+up_sharp, dn_sharp
+   Four drops in the core, a met3 riser up to pair B and 6 um of track there
+   to Xup_long_set0.
+
+up_long_b, dn_long_b
+   Both ends of the five-finger latch strip, the two PMOS gates and the
+   output gate Xlead_a2, 7 um of track.
+
+lead_raw, lag_raw
+   The latch in pair A at the cell edge and the output gates in pair B,
+   5 um and 3 um of track joined by a met3 riser.
+
+ref_n, fb_n
+   The reset inverter drives Xdn_reset_n in the other core and
+   Xup_long_set1 in pair B, 6 um and 5 um of track crossing in pair A and a
+   met3 riser.
+
+up_pc, dn_pc
+   Five drops (Xup_reset, Xup_block, both Xup_eval gates, Xup_load) on 3 um
+   of track.
+
+up_b, dn_b
+   Eight drops (both Xup_eval drains, Xup_load and Xup_hold, four gates) on
+   7 um of track.
+
+up_eval_mid, dn_eval_mid
+   The folded series stack leaves two columns of the middle node, joined
+   over the channel.
+
+lead_raw_b, lead_mid, lead_b, lead and their twins
+   Local nets of a latch or gate whose NMOS and PMOS pins meet only across
+   the channel.
+
+clear_pulse
+   All four latches' clear devices, two at the outer edges of pair A, on
+   24 um of track in pair A, 16 um in pair B and a riser.
+
+clear, clear_d1, clear_d2, clear_d3, clear_late
+   Each inverter's NMOS and PMOS halves meet across channel B, clear_d2
+   crosses the kit cell, and clear and clear_late reach its pins on met3.
+
+hold, hold_b
+   hold_b runs from the column to the Xup_hold and Xdn_hold gates of both
+   cores, 17 um of track, and hold has two gate drops.
+
+The floorplan of the architecture (about 35 by 12 um) is not met. The cell
+is 18.0 um high because both channels carry every net of their row pair,
+and meeting the budget needs most local nets on li1 or met1 inside the row
+pair, with NMOS and PMOS gates on one poly line, so that only the nets
+listed in the first table reach a channel.
 
 3. Extracted detector
 =====================
+
+The runs of this section are of the earlier one-row layout (121 by 16.7 um,
+270 fF of wiring), which held the same devices without the hold inverter.
+The detector bench has not been run on the present cell's extraction.
 
 The following table gives the detector bench on the extracted detector with
 schematic receivers (``signoff sim signoff/detector.toml detector``, one

@@ -1,0 +1,5 @@
+* detector, extracted by Magic
+.subckt detector vdd vss
+Cw0 up_b vss 1.6f
+Cw1 up_pc vss 1.2f
+.ends detector

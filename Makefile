@@ -14,7 +14,7 @@ IVERILOG_SV  := iverilog -g2012
 PACKAGES     := pytest numpy matplotlib
 comma        := ,
 
-.PHONY: all setup rtl flow gds layout-plot lint unit test signoff sim loop loop-whole crossings plots tuning tuning-plot jitter-plot clean
+.PHONY: all setup rtl flow gds wiring layout-plot lint unit test signoff sim loop loop-whole crossings plots tuning tuning-plot jitter-plot clean
 
 all: rtl
 
@@ -67,6 +67,12 @@ gds: $(BUILD)/gds/detector.gds
 $(BUILD)/gds/detector.gds: layout/detector.py circuits/detector.spice
 	@[ -n "$(KLAYOUT_PYTHON)" ] || { echo "no Python with the klayout module: set PYTHON_EXE"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/detector.py $@
+
+# extracted wiring of each net against its budget; over budget is reported,
+# not failed, because the detector bench judges its effect
+wiring: $(BUILD)/gds/detector.gds
+	signoff extract signoff/detector.toml detector
+	$(PYTHON) scripts/net_wiring.py $(BUILD)/extracted/detector.spice; test $$? -le 1
 
 layout-plot: $(BUILD)/gds/detector.gds
 	$(PYTHON) scripts/plot_layout.py $< --out doc/detector_layout.png

@@ -20,11 +20,11 @@ Xup_reset_n      up_reset_mid     fb_n         vss              vss  sky130_fd_p
 
 * up evaluation
 Xup_load         up_b             up_pc        vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-Xup_eval         up_b             up_pc        up_eval_mid      vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58                   $ on top, so a dead node gives no charge-sharing dip
-Xup_clock        up_eval_mid      ref          vss              vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58                   $ evaluation speed, other side of the race
+Xup_eval         up_b             up_pc        up_eval_mid      vss  sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58                   $ on top, so a dead node gives no charge-sharing dip
+Xup_clock        up_eval_mid      ref          vss              vss  sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58                   $ evaluation speed with the drawn up_b, other side of the race
 
 * up output, slowed fall
-Xup_out_p        up               up_b         vdd              vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xup_out_p        up               up_b         vdd              vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58                   $ carries the drawn up wiring across the cell
 Xup_out_n        up               up_b         vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42                   $ weak pull-down stretches short pulses
 
 * up hold in standby
@@ -42,11 +42,11 @@ Xdn_reset_n      dn_reset_mid     ref_n        vss              vss  sky130_fd_p
 
 * dn evaluation
 Xdn_load         dn_b             dn_pc        vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-Xdn_eval         dn_b             dn_pc        dn_eval_mid      vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
-Xdn_clock        dn_eval_mid      fb           vss              vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+Xdn_eval         dn_b             dn_pc        dn_eval_mid      vss  sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58
+Xdn_clock        dn_eval_mid      fb           vss              vss  sky130_fd_pr__nfet_01v8 w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58
 
 * dn output, slowed fall
-Xdn_out_p        dn               dn_b         vdd              vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+Xdn_out_p        dn               dn_b         vdd              vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 Xdn_out_n        dn               dn_b         vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * dn hold in standby
@@ -130,51 +130,4 @@ Xclear_xor clear clear_late vss vss vdd vdd clear_pulse sky130_fd_sc_hd__xor2_1
 Xhold_b_p        hold_b           hold         vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xhold_b_n        hold_b           hold         vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-Cw_ref              ref              vss  2.5f  $ wiring budget of the compact floorplan, until drawn
-Cw_fb               fb               vss  2.5f
-Cw_up               up               vss  2.5f
-Cw_dn               dn               vss  2.5f
-Cw_up_long          up_long          vss  2.5f
-Cw_dn_long          dn_long          vss  2.5f
-Cw_up_sharp         up_sharp         vss  1.5f
-Cw_dn_sharp         dn_sharp         vss  1.5f
-Cw_up_long_b        up_long_b        vss  1.5f
-Cw_dn_long_b        dn_long_b        vss  1.5f
-Cw_lead_raw         lead_raw         vss  1.5f
-Cw_lag_raw          lag_raw          vss  1.5f
-Cw_ref_n            ref_n            vss  1.0f
-Cw_fb_n             fb_n             vss  1.0f
-Cw_up_pc            up_pc            vss  1.0f
-Cw_dn_pc            dn_pc            vss  1.0f
-Cw_up_b             up_b             vss  1.0f
-Cw_dn_b             dn_b             vss  1.0f
-Cw_clear_pulse      clear_pulse      vss  3.0f
-Cw_up_pre_mid       up_pre_mid       vss  0.8f
-Cw_dn_pre_mid       dn_pre_mid       vss  0.8f
-Cw_up_reset_mid     up_reset_mid     vss  0.8f
-Cw_dn_reset_mid     dn_reset_mid     vss  0.8f
-Cw_up_eval_mid      up_eval_mid      vss  0.8f
-Cw_dn_eval_mid      dn_eval_mid      vss  0.8f
-Cw_lead_raw_b       lead_raw_b       vss  0.8f
-Cw_lag_raw_b        lag_raw_b        vss  0.8f
-Cw_up_long_set_mid  up_long_set_mid  vss  0.8f
-Cw_dn_long_set_mid  dn_long_set_mid  vss  0.8f
-Cw_lead_mid         lead_mid         vss  0.8f
-Cw_lag_mid          lag_mid          vss  0.8f
-Cw_lead_and         lead_and         vss  0.8f
-Cw_lag_and          lag_and          vss  0.8f
-Cw_lead_b           lead_b           vss  0.8f
-Cw_lag_b            lag_b            vss  0.8f
-Cw_lead             lead             vss  0.8f
-Cw_lag              lag              vss  0.8f
-Cw_clear            clear            vss  0.8f
-Cw_clear_d1         clear_d1         vss  0.8f
-Cw_clear_d2         clear_d2         vss  0.8f
-Cw_clear_d3         clear_d3         vss  0.8f
-Cw_clear_late       clear_late       vss  0.8f
-Cw_hold             hold             vss  0.8f
-Cw_hold_b           hold_b           vss  0.8f
 .ends detector

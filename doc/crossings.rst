@@ -177,8 +177,52 @@ not run at the crossings.
 3. Detector
 ===========
 
-The detector figures are given below (detector/CORNER). The decision chart
-was right at every case (chart_errors 0).
+The drawn detector, with its hold port and the resized reset and output
+devices, was run at the five cases on its extraction (run drawn_crossings,
+``signoff sim benches/crossings.toml detector standby``, two runs at a time,
+extracted detector with schematic receivers). Its figures are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_125C_1v71
+     - ff_n40C_1v89
+     - ff_125C_1v71
+     - ss_n40C_1v71_rclow
+     - ff_125C_1v89_rchigh
+     - Limit
+   * - Dead zone, worse side, ps
+     - 2.0
+     - 5.8
+     - 2.0
+     - 10.9
+     - 1.9
+     - at most 15
+   * - Decision edges at the pins, lead and lag, ps
+     - -5.9 and -9.0
+     - +4.8 and -5.8
+     - -4.0 and -7.0
+     - +3.7 and -18.1
+     - -2.1 and -5.9
+     -
+   * - Chart errors
+     - 5
+     - 1
+     - 1
+     - 0
+     - 0
+     - at most 0 (CI corners)
+
+The chart misreads long errors at three cases. At ss_125C_1v71 the 325 ps
+lead and the -175 ps lag read neither, the primed 20 ps points of either
+sign read neither, and the wrapped 800 ps point reads lead. At ff_n40C_1v89
+the -175 ps lag and at ff_125C_1v71 the 325 ps lead read neither. A
+reading of neither leaves the loop's code where it is, while the wrapped
+point at ss_125C_1v71 moves it the wrong way. These cases lie outside CI's
+three corners and stay open in the sign-off's list. The earlier schematic
+figures, from before the drawn detector, are given below (detector/CORNER),
+where the decision chart was right at every case (chart_errors 0).
 
 .. list-table::
    :header-rows: 1
@@ -229,9 +273,15 @@ each).
 5. Standby
 ==========
 
-The standby figures of the third set are given below (standby/CORNER). The
-specification limits the standby current at the typical corner only, so the
-limit is shown for comparison.
+With the drawn detector and its hold (run drawn_crossings, extracted
+detector) the standby current is 19.9, 19.4, 53.4, 16.9 and 69.4 uA at
+ss_125C_1v71, ff_n40C_1v89, ff_125C_1v71, ss_n40C_1v71_rclow and
+ff_125C_1v89_rchigh, and the narrowest pulse 576, 589, 602, 557 and 605 ps.
+The hold removes the floating up_b and dn_b at ff_n40C_1v89 (38.2 uA before,
+scratch run mend3_sby_ffcold). The standby figures of the third set, before
+the hold, are given below (standby/CORNER). The specification limits the
+standby current at the typical corner only, so the limit is shown for
+comparison.
 
 .. list-table::
    :header-rows: 1

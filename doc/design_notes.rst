@@ -1003,13 +1003,25 @@ The failures met while sizing it are listed below.
      - A low output sits at -5 uV and the sentinel test was "below 0".
      - Sentinel -1, test "below -0.5".
    * - No decision within 31 ps at tt and ss on the extraction
-     - The drawn wiring (8 to 22 fF a net) left the reset inverter's
-       0.42/0.5 pull-up too slow to restore ref_n within the low half
-       period, so up_pc stayed near 1 V.
-     - Reset inverter pull-up 1/0.15, precharge pair 2 um and output
-       pull-up 3 um met the zone on the extraction but failed in the loop at
-       ss and in standby (Detector layout, section 3), so the schematic keeps
-       its sizes and the drawn detector stays out of the loop.
+     - The first drawn cells carried 270 and then 128 fF of wiring (8 to
+       22 fF a net), so the reset inverter could not restore ref_n within
+       the low half period and up_pc stayed near 1 V.
+     - A compact cell in three row pairs with 67 fF (Detector layout), the
+       output pull-up widened to 2 um and the evaluation stack to 3.5 um for
+       the drawn up and up_b; the extraction gives 5.9, 10.9 and 2.0 ps at
+       tt, ss and ff with no chart error (run drawn_det_corners).
+   * - No decision and every chart point misread at ss with the budget's
+       wiring (scratch run r2a_det_ss, schematic)
+     - The reset inverters (0.42/0.5 both ways) raised ref_n too late and
+       ended the reset window before up_pc was empty, so up was still high
+       when ref fell.
+     - Reset inverters with a 0.84/0.15 pull-up and a 0.42/1 pull-down, so
+       the window is long and ref_n is back before the next edge.
+   * - Standby current at ff, -40 C and 1.89 V
+     - With both clocks stopped low up_b and dn_b float and the inverters
+       they drive conduct.
+     - A hold port from the gate's closed, with a pfet on each node; 19.42 uA
+       there on the extraction (standby/ff_n40C_1v89 in run drawn_crossings).
 
 The first chart of decisions over a period had errors at tt and ss in runs
 that began with a lone edge. The long latches tested the stretched Up and

@@ -507,11 +507,12 @@ clean clone. Findings R1 to R13 are those of the Design review of the
 Aegdel plan, section "Review of the drawn detector and the release". The
 table below
 keeps those that the project has covered so far and the test or run that
-covers each. R1 to R5, R7 to R10, R12 and R13 are not covered yet: the
-drawn detector (R1 to R3), the forward path's jitter (R4), the logic's
-power (R5, R12), the override while locked (R7), the documents (R8), the
-wake's relock margin (R9), the unmeasured K at the first handoff (R10) and
-the standby margin (R13) have no test or run of their own yet.
+covers each. R4, R5, R7 to R10, R12 and R13 are not covered yet: the
+forward path's jitter (R4), the logic's power (R5, R12), the override while
+locked (R7), the documents (R8), the wake's relock margin (R9), the
+unmeasured K at the first handoff (R10) and the standby margin (R13) have no
+test or run of their own yet. The run ciI is the clean-clone .ci/run of the
+commit that put the drawn detector into every bench.
 
 .. list-table::
    :header-rows: 1
@@ -522,6 +523,38 @@ the standby margin (R13) have no test or run of their own yet.
      - Severity
      - Fix
      - Covered by
+   * - R1
+     - The drawn detector's floorplan made every net 10 to 20 times too
+       long (270 fF of wiring), and its extraction decided nothing within
+       31 ps at tt and ss.
+     - blocks the drawn detector in the loop
+     - A cell in three row pairs in the style of the kit's standard cells,
+       mirrored about a central column, 23.1 by 14.9 um with 66.9 fF of
+       capacitors; the excess over the budget explained net by net
+       (Detector layout, section 2); output pull-up (2 um) and evaluation
+       stack (3.5 um) widened for the drawn up and up_b; estimated loads removed from the
+       schematic and the layout key in both configurations.
+     - ``make wiring`` (each net against its budget); the detector bench on
+       the extraction at three corners and ten mismatch samples
+       (ciI:detector, drawn_det_corners); the loop bench with the
+       extraction at every corner (ciI:loop); lvs:detector and the layout
+       fault crossover_via_shifted in signoff/detector.toml
+   * - R2
+     - The reset window had no margin for wiring at ss, and no row saw a
+       misread long error.
+     - blocks the ss loop rows on the extraction
+     - Reset inverters with a 0.84/0.15 pull-up and a 0.42/1 pull-down; two
+       wrapped chart points (800 ps either way); chart_errors, at most 0,
+       a row of the project's own in both configurations.
+     - the chart_errors row at every corner (ciI:detector); the lumped
+       sensitivity runs tol2 to s_rest2 (Detector layout, section 2)
+   * - R3
+     - The detector floated in standby.
+     - misses standby_current once the detector is resized
+     - A hold port driven by the gate's closed, with a 0.42/0.15 pfet on
+       up_b and dn_b behind one inverter.
+     - the standby bench at tt on the extraction (ciI:standby); the
+       ff_n40C_1v89 crossing on the extraction (run drawn_crossings)
    * - R6
      - The clean-clone .ci/run of the reviewed tree took over 120 minutes
        of wall time on 8 cores; the loop bench printed 9,500 to 9,800 CPU s

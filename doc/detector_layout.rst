@@ -7,296 +7,225 @@ Detector layout
 
 The detector is drawn by layout/detector.py, a klayout.db script that writes
 build/gds/detector.gds (``make gds``). Sizes and nets are read from the
-schematic, and devices wider than 1.5 um are folded into fingers. The script
-stops if a device of the dn half is not the twin of its up-half partner, net
-for net, or if a shared diffusion of the up half has no twin in the dn half.
+schematic, and the script stops if a device of the dn half is not the twin of
+its up-half partner, net for net.
 
-Two row pairs share one vdd rail and one nwell. Row pair A lies below the
-rail and holds the race cores, the lead_raw and lag_raw latches and, in the
-central column, the hold inverter and both reset inverters. Row pair B lies
-above it and holds the long latches, the output gates and, in the central
-column, the clear chain (d1 and d2 left, d3 and d4 right) around the kit's
-sky130_fd_sc_hd__xor2_1, which is placed from the kit GDS, flipped so that
-its VPWR lies on the vdd rail. In each row pair the NMOS row faces the PMOS
-row across a channel of met2 tracks, with a p+ tap strip on the vss rail
-outside the NMOS row.
+The cell is built in the style of the kit's standard cells, in three row
+pairs with the NMOS and PMOS diffusion 1.2 um apart. An NMOS and a PMOS
+device on one gate net share one vertical poly line across the gap, series
+stacks and neighbours share diffusion, and local connections run on li1.
+Each net takes a short horizontal met1 track over the devices, and met2 is
+used only for nets that join two row pairs and for the crossovers at the
+centre line.
 
-The up half lies left of the centre line and the dn half right of it as its
-mirror image. Each half lists its devices from the column outward: the race
-core next to the column and the latches and output gates outside it.
-Neighbours share diffusion wherever their nets allow (Xup_eval with
-Xup_clock, interleaved as two fingers each, Xup_pre with Xup_block,
-Xup_reset with Xup_reset_n, Xup_long_set0 with Xup_long_set1, Xlead_a1_n
-with Xlead_a2_n, Xlead_b_p with Xlead_a1_p and Xlead_a2_p). An NMOS and a
-PMOS device of the same gate (Xname_n and Xname_p) take one pitch, so their
-drops line up.
+The row pairs are listed below from the bottom up. The up half lies left of
+the centre line and the dn half right of it as its mirror image, and the
+central column runs through all three pairs.
 
-Each gate and each signal diffusion column drops on met1 to its track, and
-supply columns reach their rail on li1. A net and its mirrored twin share a
-track. The pairs that reach into the other half (ref and fb, ref_n and fb_n,
-up and dn in pair A, up_long and dn_long in pair B) swap tracks on the
-centre line, the up net stepping over on met1 and its twin on met3, so each
-net has the same length on both sides. Nets used in both row pairs climb
-between the channels on met3, and the kit cell's pins reach their tracks on
-met3. Tracks are packed from the edge of the channel, with a net whose NMOS
-drop stands at the place of another net's PMOS drop kept nearer the NMOS
-row. If no such order exists, the PMOS rows are moved outward in 50 nm
-steps, and the script stops when none clears.
+==========  ============================================  =========================================
+Row pair    Central column                                Each half, from the column outward
+==========  ============================================  =========================================
+A           hold inverter, reset inverters                reset stack, precharge pair, evaluation
+                                                          stack (single 3.5 um fingers), load and
+                                                          hold devices, output inverter, sharp copy
+B           none                                          long latch, raw latch, output gate,
+                                                          output driver
+C           clear chain around the kit's xor2_1           none
+==========  ============================================  =========================================
 
-Every port is labelled in the top cell, the signals on met2 and the
-supplies on their met1 rails. The two vss rails are joined at both cell
-edges on met2.
+The four twin pairs that reach into the other half (ref and fb, ref_n and
+fb_n, up and dn, up_long and dn_long) swap tracks at the centre line, the up
+net stepping over on met1 and its twin on met2, so each net has the same
+length on both sides. Every port is labelled on metal in the top cell.
 
-The following table gives the drawn cell at the schematic's sizes as
-checked in run lay2_phys (``signoff run --only drc,lvs,pex
-signoff/detector.toml``, on a copy of the schematic without its estimated
-wire loads, which the match refuses as ideal elements).
+The checks of the drawn cell are listed below (``signoff run signoff/detector.toml``,
+run drawn_det_corners for the layout checks and the fault).
 
-======================  ==============================================
-Item                    Result
-======================  ==============================================
-Size                    31.7 um x 18.0 um, 571 um2, 84 fingers
-Tracks                  10 in pair A, 9 in pair B
+======================  ==================================================
+Check                   Result
+======================  ==================================================
+Size                    23.09 um x 14.87 um, 343 um2 by the script
+                        (detector.area_um2 344.6 in the sign-off)
 DRC                     zero errors in the kit's KLayout deck and in Magic
 LVS                     netgen: 90 devices and 8 ports match uniquely
-Extraction              Magic, capacitance only, 127.8 fF of wiring
-======================  ==============================================
+Extraction              Magic, capacitance only, 66.9 fF of capacitors,
+                        17.7 fF of it between vdd and vss
+Layout fault            tests/faults/crossover_via_shifted.patch moves the
+                        via that takes each crossover's met2 jog down to its
+                        track right of the centre line 0.3 um off its
+                        landing; LVS fails (fb lacks a gate) and both DRC
+                        decks report the via without enclosure
+======================  ==================================================
 
-With the wire loads in the schematic the match fails, so signoff/detector.toml
-reports its LVS as open. A placement fault is kept in
-tests/faults/crossover_via_shifted.patch. It moves the via that lands each
-crossing up net on its track right of the centre line 0.3 um off the end of
-its met1 jog. The match then fails on ref, ref_n, up and up_long, and the
-kit's KLayout deck and Magic both report the via without its met1
-enclosure (run lay2_fault, ``signoff run --only drc,lvs`` on the schematic
-without wire loads).
+2. Wiring against the budget
+============================
 
-The following limitation applies to resizing. With the reset inverters'
-pull-down at 1 um length (the schematic's present sizes), Xup_eval and
-Xup_clock or Xup_reset and Xup_reset_n at twice their width, or Xlead_drive_p
-at 2 um, the cell is rebuilt clean in both decks and the match holds
-(scratch run lay_sizes). Doubling
-Xup_out_p or the precharge pair Xup_pre and Xup_block to two fingers leaves
-no track order in pair A for any shift of the PMOS row, and the script
-stops with that message.
+The wiring of a net is every capacitor of Magic's capacitance-only extraction
+that touches the net, to ground and to other nets, so a coupling capacitor
+counts on both of its nets. Device junction and gate capacitance stay in the
+transistor models and are not counted. The report is printed by ``make wiring``
+against the budget of the architecture, section 3. Until the cell was drawn
+the schematic carried an estimated load equal to the budget on every net,
+and those loads have now left it.
 
-2. Wiring capacitance
-=====================
+The following table gives each net whose wiring exceeds its budget, with its
+twin where it has one (``make wiring`` on this layout, extracted).
 
-The wiring of a net is every capacitor of Magic's capacitance-only
-extraction that touches the net, to ground and to other nets, so a coupling
-capacitor counts on both of its nets. Device junction and gate capacitance
-stays in the transistor models and is not counted. The report is printed by
-``python3 scripts/net_wiring.py build/extracted/detector.spice``, against the
-budget of the architecture, section 3.
+==========================  ======  =========  =====================================================
+Net (twin)                  Budget  Extracted  Cause
+                            (fF)    (fF)
+==========================  ======  =========  =====================================================
+up (dn)                     2.5     4.25       output at the outer end of the race core, to Xdn_block
+                                    (4.30)     across the centre and to Xlead_raw_set in pair B
+up_long (dn_long)           2.5     3.78       latch in pair B to Xlag_b in the other half
+                                    (3.83)
+ref (fb)                    2.5     3.03       five gates in both cores, across the centre
+                                    (3.07)
+clear_pulse                 3.0     3.06       all four latches' clear devices, from pair C
+up_sharp (dn_sharp)         1.5     2.56       race core in pair A to the long latch in pair B
+up_long_b (dn_long_b)       1.5     2.59       both latch strips and the output gate
+                                    (2.66)
+lead_raw (lag_raw)          1.5     1.88       latch to the output gate
+ref_n (fb_n)                1.0     2.44       column to Xdn_reset_n in the other core and to
+                                    (2.43)     Xup_long_set1 in pair B
+up_b (dn_b)                 1.0     1.77       four gates and three drains on one track
+up_pc (dn_pc)               1.0     1.21       five pins on one track
+hold_b                      0.8     2.62       column to the hold devices of both cores
+clear, clear_d1 to d3,      0.8     0.88 to    inverters on both sides of the kit cell in pair C
+clear_late                          1.85
+lead_b, lead_raw_b (twins)  0.8     1.04,      latch and gate nets whose pins meet across the gap
+                                    0.85
+==========================  ======  =========  =====================================================
 
-The following table gives each twin pair's budget, the schematic's estimated
-wire load (Cw) and the extracted wiring (run lay2_phys, extracted layout).
+The other fifteen nets and their twins are within budget, and every twin pair
+agrees within 3 %. The budget of about 40 fF is exceeded by the four nets
+that cross the centre line and by the nets that join two row pairs, each of
+which pays a met2 link and li1 across a row. hold_b sits at vdd in
+operation, so its excess costs no timing.
 
-================  ================  ======  ======  =========  =========
-Net               Twin              Budget  Cw      Net        Twin
-                                    (fF)    (fF)    (fF)       (fF)
-================  ================  ======  ======  =========  =========
-ref               fb                2.5     2.5     8.37       8.31
-up                dn                2.5     2.5     7.43       7.38
-up_long           dn_long           2.5     2.5     9.04       9.08
-up_sharp          dn_sharp          1.5     1.5     5.65       5.65
-up_long_b         dn_long_b         1.5     1.5     6.21       6.21
-lead_raw          lag_raw           1.5     1.5     7.95       7.95
-ref_n             fb_n              1.0     1.0     6.78       6.66
-up_pc             dn_pc             1.0     1.0     4.51       4.51
-up_b              dn_b              1.0     1.0     6.46       6.46
-up_pre_mid        dn_pre_mid        0.8     0.8     0.14       0.14
-up_reset_mid      dn_reset_mid      0.8     0.8     0.16       0.16
-up_eval_mid       dn_eval_mid       0.8     0.8     1.52       1.52
-up_long_set_mid   dn_long_set_mid   0.8     0.8     0.13       0.13
-lead_raw_b        lag_raw_b         0.8     0.8     2.98       2.98
-lead_mid          lag_mid           0.8     0.8     2.69       2.70
-lead_and          lag_and           0.8     0.8     0.07       0.07
-lead_b            lag_b             0.8     0.8     4.08       4.08
-lead              lag               0.8     0.8     1.89       1.89
-================  ================  ======  ======  =========  =========
+The effect of each net on the bench was found on the schematic with lumped
+loads at ss_n40C_1v71, before the evaluation stack and output pull-up were
+widened. The table below gives the detector bench with one group of nets
+(and twins) scaled from its budget and the rest at budget, where the budget
+alone gives a dead zone of 11.93 ps and no chart error (scratch runs named
+in the first column, ``signoff sim signoff/aegdel.toml detector --samples 0``,
+schematic).
 
-Every twin pair agrees within 2 %. The following table gives the nets of the
-central column, which have no twin (run lay2_phys, extracted layout).
+===========  =================================  ======  ==========  ======
+Run          Nets scaled                        Factor  Dead zone   Chart
+                                                        (ps)        errors
+===========  =================================  ======  ==========  ======
+tol2         every net                          2       15.73       0
+tol3         every net                          3       26.30       2
+tol4         every net                          4       no figure   -
+s_up15       up                                 1.5     14.83       0
+s_up2        up                                 2       20.05       0
+s_up         up                                 3       no figure   -
+s_b2         up_b                               2       14.83       0
+s_b          up_b                               3       16.84       0
+s_pc         up_pc                              3       6.98        0
+s_ref        ref                                3       11.93       0
+s_refn       ref_n                              3       11.93       0
+s_long       up_sharp, up_long, up_long_b       3       11.93       0
+s_latch      lead_raw to lead (latch, gate)     3       12.90       0
+s_clear      clear chain, hold, series nodes    3       9.02        0
+s_rest2      every net but up and up_b          2       8.12        0
+===========  =================================  ======  ==========  ======
 
-================  ======  ======  =========
-Net               Budget  Cw      Extracted
-                  (fF)    (fF)    (fF)
-================  ======  ======  =========
-clear_pulse       3.0     3.0     13.50
-clear             0.8     0.8     3.06
-clear_d1          0.8     0.8     3.19
-clear_d2          0.8     0.8     3.88
-clear_d3          0.8     0.8     3.01
-clear_late        0.8     0.8     3.29
-hold              0.8     0.8     1.68
-hold_b            0.8     0.8     5.06
-================  ======  ======  =========
+Only up and up_b widen the zone. Up must rise far enough within a short
+pulse to set the lead latch, and up_b must fall far enough to turn on the
+output pull-up. With the drawn wiring on every net, lumped from the
+extraction of this layout at the schematic's earlier sizes, the zone at ss
+was 16.84 ps (scratch run lB_0, schematic with lumped loads), and the
+extraction itself gave 20.0 ps (scratch run xB11, extracted). Up already
+carries two gates across the cell, so it can't reach its budget in any
+floorplan that keeps the race cores apart. The output pull-up was therefore
+widened from 1 to 2 um and the evaluation stack from 3 to 3.5 um.
 
-Thirty-six of the 44 nets are over budget, and the cell carries 127.8 fF of
-wiring against about 40 fF in the budget. The common cause is the channel.
-Every gate and every signal diffusion reaches its net on a met1 drop of up
-to 4.6 um (pair A) or 4.1 um (pair B), beside other drops 0.4 um away, so a
-net with both NMOS and PMOS pins pays about one channel height a pin
-whatever its track. Only the nets that stay in one shared diffusion column
-(up_pre_mid, up_reset_mid, up_long_set_mid, lead_and) are within budget.
-The nets over budget are explained below, each with its twin.
+The evaluation stack can't grow further. The table below gives the
+extraction at ss_n40C_1v71, a CI corner, and at the crossing ss_125C_1v71
+(slow, hot and at the low supply) for the sizes tried (scratch runs
+z_e3_o15, z_e3_o2, z_e35_o15 and z_e35_o2, ``signoff sim
+benches/crossings.toml detector``, and for 4 um runs drawn_e4_det_corners
+and drawn_e4, all extracted). At 4 um the detector at the hot crossing reported no lag for
+any error from -10 to -30 ps (run drawn_e4, crossings), because the
+evaluation outruns the reset there. At 3 um the zone at ss_n40C_1v71 comes
+within a search step of the limit (15.73 ps in run w3, detector.toml).
 
-ref, fb
-   Five gates (Xup_pre, both Xup_clock fingers, the reset inverter) and the
-   dn half's Xdn_reset, on 10 um of track left of the centre and 6 um right.
+=========================  ===============  ===============  =================================
+Evaluation, pull-up (um)   Zone at ss (ps)  Zone at ss_125   Chart errors at ss_125
+                                            (ps)
+=========================  ===============  ===============  =================================
+3, 1.5                     14.83            9.89             3 (long and wrapped)
+3, 2                       14.83            7.96             4
+3.5, 1.5                   11.93            4.04             5 (the primed 20 ps points too)
+3.5, 2                     10.93            2.04             5 (the primed 20 ps points too)
+4, 1.5                     9.90             no lag decided   -
+=========================  ===============  ===============  =================================
 
-up, dn
-   The output drains, Xdn_block in the other core and Xlead_raw_set at the
-   far edge of the latch, 13 um of track left and 6 um right.
-
-up_long, dn_long
-   The latch in pair B to Xlag_b in the other half's output gate, 8.5 um and
-   10 um of track across the centre.
-
-up_sharp, dn_sharp
-   Four drops in the core, a met3 riser up to pair B and 6 um of track there
-   to Xup_long_set0.
-
-up_long_b, dn_long_b
-   Both ends of the five-finger latch strip, the two PMOS gates and the
-   output gate Xlead_a2, 7 um of track.
-
-lead_raw, lag_raw
-   The latch in pair A at the cell edge and the output gates in pair B,
-   5 um and 3 um of track joined by a met3 riser.
-
-ref_n, fb_n
-   The reset inverter drives Xdn_reset_n in the other core and
-   Xup_long_set1 in pair B, 6 um and 5 um of track crossing in pair A and a
-   met3 riser.
-
-up_pc, dn_pc
-   Five drops (Xup_reset, Xup_block, both Xup_eval gates, Xup_load) on 3 um
-   of track.
-
-up_b, dn_b
-   Eight drops (both Xup_eval drains, Xup_load and Xup_hold, four gates) on
-   7 um of track.
-
-up_eval_mid, dn_eval_mid
-   The folded series stack leaves two columns of the middle node, joined
-   over the channel.
-
-lead_raw_b, lead_mid, lead_b, lead and their twins
-   Local nets of a latch or gate whose NMOS and PMOS pins meet only across
-   the channel.
-
-clear_pulse
-   All four latches' clear devices, two at the outer edges of pair A, on
-   24 um of track in pair A, 16 um in pair B and a riser.
-
-clear, clear_d1, clear_d2, clear_d3, clear_late
-   Each inverter's NMOS and PMOS halves meet across channel B, clear_d2
-   crosses the kit cell, and clear and clear_late reach its pins on met3.
-
-hold, hold_b
-   hold_b runs from the column to the Xup_hold and Xdn_hold gates of both
-   cores, 17 um of track, and hold has two gate drops.
-
-The floorplan of the architecture (about 35 by 12 um) is not met. The cell
-is 18.0 um high because both channels carry every net of their row pair,
-and meeting the budget needs most local nets on li1 or met1 inside the row
-pair, with NMOS and PMOS gates on one poly line, so that only the nets
-listed in the first table reach a channel.
+The hot crossing misreads long errors at every size, and the schematic with
+the budget's loads at the earlier sizes misread the 325 ps lead there too
+(scratch run xc_old_sch). It stays listed with the crossings in the
+sign-off's open items.
 
 3. Extracted detector
 =====================
 
-The runs of this section are of the earlier one-row layout (121 by 16.7 um,
-270 fF of wiring), which held the same devices without the hold inverter.
-The detector bench has not been run on the present cell's extraction.
-
 The following table gives the detector bench on the extracted detector with
-schematic receivers (``signoff sim signoff/detector.toml detector``, one
-corner a run). The first three runs are of the schematic's sizes. Edges are
-at the pins, and the chart column counts misread chart points.
+schematic receivers (``signoff sim signoff/detector.toml detector --samples 0``,
+one corner a run, run drawn_det_corners). Edges are at the pins.
 
-=============  ===========  ==========  ==========  ==========  ======  ======
-Corner         Run          Dead zone   Lead edge   Lag edge    Chart   CPU s
-=============  ===========  ==========  ==========  ==========  ======  ======
-tt_025C_1v80   lay4_det_tt  none        none        none        -       84
-ss_n40C_1v71   lay4_det_ss  none        none        none        -       85
-ff_125C_1v89   lay4_det_ff  5.9 ps      +5.9 ps     -7.9 ps     2       41
-tt_025C_1v80   both_det_tt  2.0 ps      -2.0 ps     -4.1 ps     0       59
-ss_n40C_1v71   both_det_ss  9.0 ps      +1.8 ps     -13.1 ps    2       51
-ff_125C_1v89   both_det_ff  14.8 ps     +10.8 ps    -18.0 ps    0       70
-=============  ===========  ==========  ==========  ==========  ======  ======
+=============  ==========  ==========  ==========  ======  ======
+Corner         Dead zone   Lead edge   Lag edge    Chart   CPU s
+                                                   errors
+=============  ==========  ==========  ==========  ======  ======
+tt_025C_1v80   5.87 ps     +1.91 ps    -8.09 ps    0       61
+ss_n40C_1v71   10.91 ps    +4.72 ps    -17.22 ps   0       73
+ff_125C_1v89   1.96 ps     -2.00 ps    -5.97 ps    0       66
+=============  ==========  ==========  ==========  ======  ======
 
-At the schematic's sizes no decision turns within 31 ps at tt and ss. A
-transient of the tt deck (scratch run probe4_tt) shows the cause. The reset
-inverter's pull-up (0.42 um by 0.5 um) takes 550 ps after ref falls to lift
-ref_n to 1 V through its 7.7 fF of wiring, so the next reset window leaves
-up_pc at about 1 V, and up and dn both stay high and block each other's
-precharge.
-
-The runs named both_det are of the devices resized for the wiring, with the
-same placement: the reset inverter's pull-up 1 um by 0.15 um, the precharge
-pair 2 um wide and the output pull-up 3 um wide. These sizes meet the dead
-zone at every corner, and ten mismatch samples at tt gave 6.86 ps in the
-widest zone with the decision edges at the pins within -11.50 and +7.76 ps
-(lead) and -16.63 and +2.62 ps (lag) at three sigma (scratch run
-both_agl_mc). At ss a 325 ps lead reads lag and a -175 ps lag reads lead,
-because up is held high through every cycle and blocks the precharge of
-dn_pc.
-
-With those sizes in every bench of aegdel.toml (clean-clone run ciE), the
-loop bench at ss_n40C_1v71 found no decision at an end of its dead-zone
-sweep (+22.0 or -22.1 ps), the standby current read 21.5 uA at tt against
-the limit of 20 uA, and the loop's power rose from 3.32 to 3.88 mW at tt.
-In standby up_b and dn_b float at 1.31 V and the wider output pull-ups
-conduct. A weak keeper on up_b and dn_b (0.42 um by 4 um, gated by the
-output) brought the standby current to 18.8 uA (scratch run hold_sby_tt)
-but widened the zone to 10.8 ps at tt and moved the lead edge to +26.7 ps
-at ss (scratch runs hold_det_tt and hold_det_ss), since it restores the
-small discharges of up_b that decide the small errors. The schematic
-therefore keeps the sizes that the loop was signed off with, and the drawn
-detector is not back in the loop.
+The schematic with the budget's loads took 44 to 55 CPU s a corner (scratch
+runs sz_CORNER, with the 4 um stack), so the extraction costs the bench
+about 10 to 20 CPU s a corner.
 
 4. Design failures
 ==================
 
-Poly contact to the tap ring
-   Magic reported licon.9 and psdm.5a, because a poly contact must stand
-   0.235 um from P diffusion, the p+ tap ring included. The gate contacts
-   were moved 0.33 um from the diffusion, with 0.45 um more before the ring.
+One row of each polarity
+   The first cell placed every device in one NMOS and one PMOS row, 121 um
+   by 16.9 um, with 270 fF of wiring. At the schematic's sizes the
+   extraction decided nothing within 31 ps at tt and ss. The halves were
+   mirrored about a central column and folded into two row pairs.
 
-Shared channel for both halves
-   Routing every net in one channel over the whole cell gave the twins
-   unequal and large wiring loads (ref_n 23.6 fF against 7.1 fF on fb_n,
-   4.5 fF from up_pc to dn_pc), so the extracted detector lost its symmetry.
-   The halves are now mirrored about the centre line.
+Channel between the rows
+   With two row pairs (31.7 um by 18.0 um) every gate and diffusion still
+   dropped on met1 through a channel of nine or ten met2 tracks, and the
+   cell carried 127.8 fF with 36 of 44 nets over budget. The channel was
+   removed: the NMOS and PMOS rows now face each other 1.2 um apart, gates
+   of one net share one poly line and the tracks run over the devices.
 
-Kit cell's nets in the wrong track order
-   The first mirrored layout matched in LVS with clear and clear_late as one
-   net, because the A pin's met2 drop crossed the clear_late track. The
-   kit cell's nets now take their tracks in a fixed order with clear on top,
-   and no other track runs above it under the cell.
+Evaluation stack in three fingers
+   Folded into fingers, the 3 um evaluation stack split its middle node and
+   its clock gate over several columns, which added wiring to up_b and ref.
+   Each device of the stack is now one finger.
 
-Reset inverter far from the centre line
-   With the long latch outside the race core, ref_n and fb_n carried
-   12.9 fF each and the bench found no decision at tt (run lay_det_tt) or ss
-   (run lay_det_ss). The long latch, the reset inverter and the reset device
-   it drives were moved beside the centre line, which brought ref_n to
-   8.8 fF but raised ref and up, and the bench still found no decision at tt.
+Race core sized for the budget alone
+   At the earlier sizes the compact cell's extraction gave 20.0 ps at ss
+   (scratch run xB11), because up and up_b stay over budget. The output
+   pull-up and the evaluation stack were widened (section 2).
 
-Reset inverter too weak for its wiring
-   With the 0.42 um by 0.5 um pull-up the reset inverter raised ref_n to
-   only 1 V through 8.8 fF before the next edge, the reset window left up_pc
-   at about 1 V, and up and dn blocked each other (runs lay2_det_tt and
-   lay2_det_ss gave no figure). Shortened to 0.15 um and widened to 1 um,
-   with the output and precharge devices widened, it met the zone on the
-   extraction but failed in the loop at ss and in standby (section 3), so
-   the schematic keeps the 0.42 um by 0.5 um pull-up for now.
+Evaluation stack at 4 um
+   A 4 um stack gave the narrowest zone at the CI corners, but at the hot
+   crossing ss_125C_1v71 the extraction reported no lag at all, and wider
+   reset stacks did not bring it back (scratch runs z_e4_r13 and z_e4_r15).
+   The stack is 3.5 um.
 
-Clear pulse chain shortened
-   The drawn wiring stretches the clear pulse from 634 ps to 1.41 ns at tt
-   (scratch run probe). Inverters of 0.3 um length restore 600 ps, but the
-   long latches, which regenerate through 23 fF and 14 fF, then settle in
-   the wrong state at every corner, so the chain was left at 0.5 um.
+Receivers replaced by kit buffers
+   Driven through kit buffers instead of the receivers, the extraction
+   misread long and wrapped errors at ff with every driver tried and, with
+   slower edges, at tt and ss as well (scratch runs cell_drive_buf2,
+   cell_drive_clkbuf4 and cell_drive_clkbuf16, extracted). The reset window
+   is the time from an input's rise to the fall of its long-channel reset
+   inverter, so it follows the input edge. The detector's bench keeps the
+   receivers in front, and its rows in signoff/detector.toml stay open until
+   the receivers are drawn.

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# detector.py    Compact layout of the phase detector
+# detector.py    Standard-cell style layout of the phase detector
 # ------------------------------------------------------------------------------
 
 import math
@@ -8,49 +8,63 @@ import sys
 
 import klayout.db as db
 
-SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits",
-                         "detector.spice")
+SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits", "detector.spice")
 
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# Two row pairs share the vdd rail: pair A (race core, lead raw latch) below
-# it and pair B (long latch, lead output) above it. Each row lists its devices
-# from the central column outward. A name is an up-half device, placed left
-# of the centre with its twin mirrored right; a tuple interleaves the fingers
-# of a series pair; a list is a column pair [left, right] at mirrored spots.
+# Row pair A holds the race cores, B the latches and output gates, C the
+# clear chain around the kit cell. A and B share the vdd rail, B and C the
+# upper vss rail. Each entry is a slot along a row pair: "c" a contact
+# column, "n" a diffusion joint without contact, "b" a diffusion break,
+# "kit" the kit cell, or a gate as (NMOS, PMOS) with either of them None.
+# A gate contact sits in the gap beside its own device, a shared poly line's
+# at the NMOS side, and a third item "p" moves it to the PMOS side. Halves
+# are listed from the central column outward as the up half, and the dn
+# half is their mirror.
 
-ROWS = {
-    ("A", "n"): [["Xhold_b_n", None], ["Xref_n_n", "Xfb_n_n"],
-                 "Xup_out_n", "Xup_reset_n", "Xup_reset",
-                 ("Xup_clock", "Xup_eval"), "Xup_sharp_n",
-                 "Xlead_raw_clear", "Xlead_raw_set", "Xlead_raw_fb_n", "Xlead_raw_n"],
-    ("A", "p"): [["Xhold_b_p", None], ["Xref_n_p", "Xfb_n_p"],
-                 "Xup_out_p", "Xup_pre", "Xup_block",
-                 "Xup_load", "Xup_hold", "Xup_sharp_p",
-                 "Xlead_raw_p", "Xlead_raw_fb_p"],
-    ("B", "p"): [["Xclear_d2_p", "Xclear_d3_p"], ["Xclear_d1_p", "Xclear_d4_p"],
-                 "Xup_long_fb_p", "Xup_long_p",
-                 "Xlead_b_p", "Xlead_a1_p", "Xlead_a2_p", "Xlead_drive_p"],
-    ("B", "n"): [["Xclear_d2_n", "Xclear_d3_n"], ["Xclear_d1_n", "Xclear_d4_n"],
-                 "Xup_long_set0", "Xup_long_set1", "Xup_long_n", "Xup_long_clear",
-                 "Xup_long_fb_n",
-                 "Xlead_b_n", "Xlead_a1_n", "Xlead_a2_n", "Xlead_drive_n"],
+PAIRS = ("A", "B", "C")
+
+CENTRE = {
+    "A": ["c", ("Xhold_b_n", "Xhold_b_p"), "c"],
+    "B": [],
+    "C": ["c", ("Xclear_d3_n", "Xclear_d3_p"), "c", ("Xclear_d4_n", "Xclear_d4_p"), "c", "b",
+          "c", ("Xclear_d2_n", "Xclear_d2_p"), "c", ("Xclear_d1_n", "Xclear_d1_p"), "c", "kit", "c"],
 }
 
-TWIN_WORDS = {"up": "dn", "dn": "up", "ref": "fb", "fb": "ref", "lead": "lag", "lag": "lead"}
-UP_WORDS = ("up", "ref", "lead")
-SUPPLIES = ("vdd", "vss")
-PORTS = ["ref", "fb", "clear", "hold", "lead", "lag", "vdd", "vss"]
+HALF = {
+    "A": ["c", ("Xref_n_n", "Xref_n_p"), "c", ("Xup_reset_n", None, "p"), "n", ("Xup_reset", None), "c",
+          (None, "Xup_block"), "c", ("Xup_clock", "Xup_pre"), "c", ("Xup_eval", "Xup_load"), "c",
+          (None, "Xup_hold"), "c", ("Xup_out_n", "Xup_out_p"), "c", "b",
+          "c", ("Xup_sharp_n", "Xup_sharp_p"), "c"],
+    "B": ["c", ("Xup_long_set1", None, "p"), "n", ("Xup_long_set0", None), "c",
+          ("Xup_long_fb_n", "Xup_long_fb_p"), "c", ("Xup_long_n", "Xup_long_p", "p"), "c",
+          ("Xup_long_clear", None), "c", ("Xlead_raw_clear", None), "c",
+          ("Xlead_raw_n", "Xlead_raw_p", "p"), "c", ("Xlead_raw_fb_n", "Xlead_raw_fb_p"), "c",
+          ("Xlead_raw_set", None), "c", ("Xlead_a2_n", "Xlead_a2_p"), "c",
+          ("Xlead_a1_n", "Xlead_a1_p"), "c", ("Xlead_b_n", "Xlead_b_p"), "c", "b",
+          "c", ("Xlead_drive_n", "Xlead_drive_p"), "c"],
+    "C": [],
+}
 
-# kit cell in column B, flipped so that VPWR lies on the shared vdd rail
-XOR_CELL = "sky130_fd_sc_hd__xor2_1"
-XOR_SOURCE = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
-XOR_WIDTH = 3.22
-XOR_HEIGHT = 2.72
-XOR_WELL = 1.305                      # its nwell edge above VGND
-XOR_PINS = {"A": ("clear", 1.12, 1.175), "B": ("clear_late", 1.785, 1.16),
-            "X": ("clear_pulse", 2.99, 1.53)}
+LOW_ROW   = {"A": "n", "B": "p", "C": "n"}                                  # row on the lower rail
+RAIL_NETS = {"A": ("vss", "vdd"), "B": ("vdd", "vss"), "C": ("vss", "vdd")}
+
+TWIN_WORDS = {"up": "dn", "dn": "up", "ref": "fb", "fb": "ref", "lead": "lag", "lag": "lead"}
+UP_WORDS   = ("up", "ref", "lead")
+SUPPLIES   = ("vdd", "vss")
+PORTS      = ["ref", "fb", "clear", "hold", "lead", "lag", "vdd", "vss"]
+
+# kit cell, VGND on the upper vss rail and VPWR under the top vdd rail; its
+# pins are reached from the left on met1 tracks at fixed heights above VGND
+XOR_CELL      = "sky130_fd_sc_hd__xor2_1"
+XOR_SOURCE    = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+XOR_WIDTH     = 3.22
+XOR_PINS      = {"clear": (0.95, 1.16), "clear_late": (0.8, 1.53), "clear_pulse": (2.59, 0.76)}
+XOR_TRACKS    = {"clear": 1.16, "clear_late": 1.56, "clear_pulse": 0.76}
+XOR_RAIL_KEEP = 2.21       # tracks above this would touch VPWR
+XOR_KEEP      = 0.75       # cell edge to the first contact column
+XOR_NSDM      = 0.19       # its n implant below VGND
 
 # ------------------------------------------------------------------------------
 # Layers and rules (um)
@@ -60,37 +74,40 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
     "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "met1_label": (68, 5), "met1_pin": (68, 16), "met2_label": (69, 5), "met2_pin": (69, 16),
-    "boundary": (235, 4),
+    "met2": (69, 20), "li1_label": (67, 5), "li1_pin": (67, 16),
+    "met1_label": (68, 5), "met1_pin": (68, 16), "boundary": (235, 4),
 }
 
-MAX_FINGER = 1.5
-MIN_WIDTH = 0.42
-HALF_PITCH = 0.40    # contact column to gate, so that every met1 drop clears its neighbour
-BREAK = 0.56         # contact columns either side of a diffusion break
-CONTACT = 0.17
-CONTACT_PITCH = 0.36
-DIFF_END = 0.145     # diffusion past a contact column's centre
-GATE_CONTACT = 0.33  # diffusion edge to the poly contact, clear of the p implant
-STRAP = 0.26         # met1 drop width, encloses mcon and via
-VIA_REACH = 0.16     # met1 past a via centre along the drop
-TRACK = 0.46         # met2 track pitch, so opposite drops to adjacent tracks clear
-TRACK_WIDTH = 0.26
-PAD = 0.185          # met2 past a via centre along its track
-TRACK_GAP = 0.30     # end to end on one track
-CHANNEL_EDGE = 0.775 # diffusion edge to the nearest track
-TAP_HALF = 0.205
-TAP_GAP = 0.30       # tap strip to diffusion
-IMPLANT = 0.125
-WELL = 0.18
-CROSS = 0.5          # centre line to the vias of a crossover
-CROSS_KEEP = 1.0     # centre line to the first contact column in pair A
-XOR_KEEP = 0.6       # kit cell edge to the first diffusion in pair B
-RISER_PITCH = 0.65
-KIT_CHANNEL = 2.35   # vdd rail to the lowest track of pair B, above the kit pin stubs
-RISER_KEEP = 2.05    # centre line to a riser, clear of the crossovers and kit pins
-EDGE = 0.8           # outermost diffusion to the cell edge, room for the vss straps
+MAX_FINGER     = 4.0      # race devices stay single: one middle node, one clock gate
+MIN_WIDTH      = 0.42
+GAP            = {"A": 0.9, "B": 1.2, "C": 0.9}   # NMOS to PMOS; B keeps li1 runs between contact rows
+PAD_OFFSET     = {"n": 0.29, "p": 0.35}   # diffusion edge to gate contact, clear of psdm
+CONTACT        = 0.17
+CONTACT_PITCH  = 0.36
+DIFF_END       = 0.145    # diffusion past a contact column's centre
+GATE_REACH     = 0.37     # gate to contact column, so that li1 and mcon clear
+POLY_KEEP      = 0.22     # gate edge to contact column, clear of a wider neighbour
+BREAK          = 0.56
+LI             = 0.085    # half width of li1 and mcon
+LI_SPACE       = 0.17
+TRACK          = 0.40
+TRACK_HALF     = 0.13     # met1 around a via, and met2
+WIRE_HALF      = 0.115    # met1 track, just enclosing its mcons
+MCON_END       = 0.145
+VIA_END        = 0.16
+TRACK_GAP      = 0.14
+RAIL           = 0.17
+RAIL_CLEAR     = 0.51     # rail centre to the nearest track
+CROSS          = 0.5      # centre line to the vias of a crossover
+RISER_KEEP     = 1.0      # centre line to a riser, clear of the crossovers
+RISER_PITCH    = 0.45
+TAP_HALF       = 0.205
+TAP_GAP        = 0.30
+IMPLANT        = 0.125
+WELL           = 0.18
+EDGE           = 0.6
+JUMPER_SPAN    = 3.0      # longest net joined on li1 in the gap
+NEIGHBOUR_COST = 1.0      # track choice: um beside another net against um of li1
 
 
 class Unroutable(Exception):
@@ -113,9 +130,6 @@ class Canvas:
     def square(self, layer, x, y, half):
         self.box(layer, x - half, y - half, x + half, y + half)
 
-    def label(self, layer, text, x, y):
-        self.cell.shapes(self.index[layer]).insert(db.Text(text, db.Trans(nm(x), nm(y))))
-
 
 # ------------------------------------------------------------------------------
 # Schematic
@@ -130,6 +144,10 @@ def twin(net):
 
 def twin_device(name):
     return "X" + twin(name[1:])
+
+
+def is_up(net):
+    return net.split("_")[0] in UP_WORDS
 
 
 def read_devices(path):
@@ -155,470 +173,513 @@ def read_devices(path):
     return devices
 
 
+def finger_count(width):
+    return max(1, math.ceil(width / MAX_FINGER - 1e-9))
+
+
+def finger_width(device):
+    return device["w"] / finger_count(device["w"])
+
+
 def check_devices(devices):
     placed = []
-    for row, items in ROWS.items():
-        for item in items:
-            if isinstance(item, list):
-                pair = [name for name in item if name]
-            else:
-                names = item if isinstance(item, tuple) else (item,)
-                pair = [name for name in names] + [twin_device(name) for name in names]
-            for name in pair:
-                if name not in devices:
-                    sys.exit(f"detector.py: {name} is placed but not in the schematic")
-                if devices[name]["kind"] != row[1]:
-                    sys.exit(f"detector.py: {name} is placed in the wrong row")
-            placed += pair
-            if isinstance(item, list) and item[1] != twin_device(item[0]):
-                continue
-            for name in names if not isinstance(item, list) else item[:1]:
-                left, right = devices[name], devices[twin_device(name)]
-                terminals = ("drain", "gate", "source")
-                if [right[t] for t in terminals] != [twin(left[t]) for t in terminals]:
-                    sys.exit(f"detector.py: {right['name']} is not the twin of {name}")
-    missing = sorted(set(devices) - set(placed))
-    doubled = sorted({name for name in placed if placed.count(name) > 1})
-    if missing or doubled:
-        sys.exit(f"detector.py: placement and schematic differ: missing {missing}, doubled {doubled}")
+    for pair in PAIRS:
+        names = [name for entry in HALF[pair] if isinstance(entry, tuple) for name in entry[:2] if name]
+        for name in names:
+            if name not in devices or twin_device(name) not in devices:
+                sys.exit(f"detector.py: {name} or its twin is not in the schematic")
+            left, right = devices[name], devices[twin_device(name)]
+            terminals = ("drain", "gate", "source")
+            if [right[t] for t in terminals] != [twin(left[t]) for t in terminals]:
+                sys.exit(f"detector.py: {right['name']} is not the twin of {name}")
+        placed += names + [twin_device(name) for name in names]
+        placed += [name for entry in CENTRE[pair] if isinstance(entry, tuple) for name in entry[:2] if name]
+    for entry in [e for pair in PAIRS for e in HALF[pair] + CENTRE[pair] if isinstance(e, tuple)]:
+        for kind, name in zip("np", entry[:2]):
+            if name and devices[name]["kind"] != kind:
+                sys.exit(f"detector.py: {name} is placed in the wrong row")
+    wrong = sorted(name for name in devices if placed.count(name) != finger_count(devices[name]["w"]))
+    if wrong:
+        sys.exit(f"detector.py: placement and schematic differ in the fingers of {wrong}")
 
 
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
 
-def finger_count(width):
-    return max(1, math.ceil(width / MAX_FINGER - 1e-9))
+def gate_reach(slot):
+    return max(GATE_REACH, slot["length"] / 2 + POLY_KEEP)
 
 
-def row_fingers(items, devices):
-    """Fingers from the column outward as (left device, right device or None,
-    count, side)."""
-    result = []
-    for item in items:
-        if isinstance(item, list):
-            left, right = devices[item[0]], devices[item[1]] if item[1] else None
-            count = max(finger_count(left["w"]), finger_count(right["w"]) if right else 1)
-            side = "L" if item[1] == twin_device(item[0]) else "C"
-            result += [(left, right, count, side)] * count
-        elif isinstance(item, tuple):
-            first, second = (devices[name] for name in item)
-            count = max(finger_count(first["w"]), finger_count(second["w"]))
-            for index in range(count):
-                order = (first, second) if index % 2 == 0 else (second, first)
-                result += [(device, devices[twin_device(device["name"])], count, "L")
-                           for device in order]
+def pad_width(slot):
+    return max(slot["length"], 0.27)
+
+
+def place_group(entries, devices):
+    """Slots with their distance from the group's first contact column."""
+    slots = []
+    for entry in entries:
+        if isinstance(entry, tuple):
+            n_device, p_device = (devices[name] if name else None for name in entry[:2])
+            both = bool(n_device and p_device)
+            slots.append({"kind": "g", "n": n_device, "p": p_device,
+                          "length": max(d["l"] for d in (n_device, p_device) if d),
+                          "split": both and n_device["gate"] != p_device["gate"],
+                          "level": entry[2] if len(entry) > 2 else ("n" if n_device else "p")})
         else:
-            device = devices[item]
-            count = finger_count(device["w"])
-            result += [(device, devices[twin_device(item)], count, "L")] * count
-    return result
+            slots.append({"kind": entry})
+    offset = 0.0
+    for index, slot in enumerate(slots):
+        previous = slots[index - 1] if index else {"kind": ""}
+        if slot["kind"] == "g" and previous["kind"] == "n":
+            before = slots[index - 2]
+            offset = before["offset"] + max((pad_width(before) + pad_width(slot)) / 2 + 0.21,
+                                            (before["length"] + slot["length"]) / 2 + 0.25)
+        elif slot["kind"] == "g":
+            offset += gate_reach(slot)
+        elif slot["kind"] == "c" and previous["kind"] == "g":
+            offset += gate_reach(previous)
+        elif slot["kind"] == "c" and previous["kind"] == "kit":
+            offset += XOR_WIDTH + 2 * XOR_KEEP
+        elif previous["kind"] and slot["kind"] in "cb":
+            offset += BREAK / 2
+        slot["offset"] = offset
+    for index, slot in enumerate(slots):
+        if slot["kind"] == "n":
+            slot["offset"] = (slots[index - 1]["offset"] + slots[index + 1]["offset"]) / 2
+    return slots
 
 
-def half_pitch(length):
-    return max(HALF_PITCH, math.ceil((length / 2 + 0.22) / 0.005 - 1e-9) * 0.005)
-
-
-def partner_length(device, devices):
-    """Gate length of the other row's device of the same gate (Xname_n and
-    Xname_p), so that the two stand at one pitch and their drops line up."""
-    name = device["name"]
-    if name[-2:] not in ("_n", "_p"):
-        return 0
-    partner = devices.get(name[:-2] + ("_p" if name.endswith("_n") else "_n"))
-    return partner["l"] if partner else 0
-
-
-def place_row(items, devices, start):
-    """Each finger as a dict: distances from the centre line of its inner
-    contact column, gate and outer column, and the terminal role facing the
-    column. Neighbours share diffusion where their nets allow."""
-    fingers = row_fingers(items, devices)
-    placed = []
-    for index, (left, right, count, side) in enumerate(fingers):
-        nets = {role: left[role] for role in ("drain", "source")}
-        previous = placed[-1] if placed else None
-        shared = None
-        if previous:
-            for role in ("drain", "source"):
-                if nets[role] == previous["outer_net"]:
-                    shared = role
-        if shared:
-            inner_role = shared
-            inner = previous["outer"]
-            if right is not None and previous["right"] is not None:
-                right_outer = previous["right"][previous["outer_role"]]
-                if right[inner_role] != right_outer:
-                    sys.exit(f"detector.py: {right['name']} can't share diffusion as "
-                             f"{left['name']} does, so the halves are not twins")
+def solve_row(slots, row):
+    """Net of every contact and joint of one row, from the devices that
+    share it. Of two orders that fit, the one whose columns match the other
+    row's nets is taken, so that drains meet on one li1 strip."""
+    other = "p" if row == "n" else "n"
+    strips = []
+    for i in (i for i, slot in enumerate(slots) if slot["kind"] == "g" and slot[row]):
+        if strips and i == strips[-1][-1] + 2:
+            strips[-1].append(i)
         else:
-            following = fingers[index + 1][0] if index + 1 < len(fingers) else None
-            ahead = {following["drain"], following["source"]} if following else set()
-            candidates = [role for role in ("drain", "source") if nets[role] in ahead]
-            candidates.sort(key=lambda role: nets[role] in SUPPLIES)
-            outer_role = candidates[0] if candidates else "source"
-            inner_role = "source" if outer_role == "drain" else "drain"
-            inner = start if previous is None else previous["outer"] + BREAK
-        outer_role = "source" if inner_role == "drain" else "drain"
-        length = max(left["l"], right["l"] if right else 0, partner_length(left, devices))
-        pitch = half_pitch(length)
-        width = left["w"] / count
-        right_width = right["w"] / count if right else None
-        placed.append({"left": left, "right": right, "side": side, "length": length,
-                       "width": width, "right_width": right_width,
-                       "inner": inner, "gate": inner + pitch, "outer": inner + 2 * pitch,
-                       "inner_role": inner_role, "outer_role": outer_role,
-                       "outer_net": left[outer_role], "shared": bool(shared)})
-    return placed
+            strips.append([i])
+    for slot in slots:
+        slot.setdefault("net", {"n": None, "p": None})
+    for strip in strips:
+        options = []
+        for first in (("drain", "source"), ("source", "drain")):
+            device = slots[strip[0]][row]
+            nets = {strip[0] - 1: device[first[0]], strip[0] + 1: device[first[1]]}
+            for i in strip[1:]:
+                device = slots[i][row]
+                if nets[i - 1] not in (device["drain"], device["source"]):
+                    break
+                nets[i + 1] = device["source"] if device["drain"] == nets[i - 1] else device["drain"]
+            else:
+                matches = sum(slots[i]["net"][other] == net for i, net in nets.items())
+                options.append((-matches, len(options), nets))
+        if not options:
+            sys.exit(f"detector.py: {[slots[i][row]['name'] for i in strip]} can't share diffusion")
+        for i, net in min(options)[2].items():
+            if slots[i]["kind"] not in "cn" or (slots[i]["kind"] == "n" and i in (strip[0] - 1, strip[-1] + 1)):
+                sys.exit(f"detector.py: slot {i} next to {slots[strip[0]][row]['name']} can't hold {net}")
+            slots[i]["net"][row] = net
 
 
 def contacts_along(width):
     count = max(1, int((width - 0.08 + CONTACT) / CONTACT_PITCH + 1e-9))
-    span = count * CONTACT_PITCH - CONTACT
-    start = (width - span) / 2 + CONTACT / 2
+    start = (width - count * CONTACT_PITCH + CONTACT) / 2 + CONTACT / 2
     return [start + index * CONTACT_PITCH for index in range(count)]
 
 
+class Cell:
+    def __init__(self, devices):
+        self.groups = {}
+        for pair in PAIRS:
+            mirror = [tuple(twin_device(n) if n else None for n in e[:2]) + tuple(e[2:])
+                      if isinstance(e, tuple) else e for e in HALF[pair]]
+            group = {"half": place_group(HALF[pair], devices), "mirror": place_group(mirror, devices),
+                     "centre": place_group(CENTRE[pair], devices)}
+            for slots in group.values():
+                for row in "npn":
+                    solve_row(slots, row)
+            self.groups[pair] = group
+
+        # x: halves start a break past the central column
+        starts, reach = {}, []
+        for pair, group in self.groups.items():
+            span = group["centre"][-1]["offset"] if group["centre"] else 0.0
+            starts[pair] = span / 2 + (BREAK if group["centre"] else BREAK / 2)
+            reach.append(starts[pair] + group["half"][-1]["offset"] if group["half"] else span / 2)
+        self.centre = middle = max(reach) + DIFF_END + EDGE
+        self.width = 2 * middle
+        for pair, group in self.groups.items():
+            for slot in group["half"]:
+                slot["x"] = middle - starts[pair] - slot["offset"]
+            for slot in group["mirror"]:
+                slot["x"] = middle + starts[pair] + slot["offset"]
+            for slot in group["centre"]:
+                slot["x"] = middle - group["centre"][-1]["offset"] / 2 + slot["offset"]
+        centre = self.groups["C"]["centre"]
+        self.xor_x = next(centre[i - 1]["x"] for i, s in enumerate(centre) if s["kind"] == "kit") + XOR_KEEP
+
+        # y: each pair's low row on its lower rail, the gap, then its high row
+        self.rows, self.rails = {}, {}
+        base = 0.0
+        for pair in PAIRS:
+            low, high = LOW_ROW[pair], "p" if LOW_ROW[pair] == "n" else "n"
+            widest = {row: max(finger_width(s[row]) for g in self.group_list(pair) for s in g
+                               if s["kind"] == "g" and s[row]) for row in "np"}
+            low_edge = base + TAP_HALF + TAP_GAP + widest[low]
+            top = low_edge + GAP[pair] + widest[high] + TAP_GAP + TAP_HALF
+            self.rows[(pair, low)] = {"edge": low_edge, "sign": -1, "widest": widest[low]}
+            self.rows[(pair, high)] = {"edge": low_edge + GAP[pair], "sign": 1, "widest": widest[high]}
+            self.rails[pair] = (base, top)
+            base = top
+        self.vss_a, self.vdd = self.rails["A"]
+        self.vss_b, self.vdd_c = self.rails["C"]
+
+    def group_list(self, pair):
+        return [g for g in self.groups[pair].values() if g]
+
+    def level(self, pair, row):
+        info = self.rows[(pair, row)]
+        return info["edge"] - info["sign"] * PAD_OFFSET[row]
+
+    def tracks(self, pair):
+        low, high = self.rails[pair]
+        anchor = low + (XOR_TRACKS["clear"] if pair == "C" else RAIL_CLEAR)
+        y = anchor - TRACK * math.floor((anchor - low - RAIL_CLEAR) / TRACK + 1e-9)
+        return [round(y + k * TRACK, 4) for k in range(int((high - RAIL_CLEAR - y) / TRACK + 1e-9) + 1)]
+
+
 # ------------------------------------------------------------------------------
-# Tracks
+# Pins and li1
 # ------------------------------------------------------------------------------
 
-def is_up(net):
-    return net.split("_")[0] in UP_WORDS
+def clash(rect, net, shapes, space):
+    x1, y1, x2, y2 = rect
+    return {other for (a1, b1, a2, b2), other in shapes
+            if other != net and x1 < a2 + space and a1 < x2 + space and y1 < b2 + space and b1 < y2 + space}
 
 
-def assign_tracks(pair, segments, crossing, constraints, kit_keys, centre):
-    """Tracks of one channel, counted from its n row. A crossing pair and
-    its twins form one unit over two tracks. Units go in once every unit
-    that must lie nearer the n row is in."""
-    units = []
-    for up_net, dn_net in crossing:
-        units.append([((pair, up_net, "L"), 0), ((pair, twin(up_net), "R"), 0),
-                      ((pair, dn_net, "L"), 1), ((pair, twin(dn_net), "R"), 1)])
-    crossing_count = len(units)
-    grouped = {key for unit in units for key, _ in unit}
-    for key in sorted(segments, key=lambda key: segments[key]):
-        if key[0] != pair or key in grouped or key[2] == "R":
+def reach(pin, y):
+    x1, y1, x2, y2 = pin["rect"]
+    return (pin["x"] - LI, min(y1, y - LI), pin["x"] + LI, max(y2, y + LI))
+
+
+def collect_pins(cell):
+    """Contact columns and gate contacts of every net with their li1. An
+    NMOS and a PMOS column of one signal net share a strip across the gap."""
+    pins = {pair: {} for pair in PAIRS}
+    li1 = []
+    for pair in PAIRS:
+        rail = dict(zip(RAIL_NETS[pair], cell.rails[pair]))
+        for slots in cell.group_list(pair):
+            for index, slot in enumerate(slots):
+                x, found = slot["x"], []
+                if slot["kind"] == "c":
+                    for row in (row for row in "np" if slot["net"][row]):
+                        net, info = slot["net"][row], cell.rows[(pair, row)]
+                        width = min(finger_width(s[row]) for s in slots[max(index - 1, 0):index + 2]
+                                    if s["kind"] == "g" and s[row])
+                        ys = [info["edge"] + info["sign"] * offset for offset in contacts_along(width)]
+                        slot.setdefault("contacts", {})[row] = ys
+                        low, high = min(ys) - LI - 0.08, max(ys) + LI + 0.08
+                        if net in SUPPLIES:
+                            low, high = min(low, rail[net]), max(high, rail[net])
+                        found.append((net, low, high))
+                    if len(found) == 2 and found[0][0] == found[1][0] and found[0][0] not in SUPPLIES:
+                        found = [(found[0][0], min(found[0][1], found[1][1]), max(found[0][2], found[1][2]))]
+                elif slot["kind"] == "g":
+                    if slot["split"]:
+                        pads = [(slot[row]["gate"], cell.level(pair, row)) for row in "np"]
+                    else:
+                        pads = [((slot["n"] or slot["p"])["gate"], cell.level(pair, slot["level"]))]
+                    found = [(net, y - 0.175, y + 0.175) for net, y in pads]
+                for net, low, high in found:
+                    rect = (x - LI, low, x + LI, high)
+                    li1.append((rect, net))
+                    if net not in SUPPLIES:
+                        pins[pair].setdefault(net, []).append({"x": x, "rect": rect})
+    for net, (px, py) in XOR_PINS.items():
+        x, y = cell.xor_x + px, cell.vss_b + py
+        pins["C"].setdefault(net, []).append({"x": x, "y": y, "rect": (x - LI, y - LI, x + LI, y + LI), "kit": True})
+    return pins, li1
+
+
+# ------------------------------------------------------------------------------
+# Routing
+# ------------------------------------------------------------------------------
+# Every net of a row pair takes a horizontal met1 track over the rows and
+# reaches it from its pins on li1; short local nets run on li1 in the gap.
+# A net and its twin take one track, mirrored. Nets in two row pairs climb
+# on met2, and the nets that cross the centre line swap tracks there.
+
+class Router:
+    def __init__(self, cell, li1):
+        self.cell, self.li1 = cell, li1
+        self.busy, self.done = {p: {} for p in PAIRS}, {p: set() for p in PAIRS}   # track -> [(x1, x2, net)]
+        self.mcons, self.segments, self.risers, self.crossovers, self.jumpers = [], [], [], [], []
+        self.riser_rails, self.blockers = {}, set()  # (pair, net) -> rails its riser crosses
+
+    def over_kit(self, pair, y, x1, x2):
+        xor_x = self.cell.xor_x
+        return pair == "C" and y - self.cell.vss_b > XOR_RAIL_KEEP and \
+            x1 < xor_x + XOR_WIDTH + 0.4 and x2 > xor_x - 0.4
+
+    def fits(self, pair, parts):
+        """li1 that takes each part's pins to its track, or None."""
+        new, taken = [], []
+        for net, y, x1, x2, pin_list in parts:
+            net = net.rstrip("\0")
+            if self.over_kit(pair, y, x1, x2):
+                return None
+            for a, b, other in self.busy[pair].get(y, []) + [t[1:] for t in taken if t[0] == y]:
+                if other != net and x1 < b + TRACK_GAP and a < x2 + TRACK_GAP:
+                    return None
+            taken.append((y, x1, x2, net))
+            for pin in (pin for pin in pin_list if not pin.get("kit")):
+                rect = reach(pin, y)
+                owners = clash(rect, net, self.li1 + new, LI_SPACE)
+                if owners:
+                    self.blockers |= owners
+                    return None
+                new.append((rect, net))
+        return new
+
+    def beside(self, pair, net, y, x1, x2):
+        return sum(max(0.0, min(b, x2) - max(a, x1)) for other_y in (round(y - TRACK, 4), round(y + TRACK, 4))
+                   for a, b, other in self.busy[pair].get(other_y, []) if other != net.rstrip("\0"))
+
+    def options(self, pair, units, fixed=None):
+        """Tracks for a unit of parts (net, track step, pins, extra x and end)."""
+        tracks = self.cell.tracks(pair)
+        choices = range(len(tracks)) if fixed is None else \
+            [min(range(len(tracks)), key=lambda k: abs(tracks[k] - fixed))]
+        result = []
+        for k in (k for k in choices if k + max(u[1] for u in units) < len(tracks)):
+            parts = []
+            for net, step, pin_list, extra in units:
+                ends = [(pin["x"], MCON_END) for pin in pin_list] + extra
+                parts.append((net, tracks[k + step], min(x - e for x, e in ends), max(x + e for x, e in ends),
+                              pin_list))
+            new = self.fits(pair, parts)
+            if new is None:
+                continue
+            cost = sum(max(0.0, pin["rect"][1] - y + LI) + max(0.0, y + LI - pin["rect"][3])
+                       for _, y, _, _, pin_list in parts for pin in pin_list)
+            cost += NEIGHBOUR_COST * sum(self.beside(pair, *part[:4]) for part in parts)
+            cost += sum(abs(y - rail) for net, y, _, _, _ in parts for rail in self.riser_rails.get((pair, net), []))
+            result.append((cost, k, parts, new))
+        return result
+
+    def place(self, pair, units, fixed=None):
+        result = self.options(pair, units, fixed)
+        if not result:
+            self.blockers = set()
+            self.options(pair, units, fixed)     # again, to collect what blocks it
+            raise Unroutable(f"{pair}: no track for {[u[0] for u in units]}",
+                             self.blockers & {net for _, net in self.jumpers})
+        _, _, parts, new = min(result, key=lambda item: item[:2])
+        self.li1 += new
+        for net, y, x1, x2, pin_list in parts:
+            self.busy[pair].setdefault(y, []).append((x1, x2, net.rstrip("\0")))
+            self.segments.append((pair, net.rstrip("\0"), y, x1, x2))
+            self.mcons += [(pin["x"], pin["y"] if pin.get("kit") else y) for pin in pin_list]
+            self.done[pair].add(net.rstrip("\0"))
+        return {net: y for net, y, _, _, _ in parts}
+
+    def jumper(self, pair, net, pin_list):
+        xs = [pin["x"] for pin in pin_list]
+        if max(xs) - min(xs) > JUMPER_SPAN:
+            return False
+        for row in "np":
+            y = self.cell.level(pair, row)
+            rects = [(min(xs) - LI, y - LI, max(xs) + LI, y + LI)] + [reach(pin, y) for pin in pin_list]
+            if not any(clash(rect, net, self.li1, LI_SPACE) for rect in rects):
+                self.li1 += [(rect, net) for rect in rects]
+                self.jumpers.append((pair, net))
+                self.done[pair].add(net)
+                return True
+        return False
+
+
+def place_risers(cell, pins, router):
+    """One met2 riser for each net in more than one row pair, twins mirrored,
+    at the place that lengthens its tracks least."""
+    middle = cell.centre
+    mirror = lambda x: 2 * middle - x
+    risers = {}
+    shared = [net for net in sorted(set().union(*pins.values())) if sum(net in pins[p] for p in PAIRS) > 1]
+    for net in sorted(shared, key=lambda net: twin(net) == net):
+        if not is_up(net) and twin(net) != net:
             continue
-        mirror = (pair, twin(key[1]), "R")
-        units.append([(key, 0)] + ([(mirror, 0)] if key[2] == "L" and mirror in segments else []))
-    unit_of = {key: (index, offset) for index, unit in enumerate(units) for key, offset in unit}
-    for index, unit in enumerate(units[:crossing_count]):
-        for key in kit_keys:
-            if key in unit_of:
-                constraints.add((unit[2][0], key, 2))
-    below = {index: [] for index in range(len(units))}
-    for low, high, margin in constraints:
-        if low in unit_of and high in unit_of:
-            (low_unit, low_offset), (high_unit, high_offset) = unit_of[low], unit_of[high]
-            below[high_unit].append((low_unit, high_offset - low_offset - margin))
+        present = [pair for pair in PAIRS if net in pins[pair]]
+        spans = []
+        for pair in present:
+            xs = [p["x"] for p in pins[pair][net] if p["x"] < middle or not is_up(net)]
+            both = min(p["x"] for p in pins[pair][net]) < middle < max(p["x"] for p in pins[pair][net])
+            spans.append((min(xs + [middle] * both), max(xs + [middle] * both)))
+        candidates = [x for span in spans for x in span]
+        candidates += [middle + sign * (RISER_KEEP + k * RISER_PITCH) for sign in (-1, 1) for k in range(8)]
+        taken = [spot for other, (x, where) in risers.items() if set(where) & set(present)
+                 for spot in {x, mirror(x) if twin(other) != other else x}]
+        allowed = [x for x in candidates if abs(x - middle) > RISER_KEEP - 1e-6 and not (is_up(net) and x > middle)
+                   and all(abs(spot - other) >= RISER_PITCH for spot in {x, mirror(x) if twin(net) != net else x}
+                           for other in taken)]
+        if not allowed:
+            sys.exit(f"detector.py: no place for the riser of {net}")
+        best = min(allowed, key=lambda x: sum(max(0, low - x) + max(0, x - high) for low, high in spans))
+        risers[net] = (best, present)
+        for name, x in ((net, best), (twin(net), mirror(best))):
+            router.risers.append((name, x))
+            for pair in present:
+                low, high = cell.rails[pair]
+                router.riser_rails[(pair, name)] = [high] * (pair != present[-1]) + [low] * (pair != present[0])
+            if twin(net) == net:
+                break
 
-    busy, cross_busy, base = {}, {}, {}
-    remaining = list(range(len(units)))
-    while remaining:
-        ready = [index for index in remaining
-                 if all(low in base for low, _ in below[index] if low != index)]
-        if not ready:
-            raise Unroutable(pair)
-        index = ready[0]
-        unit = units[index]
-        track = max([base[low] - gap for low, gap in below[index] if low != index] + [0])
-        for low, gap in below[index]:
-            if low == index and gap < 0:
-                raise Unroutable(pair)
 
-        def fits(track):
-            for key, offset in unit:
-                low, high = segments[key]
-                if any(low < b + TRACK_GAP and a < high + TRACK_GAP
-                       for a, b in busy.get(track + offset, [])):
-                    return False
-            if index < crossing_count:
-                keep = (centre - 0.8, centre + 0.8)
-                for offset in (0, 1, 2):
-                    if any(keep[0] < b and a < keep[1] for a, b in cross_busy.get(track + offset, [])):
-                        return False
-            return True
-        while not fits(track):
-            track += 1
-        base[index] = track
-        for key, offset in unit:
-            busy.setdefault(track + offset, []).append(segments[key])
-        if index < crossing_count:
-            for offset in (0, 1, 2):
-                cross_busy.setdefault(track + offset, []).append((centre - 0.8, centre + 0.8))
-        remaining.remove(index)
-    return {key: base[index] + offset for key, (index, offset) in unit_of.items()}
+def route(cell, pins, li1, banned):
+    router = Router(cell, li1)
+    middle = cell.centre
+    left = lambda pin_list: [p for p in pin_list if p["x"] < middle]
+    right = lambda pin_list: [p for p in pin_list if p["x"] > middle]
+    place_risers(cell, pins, router)
+    riser_at = dict(router.risers)
 
+    def extra(net, pair, side=None):
+        result = [(riser_at[net], VIA_END)] if net in riser_at else []
+        return [(x, e) for x, e in result if side is None or (x > middle) == side]
+
+    for pair in PAIRS:
+        nets = pins[pair]
+
+        # central nets reaching both halves
+        for net in sorted(nets):
+            if twin(net) == net and net not in SUPPLIES and left(nets[net]) and right(nets[net]) \
+                    and len(nets[net]) > 2 and not (pair == "C" and net in XOR_PINS):
+                router.place(pair, [(net, 0, nets[net], extra(net, pair))])
+
+        # crossovers: the up net steps over on met1 at the centre line, its
+        # twin on met2 between vias either side
+        for net in sorted(net for net in nets if is_up(net) and right(nets[net])):
+            partner = twin(net)
+            units = [(net, 0, left(nets[net]), extra(net, pair) + [(middle, TRACK_HALF)]),
+                     (partner, 0, right(nets[partner]), extra(partner, pair, True) + [(middle + CROSS, VIA_END)]),
+                     (net + "\0", 1, right(nets[net]), [(middle, TRACK_HALF)]),
+                     (partner + "\0", 1, left(nets[partner]),
+                      extra(partner, pair, False) + [(middle - CROSS, VIA_END)])]
+            heights = router.place(pair, units)
+            router.crossovers.append((pair, heights[net], heights[net + "\0"]))
+
+        # kit nets at the heights of its pins
+        if pair == "C":
+            for net in XOR_PINS:
+                router.place(pair, [(net, 0, nets[net], extra(net, pair))], cell.vss_b + XOR_TRACKS[net])
+
+        # local nets on li1 where they fit
+        order = sorted((net for net in nets if net not in router.done[pair] and (is_up(net) or twin(net) == net)),
+                       key=lambda net: (net not in riser_at,
+                                        min(p["x"] for p in nets[net]) - max(p["x"] for p in nets[net])))
+        for net in order:
+            partner = twin(net)
+            if len(nets[net]) < 2 or {net, partner} & (set(riser_at) | banned | set(XOR_PINS)):
+                continue
+            if router.jumper(pair, net, nets[net]) and partner != net and \
+                    not router.jumper(pair, partner, nets[partner]):
+                sys.exit(f"detector.py: {partner} can't follow {net} on li1")
+
+        # the rest, the net with the fewest free tracks first
+        waiting = []
+        for net in order:
+            if net in router.done[pair] or (len(nets[net]) < 2 and net not in riser_at):
+                continue
+            waiting.append([(name, 0, nets[name], extra(name, pair)) for name in dict.fromkeys((net, twin(net)))])
+        while waiting:
+            units = min(waiting, key=lambda u: len(router.options(pair, u)))
+            router.place(pair, units)
+            waiting.remove(units)
+    return router
 
 
 # ------------------------------------------------------------------------------
-# Cell
+# Drawing
 # ------------------------------------------------------------------------------
 
-def plan(devices, shift):
-    """Placement, pins, segments, risers and tracks, with the p rows moved
-    out by shift."""
-    # placement, both halves
-    starts = {"A": CROSS_KEEP, "B": XOR_WIDTH / 2 + XOR_KEEP + DIFF_END}
-    rows = {row: place_row(items, devices, starts[row[0]] + (shift if row[1] == "p" else 0))
-            for row, items in ROWS.items()}
-    half_width = max(finger["outer"] for fingers in rows.values() for finger in fingers) + DIFF_END + EDGE
-    centre = half_width
-    width_total = 2 * half_width
-    fingers_all = []
-    for (pair, kind), fingers in rows.items():
-        for finger in fingers:
-            for mirror, device, width in ((False, finger["left"], finger["width"]),
-                                          (True, finger["right"], finger["right_width"])):
-                if device is None:
+def draw_devices(canvas, cell):
+    pads, diffusions = [], []
+    for pair in PAIRS:
+        for slots in cell.group_list(pair):
+            for index, slot in enumerate(slots):
+                x = slot["x"]
+                for ys in slot.get("contacts", {}).values():
+                    for y in ys:
+                        canvas.square("licon", x, y, CONTACT / 2)
+                if slot["kind"] != "g":
                     continue
-                sign = 1 if mirror else -1
-                side = finger["side"] if finger["side"] == "C" else ("R" if mirror else "L")
-                fingers_all.append({
-                    "pair": pair, "kind": kind, "device": device, "width": width,
-                    "length": device["l"], "side": side,
-                    "inner": centre + sign * finger["inner"], "gate": centre + sign * finger["gate"],
-                    "outer": centre + sign * finger["outer"],
-                    "inner_net": device[finger["inner_role"]], "outer_net": device[finger["outer_role"]]})
+                for row in (row for row in "np" if slot[row]):
+                    device, info = slot[row], cell.rows[(pair, row)]
+                    edge, sign, w = info["edge"], info["sign"], finger_width(device)
+                    ends = [s["x"] + (1 if s["x"] > x else -1) * (DIFF_END if s["kind"] == "c" else 0.01)
+                            for s in (slots[index - 1], slots[index + 1])]
+                    canvas.box("diff", min(ends), edge, max(ends), edge + sign * w)
+                    diffusions.append((pair, row, min(ends), max(ends)))
 
-    # rows in y: pair A below the vdd rail, pair B mirrored above it
-    widest = {row: max(f["width"] for f in fingers_all if (f["pair"], f["kind"]) == row) for row in ROWS}
-    vss_a = 0.0
-    base = {("A", "n"): vss_a + TAP_HALF + TAP_GAP + widest[("A", "n")]}
-    toward = {("A", "n"): 1, ("A", "p"): -1, ("B", "p"): 1, ("B", "n"): -1}
-
-    # pins: contact columns and gates with their nets
-    columns = {}
-    gates = []
-    for finger in fingers_all:
-        row = (finger["pair"], finger["kind"])
-        for x, net in ((finger["inner"], finger["inner_net"]), (finger["outer"], finger["outer_net"])):
-            key = (row, round(x, 4))
-            width = min(finger["width"], columns[key][1]) if key in columns else finger["width"]
-            columns[key] = (net, width, finger["side"])
-        gates.append((row, finger["gate"], finger["device"]["gate"], finger["side"], finger))
-    pin_count = {}
-    for (row, x), (net, _, _) in columns.items():
-        pin_count[net] = pin_count.get(net, 0) + 1
-    for row, x, net, side, _ in gates:
-        pin_count[net] = pin_count.get(net, 0) + 1
-    for net, _, _ in XOR_PINS.values():
-        pin_count[net] = pin_count.get(net, 0) + 1
-
-    def segment_side(net, side):
-        return "C" if side == "C" or twin(net) == net else side
-
-    drops = []   # (pair, kind, x, net, side, terminal, column width or finger)
-    for (row, x), (net, width, side) in columns.items():
-        if net in SUPPLIES or (pin_count[net] < 2 and net not in PORTS):
-            continue
-        drops.append((row[0], row[1], x, net, segment_side(net, side), "column", width))
-    for row, x, net, side, finger in gates:
-        drops.append((row[0], row[1], x, net, segment_side(net, side), "gate", finger))
-
-    # segments and crossings
-    segments = {}
-    for pair, kind, x, net, side, _, _ in drops:
-        key = (pair, net, side)
-        low, high = segments.get(key, (x, x))
-        segments[key] = (min(low, x - PAD), max(high, x + PAD))
-    xor_x = centre - XOR_WIDTH / 2
-    for pin, (net, px, py) in XOR_PINS.items():
-        key = ("B", net, "C")
-        low, high = segments.get(key, (xor_x + px, xor_x + px))
-        segments[key] = (min(low, xor_x + px - PAD), max(high, xor_x + px + PAD))
-    crossing = {}
-    for pair in ("A", "B"):
-        left_nets = {net for p, net, side in segments if p == pair and side == "L"}
-        crossing[pair] = sorted({(net, twin(net)) for net in left_nets
-                                 if is_up(net) and twin(net) in left_nets})
-        for up_net, dn_net in crossing[pair]:
-            for net in (up_net, dn_net):
-                low, high = segments[(pair, net, "L")]
-                segments[(pair, net, "L")] = (low, max(high, centre - CROSS + PAD))
-                low, high = segments[(pair, twin(net), "R")]
-                segments[(pair, twin(net), "R")] = (min(low, centre + CROSS - PAD), high)
-
-    # risers between the channels on met3, twins mirrored
-    risers = []
-    taken = [xor_x + px for _, px, _ in XOR_PINS.values()]
-    taken += [2 * centre - x for x in taken]
-    for net, side in sorted({(net, side) for pair, net, side in segments if pair == "A"}):
-        if side == "R" or ("B", net, side) not in segments:
-            continue
-        (a_low, a_high), (b_low, b_high) = segments[("A", net, side)], segments[("B", net, side)]
-        low, high = max(a_low, b_low) + PAD, min(a_high, b_high) - PAD
-        x = high if high >= low else (a_high if a_high < b_low else b_high) - PAD
-        x = min(x, centre - RISER_KEEP)
-        while any(abs(x - other) < RISER_PITCH for other in taken):
-            x -= 0.05
-        keys = [(net, side, x)] + ([(twin(net), "R", 2 * centre - x)] if side == "L" else [])
-        for riser_net, riser_side, riser_x in keys:
-            taken.append(riser_x)
-            risers.append((riser_net, riser_side, riser_x))
-            for pair in ("A", "B"):
-                low, high = segments[(pair, riser_net, riser_side)]
-                segments[(pair, riser_net, riser_side)] = (min(low, riser_x - PAD), max(high, riser_x + PAD))
-
-    # vertical constraints: an n-row drop and a p-row drop in one place
-    tracks = {}
-    for pair in ("A", "B"):
-        constraints = set()
-        pair_drops = [d for d in drops if d[0] == pair]
-        for n_drop in (d for d in pair_drops if d[1] == "n"):
-            for p_drop in (d for d in pair_drops if d[1] == "p"):
-                if abs(n_drop[2] - p_drop[2]) < STRAP + 0.14 - 1e-6 and n_drop[3] != p_drop[3]:
-                    constraints.add(((pair, n_drop[3], n_drop[4]), (pair, p_drop[3], p_drop[4]), 1))
-        kit_keys = [("B", "clear", "C"), ("B", "clear_late", "C")] if pair == "B" else []
-        tracks.update(assign_tracks(pair, segments, crossing[pair], constraints, kit_keys, centre))
-    count = {pair: max(t for key, t in tracks.items() if key[0] == pair) + 1 for pair in ("A", "B")}
-    return {"fingers": fingers_all, "centre": centre, "width": width_total, "widest": widest,
-            "base": base, "toward": toward, "columns": columns, "drops": drops,
-            "segments": segments, "crossing": crossing, "risers": risers, "tracks": tracks,
-            "count": count, "xor_x": xor_x}
+                    # a shared poly line runs across the gap to one contact
+                    level = cell.level(pair, row if slot["split"] else slot["level"])
+                    canvas.box("poly", x - device["l"] / 2, edge + sign * (w + 0.13), x + device["l"] / 2, level)
+                    if slot["split"] or not (slot["n"] and slot["p"]) or row == slot["level"]:
+                        width = max(device["l"], 0.27) if slot["split"] else pad_width(slot)
+                        canvas.box("poly", x - width / 2, level - 0.165, x + width / 2, level + 0.165)
+                        canvas.square("licon", x, level, CONTACT / 2)
+                        pads.append((pair, x, width))
+    return pads, diffusions
 
 
-def build(path):
-    devices = read_devices(SCHEMATIC)
-    check_devices(devices)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("detector")
-    canvas = Canvas(layout, top)
-
-    # the p rows move out until no drops block each other in a channel
-    plans = []
-    for step in range(33):
-        try:
-            plans.append(plan(devices, 0.05 * step))
-        except Unroutable:
-            continue
-    if not plans:
-        sys.exit("detector.py: no shift of the p rows clears the vertical constraints")
-    best = min(plans, key=lambda item: sum(item["count"].values()))
-    fingers_all, centre, width_total, widest = best["fingers"], best["centre"], best["width"], best["widest"]
-    base, toward, columns, drops = best["base"], best["toward"], best["columns"], best["drops"]
-    segments, crossing, risers, tracks = best["segments"], best["crossing"], best["risers"], best["tracks"]
-    count, xor_x = best["count"], best["xor_x"]
-    vss_a = 0.0
-
-    # channel A and its rows
-    track_y = {}
-    first_a = base[("A", "n")] + CHANNEL_EDGE
-    for key, index in tracks.items():
-        if key[0] == "A":
-            track_y[key] = first_a + TRACK * index
-    base[("A", "p")] = first_a + TRACK * (count["A"] - 1) + CHANNEL_EDGE
-    vdd = base[("A", "p")] + widest[("A", "p")] + TAP_GAP + TAP_HALF
-    base[("B", "p")] = vdd + TAP_HALF + TAP_GAP + widest[("B", "p")]
-
-    # channel B counts down from its n row; the crossings must clear VGND
-    lowest_b = max(base[("B", "p")] + CHANNEL_EDGE, vdd + KIT_CHANNEL)
-    cross_indices = [tracks[("B", net, "L")] for pair in crossing["B"] for net in pair]
-    vgnd_clear = vdd + XOR_HEIGHT + 0.24 + 0.14 + VIA_REACH
-    spare = 0
-    while cross_indices and lowest_b + TRACK * (count["B"] + spare - 1 - max(cross_indices)) < vgnd_clear:
-        spare += 1
-    top_b = lowest_b + TRACK * (count["B"] + spare - 1)
-    for key, index in tracks.items():
-        if key[0] == "B":
-            track_y[key] = top_b - TRACK * index
-    base[("B", "n")] = top_b + CHANNEL_EDGE
-    vss_b = base[("B", "n")] + widest[("B", "n")] + TAP_GAP + TAP_HALF
-    rails = {"A": vss_a, "B": vss_b}
-
-
-    # devices
-    li_to_rail = []
-    for finger in fingers_all:
-        row = (finger["pair"], finger["kind"])
-        sign = toward[row]
-        edge, w, length = base[row], finger["width"], finger["length"]
-        far = edge - sign * w
-        left, right = sorted((finger["inner"], finger["outer"]))
-        canvas.box("diff", left - DIFF_END, edge, right + DIFF_END, far)
-        gate_y = edge + sign * GATE_CONTACT
-        x = finger["gate"]
-        pad_half = max(length, 0.27) / 2
-        canvas.box("poly", x - length / 2, far - sign * 0.13, x + length / 2, gate_y)
-        canvas.box("poly", x - pad_half, gate_y - 0.165, x + pad_half, gate_y + 0.165)
-        canvas.square("licon", x, gate_y, CONTACT / 2)
-        canvas.square("npc", x, gate_y, CONTACT / 2 + 0.1)
-        canvas.box("li1", x - CONTACT / 2, gate_y - 0.175, x + CONTACT / 2, gate_y + 0.175)
-        canvas.square("mcon", x, gate_y, CONTACT / 2)
-    for (row, x), (net, w, side) in columns.items():
-        sign = toward[row]
-        edge = base[row]
-        ys = [edge - sign * offset for offset in contacts_along(w)]
-        for y in ys:
-            canvas.square("licon", x, y, CONTACT / 2)
-        canvas.box("li1", x - CONTACT / 2, min(ys) - 0.165, x + CONTACT / 2, max(ys) + 0.165)
-        if net in SUPPLIES:
-            rail = vdd if net == "vdd" else rails[row[0]]
-            canvas.box("li1", x - CONTACT / 2, edge, x + CONTACT / 2, rail)
-            li_to_rail.append(x)
-        elif any(d[0] == row[0] and d[1] == row[1] and abs(d[2] - x) < 1e-6 for d in drops):
-            for y in ys:
-                canvas.square("mcon", x, y, CONTACT / 2)
-            canvas.box("met1", x - STRAP / 2, min(ys) - 0.145, x + STRAP / 2, max(ys) + 0.145)
-
-    # drops to their tracks
-    via_spots = []
-    for pair, kind, x, net, side, terminal, detail in drops:
-        row = (pair, kind)
-        sign = toward[row]
-        y_track = track_y[(pair, net, side)]
-        if terminal == "gate":
-            start = base[row] + sign * GATE_CONTACT
-            canvas.box("met1", x - STRAP / 2, start - sign * 0.145, x + STRAP / 2, start + sign * 0.145)
+def merged(extents, gap):
+    result = []
+    for low, high in sorted(extents):
+        if result and low < result[-1][1] + gap:
+            result[-1][1] = max(result[-1][1], high)
         else:
-            start = base[row] - sign * contacts_along(detail)[0]
-        canvas.box("met1", x - STRAP / 2, start, x + STRAP / 2, y_track + sign * VIA_REACH)
-        if all(abs(x - vx) > 0.32 or abs(y_track - vy) > 1e-6 for vx, vy in via_spots):
-            canvas.square("via", x, y_track, 0.075)
-            via_spots.append((x, y_track))
-    for pair in ("A", "B"):
-        for n_drop in (d for d in drops if d[0] == pair and d[1] == "n"):
-            for p_drop in (d for d in drops if d[0] == pair and d[1] == "p"):
-                if n_drop[3] == p_drop[3] and abs(n_drop[2] - p_drop[2]) < STRAP + 0.14 - 1e-6:
-                    y = track_y[(pair, n_drop[3], n_drop[4])]
-                    low, high = sorted((n_drop[2], p_drop[2]))
-                    canvas.box("met1", low - STRAP / 2, y - VIA_REACH, high + STRAP / 2, y + VIA_REACH)
-    for key, (low, high) in segments.items():
-        canvas.box("met2", low, track_y[key] - TRACK_WIDTH / 2, high, track_y[key] + TRACK_WIDTH / 2)
+            result.append([low, high])
+    return result
 
-    # crossovers: the up net steps over on met1, its twin on met3
-    left_x, right_x = centre - CROSS, centre + CROSS
-    for pair in ("A", "B"):
-        for up_net, dn_net in crossing[pair]:
-            low, high = track_y[(pair, up_net, "L")], track_y[(pair, dn_net, "L")]
-            step = 1 if high > low else -1
-            canvas.square("via", left_x, low, 0.075)
-            canvas.square("via", right_x, high, 0.075)
-            canvas.box("met2", left_x - PAD, low - STRAP / 2, left_x + PAD, low + STRAP / 2)
-            canvas.box("met2", right_x - PAD, high - STRAP / 2, right_x + PAD, high + STRAP / 2)
-            canvas.box("met1", left_x - STRAP / 2, low - step * VIA_REACH, left_x + STRAP / 2, high + step * STRAP / 2)
-            canvas.box("met1", left_x - STRAP / 2, high - STRAP / 2, right_x + VIA_REACH, high + STRAP / 2)
-            for x, y in ((left_x, high), (right_x, low)):
-                canvas.square("via2", x, y, 0.1)
-                canvas.box("met2", x - PAD, y - 0.14, x + PAD, y + 0.14)
-            canvas.box("met3", left_x - 0.165, low - step * 0.165, left_x + 0.165, high + step * 0.165)
-            canvas.box("met3", left_x - 0.165, low - 0.165, right_x + 0.165, low + 0.165)
 
-    # risers
-    for net, side, x in risers:
-        y_a, y_b = track_y[("A", net, side)], track_y[("B", net, side)]
-        for y in (y_a, y_b):
-            canvas.square("via2", x, y, 0.1)
-            canvas.box("met2", x - PAD, y - 0.14, x + PAD, y + 0.14)
-        canvas.box("met3", x - 0.165, y_a - 0.165, x + 0.165, y_b + 0.165)
+def draw_wells(canvas, cell, pads, diffusions):
+    xor_x, width = cell.xor_x, cell.width
 
-    # tap strips and rails; the vdd strip stops short of the kit cell
-    x_low, x_high = 0.0, width_total
+    # implants; A and B run the full width, so that the kit cell's n implant
+    # below VGND joins B's NMOS row, while C's stop short of the kit cell
+    for (pair, row), info in cell.rows.items():
+        edge, sign = info["edge"], info["sign"]
+        extents = [[0.0, width]] if pair != "C" else \
+            merged([(x1 - IMPLANT, x2 + IMPLANT) for p, r, x1, x2 in diffusions if (p, r) == (pair, row)], 1.0)
+        for low, high in extents:
+            canvas.box("nsdm" if row == "n" else "psdm", low, edge - sign * IMPLANT, high,
+                       edge + sign * (info["widest"] + IMPLANT))
+    canvas.box("nsdm", xor_x, cell.vss_b - TAP_HALF - TAP_GAP + IMPLANT, xor_x + XOR_WIDTH, cell.vss_b - XOR_NSDM)
+
+    # npc
+    for pair in PAIRS:
+        levels = sorted(cell.level(pair, row) for row in "np")
+        for low, high in merged([(x - w / 2 - 0.15, x + w / 2 + 0.15) for p, x, w in pads if p == pair], 1.0):
+            canvas.box("npc", low, levels[0] - 0.185, high, levels[1] + 0.185)
+
+    # nwell
+    low, high = 0.02, width - 0.02
+    canvas.box("nwell", low, cell.rows[("A", "p")]["edge"] - WELL, high, cell.rows[("B", "p")]["edge"] + WELL)
+    canvas.box("nwell", low, cell.rows[("C", "p")]["edge"] - WELL, high, cell.vdd_c + TAP_HALF + WELL)
+
+
+def draw_rails(canvas, cell):
+    xor_x, width = cell.xor_x, cell.width
     gap = (xor_x - 0.3, xor_x + XOR_WIDTH + 0.3)
-    strips = [("p", vss_a, x_low, x_high), ("p", vss_b, x_low, x_high),
-              ("n", vdd, x_low, gap[0]), ("n", vdd, gap[1], x_high)]
+
+    # tap strips, broken around the kit cell's implants
+    strips = [("p", cell.vss_a, 0.0, width), ("n", cell.vdd, 0.0, width),
+              ("p", cell.vss_b, 0.0, gap[0]), ("p", cell.vss_b, gap[1], width),
+              ("n", cell.vdd_c, 0.0, gap[0]), ("n", cell.vdd_c, gap[1], width)]
     for kind, y, x1, x2 in strips:
         x1, x2 = x1 + 0.2, x2 - 0.2
         canvas.box("tap", x1, y - TAP_HALF, x2, y + TAP_HALF)
@@ -630,82 +691,110 @@ def build(path):
             canvas.square("licon", cx, y, CONTACT / 2)
             canvas.square("mcon", cx, y, CONTACT / 2)
             cx += 0.51
-    for y in (vss_a, vss_b, vdd):
-        canvas.box("met1", x_low, y - 0.24, x_high, y + 0.24)
-    for y in (vdd,):
-        canvas.box("li1", gap[0] - 0.5, y - CONTACT / 2, gap[1] + 0.5, y + CONTACT / 2)
+    canvas.box("li1", gap[0] - 0.5, cell.vss_b - CONTACT / 2, gap[1] + 0.5, cell.vss_b + CONTACT / 2)
+    for y in (cell.vss_a, cell.vdd, cell.vss_b, cell.vdd_c):
+        canvas.box("met1", 0.0, y - RAIL, width, y + RAIL)
 
-    # implants and well
-    for row in ROWS:
-        sign = toward[row]
-        group = [f for f in fingers_all if (f["pair"], f["kind"]) == row]
-        implant = "nsdm" if row[1] == "n" else "psdm"
-        pieces = [group] if row[0] == "A" else [[f for f in group if f["gate"] < centre],
-                                                 [f for f in group if f["gate"] > centre]]
-        for piece in pieces:
-            low = min(min(f["inner"], f["outer"]) for f in piece) - DIFF_END - IMPLANT
-            high = max(max(f["inner"], f["outer"]) for f in piece) + DIFF_END + IMPLANT
-            far = base[row] - sign * (widest[row] + IMPLANT)
-            canvas.box(implant, low, base[row] + sign * IMPLANT, high, far)
-    canvas.box("psdm", xor_x, vdd - TAP_HALF - TAP_GAP + IMPLANT, xor_x + XOR_WIDTH, vdd - 0.19)
-    well_low = base[("A", "p")] - WELL
-    canvas.box("nwell", x_low - WELL + 0.2, well_low, x_high + WELL - 0.2, vdd + XOR_HEIGHT - XOR_WELL)
-    well_high = base[("B", "p")] + WELL
-    canvas.box("nwell", x_low - WELL + 0.2, vdd, xor_x - 0.2, well_high)
-    canvas.box("nwell", xor_x + XOR_WIDTH + 0.2, vdd, x_high + WELL - 0.2, well_high)
-
-    # vss rails joined at both edges on met2
-    for x in (x_low + 0.35, x_high - 0.35):
-        for y in (vss_a, vss_b):
+    # rails of one supply joined at both edges
+    for x, (low, high) in ((0.35, (cell.vss_a, cell.vss_b)), (width - 0.35, (cell.vss_a, cell.vss_b)),
+                           (0.75, (cell.vdd, cell.vdd_c)), (width - 0.75, (cell.vdd, cell.vdd_c))):
+        for y in (low, high):
             canvas.square("via", x, y, 0.075)
-        canvas.box("met2", x - 0.13, vss_a - 0.16, x + 0.13, vss_b + 0.16)
+        canvas.box("met2", x - 0.13, low - 0.16, x + 0.13, high + 0.16)
 
-    # kit cell, flipped, VPWR on the vdd rail and VGND strapped to pair B's vss
-    kit = db.Layout()
+
+def draw_routing(canvas, cell, router):
+    middle = cell.centre
+    for rect, _ in router.li1:
+        canvas.box("li1", *rect)
+    for x, y in router.mcons:
+        canvas.square("mcon", x, y, CONTACT / 2)
+        canvas.box("met1", x - MCON_END, y - WIRE_HALF, x + MCON_END, y + WIRE_HALF)
+    for pair, net, y, x1, x2 in router.segments:
+        canvas.box("met1", x1, y - WIRE_HALF, x2, y + WIRE_HALF)
+
+    # risers
+    for net, x in router.risers:
+        ys = [y for _, name, y, x1, x2 in router.segments if name == net and x1 <= x <= x2]
+        for y in ys:
+            canvas.square("via", x, y, 0.075)
+            canvas.box("met1", x - VIA_END, y - TRACK_HALF, x + VIA_END, y + TRACK_HALF)
+            canvas.box("met2", x - TRACK_HALF, y - VIA_END, x + TRACK_HALF, y + VIA_END)
+        canvas.box("met2", x - 0.1, min(ys), x + 0.1, max(ys))
+
+    # crossovers
+    for pair, low, high in router.crossovers:
+        canvas.box("met1", middle - TRACK_HALF, low - TRACK_HALF, middle + TRACK_HALF, high + TRACK_HALF)
+        for x, y in ((middle + CROSS, low), (middle - CROSS, high)):
+            canvas.square("via", x, y, 0.075)
+            canvas.box("met1", x - VIA_END, y - TRACK_HALF, x + VIA_END, y + TRACK_HALF)
+        canvas.box("met2", middle + CROSS - VIA_END, low - TRACK_HALF, middle + CROSS + VIA_END, high + TRACK_HALF)
+        canvas.box("met2", middle - CROSS - VIA_END, high - TRACK_HALF, middle + CROSS + VIA_END, high + TRACK_HALF)
+
+
+def place_kit(layout, top, cell):
     if "PDK_ROOT" not in os.environ:
         sys.exit("detector.py: PDK_ROOT is not set")
+    kit = db.Layout()
     kit.read(os.path.join(os.environ["PDK_ROOT"], XOR_SOURCE))
     xor_cell = layout.create_cell(XOR_CELL)
     xor_cell.copy_tree(kit.cell(XOR_CELL))
-    xor_top = vdd + XOR_HEIGHT
-    top.insert(db.CellInstArray(xor_cell.cell_index(), db.Trans(0, True, nm(xor_x), nm(xor_top))))
-    strap_x = xor_x + 0.23
-    canvas.box("met1", strap_x - 0.13, xor_top - 0.24, strap_x + 0.13, vss_b)
+    top.insert(db.CellInstArray(xor_cell.cell_index(), db.Trans(0, False, nm(cell.xor_x), nm(cell.vss_b))))
 
-    # kit pins climb to their tracks on met3
-    for pin, (net, px, py) in XOR_PINS.items():
-        x, y = xor_x + px, xor_top - py
-        end = track_y[("B", net, "C")]
-        canvas.square("mcon", x, y, CONTACT / 2)
-        canvas.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-        canvas.square("via", x, y, 0.075)
-        step = y + 0.3
-        canvas.box("met2", x - 0.14, y - PAD, x + 0.14, step + PAD)
-        for spot in (step, end):
-            canvas.square("via2", x, spot, 0.1)
-        canvas.box("met2", x - PAD, end - 0.14, x + PAD, end + 0.14)
-        canvas.box("met3", x - 0.165, step - 0.165, x + 0.165, end + 0.165)
 
-    # ports
+def draw_labels(canvas, cell, router, pins):
+    segments = {net: (x1 + 0.1, y) for pair, net, y, x1, _ in reversed(router.segments)}
+    segments.update(vdd=(1.0, cell.vdd), vss=(1.0, cell.vss_a))
     for net in PORTS:
-        if net in SUPPLIES:
-            x, y, layer = 1.0, (vdd if net == "vdd" else vss_a), "met1"
+        if net in segments:
+            (x, y), layer = segments[net], "met1"
         else:
-            key = next(key for key in (("A", net, "L"), ("B", net, "L"), ("A", net, "R"),
-                                       ("B", net, "R"), ("A", net, "C"), ("B", net, "C"))
-                       if key in segments)
-            low, high = segments[key]
-            x, y, layer = (high - 0.2 if key[2] == "R" else low + 0.2), track_y[key], "met2"
-        canvas.label(layer + "_label", net, x, y)
+            pin = next(p for pair in PAIRS for p in pins[pair].get(net, []))
+            x, y, layer = pin["x"], (pin["rect"][1] + pin["rect"][3]) / 2, "li1"
+        canvas.cell.shapes(canvas.index[layer + "_label"]).insert(db.Text(net, db.Trans(nm(x), nm(y))))
         canvas.square(layer + "_pin", x, y, 0.07)
-    edge_y = TAP_HALF + IMPLANT
-    height = vss_b - vss_a + 2 * edge_y
-    canvas.box("boundary", x_low, vss_a - edge_y, x_high, vss_b + edge_y)
+
+
+def build(path):
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("detector.py: PDK_ROOT is not set")
+    devices = read_devices(SCHEMATIC)
+    check_devices(devices)
+    cell = Cell(devices)
+
+    # A net joined on li1 that blocks another net's way to its track goes
+    # onto a track itself, and the routing starts again.
+    banned = set()
+    while True:
+        pins, li1 = collect_pins(cell)
+        try:
+            router = route(cell, pins, li1, banned)
+            break
+        except Unroutable as error:
+            message, blockers = error.args
+            jumpers = (blockers | {twin(net) for net in blockers}) - banned
+            if not jumpers:
+                sys.exit(f"detector.py: {message}")
+            banned |= jumpers
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("detector")
+    canvas = Canvas(layout, top)
+    pads, diffusions = draw_devices(canvas, cell)
+    draw_wells(canvas, cell, pads, diffusions)
+    draw_rails(canvas, cell)
+    draw_routing(canvas, cell, router)
+    place_kit(layout, top, cell)
+    draw_labels(canvas, cell, router, pins)
+    canvas.box("boundary", 0.0, cell.vss_a - TAP_HALF - IMPLANT, cell.width, cell.vdd_c + TAP_HALF + IMPLANT)
 
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
-    print(f"detector: {len(fingers_all)} fingers, {count['A']} + {count['B'] + spare} tracks, "
-          f"{width_total:.2f} x {height:.2f} um, {width_total * height:.0f} um2")
+    tracks = " + ".join(str(len({y for p, _, y, _, _ in router.segments if p == pair})) for pair in PAIRS)
+    height = cell.vdd_c - cell.vss_a + 2 * (TAP_HALF + IMPLANT)
+    print(f"detector: {len(router.jumpers)} li1 jumpers, {tracks} tracks, "
+          f"{cell.width:.2f} x {height:.2f} um, {cell.width * height:.0f} um2")
 
 
 if __name__ == "__main__":

@@ -478,11 +478,12 @@ code before it.
 6.2 Detector
 ------------
 
-The detector's results on the schematic, with its estimated wire loads and
-the receivers resized for matching, are listed below. Every bench of the IP
-simulates this schematic. The corner runs are ``signoff sim`` runs of the
-detector bench, and the mismatch run is that bench at tt with its ten
-samples.
+The detector is drawn (Detector layout), and every bench that holds it
+simulates its extraction. Its results with schematic receivers are listed
+below. The corner runs are ``signoff sim`` runs of the detector bench of
+signoff/detector.toml (run drawn_det_corners), and the mismatch run is the
+detector bench of signoff/aegdel.toml at tt with its ten samples (run
+drawn_w4/det_mc10).
 
 .. list-table::
    :header-rows: 1
@@ -495,42 +496,44 @@ samples.
      - Run
      - From
    * - Dead zone, worse side, ps
-     - 6.95
-     - 8.11
-     - 3.84
+     - 5.87
+     - 10.91
+     - 1.96
      - at most 15
-     - candG_corners (tt, ss), mend3_ff
-     - schematic
+     - drawn_det_corners
+     - extracted
+   * - Chart errors, long and wrapped errors included
+     - 0
+     - 0
+     - 0
+     - at most 0
+     - drawn_det_corners
+     - extracted
    * - Dead zone over 10 mismatch samples, ps
-     - 10.39 in the widest
+     - 9.42 in the widest
      -
      -
      - at most 15
-     - mend3_mc
-     - schematic
+     - drawn_w4/det_mc10
+     - extracted
    * - Lead decision edge at the pins under mismatch, three sigma, ps
-     - -6.56 to 10.49
+     - -5.74 to 11.51
      -
      -
      - within 25
-     - mend3_mc
-     - schematic
+     - drawn_w4/det_mc10
+     - extracted
    * - Lag decision edge at the pins under mismatch, three sigma, ps
-     - -18.56 to -4.95
+     - -13.34 to -2.83
      -
      -
      - within 25
-     - mend3_mc
-     - schematic
+     - drawn_w4/det_mc10
+     - extracted
 
-The detector is also drawn (Detector layout). At the schematic's sizes its
-extraction gives no decision within 31 ps at tt and ss (runs lay4_det_tt
-and lay4_det_ss, extracted), because the drawn wiring is 7 to 22 fF a net
-against the 0.5 to 1 fF estimated. Resized for that wiring it meets the
-dead zone with 2.0, 9.0 and 14.8 ps at tt, ss and ff (runs both_det_tt,
-both_det_ss and both_det_ff, extracted), but in the loop at ss and in
-standby it failed (run ciE), so the drawn detector is not yet in the IP's
-benches.
+At ff_125C_1v89 the lead output falls for part of every cycle on the
+extraction, and the model bench's detector run finds no decision there
+(clean-clone run ciI, signoff/pending).
 
 6.3 Loop, divider and standby
 -----------------------------
@@ -745,12 +748,12 @@ in transient. The figures are from runs jit_tt, jit_ss and jit_ff (schematic).
 -------------------
 
 The drawn detector is shown below, as written by layout/detector.py and
-checked in run lay4_phys (drawn layout). The plot is made by
+checked in run drawn_det_corners (drawn layout). The plot is made by
 ``make layout-plot``.
 
 .. figure:: detector_layout.png
 
-   Detector layout (lay4_phys).
+   Detector layout (drawn_det_corners).
 
 8. Integration notes
 ====================

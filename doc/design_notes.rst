@@ -1022,6 +1022,15 @@ The failures met while sizing it are listed below.
        they drive conduct.
      - A hold port from the gate's closed, with a pfet on each node; 19.42 uA
        there on the extraction (standby/ff_n40C_1v89 in run drawn_crossings).
+   * - No decision at +-40 ps in the model bench's detector run at
+       ff_125C_1v89 on the extraction (clean-clone run ciI), so the loop
+       and model rows had no figure there
+     - ref_n, with its 0.42/1 pull-down, is still high when up_sharp rises
+       at each pulse start, so the long latch's set stack dips up_long_b
+       and lead falls for part of every cycle (probe of that deck at a
+       40 ps lead, extracted); the detector bench reads at another instant
+     - Not fixed yet; the long test must not overlap the reset window
+       (signoff/pending)
 
 The first chart of decisions over a period had errors at tt and ss in runs
 that began with a lone edge. The long latches tested the stretched Up and
@@ -3541,3 +3550,18 @@ at tt, ss and ff. The jitter bench took 94, 86 and 189 CPU s, and the flow
 about 1,000 CPU s on two cores (runs sim_retime3 and sim_power2 read 1,200
 and 893 CPU s). The total stays about twice the budget in the
 architecture's section on budgets (signoff/pending, ci-budget).
+
+4.4 Run times with the drawn detector
+-------------------------------------
+
+The clean-clone run ciI (commit 1c97077, 8 cores, nothing else running)
+simulated the extracted detector in every bench. It took 12,193 CPU s of
+user and 155 of system time and 35 minutes of wall time, and stopped after
+the aegdel configuration, which failed at ff_125C_1v89 (section 3.2), so
+the detector configuration and the loop and model runs that follow the
+failed detector run at ff were not run. On the extraction the detector
+bench took 61, 73 and 66 CPU s at tt, ss and ff (run drawn_det_corners),
+about 10 to 20 CPU s a corner more than the schematic with its estimated
+loads (44 to 55 CPU s, scratch runs sz_CORNER), and the loop bench at ss
+2,495 CPU s against 2,148 (scratch runs drawn_w4/loop_ss and sch_loop_ss,
+taken with other runs on the machine, so they compare only roughly).

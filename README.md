@@ -40,9 +40,11 @@ The forward path runs from clk_in through the line to clk_out, and the tree's le
 
 The table below gives the specification's rows as measured on the present design. "Schematic"
 figures come from the transistor schematics with junction areas and estimated wire loads.
-"Extracted" figures come from a drawn layout: the detector is drawn by layout/detector.py and
-its extraction is judged in signoff/detector.toml, while every bench of aegdel.toml still simulates
-its schematic (signoff/pending, detector-in-loop). "Model" figures come from the real-number model with its parameters from block runs of
+"Extracted" figures come from a drawn layout: the detector is drawn by layout/detector.py, and
+since commit 1c97077 every bench that holds it, in aegdel.toml and in signoff/detector.toml,
+simulates its extraction. The detector, loop and standby rows below are from ciH, before the drawn
+detector went in; its own figures are in doc/detector_layout.rst (extracted), and the loop and
+model rows at ff_125C_1v89 have no figure with the extraction (signoff/pending). "Model" figures come from the real-number model with its parameters from block runs of
 the schematics at the same corner. The loop bench's settling run keeps the receivers, the detector
 and the tree on transistors and models the forward line and the divider from transistor runs at the
 corner, so its figures are "schematic, line and divider modelled". A run named `ciH:BENCH` is the

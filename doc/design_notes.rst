@@ -3565,3 +3565,11 @@ about 10 to 20 CPU s a corner more than the schematic with its estimated
 loads (44 to 55 CPU s, scratch runs sz_CORNER), and the loop bench at ss
 2,495 CPU s against 2,148 (scratch runs drawn_w4/loop_ss and sch_loop_ss,
 taken with other runs on the machine, so they compare only roughly).
+
+The clean-clone run ciJ (commit ca6579e, 8 cores, nothing else running),
+with the six rows at ff_125C_1v89 listed as open, passed. The whole .ci/run
+took 13,690 CPU s of user and 187 of system time and 41 minutes 50 s of wall
+time. Its aegdel configuration's benches took 2,082 s of wall time and its
+faults 310 s, and the detector configuration 82 s. The loop and model runs
+at ff_125C_1v89 stop at the failed detector run, so the total is below what a
+passing design would take.

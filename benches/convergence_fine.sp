@@ -9,6 +9,8 @@ Aegdel convergence: fine stage at tap 0 and a static code
 
 .include {{header}}
 .include {{netlist}}
+.include {{root}}/circuits/tap_select.spice
+.include {{root}}/circuits/fine_stage.spice
 .include {{root}}/benches/fixtures.spice
 
 .param vdd    = {{vdd}}

@@ -1,5 +1,6 @@
 Aegdel fine first-edge bench: first edge after a carry against the settled delay
-.include $ROOT/circuits/delay_cell.spice
+.include $ROOT/circuits/tap_select.spice
+.include $ROOT/circuits/fine_stage.spice
 .include $ROOT/benches/fixtures.spice
 
 * ------------------------------------------------------------------------------
@@ -26,7 +27,12 @@ Vss   vss     0 0
 Vgen  gen     0 pulse(0 {vdd} 0.2n 40p 40p {period/2-40p} {period})
 Xsource gen clk_in vdd_fix vss clock_source
 
-Xcell0 clk_in group0 tap0 vdd vss delay_cell
+* the input receiver, as the top drives the line, with the divider's input
+Xgate   clk_in vdd clk_gated closed vdd vss clock_gate
+Xdivide clk_gated vdd vss divider_input
+.ic v(xgate.xsync1.master)={vdd} v(xgate.xsync2.master)={vdd}
+
+Xcell0 clk_gated group0 tap0 vdd vss delay_cell
 Xcell1 tap0   group0 tap1 vdd vss delay_cell
 
 * ------------------------------------------------------------------------------

@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
 * handoff_circuit.spice    Circuit of the two line handoff benches
 * ------------------------------------------------------------------------------
-* The whole line at 800 MHz with tap select, fine stage, output buffer and
-* clock tree, and the logic's kit buffers on every code pin. Each deck gives
+* The analog top at 800 MHz with the clock tree, so the line runs behind the
+* input receiver, and the logic's kit buffers on every code pin. Each deck gives
 * the tap sources (even_source0-4, odd_source0-4, use_source), the load toggle
 * (load_source) and three selectors of the fine code, 0 or 1 V: sel32 for code
 * 32, sel_up for the up handoff's code 32 - K and sel_down for the down
@@ -17,19 +17,29 @@ Vgen  gen     0 pulse(0 {vdd} 0.2n 40p 40p {period/2-40p} {period})
 Xsource gen clk_in vdd_fix vss clock_source
 
 * ------------------------------------------------------------------------------
-* Line, select, fine stage, buffer and clock tree
+* Analog top and clock tree
 * ------------------------------------------------------------------------------
-Xline clk_in group0 group1 group2 group3
-+ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
-+ tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63
-+ vdd vss coarse_line
-Xselect tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
-+ tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63
-+ even0 even1 even2 even3 even4 odd0 odd1 odd2 odd3 odd4 use_odd load line_out retime capture
-+ group0 group1 group2 group3 vdd vss tap_select
-Xfine line_out fine0 fine1 fine2 fine3 fine4 fine5 retime capture fine_out vdd vss fine_stage
-Xbuffer fine_out clk_out vdd vss output_buffer
+Xip clk_in clk_fb clk_out gate_en pd_clear
++ even0 even1 even2 even3 even4 odd0 odd1 odd2 odd3 odd4 use_odd load
++ fine0 fine1 fine2 fine3 fine4 fine5
++ lead lag clk_div closed vdd vss
++ aegdel_analog
 Xtree clk_out clk_fb vdd_fix vss clock_tree
+
+* The gate opens before the first edge. Its flops' master nodes float while
+* clk_in is low, so they start at the level the high enable writes.
+.ic v(xip.xgate_in.xsync1.master)={vdd} v(xip.xgate_in.xsync2.master)={vdd}
+.ic v(xip.xgate_fb.xsync1.master)={vdd} v(xip.xgate_fb.xsync2.master)={vdd}
+
+* logic pins, through the logic's kit buffers
+Xd_gate_en  vdd_fix 0 0 vdd_fix vdd_fix gate_en  sky130_fd_sc_hd__buf_2
+Xd_pd_clear 0       0 0 vdd_fix vdd_fix pd_clear sky130_fd_sc_hd__buf_2
+Xload_lead  lead    0 0 vdd_fix vdd_fix lead_load  sky130_fd_sc_hd__buf_2
+Xload_lag   lag     0 0 vdd_fix vdd_fix lag_load   sky130_fd_sc_hd__buf_2
+Xload_clock clk_div 0 0 vdd_fix vdd_fix clock_load sky130_fd_sc_hd__clkbuf_2
+Cwire_lead  lead    0  5f
+Cwire_lag   lag     0  5f
+Cwire_clock clk_div 0  10f
 
 * ------------------------------------------------------------------------------
 * Tap codes, through kit buffers as the logic drives them
@@ -75,5 +85,5 @@ Xload   load_source   vss vss vdd vdd load     sky130_fd_sc_hd__buf_2
 
 * Code 0 from power-up. Every plate starts at ground, and the hold pfets
 * take the off plates to the supply long before the first change.
-.ic v(xfine.plate0)=0 v(xfine.plate1)=0 v(xfine.plate2)=0 v(xfine.plate3)=0 v(xfine.plate4)=0 v(xfine.plate5)=0 v(xfine.plate6)=0 v(xfine.plate7)=0 v(xfine.plate8)=0 v(xfine.plate9)=0 v(xfine.plate10)=0 v(xfine.plate11)=0 v(xfine.plate12)=0 v(xfine.plate13)=0 v(xfine.plate14)=0 v(xfine.plate15)=0
-.ic v(xfine.plate16)=0 v(xfine.plate17)=0 v(xfine.plate18)=0 v(xfine.plate19)=0 v(xfine.plate20)=0 v(xfine.plate21)=0 v(xfine.plate22)=0 v(xfine.plate23)=0 v(xfine.plate24)=0 v(xfine.plate25)=0 v(xfine.plate26)=0 v(xfine.plate27)=0 v(xfine.plate28)=0 v(xfine.plate29)=0 v(xfine.plate30)=0 v(xfine.plate31)=0
+.ic v(xip.xfine.plate0)=0 v(xip.xfine.plate1)=0 v(xip.xfine.plate2)=0 v(xip.xfine.plate3)=0 v(xip.xfine.plate4)=0 v(xip.xfine.plate5)=0 v(xip.xfine.plate6)=0 v(xip.xfine.plate7)=0 v(xip.xfine.plate8)=0 v(xip.xfine.plate9)=0 v(xip.xfine.plate10)=0 v(xip.xfine.plate11)=0 v(xip.xfine.plate12)=0 v(xip.xfine.plate13)=0 v(xip.xfine.plate14)=0 v(xip.xfine.plate15)=0
+.ic v(xip.xfine.plate16)=0 v(xip.xfine.plate17)=0 v(xip.xfine.plate18)=0 v(xip.xfine.plate19)=0 v(xip.xfine.plate20)=0 v(xip.xfine.plate21)=0 v(xip.xfine.plate22)=0 v(xip.xfine.plate23)=0 v(xip.xfine.plate24)=0 v(xip.xfine.plate25)=0 v(xip.xfine.plate26)=0 v(xip.xfine.plate27)=0 v(xip.xfine.plate28)=0 v(xip.xfine.plate29)=0 v(xip.xfine.plate30)=0 v(xip.xfine.plate31)=0

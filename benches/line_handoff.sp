@@ -1,5 +1,8 @@
 Aegdel line handoff bench: handoffs up and down and coarse moves at 800 MHz
 .include $ROOT/circuits/coarse_line.spice
+.include $ROOT/circuits/tap_select.spice
+.include $ROOT/circuits/fine_stage.spice
+.include $ROOT/circuits/aegdel_analog.spice
 .include $ROOT/benches/fixtures.spice
 .include $ROOT/benches/handoff_circuit.spice
 

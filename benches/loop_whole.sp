@@ -9,6 +9,8 @@ Aegdel loop bench: whole IP on transistors in closed loop with the logic in d_co
 .include {{header}}
 .include {{netlist}}
 .include {{root}}/circuits/coarse_line.spice
+.include {{root}}/circuits/tap_select.spice
+.include {{root}}/circuits/fine_stage.spice
 .include {{root}}/circuits/aegdel_analog.spice
 .include {{root}}/benches/fixtures.spice
 .include {{root}}/benches/loop_ip.spice

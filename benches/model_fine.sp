@@ -12,6 +12,8 @@ Aegdel model bench: fine curve at one tap
 
 .include {{header}}
 .include {{netlist}}
+.include {{root}}/circuits/tap_select.spice
+.include {{root}}/circuits/fine_stage.spice
 .include {{root}}/benches/fixtures.spice
 
 .param vdd    = {{vdd}}

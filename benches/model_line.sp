@@ -11,6 +11,8 @@ Aegdel model bench: tap nodes, output and tree at static codes
 .include {{header}}
 .include {{netlist}}
 .include {{root}}/circuits/coarse_line.spice
+.include {{root}}/circuits/tap_select.spice
+.include {{root}}/circuits/fine_stage.spice
 .include {{root}}/circuits/aegdel_analog.spice
 .include {{root}}/benches/fixtures.spice
 

@@ -5,6 +5,8 @@ Aegdel standby bench: supply current in standby and gate pulses over an enable s
 
 .include $ROOT/benches/fixtures.spice
 .include $ROOT/circuits/coarse_line.spice
+.include $ROOT/circuits/tap_select.spice
+.include $ROOT/circuits/fine_stage.spice
 .include $ROOT/circuits/aegdel_analog.spice
 
 * ------------------------------------------------------------------------------

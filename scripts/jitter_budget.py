@@ -399,6 +399,8 @@ def deck_head(name, setup, kind):
     return f"""Aegdel jitter budget: {name}, {kind}
 .include {setup.header}
 .include {setup.netlist}
+.include {ROOT}/circuits/tap_select.spice
+.include {ROOT}/circuits/fine_stage.spice
 .include {ROOT}/benches/fixtures.spice
 
 .param vdd = {setup.vdd}

@@ -10,10 +10,10 @@ Aegdel line bench: coarse range and fine sweep at 800 MHz
 * ------------------------------------------------------------------------------
 .param period     = 1.25n
 .param edge       = 30p
-.param step       = {3*period}   $ one fine code a step, the shortest the load synchroniser takes
-.param launch     = 1.25n        $ code bus phase, clear of the retiming edge at every corner
-.param move       = 23.75n       $ trees from taps 62 and 63 to taps 0 and 1, odd to even
-.param sweep      = 31.25n       $ code 32 until sweep + step
+.param step       = {4*period}   $ one fine code a step: capture takes up to three periods, a fourth keeps the next change clear of it
+.param launch     = 1.25n        $ code bus and load toggle phase, any phase being safe with four periods a step
+.param move       = 26.25n       $ trees from taps 62 and 63 to taps 0 and 1, odd to even
+.param sweep      = 36.25n       $ code 32 until sweep + step
 
 * ------------------------------------------------------------------------------
 * Supplies, clock source, IP and clock tree
@@ -134,15 +134,15 @@ while k lt 64
 end
 
 * everything at 12.5 ps, with the 6.25 ps measures copied into its plot
-tran 12.5p 158.5n
+tran 12.5p 205.5n
 let short_taps = {$short_plot}.short_tap
 let short_clk_at = {$short_plot}.short_clk
 
 let half = v(vdd)[0]/2
 let period = 1.25e-9
-let step = 3*period
-let move = 23.75e-9
-let sweep = 31.25e-9
+let step = 4*period
+let move = 26.25e-9
+let sweep = 36.25e-9
 
 * clk_in reference edge
 let clk_at = -1
@@ -205,7 +205,7 @@ end
 * fine sweep on tap 0
 * Code 32 - k is launched at sweep + k*step and captured two or three
 * retiming edges later. It is timed from the even tree's rise that follows
-* sweep + k*step + 3.5 periods to the clk_out rise it causes. That path is
+* sweep + k*step + 4.5 periods to the clk_out rise it causes. That path is
 * longer than a period at ss, so the rise is sought from 0.4 ns after the
 * tree's, below the path's delay at every corner. The six held bits must
 * show the code at that tree edge, or the code counts as not taken.
@@ -216,7 +216,7 @@ let k = 0
 while k lt 33
   let tree_at = -1
   let edge_at = -1
-  let from = sweep + k*step + 3.5*period
+  let from = sweep + k*step + 4.5*period
   meas tran tree_at when v(xip.xselect.even_out)=$&half rise=1 td=$&from
   if tree_at gt 0
     let after = tree_at + 0.4e-9
@@ -374,7 +374,7 @@ let line_rise = -1
 let line_fall = -1
 let out_rise = -1
 let out_fall = -1
-let from = sweep + 3.5*period
+let from = sweep + 4.5*period
 meas tran line_rise when v(xip.line_out)=$&half rise=1 td=$&from
 if line_rise gt 0
   meas tran line_fall when v(xip.line_out)=$&half fall=1 td=$&line_rise
@@ -474,8 +474,12 @@ if short_ok gt 0 and vecmin(tap_at) gt 0 and clk_at gt 0 and near_tree gt 0 and 
   let ends_ok = 1
 end
 if ends_ok gt 0
+  * The gate may pass its first edge or not, so the head is folded into one
+  * period, which is longer than the receiver and the first cell.
   let head12 = tap_at[0] - clk_at
+  let head12 = head12 - period*floor(head12/period)
   let head6 = short_taps[0] - short_clk_at
+  let head6 = head6 - period*floor(head6/period)
   let head = head12 + 4/3*(head6 - head12)
   let near_path = near_tree - near_tap
   let delay0_ns = (head + near_path + fine_at[32])*1e9

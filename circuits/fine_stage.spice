@@ -8,16 +8,13 @@ XMP     out      in       vdd    vdd   sky130_fd_pr__pfet_01v8      w=12   l=0.1
 XMN     out      in       vss    vss   sky130_fd_pr__nfet_01v8      w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58   $ single device, so the loaded edge completes well inside a half period
 
 * code register
-* Capture enables a kit clock gate ahead of plain flops, so its setup is the
-* gate latch's (0.15 to 0.24 ns in the kit's slow Liberty) and not the
-* enabled flop's 0.42 to 0.50 ns, which capture met at ss by tens of ps.
-Xgate   retime  capture  vss vss vdd vdd  clock  sky130_fd_sc_hd__dlclkp_2
-Xhold0  clock  fine0  vss vss vdd vdd  held0  held0_n  sky130_fd_sc_hd__dfxbp_1
-Xhold1  clock  fine1  vss vss vdd vdd  held1  held1_n  sky130_fd_sc_hd__dfxbp_1
-Xhold2  clock  fine2  vss vss vdd vdd  held2  held2_n  sky130_fd_sc_hd__dfxbp_1
-Xhold3  clock  fine3  vss vss vdd vdd  held3  held3_n  sky130_fd_sc_hd__dfxbp_1
-Xhold4  clock  fine4  vss vss vdd vdd  held4  held4_n  sky130_fd_sc_hd__dfxbp_1
-Xhold5  clock  fine5  vss vss vdd vdd  held5  held5_n  sky130_fd_sc_hd__dfxbp_1
+Xgate   retime  capture  clock  vdd vss  code_gate
+Xhold0  clock  fine0  held0  held0_n  vdd vss  code_flop
+Xhold1  clock  fine1  held1  held1_n  vdd vss  code_flop
+Xhold2  clock  fine2  held2  held2_n  vdd vss  code_flop
+Xhold3  clock  fine3  held3  held3_n  vdd vss  code_flop
+Xhold4  clock  fine4  held4  held4_n  vdd vss  code_flop
+Xhold5  clock  fine5  held5  held5_n  vdd vss  code_flop
 
 * gate drivers
 * The gate devices couple the node into their gate lines, and a line that

@@ -89,6 +89,40 @@ XMN1   y     a     vss   vss  sky130_fd_pr__nfet_01v8    w=0.42 l=0.3  ad=0.1218
 .ends select_inv
 
 * ------------------------------------------------------------------------------
+* Retiming clock and capture
+* ------------------------------------------------------------------------------
+* Muller C-element. The core rises when both inputs are low and falls when
+* both are high, and holds through its own small stacks in between, so the
+* retiming clock stays high for the later tree's whole low phase.
+.subckt select_retime a b y vdd vss
+XMup1   up       a        vdd   vdd  sky130_fd_pr__pfet_01v8  w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1    $ rising edge is the retiming edge, twice the nmos for the stack of two
+XMup2   core     b        up    vdd  sky130_fd_pr__pfet_01v8  w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+XMdn1   core     a        dn    vss  sky130_fd_pr__nfet_01v8  w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMdn2   dn       b        vss   vss  sky130_fd_pr__nfet_01v8  w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMhp1   hold_p   a        vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhp2   hold_p   b        vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhp3   core     core_b   hold_p vdd sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhn1   hold_n   a        vss   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhn2   hold_n   b        vss   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMhn3   core     core_b   hold_n vss sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMi1n   core_b   core     vss   vss  sky130_fd_pr__nfet_01v8  w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMi1p   core_b   core     vdd   vdd  sky130_fd_pr__pfet_01v8  w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+XMo1n   y        core_b   vss   vss  sky130_fd_pr__nfet_01v8  w=1.3  l=0.15 ad=0.377  as=0.377  pd=3.18 ps=3.18   $ drives five register clocks and the wire to the fine stage
+XMo1p   y        core_b   vdd   vdd  sky130_fd_pr__pfet_01v8  w=2.6  l=0.15 ad=0.754  as=0.754  pd=5.78 ps=5.78
+.ends select_retime
+
+* Xor of two flops that give both polarities: the pass gates form the xnor
+* and one inverter drives the output.
+.subckt select_change a a_b b b_b y vdd vss
+XMt1n   same     a        b     vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt1p   same     a_b      b     vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt2n   same     a_b      b_b   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt2p   same     a        b_b   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMo1n   y        same     vss   vss  sky130_fd_pr__nfet_01v8  w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMo1p   y        same     vdd   vdd  sky130_fd_pr__pfet_01v8  w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
+.ends select_change
+
+* ------------------------------------------------------------------------------
 * One 32:1 tree with its decoder
 * ------------------------------------------------------------------------------
 .subckt select_tree
@@ -172,7 +206,7 @@ Cw_second2 second2 vss 2f     $ a quarter of the tree width
 Cw_second3 second3 vss 2f     $ a quarter of the tree width
 Cw_third0  third0  vss 2f     $ half the tree width in met2
 Cw_third1  third1  vss 2f     $ half the tree width in met2
-Cw_out     out     vss 4f     $ tree to the 2:1 and the retiming nor
+Cw_out     out     vss 4f     $ tree to the 2:1 and the retiming clock
 .ends select_tree
 
 * ------------------------------------------------------------------------------
@@ -192,46 +226,38 @@ Xodd  tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 t
 
 * retiming clock
 * It rises when both tree outputs are low, which is the later tap's falling
-* edge. The tree outputs reach the 2:1 through six slow inverters, so the
-* select and the fine code land inside the low window. With two, a move to
-* the earlier tap at the slow corner reached the output one edge before the
-* fine code, a period error of K fine steps. Four sufficed until the clock
-* gates ahead of the registers delayed the code by about 0.2 ns at ss. The
-* nor drives only a clock buffer, because with the register clocks on it the
-* pulse from adjacent taps at the slow corner peaked at 1.1 V. A clkbuf_8
-* loads the nor so much that the retiming edge comes later.
-Xboth_low  even_out odd_out vss vss vdd vdd both_low  sky130_fd_sc_hd__nor2_1
-Xretime    both_low vss vss vdd vdd retime            sky130_fd_sc_hd__clkbuf_4
+* edge, and falls when both are high. A nor of the two gave a pulse only as
+* wide as the two lows overlap, 263 ps at ss behind the input receiver, too
+* short for the register clocks behind the clock gates.
+Xretime    even_out odd_out retime vdd vss select_retime
 
 * load synchroniser
 * The code bus and the load toggle leave the logic on the same edge. Capture
 * is taken from the second and third flops, never the first, which may be
 * metastable, so use_odd and the fine code are sampled at least one retiming
-* period after the toggle was first seen. Capture reached seven enabled
-* flops about 0.56 ns before the next retiming edge at the slow corner, and
-* reaches the two clock gates here and in the fine stage no later, against a
-* gate setup of 0.15 to 0.24 ns in the kit's slow Liberty.
-Xsample1   retime load    vss vss vdd vdd loaded1  sky130_fd_sc_hd__dfxtp_1
-Xsample2   retime loaded1 vss vss vdd vdd loaded2  sky130_fd_sc_hd__dfxtp_1
-Xsample3   retime loaded2 vss vss vdd vdd loaded3  sky130_fd_sc_hd__dfxtp_1
-Xchanged   loaded2 loaded3 vss vss vdd vdd changed sky130_fd_sc_hd__xor2_2
-Xcapture   changed vss vss vdd vdd capture         sky130_fd_sc_hd__buf_8
+* period after the toggle was first seen. Capture must reach both clock
+* gates before the next retiming edge, within one input period.
+Xsample1   retime load    loaded1 loaded1_b vdd vss code_flop
+Xsample2   retime loaded1 loaded2 loaded2_b vdd vss code_flop
+Xsample3   retime loaded2 loaded3 loaded3_b vdd vss code_flop
+Xchanged   loaded2 loaded2_b loaded3 loaded3_b capture vdd vss select_change
 
 * select register
-Xselect_gate retime capture vss vss vdd vdd select_clock sky130_fd_sc_hd__dlclkp_1
-Xselect    select_clock use_odd vss vss vdd vdd pick_odd pick_even sky130_fd_sc_hd__dfxbp_1
+Xselect_gate retime capture select_clock vdd vss code_gate
+Xselect    select_clock use_odd pick_odd pick_even vdd vss code_flop
+
+* tree outputs to the 2:1
+* Four slow inverters place the window in which both inputs of the 2:1 are
+* low around the select's change, about 0.6 ns after the later tree's fall
+* at ss. With six the change came 0 to 75 ps after the window opened.
 Xeven_d1   even_out   even_d1   vdd vss select_inv
 Xeven_d2   even_d1    even_d2   vdd vss select_inv
 Xeven_d3   even_d2    even_d3   vdd vss select_inv
-Xeven_d4   even_d3    even_d4   vdd vss select_inv
-Xeven_d5   even_d4    even_d5   vdd vss select_inv
-Xeven_d6   even_d5    even_late vdd vss select_inv
+Xeven_d4   even_d3    even_late vdd vss select_inv
 Xodd_d1    odd_out    odd_d1    vdd vss select_inv
 Xodd_d2    odd_d1     odd_d2    vdd vss select_inv
 Xodd_d3    odd_d2     odd_d3    vdd vss select_inv
-Xodd_d4    odd_d3     odd_d4    vdd vss select_inv
-Xodd_d5    odd_d4     odd_d5    vdd vss select_inv
-Xodd_d6    odd_d5     odd_late  vdd vss select_inv
+Xodd_d4    odd_d3     odd_late  vdd vss select_inv
 
 * 2:1 select
 Xpick_even even_late pick_even even_n vdd vss select_nand2

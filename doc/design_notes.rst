@@ -966,6 +966,157 @@ The failures met while adding the hold and the clock gates are listed below.
      - Each fine-sweep edge is sought from 0.4 ns after its tree edge, below
        the path's delay at every corner
 
+Retiming behind the input receiver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The line bench and both handoff benches drive the analog top
+(aegdel_analog) from the clock source, so the line runs behind the input
+receiver, and the first-edge bench puts a receiver ahead of its two cells.
+The kit cells of the tap select are simulated from the kit's layout,
+extracted, as every bench does since the tap select and the fine stage are
+included levels rather than cells. The line bench times both ends of the
+line at clk_out through the select, checks that the select register and
+the six held bits took every code, and prints capture's lead over the
+retiming edge that uses it and the peak of the gated register clocks (rows
+capture_lead and register_clock_swing).
+
+Behind the receiver the high phase at the fine stage's input is 730 ps of
+1,250 at ss (fix/line_ss), which shortens the window in which both tree
+outputs are low. With the kit's registers and clock gates, extracted, the
+retiming nor gave a pulse of 263 ps at ss, capture reached the gates
+18.1 ps before the retiming edge, some captures gave no gated pulse, and 32
+of 33 fine codes were not held (scratch run rx_kit_ss, schematic with the
+kit cells extracted). tt and ff took every code, with capture 598.9 and
+735.4 ps ahead (rx_kit_tt, rx_kit_ff). The kit's flops and gates are built
+on hvt pfets: in a scratch deck at ss with the kit cells extracted (char),
+the kit's path from the retiming edge to capture took 0.94 to 0.96 ns.
+
+The retiming clock is now a Muller C-element of the two tree outputs,
+which rises at the later tree's fall, as the nor did, and falls only when
+both trees are high, so it stays high for the later tree's whole low phase
+(499, 535 and 570 ps at ss, tt and ff, tap 0 with tap 1 idle). The
+synchroniser's flops and both registers are code_flop, a static flop of
+regular-threshold devices, and the registers sit behind code_gate, a
+latch-and-nand clock gate of the same devices. Capture is the xor of the
+second and third flops from pass gates and one inverter. The faster registers land the
+select earlier, so each tree reaches the 2:1 through four slow inverters
+rather than six. The figures of the present design are listed below
+(scratch runs fix/line_ss, fix/line_tt, fix/line_ff, fix/hand_ss,
+fix/hand_tt, fix/hand_ff, fix/sweep_ss and try_clkb/ffe at ss and ff,
+signoff sim, schematic with the kit cells extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - capture ahead of the retiming edge, least, ps
+     - 976.4
+     - 859.1
+     - 1,041.0
+   * - gated register clocks' peak, least, % of supply
+     - 102.6
+     - 103.3
+     - 102.0
+   * - select after and before the 2:1 window, at the move to tap 0, ps
+     - 184.8, 241.7
+     - 278.2, 104.7
+     - 135.7, 328.5
+   * - bit 0's gate line after the node rises and before it falls, least, ps
+     - 83.2, 382.2
+     - 125.3, 270.8
+     - 56.3, 455.0
+   * - range_ns
+     - 6.636
+     - 8.608
+     - 5.574
+   * - fine_range_ps
+     - 180.1
+     - 185.5
+     - 165.5
+   * - fine_overlap
+     - 1.670
+     - 1.328
+     - 1.824
+   * - fine_step_ps
+     - 5.9
+     - 6.2
+     - 5.5
+   * - fine_wrong_steps
+     - 0
+     - 0
+     - 0
+   * - handoff_error_steps, up and down
+     - 0.43, 0.15
+     - 0.17, 0.89
+     - 0.02, 0.57
+   * - handoff_sweep_error_steps
+     -
+     - 0.39
+     -
+   * - first_edge_error_steps
+     -
+     - 0.35
+     - 0.02
+
+The down handoff at ss is the closest: the move to the earlier tree brings
+the node's fall a coarse step nearer to the landing of the new units, and
+K's rounding alone is 0.36 steps (24.64 rounded to 25). The fine overlap at
+ss fell from 1.397 to 1.328 with the receiver's shorter low phase.
+
+The failures met on the way are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At ss behind the receiver, with the kit cells extracted, capture led
+       the retiming edge by 18.1 ps, some captures gave no gated pulse and
+       32 of 33 fine codes were not held (rx_kit_ss)
+     - The retiming pulse was the overlap of the two lows, 263 ps, and the
+       kit's hvt registers took about a period to bring capture to the gates
+     - C-element retiming clock, code_flop and code_gate of regular-threshold
+       devices, and a pass-gate xor; capture now leads by 859 ps (fix/line_ss)
+   * - With the new registers and six slow inverters the select changed 0 to
+       75 ps after the 2:1's window opened (scratch runs land6 at ss, tt and
+       ff, taps 0 and 1 behind the receiver)
+     - The registers land the select about 0.4 ns earlier than the kit's did
+     - Four slow inverters on each tree's way to the 2:1
+   * - With the fine register clocked through two more inverters, the first
+       edge after 15 to 16 at ss came 2.33 steps early and the down handoff
+       erred by 3.66 steps (try_delay/ffe and try_delay/hand_ss)
+     - Group 4's gate lines switched 150 ps before the fine node began to
+       fall
+     - The fine register takes the retiming clock directly (0.70 steps,
+       try_nodelay/ffe)
+   * - A second slave latch for q_b, so that each group's on and off lines
+       switch together, left the first edge at 1.13 steps (try_dual/ffe)
+     - The off lines did not switch earlier, and the on lines moved
+     - One slave, with the latches clocked from clk and one inverter of it
+       instead of two, which brought the landing about 50 ps earlier at ss
+       (0.35 steps, try_clkb/ffe)
+   * - The line bench with a code every three periods left 16 of 33 codes
+       not held at ss (try_nodelay/line_ss)
+     - The launch fell 16 to 31 ps after a retiming edge, so capture took
+       three edges and the gated edge met the next code change
+     - A code every four periods, clear of capture at any launch phase; the
+       logic changes the code at most once a divided period
+   * - The line bench's delay at tap 0 read a period long at tt and ff
+       (fix/line_tt, fix/line_ff)
+     - The receiver passed its first clk_in edge at ss but not at tt and ff,
+       so tap 0's second edge came from clk_in's third
+     - The receiver and first cell's delay is folded into one period
+
+The line bench now holds the whole analog top and runs 205.5 ns. It took
+1,580 to 1,664 CPU s a corner beside six other runs. A 20 ns transient of its
+deck at ss took 171 s with the detector and dividers and 143 s without them
+(rusage all, scratch decks), so the top's other blocks cost about 16 % of
+the run; the rest is the whole line at a 12.5 ps step.
+
 3.2 Detector
 ------------
 

@@ -574,6 +574,13 @@ commit that put the drawn detector into every bench.
        same codes (design notes, time-step convergence);
        tests/test_loop_measure.py (the anchor's known answers, the
        widened check bounds)
+   * - C1
+     - Behind the receiver at ss, capture led the retiming edge by 18 ps
+       and no fine code was held.
+     - blocks the line rows at ss
+     - C-element retiming clock, regular-threshold registers and gate, four
+       slow inverters
+     - line bench, capture_lead and register_clock_swing
    * - R11
      - Admitting runs by free memory alone over-admits: runs that have not
        grown yet are missed, and 23 GB admits eleven whole-line runs on 8

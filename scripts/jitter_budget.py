@@ -36,7 +36,7 @@ ROLL_OFF = 0.01
 # at most one period of taps above, so the budget takes that tap as the lock
 # tap because the tree delay, which sets the real one, is the user's.
 SEARCH_FLOOR_TAP = 8
-SELECT_INVERTERS = 6
+SELECT_INVERTERS = 4
 
 # The slope at a crossing is the mean over the middle fifth of the swing,
 # which a numerical derivative of the transient would only make noisier.
@@ -89,7 +89,7 @@ C{p}_second {p}_second vss 2f
 C{p}_third {p}_third vss 2f
 C{p}_out {p}_out vss 4f
 X{p}_inv {p}_out {p}_d1 vdd vss select_inv
-X{p}_nor {p}_out vss vss vss vdd vdd {p}_both sky130_fd_sc_hd__nor2_1"""
+X{p}_retime {p}_out vss {p}_retime vdd vss select_retime"""
 
 
 def inverter_body(p):

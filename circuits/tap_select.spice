@@ -57,7 +57,7 @@ XMD1   m1    a1    vdd   vdd  sky130_fd_pr__pfet_01v8    w=1.26 l=0.15 ad=0.3654
 
 * Inputs rest high. Branch 0 conducts when s_n is high, branch 1 when s is high.
 .subckt select_merge_high2 a0 a1 s s_n y vdd vss
-XMP0   y     a0    vdd   vdd  sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ drives the 2:1, the retiming nor and the output wire
+XMP0   y     a0    vdd   vdd  sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ drives the 2:1, the retiming clock and the output wire
 XMP1   y     a1    vdd   vdd  sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XME0   y     s_n   m0    vss  sky130_fd_pr__nfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26   $ two-high stack as strong as the pull-up
 XMD0   m0    a0    vss   vss  sky130_fd_pr__nfet_01v8    w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26

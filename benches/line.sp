@@ -161,15 +161,16 @@ let steps = tap_at[1,63] - tap_at[0,62]
 
 * tap 63 to clk_out, odd tree selected
 * Timed on the first tap-63 edge after two load toggles have been seen,
-* well before the move. Each edge is sought 0.4 ns after the one before it,
-* below the tree's and the output path's delay at every corner.
+* well before the move. The tree's edge is sought 0.1 ns after the tap's
+* and clk_out's 0.4 ns after the tree's, below each path's delay at every
+* corner (the tree takes 0.29 ns at ff).
 let far_tap = -1
 let far_tree = -1
 let far_out = -1
 let from = move - 6*period
 meas tran far_tap when v(xip.tap63)=$&half rise=1 td=$&from
 if far_tap gt 0
-  let after = far_tap + 0.4e-9
+  let after = far_tap + 0.1e-9
   meas tran far_tree when v(xip.xselect.odd_out)=$&half rise=1 td=$&after
 end
 let far_pick = -1
@@ -186,7 +187,7 @@ let near_pick = -1
 let from = sweep - 2*period
 meas tran near_tap when v(xip.tap0)=$&half rise=1 td=$&from
 if near_tap gt 0
-  let after = near_tap + 0.4e-9
+  let after = near_tap + 0.1e-9
   meas tran near_tree when v(xip.xselect.even_out)=$&half rise=1 td=$&after
 end
 if near_tree gt 0
@@ -474,12 +475,8 @@ if short_ok gt 0 and vecmin(tap_at) gt 0 and clk_at gt 0 and near_tree gt 0 and 
   let ends_ok = 1
 end
 if ends_ok gt 0
-  * The gate may pass its first edge or not, so the head is folded into one
-  * period, which is longer than the receiver and the first cell.
   let head12 = tap_at[0] - clk_at
-  let head12 = head12 - period*floor(head12/period)
   let head6 = short_taps[0] - short_clk_at
-  let head6 = head6 - period*floor(head6/period)
   let head = head12 + 4/3*(head6 - head12)
   let near_path = near_tree - near_tap
   let delay0_ns = (head + near_path + fine_at[32])*1e9

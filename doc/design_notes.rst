@@ -1107,9 +1107,10 @@ The failures met on the way are listed below.
        logic changes the code at most once a divided period
    * - The line bench's delay at tap 0 read a period long at tt and ff
        (fix/line_tt, fix/line_ff)
-     - The receiver passed its first clk_in edge at ss but not at tt and ff,
-       so tap 0's second edge came from clk_in's third
-     - The receiver and first cell's delay is folded into one period
+     - The tree's edge was sought 0.4 ns after tap 0's, but the tree takes
+       0.29 ns at ff and 0.38 ns at tt, so the next period's edge was timed;
+       the range took the same period at both ends and was right
+     - The tree's edge is sought 0.1 ns after the tap's
 
 The line bench now holds the whole analog top and runs 205.5 ns. It took
 1,580 to 1,664 CPU s a corner beside six other runs. A 20 ns transient of its

@@ -58,26 +58,27 @@ uses none of these (its capacitors are pfet_01v8 devices in accumulation and
 the fixture wires are plain R and C elements), so the two passive cases
 nearly repeat CI's slow and fast corners. The line figures of the two
 passive cases equal those of the line bench at CI's slow and fast corners
-in the first whole run of the present design (ci1:line): range 8.657 and
-5.690 ns, fine overlap 1.322 and 1.737, and largest fine step 6.45 against
-6.46 ps at the slow corner and 6.10 at the fast one.
+(scratch runs fix/line_ss and fix/line_ff): range 8.608 and 5.574 ns, fine
+overlap 1.328 and 1.824, and largest fine step 6.2 and 5.5 ps.
 
-The figures below are from the second set of runs, on the present design
-(the latched six-bit fine stage with grounded wells, the balanced tap trees
-and the lighter detector loads), made with ``make crossings`` in a clean
-clone of the project, two runs at a time. The standby figures are from a
-third set on the same design, made one run at a time with the command above
-after the standby deck was given a defined start (section 6). The first
-set, on the design before those changes, also met every row. Its figures
-are kept in the project's history.
+The figures of the line, the divider and standby are from the run
+retime_crossings, on the present design (the line behind the input
+receiver, the C-element retiming clock and the regular-threshold code
+registers), ``make crossings``'s benches and cases run five at a time.
+The detector figures are from the run drawn_crossings on the same
+detector, and retime_crossings repeated them. Earlier sets, on the designs
+before, are kept in the project's history.
 
 2. Delay line
 =============
 
-The line figures are given below for each case (line/CORNER). The line bench
-times every fine code from 32 down to 0 at tap 0; the output pulses across
-handoffs and one-tap moves belong to the line handoff benches, which were
-not run at the crossings.
+The line figures are given below for each case (run retime_crossings,
+``signoff sim benches/crossings.toml line detector divider standby`` with
+the five cases, five runs at a time, schematic with the tap select's kit
+cells extracted). The line bench drives the analog top behind the input
+receiver and times every fine code from 32 down to 0 at tap 0; the output
+pulses across handoffs and one-tap moves belong to the line handoff
+benches, which were not run at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -90,25 +91,25 @@ not run at the crossings.
      - ff_125C_1v89_rchigh
      - Limit
    * - Line range, ns
-     - 9.33
-     - 5.20
-     - 6.39
-     - 8.66
-     - 5.69
+     - 9.29
+     - 5.08
+     - 6.29
+     - 8.61
+     - 5.57
      - at least 2.5
    * - Fine range over the largest coarse step
-     - 1.491
-     - 1.696
-     - 1.715
-     - 1.322
-     - 1.737
+     - 1.472
+     - 1.748
+     - 1.752
+     - 1.328
+     - 1.824
      - at least 1.0
    * - Largest fine step, ps
-     - 8.02
-     - 6.10
-     - 6.30
-     - 6.45
-     - 6.10
+     - 7.5
+     - 4.8
+     - 6.0
+     - 6.2
+     - 5.5
      - at most 15
    * - Fine steps the wrong way
      - 0
@@ -117,68 +118,97 @@ not run at the crossings.
      - 0
      - 0
      - none (own row)
+   * - Capture ahead of the retiming edge, ps
+     - 874.4
+     - 1,046.8
+     - 1,006.7
+     - 859.1
+     - 1,041.0
+     - at least 300 (own row)
+   * - Gated register clocks' peak, % of supply
+     - 102.5
+     - 102.3
+     - 102.4
+     - 103.3
+     - 102.0
+     - at least 95 (own row)
    * - Smallest fine step, ps
-     - 6.22
-     - 2.80
-     - 5.02
-     - 5.11
-     - 4.25
+     - 5.70
+     - 4.28
+     - 5.13
+     - 4.85
+     - 4.86
      -
    * - Steps at the carries into bits 4 and 5, ps
-     - 6.79 and 6.23
-     - 6.10 and 4.64
-     - 5.60 and 5.41
-     - 5.71 and 5.31
-     - 4.34 and 4.82
+     - 7.20 and 5.71
+     - 4.80 and 4.47
+     - 5.70 and 5.13
+     - 6.00 and 4.85
+     - 5.10 and 4.88
      -
    * - Fine range, ps
-     - 223.2
-     - 142.0
-     - 176.3
-     - 184.2
-     - 160.2
+     - 220.6
+     - 145.2
+     - 178.9
+     - 185.5
+     - 165.5
      -
    * - Coarse step, ps
-     - 147.4 to 149.7
-     - 80.2 to 83.7
-     - 99.8 to 102.8
-     - 136.2 to 139.4
-     - 88.6 to 92.2
+     - 147.1 to 149.9
+     - 80.6 to 83.1
+     - 99.8 to 102.1
+     - 136.4 to 139.6
+     - 88.6 to 90.7
      -
-   * - Delay at tap 0 and fine code 0, ns
-     - 1.623
-     - 0.924
-     - 1.138
-     - 1.626
-     - 0.999
+   * - Select after and before its window at the 2:1, ps
+     - 245.3 and 87.0
+     - 145.0 and 329.1
+     - 154.0 and 282.6
+     - 278.2 and 104.7
+     - 135.7 and 328.5
      -
-   * - Code launch after and before the retiming edges, ps
-     - 293 and 957
-     - 907 and 343
-     - 754 and 494
-     - 311 and 939
-     - 859 and 389
+   * - Bit 0's gate line after the node rises and before it falls, least, ps
+     - 135.3 and 276.8
+     - 63.4 and 430.4
+     - 62.8 and 426.5
+     - 125.3 and 270.8
+     - 56.3 and 455.0
+     -
+   * - Retiming pulse, tap 0 with tap 1 idle, ps
+     - 500
+     - 550
+     - 561
+     - 499
+     - 570
      -
    * - Fine stage input high time at tap 0, ps
-     - 653
-     - 631
-     - 636
-     - 607
-     - 630
+     - 756
+     - 696
+     - 700
+     - 730
+     - 688
      -
    * - clk_out high time at tap 0 and code 32, ps
-     - 491
-     - 521
-     - 513
-     - 486
-     - 517
+     - 599
+     - 584
+     - 574
+     - 613
+     - 568
      -
+
+The runs timed the tree's edge 0.4 ns after the tap's, which at the fast
+cases is past the right edge, so their delay at tap 0 read a period long
+and is not given; the range took the same period at both ends. The
+passive cases again nearly repeat CI's slow and fast corners. The ss case
+at 125 C has the narrowest select margin, 87 ps before its window closes.
+A line run took 1,651 to 1,810 CPU s beside four others.
 
 3. Detector
 ===========
 
 The drawn detector, with its hold port and the resized reset and output
 devices, was run at the five cases on its extraction (run drawn_crossings,
+repeated to the figure by retime_crossings,
 ``signoff sim benches/crossings.toml detector standby``, two runs at a time,
 extracted detector with schematic receivers). Its figures are given below.
 
@@ -273,10 +303,13 @@ each).
 5. Standby
 ==========
 
-With the drawn detector and its hold (run drawn_crossings, extracted
-detector) the standby current is 19.9, 19.4, 53.4, 16.9 and 69.4 uA at
-ss_125C_1v71, ff_n40C_1v89, ff_125C_1v71, ss_n40C_1v71_rclow and
-ff_125C_1v89_rchigh, and the narrowest pulse 576, 589, 602, 557 and 605 ps.
+With the drawn detector and its hold and the regular-threshold code
+registers (run retime_crossings, extracted detector) the standby current is
+20.1, 19.4, 57.1, 16.9 and 74.5 uA at ss_125C_1v71, ff_n40C_1v89,
+ff_125C_1v71, ss_n40C_1v71_rclow and ff_125C_1v89_rchigh, and the narrowest
+pulse 576, 589, 602, 557 and 605 ps. Before the registers changed (run
+drawn_crossings) it was 19.9, 19.4, 53.4, 16.9 and 69.4 uA; the registers'
+leakage adds 4 to 5 uA at 125 C.
 The hold removes the floating up_b and dn_b at ff_n40C_1v89 (38.2 uA before,
 scratch run mend3_sby_ffcold). The standby figures of the third set, before
 the hold, are given below (standby/CORNER). The specification limits the

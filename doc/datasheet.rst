@@ -378,18 +378,19 @@ sky130_fd_sc_hd__clkbuf_16 with pi wires of 60 ohm and 2 x 50 fF and a
 
 The results are listed by block, each with the run that made it and whether
 it comes from the model, the schematic or an extracted layout. The
-schematics are simulated with junction areas and estimated wire loads, at
-800 MHz unless stated. A run named ``ciB:BENCH`` is that bench inside
-``signoff run signoff/aegdel.toml`` at the corner of its column, in the
-clean-clone CI run of commit 6e08f87 at the converged time steps. Runs
-``tune_tt``, ``tune_ss`` and ``tune_ff`` are ``signoff sim`` runs of the line
-bench at one corner each, and a run named ``ciE:BENCH`` is that bench in the
-clean-clone CI run of commit e5bd6fe.
+schematics are simulated with junction areas and estimated wire loads, with
+the kit cells inside the tap select and the fine stage taken from the kit's
+layout, extracted (C only), at 800 MHz unless stated. A run named
+``ciL:BENCH`` is that bench inside ``signoff run signoff/aegdel.toml`` at the
+corner of its column, in the clean-clone CI run of commit 31e21ba at the
+converged time steps; a run named ``ciB:BENCH`` is the same in the
+clean-clone CI run of commit 6e08f87.
 
 6.1 Delay line
 --------------
 
-The delay line results are listed below.
+The delay line results are listed below. The line bench drives the line
+through the input receiver, as the top does.
 
 .. list-table::
    :header-rows: 1
@@ -402,74 +403,88 @@ The delay line results are listed below.
      - Run
      - From
    * - Line range, ns
-     - 6.72
-     - 8.66
-     - 5.69
+     - 6.64
+     - 8.61
+     - 5.57
      - at least 2.5
-     - ciB:line
+     - ciL:line
      - schematic
    * - Coarse step, ps
-     - 104.9 to 108.7
-     - 136.2 to 139.4
-     - 88.6 to 92.2
+     - 105.3 to 107.9
+     - 136.4 to 139.6
+     - 88.6 to 90.7
      -
-     - tune_tt, tune_ss, tune_ff
+     - ciL:line
      - schematic
    * - Delay at tap 0 and fine code 0, ns
-     - 1.364
-     - 1.815
-     - 1.125
+     - 1.373
+     - 1.818
+     - 1.137
      -
-     - tune_tt, tune_ss, tune_ff
+     - ciL:line
      - schematic
    * - Fine range over the largest coarse step
-     - 1.674
-     - 1.395
-     - 1.790
+     - 1.670
+     - 1.328
+     - 1.824
      - at least 1.0
-     - ciB:line
+     - ciL:line
      - schematic
    * - Largest fine step, codes 32 down to 0, ps
-     - 6.04
-     - 8.00
-     - 6.15
+     - 5.9
+     - 6.2
+     - 5.5
      - at most 15
-     - ciB:line
+     - ciL:line
      - schematic
    * - Fine steps the wrong way
      - 0
      - 0
      - 0
      - none (own row)
-     - ciB:line
+     - ciL:line
+     - schematic
+   * - Capture ahead of the retiming edge that uses it, least over the fine sweep, ps
+     - 976.4
+     - 859.1
+     - 1041.0
+     - at least 300 (own row)
+     - ciL:line
+     - schematic
+   * - Peak of the gated register clocks, % of the supply
+     - 102.6
+     - 103.3
+     - 102.0
+     - at least 95 (own row)
+     - ciL:line
      - schematic
    * - First edge after a fine change against its settled delay, fine steps
      -
-     - 0.092
-     - 0.004
+     - 0.354
+     - 0.016
      - at most 1 (own row)
-     - ciB:fine_first_edge
+     - ciL:fine_first_edge
      - schematic
    * - Narrowest output pulse across handoffs and one-tap moves, ps
-     - 426.3
-     - 431.6
-     - 438.2
+     - 526.7
+     - 478.4
+     - 512.9
      -
-     - ciB:line_handoff
+     - ciL:line_handoff
      - schematic
    * - Largest period error across a handoff, fine steps
-     - 0.21
-     - 0.35
+     - 0.43
+     - 0.89
      - 0.57
      - at most 1 (own row)
-     - ciB:line_handoff
+     - ciL:line_handoff
      - schematic
    * - The same, code launch swept across one period, fine steps
      -
-     - 0.44
+     - 0.39
      -
      - at most 1 (own row)
-     - ciB:line_handoff_sweep
+     - ciL:line_handoff_sweep
      - schematic
 
 Off fine units hold their plates at the supply, so no edge depends on the
@@ -555,64 +570,66 @@ They are listed below with the divider and standby results.
      - Run
      - From
    * - Static phase error at the pins (larger of settled error and wider edge), ps
-     - 8.1
-     - 17.0
-     - 4.1
+     - 9.1
+     - 18.1
+     - no figure (signoff/pending)
      - at most 25
-     - ciB:loop, settling run and sweep
+     - ciL:loop, settling run and sweep
      - schematic, line and divider modelled
    * - Lock (settling run locked, check run right at both codes)
      - 1
      - 1
+     - no figure (signoff/pending)
      - 1
-     - 1
-     - ciB:loop
+     - ciL:loop
      - schematic, line and divider modelled
    * - IP power at 800 MHz with 250 fF, mW
-     - 3.40
-     - 2.90
-     - 4.06
+     - 3.46
+     - 2.98
+     - no figure
      - at most 8 (tt)
-     - ciB:loop, check run
+     - ciL:loop, check run
      - schematic
    * - Model against transistors on the settling run's phase step, %
-     - 22.1
-     - 5.6
-     - 8.6
-     - at most 20 (missed at tt)
-     - ciB:loop
+     - 17.4
+     - 13.1
+     - no figure (signoff/pending)
+     - at most 20
+     - ciL:loop
      - model and schematic
    * - Divide ratio at 400 and 800 MHz
      - 8
      - 8
      - 8
      - 7.99 to 8.01
-     - ciB:divider
+     - ciL:divider
      - schematic
    * - Standby current with clk_in at 800 MHz, uA
-     - 13.3
+     - 18.8
      -
      -
      - at most 20
-     - ciB:standby
-     - schematic
+     - ciL:standby
+     - schematic, extracted detector
    * - Narrowest pulse at clk_gated as the enable edge is swept, ps
-     - 609
+     - 584
      -
      -
      -
-     - ciB:standby
-     - schematic
+     - ciL:standby
+     - schematic, extracted detector
 
 The static phase error bounds where the loop can rest, since it rests
 anywhere inside the dead zone whatever the tree delay. The settled errors
-were 6.4, 16.1 and 2.4 ps with clk_fb early at every corner. The power is
-the IP supply's mean in the check run's early case.
+were 2.6 and 11.2 ps with clk_fb early at tt and ss. The power is the IP
+supply's mean in the check run's early case. At ff_125C_1v89 the loop
+bench's detector block run finds no decision at either end of its bracket,
+so the loop rows have no figure there.
 
 6.4 Model
 ---------
 
-The model's results come from the model bench (ciB:model), with the model's
+The model's results come from the model bench (ciL:model), with the model's
 parameters from that run's block runs of the schematics at the corner, and
 are listed below. The model's fine curve is measured at taps 4 and 20 and
 interpolated by tap. Relock is the worst of 400 and 800 MHz, the lock point
@@ -630,34 +647,36 @@ range allows (only +40 C at ss and only -40 C at ff).
      - Run
      - From
    * - Cold lock from reset at 400 MHz, us
-     - 2.67
-     - 1.97
-     - 1.89
+     - 3.21
+     - 2.17
+     - no figure (signoff/pending)
      - at most 20
-     - ciB:model
+     - ciL:model
      - model
    * - Cold lock from reset at 800 MHz, us
-     - 1.27
-     - 0.98
-     - 0.95
+     - 1.04
+     - 0.84
+     - no figure (signoff/pending)
      - at most 20
-     - ciB:model
+     - ciL:model
      - model
    * - Relock after wake with 40 C of drift, ns
-     - 740
-     - 700
-     - 920
+     - 620
+     - 560
+     - no figure (signoff/pending)
      - at most 1000
-     - ciB:model
+     - ciL:model
      - model
+
+At ff_125C_1v89 the model bench's detector block run finds no decision at
+either end of its bracket, so the model has no parameters there.
 
 6.5 Logic, flow and jitter
 --------------------------
 
 The logic's results and the random-jitter estimate are listed below. The
 flow figures are from run sim_power2 (``signoff sim`` of the flow bench),
-and the jitter figures from the jitter bench in the clean-clone run ciE,
-with the receivers as committed.
+and the jitter figures from the jitter bench in ciL.
 
 .. list-table::
    :header-rows: 1
@@ -675,7 +694,7 @@ with the receivers as committed.
    * - Unknown outputs after reset
      - 0
      - none
-     - ciB:logic
+     - ciL:logic
      - RTL
    * - Setup slack, slow and fast corners, 5 % derate, ns
      - 0.415 and 5.615
@@ -698,9 +717,9 @@ with the receivers as committed.
      - sim_power2
      - routed logic, activity of the reset bench
    * - Random jitter at 800 MHz, ps rms, tt, ss and ff
-     - 2.79, 3.56 and 1.90
+     - 2.47, 3.18 and 1.70
      - at most 3 (stretch, missed at ss)
-     - ciE:jitter
+     - ciL:jitter
      - estimate from .noise and simulated sensitivities
 
 7. Plots
@@ -710,7 +729,7 @@ with the receivers as committed.
 -----------------
 
 The delay of the line against its coarse and fine codes is shown below at
-the three corners (runs tune_tt, tune_ss and tune_ff, schematic). The coarse
+the three corners (ciL:line, schematic). The coarse
 curve is the delay at each tap node over tap 0, and the fine curve the delay
 from the even tree's output to clk_out over fine code 0, on tap 0. The delay
 at tap 0 and fine code 0 is given in each label. ``make tuning`` remakes the
@@ -718,8 +737,8 @@ three runs and the plot.
 
 .. figure:: tuning_curves.png
 
-   Delay against coarse and fine code at tt, ss and ff (tune_tt, tune_ss and
-   tune_ff, schematic).
+   Delay against coarse and fine code at tt, ss and ff (ciL:line,
+   schematic).
 
 7.2 Lock transient
 ------------------
@@ -738,11 +757,11 @@ line and divider modelled). The plot is made by ``make plots``.
 The phase noise at clk_out is shown below by source. It is an estimate from
 .noise at each stage's switching point and simulated delay sensitivities,
 because ngspice has no periodic noise analysis and its devices are silent
-in transient. The figures are from runs jit_tt, jit_ss and jit_ff (schematic).
+in transient. The figures are from ciL:jitter at tt, ss and ff (schematic).
 
 .. figure:: phase_noise_by_source.png
 
-   Phase noise by source, estimate from .noise (jit_tt, jit_ss, jit_ff).
+   Phase noise by source, estimate from .noise (ciL:jitter).
 
 7.4 Detector layout
 -------------------
@@ -762,7 +781,7 @@ The lock flag is the fabric's sign that clk_out may be used. It is low
 through the cold start, which takes about 1 to 3 us on the model, and
 through a relock after wake. Strides of two taps move the output edge by up
 to two coarse steps at once before the first lock. A handoff while tracking
-moves one output period by at most 0.57 fine steps (ciB:line_handoff,
+moves one output period by at most 0.89 fine steps (ciL:line_handoff,
 schematic), and a first handoff made with an estimated K can move the edge
 by more, with the lock flag low. locked, cal_fail, stby_ack and reg_ack
 change on clk_div, so the fabric must synchronise them into its own clock
@@ -771,7 +790,7 @@ domain.
 The tree's leaf must return to clk_fb with an edge like the bench's
 (section 5). The loop settles at a whole number of periods, so the tree may
 have any delay, because the line covers more than one period of the slowest
-input at every corner (5.69 ns at ff against 2.5 ns, section 6.1).
+input at every corner (5.57 ns at ff against 2.5 ns, section 6.1).
 
 stby_req is a level. A request that falls before stby_ack rises is dropped,
 so the fabric should count on the held codes only once stby_ack is high.

@@ -2431,8 +2431,8 @@ rather than failing on them.
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the random jitter of the forward path is an estimate. Every
 figure here comes from scripts/jitter_budget.py on the schematic, run as
-``signoff sim signoff/aegdel.toml jitter`` (runs jit_tt, jit_ss and jit_ff,
-one a corner). No figure is taken from a noiseless transient.
+the jitter bench of ``signoff run signoff/aegdel.toml`` in the clean-clone
+run ciL (ciL:jitter at each corner). No figure is taken from a noiseless transient.
 
 The script places each block of the path at 800 MHz twice, in small decks of
 its own. In the noise deck the block's input sits on two DC sources in
@@ -2450,7 +2450,7 @@ of a gate is its noise voltage over that slope, and gates add in quadrature.
 
 The path holds the receiver and gate (four gates), two NAND gates for each
 delay cell up to the lock tap, the selected branch of the tap tree (four
-gates), the six slow inverters, the 2:1 NAND and join, the fine stage at
+gates), the four slow inverters, the 2:1 NAND and join, the fine stage at
 code 16, and the three inverters of the output buffer into the tree's first
 two stages. The lock tap depends on the user's tree, so the budget takes the
 latest tap at which the search can park at 800 MHz: tap 8, one period of
@@ -2472,56 +2472,56 @@ The table below gives the budget by source. Shares are of rj_ps squared.
    :header-rows: 1
 
    * - Source
-     - jit_tt (tt_025C_1v80)
-     - jit_ss (ss_n40C_1v71)
-     - jit_ff (ff_125C_1v89)
+     - ciL:jitter at tt_025C_1v80
+     - ciL:jitter at ss_n40C_1v71
+     - ciL:jitter at ff_125C_1v89
    * - receiver and gate
-     - 0.79 ps (7.6 %)
-     - 1.01 ps (7.6 %)
-     - 0.48 ps (6.2 %)
+     - 0.46 ps (3.5 %)
+     - 0.54 ps (2.9 %)
+     - 0.37 ps (4.7 %)
    * - coarse line
-     - 0.83 ps (8.3 %)
-     - 1.01 ps (7.5 %)
-     - 0.85 ps (19.4 %)
+     - 0.83 ps (11.2 %)
+     - 1.01 ps (10.0 %)
+     - 0.85 ps (24.8 %)
    * - tap select
-     - 2.60 ps (82.5 %)
-     - 3.36 ps (83.9 %)
-     - 1.63 ps (72.2 %)
+     - 2.25 ps (83.6 %)
+     - 2.95 ps (85.9 %)
+     - 1.40 ps (67.6 %)
    * - fine stage
-     - 0.22 ps (0.6 %)
-     - 0.18 ps (0.2 %)
-     - 0.14 ps (0.5 %)
+     - 0.17 ps (0.5 %)
+     - 0.15 ps (0.2 %)
+     - 0.14 ps (0.6 %)
    * - output buffer
-     - 0.28 ps (1.0 %)
-     - 0.32 ps (0.8 %)
-     - 0.25 ps (1.7 %)
+     - 0.28 ps (1.3 %)
+     - 0.32 ps (1.0 %)
+     - 0.25 ps (2.2 %)
    * - rj_ps
-     - 2.86 ps
-     - 3.66 ps
-     - 1.92 ps
+     - 2.47 ps
+     - 3.18 ps
+     - 1.70 ps
    * - lock tap (cell delay)
      - 22 (104.1 ps)
      - 19 (134.3 ps)
      - 24 (87.9 ps)
    * - detector inputs
-     - 1.11 ps
-     - 1.42 ps
-     - 0.68 ps
+     - 0.65 ps
+     - 0.77 ps
+     - 0.52 ps
    * - CPU s
-     - 68
-     - 61
-     - 152
+     - 67
+     - 55
+     - 46
 
 The stretch row of 3 ps is met at tt and ff and missed at ss. The tap
-select carries over 70 % of the budget at every corner, most of it in the six
+select carries over 65 % of the budget at every corner, most of it in the four
 long-channel inverters that delay the tree outputs ahead of the 2:1 (0.92 ps
 each at tt, 1.15 ps at ss). They are slow by design, to land the select and
 the fine code inside the low window, and their shallow edges turn a few
 millivolts of noise into a large share of the budget. The eight-way merge of
 the tree follows (0.81 ps at tt, 1.18 ps at ss). Each delay cell adds only
 0.17 ps at tt, so the line matters only through its length. At ff the
-deck with the fine stage needed a transient operating point at every bias
-step, which is most of that corner's CPU time.
+deck with the fine stage needs a transient operating point at every bias
+step.
 
 doc/phase_noise_by_source.png, made by scripts/plot_jitter.py (``make
 jitter-plot``) from the three runs, shows each source's noise referred to
@@ -3725,3 +3725,95 @@ time. Its aegdel configuration's benches took 2,082 s of wall time and its
 faults 310 s, and the detector configuration 82 s. The loop and model runs
 at ff_125C_1v89 stop at the failed detector run, so the total is below what a
 passing design would take.
+
+4.5 Run times with the retiming behind the receiver
+---------------------------------------------------
+
+The clean-clone run ciL (commit 31e21ba, 8 cores, nothing else running)
+benches the line behind the input receiver with the kit cells of the tap
+select and the fine stage extracted, and the line bench steps its fine code
+every four periods (section 3.1, Retiming behind the input receiver). The
+whole .ci/run took 3,539 s of wall time (58 minutes 59 s); its user and
+system time was not taken. The aegdel configuration's specification group
+took 3,040 s of wall time, its faults 380 s, and the detector configuration
+about 76 s. Five benches ran at a time, so every figure below carries that
+load. The CPU seconds the benches printed are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - In all
+   * - loop
+     - 2,759
+     - 2,722
+     - none printed (stopped at its detector block run)
+     - 5,481
+   * - model
+     - 800
+     - 644
+     - 577 (stopped at its detector block run)
+     - 2,021
+   * - line
+     - 1,043
+     - 997
+     - 1,067
+     - 3,107
+   * - line_handoff
+     - 455
+     - 470
+     - 466
+     - 1,391
+   * - line_handoff_sweep
+     -
+     - 615
+     -
+     - 615
+   * - fine_first_edge
+     -
+     - 204
+     - 216
+     - 420
+   * - detector (tt with its ten mismatch samples)
+     - 530
+     - 75
+     - 77
+     - 682
+   * - divider (both frequencies)
+     - 16
+     - 14
+     - 13
+     - 43
+   * - standby
+     - 84
+     -
+     -
+     - 84
+   * - jitter
+     - 67
+     - 55
+     - 46
+     - 169
+   * - faults: model at tt (fine_unit_length), divider (divider_stage),
+       logic bench (short_settle, no CPU printed)
+     -
+     -
+     -
+     - 742
+   * - detector configuration: detector bench on the extraction
+     - 55
+     - 68
+     - 60
+     - 183
+
+The specification's benches printed 14,013 CPU s, the faults 742 and the
+detector configuration 183: 14,938 CPU s in all as printed, against about
+12,000 in the architecture's section on budgets, with the loop bench at
+ff_125C_1v89 printing none (signoff/pending, ci-budget). Against ciH the
+line bench costs 1,417 CPU s more, the handoff benches 531 more, and the
+first-edge bench 60 more: the line and handoff benches run the whole analog
+top behind the receiver, the first-edge bench puts a receiver ahead of its
+line, and the line bench's fine sweep is a third longer.

@@ -39,54 +39,56 @@ The forward path runs from clk_in through the line to clk_out, and the tree's le
 ## 2. Results
 
 The table below gives the specification's rows as measured on the present design. "Schematic"
-figures come from the transistor schematics with junction areas and estimated wire loads.
-"Extracted" figures come from a drawn layout: the detector is drawn by layout/detector.py, and
-since commit 1c97077 every bench that holds it, in aegdel.toml and in signoff/detector.toml,
-simulates its extraction. The detector, loop and standby rows below are from ciH, before the drawn
-detector went in; its own figures are in doc/detector_layout.rst (extracted), and the loop and
-model rows at ff_125C_1v89 have no figure with the extraction (signoff/pending). "Model" figures come from the real-number model with its parameters from block runs of
-the schematics at the same corner. The loop bench's settling run keeps the receivers, the detector
-and the tree on transistors and models the forward line and the divider from transistor runs at the
-corner, so its figures are "schematic, line and divider modelled". A run named `ciH:BENCH` is the
-bench inside `signoff run signoff/aegdel.toml` at every corner in the clean-clone .ci/run of commit
-3ea7089 on an 8-core machine with nothing else running; `ciB:BENCH` is the same in the clean-clone
-run of commit 6e08f87. Other runs named in the design notes are `signoff sim` runs of
-one bench at one corner in a scratch copy.
+figures come from the transistor schematics with junction areas and estimated wire loads, and with
+the kit cells inside the tap select and the fine stage taken from the kit's layout, extracted (C
+only). "Extracted" figures come from a drawn layout: the detector is drawn by layout/detector.py,
+and every bench that holds it, in aegdel.toml and in signoff/detector.toml, simulates its
+extraction; its own figures are also in doc/detector_layout.rst. The loop and model rows at
+ff_125C_1v89 have no figure (signoff/pending). "Model" figures come from the real-number model with
+its parameters from block runs of the schematics at the same corner. The loop bench's settling run
+keeps the receivers, the detector and the tree on transistors and models the forward line and the
+divider from transistor runs at the corner, so its figures are "schematic, line and divider
+modelled". A run named `ciL:BENCH` is the bench inside `signoff run signoff/aegdel.toml` at every
+corner in the clean-clone .ci/run of commit 31e21ba on an 8-core machine with nothing else
+running; `ciB:BENCH` is the same in the clean-clone run of commit 6e08f87. Other runs named in the
+design notes are `signoff sim` runs of one bench at one corner in a scratch copy.
 
 | Row (the specification's limit) | Figure | Worst of the corners | Run | From |
 |---|---|---|---|---|
-| Line range, at least 2.5 ns | line.range_ns | 5.57 ns at ff (6.63 at tt, 8.60 at ss), from the 12.5 and 6.25 ps runs extrapolated | ciH:line | schematic |
-| Fine range over the largest coarse step, at least 1.0 | line.fine_overlap | 1.397 at ss (1.703 at tt, 1.841 at ff) | ciH:line | schematic |
-| Fine step, at most 15 ps | line.fine_step_ps | 6.33 ps at ss, at the line bench's 12.5 ps step | ciH:line | schematic |
-| Fine steps the wrong way, none (own row) | line.fine_wrong_steps | 0 | ciH:line | schematic |
-| First edge after a fine change against its settled delay, at most one fine step (own row) | fine_first_edge.first_edge_error_steps | 0.092 steps at ss (0.004 at ff) | ciH:fine_first_edge | schematic |
-| Period error across a handoff, at most one fine step (own row) | line_handoff.handoff_error_steps | 0.57 steps at ff (0.21 at tt, 0.35 at ss) | ciH:line_handoff | schematic |
-| The same with the code launch swept across one period, at ss (own row) | line_handoff_sweep.handoff_sweep_error_steps | 0.44 steps | ciH:line_handoff_sweep | schematic |
-| Dead zone, at most 15 ps | detector.dead_zone_ps | 8.1 ps at ss (6.9 at tt, 3.8 at ff) | ciH:detector | schematic |
-| Dead zone under mismatch, at most 15 ps | detector.dead_zone_ps | 10.4 ps in sample 9 | ciH:detector, 10 samples at tt | schematic |
-| Lead decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lead_ps | 10.5 ps (-6.6 at the other end) | ciH:detector, 10 samples at tt | schematic |
-| Lag decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lag_ps | -18.6 ps (-4.9 at the other end) | ciH:detector, 10 samples at tt | schematic |
-| Divide ratio 8 at 400 and 800 MHz | divider.ratio | 8.000 | ciH:divider | schematic |
-| Lock at the typical corner and at every corner | loop.locked | 1 at every corner | ciH:loop | schematic, line and divider modelled in the settling run |
-| Static phase error, at most 25 ps | loop.static_phase_error_ps | 14.98 ps at ss (10.13 at tt, 8.13 at ff) | ciH:loop | schematic, line and divider modelled in the settling run |
-| Power at 800 MHz, at most 8 mW | loop.power_mw | 3.31 mW at tt (3.13 at ss, 3.93 at ff) | ciH:loop, check runs | schematic |
-| Model against transistors on a phase step, within 20 % | loop.model_error_pct | 15.75 % at ss (4.51 at tt, 6.12 at ff) | ciH:loop | model and schematic |
-| Relock after wake with 40 C of drift, at most 1 us | model.relock_ns | 860 ns at ff (600 at tt, 780 at ss) | ciH:model | model |
-| Cold lock at 400 MHz, at most 20 us | model.cold_lock_400_us | 3.03 us at tt (2.09 at ss, 2.21 at ff); the same at tt for the project's own row cold_lock_400_typical | ciH:model | model |
-| Cold lock at 800 MHz, at most 20 us | model.cold_lock_800_us | 1.22 us at tt (1.05 at ss, 1.11 at ff) | ciH:model | model |
-| Standby current, at most 20 uA | standby.current_ua | 19.0 uA | ciH:standby | schematic |
-| Logic bench failures, none | logic.failed_cases | 0 of 60 cases, with ramp_learn_k_tt_f10 a listed miss (signoff/pending) | ciH:logic | RTL around the model |
-| Unknown outputs after reset, none | logic.unknown_outputs | 0 | ciH:logic | RTL |
-| Logic clock period in the flow, at most 10 ns | flow.clock_period_ns | 10 ns | ciH:flow | extracted layout |
-| Derate in the flow, at least 5 % | flow.derate_pct | 5 % | ciH:flow | extracted layout |
-| Setup slack at the flow's slow and fast corners, none negative | flow.setup_slack_slow_ns, flow.setup_slack_fast_ns | 0.415 ns slow, 5.62 ns fast | ciH:flow | extracted layout |
-| Hold slack at the flow's slow and fast corners, none negative | flow.hold_slack_slow_ns, flow.hold_slack_fast_ns | 0.143 ns slow, 0.101 ns fast | ciH:flow | extracted layout |
-| Routing violations, none | flow.route_violations | 0 | ciH:flow | extracted layout |
-| Logic power at 100 MHz, at most 8 mW | flow.power_mw | 4.05 mW at tt | ciH:flow | extracted layout, activity of the reset bench on the netlist |
-| Random jitter, at most 3 ps (stretch) | jitter.rj_ps | 3.57 ps at ss, missed (2.79 at tt, 1.90 at ff) | ciH:jitter | estimate from .noise and schematic slopes |
+| Line range, at least 2.5 ns | line.range_ns | 5.57 ns at ff (6.64 at tt, 8.61 at ss), from the 12.5 and 6.25 ps runs extrapolated | ciL:line | schematic |
+| Fine range over the largest coarse step, at least 1.0 | line.fine_overlap | 1.328 at ss (1.670 at tt, 1.824 at ff) | ciL:line | schematic |
+| Fine step, at most 15 ps | line.fine_step_ps | 6.2 ps at ss (5.9 at tt, 5.5 at ff), at the line bench's 12.5 ps step | ciL:line | schematic |
+| Fine steps the wrong way, none (own row) | line.fine_wrong_steps | 0 | ciL:line | schematic |
+| Capture ahead of the retiming edge that uses it, at least 300 ps (own row) | line.capture_lead_ps | 859.1 ps at ss (976.4 at tt, 1041.0 at ff) | ciL:line | schematic |
+| Peak of the gated register clocks, at least 95 % of the supply (own row) | line.register_clock_peak_pct | 102.0 % at ff (102.6 at tt, 103.3 at ss) | ciL:line | schematic |
+| First edge after a fine change against its settled delay, at most one fine step (own row) | fine_first_edge.first_edge_error_steps | 0.354 steps at ss (0.016 at ff) | ciL:fine_first_edge | schematic |
+| Period error across a handoff, at most one fine step (own row) | line_handoff.handoff_error_steps | 0.89 steps at ss (0.43 at tt, 0.57 at ff) | ciL:line_handoff | schematic |
+| The same with the code launch swept across one period, at ss (own row) | line_handoff_sweep.handoff_sweep_error_steps | 0.39 steps | ciL:line_handoff_sweep | schematic |
+| Dead zone, at most 15 ps | detector.dead_zone_ps | 10.93 ps at ss (5.89 at tt, 1.94 at ff) | ciL:detector | extracted detector, schematic receivers |
+| Dead zone under mismatch, at most 15 ps | detector.dead_zone_ps | 9.42 ps in sample 9 | ciL:detector, 10 samples at tt | extracted detector, schematic receivers |
+| Lead decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lead_ps | 11.5 ps (-5.7 at the other end) | ciL:detector, 10 samples at tt | extracted detector, schematic receivers |
+| Lag decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lag_ps | -13.3 ps (-2.8 at the other end) | ciL:detector, 10 samples at tt | extracted detector, schematic receivers |
+| Divide ratio 8 at 400 and 800 MHz | divider.ratio | 8.000 | ciL:divider | schematic |
+| Lock at the typical corner and at every corner | loop.locked | 1 at tt and ss; no figure at ff, where the detector block run finds no decision (signoff/pending) | ciL:loop | schematic, line and divider modelled in the settling run |
+| Static phase error, at most 25 ps | loop.static_phase_error_ps | 18.05 ps at ss (9.12 at tt); no figure at ff (signoff/pending) | ciL:loop | schematic, line and divider modelled in the settling run |
+| Power at 800 MHz, at most 8 mW | loop.power_mw | 3.46 mW at tt (2.98 at ss) | ciL:loop, check runs | schematic |
+| Model against transistors on a phase step, within 20 % | loop.model_error_pct | 17.44 % at tt (13.11 at ss); no figure at ff (signoff/pending) | ciL:loop | model and schematic |
+| Relock after wake with 40 C of drift, at most 1 us | model.relock_ns | 620 ns at tt (560 at ss); no figure at ff (signoff/pending) | ciL:model | model |
+| Cold lock at 400 MHz, at most 20 us | model.cold_lock_400_us | 3.21 us at tt (2.17 at ss); no figure at ff (signoff/pending); the same at tt for the project's own row cold_lock_400_typical | ciL:model | model |
+| Cold lock at 800 MHz, at most 20 us | model.cold_lock_800_us | 1.04 us at tt (0.84 at ss); no figure at ff (signoff/pending) | ciL:model | model |
+| Standby current, at most 20 uA | standby.current_ua | 18.8 uA | ciL:standby | schematic, extracted detector |
+| Logic bench failures, none | logic.failed_cases | 0 of 60 cases, with ramp_learn_k_tt_f10 a listed miss (signoff/pending) | ciL:logic | RTL around the model |
+| Unknown outputs after reset, none | logic.unknown_outputs | 0 | ciL:logic | RTL |
+| Logic clock period in the flow, at most 10 ns | flow.clock_period_ns | 10 ns | ciL:flow | extracted layout |
+| Derate in the flow, at least 5 % | flow.derate_pct | 5 % | ciL:flow | extracted layout |
+| Setup slack at the flow's slow and fast corners, none negative | flow.setup_slack_slow_ns, flow.setup_slack_fast_ns | 0.415 ns slow, 5.62 ns fast | ciL:flow | extracted layout |
+| Hold slack at the flow's slow and fast corners, none negative | flow.hold_slack_slow_ns, flow.hold_slack_fast_ns | 0.143 ns slow, 0.101 ns fast | ciL:flow | extracted layout |
+| Routing violations, none | flow.route_violations | 0 | ciL:flow | extracted layout |
+| Logic power at 100 MHz, at most 8 mW | flow.power_mw | 4.05 mW at tt | ciL:flow | extracted layout, activity of the reset bench on the netlist |
+| Random jitter, at most 3 ps (stretch) | jitter.rj_ps | 3.18 ps at ss, missed (2.47 at tt, 1.70 at ff) | ciL:jitter | estimate from .noise and schematic slopes |
 
 The static phase error is the larger of the settled error at the pins and the wider edge of the
-dead zone at the pins (settled 3.6, 8.3 and 2.0 ps at tt, ss and ff, ciH:loop).
+dead zone at the pins (settled 2.6 and 11.2 ps at tt and ss, ciL:loop; no figure at ff).
 
 The loop bench makes two runs at each corner, as the specification allows where a whole closed
 loop on transistors would take over 30 minutes. Open-loop transients of the whole transistor path
@@ -117,23 +119,19 @@ Every run is a plain ngspice deck in benches/ with only kit files, codes, times 
 filled in. `make loop-whole` runs the whole IP on transistors in closed loop from the settling
 run's preset, outside CI. The lock transient of the settling run at tt (ciB:loop/tt_025C_1v80) is doc/lock_transient.png
 (made by `make plots`). The line's delay against its coarse and fine codes at tt, ss and ff is
-doc/tuning_curves.png (runs tune_tt, tune_ss and tune_ff, `signoff sim` of the line bench,
-schematic, plotted by scripts/plot_tuning.py). `make tuning` remakes the three runs and the plot.
+doc/tuning_curves.png (ciL:line at tt, ss and ff, schematic, plotted by scripts/plot_tuning.py).
+`make tuning` remakes the three runs and the plot.
 
-The loop runs listed below are those of ciH:loop (schematic; settling run with the line and
+The loop runs listed below are those of ciL:loop (schematic; settling run with the line and
 divider modelled, check run on transistors alone). Each settling run made four moves from a start
-2.75 fine steps beyond the sweep's edge: after the third move the phase at the pins lay 0.5 to
-2.1 ps inside that edge (-8.6 against -10.1 ps at tt, -12.9 against -15.0 at ss, -7.6 against -8.1
-at ff), and the settling run's detector still decided once more. With the step codes' phases of
-2.5 ps runs in their place the runs at tt and ss made three moves and rested one fine step earlier
-(design notes, time-step convergence). The static phase error takes the sweep's edge where it is
-the wider, and reads the same either way.
+2.75 fine steps beyond the sweep's edge and rested inside it, and its lock flag rose. At
+ff_125C_1v89 the loop bench stopped at its detector block run, which found no decision at either
+end of its bracket, so there is no run at that corner (signoff/pending).
 
 | Run | Edges at the pins | Settling run | Static phase error (settled, edge) | Check codes (error at the pins in the check run, whose 5 ps step is for signs only) | locked | Power |
 |---|---|---|---|---|---|---|
-| ciH:loop/tt_025C_1v80 | +3.0, -10.1 ps | tap 14, fine 5 to 9, K 18, flag at 755 ns | 10.1 ps (3.6, 10.1) | tap 14 fine 5 (-27.6 ps), tap 14 fine 13 (+18.5 ps) | 1 | 3.31 mW |
-| ciH:loop/ss_n40C_1v71 | +2.1, -15.0 ps | tap 5, fine 2 to 6, K 24, flag at 756 ns | 15.0 ps (8.3, 15.0) | tap 4 fine 26 (-27.8 ps), tap 5 fine 10 (+15.4 ps) | 1 | 3.13 mW |
-| ciH:loop/ff_125C_1v89 | -1.0, -8.1 ps | tap 7, fine 1 to 5, K 17, flag at 755 ns | 8.1 ps (2.0, 8.1) | tap 7 fine 1 (-21.8 ps), tap 6 fine 25 (+13.7 ps) | 1 | 3.93 mW |
+| ciL:loop/tt_025C_1v80 | +2.1, -9.1 ps | tap 15, fine 9 to 13, K 19, flag at 755 ns | 9.1 ps (2.6, 9.1) | tap 15 fine 10 (-22.8 ps), tap 15 fine 17 (+17.7 ps) | 1 | 3.46 mW |
+| ciL:loop/ss_n40C_1v71 | +4.1, -18.1 ps | tap 6, fine 6 to 10, K 24, flag at 756 ns | 18.1 ps (11.2, 18.1) | tap 6 fine 7 (-32.1 ps), tap 6 fine 15 (+17.6 ps) | 1 | 2.98 mW |
 
 Rows not met, and parts of the specification not built yet, are listed with their reasons in
 signoff/pending, which CI prints.
@@ -164,9 +162,9 @@ and installs pytest, numpy and matplotlib with pip when one of them does not imp
 | `make loop-whole` | the whole IP on transistors in closed loop from the last `make loop`'s preset, outside CI (hours of CPU) |
 
 .ci/run installs make and rsync with apt, prints signoff/pending and calls `make test`. The
-clean-clone run ciH took 49 minutes 31 s of wall time and 16,392 CPU s on 8 cores with nothing else
-running; its benches printed 15,250 CPU s, over the budget of about 12,000 (signoff/pending,
-ci-budget; design notes, run times).
+clean-clone run ciL took 58 minutes 59 s of wall time on 8 cores with nothing else running; its
+benches printed 14,938 CPU s, over the budget of about 12,000 (signoff/pending, ci-budget; design
+notes, run times). The loop bench at ff_125C_1v89 stopped early and printed none.
 
 ## 4. Documents
 

@@ -547,8 +547,9 @@ drawn_w4/det_mc10).
      - extracted
 
 At ff_125C_1v89 the lead output falls for part of every cycle on the
-extraction, and the model bench's detector run finds no decision there
-(clean-clone run ciI, signoff/pending).
+extraction, and the loop and model benches' detector runs find no decision
+there (clean-clone runs ciI and ciL, signoff/pending), so the loop and model
+rows have no figure at that corner.
 
 6.3 Loop, divider and standby
 -----------------------------
@@ -622,9 +623,8 @@ They are listed below with the divider and standby results.
 The static phase error bounds where the loop can rest, since it rests
 anywhere inside the dead zone whatever the tree delay. The settled errors
 were 2.6 and 11.2 ps with clk_fb early at tt and ss. The power is the IP
-supply's mean in the check run's early case. At ff_125C_1v89 the loop
-bench's detector block run finds no decision at either end of its bracket,
-so the loop rows have no figure there.
+supply's mean in the check run's early case. The loop rows have no figure
+at ff_125C_1v89, for the reason given in section 6.2.
 
 6.4 Model
 ---------
@@ -667,9 +667,6 @@ range allows (only +40 C at ss and only -40 C at ff).
      - at most 1000
      - ciL:model
      - model
-
-At ff_125C_1v89 the model bench's detector block run finds no decision at
-either end of its bracket, so the model has no parameters there.
 
 6.5 Logic, flow and jitter
 --------------------------

@@ -75,7 +75,14 @@ Xlag_raw_clear   lag_raw          clear_pulse  vss              vss  sky130_fd_p
 * A pulse still high after its own input has fallen means the error has
 * wrapped past half a period, so it counts for the other side. The test uses
 * the unstretched copy, because the slowed fall of Up and Dn reaches the
-* falling edge at the slow corner.
+* falling edge at the slow corner, and its own fast inverter of the input,
+* because the reset inverter's slow fall would overlap every pulse's start.
+
+* long-test inverters
+Xref_low_p       ref_low          ref          vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42                   $ small, so the receiver's load grows little
+Xref_low_n       ref_low          ref          vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42                   $ falls a stage ahead of up_sharp's rise
+Xfb_low_p        fb_low           fb           vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Xfb_low_n        fb_low           fb           vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * up long latch
 Xup_long_p       up_long          up_long_b    vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42                   $ slow, so the brief overlap at each pulse start is ignored
@@ -83,7 +90,7 @@ Xup_long_n       up_long          up_long_b    vss              vss  sky130_fd_p
 Xup_long_fb_p    up_long_b        up_long      vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xup_long_fb_n    up_long_b        up_long      vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xup_long_set0    up_long_b        up_sharp     up_long_set_mid  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-Xup_long_set1    up_long_set_mid  ref_n        vss              vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+Xup_long_set1    up_long_set_mid  ref_low      vss              vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26                   $ off before up_sharp rises, so a pulse start never dips up_long_b
 Xup_long_clear   up_long          clear_pulse  vss              vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
 * dn long latch
@@ -92,7 +99,7 @@ Xdn_long_n       dn_long          dn_long_b    vss              vss  sky130_fd_p
 Xdn_long_fb_p    dn_long_b        dn_long      vdd              vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xdn_long_fb_n    dn_long_b        dn_long      vss              vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Xdn_long_set0    dn_long_b        dn_sharp     dn_long_set_mid  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-Xdn_long_set1    dn_long_set_mid  fb_n         vss              vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+Xdn_long_set1    dn_long_set_mid  fb_low       vss              vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 Xdn_long_clear   dn_long          clear_pulse  vss              vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
 * lead output

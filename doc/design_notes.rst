@@ -1128,7 +1128,11 @@ input and by that input through a long inverter, so the reset lasts only for
 that inverter's delay and the feedback level never resets Up. The inverters
 that form Up and Dn have a weak 0.42/0.6 pull-down, so short pulses are
 stretched. Four latches follow, two of which record a pulse that outlasts its
-own input's high phase and count it for the other side.
+own input's high phase and count it for the other side. That long test reads
+its input through a fast inverter of its own (ref_low, fb_low), which falls a
+stage ahead of the pulse's unstretched copy, so the test never conducts at a
+pulse's start and each decision is a full-swing level from the pulse that
+sets it until the next clear.
 
 The failures met while sizing it are listed below.
 
@@ -1176,13 +1180,17 @@ The failures met while sizing it are listed below.
        there on the extraction (standby/ff_n40C_1v89 in run drawn_crossings).
    * - No decision at +-40 ps in the model bench's detector run at
        ff_125C_1v89 on the extraction (clean-clone run ciI), so the loop
-       and model rows had no figure there
-     - ref_n, with its 0.42/1 pull-down, is still high when up_sharp rises
-       at each pulse start, so the long latch's set stack dips up_long_b
-       and lead falls for part of every cycle (probe of that deck at a
-       40 ps lead, extracted); the detector bench reads at another instant
-     - Not fixed yet; the long test must not overlap the reset window
-       (signoff/pending)
+       and model rows had no figure there, while the detector bench, which
+       read once 1.1 ns after a reference edge, met its rows
+     - ref_n, with its 0.42/1 pull-down, was still high when up_sharp rose
+       at each pulse start, so the long latch's set stack dipped up_long_b
+       and lead fell for about 420 ps of every cycle, where the divided
+       clock's edges land; read at those edges, 40 ps either way read
+       neither side (scratch run fault_ff, extracted)
+     - The long test reads its own fast inverter of each input; the
+       detector bench reads at three divided edges with the clear toggled
+       on each, as the logic does, and first tries 40 ps on each side
+       (runs mend_tt, mend_ss, mend_ff and mend_mc)
 
 The first chart of decisions over a period had errors at tt and ss in runs
 that began with a lone edge. The long latches tested the stretched Up and
@@ -3520,9 +3528,12 @@ and 0.18 ps, and both run at 10 ps. At ss the tree read 1,389.62 ps at 10 ps
 and 1,389.61 ps at 5 ps, and the detector's edges -1.36 and -16.19 ps at 10
 ps against -1.62 and -15.99 ps at 5 ps (scratch runs tree_10ps_trtol7,
 tree_5ps_trtol7, detector_10ps_trtol7 and detector_5ps_trtol7 at ss,
-schematic). The settling run takes their step, because it keeps only the
-source, the receivers, the detector and the tree on transistors and models
-the line.
+schematic). With the long test's own inverters, the extracted detector's
+edges at tt read -0.255 and -7.035 ps at 10 ps against -0.262 and -6.633 ps
+at 5 ps, 0.01 and 0.40 ps apart (scratch run conv_det_tt, the detector
+jobs of convergence.py alone, extracted, 64 and 112 CPU s). The settling
+run takes their step, because it keeps only the source, the receivers, the
+detector and the tree on transistors and models the line.
 
 The trtol matters only while the step is free to grow. At 5 ps the whole IP
 read -57.23 ps at trtol 1 as at trtol 7, and at 10 ps -53.11 ps at trtol 1

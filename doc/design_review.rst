@@ -581,6 +581,11 @@ commit that put the drawn detector into every bench.
      - C-element retiming clock, regular-threshold registers and gate, four
        slow inverters
      - line bench, capture_lead and register_clock_swing
+   * - D1
+     - At ff, lead fell 420 ps each cycle, where divided edges read it.
+     - blocks the ff loop rows
+     - Long test on its own fast inverter; bench reads divided edges.
+     - detector bench at every corner
    * - R11
      - Admitting runs by free memory alone over-admits: runs that have not
        grown yet are missed, and 23 GB admits eleven whole-line runs on 8

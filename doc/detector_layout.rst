@@ -28,8 +28,8 @@ Row pair    Central column                                Each half, from the co
 A           hold inverter, reset inverters                reset stack, precharge pair, evaluation
                                                           stack (single 3.5 um fingers), load and
                                                           hold devices, output inverter, sharp copy
-B           none                                          long latch, raw latch, output gate,
-                                                          output driver
+B           none                                          long-test inverter, long latch, raw
+                                                          latch, output gate, output driver
 C           clear chain around the kit's xor2_1           none
 ==========  ============================================  =========================================
 
@@ -38,23 +38,24 @@ fb_n, up and dn, up_long and dn_long) swap tracks at the centre line, the up
 net stepping over on met1 and its twin on met2, so each net has the same
 length on both sides. Every port is labelled on metal in the top cell.
 
-The checks of the drawn cell are listed below (``signoff run signoff/detector.toml``,
-run drawn_det_corners for the layout checks and the fault).
+The checks of the drawn cell are listed below (``signoff run
+signoff/detector.toml --only drc,lvs,faults``, run lay2).
 
 ======================  ==================================================
 Check                   Result
 ======================  ==================================================
-Size                    23.09 um x 14.87 um, 343 um2 by the script
-                        (detector.area_um2 344.6 in the sign-off)
+Size                    24.57 um x 14.87 um, 365 um2 by the script
+                        (detector.area_um2 366.7 in the sign-off)
 DRC                     zero errors in the kit's KLayout deck and in Magic
-LVS                     netgen: 90 devices and 8 ports match uniquely
-Extraction              Magic, capacitance only, 66.9 fF of capacitors,
-                        17.7 fF of it between vdd and vss
+LVS                     netgen: 94 devices and 8 ports match uniquely
+Extraction              Magic, capacitance only, 71.0 fF of capacitors,
+                        21.7 fF of it between vdd and vss
 Layout fault            tests/faults/crossover_via_shifted.patch moves the
                         via that takes each crossover's met2 jog down to its
                         track right of the centre line 0.3 um off its
-                        landing; LVS fails (fb lacks a gate) and both DRC
-                        decks report the via without enclosure
+                        landing; LVS fails (54 nets in the layout against
+                        52 in the schematic, fb joined to devices that are
+                        not its own)
 ======================  ==================================================
 
 2. Wiring against the budget
@@ -75,30 +76,30 @@ twin where it has one (``make wiring`` on this layout, extracted).
 Net (twin)                  Budget  Extracted  Cause
                             (fF)    (fF)
 ==========================  ======  =========  =====================================================
-up (dn)                     2.5     4.25       output at the outer end of the race core, to Xdn_block
-                                    (4.30)     across the centre and to Xlead_raw_set in pair B
-up_long (dn_long)           2.5     3.78       latch in pair B to Xlag_b in the other half
-                                    (3.83)
-ref (fb)                    2.5     3.03       five gates in both cores, across the centre
-                                    (3.07)
-clear_pulse                 3.0     3.06       all four latches' clear devices, from pair C
-up_sharp (dn_sharp)         1.5     2.56       race core in pair A to the long latch in pair B
-up_long_b (dn_long_b)       1.5     2.59       both latch strips and the output gate
+ref (fb)                    2.5     4.67       five gates in both cores, across the centre, and
+                                    (4.74)     the long-test inverter in pair B
+up (dn)                     2.5     4.13       output at the outer end of the race core, to Xdn_block
+                                    (4.24)     across the centre and to Xlead_raw_set in pair B
+up_long (dn_long)           2.5     4.14       latch in pair B to Xlag_b in the other half
+                                    (4.24)
+clear_pulse                 3.0     3.48       all four latches' clear devices, from pair C
+up_long_b (dn_long_b)       1.5     2.60       both latch strips and the output gate
                                     (2.66)
+up_sharp (dn_sharp)         1.5     2.44       race core in pair A to the long latch in pair B
 lead_raw (lag_raw)          1.5     1.88       latch to the output gate
-ref_n (fb_n)                1.0     2.44       column to Xdn_reset_n in the other core and to
-                                    (2.43)     Xup_long_set1 in pair B
-up_b (dn_b)                 1.0     1.77       four gates and three drains on one track
-up_pc (dn_pc)               1.0     1.21       five pins on one track
-hold_b                      0.8     2.62       column to the hold devices of both cores
+ref_n (fb_n)                1.0     1.48       column to Xdn_reset_n in the other core
+                                    (1.54)
+up_b (dn_b)                 1.0     1.55       four gates and three drains on one track
+up_pc (dn_pc)               1.0     1.12       five pins on one track
+hold_b                      0.8     2.68       column to the hold devices of both cores
 clear, clear_d1 to d3,      0.8     0.88 to    inverters on both sides of the kit cell in pair C
 clear_late                          1.85
 lead_b, lead_raw_b (twins)  0.8     1.04,      latch and gate nets whose pins meet across the gap
                                     0.85
 ==========================  ======  =========  =====================================================
 
-The other fifteen nets and their twins are within budget, and every twin pair
-agrees within 3 %. The budget of about 40 fF is exceeded by the four nets
+The other seventeen nets, twins counted, are within budget, and every twin
+pair agrees within 4 % (ref_n and fb_n, 1.48 and 1.54 fF). The budget of about 40 fF is exceeded by the four nets
 that cross the centre line and by the nets that join two row pairs, each of
 which pays a met2 link and li1 across a row. hold_b sits at vdd in
 operation, so its excess costs no timing.
@@ -172,21 +173,23 @@ sign-off's open items.
 =====================
 
 The following table gives the detector bench on the extracted detector with
-schematic receivers (``signoff sim signoff/detector.toml detector --samples 0``,
-one corner a run, run drawn_det_corners). Edges are at the pins.
+schematic receivers and divider (``signoff sim signoff/detector.toml
+detector``, one corner a run, runs mend_tt, mend_ss and mend_ff). Each run
+is read at three edges of the divided clock with the clear toggled on each,
+as the logic reads it. Edges are at the pins.
 
 =============  ==========  ==========  ==========  ======  ======
 Corner         Dead zone   Lead edge   Lag edge    Chart   CPU s
                                                    errors
 =============  ==========  ==========  ==========  ======  ======
-tt_025C_1v80   5.87 ps     +1.91 ps    -8.09 ps    0       61
-ss_n40C_1v71   10.91 ps    +4.72 ps    -17.22 ps   0       73
-ff_125C_1v89   1.96 ps     -2.00 ps    -5.97 ps    0       66
+tt_025C_1v80   4.05 ps     +0.01 ps    -7.05 ps    0       525
+ss_n40C_1v71   9.91 ps     +2.71 ps    -16.18 ps   0       586
+ff_125C_1v89   3.89 ps     -0.06 ps    -7.06 ps    0       512
 =============  ==========  ==========  ==========  ======  ======
 
-The schematic with the budget's loads took 44 to 55 CPU s a corner (scratch
-runs sz_CORNER, with the 4 um stack), so the extraction costs the bench
-about 10 to 20 CPU s a corner.
+A run now lasts 33 ns, to the fourth divided edge, where it lasted 6.8 ns
+when the bench read once, so a corner takes about eight times the CPU time
+of the former bench (61 to 73 CPU s a corner, run drawn_det_corners).
 
 4. Design failures
 ==================
@@ -228,4 +231,4 @@ Receivers replaced by kit buffers
    is the time from an input's rise to the fall of its long-channel reset
    inverter, so it follows the input edge. The detector's bench keeps the
    receivers in front, and its rows in signoff/detector.toml stay open until
-   the receivers are drawn.
+   the receivers, the line's first cell and the divider are drawn.

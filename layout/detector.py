@@ -37,7 +37,7 @@ HALF = {
           (None, "Xup_block"), "c", ("Xup_clock", "Xup_pre"), "c", ("Xup_eval", "Xup_load"), "c",
           (None, "Xup_hold"), "c", ("Xup_out_n", "Xup_out_p"), "c", "b",
           "c", ("Xup_sharp_n", "Xup_sharp_p"), "c"],
-    "B": ["c", ("Xup_long_set1", None, "p"), "n", ("Xup_long_set0", None), "c",
+    "B": ["c", ("Xref_low_n", "Xref_low_p"), "c", ("Xup_long_set1", None, "p"), "n", ("Xup_long_set0", None), "c",
           ("Xup_long_fb_n", "Xup_long_fb_p"), "c", ("Xup_long_n", "Xup_long_p", "p"), "c",
           ("Xup_long_clear", None), "c", ("Xlead_raw_clear", None), "c",
           ("Xlead_raw_n", "Xlead_raw_p", "p"), "c", ("Xlead_raw_fb_n", "Xlead_raw_fb_p"), "c",

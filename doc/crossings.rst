@@ -65,9 +65,9 @@ The figures of the line, the divider and standby are from the run
 retime_crossings, on the present design (the line behind the input
 receiver, the C-element retiming clock and the regular-threshold code
 registers), ``make crossings``'s benches and cases run five at a time.
-The detector figures are from the run drawn_crossings on the same
-detector, and retime_crossings repeated them. Earlier sets, on the designs
-before, are kept in the project's history.
+The detector figures are from the run mend_crossings, with the long
+test's own input inverters, which repeated the standby figures. Earlier
+sets, on the designs before, are kept in the project's history.
 
 2. Delay line
 =============
@@ -206,11 +206,13 @@ A line run took 1,651 to 1,810 CPU s beside four others.
 3. Detector
 ===========
 
-The drawn detector, with its hold port and the resized reset and output
-devices, was run at the five cases on its extraction (run drawn_crossings,
-repeated to the figure by retime_crossings,
-``signoff sim benches/crossings.toml detector standby``, two runs at a time,
-extracted detector with schematic receivers). Its figures are given below.
+The drawn detector, with its hold port, the resized reset and output
+devices and the long test's own input inverters, was run at the five cases
+on its extraction (run mend_crossings, ``signoff sim benches/crossings.toml
+detector standby``, four runs at a time, extracted detector with schematic
+receivers and divider). The bench reads each run at three edges of the
+divided clock with the clear toggled on each, as the logic reads it. Its
+figures are given below.
 
 .. list-table::
    :header-rows: 1
@@ -224,33 +226,29 @@ extracted detector with schematic receivers). Its figures are given below.
      - Limit
    * - Dead zone, worse side, ps
      - 2.0
-     - 5.8
-     - 2.0
-     - 10.9
-     - 1.9
+     - 4.7
+     - 1.0
+     - 9.0
+     - 3.8
      - at most 15
    * - Decision edges at the pins, lead and lag, ps
      - -5.9 and -9.0
-     - +4.8 and -5.8
-     - -4.0 and -7.0
-     - +3.7 and -18.1
-     - -2.1 and -5.9
+     - +3.7 and -4.9
+     - -4.1 and -7.1
+     - +2.0 and -16.1
+     - -0.2 and -7.9
      -
    * - Chart errors
-     - 5
-     - 1
-     - 1
+     - 0
+     - 0
+     - 0
      - 0
      - 0
      - at most 0 (CI corners)
 
-The chart misreads long errors at three cases. At ss_125C_1v71 the 325 ps
-lead and the -175 ps lag read neither, the primed 20 ps points of either
-sign read neither, and the wrapped 800 ps point reads lead. At ff_n40C_1v89
-the -175 ps lag and at ff_125C_1v71 the 325 ps lead read neither. A
-reading of neither leaves the loop's code where it is, while the wrapped
-point at ss_125C_1v71 moves it the wrong way. These cases lie outside CI's
-three corners and stay open in the sign-off's list. The earlier schematic
+Before the long test took its own inverters, the chart misread long errors
+at ss_125C_1v71, ff_n40C_1v89 and ff_125C_1v71 (run retime_crossings; design
+notes, section 3.2). The earlier schematic
 figures, from before the drawn detector, are given below (detector/CORNER),
 where the decision chart was right at every case (chart_errors 0).
 
@@ -307,7 +305,8 @@ With the drawn detector and its hold and the regular-threshold code
 registers (run retime_crossings, extracted detector) the standby current is
 20.1, 19.4, 57.1, 16.9 and 74.5 uA at ss_125C_1v71, ff_n40C_1v89,
 ff_125C_1v71, ss_n40C_1v71_rclow and ff_125C_1v89_rchigh, and the narrowest
-pulse 576, 589, 602, 557 and 605 ps. Before the registers changed (run
+pulse 576, 589, 602, 557 and 605 ps; with the long test's inverters the run
+mend_crossings read the same to 0.1 uA and 1 ps. Before the registers changed (run
 drawn_crossings) it was 19.9, 19.4, 53.4, 16.9 and 69.4 uA; the registers'
 leakage adds 4 to 5 uA at 125 C.
 The hold removes the floating up_b and dn_b at ff_n40C_1v89 (38.2 uA before,

@@ -381,10 +381,10 @@ it comes from the model, the schematic or an extracted layout. The
 schematics are simulated with junction areas and estimated wire loads, with
 the kit cells inside the tap select and the fine stage taken from the kit's
 layout, extracted (C only), at 800 MHz unless stated. A run named
-``ciL:BENCH`` is that bench inside ``signoff run signoff/aegdel.toml`` at the
-corner of its column, in the clean-clone CI run of commit 31e21ba at the
-converged time steps; a run named ``ciB:BENCH`` is the same in the
-clean-clone CI run of commit 6e08f87.
+``ciM:BENCH`` is that bench inside ``signoff run signoff/aegdel.toml`` at the
+corner of its column, in the clean-clone CI run of commit bb8f941 at the
+converged time steps; ``ciL:BENCH`` and ``ciB:BENCH`` are the same in the
+clean-clone CI runs of commits 31e21ba and 6e08f87.
 
 6.1 Delay line
 --------------
@@ -407,84 +407,84 @@ through the input receiver, as the top does.
      - 8.61
      - 5.57
      - at least 2.5
-     - ciL:line
+     - ciM:line
      - schematic
    * - Coarse step, ps
      - 105.3 to 107.9
      - 136.4 to 139.6
      - 88.6 to 90.7
      -
-     - ciL:line
+     - ciM:line
      - schematic
    * - Delay at tap 0 and fine code 0, ns
-     - 1.373
-     - 1.818
-     - 1.137
+     - 1.377
+     - 1.824
+     - 1.140
      -
-     - ciL:line
+     - ciM:line
      - schematic
    * - Fine range over the largest coarse step
      - 1.670
-     - 1.328
-     - 1.824
+     - 1.332
+     - 1.822
      - at least 1.0
-     - ciL:line
+     - ciM:line
      - schematic
    * - Largest fine step, codes 32 down to 0, ps
      - 5.9
-     - 6.2
+     - 6.4
      - 5.5
      - at most 15
-     - ciL:line
+     - ciM:line
      - schematic
    * - Fine steps the wrong way
      - 0
      - 0
      - 0
      - none (own row)
-     - ciL:line
+     - ciM:line
      - schematic
    * - Capture ahead of the retiming edge that uses it, least over the fine sweep, ps
-     - 976.4
-     - 859.1
-     - 1041.0
+     - 976.0
+     - 858.8
+     - 1040.6
      - at least 300 (own row)
-     - ciL:line
+     - ciM:line
      - schematic
    * - Peak of the gated register clocks, % of the supply
      - 102.6
      - 103.3
      - 102.0
      - at least 95 (own row)
-     - ciL:line
+     - ciM:line
      - schematic
    * - First edge after a fine change against its settled delay, fine steps
      -
      - 0.354
      - 0.016
      - at most 1 (own row)
-     - ciL:fine_first_edge
+     - ciM:fine_first_edge
      - schematic
    * - Narrowest output pulse across handoffs and one-tap moves, ps
-     - 526.7
-     - 478.4
-     - 512.9
+     - 527.0
+     - 479.0
+     - 514.3
      -
-     - ciL:line_handoff
+     - ciM:line_handoff
      - schematic
    * - Largest period error across a handoff, fine steps
-     - 0.43
+     - 0.44
      - 0.89
-     - 0.57
+     - 0.58
      - at most 1 (own row)
-     - ciL:line_handoff
+     - ciM:line_handoff
      - schematic
    * - The same, code launch swept across one period, fine steps
      -
      - 0.39
      -
      - at most 1 (own row)
-     - ciL:line_handoff_sweep
+     - ciM:line_handoff_sweep
      - schematic
 
 Off fine units hold their plates at the supply, so no edge depends on the
@@ -494,11 +494,13 @@ code before it.
 ------------
 
 The detector is drawn (Detector layout), and every bench that holds it
-simulates its extraction. Its results with schematic receivers are listed
-below. The corner runs are ``signoff sim`` runs of the detector bench of
-signoff/detector.toml (run drawn_det_corners), and the mismatch run is the
-detector bench of signoff/aegdel.toml at tt with its ten samples (run
-drawn_w4/det_mc10).
+simulates its extraction. Its results with schematic receivers and divider
+are listed below, from the detector bench in ciM at each corner, with its
+ten mismatch samples at tt. Each run reads lead and lag at three rising
+edges of the divided clock with the clear toggled on each, as the logic
+reads them, and counts a decision only when all three reads agree at full
+swing. The chart holds errors of -20, +20, +325, -175, +480 and -480 ps and
+both wrapped 800 ps errors.
 
 .. list-table::
    :header-rows: 1
@@ -511,45 +513,47 @@ drawn_w4/det_mc10).
      - Run
      - From
    * - Dead zone, worse side, ps
-     - 5.87
-     - 10.91
-     - 1.96
+     - 4.02
+     - 9.02
+     - 3.84
      - at most 15
-     - drawn_det_corners
+     - ciM:detector
+     - extracted
+   * - Decision edges at the pins, lead and lag, ps
+     - -0.06 and -7.06
+     - +1.95 and -16.08
+     - -0.21 and -7.92
+     -
+     - ciM:detector
      - extracted
    * - Chart errors, long and wrapped errors included
      - 0
      - 0
      - 0
      - at most 0
-     - drawn_det_corners
+     - ciM:detector
      - extracted
    * - Dead zone over 10 mismatch samples, ps
-     - 9.42 in the widest
+     - 8.33 in the widest
      -
      -
      - at most 15
-     - drawn_w4/det_mc10
+     - ciM:detector
      - extracted
    * - Lead decision edge at the pins under mismatch, three sigma, ps
-     - -5.74 to 11.51
+     - -9.47 to 6.81
      -
      -
      - within 25
-     - drawn_w4/det_mc10
+     - ciM:detector
      - extracted
    * - Lag decision edge at the pins under mismatch, three sigma, ps
-     - -13.34 to -2.83
+     - -15.64 to -0.53
      -
      -
      - within 25
-     - drawn_w4/det_mc10
+     - ciM:detector
      - extracted
-
-At ff_125C_1v89 the lead output falls for part of every cycle on the
-extraction, and the loop and model benches' detector runs find no decision
-there (clean-clone runs ciI and ciL, signoff/pending), so the loop and model
-rows have no figure at that corner.
 
 6.3 Loop, divider and standby
 -----------------------------
@@ -571,65 +575,64 @@ They are listed below with the divider and standby results.
      - Run
      - From
    * - Static phase error at the pins (larger of settled error and wider edge), ps
-     - 9.1
-     - 18.1
-     - no figure (signoff/pending)
+     - 7.1
+     - 16.0
+     - 8.1
      - at most 25
-     - ciL:loop, settling run and sweep
+     - ciM:loop, settling run and sweep
      - schematic, line and divider modelled
    * - Lock (settling run locked, check run right at both codes)
      - 1
      - 1
-     - no figure (signoff/pending)
      - 1
-     - ciL:loop
+     - 1
+     - ciM:loop
      - schematic, line and divider modelled
    * - IP power at 800 MHz with 250 fF, mW
-     - 3.46
-     - 2.98
-     - no figure
+     - 3.68
+     - 3.24
+     - 4.30
      - at most 8 (tt)
-     - ciL:loop, check run
+     - ciM:loop, check run
      - schematic
    * - Model against transistors on the settling run's phase step, %
-     - 17.4
-     - 13.1
-     - no figure (signoff/pending)
+     - 16.6
+     - 6.9
+     - 18.8
      - at most 20
-     - ciL:loop
+     - ciM:loop
      - model and schematic
    * - Divide ratio at 400 and 800 MHz
      - 8
      - 8
      - 8
      - 7.99 to 8.01
-     - ciL:divider
+     - ciM:divider
      - schematic
    * - Standby current with clk_in at 800 MHz, uA
      - 18.8
      -
      -
      - at most 20
-     - ciL:standby
+     - ciM:standby
      - schematic, extracted detector
    * - Narrowest pulse at clk_gated as the enable edge is swept, ps
      - 584
      -
      -
      -
-     - ciL:standby
+     - ciM:standby
      - schematic, extracted detector
 
 The static phase error bounds where the loop can rest, since it rests
 anywhere inside the dead zone whatever the tree delay. The settled errors
-were 2.6 and 11.2 ps with clk_fb early at tt and ss. The power is the IP
-supply's mean in the check run's early case. The loop rows have no figure
-at ff_125C_1v89, for the reason given in section 6.2.
+were 6.2, 9.6 and 1.7 ps with clk_fb early at tt, ss and ff. The power is
+the IP supply's mean in the check run's early case.
 
 6.4 Model
 ---------
 
-The model's results come from the model bench (ciL:model), with the model's
+The model's results come from the model bench (ciM:model), with the model's
 parameters from that run's block runs of the schematics at the corner, and
 are listed below. The model's fine curve is measured at taps 4 and 20 and
 interpolated by tap. Relock is the worst of 400 and 800 MHz, the lock point
@@ -647,25 +650,25 @@ range allows (only +40 C at ss and only -40 C at ff).
      - Run
      - From
    * - Cold lock from reset at 400 MHz, us
-     - 3.21
-     - 2.17
-     - no figure (signoff/pending)
+     - 3.31
+     - 2.07
+     - 1.93
      - at most 20
-     - ciL:model
+     - ciM:model
      - model
    * - Cold lock from reset at 800 MHz, us
      - 1.04
-     - 0.84
-     - no figure (signoff/pending)
+     - 1.22
+     - 0.97
      - at most 20
-     - ciL:model
+     - ciM:model
      - model
    * - Relock after wake with 40 C of drift, ns
-     - 620
-     - 560
-     - no figure (signoff/pending)
+     - 680
+     - 860
+     - 860
      - at most 1000
-     - ciL:model
+     - ciM:model
      - model
 
 6.5 Logic, flow and jitter
@@ -673,7 +676,7 @@ range allows (only +40 C at ss and only -40 C at ff).
 
 The logic's results and the random-jitter estimate are listed below. The
 flow figures are from run sim_power2 (``signoff sim`` of the flow bench),
-and the jitter figures from the jitter bench in ciL.
+and the jitter figures from the jitter bench in ciM.
 
 .. list-table::
    :header-rows: 1
@@ -691,7 +694,7 @@ and the jitter figures from the jitter bench in ciL.
    * - Unknown outputs after reset
      - 0
      - none
-     - ciL:logic
+     - ciM:logic
      - RTL
    * - Setup slack, slow and fast corners, 5 % derate, ns
      - 0.415 and 5.615
@@ -716,7 +719,7 @@ and the jitter figures from the jitter bench in ciL.
    * - Random jitter at 800 MHz, ps rms, tt, ss and ff
      - 2.47, 3.18 and 1.70
      - at most 3 (stretch, missed at ss)
-     - ciL:jitter
+     - ciM:jitter
      - estimate from .noise and simulated sensitivities
 
 7. Plots
@@ -764,12 +767,12 @@ in transient. The figures are from ciL:jitter at tt, ss and ff (schematic).
 -------------------
 
 The drawn detector is shown below, as written by layout/detector.py and
-checked in run drawn_det_corners (drawn layout). The plot is made by
+checked in run lay2 (drawn layout). The plot is made by
 ``make layout-plot``.
 
 .. figure:: detector_layout.png
 
-   Detector layout (drawn_det_corners).
+   Detector layout (lay2).
 
 8. Integration notes
 ====================
@@ -778,7 +781,7 @@ The lock flag is the fabric's sign that clk_out may be used. It is low
 through the cold start, which takes about 1 to 3 us on the model, and
 through a relock after wake. Strides of two taps move the output edge by up
 to two coarse steps at once before the first lock. A handoff while tracking
-moves one output period by at most 0.89 fine steps (ciL:line_handoff,
+moves one output period by at most 0.89 fine steps (ciM:line_handoff,
 schematic), and a first handoff made with an estimated K can move the edge
 by more, with the lock flag low. locked, cal_fail, stby_ack and reg_ack
 change on clk_div, so the fabric must synchronise them into its own clock
@@ -799,10 +802,10 @@ register stops the loop and holds its codes, and a write of 1 restarts it
 from the cold start.
 
 The standby current is specified at the typical corner. The block benches
-run once at the range crossings (Aegdel range crossings, section 5,
-schematic) gave 14.2 uA at ss, 1.71 V and 125 C, but 47.2 uA at ff, 1.71 V
-and 125 C, 62.3 uA at ff, 1.89 V and 125 C with passives opposite the
-transistors, and 32.6 uA at ff, 1.89 V and -40 C, so a standby power budget
-for a fast die should allow about 70 uA. Much of the cold figure is the
-detector's up_b and dn_b, which float while both of its clocks are stopped.
-Every other block row held at every crossing.
+run once at the range crossings (Aegdel range crossings, sections 3 and 5,
+run mend_crossings, schematic with the detector extracted) gave 20.1 uA at
+ss, 1.71 V and 125 C, 57.1 uA at ff, 1.71 V and 125 C, 74.5 uA at ff,
+1.89 V and 125 C with passives opposite the transistors, and 19.4 uA at ff,
+1.89 V and -40 C, so a standby power budget for a fast, hot die should allow
+about 80 uA; most of it is the devices' leakage at 125 C. Every other block
+row held at every crossing, the detector's chart included.

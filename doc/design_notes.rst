@@ -4,8 +4,10 @@ Aegdel design notes
 
 These notes record how the first loop was built, the failures met on the way
 with their cause and fix, and the run times. Every figure names the run that
-made it. All circuit figures are from schematics (no layout is drawn yet),
-simulated with junction areas and estimated wire loads. A run named
+made it. Circuit figures are from schematics, simulated with junction areas
+and estimated wire loads, except where a run is said to be extracted: the
+detector is drawn (Detector layout), and from the runs that say so every
+bench simulates its extraction. A run named
 ``BENCH/CORNER`` is ``signoff sim signoff/aegdel.toml BENCH --corner CORNER``.
 
 1. Loop bring-up
@@ -3828,3 +3830,95 @@ line bench costs 1,417 CPU s more, the handoff benches 531 more, and the
 first-edge bench 60 more: the line and handoff benches run the whole analog
 top behind the receiver, the first-edge bench puts a receiver ahead of its
 line, and the line bench's fine sweep is a third longer.
+
+4.6 Run times with the detector read as the logic reads it
+----------------------------------------------------------
+
+The clean-clone run ciM (commit bb8f941, 8 cores, nothing else running)
+reads the detector at three edges of the divided clock in every run of the
+detector bench (section 3.2), and its loop and model benches run whole at
+ff_125C_1v89. The whole .ci/run took 5,399 s of wall time (89 minutes
+59 s) with 27,519 CPU s of user and 251 of system time. The aegdel
+configuration's specification group took 4,308 s of wall time, its faults
+432 s, and the detector configuration's benches 609 s. Five benches ran at
+a time, so every figure below carries that load. The CPU seconds the
+benches printed are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+     - In all
+   * - loop
+     - 2,945
+     - 2,927
+     - 3,040
+     - 8,912
+   * - model
+     - 856
+     - 756
+     - 709
+     - 2,321
+   * - line
+     - 1,121
+     - 1,034
+     - 1,121
+     - 3,276
+   * - line_handoff
+     - 503
+     - 499
+     - 486
+     - 1,488
+   * - line_handoff_sweep
+     -
+     - 626
+     -
+     - 626
+   * - fine_first_edge
+     -
+     - 218
+     - 201
+     - 419
+   * - detector (tt with its ten mismatch samples)
+     - 5,414
+     - 662
+     - 544
+     - 6,620
+   * - divider (both frequencies)
+     - 14
+     - 11
+     - 11
+     - 36
+   * - standby
+     - 79
+     -
+     -
+     - 79
+   * - jitter
+     - 59
+     - 55
+     - 54
+     - 168
+   * - faults: model at tt (fine_unit_length), divider (divider_stage),
+       logic bench (short_settle, no CPU printed)
+     -
+     -
+     -
+     - 830
+   * - detector configuration: detector bench on the extraction
+     - 557
+     - 605
+     - 500
+     - 1,662
+
+The specification's benches printed 23,945 CPU s, the faults 830 and the
+detector configuration 1,662: 26,437 CPU s in all as printed, against about
+12,000 in the architecture's section on budgets (signoff/pending,
+ci-budget). Against ciL the detector bench costs 5,938 CPU s more and the
+detector configuration 1,479 more, because a run lasts 33 ns, to the fourth
+divided edge, where it lasted 6.8 ns; a mismatch sample takes 434 to 551
+CPU s. The loop and model benches cost 3,731 more, most of it the loop
+bench's first whole run at ff_125C_1v89.

@@ -164,17 +164,18 @@ Evaluation, pull-up (um)   Zone at ss (ps)  Zone at ss_125   Chart errors at ss_
 4, 1.5                     9.90             no lag decided   -
 =========================  ===============  ===============  =================================
 
-The hot crossing misreads long errors at every size, and the schematic with
-the budget's loads at the earlier sizes misread the 325 ps lead there too
-(scratch run xc_old_sch). It stays listed with the crossings in the
-sign-off's open items.
+These chart errors were read once per run, before the long test took its
+own input inverters. With those inverters, and read at the divided clock's
+edges, the hot crossing reads every chart point right, with a zone of
+2.04 ps (run mend_crossings).
 
 3. Extracted detector
 =====================
 
 The following table gives the detector bench on the extracted detector with
 schematic receivers and divider (``signoff sim signoff/detector.toml
-detector``, one corner a run, runs mend_tt, mend_ss and mend_ff). Each run
+detector``, one corner a run, runs mend_tt, mend_ss and mend_ff, repeated
+to the figure by the detector configuration of the clean-clone run ciM). Each run
 is read at three edges of the divided clock with the clear toggled on each,
 as the logic reads it. Edges are at the pins.
 

@@ -43,52 +43,52 @@ figures come from the transistor schematics with junction areas and estimated wi
 the kit cells inside the tap select and the fine stage taken from the kit's layout, extracted (C
 only). "Extracted" figures come from a drawn layout: the detector is drawn by layout/detector.py,
 and every bench that holds it, in aegdel.toml and in signoff/detector.toml, simulates its
-extraction; its own figures are also in doc/detector_layout.rst. The loop and model rows at
-ff_125C_1v89 have no figure (signoff/pending). "Model" figures come from the real-number model with
+extraction; its own figures are also in doc/detector_layout.rst. "Model" figures come from the real-number model with
 its parameters from block runs of the schematics at the same corner. The loop bench's settling run
 keeps the receivers, the detector and the tree on transistors and models the forward line and the
 divider from transistor runs at the corner, so its figures are "schematic, line and divider
-modelled". A run named `ciL:BENCH` is the bench inside `signoff run signoff/aegdel.toml` at every
-corner in the clean-clone .ci/run of commit 31e21ba on an 8-core machine with nothing else
-running; `ciB:BENCH` is the same in the clean-clone run of commit 6e08f87. Other runs named in the
+modelled". A run named `ciM:BENCH` is the bench inside `signoff run signoff/aegdel.toml` at every
+corner in the clean-clone .ci/run of commit bb8f941 on an 8-core machine with nothing else
+running; `ciL:BENCH` and `ciB:BENCH` are the same in the clean-clone runs of commits 31e21ba and
+6e08f87. Other runs named in the
 design notes are `signoff sim` runs of one bench at one corner in a scratch copy.
 
 | Row (the specification's limit) | Figure | Worst of the corners | Run | From |
 |---|---|---|---|---|
-| Line range, at least 2.5 ns | line.range_ns | 5.57 ns at ff (6.64 at tt, 8.61 at ss), from the 12.5 and 6.25 ps runs extrapolated | ciL:line | schematic |
-| Fine range over the largest coarse step, at least 1.0 | line.fine_overlap | 1.328 at ss (1.670 at tt, 1.824 at ff) | ciL:line | schematic |
-| Fine step, at most 15 ps | line.fine_step_ps | 6.2 ps at ss (5.9 at tt, 5.5 at ff), at the line bench's 12.5 ps step | ciL:line | schematic |
-| Fine steps the wrong way, none (own row) | line.fine_wrong_steps | 0 | ciL:line | schematic |
-| Capture ahead of the retiming edge that uses it, at least 300 ps (own row) | line.capture_lead_ps | 859.1 ps at ss (976.4 at tt, 1041.0 at ff) | ciL:line | schematic |
-| Peak of the gated register clocks, at least 95 % of the supply (own row) | line.register_clock_peak_pct | 102.0 % at ff (102.6 at tt, 103.3 at ss) | ciL:line | schematic |
-| First edge after a fine change against its settled delay, at most one fine step (own row) | fine_first_edge.first_edge_error_steps | 0.354 steps at ss (0.016 at ff) | ciL:fine_first_edge | schematic |
-| Period error across a handoff, at most one fine step (own row) | line_handoff.handoff_error_steps | 0.89 steps at ss (0.43 at tt, 0.57 at ff) | ciL:line_handoff | schematic |
-| The same with the code launch swept across one period, at ss (own row) | line_handoff_sweep.handoff_sweep_error_steps | 0.39 steps | ciL:line_handoff_sweep | schematic |
-| Dead zone, at most 15 ps | detector.dead_zone_ps | 10.93 ps at ss (5.89 at tt, 1.94 at ff) | ciL:detector | extracted detector, schematic receivers |
-| Dead zone under mismatch, at most 15 ps | detector.dead_zone_ps | 9.42 ps in sample 9 | ciL:detector, 10 samples at tt | extracted detector, schematic receivers |
-| Lead decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lead_ps | 11.5 ps (-5.7 at the other end) | ciL:detector, 10 samples at tt | extracted detector, schematic receivers |
-| Lag decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lag_ps | -13.3 ps (-2.8 at the other end) | ciL:detector, 10 samples at tt | extracted detector, schematic receivers |
-| Divide ratio 8 at 400 and 800 MHz | divider.ratio | 8.000 | ciL:divider | schematic |
-| Lock at the typical corner and at every corner | loop.locked | 1 at tt and ss; no figure at ff (signoff/pending) | ciL:loop | schematic, line and divider modelled in the settling run |
-| Static phase error, at most 25 ps | loop.static_phase_error_ps | 18.05 ps at ss (9.12 at tt); no figure at ff (signoff/pending) | ciL:loop | schematic, line and divider modelled in the settling run |
-| Power at 800 MHz, at most 8 mW | loop.power_mw | 3.46 mW at tt (2.98 at ss) | ciL:loop, check runs | schematic |
-| Model against transistors on a phase step, within 20 % | loop.model_error_pct | 17.44 % at tt (13.11 at ss); no figure at ff (signoff/pending) | ciL:loop | model and schematic |
-| Relock after wake with 40 C of drift, at most 1 us | model.relock_ns | 620 ns at tt (560 at ss); no figure at ff (signoff/pending) | ciL:model | model |
-| Cold lock at 400 MHz, at most 20 us | model.cold_lock_400_us | 3.21 us at tt (2.17 at ss); no figure at ff (signoff/pending); the same at tt for the project's own row cold_lock_400_typical | ciL:model | model |
-| Cold lock at 800 MHz, at most 20 us | model.cold_lock_800_us | 1.04 us at tt (0.84 at ss); no figure at ff (signoff/pending) | ciL:model | model |
-| Standby current, at most 20 uA | standby.current_ua | 18.8 uA | ciL:standby | schematic, extracted detector |
-| Logic bench failures, none | logic.failed_cases | 0 of 60 cases, with ramp_learn_k_tt_f10 a listed miss (signoff/pending) | ciL:logic | RTL around the model |
-| Unknown outputs after reset, none | logic.unknown_outputs | 0 | ciL:logic | RTL |
-| Logic clock period in the flow, at most 10 ns | flow.clock_period_ns | 10 ns | ciL:flow | extracted layout |
-| Derate in the flow, at least 5 % | flow.derate_pct | 5 % | ciL:flow | extracted layout |
-| Setup slack at the flow's slow and fast corners, none negative | flow.setup_slack_slow_ns, flow.setup_slack_fast_ns | 0.415 ns slow, 5.62 ns fast | ciL:flow | extracted layout |
-| Hold slack at the flow's slow and fast corners, none negative | flow.hold_slack_slow_ns, flow.hold_slack_fast_ns | 0.143 ns slow, 0.101 ns fast | ciL:flow | extracted layout |
-| Routing violations, none | flow.route_violations | 0 | ciL:flow | extracted layout |
-| Logic power at 100 MHz, at most 8 mW | flow.power_mw | 4.05 mW at tt | ciL:flow | extracted layout, activity of the reset bench on the netlist |
-| Random jitter, at most 3 ps (stretch) | jitter.rj_ps | 3.18 ps at ss, missed (2.47 at tt, 1.70 at ff) | ciL:jitter | estimate from .noise and schematic slopes |
+| Line range, at least 2.5 ns | line.range_ns | 5.57 ns at ff (6.64 at tt, 8.61 at ss), from the 12.5 and 6.25 ps runs extrapolated | ciM:line | schematic |
+| Fine range over the largest coarse step, at least 1.0 | line.fine_overlap | 1.332 at ss (1.670 at tt, 1.822 at ff) | ciM:line | schematic |
+| Fine step, at most 15 ps | line.fine_step_ps | 6.4 ps at ss (5.9 at tt, 5.5 at ff), at the line bench's 12.5 ps step | ciM:line | schematic |
+| Fine steps the wrong way, none (own row) | line.fine_wrong_steps | 0 | ciM:line | schematic |
+| Capture ahead of the retiming edge that uses it, at least 300 ps (own row) | line.capture_lead_ps | 858.8 ps at ss (976.0 at tt, 1040.6 at ff) | ciM:line | schematic |
+| Peak of the gated register clocks, at least 95 % of the supply (own row) | line.register_clock_peak_pct | 102.0 % at ff (102.6 at tt, 103.3 at ss) | ciM:line | schematic |
+| First edge after a fine change against its settled delay, at most one fine step (own row) | fine_first_edge.first_edge_error_steps | 0.354 steps at ss (0.016 at ff) | ciM:fine_first_edge | schematic |
+| Period error across a handoff, at most one fine step (own row) | line_handoff.handoff_error_steps | 0.89 steps at ss (0.44 at tt, 0.58 at ff) | ciM:line_handoff | schematic |
+| The same with the code launch swept across one period, at ss (own row) | line_handoff_sweep.handoff_sweep_error_steps | 0.39 steps | ciM:line_handoff_sweep | schematic |
+| Dead zone, at most 15 ps | detector.dead_zone_ps | 9.02 ps at ss (4.02 at tt, 3.84 at ff), read at three divided-clock edges as the logic reads | ciM:detector | extracted detector, schematic receivers and divider |
+| Dead zone under mismatch, at most 15 ps | detector.dead_zone_ps | 8.33 ps in sample 2 | ciM:detector, 10 samples at tt | extracted detector, schematic receivers and divider |
+| Lead decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lead_ps | -9.5 ps (+6.8 at the other end) | ciM:detector, 10 samples at tt | extracted detector, schematic receivers and divider |
+| Lag decision edge at the pins under mismatch, within 25 ps at three sigma | detector.pin_lag_ps | -15.6 ps (-0.5 at the other end) | ciM:detector, 10 samples at tt | extracted detector, schematic receivers and divider |
+| Divide ratio 8 at 400 and 800 MHz | divider.ratio | 8.000 | ciM:divider | schematic |
+| Lock at the typical corner and at every corner | loop.locked | 1 at tt, ss and ff | ciM:loop | schematic with the detector extracted, line and divider modelled in the settling run |
+| Static phase error, at most 25 ps | loop.static_phase_error_ps | 15.97 ps at ss (7.11 at tt, 8.07 at ff) | ciM:loop | schematic with the detector extracted, line and divider modelled in the settling run |
+| Power at 800 MHz, at most 8 mW | loop.power_mw | 3.68 mW at tt (3.24 at ss, 4.30 at ff) | ciM:loop, check runs | schematic with the detector extracted |
+| Model against transistors on a phase step, within 20 % | loop.model_error_pct | 18.75 % at ff (16.61 at tt, 6.91 at ss) | ciM:loop | model and schematic |
+| Relock after wake with 40 C of drift, at most 1 us | model.relock_ns | 860 ns at ss and ff (680 at tt) | ciM:model | model |
+| Cold lock at 400 MHz, at most 20 us | model.cold_lock_400_us | 3.31 us at tt (2.07 at ss, 1.93 at ff); the same at tt for the project's own row cold_lock_400_typical | ciM:model | model |
+| Cold lock at 800 MHz, at most 20 us | model.cold_lock_800_us | 1.22 us at ss (1.04 at tt, 0.97 at ff) | ciM:model | model |
+| Standby current, at most 20 uA | standby.current_ua | 18.8 uA | ciM:standby | schematic, extracted detector |
+| Logic bench failures, none | logic.failed_cases | 0 of 60 cases, with ramp_learn_k_tt_f10 a listed miss (signoff/pending) | ciM:logic | RTL around the model |
+| Unknown outputs after reset, none | logic.unknown_outputs | 0 | ciM:logic | RTL |
+| Logic clock period in the flow, at most 10 ns | flow.clock_period_ns | 10 ns | ciM:flow | extracted layout |
+| Derate in the flow, at least 5 % | flow.derate_pct | 5 % | ciM:flow | extracted layout |
+| Setup slack at the flow's slow and fast corners, none negative | flow.setup_slack_slow_ns, flow.setup_slack_fast_ns | 0.415 ns slow, 5.62 ns fast | ciM:flow | extracted layout |
+| Hold slack at the flow's slow and fast corners, none negative | flow.hold_slack_slow_ns, flow.hold_slack_fast_ns | 0.143 ns slow, 0.101 ns fast | ciM:flow | extracted layout |
+| Routing violations, none | flow.route_violations | 0 | ciM:flow | extracted layout |
+| Logic power at 100 MHz, at most 8 mW | flow.power_mw | 4.05 mW at tt | ciM:flow | extracted layout, activity of the reset bench on the netlist |
+| Random jitter, at most 3 ps (stretch) | jitter.rj_ps | 3.18 ps at ss, missed (2.47 at tt, 1.70 at ff) | ciM:jitter | estimate from .noise and schematic slopes |
 
 The static phase error is the larger of the settled error at the pins and the wider edge of the
-dead zone at the pins (settled 2.6 and 11.2 ps at tt and ss, ciL:loop; no figure at ff).
+dead zone at the pins (settled 6.2, 9.6 and 1.7 ps at tt, ss and ff, ciM:loop).
 
 The loop bench makes two runs at each corner, as the specification allows where a whole closed
 loop on transistors would take over 30 minutes. Open-loop transients of the whole transistor path
@@ -122,16 +122,16 @@ run's preset, outside CI. The lock transient of the settling run at tt (ciB:loop
 doc/tuning_curves.png (ciL:line at tt, ss and ff, schematic, plotted by scripts/plot_tuning.py).
 `make tuning` remakes the three runs and the plot.
 
-The loop runs listed below are those of ciL:loop (schematic; settling run with the line and
-divider modelled, check run on transistors alone). Each settling run made four moves from a start
-2.75 fine steps beyond the sweep's edge and rested inside it, and its lock flag rose. At
-ff_125C_1v89 the loop bench stopped at its detector block run, which found no decision at either
-end of its bracket, so there is no run at that corner (signoff/pending).
+The loop runs listed below are those of ciM:loop (schematic with the detector extracted; settling
+run with the line and divider modelled, check run on transistors alone). Each settling run started
+2.75 fine steps beyond the sweep's edge, made three moves at tt and four at ss and ff, rested inside
+the zone, and its lock flag rose.
 
 | Run | Edges at the pins | Settling run | Static phase error (settled, edge) | Check codes (error at the pins in the check run, whose 5 ps step is for signs only) | locked | Power |
 |---|---|---|---|---|---|---|
-| ciL:loop/tt_025C_1v80 | +2.1, -9.1 ps | tap 15, fine 9 to 13, K 19, flag at 755 ns | 9.1 ps (2.6, 9.1) | tap 15 fine 10 (-22.8 ps), tap 15 fine 17 (+17.7 ps) | 1 | 3.46 mW |
-| ciL:loop/ss_n40C_1v71 | +4.1, -18.1 ps | tap 6, fine 6 to 10, K 24, flag at 756 ns | 18.1 ps (11.2, 18.1) | tap 6 fine 7 (-32.1 ps), tap 6 fine 15 (+17.6 ps) | 1 | 2.98 mW |
+| ciM:loop/tt_025C_1v80 | +0.1, -7.1 ps | tap 15, fine 9 to 12, K 18, flag at 715 ns | 7.1 ps (6.2, 7.1) | tap 14 fine 28 (-21.1 ps), tap 15 fine 16 (+16.0 ps) | 1 | 3.68 mW |
+| ciM:loop/ss_n40C_1v71 | +2.1, -16.0 ps | tap 6, fine 6 to 10, K 23, flag at 756 ns | 16.0 ps (9.6, 16.0) | tap 5 fine 30 (-29.8 ps), tap 6 fine 14 (+17.0 ps) | 1 | 3.24 mW |
+| ciM:loop/ff_125C_1v89 | +0.0, -8.1 ps | tap 7, fine 21 to 25, K 17, flag at 755 ns | 8.1 ps (1.7, 8.1) | tap 7 fine 21 (-23.9 ps), tap 8 fine 11 (+12.6 ps) | 1 | 4.30 mW |
 
 Rows not met, and parts of the specification not built yet, are listed with their reasons in
 signoff/pending, which CI prints.
@@ -162,9 +162,9 @@ and installs pytest, numpy and matplotlib with pip when one of them does not imp
 | `make loop-whole` | the whole IP on transistors in closed loop from the last `make loop`'s preset, outside CI (hours of CPU) |
 
 .ci/run installs make and rsync with apt, prints signoff/pending and calls `make test`. The
-clean-clone run ciL took 58 minutes 59 s of wall time on 8 cores with nothing else running; its
-benches printed 14,938 CPU s, over the budget of about 12,000 (signoff/pending, ci-budget; design
-notes, run times). The loop bench at ff_125C_1v89 stopped early and printed none.
+clean-clone run ciM took 89 minutes 59 s of wall time on 8 cores with nothing else running
+(27,519 CPU s of user and 251 of system time); its benches printed 26,437 CPU s, over the budget of
+about 12,000 (signoff/pending, ci-budget; design notes, run times).
 
 ## 4. Documents
 
